@@ -1,0 +1,23 @@
+magic
+tech ihp-sg13g2
+timestamp 1797383914
+<< checkpaint >>
+rect -1000 1462 1192 1484
+rect -1022 -820 1214 1462
+rect -1000 -1022 1192 -820
+<< nwell >>
+rect -22 180 214 462
+<< metal1 >>
+rect 0 440 192 484
+rect 0 -22 192 22
+<< labels >>
+rlabel metal1 0 440 192 484 0 VDD
+port 1 nsew power bidirectional
+rlabel metal1 0 -22 192 22 0 VSS
+port 2 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 192 462
+string LEFclass CORE SPACER
+string LEFsite CoreSiteHV3v3
+string LEFsymmetry X Y
+<< end >>

@@ -1,0 +1,16 @@
+# The library: cell name -> generator call (name is inserted as first argument)
+set cells [dict create \
+    dotaper_inv_hv_1   {draw_inv 1 inv} \
+    dotaper_inv_hv_2   {draw_inv 2 inv} \
+    dotaper_inv_hv_4   {draw_inv 4 inv} \
+    dotaper_inv_hv_8   {draw_inv 8 inv} \
+    dotaper_inv_hv_16  {draw_inv 16 inv} \
+    dotaper_tiehi_hv   {draw_inv 1 tiehi} \
+    dotaper_tielo_hv   {draw_inv 1 tielo} \
+    dotaper_tap_hv     {draw_tap} \
+    dotaper_fill_hv_1  {draw_fill 1} \
+    dotaper_fill_hv_2  {draw_fill 2} \
+    dotaper_fill_hv_4  {draw_fill 4} \
+    dotaper_decap_hv_9  {draw_decap 3} \
+    dotaper_decap_hv_16 {draw_decap 7} \
+]

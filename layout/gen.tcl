@@ -1,0 +1,244 @@
+# Dotaper layout generator (Magic Tcl). Draws each cell by hand-placed
+# rectangles on the row template (tech/template.tcl) and saves cells/<name>/<name>.mag.
+# Run: magic -dnull -noconsole -rcfile $RC layout/gen.tcl   (env CELLS="name ..." optional)
+set root [file normalize [file dirname [info script]]/..]
+source $root/tech/template.tcl
+
+proc f {v} { return [format %.3f $v] }
+proc R {type x0 y0 x1 y1} {
+    box [f $x0]um [f $y0]um [f $x1]um [f $y1]um
+    paint $type
+}
+proc pin {name x0 y0 x1 y1 idx cls use} {
+    box [f $x0]um [f $y0]um [f $x1]um [f $y1]um
+    label $name c metal1
+    port make $idx
+    port class $cls
+    port use $use
+}
+proc snap_up {w} { set p $::tpl::site_w; return [expr {ceil($w/$p - 1e-6)*$p}] }
+
+# --- frame: rails, nwell, boundary, LEF properties -------------------------
+proc frame {name W cls} {
+    set H $::tpl::H; set rw [expr {$::tpl::rail_w/2.0}]
+    R nwell [expr {-$::tpl::nw_xext}] $::tpl::nw_y [expr {$W+$::tpl::nw_xext}] $H
+    R metal1 0 [expr {-$rw}] $W $rw
+    R metal1 0 [expr {$H-$rw}] $W [expr {$H+$rw}]
+    property FIXED_BBOX "0 0 [f $W] [f $H]"
+    property LEFclass $cls
+    property LEFsite $::tpl::site_name
+    property LEFsymmetry "X Y"
+}
+proc rail_pins {W vddidx vssidx} {
+    set H $::tpl::H; set rw [expr {$::tpl::rail_w/2.0}]
+    pin VDD 0 [expr {$H-$rw}] $W [expr {$H+$rw}] $vddidx inout power
+    pin VSS 0 [expr {-$rw}] $W $rw $vssidx inout ground
+}
+
+# column/gate x positions for a folded device with n gates starting at x0
+proc col {x0 k} { return [expr {$x0 + $::tpl::cnt_act + $k*($::tpl::cnt + 2*$::tpl::cnt_gate + $::tpl::L)}] }
+proc gate {x0 k} { return [expr {[col $x0 $k] + $::tpl::cnt + $::tpl::cnt_gate}] }
+proc devw {n} { return [expr {2*$::tpl::cnt_act + $::tpl::cnt + $n*($::tpl::cnt + 2*$::tpl::cnt_gate + $::tpl::L)}] }
+
+# contact column: cut area + metal1 from y0 to y1 (metal), cut inset set by caller
+proc ncont {x y0 y1} { R hvndc $x $y0 [expr {$x+$::tpl::cnt}] $y1 }
+proc pcont {x y0 y1} { R hvpdc $x $y0 [expr {$x+$::tpl::cnt}] $y1 }
+proc m1col {x y0 y1} { R metal1 $x $y0 [expr {$x+$::tpl::cnt}] $y1 }
+proc polycont {xc yc} {
+    set h [expr {$::tpl::cnt/2.0}]
+    R pc [expr {$xc-$h}] [expr {$yc-$h}] [expr {$xc+$h}] [expr {$yc+$h}]
+}
+
+# y levels derived from the template
+proc lv {} {
+    upvar 1 y y
+    set rw [expr {$::tpl::rail_w/2.0}]
+    set H $::tpl::H
+    set y(nd0) $::tpl::ndiff_y0; set y(nd1) $::tpl::ndiff_y1
+    set y(pd0) $::tpl::pdiff_y0; set y(pd1) $::tpl::pdiff_y1
+    set y(po0) [expr {$y(nd0)-$::tpl::poly_ext}]; set y(po1) [expr {$y(pd1)+$::tpl::poly_ext}]
+    set y(pad0) [expr {$::tpl::pc_y-$::tpl::pad_h/2}]; set y(pad1) [expr {$::tpl::pc_y+$::tpl::pad_h/2}]
+    set y(bus0) [expr {$::tpl::ybus_y-$::tpl::m1_w/2}]; set y(bus1) [expr {$::tpl::ybus_y+$::tpl::m1_w/2}]
+    # drain metal keeps M1.b from the rails; source metal keeps M1.b from pad / bus
+    set y(ndm0) [expr {$rw+$::tpl::m1_s}]                 ;# n drain metal bottom
+    set y(nsm1) [expr {$y(pad0)-$::tpl::m1_s}]             ;# n source metal top
+    set y(pdm1) [expr {$H-$rw-$::tpl::m1_s}]               ;# p drain metal top
+    set y(psm0) [expr {$y(bus1)+$::tpl::m1_s}]             ;# p source metal bottom
+    set y(ndc0) [expr {$y(ndm0)+0.05}]; set y(ndc1) [expr {$y(nsm1)-0.05}]
+    set y(nsc0) [expr {$y(nd0)+$::tpl::cnt_act}]
+    set y(pdc1) [expr {$y(pdm1)-0.05}]; set y(pdc0) [expr {$y(pd0)+$::tpl::cnt_act}]
+    set y(psc0) [expr {$y(psm0)+0.05}]; set y(psc1) [expr {$y(pd1)-$::tpl::cnt_act}]
+    set y(rt) [expr {$H-$rw}]; set y(rb) $rw
+}
+
+# --- inverter / tie family --------------------------------------------------
+# kind: inv | tiehi | tielo ; n: fingers (1 or even)
+proc draw_inv {name n kind} {
+    lv
+    set W [snap_up [expr {[devw $n] + 2*$::tpl::diff_margin}]]
+    set x0 [expr {($W - [devw $n])/2.0}]
+    set x1 [expr {$x0 + [devw $n]}]
+    frame $name $W CORE
+    R hvndiff $x0 $y(nd0) $x1 $y(nd1)
+    R hvpdiff $x0 $y(pd0) $x1 $y(pd1)
+    for {set k 0} {$k < $n} {incr k} {
+        set g [gate $x0 $k]
+        R poly $g $y(po0) [expr {$g+$::tpl::L}] $y(po1)
+    }
+    set drains {}
+    for {set k 0} {$k <= $n} {incr k} {
+        set c [col $x0 $k]
+        if {$k % 2 == 0} {
+            ncont $c $y(nsc0) $y(ndc1); m1col $c -$::tpl::rail_w $y(nsm1)
+            pcont $c $y(psc0) $y(psc1); m1col $c $y(psm0) [expr {$::tpl::H}]
+        } else {
+            ncont $c $y(ndc0) $y(ndc1)
+            pcont $c $y(pdc0) $y(pdc1)
+            lappend drains $c
+        }
+    }
+    set tr $::tpl::m2_xoff; set sw $::tpl::site_w
+    if {$n == 1} {
+        # single finger: pad centred on the gate, output strip centred on the next track
+        set g [gate $x0 0]; set xa [expr {$g + $::tpl::L/2.0}]
+        set d [lindex $drains 0]
+        set ys0 [expr {$xa + $sw - 0.15}]
+        set ys1 [expr {$ys0 + 0.30}]
+        polycont $xa $::tpl::pc_y
+        set pa [list [expr {$xa-$::tpl::pad_w/2}] $y(pad0) [expr {$xa+$::tpl::pad_w/2}] $y(pad1)]
+        R metal1 {*}$pa
+        switch $kind {
+            inv {
+                R metal1 $ys0 $y(ndm0) $ys1 $y(pdm1)
+                pin A {*}$pa 1 input signal
+                pin Y $ys0 $y(ndm0) $ys1 $y(pdm1) 2 output signal
+            }
+            tiehi {
+                # diode-connected nMOS holds the gate net low; pMOS drain is HI
+                R metal1 $ys0 $y(ndm0) $ys1 $y(pad1)
+                R metal1 [lindex $pa 0] $y(pad0) $ys1 $y(pad1)
+                R metal1 $ys0 [expr {$y(pad1)+$::tpl::m1_s}] $ys1 $y(pdm1)
+                pin HI $ys0 [expr {$y(pad1)+$::tpl::m1_s}] $ys1 $y(pdm1) 1 output signal
+            }
+            tielo {
+                R metal1 $ys0 $y(pad0) $ys1 $y(pdm1)
+                R metal1 [lindex $pa 0] $y(pad0) $ys1 $y(pad1)
+                R metal1 $ys0 $y(ndm0) $ys1 [expr {$y(pad0)-$::tpl::m1_s}]
+                pin LO $ys0 $y(ndm0) $ys1 [expr {$y(pad0)-$::tpl::m1_s}] 1 output signal
+            }
+        }
+    } else {
+        # poly bar joins all gates under the pad row
+        set b0 [expr {$::tpl::pc_y - $::tpl::cnt/2 - $::tpl::cnt_act}]
+        set b1 [expr {$::tpl::pc_y + $::tpl::cnt/2 + $::tpl::cnt_act}]
+        R poly [gate $x0 0] $b0 [expr {[gate $x0 [expr {$n-1}]]+$::tpl::L}] $b1
+        foreach d $drains { m1col $d $y(ndm0) $y(pdm1) }
+        R metal1 [lindex $drains 0] $y(bus0) [expr {[lindex $drains end]+$::tpl::cnt}] $y(bus1)
+        # pads on every free track between drain strips
+        set lo [expr {[gate $x0 0] + 0.15}]
+        set hi [expr {[gate $x0 [expr {$n-1}]] + $::tpl::L - 0.15}]
+        set keep [expr {0.15 + $::tpl::m1_s + $::tpl::cnt/2.0}]
+        set pads {}
+        for {set t $tr} {$t < $W} {set t [expr {$t+$sw}]} {
+            if {$t < $lo || $t > $hi} continue
+            set ok 1
+            foreach d $drains { if {abs($t - ($d+$::tpl::cnt/2.0)) < $keep - 1e-6} { set ok 0 } }
+            if {$ok} { lappend pads $t }
+        }
+        # group neighbouring tracks into one pad each
+        set groups {}; set cur {}
+        foreach t $pads {
+            if {[llength $cur] && $t - [lindex $cur end] > $sw + 1e-6} { lappend groups $cur; set cur {} }
+            lappend cur $t
+        }
+        if {[llength $cur]} { lappend groups $cur }
+        set mid [lindex $groups [expr {[llength $groups]/2}]]
+        foreach gr $groups {
+            foreach t $gr { polycont $t $::tpl::pc_y }
+            set r [list [expr {[lindex $gr 0]-0.15}] $y(pad0) [expr {[lindex $gr end]+0.15}] $y(pad1)]
+            R metal1 {*}$r
+            if {$gr eq $mid} { pin A {*}$r 1 input signal }
+        }
+        pin Y [lindex $drains 0] $y(bus0) [expr {[lindex $drains end]+$::tpl::cnt}] $y(bus1) 2 output signal
+    }
+    rail_pins $W 3 4
+}
+
+# --- tap: n-well tie under VDD, substrate tie above VSS -----------------------
+proc draw_tap {name} {
+    lv
+    set W [expr {2*$::tpl::site_w}]
+    frame $name $W CORE
+    set x0 0.20; set x1 [expr {$W-0.20}]
+    set H $::tpl::H
+    # n-well tie: NW.e1.dig (0.24) to NWell top at H
+    R hvnsd $x0 [expr {$H-0.72}] $x1 [expr {$H-0.28}]
+    R hvnsc [expr {$x0+0.07}] [expr {$H-0.65}] [expr {$x1-0.07}] [expr {$H-0.35}]
+    R metal1 $x0 [expr {$H-0.70}] $x1 $H
+    R hvpsd $x0 0.28 $x1 0.72
+    R hvpsc [expr {$x0+0.07}] 0.35 [expr {$x1-0.07}] 0.65
+    R metal1 $x0 0 $x1 0.70
+    property LEFclass "CORE WELLTAP"
+    rail_pins $W 1 2
+}
+
+# --- fill: rails and NWell only ----------------------------------------------
+proc draw_fill {name sites} {
+    set W [expr {$sites*$::tpl::site_w}]
+    frame $name $W "CORE SPACER"
+    rail_pins $W 1 2
+}
+
+# --- decap: nMOS gates held at VDD, pMOS gates at VSS, through the rail metal
+#     of the opposite device's outer column (no tie cell needed) ---------------
+proc draw_decap {name ng} {
+    lv
+    set W [snap_up [expr {[devw [expr {$ng+1}]] + 2*$::tpl::diff_margin}]]
+    set x0 [expr {($W - [devw [expr {$ng+1}]])/2.0}]
+    frame $name $W CORE
+    set xn1 [expr {[col $x0 $ng] + $::tpl::cnt + $::tpl::cnt_act}]
+    set xp0 [expr {[col $x0 1] - $::tpl::cnt_act}]
+    set xp1 [expr {[col $x0 [expr {$ng+1}]] + $::tpl::cnt + $::tpl::cnt_act}]
+    R hvndiff $x0 $y(nd0) $xn1 $y(nd1)
+    R hvpdiff $xp0 $y(pd0) $xp1 $y(pd1)
+    set nb0 1.50; set nb1 1.70; set pb0 1.90; set pb1 2.10
+    for {set k 0} {$k < $ng} {incr k} {
+        set g [gate $x0 $k]
+        R poly $g $y(po0) [expr {$g+$::tpl::L}] $nb1
+        set g [gate $x0 [expr {$k+1}]]
+        R poly $g $pb0 [expr {$g+$::tpl::L}] $y(po1)
+    }
+    set cN [col $x0 [expr {$ng+1}]]
+    set c0 [col $x0 0]
+    # n bar to the right end, pad under the last p column
+    R poly [gate $x0 0] $nb0 [expr {$cN+0.23}] $nb1
+    R poly [expr {$cN-0.07}] 1.30 [expr {$cN+0.23}] $nb1
+    polycont [expr {$cN+0.08}] 1.45
+    # p bar to the left end, pad over the first n column
+    R poly [expr {$c0-0.07}] $pb0 [expr {[gate $x0 $ng]+$::tpl::L}] $pb1
+    R poly [expr {$c0-0.07}] $pb0 [expr {$c0+0.23}] 2.30
+    polycont [expr {$c0+0.08}] 2.15
+    for {set k 0} {$k <= $ng} {incr k} {
+        set c [col $x0 $k]
+        ncont $c $y(nsc0) $y(ndc1)
+        if {$k == 0} { m1col $c -$::tpl::rail_w 2.28 } else { m1col $c -$::tpl::rail_w $y(nsm1) }
+        set c [col $x0 [expr {$k+1}]]
+        pcont $c $y(psc0) $y(psc1)
+        if {$k == $ng} { m1col $c 1.32 $::tpl::H } else { m1col $c $y(psm0) $::tpl::H }
+    }
+    rail_pins $W 1 2
+}
+
+# --- cell list ----------------------------------------------------------------
+source $root/layout/cells.tcl
+set want [expr {[info exists env(CELLS)] ? $env(CELLS) : [dict keys $cells]}]
+foreach name $want {
+    set spec [dict get $cells $name]
+    load $name -silent
+    select top cell; catch {delete}
+    {*}[lreplace $spec 1 0 $name]
+    file mkdir $root/cells/$name
+    save $root/cells/$name/$name.mag
+    puts "generated $name"
+}
+quit -noprompt
