@@ -3,13 +3,20 @@
 - replace the ThickGateOx (44/0) that magic grows around each hv diffusion by one
   row-high rectangle over the whole cell, widened by TGO_XEXT on left and right, so
   that abutted cells merge into one strip (TGO.e/TGO.f 0.86 otherwise fail at cell
-  edges) and TGO.c (0.27 around hv Activ) holds for diffusion near the cell edge.
+  edges) and TGO.c (0.27 around hv Activ) holds for diffusion near the cell edge;
+- replace the pSD (14/0) that magic grows above the NWell edge by one full-width band
+  from nw_y to H + psd_top_ext (pSD.i1: 0.40 past the hv pMOS gate), so that the
+  bands of abutted and flipped rows merge (pSD.a/b/l fail on per-cell pieces). Where a
+  cell has N+ Activ above nw_y (the tap's NWell tie) the band starts 0.20 above it.
 DigiBnd marks the digital thick-oxide area where the kit relaxes NW.c1/d1/e1/f1
 (see docs/template.md). Magic's own digisub type would isolate the substrate in
 extraction, so the marker is added on the GDS only.
 usage: gds_post.py in.gds out.gds"""
 import sys
 import klayout.db as db
+import template
+
+T = template.load()
 
 src, dst = sys.argv[1:3]
 ly = db.Layout()
@@ -17,6 +24,8 @@ ly.read(src)
 bnd = ly.layer(189, 4)
 digi = ly.layer(16, 0)
 tgo = ly.layer(44, 0)
+psd = ly.layer(14, 0)
+act = ly.layer(1, 0)
 TGO_XEXT = 0.30  # um, see docs/template.md
 for c in ly.each_cell():
     r = db.Region(c.shapes(bnd))
@@ -26,4 +35,16 @@ for c in ly.each_cell():
         b = r.bbox()
         x = int(round(TGO_XEXT / ly.dbu))
         c.shapes(tgo).insert(db.Box(b.left - x, b.bottom, b.right + x, b.top))
+        u = lambda v: int(round(v / ly.dbu))
+        upper = db.Region(db.Box(b.left - u(1), u(T['nw_y']), b.right + u(1), b.top + u(1)))
+        old = db.Region(c.shapes(psd))
+        ntie = (db.Region(c.shapes(act)) & upper) - old
+        y0 = u(T['nw_y'])
+        if not ntie.is_empty():
+            y0 = ntie.bbox().top + u(0.20)
+        keep = old - upper
+        c.shapes(psd).clear()
+        c.shapes(psd).insert(keep)
+        px = u(T['psd_xext'])
+        c.shapes(psd).insert(db.Box(b.left - px, y0, b.right + px, b.top + u(T['psd_top_ext'])))
 ly.write(dst)

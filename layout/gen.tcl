@@ -29,10 +29,17 @@ proc frame {name W cls} {
     property LEFsite $::tpl::site_name
     property LEFsymmetry "X Y"
 }
-proc rail_pins {W vddidx vssidx} {
+proc rail_pins {W vddidx vssidx {welllabel 1}} {
     set H $::tpl::H; set rw [expr {$::tpl::rail_w/2.0}]
     pin VDD 0 [expr {$H-$rw}] $W [expr {$H+$rw}] $vddidx inout power
     pin VSS 0 [expr {-$rw}] $W $rw $vssidx inout ground
+    if {$welllabel} {
+        # tapless cell: the NWell is the VDD port (tied by the row's tap cells);
+        # the substrate is named VSS at extraction (SUB=VSS, flow/extract.tcl)
+        box 0.0um [f [expr {$H-0.01}]]um 0.01um [f $H]um
+        label VDD c nwell
+        port make $vddidx
+    }
 }
 
 # column/gate x positions for a folded device with n gates starting at x0
@@ -89,7 +96,7 @@ proc draw_inv {name n kind} {
     for {set k 0} {$k <= $n} {incr k} {
         set c [col $x0 $k]
         if {$k % 2 == 0} {
-            ncont $c $y(nsc0) $y(ndc1); m1col $c -$::tpl::rail_w $y(nsm1)
+            ncont $c $y(nsc0) $y(ndc1); m1col $c 0 $y(nsm1)
             pcont $c $y(psc0) $y(psc1); m1col $c $y(psm0) [expr {$::tpl::H}]
         } else {
             ncont $c $y(ndc0) $y(ndc1)
@@ -133,7 +140,9 @@ proc draw_inv {name n kind} {
         set b1 [expr {$::tpl::pc_y + $::tpl::cnt/2 + $::tpl::cnt_act}]
         R poly [gate $x0 0] $b0 [expr {[gate $x0 [expr {$n-1}]]+$::tpl::L}] $b1
         foreach d $drains { m1col $d $y(ndm0) $y(pdm1) }
-        R metal1 [lindex $drains 0] $y(bus0) [expr {[lindex $drains end]+$::tpl::cnt}] $y(bus1)
+        # output bus on track ybus_y, widened by 0.07 past the outer strips (via landing)
+        set bx0 [expr {[lindex $drains 0]-0.07}]; set bx1 [expr {[lindex $drains end]+$::tpl::cnt+0.07}]
+        R metal1 $bx0 $y(bus0) $bx1 $y(bus1)
         # pads on every free track between drain strips
         set lo [expr {[gate $x0 0] + 0.15}]
         set hi [expr {[gate $x0 [expr {$n-1}]] + $::tpl::L - 0.15}]
@@ -159,7 +168,7 @@ proc draw_inv {name n kind} {
             R metal1 {*}$r
             if {$gr eq $mid} { pin A {*}$r 1 input signal }
         }
-        pin Y [lindex $drains 0] $y(bus0) [expr {[lindex $drains end]+$::tpl::cnt}] $y(bus1) 2 output signal
+        pin Y $bx0 $y(bus0) $bx1 $y(bus1) 2 output signal
     }
     rail_pins $W 3 4
 }
@@ -171,15 +180,18 @@ proc draw_tap {name} {
     frame $name $W CORE
     set x0 0.20; set x1 [expr {$W-0.20}]
     set H $::tpl::H
-    # n-well tie: NW.e1.dig (0.24) to NWell top at H
-    R hvnsd $x0 [expr {$H-0.72}] $x1 [expr {$H-0.28}]
-    R hvnsc [expr {$x0+0.07}] [expr {$H-0.65}] [expr {$x1-0.07}] [expr {$H-0.35}]
-    R metal1 $x0 [expr {$H-0.70}] $x1 $H
+    # n-well tie low in the NWell (NW.e1.dig 0.24 above nw_y), below the row's
+    # pSD band (flow/gds_post.py), joined to the VDD rail by a Metal1 strap
+    set ty [expr {$::tpl::nw_y + 0.30}]
+    set x0 0.25; set x1 [expr {$W-0.25}]
+    R hvnsd $x0 $ty $x1 [expr {$ty+0.40}]
+    R hvnsc [expr {$x0+0.07}] [expr {$ty+0.07}] [expr {$x1-0.07}] [expr {$ty+0.33}]
+    R metal1 $x0 [expr {$ty+0.02}] $x1 $H
     R hvpsd $x0 0.28 $x1 0.72
     R hvpsc [expr {$x0+0.07}] 0.35 [expr {$x1-0.07}] 0.65
     R metal1 $x0 0 $x1 0.70
     property LEFclass "CORE WELLTAP"
-    rail_pins $W 1 2
+    rail_pins $W 1 2 0
 }
 
 # --- fill: rails and NWell only ----------------------------------------------
@@ -221,7 +233,7 @@ proc draw_decap {name ng} {
     for {set k 0} {$k <= $ng} {incr k} {
         set c [col $x0 $k]
         ncont $c $y(nsc0) $y(ndc1)
-        if {$k == 0} { m1col $c -$::tpl::rail_w 2.28 } else { m1col $c -$::tpl::rail_w $y(nsm1) }
+        if {$k == 0} { m1col $c 0 2.28 } else { m1col $c 0 $y(nsm1) }
         set c [col $x0 [expr {$k+1}]]
         pcont $c $y(psc0) $y(psc1)
         if {$k == $ng} { m1col $c 1.32 $::tpl::H } else { m1col $c $y(psm0) $::tpl::H }

@@ -23,6 +23,8 @@ namespace eval tpl {
     variable cnt        0.16   ;# contact size (Cnt.a)
     variable cnt_act    0.07   ;# active enclosure of contact (Cnt.c)
     variable cnt_gate   0.11   ;# contact to gate (Cnt.f)
+    variable psd_top_ext 0.08 ;# pSD band above H: pdiff_y1 + 0.40 (pSD.i1) - H
+    variable psd_xext   0.03   ;# pSD band past left/right cell edge: pSD.c 0.18 - diff_margin
     variable pc_y       1.68   ;# input pin track (track 4)
     variable ybus_y     2.10   ;# output bus track (track 5)
     variable pad_w      0.30   ;# Metal1 pad over poly contact (M1.d area >= 0.09)
@@ -31,4 +33,8 @@ namespace eval tpl {
     variable m1_s       0.18   ;# M1.b
     variable tap_max    36.0   ;# max tap-to-tap edge gap: 2 x LU.a (20 um) with margin; see docs/template.md
     variable vdd        3.3
+    # corners: name -> {model-lib-section VDD temperature}
+    variable corners {typ {mos_tt 3.3 25} slow {mos_ss 3.0 125} fast {mos_ff 3.6 -40}}
+    variable Wn 1.10      ;# = ndiff_y1 - ndiff_y0, per finger
+    variable Wp 2.10      ;# = pdiff_y1 - pdiff_y0, per finger
 }

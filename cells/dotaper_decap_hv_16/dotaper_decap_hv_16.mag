@@ -1,11 +1,10 @@
 magic
 tech ihp-sg13g2
-timestamp 1797383914
+timestamp 1797384171
 << checkpaint >>
 rect -1000 1462 1768 1484
 rect -1022 -820 1790 1462
 rect -1000 -1022 1768 -820
-rect -956 -1044 1641 -1022
 << nwell >>
 rect -22 180 790 462
 << hvnmos >>
@@ -187,19 +186,13 @@ rect 625 129 641 134
 rect 708 132 724 137
 rect 625 22 641 37
 rect 0 -22 768 22
-rect 44 -44 60 -22
-rect 127 -44 143 -22
-rect 210 -44 226 -22
-rect 293 -44 309 -22
-rect 376 -44 392 -22
-rect 459 -44 475 -22
-rect 542 -44 558 -22
-rect 625 -44 641 -22
 << labels >>
 rlabel metal1 0 440 768 484 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -22 768 22 0 VSS
 port 2 nsew ground bidirectional
+rlabel nwell 0 461 1 462 0 VDD
+port 1 nsew
 << properties >>
 string FIXED_BBOX 0 0 768 462
 string LEFclass CORE

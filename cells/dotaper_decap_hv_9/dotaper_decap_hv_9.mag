@@ -1,11 +1,10 @@
 magic
 tech ihp-sg13g2
-timestamp 1797383914
+timestamp 1797384171
 << checkpaint >>
 rect -1000 1462 1432 1484
 rect -1022 -820 1454 1462
 rect -1000 -1022 1432 -820
-rect -958 -1044 1307 -1022
 << nwell >>
 rect -22 180 454 462
 << hvnmos >>
@@ -107,15 +106,13 @@ rect 291 129 307 134
 rect 374 132 390 137
 rect 291 22 307 37
 rect 0 -22 432 22
-rect 42 -44 58 -22
-rect 125 -44 141 -22
-rect 208 -44 224 -22
-rect 291 -44 307 -22
 << labels >>
 rlabel metal1 0 440 432 484 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -22 432 22 0 VSS
 port 2 nsew ground bidirectional
+rlabel nwell 0 461 1 462 0 VDD
+port 1 nsew
 << properties >>
 string FIXED_BBOX 0 0 432 462
 string LEFclass CORE

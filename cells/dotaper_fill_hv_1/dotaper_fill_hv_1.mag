@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797383914
+timestamp 1797384171
 << checkpaint >>
 rect -1000 1462 1048 1484
 rect -1022 -820 1070 1462
@@ -15,6 +15,8 @@ rlabel metal1 0 440 48 484 0 VDD
 port 1 nsew power bidirectional
 rlabel metal1 0 -22 48 22 0 VSS
 port 2 nsew ground bidirectional
+rlabel nwell 0 461 1 462 0 VDD
+port 1 nsew
 << properties >>
 string FIXED_BBOX 0 0 48 462
 string LEFclass CORE SPACER

@@ -1,11 +1,10 @@
 magic
 tech ihp-sg13g2
-timestamp 1797383913
+timestamp 1797384171
 << checkpaint >>
 rect -1000 1462 2392 1484
 rect -1022 -820 2414 1462
 rect -1000 -1022 2392 -820
-rect -976 -1044 2368 -1022
 << nwell >>
 rect -22 180 1414 462
 << hvnmos >>
@@ -347,7 +346,7 @@ rect 1269 417 1285 422
 rect 1103 218 1119 227
 rect 1352 236 1368 241
 rect 1269 218 1285 227
-rect 107 202 1285 218
+rect 100 202 1292 218
 rect 57 176 87 184
 rect 57 160 64 176
 rect 80 160 87 176
@@ -423,24 +422,17 @@ rect 1352 129 1368 134
 rect 1186 22 1202 37
 rect 1352 22 1368 37
 rect 0 -22 1392 22
-rect 24 -44 40 -22
-rect 190 -44 206 -22
-rect 356 -44 372 -22
-rect 522 -44 538 -22
-rect 688 -44 704 -22
-rect 854 -44 870 -22
-rect 1020 -44 1036 -22
-rect 1186 -44 1202 -22
-rect 1352 -44 1368 -22
 << labels >>
 rlabel metal1 681 152 711 184 0 A
 port 1 nsew signal input
-rlabel metal1 107 202 1285 218 0 Y
+rlabel metal1 100 202 1292 218 0 Y
 port 2 nsew signal output
 rlabel metal1 0 440 1392 484 0 VDD
 port 3 nsew power bidirectional
 rlabel metal1 0 -22 1392 22 0 VSS
 port 4 nsew ground bidirectional
+rlabel nwell 0 461 1 462 0 VDD
+port 3 nsew
 << properties >>
 string FIXED_BBOX 0 0 1392 462
 string LEFclass CORE

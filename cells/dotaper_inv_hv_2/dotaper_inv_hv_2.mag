@@ -1,11 +1,10 @@
 magic
 tech ihp-sg13g2
-timestamp 1797383913
+timestamp 1797384171
 << checkpaint >>
 rect -1000 1462 1240 1484
 rect -1022 -820 1262 1462
 rect -1000 -1022 1240 -820
-rect -971 -1044 1211 -1022
 << nwell >>
 rect -22 180 262 462
 << hvnmos >>
@@ -72,12 +71,14 @@ rect 195 423 211 440
 rect 29 236 45 241
 rect 112 417 128 422
 rect 195 236 211 241
+rect 112 218 128 227
+rect 105 202 135 218
 rect 57 176 87 184
 rect 57 160 64 176
 rect 80 160 87 176
 rect 57 152 87 160
 rect 29 129 45 134
-rect 112 129 128 227
+rect 112 129 128 202
 rect 153 176 183 184
 rect 153 160 160 176
 rect 176 160 183 176
@@ -87,17 +88,17 @@ rect 195 129 211 134
 rect 29 22 45 37
 rect 195 22 211 37
 rect 0 -22 240 22
-rect 29 -44 45 -22
-rect 195 -44 211 -22
 << labels >>
 rlabel metal1 153 152 183 184 0 A
 port 1 nsew signal input
-rlabel metal1 112 202 128 218 0 Y
+rlabel metal1 105 202 135 218 0 Y
 port 2 nsew signal output
 rlabel metal1 0 440 240 484 0 VDD
 port 3 nsew power bidirectional
 rlabel metal1 0 -22 240 22 0 VSS
 port 4 nsew ground bidirectional
+rlabel nwell 0 461 1 462 0 VDD
+port 3 nsew
 << properties >>
 string FIXED_BBOX 0 0 240 462
 string LEFclass CORE

@@ -1,11 +1,10 @@
 magic
 tech ihp-sg13g2
-timestamp 1797383913
+timestamp 1797384171
 << checkpaint >>
 rect -1000 1462 1432 1484
 rect -1022 -820 1454 1462
 rect -1000 -1022 1432 -820
-rect -958 -1044 1390 -1022
 << nwell >>
 rect -22 180 454 462
 << hvnmos >>
@@ -107,7 +106,7 @@ rect 291 417 307 422
 rect 125 218 141 227
 rect 374 236 390 241
 rect 291 218 307 227
-rect 125 202 307 218
+rect 118 202 314 218
 rect 42 129 58 134
 rect 125 129 141 202
 rect 201 176 231 184
@@ -123,18 +122,17 @@ rect 374 129 390 134
 rect 208 22 224 37
 rect 374 22 390 37
 rect 0 -22 432 22
-rect 42 -44 58 -22
-rect 208 -44 224 -22
-rect 374 -44 390 -22
 << labels >>
 rlabel metal1 201 152 231 184 0 A
 port 1 nsew signal input
-rlabel metal1 125 202 307 218 0 Y
+rlabel metal1 118 202 314 218 0 Y
 port 2 nsew signal output
 rlabel metal1 0 440 432 484 0 VDD
 port 3 nsew power bidirectional
 rlabel metal1 0 -22 432 22 0 VSS
 port 4 nsew ground bidirectional
+rlabel nwell 0 461 1 462 0 VDD
+port 3 nsew
 << properties >>
 string FIXED_BBOX 0 0 432 462
 string LEFclass CORE

@@ -1,11 +1,10 @@
 magic
 tech ihp-sg13g2
-timestamp 1797383913
+timestamp 1797384171
 << checkpaint >>
 rect -1000 1462 1768 1484
 rect -1022 -820 1790 1462
 rect -1000 -1022 1768 -820
-rect -956 -1044 1724 -1022
 << nwell >>
 rect -22 180 790 462
 << hvnmos >>
@@ -185,7 +184,7 @@ rect 625 417 641 422
 rect 459 218 475 227
 rect 708 236 724 241
 rect 625 218 641 227
-rect 127 202 641 218
+rect 120 202 648 218
 rect 44 129 60 134
 rect 127 129 143 202
 rect 201 176 231 184
@@ -218,20 +217,17 @@ rect 708 129 724 134
 rect 542 22 558 37
 rect 708 22 724 37
 rect 0 -22 768 22
-rect 44 -44 60 -22
-rect 210 -44 226 -22
-rect 376 -44 392 -22
-rect 542 -44 558 -22
-rect 708 -44 724 -22
 << labels >>
 rlabel metal1 345 152 423 184 0 A
 port 1 nsew signal input
-rlabel metal1 127 202 641 218 0 Y
+rlabel metal1 120 202 648 218 0 Y
 port 2 nsew signal output
 rlabel metal1 0 440 768 484 0 VDD
 port 3 nsew power bidirectional
 rlabel metal1 0 -22 768 22 0 VSS
 port 4 nsew ground bidirectional
+rlabel nwell 0 461 1 462 0 VDD
+port 3 nsew
 << properties >>
 string FIXED_BBOX 0 0 768 462
 string LEFclass CORE

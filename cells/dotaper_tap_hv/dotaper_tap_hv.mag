@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797383914
+timestamp 1797384171
 << checkpaint >>
 rect -1000 1462 1096 1484
 rect -1022 -820 1118 1462
@@ -8,29 +8,29 @@ rect -1000 -1022 1096 -820
 << nwell >>
 rect -22 180 118 462
 << hvpsubdiff >>
-rect 20 65 76 72
-rect 20 35 27 65
-rect 69 35 76 65
-rect 20 28 76 35
+rect 25 65 71 72
+rect 25 35 32 65
+rect 64 35 71 65
+rect 25 28 71 35
 << hvnsubdiff >>
-rect 20 427 76 434
-rect 20 397 27 427
-rect 69 397 76 427
-rect 20 390 76 397
+rect 25 243 71 250
+rect 25 217 32 243
+rect 64 217 71 243
+rect 25 210 71 217
 << hvpsubdiffcont >>
-rect 27 35 69 65
+rect 32 35 64 65
 << hvnsubdiffcont >>
-rect 27 397 69 427
+rect 32 217 64 243
 << metal1 >>
 rect 0 440 96 484
-rect 20 427 76 440
-rect 20 397 27 427
-rect 69 397 76 427
-rect 20 392 76 397
-rect 20 65 76 70
-rect 20 35 27 65
-rect 69 35 76 65
-rect 20 22 76 35
+rect 25 243 71 440
+rect 25 217 32 243
+rect 64 217 71 243
+rect 25 212 71 217
+rect 25 65 71 70
+rect 25 35 32 65
+rect 64 35 71 65
+rect 25 22 71 35
 rect 0 -22 96 22
 << labels >>
 rlabel metal1 0 440 96 484 0 VDD

@@ -1,12 +1,11 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797383914
+timestamp 1797384171
 << checkpaint >>
 rect -2000 2924 2288 2968
 rect -2044 -1640 2332 2924
 rect -2000 -2044 2288 -1640
-rect -1955 -2088 2077 -2044
 << nwell >>
 rect -44 360 332 924
 << hvnmos >>
@@ -65,7 +64,6 @@ rect 243 90 270 258
 rect 210 80 270 90
 rect 45 44 77 74
 rect 0 -44 288 44
-rect 45 -88 77 -44
 << labels >>
 rlabel metal1 210 80 270 268 0 LO
 port 1 nsew signal output
@@ -73,6 +71,8 @@ rlabel metal1 0 880 288 968 0 VDD
 port 3 nsew power bidirectional
 rlabel metal1 0 -44 288 44 0 VSS
 port 4 nsew ground bidirectional
+rlabel nwell 0 922 2 924 0 VDD
+port 3 nsew
 << properties >>
 string FIXED_BBOX 0 0 288 924
 string LEFclass CORE

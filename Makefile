@@ -1,0 +1,103 @@
+# Dotaper: per-cell sign-off pipeline. Every view is built under build/ from the
+# committed .mag (layout) and .cdl (schematic) of each cell in cells/<name>/.
+SHELL   := /bin/bash
+RC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(RC)
+PY      := $(PYTHON_EXE)
+B       := build/cells
+CELLS   := $(notdir $(wildcard cells/*))
+LOGIC   := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.tt)))
+TAP     := $(filter %_tap_hv,$(CELLS))
+FILL    := $(filter %fill_hv_%,$(CELLS))
+DECAP   := $(filter %decap_hv_%,$(CELLS))
+SIMCORN := typ slow
+TPL     := tech/template.tcl
+
+# what each cell must pass
+STAMPS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.ok $(B)/$(c)/lvs.ok $(B)/$(c)/cell.lef) \
+           $(foreach c,$(LOGIC),$(foreach k,$(SIMCORN),$(B)/$(c)/sim_$(k).ok)) \
+           $(foreach c,$(FILL) $(DECAP),$(foreach k,$(SIMCORN),$(B)/$(c)/dc_$(k).ok)) \
+           $(foreach c,$(TAP),$(B)/$(c)/tapcheck.ok)
+
+.PHONY: all cells checks layouts clean lef array xor test venv
+.DELETE_ON_ERROR:
+.SECONDARY:
+.SECONDEXPANSION:
+
+all: checks lib/dotaper_hv.lef docs/cells.md
+checks: $(STAMPS) build/array/drc.ok build/xor/xor.ok
+cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
+
+# regenerate the .mag sources from the generator (not part of the normal build)
+layouts:
+	$(MAGIC) layout/gen.tcl > build/gen.log 2>&1 || (tail build/gen.log; exit 1)
+
+# 1. GDS (magic), then DigiBnd and a row-high ThickGateOx (flow/gds_post.py)
+$(B)/%/raw.gds: cells/%/$$*.mag flow/gds.tcl
+	@mkdir -p $(@D)
+	@CELL=$* MAGDIR=cells/$* OUT=$@ $(MAGIC) flow/gds.tcl > $(@D)/gds.log 2>&1 || (echo "GDS $*: FAIL (see $(@D)/gds.log)"; exit 1)
+$(B)/%/cell.gds: $(B)/%/raw.gds flow/gds_post.py flow/template.py $(TPL)
+	@$(PY) flow/gds_post.py $< $@
+
+# 2. kit DRC, each cell framed by tap cells (LU.a/LU.b need the row's ties)
+TAPGDS := $(B)/$(TAP)/cell.gds
+$(B)/$(TAP)/drc.ok: $(TAPGDS) flow/drc.py
+	@rm -rf $(@D)/drc; $(PY) flow/drc.py $(TAP) $< $(@D)/drc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+$(B)/%/drc.ok: $(B)/%/cell.gds $(TAPGDS) flow/drc.py
+	@rm -rf $(@D)/drc; $(PY) flow/drc.py $* $< $(@D)/drc --ctx $(TAPGDS) > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+
+# 3. extraction: LVS netlist and C-parasitic netlist
+$(B)/%/lvs.spice: cells/%/$$*.mag flow/extract.tcl
+	@mkdir -p $(@D)/ext
+	@CELL=$* MAGDIR=$(CURDIR)/cells/$* OUTDIR=$(@D)/ext $(MAGIC) flow/extract.tcl > $(@D)/extract.log 2>&1 || (echo "EXTRACT $*: FAIL"; exit 1)
+	@cp $(@D)/ext/$*_lvs.spice $@; cp $(@D)/ext/$*_pex.spice $(@D)/pex.spice
+$(B)/%/pex.spice: $(B)/%/lvs.spice ;
+
+# 4. LVS (netgen, kit setup) against the hand-written schematic
+$(B)/%/lvs.ok: $(B)/%/lvs.spice cells/%/$$*.cdl flow/lvs.tcl
+	@tclsh flow/lvs.tcl $* $< cells/$*/$*.cdl $(@D)/lvs.rpt > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+
+# 5. post-extraction simulation: logic against the truth table; DC checks otherwise
+$(B)/%/sim_typ.ok $(B)/%/sim_slow.ok: CORNER = $(patsubst sim_%.ok,%,$(@F))
+$(B)/%/sim_typ.ok: $(B)/%/pex.spice cells/%/$$*.tt flow/simcheck.tcl flow/spice.tcl $(TPL)
+	@tclsh flow/simcheck.tcl $* $< cells/$*/$*.tt typ $(@D)/sim > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+$(B)/%/sim_slow.ok: $(B)/%/pex.spice cells/%/$$*.tt flow/simcheck.tcl flow/spice.tcl $(TPL)
+	@tclsh flow/simcheck.tcl $* $< cells/$*/$*.tt slow $(@D)/sim > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+DCKIND = $(if $(findstring decap,$*),decap,fill)
+$(B)/%/dc_typ.ok: $(B)/%/pex.spice flow/dccheck.tcl flow/spice.tcl $(TPL)
+	@tclsh flow/dccheck.tcl $(DCKIND) $* $< typ $(@D)/dc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+$(B)/%/dc_slow.ok: $(B)/%/pex.spice flow/dccheck.tcl flow/spice.tcl $(TPL)
+	@tclsh flow/dccheck.tcl $(DCKIND) $* $< slow $(@D)/dc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+# tap: extract with a distinct substrate name; only VDD and VSS may remain
+$(B)/%/tapcheck.ok: cells/%/$$*.mag flow/extract.tcl flow/dccheck.tcl
+	@mkdir -p $(@D)/tapext
+	@CELL=$* MAGDIR=$(CURDIR)/cells/$* OUTDIR=$(@D)/tapext SUBNAME=SUBFLOAT $(MAGIC) flow/extract.tcl > $(@D)/tapext/log 2>&1
+	@tclsh flow/dccheck.tcl tap $* $(@D)/tapext/$*_pex.spice typ $(@D)/tapext > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+
+# 6. LEF (magic, pins only)
+$(B)/%/cell.lef: cells/%/$$*.mag flow/lef.tcl
+	@mkdir -p $(@D)
+	@CELL=$* MAGDIR=cells/$* OUT=$@ $(MAGIC) flow/lef.tcl > $(@D)/lef.log 2>&1 || (echo "LEF $*: FAIL"; exit 1)
+
+# merged library LEF with our SITE (committed)
+lib/dotaper_hv.lef: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) flow/mergelef.tcl $(TPL)
+	@mkdir -p lib; tclsh flow/mergelef.tcl $@ $(filter %.lef,$^)
+
+# abutment array: every cell beside every other, flipped/unflipped rows, taps at the interval
+build/array/array.gds: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds) flow/array.py $(TPL)
+	@mkdir -p $(@D); $(PY) flow/array.py $@ $(filter %.gds,$^)
+build/array/drc.ok: build/array/array.gds flow/drc.py
+	@rm -rf $(@D)/drc; $(PY) flow/drc.py dotaper_array $< $(@D)/drc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+
+# no cell equals a kit cell (KLayout XOR on Activ, GatPoly, Metal1)
+build/xor/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds) flow/kitxor.py
+	@mkdir -p $(@D); $(PY) flow/kitxor.py $(filter %.gds,$^) > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+
+docs/cells.md: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) $(foreach c,$(LOGIC),$(B)/$(c)/pex.spice) flow/report.tcl flow/fo4.tcl
+	@tclsh flow/report.tcl $@ $(CELLS)
+
+test:
+	@bash tests/run.sh
+
+clean:
+	rm -rf build

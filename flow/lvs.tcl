@@ -1,0 +1,25 @@
+# LVS of one cell with netgen and the kit's setup; netgen exits 0 on a mismatch,
+# so the result is read from its report. usage: tclsh lvs.tcl CELL LAYOUT.spice SCHEM.cdl REPORT
+lassign $argv cell lay sch rpt
+set setup $env(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
+catch {exec netgen -batch lvs "$lay $cell" "$sch $cell" $setup $rpt >& $rpt.log}
+set f [open $rpt]; set txt [read $f]; close $f
+set bad {}
+if {[regexp {has no elements and/or nodes} $txt]} {
+    # device-less cell (fill, tap): netgen only compares pins; also demand no device in the layout
+    set lf [open $lay]; set ltxt [read $lf]; close $lf
+    if {[regexp -line {^[XMxm]\S*\s} $ltxt]} { lappend bad "layout has devices, schematic has none" }
+    if {![regexp {Cell pin lists are equivalent} $txt]} { lappend bad "pin mismatch" }
+    if {[llength $bad]} { puts "LVS $cell: FAIL [join $bad {; }] (see $rpt)"; exit 1 }
+    puts "LVS $cell: match (no devices; pins equivalent)"
+    exit 0
+}
+if {![regexp {Circuits match uniquely\.} $txt]} { lappend bad "netlists do not match" }
+if {[regexp {property errors} $txt]} { lappend bad "property (W/L/m) errors" }
+if {[regexp {Netlists do not match} $txt]} { lappend bad "topology mismatch" }
+if {[regexp {pins? (?:do not|don't) match|Cells have no pins in common} $txt]} { lappend bad "pin mismatch" }
+if {[llength $bad]} {
+    puts "LVS $cell: FAIL [join [lsort -unique $bad] {; }] (see $rpt)"
+    exit 1
+}
+puts "LVS $cell: match"

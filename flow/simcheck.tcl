@@ -1,0 +1,64 @@
+# Post-extraction logic check: drive every row of the cell's truth table (the same
+# file the Verilog test uses) into the C-extracted netlist and compare the outputs.
+# usage: tclsh simcheck.tcl CELL PEX.spice TRUTH.tt CORNER OUTDIR
+source [file dirname [info script]]/spice.tcl
+lassign $argv cell pex tt corner out
+file mkdir $out
+lassign [spice::corner $corner] lib vdd temp
+set f [open $tt]; set lines [split [string trim [read $f]] \n]; close $f
+lassign [split [lindex $lines 0] :] ins outs
+set ins [string trim $ins]; set outs [string trim $outs]
+if {$outs eq ""} { set outs $ins; set ins {} }
+set rows {}
+foreach l [lrange $lines 1 end] {
+    lassign [split $l :] a b
+    if {[llength $ins] == 0} { set b $a; set a {} }
+    lappend rows [list [string trim $a] [string trim $b]]
+}
+set per 4e-9; set tr 100e-12
+set d "* simcheck $cell $corner\n[spice::header $corner]"
+append d ".include [file normalize $pex]\nVDD VDD 0 $vdd\nVSS VSS 0 0\n"
+set i 0
+foreach p $ins {
+    set prev [expr {[lindex $rows 0 0 $i]*$vdd}]
+    set pwl "0 $prev"
+    set r 0
+    foreach row $rows {
+        set v [expr {[lindex $row 0 $i]*$vdd}]
+        if {$r > 0} { append pwl " [expr {$r*$per}] $prev [expr {$r*$per+$tr}] $v" }
+        set prev $v
+        incr r
+    }
+    append d "V$p $p 0 PWL($pwl)\n"
+    incr i
+}
+append d "XDUT [spice::pins $pex $cell] $cell\n"
+foreach o $outs { append d "C$o $o 0 10f\n" }
+append d ".tran 5p [expr {[llength $rows]*$per}]\n"
+set r 0
+foreach row $rows {
+    foreach o $outs { append d ".meas tran o_[string tolower $o]_$r find v($o) at=[expr {($r+1)*$per-0.2e-9}]\n" }
+    incr r
+}
+append d ".end\n"
+set fd [open $out/simcheck_$corner.sp w]; puts $fd $d; close $fd
+set res [spice::run $out simcheck_$corner.sp]
+set bad {}; set r 0
+set rep [open $out/simcheck_$corner.txt w]
+foreach row $rows {
+    set j 0
+    foreach o $outs {
+        set exp [lindex $row 1 $j]
+        set k o_[string tolower $o]_$r
+        if {![dict exists $res $k]} { lappend bad "row $r $o: no result"; incr j; continue }
+        set v [dict get $res $k]
+        set got [expr {$v > 0.9*$vdd ? 1 : ($v < 0.1*$vdd ? 0 : "X")}]
+        puts $rep "[lindex $row 0] -> $o=[format %.3f $v] V ($got, expect $exp)"
+        if {$got ne $exp} { lappend bad "inputs [lindex $row 0]: $o=[format %.2f $v] V expected $exp" }
+        incr j
+    }
+    incr r
+}
+close $rep
+if {[llength $bad]} { puts "SIM $cell $corner: FAIL [join $bad {; }]"; exit 1 }
+puts "SIM $cell $corner: [llength $rows] vector(s) match"

@@ -1,0 +1,780 @@
+VERSION 5.7 ;
+NOWIREEXTENSIONATPIN ON ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+
+SITE CoreSiteHV3v3
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.480 BY 4.620 ;
+END CoreSiteHV3v3
+
+MACRO dotaper_decap_hv_16
+  CLASS CORE ;
+  FOREIGN dotaper_decap_hv_16 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.680 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 7.680 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 7.680 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 1.540 4.300 1.990 4.480 ;
+        RECT 2.370 4.300 2.820 4.480 ;
+        RECT 3.200 4.300 3.650 4.480 ;
+        RECT 4.030 4.300 4.480 4.480 ;
+        RECT 4.860 4.300 5.310 4.480 ;
+        RECT 5.690 4.300 6.140 4.480 ;
+        RECT 6.520 4.300 6.970 4.480 ;
+        RECT 0.370 2.100 0.670 2.300 ;
+        RECT 1.540 2.100 1.990 2.200 ;
+        RECT 2.370 2.100 2.820 2.200 ;
+        RECT 3.200 2.100 3.650 2.200 ;
+        RECT 4.030 2.100 4.480 2.200 ;
+        RECT 4.860 2.100 5.310 2.200 ;
+        RECT 5.690 2.100 6.140 2.200 ;
+        RECT 6.520 2.100 6.970 2.200 ;
+        RECT 0.370 1.900 6.970 2.100 ;
+        RECT 0.710 1.500 7.310 1.700 ;
+        RECT 0.710 1.400 1.160 1.500 ;
+        RECT 1.540 1.400 1.990 1.500 ;
+        RECT 2.370 1.400 2.820 1.500 ;
+        RECT 3.200 1.400 3.650 1.500 ;
+        RECT 4.030 1.400 4.480 1.500 ;
+        RECT 4.860 1.400 5.310 1.500 ;
+        RECT 5.690 1.400 6.140 1.500 ;
+        RECT 7.010 1.300 7.310 1.500 ;
+        RECT 0.710 0.120 1.160 0.300 ;
+        RECT 1.540 0.120 1.990 0.300 ;
+        RECT 2.370 0.120 2.820 0.300 ;
+        RECT 3.200 0.120 3.650 0.300 ;
+        RECT 4.030 0.120 4.480 0.300 ;
+        RECT 4.860 0.120 5.310 0.300 ;
+        RECT 5.690 0.120 6.140 0.300 ;
+      LAYER Metal1 ;
+        RECT 1.270 2.360 1.430 4.400 ;
+        RECT 2.100 2.360 2.260 4.400 ;
+        RECT 2.930 2.360 3.090 4.400 ;
+        RECT 3.760 2.360 3.920 4.400 ;
+        RECT 4.590 2.360 4.750 4.400 ;
+        RECT 5.420 2.360 5.580 4.400 ;
+        RECT 6.250 2.360 6.410 4.400 ;
+        RECT 0.440 0.220 0.600 2.280 ;
+        RECT 1.270 0.220 1.430 1.340 ;
+        RECT 2.100 0.220 2.260 1.340 ;
+        RECT 2.930 0.220 3.090 1.340 ;
+        RECT 3.760 0.220 3.920 1.340 ;
+        RECT 4.590 0.220 4.750 1.340 ;
+        RECT 5.420 0.220 5.580 1.340 ;
+        RECT 6.250 0.220 6.410 1.340 ;
+        RECT 7.080 1.320 7.240 4.400 ;
+  END
+END dotaper_decap_hv_16
+
+MACRO dotaper_decap_hv_9
+  CLASS CORE ;
+  FOREIGN dotaper_decap_hv_9 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.320 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 4.320 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 1.520 4.300 1.970 4.480 ;
+        RECT 2.350 4.300 2.800 4.480 ;
+        RECT 3.180 4.300 3.630 4.480 ;
+        RECT 0.350 2.100 0.650 2.300 ;
+        RECT 1.520 2.100 1.970 2.200 ;
+        RECT 2.350 2.100 2.800 2.200 ;
+        RECT 3.180 2.100 3.630 2.200 ;
+        RECT 0.350 1.900 3.630 2.100 ;
+        RECT 0.690 1.500 3.970 1.700 ;
+        RECT 0.690 1.400 1.140 1.500 ;
+        RECT 1.520 1.400 1.970 1.500 ;
+        RECT 2.350 1.400 2.800 1.500 ;
+        RECT 3.670 1.300 3.970 1.500 ;
+        RECT 0.690 0.120 1.140 0.300 ;
+        RECT 1.520 0.120 1.970 0.300 ;
+        RECT 2.350 0.120 2.800 0.300 ;
+      LAYER Metal1 ;
+        RECT 1.250 2.360 1.410 4.400 ;
+        RECT 2.080 2.360 2.240 4.400 ;
+        RECT 2.910 2.360 3.070 4.400 ;
+        RECT 0.420 0.220 0.580 2.280 ;
+        RECT 1.250 0.220 1.410 1.340 ;
+        RECT 2.080 0.220 2.240 1.340 ;
+        RECT 2.910 0.220 3.070 1.340 ;
+        RECT 3.740 1.320 3.900 4.400 ;
+  END
+END dotaper_decap_hv_9
+
+MACRO dotaper_fill_hv_1
+  CLASS CORE SPACER ;
+  FOREIGN dotaper_fill_hv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.480 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 0.480 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.480 0.220 ;
+    END
+  END VSS
+END dotaper_fill_hv_1
+
+MACRO dotaper_fill_hv_2
+  CLASS CORE SPACER ;
+  FOREIGN dotaper_fill_hv_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.960 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 0.960 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.960 0.220 ;
+    END
+  END VSS
+END dotaper_fill_hv_2
+
+MACRO dotaper_fill_hv_4
+  CLASS CORE SPACER ;
+  FOREIGN dotaper_fill_hv_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 1.920 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.920 0.220 ;
+    END
+  END VSS
+END dotaper_fill_hv_4
+
+MACRO dotaper_inv_hv_1
+  CLASS CORE ;
+  FOREIGN dotaper_inv_hv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.440 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.440000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.570 1.520 0.870 1.840 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.088000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.050 0.400 1.350 4.220 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 1.440 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.495 4.300 0.945 4.480 ;
+        RECT 0.495 1.400 0.945 2.200 ;
+        RECT 0.495 0.120 0.945 0.300 ;
+      LAYER Metal1 ;
+        RECT 0.225 2.360 0.385 4.400 ;
+        RECT 0.225 0.220 0.385 1.340 ;
+  END
+END dotaper_inv_hv_1
+
+MACRO dotaper_inv_hv_16
+  CLASS CORE ;
+  FOREIGN dotaper_inv_hv_16 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 13.920 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 23.039999 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.810 1.520 7.110 1.840 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 9.728000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.000 2.020 12.920 2.180 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 13.920 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 13.920 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.510 4.300 0.960 4.480 ;
+        RECT 1.340 4.300 1.790 4.480 ;
+        RECT 2.170 4.300 2.620 4.480 ;
+        RECT 3.000 4.300 3.450 4.480 ;
+        RECT 3.830 4.300 4.280 4.480 ;
+        RECT 4.660 4.300 5.110 4.480 ;
+        RECT 5.490 4.300 5.940 4.480 ;
+        RECT 6.320 4.300 6.770 4.480 ;
+        RECT 7.150 4.300 7.600 4.480 ;
+        RECT 7.980 4.300 8.430 4.480 ;
+        RECT 8.810 4.300 9.260 4.480 ;
+        RECT 9.640 4.300 10.090 4.480 ;
+        RECT 10.470 4.300 10.920 4.480 ;
+        RECT 11.300 4.300 11.750 4.480 ;
+        RECT 12.130 4.300 12.580 4.480 ;
+        RECT 12.960 4.300 13.410 4.480 ;
+        RECT 0.510 1.830 0.960 2.200 ;
+        RECT 1.340 1.830 1.790 2.200 ;
+        RECT 2.170 1.830 2.620 2.200 ;
+        RECT 3.000 1.830 3.450 2.200 ;
+        RECT 3.830 1.830 4.280 2.200 ;
+        RECT 4.660 1.830 5.110 2.200 ;
+        RECT 5.490 1.830 5.940 2.200 ;
+        RECT 6.320 1.830 6.770 2.200 ;
+        RECT 7.150 1.830 7.600 2.200 ;
+        RECT 7.980 1.830 8.430 2.200 ;
+        RECT 8.810 1.830 9.260 2.200 ;
+        RECT 9.640 1.830 10.090 2.200 ;
+        RECT 10.470 1.830 10.920 2.200 ;
+        RECT 11.300 1.830 11.750 2.200 ;
+        RECT 12.130 1.830 12.580 2.200 ;
+        RECT 12.960 1.830 13.410 2.200 ;
+        RECT 0.510 1.530 13.410 1.830 ;
+        RECT 0.510 1.400 0.960 1.530 ;
+        RECT 1.340 1.400 1.790 1.530 ;
+        RECT 2.170 1.400 2.620 1.530 ;
+        RECT 3.000 1.400 3.450 1.530 ;
+        RECT 3.830 1.400 4.280 1.530 ;
+        RECT 4.660 1.400 5.110 1.530 ;
+        RECT 5.490 1.400 5.940 1.530 ;
+        RECT 6.320 1.400 6.770 1.530 ;
+        RECT 7.150 1.400 7.600 1.530 ;
+        RECT 7.980 1.400 8.430 1.530 ;
+        RECT 8.810 1.400 9.260 1.530 ;
+        RECT 9.640 1.400 10.090 1.530 ;
+        RECT 10.470 1.400 10.920 1.530 ;
+        RECT 11.300 1.400 11.750 1.530 ;
+        RECT 12.130 1.400 12.580 1.530 ;
+        RECT 12.960 1.400 13.410 1.530 ;
+        RECT 0.510 0.120 0.960 0.300 ;
+        RECT 1.340 0.120 1.790 0.300 ;
+        RECT 2.170 0.120 2.620 0.300 ;
+        RECT 3.000 0.120 3.450 0.300 ;
+        RECT 3.830 0.120 4.280 0.300 ;
+        RECT 4.660 0.120 5.110 0.300 ;
+        RECT 5.490 0.120 5.940 0.300 ;
+        RECT 6.320 0.120 6.770 0.300 ;
+        RECT 7.150 0.120 7.600 0.300 ;
+        RECT 7.980 0.120 8.430 0.300 ;
+        RECT 8.810 0.120 9.260 0.300 ;
+        RECT 9.640 0.120 10.090 0.300 ;
+        RECT 10.470 0.120 10.920 0.300 ;
+        RECT 11.300 0.120 11.750 0.300 ;
+        RECT 12.130 0.120 12.580 0.300 ;
+        RECT 12.960 0.120 13.410 0.300 ;
+      LAYER Metal1 ;
+        RECT 0.240 2.360 0.400 4.400 ;
+        RECT 1.070 2.180 1.230 4.220 ;
+        RECT 1.900 2.360 2.060 4.400 ;
+        RECT 2.730 2.180 2.890 4.220 ;
+        RECT 3.560 2.360 3.720 4.400 ;
+        RECT 4.390 2.180 4.550 4.220 ;
+        RECT 5.220 2.360 5.380 4.400 ;
+        RECT 6.050 2.180 6.210 4.220 ;
+        RECT 6.880 2.360 7.040 4.400 ;
+        RECT 7.710 2.180 7.870 4.220 ;
+        RECT 8.540 2.360 8.700 4.400 ;
+        RECT 9.370 2.180 9.530 4.220 ;
+        RECT 10.200 2.360 10.360 4.400 ;
+        RECT 11.030 2.180 11.190 4.220 ;
+        RECT 11.860 2.360 12.020 4.400 ;
+        RECT 12.690 2.180 12.850 4.220 ;
+        RECT 13.520 2.360 13.680 4.400 ;
+        RECT 0.570 1.520 0.870 1.840 ;
+        RECT 0.240 0.220 0.400 1.340 ;
+        RECT 1.070 0.400 1.230 2.020 ;
+        RECT 1.530 1.520 2.310 1.840 ;
+        RECT 1.900 0.220 2.060 1.340 ;
+        RECT 2.730 0.400 2.890 2.020 ;
+        RECT 3.450 1.520 3.750 1.840 ;
+        RECT 3.560 0.220 3.720 1.340 ;
+        RECT 4.390 0.400 4.550 2.020 ;
+        RECT 4.890 1.520 5.670 1.840 ;
+        RECT 5.220 0.220 5.380 1.340 ;
+        RECT 6.050 0.400 6.210 2.020 ;
+        RECT 6.880 0.220 7.040 1.340 ;
+        RECT 7.710 0.400 7.870 2.020 ;
+        RECT 8.250 1.520 9.030 1.840 ;
+        RECT 8.540 0.220 8.700 1.340 ;
+        RECT 9.370 0.400 9.530 2.020 ;
+        RECT 10.170 1.520 10.470 1.840 ;
+        RECT 10.200 0.220 10.360 1.340 ;
+        RECT 11.030 0.400 11.190 2.020 ;
+        RECT 11.610 1.520 12.390 1.840 ;
+        RECT 11.860 0.220 12.020 1.340 ;
+        RECT 12.690 0.400 12.850 2.020 ;
+        RECT 13.050 1.520 13.350 1.840 ;
+        RECT 13.520 0.220 13.680 1.340 ;
+  END
+END dotaper_inv_hv_16
+
+MACRO dotaper_inv_hv_2
+  CLASS CORE ;
+  FOREIGN dotaper_inv_hv_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.400 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 2.880000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.530 1.520 1.830 1.840 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.216000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.050 2.020 1.350 2.180 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 2.400 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 2.400 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.560 4.300 1.010 4.480 ;
+        RECT 1.390 4.300 1.840 4.480 ;
+        RECT 0.560 1.830 1.010 2.200 ;
+        RECT 1.390 1.830 1.840 2.200 ;
+        RECT 0.560 1.530 1.840 1.830 ;
+        RECT 0.560 1.400 1.010 1.530 ;
+        RECT 1.390 1.400 1.840 1.530 ;
+        RECT 0.560 0.120 1.010 0.300 ;
+        RECT 1.390 0.120 1.840 0.300 ;
+      LAYER Metal1 ;
+        RECT 0.290 2.360 0.450 4.400 ;
+        RECT 1.120 2.180 1.280 4.220 ;
+        RECT 1.950 2.360 2.110 4.400 ;
+        RECT 0.570 1.520 0.870 1.840 ;
+        RECT 0.290 0.220 0.450 1.340 ;
+        RECT 1.120 0.400 1.280 2.020 ;
+        RECT 1.950 0.220 2.110 1.340 ;
+  END
+END dotaper_inv_hv_2
+
+MACRO dotaper_inv_hv_4
+  CLASS CORE ;
+  FOREIGN dotaper_inv_hv_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.320 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 5.760000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.010 1.520 2.310 1.840 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 2.432000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.180 2.020 3.140 2.180 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 4.320 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.320 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.690 4.300 1.140 4.480 ;
+        RECT 1.520 4.300 1.970 4.480 ;
+        RECT 2.350 4.300 2.800 4.480 ;
+        RECT 3.180 4.300 3.630 4.480 ;
+        RECT 0.690 1.830 1.140 2.200 ;
+        RECT 1.520 1.830 1.970 2.200 ;
+        RECT 2.350 1.830 2.800 2.200 ;
+        RECT 3.180 1.830 3.630 2.200 ;
+        RECT 0.690 1.530 3.630 1.830 ;
+        RECT 0.690 1.400 1.140 1.530 ;
+        RECT 1.520 1.400 1.970 1.530 ;
+        RECT 2.350 1.400 2.800 1.530 ;
+        RECT 3.180 1.400 3.630 1.530 ;
+        RECT 0.690 0.120 1.140 0.300 ;
+        RECT 1.520 0.120 1.970 0.300 ;
+        RECT 2.350 0.120 2.800 0.300 ;
+        RECT 3.180 0.120 3.630 0.300 ;
+      LAYER Metal1 ;
+        RECT 0.420 2.360 0.580 4.400 ;
+        RECT 1.250 2.180 1.410 4.220 ;
+        RECT 2.080 2.360 2.240 4.400 ;
+        RECT 2.910 2.180 3.070 4.220 ;
+        RECT 3.740 2.360 3.900 4.400 ;
+        RECT 0.420 0.220 0.580 1.340 ;
+        RECT 1.250 0.400 1.410 2.020 ;
+        RECT 2.080 0.220 2.240 1.340 ;
+        RECT 2.910 0.400 3.070 2.020 ;
+        RECT 3.740 0.220 3.900 1.340 ;
+  END
+END dotaper_inv_hv_4
+
+MACRO dotaper_inv_hv_8
+  CLASS CORE ;
+  FOREIGN dotaper_inv_hv_8 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.680 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 11.520000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.450 1.520 4.230 1.840 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 4.864000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.200 2.020 6.480 2.180 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 7.680 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 7.680 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.710 4.300 1.160 4.480 ;
+        RECT 1.540 4.300 1.990 4.480 ;
+        RECT 2.370 4.300 2.820 4.480 ;
+        RECT 3.200 4.300 3.650 4.480 ;
+        RECT 4.030 4.300 4.480 4.480 ;
+        RECT 4.860 4.300 5.310 4.480 ;
+        RECT 5.690 4.300 6.140 4.480 ;
+        RECT 6.520 4.300 6.970 4.480 ;
+        RECT 0.710 1.830 1.160 2.200 ;
+        RECT 1.540 1.830 1.990 2.200 ;
+        RECT 2.370 1.830 2.820 2.200 ;
+        RECT 3.200 1.830 3.650 2.200 ;
+        RECT 4.030 1.830 4.480 2.200 ;
+        RECT 4.860 1.830 5.310 2.200 ;
+        RECT 5.690 1.830 6.140 2.200 ;
+        RECT 6.520 1.830 6.970 2.200 ;
+        RECT 0.710 1.530 6.970 1.830 ;
+        RECT 0.710 1.400 1.160 1.530 ;
+        RECT 1.540 1.400 1.990 1.530 ;
+        RECT 2.370 1.400 2.820 1.530 ;
+        RECT 3.200 1.400 3.650 1.530 ;
+        RECT 4.030 1.400 4.480 1.530 ;
+        RECT 4.860 1.400 5.310 1.530 ;
+        RECT 5.690 1.400 6.140 1.530 ;
+        RECT 6.520 1.400 6.970 1.530 ;
+        RECT 0.710 0.120 1.160 0.300 ;
+        RECT 1.540 0.120 1.990 0.300 ;
+        RECT 2.370 0.120 2.820 0.300 ;
+        RECT 3.200 0.120 3.650 0.300 ;
+        RECT 4.030 0.120 4.480 0.300 ;
+        RECT 4.860 0.120 5.310 0.300 ;
+        RECT 5.690 0.120 6.140 0.300 ;
+        RECT 6.520 0.120 6.970 0.300 ;
+      LAYER Metal1 ;
+        RECT 0.440 2.360 0.600 4.400 ;
+        RECT 1.270 2.180 1.430 4.220 ;
+        RECT 2.100 2.360 2.260 4.400 ;
+        RECT 2.930 2.180 3.090 4.220 ;
+        RECT 3.760 2.360 3.920 4.400 ;
+        RECT 4.590 2.180 4.750 4.220 ;
+        RECT 5.420 2.360 5.580 4.400 ;
+        RECT 6.250 2.180 6.410 4.220 ;
+        RECT 7.080 2.360 7.240 4.400 ;
+        RECT 0.440 0.220 0.600 1.340 ;
+        RECT 1.270 0.400 1.430 2.020 ;
+        RECT 2.010 1.520 2.310 1.840 ;
+        RECT 2.100 0.220 2.260 1.340 ;
+        RECT 2.930 0.400 3.090 2.020 ;
+        RECT 3.760 0.220 3.920 1.340 ;
+        RECT 4.590 0.400 4.750 2.020 ;
+        RECT 5.370 1.520 5.670 1.840 ;
+        RECT 5.420 0.220 5.580 1.340 ;
+        RECT 6.250 0.400 6.410 2.020 ;
+        RECT 7.080 0.220 7.240 1.340 ;
+  END
+END dotaper_inv_hv_8
+
+MACRO dotaper_tap_hv
+  CLASS CORE WELLTAP ;
+  FOREIGN dotaper_tap_hv ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.960 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 0.960 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 0.960 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.250 2.120 0.710 4.400 ;
+        RECT 0.250 0.220 0.710 0.700 ;
+  END
+END dotaper_tap_hv
+
+MACRO dotaper_tiehi_hv
+  CLASS CORE ;
+  FOREIGN dotaper_tiehi_hv ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.440 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.714000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.050 2.020 1.350 4.220 ;
+    END
+  END HI
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 1.440 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.495 4.300 0.945 4.480 ;
+        RECT 0.495 1.400 0.945 2.200 ;
+        RECT 0.495 0.120 0.945 0.300 ;
+      LAYER Metal1 ;
+        RECT 0.225 2.360 0.385 4.400 ;
+        RECT 0.570 1.520 1.350 1.840 ;
+        RECT 0.225 0.220 0.385 1.340 ;
+        RECT 1.050 0.400 1.350 1.520 ;
+  END
+END dotaper_tiehi_hv
+
+MACRO dotaper_tielo_hv
+  CLASS CORE ;
+  FOREIGN dotaper_tielo_hv ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.440 BY 4.620 ;
+  SYMMETRY X Y ;
+  SITE CoreSiteHV3v3 ;
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.374000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.050 0.400 1.350 1.340 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.400 1.440 4.840 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 1.440 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.495 4.300 0.945 4.480 ;
+        RECT 0.495 1.400 0.945 2.200 ;
+        RECT 0.495 0.120 0.945 0.300 ;
+      LAYER Metal1 ;
+        RECT 0.225 2.360 0.385 4.400 ;
+        RECT 1.050 1.840 1.350 4.220 ;
+        RECT 0.570 1.520 1.350 1.840 ;
+        RECT 0.225 0.220 0.385 1.340 ;
+  END
+END dotaper_tielo_hv
+
+END LIBRARY
