@@ -19,12 +19,12 @@ STAMPS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.ok $(B)/$(c)/lvs.ok $(B)/$(c)/cell
            $(foreach c,$(FILL) $(DECAP),$(foreach k,$(SIMCORN),$(B)/$(c)/dc_$(k).ok)) \
            $(foreach c,$(TAP),$(B)/$(c)/tapcheck.ok)
 
-.PHONY: all cells checks layouts clean lef array xor test venv
+.PHONY: all cells checks layouts clean test lib-update print-stamps
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: checks lib/dotaper_hv.lef docs/cells.md
+all: checks build/lib/dotaper_hv.lef docs/cells.md
 checks: $(STAMPS) build/array/drc.ok build/xor/xor.ok
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 
@@ -79,9 +79,13 @@ $(B)/%/cell.lef: cells/%/$$*.mag flow/lef.tcl
 	@mkdir -p $(@D)
 	@CELL=$* MAGDIR=cells/$* OUT=$@ $(MAGIC) flow/lef.tcl > $(@D)/lef.log 2>&1 || (echo "LEF $*: FAIL"; exit 1)
 
-# merged library LEF with our SITE (committed)
-lib/dotaper_hv.lef: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) flow/mergelef.tcl $(TPL)
-	@mkdir -p lib; tclsh flow/mergelef.tcl $@ $(filter %.lef,$^)
+# merged library LEF with our SITE; lib/ holds the committed copy (make lib-update)
+build/lib/dotaper_hv.lef: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) flow/mergelef.tcl $(TPL)
+	@mkdir -p $(@D); tclsh flow/mergelef.tcl $@ $(filter %.lef,$^)
+lib-update: build/lib/dotaper_hv.lef
+	mkdir -p lib; cp $< lib/dotaper_hv.lef
+print-stamps:
+	@echo $(STAMPS) build/array/drc.ok build/xor/xor.ok
 
 # abutment array: every cell beside every other, flipped/unflipped rows, taps at the interval
 build/array/array.gds: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds) flow/array.py $(TPL)

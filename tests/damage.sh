@@ -1,0 +1,74 @@
+#!/usr/bin/env bash
+# Damage tests: each makes a broken copy of a real cell in build/damage (never the
+# sources) with a Magic script, runs the check meant to catch it, and prints
+# PASS when that check fails naming the cell, FAIL otherwise.
+set -u
+cd "$(dirname "$0")/.."
+RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC="magic -dnull -noconsole -rcfile $RC"
+D=build/damage; rm -rf $D; mkdir -p $D
+cell=dotaper_inv_hv_1
+tap=build/cells/dotaper_tap_hv/cell.gds
+
+# damage NAME TCL: copy the cell under a new name, apply TCL edits, save
+damage() {
+    local name=$1 edits=$2 dir=$D/$1
+    mkdir -p $dir
+    cat > $dir/edit.tcl <<TCL
+addpath $PWD/cells/$cell
+load $cell -silent
+cellname rename $cell $name
+$edits
+save $PWD/$dir/$name.mag
+quit -noprompt
+TCL
+    $MAGIC $dir/edit.tcl > $dir/edit.log 2>&1
+}
+expect_fail() {  # what name cmd...
+    local what=$1 name=$2; shift 2
+    out=$("$@" 2>&1); rc=$?
+    # caught = the check itself reports FAIL for this cell (a crash does not count)
+    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(tail -n1 <<<"$out")"
+    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi
+}
+
+# pin A rectangle of the real cell, from its LEF (x0 y0 x1 y1, um)
+read ax0 ay0 ax1 ay1 < <(awk '/PIN A$/{p=1} p&&/^ *RECT /{print $2,$3,$4,$5; exit}' build/cells/$cell/cell.lef)
+apad="box ${ax0}um ${ay0}um ${ax1}um ${ay1}um"
+
+# 1. spacing cut below the rule: the A pad grown 0.08 um toward the output strip (M1.b 0.18 -> 0.10)
+n=${cell}_m1space
+damage $n "$apad; box grow e 0.08um; paint metal1"
+CELL=$n MAGDIR=$D/$n OUT=$D/$n/raw.gds $MAGIC flow/gds.tcl > $D/$n/gds.log 2>&1
+$PYTHON_EXE flow/gds_post.py $D/$n/raw.gds $D/$n/cell.gds
+expect_fail "M1 spacing ($n)" $n $PYTHON_EXE flow/drc.py $n $D/$n/cell.gds $D/$n/drc --ctx $tap
+
+# 2. the only contact of a node removed: the poly contact under pin A
+n=${cell}_nopc
+damage $n "$apad; erase pc"
+CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
+sed "s/\b$cell\b/$n/" cells/$cell/$cell.cdl > $D/$n/$n.cdl
+expect_fail "removed poly contact, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
+expect_fail "removed poly contact, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$cell/$cell.tt typ $D/$n/sim
+
+# 3. a device width changed in the schematic: LVS must report a property error
+n=${cell}_wprop
+mkdir -p $D/$n
+sed -e "s/\b$cell\b/$n/" -e 's/w=1.1u/w=1.0u/' cells/$cell/$cell.cdl > $D/$n/$n.cdl
+sed "s/\b$cell\b/$n/" build/cells/$cell/lvs.spice > $D/$n/lay.spice
+expect_fail "schematic W 1.1->1.0 um, LVS property ($n)" $n tclsh flow/lvs.tcl $n $D/$n/lay.spice $D/$n/$n.cdl $D/$n/lvs.rpt
+
+# 4. the tap without its NWell tie contact: the tap check must find an untied well
+n=dotaper_tap_hv_nontie
+mkdir -p $D/$n
+cat > $D/$n/edit.tcl <<TCL
+addpath $PWD/cells/dotaper_tap_hv
+load dotaper_tap_hv -silent
+cellname rename dotaper_tap_hv $n
+select top cell; erase hvnsc
+save $PWD/$D/$n/$n.mag
+quit -noprompt
+TCL
+$MAGIC $D/$n/edit.tcl > $D/$n/edit.log 2>&1
+CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n SUBNAME=SUBFLOAT $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
+expect_fail "tap without NWell contact ($n)" $n tclsh flow/dccheck.tcl tap $n $D/$n/${n}_pex.spice typ $D/$n/dc

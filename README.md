@@ -1,0 +1,52 @@
+# Dotaper
+
+A 3.3 V thick-oxide (sg13_hv_nmos / sg13_hv_pmos) standard-cell row library and
+buffer-chain study for IHP SG13G2. Every cell is a Magic layout drawn on one row
+template (`tech/template.tcl`, explained in `docs/template.md`: 0.48 um site,
+11 tracks = 4.62 um, Metal1 rails, DigiBnd), with a hand-written schematic, and is
+signed off with the kit's own decks.
+
+## Two commands
+
+    make          # main job: build every cell and its views (GDS, LEF, netlists, reports)
+    make test     # run every check; ends with "N passed, N failed"
+
+Both need only the EDA tools of the machine (magic, netgen, klayout via
+`$PYTHON_EXE`, ngspice, tclsh) and `PDK_ROOT` pointing at the kit. Nothing is installed.
+
+## What a cell goes through (Makefile, `flow/`)
+
+1. GDS from the committed `.mag` (`flow/gds.tcl`), DigiBnd, ThickGateOx and pSD
+   normalised to the row template (`flow/gds_post.py`).
+2. The kit's KLayout DRC (`run_drc.py --no_density`, extra rules on), the cell framed
+   by tap cells; the result is read from the report database (`flow/drc.py`).
+3. Magic extraction: LVS netlist and C-parasitic netlist (`flow/extract.tcl`).
+4. netgen LVS against the hand-written `cells/<cell>/<cell>.cdl` with the kit setup;
+   the report is parsed, property errors fail (`flow/lvs.tcl`).
+5. Post-extraction ngspice at typ (mos_tt, 3.3 V, 25 C) and slow (mos_ss, 3.0 V,
+   125 C): logic cells against their truth table `cells/<cell>/<cell>.tt`
+   (`flow/simcheck.tcl`); fill, decap and tap get DC checks (`flow/dccheck.tcl`).
+6. LEF from Magic (`lef write -pinonly`), merged with our SITE into
+   `lib/dotaper_hv.lef` (committed; the test compares it with the regenerated one).
+
+Library-level checks: an abutment array of every cell beside every other cell in
+flipped and unflipped rows with taps at the 36 um interval (kit DRC), and a KLayout
+XOR showing that no cell equals a kit cell. `tests/damage.sh` breaks copies of real
+cells (Metal1 spacing cut, poly contact removed, schematic width changed, tap tie
+removed) and passes only if the matching check fails naming the cell.
+
+## Cells
+
+See `docs/cells.md` (generated) for sizes and the post-extraction FO4 delay of
+`dotaper_inv_hv_1`. Currently: inv_hv x1/x2/x4/x8/x16, tiehi_hv, tielo_hv, tap_hv,
+fill_hv 1/2/4 sites, decap_hv 9 and 16 sites.
+
+## Timing (measured)
+
+- `make clean; taskset -c 0,1 make test` (full CI, 2 cores): 3 min 52 s.
+- `make test` with nothing changed: 9 s.
+
+## Layout sources
+
+`cells/<cell>/<cell>.mag` are produced by the generator `layout/gen.tcl`
+(`make layouts`) from the template and committed; the flow starts from the `.mag`.
