@@ -19,12 +19,12 @@ STAMPS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.ok $(B)/$(c)/lvs.ok $(B)/$(c)/cell
            $(foreach c,$(FILL) $(DECAP),$(foreach k,$(SIMCORN),$(B)/$(c)/dc_$(k).ok)) \
            $(foreach c,$(TAP),$(B)/$(c)/tapcheck.ok)
 
-.PHONY: all cells checks layouts clean test lib-update print-stamps
+.PHONY: all cells checks layouts clean test lib-update print-stamps picker-update verify
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: checks build/lib/dotaper_hv.lef docs/cells.md
+all: checks build/lib/dotaper_hv.lef docs/cells.md docs/picker.md
 checks: $(STAMPS) build/array/drc.ok build/xor/xor.ok
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 
@@ -99,6 +99,20 @@ build/xor/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds) flow/kitxor.py
 
 docs/cells.md: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) $(foreach c,$(LOGIC),$(B)/$(c)/pex.spice) flow/report.tcl flow/fo4.tcl
 	@tclsh flow/report.tcl $@ $(CELLS)
+
+# chain picker: fit constants from the extracted inverter (committed copies in picker/)
+PEX1 := $(B)/dotaper_inv_hv_1/pex.spice
+build/picker/fit_%.tcl: $(PEX1) picker/fit.tcl flow/spice.tcl $(TPL)
+	@mkdir -p $(@D); tclsh picker/fit.tcl $* $(PEX1) build/fit $@
+picker-update: build/picker/fit_typ.tcl build/picker/fit_slow.tcl
+	cp $^ picker/
+CASES := $(notdir $(wildcard tests/cases/*))
+VERIFY := $(foreach c,$(CASES),$(foreach k,$(SIMCORN),build/verify/$(c)_$(k)/result.txt))
+build/verify/%/result.txt: $(PEX1) picker/pick.tcl picker/verify.tcl picker/fit_typ.tcl picker/fit_slow.tcl dotaper
+	@c=$*; ./dotaper verify tests/cases/$${c%_*} --corner $${c##*_} > $(@D).log 2>&1; cat $(@D).log
+verify: $(VERIFY)
+docs/picker.md: $(VERIFY) picker/report.tcl
+	@tclsh picker/report.tcl $@
 
 test:
 	@bash tests/run.sh

@@ -20,6 +20,21 @@ done
 if cmp -s lib/dotaper_hv.lef build/lib/dotaper_hv.lef; then ok "lib/dotaper_hv.lef equals regenerated"
 else bad "lib/dotaper_hv.lef differs from build/lib/dotaper_hv.lef (run make lib-update if intended)"; fi
 
+# chain picker: fits regenerate to the committed values, every case within its band
+make -k -j"$J" build/picker/fit_typ.tcl build/picker/fit_slow.tcl >> build/make.log 2>&1
+for k in typ slow; do
+    if cmp -s picker/fit_$k.tcl build/picker/fit_$k.tcl; then ok "picker/fit_$k.tcl equals regenerated"
+    else bad "picker/fit_$k.tcl differs from build/picker/fit_$k.tcl (make picker-update if intended)"; fi
+done
+rm -rf build/verify
+for c in tests/cases/*; do for k in typ slow; do
+    line=$(./dotaper verify "$c" --corner $k 2>&1 | tail -n 1)
+    case "$line" in PASS*) ok "picker verify: ${line#PASS }";; *) bad "picker verify $(basename $c) $k: ${line#FAIL }";; esac
+done; done
+while read -r line; do
+    case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
+done < <(bash tests/picker_cli.sh 2>&1)
+
 # damaged copies must be caught by the check meant for them
 while read -r line; do
     case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac

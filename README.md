@@ -14,6 +14,19 @@ signed off with the kit's own decks.
 Both need only the EDA tools of the machine (magic, netgen, klayout via
 `$PYTHON_EXE`, ngspice, tclsh) and `PDK_ROOT` pointing at the kit. Nothing is installed.
 
+## Chain picker
+
+    ./dotaper pick --cin 16f --cl 5p [--tmax 1.5n | --amax 300u] [--corner typ|slow] [--json]
+    ./dotaper verify tests/cases/r300_tmax [--corner slow]
+
+`pick` applies the Elrabaa-Elmasry procedure (../shared/refs/000_ace8f31f0d59a62c.txt,
+eqs. 1, 4, 10, 11) with tau = alpha*Cin, g and the unit input capacitance fitted by
+`picker/fit.tcl` on the extracted dotaper_inv_hv_1 (committed as `picker/fit_<corner>.tcl`;
+the test checks they regenerate identically). `--amax` is an eq. (1) area; the suffix
+`u` means um2. `verify` simulates the realised chain on extracted cells at the chosen
+corner and fails outside the 5 % band. Fit, reading of eq. (11), the paper's example
+and the proof table: `docs/picker.md`. Bad input exits 2 with one line on stderr.
+
 ## What a cell goes through (Makefile, `flow/`)
 
 1. GDS from the committed `.mag` (`flow/gds.tcl`), DigiBnd, ThickGateOx and pSD
@@ -44,7 +57,8 @@ fill_hv 1/2/4 sites, decap_hv 9 and 16 sites.
 ## Timing (measured)
 
 - `make clean; taskset -c 0,1 make test` (full CI, 2 cores): 3 min 52 s.
-- `make test` with nothing changed: 9 s.
+- `make test` with nothing changed: 17 s (the picker verification reruns every case).
+- `./dotaper verify` of one case, one corner: under 2 s (6-stage chain, the longest).
 
 ## Layout sources
 
