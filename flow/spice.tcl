@@ -18,6 +18,9 @@ proc spice::pins {file cell} {
 # run deck in dir (with the kit's .spiceinit), return dict of meas name -> value
 proc spice::run {dir deck} {
     file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $dir/.spiceinit
+    # one thread per ngspice: it ignores OMP_NUM_THREADS, and two 2-thread runs on a
+    # 2-core machine spin-wait ~100x slower (measured: 3 min instead of 1 s)
+    set fd [open $dir/.spiceinit a]; puts $fd "set num_threads=1"; close $fd
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]; cd $dir

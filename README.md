@@ -56,7 +56,7 @@ fill_hv 1/2/4 sites, decap_hv 9 and 16 sites.
 
 ## Timing (measured)
 
-- `make clean; taskset -c 0,1 make test` (full CI, 2 cores): 3 min 52 s.
+- `make clean; taskset -c 0,1 make test` (full CI, 2 cores): 2 min 05 s.
 - `make test` with nothing changed: 17 s (the picker verification reruns every case).
 - `./dotaper verify` of one case, one corner: under 2 s (6-stage chain, the longest).
 
@@ -64,3 +64,9 @@ fill_hv 1/2/4 sites, decap_hv 9 and 16 sites.
 
 `cells/<cell>/<cell>.mag` are produced by the generator `layout/gen.tcl`
 (`make layouts`) from the template and committed; the flow starts from the `.mag`.
+
+## Traps we met
+
+- ngspice ignores `OMP_NUM_THREADS`; `flow/spice.tcl` appends `set num_threads=1` to the
+  kit's `.spiceinit` copy. Without it two runs on a 2-core machine took 3 min instead of 1 s.
+- The kit's LVS runner and netgen exit 0 on a mismatch: every check reads its report.
