@@ -64,8 +64,8 @@ proc lv {} {
     set y(nd0) $::tpl::ndiff_y0; set y(nd1) $::tpl::ndiff_y1
     set y(pd0) $::tpl::pdiff_y0; set y(pd1) $::tpl::pdiff_y1
     set y(po0) [expr {$y(nd0)-$::tpl::poly_ext}]; set y(po1) [expr {$y(pd1)+$::tpl::poly_ext}]
-    set y(pad0) [expr {$::tpl::pc_y-$::tpl::pad_h/2}]; set y(pad1) [expr {$::tpl::pc_y+$::tpl::pad_h/2}]
-    set y(bus0) [expr {$::tpl::ybus_y-$::tpl::m1_w/2}]; set y(bus1) [expr {$::tpl::ybus_y+$::tpl::m1_w/2}]
+    set y(pad0) [expr {$::tpl::pad_yc-$::tpl::pad_h/2}]; set y(pad1) [expr {$::tpl::pad_yc+$::tpl::pad_h/2}]
+    set y(bus0) [expr {$::tpl::ybus_y-$::tpl::ybus_h/2}]; set y(bus1) [expr {$::tpl::ybus_y+$::tpl::ybus_h/2}]
     # drain metal keeps M1.b from the rails; source metal keeps M1.b from pad / bus
     set y(ndm0) [expr {$rw+$::tpl::m1_s}]                 ;# n drain metal bottom
     set y(nsm1) [expr {$y(pad0)-$::tpl::m1_s}]             ;# n source metal top
@@ -111,7 +111,7 @@ proc draw_inv {name n kind} {
         set d [lindex $drains 0]
         set ys0 [expr {$xa + $sw - 0.15}]
         set ys1 [expr {$ys0 + 0.30}]
-        polycont $xa $::tpl::pc_y
+        polycont $xa $::tpl::pad_yc
         set pa [list [expr {$xa-$::tpl::pad_w/2}] $y(pad0) [expr {$xa+$::tpl::pad_w/2}] $y(pad1)]
         R metal1 {*}$pa
         switch $kind {
@@ -136,8 +136,8 @@ proc draw_inv {name n kind} {
         }
     } else {
         # poly bar joins all gates under the pad row
-        set b0 [expr {$::tpl::pc_y - $::tpl::cnt/2 - $::tpl::cnt_act}]
-        set b1 [expr {$::tpl::pc_y + $::tpl::cnt/2 + $::tpl::cnt_act}]
+        set b0 [expr {$::tpl::pad_yc - $::tpl::cnt/2 - $::tpl::cnt_act}]
+        set b1 [expr {$::tpl::pad_yc + $::tpl::cnt/2 + $::tpl::cnt_act}]
         R poly [gate $x0 0] $b0 [expr {[gate $x0 [expr {$n-1}]]+$::tpl::L}] $b1
         foreach d $drains { m1col $d $y(ndm0) $y(pdm1) }
         # output bus on track ybus_y, widened by 0.07 past the outer strips (via landing)
@@ -163,7 +163,7 @@ proc draw_inv {name n kind} {
         if {[llength $cur]} { lappend groups $cur }
         set mid [lindex $groups [expr {[llength $groups]/2}]]
         foreach gr $groups {
-            foreach t $gr { polycont $t $::tpl::pc_y }
+            foreach t $gr { polycont $t $::tpl::pad_yc }
             set r [list [expr {[lindex $gr 0]-0.15}] $y(pad0) [expr {[lindex $gr end]+0.15}] $y(pad1)]
             R metal1 {*}$r
             if {$gr eq $mid} { pin A {*}$r 1 input signal }

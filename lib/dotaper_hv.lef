@@ -66,21 +66,21 @@ MACRO dotaper_decap_hv_16
         RECT 4.860 0.120 5.310 0.300 ;
         RECT 5.690 0.120 6.140 0.300 ;
       LAYER Metal1 ;
-        RECT 1.270 2.360 1.430 4.400 ;
-        RECT 2.100 2.360 2.260 4.400 ;
-        RECT 2.930 2.360 3.090 4.400 ;
-        RECT 3.760 2.360 3.920 4.400 ;
-        RECT 4.590 2.360 4.750 4.400 ;
-        RECT 5.420 2.360 5.580 4.400 ;
-        RECT 6.250 2.360 6.410 4.400 ;
+        RECT 1.270 2.390 1.430 4.400 ;
+        RECT 2.100 2.390 2.260 4.400 ;
+        RECT 2.930 2.390 3.090 4.400 ;
+        RECT 3.760 2.390 3.920 4.400 ;
+        RECT 4.590 2.390 4.750 4.400 ;
+        RECT 5.420 2.390 5.580 4.400 ;
+        RECT 6.250 2.390 6.410 4.400 ;
         RECT 0.440 0.220 0.600 2.280 ;
-        RECT 1.270 0.220 1.430 1.340 ;
-        RECT 2.100 0.220 2.260 1.340 ;
-        RECT 2.930 0.220 3.090 1.340 ;
-        RECT 3.760 0.220 3.920 1.340 ;
-        RECT 4.590 0.220 4.750 1.340 ;
-        RECT 5.420 0.220 5.580 1.340 ;
-        RECT 6.250 0.220 6.410 1.340 ;
+        RECT 1.270 0.220 1.430 1.330 ;
+        RECT 2.100 0.220 2.260 1.330 ;
+        RECT 2.930 0.220 3.090 1.330 ;
+        RECT 3.760 0.220 3.920 1.330 ;
+        RECT 4.590 0.220 4.750 1.330 ;
+        RECT 5.420 0.220 5.580 1.330 ;
+        RECT 6.250 0.220 6.410 1.330 ;
         RECT 7.080 1.320 7.240 4.400 ;
   END
 END dotaper_decap_hv_16
@@ -127,13 +127,13 @@ MACRO dotaper_decap_hv_9
         RECT 1.520 0.120 1.970 0.300 ;
         RECT 2.350 0.120 2.800 0.300 ;
       LAYER Metal1 ;
-        RECT 1.250 2.360 1.410 4.400 ;
-        RECT 2.080 2.360 2.240 4.400 ;
-        RECT 2.910 2.360 3.070 4.400 ;
+        RECT 1.250 2.390 1.410 4.400 ;
+        RECT 2.080 2.390 2.240 4.400 ;
+        RECT 2.910 2.390 3.070 4.400 ;
         RECT 0.420 0.220 0.580 2.280 ;
-        RECT 1.250 0.220 1.410 1.340 ;
-        RECT 2.080 0.220 2.240 1.340 ;
-        RECT 2.910 0.220 3.070 1.340 ;
+        RECT 1.250 0.220 1.410 1.330 ;
+        RECT 2.080 0.220 2.240 1.330 ;
+        RECT 2.910 0.220 3.070 1.330 ;
         RECT 3.740 1.320 3.900 4.400 ;
   END
 END dotaper_decap_hv_9
@@ -226,7 +226,7 @@ MACRO dotaper_inv_hv_1
     ANTENNAGATEAREA 1.440000 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.570 1.520 0.870 1.840 ;
+        RECT 0.570 1.510 0.870 1.810 ;
     END
   END A
   PIN Y
@@ -260,8 +260,8 @@ MACRO dotaper_inv_hv_1
         RECT 0.495 1.400 0.945 2.200 ;
         RECT 0.495 0.120 0.945 0.300 ;
       LAYER Metal1 ;
-        RECT 0.225 2.360 0.385 4.400 ;
-        RECT 0.225 0.220 0.385 1.340 ;
+        RECT 0.225 2.390 0.385 4.400 ;
+        RECT 0.225 0.220 0.385 1.330 ;
   END
 END dotaper_inv_hv_1
 
@@ -278,7 +278,7 @@ MACRO dotaper_inv_hv_16
     ANTENNAGATEAREA 23.039999 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.810 1.520 7.110 1.840 ;
+        RECT 6.810 1.510 7.110 1.810 ;
     END
   END A
   PIN Y
@@ -287,7 +287,7 @@ MACRO dotaper_inv_hv_16
     ANTENNADIFFAREA 9.728000 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.000 2.020 12.920 2.180 ;
+        RECT 1.000 1.990 12.920 2.210 ;
     END
   END Y
   PIN VDD
@@ -324,39 +324,39 @@ MACRO dotaper_inv_hv_16
         RECT 11.300 4.300 11.750 4.480 ;
         RECT 12.130 4.300 12.580 4.480 ;
         RECT 12.960 4.300 13.410 4.480 ;
-        RECT 0.510 1.830 0.960 2.200 ;
-        RECT 1.340 1.830 1.790 2.200 ;
-        RECT 2.170 1.830 2.620 2.200 ;
-        RECT 3.000 1.830 3.450 2.200 ;
-        RECT 3.830 1.830 4.280 2.200 ;
-        RECT 4.660 1.830 5.110 2.200 ;
-        RECT 5.490 1.830 5.940 2.200 ;
-        RECT 6.320 1.830 6.770 2.200 ;
-        RECT 7.150 1.830 7.600 2.200 ;
-        RECT 7.980 1.830 8.430 2.200 ;
-        RECT 8.810 1.830 9.260 2.200 ;
-        RECT 9.640 1.830 10.090 2.200 ;
-        RECT 10.470 1.830 10.920 2.200 ;
-        RECT 11.300 1.830 11.750 2.200 ;
-        RECT 12.130 1.830 12.580 2.200 ;
-        RECT 12.960 1.830 13.410 2.200 ;
-        RECT 0.510 1.530 13.410 1.830 ;
-        RECT 0.510 1.400 0.960 1.530 ;
-        RECT 1.340 1.400 1.790 1.530 ;
-        RECT 2.170 1.400 2.620 1.530 ;
-        RECT 3.000 1.400 3.450 1.530 ;
-        RECT 3.830 1.400 4.280 1.530 ;
-        RECT 4.660 1.400 5.110 1.530 ;
-        RECT 5.490 1.400 5.940 1.530 ;
-        RECT 6.320 1.400 6.770 1.530 ;
-        RECT 7.150 1.400 7.600 1.530 ;
-        RECT 7.980 1.400 8.430 1.530 ;
-        RECT 8.810 1.400 9.260 1.530 ;
-        RECT 9.640 1.400 10.090 1.530 ;
-        RECT 10.470 1.400 10.920 1.530 ;
-        RECT 11.300 1.400 11.750 1.530 ;
-        RECT 12.130 1.400 12.580 1.530 ;
-        RECT 12.960 1.400 13.410 1.530 ;
+        RECT 0.510 1.810 0.960 2.200 ;
+        RECT 1.340 1.810 1.790 2.200 ;
+        RECT 2.170 1.810 2.620 2.200 ;
+        RECT 3.000 1.810 3.450 2.200 ;
+        RECT 3.830 1.810 4.280 2.200 ;
+        RECT 4.660 1.810 5.110 2.200 ;
+        RECT 5.490 1.810 5.940 2.200 ;
+        RECT 6.320 1.810 6.770 2.200 ;
+        RECT 7.150 1.810 7.600 2.200 ;
+        RECT 7.980 1.810 8.430 2.200 ;
+        RECT 8.810 1.810 9.260 2.200 ;
+        RECT 9.640 1.810 10.090 2.200 ;
+        RECT 10.470 1.810 10.920 2.200 ;
+        RECT 11.300 1.810 11.750 2.200 ;
+        RECT 12.130 1.810 12.580 2.200 ;
+        RECT 12.960 1.810 13.410 2.200 ;
+        RECT 0.510 1.510 13.410 1.810 ;
+        RECT 0.510 1.400 0.960 1.510 ;
+        RECT 1.340 1.400 1.790 1.510 ;
+        RECT 2.170 1.400 2.620 1.510 ;
+        RECT 3.000 1.400 3.450 1.510 ;
+        RECT 3.830 1.400 4.280 1.510 ;
+        RECT 4.660 1.400 5.110 1.510 ;
+        RECT 5.490 1.400 5.940 1.510 ;
+        RECT 6.320 1.400 6.770 1.510 ;
+        RECT 7.150 1.400 7.600 1.510 ;
+        RECT 7.980 1.400 8.430 1.510 ;
+        RECT 8.810 1.400 9.260 1.510 ;
+        RECT 9.640 1.400 10.090 1.510 ;
+        RECT 10.470 1.400 10.920 1.510 ;
+        RECT 11.300 1.400 11.750 1.510 ;
+        RECT 12.130 1.400 12.580 1.510 ;
+        RECT 12.960 1.400 13.410 1.510 ;
         RECT 0.510 0.120 0.960 0.300 ;
         RECT 1.340 0.120 1.790 0.300 ;
         RECT 2.170 0.120 2.620 0.300 ;
@@ -374,48 +374,48 @@ MACRO dotaper_inv_hv_16
         RECT 12.130 0.120 12.580 0.300 ;
         RECT 12.960 0.120 13.410 0.300 ;
       LAYER Metal1 ;
-        RECT 0.240 2.360 0.400 4.400 ;
-        RECT 1.070 2.180 1.230 4.220 ;
-        RECT 1.900 2.360 2.060 4.400 ;
-        RECT 2.730 2.180 2.890 4.220 ;
-        RECT 3.560 2.360 3.720 4.400 ;
-        RECT 4.390 2.180 4.550 4.220 ;
-        RECT 5.220 2.360 5.380 4.400 ;
-        RECT 6.050 2.180 6.210 4.220 ;
-        RECT 6.880 2.360 7.040 4.400 ;
-        RECT 7.710 2.180 7.870 4.220 ;
-        RECT 8.540 2.360 8.700 4.400 ;
-        RECT 9.370 2.180 9.530 4.220 ;
-        RECT 10.200 2.360 10.360 4.400 ;
-        RECT 11.030 2.180 11.190 4.220 ;
-        RECT 11.860 2.360 12.020 4.400 ;
-        RECT 12.690 2.180 12.850 4.220 ;
-        RECT 13.520 2.360 13.680 4.400 ;
-        RECT 0.570 1.520 0.870 1.840 ;
-        RECT 0.240 0.220 0.400 1.340 ;
-        RECT 1.070 0.400 1.230 2.020 ;
-        RECT 1.530 1.520 2.310 1.840 ;
-        RECT 1.900 0.220 2.060 1.340 ;
-        RECT 2.730 0.400 2.890 2.020 ;
-        RECT 3.450 1.520 3.750 1.840 ;
-        RECT 3.560 0.220 3.720 1.340 ;
-        RECT 4.390 0.400 4.550 2.020 ;
-        RECT 4.890 1.520 5.670 1.840 ;
-        RECT 5.220 0.220 5.380 1.340 ;
-        RECT 6.050 0.400 6.210 2.020 ;
-        RECT 6.880 0.220 7.040 1.340 ;
-        RECT 7.710 0.400 7.870 2.020 ;
-        RECT 8.250 1.520 9.030 1.840 ;
-        RECT 8.540 0.220 8.700 1.340 ;
-        RECT 9.370 0.400 9.530 2.020 ;
-        RECT 10.170 1.520 10.470 1.840 ;
-        RECT 10.200 0.220 10.360 1.340 ;
-        RECT 11.030 0.400 11.190 2.020 ;
-        RECT 11.610 1.520 12.390 1.840 ;
-        RECT 11.860 0.220 12.020 1.340 ;
-        RECT 12.690 0.400 12.850 2.020 ;
-        RECT 13.050 1.520 13.350 1.840 ;
-        RECT 13.520 0.220 13.680 1.340 ;
+        RECT 0.240 2.390 0.400 4.400 ;
+        RECT 1.070 2.210 1.230 4.220 ;
+        RECT 1.900 2.390 2.060 4.400 ;
+        RECT 2.730 2.210 2.890 4.220 ;
+        RECT 3.560 2.390 3.720 4.400 ;
+        RECT 4.390 2.210 4.550 4.220 ;
+        RECT 5.220 2.390 5.380 4.400 ;
+        RECT 6.050 2.210 6.210 4.220 ;
+        RECT 6.880 2.390 7.040 4.400 ;
+        RECT 7.710 2.210 7.870 4.220 ;
+        RECT 8.540 2.390 8.700 4.400 ;
+        RECT 9.370 2.210 9.530 4.220 ;
+        RECT 10.200 2.390 10.360 4.400 ;
+        RECT 11.030 2.210 11.190 4.220 ;
+        RECT 11.860 2.390 12.020 4.400 ;
+        RECT 12.690 2.210 12.850 4.220 ;
+        RECT 13.520 2.390 13.680 4.400 ;
+        RECT 0.570 1.510 0.870 1.810 ;
+        RECT 0.240 0.220 0.400 1.330 ;
+        RECT 1.070 0.400 1.230 1.990 ;
+        RECT 1.530 1.510 2.310 1.810 ;
+        RECT 1.900 0.220 2.060 1.330 ;
+        RECT 2.730 0.400 2.890 1.990 ;
+        RECT 3.450 1.510 3.750 1.810 ;
+        RECT 3.560 0.220 3.720 1.330 ;
+        RECT 4.390 0.400 4.550 1.990 ;
+        RECT 4.890 1.510 5.670 1.810 ;
+        RECT 5.220 0.220 5.380 1.330 ;
+        RECT 6.050 0.400 6.210 1.990 ;
+        RECT 6.880 0.220 7.040 1.330 ;
+        RECT 7.710 0.400 7.870 1.990 ;
+        RECT 8.250 1.510 9.030 1.810 ;
+        RECT 8.540 0.220 8.700 1.330 ;
+        RECT 9.370 0.400 9.530 1.990 ;
+        RECT 10.170 1.510 10.470 1.810 ;
+        RECT 10.200 0.220 10.360 1.330 ;
+        RECT 11.030 0.400 11.190 1.990 ;
+        RECT 11.610 1.510 12.390 1.810 ;
+        RECT 11.860 0.220 12.020 1.330 ;
+        RECT 12.690 0.400 12.850 1.990 ;
+        RECT 13.050 1.510 13.350 1.810 ;
+        RECT 13.520 0.220 13.680 1.330 ;
   END
 END dotaper_inv_hv_16
 
@@ -432,7 +432,7 @@ MACRO dotaper_inv_hv_2
     ANTENNAGATEAREA 2.880000 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.530 1.520 1.830 1.840 ;
+        RECT 1.530 1.510 1.830 1.810 ;
     END
   END A
   PIN Y
@@ -441,7 +441,7 @@ MACRO dotaper_inv_hv_2
     ANTENNADIFFAREA 1.216000 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.050 2.020 1.350 2.180 ;
+        RECT 1.050 1.990 1.350 2.210 ;
     END
   END Y
   PIN VDD
@@ -464,21 +464,21 @@ MACRO dotaper_inv_hv_2
       LAYER GatPoly ;
         RECT 0.560 4.300 1.010 4.480 ;
         RECT 1.390 4.300 1.840 4.480 ;
-        RECT 0.560 1.830 1.010 2.200 ;
-        RECT 1.390 1.830 1.840 2.200 ;
-        RECT 0.560 1.530 1.840 1.830 ;
-        RECT 0.560 1.400 1.010 1.530 ;
-        RECT 1.390 1.400 1.840 1.530 ;
+        RECT 0.560 1.810 1.010 2.200 ;
+        RECT 1.390 1.810 1.840 2.200 ;
+        RECT 0.560 1.510 1.840 1.810 ;
+        RECT 0.560 1.400 1.010 1.510 ;
+        RECT 1.390 1.400 1.840 1.510 ;
         RECT 0.560 0.120 1.010 0.300 ;
         RECT 1.390 0.120 1.840 0.300 ;
       LAYER Metal1 ;
-        RECT 0.290 2.360 0.450 4.400 ;
-        RECT 1.120 2.180 1.280 4.220 ;
-        RECT 1.950 2.360 2.110 4.400 ;
-        RECT 0.570 1.520 0.870 1.840 ;
-        RECT 0.290 0.220 0.450 1.340 ;
-        RECT 1.120 0.400 1.280 2.020 ;
-        RECT 1.950 0.220 2.110 1.340 ;
+        RECT 0.290 2.390 0.450 4.400 ;
+        RECT 1.120 2.210 1.280 4.220 ;
+        RECT 1.950 2.390 2.110 4.400 ;
+        RECT 0.570 1.510 0.870 1.810 ;
+        RECT 0.290 0.220 0.450 1.330 ;
+        RECT 1.120 0.400 1.280 1.990 ;
+        RECT 1.950 0.220 2.110 1.330 ;
   END
 END dotaper_inv_hv_2
 
@@ -495,7 +495,7 @@ MACRO dotaper_inv_hv_4
     ANTENNAGATEAREA 5.760000 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.010 1.520 2.310 1.840 ;
+        RECT 2.010 1.510 2.310 1.810 ;
     END
   END A
   PIN Y
@@ -504,7 +504,7 @@ MACRO dotaper_inv_hv_4
     ANTENNADIFFAREA 2.432000 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.180 2.020 3.140 2.180 ;
+        RECT 1.180 1.990 3.140 2.210 ;
     END
   END Y
   PIN VDD
@@ -529,30 +529,30 @@ MACRO dotaper_inv_hv_4
         RECT 1.520 4.300 1.970 4.480 ;
         RECT 2.350 4.300 2.800 4.480 ;
         RECT 3.180 4.300 3.630 4.480 ;
-        RECT 0.690 1.830 1.140 2.200 ;
-        RECT 1.520 1.830 1.970 2.200 ;
-        RECT 2.350 1.830 2.800 2.200 ;
-        RECT 3.180 1.830 3.630 2.200 ;
-        RECT 0.690 1.530 3.630 1.830 ;
-        RECT 0.690 1.400 1.140 1.530 ;
-        RECT 1.520 1.400 1.970 1.530 ;
-        RECT 2.350 1.400 2.800 1.530 ;
-        RECT 3.180 1.400 3.630 1.530 ;
+        RECT 0.690 1.810 1.140 2.200 ;
+        RECT 1.520 1.810 1.970 2.200 ;
+        RECT 2.350 1.810 2.800 2.200 ;
+        RECT 3.180 1.810 3.630 2.200 ;
+        RECT 0.690 1.510 3.630 1.810 ;
+        RECT 0.690 1.400 1.140 1.510 ;
+        RECT 1.520 1.400 1.970 1.510 ;
+        RECT 2.350 1.400 2.800 1.510 ;
+        RECT 3.180 1.400 3.630 1.510 ;
         RECT 0.690 0.120 1.140 0.300 ;
         RECT 1.520 0.120 1.970 0.300 ;
         RECT 2.350 0.120 2.800 0.300 ;
         RECT 3.180 0.120 3.630 0.300 ;
       LAYER Metal1 ;
-        RECT 0.420 2.360 0.580 4.400 ;
-        RECT 1.250 2.180 1.410 4.220 ;
-        RECT 2.080 2.360 2.240 4.400 ;
-        RECT 2.910 2.180 3.070 4.220 ;
-        RECT 3.740 2.360 3.900 4.400 ;
-        RECT 0.420 0.220 0.580 1.340 ;
-        RECT 1.250 0.400 1.410 2.020 ;
-        RECT 2.080 0.220 2.240 1.340 ;
-        RECT 2.910 0.400 3.070 2.020 ;
-        RECT 3.740 0.220 3.900 1.340 ;
+        RECT 0.420 2.390 0.580 4.400 ;
+        RECT 1.250 2.210 1.410 4.220 ;
+        RECT 2.080 2.390 2.240 4.400 ;
+        RECT 2.910 2.210 3.070 4.220 ;
+        RECT 3.740 2.390 3.900 4.400 ;
+        RECT 0.420 0.220 0.580 1.330 ;
+        RECT 1.250 0.400 1.410 1.990 ;
+        RECT 2.080 0.220 2.240 1.330 ;
+        RECT 2.910 0.400 3.070 1.990 ;
+        RECT 3.740 0.220 3.900 1.330 ;
   END
 END dotaper_inv_hv_4
 
@@ -569,7 +569,7 @@ MACRO dotaper_inv_hv_8
     ANTENNAGATEAREA 11.520000 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.450 1.520 4.230 1.840 ;
+        RECT 3.450 1.510 4.230 1.810 ;
     END
   END A
   PIN Y
@@ -578,7 +578,7 @@ MACRO dotaper_inv_hv_8
     ANTENNADIFFAREA 4.864000 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.200 2.020 6.480 2.180 ;
+        RECT 1.200 1.990 6.480 2.210 ;
     END
   END Y
   PIN VDD
@@ -607,23 +607,23 @@ MACRO dotaper_inv_hv_8
         RECT 4.860 4.300 5.310 4.480 ;
         RECT 5.690 4.300 6.140 4.480 ;
         RECT 6.520 4.300 6.970 4.480 ;
-        RECT 0.710 1.830 1.160 2.200 ;
-        RECT 1.540 1.830 1.990 2.200 ;
-        RECT 2.370 1.830 2.820 2.200 ;
-        RECT 3.200 1.830 3.650 2.200 ;
-        RECT 4.030 1.830 4.480 2.200 ;
-        RECT 4.860 1.830 5.310 2.200 ;
-        RECT 5.690 1.830 6.140 2.200 ;
-        RECT 6.520 1.830 6.970 2.200 ;
-        RECT 0.710 1.530 6.970 1.830 ;
-        RECT 0.710 1.400 1.160 1.530 ;
-        RECT 1.540 1.400 1.990 1.530 ;
-        RECT 2.370 1.400 2.820 1.530 ;
-        RECT 3.200 1.400 3.650 1.530 ;
-        RECT 4.030 1.400 4.480 1.530 ;
-        RECT 4.860 1.400 5.310 1.530 ;
-        RECT 5.690 1.400 6.140 1.530 ;
-        RECT 6.520 1.400 6.970 1.530 ;
+        RECT 0.710 1.810 1.160 2.200 ;
+        RECT 1.540 1.810 1.990 2.200 ;
+        RECT 2.370 1.810 2.820 2.200 ;
+        RECT 3.200 1.810 3.650 2.200 ;
+        RECT 4.030 1.810 4.480 2.200 ;
+        RECT 4.860 1.810 5.310 2.200 ;
+        RECT 5.690 1.810 6.140 2.200 ;
+        RECT 6.520 1.810 6.970 2.200 ;
+        RECT 0.710 1.510 6.970 1.810 ;
+        RECT 0.710 1.400 1.160 1.510 ;
+        RECT 1.540 1.400 1.990 1.510 ;
+        RECT 2.370 1.400 2.820 1.510 ;
+        RECT 3.200 1.400 3.650 1.510 ;
+        RECT 4.030 1.400 4.480 1.510 ;
+        RECT 4.860 1.400 5.310 1.510 ;
+        RECT 5.690 1.400 6.140 1.510 ;
+        RECT 6.520 1.400 6.970 1.510 ;
         RECT 0.710 0.120 1.160 0.300 ;
         RECT 1.540 0.120 1.990 0.300 ;
         RECT 2.370 0.120 2.820 0.300 ;
@@ -633,26 +633,26 @@ MACRO dotaper_inv_hv_8
         RECT 5.690 0.120 6.140 0.300 ;
         RECT 6.520 0.120 6.970 0.300 ;
       LAYER Metal1 ;
-        RECT 0.440 2.360 0.600 4.400 ;
-        RECT 1.270 2.180 1.430 4.220 ;
-        RECT 2.100 2.360 2.260 4.400 ;
-        RECT 2.930 2.180 3.090 4.220 ;
-        RECT 3.760 2.360 3.920 4.400 ;
-        RECT 4.590 2.180 4.750 4.220 ;
-        RECT 5.420 2.360 5.580 4.400 ;
-        RECT 6.250 2.180 6.410 4.220 ;
-        RECT 7.080 2.360 7.240 4.400 ;
-        RECT 0.440 0.220 0.600 1.340 ;
-        RECT 1.270 0.400 1.430 2.020 ;
-        RECT 2.010 1.520 2.310 1.840 ;
-        RECT 2.100 0.220 2.260 1.340 ;
-        RECT 2.930 0.400 3.090 2.020 ;
-        RECT 3.760 0.220 3.920 1.340 ;
-        RECT 4.590 0.400 4.750 2.020 ;
-        RECT 5.370 1.520 5.670 1.840 ;
-        RECT 5.420 0.220 5.580 1.340 ;
-        RECT 6.250 0.400 6.410 2.020 ;
-        RECT 7.080 0.220 7.240 1.340 ;
+        RECT 0.440 2.390 0.600 4.400 ;
+        RECT 1.270 2.210 1.430 4.220 ;
+        RECT 2.100 2.390 2.260 4.400 ;
+        RECT 2.930 2.210 3.090 4.220 ;
+        RECT 3.760 2.390 3.920 4.400 ;
+        RECT 4.590 2.210 4.750 4.220 ;
+        RECT 5.420 2.390 5.580 4.400 ;
+        RECT 6.250 2.210 6.410 4.220 ;
+        RECT 7.080 2.390 7.240 4.400 ;
+        RECT 0.440 0.220 0.600 1.330 ;
+        RECT 1.270 0.400 1.430 1.990 ;
+        RECT 2.010 1.510 2.310 1.810 ;
+        RECT 2.100 0.220 2.260 1.330 ;
+        RECT 2.930 0.400 3.090 1.990 ;
+        RECT 3.760 0.220 3.920 1.330 ;
+        RECT 4.590 0.400 4.750 1.990 ;
+        RECT 5.370 1.510 5.670 1.810 ;
+        RECT 5.420 0.220 5.580 1.330 ;
+        RECT 6.250 0.400 6.410 1.990 ;
+        RECT 7.080 0.220 7.240 1.330 ;
   END
 END dotaper_inv_hv_8
 
@@ -699,7 +699,7 @@ MACRO dotaper_tiehi_hv
     ANTENNADIFFAREA 0.714000 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.050 2.020 1.350 4.220 ;
+        RECT 1.050 1.990 1.350 4.220 ;
     END
   END HI
   PIN VDD
@@ -724,10 +724,10 @@ MACRO dotaper_tiehi_hv
         RECT 0.495 1.400 0.945 2.200 ;
         RECT 0.495 0.120 0.945 0.300 ;
       LAYER Metal1 ;
-        RECT 0.225 2.360 0.385 4.400 ;
-        RECT 0.570 1.520 1.350 1.840 ;
-        RECT 0.225 0.220 0.385 1.340 ;
-        RECT 1.050 0.400 1.350 1.520 ;
+        RECT 0.225 2.390 0.385 4.400 ;
+        RECT 0.570 1.510 1.350 1.810 ;
+        RECT 0.225 0.220 0.385 1.330 ;
+        RECT 1.050 0.400 1.350 1.510 ;
   END
 END dotaper_tiehi_hv
 
@@ -744,7 +744,7 @@ MACRO dotaper_tielo_hv
     ANTENNADIFFAREA 0.374000 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.050 0.400 1.350 1.340 ;
+        RECT 1.050 0.400 1.350 1.330 ;
     END
   END LO
   PIN VDD
@@ -769,10 +769,10 @@ MACRO dotaper_tielo_hv
         RECT 0.495 1.400 0.945 2.200 ;
         RECT 0.495 0.120 0.945 0.300 ;
       LAYER Metal1 ;
-        RECT 0.225 2.360 0.385 4.400 ;
-        RECT 1.050 1.840 1.350 4.220 ;
-        RECT 0.570 1.520 1.350 1.840 ;
-        RECT 0.225 0.220 0.385 1.340 ;
+        RECT 0.225 2.390 0.385 4.400 ;
+        RECT 1.050 1.810 1.350 4.220 ;
+        RECT 0.570 1.510 1.350 1.810 ;
+        RECT 0.225 0.220 0.385 1.330 ;
   END
 END dotaper_tielo_hv
 

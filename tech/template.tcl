@@ -25,10 +25,12 @@ namespace eval tpl {
     variable cnt_gate   0.11   ;# contact to gate (Cnt.f)
     variable psd_top_ext 0.08 ;# pSD band above H: pdiff_y1 + 0.40 (pSD.i1) - H
     variable psd_xext   0.03   ;# pSD band past left/right cell edge: pSD.c 0.18 - diff_margin
-    variable pc_y       1.68   ;# input pin track (track 4)
+    variable pc_y       1.68   ;# input pin track (track 4): a Via1 here lands inside the pad
+    variable pad_yc     1.66   ;# pad and poly contact centre: 0.18 (M1.b) below the output bus at 1.99
     variable ybus_y     2.10   ;# output bus track (track 5)
-    variable pad_w      0.30   ;# Metal1 pad over poly contact (M1.d area >= 0.09)
-    variable pad_h      0.32
+    variable pad_w      0.30   ;# Metal1 pad over poly contact (M1.d area 0.09)
+    variable pad_h      0.30   ;# pad 0.30 x 0.30 holds a Via1 (0.19) with 0.055 enclosure
+    variable ybus_h     0.22   ;# output bus height: Via1 0.19 + 2 x V1.c 0.01
     variable m1_w       0.16   ;# M1.a
     variable m1_s       0.18   ;# M1.b
     variable tap_max    36.0   ;# max tap-to-tap edge gap: 2 x LU.a (20 um) with margin; see docs/template.md

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797384171
+timestamp 1797385845
 << checkpaint >>
 rect -1000 1462 1768 1484
 rect -1022 -820 1790 1462
@@ -24,89 +24,89 @@ rect 486 220 531 430
 rect 569 220 614 430
 rect 652 220 697 430
 << hvndiff >>
-rect 37 129 71 140
-rect 37 37 44 129
-rect 60 37 71 129
+rect 37 128 71 140
+rect 37 37 44 128
+rect 60 37 71 128
 rect 37 30 71 37
-rect 116 129 154 140
-rect 116 37 127 129
-rect 143 37 154 129
+rect 116 128 154 140
+rect 116 37 127 128
+rect 143 37 154 128
 rect 116 30 154 37
-rect 199 129 237 140
-rect 199 37 210 129
-rect 226 37 237 129
+rect 199 128 237 140
+rect 199 37 210 128
+rect 226 37 237 128
 rect 199 30 237 37
-rect 282 129 320 140
-rect 282 37 293 129
-rect 309 37 320 129
+rect 282 128 320 140
+rect 282 37 293 128
+rect 309 37 320 128
 rect 282 30 320 37
-rect 365 129 403 140
-rect 365 37 376 129
-rect 392 37 403 129
+rect 365 128 403 140
+rect 365 37 376 128
+rect 392 37 403 128
 rect 365 30 403 37
-rect 448 129 486 140
-rect 448 37 459 129
-rect 475 37 486 129
+rect 448 128 486 140
+rect 448 37 459 128
+rect 475 37 486 128
 rect 448 30 486 37
-rect 531 129 569 140
-rect 531 37 542 129
-rect 558 37 569 129
+rect 531 128 569 140
+rect 531 37 542 128
+rect 558 37 569 128
 rect 531 30 569 37
-rect 614 129 648 140
-rect 614 37 625 129
-rect 641 37 648 129
+rect 614 128 648 140
+rect 614 37 625 128
+rect 641 37 648 128
 rect 614 30 648 37
 << hvpdiff >>
 rect 120 423 154 430
-rect 120 241 127 423
-rect 143 241 154 423
-rect 120 220 154 241
+rect 120 244 127 423
+rect 143 244 154 423
+rect 120 220 154 244
 rect 199 423 237 430
-rect 199 241 210 423
-rect 226 241 237 423
-rect 199 220 237 241
+rect 199 244 210 423
+rect 226 244 237 423
+rect 199 220 237 244
 rect 282 423 320 430
-rect 282 241 293 423
-rect 309 241 320 423
-rect 282 220 320 241
+rect 282 244 293 423
+rect 309 244 320 423
+rect 282 220 320 244
 rect 365 423 403 430
-rect 365 241 376 423
-rect 392 241 403 423
-rect 365 220 403 241
+rect 365 244 376 423
+rect 392 244 403 423
+rect 365 220 403 244
 rect 448 423 486 430
-rect 448 241 459 423
-rect 475 241 486 423
-rect 448 220 486 241
+rect 448 244 459 423
+rect 475 244 486 423
+rect 448 220 486 244
 rect 531 423 569 430
-rect 531 241 542 423
-rect 558 241 569 423
-rect 531 220 569 241
+rect 531 244 542 423
+rect 558 244 569 423
+rect 531 220 569 244
 rect 614 423 652 430
-rect 614 241 625 423
-rect 641 241 652 423
-rect 614 220 652 241
+rect 614 244 625 423
+rect 641 244 652 423
+rect 614 220 652 244
 rect 697 423 731 430
-rect 697 241 708 423
-rect 724 241 731 423
-rect 697 220 731 241
+rect 697 244 708 423
+rect 724 244 731 423
+rect 697 220 731 244
 << hvndiffc >>
-rect 44 37 60 129
-rect 127 37 143 129
-rect 210 37 226 129
-rect 293 37 309 129
-rect 376 37 392 129
-rect 459 37 475 129
-rect 542 37 558 129
-rect 625 37 641 129
+rect 44 37 60 128
+rect 127 37 143 128
+rect 210 37 226 128
+rect 293 37 309 128
+rect 376 37 392 128
+rect 459 37 475 128
+rect 542 37 558 128
+rect 625 37 641 128
 << hvpdiffc >>
-rect 127 241 143 423
-rect 210 241 226 423
-rect 293 241 309 423
-rect 376 241 392 423
-rect 459 241 475 423
-rect 542 241 558 423
-rect 625 241 641 423
-rect 708 241 724 423
+rect 127 244 143 423
+rect 210 244 226 423
+rect 293 244 309 423
+rect 376 244 392 423
+rect 459 244 475 423
+rect 542 244 558 423
+rect 625 244 641 423
+rect 708 244 724 423
 << poly >>
 rect 154 430 199 448
 rect 237 430 282 448
@@ -152,37 +152,37 @@ rect 708 137 724 153
 << metal1 >>
 rect 0 440 768 484
 rect 127 423 143 440
-rect 127 236 143 241
+rect 127 239 143 244
 rect 210 423 226 440
-rect 210 236 226 241
+rect 210 239 226 244
 rect 293 423 309 440
-rect 293 236 309 241
+rect 293 239 309 244
 rect 376 423 392 440
-rect 376 236 392 241
+rect 376 239 392 244
 rect 459 423 475 440
-rect 459 236 475 241
+rect 459 239 475 244
 rect 542 423 558 440
-rect 542 236 558 241
+rect 542 239 558 244
 rect 625 423 641 440
-rect 625 236 641 241
+rect 625 239 641 244
 rect 708 423 724 440
 rect 44 223 60 228
-rect 44 129 60 207
-rect 708 153 724 241
+rect 44 128 60 207
+rect 708 153 724 244
 rect 44 22 60 37
-rect 127 129 143 134
+rect 127 128 143 133
 rect 127 22 143 37
-rect 210 129 226 134
+rect 210 128 226 133
 rect 210 22 226 37
-rect 293 129 309 134
+rect 293 128 309 133
 rect 293 22 309 37
-rect 376 129 392 134
+rect 376 128 392 133
 rect 376 22 392 37
-rect 459 129 475 134
+rect 459 128 475 133
 rect 459 22 475 37
-rect 542 129 558 134
+rect 542 128 558 133
 rect 542 22 558 37
-rect 625 129 641 134
+rect 625 128 641 133
 rect 708 132 724 137
 rect 625 22 641 37
 rect 0 -22 768 22

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797384171
+timestamp 1797385845
 << checkpaint >>
 rect -1000 1462 1432 1484
 rect -1022 -820 1454 1462
@@ -18,114 +18,114 @@ rect 152 220 197 430
 rect 235 220 280 430
 rect 318 220 363 430
 << hvndiff >>
-rect 35 129 69 140
-rect 35 37 42 129
-rect 58 37 69 129
+rect 35 128 69 140
+rect 35 37 42 128
+rect 58 37 69 128
 rect 35 30 69 37
-rect 114 129 152 140
-rect 114 45 125 129
-rect 141 45 152 129
+rect 114 128 152 140
+rect 114 45 125 128
+rect 141 45 152 128
 rect 114 30 152 45
-rect 197 129 235 140
-rect 197 37 208 129
-rect 224 37 235 129
+rect 197 128 235 140
+rect 197 37 208 128
+rect 224 37 235 128
 rect 197 30 235 37
-rect 280 129 318 140
-rect 280 45 291 129
-rect 307 45 318 129
+rect 280 128 318 140
+rect 280 45 291 128
+rect 307 45 318 128
 rect 280 30 318 45
-rect 363 129 397 140
-rect 363 37 374 129
-rect 390 37 397 129
+rect 363 128 397 140
+rect 363 37 374 128
+rect 390 37 397 128
 rect 363 30 397 37
 << hvpdiff >>
 rect 35 423 69 430
-rect 35 241 42 423
-rect 58 241 69 423
-rect 35 220 69 241
+rect 35 244 42 423
+rect 58 244 69 423
+rect 35 220 69 244
 rect 114 417 152 430
 rect 114 227 125 417
 rect 141 227 152 417
 rect 114 220 152 227
 rect 197 423 235 430
-rect 197 241 208 423
-rect 224 241 235 423
-rect 197 220 235 241
+rect 197 244 208 423
+rect 224 244 235 423
+rect 197 220 235 244
 rect 280 417 318 430
 rect 280 227 291 417
 rect 307 227 318 417
 rect 280 220 318 227
 rect 363 423 397 430
-rect 363 241 374 423
-rect 390 241 397 423
-rect 363 220 397 241
+rect 363 244 374 423
+rect 390 244 397 423
+rect 363 220 397 244
 << hvndiffc >>
-rect 42 37 58 129
-rect 125 45 141 129
-rect 208 37 224 129
-rect 291 45 307 129
-rect 374 37 390 129
+rect 42 37 58 128
+rect 125 45 141 128
+rect 208 37 224 128
+rect 291 45 307 128
+rect 374 37 390 128
 << hvpdiffc >>
-rect 42 241 58 423
+rect 42 244 58 423
 rect 125 227 141 417
-rect 208 241 224 423
+rect 208 244 224 423
 rect 291 227 307 417
-rect 374 241 390 423
+rect 374 244 390 423
 << poly >>
 rect 69 430 114 448
 rect 152 430 197 448
 rect 235 430 280 448
 rect 318 430 363 448
-rect 69 183 114 220
-rect 152 183 197 220
-rect 235 183 280 220
-rect 318 183 363 220
-rect 69 176 363 183
-rect 69 160 208 176
-rect 224 160 363 176
-rect 69 153 363 160
-rect 69 140 114 153
-rect 152 140 197 153
-rect 235 140 280 153
-rect 318 140 363 153
+rect 69 181 114 220
+rect 152 181 197 220
+rect 235 181 280 220
+rect 318 181 363 220
+rect 69 174 363 181
+rect 69 158 208 174
+rect 224 158 363 174
+rect 69 151 363 158
+rect 69 140 114 151
+rect 152 140 197 151
+rect 235 140 280 151
+rect 318 140 363 151
 rect 69 12 114 30
 rect 152 12 197 30
 rect 235 12 280 30
 rect 318 12 363 30
 << polycont >>
-rect 208 160 224 176
+rect 208 158 224 174
 << metal1 >>
 rect 0 440 432 484
 rect 42 423 58 440
 rect 208 423 224 440
-rect 42 236 58 241
+rect 42 239 58 244
 rect 125 417 141 422
 rect 374 423 390 440
-rect 208 236 224 241
+rect 208 239 224 244
 rect 291 417 307 422
-rect 125 218 141 227
-rect 374 236 390 241
-rect 291 218 307 227
-rect 118 202 314 218
-rect 42 129 58 134
-rect 125 129 141 202
-rect 201 176 231 184
-rect 201 160 208 176
-rect 224 160 231 176
-rect 201 152 231 160
+rect 125 221 141 227
+rect 374 239 390 244
+rect 291 221 307 227
+rect 118 199 314 221
+rect 42 128 58 133
+rect 125 128 141 199
+rect 201 174 231 181
+rect 201 158 208 174
+rect 224 158 231 174
+rect 201 151 231 158
 rect 125 40 141 45
-rect 208 129 224 134
+rect 208 128 224 133
 rect 42 22 58 37
-rect 291 129 307 202
+rect 291 128 307 199
 rect 291 40 307 45
-rect 374 129 390 134
+rect 374 128 390 133
 rect 208 22 224 37
 rect 374 22 390 37
 rect 0 -22 432 22
 << labels >>
-rlabel metal1 201 152 231 184 0 A
+rlabel metal1 201 151 231 181 0 A
 port 1 nsew signal input
-rlabel metal1 118 202 314 218 0 Y
+rlabel metal1 118 199 314 221 0 Y
 port 2 nsew signal output
 rlabel metal1 0 440 432 484 0 VDD
 port 3 nsew power bidirectional

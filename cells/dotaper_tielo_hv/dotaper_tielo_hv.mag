@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797384171
+timestamp 1797385845
 << checkpaint >>
 rect -2000 2924 2288 2968
 rect -2044 -1640 2332 2924
@@ -13,59 +13,59 @@ rect 99 60 189 280
 << hvpmos >>
 rect 99 440 189 860
 << hvndiff >>
-rect 31 258 99 280
-rect 31 74 45 258
-rect 77 74 99 258
+rect 31 256 99 280
+rect 31 74 45 256
+rect 77 74 99 256
 rect 31 60 99 74
-rect 189 258 257 280
-rect 189 90 211 258
-rect 243 90 257 258
+rect 189 256 257 280
+rect 189 90 211 256
+rect 243 90 257 256
 rect 189 60 257 90
 << hvpdiff >>
 rect 31 846 99 860
-rect 31 482 45 846
-rect 77 482 99 846
-rect 31 440 99 482
+rect 31 488 45 846
+rect 77 488 99 846
+rect 31 440 99 488
 rect 189 834 257 860
 rect 189 454 211 834
 rect 243 454 257 834
 rect 189 440 257 454
 << hvndiffc >>
-rect 45 74 77 258
-rect 211 90 243 258
+rect 45 74 77 256
+rect 211 90 243 256
 << hvpdiffc >>
-rect 45 482 77 846
+rect 45 488 77 846
 rect 211 454 243 834
 << poly >>
 rect 99 860 189 896
-rect 99 352 189 440
-rect 99 320 128 352
-rect 160 320 189 352
-rect 99 280 189 320
+rect 99 348 189 440
+rect 99 316 128 348
+rect 160 316 189 348
+rect 99 280 189 316
 rect 99 24 189 60
 << polycont >>
-rect 128 320 160 352
+rect 128 316 160 348
 << metal1 >>
 rect 0 880 288 968
 rect 45 846 77 880
-rect 45 472 77 482
+rect 45 478 77 488
 rect 210 834 270 844
 rect 210 454 211 834
 rect 243 454 270 834
-rect 210 368 270 454
-rect 114 352 270 368
-rect 114 320 128 352
-rect 160 320 270 352
-rect 114 304 270 320
-rect 45 258 77 268
-rect 210 258 270 268
-rect 210 90 211 258
-rect 243 90 270 258
+rect 210 362 270 454
+rect 114 348 270 362
+rect 114 316 128 348
+rect 160 316 270 348
+rect 114 302 270 316
+rect 45 256 77 266
+rect 210 256 270 266
+rect 210 90 211 256
+rect 243 90 270 256
 rect 210 80 270 90
 rect 45 44 77 74
 rect 0 -44 288 44
 << labels >>
-rlabel metal1 210 80 270 268 0 LO
+rlabel metal1 210 80 270 266 0 LO
 port 1 nsew signal output
 rlabel metal1 0 880 288 968 0 VDD
 port 3 nsew power bidirectional

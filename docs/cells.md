@@ -24,5 +24,5 @@ Bench (flow/fo4.tcl): 100 ps ramp -> dotaper_inv_hv_1 (shaping, loaded by four) 
 
 | corner | model | VDD | T C | tpHL ps | tpLH ps | mean ps |
 |---|---|---|---|---|---|---|
-| typ | mos_tt | 3.3 | 25 | 162.0 | 207.5 | 184.7 |
-| slow | mos_ss | 3.0 | 125 | 249.3 | 300.8 | 275.0 |
+| typ | mos_tt | 3.3 | 25 | 161.8 | 207.3 | 184.5 |
+| slow | mos_ss | 3.0 | 125 | 248.9 | 300.4 | 274.7 |

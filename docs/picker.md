@@ -8,8 +8,8 @@ eqs. (1), (4), (10), (11), guideline 4 steps e-i and guideline 5 steps b-c.
 
 | corner | tau = alpha*Cin (ps) | g | Cu (fF) | rms residual | max residual |
 |---|---|---|---|---|---|
-| typ | 37.94 | 0.620 | 8.119 | 0.008% | 0.019% |
-| slow | 56.34 | 0.641 | 7.778 | 0.005% | 0.011% |
+| typ | 37.91 | 0.620 | 8.109 | 0.009% | 0.021% |
+| slow | 56.28 | 0.641 | 7.768 | 0.005% | 0.010% |
 
 Eq. (1) constants of our layout: lambda = L = 0.45 um, W1 = 1.1 um per finger,
 beta_m = Wp/Wn = 2.1/1.1, a = 0.34/0.45 (S/D length: contact enclosure + contact + contact-to-gate).
@@ -70,16 +70,16 @@ size fingers[0]/taper fed by a 100 ps ramp; delay 50 %-50 %, mean of both edges.
 
 | case | corner | N | f | fingers | predicted | simulated | error |
 |---|---|---|---|---|---|---|---|
-| r1000_min | slow | 6 | 3.162 | 1,3,10,32,100,316 | 1.261 ns | 1.265 ns | +0.27% |
-| r1000_min | typ | 6 | 3.162 | 1,3,10,32,100,316 | 841.9 ps | 844.3 ps | +0.29% |
-| r100_amax | slow | 2 | 4.531 | 3,14 | 1.292 ns | 1.283 ns | -0.71% |
-| r100_amax | typ | 2 | 4.531 | 3,14 | 857.7 ps | 851.3 ps | -0.74% |
-| r10_min | slow | 2 | 3.162 | 2,6 | 427.5 ps | 424.2 ps | -0.77% |
-| r10_min | typ | 2 | 3.162 | 2,6 | 282.8 ps | 280.9 ps | -0.69% |
-| r3000_amax | slow | 3 | 8.567 | 1,9,73 | 2.804 ns | 2.772 ns | -1.13% |
-| r3000_amax | typ | 3 | 8.567 | 1,9,73 | 1.87 ns | 1.848 ns | -1.16% |
-| r300_tmax | slow | 4 | 3.273 | 2,7,21,70 | 1.117 ns | 1.115 ns | -0.17% |
-| r300_tmax | typ | 3 | 3.746 | 2,7,28 | 999.1 ps | 993.7 ps | -0.54% |
+| r1000_min | slow | 6 | 3.162 | 1,3,10,32,100,316 | 1.26 ns | 1.263 ns | +0.27% |
+| r1000_min | typ | 6 | 3.162 | 1,3,10,32,100,316 | 841 ps | 843.5 ps | +0.29% |
+| r100_amax | slow | 2 | 4.531 | 3,14 | 1.291 ns | 1.282 ns | -0.71% |
+| r100_amax | typ | 2 | 4.531 | 3,14 | 857.4 ps | 851 ps | -0.74% |
+| r10_min | slow | 2 | 3.162 | 2,6 | 427.2 ps | 423.9 ps | -0.77% |
+| r10_min | typ | 2 | 3.162 | 2,6 | 282.6 ps | 280.7 ps | -0.69% |
+| r3000_amax | slow | 3 | 8.567 | 1,9,73 | 2.803 ns | 2.771 ns | -1.12% |
+| r3000_amax | typ | 3 | 8.567 | 1,9,73 | 1.869 ns | 1.848 ns | -1.16% |
+| r300_tmax | slow | 4 | 3.268 | 2,7,21,70 | 1.116 ns | 1.114 ns | -0.17% |
+| r300_tmax | typ | 3 | 3.742 | 2,7,28 | 998.6 ps | 993.2 ps | -0.54% |
 
 Not yet done: the chains are simulated from extracted unit cells in parallel (m), not
 laid out as a placed and routed .mag with their own extraction (issue 6 remains open for that).

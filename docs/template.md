@@ -15,8 +15,8 @@ Rule names are those of the kit's KLayout deck (`libs.tech/klayout/tech/drc`,
 | VDD / VSS rails | Metal1, 0.44 um wide, centred on y = 4.62 / y = 0 | ORFS `pdn.tcl` followpins width; rows abut and flip on shared rails |
 | vertical routing tracks | x = 0.24 + k x 0.48 | centre of each site |
 | horizontal routing tracks | y = k x 0.42 | rails on tracks 0 and 11 |
-| input pin (A) | Metal1 pad 0.30 x 0.32 centred on (track x, y = 1.68, track 4) | M1.d area 0.09 um2; pad over a poly contact |
-| output pin (Y) | Metal1 on y = 2.10 (track 5) and on a track x | M1.b 0.18 to the input pad one track below |
+| input pin (A) | Metal1 pad 0.30 x 0.30 (holds a Via1) centred on (track x, y = 1.68, track 4) | M1.d area 0.09 um2; pad over a poly contact |
+| output pin (Y) | Metal1 bus 0.22 high on y = 2.10 (track 5), or a 0.30 wide strip on a track x (x1) | Via1 0.19 + V1.c 0.01; M1.b 0.18 to the input pad one track below |
 | gate length | 0.45 um for sg13_hv_nmos and sg13_hv_pmos | Gat.a3 (0.45); Gat.a4 allows 0.40 for pMOS, one straight gate is kept |
 | nMOS active | y 0.30 - 1.40 (Wn = 1.10 um per finger) | Gat.c end cap 0.18 and poly space 0.18 to the flipped row |
 | pMOS active | y 2.20 - 4.30 (Wp = 2.10 um per finger) | NW.c1.dig 0.31 to the NWell top at y = 4.62 |
