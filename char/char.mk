@@ -1,0 +1,55 @@
+# char/char.mk: Liberty (3 corners), Verilog, CDL and datasheets from our own
+# post-extraction ngspice runs (issue 3). Included by the Makefile after its cell
+# variables (CELLS, LOGIC, B, TPL). Everything is built under build/; the committed
+# copies in lib/ and docs/datasheets/ are refreshed with `make char-update`.
+#   make char            Liberty per corner, merged Verilog and CDL (build/lib/)
+#   make char-update     copy them to lib/
+#   make datasheets      docs/datasheets/<cell>.md
+#   bash tests/char.sh   the checks (PASS/FAIL lines)
+CHAR_CORNERS := typ slow fast
+CHAR_COMMON  := char/common.tcl flow/spice.tcl $(TPL)
+CHAR_LIBBASE  = $(shell tclsh char/common.tcl libbase $(1))
+CHAR_LIBS    := $(foreach k,$(CHAR_CORNERS),build/lib/$(call CHAR_LIBBASE,$(k)).lib)
+CHAR_VIEWS   := $(CHAR_LIBS) build/lib/dotaper_hv.v build/lib/dotaper_hv.cdl
+KIT_BASELINE ?= ../shared/notes/kit-baseline.md
+
+.PHONY: char char-update datasheets char-test
+
+# biggest cells (by .mag size) first, so that make -j does not end on one long run
+CHAR_ORDER   := $(foreach f,$(shell ls -S $(foreach c,$(CELLS),cells/$(c)/$(c).mag)),$(notdir $(patsubst %/,%,$(dir $(f)))))
+CHAR_DATS    := $(foreach c,$(CHAR_ORDER),$(foreach k,$(CHAR_CORNERS),build/char/$(k)/$(c).dat))
+char: $(CHAR_DATS) $(CHAR_VIEWS)
+
+# bench (one ngspice deck per input pin, every table point a separate cell copy),
+# then the cell's Liberty group; then the library file of the corner
+define CHAR_CORNER_RULES
+build/char/$(1)/%.dat: $(B)/%/pex.spice $$$$(wildcard cells/$$$$*/$$$$*.tt) char/bench.tcl $(CHAR_COMMON)
+	@mkdir -p $$(@D); tclsh char/bench.tcl $$* $(1) build/char/$(1) > build/char/$(1)/$$*.log 2>&1 || (cat build/char/$(1)/$$*.log; exit 1)
+build/char/$(1)/%.lib: build/char/$(1)/%.dat $(B)/%/cell.lef char/liberty.tcl $(CHAR_COMMON)
+	@tclsh char/liberty.tcl cell $$< $$@
+build/lib/$(call CHAR_LIBBASE,$(1)).lib: $(foreach c,$(CELLS),build/char/$(1)/$(c).lib) char/liberty.tcl
+	@mkdir -p $$(@D); tclsh char/liberty.tcl merge $(1) $$@ $$(filter build/char/%,$$^)
+endef
+$(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULES,$(k))))
+
+# Verilog: one model per cell (truth table + Liberty arcs), merged library file
+build/verilog/%.v: $$(wildcard cells/$$*/$$*.tt) verilog/models.tcl char/common.tcl
+	@mkdir -p $(@D); tclsh verilog/models.tcl $* $@
+build/lib/dotaper_hv.v: $(foreach c,$(CELLS),build/verilog/$(c).v) verilog/models.tcl
+	@mkdir -p $(@D); tclsh verilog/models.tcl -merge $@ $(filter build/verilog/%,$^)
+
+# CDL: the hand-written schematics, as netgen LVS reads them
+build/lib/dotaper_hv.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
+	@mkdir -p $(@D); { echo "* dotaper_hv.cdl: Dotaper cell schematics (cells/*/*.cdl, concatenated by char/char.mk)"; \
+	  for f in $^; do echo; cat $$f; done; } > $@
+
+char-update: $(CHAR_VIEWS)
+	mkdir -p lib; cp $^ lib/
+
+# datasheets: numbers from the Liberty (read by OpenSTA) and the bench data
+DS_DEPS := $(CHAR_LIBS) $(foreach k,typ slow,$(foreach c,$(CELLS),build/char/$(k)/$(c).dat)) char/datasheet.tcl char/sta.tcl
+datasheets: $(DS_DEPS)
+	@tclsh char/datasheet.tcl docs/datasheets $(KIT_BASELINE) $(CELLS)
+
+char-test:
+	@bash tests/char.sh
