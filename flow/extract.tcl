@@ -12,8 +12,11 @@ extract style ngspice()
 extract do local
 extract all
 ext2spice lvs
+# FLAT=1 (chains, blocks): one flat netlist with the routing parasitics
+if {[info exists env(FLAT)] && $env(FLAT)} { ext2spice hierarchy off; ext2spice subcircuit top on }
 ext2spice -o ${cell}_lvs.spice
 ext2spice lvs
+if {[info exists env(FLAT)] && $env(FLAT)} { ext2spice hierarchy off }
 ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice subcircuit top on

@@ -50,12 +50,12 @@ foreach g {0.5 0.62 0.64 0.8 0.93 1.0 1.5 2.0 2.6 3.0} {
     append o "| $g | $best | [format %.3f [expr {pow(1000,1.0/$best)}]] |\n"
 }
 append o "\nThe paper's N_o = 5 needs 0.93 < g < 2.6 (its bipolar-era inverters had relatively large\nself-loading). Our fitted g (0.62 typ, 0.64 slow) gives N_o = 6, f = 3.16 (`./dotaper pick --cin 8.1f --cl 8.1p`).\n"
-append o "\n## Proof: picked chains simulated on extracted cells\n\n`./dotaper verify tests/cases/NAME` (picker/verify.tcl): each stage is the C-extracted\ndotaper_inv_hv_1 with m = fingers, the load is CL, the input is driven by a pre-driver of\nsize fingers\[0\]/taper fed by a 100 ps ramp; delay 50 %-50 %, mean of both edges.\n\n"
-append o "| case | corner | N | f | fingers | predicted | simulated | error |\n|---|---|---|---|---|---|---|---|\n"
+append o "\n## Proof: picked chains laid out, signed off, extracted and simulated\n\n`./dotaper verify tests/cases/NAME` (picker/verify.tcl): the chain is placed as one row of\nour inverter cells (x16/x8/x4/x2/x1 per stage, tap cells at the template interval) and routed\nin Metal2 by layout/chain.tcl; the kit's DRC must be clean and netgen LVS must match a\nschematic written from the picked stages; the C-extracted flat netlist (routing included)\nis simulated with CL at the output and the input driven by a pre-driver (extracted\ndotaper_inv_hv_1, m = fingers\[0\]/taper) fed by a 100 ps ramp; delay 50 %-50 %, mean of\nboth edges; Cin is the gate charge through a probe / VDD.\n\n"
+append o "| case | corner | N | f | fingers | Cin stated / extracted | predicted | extracted | error |\n|---|---|---|---|---|---|---|---|---|\n"
 foreach r [lsort [glob -nocomplain $root/build/verify/*/result.txt]] {
     set fd [open $r]; set l [read $fd]; close $fd
-    regexp {^(\S+) (\S+) N=(\d+) f=(\S+) fingers=(\S+) predicted=(.*?) simulated=(.*?) error=(\S+)} $l -> c k n f fi p s e
-    append o "| $c | $k | $n | $f | $fi | $p | $s | $e |\n"
+    if {![regexp {^(\S+) (\S+) N=(\d+) f=(\S+) fingers=(\S+) Cin=(.*?)/extracted (.*?) predicted=(.*?) extracted=(.*?) error=(\S+)} $l -> c k n f fi ci ce p s e]} continue
+    append o "| $c | $k | $n | $f | $fi | $ci / $ce | $p | $s | $e |\n"
 }
-append o "\nNot yet done: the chains are simulated from extracted unit cells in parallel (m), not\nlaid out as a placed and routed .mag with their own extraction (issue 6 remains open for that).\n"
+append o "\nThe longest chain (r1000_min, a 400 um row) comes closest to the band (+4 %): its\nMetal2 routing capacitance is not in the fitted table. Extraction is C only (no resistance).\n"
 set fd [open [lindex $argv 0] w]; puts -nonewline $fd $o; close $fd

@@ -1,46 +1,88 @@
-# Verify a picked chain against ngspice on extracted cells: each stage is the
-# C-extracted dotaper_inv_hv_1 with m = its finger count, the load is CL, and the
-# chain input is driven by a pre-driver of size fingers[0]/taper (at least 1) fed by a
-# 100 ps ramp, so the first stage sees an in-chain slew. Delay: chain input 50 % to
-# output 50 %, mean of both edges. Band: BAND (relative), stated in docs/picker.md.
+# Proof of a picked chain: lay it out from our cells (layout/chain.tcl), the kit's DRC,
+# Magic extraction, netgen LVS against a schematic written from the picked stages,
+# then ngspice on the C-extracted layout with CL at the output and the input driven
+# by a pre-driver (extracted dotaper_inv_hv_1, m = fingers[0]/taper, at least 1) fed by
+# a 100 ps ramp, so the first stage sees an in-chain slew. Delay: chain input 50 % to
+# output 50 %, mean of both edges; Cin: gate charge through a 0 V probe / VDD.
+# Band: BAND (relative), stated in docs/picker.md before the acceptance cases were run.
 namespace eval verify { variable BAND 0.05 }
+proc verify::sh {log args} {
+    if {[catch {exec {*}$args >& $log}]} { return 0 }
+    return 1
+}
+proc verify::layout {root name fingers dir} {
+    # one layout per distinct stage list; reused across corners
+    if {[file exists $dir/ok]} { return "" }
+    file mkdir $dir
+    set rc $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    set magic [list magic -dnull -noconsole -rcfile $rc]
+    set ::env(NAME) $name; set ::env(FINGERS) $fingers; set ::env(OUTDIR) $dir; set ::env(ROOT) $root
+    if {![verify::sh $dir/layout.log {*}$magic $root/layout/chain.tcl] || ![file exists $dir/$name.mag]} { return "layout failed (see $dir/layout.log)" }
+    set ::env(CELL) $name; set ::env(MAGDIR) $dir; set ::env(OUT) $dir/raw.gds
+    if {![verify::sh $dir/gds.log {*}$magic $root/flow/gds.tcl]} { return "GDS failed" }
+    set py $::env(PYTHON_EXE)
+    if {![verify::sh $dir/post.log $py $root/flow/gds_post.py $dir/raw.gds $dir/chain.gds]} { return "GDS post-process failed" }
+    if {![verify::sh $dir/drc.out $py $root/flow/drc.py $name $dir/chain.gds $dir/drc]} {
+        set fd [open $dir/drc.out]; set m [string trim [read $fd]]; close $fd; return $m
+    }
+    set ::env(OUTDIR) $dir; set ::env(FLAT) 1
+    if {![verify::sh $dir/extract.log {*}$magic $root/flow/extract.tcl]} { unset ::env(FLAT); return "extraction failed" }
+    unset ::env(FLAT)
+    # schematic from the picked circuit: stage i is fingers[i] x (Wn 1.1 / Wp 2.1 um)
+    set s "* $name: buffer chain picked by dotaper (stage fingers: $fingers)\n.subckt $name IN OUT VDD VSS\n"
+    set N [llength $fingers]
+    for {set i 0} {$i < $N} {incr i} {
+        set a [expr {$i == 0 ? "IN" : "n$i"}]; set y [expr {$i == $N-1 ? "OUT" : "n[expr {$i+1}]"}]
+        set m [lindex $fingers $i]
+        append s "XMN$i $y $a VSS VSS sg13_hv_nmos w=$::tpl::Wn\u l=$::tpl::L\u m=$m\nXMP$i $y $a VDD VDD sg13_hv_pmos w=$::tpl::Wp\u l=$::tpl::L\u m=$m\n"
+    }
+    append s ".ends\n"
+    set fd [open $dir/$name.cdl w]; puts -nonewline $fd $s; close $fd
+    if {![verify::sh $dir/lvs.out tclsh $root/flow/lvs.tcl $name $dir/${name}_lvs.spice $dir/$name.cdl $dir/lvs.rpt]} {
+        set fd [open $dir/lvs.out]; set m [string trim [read $fd]]; close $fd; return $m
+    }
+    close [open $dir/ok w]
+    return ""
+}
 proc verify::run {root case o d} {
-
     set corner [dict get $d corner]
-    set pex $root/build/cells/dotaper_inv_hv_1/pex.spice
-    if {![file exists $pex]} { puts stderr "dotaper: $pex missing: run make first"; return 2 }
-    set dir $root/build/verify/[file tail $case]_$corner
+    set fing [dict get $d fingers]; set N [llength $fing]
+    set tag [file tail $case]
+    set unit $root/build/cells/dotaper_inv_hv_1/pex.spice
+    if {![file exists $unit]} { puts stderr "dotaper: $unit missing: run make first"; return 2 }
+    set name chain_[join $fing _]
+    set ldir $root/build/chains/$name
+    set err [verify::layout $root $name $fing $ldir]
+    if {$err ne ""} { puts "FAIL $tag $corner layout of [join $fing ,]: $err"; return 1 }
+    set dir $root/build/verify/${tag}_$corner
     file mkdir $dir
     lassign [spice::corner $corner] lib vdd temp
-    set pins [spice::pins $pex dotaper_inv_hv_1]
-    set inst {{name a y m} {
-        upvar pins pins
-        set p {}
-        foreach q $pins { lappend p [dict get [dict create A $a Y $y VDD VDD VSS VSS] $q] }
-        return "$name $p dotaper_inv_hv_1 m=$m\n"
-    }}
-    set fing [dict get $d fingers]; set N [llength $fing]
+    set pins [spice::pins $unit dotaper_inv_hv_1]
     set pre [expr {max(1, round([lindex $fing 0]/[dict get $d taper]))}]
+    set p {}; foreach q $pins { lappend p [dict get [dict create A src Y drv VDD VDD VSS VSS] $q] }
     set T [dict get $d delay]
     set per [expr {max(4e-9, 6*$T)}]
-    set t [spice::header $corner]
-    set deck "* verify [file tail $case] $corner\n$t.include $pex\nVDD VDD 0 $vdd\nVSS VSS 0 0\n"
+    set deck "* verify $tag $corner\n[spice::header $corner].include $unit\n.include $ldir/${name}_pex.spice\n"
+    append deck "VDD VDD 0 $vdd\nVSS VSS 0 0\n"
     append deck "VIN src 0 PWL(0 0 1n 0 1.1n $vdd [expr {1e-9+$per}] $vdd [expr {1.1e-9+$per}] 0)\n"
-    append deck [apply $inst XPRE src s0 $pre]
-    for {set i 0} {$i < $N} {incr i} { append deck [apply $inst X$i s$i s[expr {$i+1}] [lindex $fing $i]] }
-    append deck "CL s$N 0 [dict get $d cl]\n"
+    append deck "XPRE $p dotaper_inv_hv_1 m=$pre\nVPROBE drv s0 0\n"
+    append deck "XCHAIN [string map {IN s0 OUT out} [spice::pins $ldir/${name}_pex.spice $name]] $name\n"
+    append deck "CL out 0 [dict get $d cl]\n"
     set h [expr {$vdd/2.0}]
     set e1 [expr {$N % 2 ? "fall" : "rise"}]; set e2 [expr {$N % 2 ? "rise" : "fall"}]
     append deck ".tran 2p [expr {1e-9+2*$per}]\n"
-    append deck ".meas tran d1 trig v(s0) val=$h fall=1 targ v(s$N) val=$h $e2=1\n"
-    append deck ".meas tran d2 trig v(s0) val=$h rise=1 targ v(s$N) val=$h $e1=1\n.end\n"
+    append deck ".meas tran d1 trig v(s0) val=$h fall=1 targ v(out) val=$h $e2=1\n"
+    append deck ".meas tran d2 trig v(s0) val=$h rise=1 targ v(out) val=$h $e1=1\n"
+    append deck ".meas tran qa integ i(vprobe) from=0.5n to=[expr {1e-9+$per-0.1e-9}]\n"
+    append deck ".meas tran qb integ i(vprobe) from=[expr {1e-9+$per-0.1e-9}] to=[expr {1e-9+2*$per}]\n.end\n"
     set fd [open $dir/verify.sp w]; puts $fd $deck; close $fd
     set r [spice::run $dir verify.sp]
-    if {![dict exists $r d1] || ![dict exists $r d2]} { puts stderr "dotaper: simulation gave no delay (see $dir)"; return 2 }
+    foreach k {d1 d2 qa qb} { if {![dict exists $r $k]} { puts "FAIL $tag $corner: simulation gave no $k (see $dir)"; return 1 } }
     set sim [expr {([dict get $r d1]+[dict get $r d2])/2.0}]
+    set cin [expr {(abs([dict get $r qa])+abs([dict get $r qb]))/2.0/$vdd}]
     set err [expr {($sim-$T)/$T}]
     set ok [expr {abs($err) <= $verify::BAND}]
-    set line "[file tail $case] $corner N=$N f=[format %.3f [dict get $d taper]] fingers=[join $fing ,] predicted=[pick::eng $T s] simulated=[pick::eng $sim s] error=[format %+.2f [expr {100*$err}]]% band=±[expr {100*$verify::BAND}]%"
+    set line "$tag $corner N=$N f=[format %.3f [dict get $d taper]] fingers=[join $fing ,] Cin=[pick::eng [dict get $d cin] F]/extracted [pick::eng $cin F] predicted=[pick::eng $T s] extracted=[pick::eng $sim s] error=[format %+.2f [expr {100*$err}]]% band=±[expr {100*$verify::BAND}]% (layout DRC clean, LVS match)"
     set fd [open $dir/result.txt w]; puts $fd $line; close $fd
     puts "[expr {$ok ? "PASS" : "FAIL"}] $line"
     return [expr {$ok ? 0 : 1}]

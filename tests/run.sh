@@ -26,9 +26,9 @@ for k in typ slow; do
     if cmp -s picker/fit_$k.tcl build/picker/fit_$k.tcl; then ok "picker/fit_$k.tcl equals regenerated"
     else bad "picker/fit_$k.tcl differs from build/picker/fit_$k.tcl (make picker-update if intended)"; fi
 done
-rm -rf build/verify
+make -k -j"$J" verify >> build/make.log 2>&1
 for c in tests/cases/*; do for k in typ slow; do
-    line=$(./dotaper verify "$c" --corner $k 2>&1 | tail -n 1)
+    line=$(tail -n 1 "build/verify/$(basename $c)_$k.log" 2>/dev/null)
     case "$line" in PASS*) ok "picker verify: ${line#PASS }";; *) bad "picker verify $(basename $c) $k: ${line#FAIL }";; esac
 done; done
 while read -r line; do

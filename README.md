@@ -23,8 +23,9 @@ Both need only the EDA tools of the machine (magic, netgen, klayout via
 eqs. 1, 4, 10, 11) with tau = alpha*Cin, g and the unit input capacitance fitted by
 `picker/fit.tcl` on the extracted dotaper_inv_hv_1 (committed as `picker/fit_<corner>.tcl`;
 the test checks they regenerate identically). `--amax` is an eq. (1) area; the suffix
-`u` means um2. `verify` simulates the realised chain on extracted cells at the chosen
-corner and fails outside the 5 % band. Fit, reading of eq. (11), the paper's example
+`u` means um2. `verify` lays the chain out from our cells (layout/chain.tcl: one row,
+taps at the interval, Metal2 routing), runs the kit's DRC and netgen LVS on it, extracts
+it with Magic and simulates it at the chosen corner; it fails outside the 5 % band. Fit, reading of eq. (11), the paper's example
 and the proof table: `docs/picker.md`. Bad input exits 2 with one line on stderr.
 
 ## What a cell goes through (Makefile, `flow/`)
@@ -58,7 +59,8 @@ fill_hv 1/2/4 sites, decap_hv 9 and 16 sites.
 
 - `make clean; taskset -c 0,1 make test` (full CI, 2 cores): 2 min 05 s.
 - `make test` with nothing changed: 17 s (the picker verification reruns every case).
-- `./dotaper verify` of one case, one corner: under 2 s (6-stage chain, the longest).
+- `./dotaper verify`, pick to verified extracted delay: 9 s (2 stages) to 45 s (6 stages, a
+  400 um row); the layout is reused for the second corner when the stages are equal.
 
 ## Layout sources
 

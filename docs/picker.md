@@ -62,24 +62,28 @@ The paper states N_o = 5 for CL/Cin = 1000. Minimising eq. (4), N (g + 1000^(1/N
 The paper's N_o = 5 needs 0.93 < g < 2.6 (its bipolar-era inverters had relatively large
 self-loading). Our fitted g (0.62 typ, 0.64 slow) gives N_o = 6, f = 3.16 (`./dotaper pick --cin 8.1f --cl 8.1p`).
 
-## Proof: picked chains simulated on extracted cells
+## Proof: picked chains laid out, signed off, extracted and simulated
 
-`./dotaper verify tests/cases/NAME` (picker/verify.tcl): each stage is the C-extracted
-dotaper_inv_hv_1 with m = fingers, the load is CL, the input is driven by a pre-driver of
-size fingers[0]/taper fed by a 100 ps ramp; delay 50 %-50 %, mean of both edges.
+`./dotaper verify tests/cases/NAME` (picker/verify.tcl): the chain is placed as one row of
+our inverter cells (x16/x8/x4/x2/x1 per stage, tap cells at the template interval) and routed
+in Metal2 by layout/chain.tcl; the kit's DRC must be clean and netgen LVS must match a
+schematic written from the picked stages; the C-extracted flat netlist (routing included)
+is simulated with CL at the output and the input driven by a pre-driver (extracted
+dotaper_inv_hv_1, m = fingers[0]/taper) fed by a 100 ps ramp; delay 50 %-50 %, mean of
+both edges; Cin is the gate charge through a probe / VDD.
 
-| case | corner | N | f | fingers | predicted | simulated | error |
-|---|---|---|---|---|---|---|---|
-| r1000_min | slow | 6 | 3.162 | 1,3,10,32,100,316 | 1.26 ns | 1.263 ns | +0.27% |
-| r1000_min | typ | 6 | 3.162 | 1,3,10,32,100,316 | 841 ps | 843.5 ps | +0.29% |
-| r100_amax | slow | 2 | 4.531 | 3,14 | 1.291 ns | 1.282 ns | -0.71% |
-| r100_amax | typ | 2 | 4.531 | 3,14 | 857.4 ps | 851 ps | -0.74% |
-| r10_min | slow | 2 | 3.162 | 2,6 | 427.2 ps | 423.9 ps | -0.77% |
-| r10_min | typ | 2 | 3.162 | 2,6 | 282.6 ps | 280.7 ps | -0.69% |
-| r3000_amax | slow | 3 | 8.567 | 1,9,73 | 2.803 ns | 2.771 ns | -1.12% |
-| r3000_amax | typ | 3 | 8.567 | 1,9,73 | 1.869 ns | 1.848 ns | -1.16% |
-| r300_tmax | slow | 4 | 3.268 | 2,7,21,70 | 1.116 ns | 1.114 ns | -0.17% |
-| r300_tmax | typ | 3 | 3.742 | 2,7,28 | 998.6 ps | 993.2 ps | -0.54% |
+| case | corner | N | f | fingers | Cin stated / extracted | predicted | extracted | error |
+|---|---|---|---|---|---|---|---|---|
+| r1000_min | slow | 6 | 3.162 | 1,3,10,32,100,316 | 8.1 fF / 7.96 fF | 1.26 ns | 1.316 ns | +4.43% |
+| r1000_min | typ | 6 | 3.162 | 1,3,10,32,100,316 | 8.1 fF / 8.302 fF | 841 ps | 876.8 ps | +4.25% |
+| r100_amax | slow | 2 | 4.531 | 3,14 | 24 fF / 24.5 fF | 1.291 ns | 1.298 ns | +0.54% |
+| r100_amax | typ | 2 | 4.531 | 3,14 | 24 fF / 25.52 fF | 857.4 ps | 861.3 ps | +0.46% |
+| r10_min | slow | 2 | 3.162 | 2,6 | 16 fF / 16.05 fF | 427.2 ps | 428.2 ps | +0.25% |
+| r10_min | typ | 2 | 3.162 | 2,6 | 16 fF / 16.73 fF | 282.6 ps | 283.6 ps | +0.36% |
+| r3000_amax | slow | 3 | 8.567 | 1,9,73 | 8.1 fF / 7.958 fF | 2.803 ns | 2.822 ns | +0.69% |
+| r3000_amax | typ | 3 | 8.567 | 1,9,73 | 8.1 fF / 8.3 fF | 1.869 ns | 1.88 ns | +0.57% |
+| r300_tmax | slow | 4 | 3.268 | 2,7,21,70 | 16 fF / 16.05 fF | 1.116 ns | 1.153 ns | +3.32% |
+| r300_tmax | typ | 3 | 3.742 | 2,7,28 | 16 fF / 16.73 fF | 998.6 ps | 1.009 ns | +1.02% |
 
-Not yet done: the chains are simulated from extracted unit cells in parallel (m), not
-laid out as a placed and routed .mag with their own extraction (issue 6 remains open for that).
+The longest chain (r1000_min, a 400 um row) comes closest to the band (+4 %): its
+Metal2 routing capacitance is not in the fitted table. Extraction is C only (no resistance).
