@@ -106,12 +106,12 @@ build/picker/fit_%.tcl: $(PEX1) picker/fit.tcl flow/spice.tcl $(TPL)
 	@mkdir -p $(@D); tclsh picker/fit.tcl $* $(PEX1) build/fit $@
 picker-update: build/picker/fit_typ.tcl build/picker/fit_slow.tcl
 	cp $^ picker/
-CASES := $(notdir $(wildcard tests/cases/*))
+CASES := $(notdir $(wildcard tests/cases/picker/*))
 VERIFY := $(foreach c,$(CASES),$(foreach k,$(SIMCORN),build/verify/$(c)_$(k).log))
 # the proof of one case at one corner: layout, DRC, LVS, extraction, simulation
 build/verify/%.log: $(PEX1) picker/pick.tcl picker/verify.tcl picker/fit_typ.tcl picker/fit_slow.tcl dotaper \
 		layout/chain.tcl flow/extract.tcl flow/gds_post.py flow/drc.py flow/lvs.tcl $(foreach c,$(CELLS),$(B)/$(c)/cell.lef)
-	@mkdir -p $(@D); c=$*; ./dotaper verify tests/cases/$${c%_*} --corner $${c##*_} > $@ 2>&1; cat $@
+	@mkdir -p $(@D); c=$*; ./dotaper verify tests/cases/picker/$${c%_*} --corner $${c##*_} > $@ 2>&1; cat $@
 verify: $(VERIFY)
 docs/picker.md: $(VERIFY) picker/report.tcl
 	@tclsh picker/report.tcl $@

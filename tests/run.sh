@@ -27,7 +27,7 @@ for k in typ slow; do
     else bad "picker/fit_$k.tcl differs from build/picker/fit_$k.tcl (make picker-update if intended)"; fi
 done
 make -k -j"$J" verify >> build/make.log 2>&1
-for c in tests/cases/*; do for k in typ slow; do
+for c in tests/cases/picker/*; do for k in typ slow; do
     line=$(tail -n 1 "build/verify/$(basename $c)_$k.log" 2>/dev/null)
     case "$line" in PASS*) ok "picker verify: ${line#PASS }";; *) bad "picker verify $(basename $c) $k: ${line#FAIL }";; esac
 done; done

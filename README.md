@@ -17,7 +17,7 @@ Both need only the EDA tools of the machine (magic, netgen, klayout via
 ## Chain picker
 
     ./dotaper pick --cin 16f --cl 5p [--tmax 1.5n | --amax 300u] [--corner typ|slow] [--json]
-    ./dotaper verify tests/cases/r300_tmax [--corner slow]
+    ./dotaper verify tests/cases/picker/r300_tmax [--corner slow]
 
 `pick` applies the Elrabaa-Elmasry procedure (../shared/refs/000_ace8f31f0d59a62c.txt,
 eqs. 1, 4, 10, 11) with tau = alpha*Cin, g and the unit input capacitance fitted by

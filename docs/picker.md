@@ -64,7 +64,7 @@ self-loading). Our fitted g (0.62 typ, 0.64 slow) gives N_o = 6, f = 3.16 (`./do
 
 ## Proof: picked chains laid out, signed off, extracted and simulated
 
-`./dotaper verify tests/cases/NAME` (picker/verify.tcl): the chain is placed as one row of
+`./dotaper verify tests/cases/picker/NAME` (picker/verify.tcl): the chain is placed as one row of
 our inverter cells (x16/x8/x4/x2/x1 per stage, tap cells at the template interval) and routed
 in Metal2 by layout/chain.tcl; the kit's DRC must be clean and netgen LVS must match a
 schematic written from the picked stages; the C-extracted flat netlist (routing included)
