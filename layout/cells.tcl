@@ -13,4 +13,14 @@ set cells [dict create \
     dotaper_fill_hv_4  {draw_fill 4} \
     dotaper_decap_hv_9  {draw_decap 3} \
     dotaper_decap_hv_16 {draw_decap 7} \
+    dotaper_buf_hv_1   {draw_stages {{1 0.45} {1 0.45}}} \
+    dotaper_buf_hv_2   {draw_stages {{1 0.45} {2 0.45}}} \
+    dotaper_buf_hv_4   {draw_stages {{1 0.45} {4 0.45}}} \
+    dotaper_buf_hv_8   {draw_stages {{2 0.45} {8 0.45}}} \
+    dotaper_buf_hv_16  {draw_stages {{4 0.45} {16 0.45}}} \
+    dotaper_dly_hv_1   {draw_stages {{1 2.0} {1 0.45}}} \
+    dotaper_dly_hv_2   {draw_stages {{1 2.0} {1 0.45} {1 2.0} {1 0.45}}} \
+    dotaper_dly_hv_3   {draw_stages {{1 2.0} {1 0.45} {1 2.0} {1 0.45} {1 2.0} {1 0.45}}} \
+    dotaper_dly_hv_4   {draw_stages {{1 2.0} {1 0.45} {1 2.0} {1 0.45} {1 2.0} {1 0.45} {1 2.0} {1 0.45}}} \
+    dotaper_dlygate_hv {draw_stages {{1 0.45} {1 2.0} {1 2.0} {1 0.45}}} \
 ]

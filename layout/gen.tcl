@@ -173,6 +173,115 @@ proc draw_inv {name n kind} {
     rail_pins $W 3 4
 }
 
+# --- multi-stage cells (buffers, delay cells): one folded diffusion row --------
+# stages: list of {fingers L}. Stage i drives stage i+1; neighbouring stages share a
+# source column. Stage 0's gates are pin A; the last stage's drains are pin Y. Stage
+# i+1's gates take stage i's output through a pad on the shared column, fed from
+# stage i's drain strips by a Metal1 bus on the output track.
+proc stage_pitch {L} { return [expr {$::tpl::cnt + 2*$::tpl::cnt_gate + $L}] }
+proc draw_stages {name stages} {
+    lv
+    set cw [expr {$::tpl::cnt + 2*$::tpl::cnt_act}]
+    set total $cw
+    foreach st $stages { lassign $st n L; set total [expr {$total + $n*[stage_pitch $L]}] }
+    set sw $::tpl::site_w; set tr $::tpl::m2_xoff
+    set keep [expr {0.15 + $::tpl::m1_s + $::tpl::cnt/2.0}]
+    set W [snap_up [expr {$total + 2*$::tpl::diff_margin}]]
+    # find a placement whose first stage has a pad on a vertical track
+    for {set try 0} {$try < 400} {incr try} {
+        set x0 [expr {$::tpl::diff_margin + 0.005*$try}]
+        # columns: list of {x type region}; gates: list of {x L region}
+        set cols {}; set gates {}; set x [expr {$x0 + $::tpl::cnt_act}]
+        set r 0; set isl 0; set rstart {}; set total $cw
+        foreach st $stages {
+            lassign $st n L
+            if {$r > 0 && [lindex $cols end 1] eq "D"} {
+                # previous stage ends on its output: start a new diffusion island (Act.b 0.21)
+                set x [expr {$x + $::tpl::cnt + 2*$::tpl::cnt_act + 0.21}]
+                incr isl
+            }
+            lappend rstart $x
+            for {set j 0} {$j <= $n} {incr j} {
+                if {$r == 0} { set typ [expr {($n-$j) % 2 == 0 ? "S" : "D"}] } else { set typ [expr {$j % 2 == 0 ? "S" : "D"}] }
+                if {$r == 0 || $j > 0 || [lindex $cols end 0] != $x} { lappend cols [list $x $typ $r $isl] }
+                if {$j < $n} { lappend gates [list [expr {$x + $::tpl::cnt + $::tpl::cnt_gate}] $L $r]; set x [expr {$x + [stage_pitch $L]}] }
+            }
+            incr r
+        }
+        if {$x + $::tpl::cnt + $::tpl::cnt_act + $::tpl::diff_margin > $W + 1e-6} { set W [expr {$W + $sw}]; set try -1; continue }
+        # shared column of stage 0 and 1 (or the cell's right end)
+        set n0 [lindex $stages 0 0]
+        set limit [expr {[llength $stages] > 1 ? [lindex $cols $n0 0] - 0.23 : [lindex $cols end 0] - 0.11 - 0.15}]
+        set lo [expr {max(0.30, [lindex $gates 0 0] + 0.15 - 0.6)}]
+        set pads {}
+        for {set t $tr} {$t <= $limit + 1e-6} {set t [expr {$t+$sw}]} {
+            if {$t < $lo} continue
+            set ok 1
+            foreach c $cols { if {[lindex $c 1] eq "D" && [lindex $c 2] == 0 && abs($t - ([lindex $c 0]+$::tpl::cnt/2.0)) < $keep - 1e-6} { set ok 0 } }
+            if {$ok} { lappend pads $t }
+        }
+        if {[llength $pads]} break
+    }
+    if {![llength $pads]} { error "$name: no input pad position found" }
+    frame $name $W CORE
+    for {set i 0} {$i <= [lindex $cols end 3]} {incr i} {
+        set ic [lsearch -all -inline -index 3 $cols $i]
+        set xl [expr {[lindex $ic 0 0] - $::tpl::cnt_act}]; set xr [expr {[lindex $ic end 0] + $::tpl::cnt + $::tpl::cnt_act}]
+        R hvndiff $xl $y(nd0) $xr $y(nd1)
+        R hvpdiff $xl $y(pd0) $xr $y(pd1)
+    }
+    foreach g $gates { lassign $g gx L; R poly $gx $y(po0) [expr {$gx+$L}] $y(po1) }
+    set b0 [expr {$::tpl::pad_yc - 0.15}]; set b1 [expr {$::tpl::pad_yc + 0.15}]
+    foreach c $cols {
+        lassign $c cx typ
+        if {$typ eq "S"} {
+            ncont $cx $y(nsc0) $y(ndc1); m1col $cx 0 $y(nsm1)
+            pcont $cx $y(psc0) $y(psc1); m1col $cx $y(psm0) $::tpl::H
+        } else {
+            ncont $cx $y(ndc0) $y(ndc1); pcont $cx $y(pdc0) $y(pdc1)
+            m1col $cx $y(ndm0) $y(pdm1)
+        }
+    }
+    set nst [llength $stages]
+    for {set r 0} {$r < $nst} {incr r} {
+        set rg [lsearch -all -inline -index 2 $gates $r]
+        set gl [lindex $rg 0 0]; set grr [expr {[lindex $rg end 0] + [lindex $rg end 1]}]
+        set dr [lsearch -all -inline -index 2 [lsearch -all -inline -index 1 $cols D] $r]
+        if {$r == 0} {
+            # input pads, grouped on neighbouring tracks; the middle group is pin A
+            set groups {}; set cur {}
+            foreach t $pads {
+                if {[llength $cur] && $t - [lindex $cur end] > $sw + 1e-6} { lappend groups $cur; set cur {} }
+                lappend cur $t
+            }
+            lappend groups $cur
+            R poly [expr {min($gl, [lindex $pads 0]-0.15)}] $b0 [expr {max($grr, [lindex $pads end]+0.15)}] $b1
+            set mid [lindex $groups [expr {[llength $groups]/2}]]
+            foreach gr $groups {
+                foreach t $gr { polycont $t $::tpl::pad_yc }
+                set rc [list [expr {[lindex $gr 0]-0.15}] $y(pad0) [expr {[lindex $gr end]+0.15}] $y(pad1)]
+                R metal1 {*}$rc
+                if {$gr eq $mid} { pin A {*}$rc 1 input signal }
+            }
+        } else {
+            # pad on the shared column feeds this stage from the previous one
+            set sc [lindex $rstart $r]
+            set xp [expr {$sc + 0.25}]
+            R poly [expr {$xp-0.15}] $b0 $grr $b1
+            polycont $xp $::tpl::pad_yc
+            R metal1 [expr {$xp-0.15}] $y(pad0) [expr {$xp+0.15}] $y(bus1)
+            set pd [lsearch -all -inline -index 2 [lsearch -all -inline -index 1 $cols D] [expr {$r-1}]]
+            R metal1 [expr {[lindex $pd 0 0]-0.07}] $y(bus0) [expr {$xp+0.15}] $y(bus1)
+        }
+        if {$r == $nst-1} {
+            set bx0 [expr {[lindex $dr 0 0]-0.07}]; set bx1 [expr {[lindex $dr end 0]+$::tpl::cnt+0.07}]
+            R metal1 $bx0 $y(bus0) $bx1 $y(bus1)
+            pin Y $bx0 $y(bus0) $bx1 $y(bus1) 2 output signal
+        }
+    }
+    rail_pins $W 3 4
+}
+
 # --- tap: n-well tie under VDD, substrate tie above VSS -----------------------
 proc draw_tap {name} {
     lv
@@ -248,7 +357,7 @@ foreach name $want {
     set spec [dict get $cells $name]
     load $name -silent
     select top cell; catch {delete}
-    {*}[lreplace $spec 1 0 $name]
+    if {[catch {{*}[lreplace $spec 1 0 $name]} err]} { puts "ERROR $name: $::errorInfo"; quit -noprompt }
     file mkdir $root/cells/$name
     save $root/cells/$name/$name.mag
     puts "generated $name"
