@@ -33,73 +33,115 @@ proc place {cell} {
     lappend pl [list $cell $x]
     set x [expr {$x + [lindex $::info($cell) 0]}]
 }
-place $tap
-set stagecells {}
-set k 0
-foreach s $fingers {
-    set rem $s; set mine {}
-    foreach u $sizes {
-        while {$rem >= $u} {
-            set c dotaper_inv_hv_$u
-            set w [lindex $info($c) 0]
-            if {$run + $w > $::tpl::tap_max} { place $tap; set run 0.0 }
-            lappend mine [list $c $x]
-            place $c; set run [expr {$run + $w}]
-            set rem [expr {$rem - $u}]
-        }
+# groups of abutted cells: {cells innet outnet}; nets are numbered, 0 = IN, -1 = OUT
+proc addcells {spec} {
+    # spec: finger count -> library inverters, or a cell name
+    upvar x x run run pl pl
+    set mine {}
+    if {[string is integer $spec]} {
+        set rem $spec; set list {}
+        foreach u $::sizes { while {$rem >= $u} { lappend list dotaper_inv_hv_$u; set rem [expr {$rem-$u}] } }
+    } else { set list [list $spec] }
+    foreach c $list {
+        set w [lindex $::info($c) 0]
+        if {$run + $w > $::tpl::tap_max} { place $::tap; set run 0.0 }
+        lappend mine [list $c $x]
+        place $c; set run [expr {$run + $w}]
     }
-    lappend stagecells $mine
-    incr k
+    return $mine
 }
+# optional study variants: STAGGER = a delay cell; the last stage is split in two
+# halves, the second switched through the delay cell. DECAP = number of decap cells.
+set stagger [expr {[info exists env(STAGGER)] ? $env(STAGGER) : ""}]
+set ndecap [expr {[info exists env(DECAP)] ? $env(DECAP) : 0}]
+if {$stagger ne ""} { addpath $root/cells/$stagger; set info($stagger) [lefinfo $stagger] }
+set decapcell dotaper_decap_hv_16
+if {$ndecap} { addpath $root/cells/$decapcell; set info($decapcell) [lefinfo $decapcell] }
+place $tap
+set groups {}
+set N [llength $fingers]
+for {set k 0} {$k < $N} {incr k} {
+    set gin $k; set gout [expr {$k == $N-1 ? -1 : $k+1}]
+    set s [lindex $fingers $k]
+    if {$k == $N-1 && $stagger ne ""} {
+        set sa [expr {($s+1)/2}]; set sb [expr {$s - $sa}]
+        lappend groups [list [addcells $sa] $gin -1]
+        lappend groups [list [addcells $stagger] $gin D]
+        lappend groups [list [addcells $sb] D -1]
+    } else {
+        lappend groups [list [addcells $s] $gin $gout]
+    }
+}
+for {set i 0} {$i < $ndecap} {incr i} { addcells $decapcell }
 place $tap
 set W $x
 # vias and Metal2 routing
 set sw $::tpl::site_w; set xo $::tpl::m2_xoff
 set yA $::tpl::pc_y; set yY $::tpl::ybus_y
 set hv 0.095; set m2h 0.10
-proc via {xc yc} {
-    R m2c [expr {$xc-$::hv}] [expr {$yc-$::hv}] [expr {$xc+$::hv}] [expr {$yc+$::hv}]
+proc via {type xc yc} {
+    R $type [expr {$xc-$::hv}] [expr {$yc-$::hv}] [expr {$xc+$::hv}] [expr {$yc+$::hv}]
 }
-set avias {}; set yvias {}
-foreach st $stagecells {
+# per group: A via x list, Y via x list, first cell x
+set gv {}
+foreach g $groups {
+    lassign $g cells gin gout
     set av {}; set yv {}
-    foreach cx $st {
+    foreach cx $cells {
         lassign $cx c x0
         lassign [dict get [lindex $info($c) 1] A] a0 - a1 -
         set t [expr {$x0 + ($a0+$a1)/2.0}]
-        via $t $yA; lappend av $t
+        via m2c $t $yA; lappend av $t
         lassign [dict get [lindex $info($c) 1] Y] b0 - b1 -
-        # every vertical track on the output pin with 0.05 Metal1 end enclosure
+        set n0 [llength $yv]
         for {set t [expr {$xo + $sw*ceil(($x0+$b0+0.145-$xo)/$sw)}]} {$t <= $x0+$b1-0.145+1e-6} {set t [expr {$t+$sw}]} {
-            via $t $yY; lappend yv $t
+            via m2c $t $yY; lappend yv $t
         }
-        if {![llength $yv]} { error "no Via1 site on the Y pin of $c" }
+        if {[llength $yv] == $n0} {
+            # no vertical track inside the pin with the 0.05 end enclosure: centre of the pin
+            if {$b1 - $b0 < 0.29 - 1e-6} { error "Y pin of $c too short for a Via1" }
+            set t [expr {$x0 + ($b0+$b1)/2.0}]; via m2c $t $yY; lappend yv $t
+        }
     }
-    lappend avias $av; lappend yvias $yv
+    lappend gv [list $av $yv [lindex $cells 0 1] $gin $gout]
 }
-set N [llength $stagecells]
-# boundary x between stage k-1 and k: left edge of stage k's first cell
-for {set k 0} {$k <= $N} {incr k} {
-    if {$k == 0} {
-        # chain input: from the left tap to stage 0's A vias
-        set xl [expr {$sw/2}]; set xr [expr {[lindex $avias 0 end]+0.145}]
-        R metal2 $xl [expr {$yA-$m2h}] $xr [expr {$yA+$m2h}]
+set nets [lsort -unique [concat [lmap g $gv {lindex $g 3}] [lmap g $gv {lindex $g 4}]]]
+foreach n $nets {
+    set drv [lsearch -all -inline -index 4 $gv $n]
+    set lds [lsearch -all -inline -index 3 $gv $n]
+    set la [concat {*}[lmap g $lds {lindex $g 0}]]
+    if {$n eq "0"} {
+        set xl [expr {$sw/2}]
+        R metal2 $xl [expr {$yA-$m2h}] [expr {[lindex $la end]+0.145}] [expr {$yA+$m2h}]
         box [f $xl]um [f [expr {$yA-$m2h}]]um [f [expr {$xl+0.4}]]um [f [expr {$yA+$m2h}]]um
         label IN c metal2; port make 1; port class input
         continue
     }
-    set yl [expr {[lindex $yvias $k-1 0]-0.145}]
-    if {$k == $N} {
+    if {$n eq "-1"} {
+        # output: a segment over each driving group, joined by Metal3 over what lies between
+        set prev {}
+        foreach g $drv {
+            set yv [lindex $g 1]
+            R metal2 [expr {[lindex $yv 0]-0.145}] [expr {$yY-$m2h}] [expr {[lindex $yv end]+0.145}] [expr {$yY+$m2h}]
+            if {$prev ne ""} {
+                via m3c $prev $yY; via m3c [lindex $yv 0] $yY
+                R metal3 [expr {$prev-0.145}] [expr {$yY-$m2h}] [expr {[lindex $yv 0]+0.145}] [expr {$yY+$m2h}]
+            }
+            set prev [lindex $yv end]
+        }
         set xr [expr {$W - $sw/2}]
-        R metal2 $yl [expr {$yY-$m2h}] $xr [expr {$yY+$m2h}]
+        R metal2 [expr {$prev-0.145}] [expr {$yY-$m2h}] $xr [expr {$yY+$m2h}]
         box [f [expr {$xr-0.4}]]um [f [expr {$yY-$m2h}]]um [f $xr]um [f [expr {$yY+$m2h}]]um
         label OUT c metal2; port make 2; port class output
         continue
     }
-    set xb [lindex $stagecells $k 0 1]
-    R metal2 $yl [expr {$yY-$m2h}] [expr {$xb+$m2h}] [expr {$yY+$m2h}]
+    # internal net: one driving group, loads right after it
+    if {[llength $drv] != 1} { error "net $n: [llength $drv] drivers" }
+    set yv [lindex $drv 0 1]
+    set xb [lindex $lds 0 2]
+    R metal2 [expr {[lindex $yv 0]-0.145}] [expr {$yY-$m2h}] [expr {$xb+$m2h}] [expr {$yY+$m2h}]
     R metal2 [expr {$xb-$m2h}] [expr {$yA-$m2h}] [expr {$xb+$m2h}] [expr {$yY+$m2h}]
-    R metal2 [expr {$xb-$m2h}] [expr {$yA-$m2h}] [expr {[lindex $avias $k end]+0.145}] [expr {$yA+$m2h}]
+    R metal2 [expr {$xb-$m2h}] [expr {$yA-$m2h}] [expr {[lindex $la end]+0.145}] [expr {$yA+$m2h}]
 }
 # supply ports on the rails
 set rw [expr {$::tpl::rail_w/2}]
@@ -112,5 +154,5 @@ label VSS c metal1; port make 4; port class inout; port use ground
 # sub-cell paths are written relative to the current directory: make it the .mag own
 cd $out
 save $name.mag
-puts "chain $name: [llength $pl] cells, width [f $W] um"
+puts "chain $name: [llength $pl] cells, width [f $W] um, area [f [expr {$W*$::tpl::H}]] um2"
 quit -noprompt

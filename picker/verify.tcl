@@ -10,10 +10,11 @@ proc verify::sh {log args} {
     if {[catch {exec {*}$args >& $log}]} { return 0 }
     return 1
 }
-proc verify::layout {root name fingers dir} {
+proc verify::layout {root name fingers dir {stagger ""} {ndecap 0}} {
     # one layout per distinct stage list; reused across corners
     if {[file exists $dir/ok]} { return "" }
     file mkdir $dir
+    foreach {k v} [list STAGGER $stagger DECAP $ndecap] { if {$v ne "" && $v ne "0"} { set ::env($k) $v } else { unset -nocomplain ::env($k) } }
     set rc $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
     set magic [list magic -dnull -noconsole -rcfile $rc]
     set ::env(NAME) $name; set ::env(FINGERS) $fingers; set ::env(OUTDIR) $dir; set ::env(ROOT) $root
@@ -29,13 +30,25 @@ proc verify::layout {root name fingers dir} {
     if {![verify::sh $dir/extract.log {*}$magic $root/flow/extract.tcl]} { unset ::env(FLAT); return "extraction failed" }
     unset ::env(FLAT)
     # schematic from the picked circuit: stage i is fingers[i] x (Wn 1.1 / Wp 2.1 um)
-    set s "* $name: buffer chain picked by dotaper (stage fingers: $fingers)\n.subckt $name IN OUT VDD VSS\n"
+    set s ""
+    foreach c [concat [expr {$stagger ne "" ? $stagger : {}}] [expr {$ndecap ? "dotaper_decap_hv_16" : {}}]] {
+        set fd [open $root/cells/$c/$c.cdl]; append s [read $fd]; close $fd
+    }
+    append s "* $name: buffer chain picked by dotaper (stage fingers: $fingers"
+    if {$stagger ne ""} { append s "; last stage split in two halves, the second driven through $stagger" }
+    if {$ndecap} { append s "; $ndecap x dotaper_decap_hv_16 on the rails" }
+    append s ")\n.subckt $name IN OUT VDD VSS\n"
     set N [llength $fingers]
+    proc inv {i y a m} { return "XMN$i $y $a VSS VSS sg13_hv_nmos w=$::tpl::Wn\u l=$::tpl::L\u m=$m\nXMP$i $y $a VDD VDD sg13_hv_pmos w=$::tpl::Wp\u l=$::tpl::L\u m=$m\n" }
     for {set i 0} {$i < $N} {incr i} {
         set a [expr {$i == 0 ? "IN" : "n$i"}]; set y [expr {$i == $N-1 ? "OUT" : "n[expr {$i+1}]"}]
         set m [lindex $fingers $i]
-        append s "XMN$i $y $a VSS VSS sg13_hv_nmos w=$::tpl::Wn\u l=$::tpl::L\u m=$m\nXMP$i $y $a VDD VDD sg13_hv_pmos w=$::tpl::Wp\u l=$::tpl::L\u m=$m\n"
+        if {$i == $N-1 && $stagger ne ""} {
+            set sa [expr {($m+1)/2}]
+            append s [inv ${i}a $y $a $sa] "XSTAG $a nD VDD VSS $stagger\n" [inv ${i}b $y nD [expr {$m-$sa}]]
+        } else { append s [inv $i $y $a $m] }
     }
+    for {set i 0} {$i < $ndecap} {incr i} { append s "XDEC$i VDD VSS dotaper_decap_hv_16\n" }
     append s ".ends\n"
     set fd [open $dir/$name.cdl w]; puts -nonewline $fd $s; close $fd
     if {![verify::sh $dir/lvs.out tclsh $root/flow/lvs.tcl $name $dir/${name}_lvs.spice $dir/$name.cdl $dir/lvs.rpt]} {
