@@ -350,6 +350,91 @@ proc draw_decap {name ng} {
     rail_pins $W 1 2
 }
 
+# --- 2:1 multiplexer: Y = S ? A1 : A0 -------------------------------------------
+# One diffusion island, 6 gate columns:
+#   Sb | S | rail | A0 | x | C0 | Yb | C1 | y | A1 | rail | Yb | Y
+# S inverter (S -> Sb), two clocked inverters sharing the Yb column (A0 path: nMOS gate
+# Sb, pMOS gate S; A1 path: nMOS gate S, pMOS gate Sb), output inverter Yb -> Y.
+# The control columns C0/C1 have their poly split in the n-p gap: S runs as one poly
+# shape from C0's pMOS down to C1's nMOS under the Yb column; Sb runs in Metal1 from
+# the Sb column (low lane over the nMOS row) to C0's nMOS and C1's pMOS contacts.
+# The Yb column joins its nMOS and pMOS contacts through the output gate's riser
+# (lanes over the nMOS and pMOS rows), so the gap at the Yb column stays free.
+proc draw_mux2 {name} {
+    lv
+    set W [expr {12*$::tpl::site_w}]
+    frame $name $W CORE
+    set H $::tpl::H; set L $::tpl::L
+    # gate left edges and contact columns (see comment above)
+    set g1 0.495; set g2 1.385; set g3 2.315; set g4 [expr {$g3+0.96}]
+    set g5 [expr {$g4+$L+0.25}]; set g6 [expr {$g5+0.83}]
+    set c0 0.225; set c1 [expr {$g1+$L+0.11}]; set c3 [expr {$g3+$L+0.11}]
+    set c5 [expr {$g5+$L+0.11}]; set c6 [expr {$g6+$L+0.11}]
+    set xl [expr {$c0-$::tpl::cnt_act}]; set xr [expr {$c6+$::tpl::cnt+$::tpl::cnt_act}]
+    R hvndiff $xl $y(nd0) $xr $y(nd1)
+    R hvpdiff $xl $y(pd0) $xr $y(pd1)
+    # full gates: S (inverter), A0, A1, Yb (output inverter)
+    foreach g [list $g1 $g2 $g5 $g6] { R poly $g $y(po0) [expr {$g+$L}] $y(po1) }
+    # C0: nMOS gate Sb (contact blob to the left over x), pMOS gate S
+    R poly $g3 $y(po0) [expr {$g3+$L}] 1.58
+    R poly [expr {$g3-0.30}] 1.47 [expr {$g3+0.10}] 1.77
+    polycont [expr {$g3-0.15}] 1.62
+    R poly $g3 1.95 [expr {$g3+$L}] $y(po1)
+    R poly [expr {$g3+0.28}] 1.76 [expr {$g3+0.78}] 2.13
+    polycont [expr {$g3+0.43}] 1.98
+    # S continues under the Yb column down to C1's nMOS gate
+    R poly [expr {$g3+0.63}] 1.47 [expr {$g3+0.78}] 2.13
+    R poly [expr {$g3+0.63}] 1.47 [expr {$g4+$L}] 1.65
+    R poly $g4 $y(po0) [expr {$g4+$L}] 1.65
+    # C1: pMOS gate Sb
+    R poly $g4 1.83 [expr {$g4+$L}] $y(po1)
+    polycont [expr {$g4+0.225}] 1.98
+    # diffusion contacts
+    # c0: Sb, both rows, strip across the gap
+    ncont $c0 $y(ndc0) $y(ndc1); pcont $c0 $y(pdc0) $y(pdc1); m1col $c0 $y(ndm0) $y(pdm1)
+    # c1, c5: rails; nMOS side kept low for the lane at 1.12-1.28
+    foreach c [list $c1 $c5] { ncont $c $y(nsc0) 0.89; m1col $c 0 0.94 }
+    pcont $c1 $y(psc0) $y(psc1); m1col $c1 $y(psm0) $H
+    pcont $c5 2.79 $y(psc1); m1col $c5 2.74 $H
+    # c3: Yb, nMOS contact low, pMOS contact high
+    ncont $c3 $y(ndc0) 1.23; m1col $c3 $y(ndm0) 1.28
+    pcont $c3 2.45 $y(pdc1); m1col $c3 2.40 $y(pdm1)
+    # c6: Y
+    ncont $c6 $y(ndc0) $y(ndc1); pcont $c6 $y(pdc0) $y(pdc1); m1col $c6 $y(ndm0) $y(pdm1)
+    # input pads on tracks 1 (S), 3 (A0), 8 (A1)
+    set pads {}
+    # (A1's contact sits 0.045 right of its pad centre: Gat.b1 0.25 to C1 pushes the gate right)
+    foreach {pn xc dx} {S 0.72 0 A0 1.68 0 A1 4.08 0.045} {
+        polycont [expr {$xc+$dx}] $::tpl::pad_yc
+        set r [list [expr {$xc-0.15}] $y(pad0) [expr {$xc+0.15}] $y(pad1)]
+        R metal1 {*}$r
+        dict set pads $pn $r
+    }
+    # S: pad up to a bar at 1.99-2.15 over A0 to C0's pMOS contact
+    R metal1 0.57 $y(pad0) 0.87 2.15
+    R metal1 0.57 1.99 [expr {$g3+0.56}] 2.15
+    R metal1 [expr {$g3+0.30}] 1.90 [expr {$g3+0.56}] 2.15
+    # Sb: lane 1.12-1.28 from c0, riser to C0's nMOS contact, over to C1's pMOS contact
+    R metal1 $c0 1.12 [expr {$g3-0.02}] 1.28
+    R metal1 [expr {$g3-0.28}] 1.12 [expr {$g3-0.02}] 1.70
+    R metal1 [expr {$g3-0.28}] 1.46 [expr {$g4+0.36}] 1.70
+    R metal1 [expr {$g4+0.10}] 1.46 [expr {$g4+0.36}] 2.11
+    # Yb: nMOS lane 1.12-1.28, pMOS lane 2.40-2.56, riser on the output gate
+    set gx [expr {$g6+$L/2.0}]
+    polycont $gx $::tpl::pad_yc
+    R metal1 $c3 1.12 [expr {$gx+0.08}] 1.28
+    R metal1 $c3 2.40 [expr {$gx+0.08}] 2.56
+    R metal1 [expr {$gx-0.08}] 1.12 [expr {$gx+0.08}] 2.56
+    # Y: 0.26 wide strip on track 11, 0.11 from the right edge (M1.e 0.22 to a neighbour's strip)
+    set yx [expr {0.24+11*$::tpl::site_w}]
+    R metal1 [expr {$yx-0.13}] $y(ndm0) [expr {$yx+0.13}] $y(pdm1)
+    pin A0 {*}[dict get $pads A0] 1 input signal
+    pin A1 {*}[dict get $pads A1] 2 input signal
+    pin S  {*}[dict get $pads S] 3 input signal
+    pin Y [expr {$yx-0.13}] $y(ndm0) [expr {$yx+0.13}] $y(pdm1) 4 output signal
+    rail_pins $W 5 6
+}
+
 # --- cell list ----------------------------------------------------------------
 source $root/layout/cells.tcl
 set want [expr {[info exists env(CELLS)] ? $env(CELLS) : [dict keys $cells]}]
