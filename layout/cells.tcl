@@ -2,8 +2,11 @@
 set cells [dict create \
     dotaper_inv_hv_1   {draw_inv 1 inv} \
     dotaper_inv_hv_2   {draw_inv 2 inv} \
+    dotaper_inv_hv_3   {draw_inv 3 inv} \
     dotaper_inv_hv_4   {draw_inv 4 inv} \
+    dotaper_inv_hv_6   {draw_inv 6 inv} \
     dotaper_inv_hv_8   {draw_inv 8 inv} \
+    dotaper_inv_hv_12  {draw_inv 12 inv} \
     dotaper_inv_hv_16  {draw_inv 16 inv} \
     dotaper_tiehi_hv   {draw_inv 1 tiehi} \
     dotaper_tielo_hv   {draw_inv 1 tielo} \
