@@ -19,12 +19,12 @@ STAMPS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.ok $(B)/$(c)/lvs.ok $(B)/$(c)/cell
            $(foreach c,$(FILL) $(DECAP),$(foreach k,$(SIMCORN),$(B)/$(c)/dc_$(k).ok)) \
            $(foreach c,$(TAP),$(B)/$(c)/tapcheck.ok)
 
-.PHONY: all cells checks layouts clean test lib-update print-stamps picker-update verify
+.PHONY: all cells checks layouts clean test lib-update print-stamps picker-update verify study-design study-update
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: checks build/lib/dotaper_hv.lef docs/cells.md docs/picker.md
+all: checks build/lib/dotaper_hv.lef docs/cells.md docs/picker.md docs/study.md build/study/idd_vdd_typ.png
 checks: $(STAMPS) build/array/drc.ok build/xor/xor.ok
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 
@@ -115,6 +115,21 @@ build/verify/%.log: $(PEX1) picker/pick.tcl picker/verify.tcl picker/fit_typ.tcl
 verify: $(VERIFY)
 docs/picker.md: $(VERIFY) picker/report.tcl
 	@tclsh picker/report.tcl $@
+
+# supply-noise study: variants designed once (make study-design, committed as study/variants.tcl)
+STUDYDEP := study/study.tcl picker/verify.tcl layout/chain.tcl $(PEX1) $(foreach c,$(CELLS),$(B)/$(c)/cell.lef)
+build/study/layouts.ok: study/variants.tcl $(STUDYDEP)
+	@mkdir -p $(@D); tclsh study/study.tcl layouts > $@.log 2>&1; rc=$$?; tail -n 1 $@.log; [ $$rc = 0 ] && touch $@
+build/study/table_%.txt: build/study/layouts.ok
+	@tclsh study/study.tcl run $* > $@.log 2>&1 || (tail -n 3 $@.log; exit 1)
+build/study/idd_vdd_typ.png: build/study/table_typ.txt study/plot.tcl
+	@tclsh study/plot.tcl build/study/wave_typ.txt build/study/idd_vdd_typ.mvg
+docs/study.md: build/study/table_typ.txt build/study/table_slow.txt study/report.tcl $(B)/dotaper_decap_hv_16/dc_typ.ok
+	@tclsh study/report.tcl $@
+study-design: $(STUDYDEP)
+	tclsh study/study.tcl design
+study-update:
+	cp build/study/variants.tcl study/variants.tcl
 
 test:
 	@bash tests/run.sh

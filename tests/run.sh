@@ -35,6 +35,16 @@ while read -r line; do
     case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
 done < <(bash tests/picker_cli.sh 2>&1)
 
+# supply-noise study: equal delay checked on the tables, planted wide stage must raise peak IDD
+make -k -j"$J" build/study/table_typ.txt build/study/table_slow.txt >> build/make.log 2>&1
+for k in typ slow; do
+    if [ -e build/study/table_$k.txt ]; then r=$(tclsh study/study.tcl eqcheck $k 2>&1 | tail -n 1)
+    else r="FAIL study $k: table not built (see build/study/table_$k.txt.log, build/study/layouts.ok.log)"; fi
+    case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
+done
+r=$(tclsh study/study.tcl plant 2>&1 | tail -n 1)
+case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
+
 # damaged copies must be caught by the check meant for them
 while read -r line; do
     case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac

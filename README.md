@@ -28,6 +28,16 @@ taps at the interval, Metal2 routing), runs the kit's DRC and netgen LVS on it, 
 it with Magic and simulates it at the chosen corner; it fails outside the 5 % band. Fit, reading of eq. (11), the paper's example
 and the proof table: `docs/picker.md`. Bad input exits 2 with one line on stderr.
 
+## Supply-noise study
+
+`make docs/study.md` regenerates the study (study/study.tcl): four chain variants for
+Cin 16 fF / CL 5 pF at equal extracted delay (within 2 %), each laid out, DRC/LVS clean and
+extracted, simulated in one ngspice session per corner (typ, slow) behind a series R-L supply
+and return (package: 0.5 ohm / 2 nH; on-chip grid: 2 ohm / 20 pH). Peak IDD, charge per edge,
+VDD droop and overshoot, ground bounce and area per variant and edge; the plot of IDD(t) and
+local VDD(t) is build/study/idd_vdd_typ.png. The variants are designed by `make study-design`
+(about 5 min: bisection on extracted delay) and committed as study/variants.tcl.
+
 ## What a cell goes through (Makefile, `flow/`)
 
 1. GDS from the committed `.mag` (`flow/gds.tcl`), DigiBnd, ThickGateOx and pSD
