@@ -38,11 +38,12 @@ append o "
 - Staggering the last stage does not pay here: to keep the delay, the stages before it must be
   larger, which raises the peak current and the droop more than the stagger saves.
 - Four decap cells ([format %.0f [expr {4*$cdec}]] fF together, from the decap check of
-  dotaper_decap_hv_16 at typ, against a 5 pF load that needs 16.5 pC per edge) cannot hold the local rail; under the 2 nH package model they even deepen the droop by
-  lowering the resonance of the bond-wire inductance with the rail capacitance. Useful decoupling
-  for this load is nF-scale (MIM or off-chip), not standard cells.
+  dotaper_decap_hv_16 at typ, against a 5 pF load that needs 16.5 pC per edge) cannot hold the local rail. Under the 2 nH package model the droop with them is
+  even larger (table above); we have not isolated why (a lower resonance of the bond-wire
+  inductance with the rail capacitance is the likely cause). Decoupling that matters for this
+  load is nF-scale (MIM or off-chip), not standard cells.
 - The least disturbing variant at equal delay is therefore the plain least-area tapered chain
   (v1): its final stage is the smallest that meets the delay, and peak current follows it (the
-  planted check doubles the final stage and the peak IDD rises by about 80 %).
+  planted check of `make test` doubles the final stage and must see the peak IDD rise).
 "
 set fd [open [lindex $argv 0] w]; puts -nonewline $fd $o; close $fd
