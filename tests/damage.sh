@@ -72,3 +72,36 @@ TCL
 $MAGIC $D/$n/edit.tcl > $D/$n/edit.log 2>&1
 CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n SUBNAME=SUBFLOAT $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
 expect_fail "tap without NWell contact ($n)" $n tclsh flow/dccheck.tcl tap $n $D/$n/${n}_pex.spice typ $D/$n/dc
+
+# 5. two inputs of an asymmetric cell swapped in the layout: the A0 and A1 pin labels of the
+#    mux exchanged (port order kept): LVS and the truth-table simulation must both fail
+m=dotaper_mux2_hv; n=${m}_swap
+mkdir -p $D/$n
+sed -e "s/\b$m\b/$n/g" -e 's/^\(rlabel metal1 .* \)A0$/\1__TMP__/' -e 's/^\(rlabel metal1 .* \)A1$/\1A0/' -e 's/__TMP__$/A1/' \
+    cells/$m/$m.mag > $D/$n/$n.mag
+if cmp -s <(grep rlabel cells/$m/$m.mag) <(grep rlabel $D/$n/$n.mag); then echo "FAIL damage: the mux label swap changed nothing"; fi
+CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
+sed "s/\b$m\b/$n/" cells/$m/$m.cdl > $D/$n/$n.cdl
+expect_fail "mux A0/A1 swapped, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
+expect_fail "mux A0/A1 swapped, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$m/$m.tt typ $D/$n/sim
+
+# 6. an inner node cut: a 0.06 um slice taken out of the buffer's internal Metal1 bus
+#    (the OBS rectangle on the output track that is not the Y pin)
+b=dotaper_buf_hv_2; n=${b}_cut
+read bx0 by0 bx1 by1 < <(awk '/^  OBS/{o=1} o&&/^ *RECT /&&$3=="1.990"{print $2,$3,$4,$5; exit}' build/cells/$b/cell.lef)
+xm=$(awk -v a="$bx0" -v b="$bx1" 'BEGIN{printf "%.4f", (a+b)/2}')
+mkdir -p $D/$n
+cat > $D/$n/edit.tcl <<TCL
+addpath $PWD/cells/$b
+load $b -silent
+cellname rename $b $n
+box [format %.3f [expr {$xm-0.03}]]um ${by0}um [format %.3f [expr {$xm+0.03}]]um ${by1}um
+erase metal1
+save $PWD/$D/$n/$n.mag
+quit -noprompt
+TCL
+$MAGIC $D/$n/edit.tcl > $D/$n/edit.log 2>&1
+CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
+sed "s/\b$b\b/$n/" cells/$b/$b.cdl > $D/$n/$n.cdl
+expect_fail "buffer inner node cut, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
+expect_fail "buffer inner node cut, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$b/$b.tt typ $D/$n/sim
