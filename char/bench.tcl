@@ -4,9 +4,14 @@
 #   tclsh char/bench.tcl CELL CORNER OUTDIR -point ARC SLEW LOAD [TSTEP]
 #        re-simulates one arc (index into char::arcs) at one slew (ns) / load (pF)
 #        on its own, prints a dict {cell_rise .. cell_fall .. rise_transition .. fall_transition ..}
-# Method: one deck per input pin holding one independent copy of the cell per table
-# point (slew x load) and per sensitising side-input vector, each with its own VDD/VSS
+# Method: per input pin and input slew one deck (7 decks per pin; copies sharing one
+# slew switch together, which keeps the common time grid short) holding one independent
+# copy of the cell per load and per sensitising side-input vector, each with its own VDD/VSS
 # sources (energy, peak current) and its own input source (input charge -> Cin).
+# Tables run on the netlist with parallel fingers merged (char::reduce; set
+# bench::reduce 0 to compare); leakage (DC, cheap) and the 10 % check (char/resim.tcl,
+# a single copy at a 1 ps step) use the unreduced extracted netlist, so the check also
+# covers the reduction and the 50 ps / trtol 1 / reltol 1e-4 time step of the tables.
 # The input is an ideal ramp whose 20-80 % time is the table slew; it rises at t1 and
 # falls at t2 = t1 + W, so one .tran gives both edges of every copy. W grows until every
 # output has settled to its rail before the next edge. Leakage: one DC deck, one copy
@@ -17,6 +22,8 @@ namespace eval bench {
     variable tstep 5e-11
     variable t1 0.1e-9
     variable opts ".option trtol=1 reltol=1e-4"
+    variable reduce 1
+    variable group 1
 }
 # instance line of CELL: pin -> node via map
 proc bench::inst {name cell pins map} {
@@ -154,12 +161,18 @@ proc bench::window {} {
 }
 # full characterization of one cell at one corner
 proc bench::cell {cell corner dir} {
-    set pex [char::pex $cell]
-    if {![file exists $pex]} { error "no extracted netlist $pex (run make checks first)" }
+    set pex0 [char::pex $cell]
+    if {![file exists $pex0]} { error "no extracted netlist $pex0 (run make checks first)" }
     file mkdir $dir/$cell
+    # parallel fingers merged (char::reduce); the resim check uses the unreduced netlist
+    set pex $dir/$cell/reduced.spice
+    if {$bench::reduce} {
+        lassign [char::reduce $pex0 $cell] text nin nout
+        char::writefile $pex "* reduced from [file normalize $pex0]: $nin -> $nout devices\n$text"
+    } else { file copy -force $pex0 $pex; set nin [set nout -] }
     lassign [spice::corner $corner] lib vdd temp
-    set data [dict create cell $cell corner $corner kind [char::kind $cell] vdd $vdd temp $temp \
-        slews $char::slews loads [char::loads $cell] leak [leak $cell $corner $pex $dir/$cell]]
+    set data [dict create cell $cell corner $corner kind [char::kind $cell] vdd $vdd temp $temp devices [list $nin $nout] \
+        slews $char::slews loads [char::loads $cell] leak [leak $cell $corner $pex0 $dir/$cell]]
     if {[char::kind $cell] ne "logic"} { return $data }
     set tt [char::tt $cell]
     set arcs [char::arcs $tt]
@@ -205,7 +218,21 @@ proc bench::cell {cell corner dir} {
             }
             incr ni
         }
-        lassign [tran_settled $cell $corner $pex $dir/$cell tran_$p $copies [window]] res W
+        # window: found on a small probe deck (the slowest point, max slew and max load,
+        # of every arc vector), so the big deck runs once
+        set probe [lmap c $copies { expr {[dict get $c slew] == [lindex $char::slews end] && [dict get $c load] == [lindex [dict get $data loads] end] ? $c : [continue]} }]
+        lassign [tran_settled $cell $corner $pex $dir/$cell probe_$p $probe [window]] - W0
+        # decks: all copies in one (group 0) or one deck per input slew (group 1)
+        if {$bench::group} {
+            set res {}; set W $W0
+            foreach si [lsearch -all -inline -regexp [lsort -unique [lmap c $copies { regsub {^.*s([0-9]+)(l[0-9]+)?$} [dict get $c name] {\1} }]] {^[0-9]+$}] {
+                set sub [lmap c $copies { expr {[regexp "s${si}(l\\d+)?\$" [dict get $c name]] ? $c : [continue]} }]
+                lassign [tran_settled $cell $corner $pex $dir/$cell tran_${p}_s$si $sub $W0] r w
+                set res [dict merge $res $r]; if {$w > $W} { set W $w }
+            }
+        } else {
+            lassign [tran_settled $cell $corner $pex $dir/$cell tran_$p $copies $W0] res W
+        }
         lappend windows $p $W
         # pin capacitance over every table point of every arc from p (pF)
         set cr {}; set cf {}

@@ -11,7 +11,7 @@ CHAR_COMMON  := char/common.tcl flow/spice.tcl $(TPL)
 CHAR_LIBBASE  = $(shell tclsh char/common.tcl libbase $(1))
 CHAR_LIBS    := $(foreach k,$(CHAR_CORNERS),build/lib/$(call CHAR_LIBBASE,$(k)).lib)
 CHAR_VIEWS   := $(CHAR_LIBS) build/lib/dotaper_hv.v build/lib/dotaper_hv.cdl
-KIT_BASELINE ?= ../shared/notes/kit-baseline.md
+NOTES        ?= ../shared/notes
 
 .PHONY: char char-update datasheets char-test
 
@@ -20,10 +20,11 @@ CHAR_ORDER   := $(foreach f,$(shell ls -S $(foreach c,$(CELLS),cells/$(c)/$(c).m
 CHAR_DATS    := $(foreach c,$(CHAR_ORDER),$(foreach k,$(CHAR_CORNERS),build/char/$(k)/$(c).dat))
 char: $(CHAR_DATS) $(CHAR_VIEWS)
 
-# bench (one ngspice deck per input pin, every table point a separate cell copy),
+# a cell is characterized once it passes LVS (lvs.ok of the Makefile).
+# bench (an ngspice deck per input pin and slew, every table point a separate cell copy),
 # then the cell's Liberty group; then the library file of the corner
 define CHAR_CORNER_RULES
-build/char/$(1)/%.dat: $(B)/%/pex.spice $$$$(wildcard cells/$$$$*/$$$$*.tt) char/bench.tcl $(CHAR_COMMON)
+build/char/$(1)/%.dat: $(B)/%/pex.spice $(B)/%/lvs.ok $$$$(wildcard cells/$$$$*/$$$$*.tt) char/bench.tcl $(CHAR_COMMON)
 	@mkdir -p $$(@D); tclsh char/bench.tcl $$* $(1) build/char/$(1) > build/char/$(1)/$$*.log 2>&1 || (cat build/char/$(1)/$$*.log; exit 1)
 build/char/$(1)/%.lib: build/char/$(1)/%.dat $(B)/%/cell.lef char/liberty.tcl $(CHAR_COMMON)
 	@tclsh char/liberty.tcl cell $$< $$@
@@ -47,9 +48,9 @@ char-update: $(CHAR_VIEWS)
 	mkdir -p lib; cp $^ lib/
 
 # datasheets: numbers from the Liberty (read by OpenSTA) and the bench data
-DS_DEPS := $(CHAR_LIBS) $(foreach k,typ slow,$(foreach c,$(CELLS),build/char/$(k)/$(c).dat)) char/datasheet.tcl char/sta.tcl
+DS_DEPS := $(CHAR_LIBS) $(foreach k,typ slow,$(foreach c,$(CELLS),build/char/$(k)/$(c).dat)) char/datasheet.tcl char/sta.tcl flow/fo4.tcl
 datasheets: $(DS_DEPS)
-	@tclsh char/datasheet.tcl docs/datasheets $(KIT_BASELINE) $(CELLS)
+	@tclsh char/datasheet.tcl docs/datasheets $(NOTES) $(CELLS)
 
 char-test:
 	@bash tests/char.sh

@@ -39,8 +39,10 @@ proc char::footprint {cell} {
     regsub {_hv(_[0-9]+)?$} $n {} n
     return $n
 }
-# drive strength: trailing _N (1 if none)
+# drive strength: trailing _N (1 if none); in the delay family (dly...) the trailing
+# number counts stages and every cell drives like x1
 proc char::drive {cell} {
+    if {[string match dly* [footprint $cell]]} { return 1 }
     if {[regexp {_([0-9]+)$} $cell -> n]} { return $n }
     return 1
 }
@@ -198,6 +200,62 @@ proc char::size {cell} {
 proc char::pex {cell} {
     variable root
     return $root/build/cells/$cell/pex.spice
+}
+
+# Parallel-device reduction of an extracted netlist for the table benches: devices with
+# the same model, gate, bulk, drain/source pair (either orientation), w and l become one
+# device with m = count and the mean of their ad/as/pd/ps (the kit's PSP subcircuits pass
+# m as mult, which scales currents, charges and junction area/perimeter terms linearly,
+# so the sum is kept). Capacitors are kept as they are. Returns {text ndev_in ndev_out}.
+# The 10 % check (char/resim.tcl) simulates the unreduced netlist.
+proc char::reduce {pex cell} {
+    set t [readfile $pex]
+    set out {}; set groups {}; set order {}; set nin 0
+    foreach line [split $t \n] {
+        if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_\S+)\s+(.*)$} $line -> d g s b model params]} {
+            lappend out $line; continue
+        }
+        incr nin
+        set p {}
+        foreach kv $params {
+            if {![regexp {^([a-z]+)=(\S+)$} $kv -> k v]} { error "reduce: cannot read '$kv' in $pex" }
+            dict set p $k $v
+        }
+        foreach k {ad as pd ps} { if {![dict exists $p $k]} { error "reduce: no $k on a device in $pex" } }
+        set m [expr {[dict exists $p m] ? [dict get $p m] : 1}]
+        if {[string compare $d $s] > 0} {
+            lassign [list $s $d] d s
+            lassign [list [dict get $p as] [dict get $p ad] [dict get $p ps] [dict get $p pd]] ad as pd ps
+            dict set p ad $ad; dict set p as $as; dict set p pd $pd; dict set p ps $ps
+        }
+        set rest [lsort [lmap {k v} $p { expr {$k in {ad as pd ps m} ? [continue] : "$k=$v"} }]]
+        set key [list $model $d $g $s $b $rest]
+        if {![dict exists $groups $key]} { lappend order $key; dict set groups $key {n 0 ad 0 as 0 pd 0 ps 0} }
+        set gr [dict get $groups $key]
+        dict set gr n [expr {[dict get $gr n] + $m}]
+        foreach k {ad as pd ps} { dict set gr $k [expr {[dict get $gr $k] + $m*[si [dict get $p $k]]}] }
+        dict set groups $key $gr
+    }
+    set dev {}; set i 0
+    foreach key $order {
+        lassign $key model d g s b rest
+        set gr [dict get $groups $key]; set n [dict get $gr n]
+        set pp [lmap k {ad as pd ps} { format "%s=%.6g" $k [expr {[dict get $gr $k]/$n}] }]
+        lappend dev "XR$i $d $g $s $b $model [join $pp { }] [join $rest { }] m=$n"
+        incr i
+    }
+    set text {}
+    foreach line $out {
+        lappend text $line
+        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} { lappend text {*}$dev }
+    }
+    return [list [join $text \n] $nin [llength $dev]]
+}
+# SPICE number with SI suffix -> float
+proc char::si {v} {
+    if {![regexp -nocase {^([-+0-9.eE]+?)(meg|[afpnumkg])?$} $v -> n u]} { error "bad number '$v'" }
+    set f [dict get {"" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9} [string tolower $u]]
+    return [expr {$n*$f}]
 }
 # engineering format helpers
 proc char::g {x} { format %.6g $x }

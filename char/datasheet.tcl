@@ -1,0 +1,197 @@
+# One-page datasheets, generated: docs/datasheets/<cell>.md.
+#   tclsh char/datasheet.tcl OUTDIR NOTESDIR CELL...
+# Numbers come from the Liberty files in build/lib (read by OpenSTA: table
+# interpolation, pin capacitance, area, power) and from the bench data in build/char
+# (leakage per state, peak supply current). dotaper_inv_hv_1 also gets the kit's
+# sg13g2_inv_1 (1.2 V, the kit's typ Liberty read by OpenSTA), its own FO4 delay
+# (flow/fo4.tcl on the extracted cell) and the thick-oxide inverter measured in
+# NOTESDIR/kit-baseline.md section 3.1 (row hv_tt), parsed from that file.
+source [file dirname [info script]]/sta.tcl
+source [file dirname [info script]]/../flow/fo4.tcl
+lassign $argv outdir notes
+set cells [lrange $argv 2 end]
+if {$notes eq "" || ![llength $cells]} { char::die "usage: datasheet.tcl OUTDIR NOTESDIR CELL..." }
+set root $char::root
+set corners {typ slow}
+set dsl $char::ds_slew
+set pk_load_idx 5
+
+proc ps {x} { format %.1f [expr {$x*1000}] }
+proc ff {x} { format %.2f [expr {$x*1000}] }
+proc libfile {k} { return $::root/build/lib/[char::libbase $k].lib }
+proc dat {k c} { string trim [char::readfile $::root/build/char/$k/$c.dat] }
+# leakage (pW) per state of a cell in a Liberty file: {when value ...} and cell value
+proc lib_leak {k c} {
+    set t [char::readfile [libfile $k]]
+    set s [string first "  cell ($c) \{" $t]
+    set e [string first "\n  cell (" $t [expr {$s+1}]]
+    if {$e < 0} { set e end }
+    set seg [string range $t $s $e]
+    regexp {cell_leakage_power : ([-0-9.eE+]+);} $seg -> tot
+    set st {}
+    foreach {- v w} [regexp -all -inline {value : ([-0-9.eE+]+);\s*when : "([^"]*)";} $seg] { lappend st $w $v }
+    return [list $tot $st]
+}
+
+# table row of a Markdown table in TEXT whose header contains HEADKEY and whose first
+# cell is ROWKEY: dict column-name -> value
+proc mdrow {text headkey rowkey} {
+    set head ""
+    foreach line [split $text \n] {
+        if {[string first $headkey $line] >= 0 && [string match |* $line]} { set head [lmap x [lrange [split $line |] 1 end-1] { string trim $x }]; continue }
+        if {$head ne "" && [regexp "^\\|\\s*[string map {_ \\_} $rowkey]\\s*\\|" $line]} {
+            set vals [lmap x [lrange [split $line |] 1 end-1] { string trim $x }]
+            set r {}; foreach h $head v $vals { dict set r $h $v }
+            return $r
+        }
+    }
+    return ""
+}
+proc kbv {kb k} { expr {[dict exists $kb $k] ? [dict get $kb $k] : "n/a"} }
+# dotaper_inv_hv_1 next to the kit's thin-oxide inverter and the thick-oxide references
+proc compare {c} {
+    global root notes
+    set o "\n## Side by side: kit thin-oxide inverter and thick-oxide references\n\n"
+    set klib $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+    set mylib [libfile typ]
+    # Cin from each Liberty, then loads: 4x own Cin and a fixed 20 fF; input slew 0.1 ns
+    set kp [dict create cell sg13g2_inv_1 ins A outs Y in A out Y slew 0.1 load 0.02]
+    set mp [sta::arcpoint $c 0 0.1 0.02]
+    set kc [dict get [lindex [sta::points $root/build/datasheets/kit0 $klib [sta::libname $klib] [list $kp]] 0] cin]
+    set mc [dict get [lindex [sta::points $root/build/datasheets/my0 $mylib [sta::libname $mylib] [list $mp]] 0] cin]
+    set K [sta::points $root/build/datasheets/kit $klib [sta::libname $klib] [list [dict replace $kp load [expr {4*$kc}]] $kp]]
+    set M [sta::points $root/build/datasheets/my $mylib [sta::libname $mylib] [list [dict replace $mp load [expr {4*$mc}]] $mp]]
+    append o "### From the Liberty files (OpenSTA), typ corners, input slew 0.1 ns\n\n"
+    append o "| | $c (this library, [char::libbase typ]) | sg13g2_inv_1 (kit, sg13g2_stdcell_typ_1p20V_25C) |\n|---|---|---|\n"
+    append o "| supply | 3.3 V, sg13_hv devices | 1.2 V, sg13_lv devices |\n"
+    append o "| area um2 | [format %.3f [dict get [lindex $M 0] area]] | [format %.3f [dict get [lindex $K 0] area]] |\n"
+    append o "| Cin fF | [ff $mc] | [ff $kc] |\n"
+    foreach i {0 1} lab [list "4 x own Cin" "20 fF"] {
+        set m [lindex $M $i]; set k [lindex $K $i]
+        set ml [expr {$i ? 0.02 : 4*$mc}]; set kl [expr {$i ? 0.02 : 4*$kc}]
+        append o "| load ($lab) fF | [ff $ml] | [ff $kl] |\n"
+        append o "| tpLH / tpHL ps, $lab | [ps [dict get $m cell_rise]] / [ps [dict get $m cell_fall]] | [ps [dict get $k cell_rise]] / [ps [dict get $k cell_fall]] |\n"
+        append o "| tr / tf ps, $lab | [ps [dict get $m rise_transition]] / [ps [dict get $m fall_transition]] | [ps [dict get $k rise_transition]] / [ps [dict get $k fall_transition]] |\n"
+        append o "| energy/edge fJ, $lab | [format %.1f [expr {([dict get $m internal]+[dict get $m switching])*1e-7*1e15}]] | [format %.2f [expr {([dict get $k internal]+[dict get $k switching])*1e-7*1e15}]] |\n"
+    }
+    append o "| leakage pW (OpenSTA, inputs at duty 0.5) | [format %.3g [expr {[dict get [lindex $M 0] leak]*1e12}]] | [format %.3g [expr {[dict get [lindex $K 0] leak]*1e12}]] |\n"
+    # FO4 on the extracted cell (the bench of docs/cells.md) and the thick-oxide references
+    lassign [fo4 $c [char::pex $c] typ $root/build/datasheets/fo4] hl lh
+    set cdl [char::readfile $root/cells/$c/$c.cdl]
+    set dev [lmap {- t w l} [regexp -all -inline {(sg13_hv_[np]mos) w=(\S+) l=(\S+)} $cdl] { expr {"$t w=$w l=$l"} }]
+    append o "\n### FO4 (ngspice) next to thick-oxide inverters of the same drive\n\n"
+    set kbt [expr {[file readable $notes/kit-baseline.md] ? [char::readfile $notes/kit-baseline.md] : ""}]
+    set k45 [mdrow $kbt "FO4 avg ps" hv_Lp045_tt]
+    set k40 [mdrow $kbt "FO4 avg ps" hv_tt]
+    set an [expr {[file readable $notes/anchors.md] ? [char::readfile $notes/anchors.md] : ""}]
+    set aw [expr {[regexp {hv_inv_1 [0-9.]+ um wide \(([0-9.]+) um2\)} $an -> x] ? $x : "n/a"}]
+    set af [expr {[regexp {FO4 of hv_inv_1 ([0-9.]+) ps} $an -> x] ? $x : "n/a"}]
+    set ac [expr {[regexp {FO4 of hv_inv_1[^\n]*Cin ([0-9.]+) fF} $an -> x] ? $x : "n/a"}]
+    set E0 [expr {([dict get [lindex $M 0] internal]+[dict get [lindex $M 0] switching])*1e-7*1e15}]
+    append o "| | $c | kit-baseline.md 3.1 hv_Lp045_tt | kit-baseline.md 3.1 hv_tt | hv_inv_1 of sg13g2_stdcell_hv (anchors.md) |\n|---|---|---|---|---|\n"
+    append o "| devices | [join $dev {, }] | sg13_hv Wn 1 / Wp 2 um, L 0.45 / 0.45 um | sg13_hv Wn 1 / Wp 2 um, L 0.45 / 0.40 um | sg13_hv, L 0.45 um |\n"
+    append o "| netlist | C-extracted layout | schematic | schematic | (library data) |\n"
+    append o "| area um2 | [format %.3f [expr {[lindex [char::size $c] 0]*[lindex [char::size $c] 1]}]] | no layout | no layout | $aw |\n"
+    append o "| bench | flow/fo4.tcl, mos_tt 3.3 V 25 C | 6-stage FO4 chain, mos_tt 3.3 V 27 C | same | typ 3.3 V 25 C |\n"
+    append o "| FO4 tpHL / tpLH ps | [format %.1f [expr {$hl*1e12}]] / [format %.1f [expr {$lh*1e12}]] | [kbv $k45 {tpHL FO4 ps}] / [kbv $k45 {tpLH FO4 ps}] | [kbv $k40 {tpHL FO4 ps}] / [kbv $k40 {tpLH FO4 ps}] | |\n"
+    append o "| FO4 mean ps | [format %.1f [expr {($hl+$lh)/2*1e12}]] | [kbv $k45 {FO4 avg ps}] | [kbv $k40 {FO4 avg ps}] | $af |\n"
+    append o "| Cin fF | [ff $mc] (Liberty: input charge / VDD, mean over the table) | [kbv $k45 {Cin_tr fF}] (gate charge in FO4 context) | [kbv $k40 {Cin_tr fF}] | $ac |\n"
+    append o "| energy/edge fJ | [format %.1f $E0] (Liberty, load 4 x Cin, slew 0.1 ns) | [kbv $k45 {E/edge fJ}] (FO4) | [kbv $k40 {E/edge fJ}] (FO4) | not published |\n"
+    append o "| leakage pW | [format %.3g [expr {[dict get [lindex $M 0] leak]*1e12}]] (mean of states) | [kbv $k45 {Pleak avg pW}] | [kbv $k40 {Pleak avg pW}] | |\n"
+    append o "\nNote: the kit-baseline.md inverters are schematics (no layout parasitics) with Wn 1.0 / Wp 2.0 um (this cell: row devices);\n"
+    append o "hv_tt uses the DRC-minimum pMOS length 0.40 um, hv_Lp045_tt the 0.45 um this cell draws. Benches differ\n"
+    append o "(chain vs. single FO4 stage, 27 C vs. 25 C), so compare trends, not digits. The reference columns are parsed\n"
+    append o "from $notes/kit-baseline.md and anchors.md at generation time (n/a when absent).\n"
+    return $o
+}
+# STA points of every arc at three loads, per corner
+set pts {}; set meta {}
+foreach c $cells {
+    if {[char::kind $c] ne "logic"} continue
+    set tt [char::tt $c]
+    set ai 0
+    foreach a [char::arcs $tt] {
+        foreach li {1 3 5} {
+            set l [lindex [char::loads $c] $li]
+            lappend pts [sta::arcpoint $c $ai $dsl $l]; lappend meta [list $c $ai $l]
+        }
+        incr ai
+    }
+}
+set R {}
+foreach k $corners {
+    set lib [libfile $k]
+    if {[llength $pts]} {
+        if {[catch {sta::points $root/build/datasheets/sta_$k $lib [sta::libname $lib] $pts} res]} { char::die $res }
+        foreach m $meta r $res { dict set R $k [lindex $m 0] [lindex $m 1] [lindex $m 2] $r }
+    }
+}
+foreach c $cells {
+    set kind [char::kind $c]
+    lassign [char::size $c] w h
+    set o "# $c\n\nGenerated by `make datasheets` (char/datasheet.tcl) from the Liberty files (build/lib, equal to lib/ by tests/char.sh; read with OpenSTA)\nand the ngspice bench data of char/bench.tcl; do not edit.\n\n"
+    set sites [expr {round($w/$::tpl::site_w)}]
+    append o "| | |\n|---|---|\n"
+    if {$kind eq "logic"} {
+        set tt [char::tt $c]
+        set fn [join [lmap q [dict get $tt outs] { expr {"$q = [char::func $tt $q liberty]"} }] ", "]
+        append o "| function | `$fn` |\n"
+    } else {
+        append o "| function | $kind cell, physical only (no logic function, no timing) |\n"
+    }
+    append o "| footprint | [char::footprint $c][expr {$kind eq "logic" && [llength [char::arcs [char::tt $c]]] ? ", drive x[char::drive $c]" : ""}] |\n"
+    append o "| size | [format %.2f $w] x [format %.2f $h] um ($sites sites of $::tpl::site_w um), [format %.4f [expr {$w*$h}]] um2 |\n"
+    append o "| supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |\n"
+    if {$kind eq "logic"} {
+        set ins [dict get $tt ins]; set outs [dict get $tt outs]
+        append o "\n## Pins\n\n| pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |\n|---|---|---|---|\n"
+        foreach p $ins {
+            set cc {}
+            foreach k $corners {
+                lassign [dict get [dat $k $c] pincap $p] cr cf
+                lappend cc "[ff $cr] / [ff $cf]"
+            }
+            append o "| $p | input | [lindex $cc 0] | [lindex $cc 1] |\n"
+        }
+        foreach p $outs { append o "| $p | output | | |\n" }
+        append o "| VDD, VSS | power, ground | | |\n"
+        set arcs [char::arcs $tt]
+        if {[llength $arcs]} {
+            set loads [char::loads $c]
+            append o "\n## Drive\n\nmax_capacitance [lindex $loads end] pF, max_transition [lindex $char::slews end] ns (table limits).\n"
+            append o "\n## Timing and energy (input slew $dsl ns, 20-80 %; delay 50 %-50 %)\n\n"
+            append o "Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load, from OpenSTA report_power with one input edge per 100 ns.\n\n"
+            append o "| corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |\n|---|---|---|---|---|---|---|---|\n"
+            foreach k $corners {
+                set ai 0
+                foreach a $arcs {
+                    foreach li {1 3 5} {
+                        set l [lindex $loads $li]
+                        set r [dict get $R $k $c $ai $l]
+                        set e [expr {([dict get $r internal]+[dict get $r switching])*100e-9*1e15}]
+                        append o "| $k | [dict get $a in]->[dict get $a out] ([dict get $a sense]) | $l | [ps [dict get $r cell_rise]] | [ps [dict get $r cell_fall]] | [ps [dict get $r rise_transition]] | [ps [dict get $r fall_transition]] | [format %.1f $e] |\n"
+                    }
+                    incr ai
+                }
+            }
+            set l [lindex $loads $pk_load_idx]
+            append o "\n## Peak supply current (bench, input slew [lindex $char::slews 2] ns, load $l pF)\n\n| corner | arc | from VDD, output rising mA | into VSS, output falling mA |\n|---|---|---|---|\n"
+            foreach k $corners {
+                set d [dat $k $c]
+                foreach {ai a} [dict get $d arcs] {
+                    set i [expr {2*7 + $pk_load_idx}]
+                    append o "| $k | [dict get $a in]->[dict get $a out] | [format %.3f [lindex [dict get $a peak_rise] $i]] | [format %.3f [lindex [dict get $a peak_fall] $i]] |\n"
+                }
+            }
+        }
+    }
+    append o "\n## Leakage (DC, per input state; pW)\n\n| corner | state | leakage pW |\n|---|---|---|\n"
+    foreach k $corners {
+        lassign [lib_leak $k $c] tot st
+        foreach {wh v} $st { append o "| $k | $wh | [format %.4g $v] |\n" }
+        append o "| $k | cell (mean) | [format %.4g $tot] |\n"
+    }
+    if {$c eq "dotaper_inv_hv_1"} { append o [compare $c] }
+    char::writefile $outdir/$c.md $o
+    puts "wrote $outdir/$c.md"
+}

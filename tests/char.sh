@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+# Characterization checks (issue 3): Liberty, Verilog, CDL, LEF versus layout.
+# Rebuilds build/lib/ under make (char/char.mk), then prints one line per check,
+# "PASS ..." or "FAIL ...", like tests/damage.sh. Damage tests work on copies in
+# build/check/damage made by char/damage.tcl from the real files, never the sources.
+set -u
+cd "$(dirname "$0")/.."
+J=${JOBS:-$(nproc)}
+if grep -q '^include char/char.mk' Makefile; then MK=(make); else MK=(make -f Makefile -f char/char.mk); fi
+C=build/check; rm -rf $C; mkdir -p $C/damage
+"${MK[@]}" -k -j"$J" char build/lib/dotaper_hv.lef > $C/make.log 2>&1 \
+    || echo "FAIL make char: $(grep -m1 -i 'error\|char:' $C/make.log || tail -n1 $C/make.log)"
+libs=() ; for k in typ slow fast; do libs+=("$(tclsh char/common.tcl libbase $k).lib"); done
+cells=$(ls cells)
+# run CMD, pass its PASS/FAIL lines through; a crash without them is a FAIL
+run() { local what=$1; shift; out=$("$@" 2>&1); rc=$?
+    if grep -q '^PASS\|^FAIL' <<<"$out"; then grep '^PASS\|^FAIL' <<<"$out"
+        [ $rc -ne 0 ] && ! grep -q '^FAIL' <<<"$out" && echo "FAIL $what: exit $rc without a FAIL line"
+    else echo "FAIL $what: $(tail -n1 <<<"$out")"; fi; }
+# the check must fail and name the cell
+expect_fail() { local what=$1 name=$2; shift 2; out=$("$@" 2>&1); rc=$?
+    if [ $rc -ne 0 ] && grep -q "^FAIL.*$name" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 "^FAIL.*$name" <<<"$out")"
+    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi; }
+
+# 1. committed library files equal the regenerated ones (byte for byte), naming the cell
+for f in "${libs[@]}" dotaper_hv.v dotaper_hv.cdl dotaper_hv.lef; do
+    run "lib/$f" tclsh char/libdiff.tcl lib/$f build/lib/$f
+done
+# 2. OpenSTA reads every Liberty without a message
+for f in "${libs[@]}"; do
+    out=$(printf 'read_liberty lib/%s\n' "$f" | sta -no_init -no_splash -exit /dev/stdin 2>&1)
+    if [ -z "$out" ] && [ -s lib/$f ]; then echo "PASS sta reads lib/$f silently"; else echo "FAIL sta reads lib/$f: $(head -n1 <<<"$out")"; fi
+done
+# 3. 7x7 grids, identical across corners
+run grid tclsh char/gridcheck.tcl "${libs[@]/#/lib/}"
+# 4. Verilog: specify arcs equal the Liberty arcs; Icarus compiles both variants and
+#    the gate-level testbench matches every truth table
+run arcs tclsh char/arccheck.tcl lib/${libs[0]} lib/dotaper_hv.v
+tclsh verilog/tb.tcl $C/tb.v $cells
+for v in plain USE_POWER_PINS; do
+    def=(); [ $v = USE_POWER_PINS ] && def=(-DUSE_POWER_PINS)
+    if out=$(iverilog -g2005 -gspecify "${def[@]}" -o $C/tb_$v.vvp $C/tb.v lib/dotaper_hv.v 2>&1); then
+        vvp -n $C/tb_$v.vvp 2>&1 | sed -n "s/^\(PASS\|FAIL\) \(.*\)/\1 verilog ($v) \2/p"
+    else echo "FAIL verilog ($v): iverilog: $(head -n1 <<<"$out")"; fi
+done
+# 5. one arc per cell re-simulated from the extracted netlist within 10 % of the Liberty
+for i in 0 1; do k=$([ $i = 0 ] && echo typ || echo slow)
+    run "resim $k" tclsh char/resim.tcl $k lib/${libs[$i]} $C/resim_$k
+done
+# 6. STA of netlists of our cells (tests/cases/sta_*) against ngspice of the same netlist
+for c in tests/cases/sta_*/; do for i in 0 1; do k=$([ $i = 0 ] && echo typ || echo slow)
+    run "sta $c $k" tclsh char/stacheck.tcl ${c%/} $k lib/${libs[$i]} $C/sta_$(basename $c)_$k
+done; done
+# 7. LEF pins equal the labelled pin shapes of the layout
+run lef-vs-layout $PYTHON_EXE char/lefcheck.py lib/dotaper_hv.lef build/cells
+
+# damage: one delay halved in a copy of the typ Liberty; a pin moved in a copy of the LEF
+cell=dotaper_inv_hv_1
+tclsh char/damage.tcl lib lib/${libs[0]} $C/damage/halved.lib $cell cell_rise 2 4 > $C/damage/lib.log 2>&1
+expect_fail "cell_rise[2,4] of $cell halved (resim)" $cell tclsh char/resim.tcl typ $C/damage/halved.lib $C/damage/resim $cell
+tclsh char/damage.tcl lef lib/dotaper_hv.lef $C/damage/moved.lef $cell A 0.48 > $C/damage/lef.log 2>&1
+expect_fail "pin A of $cell moved 0.48 um (lef-vs-layout)" $cell $PYTHON_EXE char/lefcheck.py $C/damage/moved.lef build/cells $cell
