@@ -48,8 +48,8 @@ char-update: $(CHAR_VIEWS)
 	mkdir -p lib; cp $^ lib/
 
 # datasheets: numbers from the Liberty (read by OpenSTA) and the bench data
-DS_DEPS := $(CHAR_LIBS) $(foreach k,typ slow,$(foreach c,$(CELLS),build/char/$(k)/$(c).dat)) char/datasheet.tcl char/sta.tcl flow/fo4.tcl
-datasheets: $(DS_DEPS)
+CHAR_DS_DEPS := $(CHAR_LIBS) $(foreach k,typ slow,$(foreach c,$(CELLS),build/char/$(k)/$(c).dat)) char/datasheet.tcl char/sta.tcl flow/fo4.tcl
+datasheets: $(CHAR_DS_DEPS)
 	@tclsh char/datasheet.tcl docs/datasheets $(NOTES) $(CELLS)
 
 char-test:

@@ -135,7 +135,7 @@ foreach c $cells {
     if {$kind eq "logic"} {
         set tt [char::tt $c]
         set fn [join [lmap q [dict get $tt outs] { expr {"$q = [char::func $tt $q liberty]"} }] ", "]
-        append o "| function | `$fn` |\n"
+        append o "| function | `[string map {| \\|} $fn]` |\n"
     } else {
         append o "| function | $kind cell, physical only (no logic function, no timing) |\n"
     }

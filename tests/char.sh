@@ -54,6 +54,14 @@ done; done
 # 7. LEF pins equal the labelled pin shapes of the layout
 run lef-vs-layout $PYTHON_EXE char/lefcheck.py lib/dotaper_hv.lef build/cells
 
+# 8. committed datasheets equal the regenerated ones
+if tclsh char/datasheet.tcl $C/datasheets "${NOTES:-../shared/notes}" $cells > $C/datasheets.log 2>&1; then
+    for c in $cells; do
+        if cmp -s docs/datasheets/$c.md $C/datasheets/$c.md; then echo "PASS docs/datasheets/$c.md equals regenerated"
+        else echo "FAIL docs/datasheets/$c.md differs from regenerated $C/datasheets/$c.md (make datasheets if intended)"; fi
+    done
+else echo "FAIL datasheets: $(tail -n1 $C/datasheets.log)"; fi
+
 # damage: one delay halved in a copy of the typ Liberty; a pin moved in a copy of the LEF
 cell=dotaper_inv_hv_1
 tclsh char/damage.tcl lib lib/${libs[0]} $C/damage/halved.lib $cell cell_rise 2 4 > $C/damage/lib.log 2>&1

@@ -67,6 +67,7 @@ fill_hv 1/2/4 sites, decap_hv 9 and 16 sites.
 
 ## Timing (measured)
 
+- `rm -rf build/char build/verilog; taskset -c 0,1 make -j2 char` (Liberty for 3 corners, Verilog, CDL; 27 cells, 2 cores; needs `include char/char.mk`): 2 min 50 s (334 s CPU).
 - `make clean; taskset -c 0,1 make test` (full CI, 2 cores): 2 min 05 s.
 - `make test` with nothing changed: 17 s (the picker verification reruns every case).
 - `./dotaper verify`, pick to verified extracted delay: 9 s (2 stages) to 45 s (6 stages, a

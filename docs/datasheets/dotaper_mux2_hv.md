@@ -5,7 +5,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | | |
 |---|---|
-| function | `Y = ((A1&S)|(A0&!S))` |
+| function | `Y = ((A1&S)\|(A0&!S))` |
 | footprint | mux2, drive x1 |
 | size | 5.76 x 4.62 um (12 sites of 0.48 um), 26.6112 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
