@@ -1,0 +1,33 @@
+# Dotaper block (issue 5): routed by OpenROAD on our SITE, signed off with the kit's decks.
+# `make block` builds everything under build/block/ and writes docs/block.md; any failing
+# step fails the target. Included from the top Makefile (uses B and CELLS from it).
+BLK     := build/block
+BLK_V   := tests/cases/block/dotaper_block.v
+BLK_TOP := dotaper_block
+BLK_PLAT = $(FLOW_HOME)/platforms/ihp-sg13g2
+BLK_TIME = @s=$$(date +%s.%N); trap 'echo "$(1) $$(echo "$$(date +%s.%N) - $$s" | bc)" >> $(BLK)/times' EXIT;
+BLK_LIBS := lib/dotaper_hv_typ_3p30V_25C.lib lib/dotaper_hv_slow_3p00V_125C.lib
+
+.PHONY: block
+block: docs/block.md $(BLK)/block.png
+
+$(BLK)/pnr.ok: $(BLK_V) flow/block/pnr.tcl lib/dotaper_hv.lef $(TPL) $(wildcard cells/*/*.cdl)
+	@mkdir -p $(BLK); rm -f $@
+	$(call BLK_TIME,pnr) OUT=$(BLK) BLOCK_V=$(BLK_V) openroad -exit flow/block/pnr.tcl > $(BLK)/pnr.log 2>&1 || (tail -5 $(BLK)/pnr.log; exit 1)
+	@grep -h "FACT route\|FACT tap" $(BLK)/pnr.log; touch $@
+$(BLK)/block.gds: $(BLK)/pnr.ok flow/block/gds.py $(foreach c,$(CELLS),$(B)/$(c)/cell.gds)
+	$(call BLK_TIME,gds) $(PY) flow/block/gds.py $(BLK_TOP) $(BLK)/block.def $@ $(BLK_PLAT)/lef/sg13g2_tech.lef lib/dotaper_hv.lef $(BLK_PLAT)/sg13g2.map $(foreach c,$(CELLS),$(B)/$(c)/cell.gds) > $(BLK)/gds.log 2>&1 || (cat $(BLK)/gds.log; exit 1)
+$(BLK)/drc.ok: $(BLK)/block.gds flow/drc.py
+	@rm -rf $(BLK)/drc
+	$(call BLK_TIME,drc) $(PY) flow/drc.py $(BLK_TOP) $< $(BLK)/drc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+$(BLK)/lvs.ok: $(BLK)/block.gds flow/block/extract.tcl flow/block/lvs.tcl
+	@rm -rf $(BLK)/mext; mkdir -p $(BLK)/mext
+	$(call BLK_TIME,lvs) GDS=$(CURDIR)/$< TOP=$(BLK_TOP) OUTDIR=$(CURDIR)/$(BLK)/mext $(MAGIC) flow/block/extract.tcl > $(BLK)/mext/log 2>&1 || exit 1; \
+	  cat $(BLK)/masters.cdl $(BLK)/block.cdl | grep -v '^\*\.BUS' > $(BLK)/lvs_ref.cdl; \
+	  tclsh flow/block/lvs.tcl $(BLK_TOP) $(BLK)/mext/$(BLK_TOP)_lvs.spice $(BLK)/lvs_ref.cdl $(BLK)/lvs.rpt > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+$(BLK)/sta.ok: $(BLK)/pnr.ok flow/block/sta.tcl $(BLK_LIBS)
+	$(call BLK_TIME,sta) OUT=$(BLK) openroad -exit flow/block/sta.tcl > $(BLK)/sta.log 2>&1; rc=$$?; grep -h "FACT\|STA" $(BLK)/sta.log; [ $$rc = 0 ] && touch $@
+$(BLK)/block.png: $(BLK)/block.gds flow/block/image.py
+	$(call BLK_TIME,png) klayout -zz -r flow/block/image.py -rd gds=$< -rd lyp=$(BLK_PLAT)/sg13g2.lyp -rd out=$@ > $(BLK)/png.log 2>&1 || (cat $(BLK)/png.log; exit 1)
+docs/block.md: $(BLK)/drc.ok $(BLK)/lvs.ok $(BLK)/sta.ok $(BLK)/block.png flow/block/report.tcl
+	@tclsh flow/block/report.tcl $(BLK) > $@.tmp && mv $@.tmp $@ && echo "docs/block.md written"

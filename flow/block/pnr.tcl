@@ -1,0 +1,151 @@
+# Dotaper block: place and route on our own SITE with OpenROAD (one `openroad -exit` script).
+# env: BLOCK_V (Verilog), OUT (build dir). Writes OUT/block.{odb,def,v,cdl,spef} and OUT/pnr.tcl.out
+# (key=value facts read by the report). Any failed check exits non-zero.
+source tech/template.tcl
+set plat  $env(FLOW_HOME)/platforms/ihp-sg13g2
+set out   $env(OUT)
+set top   dotaper_block
+file mkdir $out
+set facts [open $out/pnr.facts w]
+proc fact {k v} { global facts; puts $facts "$k=$v"; flush $facts; puts "FACT $k=$v" }
+proc die_msg {msg} { puts "PNR FAIL: $msg"; exit 1 }
+
+read_lef $plat/lef/sg13g2_tech.lef
+read_lef lib/dotaper_hv.lef
+read_verilog $env(BLOCK_V)
+link_design $top
+
+# every logic cell of the library (cells with a truth table) must be instantiated
+set used {}
+foreach inst [[ord::get_db_block] getInsts] { lappend used [[$inst getMaster] getName] }
+foreach tt [lsort [glob cells/*/*.tt]] {
+    set c [file rootname [file tail $tt]]
+    if {[lsearch -exact $used $c] < 0} { die_msg "logic cell $c not instantiated in $env(BLOCK_V)" }
+}
+
+# floorplan on our site; flipped rows alternate (rails shared at y = k*H)
+# core origin on the site grid (x multiple of 0.48, y multiple of H): 105 sites x 9 rows
+set cw [expr {105 * $tpl::site_w}]; set ch [expr {9 * $tpl::H}]
+set cx 4.8; set cy $tpl::H
+initialize_floorplan -site $tpl::site_name -die_area [list 0 0 [expr {$cw + 2*$cx}] [expr {$ch + 2*$cy}]] -core_area [list $cx $cy [expr {$cx + $cw}] [expr {$cy + $ch}]]
+# our tracks: Metal1 horizontal (y pitch 0.42, offset 0), Metal2 vertical (x pitch 0.48, offset 0.24)
+make_tracks Metal1 -x_offset $tpl::m2_xoff -x_pitch $tpl::site_w -y_offset $tpl::m1_yoff -y_pitch $tpl::track_h
+make_tracks Metal2 -x_offset $tpl::m2_xoff -x_pitch $tpl::site_w -y_offset $tpl::m1_yoff -y_pitch $tpl::track_h
+# upper layers as in the platform's make_tracks.tcl
+make_tracks Metal3 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.48
+make_tracks Metal4 -x_offset 0.0 -x_pitch 0.42 -y_offset 0.0 -y_pitch 0.42
+make_tracks Metal5 -x_offset 0.0 -x_pitch 3.48 -y_offset 0.0 -y_pitch 0.48
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
+
+# taps: ordinary cells carry no well ties
+# tapcell's -distance is the checkerboard offset: taps repeat every 2*distance within a row,
+# so distance = tap_max/2; the tap cell is also the end cap so that row ends are tied.
+tapcell -distance [expr {$tpl::tap_max / 2.0}] -tapcell_master dotaper_tap_hv -endcap_master dotaper_tap_hv
+
+# power grid: Metal1 followpins on the rails, Metal4 stripes joining them, Metal5 straps
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE -pins {Metal5}
+add_pdn_stripe -grid grid -layer Metal1 -width $tpl::rail_w -followpins
+add_pdn_stripe -grid grid -layer Metal4 -width 1.2 -pitch 16.8 -offset 4.2
+add_pdn_stripe -grid grid -layer Metal5 -width 1.2 -pitch 18.48 -offset 6.0
+add_pdn_connect -grid grid -layers {Metal1 Metal4}
+add_pdn_connect -grid grid -layers {Metal4 Metal5}
+pdngen
+
+# pins, placement
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks
+global_placement -density 0.6 -skip_io
+global_placement -density 0.6
+detailed_placement
+if {[catch {check_placement -verbose} err]} { die_msg "check_placement: $err" }
+optimize_mirroring
+detailed_placement
+check_placement
+
+# fillers: fill cells only (decap cells as fillers: see docs/block.md)
+filler_placement {dotaper_fill_hv_4 dotaper_fill_hv_2 dotaper_fill_hv_1}
+check_placement
+# our own tap check: in every row, tapless runs <= tap_max and row ends within tap_max/2 of a tap
+set block [ord::get_db_block]
+set dbu [$block getDbUnitsPerMicron]
+foreach row [$block getRows] {
+    set rb [$row getBBox]; set ry [$rb yMin]
+    set taps {}
+    foreach inst [$block getInsts] {
+        if {[[$inst getMaster] getName] ne "dotaper_tap_hv"} continue
+        set b [$inst getBBox]
+        if {[$b yMin] == $ry} { lappend taps [list [$b xMin] [$b xMax]] }
+    }
+    set taps [lsort -integer -index 0 $taps]
+    if {![llength $taps]} { die_msg "row [$row getName] has no tap" }
+    set prev [$rb xMin]; set worst 0
+    set first [expr {([lindex $taps 0 0] - [$rb xMin]) / double($dbu)}]
+    set last  [expr {([$rb xMax] - [lindex $taps end 1]) / double($dbu)}]
+    if {$first > $tpl::tap_max / 2.0 || $last > $tpl::tap_max / 2.0} { die_msg "row [$row getName]: end run $first/$last um > tap_max/2" }
+    foreach t $taps {
+        set g [expr {([lindex $t 0] - $prev) / double($dbu)}]
+        if {$g > $worst} { set worst $g }
+        set prev [lindex $t 1]
+    }
+    if {$worst > $tpl::tap_max} { die_msg "row [$row getName]: tapless run $worst um > $tpl::tap_max" }
+    lappend runs $worst
+}
+fact tap_run_max_um [format %.2f [tcl::mathfunc::max {*}$runs]]
+write_def $out/placed.def
+
+# routing: signals on Metal2..Metal5 (cell pins are Metal1 pads reached by Via1)
+set_routing_layers -signal Metal2-Metal5
+global_route -verbose
+detailed_route -output_drc $out/route_drc.rpt -verbose 0
+set drvs [detailed_route_num_drvs]
+fact route_drc_violations $drvs
+if {$drvs != 0} { die_msg "detailed_route left $drvs violations (see $out/route_drc.rpt)" }
+check_placement
+
+# facts for the report
+set core [$block getCoreArea]; set die [$block getDieArea]
+fact die_w_um  [format %.2f [expr {[$die dx] / double($dbu)}]]
+fact die_h_um  [format %.2f [expr {[$die dy] / double($dbu)}]]
+fact core_w_um [format %.2f [expr {[$core dx] / double($dbu)}]]
+fact core_h_um [format %.2f [expr {[$core dy] / double($dbu)}]]
+set logic_area 0.0; set n 0
+array set count {}
+foreach inst [$block getInsts] {
+    set m [$inst getMaster]; set name [$m getName]
+    incr count($name)
+    if {[$m getType] eq "CORE_SPACER" || [regexp {_(tap|fill|decap)_hv} $name]} continue
+    set logic_area [expr {$logic_area + [$m getWidth] * double([$m getHeight]) / $dbu / $dbu}]
+}
+set core_area [expr {[$core dx] * double([$core dy]) / $dbu / $dbu}]
+fact logic_area_um2 [format %.2f $logic_area]
+fact utilisation_pct [format %.1f [expr {100.0 * $logic_area / $core_area}]]
+foreach name [lsort [array names count]] { fact count:$name $count($name) }
+# detailed-route wirelength of the signal nets, summed from OpenROAD's per-net report
+set signets {}
+foreach net [$block getNets] { if {[$net getSigType] eq "SIGNAL"} { lappend signets [$net getName] } }
+report_wire_length -net $signets -detailed_route -file $out/wirelength.csv
+set f [open $out/wirelength.csv]; set wl 0.0; set nn 0
+foreach line [split [read $f] \n] {
+    # lines: "drt: NET WIRELENGTH_UM PINS"
+    if {[lindex $line 0] ne "drt:"} continue
+    set wl [expr {$wl + [lindex $line 2]}]; incr nn
+}
+close $f
+if {$nn != [llength $signets]} { die_msg "wirelength report has $nn of [llength $signets] nets" }
+fact wirelength_um [format %.1f $wl]
+
+write_db $out/block.odb
+write_def $out/block.def
+write_verilog $out/block.v
+write_verilog -include_pwr_gnd $out/block_pg.v
+# CDL of the routed netlist; masters are the hand-written cell schematics
+set m [open $out/masters.cdl w]
+foreach c [lsort [glob cells/*/*.cdl]] { set f [open $c]; puts $m [read $f]; close $f }
+close $m
+write_cdl -masters $out/masters.cdl -include_fillers $out/block.cdl
+close $facts
+puts "PNR done"

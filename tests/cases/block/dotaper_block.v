@@ -1,0 +1,53 @@
+// dotaper_block: programmable clock delay and distribution block (3.3 V, thick oxide).
+// Structural netlist of Dotaper library cells only (no synthesis).
+//
+//  clk_in -> buf_hv_1 -> tapped delay line dly_hv_1 .. dly_hv_4
+//         taps t0 (no delay), t1, t3, t4 selected by sel1:sel0 with a mux2 tree
+//  -> polarity mux (S tied high by tiehi_hv: true polarity; A0 is the inverted clock)
+//  -> bypass mux (S tied low by tielo_hv: delayed clock, A1 would bypass the line)
+//  -> clock root "ck" feeding three tapered drivers to the output pins
+//       clk_out0: buf_hv_2 -> buf_hv_4 -> buf_hv_8 -> buf_hv_16
+//       clk_out1: inv_hv_3 -> inv_hv_6 -> inv_hv_12 -> inv_hv_16 (even: true polarity)
+//       clk_out2: inv_hv_2 -> inv_hv_4 -> inv_hv_8 -> inv_hv_16 (even: true polarity)
+//  data_in -> dlygate_hv -> dlygate_hv -> data_out  (hold-fix path, short)
+module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2, data_out);
+  input  clk_in, sel0, sel1, data_in;
+  output clk_out0, clk_out1, clk_out2, data_out;
+  wire t0, t1, t2, t3, t4, m_a, m_b, m_sel, ck_n, m_pol, ck, hi, lo;
+  wire b2, b4, b8, i3, i6, i12, j2, j4, j8, d1;
+
+  // input buffer and tapped delay line
+  dotaper_buf_hv_1   u_ibuf (.A(clk_in), .Y(t0));
+  dotaper_dly_hv_1   u_dly1 (.A(t0), .Y(t1));
+  dotaper_dly_hv_2   u_dly2 (.A(t1), .Y(t2));
+  dotaper_dly_hv_3   u_dly3 (.A(t2), .Y(t3));
+  dotaper_dly_hv_4   u_dly4 (.A(t3), .Y(t4));
+  // tap select: sel1:sel0 = 00 t0, 01 t1, 10 t3, 11 t4
+  dotaper_mux2_hv    u_mxa  (.A0(t0),  .A1(t1),  .S(sel0), .Y(m_a));
+  dotaper_mux2_hv    u_mxb  (.A0(t3),  .A1(t4),  .S(sel0), .Y(m_b));
+  dotaper_mux2_hv    u_mxs  (.A0(m_a), .A1(m_b), .S(sel1), .Y(m_sel));
+  // polarity (tied to true) and bypass (tied to delayed)
+  dotaper_tiehi_hv   u_hi   (.HI(hi));
+  dotaper_tielo_hv   u_lo   (.LO(lo));
+  dotaper_inv_hv_1   u_pinv (.A(m_sel), .Y(ck_n));
+  dotaper_mux2_hv    u_mxp  (.A0(ck_n), .A1(m_sel), .S(hi), .Y(m_pol));
+  dotaper_mux2_hv    u_mxby (.A0(m_pol), .A1(t0), .S(lo), .Y(ck));
+  // clk_out0: buffer chain
+  dotaper_buf_hv_2   u_b2   (.A(ck), .Y(b2));
+  dotaper_buf_hv_4   u_b4   (.A(b2), .Y(b4));
+  dotaper_buf_hv_8   u_b8   (.A(b4), .Y(b8));
+  dotaper_buf_hv_16  u_b16  (.A(b8), .Y(clk_out0));
+  // clk_out1: four tapered inverters
+  dotaper_inv_hv_3   u_i3   (.A(ck),  .Y(i3));
+  dotaper_inv_hv_6   u_i6   (.A(i3),  .Y(i6));
+  dotaper_inv_hv_12  u_i12  (.A(i6),  .Y(i12));
+  dotaper_inv_hv_16  u_i16  (.A(i12), .Y(clk_out1));
+  // clk_out2: four tapered inverters
+  dotaper_inv_hv_2   u_j2   (.A(ck),  .Y(j2));
+  dotaper_inv_hv_4   u_j4   (.A(j2),  .Y(j4));
+  dotaper_inv_hv_8   u_j8   (.A(j4),  .Y(j8));
+  dotaper_inv_hv_16  u_j16  (.A(j8),  .Y(clk_out2));
+  // hold-fix path
+  dotaper_dlygate_hv u_hf1  (.A(data_in), .Y(d1));
+  dotaper_dlygate_hv u_hf2  (.A(d1), .Y(data_out));
+endmodule

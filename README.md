@@ -67,11 +67,19 @@ fill_hv 1/2/4 sites, decap_hv 9 and 16 sites.
 
 ## Timing (measured)
 
+- `rm -rf build/block; taskset -c 0,1 tests/block.sh` (`make block`: P&R, GDS, kit DRC, LVS, STA, PNG, report; 2 cores): 51 s.
 - `rm -rf build/char build/verilog; taskset -c 0,1 make -j2 char` (Liberty for 3 corners, Verilog, CDL; 27 cells, 2 cores; needs `include char/char.mk`): 2 min 50 s (334 s CPU).
 - `make clean; taskset -c 0,1 make test` (full CI, 2 cores): 2 min 05 s.
 - `make test` with nothing changed: 17 s (the picker verification reruns every case).
 - `./dotaper verify`, pick to verified extracted delay: 9 s (2 stages) to 45 s (6 stages, a
   400 um row); the layout is reused for the second corner when the stages are equal.
+
+## Block
+
+`make block` (flow/block/block.mk) places and routes tests/cases/block/dotaper_block.v, a clock delay
+and distribution block using every logic cell, with OpenROAD on our SITE (flow/block/pnr.tcl), merges
+the GDS with KLayout, and signs it off: kit DRC, Magic extraction + netgen LVS against the routed
+netlist, OpenSTA at typ and slow. Results and the picture: docs/block.md, build/block/block.png.
 
 ## Layout sources
 
