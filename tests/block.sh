@@ -1,7 +1,8 @@
 #!/bin/bash
 # Block sign-off (issue 5): runs `make block` and prints one PASS/FAIL line per step.
 cd "$(dirname "$0")/.." || exit 1
-make -s -f Makefile -f flow/block/block.mk block > build/block.make.log 2>&1; rc=$?
+if grep -q '^include flow/block/block.mk' Makefile; then MK=(make); else MK=(make -f Makefile -f flow/block/block.mk); fi
+mkdir -p build; "${MK[@]}" -s block > build/block.make.log 2>&1; rc=$?
 B=build/block
 chk() { if [ -f "$B/$2" ]; then echo "PASS block $1: $(tail -1 "$B/$3" 2>/dev/null)"; else echo "FAIL block $1 (see $B/$3)"; fi; }
 chk "route (0 DRVs, taps)" pnr.ok pnr.facts
