@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# Checks of docs/benchmarks.md (issue 4): committed page equals the regenerated one; every
+# cell of cells/ has a row; kit comparison rows for inv, buf, mux2; delay-cell rows; no empty numbers.
+set -u
+cd "$(dirname "$0")/.."
+ok()  { echo "PASS $*"; }
+bad() { echo "FAIL $*"; }
+P=docs/benchmarks.md
+G=build/benchtable/regen/benchmarks.md
+rm -f "$G"
+if ! out=$(tclsh char/bench_table.tcl "$G" build/benchtable/regen 2>&1); then
+    bad "benchtable: generator failed: $(echo "$out" | tail -n 1)"; exit 0
+fi
+if [ ! -f "$P" ]; then bad "benchtable: $P missing"
+elif cmp -s "$P" "$G"; then ok "benchtable: $P equals regenerated"
+else bad "benchtable: $P differs from regenerated ($G), first difference: $(diff "$P" "$G" | grep -m1 '^[<>]')"; fi
+# every cell of cells/ in the all-cells table, with its area
+miss=""
+for d in cells/*/; do c=$(basename "$d")
+    grep -Eq "^\| $c \| [a-z]+ \| [0-9]+\.[0-9]+ \|" "$G" || miss="$miss $c"
+done
+[ -z "$miss" ] && ok "benchtable: every cell of cells/ has a row with its area" || bad "benchtable: cells without a row:$miss"
+# kit comparison rows with numeric ratios for inv, buf, mux2
+for k in inv_1 inv_2 inv_4 inv_8 inv_16 buf_1 buf_2 buf_4 buf_8 buf_16 mux2_1; do
+    grep -Eq "\| sg13g2_$k \| [0-9.]+ / [0-9.]+ \| [0-9]+\.[0-9]+ \|.*\| (met|\*\*not met\*\*) \|$" "$G" \
+        && ok "benchtable: comparison row for sg13g2_$k" || bad "benchtable: no comparison row with ratios for sg13g2_$k"
+done
+# aim marks agree with the printed area ratio
+badaim=$(awk -F'|' '$3 ~ /sg13g2_/ && $11 ~ /met/ { r=$5+0; m=($11 ~ /not met/)?0:1; if ((r<=1.5)!=m) print $2 }' "$G")
+[ -z "$badaim" ] && ok "benchtable: area-aim marks agree with the ratios" || bad "benchtable: area-aim mark wrong for$badaim"
+# delay cells and the kit's dlygate4sd
+for c in $(ls cells | grep -E '^dotaper_(dly_hv_|dlygate_hv)') sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1; do
+    grep -Eq "^\| $c \| (ours|kit), [0-9.]+ V \| [0-9.]+ \| .* \| [0-9.]+ / [0-9.]+ / [0-9.]+ \|" "$G" \
+        && ok "benchtable: delay row for $c" || bad "benchtable: no delay row for $c"
+done
+# no nan/inf or zero delays slipped in
+if grep -Eqi 'nan|inf[^o]|\| 0\.0 /' "$G"; then bad "benchtable: nan/inf/zero in $G: $(grep -Eim1 'nan|inf[^o]|\| 0\.0 /' "$G")"
+else ok "benchtable: no nan, inf or zero delay"; fi
