@@ -63,7 +63,7 @@ foreach pth $paths {
 }
 append d ".tran 1p [expr {$t2+$W}]\n.end\n"
 char::writefile $dir/chain.sp $d
-set res [spice::run $dir chain.sp]
+if {[catch {spice::run $dir chain.sp} res]} { puts "FAIL sta $name $corner: ngspice run failed: [lindex [split $res \n] 0]"; exit 1 }
 set bad 0; set msg {}
 foreach pth $paths {
     lassign $pth ie oe t

@@ -16,7 +16,7 @@ cells=$(ls cells)
 run() { local what=$1; shift; out=$("$@" 2>&1); rc=$?
     if grep -q '^PASS\|^FAIL' <<<"$out"; then grep '^PASS\|^FAIL' <<<"$out"
         [ $rc -ne 0 ] && ! grep -q '^FAIL' <<<"$out" && echo "FAIL $what: exit $rc without a FAIL line"
-    else echo "FAIL $what: $(tail -n1 <<<"$out")"; fi; }
+    else echo "FAIL $what: $(grep -m1 -i 'error\|char:' <<<"$out" || tail -n1 <<<"$out")"; fi; }
 # the check must fail and name the cell
 expect_fail() { local what=$1 name=$2; shift 2; out=$("$@" 2>&1); rc=$?
     if [ $rc -ne 0 ] && grep -q "^FAIL.*$name" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 "^FAIL.*$name" <<<"$out")"
@@ -44,9 +44,11 @@ for v in plain USE_POWER_PINS; do
     else echo "FAIL verilog ($v): iverilog: $(head -n1 <<<"$out")"; fi
 done
 # 5. one arc per cell re-simulated from the extracted netlist within 10 % of the Liberty
+#    (typ and slow run side by side, one ngspice each)
 for i in 0 1; do k=$([ $i = 0 ] && echo typ || echo slow)
-    run "resim $k" tclsh char/resim.tcl $k lib/${libs[$i]} $C/resim_$k
-done
+    run "resim $k" tclsh char/resim.tcl $k lib/${libs[$i]} $C/resim_$k > $C/resim_$k.out &
+done; wait
+cat $C/resim_typ.out $C/resim_slow.out
 # 6. STA of netlists of our cells (tests/cases/sta_*) against ngspice of the same netlist
 for c in tests/cases/sta_*/; do for i in 0 1; do k=$([ $i = 0 ] && echo typ || echo slow)
     run "sta $c $k" tclsh char/stacheck.tcl ${c%/} $k lib/${libs[$i]} $C/sta_$(basename $c)_$k
