@@ -24,7 +24,7 @@ STAMPS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.ok $(B)/$(c)/lvs.ok $(B)/$(c)/cell
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: checks build/lib/dotaper_hv.lef docs/cells.md docs/picker.md docs/study.md build/study/idd_vdd_typ.png char block
+all: checks build/lib/dotaper_hv.lef docs/cells.md docs/picker.md docs/study.md build/study/idd_vdd_typ.png char block docs/benchmarks.md
 checks: $(STAMPS) build/array/drc.ok build/xor/xor.ok
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 
@@ -140,3 +140,4 @@ clean:
 # Liberty, Verilog, CDL and datasheets (issue 3); the routed block (issue 5)
 include char/char.mk
 include flow/block/block.mk
+include char/benchtable.mk
