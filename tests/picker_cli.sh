@@ -17,6 +17,7 @@ t 2 "unknown unit"            pick --cin 16x --cl 5p
 t 2 "unknown corner"          pick --cin 16f --cl 5p --corner ff
 t 2 "unknown option"          pick --cin 16f --cl 5p --fast
 t 0 "valid pick"              pick --cin 16f --cl 5p --tmax 1.5n
+t 2 "verify without a case file" verify tests/cases
 out=$(./dotaper pick --cin 16f --cl 5p --amax 300u --json)
 if $PYTHON_EXE -c 'import json,sys; d=json.loads(sys.argv[1]); assert all(k in d for k in "cin cl n taper stages delay area alpha g corner mode".split()); assert d["n"]==len(d["stages"])' "$out"; then
     echo "PASS picker cli: --json object with the required keys"

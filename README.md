@@ -57,18 +57,33 @@ Library-level checks: an abutment array of every cell beside every other cell in
 flipped and unflipped rows with taps at the 36 um interval (kit DRC), and a KLayout
 XOR showing that no cell equals a kit cell. `tests/damage.sh` breaks copies of real
 cells (Metal1 spacing cut, poly contact removed, schematic width changed, tap tie
-removed) and passes only if the matching check fails naming the cell.
+removed, mux A0/A1 pins swapped in the layout, a buffer's inner node cut) and passes
+only if the matching check fails naming the cell; `tests/char.sh` adds a Liberty delay
+halved and a LEF pin moved off its shape.
+
+## Views for users (`char/`, `verilog/`, `lib/`)
+
+Liberty at typ (mos_tt, 3.3 V, 25 C), slow (mos_ss, 3.0 V, 125 C) and fast (mos_ff,
+3.6 V, -40 C): `lib/dotaper_hv_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`,
+7x7 NLDM with internal power, leakage per state, pg_pins, from our own ngspice runs
+on the extracted netlists (`char/bench.tcl`, `char/liberty.tcl`). Verilog with specify
+blocks `lib/dotaper_hv.v`, merged CDL `lib/dotaper_hv.cdl`, merged LEF
+`lib/dotaper_hv.lef`, one datasheet per cell in `docs/datasheets/`, and the comparison
+with the kit's 1.2 V cells in `docs/benchmarks.md`. After a layout change:
+`make lib-update char-update datasheets docs/benchmarks.md`.
 
 ## Cells
 
 See `docs/cells.md` (generated) for sizes and the post-extraction FO4 delay of
-`dotaper_inv_hv_1`. Currently: inv_hv x1/x2/x4/x8/x16, tiehi_hv, tielo_hv, tap_hv,
-fill_hv 1/2/4 sites, decap_hv 9 and 16 sites.
+`dotaper_inv_hv_1`, `docs/benchmarks.md` for area, Cin, delay and energy against the kit.
+Currently 27 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16,
+dly_hv 1-4 stages, dlygate_hv, mux2_hv, tiehi_hv, tielo_hv, tap_hv, fill_hv 1/2/4 sites,
+decap_hv 9 and 16 sites.
 
 ## Timing (measured)
 
 - `rm -rf build/block; taskset -c 0,1 tests/block.sh` (`make block`: P&R, GDS, kit DRC, LVS, STA, PNG, report; 2 cores): 51 s.
-- `rm -rf build/char build/verilog; taskset -c 0,1 make -j2 char` (Liberty for 3 corners, Verilog, CDL; 27 cells, 2 cores; needs `include char/char.mk`): 2 min 50 s (334 s CPU).
+- `rm -rf build/char build/verilog; taskset -c 0,1 make -j2 char` (Liberty for 3 corners, Verilog, CDL; 27 cells, 2 cores): 2 min 50 s (334 s CPU).
 - `make clean; taskset -c 0,1 make test` (full CI, 2 cores): 2 min 05 s.
 - `make test` with nothing changed: 17 s (the picker verification reruns every case).
 - `./dotaper verify`, pick to verified extracted delay: 9 s (2 stages) to 45 s (6 stages, a
