@@ -21,4 +21,23 @@ ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice subcircuit top on
 ext2spice -o ${cell}_pex.spice
+# Magic writes devices and capacitors in a run-dependent order (the values are equal);
+# sort them, with each capacitor's two nodes in order, so that every later step
+# (ngspice, Liberty, fits) is reproducible byte for byte from a clean build.
+proc canonical {file} {
+    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set head {}; set xs {}; set cs {}; set tail {}; set seen 0
+    foreach l $lines {
+        if {[regexp {^X\S*\s+(.*)$} $l -> rest]} { lappend xs $rest; set seen 1 } \
+        elseif {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(.*)$} $l -> a b v]} { lappend cs "[lsort [list $a $b]] $v"; set seen 1 } \
+        elseif {$seen} { lappend tail $l } else { lappend head $l }
+    }
+    set out $head; set i 0
+    foreach x [lsort $xs] { lappend out "X$i $x"; incr i }
+    set i 0
+    foreach c [lsort $cs] { lappend out "C$i $c"; incr i }
+    set f [open $file w]; puts -nonewline $f [join [concat $out $tail] \n]; close $f
+}
+canonical ${cell}_lvs.spice
+canonical ${cell}_pex.spice
 quit -noprompt

@@ -22,19 +22,19 @@ Definitions:
 ## Headline
 
 Over the 11 matched pairs (inv, buf, mux2 of equal drive number): area ratio ours/kit 1.22 to 1.96,
-FO4-eq delay ratio 1.72 to 2.09, energy-per-edge ratio 15.34 to 22.44.
+FO4-eq delay ratio 1.72 to 2.09, energy-per-edge ratio 15.34 to 22.43.
 Cells meeting the area aim (<= 1.5x): dotaper_inv_hv_1, dotaper_mux2_hv (2 of 11).
 
 ## inv, buf, mux2 against the kit at equal drive
 
 | our cell | kit cell | area um2 ours / kit | area ratio | Cin fF ours / kit | FO4-eq ps ours / kit | delay ratio | energy fJ ours / kit | energy ratio | area aim (<= 1.5x) |
 |---|---|---|---|---|---|---|---|---|---|
-| dotaper_buf_hv_1 | sg13g2_buf_1 | 11.09 / 7.26 | 1.53 | A 8.44 / A 2.45 | 242.2 / 122.7 | 1.97 | 283.30 / 12.63 | 22.44 | **not met** |
-| dotaper_buf_hv_2 | sg13g2_buf_2 | 15.52 / 9.07 | 1.71 | A 8.42 / A 2.83 | 218.5 / 127.4 | 1.72 | 342.62 / 17.68 | 19.38 | **not met** |
-| dotaper_buf_hv_4 | sg13g2_buf_4 | 22.18 / 14.52 | 1.53 | A 8.42 / A 4.04 | 250.4 / 136.8 | 1.83 | 496.81 / 29.66 | 16.75 | **not met** |
-| dotaper_buf_hv_8 | sg13g2_buf_8 | 42.13 / 23.59 | 1.79 | A 16.22 / A 9.29 | 245.3 / 127.9 | 1.92 | 969.53 / 63.19 | 15.34 | **not met** |
-| dotaper_buf_hv_16 | sg13g2_buf_16 | 79.83 / 45.36 | 1.76 | A 32.77 / A 18.51 | 246.0 / 128.0 | 1.92 | 1947.79 / 126.09 | 15.45 | **not met** |
-| dotaper_inv_hv_1 | sg13g2_inv_1 | 6.65 / 5.44 | 1.22 | A 8.11 / A 3.27 | 176.1 / 100.2 | 1.76 | 204.36 / 11.06 | 18.48 | met |
+| dotaper_buf_hv_1 | sg13g2_buf_1 | 11.09 / 7.26 | 1.53 | A 8.43 / A 2.45 | 242.1 / 122.7 | 1.97 | 283.28 / 12.63 | 22.43 | **not met** |
+| dotaper_buf_hv_2 | sg13g2_buf_2 | 15.52 / 9.07 | 1.71 | A 8.42 / A 2.83 | 218.5 / 127.4 | 1.72 | 342.64 / 17.68 | 19.38 | **not met** |
+| dotaper_buf_hv_4 | sg13g2_buf_4 | 22.18 / 14.52 | 1.53 | A 8.42 / A 4.04 | 250.4 / 136.8 | 1.83 | 496.83 / 29.66 | 16.75 | **not met** |
+| dotaper_buf_hv_8 | sg13g2_buf_8 | 42.13 / 23.59 | 1.79 | A 16.22 / A 9.29 | 245.3 / 127.9 | 1.92 | 969.51 / 63.19 | 15.34 | **not met** |
+| dotaper_buf_hv_16 | sg13g2_buf_16 | 79.83 / 45.36 | 1.76 | A 32.77 / A 18.51 | 246.0 / 128.0 | 1.92 | 1947.77 / 126.09 | 15.45 | **not met** |
+| dotaper_inv_hv_1 | sg13g2_inv_1 | 6.65 / 5.44 | 1.22 | A 8.11 / A 3.27 | 176.1 / 100.2 | 1.76 | 204.33 / 11.06 | 18.48 | met |
 | dotaper_inv_hv_2 | sg13g2_inv_2 | 11.09 / 7.26 | 1.53 | A 16.13 / A 6.55 | 173.2 / 97.8 | 1.77 | 399.31 / 21.81 | 18.31 | **not met** |
 | dotaper_inv_hv_3 | (no kit cell of drive x3) | 15.52 / - | - | A 24.57 / - | 176.1 / - | - | 612.02 / - | - | no comparison |
 | dotaper_inv_hv_4 | sg13g2_inv_4 | 19.96 / 10.89 | 1.83 | A 32.24 / A 13.06 | 173.2 / 96.9 | 1.79 | 798.84 / 43.43 | 18.40 | **not met** |
@@ -52,9 +52,9 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 |---|---|---|---|---|---|
 | dotaper_dly_hv_1 | ours, 3.3 V | 17.74 | A 29.40 | 842.8 / 938.2 / 890.5 | 765.32 |
 | dotaper_dly_hv_2 | ours, 3.3 V | 37.70 | A 29.41 | 1330.1 / 1533.4 / 1431.8 | 1043.44 |
-| dotaper_dly_hv_3 | ours, 3.3 V | 57.66 | A 29.41 | 1817.1 / 2129.3 / 1973.2 | 1321.58 |
-| dotaper_dly_hv_4 | ours, 3.3 V | 77.62 | A 29.44 | 2304.3 / 2725.7 / 2515.0 | 1599.96 |
-| dotaper_dlygate_hv | ours, 3.3 V | 37.70 | A 8.46 | 1642.0 / 1391.3 / 1516.7 | 701.52 |
+| dotaper_dly_hv_3 | ours, 3.3 V | 57.66 | A 29.41 | 1817.1 / 2129.3 / 1973.2 | 1321.61 |
+| dotaper_dly_hv_4 | ours, 3.3 V | 77.62 | A 29.44 | 2304.2 / 2725.7 / 2515.0 | 1599.91 |
+| dotaper_dlygate_hv | ours, 3.3 V | 37.70 | A 8.46 | 1642.0 / 1391.3 / 1516.7 | 701.51 |
 | sg13g2_dlygate4sd1_1 | kit, 1.2 V | 14.52 | A 1.60 | 180.3 / 206.7 / 193.5 | 16.75 |
 | sg13g2_dlygate4sd2_1 | kit, 1.2 V | 14.52 | A 1.59 | 236.5 / 267.3 / 251.9 | 18.93 |
 | sg13g2_dlygate4sd3_1 | kit, 1.2 V | 16.33 | A 1.58 | 424.8 / 445.5 / 435.2 | 25.14 |
@@ -63,22 +63,22 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 
 | cell | kind | area um2 | Cin fF (per input) | FO4 load fF | arc shown | FO4-eq delay ps (rise / fall / mean) | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| dotaper_buf_hv_1 | logic | 11.09 | A 8.44 | 33.75 | A->Y | 243.2 / 241.2 / 242.2 | 283.30 |
-| dotaper_buf_hv_2 | logic | 15.52 | A 8.42 | 33.66 | A->Y | 208.1 / 228.9 / 218.5 | 342.62 |
-| dotaper_buf_hv_4 | logic | 22.18 | A 8.42 | 33.67 | A->Y | 231.7 / 269.2 / 250.4 | 496.81 |
-| dotaper_buf_hv_8 | logic | 42.13 | A 16.22 | 64.88 | A->Y | 226.6 / 264.0 / 245.3 | 969.53 |
-| dotaper_buf_hv_16 | logic | 79.83 | A 32.77 | 131.07 | A->Y | 227.3 / 264.7 / 246.0 | 1947.79 |
+| dotaper_buf_hv_1 | logic | 11.09 | A 8.43 | 33.73 | A->Y | 243.1 / 241.2 / 242.1 | 283.28 |
+| dotaper_buf_hv_2 | logic | 15.52 | A 8.42 | 33.67 | A->Y | 208.1 / 228.9 / 218.5 | 342.64 |
+| dotaper_buf_hv_4 | logic | 22.18 | A 8.42 | 33.68 | A->Y | 231.7 / 269.2 / 250.4 | 496.83 |
+| dotaper_buf_hv_8 | logic | 42.13 | A 16.22 | 64.88 | A->Y | 226.6 / 264.0 / 245.3 | 969.51 |
+| dotaper_buf_hv_16 | logic | 79.83 | A 32.77 | 131.07 | A->Y | 227.3 / 264.7 / 246.0 | 1947.77 |
 | dotaper_decap_hv_9 | decap | 19.96 | - | - | physical cell, no timing | - | - |
 | dotaper_decap_hv_16 | decap | 35.48 | - | - | physical cell, no timing | - | - |
 | dotaper_dly_hv_1 | logic | 17.74 | A 29.40 | 117.60 | A->Y | 842.8 / 938.2 / 890.5 | 765.32 |
 | dotaper_dly_hv_2 | logic | 37.70 | A 29.41 | 117.65 | A->Y | 1330.1 / 1533.4 / 1431.8 | 1043.44 |
-| dotaper_dly_hv_3 | logic | 57.66 | A 29.41 | 117.64 | A->Y | 1817.1 / 2129.3 / 1973.2 | 1321.58 |
-| dotaper_dly_hv_4 | logic | 77.62 | A 29.44 | 117.78 | A->Y | 2304.3 / 2725.7 / 2515.0 | 1599.96 |
-| dotaper_dlygate_hv | logic | 37.70 | A 8.46 | 33.84 | A->Y | 1642.0 / 1391.3 / 1516.7 | 701.52 |
+| dotaper_dly_hv_3 | logic | 57.66 | A 29.41 | 117.65 | A->Y | 1817.1 / 2129.3 / 1973.2 | 1321.61 |
+| dotaper_dly_hv_4 | logic | 77.62 | A 29.44 | 117.76 | A->Y | 2304.2 / 2725.7 / 2515.0 | 1599.91 |
+| dotaper_dlygate_hv | logic | 37.70 | A 8.46 | 33.84 | A->Y | 1642.0 / 1391.3 / 1516.7 | 701.51 |
 | dotaper_fill_hv_1 | fill | 2.22 | - | - | physical cell, no timing | - | - |
 | dotaper_fill_hv_2 | fill | 4.44 | - | - | physical cell, no timing | - | - |
 | dotaper_fill_hv_4 | fill | 8.87 | - | - | physical cell, no timing | - | - |
-| dotaper_inv_hv_1 | logic | 6.65 | A 8.11 | 32.45 | A->Y | 199.8 / 152.4 / 176.1 | 204.36 |
+| dotaper_inv_hv_1 | logic | 6.65 | A 8.11 | 32.45 | A->Y | 199.8 / 152.4 / 176.1 | 204.33 |
 | dotaper_inv_hv_2 | logic | 11.09 | A 16.13 | 64.53 | A->Y | 196.5 / 149.8 / 173.2 | 399.31 |
 | dotaper_inv_hv_3 | logic | 15.52 | A 24.57 | 98.28 | A->Y | 199.8 / 152.4 / 176.1 | 612.02 |
 | dotaper_inv_hv_4 | logic | 19.96 | A 32.24 | 128.95 | A->Y | 196.6 / 149.8 / 173.2 | 798.84 |

@@ -29,7 +29,7 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
 | typ | A->Y (positive_unate) | 0.008 | 140.5 | 162.2 | 64.2 | 49.4 | 140.8 |
-| typ | A->Y (positive_unate) | 0.04 | 267.9 | 259.7 | 238.8 | 165.8 | 317.7 |
+| typ | A->Y (positive_unate) | 0.04 | 267.9 | 259.7 | 238.8 | 165.8 | 317.8 |
 | typ | A->Y (positive_unate) | 0.11 | 540.8 | 463.1 | 624.8 | 432.7 | 701.0 |
 | slow | A->Y (positive_unate) | 0.008 | 201.2 | 219.0 | 98.8 | 72.5 | 109.6 |
 | slow | A->Y (positive_unate) | 0.04 | 399.6 | 359.6 | 374.5 | 243.2 | 256.5 |

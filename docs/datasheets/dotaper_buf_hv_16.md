@@ -29,7 +29,7 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
 | typ | A->Y (positive_unate) | 0.128 | 226.4 | 263.9 | 76.6 | 74.7 | 1931.6 |
-| typ | A->Y (positive_unate) | 0.64 | 359.0 | 379.2 | 242.8 | 185.2 | 4675.1 |
+| typ | A->Y (positive_unate) | 0.64 | 359.0 | 379.2 | 242.8 | 185.2 | 4675.0 |
 | typ | A->Y (positive_unate) | 1.76 | 632.2 | 585.9 | 626.3 | 440.1 | 10780.5 |
 | slow | A->Y (positive_unate) | 0.128 | 311.2 | 375.5 | 116.2 | 111.8 | 1521.8 |
 | slow | A->Y (positive_unate) | 0.64 | 518.7 | 544.6 | 379.8 | 274.7 | 3813.3 |
@@ -48,7 +48,7 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 |---|---|---|
 | typ | !A | 26.33 |
 | typ | A | 12.96 |
-| typ | cell (mean) | 19.64 |
+| typ | cell (mean) | 19.65 |
 | slow | !A | 1897 |
 | slow | A | 899 |
 | slow | cell (mean) | 1398 |

@@ -48,7 +48,7 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 |---|---|---|
 | typ | !A | 6.59 |
 | typ | A | 3.241 |
-| typ | cell (mean) | 4.916 |
+| typ | cell (mean) | 4.915 |
 | slow | !A | 474.4 |
 | slow | A | 225.6 |
 | slow | cell (mean) | 350 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 16.21 / 16.22 | 15.52 / 15.54 |
+| A | input | 16.21 / 16.22 | 15.53 / 15.54 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 

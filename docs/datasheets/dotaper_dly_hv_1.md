@@ -33,7 +33,7 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A->Y (positive_unate) | 0.11 | 813.2 | 915.0 | 634.0 | 482.6 | 724.0 |
 | slow | A->Y (positive_unate) | 0.008 | 584.3 | 780.4 | 144.3 | 153.3 | 135.3 |
 | slow | A->Y (positive_unate) | 0.04 | 816.7 | 995.6 | 409.1 | 344.1 | 275.6 |
-| slow | A->Y (positive_unate) | 0.11 | 1251.5 | 1339.7 | 995.8 | 710.5 | 590.4 |
+| slow | A->Y (positive_unate) | 0.11 | 1251.5 | 1339.7 | 995.8 | 710.5 | 590.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 

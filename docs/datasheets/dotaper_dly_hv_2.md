@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 29.39 / 29.41 | 28.32 / 28.34 |
+| A | input | 29.39 / 29.41 | 28.31 / 28.34 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,9 +31,9 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A->Y (positive_unate) | 0.008 | 875.1 | 1129.8 | 89.7 | 100.5 | 452.9 |
 | typ | A->Y (positive_unate) | 0.04 | 1021.5 | 1273.3 | 259.6 | 229.8 | 621.2 |
 | typ | A->Y (positive_unate) | 0.11 | 1300.3 | 1510.0 | 634.5 | 482.2 | 1001.8 |
-| slow | A->Y (positive_unate) | 0.008 | 1368.3 | 1690.2 | 144.2 | 150.9 | 355.1 |
-| slow | A->Y (positive_unate) | 0.04 | 1600.4 | 1903.2 | 409.6 | 341.9 | 495.4 |
-| slow | A->Y (positive_unate) | 0.11 | 2035.9 | 2246.5 | 997.1 | 710.1 | 810.3 |
+| slow | A->Y (positive_unate) | 0.008 | 1368.3 | 1690.2 | 144.2 | 150.9 | 355.2 |
+| slow | A->Y (positive_unate) | 0.04 | 1600.4 | 1903.2 | 409.6 | 341.9 | 495.5 |
+| slow | A->Y (positive_unate) | 0.11 | 2035.9 | 2246.5 | 997.1 | 710.1 | 810.4 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 

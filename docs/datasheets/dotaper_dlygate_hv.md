@@ -28,7 +28,7 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 1519.1 | 1273.5 | 101.9 | 105.5 | 570.7 |
+| typ | A->Y (positive_unate) | 0.008 | 1519.1 | 1273.5 | 101.9 | 105.5 | 570.6 |
 | typ | A->Y (positive_unate) | 0.04 | 1669.4 | 1416.8 | 271.8 | 234.3 | 733.7 |
 | typ | A->Y (positive_unate) | 0.11 | 1952.2 | 1655.1 | 645.0 | 488.2 | 1111.4 |
 | slow | A->Y (positive_unate) | 0.008 | 2331.9 | 2029.3 | 162.7 | 160.1 | 453.0 |

@@ -28,12 +28,12 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 102.3 | 72.3 | 77.5 | 64.1 | 72.7 |
+| typ | A->Y (negative_unate) | 0.008 | 102.3 | 72.3 | 77.5 | 64.1 | 72.6 |
 | typ | A->Y (negative_unate) | 0.04 | 229.0 | 174.5 | 236.7 | 166.2 | 245.3 |
 | typ | A->Y (negative_unate) | 0.11 | 501.0 | 376.9 | 623.7 | 431.0 | 627.1 |
 | slow | A->Y (negative_unate) | 0.008 | 131.7 | 101.8 | 105.4 | 75.5 | 55.6 |
 | slow | A->Y (negative_unate) | 0.04 | 327.1 | 238.1 | 372.7 | 237.4 | 201.2 |
-| slow | A->Y (negative_unate) | 0.11 | 751.1 | 527.0 | 978.0 | 628.1 | 517.6 |
+| slow | A->Y (negative_unate) | 0.11 | 751.1 | 527.0 | 978.0 | 628.1 | 517.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 

@@ -49,6 +49,6 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | !A | 5.103 |
 | typ | A | 18.47 |
 | typ | cell (mean) | 11.79 |
-| slow | !A | 779.6 |
-| slow | A | 1769 |
-| slow | cell (mean) | 1275 |
+| slow | !A | 339.9 |
+| slow | A | 1337 |
+| slow | cell (mean) | 838.7 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 32.21 / 32.24 | 30.86 / 30.87 |
+| A | input | 32.21 / 32.23 | 30.86 / 30.87 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 

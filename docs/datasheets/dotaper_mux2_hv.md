@@ -16,7 +16,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 |---|---|---|---|
 | A0 | input | 7.83 / 7.80 | 7.49 / 7.46 |
 | A1 | input | 7.95 / 7.93 | 7.61 / 7.59 |
-| S | input | 14.30 / 14.38 | 13.83 / 13.91 |
+| S | input | 14.30 / 14.39 | 13.83 / 13.91 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
