@@ -50,7 +50,9 @@ $(B)/%/drc.ok: $(B)/%/cell.gds $(TAPGDS) flow/drc.py
 $(B)/%/lvs.spice: cells/%/$$*.mag flow/extract.tcl
 	@mkdir -p $(@D)/ext
 	@CELL=$* MAGDIR=$(CURDIR)/cells/$* OUTDIR=$(@D)/ext $(MAGIC) flow/extract.tcl > $(@D)/extract.log 2>&1 || (echo "EXTRACT $*: FAIL"; exit 1)
-	@cp $(@D)/ext/$*_lvs.spice $@; cp $(@D)/ext/$*_pex.spice $(@D)/pex.spice
+	@# copy only what changed, so that unchanged netlists do not rebuild their users
+	@cmp -s $(@D)/ext/$*_lvs.spice $@ || cp $(@D)/ext/$*_lvs.spice $@
+	@cmp -s $(@D)/ext/$*_pex.spice $(@D)/pex.spice || cp $(@D)/ext/$*_pex.spice $(@D)/pex.spice
 $(B)/%/pex.spice: $(B)/%/lvs.spice ;
 
 # 4. LVS (netgen, kit setup) against the hand-written schematic
@@ -77,7 +79,8 @@ $(B)/%/tapcheck.ok: cells/%/$$*.mag flow/extract.tcl flow/dccheck.tcl
 # 6. LEF (magic, pins only)
 $(B)/%/cell.lef: cells/%/$$*.mag flow/lef.tcl
 	@mkdir -p $(@D)
-	@CELL=$* MAGDIR=cells/$* OUT=$@ $(MAGIC) flow/lef.tcl > $(@D)/lef.log 2>&1 || (echo "LEF $*: FAIL"; exit 1)
+	@CELL=$* MAGDIR=cells/$* OUT=$@.new $(MAGIC) flow/lef.tcl > $(@D)/lef.log 2>&1 || (echo "LEF $*: FAIL"; exit 1)
+	@cmp -s $@.new $@ && rm $@.new || mv $@.new $@
 
 # merged library LEF with our SITE; lib/ holds the committed copy (make lib-update)
 build/lib/dotaper_hv.lef: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) flow/mergelef.tcl $(TPL)
