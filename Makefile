@@ -19,12 +19,12 @@ STAMPS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.ok $(B)/$(c)/lvs.ok $(B)/$(c)/cell
            $(foreach c,$(FILL) $(DECAP),$(foreach k,$(SIMCORN),$(B)/$(c)/dc_$(k).ok)) \
            $(foreach c,$(TAP),$(B)/$(c)/tapcheck.ok)
 
-.PHONY: all cells checks layouts clean test lib-update print-stamps picker-update verify study-design study-update
+.PHONY: pngs all cells checks layouts clean test lib-update print-stamps picker-update verify study-design study-update
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: checks build/lib/dotaper_hv.lef docs/cells.md docs/picker.md docs/study.md build/study/idd_vdd_typ.png char block docs/benchmarks.md
+all: checks build/lib/dotaper_hv.lef docs/cells.md docs/picker.md docs/study.md build/study/idd_vdd_typ.png char block docs/benchmarks.md pngs
 checks: $(STAMPS) build/array/drc.ok build/xor/xor.ok
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 
@@ -75,6 +75,12 @@ $(B)/%/tapcheck.ok: cells/%/$$*.mag flow/extract.tcl flow/dccheck.tcl
 	@mkdir -p $(@D)/tapext
 	@CELL=$* MAGDIR=$(CURDIR)/cells/$* OUTDIR=$(@D)/tapext SUBNAME=SUBFLOAT $(MAGIC) flow/extract.tcl > $(@D)/tapext/log 2>&1
 	@tclsh flow/dccheck.tcl tap $* $(@D)/tapext/$*_pex.spice typ $(@D)/tapext > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+
+# layout picture of each cell for its datasheet (KLayout, kit layer colours)
+LYP := $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp
+$(B)/%/cell.png: $(B)/%/cell.gds flow/layout_png.py
+	@klayout -zz -r flow/layout_png.py -rd gds=$< -rd lyp=$(LYP) -rd out=$@ > $(@D)/png.log 2>&1 || (echo "PNG $*: FAIL"; exit 1)
+pngs: $(foreach c,$(CELLS),$(B)/$(c)/cell.png)
 
 # 6. LEF (magic, pins only)
 $(B)/%/cell.lef: cells/%/$$*.mag flow/lef.tcl

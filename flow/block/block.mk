@@ -27,7 +27,7 @@ $(BLK)/lvs.ok: $(BLK)/block.gds flow/block/extract.tcl flow/block/lvs.tcl
 	  tclsh flow/block/lvs.tcl $(BLK_TOP) $(BLK)/mext/$(BLK_TOP)_lvs.spice $(BLK)/lvs_ref.cdl $(BLK)/lvs.rpt > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 $(BLK)/sta.ok: $(BLK)/pnr.ok flow/block/sta.tcl $(BLK_LIBS)
 	$(call BLK_TIME,sta) OUT=$(BLK) openroad -exit flow/block/sta.tcl > $(BLK)/sta.log 2>&1; rc=$$?; grep -h "FACT\|STA" $(BLK)/sta.log; [ $$rc = 0 ] && touch $@
-$(BLK)/block.png: $(BLK)/block.gds flow/block/image.py
-	$(call BLK_TIME,png) klayout -zz -r flow/block/image.py -rd gds=$< -rd lyp=$(BLK_PLAT)/sg13g2.lyp -rd out=$@ > $(BLK)/png.log 2>&1 || (cat $(BLK)/png.log; exit 1)
+$(BLK)/block.png: $(BLK)/block.gds flow/layout_png.py
+	$(call BLK_TIME,png) klayout -zz -r flow/layout_png.py -rd gds=$< -rd lyp=$(BLK_PLAT)/sg13g2.lyp -rd out=$@ > $(BLK)/png.log 2>&1 || (cat $(BLK)/png.log; exit 1)
 docs/block.md: $(BLK)/drc.ok $(BLK)/lvs.ok $(BLK)/sta.ok $(BLK)/block.png flow/block/report.tcl
 	@tclsh flow/block/report.tcl $(BLK) > $@.tmp && mv $@.tmp $@ && echo "docs/block.md written"

@@ -1,4 +1,4 @@
-"""PNG of the routed block from the merged GDS (KLayout LayoutView, kit layer properties).
+"""PNG of a layout (a cell or the routed block) from its GDS (KLayout LayoutView, kit layer properties).
 usage: klayout -zz -r image.py -rd gds=... -rd lyp=... -rd out=..."""
 import pya
 lv = pya.LayoutView()

@@ -68,7 +68,8 @@ Liberty at typ (mos_tt, 3.3 V, 25 C), slow (mos_ss, 3.0 V, 125 C) and fast (mos_
 7x7 NLDM with internal power, leakage per state, pg_pins, from our own ngspice runs
 on the extracted netlists (`char/bench.tcl`, `char/liberty.tcl`). Verilog with specify
 blocks `lib/dotaper_hv.v`, merged CDL `lib/dotaper_hv.cdl`, merged LEF
-`lib/dotaper_hv.lef`, one datasheet per cell in `docs/datasheets/`, and the comparison
+`lib/dotaper_hv.lef`, one datasheet per cell in `docs/datasheets/` (layout picture of each
+cell: build/cells/<cell>/cell.png, `make pngs`), and the comparison
 with the kit's 1.2 V cells in `docs/benchmarks.md`. After a layout change:
 `make lib-update char-update datasheets docs/benchmarks.md`.
 
