@@ -85,8 +85,12 @@ decap_hv 9 and 16 sites.
 
 - `rm -rf build/block; taskset -c 0,1 tests/block.sh` (`make block`: P&R, GDS, kit DRC, LVS, STA, PNG, report; 2 cores): 51 s.
 - `rm -rf build/char build/verilog; taskset -c 0,1 make -j2 char` (Liberty for 3 corners, Verilog, CDL; 27 cells, 2 cores): 2 min 50 s (334 s CPU).
-- `make clean; taskset -c 0,1 make test` (full CI, 2 cores): 2 min 05 s.
-- `make test` with nothing changed: 17 s (the picker verification reruns every case).
+- Full CI (`bash .ci/run` = `make test` on a clean clone, `taskset -c 0,1`, 2 cores): 11 min 44 s
+  (386 checks: cells, array, XOR, picker proof on 10 laid-out chains, study, Liberty/Verilog
+  checks, block, damage tests).
+- One-cell check after editing its layout (`make -j2 build/cells/C/{drc,lvs,sim_typ,sim_slow}.ok
+  build/cells/C/cell.lef`, 2 cores): 8 s. `make test` then rebuilds only what depends on
+  files that really changed (netlists and LEF are replaced only when their content differs).
 - `./dotaper verify`, pick to verified extracted delay: 9 s (2 stages) to 45 s (6 stages, a
   400 um row); the layout is reused for the second corner when the stages are equal.
 

@@ -30,7 +30,7 @@ as fillers here (see the note on M1.b). GDS: DEF + cell GDS merged with KLayout 
 | typ: shortest path / hold slack | 1.499 ns / 1.499 ns |
 | slow: longest path / setup slack (period 20.0 ns) | 13.035 ns / 6.965 ns |
 | slow: shortest path / hold slack | 2.251 ns / 2.251 ns |
-| run time (latest run of each step: pnr 27 s, gds 0 s, drc 9 s, lvs 3 s, sta 0 s, png 2 s) | 92 s |
+| run time (latest run of each step: pnr 27 s, gds 0 s, drc 9 s, lvs 3 s, sta 0 s, png 2 s) | 106 s |
 
 STA: OpenROAD's OpenSTA, lib/dotaper_hv_typ_3p30V_25C.lib and lib/dotaper_hv_slow_3p00V_125C.lib, RC from
 OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns, 0.2 ns input slew,
