@@ -121,6 +121,8 @@ VERIFY := $(foreach c,$(CASES),$(foreach k,$(SIMCORN),build/verify/$(c)_$(k).log
 build/verify/%.log: $(PEX1) picker/pick.tcl picker/verify.tcl picker/fit_typ.tcl picker/fit_slow.tcl dotaper \
 		layout/chain.tcl flow/extract.tcl flow/gds_post.py flow/drc.py flow/lvs.tcl $(foreach c,$(CELLS),$(B)/$(c)/cell.lef)
 	@mkdir -p $(@D); c=$*; ./dotaper verify tests/cases/picker/$${c%_*} --corner $${c##*_} > $@ 2>&1; cat $@
+# both corners of a case share one chain layout: build it once (typ), then slow
+$(foreach c,$(CASES),$(eval build/verify/$(c)_slow.log: build/verify/$(c)_typ.log))
 verify: $(VERIFY)
 docs/picker.md: $(VERIFY) picker/report.tcl
 	@tclsh picker/report.tcl $@

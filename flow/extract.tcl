@@ -7,6 +7,15 @@ addpath $env(MAGDIR)
 set SUB [expr {[info exists env(SUBNAME)] ? $env(SUBNAME) : "VSS"}]
 cd $out
 load $cell -silent
+# FLAT=1 (chains, blocks of our cells): flatten first and extract one flat cell. Magic's
+# hierarchical extraction flattened by ext2spice gave run-dependent coupling capacitances
+# (one cap assigned to the wrong net on one machine); a flat cell extracts reproducibly.
+set top $cell
+if {[info exists env(FLAT)] && $env(FLAT)} {
+    flatten -dotoplabels ${cell}_flat
+    load ${cell}_flat
+    set top ${cell}_flat
+}
 select top cell
 extract style ngspice()
 extract do local
@@ -25,7 +34,10 @@ ext2spice -o ${cell}_pex.spice
 # sort them, with each capacitor's two nodes in order, so that every later step
 # (ngspice, Liberty, fits) is reproducible byte for byte from a clean build.
 proc canonical {file} {
-    set f [open $file]; set lines [split [read $f] \n]; close $f
+    set f [open $file]; set t [read $f]; close $f
+    # a flattened cell keeps the name of the cell it came from
+    set t [string map [list "${::cell}_flat" $::cell] $t]
+    set lines [split $t \n]
     set head {}; set xs {}; set cs {}; set tail {}; set seen 0
     foreach l $lines {
         if {[regexp {^X\S*\s+(.*)$} $l -> rest]} { lappend xs $rest; set seen 1 } \

@@ -57,5 +57,5 @@ foreach r [lsort [glob -nocomplain $root/build/verify/*/result.txt]] {
     if {![regexp {^(\S+) (\S+) N=(\d+) f=(\S+) fingers=(\S+) Cin=(.*?)/extracted (.*?) predicted=(.*?) extracted=(.*?) error=(\S+)} $l -> c k n f fi ci ce p s e]} continue
     append o "| $c | $k | $n | $f | $fi | $ci / $ce | $p | $s | $e |\n"
 }
-append o "\nThe longest chain (r1000_min, a 400 um row) comes closest to the band (+4 %): its\nMetal2 routing capacitance is not in the fitted table. Extraction is C only (no resistance).\n"
+append o "\nThe longest chain (r1000_min, a 400 um row) comes closest to the band: its\nMetal2 routing capacitance is not in the fitted table. Extraction is C only (no resistance).\n"
 set fd [open [lindex $argv 0] w]; puts -nonewline $fd $o; close $fd

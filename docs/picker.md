@@ -74,16 +74,16 @@ both edges; Cin is the gate charge through a probe / VDD.
 
 | case | corner | N | f | fingers | Cin stated / extracted | predicted | extracted | error |
 |---|---|---|---|---|---|---|---|---|
-| r1000_min | slow | 6 | 3.162 | 1,3,10,32,100,316 | 8.1 fF / 7.96 fF | 1.26 ns | 1.316 ns | +4.43% |
-| r1000_min | typ | 6 | 3.162 | 1,3,10,32,100,316 | 8.1 fF / 8.302 fF | 841 ps | 876.8 ps | +4.25% |
-| r100_amax | slow | 2 | 4.531 | 3,14 | 24 fF / 24.5 fF | 1.291 ns | 1.298 ns | +0.54% |
-| r100_amax | typ | 2 | 4.531 | 3,14 | 24 fF / 25.52 fF | 857.4 ps | 861.3 ps | +0.46% |
-| r10_min | slow | 2 | 3.162 | 2,6 | 16 fF / 16.05 fF | 427.2 ps | 428.2 ps | +0.25% |
-| r10_min | typ | 2 | 3.162 | 2,6 | 16 fF / 16.73 fF | 282.6 ps | 283.6 ps | +0.36% |
-| r3000_amax | slow | 3 | 8.567 | 1,9,73 | 8.1 fF / 7.958 fF | 2.803 ns | 2.822 ns | +0.69% |
-| r3000_amax | typ | 3 | 8.567 | 1,9,73 | 8.1 fF / 8.3 fF | 1.869 ns | 1.88 ns | +0.57% |
-| r300_tmax | slow | 4 | 3.268 | 2,7,21,70 | 16 fF / 16.05 fF | 1.116 ns | 1.153 ns | +3.32% |
-| r300_tmax | typ | 3 | 3.742 | 2,7,28 | 16 fF / 16.73 fF | 998.6 ps | 1.009 ns | +1.02% |
+| r1000_min | slow | 6 | 3.162 | 1,3,10,32,100,316 | 8.1 fF / 7.96 fF | 1.26 ns | 1.299 ns | +3.13% |
+| r1000_min | typ | 6 | 3.162 | 1,3,10,32,100,316 | 8.1 fF / 8.302 fF | 841 ps | 867.4 ps | +3.14% |
+| r100_amax | slow | 2 | 4.531 | 3,14 | 24 fF / 24.5 fF | 1.291 ns | 1.296 ns | +0.36% |
+| r100_amax | typ | 2 | 4.531 | 3,14 | 24 fF / 25.52 fF | 857.4 ps | 859.9 ps | +0.30% |
+| r10_min | slow | 2 | 3.162 | 2,6 | 16 fF / 16.05 fF | 427.2 ps | 425.8 ps | -0.33% |
+| r10_min | typ | 2 | 3.162 | 2,6 | 16 fF / 16.73 fF | 282.6 ps | 282.2 ps | -0.15% |
+| r3000_amax | slow | 3 | 8.567 | 1,9,73 | 8.1 fF / 7.958 fF | 2.803 ns | 2.818 ns | +0.54% |
+| r3000_amax | typ | 3 | 8.567 | 1,9,73 | 8.1 fF / 8.3 fF | 1.869 ns | 1.878 ns | +0.44% |
+| r300_tmax | slow | 4 | 3.268 | 2,7,21,70 | 16 fF / 16.05 fF | 1.116 ns | 1.135 ns | +1.72% |
+| r300_tmax | typ | 3 | 3.742 | 2,7,28 | 16 fF / 16.73 fF | 998.6 ps | 1.003 ns | +0.47% |
 
-The longest chain (r1000_min, a 400 um row) comes closest to the band (+4 %): its
+The longest chain (r1000_min, a 400 um row) comes closest to the band: its
 Metal2 routing capacitance is not in the fitted table. Extraction is C only (no resistance).
