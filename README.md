@@ -85,7 +85,8 @@ decap_hv 9 and 16 sites.
 
 - `rm -rf build/block; taskset -c 0,1 tests/block.sh` (`make block`: P&R, GDS, kit DRC, LVS, STA, PNG, report; 2 cores): 51 s.
 - `rm -rf build/char build/verilog; taskset -c 0,1 make -j2 char` (Liberty for 3 corners, Verilog, CDL; 27 cells, 2 cores): 2 min 50 s (334 s CPU).
-- Full CI (`bash .ci/run` = `make test` on a clean clone, `taskset -c 0,1`, 2 cores): 11 min 44 s
+- Full CI (`bash .ci/run` = `make test` on a clean clone, `taskset -c 0,1`, 2 cores): 12 to 17 min
+  (measured three times on this machine, 17 min 09 s on the last run)
   (386 checks: cells, array, XOR, picker proof on 10 laid-out chains, study, Liberty/Verilog
   checks, block, damage tests).
 - One-cell check after editing its layout (`make -j2 build/cells/C/{drc,lvs,sim_typ,sim_slow}.ok
