@@ -17,10 +17,14 @@ proc spice::pins {file cell} {
 }
 # run deck in dir (with the kit's .spiceinit), return dict of meas name -> value
 proc spice::run {dir deck} {
-    file copy -force $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $dir/.spiceinit
     # one thread per ngspice: it ignores OMP_NUM_THREADS, and two 2-thread runs on a
-    # 2-core machine spin-wait ~100x slower (measured: 3 min instead of 1 s)
-    set fd [open $dir/.spiceinit a]; puts $fd "set num_threads=1"; close $fd
+    # 2-core machine spin-wait ~100x slower (measured: 3 min instead of 1 s).
+    # Written to a private file and renamed: two runs sharing DIR (make -j) must never see a
+    # half-written .spiceinit (seen: "library file cornerMOShv.lib not found" in picker fits)
+    set f [open $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit]; set init [read $f]; close $f
+    set tmp $dir/.spiceinit.[pid]
+    set fd [open $tmp w]; puts -nonewline $fd $init; puts $fd "set num_threads=1"; close $fd
+    file rename -force $tmp $dir/.spiceinit
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]; cd $dir
