@@ -1,9 +1,12 @@
 """Kit DRC (run_drc.py --no_density, extra rules on) of one GDS, result read from the report DB.
-usage: drc.py TOP layout.gds RUNDIR [--ctx TAP.gds]
+usage: drc.py TOP layout.gds RUNDIR [--ctx TAP.gds] [--deck DIR]
 With --ctx the cell is framed by a tap cell on each side (abutted), as in a row:
 ordinary cells carry no well/substrate tie, so LU.a/LU.b need the row context.
-Exit 0 only if the report database holds zero items."""
-import os, subprocess, sys
+--deck DIR (or env DOTAPER_DRC_DECK) is the directory holding run_drc.py; default the kit's.
+Exit 0 only if run_drc.py exited 0, every deck it started (the main tables and
+sg13g2_maximal) logged its completion, the thick-oxide rules (REQUIRED below) were
+evaluated (their "Rule X: N error(s)" lines in the run log), and the report holds zero items."""
+import os, re, subprocess, sys
 import klayout.db as db
 import klayout.rdb as rdb
 
@@ -22,20 +25,54 @@ def frame(cell_gds, tap_gds, out, top):
     t.insert(db.CellInstArray(tap.cell_index(), db.Trans(tw + cw, 0)))
     ly.write(out)
 
+# rules that must have run: the thick-oxide NWell rules of the maximal deck, and their DigiBnd forms
+REQUIRED = ['NW.c1', 'NW.d1', 'NW.e1', 'NW.c1.dig', 'NW.d1.dig', 'NW.e1.dig']
+
+def run_problems(rundir, stem, top, rc, log):
+    """What shows that the kit run did not finish: a list of reasons (empty if it did)."""
+    text = open(log, errors='replace').read()
+    bad = []
+    if rc != 0:
+        bad.append(f"run_drc.py exit {rc}")
+    if re.search(r'Traceback|generated an exception|^ERROR: ', text, re.M):
+        bad.append("run_drc.py raised an error")
+    decks = re.findall(r'Running IHP-SG13G2 (\S+) checks on design', text)
+    if 'sg13g2_maximal' not in decks:
+        bad.append("maximal deck not started")
+    if not [d for d in decks if d != 'sg13g2_maximal']:
+        bad.append("main deck not started")
+    for d in decks:
+        dl = os.path.join(rundir, f"{stem}_{top}_{d}.log")
+        done = os.path.exists(dl) and re.search(r'KLayout DRC run for .* completed in', open(dl, errors='replace').read())
+        if not done:
+            bad.append(f"deck {d} did not complete")
+    ran = set(re.findall(r'^Rule (\S+): \d+ error', text, re.M))
+    miss = [r for r in REQUIRED if r not in ran]
+    if miss:
+        bad.append("rules not evaluated: " + " ".join(miss))
+    return bad
+
 def main():
     a = sys.argv[1:]
+    if len(a) < 3 or a[0].startswith('-'):
+        print("usage: drc.py TOP layout.gds RUNDIR [--ctx TAP.gds] [--deck DIR]", file=sys.stderr); return 2
     top, gds, rundir = a[0], a[1], a[2]
+    deckdir = os.environ.get('DOTAPER_DRC_DECK') or os.path.join(os.environ.get('PDK_ROOT', ''), 'ihp-sg13g2/libs.tech/klayout/tech/drc')
+    if '--deck' in a:
+        deckdir = a[a.index('--deck') + 1] if a.index('--deck') + 1 < len(a) else ''
+    if not os.path.isfile(os.path.join(deckdir, 'run_drc.py')):
+        print(f"drc.py: no run_drc.py in deck directory '{deckdir}'", file=sys.stderr); return 2
     os.makedirs(rundir, exist_ok=True)
     if '--ctx' in a:
         ctx = os.path.join(rundir, top + '_ctx.gds')
         frame(gds, a[a.index('--ctx') + 1], ctx, top + '_ctx')
         gds, top = ctx, top + '_ctx'
-    deck = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py')
+    deck = os.path.join(deckdir, 'run_drc.py')
     log = os.path.join(rundir, 'drc.log')
     with open(log, 'w') as f:
-        subprocess.run([sys.executable, deck, '--path=' + gds, '--topcell=' + top,
+        rc = subprocess.run([sys.executable, deck, '--path=' + gds, '--topcell=' + top,
                         '--run_dir=' + rundir, '--no_density', '--run_mode=flat'],
-                       stdout=f, stderr=subprocess.STDOUT)
+                       stdout=f, stderr=subprocess.STDOUT).returncode
     dbs = [os.path.join(rundir, p) for p in os.listdir(rundir) if p.endswith('.lyrdb')]
     if not dbs:
         print(f"DRC {top}: FAIL no report database (see {log})"); return 1
@@ -45,8 +82,15 @@ def main():
         for it in r.each_item():
             cat = r.category_by_id(it.category_id()).name()
             counts[cat] = counts.get(cat, 0) + 1
+    # run_drc.py exits 1 on violations: its exit status counts only when the report is empty
+    bad = run_problems(rundir, os.path.splitext(os.path.basename(gds))[0], top, 0 if counts else rc, log)
+    incomplete = f"deck did not run completely: {'; '.join(bad)} (see {log})" if bad else ""
     if counts:
-        print(f"DRC {top}: FAIL " + ", ".join(f"{k} x{v}" for k, v in sorted(counts.items())))
+        print(f"DRC {top}: FAIL " + ", ".join(f"{k} x{v}" for k, v in sorted(counts.items()))
+              + (f"; {incomplete}" if incomplete else ""))
+        return 1
+    if bad:
+        print(f"DRC {top}: FAIL {incomplete}")
         return 1
     print(f"DRC {top}: clean")
     return 0

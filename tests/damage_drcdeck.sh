@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# Damage tests of flow/drc.py itself (issue 11, item 4): copies of the kit DRC deck made
+# here under build/ (never committed), passed with --deck. A deck that aborts, or one in
+# which the thick-oxide NWell rules never run, must make the DRC of a clean cell FAIL
+# naming the cell. Prints PASS/FAIL lines like tests/damage.sh.
+set -u
+cd "$(dirname "$0")/.."
+D=build/damage_drcdeck; rm -rf $D; mkdir -p $D
+KIT=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc
+cell=dotaper_inv_hv_1
+gds=build/cells/$cell/cell.gds; tap=build/cells/dotaper_tap_hv/cell.gds
+if [ ! -f $gds ] || [ ! -f $tap ]; then echo "FAIL damage drc deck: $gds or $tap not built"; exit 0; fi
+expect_fail() {  # what name cmd...
+    local what=$1 name=$2; shift 2
+    out=$("$@" 2>&1); rc=$?
+    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(tail -n1 <<<"$out")"
+    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi
+}
+# 1. the maximal deck raises an error at its first line
+cp -a $KIT $D/raise
+sed -i '1i raise "dotaper damage: deck aborted at its first line"' $D/raise/rule_decks/sg13g2_maximal.drc
+expect_fail "maximal DRC deck aborts at line 1 ($cell)" $cell \
+    $PYTHON_EXE flow/drc.py $cell $gds $D/run_raise --ctx $tap --deck $D/raise
+# 2. the maximal deck runs to its end but NW.c1 (thick-oxide NWell enclosure) is never output
+cp -a $KIT $D/norule
+sed -i 's/output("NW\.c1"/output("NW.c1.renamed"/' $D/norule/rule_decks/sg13g2_maximal.drc
+expect_fail "maximal DRC deck without NW.c1 ($cell)" $cell \
+    $PYTHON_EXE flow/drc.py $cell $gds $D/run_norule --ctx $tap --deck $D/norule
