@@ -42,9 +42,9 @@ $(B)/%/cell.gds: $(B)/%/raw.gds flow/gds_post.py flow/template.py $(TPL)
 # 2. kit DRC, each cell framed by tap cells (LU.a/LU.b need the row's ties)
 TAPGDS := $(B)/$(TAP)/cell.gds
 $(B)/$(TAP)/drc.ok: $(TAPGDS) flow/drc.py
-	@rm -rf $(@D)/drc; $(PY) flow/drc.py $(TAP) $< $(@D)/drc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; rm -rf $(@D)/drc; $(PY) flow/drc.py $(TAP) $< $(@D)/drc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 $(B)/%/drc.ok: $(B)/%/cell.gds $(TAPGDS) flow/drc.py
-	@rm -rf $(@D)/drc; $(PY) flow/drc.py $* $< $(@D)/drc --ctx $(TAPGDS) > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; rm -rf $(@D)/drc; $(PY) flow/drc.py $* $< $(@D)/drc --ctx $(TAPGDS) > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 
 # 3. extraction: LVS netlist and C-parasitic netlist
 $(B)/%/lvs.spice: cells/%/$$*.mag flow/extract.tcl
@@ -57,22 +57,22 @@ $(B)/%/pex.spice: $(B)/%/lvs.spice ;
 
 # 4. LVS (netgen, kit setup) against the hand-written schematic
 $(B)/%/lvs.ok: $(B)/%/lvs.spice cells/%/$$*.cdl flow/lvs.tcl
-	@tclsh flow/lvs.tcl $* $< cells/$*/$*.cdl $(@D)/lvs.rpt > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; tclsh flow/lvs.tcl $* $< cells/$*/$*.cdl $(@D)/lvs.rpt > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 
 # 5. post-extraction simulation: logic against the truth table; DC checks otherwise
 $(B)/%/sim_typ.ok $(B)/%/sim_slow.ok: CORNER = $(patsubst sim_%.ok,%,$(@F))
 $(B)/%/sim_typ.ok: $(B)/%/pex.spice cells/%/$$*.tt flow/simcheck.tcl flow/spice.tcl $(TPL)
-	@tclsh flow/simcheck.tcl $* $< cells/$*/$*.tt typ $(@D)/sim > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; tclsh flow/simcheck.tcl $* $< cells/$*/$*.tt typ $(@D)/sim > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 $(B)/%/sim_slow.ok: $(B)/%/pex.spice cells/%/$$*.tt flow/simcheck.tcl flow/spice.tcl $(TPL)
-	@tclsh flow/simcheck.tcl $* $< cells/$*/$*.tt slow $(@D)/sim > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; tclsh flow/simcheck.tcl $* $< cells/$*/$*.tt slow $(@D)/sim > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 DCKIND = $(if $(findstring decap,$*),decap,fill)
 $(B)/%/dc_typ.ok: $(B)/%/pex.spice flow/dccheck.tcl flow/spice.tcl $(TPL)
-	@tclsh flow/dccheck.tcl $(DCKIND) $* $< typ $(@D)/dc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; tclsh flow/dccheck.tcl $(DCKIND) $* $< typ $(@D)/dc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 $(B)/%/dc_slow.ok: $(B)/%/pex.spice flow/dccheck.tcl flow/spice.tcl $(TPL)
-	@tclsh flow/dccheck.tcl $(DCKIND) $* $< slow $(@D)/dc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; tclsh flow/dccheck.tcl $(DCKIND) $* $< slow $(@D)/dc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 # tap: extract with a distinct substrate name; only VDD and VSS may remain
 $(B)/%/tapcheck.ok: cells/%/$$*.mag flow/extract.tcl flow/dccheck.tcl
-	@mkdir -p $(@D)/tapext
+	@rm -f $@; mkdir -p $(@D)/tapext
 	@CELL=$* MAGDIR=$(CURDIR)/cells/$* OUTDIR=$(@D)/tapext SUBNAME=SUBFLOAT $(MAGIC) flow/extract.tcl > $(@D)/tapext/log 2>&1
 	@tclsh flow/dccheck.tcl tap $* $(@D)/tapext/$*_pex.spice typ $(@D)/tapext > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 
@@ -100,11 +100,11 @@ print-stamps:
 build/array/array.gds: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds) flow/array.py $(TPL)
 	@mkdir -p $(@D); $(PY) flow/array.py $@ $(filter %.gds,$^)
 build/array/drc.ok: build/array/array.gds flow/drc.py
-	@rm -rf $(@D)/drc; $(PY) flow/drc.py dotaper_array $< $(@D)/drc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; rm -rf $(@D)/drc; $(PY) flow/drc.py dotaper_array $< $(@D)/drc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 
 # no cell equals a kit cell (KLayout XOR on Activ, GatPoly, Metal1)
 build/xor/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds) flow/kitxor.py
-	@mkdir -p $(@D); $(PY) flow/kitxor.py $(filter %.gds,$^) > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; mkdir -p $(@D); $(PY) flow/kitxor.py $(filter %.gds,$^) > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 
 docs/cells.md: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) $(foreach c,$(LOGIC),$(B)/$(c)/pex.spice) flow/report.tcl flow/fo4.tcl
 	@tclsh flow/report.tcl $@ $(CELLS)
@@ -130,9 +130,9 @@ docs/picker.md: $(VERIFY) picker/report.tcl
 # supply-noise study: variants designed once (make study-design, committed as study/variants.tcl)
 STUDYDEP := study/study.tcl picker/verify.tcl layout/chain.tcl $(PEX1) $(foreach c,$(CELLS),$(B)/$(c)/cell.lef)
 build/study/layouts.ok: study/variants.tcl $(STUDYDEP)
-	@mkdir -p $(@D); tclsh study/study.tcl layouts > $@.log 2>&1; rc=$$?; tail -n 1 $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; mkdir -p $(@D); tclsh study/study.tcl layouts > $@.log 2>&1; rc=$$?; tail -n 1 $@.log; [ $$rc = 0 ] && touch $@
 build/study/table_%.txt: build/study/layouts.ok
-	@tclsh study/study.tcl run $* > $@.log 2>&1 || (tail -n 3 $@.log; exit 1)
+	@rm -f $@; tclsh study/study.tcl run $* > $@.log 2>&1 || (tail -n 3 $@.log; exit 1)
 build/study/idd_vdd_typ.png: build/study/table_typ.txt study/plot.tcl
 	@tclsh study/plot.tcl build/study/wave_typ.txt build/study/idd_vdd_typ.mvg
 docs/study.md: build/study/table_typ.txt build/study/table_slow.txt study/report.tcl $(B)/dotaper_decap_hv_16/dc_typ.ok

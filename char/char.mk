@@ -25,7 +25,7 @@ char: $(CHAR_DATS) $(CHAR_VIEWS)
 # then the cell's Liberty group; then the library file of the corner
 define CHAR_CORNER_RULES
 build/char/$(1)/%.dat: $(B)/%/pex.spice $(B)/%/lvs.ok $$$$(wildcard cells/$$$$*/$$$$*.tt) char/bench.tcl $(CHAR_COMMON)
-	@mkdir -p $$(@D); tclsh char/bench.tcl $$* $(1) build/char/$(1) > build/char/$(1)/$$*.log 2>&1 || (cat build/char/$(1)/$$*.log; exit 1)
+	@rm -f $$@; mkdir -p $$(@D); tclsh char/bench.tcl $$* $(1) build/char/$(1) > build/char/$(1)/$$*.log 2>&1 || (cat build/char/$(1)/$$*.log; exit 1)
 build/char/$(1)/%.lib: build/char/$(1)/%.dat $(B)/%/cell.lef char/liberty.tcl $(CHAR_COMMON)
 	@tclsh char/liberty.tcl cell $$< $$@
 build/lib/$(call CHAR_LIBBASE,$(1)).lib: $(foreach c,$(CELLS),build/char/$(1)/$(c).lib) char/liberty.tcl

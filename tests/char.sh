@@ -8,9 +8,11 @@ cd "$(dirname "$0")/.."
 J=${JOBS:-$(nproc)}
 if grep -q '^include char/char.mk' Makefile; then MK=(make); else MK=(make -f Makefile -f char/char.mk); fi
 C=build/check; rm -rf $C; mkdir -p $C/damage
-"${MK[@]}" -k -j"$J" char build/lib/dotaper_hv.lef > $C/make.log 2>&1 \
-    || echo "FAIL make char: $(grep -m1 -i 'error\|char:' $C/make.log || tail -n1 $C/make.log)"
 libs=() ; for k in typ slow fast; do libs+=("$(tclsh char/common.tcl libbase $k).lib"); done
+# the compared library files are goals, so that make names any it could not remake
+views=(); for f in "${libs[@]}" dotaper_hv.v dotaper_hv.cdl dotaper_hv.lef; do views+=(build/lib/$f); done
+"${MK[@]}" -k -j"$J" char "${views[@]}" > $C/make.log 2>&1 \
+    || echo "FAIL make char: $(grep -m1 -i 'error\|char:' $C/make.log || tail -n1 $C/make.log)"
 cells=$(ls cells)
 # run CMD, pass its PASS/FAIL lines through; a crash without them is a FAIL
 run() { local what=$1; shift; out=$("$@" 2>&1); rc=$?
@@ -24,6 +26,8 @@ expect_fail() { local what=$1 name=$2; shift 2; out=$("$@" 2>&1); rc=$?
 
 # 1. committed library files equal the regenerated ones (byte for byte), naming the cell
 for f in "${libs[@]}" dotaper_hv.v dotaper_hv.cdl dotaper_hv.lef; do
+    if grep -Fq "Target 'build/lib/$f' not remade because of errors." $C/make.log; then
+        echo "FAIL lib/$f: build/lib/$f not remade, a prerequisite failed (see $C/make.log)"; continue; fi
     run "lib/$f" tclsh char/libdiff.tcl lib/$f build/lib/$f
 done
 # 2. OpenSTA reads every Liberty without a message

@@ -9,26 +9,32 @@ pass=0; fail=0
 ok()  { pass=$((pass+1)); echo "PASS $*"; }
 bad() { fail=$((fail+1)); echo "FAIL $*"; }
 
-make -k -j"$J" checks build/lib/dotaper_hv.lef > build/make.log 2>&1
-for s in $(make -s print-stamps); do
-    name=${s#build/}
-    if [ -e "$s" ]; then ok "$name"
-    else bad "$name: $(tail -n 1 "$s.log" 2>/dev/null || echo 'not built, see build/make.log')"; fi
-done
+# every stamp is a goal, so that make names each one it could not remake (tests/stamps.sh)
+stamps=$(make -s print-stamps)
+make -k -j"$J" $stamps build/lib/dotaper_hv.lef > build/make.log 2>&1
+while read -r line; do
+    case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
+done < <(bash tests/stamps.sh build/make.log $stamps)
+# never compare a stale file: a goal make could not remake fails here (same for later makes)
+notremade() { grep -Fq "Target '$1' not remade because of errors." "$2"; }
 
 # committed views equal the regenerated ones
-if cmp -s lib/dotaper_hv.lef build/lib/dotaper_hv.lef; then ok "lib/dotaper_hv.lef equals regenerated"
+if notremade build/lib/dotaper_hv.lef build/make.log; then bad "build/lib/dotaper_hv.lef not remade (see build/make.log)"
+elif cmp -s lib/dotaper_hv.lef build/lib/dotaper_hv.lef; then ok "lib/dotaper_hv.lef equals regenerated"
 else bad "lib/dotaper_hv.lef differs from build/lib/dotaper_hv.lef (run make lib-update if intended)"; fi
 
 # chain picker: fits regenerate to the committed values, every case within its band
-make -k -j"$J" build/picker/fit_typ.tcl build/picker/fit_slow.tcl >> build/make.log 2>&1
+make -k -j"$J" build/picker/fit_typ.tcl build/picker/fit_slow.tcl > build/make.fit.log 2>&1; cat build/make.fit.log >> build/make.log
 for k in typ slow; do
-    if cmp -s picker/fit_$k.tcl build/picker/fit_$k.tcl; then ok "picker/fit_$k.tcl equals regenerated"
+    if notremade build/picker/fit_$k.tcl build/make.fit.log; then bad "build/picker/fit_$k.tcl not remade (see build/make.log)"
+    elif cmp -s picker/fit_$k.tcl build/picker/fit_$k.tcl; then ok "picker/fit_$k.tcl equals regenerated"
     else bad "picker/fit_$k.tcl differs from build/picker/fit_$k.tcl (make picker-update if intended)"; fi
 done
-make -k -j"$J" verify >> build/make.log 2>&1
+vlogs=$(for c in tests/cases/picker/*; do for k in typ slow; do echo build/verify/$(basename $c)_$k.log; done; done)
+make -k -j"$J" $vlogs > build/make.verify.log 2>&1; cat build/make.verify.log >> build/make.log
 for c in tests/cases/picker/*; do for k in typ slow; do
     line=$(tail -n 1 "build/verify/$(basename $c)_$k.log" 2>/dev/null)
+    notremade "build/verify/$(basename $c)_$k.log" build/make.verify.log && line="FAIL not remade, a prerequisite failed (see build/make.log)"
     case "$line" in PASS*) ok "picker verify: ${line#PASS }";; *) bad "picker verify $(basename $c) $k: ${line#FAIL }";; esac
 done; done
 while read -r line; do
@@ -36,9 +42,10 @@ while read -r line; do
 done < <(bash tests/picker_cli.sh 2>&1)
 
 # supply-noise study: equal delay checked on the tables, planted wide stage must raise peak IDD
-make -k -j"$J" build/study/table_typ.txt build/study/table_slow.txt >> build/make.log 2>&1
+make -k -j"$J" build/study/table_typ.txt build/study/table_slow.txt > build/make.study.log 2>&1; cat build/make.study.log >> build/make.log
 for k in typ slow; do
-    if [ -e build/study/table_$k.txt ]; then r=$(tclsh study/study.tcl eqcheck $k 2>&1 | tail -n 1)
+    if notremade build/study/table_$k.txt build/make.study.log; then r="FAIL study $k: table not remade, a prerequisite failed (see build/make.log)"
+    elif [ -e build/study/table_$k.txt ]; then r=$(tclsh study/study.tcl eqcheck $k 2>&1 | tail -n 1)
     else r="FAIL study $k: table not built (see build/study/table_$k.txt.log, build/study/layouts.ok.log)"; fi
     case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
 done
@@ -56,6 +63,7 @@ done
 while read -r line; do
     case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
 done < <(bash tests/damage.sh 2>&1)
+for t in tests/damage_stamps.sh tests/damage_drcdeck.sh; do while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash $t 2>&1); done
 
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]

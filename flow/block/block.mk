@@ -18,14 +18,15 @@ $(BLK)/pnr.ok: $(BLK_V) flow/block/pnr.tcl lib/dotaper_hv.lef $(TPL) $(wildcard 
 $(BLK)/block.gds: $(BLK)/pnr.ok flow/block/gds.py $(foreach c,$(CELLS),$(B)/$(c)/cell.gds)
 	$(call BLK_TIME,gds) $(PY) flow/block/gds.py $(BLK_TOP) $(BLK)/block.def $@ $(BLK_PLAT)/lef/sg13g2_tech.lef lib/dotaper_hv.lef $(BLK_PLAT)/sg13g2.map $(foreach c,$(CELLS),$(B)/$(c)/cell.gds) > $(BLK)/gds.log 2>&1 || (cat $(BLK)/gds.log; exit 1)
 $(BLK)/drc.ok: $(BLK)/block.gds flow/drc.py
-	@rm -rf $(BLK)/drc
+	@rm -f $@; rm -rf $(BLK)/drc
 	$(call BLK_TIME,drc) $(PY) flow/drc.py $(BLK_TOP) $< $(BLK)/drc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 $(BLK)/lvs.ok: $(BLK)/block.gds flow/block/extract.tcl flow/block/lvs.tcl
-	@rm -rf $(BLK)/mext; mkdir -p $(BLK)/mext
+	@rm -f $@; rm -rf $(BLK)/mext; mkdir -p $(BLK)/mext
 	$(call BLK_TIME,lvs) GDS=$(CURDIR)/$< TOP=$(BLK_TOP) OUTDIR=$(CURDIR)/$(BLK)/mext $(MAGIC) flow/block/extract.tcl > $(BLK)/mext/log 2>&1 || exit 1; \
 	  cat $(BLK)/masters.cdl $(BLK)/block.cdl | grep -v '^\*\.BUS' > $(BLK)/lvs_ref.cdl; \
 	  tclsh flow/block/lvs.tcl $(BLK_TOP) $(BLK)/mext/$(BLK_TOP)_lvs.spice $(BLK)/lvs_ref.cdl $(BLK)/lvs.rpt > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 $(BLK)/sta.ok: $(BLK)/pnr.ok flow/block/sta.tcl $(BLK_LIBS)
+	@rm -f $@
 	$(call BLK_TIME,sta) OUT=$(BLK) openroad -exit flow/block/sta.tcl > $(BLK)/sta.log 2>&1; rc=$$?; grep -h "FACT\|STA" $(BLK)/sta.log; [ $$rc = 0 ] && touch $@
 $(BLK)/block.png: $(BLK)/block.gds flow/layout_png.py
 	$(call BLK_TIME,png) klayout -zz -r flow/layout_png.py -rd gds=$< -rd lyp=$(BLK_PLAT)/sg13g2.lyp -rd out=$@ > $(BLK)/png.log 2>&1 || (cat $(BLK)/png.log; exit 1)

@@ -61,6 +61,16 @@ removed, mux A0/A1 pins swapped in the layout, a buffer's inner node cut) and pa
 only if the matching check fails naming the cell; `tests/char.sh` adds a Liberty delay
 halved and a LEF pin moved off its shape.
 
+Checks that cannot pass by accident: every check recipe removes its stamp before it runs
+and touches it only on success; the runners name every stamp as a make goal and fail any
+stamp make reports "not remade because of errors" (`tests/stamps.sh`), so a stale stamp of an
+earlier green run is never printed PASS. `flow/drc.py` passes only if `run_drc.py` finished
+every deck (exit status and each deck's completion line) and evaluated the thick-oxide rules
+NW.c1/d1/e1 and their .dig forms. Damage classes: `tests/damage_stamps.sh` (in a scratch copy
+of one cell: broken schematic and truth table must remove the stamps and fail; a failed
+extraction must fail the old stamps), `tests/damage_drcdeck.sh` (a copy of the kit deck whose
+maximal deck raises at its first line, and one that never outputs NW.c1, must fail DRC).
+
 ## Views for users (`char/`, `verilog/`, `lib/`)
 
 Liberty at typ (mos_tt, 3.3 V, 25 C), slow (mos_ss, 3.0 V, 125 C) and fast (mos_ff,
