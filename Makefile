@@ -24,7 +24,7 @@ STAMPS  := $(foreach c,$(CELLS),$(B)/$(c)/drc.ok $(B)/$(c)/lvs.ok $(B)/$(c)/cell
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: checks build/lib/dotaper_hv.lef docs/cells.md docs/picker.md docs/study.md build/study/idd_vdd_typ.png char block docs/benchmarks.md pngs
+all: checks docs/npn13g2.md build/lib/dotaper_hv.lef docs/cells.md docs/picker.md docs/study.md build/study/idd_vdd_typ.png char block docs/benchmarks.md pngs
 checks: $(STAMPS) build/array/drc.ok build/xor/xor.ok
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 
@@ -152,3 +152,4 @@ clean:
 include char/char.mk
 include flow/block/block.mk
 include char/benchtable.mk
+include bicmos/bicmos.mk

@@ -46,7 +46,7 @@ r=$(tclsh study/study.tcl plant 2>&1 | tail -n 1)
 case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
 
 # Liberty, Verilog, CDL, datasheets and their checks (tests/char.sh); the routed block (tests/block.sh)
-for t in tests/char.sh tests/block.sh tests/benchtable.sh; do
+for t in tests/char.sh tests/block.sh tests/benchtable.sh tests/npn.sh; do
     while read -r line; do
         case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
     done < <(bash $t 2>&1)
