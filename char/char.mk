@@ -39,7 +39,7 @@ build/verilog/%.v: $$(wildcard cells/$$*/$$*.tt) verilog/models.tcl char/common.
 build/lib/dotaper_hv.v: $(foreach c,$(CELLS),build/verilog/$(c).v) verilog/models.tcl
 	@mkdir -p $(@D); tclsh verilog/models.tcl -merge $@ $(filter build/verilog/%,$^)
 
-# CDL: the hand-written schematics, as netgen LVS reads them
+# CDL: the hand-written schematics, MOS as M-cards (kit form, flow/cdl_mcards.tcl)
 build/lib/dotaper_hv.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
 	@mkdir -p $(@D); { echo "* dotaper_hv.cdl: Dotaper cell schematics (cells/*/*.cdl, concatenated by char/char.mk)"; \
 	  for f in $^; do echo; cat $$f; done; } > $@

@@ -78,7 +78,8 @@ proc compare {c} {
     # FO4 on the extracted cell (the bench of docs/cells.md) and the thick-oxide references
     lassign [fo4 $c [char::pex $c] typ $root/build/datasheets/fo4] hl lh
     set cdl [char::readfile $root/cells/$c/$c.cdl]
-    set dev [lmap {- t w l} [regexp -all -inline {(sg13_hv_[np]mos) w=(\S+) l=(\S+)} $cdl] { expr {"$t w=$w l=$l"} }]
+    # M-cards (flow/cdl_mcards.tcl): w is the total of ng fingers; shown per finger
+    set dev [lmap {- t w l ng} [regexp -all -inline {(sg13_hv_[np]mos) m=1 w=([0-9.]+)u l=(\S+) ng=(\d+)} $cdl] { expr {"$t w=[format %.6g [expr {$w/$ng}]]u l=$l"} }]
     append o "\n### FO4 (ngspice) next to thick-oxide inverters of the same drive\n\n"
     set kbt [expr {[file readable $notes/kit-baseline.md] ? [char::readfile $notes/kit-baseline.md] : ""}]
     set k45 [mdrow $kbt "FO4 avg ps" hv_Lp045_tt]

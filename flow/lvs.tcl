@@ -2,7 +2,9 @@
 # so the result is read from its report. usage: tclsh lvs.tcl CELL LAYOUT.spice SCHEM.cdl REPORT
 lassign $argv cell lay sch rpt
 set setup $env(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
-catch {exec netgen -batch lvs "$lay $cell" "$sch $cell" $setup $rpt >& $rpt.log}
+# the CDL writes MOS as M-cards (kit form); netgen gets the X-card copy Magic's extraction matches
+if {[catch {exec tclsh [file dirname [info script]]/cdl_mcards.tcl -netgen $sch $rpt.cdl} e]} { puts "LVS $cell: FAIL $e"; exit 1 }
+catch {exec netgen -batch lvs "$lay $cell" "$rpt.cdl $cell" $setup $rpt >& $rpt.log}
 set f [open $rpt]; set txt [read $f]; close $f
 set bad {}
 if {[regexp {has no elements and/or nodes} $txt]} {

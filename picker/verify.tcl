@@ -39,7 +39,11 @@ proc verify::layout {root name fingers dir {stagger ""} {ndecap 0}} {
     if {$ndecap} { append s "; $ndecap x dotaper_decap_hv_16 on the rails" }
     append s ")\n.subckt $name IN OUT VDD VSS\n"
     set N [llength $fingers]
-    proc inv {i y a m} { return "XMN$i $y $a VSS VSS sg13_hv_nmos w=$::tpl::Wn\u l=$::tpl::L\u m=$m\nXMP$i $y $a VDD VDD sg13_hv_pmos w=$::tpl::Wp\u l=$::tpl::L\u m=$m\n" }
+    # MOS as M-cards, the kit's CDL form (flow/cdl_mcards.tcl): w = total of the m fingers
+    proc inv {i y a m} {
+        set wn [format %.6g [expr {$::tpl::Wn*$m}]]; set wp [format %.6g [expr {$::tpl::Wp*$m}]]
+        return "MN$i $y $a VSS VSS sg13_hv_nmos m=1 w=$wn\u l=$::tpl::L\u ng=$m\nMP$i $y $a VDD VDD sg13_hv_pmos m=1 w=$wp\u l=$::tpl::L\u ng=$m\n"
+    }
     for {set i 0} {$i < $N} {incr i} {
         set a [expr {$i == 0 ? "IN" : "n$i"}]; set y [expr {$i == $N-1 ? "OUT" : "n[expr {$i+1}]"}]
         set m [lindex $fingers $i]

@@ -1,8 +1,8 @@
 * dotaper_buf_hv_16: thick-oxide buffer, drive x16. X = A. Stage 1: 4 finger(s), stage 2: 16 finger(s)
 * of Wn 1.1u / Wp 2.1u, L 0.45u (taper from the picker's fit, see the datasheet).
 .subckt dotaper_buf_hv_16 A Y VDD VSS
-XMN1 X A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=4
-XMP1 X A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=4
-XMN2 Y X VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=16
-XMP2 Y X VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=16
+MN1 X A VSS VSS sg13_hv_nmos m=1 w=4.4u l=0.45u ng=4
+MP1 X A VDD VDD sg13_hv_pmos m=1 w=8.4u l=0.45u ng=4
+MN2 Y X VSS VSS sg13_hv_nmos m=1 w=17.6u l=0.45u ng=16
+MP2 Y X VDD VDD sg13_hv_pmos m=1 w=33.6u l=0.45u ng=16
 .ends

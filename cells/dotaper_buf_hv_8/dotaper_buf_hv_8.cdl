@@ -1,8 +1,8 @@
 * dotaper_buf_hv_8: thick-oxide buffer, drive x8. X = A. Stage 1: 2 finger(s), stage 2: 8 finger(s)
 * of Wn 1.1u / Wp 2.1u, L 0.45u (taper from the picker's fit, see the datasheet).
 .subckt dotaper_buf_hv_8 A Y VDD VSS
-XMN1 X A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=2
-XMP1 X A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=2
-XMN2 Y X VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=8
-XMP2 Y X VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=8
+MN1 X A VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MP1 X A VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+MN2 Y X VSS VSS sg13_hv_nmos m=1 w=8.8u l=0.45u ng=8
+MP2 Y X VDD VDD sg13_hv_pmos m=1 w=16.8u l=0.45u ng=8
 .ends

@@ -1,20 +1,20 @@
 * dotaper_dly_hv_4: delay element of 4 stage(s). Each stage: a long-channel inverter (L 2.0u)
 * followed by a restoring inverter (L 0.45u); Wn 1.1u / Wp 2.1u. Y = A.
 .subckt dotaper_dly_hv_4 A Y VDD VSS
-XMN1a s1a A VSS VSS sg13_hv_nmos w=1.1u l=2.0u m=1
-XMP1a s1a A VDD VDD sg13_hv_pmos w=2.1u l=2.0u m=1
-XMN1b s1b s1a VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMP1b s1b s1a VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMN2a s2a s1b VSS VSS sg13_hv_nmos w=1.1u l=2.0u m=1
-XMP2a s2a s1b VDD VDD sg13_hv_pmos w=2.1u l=2.0u m=1
-XMN2b s2b s2a VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMP2b s2b s2a VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMN3a s3a s2b VSS VSS sg13_hv_nmos w=1.1u l=2.0u m=1
-XMP3a s3a s2b VDD VDD sg13_hv_pmos w=2.1u l=2.0u m=1
-XMN3b s3b s3a VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMP3b s3b s3a VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMN4a s4a s3b VSS VSS sg13_hv_nmos w=1.1u l=2.0u m=1
-XMP4a s4a s3b VDD VDD sg13_hv_pmos w=2.1u l=2.0u m=1
-XMN4b Y s4a VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMP4b Y s4a VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MN1a s1a A VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
+MP1a s1a A VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
+MN1b s1b s1a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP1b s1b s1a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN2a s2a s1b VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
+MP2a s2a s1b VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
+MN2b s2b s2a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP2b s2b s2a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN3a s3a s2b VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
+MP3a s3a s2b VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
+MN3b s3b s3a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP3b s3b s3a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN4a s4a s3b VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
+MP4a s4a s3b VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
+MN4b Y s4a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP4b Y s4a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends

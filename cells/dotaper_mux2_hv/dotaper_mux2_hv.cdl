@@ -3,16 +3,16 @@
 * S inverter (SB), clocked inverter on A0 (enabled by S low), clocked inverter on A1
 * (enabled by S high) driving YB, output inverter YB -> Y.
 .subckt dotaper_mux2_hv A0 A1 S Y VDD VSS
-XMNS SB S VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPS SB S VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMN0A N0 A0 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMN0C YB SB N0 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMP0A P0 A0 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMP0C YB S P0 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMN1C YB S N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMN1A N1 A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMP1C YB SB P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMP1A P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNY Y YB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPY Y YB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNS SB S VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPS SB S VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN0A N0 A0 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN0C YB SB N0 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP0A P0 A0 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP0C YB S P0 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN1C YB S N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN1A N1 A1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP1C YB SB P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP1A P1 A1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNY Y YB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPY Y YB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends

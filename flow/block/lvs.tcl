@@ -6,7 +6,9 @@
 # usage: tclsh lvs.tcl TOP LAYOUT.spice REF.cdl REPORT
 lassign $argv top lay sch rpt
 set setup $env(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
-catch {exec netgen -batch lvs "$lay $top" "$sch $top" $setup $rpt >& $rpt.log}
+# the CDL writes MOS as M-cards (kit form); netgen gets the X-card copy Magic's extraction matches
+if {[catch {exec tclsh [file dirname [info script]]/../cdl_mcards.tcl -netgen $sch $rpt.cdl} e]} { puts "LVS $top: FAIL $e"; exit 1 }
+catch {exec netgen -batch lvs "$lay $top" "$rpt.cdl $top" $setup $rpt >& $rpt.log}
 set f [open $rpt]; set txt [read $f]; close $f
 # the last block of the report is the top cell comparison
 set i [string last "Subcircuit summary:" $txt]
