@@ -1,0 +1,234 @@
+"""Second LVS sign-off with the kit's KLayout deck (run_lvs.py) on the delivered GDS.
+
+  klvs.py cell CELL CELL.gds TAP.gds CELL.cdl TAP.cdl RUNDIR
+      The cell is placed between two tap cells and flattened (top CELL_tt), so the bodies of
+      its devices are tied by the taps' real diffusion ties (KLayout ignores the NWell label).
+      Reference: tap and cell CDL under a wrapper CELL_tt (tap, cell, tap).
+  klvs.py block TOP TOP.gds REF.cdl RUNDIR
+      The routed block, flat, against its routed netlist (masters + OpenROAD CDL). The top
+      ports are compared too (--ignore_top_ports_mismatch is not needed for this block).
+
+run_lvs.py exits 0 on a mismatch, so the verdict is read from the .lvsdb with KLayout's API:
+every circuit pair, net, device and pin pair must match and both netlists must hold the same
+number (> 0) of devices. A cell without devices (fill, tap) reduces to nothing in KLayout LVS;
+it is checked on the extracted netlist instead: no device, and each schematic pin is a net
+carrying its label. Prints "KLVS <name>: match ..." or "KLVS <name>: FAIL ..." (exit 1).
+"""
+import os
+import re
+import subprocess
+import sys
+import time
+
+USAGE = ("usage: klvs.py cell CELL CELL.gds TAP.gds CELL.cdl TAP.cdl RUNDIR | "
+         "klvs.py block TOP TOP.gds REF.cdl RUNDIR")
+
+
+def die(msg, code=2):
+    sys.stderr.write(msg + "\n")
+    sys.exit(code)
+
+
+args = sys.argv[1:]
+if not args or args[0] not in ("cell", "block") or \
+        (args[0] == "cell" and len(args) != 7) or (args[0] == "block" and len(args) != 5):
+    die(USAGE)
+mode = args[0]
+for f in (args[2:6] if mode == "cell" else args[2:4]):
+    if not os.path.isfile(f):
+        die(f"klvs.py: cannot read {f}")
+
+import klayout.db as db  # noqa: E402  (after the CLI check: a bad call gives one line)
+
+DECK = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
+if not os.path.isfile(DECK):
+    die(f"klvs.py: kit LVS runner not found: {DECK}")
+
+
+def fail(name, msg):
+    print(f"KLVS {name}: FAIL {msg}")
+    sys.exit(1)
+
+
+def read(p):
+    with open(p) as f:
+        return f.read()
+
+
+def subckt_pins(cdl, name):
+    m = re.search(r"^\.subckt\s+" + re.escape(name) + r"\s+([^\n]*)$", cdl, re.I | re.M)
+    return m.group(1).split() if m else None
+
+
+def boundary_width(cell, ly):
+    """Width of the cell's prBoundary (189/4), in dbu."""
+    return db.Region(cell.begin_shapes_rec(ly.layer(189, 4))).bbox().width()
+
+
+def run_deck(name, gds, ref, top, rundir, extra):
+    os.makedirs(rundir, exist_ok=True)
+    cmd = [sys.executable, DECK, f"--layout={gds}", f"--netlist={ref}", f"--run_dir={rundir}",
+           f"--topcell={top}", "--run_mode=flat"] + extra
+    t0 = time.time()
+    with open(os.path.join(rundir, "run_lvs.log"), "w") as log:
+        rc = subprocess.call(cmd, stdout=log, stderr=subprocess.STDOUT)
+    dt = time.time() - t0
+    # the runner names its outputs after the layout file
+    db_path = os.path.join(rundir, os.path.splitext(os.path.basename(gds))[0] + ".lvsdb")
+    if rc != 0 or not os.path.isfile(db_path):
+        fail(name, f"kit LVS did not finish (exit {rc}, see {rundir}/run_lvs.log)")
+    return db_path, dt
+
+
+def ndev(nl):
+    return sum(1 for c in nl.each_circuit() for _ in c.each_device()) if nl else 0
+
+
+def verdict(name, db_path):
+    """List of mismatches read from the lvsdb (empty = match) and device counts."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(db_path)
+    lay, ref, xref = lvs.netlist(), lvs.reference, lvs.xref()
+    bad = []
+    if xref is None:
+        return ["no cross-reference in the lvsdb"], 0, 0
+    X = db.NetlistCrossReference
+    pairs = list(xref.each_circuit_pair())
+    if not pairs:
+        bad.append("no circuit compared")
+    for cp in pairs:
+        a, b = cp.first(), cp.second()
+        cn = (a or b).name if (a or b) else "?"
+        if a is None or b is None:
+            bad.append(f"circuit {cn} only in {'schematic' if a is None else 'layout'}")
+            continue
+        if cp.status() != X.Match:
+            bad.append(f"circuit {cn}: {cp.status()}")
+        for kind, it, nm in (("net", xref.each_net_pair(cp), lambda o: o.expanded_name()),
+                             ("device", xref.each_device_pair(cp), lambda o: o.expanded_name()),
+                             ("pin", xref.each_pin_pair(cp), lambda o: o.expanded_name())):
+            for p in it:
+                if p.status() not in (X.Match,):
+                    o = p.first() or p.second()
+                    side = "layout only" if p.second() is None else ("schematic only" if p.first() is None else str(p.status()))
+                    bad.append(f"{kind} {nm(o) if o else '?'} ({side})")
+    nl, nr = ndev(lay), ndev(ref)
+    if nl != nr:
+        bad.append(f"{nl} layout devices vs {nr} schematic devices")
+    return bad, nl, nr
+
+
+def nodevice_check(name, db_path, gds, pins):
+    """Device-less cell. The kit deck extracts no circuit at all from it (nothing to compare),
+    so: no device in the deck's extracted netlist, and on the cell's own GDS (KLayout
+    connectivity over the conducting layers) every schematic pin is a labelled net and no net
+    carries two pin labels."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(db_path)
+    lay = lvs.netlist()
+    bad = []
+    if lay is None:
+        return ["no extracted netlist"]
+    if ndev(lay) != 0:
+        # (the pin check below joins source and drain through Activ: only meaningful without devices)
+        return [f"layout has {ndev(lay)} devices, schematic has none"]
+    ly = db.Layout()
+    ly.read(gds)
+    top = ly.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, top, []))
+    lay_ = lambda a, b: l2n.make_layer(ly.layer(a, b), f"l{a}_{b}")
+    txt = lambda a, b: l2n.make_text_layer(ly.layer(a, b), f"t{a}_{b}")
+    # Activ, GatPoly, Cont, Metal1 (drawing+pin), Via1, Metal2 (drawing+pin); labels on 8/25, 10/25
+    act, poly, cont, via1 = lay_(1, 0), lay_(5, 0), lay_(6, 0), lay_(19, 0)
+    m1 = lay_(8, 0) + lay_(8, 2)
+    m2 = lay_(10, 0) + lay_(10, 2)
+    l2n.register(m1, "m1"); l2n.register(m2, "m2")
+    t1, t2 = txt(8, 25), txt(10, 25)
+    for a in (act, poly, cont, m1, via1, m2):
+        l2n.connect(a)
+    for a, b in ((act, cont), (poly, cont), (cont, m1), (m1, via1), (via1, m2), (m1, t1), (m2, t2)):
+        l2n.connect(a, b)
+    l2n.extract_netlist()
+    labels = {}
+    for c in l2n.netlist().each_circuit():
+        for n in c.each_net():
+            if n.name:
+                labels.setdefault(n.cluster_id, set()).update(n.name.split(","))
+    named = set().union(*labels.values()) if labels else set()
+    miss = [p for p in pins if p not in named]
+    if miss:
+        bad.append("pins without a labelled net: " + " ".join(miss))
+    for names in labels.values():
+        both = sorted(set(pins) & names)
+        if len(both) > 1:
+            bad.append("pins shorted: " + " ".join(both))
+    return bad
+
+
+if mode == "cell":
+    _, cell, gds, tapgds, cdl, tapcdl, rundir = args
+    os.makedirs(rundir, exist_ok=True)
+    txt, taptxt = read(cdl), read(tapcdl)
+    pins = subckt_pins(txt, cell)
+    tapname = os.path.basename(tapcdl)[:-4]
+    tpins = subckt_pins(taptxt, tapname)
+    if pins is None:
+        fail(cell, f"no .subckt {cell} in {cdl}")
+    if tpins is None:
+        fail(cell, f"no .subckt {tapname} in {tapcdl}")
+    top = cell + "_tt"
+    # tap | cell | tap, flattened
+    ly = db.Layout()
+    ly.dbu = 0.001
+    tl = db.Layout(); tl.read(tapgds)
+    cl = db.Layout(); cl.read(gds)
+    tc = ly.create_cell(tl.top_cell().name); tc.copy_tree(tl.top_cell())
+    if cl.top_cell().name == tc.name:
+        cc = tc
+    else:
+        cc = ly.create_cell(cl.top_cell().name); cc.copy_tree(cl.top_cell())
+    if cc.name != cell:
+        fail(cell, f"{gds} top cell is {cc.name}")
+    wt, wc = boundary_width(tc, ly), boundary_width(cc, ly)
+    if wt <= 0 or wc <= 0:
+        fail(cell, "no prBoundary (189/4) in the cell or the tap")
+    t = ly.create_cell(top)
+    t.insert(db.CellInstArray(tc.cell_index(), db.Trans(0, 0)))
+    t.insert(db.CellInstArray(cc.cell_index(), db.Trans(wt, 0)))
+    t.insert(db.CellInstArray(tc.cell_index(), db.Trans(wt + wc, 0)))
+    t.flatten(-1, True)
+    flat = os.path.join(rundir, top + ".gds")
+    opt = db.SaveLayoutOptions(); opt.add_cell(t.cell_index())
+    ly.write(flat, opt)
+    ref = os.path.join(rundir, top + ".cdl")
+    tapx = " ".join(tpins)
+    with open(ref, "w") as f:
+        f.write(f"* {top}: {cell} between two {tapname} (klvs.py)\n{taptxt}\n{txt if cell != tapname else ''}\n"
+                f".subckt {top} {' '.join(pins)}\n"
+                f"XTAPL {tapx} {tapname}\nXCELL {' '.join(pins)} {cell}\nXTAPR {tapx} {tapname}\n.ends\n")
+    # a cell without M-card devices: check pins and absence of devices on the extraction
+    if not re.search(r"^M\S*\s", txt, re.I | re.M):
+        if re.search(r"^X\S*(\s+\S+){4}\s+sg13_\w+mos", txt, re.I | re.M):
+            fail(cell, f"X-card MOS in {cdl}: the kit deck cannot read it (tclsh flow/cdl_mcards.tcl {cdl})")
+        db_path, dt = run_deck(cell, flat, ref, top, rundir, [])
+        bad = nodevice_check(cell, db_path, gds, pins)
+        if bad:
+            fail(cell, "; ".join(bad) + f" (see {rundir})")
+        print(f"KLVS {cell}: match (no devices; pins {' '.join(pins)} labelled) [{dt:.1f} s]")
+        sys.exit(0)
+    db_path, dt = run_deck(cell, flat, ref, top, rundir, [])
+    bad, nl, nr = verdict(cell, db_path)
+    if nr == 0:
+        bad.append("empty reference netlist")
+    if bad:
+        fail(cell, "; ".join(bad[:6]) + (f"; ... {len(bad)} in all" if len(bad) > 6 else "") + f" (see {db_path})")
+    print(f"KLVS {cell}: match ({nl} devices, between two taps) [{dt:.1f} s]")
+else:
+    _, top, gds, ref, rundir = args
+    db_path, dt = run_deck(top, os.path.abspath(gds), os.path.abspath(ref), top, rundir, [])
+    bad, nl, nr = verdict(top, db_path)
+    if nr == 0:
+        bad.append("empty reference netlist")
+    if bad:
+        fail(top, "; ".join(bad[:6]) + (f"; ... {len(bad)} in all" if len(bad) > 6 else "") + f" (see {db_path})")
+    print(f"KLVS {top}: match ({nl} devices, flat) [{dt:.1f} s]")

@@ -1,0 +1,60 @@
+#!/usr/bin/env bash
+# Damage tests of the kit-LVS sign-off and the block well ties (issue 11, items 2 and 3).
+# Every broken copy is made in build/damage_klvs (never the sources); the check meant to catch
+# it must fail naming the cell. PASS/FAIL lines as tests/damage.sh. Needs the cell GDS and the
+# routed block (make checks; make block).
+set -u
+cd "$(dirname "$0")/.."
+RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC="magic -dnull -noconsole -rcfile $RC"
+PY=$PYTHON_EXE
+D=build/damage_klvs; rm -rf $D; mkdir -p $D
+B=build/cells; TAP=dotaper_tap_hv
+TAPG=$B/$TAP/cell.gds; TAPC=cells/$TAP/$TAP.cdl
+expect_fail() {  # what name cmd...
+    local what=$1 name=$2; shift 2
+    out=$("$@" 2>&1); rc=$?
+    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 "FAIL" <<<"$out" | cut -c1-200)"
+    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out" | cut -c1-200)"; fi
+}
+klvs_cell() {  # cell cdl dir
+    $PY flow/klvs.py cell $1 $B/$1/cell.gds $TAPG $2 $TAPC $3
+}
+
+# (a) cell CDL damaged, the delivered GDS unchanged: the kit LVS must fail naming the cell
+c=dotaper_inv_hv_1; mkdir -p $D/$c
+sed 's/^MN Y A VSS VSS /MN A Y VSS VSS /' cells/$c/$c.cdl > $D/$c/$c.cdl      # gate and drain swapped
+expect_fail "nMOS gate/drain swapped in CDL, kit LVS ($c)" $c klvs_cell $c $D/$c/$c.cdl $D/$c/klvs
+c=dotaper_mux2_hv; mkdir -p $D/$c
+sed 's/^\(MN0A .*\) sg13_hv_nmos /\1 sg13_lv_nmos /' cells/$c/$c.cdl > $D/$c/$c.cdl   # wrong device
+expect_fail "thin-oxide nMOS in CDL, kit LVS ($c)" $c klvs_cell $c $D/$c/$c.cdl $D/$c/klvs
+# a CDL with X-card MOS (the kit deck would read an empty reference): the CDL check and klvs fail
+c=dotaper_inv_hv_2; mkdir -p $D/$c
+sed 's/^M\(\S* .* sg13_hv_[np]mos\)/XM\1/' cells/$c/$c.cdl > $D/$c/$c.cdl
+expect_fail "X-card MOS in CDL, CDL check ($c)" $c tclsh flow/cdl_mcards.tcl -check $D/$c/$c.cdl
+expect_fail "X-card MOS in CDL, kit LVS ($c)" $c klvs_cell $c $D/$c/$c.cdl $D/$c/klvs
+# device-less path: a layout with devices against a device-less schematic; a pin without label
+c=dotaper_inv_hv_1; mkdir -p $D/nodev
+printf '.subckt %s A Y VDD VSS\n.ends\n' $c > $D/nodev/$c.cdl
+expect_fail "devices in a cell whose CDL has none, kit LVS ($c)" $c klvs_cell $c $D/nodev/$c.cdl $D/nodev/klvs
+c=dotaper_fill_hv_1; mkdir -p $D/$c
+sed "s/^\.subckt $c VDD VSS/.subckt $c VDD VSS X/" cells/$c/$c.cdl > $D/$c/$c.cdl
+expect_fail "fill pin without a label, kit LVS ($c)" $c klvs_cell $c $D/$c/$c.cdl $D/$c/klvs
+
+# (b), (c) block: every tap's N+-to-VDD strap cut / every N+ tie removed (in the tap cell of a
+# copy of the block GDS). netgen block LVS (Magic extraction without NWell labels) and the kit
+# block LVS must both fail.
+BLK=build/block; top=dotaper_block
+if [ ! -f $BLK/block.gds ] || [ ! -f $BLK/masters.cdl ]; then
+    echo "FAIL damage block well ties: $BLK/block.gds not built (make block)"
+else
+    cat $BLK/masters.cdl $BLK/block.cdl | grep -v '^\*\.BUS' > $D/ref.cdl
+    for m in strap ntie; do
+        d=$D/block_$m; mkdir -p $d/mext
+        $PY tests/damage_gds.py $BLK/block.gds $d/block.gds $TAP $m > $d/damage.log 2>&1 || { echo "FAIL damage block $m: $(tail -n1 $d/damage.log)"; continue; }
+        what=$([ $m = strap ] && echo "N+-to-VDD strap of every tap cut" || echo "N+ tie of every tap removed")
+        GDS=$PWD/$d/block.gds TOP=$top OUTDIR=$PWD/$d/mext $MAGIC flow/block/extract.tcl > $d/mext/log 2>&1
+        expect_fail "$what, netgen block LVS ($top)" $top tclsh flow/block/lvs.tcl $top $d/mext/${top}_lvs.spice $D/ref.cdl $d/lvs.rpt
+        expect_fail "$what, kit block LVS ($top)" $top $PY flow/klvs.py block $top $d/block.gds $D/ref.cdl $d/klvs
+    done
+fi
