@@ -47,6 +47,11 @@ local VDD(t) is build/study/idd_vdd_typ.png. The variants are designed by `make 
 3. Magic extraction: LVS netlist and C-parasitic netlist (`flow/extract.tcl`).
 4. netgen LVS against the hand-written `cells/<cell>/<cell>.cdl` with the kit setup;
    the report is parsed, property errors fail (`flow/lvs.tcl`).
+4b. The kit's KLayout LVS (`run_lvs.py`, flat) on the delivered GDS: the cell between two
+   tap cells, flattened, so its bodies are tied by the taps' diffusion ties (KLayout ignores
+   the NWell label), against the cell's CDL plus the tap; the verdict is read from the
+   `.lvsdb` (`flow/klvs.py`, `flow/klvs.mk`, stamp `klvs.ok`). Cells without devices (fill,
+   tap) are checked by the absence of extracted devices and by their labelled pins.
 5. Post-extraction ngspice at typ (mos_tt, 3.3 V, 25 C) and slow (mos_ss, 3.0 V,
    125 C): logic cells against their truth table `cells/<cell>/<cell>.tt`
    (`flow/simcheck.tcl`); fill, decap and tap get DC checks (`flow/dccheck.tcl`).
@@ -59,7 +64,22 @@ XOR showing that no cell equals a kit cell. `tests/damage.sh` breaks copies of r
 cells (Metal1 spacing cut, poly contact removed, schematic width changed, tap tie
 removed, mux A0/A1 pins swapped in the layout, a buffer's inner node cut) and passes
 only if the matching check fails naming the cell; `tests/char.sh` adds a Liberty delay
-halved and a LEF pin moved off its shape.
+halved and a LEF pin moved off its shape. `tests/damage_klvs.sh`: kit LVS on a CDL with
+an nMOS gate/drain swap, a thin-oxide device, X-card MOS (also the CDL check), devices
+against a device-less schematic and an unlabelled fill pin; and a block whose every tap has
+its N+-to-VDD strap cut, or its N+ tie removed, which both netgen and kit block LVS must fail.
+
+### CDL style (`cells/*/*.cdl`, `lib/dotaper_hv.cdl`)
+
+MOS devices are M-cards in the form of the kit's own CDL (sg13g2_stdcell.cdl):
+`M<name> D G S B sg13_hv_nmos m=1 w=<total width of all fingers> l=<L> ng=<fingers>`.
+The kit deck reads `X... sg13_hv_nmos` as a call of an unknown subcircuit (empty reference);
+its reader takes the width as w*m and ignores ng. netgen is given an X-card copy
+(`flow/cdl_mcards.tcl -netgen`, used by `flow/lvs.tcl` and `flow/block/lvs.tcl`), because
+Magic extracts X-cards. A CDL written with `X<name> D G S B sg13_hv_nmos w=W l=L m=M` lines
+is converted in place by `tclsh flow/cdl_mcards.tcl cells/*/*.cdl` (then `make
+build/lib/dotaper_hv.cdl` and copy it to `lib/`); `build/lib/cdl.ok` fails on any X-card MOS,
+naming the cell.
 
 ## Views for users (`char/`, `verilog/`, `lib/`)
 
@@ -100,7 +120,10 @@ decap_hv 9 and 16 sites.
 `make block` (flow/block/block.mk) places and routes tests/cases/block/dotaper_block.v, a clock delay
 and distribution block using every logic cell, with OpenROAD on our SITE (flow/block/pnr.tcl), merges
 the GDS with KLayout, and signs it off: kit DRC, Magic extraction + netgen LVS against the routed
-netlist, OpenSTA at typ and slow. Results and the picture: docs/block.md, build/block/block.png.
+netlist, OpenSTA at typ and slow. The netgen LVS extracts a copy of the GDS without the
+labels off the metal layers (`flow/block/metal_labels.py`), so a tapless cell's NWell `VDD`
+label ties nothing: only the taps' diffusion ties do. The kit's KLayout LVS checks the block
+too, flat (`build/block/klvs.ok`, flow/klvs.mk). Results and the picture: docs/block.md, build/block/block.png.
 
 ## Layout sources
 
