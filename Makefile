@@ -153,3 +153,4 @@ include char/char.mk
 include flow/block/block.mk
 include char/benchtable.mk
 include bicmos/bicmos.mk
+include flow/klvs.mk
