@@ -3,6 +3,17 @@
 #        first TABLE (cell_rise, ...) of CELL: row = slew index, col = load index
 #   tclsh char/damage.tcl lef IN.lef OUT.lef CELL PIN DX          move every rect of PIN
 #        of MACRO CELL by DX um in x
+#   tclsh char/damage.tcl lefdir IN.lef OUT.lef CELL PIN DIR       DIRECTION of PIN := DIR
+#   tclsh char/damage.tcl lefobs IN.lef OUT.lef CELL               remove the OBS of CELL
+#   tclsh char/damage.tcl lefsite IN.lef OUT.lef SITE WHAT VALUE   SITE's SYMMETRY or SIZE := VALUE
+#   tclsh char/damage.tcl lefrail IN.lef OUT.lef CELL PIN DX       cut DX um off the right end
+#        of every rect of PIN of CELL that reaches the cell's right edge
+#   tclsh char/damage.tcl cap IN.lib OUT.lib CELL PIN F      scale every capacitance
+#        attribute (capacitance, rise/fall, ranges) of input PIN of CELL by F
+#   tclsh char/damage.tcl power IN.lib OUT.lib CELL PIN F    scale the rise_power and
+#        fall_power tables of CELL's internal_power group related to PIN by F
+#   tclsh char/damage.tcl swap IN.lib OUT.lib CELL           swap cell_rise with cell_fall
+#        and rise_transition with fall_transition in every timing group of CELL
 source [file dirname [info script]]/common.tcl
 lassign $argv mode in out cell
 if {[catch {char::readfile $in} t]} { char::die $t }
@@ -44,6 +55,109 @@ switch -- $mode {
         set t "[string range $t 0 [expr {$p-1}]]$seg[string range $t [expr {$e+1}] end]"
         puts "damaged $cell pin $pin: $n rect(s) moved by $dx um"
     }
-    default { char::die "usage: damage.tcl lib IN OUT CELL TABLE ROW COL | lef IN OUT CELL PIN DX" }
+    lefdir - lefobs - lefrail {
+        set m [string first "MACRO $cell\n" $t]
+        if {$m < 0} { char::die "no MACRO $cell in $in" }
+        set e [string first "\nEND $cell\n" $t $m]
+        set seg [string range $t $m $e]
+        switch -- $mode {
+            lefdir {
+                lassign [lrange $argv 4 end] pin dir
+                if {![regsub "(  PIN $pin\n    DIRECTION )\\S+ ;" $seg "\\1$dir ;" seg]} { char::die "no DIRECTION of PIN $pin in $cell" }
+                puts "damaged $cell pin $pin: DIRECTION $dir"
+            }
+            lefobs {
+                if {![regsub {\n  OBS\n.*?\n  END\n} $seg "\n" seg]} { char::die "no OBS in $cell" }
+                puts "damaged $cell: OBS removed"
+            }
+            lefrail {
+                lassign [lrange $argv 4 end] pin dx
+                if {![regexp {SIZE ([0-9.]+) BY} $seg -> w]} { char::die "no SIZE in $cell" }
+                set p [string first "  PIN $pin\n" $seg]
+                set q [string first "  END $pin\n" $seg $p]
+                if {$p < 0 || $q < 0} { char::die "no PIN $pin in $cell" }
+                set ps [string range $seg $p $q]; set n 0
+                foreach {all x0 y0 x1 y1} [regexp -all -inline {RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;} $ps] {
+                    if {abs($x1-$w) > 1e-6} continue
+                    set ps [string map [list $all [format "RECT %.3f %.3f %.3f %.3f ;" $x0 $y0 [expr {$x1-$dx}] $y1]] $ps]
+                    incr n
+                }
+                if {!$n} { char::die "no rect of $pin reaches the right edge of $cell" }
+                set seg "[string range $seg 0 [expr {$p-1}]]$ps[string range $seg [expr {$q+1}] end]"
+                puts "damaged $cell pin $pin: $n rect(s) shortened by $dx um at the right edge"
+            }
+        }
+        set t "[string range $t 0 [expr {$m-1}]]$seg[string range $t [expr {$e+1}] end]"
+    }
+    lefsite {
+        lassign [lrange $argv 4 end] what val
+        set m [string first "SITE $cell\n" $t]
+        set e [string first "\nEND $cell\n" $t $m]
+        if {$m < 0 || $e < 0} { char::die "no SITE $cell in $in" }
+        set seg [string range $t $m $e]
+        switch -- $what {
+            SYMMETRY { set n [regsub {SYMMETRY [^;]*;} $seg "SYMMETRY $val ;" seg] }
+            SIZE { set n [regsub {SIZE [^;]*;} $seg "SIZE $val ;" seg] }
+            default { char::die "lefsite: WHAT is SYMMETRY or SIZE" }
+        }
+        if {!$n} { char::die "no $what in SITE $cell" }
+        set t "[string range $t 0 [expr {$m-1}]]$seg[string range $t [expr {$e+1}] end]"
+        puts "damaged SITE $cell: $what $val"
+    }
+    cap - power - swap {
+        # the cell group: from its header to the next cell or the end of the library
+        set c [string first "  cell ($cell) \{" $t]
+        if {$c < 0} { char::die "no cell $cell in $in" }
+        set e [string first "\n  cell (" $t [expr {$c+1}]]
+        if {$e < 0} { set e [string last "\n\}" $t] }
+        set seg [string range $t $c $e]
+        switch -- $mode {
+            cap {
+                lassign [lrange $argv 4 end] pin f
+                set p [string first "    pin ($pin) \{\n      direction : input;" $seg]
+                if {$p < 0} { char::die "no input pin $pin in $cell" }
+                set q [string first "\n    \}\n" $seg $p]
+                set ps [string range $seg $p $q]
+                set n 0
+                set ps [join [lmap line [split $ps \n] {
+                    if {[regexp {^(\s*)((?:rise_|fall_)?capacitance(?:_range)?)\s*(:|\()\s*([^;)]*)(\)?;)$} $line -> ind key sep vals tail]} {
+                        set vals [join [lmap v [split $vals ,] { format %.6g [expr {[string trim $v]*$f}] }] ", "]
+                        incr n
+                        set line [expr {$sep eq ":" ? "$ind$key : $vals$tail" : "$ind$key ($vals$tail"}]
+                    }
+                    set line
+                }] \n]
+                if {$n == 0} { char::die "no capacitance on pin $pin of $cell" }
+                set seg "[string range $seg 0 [expr {$p-1}]]$ps[string range $seg [expr {$q+1}] end]"
+                puts "damaged $cell pin $pin: $n capacitance attributes scaled by $f"
+            }
+            power {
+                lassign [lrange $argv 4 end] pin f
+                set p [string first "internal_power () \{\n        related_pin : \"$pin\";" $seg]
+                if {$p < 0} { char::die "no internal_power related to $pin in $cell" }
+                set q [string first "\n      \}\n" $seg $p]
+                set ps [string range $seg $p $q]
+                set n 0; set inval 0
+                set ps [join [lmap line [split $ps \n] {
+                    if {[regexp {values \(} $line]} { set inval 1 } elseif {$inval && [regexp {^(\s*)"([^"]*)"(.*)$} $line -> ind nums tail]} {
+                        set line "$ind\"[join [lmap v [split $nums ,] { format %.6g [expr {[string trim $v]*$f}] }] ", "]\"$tail"
+                        incr n
+                    } elseif {[regexp {\);} $line]} { set inval 0 }
+                    set line
+                }] \n]
+                if {$n == 0} { char::die "no table rows in the internal_power of $pin in $cell" }
+                set seg "[string range $seg 0 [expr {$p-1}]]$ps[string range $seg [expr {$q+1}] end]"
+                puts "damaged $cell internal_power related to $pin: $n table rows scaled by $f"
+            }
+            swap {
+                set n [regsub -all {(cell_rise|cell_fall|rise_transition|fall_transition) \(} $seg {@\1@ (} seg]
+                if {$n == 0} { char::die "no timing tables in $cell" }
+                set seg [string map {@cell_rise@ cell_fall @cell_fall@ cell_rise @rise_transition@ fall_transition @fall_transition@ rise_transition} $seg]
+                puts "damaged $cell: $n timing tables swapped rise/fall"
+            }
+        }
+        set t "[string range $t 0 [expr {$c-1}]]$seg[string range $t [expr {$e+1}] end]"
+    }
+    default { char::die "usage: damage.tcl lib IN OUT CELL TABLE ROW COL | lef IN OUT CELL PIN DX | cap IN OUT CELL PIN F | power IN OUT CELL PIN F | swap IN OUT CELL | lefdir IN OUT CELL PIN DIR | lefobs IN OUT CELL | lefsite IN OUT SITE SYMMETRY|SIZE VALUE | lefrail IN OUT CELL PIN DX" }
 }
 char::writefile $out $t

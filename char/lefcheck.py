@@ -7,13 +7,26 @@ KLayout; the pin geometry of pin N on a metal layer is the union of the pin-purp
 shapes (e.g. Metal1 8/2) touching a text label N on that layer's text purpose (8/25).
 The union of the LEF PORT rectangles of N on that layer must equal it (XOR empty,
 in database units; no tolerance). One line per cell: "PASS lef-vs-layout CELL ..." or
-"FAIL lef-vs-layout CELL: ...". Exit 1 if any cell fails, 2 on bad input.
+"FAIL lef-vs-layout CELL: ...".
+
+Two more checks per cell read the LEF with KLayout's LEF reader:
+  lef-obs CELL    the Metal1 of the layout (8/0) equals the union of the LEF's Metal1
+                  pin ports and Metal1 OBS: every piece of Metal1 that is not a pin is
+                  an obstruction, and no obstruction is invented (XOR empty).
+  lef-rails CELL  VDD and VSS each hold a Metal1 rail of the template (tech/template.tcl:
+                  rail_w high, centred on y = H and y = 0) across the full cell width
+                  (x = 0 to the SIZE width), in the LEF pin and in the layout's Metal1,
+                  and no pin or OBS Metal1 runs past the cell's left or right edge.
+Exit 1 if any cell fails, 2 on bad input.
 """
 import os
 import re
 import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "flow"))
+import template  # noqa: E402  (tech/template.tcl numbers)
 
 # LEF layer -> GDS (layer, pin datatype, text datatype), IHP SG13G2
 LAYERS = {"Metal1": (8, 2, 25), "Metal2": (10, 2, 25), "Metal3": (30, 2, 25),
@@ -84,11 +97,104 @@ def gds_pins(path, dbu_um):
     return out
 
 
+def lef_layout(path):
+    """KLayout's reading of the LEF: {macro: Cell}, the layout, layer indexes by name."""
+    lay = db.Layout()
+    try:
+        lay.read(path, db.LoadLayoutOptions())
+    except RuntimeError as e:
+        die("KLayout cannot read %s: %s" % (path, str(e).splitlines()[0]))
+    idx = {}
+    for li in lay.layer_indexes():
+        idx[lay.get_info(li).name] = li
+    return {c.name: c for c in lay.each_cell()}, lay, idx
+
+
+def region(cell, idx, name):
+    r = db.Region()
+    if name in idx:
+        r = db.Region(cell.shapes(idx[name]))
+    r.merge()
+    return r
+
+
+def labelled(cell, idx, shapes, pin):
+    """part of the merged Region shapes touched by a Metal1 label named pin"""
+    out = db.Region()
+    if "Metal1.LABEL" not in idx:
+        return out
+    for s in cell.shapes(idx["Metal1.LABEL"]).each():
+        if s.is_text() and s.text_string == pin:
+            p = s.text_pos
+            out += shapes.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+    out.merge()
+    return out
+
+
+def obs_rails(cell, mcell, idx, gds, tpl):
+    """lef-obs and lef-rails lines for one cell"""
+    lay = db.Layout()
+    lay.read(gds)
+    top = lay.top_cell()
+    dbu = lay.dbu
+    li = lay.find_layer(8, 0)
+    m1 = db.Region(top.begin_shapes_rec(li)) if li is not None else db.Region()
+    m1.merge()
+    pins = region(mcell, idx, "Metal1.PIN")
+    obs = region(mcell, idx, "Metal1.OBS")
+    lines = []
+    lef = (pins + obs).merged()
+    x = m1 ^ lef
+    if x.is_empty():
+        nonpin = (m1 - pins).merged()
+        lines.append("PASS lef-obs %s: layout Metal1 = LEF pins + OBS (%.2f um2 of non-pin Metal1, all OBS)"
+                     % (cell, nonpin.area() * dbu * dbu))
+    else:
+        miss = (m1 - lef).merged()
+        extra = (lef - m1).merged()
+        why = []
+        if not miss.is_empty():
+            why.append("layout Metal1 neither pin nor OBS in the LEF: %.3f um2 at %s"
+                       % (miss.area() * dbu * dbu, miss.bbox().to_dtype(dbu)))
+        if not extra.is_empty():
+            why.append("LEF Metal1 not in the layout: %.3f um2 at %s" % (extra.area() * dbu * dbu, extra.bbox().to_dtype(dbu)))
+        lines.append("FAIL lef-obs %s: %s" % (cell, "; ".join(why)))
+    # rails
+    outline = region(mcell, idx, "OUTLINE")
+    if outline.is_empty():
+        return lines + ["FAIL lef-rails %s: no SIZE (outline) in the LEF" % cell]
+    w = outline.bbox().right
+    if outline.bbox().left != 0 or outline.bbox().bottom != 0:
+        return lines + ["FAIL lef-rails %s: cell outline %s does not start at the origin" % (cell, outline.bbox().to_dtype(dbu))]
+    h = round(tpl["H"] / dbu)
+    rw = round(tpl["rail_w"] / dbu)
+    why = []
+    for pin, yc in (("VDD", h), ("VSS", 0)):
+        rail = db.Region(db.Box(0, yc - rw // 2, w, yc + rw // 2))
+        lp = labelled(mcell, idx, pins, pin)
+        for what, got in (("LEF pin %s" % pin, lp), ("layout Metal1", m1)):
+            short = (rail - got).merged()
+            if not short.is_empty():
+                why.append("%s lacks the %s rail over %s (rail %.3f um high across 0..%.3f um)"
+                           % (what, pin, short.bbox().to_dtype(dbu), tpl["rail_w"], w * dbu))
+    past = (lef - db.Region(db.Box(0, -rw, w, h + rw))).merged()
+    if not past.is_empty():
+        why.append("LEF Metal1 past the cell edge at %s" % past.bbox().to_dtype(dbu))
+    if why:
+        lines.append("FAIL lef-rails %s: %s" % (cell, "; ".join(why)))
+    else:
+        lines.append("PASS lef-rails %s: VDD and VSS rails %.2f um high across the full %.3f um width (LEF and layout)"
+                     % (cell, tpl["rail_w"], w * dbu))
+    return lines
+
+
 def main(argv):
     if len(argv) < 2:
         die("usage: lefcheck.py LIB.lef GDSDIR [CELL ...]")
     lef, gdsdir = argv[0], argv[1]
     macros = read_lef(lef)
+    kmacros, _, kidx = lef_layout(lef)
+    tpl = template.load()
     cells = argv[2:] or sorted(macros)
     dbu = 0.001
     bad = 0
@@ -126,6 +232,14 @@ def main(argv):
             bad = 1
         else:
             print("PASS lef-vs-layout %s: %d pins equal the labelled pin shapes" % (cell, len(macros[cell])))
+        if cell not in kmacros:
+            print("FAIL lef-obs %s: KLayout finds no MACRO %s in %s" % (cell, cell, lef))
+            bad = 1
+            continue
+        for line in obs_rails(cell, kmacros[cell], kidx, gds, tpl):
+            print(line)
+            if line.startswith("FAIL"):
+                bad = 1
     return bad
 
 

@@ -40,3 +40,7 @@ namespace eval tpl {
     variable Wn 1.10      ;# = ndiff_y1 - ndiff_y0, per finger
     variable Wp 2.10      ;# = pdiff_y1 - pdiff_y0, per finger
 }
+namespace eval tpl {
+    variable site_sym   Y      ;# SITE symmetry in the LEF (rows flipped about X by the placer; cells carry X Y)
+    variable macro_sym  {X Y}  ;# SYMMETRY of every MACRO
+}

@@ -43,18 +43,21 @@ for v in plain USE_POWER_PINS; do
         vvp -n $C/tb_$v.vvp 2>&1 | sed -n "s/^\(PASS\|FAIL\) \(.*\)/\1 verilog ($v) \2/p"
     else echo "FAIL verilog ($v): iverilog: $(head -n1 <<<"$out")"; fi
 done
-# 5. one arc per cell re-simulated from the extracted netlist within 10 % of the Liberty
-#    (typ and slow run side by side, one ngspice each)
-for i in 0 1; do k=$([ $i = 0 ] && echo typ || echo slow)
-    run "resim $k" tclsh char/resim.tcl $k lib/${libs[$i]} $C/resim_$k > $C/resim_$k.out &
-done; wait
-cat $C/resim_typ.out $C/resim_slow.out
+# 5. every cell re-simulated from the extracted netlist at every corner, off the table
+#    grid, against the Liberty read by OpenSTA: delay (5 %), transition, input capacitance,
+#    internal energy, leakage of one state (10 %); J ngspice runs side by side
+ks=(typ slow fast); for i in 0 1 2; do k=${ks[$i]}
+    run "resim $k" tclsh char/resim.tcl $k lib/${libs[$i]} $C/resim_$k -j "$J"
+done
 # 6. STA of netlists of our cells (tests/cases/sta_*) against ngspice of the same netlist
 for c in tests/cases/sta_*/; do for i in 0 1; do k=$([ $i = 0 ] && echo typ || echo slow)
     run "sta $c $k" tclsh char/stacheck.tcl ${c%/} $k lib/${libs[$i]} $C/sta_$(basename $c)_$k
 done; done
-# 7. LEF pins equal the labelled pin shapes of the layout
+# 7. LEF pins equal the labelled pin shapes of the layout; Metal1 that is not a pin is OBS;
+#    rails full width (KLayout). SITE, MACRO site/size/symmetry, pin DIRECTION/USE against
+#    the template, the schematic and the Liberty (OpenROAD's LEF reader, OpenSTA)
 run lef-vs-layout $PYTHON_EXE char/lefcheck.py lib/dotaper_hv.lef build/cells
+LEF=lib/dotaper_hv.lef LIB=lib/${libs[0]} run lef-src openroad -no_init -no_splash -exit char/lefsrc.tcl
 
 # 8. committed datasheets equal the regenerated ones
 if tclsh char/datasheet.tcl $C/datasheets "${NOTES:-../shared/notes}" $cells > $C/datasheets.log 2>&1; then

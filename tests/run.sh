@@ -56,6 +56,7 @@ done
 while read -r line; do
     case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
 done < <(bash tests/damage.sh 2>&1)
+while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash tests/damage_libcheck.sh 2>&1)
 
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]
