@@ -59,7 +59,15 @@ XOR showing that no cell equals a kit cell. `tests/damage.sh` breaks copies of r
 cells (Metal1 spacing cut, poly contact removed, schematic width changed, tap tie
 removed, mux A0/A1 pins swapped in the layout, a buffer's inner node cut) and passes
 only if the matching check fails naming the cell; `tests/char.sh` adds a Liberty delay
-halved and a LEF pin moved off its shape.
+halved and a LEF pin moved off its shape; `tests/damage_libcheck.sh` adds, each caught
+naming the cell or site: a pin's input capacitance +50 %, an arc's internal power doubled,
+rise/fall tables swapped in the fast corner (`char/resim.tcl`: every cell at every corner
+re-simulated off the table grid against the Liberty read by OpenSTA, delay within 5 %,
+transition, input capacitance, internal energy and leakage of one state within 10 %), a
+pin DIRECTION changed, an OBS removed, the SITE SYMMETRY and SIZE changed, a rail narrowed
+in LEF and layout alike (`char/lefsrc.tcl`: SITE, MACRO and pin DIRECTION/USE against
+`tech/template.tcl`, the schematic and the Liberty with OpenROAD's LEF reader;
+`char/lefcheck.py`: non-pin Metal1 equals OBS and rails span the cell, KLayout's LEF reader).
 
 ## Views for users (`char/`, `verilog/`, `lib/`)
 
