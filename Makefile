@@ -113,13 +113,13 @@ docs/cells.md: $(foreach c,$(CELLS),$(B)/$(c)/cell.lef) $(foreach c,$(LOGIC),$(B
 PEX1 := $(B)/dotaper_inv_hv_1/pex.spice
 build/picker/fit_%.tcl: $(PEX1) picker/fit.tcl flow/spice.tcl $(TPL)
 	@mkdir -p $(@D); tclsh picker/fit.tcl $* $(PEX1) build/fit $@
-picker-update: build/picker/fit_typ.tcl build/picker/fit_slow.tcl
+picker-update: build/picker/fit_typ.tcl build/picker/fit_slow.tcl build/picker/cin_typ.tcl build/picker/cin_slow.tcl
 	cp $^ picker/
 CASES := $(notdir $(wildcard tests/cases/picker/*))
 VERIFY := $(foreach c,$(CASES),$(foreach k,$(SIMCORN),build/verify/$(c)_$(k).log))
 # the proof of one case at one corner: layout, DRC, LVS, extraction, simulation
 build/verify/%.log: $(PEX1) picker/pick.tcl picker/verify.tcl picker/fit_typ.tcl picker/fit_slow.tcl dotaper \
-		layout/chain.tcl flow/extract.tcl flow/gds_post.py flow/drc.py flow/lvs.tcl $(foreach c,$(CELLS),$(B)/$(c)/cell.lef)
+		picker/cin_typ.tcl picker/cin_slow.tcl layout/gen.tcl layout/chain.tcl flow/extract.tcl flow/gds_post.py flow/drc.py flow/lvs.tcl $(foreach c,$(CELLS),$(B)/$(c)/cell.lef)
 	@mkdir -p $(@D); c=$*; ./dotaper verify tests/cases/picker/$${c%_*} --corner $${c##*_} > $@ 2>&1; cat $@
 # both corners of a case share one chain layout: build it once (typ), then slow
 $(foreach c,$(CASES),$(eval build/verify/$(c)_slow.log: build/verify/$(c)_typ.log))
@@ -152,3 +152,4 @@ clean:
 include char/char.mk
 include flow/block/block.mk
 include char/benchtable.mk
+include picker/picker.mk

@@ -30,6 +30,14 @@ ext2spice cthresh 0
 ext2spice rthresh 0
 ext2spice subcircuit top on
 ext2spice -o ${cell}_pex.spice
+# MERGE=1 (picker chains): also a netlist with parallel equal-width devices merged into
+# one instance with M= (Magic's ext2spice merge conservative): same nets and capacitors,
+# a few instances instead of thousands, so that a long chain simulates in seconds
+if {[info exists env(MERGE)] && $env(MERGE)} {
+    ext2spice merge conservative
+    ext2spice -o ${cell}_pexm.spice
+    ext2spice merge none
+}
 # Magic writes devices and capacitors in a run-dependent order (the values are equal);
 # sort them, with each capacitor's two nodes in order, so that every later step
 # (ngspice, Liberty, fits) is reproducible byte for byte from a clean build.
@@ -52,4 +60,5 @@ proc canonical {file} {
 }
 canonical ${cell}_lvs.spice
 canonical ${cell}_pex.spice
+if {[info exists env(MERGE)] && $env(MERGE)} { canonical ${cell}_pexm.spice }
 quit -noprompt

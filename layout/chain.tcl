@@ -24,6 +24,31 @@ foreach c [concat $tap [lmap s $sizes {string cat dotaper_inv_hv_ $s}]] {
     addpath $root/cells/$c
     set info($c) [lefinfo $c]
 }
+# a first stage that is not whole fingers (picker: Cin honoured): n whole fingers and j
+# narrower inverters drawn by the generator (layout/gen.tcl draw_inv, active edges moved).
+# env FIRST = "n j wn wp" (picker/pick.tcl); without it a fractional first size means
+# n whole fingers and one narrow finger (pick::split_first)
+set first [lindex $fingers 0]
+set fj 0
+if {[info exists env(FIRST)] && $env(FIRST) ne ""} {
+    lassign $env(FIRST) fn fj fwn fwp
+} elseif {abs($first-round($first)) > 1e-6} {
+    source $root/picker/pick.tcl
+    lassign [pick::split_first $first] fn fwn fwp; set fj 1
+}
+if {$fj} {
+    set fcell dotaper_invw_hv_[expr {int(round($fwn*100))}]
+    set ::GEN_PROCS_ONLY 1; source $root/layout/gen.tcl
+    set keep [list $::tpl::ndiff_y1 $::tpl::pdiff_y0]
+    set ::tpl::ndiff_y1 [expr {$::tpl::ndiff_y0+$fwn}]; set ::tpl::pdiff_y0 [expr {$::tpl::pdiff_y1-$fwp}]
+    load $fcell -silent
+    draw_inv $fcell 1 inv
+    lassign $keep ::tpl::ndiff_y1 ::tpl::pdiff_y0
+    save $out/$fcell.mag
+    addpath $out
+    # same frame and pins as the one-finger library inverter
+    set info($fcell) $info(dotaper_inv_hv_1)
+}
 load $name -silent
 set x 0.0; set run 0.0; set pl {}
 proc place {cell} {
@@ -38,7 +63,11 @@ proc addcells {spec} {
     # spec: finger count -> library inverters, or a cell name
     upvar x x run run pl pl
     set mine {}
-    if {[string is integer $spec]} {
+    if {$spec eq "FIRST"} {
+        set rem $::fn; set list {}
+        foreach u $::sizes { while {$rem >= $u} { lappend list dotaper_inv_hv_$u; set rem [expr {$rem-$u}] } }
+        lappend list {*}[lrepeat $::fj $::fcell]
+    } elseif {[string is integer $spec]} {
         set rem $spec; set list {}
         foreach u $::sizes { while {$rem >= $u} { lappend list dotaper_inv_hv_$u; set rem [expr {$rem-$u}] } }
     } else { set list [list $spec] }
@@ -63,6 +92,7 @@ set N [llength $fingers]
 for {set k 0} {$k < $N} {incr k} {
     set gin $k; set gout [expr {$k == $N-1 ? -1 : $k+1}]
     set s [lindex $fingers $k]
+    if {$k == 0 && $fj} { set s FIRST }
     if {$k == $N-1 && $stagger ne ""} {
         set sa [expr {($s+1)/2}]; set sb [expr {$s - $sa}]
         lappend groups [list [addcells $sa] $gin -1]

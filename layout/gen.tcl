@@ -76,6 +76,11 @@ proc lv {} {
     set y(pdc1) [expr {$y(pdm1)-0.05}]; set y(pdc0) [expr {$y(pd0)+$::tpl::cnt_act}]
     set y(psc0) [expr {$y(psm0)+0.05}]; set y(psc1) [expr {$y(pd1)-$::tpl::cnt_act}]
     set y(rt) [expr {$H-$rw}]; set y(rb) $rw
+    # a narrowed device (picker first stage, ndiff_y1 / pdiff_y0 moved): contacts stay
+    # inside the active (no-ops at the full template widths)
+    set y(ndc1) [expr {min($y(ndc1), $y(nd1)-$::tpl::cnt_act)}]
+    set y(pdc0) [expr {max($y(pdc0), $y(pd0)+$::tpl::cnt_act)}]
+    set y(psc0) [expr {max($y(psc0), $y(pd0)+$::tpl::cnt_act)}]
 }
 
 # --- inverter / tie family --------------------------------------------------
@@ -436,6 +441,8 @@ proc draw_mux2 {name} {
 }
 
 # --- cell list ----------------------------------------------------------------
+# GEN_PROCS_ONLY (layout/chain.tcl): only the drawing procedures are wanted
+if {[info exists ::GEN_PROCS_ONLY]} return
 source $root/layout/cells.tcl
 set want [expr {[info exists env(CELLS)] ? $env(CELLS) : [dict keys $cells]}]
 foreach name $want {

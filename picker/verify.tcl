@@ -10,11 +10,13 @@ proc verify::sh {log args} {
     if {[catch {exec {*}$args >& $log}]} { return 0 }
     return 1
 }
-proc verify::layout {root name fingers dir {stagger ""} {ndecap 0}} {
+# first: optional first-stage spec {n j wn wp} (pick.tcl: n whole + j narrow fingers)
+proc verify::layout {root name fingers dir {stagger ""} {ndecap 0} {first ""}} {
     # one layout per distinct stage list; reused across corners
-    if {[file exists $dir/ok]} { return "" }
+    if {[file exists $dir/ok] && [file exists $dir/${name}_pexm.spice]} { return "" }
+    file delete -force $dir/ok
     file mkdir $dir
-    foreach {k v} [list STAGGER $stagger DECAP $ndecap] { if {$v ne "" && $v ne "0"} { set ::env($k) $v } else { unset -nocomplain ::env($k) } }
+    foreach {k v} [list STAGGER $stagger DECAP $ndecap FIRST $first] { if {$v ne "" && $v ne "0"} { set ::env($k) $v } else { unset -nocomplain ::env($k) } }
     set rc $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
     set magic [list magic -dnull -noconsole -rcfile $rc]
     set ::env(NAME) $name; set ::env(FINGERS) $fingers; set ::env(OUTDIR) $dir; set ::env(ROOT) $root
@@ -26,9 +28,9 @@ proc verify::layout {root name fingers dir {stagger ""} {ndecap 0}} {
     if {![verify::sh $dir/drc.out $py $root/flow/drc.py $name $dir/chain.gds $dir/drc]} {
         set fd [open $dir/drc.out]; set m [string trim [read $fd]]; close $fd; return $m
     }
-    set ::env(OUTDIR) $dir; set ::env(FLAT) 1
-    if {![verify::sh $dir/extract.log {*}$magic $root/flow/extract.tcl]} { unset ::env(FLAT); return "extraction failed" }
-    unset ::env(FLAT)
+    set ::env(OUTDIR) $dir; set ::env(FLAT) 1; set ::env(MERGE) 1
+    if {![verify::sh $dir/extract.log {*}$magic $root/flow/extract.tcl]} { unset ::env(FLAT) ::env(MERGE); return "extraction failed" }
+    unset ::env(FLAT) ::env(MERGE)
     # schematic from the picked circuit: stage i is fingers[i] x (Wn 1.1 / Wp 2.1 um)
     set s ""
     foreach c [concat [expr {$stagger ne "" ? $stagger : {}}] [expr {$ndecap ? "dotaper_decap_hv_16" : {}}]] {
@@ -43,7 +45,12 @@ proc verify::layout {root name fingers dir {stagger ""} {ndecap 0}} {
     for {set i 0} {$i < $N} {incr i} {
         set a [expr {$i == 0 ? "IN" : "n$i"}]; set y [expr {$i == $N-1 ? "OUT" : "n[expr {$i+1}]"}]
         set m [lindex $fingers $i]
-        if {$i == $N-1 && $stagger ne ""} {
+        if {$i == 0 && ($first ne "" ? [lindex $first 1] > 0 : abs($m-round($m)) > 1e-6)} {
+            # first stage (Cin honoured): n whole fingers and j fingers of wn / wp
+            if {$first ne ""} { lassign $first n j wn wp } else { lassign [pick::first_of $m] n j wn wp }
+            if {$n} { append s [inv 0 $y $a $n] }
+            append s "XMN0w $y $a VSS VSS sg13_hv_nmos w=${wn}u l=$::tpl::L\u m=$j\nXMP0w $y $a VDD VDD sg13_hv_pmos w=${wp}u l=$::tpl::L\u m=$j\n"
+        } elseif {$i == $N-1 && $stagger ne ""} {
             set sa [expr {($m+1)/2}]
             append s [inv ${i}a $y $a $sa] "XSTAG $a nD VDD VSS $stagger\n" [inv ${i}b $y nD [expr {$m-$sa}]]
         } else { append s [inv $i $y $a $m] }
@@ -63,23 +70,24 @@ proc verify::run {root case o d} {
     set tag [file tail $case]
     set unit $root/build/cells/dotaper_inv_hv_1/pex.spice
     if {![file exists $unit]} { puts stderr "dotaper: $unit missing: run make first"; return 2 }
-    set name chain_[join $fing _]
+    set first [expr {[dict exists $d first] ? [dict get $d first] : [pick::first_of [lindex $fing 0]]}]
+    set name chain_[join [concat [pick::first_tag $first] [lrange $fing 1 end]] _]
     set ldir $root/build/chains/$name
-    set err [verify::layout $root $name $fing $ldir]
+    set err [verify::layout $root $name $fing $ldir "" 0 $first]
     if {$err ne ""} { puts "FAIL $tag $corner layout of [join $fing ,]: $err"; return 1 }
     set dir $root/build/verify/${tag}_$corner
     file mkdir $dir
     lassign [spice::corner $corner] lib vdd temp
     set pins [spice::pins $unit dotaper_inv_hv_1]
-    set pre [expr {max(1, round([lindex $fing 0]/[dict get $d taper]))}]
+    set pre [expr {[dict exists $d pre] ? [dict get $d pre] : max(1, round([lindex $fing 0]/[dict get $d taper]))}]
     set p {}; foreach q $pins { lappend p [dict get [dict create A src Y drv VDD VDD VSS VSS] $q] }
     set T [dict get $d delay]
     set per [expr {max(4e-9, 6*$T)}]
-    set deck "* verify $tag $corner\n[spice::header $corner].include $unit\n.include $ldir/${name}_pex.spice\n"
+    set deck "* verify $tag $corner\n[spice::header $corner].include $unit\n.include $ldir/${name}_pexm.spice\n"
     append deck "VDD VDD 0 $vdd\nVSS VSS 0 0\n"
     append deck "VIN src 0 PWL(0 0 1n 0 1.1n $vdd [expr {1e-9+$per}] $vdd [expr {1.1e-9+$per}] 0)\n"
     append deck "XPRE $p dotaper_inv_hv_1 m=$pre\nVPROBE drv s0 0\n"
-    append deck "XCHAIN [string map {IN s0 OUT out} [spice::pins $ldir/${name}_pex.spice $name]] $name\n"
+    append deck "XCHAIN [string map {IN s0 OUT out} [spice::pins $ldir/${name}_pexm.spice $name]] $name\n"
     append deck "CL out 0 [dict get $d cl]\n"
     set h [expr {$vdd/2.0}]
     set e1 [expr {$N % 2 ? "fall" : "rise"}]; set e2 [expr {$N % 2 ? "rise" : "fall"}]
@@ -94,9 +102,25 @@ proc verify::run {root case o d} {
     set sim [expr {([dict get $r d1]+[dict get $r d2])/2.0}]
     set cin [expr {(abs([dict get $r qa])+abs([dict get $r qb]))/2.0/$vdd}]
     set err [expr {($sim-$T)/$T}]
-    set ok [expr {abs($err) <= $verify::BAND}]
-    set line "$tag $corner N=$N f=[format %.3f [dict get $d taper]] fingers=[join $fing ,] Cin=[pick::eng [dict get $d cin] F]/extracted [pick::eng $cin F] predicted=[pick::eng $T s] extracted=[pick::eng $sim s] error=[format %+.2f [expr {100*$err}]]% band=±[expr {100*$verify::BAND}]% (layout DRC clean, LVS match)"
+    set fails {}
+    if {abs($err) > $verify::BAND} { lappend fails "prediction outside the band" }
+    set mode [dict get $d mode]; set lim [dict get $d limit]
+    set limtxt ""
+    if {$mode eq "delay"} {
+        set limtxt " T_max=[pick::eng $lim s]"
+        if {$sim > $lim*(1+$verify::BAND)} { lappend fails "extracted delay above T_max x (1 + band)" }
+    }
+    set F [pick::load_fit $corner]
+    set aeq [pick::rarea $F $fing]
+    if {$mode eq "area"} {
+        set limtxt " A_max=[pick::eng [expr {$lim*1e12}] um2]"
+        if {$aeq > $lim*(1+1e-9)} { lappend fails "eq. (1) area above A_max" }
+    }
+    set cerr [expr {($cin-[dict get $d cin])/[dict get $d cin]}]
+    if {abs($cerr) > $pick::CINTOL} { lappend fails "extracted Cin [format %+.1f [expr {100*$cerr}]]% from the requested" }
+    set ok [expr {![llength $fails]}]
+    set line "$tag $corner N=$N f=[format %.3f [dict get $d taper]] fingers=[join $fing ,] Cin=[pick::eng [dict get $d cin] F]/extracted [pick::eng $cin F] ([format %+.1f [expr {100*$cerr}]]%) predicted=[pick::eng $T s] extracted=[pick::eng $sim s] error=[format %+.2f [expr {100*$err}]]% band=±[expr {100*$verify::BAND}]%$limtxt area=[pick::eng [expr {$aeq*1e12}] um2] paper=[join [dict get $d paper_fingers] ,]/[pick::eng [dict get $d paper_delay] s]/[pick::eng [expr {[dict get $d paper_area]*1e12}] um2] (layout DRC clean, LVS match)"
     set fd [open $dir/result.txt w]; puts $fd $line; close $fd
-    puts "[expr {$ok ? "PASS" : "FAIL"}] $line"
+    puts "[expr {$ok ? "PASS" : "FAIL"}] $line[expr {$ok ? "" : ": [join $fails {; }]"}]"
     return [expr {$ok ? 0 : 1}]
 }
