@@ -106,9 +106,8 @@ proc pick::run {cin cl mode limit corner} {
     set N $No; set f $fo
     if {$mode eq "area"} {
         set A1 [pick::area $F 1 1.0]
-        if {$limit < $A1} { error "area cap [pick::eng [expr {$limit*1e12}] um2] is below one first-stage inverter ([pick::eng [expr {$A1*1e12}] um2] by eq. (1))" }
         if {$limit <= $A1*(1+1e-9)} {
-            set rule "none: the area cap leaves no room past the first stage"; set N 1; set f $R
+            set rule "none: the area cap leaves no room past a first stage of W1 = Cin (eq. 1); shown: one stage"; set N 1; set f $R
         } elseif {[pick::area $F $No $fo] <= $limit} {
             set rule "4b: the minimum-delay chain meets the area cap"
         } else {

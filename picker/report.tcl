@@ -50,12 +50,101 @@ foreach g {0.5 0.62 0.64 0.8 0.93 1.0 1.5 2.0 2.6 3.0} {
     append o "| $g | $best | [format %.3f [expr {pow(1000,1.0/$best)}]] |\n"
 }
 append o "\nThe paper's N_o = 5 needs 0.93 < g < 2.6 (its bipolar-era inverters had relatively large\nself-loading). Our fitted g (0.62 typ, 0.64 slow) gives N_o = 6, f = 3.16 (`./dotaper pick --cin 8.1f --cl 8.1p`).\n"
-append o "\n## Proof: picked chains laid out, signed off, extracted and simulated\n\n`./dotaper verify tests/cases/picker/NAME` (picker/verify.tcl): the chain is placed as one row of\nour inverter cells (x16/x8/x4/x2/x1 per stage, tap cells at the template interval) and routed\nin Metal2 by layout/chain.tcl; the kit's DRC must be clean and netgen LVS must match a\nschematic written from the picked stages; the C-extracted flat netlist (routing included)\nis simulated with CL at the output and the input driven by a pre-driver (extracted\ndotaper_inv_hv_1, m = fingers\[0\]/taper) fed by a 100 ps ramp; delay 50 %-50 %, mean of\nboth edges; Cin is the gate charge through a probe / VDD.\n\n"
-append o "| case | corner | N | f | fingers | Cin stated / extracted | predicted | extracted | error |\n|---|---|---|---|---|---|---|---|---|\n"
+append o "
+## Realising the chain and keeping the limits
+
+The paper's answer (N, f) is continuous. `pick` reports it first, as the paper's
+procedure gives it (rule, N, taper, eq. (4) delay, eq. (1) area) and rounded to whole
+fingers with the stage model's delay, marked when the rounded chain breaks the limit.
+It then realises the chain it returns:
+
+- **First stage honours Cin.** n whole fingers when within 3 %, else n whole fingers and
+  one or two fingers drawn narrower by the generator (layout/gen.tcl `draw_inv` with the
+  active edges moved, width on a 0.01 um grid, Wn >= 0.40 um so the contacts fit), the
+  width chosen so that the input capacitance is closest to Cin. A narrow finger's input
+  capacitance is C(Wn) = Cuin (rho + (1 - rho) Wn / 1.10 um), fitted by picker/fitcin.tcl on two laid-out
+  chains (committed as picker/cin_<corner>.tcl; rho is the part, mostly poly over the
+  field, that does not shrink with the width). No drawable stage within 10 %: exit 2.
+- **Later stages in whole fingers**, searched with the stage-delay model (below) and
+  eq. (1) per finger (area = lambda W1 (beta_m + 1)(1 + 2a) x total fingers):
+  under T_max the least-area chain whose predicted delay is <= T_max; under A_max the
+  fastest chain whose area is <= A_max; without a limit the fastest chain. The search
+  starts from rounded geometric chains of every N up to N_o + 1 (inner taper scanned), then
+  descends: shrink a stage, or shrink one and grow another by less (T_max); grow,
+  shrink or move fingers between stages (A_max, minimum delay). No chain meeting the
+  limit: exit 2 with the fastest (or smallest) realisable chain in the message.
+- `tests/picker_exhaustive.tcl` compares the result with an exhaustive search (every chain
+  of 1-3 stages with later stages up to CL/Cu fingers, every non-decreasing 4-stage chain)
+  on small cases, both modes; `tests/picker_limits.tcl` checks that realised picks keep
+  T_max, A_max and Cin on a grid at both corners.
+- `verify` checks the extracted delay against the band and against the limit
+  (extracted <= T_max x (1 + band)), the eq. (1) area of the laid-out fingers against A_max,
+  and the extracted Cin within 10 % of the request, and says which one failed.
+- The simulation deck uses a netlist where Magic merges parallel devices of equal width
+  (`ext2spice merge conservative`, picker/verify.tcl, flow/extract.tcl MERGE=1): same nets and
+  coupling capacitors, thousands of instances become a dozen. A ratio-5000 minimum-delay chain
+  (2082 fingers, 4164 devices) took 13 min in ngspice unmerged and verifies in 33 s merged.
+"
+# finding: the paper's answer against the realised optimum, on the stage model
+append o "
+## Finding: the paper's answer against the realised optimum
+
+Stage model (the delay `verify` checks), typ, the paper's chain rounded to whole
+fingers after the first stage against the chain the tool returns. Under T_max: area
+(eq. 1) and whether the rounded paper chain breaks T_max. Under A_max: delay and whether
+it breaks A_max. Grid: Cin 5 / 8 / 12 / 20 / 33 fF x CL/Cin 10 / 60 / 400 / 3000;
+T_max = 1.05 / 1.2 / 1.5 x the fastest realised chain; A_max = 0.5 / 1 / 2 x the area of the
+minimum-delay realised chain.
+
+"
+set rows {}
+foreach mode {delay area} {
+    set nb 0; set n 0; set gains {}; set worst 0
+    foreach cin {5e-15 8e-15 12e-15 20e-15 33e-15} {
+        foreach r {10 60 400 3000} {
+            set cl [expr {$cin*$r}]
+            set m [pick::run $cin $cl min "" typ]
+            foreach k [expr {$mode eq "delay" ? {1.05 1.2 1.5} : {0.5 1.0 2.0}}] {
+                set lim [expr {$mode eq "delay" ? $k*[dict get $m delay] : $k*[dict get $m area]}]
+                if {[catch {pick::run $cin $cl $mode $lim typ} d]} continue
+                incr n
+                if {![dict get $d paper_meets]} { incr nb }
+                if {$mode eq "delay"} {
+                    set g [expr {([dict get $d paper_area]-[dict get $d area])/[dict get $d paper_area]}]
+                } else {
+                    set g [expr {([dict get $d paper_delay]-[dict get $d delay])/[dict get $d paper_delay]}]
+                }
+                lappend gains $g
+                if {$g > $worst} { set worst $g }
+            }
+        }
+    }
+    set gs [lsort -real $gains]
+    set med [lindex $gs [expr {[llength $gs]/2}]]
+    set mean [expr {[tcl::mathop::+ {*}$gains]/[llength $gains]}]
+    lappend rows [list $mode $n $nb $mean $med $worst]
+}
+append o "| limit | picks | paper's rounded chain breaks the limit | realised better than the paper's rounded chain: mean | median | largest |\n|---|---|---|---|---|---|\n"
+foreach r $rows {
+    lassign $r mode n nb mean med worst
+    append o "| [expr {$mode eq "delay" ? "T_max (area saved)" : "A_max (delay saved)"}] | $n | $nb | [format %.1f%% [expr {100*$mean}]] | [format %.1f%% [expr {100*$med}]] | [format %.1f%% [expr {100*$worst}]] |\n"
+}
+append o "
+Why the paper's answer misses: its eq. (4) gives every stage the same delay form and one
+taper, so under T_max it spends area on stages that the stage model shows to be nearly
+free to shrink (a larger last-stage fan-out costs less than the taper rule assumes, because
+an inner stage's delay also depends on its input slew); step 5c's taper is continuous and
+rounding can land either side of T_max; and under A_max step 4h can raise N without
+checking that step 4i can still meet the cap (issue 12's 3,3 example).
+"
+append o "\n## Proof: picked chains laid out, signed off, extracted and simulated\n\n`./dotaper verify tests/cases/picker/NAME` (picker/verify.tcl): the chain is placed as one row of\nour inverter cells (x16/x8/x4/x2/x1 per stage, narrow first-stage fingers drawn for the case, tap cells at the template interval) and routed\nin Metal2 by layout/chain.tcl; the kit's DRC must be clean and netgen LVS must match a\nschematic written from the picked stages; the C-extracted flat netlist (routing included,\nparallel devices merged) is simulated with CL at the output and the input driven by a pre-driver (extracted\ndotaper_inv_hv_1, m = pre, whole inverters at the chain's first taper) fed by a 100 ps ramp; delay 50 %-50 %, mean of\nboth edges; Cin is the gate charge through a probe / VDD. PASS needs: prediction within the\nband, extracted delay <= T_max x (1 + band), eq. (1) area <= A_max, extracted Cin within 10 %.\n\n"
+append o "| case | corner | limit | paper's chain (rounded): fingers / predicted / area | realised fingers | area | Cin requested / extracted | predicted | extracted | error |\n|---|---|---|---|---|---|---|---|---|---|\n"
 foreach r [lsort [glob -nocomplain $root/build/verify/*/result.txt]] {
     set fd [open $r]; set l [read $fd]; close $fd
-    if {![regexp {^(\S+) (\S+) N=(\d+) f=(\S+) fingers=(\S+) Cin=(.*?)/extracted (.*?) predicted=(.*?) extracted=(.*?) error=(\S+)} $l -> c k n f fi ci ce p s e]} continue
-    append o "| $c | $k | $n | $f | $fi | $ci / $ce | $p | $s | $e |\n"
+    if {![regexp {^(\S+) (\S+) N=(\d+) f=(\S+) fingers=(\S+) Cin=(.*?)/extracted (.*?) \((\S+)\) predicted=(.*?) extracted=(.*?) error=(\S+) band=\S+( T_max=\S+ \S+| A_max=\S+ \S+|) area=(.*?) paper=(\S+)/(.*?)/(.*?) \(} $l -> c k n f fi ci ce cerr p s e lim ar pf pt pa]} continue
+    set fi [join [lmap x [split $fi ,] {format %.3g $x}] ,]
+    set pf [join [lmap x [split $pf ,] {format %.3g $x}] ,]
+    append o "| $c | $k | [expr {[string trim $lim] eq "" ? "minimum delay" : [string trim $lim]}] | $pf / $pt / $pa | $fi | $ar | $ci / $ce ($cerr) | $p | $s | $e |\n"
 }
-append o "\nThe longest chain (r1000_min, a 400 um row) comes closest to the band: its\nMetal2 routing capacitance is not in the fitted table. Extraction is C only (no resistance).\n"
+append o "\nFirst-stage sizes below one or with decimals are drive in fingers (n whole + narrow fingers; see above).\nThe longest chains (r1000_min, a 1.3 kum2 chain in one row) come closest to the band: Metal2\nrouting capacitance is not in the fitted table. Extraction is C only (no resistance).\n"
 set fd [open [lindex $argv 0] w]; puts -nonewline $fd $o; close $fd

@@ -16,11 +16,35 @@ t 2 "area cap below one inverter" pick --cin 16f --cl 5p --amax 1u
 t 2 "unknown unit"            pick --cin 16x --cl 5p
 t 2 "unknown corner"          pick --cin 16f --cl 5p --corner ff
 t 2 "unknown option"          pick --cin 16f --cl 5p --fast
+t 2 "Cin without a unit"      pick --cin 10 --cl 1000f
+t 2 "CL without a unit"       pick --cin 10f --cl 1000
+t 2 "trailing junk on Cin"    pick --cin 10fx --cl 1p
+t 2 "trailing junk on CL"     pick --cin 10f --cl 1pq
+t 2 "Cin NaN"                 pick --cin NaNf --cl 1p
+t 2 "CL inf"                  pick --cin 10f --cl inf
+t 2 "CL overflowing to inf"   pick --cin 10f --cl 1e999p
+t 2 "CL/Cin above the maximum" pick --cin 10f --cl 50n
+t 2 "time unit on a capacitance" pick --cin 10fs --cl 1p
+t 2 "T_max without a unit"    pick --cin 16f --cl 5p --tmax 1.5
+t 2 "T_max with a capacitance unit" pick --cin 16f --cl 5p --tmax 1.5nF
+t 2 "A_max without a unit"    pick --cin 16f --cl 5p --amax 300
+t 2 "A_max trailing junk"     pick --cin 16f --cl 5p --amax 300ux
+t 2 "Cin below the smallest drawable stage" pick --cin 1f --cl 1p
+t 2 "T_max no realisable chain meets" pick --cin 16f --cl 5p --tmax 700p
+t 2 "A_max no realisable chain meets" pick --cin 24f --cl 2.4p --amax 5u
+t 2 "both limits"             pick --cin 16f --cl 5p --tmax 1n --amax 300u
+t 2 "option without value"    pick --cin 16f --cl
 t 0 "valid pick"              pick --cin 16f --cl 5p --tmax 1.5n
+t 0 "valid pick with explicit units" pick --cin 16fF --cl 5pF --tmax 1500ps
+t 0 "valid pick, area cap in um2" pick --cin 16f --cl 5p --amax 300um2
 t 2 "verify without a case file" verify tests/cases
 out=$(./dotaper pick --cin 16f --cl 5p --amax 300u --json)
 if $PYTHON_EXE -c 'import json,sys; d=json.loads(sys.argv[1]); assert all(k in d for k in "cin cl n taper stages delay area alpha g corner mode".split()); assert d["n"]==len(d["stages"])' "$out"; then
     echo "PASS picker cli: --json object with the required keys"
 else echo "FAIL picker cli: --json output: $out"; fi
+# the realised chain keeps the limits on the stage model (issue cases and a grid)
+r=$(tclsh tests/picker_limits.tcl 2>&1); case "$r" in PASS*) echo "$r";; *) echo "FAIL $r";; esac
+# the realised chain equals an exhaustive search on small cases
+r=$(tclsh tests/picker_exhaustive.tcl 2>&1 | tail -n 1); case "$r" in PASS*) echo "$r";; *) echo "FAIL $r";; esac
 # the delay-mode answer has the least eq. (1) area of all chains meeting the limit
 r=$(tclsh tests/picker_minarea.tcl 2>&1); case "$r" in PASS*) echo "$r";; *) echo "FAIL $r";; esac

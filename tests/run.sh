@@ -21,10 +21,12 @@ if cmp -s lib/dotaper_hv.lef build/lib/dotaper_hv.lef; then ok "lib/dotaper_hv.l
 else bad "lib/dotaper_hv.lef differs from build/lib/dotaper_hv.lef (run make lib-update if intended)"; fi
 
 # chain picker: fits regenerate to the committed values, every case within its band
-make -k -j"$J" build/picker/fit_typ.tcl build/picker/fit_slow.tcl >> build/make.log 2>&1
+make -k -j"$J" build/picker/fit_typ.tcl build/picker/fit_slow.tcl build/picker/cin_typ.tcl build/picker/cin_slow.tcl >> build/make.log 2>&1
 for k in typ slow; do
     if cmp -s picker/fit_$k.tcl build/picker/fit_$k.tcl; then ok "picker/fit_$k.tcl equals regenerated"
     else bad "picker/fit_$k.tcl differs from build/picker/fit_$k.tcl (make picker-update if intended)"; fi
+    if cmp -s picker/cin_$k.tcl build/picker/cin_$k.tcl; then ok "picker/cin_$k.tcl equals regenerated"
+    else bad "picker/cin_$k.tcl differs from build/picker/cin_$k.tcl (make picker-update if intended)"; fi
 done
 make -k -j"$J" verify >> build/make.log 2>&1
 for c in tests/cases/picker/*; do for k in typ slow; do
@@ -57,5 +59,6 @@ while read -r line; do
     case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
 done < <(bash tests/damage.sh 2>&1)
 
+while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash tests/damage_picker.sh 2>&1)
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]
