@@ -99,7 +99,7 @@ minimum-delay realised chain.
 "
 set rows {}
 foreach mode {delay area} {
-    set nb 0; set n 0; set gains {}; set worst 0
+    set nb 0; set n 0; set gains {}; set worst 0; set eqs {}
     foreach cin {5e-15 8e-15 12e-15 20e-15 33e-15} {
         foreach r {10 60 400 3000} {
             set cl [expr {$cin*$r}]
@@ -115,6 +115,7 @@ foreach mode {delay area} {
                     set g [expr {([dict get $d paper_delay]-[dict get $d delay])/[dict get $d paper_delay]}]
                 }
                 lappend gains $g
+                if {$mode eq "delay" && [string match 5b* [dict get $d paper_rule]]} { lappend eqs [expr {[dict get $d paper_delay_eq4]/[dict get $d paper_delay]-1}] }
                 if {$g > $worst} { set worst $g }
             }
         }
@@ -123,6 +124,7 @@ foreach mode {delay area} {
     set med [lindex $gs [expr {[llength $gs]/2}]]
     set mean [expr {[tcl::mathop::+ {*}$gains]/[llength $gains]}]
     lappend rows [list $mode $n $nb $mean $med $worst]
+    if {$mode eq "delay"} { set eqd [lsort -real $eqs] }
 }
 append o "| limit | picks | paper's rounded chain breaks the limit | realised better than the paper's rounded chain: mean | median | largest |\n|---|---|---|---|---|---|\n"
 foreach r $rows {
@@ -130,12 +132,17 @@ foreach r $rows {
     append o "| [expr {$mode eq "delay" ? "T_max (area saved)" : "A_max (delay saved)"}] | $n | $nb | [format %.1f%% [expr {100*$mean}]] | [format %.1f%% [expr {100*$med}]] | [format %.1f%% [expr {100*$worst}]] |\n"
 }
 append o "
-Why the paper's answer misses: its eq. (4) gives every stage the same delay form and one
-taper, so under T_max it spends area on stages that the stage model shows to be nearly
-free to shrink (a larger last-stage fan-out costs less than the taper rule assumes, because
-an inner stage's delay also depends on its input slew); step 5c's taper is continuous and
-rounding can land either side of T_max; and under A_max step 4h can raise N without
-checking that step 4i can still meet the cap (issue 12's 3,3 example).
+Where the difference comes from, on the same grid (T_max picks where step 5b/5c gave an
+answer): eq. (4) with the fitted tau, g puts the paper's own chain at T_max, while the
+stage model predicts that chain (rounded) [format %+.1f [expr {100*[lindex $eqd 0]}]] % to [format %+.1f [expr {100*[lindex $eqd end]}]] % away
+(median [format %+.1f [expr {100*[lindex $eqd [expr {[llength $eqd]/2}]]}]] %, eq. (4) minus stage model). Eq. (4) gives each stage the
+delay tau (g + f) of a stage inside a uniform chain; in the realised chains the stage
+model, which also knows each stage's input slew and that the last stage drives a plain
+capacitor, lets the middle stages shrink and the last stage take a larger fan-out (see the
+table below: 1.89,7,26 becomes 1.89,4,21 under the same 1.2 ns). Rounding the continuous
+5c taper can also land on either side of T_max, and under A_max step 4h can raise N
+without checking that step 4i can still meet the cap (issue 12's 3,3 example); both show
+in the column of broken limits.
 "
 append o "\n## Proof: picked chains laid out, signed off, extracted and simulated\n\n`./dotaper verify tests/cases/picker/NAME` (picker/verify.tcl): the chain is placed as one row of\nour inverter cells (x16/x8/x4/x2/x1 per stage, narrow first-stage fingers drawn for the case, tap cells at the template interval) and routed\nin Metal2 by layout/chain.tcl; the kit's DRC must be clean and netgen LVS must match a\nschematic written from the picked stages; the C-extracted flat netlist (routing included,\nparallel devices merged) is simulated with CL at the output and the input driven by a pre-driver (extracted\ndotaper_inv_hv_1, m = pre, whole inverters at the chain's first taper) fed by a 100 ps ramp; delay 50 %-50 %, mean of\nboth edges; Cin is the gate charge through a probe / VDD. PASS needs: prediction within the\nband, extracted delay <= T_max x (1 + band), eq. (1) area <= A_max, extracted Cin within 10 %.\n\n"
 append o "| case | corner | limit | paper's chain (rounded): fingers / predicted / area | realised fingers | area | Cin requested / extracted | predicted | extracted | error |\n|---|---|---|---|---|---|---|---|---|---|\n"

@@ -19,14 +19,23 @@ Both need only the EDA tools of the machine (magic, netgen, klayout via
     ./dotaper pick --cin 16f --cl 5p [--tmax 1.5n | --amax 300u] [--corner typ|slow] [--json]
     ./dotaper verify tests/cases/picker/r300_tmax [--corner slow]
 
-`pick` applies the Elrabaa-Elmasry procedure (../shared/refs/000_ace8f31f0d59a62c.txt,
-eqs. 1, 4, 10, 11) with tau = alpha*Cin, g and the unit input capacitance fitted by
-`picker/fit.tcl` on the extracted dotaper_inv_hv_1 (committed as `picker/fit_<corner>.tcl`;
-the test checks they regenerate identically). `--amax` is an eq. (1) area; the suffix
-`u` means um2. `verify` lays the chain out from our cells (layout/chain.tcl: one row,
-taps at the interval, Metal2 routing), runs the kit's DRC and netgen LVS on it, extracts
-it with Magic and simulates it at the chosen corner; it fails outside the 5 % band. Fit, reading of eq. (11), the paper's example
-and the proof table: `docs/picker.md`. Bad input exits 2 with one line on stderr.
+`pick` first gives the Elrabaa-Elmasry procedure's answer (../shared/refs/000_ace8f31f0d59a62c.txt,
+eqs. 1, 4, 10, 11, guideline 4 steps e-i, guideline 5), reported as such, with tau = alpha*Cin,
+g and the unit input capacitance fitted by `picker/fit.tcl` on the extracted dotaper_inv_hv_1
+(committed as `picker/fit_<corner>.tcl`; the test checks they regenerate identically). It then
+returns the realised chain and guarantees the limits on it with its stage-delay model:
+predicted delay <= T_max (least eq. (1) area under T_max), area <= A_max (least delay under
+A_max), or exit 2 when no realisable chain meets the limit. The first stage honours Cin (whole
+fingers, or whole fingers plus one or two narrower fingers drawn by the generator; narrow-finger
+capacitance fitted by `picker/fitcin.tcl`, committed as `picker/cin_<corner>.tcl`); exit 2 when
+nothing drawable is within 10 %. Values need units (`10f`, `5pF`, `1.5n`, `800ps`; `--amax 300u`
+or `300um2` in um2, `3e-10m2`); CL/Cin is at most 1e5. `verify` lays the chain out from our cells
+(layout/chain.tcl: one row, taps at the interval, Metal2 routing), runs the kit's DRC and netgen
+LVS on it, extracts it with Magic and simulates it (parallel devices merged) at the chosen corner;
+it fails outside the 5 % band, when the extracted delay exceeds T_max x (1 + band), when the area
+exceeds A_max, or when the extracted Cin is more than 10 % from the request, and says which.
+Method, the paper's answer against the realised optimum, and the proof table: `docs/picker.md`.
+Bad input exits 2 with one line on stderr.
 
 ## Supply-noise study
 
@@ -92,8 +101,13 @@ decap_hv 9 and 16 sites.
 - One-cell check after editing its layout (`make -j2 build/cells/C/{drc,lvs,sim_typ,sim_slow}.ok
   build/cells/C/cell.lef`, 2 cores): 8 s. `make test` then rebuilds only what depends on
   files that really changed (netlists and LEF are replaced only when their content differs).
-- `./dotaper verify`, pick to verified extracted delay: 9 s (2 stages) to 45 s (6 stages, a
-  400 um row); the layout is reused for the second corner when the stages are equal.
+- `./dotaper verify`, pick to verified extracted delay (one core, machine otherwise idle
+  except where noted): 15 s (2 stages) to 33 s for a ratio-5000 minimum-delay chain
+  (`--cin 8.1f --cl 40p`: 1,3,10,33,107,350,1102 fingers, a 1.3 mm row; 13 min before the
+  simulation used the merged-device netlist); the layout is reused for the second corner when
+  the stages are equal. All 9 cases x 2 corners (`taskset -c 0,1 make -j2 verify`, clean
+  build/verify and build/chains): 7 min 38 s wall under a load of 20 from other jobs,
+  5 min 04 s CPU, so about 3 min on 2 free cores.
 
 ## Block
 

@@ -62,28 +62,98 @@ The paper states N_o = 5 for CL/Cin = 1000. Minimising eq. (4), N (g + 1000^(1/N
 The paper's N_o = 5 needs 0.93 < g < 2.6 (its bipolar-era inverters had relatively large
 self-loading). Our fitted g (0.62 typ, 0.64 slow) gives N_o = 6, f = 3.16 (`./dotaper pick --cin 8.1f --cl 8.1p`).
 
+## Realising the chain and keeping the limits
+
+The paper's answer (N, f) is continuous. `pick` reports it first, as the paper's
+procedure gives it (rule, N, taper, eq. (4) delay, eq. (1) area) and rounded to whole
+fingers with the stage model's delay, marked when the rounded chain breaks the limit.
+It then realises the chain it returns:
+
+- **First stage honours Cin.** n whole fingers when within 3 %, else n whole fingers and
+  one or two fingers drawn narrower by the generator (layout/gen.tcl `draw_inv` with the
+  active edges moved, width on a 0.01 um grid, Wn >= 0.40 um so the contacts fit), the
+  width chosen so that the input capacitance is closest to Cin. A narrow finger's input
+  capacitance is C(Wn) = Cuin (rho + (1 - rho) Wn / 1.10 um), fitted by picker/fitcin.tcl on two laid-out
+  chains (committed as picker/cin_<corner>.tcl; rho is the part, mostly poly over the
+  field, that does not shrink with the width). No drawable stage within 10 %: exit 2.
+- **Later stages in whole fingers**, searched with the stage-delay model (below) and
+  eq. (1) per finger (area = lambda W1 (beta_m + 1)(1 + 2a) x total fingers):
+  under T_max the least-area chain whose predicted delay is <= T_max; under A_max the
+  fastest chain whose area is <= A_max; without a limit the fastest chain. The search
+  starts from rounded geometric chains of every N up to N_o + 1 (inner taper scanned), then
+  descends: shrink a stage, or shrink one and grow another by less (T_max); grow,
+  shrink or move fingers between stages (A_max, minimum delay). No chain meeting the
+  limit: exit 2 with the fastest (or smallest) realisable chain in the message.
+- `tests/picker_exhaustive.tcl` compares the result with an exhaustive search (every chain
+  of 1-3 stages with later stages up to CL/Cu fingers, every non-decreasing 4-stage chain)
+  on small cases, both modes; `tests/picker_limits.tcl` checks that realised picks keep
+  T_max, A_max and Cin on a grid at both corners.
+- `verify` checks the extracted delay against the band and against the limit
+  (extracted <= T_max x (1 + band)), the eq. (1) area of the laid-out fingers against A_max,
+  and the extracted Cin within 10 % of the request, and says which one failed.
+- The simulation deck uses a netlist where Magic merges parallel devices of equal width
+  (`ext2spice merge conservative`, picker/verify.tcl, flow/extract.tcl MERGE=1): same nets and
+  coupling capacitors, thousands of instances become a dozen. A ratio-5000 minimum-delay chain
+  (2082 fingers, 4164 devices) took 13 min in ngspice unmerged and verifies in 33 s merged.
+
+## Finding: the paper's answer against the realised optimum
+
+Stage model (the delay `verify` checks), typ, the paper's chain rounded to whole
+fingers after the first stage against the chain the tool returns. Under T_max: area
+(eq. 1) and whether the rounded paper chain breaks T_max. Under A_max: delay and whether
+it breaks A_max. Grid: Cin 5 / 8 / 12 / 20 / 33 fF x CL/Cin 10 / 60 / 400 / 3000;
+T_max = 1.05 / 1.2 / 1.5 x the fastest realised chain; A_max = 0.5 / 1 / 2 x the area of the
+minimum-delay realised chain.
+
+| limit | picks | paper's rounded chain breaks the limit | realised better than the paper's rounded chain: mean | median | largest |
+|---|---|---|---|---|---|
+| T_max (area saved) | 60 | 3 | 14.4% | 15.0% | 67.9% |
+| A_max (delay saved) | 60 | 2 | 1.9% | 0.7% | 27.4% |
+
+Where the difference comes from, on the same grid (T_max picks where step 5b/5c gave an
+answer): eq. (4) with the fitted tau, g puts the paper's own chain at T_max, while the
+stage model predicts that chain (rounded) -2.3 % to +21.9 % away
+(median +5.3 %, eq. (4) minus stage model). Eq. (4) gives each stage the
+delay tau (g + f) of a stage inside a uniform chain; in the realised chains the stage
+model, which also knows each stage's input slew and that the last stage drives a plain
+capacitor, lets the middle stages shrink and the last stage take a larger fan-out (see the
+table below: 1.89,7,26 becomes 1.89,4,21 under the same 1.2 ns). Rounding the continuous
+5c taper can also land on either side of T_max, and under A_max step 4h can raise N
+without checking that step 4i can still meet the cap (issue 12's 3,3 example); both show
+in the column of broken limits.
+
 ## Proof: picked chains laid out, signed off, extracted and simulated
 
 `./dotaper verify tests/cases/picker/NAME` (picker/verify.tcl): the chain is placed as one row of
-our inverter cells (x16/x8/x4/x2/x1 per stage, tap cells at the template interval) and routed
+our inverter cells (x16/x8/x4/x2/x1 per stage, narrow first-stage fingers drawn for the case, tap cells at the template interval) and routed
 in Metal2 by layout/chain.tcl; the kit's DRC must be clean and netgen LVS must match a
-schematic written from the picked stages; the C-extracted flat netlist (routing included)
-is simulated with CL at the output and the input driven by a pre-driver (extracted
-dotaper_inv_hv_1, m = fingers[0]/taper) fed by a 100 ps ramp; delay 50 %-50 %, mean of
-both edges; Cin is the gate charge through a probe / VDD.
+schematic written from the picked stages; the C-extracted flat netlist (routing included,
+parallel devices merged) is simulated with CL at the output and the input driven by a pre-driver (extracted
+dotaper_inv_hv_1, m = pre, whole inverters at the chain's first taper) fed by a 100 ps ramp; delay 50 %-50 %, mean of
+both edges; Cin is the gate charge through a probe / VDD. PASS needs: prediction within the
+band, extracted delay <= T_max x (1 + band), eq. (1) area <= A_max, extracted Cin within 10 %.
 
-| case | corner | N | f | fingers | Cin stated / extracted | predicted | extracted | error |
-|---|---|---|---|---|---|---|---|---|
-| r1000_min | slow | 6 | 3.162 | 1,3,10,32,100,316 | 8.1 fF / 7.96 fF | 1.26 ns | 1.299 ns | +3.13% |
-| r1000_min | typ | 6 | 3.162 | 1,3,10,32,100,316 | 8.1 fF / 8.302 fF | 841 ps | 867.4 ps | +3.14% |
-| r100_amax | slow | 2 | 4.531 | 3,14 | 24 fF / 24.5 fF | 1.291 ns | 1.296 ns | +0.36% |
-| r100_amax | typ | 2 | 4.531 | 3,14 | 24 fF / 25.52 fF | 857.4 ps | 859.9 ps | +0.30% |
-| r10_min | slow | 2 | 3.162 | 2,6 | 16 fF / 16.05 fF | 427.2 ps | 425.8 ps | -0.33% |
-| r10_min | typ | 2 | 3.162 | 2,6 | 16 fF / 16.73 fF | 282.6 ps | 282.2 ps | -0.15% |
-| r3000_amax | slow | 3 | 8.567 | 1,9,73 | 8.1 fF / 7.958 fF | 2.803 ns | 2.818 ns | +0.54% |
-| r3000_amax | typ | 3 | 8.567 | 1,9,73 | 8.1 fF / 8.3 fF | 1.869 ns | 1.878 ns | +0.44% |
-| r300_tmax | slow | 4 | 3.268 | 2,7,21,70 | 16 fF / 16.05 fF | 1.116 ns | 1.135 ns | +1.72% |
-| r300_tmax | typ | 3 | 3.742 | 2,7,28 | 16 fF / 16.73 fF | 998.6 ps | 1.003 ns | +0.47% |
+| case | corner | limit | paper's chain (rounded): fingers / predicted / area | realised fingers | area | Cin requested / extracted | predicted | extracted | error |
+|---|---|---|---|---|---|---|---|---|---|
+| r1000_min | slow | minimum delay | 1,3,10,32,100,316 / 1.26 ns / 1.671 kum2 | 1,3,9,27,83,244 | 1.327 kum2 | 8.1 fF / 7.96 fF (-1.7%) | 1.256 ns | 1.296 ns | +3.22% |
+| r1000_min | typ | minimum delay | 0.964,3,10,30,96,305 / 844 ps / 1.609 kum2 | 0.964,3,9,27,83,242 | 1.32 kum2 | 8.1 fF / 8.041 fF (-0.7%) | 841.6 ps | 869 ps | +3.25% |
+| r100_amax | slow | A_max=60 um2 | 3,13 / 1.338 ns / 57.86 um2 | 3,13 | 57.86 um2 | 24 fF / 24.5 fF (+2.1%) | 1.338 ns | 1.343 ns | +0.34% |
+| r100_amax | typ | A_max=60 um2 | 2.84,13 / 896.6 ps / 57.26 um2 | 2.84,13 | 57.26 um2 | 24 fF / 24.38 fF (+1.6%) | 896.6 ps | 900.2 ps | +0.39% |
+| r10_min | slow | minimum delay | 2,6 / 427.2 ps / 28.93 um2 | 2,6 | 28.93 um2 | 16 fF / 16.05 fF (+0.3%) | 427.2 ps | 425.8 ps | -0.33% |
+| r10_min | typ | minimum delay | 1.89,6 / 287.7 ps / 28.53 um2 | 1.89,5 | 24.92 um2 | 16 fF / 16.33 fF (+2.0%) | 287.5 ps | 292.5 ps | +1.76% |
+| r180_tmax_frac | slow | T_max=1.1 ns | 1.36,6,31 / 1.056 ns / 138.7 um2 | 1.36,6,24 | 113.4 um2 | 12 fF / 12.17 fF (+1.5%) | 1.094 ns | 1.114 ns | +1.88% |
+| r180_tmax_frac | typ | T_max=1.1 ns | 1.29,14 / 1.032 ns / 55.29 um2 | 1.29,11 | 44.44 um2 | 12 fF / 12.16 fF (+1.4%) | 1.085 ns | 1.089 ns | +0.37% |
+| r2000_tmax | slow | T_max=2.5 ns | 1.05,4,17,71 / 2.308 ns / 336.5 um2 | 1.05,3,10,64 | 282.2 um2 | 10 fF / 10.15 fF (+1.5%) | 2.495 ns | 2.525 ns | +1.19% |
+| r2000_tmax | typ | T_max=2.5 ns | 1,6,39 / 2.312 ns / 166.3 um2 | 1,4,36 | 148.3 um2 | 10 fF / 10.12 fF (+1.2%) | 2.486 ns | 2.488 ns | +0.09% |
+| r3000_amax | slow | A_max=300 um2 | 1,8,70 / 2.858 ns / 285.7 um2 | 1,3,10,68 | 296.5 um2 | 8.1 fF / 7.96 fF (-1.7%) | 2.733 ns | 2.747 ns | +0.51% |
+| r3000_amax | typ | A_max=300 um2 | 0.964,8,71 / 1.905 ns / 289.1 um2 | 0.964,3,10,69 | 300 um2 | 8.1 fF / 8.041 fF (-0.7%) | 1.81 ns | 1.819 ns | +0.51% |
+| r300_tmax | slow | T_max=1.2 ns | 2,7,21,70 / 1.116 ns / 361.6 um2 | 2,5,14,52 | 264 um2 | 16 fF / 16.05 fF (+0.3%) | 1.2 ns | 1.212 ns | +0.97% |
+| r300_tmax | typ | T_max=1.2 ns | 1.89,7,26 / 1.039 ns / 126.2 um2 | 1.89,4,21 | 97.24 um2 | 16 fF / 16.33 fF (+2.0%) | 1.196 ns | 1.2 ns | +0.33% |
+| r5000_tmax | slow | T_max=2 ns | 1,4,18,76,321 / 1.809 ns / 1.519 kum2 | 1,3,10,43,235 | 1.056 kum2 | 8.1 fF / 7.96 fF (-1.7%) | 2 ns | 2.03 ns | +1.53% |
+| r5000_tmax | typ | T_max=2 ns | 0.964,5,26,138 / 1.696 ns / 614.6 um2 | 0.964,3,14,105 | 444.6 um2 | 8.1 fF / 8.041 fF (-0.7%) | 1.999 ns | 2.009 ns | +0.47% |
+| r50_amax_frac | slow | A_max=40 um2 | 2.36,8 / 965.6 ps / 37.48 um2 | 2.36,8 | 37.48 um2 | 20 fF / 20.26 fF (+1.3%) | 965.6 ps | 967.7 ps | +0.22% |
+| r50_amax_frac | typ | A_max=40 um2 | 2.24,8 / 646.9 ps / 37.01 um2 | 2.24,8 | 37.01 um2 | 20 fF / 20.62 fF (+3.1%) | 646.9 ps | 653.7 ps | +1.05% |
 
-The longest chain (r1000_min, a 400 um row) comes closest to the band: its
-Metal2 routing capacitance is not in the fitted table. Extraction is C only (no resistance).
+First-stage sizes below one or with decimals are drive in fingers (n whole + narrow fingers; see above).
+The longest chains (r1000_min, a 1.3 kum2 chain in one row) come closest to the band: Metal2
+routing capacitance is not in the fitted table. Extraction is C only (no resistance).
