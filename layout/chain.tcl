@@ -81,6 +81,11 @@ proc addcells {spec} {
 }
 # optional study variants: STAGGER = a delay cell; the last stage is split in two
 # halves, the second switched through the delay cell. DECAP = number of decap cells.
+# FOLD = largest row width (um): long stages folded into several rows (layout/chain_fold.tcl)
+if {[info exists env(FOLD)] && $env(FOLD) > 0} {
+    source $root/layout/chain_fold.tcl
+    quit -noprompt
+}
 set stagger [expr {[info exists env(STAGGER)] ? $env(STAGGER) : ""}]
 set ndecap [expr {[info exists env(DECAP)] ? $env(DECAP) : 0}]
 if {$stagger ne ""} { addpath $root/cells/$stagger; set info($stagger) [lefinfo $stagger] }

@@ -5,7 +5,8 @@
 # a 100 ps ramp, so the first stage sees an in-chain slew. Delay: chain input 50 % to
 # output 50 %, mean of both edges; Cin: gate charge through a 0 V probe / VDD.
 # Band: BAND (relative), stated in docs/picker.md before the acceptance cases were run.
-namespace eval verify { variable BAND 0.05 }
+# FOLD: picked chains are folded into rows of at most FOLD um (layout/chain_fold.tcl)
+namespace eval verify { variable BAND 0.05; variable FOLD 80 }
 proc verify::sh {log args} {
     if {[catch {exec {*}$args >& $log}]} { return 0 }
     return 1
@@ -71,9 +72,11 @@ proc verify::run {root case o d} {
     set unit $root/build/cells/dotaper_inv_hv_1/pex.spice
     if {![file exists $unit]} { puts stderr "dotaper: $unit missing: run make first"; return 2 }
     set first [expr {[dict exists $d first] ? [dict get $d first] : [pick::first_of [lindex $fing 0]]}]
-    set name chain_[join [concat [pick::first_tag $first] [lrange $fing 1 end]] _]
+    set name chain_[join [concat [pick::first_tag $first] [lrange $fing 1 end]] _]_f$verify::FOLD
     set ldir $root/build/chains/$name
+    set ::env(FOLD) $verify::FOLD
     set err [verify::layout $root $name $fing $ldir "" 0 $first]
+    unset ::env(FOLD)
     if {$err ne ""} { puts "FAIL $tag $corner layout of [join $fing ,]: $err"; return 1 }
     set dir $root/build/verify/${tag}_$corner
     file mkdir $dir
