@@ -160,11 +160,11 @@ for {set i 0} {$i <= $R} {incr i} { R metal1 0 [expr {$i*$H-$rw}] $W [expr {$i*$
 if {$R > 1} {
     foreach {net xs par} [list VSS 0.48 0 VDD 1.44 1] {
         set ys {}
-        for {set i 0} {$i <= $R} {incr i} {
-            if {$i % 2 != $par} continue
-            set y [expr {$i*$H}]
+        for {set i 0} {$i <= $R} {incr i} { if {$i % 2 == $par} { lappend ys [expr {$i*$H}] } }
+        # one rail of this net: nothing to join
+        if {[llength $ys] < 2} continue
+        foreach y $ys {
             via m2c $xs $y; R metal2 [expr {$xs-0.30}] [expr {$y-0.145}] [expr {$xs+0.30}] [expr {$y+0.145}]; via m3c $xs $y
-            lappend ys $y
         }
         R metal3 [expr {$xs-0.10}] [expr {[lindex $ys 0]-0.145}] [expr {$xs+0.10}] [expr {[lindex $ys end]+0.145}]
     }

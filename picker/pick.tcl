@@ -5,6 +5,7 @@ namespace eval pick {
     variable RMAX 1e5      ;# largest CL/Cin the tool accepts
     variable CINTOL 0.10   ;# realised first-stage input capacitance within 10 % of Cin
     variable WNMIN 0.40    ;# smallest drawn nMOS width of a first-stage finger (um): contacts fit
+    variable NSEED 0       ;# delay searches descend from the best NSEED+1 starts per N
     variable GRID 0.01     ;# width grid of a drawn first-stage finger (um)
 }
 
@@ -327,7 +328,7 @@ proc pick::search_delay {F s0 cl budget nmax} {
             if {[tcl::mathop::+ {*}$c] <= $budget+1e-9} { lappend seeds [list [pick::chain_delay $F $c $cl] $c] }
         }
         if {![llength $seeds]} continue
-        foreach sd [lrange [lsort -real -index 0 $seeds] 0 2] {
+        foreach sd [lrange [lsort -real -index 0 $seeds] 0 $pick::NSEED] {
             set c [pick::descend_delay $F [lindex $sd 1] $cl $budget]
             set t [pick::chain_delay $F $c $cl]; set a [tcl::mathop::+ {*}$c]
             if {$best eq "" || $t < [lindex $best 1]-1e-15 || ($t < [lindex $best 1]+1e-15 && $a < [lindex $best 0])} {

@@ -82,8 +82,7 @@ It then realises the chain it returns:
   and the extracted Cin within 10 % of the request, and says which one failed.
 - The simulation deck uses a netlist where Magic merges parallel devices of equal width
   (`ext2spice merge conservative`, picker/verify.tcl, flow/extract.tcl MERGE=1): same nets and
-  coupling capacitors, thousands of instances become a dozen. A ratio-5000 minimum-delay chain
-  (2082 fingers, 4164 devices) took 13 min in ngspice unmerged and verifies in 33 s merged.
+  coupling capacitors, thousands of instances become a dozen (verify times: README).
 "
 # finding: the paper's answer against the realised optimum, on the stage model
 append o "
@@ -144,7 +143,7 @@ table below: 1.89,7,26 becomes 1.89,4,21 under the same 1.2 ns). Rounding the co
 without checking that step 4i can still meet the cap (issue 12's 3,3 example); both show
 in the column of broken limits.
 "
-append o "\n## Proof: picked chains laid out, signed off, extracted and simulated\n\n`./dotaper verify tests/cases/picker/NAME` (picker/verify.tcl): the chain is placed as one row of\nour inverter cells (x16/x8/x4/x2/x1 per stage, narrow first-stage fingers drawn for the case, tap cells at the template interval) and routed\nin Metal2 by layout/chain.tcl; the kit's DRC must be clean and netgen LVS must match a\nschematic written from the picked stages; the C-extracted flat netlist (routing included,\nparallel devices merged) is simulated with CL at the output and the input driven by a pre-driver (extracted\ndotaper_inv_hv_1, m = pre, whole inverters at the chain's first taper) fed by a 100 ps ramp; delay 50 %-50 %, mean of\nboth edges; Cin is the gate charge through a probe / VDD. PASS needs: prediction within the\nband, extracted delay <= T_max x (1 + band), eq. (1) area <= A_max, extracted Cin within 10 %.\n\n"
+append o "\n## Proof: picked chains laid out, signed off, extracted and simulated\n\n`./dotaper verify tests/cases/picker/NAME` (picker/verify.tcl): the chain is built from\nour inverter cells (x16/x8/x4/x2/x1 per stage, narrow first-stage fingers drawn for the case, tap cells at the template interval),\nfolded as a designer would (layout/chain_fold.tcl: each stage a column, cut into rows of at most 80 um, odd rows\nflipped, Metal2 on the pin tracks in each row, Metal3 straps joining a net's rows and the rails); the kit's DRC must be clean and netgen LVS must match a\nschematic written from the picked stages; the C-extracted flat netlist (routing included,\nparallel devices merged) is simulated with CL at the output and the input driven by a pre-driver (extracted\ndotaper_inv_hv_1, m = pre, whole inverters at the chain's first taper) fed by a 100 ps ramp; delay 50 %-50 %, mean of\nboth edges; Cin is the gate charge through a probe / VDD. PASS needs: prediction within the\nband, extracted delay <= T_max x (1 + band), eq. (1) area <= A_max, extracted Cin within 10 %.\n\n"
 append o "| case | corner | limit | paper's chain (rounded): fingers / predicted / area | realised fingers | area | Cin requested / extracted | predicted | extracted | error |\n|---|---|---|---|---|---|---|---|---|---|\n"
 foreach r [lsort [glob -nocomplain $root/build/verify/*/result.txt]] {
     set fd [open $r]; set l [read $fd]; close $fd
@@ -153,5 +152,5 @@ foreach r [lsort [glob -nocomplain $root/build/verify/*/result.txt]] {
     set pf [join [lmap x [split $pf ,] {format %.3g $x}] ,]
     append o "| $c | $k | [expr {[string trim $lim] eq "" ? "minimum delay" : [string trim $lim]}] | $pf / $pt / $pa | $fi | $ar | $ci / $ce ($cerr) | $p | $s | $e |\n"
 }
-append o "\nFirst-stage sizes below one or with decimals are drive in fingers (n whole + narrow fingers; see above).\nThe longest chains (r1000_min, a 1.3 kum2 chain in one row) come closest to the band: Metal2\nrouting capacitance is not in the fitted table. Extraction is C only (no resistance).\n"
+append o "\nFirst-stage sizes below one or with decimals are drive in fingers (n whole + narrow fingers; see above).\nThe longest chains (r1000_min, 1.3 kum2 of fingers) come closest to the band; folding them into\n80 um rows instead of one long row left their error unchanged, so it is not the Metal2 length. Extraction is C only (no resistance).\n"
 set fd [open [lindex $argv 0] w]; puts -nonewline $fd $o; close $fd

@@ -30,7 +30,8 @@ fingers, or whole fingers plus one or two narrower fingers drawn by the generato
 capacitance fitted by `picker/fitcin.tcl`, committed as `picker/cin_<corner>.tcl`); exit 2 when
 nothing drawable is within 10 %. Values need units (`10f`, `5pF`, `1.5n`, `800ps`; `--amax 300u`
 or `300um2` in um2, `3e-10m2`); CL/Cin is at most 1e5. `verify` lays the chain out from our cells
-(layout/chain.tcl: one row, taps at the interval, Metal2 routing), runs the kit's DRC and netgen
+(layout/chain.tcl, folded by layout/chain_fold.tcl: each stage a column cut into rows of at most
+80 um, taps at the interval, Metal2 routing per row, Metal3 straps across rows), runs the kit's DRC and netgen
 LVS on it, extracts it with Magic and simulates it (parallel devices merged) at the chosen corner;
 it fails outside the 5 % band, when the extracted delay exceeds T_max x (1 + band), when the area
 exceeds A_max, or when the extracted Cin is more than 10 % from the request, and says which.
@@ -102,9 +103,9 @@ decap_hv 9 and 16 sites.
   build/cells/C/cell.lef`, 2 cores): 8 s. `make test` then rebuilds only what depends on
   files that really changed (netlists and LEF are replaced only when their content differs).
 - `./dotaper verify`, pick to verified extracted delay (one core, machine otherwise idle
-  except where noted): 15 s (2 stages) to 33 s for a ratio-5000 minimum-delay chain
-  (`--cin 8.1f --cl 40p`: 1,3,10,33,107,350,1102 fingers, a 1.3 mm row; 13 min before the
-  simulation used the merged-device netlist); the layout is reused for the second corner when
+  except where noted): 15 s (2 stages) to 29 s for a ratio-5000 minimum-delay chain
+  (`--cin 8.1f --cl 40p`: 1,3,10,33,107,351,1103 fingers, folded into 14 rows of at most 80 um;
+  13 min as one 1.9 mm row before the simulation used the merged-device netlist); the layout is reused for the second corner when
   the stages are equal. All 9 cases x 2 corners (`taskset -c 0,1 make -j2 verify`, clean
   build/verify and build/chains): 7 min 38 s wall under a load of 20 from other jobs,
   5 min 04 s CPU, so about 3 min on 2 free cores.
