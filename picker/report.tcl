@@ -147,6 +147,8 @@ append o "\n## Proof: picked chains laid out, signed off, extracted and simulate
 append o "| case | corner | limit | paper's chain (rounded): fingers / predicted / area | realised fingers | area | Cin requested / extracted | predicted | extracted | error |\n|---|---|---|---|---|---|---|---|---|---|\n"
 foreach r [lsort [glob -nocomplain $root/build/verify/*/result.txt]] {
     set fd [open $r]; set l [read $fd]; close $fd
+    # only the committed cases (not damage-test runs)
+    if {![file exists $root/tests/cases/picker/[regsub {_(typ|slow)$} [file tail [file dirname $r]] {}]]} continue
     if {![regexp {^(\S+) (\S+) N=(\d+) f=(\S+) fingers=(\S+) Cin=(.*?)/extracted (.*?) \((\S+)\) predicted=(.*?) extracted=(.*?) error=(\S+) band=\S+( T_max=\S+ \S+| A_max=\S+ \S+|) area=(.*?) paper=(\S+)/(.*?)/(.*?) \(} $l -> c k n f fi ci ce cerr p s e lim ar pf pt pa]} continue
     set fi [join [lmap x [split $fi ,] {format %.3g $x}] ,]
     set pf [join [lmap x [split $pf ,] {format %.3g $x}] ,]

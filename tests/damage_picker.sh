@@ -10,7 +10,7 @@ mkdir -p build/damage_picker
 for k in tmax amax cin; do
     case $k in tmax) want="extracted delay above T_max";; amax) want="area above A_max";; cin) want="extracted Cin";; esac
     out=$(tclsh tests/damage_picker.tcl $c $k 2>&1); rc=$?
-    if [ $rc = 1 ] && printf '%s' "$out" | grep -q "^FAIL r300_tmax .*$want"; then echo "PASS damage picker $k: verify fails r300_tmax ($want)"
+    if [ $rc = 1 ] && printf '%s' "$out" | grep -q "^FAIL damaged_r300_tmax_$k .*$want"; then echo "PASS damage picker $k: verify fails damaged_r300_tmax_$k ($want)"
     else echo "FAIL damage picker $k: verify did not catch it (rc=$rc: $(printf '%s' "$out" | tail -n 1 | cut -c1-200))"; fi
 done
 cat > build/damage_picker/nodescent.tcl <<'TCL'

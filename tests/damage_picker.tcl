@@ -18,4 +18,4 @@ switch $kind {
     cin  { dict set d cin [expr {1.3*[dict get $d cin]}] }
 }
 # the damaged copy's results go to their own directory
-exit [verify::run $root $root/build/damage_picker/[file tail $case] {} $d]
+exit [verify::run $root $root/build/damage_picker/damaged_[file tail $case]_$kind {} $d]
