@@ -24,11 +24,14 @@ elif cmp -s lib/dotaper_hv.lef build/lib/dotaper_hv.lef; then ok "lib/dotaper_hv
 else bad "lib/dotaper_hv.lef differs from build/lib/dotaper_hv.lef (run make lib-update if intended)"; fi
 
 # chain picker: fits regenerate to the committed values, every case within its band
-make -k -j"$J" build/picker/fit_typ.tcl build/picker/fit_slow.tcl > build/make.fit.log 2>&1; cat build/make.fit.log >> build/make.log
+make -k -j"$J" build/picker/fit_typ.tcl build/picker/fit_slow.tcl build/picker/cin_typ.tcl build/picker/cin_slow.tcl > build/make.fit.log 2>&1; cat build/make.fit.log >> build/make.log
 for k in typ slow; do
     if notremade build/picker/fit_$k.tcl build/make.fit.log; then bad "build/picker/fit_$k.tcl not remade (see build/make.log)"
     elif cmp -s picker/fit_$k.tcl build/picker/fit_$k.tcl; then ok "picker/fit_$k.tcl equals regenerated"
     else bad "picker/fit_$k.tcl differs from build/picker/fit_$k.tcl (make picker-update if intended)"; fi
+    if notremade build/picker/cin_$k.tcl build/make.fit.log; then bad "build/picker/cin_$k.tcl not remade (see build/make.log)"
+    elif cmp -s picker/cin_$k.tcl build/picker/cin_$k.tcl; then ok "picker/cin_$k.tcl equals regenerated"
+    else bad "picker/cin_$k.tcl differs from build/picker/cin_$k.tcl (make picker-update if intended)"; fi
 done
 vlogs=$(for c in tests/cases/picker/*; do for k in typ slow; do echo build/verify/$(basename $c)_$k.log; done; done)
 make -k -j"$J" $vlogs > build/make.verify.log 2>&1; cat build/make.verify.log >> build/make.log
@@ -63,7 +66,7 @@ done
 while read -r line; do
     case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
 done < <(bash tests/damage.sh 2>&1)
-for t in tests/damage_stamps.sh tests/damage_drcdeck.sh tests/damage_klvs.sh tests/damage_libcheck.sh; do while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash $t 2>&1); done
+for t in tests/damage_stamps.sh tests/damage_drcdeck.sh tests/damage_klvs.sh tests/damage_libcheck.sh tests/damage_picker.sh; do while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash $t 2>&1); done
 
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]
