@@ -48,3 +48,9 @@ r=$(tclsh tests/picker_limits.tcl 2>&1); case "$r" in PASS*) echo "$r";; *) echo
 r=$(tclsh tests/picker_exhaustive.tcl 2>&1 | tail -n 1); case "$r" in PASS*) echo "$r";; *) echo "FAIL $r";; esac
 # the delay-mode answer has the least eq. (1) area of all chains meeting the limit
 r=$(tclsh tests/picker_minarea.tcl 2>&1); case "$r" in PASS*) echo "$r";; *) echo "FAIL $r";; esac
+# --bicmos follows the npn13G2 report's verdict (docs/npn13g2.md, issue 17)
+out=$(./dotaper pick --cin 16f --cl 5p --bicmos 2>&1); rc=$?
+if grep -q "Overall: EXCLUDED" docs/npn13g2.md && [ $rc = 0 ] && grep -q "^bicmos .*excluded.*docs/npn13g2.md" <<<"$out"; then
+    echo "PASS picker cli: --bicmos says the npn13G2 stage is excluded, citing docs/npn13g2.md"
+elif grep -q "Overall: IN" docs/npn13g2.md && [ $rc = 2 ]; then echo "PASS picker cli: --bicmos refuses (report IN, no cell yet)"
+else echo "FAIL picker cli: --bicmos (rc=$rc): $(head -n 1 <<<"$out")"; fi
