@@ -131,11 +131,11 @@ docs/picker.md: $(VERIFY) picker/report.tcl
 STUDYDEP := study/study.tcl picker/verify.tcl layout/chain.tcl $(PEX1) $(foreach c,$(CELLS),$(B)/$(c)/cell.lef)
 build/study/layouts.ok: study/variants.tcl $(STUDYDEP)
 	@mkdir -p $(@D); tclsh study/study.tcl layouts > $@.log 2>&1; rc=$$?; tail -n 1 $@.log; [ $$rc = 0 ] && touch $@
-build/study/table_%.txt: build/study/layouts.ok
+build/study/table_%.txt: build/study/layouts.ok $(B)/dotaper_decap_hv_16/pex.spice
 	@tclsh study/study.tcl run $* > $@.log 2>&1 || (tail -n 3 $@.log; exit 1)
 build/study/idd_vdd_typ.png: build/study/table_typ.txt study/plot.tcl
 	@tclsh study/plot.tcl build/study/wave_typ.txt build/study/idd_vdd_typ.mvg
-docs/study.md: build/study/table_typ.txt build/study/table_slow.txt study/report.tcl $(B)/dotaper_decap_hv_16/dc_typ.ok
+docs/study.md: build/study/table_typ.txt build/study/table_slow.txt study/report.tcl study/variants.tcl $(B)/dotaper_decap_hv_16/dc_typ.ok
 	@tclsh study/report.tcl $@
 study-design: $(STUDYDEP)
 	tclsh study/study.tcl design

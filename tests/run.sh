@@ -44,6 +44,8 @@ for k in typ slow; do
 done
 r=$(tclsh study/study.tcl plant 2>&1 | tail -n 1)
 case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
+r=$(tclsh study/study.tcl distinct 2>&1 | tail -n 1); case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
+while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash tests/damage_study.sh 2>&1)
 
 # Liberty, Verilog, CDL, datasheets and their checks (tests/char.sh); the routed block (tests/block.sh)
 for t in tests/char.sh tests/block.sh tests/benchtable.sh; do

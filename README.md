@@ -30,13 +30,16 @@ and the proof table: `docs/picker.md`. Bad input exits 2 with one line on stderr
 
 ## Supply-noise study
 
-`make docs/study.md` regenerates the study (study/study.tcl): four chain variants for
-Cin 16 fF / CL 5 pF at equal extracted delay (within 2 %), each laid out, DRC/LVS clean and
-extracted, simulated in one ngspice session per corner (typ, slow) behind a series R-L supply
-and return (package: 0.5 ohm / 2 nH; on-chip grid: 2 ohm / 20 pH). Peak IDD, charge per edge,
-VDD droop and overshoot, ground bounce and area per variant and edge; the plot of IDD(t) and
-local VDD(t) is build/study/idd_vdd_typ.png. The variants are designed by `make study-design`
-(about 5 min: bisection on extracted delay) and committed as study/variants.tcl.
+`make docs/study.md` regenerates the study (study/study.tcl): for Cin 16 fF / CL 5 pF, a reference
+(the least-area whole-finger chain meeting 1.3 ns, found by search and extraction) and four different
+chain variants at its extracted delay (within 2 %): one-taper, area-capped (steps 4e-4i, fewer
+stages), slew-limited with a staggered last stage, and decap-padded. Each is laid out, DRC/LVS clean
+and extracted, and simulated in one ngspice session per corner (typ, slow) behind a series R-L
+supply and return (package: 0.5 ohm / 2 nH; on-chip grid: 2 ohm / 20 pH), with a decap-size sweep
+on the reference. Peak IDD, charge per edge, VDD droop and overshoot, ground bounce, rail collapse
+and area per variant and edge; the plot of IDD(t) and local VDD(t) is build/study/idd_vdd_typ.png.
+The variants are designed by `make study-design` (about 5 min: search and bisection on extracted
+delay; `make study-update` commits the result as study/variants.tcl).
 
 ## What a cell goes through (Makefile, `flow/`)
 
