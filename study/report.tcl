@@ -94,17 +94,18 @@ foreach k {typ slow} {
     }
     # where decap starts to help: the smallest k from which the metric stays below its k = 0 value
     foreach {col what} {3 droop 4 "rail collapse"} {
-        set base [lindex $sw 0 $col]; set from ""; set worst 0; set wk 0
+        set base [lindex $sw 0 $col]; set from ""; set worst 0; set wk 0; set prev ""; set before ""
         foreach r $sw {
             set x [lindex $r $col]
             if {$x > $worst} { set worst $x; set wk [lindex $r 0] }
-            if {$x < $base} { if {$from eq ""} { set from [lindex $r 0] } } else { set from "" }
+            if {$x < $base} { if {$from eq ""} { set from [lindex $r 0]; set before $prev } } else { set from "" }
+            set prev [lindex $r 0]
         }
         if {$from eq "0"} { set from "" }
         set s "- $what: [format %.0f [expr {$base*1e3}]] mV without decap"
         if {$wk ne "0"} { append s "; worst [format %.0f [expr {$worst*1e3}]] mV with $wk cells ([format %.3g [expr {$wk*$cdec*1e-3}]] pF), i.e. a small decap makes it worse" }
         if {$from eq ""} { append s "; no swept size (up to [lindex $sw end 0] cells) brings it below the no-decap value" } else {
-            append s "; it stays below the no-decap value from $from cells on ([format %.3g [expr {$from*$cdec*1e-3}]] pF, [format %.0f [expr {$from*[lindex $sw 1 1]/max(1,[lindex $sw 1 0])}]] um2 of decap cells, [format %.0f [expr {$from*[lindex $sw 1 1]/max(1,[lindex $sw 1 0])/[lindex [dict get $summary $k package [lindex $reference 0]] 3]}]] x the chain's area)"
+            append s "; it stays below the no-decap value from $from cells on ([format %.3g [expr {$from*$cdec*1e-3}]] pF, [format %.0f [expr {$from*[lindex $sw 1 1]/max(1,[lindex $sw 1 0])}]] um2 of decap cells, [format %.0f [expr {$from*[lindex $sw 1 1]/max(1,[lindex $sw 1 0])/[lindex [dict get $summary $k package [lindex $reference 0]] 3]}]] x the chain's area; the next smaller swept size, $before cells, is not below it)"
         }
         append o "$s.\n"
     }
@@ -120,11 +121,24 @@ foreach m {package grid} {
   Droop: [join [lmap x $byD {format "%s %.0f mV" {*}[list [lindex $x 0] [expr {1e3*[lindex $x 1]}]]}] {, }].
   Rail collapse: [join [lmap x $byR {format "%s %.0f mV" {*}[list [lindex $x 0] [expr {1e3*[lindex $x 1]}]]}] {, }].\n"
 }
+set d [dict get $summary typ package]
+set lowI [lindex [lsort -real -index 1 [lmap n [dict keys $d] {list $n [lindex [dict get $d $n] 0]}]] 0 0]
+set lowD [lindex [lsort -real -index 1 [lmap n [dict keys $d] {list $n [lindex [dict get $d $n] 1]}]] 0 0]
+if {$lowI ne $lowD} {
+    append o "- Under the package supply the lowest peak current ($lowI) does not give the lowest droop ($lowD):
+  over 2 nH the droop follows L di/dt more than the peak current. This is consistent with the chains
+  whose last stage is driven by a slow edge (the two-stage chains: 2 fingers drive the whole last
+  stage) drawing their current more slowly; we did not measure di/dt itself.\n"
+}
 append o "- Peak current follows the size of the final stage: the planted check of `make test` doubles the
   reference's final stage and must see the peak IDD rise.
 - Decap cells sit between the local VDD and VSS: they can only hold the difference of the two rails
-  (rail collapse), not each rail against the ideal ground. With 2 nH in each rail, a small decap forms
-  a resonant loop with the bond-wire inductance and the sweep above shows where it starts to help;
-  below that size it adds area and can make the droop worse.
+  (rail collapse), not each rail against the ideal ground. The sweep shows what they do here: up to
+  a few pF they make both the droop and the rail collapse worse (v4's four cells included), and they
+  start to help only at tens of pF, hundreds of times the chain's area. We have not isolated why a small
+  decap hurts; a resonance of the rail capacitance with the 2 nH bond wires, rung harder by the added
+  capacitance, is the likely cause. Decoupling that matters for a 5 pF load behind a bond wire is
+  nF-scale (MIM or off-chip), not standard cells. On the quiet grid model decap changes nothing
+  measurable.
 "
 set fd [open [lindex $argv 0] w]; puts -nonewline $fd $o; close $fd

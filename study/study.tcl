@@ -313,7 +313,9 @@ proc study::plant {} {
     set vp [list planted-wide $pf "" 0]
     set m [dict create grid [dict get $study::MODELS grid]]
     set r [study::bench [list $reference $vp] typ $m plant]
-    set a [study::get $r ipk1_[study::tag $reference]_grid]; set b [study::get $r ipk1_planted_wide_grid]
+    # the larger of the two edges (the one that charges CL)
+    set a [expr {max([study::get $r ipk1_[study::tag $reference]_grid], [study::get $r ipk2_[study::tag $reference]_grid])}]
+    set b [expr {max([study::get $r ipk1_planted_wide_grid], [study::get $r ipk2_planted_wide_grid])}]
     if {$b > $a*1.05} { puts "PASS study: planted wide last stage ([join $pf ,]) raises peak IDD [format %.2f [expr {$a*1e3}]] -> [format %.2f [expr {$b*1e3}]] mA"; return 0 }
     puts "FAIL study: planted wide last stage did not raise the peak IDD ([format %.2f [expr {$a*1e3}]] -> [format %.2f [expr {$b*1e3}]] mA)"; return 1
 }
