@@ -130,12 +130,14 @@ if {$lowI ne $lowD} {
   whose last stage is driven by a slow edge (the two-stage chains: 2 fingers drive the whole last
   stage) drawing their current more slowly; we did not measure di/dt itself.\n"
 }
+append o "- Plot of IDD(t) and local VDD(t) of the four variants at typ, package supply, on the edge that
+  charges CL: build/study/idd_vdd_typ.png (`make build/study/idd_vdd_typ.png`).\n"
 append o "- Peak current follows the size of the final stage: the planted check of `make test` doubles the
   reference's final stage and must see the peak IDD rise.
 - Decap cells sit between the local VDD and VSS: they can only hold the difference of the two rails
-  (rail collapse), not each rail against the ideal ground. The sweep shows what they do here: up to
-  a few pF they make both the droop and the rail collapse worse (v4's four cells included), and they
-  start to help only at tens of pF, hundreds of times the chain's area. We have not isolated why a small
+  (rail collapse), not each rail against the ideal ground. The sweep lines above state what they do
+  here: a small decap (v4's four cells included) makes both the droop and the rail collapse worse,
+  and the size from which it helps is given there with its area against the chain's. We have not isolated why a small
   decap hurts; a resonance of the rail capacitance with the 2 nH bond wires, rung harder by the added
   capacitance, is the likely cause. Decoupling that matters for a 5 pF load behind a bond wire is
   nF-scale (MIM or off-chip), not standard cells. On the quiet grid model decap changes nothing
