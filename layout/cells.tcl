@@ -27,4 +27,5 @@ set cells [dict create \
     dotaper_dly_hv_4   {draw_stages {{1 2.0} {1 0.45} {1 2.0} {1 0.45} {1 2.0} {1 0.45} {1 2.0} {1 0.45}}} \
     dotaper_dlygate_hv {draw_stages {{1 0.45} {1 2.0} {1 2.0} {1 0.45}}} \
     dotaper_mux2_hv    {draw_mux2} \
+    dotaper_dly_prog_hv {draw_dlyprog 2} \
 ]

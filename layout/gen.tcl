@@ -5,11 +5,15 @@ set root [file normalize [file dirname [info script]]/..]
 source $root/tech/template.tcl
 
 proc f {v} { return [format %.3f $v] }
+# ::ox shifts every shape in x; ::embed set: a primitive drawn inside a bigger cell
+# (frame paints only wells and rails, pins are recorded in ::epins instead of labelled)
+set ::ox 0.0; set ::embed 0
 proc R {type x0 y0 x1 y1} {
-    box [f $x0]um [f $y0]um [f $x1]um [f $y1]um
+    box [f [expr {$x0+$::ox}]]um [f $y0]um [f [expr {$x1+$::ox}]]um [f $y1]um
     paint $type
 }
 proc pin {name x0 y0 x1 y1 idx cls use} {
+    if {$::embed} { dict set ::epins $name [list [expr {$x0+$::ox}] $y0 [expr {$x1+$::ox}] $y1]; return }
     box [f $x0]um [f $y0]um [f $x1]um [f $y1]um
     label $name c metal1
     port make $idx
@@ -24,12 +28,14 @@ proc frame {name W cls} {
     R nwell [expr {-$::tpl::nw_xext}] $::tpl::nw_y [expr {$W+$::tpl::nw_xext}] $H
     R metal1 0 [expr {-$rw}] $W $rw
     R metal1 0 [expr {$H-$rw}] $W [expr {$H+$rw}]
+    if {$::embed} { set ::ew $W; return }
     property FIXED_BBOX "0 0 [f $W] [f $H]"
     property LEFclass $cls
     property LEFsite $::tpl::site_name
     property LEFsymmetry "X Y"
 }
 proc rail_pins {W vddidx vssidx {welllabel 1}} {
+    if {$::embed} return
     set H $::tpl::H; set rw [expr {$::tpl::rail_w/2.0}]
     pin VDD 0 [expr {$H-$rw}] $W [expr {$H+$rw}] $vddidx inout power
     pin VSS 0 [expr {-$rw}] $W $rw $vssidx inout ground
@@ -433,6 +439,105 @@ proc draw_mux2 {name} {
     pin S  {*}[dict get $pads S] 3 input signal
     pin Y [expr {$yx-0.13}] $y(ndm0) [expr {$yx+0.13}] $y(pdm1) 4 output signal
     rail_pins $W 5 6
+}
+
+# --- programmable delay: tapped delay line into a 2:1 mux tree ---------------------
+# nb select bits, N = 2^nb codes. N-1 delay stages (each as dotaper_dly_hv_1: L 2.0
+# inverter + restoring inverter) in a row give taps T0 = A .. T(N-1); N-1 mux2 primitives
+# (draw_mux2) form the tree: level 0 picks between T(2j) and T(2j+1) with S0, level k
+# between level k-1 outputs with Sk. Code c selects tap c: delay = c stages + nb muxes.
+# The primitives are drawn in place (::embed, ::ox); Metal1 is theirs. Routing: a Via1
+# on each pin, a vertical Metal2 stub on the pin to a horizontal Metal3 track (Via2).
+# Metal2 stub from a pin via at y to a track via at t, ends 0.145 past the vias, at least
+# 0.8 um long (M2.d area 0.144 at width 0.20): lengthened past the track. Returns {lo hi}.
+proc stubspan {y t e} {
+    set lo [expr {min($y,$t)-$e}]; set hi [expr {max($y,$t)+$e}]
+    if {$hi-$lo < 0.8} { if {$t < $y} { set lo [expr {$hi-0.8}] } else { set hi [expr {$lo+0.8}] } }
+    return [list $lo $hi]
+}
+proc draw_dlyprog {name nb} {
+    lv
+    set N [expr {1 << $nb}]
+    set x 0.0; set nets {}; set top {}
+    set ::embed 1
+    for {set i 1} {$i < $N} {incr i} {
+        set ::ox $x; set ::epins {}
+        draw_stages ${name}_d$i {{1 2.0} {1 0.45}}
+        set in [expr {$i == 1 ? "A" : "T[expr {$i-1}]"}]
+        dict lappend nets $in [dict get $::epins A]
+        dict lappend nets T$i [dict get $::epins Y]
+        if {$i == 1} { dict set top A [dict get $::epins A] }
+        set x [expr {$x + $::ew}]
+    }
+    for {set k 0} {$k < $nb} {incr k} {
+        for {set j 0} {$j < ($N >> ($k+1))} {incr j} {
+            set ::ox $x; set ::epins {}
+            draw_mux2 ${name}_m${k}_$j
+            foreach a {A0 A1} i [list [expr {2*$j}] [expr {2*$j+1}]] {
+                set in [expr {$k == 0 ? ($i == 0 ? "A" : "T$i") : "M[expr {$k-1}]_$i"}]
+                dict lappend nets $in [dict get $::epins $a]
+            }
+            dict lappend nets S$k [dict get $::epins S]
+            if {$j == 0} { dict set top S$k [dict get $::epins S] }
+            if {$k == $nb-1} { dict set top Y [dict get $::epins Y] } else { dict lappend nets M${k}_$j [dict get $::epins Y] }
+            set x [expr {$x + $::ew}]
+        }
+    }
+    set ::embed 0; set ::ox 0.0
+    set W $x
+    frame $name $W CORE
+    # via point of each pin: pad centre, bus near its right end, strip on the bus track
+    set hv 0.095; set e 0.145; set hw 0.10
+    set stubs {}
+    dict for {net rects} $nets {
+        foreach r $rects {
+            lassign $r x0 y0 x1 y1
+            if {$x1-$x0 > 0.35} { set vx [expr {$x1-0.20}]; set vy [expr {($y0+$y1)/2}] } \
+            elseif {$y1-$y0 > 0.35} { set vx [expr {($x0+$x1)/2}]; set vy $::tpl::ybus_y } \
+            else { set vx [expr {($x0+$x1)/2}]; set vy [expr {($y0+$y1)/2}] }
+            lappend stubs [list $net $vx $vy]
+        }
+    }
+    # Metal3 tracks: each net spans its stubs; nets that overlap in x take different tracks
+    set tracks {0.42 0.84 1.26 2.52 2.94 3.36 3.78 4.20}
+    set used {}; set ty {}
+    foreach net [dict keys $nets] {
+        set xs [lmap s [lsearch -all -inline -index 0 $stubs $net] { lindex $s 1 }]
+        set a [expr {[tcl::mathfunc::min {*}$xs]-0.5}]; set b [expr {[tcl::mathfunc::max {*}$xs]+0.5}]
+        set t ""
+        foreach yt $tracks {
+            set free 1
+            foreach u [lsearch -all -inline -index 0 $used $yt] { if {!([lindex $u 2] < $a || [lindex $u 1] > $b)} { set free 0 } }
+            if {$free} { set t $yt; break }
+        }
+        if {$t eq ""} { error "$name: no Metal3 track for $net" }
+        lappend used [list $t $a $b]; dict set ty $net $t
+        # M3.d area 0.144: a short track is lengthened to 0.8 um
+        set m0 [expr {$a+0.5-$e}]; set m1 [expr {$b-0.5+$e}]
+        if {$m1-$m0 < 0.8} { set c [expr {($m0+$m1)/2}]; set m0 [expr {$c-0.4}]; set m1 [expr {$c+0.4}] }
+        R metal3 $m0 [expr {$t-$hw}] $m1 [expr {$t+$hw}]
+    }
+    # stubs of different nets must keep Metal2 spacing where their y ranges overlap
+    foreach s $stubs {
+        lassign $s net vx vy; set t [dict get $ty $net]
+        lassign [stubspan $vy $t $e] lo hi
+        foreach s2 $stubs {
+            lassign $s2 n2 x2 y2; set t2 [dict get $ty $n2]
+            lassign [stubspan $y2 $t2 $e] y2 t2
+            if {$n2 eq $net} continue
+            if {abs($x2-$vx) < 2*$hw+0.21 && !($t2 < $lo-0.21 || $y2 > $hi+0.21)} {
+                error "$name: Metal2 stubs of $net and $n2 too close at x=$vx"
+            }
+        }
+        R m2c [expr {$vx-$hv}] [expr {$vy-$hv}] [expr {$vx+$hv}] [expr {$vy+$hv}]
+        R metal2 [expr {$vx-$hw}] $lo [expr {$vx+$hw}] $hi
+        R m3c [expr {$vx-$hv}] [expr {$t-$hv}] [expr {$vx+$hv}] [expr {$t+$hv}]
+    }
+    set idx 1
+    pin A {*}[dict get $top A] $idx input signal
+    for {set k [expr {$nb-1}]} {$k >= 0} {incr k -1} { pin S$k {*}[dict get $top S$k] [incr idx] input signal }
+    pin Y {*}[dict get $top Y] [incr idx] output signal
+    rail_pins $W [incr idx] [incr idx]
 }
 
 # --- cell list ----------------------------------------------------------------

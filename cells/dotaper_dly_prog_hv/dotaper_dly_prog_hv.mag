@@ -1,0 +1,1065 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797398602
+<< checkpaint >>
+rect -2000 2924 7760 2968
+rect -2044 -1640 7804 2924
+rect -2000 -2044 7760 -1640
+<< nwell >>
+rect -44 360 5804 924
+<< hvnmos >>
+rect 99 60 499 280
+rect 575 60 665 280
+rect 867 60 1267 280
+rect 1343 60 1433 280
+rect 1635 60 2035 280
+rect 2111 60 2201 280
+rect 2403 60 2493 280
+rect 2581 60 2671 280
+rect 2767 60 2857 280
+rect 2959 60 3049 280
+rect 3099 60 3189 280
+rect 3265 60 3355 280
+rect 3555 60 3645 280
+rect 3733 60 3823 280
+rect 3919 60 4009 280
+rect 4111 60 4201 280
+rect 4251 60 4341 280
+rect 4417 60 4507 280
+rect 4707 60 4797 280
+rect 4885 60 4975 280
+rect 5071 60 5161 280
+rect 5263 60 5353 280
+rect 5403 60 5493 280
+rect 5569 60 5659 280
+<< hvpmos >>
+rect 99 440 499 860
+rect 575 440 665 860
+rect 867 440 1267 860
+rect 1343 440 1433 860
+rect 1635 440 2035 860
+rect 2111 440 2201 860
+rect 2403 440 2493 860
+rect 2581 440 2671 860
+rect 2767 440 2857 860
+rect 2959 440 3049 860
+rect 3099 440 3189 860
+rect 3265 440 3355 860
+rect 3555 440 3645 860
+rect 3733 440 3823 860
+rect 3919 440 4009 860
+rect 4111 440 4201 860
+rect 4251 440 4341 860
+rect 4417 440 4507 860
+rect 4707 440 4797 860
+rect 4885 440 4975 860
+rect 5071 440 5161 860
+rect 5263 440 5353 860
+rect 5403 440 5493 860
+rect 5569 440 5659 860
+<< hvndiff >>
+rect 31 256 99 280
+rect 31 90 45 256
+rect 77 90 99 256
+rect 31 60 99 90
+rect 499 256 575 280
+rect 499 74 521 256
+rect 553 74 575 256
+rect 499 60 575 74
+rect 665 256 733 280
+rect 665 90 687 256
+rect 719 90 733 256
+rect 665 60 733 90
+rect 799 256 867 280
+rect 799 90 813 256
+rect 845 90 867 256
+rect 799 60 867 90
+rect 1267 256 1343 280
+rect 1267 74 1289 256
+rect 1321 74 1343 256
+rect 1267 60 1343 74
+rect 1433 256 1501 280
+rect 1433 90 1455 256
+rect 1487 90 1501 256
+rect 1433 60 1501 90
+rect 1567 256 1635 280
+rect 1567 90 1581 256
+rect 1613 90 1635 256
+rect 1567 60 1635 90
+rect 2035 256 2111 280
+rect 2035 74 2057 256
+rect 2089 74 2111 256
+rect 2035 60 2111 74
+rect 2201 256 2269 280
+rect 2201 90 2223 256
+rect 2255 90 2269 256
+rect 2201 60 2269 90
+rect 2335 256 2403 280
+rect 2335 90 2349 256
+rect 2381 90 2403 256
+rect 2335 60 2403 90
+rect 2493 178 2581 280
+rect 2493 74 2515 178
+rect 2547 74 2581 178
+rect 2493 60 2581 74
+rect 2671 60 2767 280
+rect 2857 246 2959 280
+rect 2857 90 2879 246
+rect 2911 90 2959 246
+rect 2857 60 2959 90
+rect 3049 60 3099 280
+rect 3189 178 3265 280
+rect 3189 74 3211 178
+rect 3243 74 3265 178
+rect 3189 60 3265 74
+rect 3355 256 3423 280
+rect 3355 90 3377 256
+rect 3409 90 3423 256
+rect 3355 60 3423 90
+rect 3487 256 3555 280
+rect 3487 90 3501 256
+rect 3533 90 3555 256
+rect 3487 60 3555 90
+rect 3645 178 3733 280
+rect 3645 74 3667 178
+rect 3699 74 3733 178
+rect 3645 60 3733 74
+rect 3823 60 3919 280
+rect 4009 246 4111 280
+rect 4009 90 4031 246
+rect 4063 90 4111 246
+rect 4009 60 4111 90
+rect 4201 60 4251 280
+rect 4341 178 4417 280
+rect 4341 74 4363 178
+rect 4395 74 4417 178
+rect 4341 60 4417 74
+rect 4507 256 4575 280
+rect 4507 90 4529 256
+rect 4561 90 4575 256
+rect 4507 60 4575 90
+rect 4639 256 4707 280
+rect 4639 90 4653 256
+rect 4685 90 4707 256
+rect 4639 60 4707 90
+rect 4797 178 4885 280
+rect 4797 74 4819 178
+rect 4851 74 4885 178
+rect 4797 60 4885 74
+rect 4975 60 5071 280
+rect 5161 246 5263 280
+rect 5161 90 5183 246
+rect 5215 90 5263 246
+rect 5161 60 5263 90
+rect 5353 60 5403 280
+rect 5493 178 5569 280
+rect 5493 74 5515 178
+rect 5547 74 5569 178
+rect 5493 60 5569 74
+rect 5659 256 5727 280
+rect 5659 90 5681 256
+rect 5713 90 5727 256
+rect 5659 60 5727 90
+<< hvpdiff >>
+rect 31 834 99 860
+rect 31 454 45 834
+rect 77 454 99 834
+rect 31 440 99 454
+rect 499 846 575 860
+rect 499 488 521 846
+rect 553 488 575 846
+rect 499 440 575 488
+rect 665 834 733 860
+rect 665 454 687 834
+rect 719 454 733 834
+rect 665 440 733 454
+rect 799 834 867 860
+rect 799 454 813 834
+rect 845 454 867 834
+rect 799 440 867 454
+rect 1267 846 1343 860
+rect 1267 488 1289 846
+rect 1321 488 1343 846
+rect 1267 440 1343 488
+rect 1433 834 1501 860
+rect 1433 454 1455 834
+rect 1487 454 1501 834
+rect 1433 440 1501 454
+rect 1567 834 1635 860
+rect 1567 454 1581 834
+rect 1613 454 1635 834
+rect 1567 440 1635 454
+rect 2035 846 2111 860
+rect 2035 488 2057 846
+rect 2089 488 2111 846
+rect 2035 440 2111 488
+rect 2201 834 2269 860
+rect 2201 454 2223 834
+rect 2255 454 2269 834
+rect 2201 440 2269 454
+rect 2335 834 2403 860
+rect 2335 454 2349 834
+rect 2381 454 2403 834
+rect 2335 440 2403 454
+rect 2493 846 2581 860
+rect 2493 488 2515 846
+rect 2547 488 2581 846
+rect 2493 440 2581 488
+rect 2671 440 2767 860
+rect 2857 834 2959 860
+rect 2857 490 2879 834
+rect 2911 490 2959 834
+rect 2857 440 2959 490
+rect 3049 440 3099 860
+rect 3189 846 3265 860
+rect 3189 558 3211 846
+rect 3243 558 3265 846
+rect 3189 440 3265 558
+rect 3355 834 3423 860
+rect 3355 454 3377 834
+rect 3409 454 3423 834
+rect 3355 440 3423 454
+rect 3487 834 3555 860
+rect 3487 454 3501 834
+rect 3533 454 3555 834
+rect 3487 440 3555 454
+rect 3645 846 3733 860
+rect 3645 488 3667 846
+rect 3699 488 3733 846
+rect 3645 440 3733 488
+rect 3823 440 3919 860
+rect 4009 834 4111 860
+rect 4009 490 4031 834
+rect 4063 490 4111 834
+rect 4009 440 4111 490
+rect 4201 440 4251 860
+rect 4341 846 4417 860
+rect 4341 558 4363 846
+rect 4395 558 4417 846
+rect 4341 440 4417 558
+rect 4507 834 4575 860
+rect 4507 454 4529 834
+rect 4561 454 4575 834
+rect 4507 440 4575 454
+rect 4639 834 4707 860
+rect 4639 454 4653 834
+rect 4685 454 4707 834
+rect 4639 440 4707 454
+rect 4797 846 4885 860
+rect 4797 488 4819 846
+rect 4851 488 4885 846
+rect 4797 440 4885 488
+rect 4975 440 5071 860
+rect 5161 834 5263 860
+rect 5161 490 5183 834
+rect 5215 490 5263 834
+rect 5161 440 5263 490
+rect 5353 440 5403 860
+rect 5493 846 5569 860
+rect 5493 558 5515 846
+rect 5547 558 5569 846
+rect 5493 440 5569 558
+rect 5659 834 5727 860
+rect 5659 454 5681 834
+rect 5713 454 5727 834
+rect 5659 440 5727 454
+<< hvndiffc >>
+rect 45 90 77 256
+rect 521 74 553 256
+rect 687 90 719 256
+rect 813 90 845 256
+rect 1289 74 1321 256
+rect 1455 90 1487 256
+rect 1581 90 1613 256
+rect 2057 74 2089 256
+rect 2223 90 2255 256
+rect 2349 90 2381 256
+rect 2515 74 2547 178
+rect 2879 90 2911 246
+rect 3211 74 3243 178
+rect 3377 90 3409 256
+rect 3501 90 3533 256
+rect 3667 74 3699 178
+rect 4031 90 4063 246
+rect 4363 74 4395 178
+rect 4529 90 4561 256
+rect 4653 90 4685 256
+rect 4819 74 4851 178
+rect 5183 90 5215 246
+rect 5515 74 5547 178
+rect 5681 90 5713 256
+<< hvpdiffc >>
+rect 45 454 77 834
+rect 521 488 553 846
+rect 687 454 719 834
+rect 813 454 845 834
+rect 1289 488 1321 846
+rect 1455 454 1487 834
+rect 1581 454 1613 834
+rect 2057 488 2089 846
+rect 2223 454 2255 834
+rect 2349 454 2381 834
+rect 2515 488 2547 846
+rect 2879 490 2911 834
+rect 3211 558 3243 846
+rect 3377 454 3409 834
+rect 3501 454 3533 834
+rect 3667 488 3699 846
+rect 4031 490 4063 834
+rect 4363 558 4395 846
+rect 4529 454 4561 834
+rect 4653 454 4685 834
+rect 4819 488 4851 846
+rect 5183 490 5215 834
+rect 5515 558 5547 846
+rect 5681 454 5713 834
+<< poly >>
+rect 99 860 499 896
+rect 575 860 665 896
+rect 867 860 1267 896
+rect 1343 860 1433 896
+rect 1635 860 2035 896
+rect 2111 860 2201 896
+rect 2403 860 2493 896
+rect 2581 860 2671 896
+rect 2767 860 2857 896
+rect 2959 860 3049 896
+rect 3099 860 3189 896
+rect 3265 860 3355 896
+rect 3555 860 3645 896
+rect 3733 860 3823 896
+rect 3919 860 4009 896
+rect 4111 860 4201 896
+rect 4251 860 4341 896
+rect 4417 860 4507 896
+rect 4707 860 4797 896
+rect 4885 860 4975 896
+rect 5071 860 5161 896
+rect 5263 860 5353 896
+rect 5403 860 5493 896
+rect 5569 860 5659 896
+rect 99 348 499 440
+rect 575 362 665 440
+rect 99 316 128 348
+rect 160 316 224 348
+rect 256 316 320 348
+rect 352 316 416 348
+rect 448 316 499 348
+rect 99 280 499 316
+rect 541 348 665 362
+rect 541 316 555 348
+rect 587 316 665 348
+rect 541 302 665 316
+rect 575 280 665 302
+rect 867 348 1267 440
+rect 1343 362 1433 440
+rect 867 316 896 348
+rect 928 316 992 348
+rect 1024 316 1088 348
+rect 1120 316 1184 348
+rect 1216 316 1267 348
+rect 867 280 1267 316
+rect 1309 348 1433 362
+rect 1309 316 1323 348
+rect 1355 316 1433 348
+rect 1309 302 1433 316
+rect 1343 280 1433 302
+rect 1635 348 2035 440
+rect 2111 362 2201 440
+rect 1635 316 1664 348
+rect 1696 316 1760 348
+rect 1792 316 1856 348
+rect 1888 316 1952 348
+rect 1984 316 2035 348
+rect 1635 280 2035 316
+rect 2077 348 2201 362
+rect 2077 316 2091 348
+rect 2123 316 2201 348
+rect 2077 302 2201 316
+rect 2111 280 2201 302
+rect 2403 348 2493 440
+rect 2403 316 2432 348
+rect 2464 316 2493 348
+rect 2403 280 2493 316
+rect 2581 348 2671 440
+rect 2767 426 2857 440
+rect 2767 412 2923 426
+rect 2767 390 2837 412
+rect 2823 380 2837 390
+rect 2869 380 2923 412
+rect 2581 316 2624 348
+rect 2656 316 2671 348
+rect 2581 280 2671 316
+rect 2707 340 2787 354
+rect 2823 352 2923 380
+rect 2959 412 3049 440
+rect 2959 380 2988 412
+rect 3020 380 3049 412
+rect 2959 366 3049 380
+rect 2707 308 2721 340
+rect 2753 316 2787 340
+rect 2893 330 2923 352
+rect 3099 348 3189 440
+rect 2753 308 2857 316
+rect 2707 294 2857 308
+rect 2893 294 3049 330
+rect 2767 280 2857 294
+rect 2959 280 3049 294
+rect 3099 316 3113 348
+rect 3145 316 3189 348
+rect 3099 280 3189 316
+rect 3265 348 3355 440
+rect 3265 316 3294 348
+rect 3326 316 3355 348
+rect 3265 280 3355 316
+rect 3555 348 3645 440
+rect 3555 316 3584 348
+rect 3616 316 3645 348
+rect 3555 280 3645 316
+rect 3733 348 3823 440
+rect 3919 426 4009 440
+rect 3919 412 4075 426
+rect 3919 390 3989 412
+rect 3975 380 3989 390
+rect 4021 380 4075 412
+rect 3733 316 3776 348
+rect 3808 316 3823 348
+rect 3733 280 3823 316
+rect 3859 340 3939 354
+rect 3975 352 4075 380
+rect 4111 412 4201 440
+rect 4111 380 4140 412
+rect 4172 380 4201 412
+rect 4111 366 4201 380
+rect 3859 308 3873 340
+rect 3905 316 3939 340
+rect 4045 330 4075 352
+rect 4251 348 4341 440
+rect 3905 308 4009 316
+rect 3859 294 4009 308
+rect 4045 294 4201 330
+rect 3919 280 4009 294
+rect 4111 280 4201 294
+rect 4251 316 4265 348
+rect 4297 316 4341 348
+rect 4251 280 4341 316
+rect 4417 348 4507 440
+rect 4417 316 4446 348
+rect 4478 316 4507 348
+rect 4417 280 4507 316
+rect 4707 348 4797 440
+rect 4707 316 4736 348
+rect 4768 316 4797 348
+rect 4707 280 4797 316
+rect 4885 348 4975 440
+rect 5071 426 5161 440
+rect 5071 412 5227 426
+rect 5071 390 5141 412
+rect 5127 380 5141 390
+rect 5173 380 5227 412
+rect 4885 316 4928 348
+rect 4960 316 4975 348
+rect 4885 280 4975 316
+rect 5011 340 5091 354
+rect 5127 352 5227 380
+rect 5263 412 5353 440
+rect 5263 380 5292 412
+rect 5324 380 5353 412
+rect 5263 366 5353 380
+rect 5011 308 5025 340
+rect 5057 316 5091 340
+rect 5197 330 5227 352
+rect 5403 348 5493 440
+rect 5057 308 5161 316
+rect 5011 294 5161 308
+rect 5197 294 5353 330
+rect 5071 280 5161 294
+rect 5263 280 5353 294
+rect 5403 316 5417 348
+rect 5449 316 5493 348
+rect 5403 280 5493 316
+rect 5569 348 5659 440
+rect 5569 316 5598 348
+rect 5630 316 5659 348
+rect 5569 280 5659 316
+rect 99 24 499 60
+rect 575 24 665 60
+rect 867 24 1267 60
+rect 1343 24 1433 60
+rect 1635 24 2035 60
+rect 2111 24 2201 60
+rect 2403 24 2493 60
+rect 2581 24 2671 60
+rect 2767 24 2857 60
+rect 2959 24 3049 60
+rect 3099 24 3189 60
+rect 3265 24 3355 60
+rect 3555 24 3645 60
+rect 3733 24 3823 60
+rect 3919 24 4009 60
+rect 4111 24 4201 60
+rect 4251 24 4341 60
+rect 4417 24 4507 60
+rect 4707 24 4797 60
+rect 4885 24 4975 60
+rect 5071 24 5161 60
+rect 5263 24 5353 60
+rect 5403 24 5493 60
+rect 5569 24 5659 60
+<< polycont >>
+rect 128 316 160 348
+rect 224 316 256 348
+rect 320 316 352 348
+rect 416 316 448 348
+rect 555 316 587 348
+rect 896 316 928 348
+rect 992 316 1024 348
+rect 1088 316 1120 348
+rect 1184 316 1216 348
+rect 1323 316 1355 348
+rect 1664 316 1696 348
+rect 1760 316 1792 348
+rect 1856 316 1888 348
+rect 1952 316 1984 348
+rect 2091 316 2123 348
+rect 2432 316 2464 348
+rect 2837 380 2869 412
+rect 2624 316 2656 348
+rect 2988 380 3020 412
+rect 2721 308 2753 340
+rect 3113 316 3145 348
+rect 3294 316 3326 348
+rect 3584 316 3616 348
+rect 3989 380 4021 412
+rect 3776 316 3808 348
+rect 4140 380 4172 412
+rect 3873 308 3905 340
+rect 4265 316 4297 348
+rect 4446 316 4478 348
+rect 4736 316 4768 348
+rect 5141 380 5173 412
+rect 4928 316 4960 348
+rect 5292 380 5324 412
+rect 5025 308 5057 340
+rect 5417 316 5449 348
+rect 5598 316 5630 348
+<< metal1 >>
+rect 0 880 5760 968
+rect 521 846 553 880
+rect 45 834 77 844
+rect 1289 846 1321 880
+rect 521 478 553 488
+rect 687 834 719 844
+rect 45 442 77 454
+rect 687 442 719 454
+rect 813 834 845 844
+rect 2057 846 2089 880
+rect 1289 478 1321 488
+rect 1455 834 1487 844
+rect 813 442 845 454
+rect 1455 442 1487 454
+rect 1581 834 1613 844
+rect 2515 846 2547 880
+rect 2057 478 2089 488
+rect 2223 834 2255 844
+rect 1581 442 1613 454
+rect 2223 442 2255 454
+rect 2349 834 2381 844
+rect 3211 846 3243 880
+rect 2515 478 2547 488
+rect 2879 834 2911 844
+rect 3667 846 3699 880
+rect 3211 548 3243 558
+rect 3377 834 3434 844
+rect 2911 490 3326 512
+rect 2879 480 3326 490
+rect 31 398 601 442
+rect 673 439 733 442
+rect 673 401 684 439
+rect 722 401 733 439
+rect 673 398 733 401
+rect 799 398 1369 442
+rect 1441 439 1501 442
+rect 1441 401 1452 439
+rect 1490 401 1501 439
+rect 1441 398 1501 401
+rect 1567 398 2137 442
+rect 2209 439 2269 442
+rect 2209 401 2220 439
+rect 2258 401 2269 439
+rect 2209 398 2269 401
+rect 45 256 77 398
+rect 114 351 462 362
+rect 114 348 403 351
+rect 441 348 462 351
+rect 114 316 128 348
+rect 160 316 224 348
+rect 256 316 320 348
+rect 352 316 403 348
+rect 448 316 462 348
+rect 114 313 403 316
+rect 441 313 462 316
+rect 114 302 462 313
+rect 541 348 601 398
+rect 541 316 555 348
+rect 587 316 601 348
+rect 541 302 601 316
+rect 45 80 77 90
+rect 521 256 553 266
+rect 687 256 719 398
+rect 687 80 719 90
+rect 813 256 845 398
+rect 882 351 1230 362
+rect 882 348 1171 351
+rect 1209 348 1230 351
+rect 882 316 896 348
+rect 928 316 992 348
+rect 1024 316 1088 348
+rect 1120 316 1171 348
+rect 1216 316 1230 348
+rect 882 313 1171 316
+rect 1209 313 1230 316
+rect 882 302 1230 313
+rect 1309 348 1369 398
+rect 1309 316 1323 348
+rect 1355 316 1369 348
+rect 1309 302 1369 316
+rect 813 80 845 90
+rect 1289 256 1321 266
+rect 521 44 553 74
+rect 1455 256 1487 398
+rect 1455 80 1487 90
+rect 1581 256 1613 398
+rect 1650 351 1998 362
+rect 1650 348 1939 351
+rect 1977 348 1998 351
+rect 1650 316 1664 348
+rect 1696 316 1760 348
+rect 1792 316 1856 348
+rect 1888 316 1939 348
+rect 1984 316 1998 348
+rect 1650 313 1939 316
+rect 1977 313 1998 316
+rect 1650 302 1998 313
+rect 2077 348 2137 398
+rect 2077 316 2091 348
+rect 2123 316 2137 348
+rect 2077 302 2137 316
+rect 1581 80 1613 90
+rect 2057 256 2089 266
+rect 1289 44 1321 74
+rect 2223 256 2255 398
+rect 2223 80 2255 90
+rect 2349 256 2381 454
+rect 2418 412 2879 430
+rect 2418 398 2837 412
+rect 2418 351 2478 398
+rect 2827 380 2837 398
+rect 2869 380 2879 412
+rect 2979 412 3031 422
+rect 2979 380 2988 412
+rect 3020 380 3031 412
+rect 2418 313 2429 351
+rect 2467 313 2478 351
+rect 2418 302 2478 313
+rect 2610 351 2670 362
+rect 2610 313 2621 351
+rect 2659 313 2670 351
+rect 2979 340 3031 380
+rect 2610 302 2670 313
+rect 2711 308 2721 340
+rect 2753 308 3031 340
+rect 2711 292 3031 308
+rect 3090 351 3150 362
+rect 3090 313 3101 351
+rect 3139 348 3150 351
+rect 3145 316 3150 348
+rect 3139 313 3150 316
+rect 3090 302 3150 313
+rect 3294 348 3326 480
+rect 2711 256 2763 292
+rect 3294 256 3326 316
+rect 2381 224 2763 256
+rect 2879 246 3326 256
+rect 2349 80 2381 90
+rect 2515 178 2547 188
+rect 2057 44 2089 74
+rect 2911 224 3326 246
+rect 3409 454 3434 834
+rect 3377 439 3434 454
+rect 3377 401 3389 439
+rect 3427 401 3434 439
+rect 3377 256 3434 401
+rect 2879 80 2911 90
+rect 3211 178 3243 188
+rect 2515 44 2547 74
+rect 3409 90 3434 256
+rect 3377 80 3434 90
+rect 3501 834 3533 844
+rect 4363 846 4395 880
+rect 3667 478 3699 488
+rect 4031 834 4063 844
+rect 4819 846 4851 880
+rect 4363 548 4395 558
+rect 4529 834 4586 844
+rect 4063 490 4478 512
+rect 4031 480 4478 490
+rect 3501 256 3533 454
+rect 3570 412 4031 430
+rect 3570 398 3989 412
+rect 3570 351 3630 398
+rect 3979 380 3989 398
+rect 4021 380 4031 412
+rect 4131 412 4183 422
+rect 4131 380 4140 412
+rect 4172 380 4183 412
+rect 3570 313 3581 351
+rect 3619 313 3630 351
+rect 3570 302 3630 313
+rect 3762 351 3822 362
+rect 3762 313 3773 351
+rect 3811 313 3822 351
+rect 4131 340 4183 380
+rect 3762 302 3822 313
+rect 3863 308 3873 340
+rect 3905 308 4183 340
+rect 3863 292 4183 308
+rect 4242 351 4302 362
+rect 4242 313 4253 351
+rect 4291 348 4302 351
+rect 4297 316 4302 348
+rect 4291 313 4302 316
+rect 4242 302 4302 313
+rect 4446 348 4478 480
+rect 3863 256 3915 292
+rect 4446 256 4478 316
+rect 3533 224 3915 256
+rect 4031 246 4478 256
+rect 3501 80 3533 90
+rect 3667 178 3699 188
+rect 3211 44 3243 74
+rect 4063 224 4478 246
+rect 4561 454 4586 834
+rect 4529 439 4586 454
+rect 4529 401 4541 439
+rect 4579 401 4586 439
+rect 4529 256 4586 401
+rect 4031 80 4063 90
+rect 4363 178 4395 188
+rect 3667 44 3699 74
+rect 4561 90 4586 256
+rect 4529 80 4586 90
+rect 4653 834 4685 844
+rect 5515 846 5547 880
+rect 4819 478 4851 488
+rect 5183 834 5215 844
+rect 5515 548 5547 558
+rect 5681 834 5738 844
+rect 5215 490 5630 512
+rect 5183 480 5630 490
+rect 4653 256 4685 454
+rect 4722 412 5183 430
+rect 4722 398 5141 412
+rect 4722 351 4782 398
+rect 5131 380 5141 398
+rect 5173 380 5183 412
+rect 5283 412 5335 422
+rect 5283 380 5292 412
+rect 5324 380 5335 412
+rect 4722 313 4733 351
+rect 4771 313 4782 351
+rect 4722 302 4782 313
+rect 4914 351 4974 362
+rect 4914 313 4925 351
+rect 4963 313 4974 351
+rect 5283 340 5335 380
+rect 4914 302 4974 313
+rect 5015 308 5025 340
+rect 5057 308 5335 340
+rect 5015 292 5335 308
+rect 5394 351 5454 362
+rect 5394 313 5405 351
+rect 5443 348 5454 351
+rect 5449 316 5454 348
+rect 5443 313 5454 316
+rect 5394 302 5454 313
+rect 5598 348 5630 480
+rect 5015 256 5067 292
+rect 5598 256 5630 316
+rect 4685 224 5067 256
+rect 5183 246 5630 256
+rect 4653 80 4685 90
+rect 4819 178 4851 188
+rect 4363 44 4395 74
+rect 5215 224 5630 246
+rect 5713 454 5738 834
+rect 5681 256 5738 454
+rect 5183 80 5215 90
+rect 5515 178 5547 188
+rect 4819 44 4851 74
+rect 5713 90 5738 256
+rect 5681 80 5738 90
+rect 5515 44 5547 74
+rect 0 -44 5760 44
+<< via1 >>
+rect 684 401 722 439
+rect 1452 401 1490 439
+rect 2220 401 2258 439
+rect 403 348 441 351
+rect 403 316 416 348
+rect 416 316 441 348
+rect 403 313 441 316
+rect 1171 348 1209 351
+rect 1171 316 1184 348
+rect 1184 316 1209 348
+rect 1171 313 1209 316
+rect 1939 348 1977 351
+rect 1939 316 1952 348
+rect 1952 316 1977 348
+rect 1939 313 1977 316
+rect 2429 348 2467 351
+rect 2429 316 2432 348
+rect 2432 316 2464 348
+rect 2464 316 2467 348
+rect 2429 313 2467 316
+rect 2621 348 2659 351
+rect 2621 316 2624 348
+rect 2624 316 2656 348
+rect 2656 316 2659 348
+rect 2621 313 2659 316
+rect 3101 348 3139 351
+rect 3101 316 3113 348
+rect 3113 316 3139 348
+rect 3101 313 3139 316
+rect 3389 401 3427 439
+rect 3581 348 3619 351
+rect 3581 316 3584 348
+rect 3584 316 3616 348
+rect 3616 316 3619 348
+rect 3581 313 3619 316
+rect 3773 348 3811 351
+rect 3773 316 3776 348
+rect 3776 316 3808 348
+rect 3808 316 3811 348
+rect 3773 313 3811 316
+rect 4253 348 4291 351
+rect 4253 316 4265 348
+rect 4265 316 4291 348
+rect 4253 313 4291 316
+rect 4541 401 4579 439
+rect 4733 348 4771 351
+rect 4733 316 4736 348
+rect 4736 316 4768 348
+rect 4768 316 4771 348
+rect 4733 313 4771 316
+rect 4925 348 4963 351
+rect 4925 316 4928 348
+rect 4928 316 4960 348
+rect 4960 316 4963 348
+rect 4925 313 4963 316
+rect 5405 348 5443 351
+rect 5405 316 5417 348
+rect 5417 316 5443 348
+rect 5405 313 5443 316
+<< metal2 >>
+rect 2428 607 2468 617
+rect 2428 569 2429 607
+rect 2467 569 2468 607
+rect 2219 523 2259 551
+rect 2219 485 2220 523
+rect 2258 485 2259 523
+rect 683 439 723 449
+rect 683 401 684 439
+rect 722 401 723 439
+rect 402 351 442 361
+rect 402 313 403 351
+rect 441 313 442 351
+rect 402 103 442 313
+rect 683 187 723 401
+rect 1451 439 1491 449
+rect 1451 401 1452 439
+rect 1490 401 1491 439
+rect 683 149 684 187
+rect 722 149 723 187
+rect 683 139 723 149
+rect 1170 351 1210 361
+rect 1170 313 1171 351
+rect 1209 313 1210 351
+rect 1170 187 1210 313
+rect 1451 271 1491 401
+rect 2219 439 2259 485
+rect 2219 401 2220 439
+rect 2258 401 2259 439
+rect 2219 391 2259 401
+rect 1451 233 1452 271
+rect 1490 233 1491 271
+rect 1451 223 1491 233
+rect 1938 351 1978 361
+rect 1938 313 1939 351
+rect 1977 313 1978 351
+rect 1938 271 1978 313
+rect 2428 351 2468 569
+rect 3580 607 3620 617
+rect 3580 569 3581 607
+rect 3619 569 3620 607
+rect 3388 439 3428 449
+rect 3388 401 3389 439
+rect 3427 401 3428 439
+rect 2428 313 2429 351
+rect 2467 313 2468 351
+rect 2428 303 2468 313
+rect 2620 351 2660 361
+rect 2620 313 2621 351
+rect 2659 313 2660 351
+rect 1938 233 1939 271
+rect 1977 233 1978 271
+rect 1938 201 1978 233
+rect 1170 149 1171 187
+rect 1209 149 1210 187
+rect 1170 139 1210 149
+rect 402 65 403 103
+rect 441 65 442 103
+rect 402 55 442 65
+rect 2620 103 2660 313
+rect 3100 351 3140 361
+rect 3100 313 3101 351
+rect 3139 313 3140 351
+rect 3100 187 3140 313
+rect 3100 149 3101 187
+rect 3139 149 3140 187
+rect 3100 139 3140 149
+rect 2620 65 2621 103
+rect 2659 65 2660 103
+rect 2620 55 2660 65
+rect 3388 103 3428 401
+rect 3580 351 3620 569
+rect 4252 523 4292 533
+rect 4252 485 4253 523
+rect 4291 485 4292 523
+rect 3580 313 3581 351
+rect 3619 313 3620 351
+rect 3580 303 3620 313
+rect 3772 351 3812 361
+rect 3772 313 3773 351
+rect 3811 313 3812 351
+rect 3772 271 3812 313
+rect 4252 351 4292 485
+rect 4252 313 4253 351
+rect 4291 313 4292 351
+rect 4252 303 4292 313
+rect 4540 439 4580 449
+rect 4540 401 4541 439
+rect 4579 401 4580 439
+rect 3772 233 3773 271
+rect 3811 233 3812 271
+rect 3772 201 3812 233
+rect 4540 187 4580 401
+rect 4732 351 4772 361
+rect 4732 313 4733 351
+rect 4771 313 4772 351
+rect 4732 271 4772 313
+rect 4732 233 4733 271
+rect 4771 233 4772 271
+rect 4732 201 4772 233
+rect 4924 351 4964 361
+rect 4924 313 4925 351
+rect 4963 313 4964 351
+rect 4540 149 4541 187
+rect 4579 149 4580 187
+rect 4540 139 4580 149
+rect 3388 65 3389 103
+rect 3427 65 3428 103
+rect 3388 55 3428 65
+rect 4924 103 4964 313
+rect 5404 351 5444 361
+rect 5404 313 5405 351
+rect 5443 313 5444 351
+rect 5404 187 5444 313
+rect 5404 149 5405 187
+rect 5443 149 5444 187
+rect 5404 139 5444 149
+rect 4924 65 4925 103
+rect 4963 65 4964 103
+rect 4924 55 4964 65
+<< via2 >>
+rect 2429 569 2467 607
+rect 2220 485 2258 523
+rect 684 149 722 187
+rect 1452 233 1490 271
+rect 3581 569 3619 607
+rect 1939 233 1977 271
+rect 1171 149 1209 187
+rect 403 65 441 103
+rect 3101 149 3139 187
+rect 2621 65 2659 103
+rect 4253 485 4291 523
+rect 3773 233 3811 271
+rect 4733 233 4771 271
+rect 4541 149 4579 187
+rect 3389 65 3427 103
+rect 5405 149 5443 187
+rect 4925 65 4963 103
+<< metal3 >>
+rect 2419 607 3629 608
+rect 2419 569 2429 607
+rect 2467 569 3581 607
+rect 3619 569 3629 607
+rect 2419 568 3629 569
+rect 2210 523 4301 524
+rect 2210 485 2220 523
+rect 2258 485 4253 523
+rect 4291 485 4301 523
+rect 2210 484 4301 485
+rect 1442 271 3821 272
+rect 1442 233 1452 271
+rect 1490 233 1939 271
+rect 1977 233 3773 271
+rect 3811 233 3821 271
+rect 1442 232 3821 233
+rect 4672 271 4832 272
+rect 4672 233 4733 271
+rect 4771 233 4832 271
+rect 4672 232 4832 233
+rect 674 187 3149 188
+rect 674 149 684 187
+rect 722 149 1171 187
+rect 1209 149 3101 187
+rect 3139 149 3149 187
+rect 674 148 3149 149
+rect 4531 187 5453 188
+rect 4531 149 4541 187
+rect 4579 149 5405 187
+rect 5443 149 5453 187
+rect 4531 148 5453 149
+rect 393 103 2669 104
+rect 393 65 403 103
+rect 441 65 2621 103
+rect 2659 65 2669 103
+rect 393 64 2669 65
+rect 3379 103 4973 104
+rect 3379 65 3389 103
+rect 3427 65 4925 103
+rect 4963 65 4973 103
+rect 3379 64 4973 65
+<< labels >>
+rlabel metal1 114 302 403 362 0 A
+port 1 nsew signal input
+rlabel metal1 4722 302 4733 362 0 S1
+port 2 nsew signal input
+rlabel metal1 2418 302 2429 362 0 S0
+port 3 nsew signal input
+rlabel metal1 5686 80 5738 844 0 Y
+port 4 nsew signal output
+rlabel metal1 0 880 5760 968 0 VDD
+port 5 nsew power bidirectional
+rlabel metal1 0 -44 5760 44 0 VSS
+port 6 nsew ground bidirectional
+rlabel nwell 0 922 2 924 0 VDD
+port 5 nsew
+<< properties >>
+string FIXED_BBOX 0 0 5760 924
+string LEFclass CORE
+string LEFsite CoreSiteHV3v3
+string LEFsymmetry X Y
+<< end >>
