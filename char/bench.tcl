@@ -292,6 +292,7 @@ proc bench::cell {cell corner dir} {
                 incr si
             }
             dict set tabs in [dict get $a in]; dict set tabs out [dict get $a out]; dict set tabs sense [dict get $a sense]
+            if {[dict exists $a when]} { dict set tabs when [dict get $a when] }
             dict set data arcs $ai $tabs
             incr ai
         }

@@ -34,7 +34,7 @@ endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULES,$(k))))
 
 # Verilog: one model per cell (truth table + Liberty arcs), merged library file
-build/verilog/%.v: $$(wildcard cells/$$*/$$*.tt) verilog/models.tcl char/common.tcl
+build/verilog/%.v: $$(wildcard cells/$$*/$$*.tt) $$(if $$(wildcard cells/$$*/$$*.when),build/char/typ/$$*.dat build/char/slow/$$*.dat) verilog/models.tcl char/common.tcl
 	@mkdir -p $(@D); tclsh verilog/models.tcl $* $@
 build/lib/dotaper_hv.v: $(foreach c,$(CELLS),build/verilog/$(c).v) verilog/models.tcl
 	@mkdir -p $(@D); tclsh verilog/models.tcl -merge $@ $(filter build/verilog/%,$^)

@@ -10,6 +10,9 @@ namespace eval char {
     variable loads1 {0.001 0.008 0.02 0.04 0.07 0.11 0.16}
     # datasheet / check operating points
     variable ds_slew 0.15
+    # code-map point of the state-dependent (programmable delay) cells: Verilog delays,
+    # char/codemap.tcl (on the load axis of a drive-1 cell)
+    variable cm_load 0.008
 }
 proc char::die {msg} { puts stderr "char: $msg"; exit 2 }
 proc char::readfile {f} {
@@ -72,7 +75,16 @@ proc char::tt {cell} {
         lappend rows [list $a $b]
     }
     if {[llength $rows] != (1 << [llength $ins])} { error "$f: [llength $rows] rows, expected [expr {1 << [llength $ins]}] (complete table)" }
-    return [dict create ins $ins outs $outs rows $rows]
+    set d [dict create ins $ins outs $outs rows $rows]
+    # state-dependent arcs: cells/<cell>/<cell>.when names the select pins whose state
+    # splits every arc from the other pins into one arc per state (Liberty when, Verilog if)
+    set wf $root/cells/$cell/$cell.when
+    if {[file exists $wf]} {
+        set wp [string trim [readfile $wf]]
+        foreach p $wp { if {$p ni $ins} { error "$wf: '$p' is not an input of $cell" } }
+        dict set d when $wp
+    }
+    return $d
 }
 # output vector for an input vector
 proc char::eval_tt {tt vec} {
@@ -101,7 +113,20 @@ proc char::arcs {tt} {
                 set s [expr {$o1 ? "pos" : "neg"}]
                 lappend vecs [list $v $s]; lappend senses $s
             }
-            if {[llength $vecs]} {
+            if {[llength $vecs] && [dict exists $tt when] && $p ni [dict get $tt when]} {
+                # one arc per state of the when pins (a list of {pin value}), in code order
+                set groups {}
+                foreach vs $vecs {
+                    set st [lmap q [dict get $tt when] { list $q [lindex $vs 0 [lsearch -exact $ins $q]] }]
+                    dict lappend groups $st $vs
+                }
+                foreach st [lsort [dict keys $groups]] {
+                    set gv [dict get $groups $st]
+                    set su [lsort -unique [lmap v $gv { lindex $v 1 }]]
+                    set sense [expr {$su eq "pos" ? "positive_unate" : ($su eq "neg" ? "negative_unate" : "non_unate")}]
+                    lappend arcs [dict create in $p out $out sense $sense vectors $gv when $st]
+                }
+            } elseif {[llength $vecs]} {
                 set su [lsort -unique $senses]
                 set sense [expr {$su eq "pos" ? "positive_unate" : ($su eq "neg" ? "negative_unate" : "non_unate")}]
                 lappend arcs [dict create in $p out $out sense $sense vectors $vecs]
@@ -165,6 +190,11 @@ proc char::sop {tt out} {
         lappend cubes $cube
     }
     return $cubes
+}
+# condition of a state-dependent arc ({{pin value} ...}): liberty "!S1&S0", verilog "!S1 && S0"
+proc char::cond {st style} {
+    set l [lmap pv $st { lassign $pv p v; expr {$v ? $p : "!$p"} }]
+    join $l [expr {$style eq "verilog" ? " && " : "&"}]
 }
 proc char::covers {p m} { string match [string map {- ?} $p] $m }
 # function string: style liberty (! & |) or verilog (~ & |)

@@ -68,6 +68,7 @@ proc lib::cell {datf} {
             foreach {ai a} [dict get $d arcs] {
                 if {[dict get $a out] ne $out} continue
                 append o "      timing () {\n        related_pin : \"[dict get $a in]\";\n        timing_sense : [dict get $a sense];\n        timing_type : combinational;\n"
+                if {[dict exists $a when]} { append o "        when : \"[char::cond [dict get $a when] liberty]\";\n        sdf_cond : \"[char::cond [dict get $a when] verilog]\";\n" }
                 foreach k {cell_rise rise_transition cell_fall fall_transition} {
                     append o [table "        " $k delay_template_7x7_x$dr $slews $loads [dict get $a $k]]
                 }
@@ -76,6 +77,7 @@ proc lib::cell {datf} {
             foreach {ai a} [dict get $d arcs] {
                 if {[dict get $a out] ne $out} continue
                 append o "      internal_power () {\n        related_pin : \"[dict get $a in]\";\n        related_pg_pin : \"VDD\";\n"
+                if {[dict exists $a when]} { append o "        when : \"[char::cond [dict get $a when] liberty]\";\n" }
                 foreach k {rise_power fall_power} {
                     append o [table "        " $k power_template_7x7_x$dr $slews $loads [dict get $a $k]]
                 }

@@ -24,7 +24,39 @@ proc model {cell} {
         append o "    assign $out = pwr_ok ? [char::func $tt $out verilog] : 1'bx;\n"
     }
     set arcs [char::arcs $tt]
-    if {[llength $arcs]} {
+    if {[llength $arcs] && [dict exists $tt when]} {
+        # state-dependent arcs carry delays: the Liberty value of each arc at the code-map
+        # point (input slew char::ds_slew, load char::cm_load), typ by default, slow with
+        # +define+DOTAPER_SLOW; read from the bench data of char/bench.tcl
+        set si [lsearch -exact $char::slews $char::ds_slew]; set li [lsearch -exact [char::loads $cell] $char::cm_load]
+        if {$si < 0 || $li < 0} { error "code-map point not on the table grid" }
+        append o "    // delays (ns) at input slew $char::ds_slew ns, load $char::cm_load pF\n    specify\n"
+        foreach k {slow typ} pre {"`ifdef DOTAPER_SLOW" "`else"} {
+            set d [string trim [char::readfile $char::root/build/char/$k/$cell.dat]]
+            append o "$pre\n"
+            set ai 0
+            foreach a $arcs {
+                if {![dict exists $a when]} { incr ai; continue }
+                set t [dict get $d arcs $ai]
+                if {[dict get $t when] ne [dict get $a when]} { error "$cell: arc $ai of the $k bench data is not [dict get $a when]" }
+                set r [lindex [dict get $t cell_rise] [expr {$si*7+$li}]]; set f [lindex [dict get $t cell_fall] [expr {$si*7+$li}]]
+                append o "        specparam tr$ai = [format %.4f $r], tf$ai = [format %.4f $f];\n"
+                incr ai
+            }
+        }
+        append o "`endif\n"
+        set ai 0
+        foreach a $arcs {
+            set op [dict get {positive_unate +=> negative_unate -=> non_unate =>} [dict get $a sense]]
+            if {[dict exists $a when]} {
+                append o "        if ([char::cond [dict get $a when] verilog]) ([dict get $a in] $op [dict get $a out]) = (tr$ai, tf$ai);\n"
+            } else {
+                append o "        ([dict get $a in] $op [dict get $a out]) = (0, 0);\n"
+            }
+            incr ai
+        }
+        append o "    endspecify\n"
+    } elseif {[llength $arcs]} {
         append o "    specify\n"
         foreach a $arcs {
             set op [dict get {positive_unate +=> negative_unate -=> non_unate =>} [dict get $a sense]]
