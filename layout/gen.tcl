@@ -477,7 +477,9 @@ proc draw_dlyprog {name nb} {
                 set in [expr {$k == 0 ? ($i == 0 ? "A" : "T$i") : "M[expr {$k-1}]_$i"}]
                 dict lappend nets $in [dict get $::epins $a]
             }
-            dict lappend nets S$k [dict get $::epins S]
+            # the S pad's Via1 sits on its riser above the pad (the pad stays a whole pin)
+            lassign [dict get $::epins S] sx0 sy0 sx1 sy1
+            dict lappend nets S$k [list $sx0 $sy0 $sx1 $sy1 [expr {($sx0+$sx1)/2}] 1.955]
             if {$j == 0} { dict set top S$k [dict get $::epins S] }
             if {$k == $nb-1} { dict set top Y [dict get $::epins Y] } else { dict lappend nets M${k}_$j [dict get $::epins Y] }
             set x [expr {$x + $::ew}]
@@ -491,8 +493,9 @@ proc draw_dlyprog {name nb} {
     set stubs {}
     dict for {net rects} $nets {
         foreach r $rects {
-            lassign $r x0 y0 x1 y1
-            if {$x1-$x0 > 0.35} { set vx [expr {$x1-0.20}]; set vy [expr {($y0+$y1)/2}] } \
+            lassign $r x0 y0 x1 y1 fx fy
+            if {$fx ne ""} { set vx $fx; set vy $fy } \
+            elseif {$x1-$x0 > 0.35} { set vx [expr {$x1-0.20}]; set vy [expr {($y0+$y1)/2}] } \
             elseif {$y1-$y0 > 0.35} { set vx [expr {($x0+$x1)/2}]; set vy $::tpl::ybus_y } \
             else { set vx [expr {($x0+$x1)/2}]; set vy [expr {($y0+$y1)/2}] }
             lappend stubs [list $net $vx $vy]
@@ -532,6 +535,20 @@ proc draw_dlyprog {name nb} {
         R m2c [expr {$vx-$hv}] [expr {$vy-$hv}] [expr {$vx+$hv}] [expr {$vy+$hv}]
         R metal2 [expr {$vx-$hw}] $lo [expr {$vx+$hw}] $hi
         R m3c [expr {$vx-$hv}] [expr {$t-$hv}] [expr {$vx+$hv}] [expr {$t+$hv}]
+    }
+    # a pin label must not cover a Via1 (Magic's LEF pin would keep only a sliver of Metal1
+    # beside it): the pin is the larger part of the shape left or right of the via
+    foreach pn [dict keys $top] {
+        lassign [dict get $top $pn] x0 y0 x1 y1
+        set net [expr {$pn eq "Y" ? "" : $pn}]
+        foreach s [lsearch -all -inline -index 0 $stubs $net] {
+            lassign $s - vx vy
+            if {$vx > $x0 && $vx < $x1 && $vy > $y0 && $vy < $y1} {
+                if {$vx-$x0 > $x1-$vx} { set x1 [expr {$vx-$hv}] } else { set x0 [expr {$vx+$hv}] }
+            }
+        }
+        if {$x1-$x0 < 0.25} { error "$name: pin $pn too small beside its via" }
+        dict set top $pn [list $x0 $y0 $x1 $y1]
     }
     set idx 1
     pin A {*}[dict get $top A] $idx input signal

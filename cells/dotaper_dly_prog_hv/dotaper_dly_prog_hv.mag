@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797398602
+timestamp 1797399829
 << checkpaint >>
 rect -2000 2924 7760 2968
 rect -2044 -1640 7804 2924
@@ -653,16 +653,19 @@ rect 2223 256 2255 398
 rect 2223 80 2255 90
 rect 2349 256 2381 454
 rect 2418 412 2879 430
-rect 2418 398 2837 412
-rect 2418 351 2478 398
+rect 2418 410 2837 412
+rect 2418 372 2429 410
+rect 2467 398 2837 410
+rect 2467 372 2478 398
 rect 2827 380 2837 398
 rect 2869 380 2879 412
 rect 2979 412 3031 422
 rect 2979 380 2988 412
 rect 3020 380 3031 412
-rect 2418 313 2429 351
-rect 2467 313 2478 351
-rect 2418 302 2478 313
+rect 2418 348 2478 372
+rect 2418 316 2432 348
+rect 2464 316 2478 348
+rect 2418 302 2478 316
 rect 2610 351 2670 362
 rect 2610 313 2621 351
 rect 2659 313 2670 351
@@ -707,16 +710,19 @@ rect 4063 490 4478 512
 rect 4031 480 4478 490
 rect 3501 256 3533 454
 rect 3570 412 4031 430
-rect 3570 398 3989 412
-rect 3570 351 3630 398
+rect 3570 410 3989 412
+rect 3570 372 3581 410
+rect 3619 398 3989 410
+rect 3619 372 3630 398
 rect 3979 380 3989 398
 rect 4021 380 4031 412
 rect 4131 412 4183 422
 rect 4131 380 4140 412
 rect 4172 380 4183 412
-rect 3570 313 3581 351
-rect 3619 313 3630 351
-rect 3570 302 3630 313
+rect 3570 348 3630 372
+rect 3570 316 3584 348
+rect 3616 316 3630 348
+rect 3570 302 3630 316
 rect 3762 351 3822 362
 rect 3762 313 3773 351
 rect 3811 313 3822 351
@@ -760,16 +766,19 @@ rect 5215 490 5630 512
 rect 5183 480 5630 490
 rect 4653 256 4685 454
 rect 4722 412 5183 430
-rect 4722 398 5141 412
-rect 4722 351 4782 398
+rect 4722 410 5141 412
+rect 4722 372 4733 410
+rect 4771 398 5141 410
+rect 4771 372 4782 398
 rect 5131 380 5141 398
 rect 5173 380 5183 412
 rect 5283 412 5335 422
 rect 5283 380 5292 412
 rect 5324 380 5335 412
-rect 4722 313 4733 351
-rect 4771 313 4782 351
-rect 4722 302 4782 313
+rect 4722 348 4782 372
+rect 4722 316 4736 348
+rect 4768 316 4782 348
+rect 4722 302 4782 316
 rect 4914 351 4974 362
 rect 4914 313 4925 351
 rect 4963 313 4974 351
@@ -818,11 +827,7 @@ rect 1939 348 1977 351
 rect 1939 316 1952 348
 rect 1952 316 1977 348
 rect 1939 313 1977 316
-rect 2429 348 2467 351
-rect 2429 316 2432 348
-rect 2432 316 2464 348
-rect 2464 316 2467 348
-rect 2429 313 2467 316
+rect 2429 372 2467 410
 rect 2621 348 2659 351
 rect 2621 316 2624 348
 rect 2624 316 2656 348
@@ -833,11 +838,7 @@ rect 3101 316 3113 348
 rect 3113 316 3139 348
 rect 3101 313 3139 316
 rect 3389 401 3427 439
-rect 3581 348 3619 351
-rect 3581 316 3584 348
-rect 3584 316 3616 348
-rect 3616 316 3619 348
-rect 3581 313 3619 316
+rect 3581 372 3619 410
 rect 3773 348 3811 351
 rect 3773 316 3776 348
 rect 3776 316 3808 348
@@ -848,11 +849,7 @@ rect 4253 316 4265 348
 rect 4265 316 4291 348
 rect 4253 313 4291 316
 rect 4541 401 4579 439
-rect 4733 348 4771 351
-rect 4733 316 4736 348
-rect 4736 316 4768 348
-rect 4768 316 4771 348
-rect 4733 313 4771 316
+rect 4733 372 4771 410
 rect 4925 348 4963 351
 rect 4925 316 4928 348
 rect 4928 316 4960 348
@@ -892,6 +889,16 @@ rect 2219 439 2259 485
 rect 2219 401 2220 439
 rect 2258 401 2259 439
 rect 2219 391 2259 401
+rect 2428 410 2468 569
+rect 3580 607 3620 617
+rect 3580 569 3581 607
+rect 3619 569 3620 607
+rect 2428 372 2429 410
+rect 2467 372 2468 410
+rect 2428 362 2468 372
+rect 3388 439 3428 449
+rect 3388 401 3389 439
+rect 3427 401 3428 439
 rect 1451 233 1452 271
 rect 1490 233 1491 271
 rect 1451 223 1491 233
@@ -899,22 +906,12 @@ rect 1938 351 1978 361
 rect 1938 313 1939 351
 rect 1977 313 1978 351
 rect 1938 271 1978 313
-rect 2428 351 2468 569
-rect 3580 607 3620 617
-rect 3580 569 3581 607
-rect 3619 569 3620 607
-rect 3388 439 3428 449
-rect 3388 401 3389 439
-rect 3427 401 3428 439
-rect 2428 313 2429 351
-rect 2467 313 2468 351
-rect 2428 303 2468 313
-rect 2620 351 2660 361
-rect 2620 313 2621 351
-rect 2659 313 2660 351
 rect 1938 233 1939 271
 rect 1977 233 1978 271
 rect 1938 201 1978 233
+rect 2620 351 2660 361
+rect 2620 313 2621 351
+rect 2659 313 2660 351
 rect 1170 149 1171 187
 rect 1209 149 1210 187
 rect 1170 139 1210 149
@@ -933,13 +930,13 @@ rect 2620 65 2621 103
 rect 2659 65 2660 103
 rect 2620 55 2660 65
 rect 3388 103 3428 401
-rect 3580 351 3620 569
+rect 3580 410 3620 569
+rect 3580 372 3581 410
+rect 3619 372 3620 410
+rect 3580 362 3620 372
 rect 4252 523 4292 533
 rect 4252 485 4253 523
 rect 4291 485 4292 523
-rect 3580 313 3581 351
-rect 3619 313 3620 351
-rect 3580 303 3620 313
 rect 3772 351 3812 361
 rect 3772 313 3773 351
 rect 3811 313 3812 351
@@ -955,13 +952,13 @@ rect 3772 233 3773 271
 rect 3811 233 3812 271
 rect 3772 201 3812 233
 rect 4540 187 4580 401
-rect 4732 351 4772 361
-rect 4732 313 4733 351
-rect 4771 313 4772 351
-rect 4732 271 4772 313
+rect 4732 410 4772 420
+rect 4732 372 4733 410
+rect 4771 372 4772 410
+rect 4732 271 4772 372
 rect 4732 233 4733 271
 rect 4771 233 4772 271
-rect 4732 201 4772 233
+rect 4732 223 4772 233
 rect 4924 351 4964 361
 rect 4924 313 4925 351
 rect 4963 313 4964 351
@@ -986,8 +983,8 @@ rect 4924 55 4964 65
 rect 2429 569 2467 607
 rect 2220 485 2258 523
 rect 684 149 722 187
-rect 1452 233 1490 271
 rect 3581 569 3619 607
+rect 1452 233 1490 271
 rect 1939 233 1977 271
 rect 1171 149 1209 187
 rect 403 65 441 103
@@ -1045,9 +1042,9 @@ rect 3379 64 4973 65
 << labels >>
 rlabel metal1 114 302 403 362 0 A
 port 1 nsew signal input
-rlabel metal1 4722 302 4733 362 0 S1
+rlabel metal1 4722 302 4782 362 0 S1
 port 2 nsew signal input
-rlabel metal1 2418 302 2429 362 0 S0
+rlabel metal1 2418 302 2478 362 0 S0
 port 3 nsew signal input
 rlabel metal1 5686 80 5738 844 0 Y
 port 4 nsew signal output
