@@ -35,6 +35,50 @@ proc lib_leak {k c} {
 
 # table row of a Markdown table in TEXT whose header contains HEADKEY and whose first
 # cell is ROWKEY: dict column-name -> value
+# code map of a programmable delay (char/codemap.tcl, build/codemap): delay per code at
+# typ and slow, step linearity (DNL, INL in mean steps, on the mean of rise and fall),
+# behaviour on a code change
+proc codemap {c} {
+    set sp [dict get [char::tt $c] when]; set nb [llength $sp]; set N [expr {1 << $nb}]
+    set o "\n## Code map (char/codemap.tcl: ngspice on the extracted netlist, 1 ps step; input slew $::char::ds_slew ns, load $::char::cm_load pF)\n\n"
+    append o "Structure (cells/$c/$c.cdl): a tapped delay line of [expr {$N-1}] stages (each as dotaper_dly_hv_1) into a tree of [expr {$N-1}] 2:1 muxes\n"
+    append o "(each as dotaper_mux2_hv), S0 at the taps, [lindex $sp 0] at the output. Code c selects tap c, so the delay is c stage delays plus $nb mux delays:\n"
+    append o "every code adds the same stage, which keeps the steps equal and the order fixed. The Verilog model (lib/dotaper_hv.v) holds these\n"
+    append o "per-code delays in a conditional specify block (typ; slow with +define+DOTAPER_SLOW); CI compares the two within 5 %.\n\n"
+    append o "| code [join $sp {}] | [join [lmap k {typ slow} { string cat "$k tpLH ps | $k tpHL ps | $k mean ps | $k DNL | $k INL" }] { | }] |\n|---|[string repeat ---| 10]\n"
+    set cols {}
+    foreach k {typ slow} {
+        set d [string trim [char::readfile $::root/build/codemap/${c}_$k.dat]]
+        set m [lmap i [lseq $N] { expr {([dict get $d codes $i r]+[dict get $d codes $i f])/2} }]
+        set st [expr {([lindex $m end]-[lindex $m 0])/($N-1)}]
+        set rows {}
+        for {set i 0} {$i < $N} {incr i} {
+            set dnl [expr {$i == 0 ? "" : [format %+.3f [expr {([lindex $m $i]-[lindex $m [expr {$i-1}]])/$st - 1}]]}]
+            set inl [format %+.3f [expr {([lindex $m $i]-[lindex $m 0]-$i*$st)/$st}]]
+            lappend rows "[ps [dict get $d codes $i r]] | [ps [dict get $d codes $i f]] | [ps [lindex $m $i]] | $dnl | $inl"
+        }
+        dict set cols $k $rows
+        dict set cols step$k $st
+    }
+    for {set i 0} {$i < $N} {incr i} {
+        set b {}; for {set j [expr {$nb-1}]} {$j >= 0} {incr j -1} { append b [expr {($i >> $j) & 1}] }
+        append o "| $b | [lindex [dict get $cols typ] $i] | [lindex [dict get $cols slow] $i] |\n"
+    }
+    append o "\nMean step: typ [ps [dict get $cols steptyp]] ps, slow [ps [dict get $cols stepslow]] ps. DNL: step to the code minus the mean step, INL: delay minus the\n"
+    append o "straight line from code 0 at the mean step, both in mean steps.\n\n"
+    append o "Code changes: Y = A for every static code. With A static (every tap at A's level) a code change does not move Y\n"
+    append o "(checked for every ordered pair of codes, select bits switching together, A low and A high):\n\n"
+    foreach k {typ slow} {
+        set g [string trim [char::readfile $::root/build/codemap/glitch_${c}_$k.txt]]
+        append o "- $k: worst excursion [format %.1f [expr {[dict get $g worst]*1000}]] mV over [dict get $g pairs] code changes.\n"
+    }
+    set g [string trim [char::readfile $::root/build/codemap/glitch_${c}_typ.txt]]
+    append o "\nWhile an A edge is inside the delay line the taps differ and the mux tree passes whichever tap it selects: a change to a\n"
+    append o "shorter code gives one early edge, a change to a longer code can give a runt pulse (typ, [dict get $g fly]).\n"
+    append o "Change the code only while A is static for longer than the longest code's delay.\n"
+    return $o
+}
+proc lseq {n} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $i }; return $l }
 proc mdrow {text headkey rowkey} {
     set head ""
     foreach line [split $text \n] {
@@ -169,7 +213,7 @@ foreach c $cells {
                         set l [lindex $loads $li]
                         set r [dict get $R $k $c $ai $l]
                         set e [expr {([dict get $r internal]+[dict get $r switching])*100e-9*1e15}]
-                        append o "| $k | [dict get $a in]->[dict get $a out] ([dict get $a sense]) | $l | [ps [dict get $r cell_rise]] | [ps [dict get $r cell_fall]] | [ps [dict get $r rise_transition]] | [ps [dict get $r fall_transition]] | [format %.1f $e] |\n"
+                        append o "| $k | [dict get $a in]->[dict get $a out] ([dict get $a sense][expr {[dict exists $a when] ? ", when [char::cond [dict get $a when] liberty]" : ""}]) | $l | [ps [dict get $r cell_rise]] | [ps [dict get $r cell_fall]] | [ps [dict get $r rise_transition]] | [ps [dict get $r fall_transition]] | [format %.1f $e] |\n"
                     }
                     incr ai
                 }
@@ -180,11 +224,12 @@ foreach c $cells {
                 set d [dat $k $c]
                 foreach {ai a} [dict get $d arcs] {
                     set i [expr {2*7 + $pk_load_idx}]
-                    append o "| $k | [dict get $a in]->[dict get $a out] | [format %.3f [lindex [dict get $a peak_rise] $i]] | [format %.3f [lindex [dict get $a peak_fall] $i]] |\n"
+                    append o "| $k | [dict get $a in]->[dict get $a out][expr {[dict exists $a when] ? " when [char::cond [dict get $a when] liberty]" : ""}] | [format %.3f [lindex [dict get $a peak_rise] $i]] | [format %.3f [lindex [dict get $a peak_fall] $i]] |\n"
                 }
             }
         }
     }
+    if {$kind eq "logic" && [dict exists $tt when]} { append o [codemap $c] }
     append o "\n## Leakage (DC, per input state; pW)\n\n| corner | state | leakage pW |\n|---|---|---|\n"
     foreach k $corners {
         lassign [lib_leak $k $c] tot st

@@ -41,6 +41,7 @@ proc sta::points {dir lib libname points} {
     foreach p $points {
         foreach q [dict get $p ins] { append s "set_input_transition [dict get $p slew] \[get_ports i${k}_$q\]\n" }
         foreach q [dict get $p outs] { append s "set_load [dict get $p load] \[get_ports o${k}_$q\]\n" }
+        if {[dict exists $p case]} { foreach pv [dict get $p case] { lassign $pv q v; append s "set_case_analysis $v \[get_ports i${k}_$q\]\n" } }
         # one transition per clock period on the arc input, the others static
         foreach q [dict get $p ins] {
             if {$q eq [dict get $p in]} { append s "set_power_activity -input_ports \[get_ports i${k}_$q\] -activity 1 -duty 0.5\n" } \
@@ -100,6 +101,8 @@ proc sta::arcpoint {cell ai slew load} {
     set a [lindex [char::arcs $tt] $ai]
     set p [dict create cell $cell ins [dict get $tt ins] outs [dict get $tt outs] in [dict get $a in] out [dict get $a out] slew $slew load $load]
     foreach q [dict get $tt ins] b [lindex [dict get $a vectors] 0 0] { if {$q ne [dict get $a in]} { dict set p side $q $b } }
+    # a state-dependent arc: its state is set by case analysis (OpenSTA then uses that arc)
+    if {[dict exists $a when]} { dict set p case [dict get $a when] }
     return $p
 }
 # library name in a Liberty file

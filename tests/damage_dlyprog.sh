@@ -1,0 +1,60 @@
+#!/usr/bin/env bash
+# Damage tests of the programmable delay (issue 16), same PASS/FAIL format as
+# tests/damage.sh: broken copies in build/damage_dlyprog (never the sources).
+#  1. S0 and S1 pin labels swapped in the layout: the code map (ngspice on the extracted
+#     copy vs the library Verilog) must fail naming the cell
+#  2. S0 and S1 swapped in the Verilog model's conditions: the code map must fail
+#  3. the inner node of the first delay stage cut: LVS must fail naming the cell
+# Needs build/codemap/<cell>_typ.dat and build/lib/dotaper_hv.v (make codemap).
+set -u
+cd "$(dirname "$0")/.."
+RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC="magic -dnull -noconsole -rcfile $RC"
+D=build/damage_dlyprog; rm -rf $D; mkdir -p $D
+c=dotaper_dly_prog_hv
+make -s build/codemap/${c}_typ.dat build/lib/dotaper_hv.v build/cells/$c/cell.lef > $D/make.log 2>&1 \
+    || { echo "FAIL damage_dlyprog: prerequisites not built (see $D/make.log)"; exit 0; }
+expect_fail() {  # what name cmd...
+    local what=$1 name=$2; shift 2
+    out=$("$@" 2>&1); rc=$?
+    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 FAIL <<<"$out")"
+    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi
+}
+
+# 1. layout: S0/S1 labels exchanged (port numbers kept), cell name kept so that the
+#    library Verilog applies; extracted and measured like the real cell
+n=sswap_layout; mkdir -p $D/$n
+sed -e 's/^\(rlabel metal1 .* \)S0$/\1__TMP__/' -e 's/^\(rlabel metal1 .* \)S1$/\1S0/' -e 's/__TMP__$/S1/' \
+    cells/$c/$c.mag > $D/$n/$c.mag
+if cmp -s <(grep rlabel cells/$c/$c.mag) <(grep rlabel $D/$n/$c.mag); then echo "FAIL damage: the S0/S1 label swap changed nothing"; fi
+CELL=$c MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
+tclsh char/codemap.tcl measure $c typ $D/$n/${c}_pex.spice $D/$n > $D/$n/measure.log 2>&1
+expect_fail "S0/S1 swapped in the layout labels, code map typ ($c)" $c \
+    tclsh char/codemap.tcl check $c typ $D/$n/${c}_typ.dat build/lib/dotaper_hv.v $D/$n/v
+
+# 2. Verilog: S0 and S1 exchanged in the conditions of the specify block
+n=sswap_verilog; mkdir -p $D/$n
+sed -e '/^ *if (.*) (A /{s/S0/__T__/g;s/S1/S0/g;s/__T__/S1/g}' build/lib/dotaper_hv.v > $D/$n/dotaper_hv.v
+if cmp -s build/lib/dotaper_hv.v $D/$n/dotaper_hv.v; then echo "FAIL damage: the Verilog S0/S1 swap changed nothing"; fi
+expect_fail "S0/S1 swapped in the Verilog model, code map typ ($c)" $c \
+    tclsh char/codemap.tcl check $c typ build/codemap/${c}_typ.dat $D/$n/dotaper_hv.v $D/$n/v
+
+# 3. inner stage node cut: a 0.06 um slice out of the first stage's internal Metal1 bus
+#    (the first OBS rectangle on the output track, from the first stage's drain to the
+#    second inverter's gate pad)
+n=${c}_cut; mkdir -p $D/$n
+read bx0 by0 bx1 by1 < <(awk '/^  OBS/{o=1} o&&/^ *RECT /&&$3=="1.990"{print $2,$3,$4,$5; exit}' build/cells/$c/cell.lef)
+xm=$(awk -v a="$bx0" -v b="$bx1" 'BEGIN{printf "%.4f", (a+b)/2}')
+cat > $D/$n/edit.tcl <<TCL
+addpath $PWD/cells/$c
+load $c -silent
+cellname rename $c $n
+box [format %.3f [expr {$xm-0.03}]]um ${by0}um [format %.3f [expr {$xm+0.03}]]um ${by1}um
+erase metal1
+save $PWD/$D/$n/$n.mag
+quit -noprompt
+TCL
+$MAGIC $D/$n/edit.tcl > $D/$n/edit.log 2>&1
+CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
+sed "s/\b$c\b/$n/" cells/$c/$c.cdl > $D/$n/$n.cdl
+expect_fail "delay stage inner node cut, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
