@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797399829
+timestamp 1797400622
 << checkpaint >>
 rect -2000 2924 7760 2968
 rect -2044 -1640 7804 2924
@@ -766,16 +766,13 @@ rect 5215 490 5630 512
 rect 5183 480 5630 490
 rect 4653 256 4685 454
 rect 4722 412 5183 430
-rect 4722 410 5141 412
-rect 4722 372 4733 410
-rect 4771 398 5141 410
-rect 4771 372 4782 398
+rect 4722 398 5141 412
+rect 4722 348 4782 398
 rect 5131 380 5141 398
 rect 5173 380 5183 412
 rect 5283 412 5335 422
 rect 5283 380 5292 412
 rect 5324 380 5335 412
-rect 4722 348 4782 372
 rect 4722 316 4736 348
 rect 4768 316 4782 348
 rect 4722 302 4782 316
@@ -849,7 +846,6 @@ rect 4253 316 4265 348
 rect 4265 316 4291 348
 rect 4253 313 4291 316
 rect 4541 401 4579 439
-rect 4733 372 4771 410
 rect 4925 348 4963 351
 rect 4925 316 4928 348
 rect 4928 316 4960 348
@@ -952,19 +948,12 @@ rect 3772 233 3773 271
 rect 3811 233 3812 271
 rect 3772 201 3812 233
 rect 4540 187 4580 401
-rect 4732 410 4772 420
-rect 4732 372 4733 410
-rect 4771 372 4772 410
-rect 4732 271 4772 372
-rect 4732 233 4733 271
-rect 4771 233 4772 271
-rect 4732 223 4772 233
-rect 4924 351 4964 361
-rect 4924 313 4925 351
-rect 4963 313 4964 351
 rect 4540 149 4541 187
 rect 4579 149 4580 187
 rect 4540 139 4580 149
+rect 4924 351 4964 361
+rect 4924 313 4925 351
+rect 4963 313 4964 351
 rect 3388 65 3389 103
 rect 3427 65 3428 103
 rect 3388 55 3428 65
@@ -992,7 +981,6 @@ rect 3101 149 3139 187
 rect 2621 65 2659 103
 rect 4253 485 4291 523
 rect 3773 233 3811 271
-rect 4733 233 4771 271
 rect 4541 149 4579 187
 rect 3389 65 3427 103
 rect 5405 149 5443 187
@@ -1014,10 +1002,6 @@ rect 1490 233 1939 271
 rect 1977 233 3773 271
 rect 3811 233 3821 271
 rect 1442 232 3821 233
-rect 4672 271 4832 272
-rect 4672 233 4733 271
-rect 4771 233 4832 271
-rect 4672 232 4832 233
 rect 674 187 3149 188
 rect 674 149 684 187
 rect 722 149 1171 187
