@@ -77,9 +77,21 @@ with the kit's 1.2 V cells in `docs/benchmarks.md`. After a layout change:
 
 See `docs/cells.md` (generated) for sizes and the post-extraction FO4 delay of
 `dotaper_inv_hv_1`, `docs/benchmarks.md` for area, Cin, delay and energy against the kit.
-Currently 27 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16,
-dly_hv 1-4 stages, dlygate_hv, mux2_hv, tiehi_hv, tielo_hv, tap_hv, fill_hv 1/2/4 sites,
-decap_hv 9 and 16 sites.
+Currently 28 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16,
+dly_hv 1-4 stages, dlygate_hv, dly_prog_hv (2-bit programmable delay), mux2_hv, tiehi_hv,
+tielo_hv, tap_hv, fill_hv 1/2/4 sites, decap_hv 9 and 16 sites.
+
+## Programmable delay (dly_prog_hv, issue 16)
+
+`dotaper_dly_prog_hv` (A, S1, S0 -> Y): three dly_hv_1 stages give taps T0 = A .. T3, a tree of
+three mux2 picks tap {S1,S0} (layout/gen.tcl `draw_dlyprog`: the generator's stage and mux
+primitives drawn in place, Metal2 stubs to Metal3 tracks). `cells/<cell>/<cell>.when` (S1 S0)
+makes char/ split its A->Y arc per code: Liberty `when`/`sdf_cond`, Verilog `if (...)` paths with
+the per-code delays at typ (slow with `+define+DOTAPER_SLOW`). `make codemap` (char/codemap.mk,
+tests/codemap.sh): ngspice on the extracted netlist per code vs the Icarus run of the library
+Verilog within 5 %, delays increasing with >= 12 % steps, and no Y glitch on any code change with
+A static. Damage: tests/damage_dlyprog.sh. Code map, DNL/INL and code-change behaviour:
+docs/datasheets/dotaper_dly_prog_hv.md.
 
 ## Timing (measured)
 
