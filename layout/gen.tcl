@@ -554,7 +554,20 @@ proc draw_dlyprog {name nb} {
     }
     set idx 1
     pin A {*}[dict get $top A] $idx input signal
-    for {set k [expr {$nb-1}]} {$k >= 0} {incr k -1} { pin S$k {*}[dict get $top S$k] [incr idx] input signal }
+    for {set k [expr {$nb-1}]} {$k >= 0} {incr k -1} {
+        pin S$k {*}[dict get $top S$k] [incr idx] input signal
+        # a routed select pad has its stub right above it on its only Metal2 track: the stub
+        # between its two vias is also pin S$k (the router's access on Metal2)
+        set sk [lsearch -inline -index 0 $stubs S$k]
+        if {$sk ne ""} {
+            lassign $sk - vx vy; set t [dict get $ty S$k]
+            set ya [expr {min($vy,$t)+$hv}]; set yb [expr {max($vy,$t)-$hv}]
+            if {$yb-$ya < 0.3} { error "$name: S$k stub too short for a pin" }
+            box [f [expr {$vx-$hw}]]um [f $ya]um [f [expr {$vx+$hw}]]um [f $yb]um
+            label S$k c metal2
+            port make $idx; port class input; port use signal
+        }
+    }
     pin Y {*}[dict get $top Y] [incr idx] output signal
     rail_pins $W [incr idx] [incr idx]
 }

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797400622
+timestamp 1797400852
 << checkpaint >>
 rect -2000 2924 7760 2968
 rect -2044 -1640 7804 2924
@@ -1029,6 +1029,8 @@ port 1 nsew signal input
 rlabel metal1 4722 302 4782 362 0 S1
 port 2 nsew signal input
 rlabel metal1 2418 302 2478 362 0 S0
+port 3 nsew signal input
+rlabel metal2 2428 410 2468 569 0 S0
 port 3 nsew signal input
 rlabel metal1 5686 80 5738 844 0 Y
 port 4 nsew signal output
