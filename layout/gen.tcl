@@ -489,7 +489,8 @@ proc draw_dlyprog {name nb} {
     set W $x
     frame $name $W CORE
     # via point of each pin: pad centre, bus near its right end, strip on the bus track
-    set hv 0.095; set e 0.145; set hw 0.10
+    # vias 0.20 square: the kit's cifoutput cuts a 0.19 Via1/Via2 only with a 0.005 border
+    set hv 0.10; set e 0.145; set hw 0.10
     # a net with one pin (the output mux's select) needs no routing
     set nets [dict filter $nets script {net rects} { expr {[llength $rects] > 1} }]
     set stubs {}

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797400852
+timestamp 1797401477
 << checkpaint >>
 rect -2000 2924 7760 2968
 rect -2044 -1640 7804 2924
@@ -575,32 +575,32 @@ rect 3377 834 3434 844
 rect 2911 490 3326 512
 rect 2879 480 3326 490
 rect 31 398 601 442
-rect 673 439 733 442
-rect 673 401 684 439
-rect 722 401 733 439
-rect 673 398 733 401
+rect 673 440 733 442
+rect 673 400 683 440
+rect 723 400 733 440
+rect 673 398 733 400
 rect 799 398 1369 442
-rect 1441 439 1501 442
-rect 1441 401 1452 439
-rect 1490 401 1501 439
-rect 1441 398 1501 401
+rect 1441 440 1501 442
+rect 1441 400 1451 440
+rect 1491 400 1501 440
+rect 1441 398 1501 400
 rect 1567 398 2137 442
-rect 2209 439 2269 442
-rect 2209 401 2220 439
-rect 2258 401 2269 439
-rect 2209 398 2269 401
+rect 2209 440 2269 442
+rect 2209 400 2219 440
+rect 2259 400 2269 440
+rect 2209 398 2269 400
 rect 45 256 77 398
-rect 114 351 462 362
-rect 114 348 403 351
-rect 441 348 462 351
+rect 114 352 462 362
+rect 114 348 402 352
+rect 442 348 462 352
 rect 114 316 128 348
 rect 160 316 224 348
 rect 256 316 320 348
-rect 352 316 403 348
+rect 352 316 402 348
 rect 448 316 462 348
-rect 114 313 403 316
-rect 441 313 462 316
-rect 114 302 462 313
+rect 114 312 402 316
+rect 442 312 462 316
+rect 114 302 462 312
 rect 541 348 601 398
 rect 541 316 555 348
 rect 587 316 601 348
@@ -610,17 +610,17 @@ rect 521 256 553 266
 rect 687 256 719 398
 rect 687 80 719 90
 rect 813 256 845 398
-rect 882 351 1230 362
-rect 882 348 1171 351
-rect 1209 348 1230 351
+rect 882 352 1230 362
+rect 882 348 1170 352
+rect 1210 348 1230 352
 rect 882 316 896 348
 rect 928 316 992 348
 rect 1024 316 1088 348
-rect 1120 316 1171 348
+rect 1120 316 1170 348
 rect 1216 316 1230 348
-rect 882 313 1171 316
-rect 1209 313 1230 316
-rect 882 302 1230 313
+rect 882 312 1170 316
+rect 1210 312 1230 316
+rect 882 302 1230 312
 rect 1309 348 1369 398
 rect 1309 316 1323 348
 rect 1355 316 1369 348
@@ -631,17 +631,17 @@ rect 521 44 553 74
 rect 1455 256 1487 398
 rect 1455 80 1487 90
 rect 1581 256 1613 398
-rect 1650 351 1998 362
-rect 1650 348 1939 351
-rect 1977 348 1998 351
+rect 1650 352 1998 362
+rect 1650 348 1938 352
+rect 1978 348 1998 352
 rect 1650 316 1664 348
 rect 1696 316 1760 348
 rect 1792 316 1856 348
-rect 1888 316 1939 348
+rect 1888 316 1938 348
 rect 1984 316 1998 348
-rect 1650 313 1939 316
-rect 1977 313 1998 316
-rect 1650 302 1998 313
+rect 1650 312 1938 316
+rect 1978 312 1998 316
+rect 1650 302 1998 312
 rect 2077 348 2137 398
 rect 2077 316 2091 348
 rect 2123 316 2137 348
@@ -653,33 +653,33 @@ rect 2223 256 2255 398
 rect 2223 80 2255 90
 rect 2349 256 2381 454
 rect 2418 412 2879 430
-rect 2418 410 2837 412
-rect 2418 372 2429 410
-rect 2467 398 2837 410
-rect 2467 372 2478 398
+rect 2418 411 2837 412
+rect 2418 371 2428 411
+rect 2468 398 2837 411
+rect 2468 371 2478 398
 rect 2827 380 2837 398
 rect 2869 380 2879 412
 rect 2979 412 3031 422
 rect 2979 380 2988 412
 rect 3020 380 3031 412
-rect 2418 348 2478 372
+rect 2418 348 2478 371
 rect 2418 316 2432 348
 rect 2464 316 2478 348
 rect 2418 302 2478 316
-rect 2610 351 2670 362
-rect 2610 313 2621 351
-rect 2659 313 2670 351
+rect 2610 352 2670 362
+rect 2610 312 2620 352
+rect 2660 312 2670 352
 rect 2979 340 3031 380
-rect 2610 302 2670 313
+rect 2610 302 2670 312
 rect 2711 308 2721 340
 rect 2753 308 3031 340
 rect 2711 292 3031 308
-rect 3090 351 3150 362
-rect 3090 313 3101 351
-rect 3139 348 3150 351
+rect 3090 352 3150 362
+rect 3090 312 3100 352
+rect 3140 348 3150 352
 rect 3145 316 3150 348
-rect 3139 313 3150 316
-rect 3090 302 3150 313
+rect 3140 312 3150 316
+rect 3090 302 3150 312
 rect 3294 348 3326 480
 rect 2711 256 2763 292
 rect 3294 256 3326 316
@@ -690,10 +690,10 @@ rect 2515 178 2547 188
 rect 2057 44 2089 74
 rect 2911 224 3326 246
 rect 3409 454 3434 834
-rect 3377 439 3434 454
-rect 3377 401 3389 439
-rect 3427 401 3434 439
-rect 3377 256 3434 401
+rect 3377 440 3434 454
+rect 3377 400 3388 440
+rect 3428 400 3434 440
+rect 3377 256 3434 400
 rect 2879 80 2911 90
 rect 3211 178 3243 188
 rect 2515 44 2547 74
@@ -710,33 +710,33 @@ rect 4063 490 4478 512
 rect 4031 480 4478 490
 rect 3501 256 3533 454
 rect 3570 412 4031 430
-rect 3570 410 3989 412
-rect 3570 372 3581 410
-rect 3619 398 3989 410
-rect 3619 372 3630 398
+rect 3570 411 3989 412
+rect 3570 371 3580 411
+rect 3620 398 3989 411
+rect 3620 371 3630 398
 rect 3979 380 3989 398
 rect 4021 380 4031 412
 rect 4131 412 4183 422
 rect 4131 380 4140 412
 rect 4172 380 4183 412
-rect 3570 348 3630 372
+rect 3570 348 3630 371
 rect 3570 316 3584 348
 rect 3616 316 3630 348
 rect 3570 302 3630 316
-rect 3762 351 3822 362
-rect 3762 313 3773 351
-rect 3811 313 3822 351
+rect 3762 352 3822 362
+rect 3762 312 3772 352
+rect 3812 312 3822 352
 rect 4131 340 4183 380
-rect 3762 302 3822 313
+rect 3762 302 3822 312
 rect 3863 308 3873 340
 rect 3905 308 4183 340
 rect 3863 292 4183 308
-rect 4242 351 4302 362
-rect 4242 313 4253 351
-rect 4291 348 4302 351
+rect 4242 352 4302 362
+rect 4242 312 4252 352
+rect 4292 348 4302 352
 rect 4297 316 4302 348
-rect 4291 313 4302 316
-rect 4242 302 4302 313
+rect 4292 312 4302 316
+rect 4242 302 4302 312
 rect 4446 348 4478 480
 rect 3863 256 3915 292
 rect 4446 256 4478 316
@@ -747,10 +747,10 @@ rect 3667 178 3699 188
 rect 3211 44 3243 74
 rect 4063 224 4478 246
 rect 4561 454 4586 834
-rect 4529 439 4586 454
-rect 4529 401 4541 439
-rect 4579 401 4586 439
-rect 4529 256 4586 401
+rect 4529 440 4586 454
+rect 4529 400 4540 440
+rect 4580 400 4586 440
+rect 4529 256 4586 400
 rect 4031 80 4063 90
 rect 4363 178 4395 188
 rect 3667 44 3699 74
@@ -776,20 +776,20 @@ rect 5324 380 5335 412
 rect 4722 316 4736 348
 rect 4768 316 4782 348
 rect 4722 302 4782 316
-rect 4914 351 4974 362
-rect 4914 313 4925 351
-rect 4963 313 4974 351
+rect 4914 352 4974 362
+rect 4914 312 4924 352
+rect 4964 312 4974 352
 rect 5283 340 5335 380
-rect 4914 302 4974 313
+rect 4914 302 4974 312
 rect 5015 308 5025 340
 rect 5057 308 5335 340
 rect 5015 292 5335 308
-rect 5394 351 5454 362
-rect 5394 313 5405 351
-rect 5443 348 5454 351
+rect 5394 352 5454 362
+rect 5394 312 5404 352
+rect 5444 348 5454 352
 rect 5449 316 5454 348
-rect 5443 313 5454 316
-rect 5394 302 5454 313
+rect 5444 312 5454 316
+rect 5394 302 5454 312
 rect 5598 348 5630 480
 rect 5015 256 5067 292
 rect 5598 256 5630 316
@@ -809,228 +809,150 @@ rect 5681 80 5738 90
 rect 5515 44 5547 74
 rect 0 -44 5760 44
 << via1 >>
-rect 684 401 722 439
-rect 1452 401 1490 439
-rect 2220 401 2258 439
-rect 403 348 441 351
-rect 403 316 416 348
-rect 416 316 441 348
-rect 403 313 441 316
-rect 1171 348 1209 351
-rect 1171 316 1184 348
-rect 1184 316 1209 348
-rect 1171 313 1209 316
-rect 1939 348 1977 351
-rect 1939 316 1952 348
-rect 1952 316 1977 348
-rect 1939 313 1977 316
-rect 2429 372 2467 410
-rect 2621 348 2659 351
-rect 2621 316 2624 348
+rect 683 400 723 440
+rect 1451 400 1491 440
+rect 2219 400 2259 440
+rect 402 348 442 352
+rect 402 316 416 348
+rect 416 316 442 348
+rect 402 312 442 316
+rect 1170 348 1210 352
+rect 1170 316 1184 348
+rect 1184 316 1210 348
+rect 1170 312 1210 316
+rect 1938 348 1978 352
+rect 1938 316 1952 348
+rect 1952 316 1978 348
+rect 1938 312 1978 316
+rect 2428 371 2468 411
+rect 2620 348 2660 352
+rect 2620 316 2624 348
 rect 2624 316 2656 348
-rect 2656 316 2659 348
-rect 2621 313 2659 316
-rect 3101 348 3139 351
-rect 3101 316 3113 348
-rect 3113 316 3139 348
-rect 3101 313 3139 316
-rect 3389 401 3427 439
-rect 3581 372 3619 410
-rect 3773 348 3811 351
-rect 3773 316 3776 348
+rect 2656 316 2660 348
+rect 2620 312 2660 316
+rect 3100 348 3140 352
+rect 3100 316 3113 348
+rect 3113 316 3140 348
+rect 3100 312 3140 316
+rect 3388 400 3428 440
+rect 3580 371 3620 411
+rect 3772 348 3812 352
+rect 3772 316 3776 348
 rect 3776 316 3808 348
-rect 3808 316 3811 348
-rect 3773 313 3811 316
-rect 4253 348 4291 351
-rect 4253 316 4265 348
-rect 4265 316 4291 348
-rect 4253 313 4291 316
-rect 4541 401 4579 439
-rect 4925 348 4963 351
-rect 4925 316 4928 348
+rect 3808 316 3812 348
+rect 3772 312 3812 316
+rect 4252 348 4292 352
+rect 4252 316 4265 348
+rect 4265 316 4292 348
+rect 4252 312 4292 316
+rect 4540 400 4580 440
+rect 4924 348 4964 352
+rect 4924 316 4928 348
 rect 4928 316 4960 348
-rect 4960 316 4963 348
-rect 4925 313 4963 316
-rect 5405 348 5443 351
-rect 5405 316 5417 348
-rect 5417 316 5443 348
-rect 5405 313 5443 316
+rect 4960 316 4964 348
+rect 4924 312 4964 316
+rect 5404 348 5444 352
+rect 5404 316 5417 348
+rect 5417 316 5444 348
+rect 5404 312 5444 316
 << metal2 >>
-rect 2428 607 2468 617
-rect 2428 569 2429 607
-rect 2467 569 2468 607
-rect 2219 523 2259 551
-rect 2219 485 2220 523
-rect 2258 485 2259 523
-rect 683 439 723 449
-rect 683 401 684 439
-rect 722 401 723 439
-rect 402 351 442 361
-rect 402 313 403 351
-rect 441 313 442 351
-rect 402 103 442 313
-rect 683 187 723 401
-rect 1451 439 1491 449
-rect 1451 401 1452 439
-rect 1490 401 1491 439
-rect 683 149 684 187
-rect 722 149 723 187
-rect 683 139 723 149
-rect 1170 351 1210 361
-rect 1170 313 1171 351
-rect 1209 313 1210 351
-rect 1170 187 1210 313
-rect 1451 271 1491 401
-rect 2219 439 2259 485
-rect 2219 401 2220 439
-rect 2258 401 2259 439
-rect 2219 391 2259 401
-rect 2428 410 2468 569
-rect 3580 607 3620 617
-rect 3580 569 3581 607
-rect 3619 569 3620 607
-rect 2428 372 2429 410
-rect 2467 372 2468 410
-rect 2428 362 2468 372
-rect 3388 439 3428 449
-rect 3388 401 3389 439
-rect 3427 401 3428 439
-rect 1451 233 1452 271
-rect 1490 233 1491 271
-rect 1451 223 1491 233
-rect 1938 351 1978 361
-rect 1938 313 1939 351
-rect 1977 313 1978 351
-rect 1938 271 1978 313
-rect 1938 233 1939 271
-rect 1977 233 1978 271
-rect 1938 201 1978 233
-rect 2620 351 2660 361
-rect 2620 313 2621 351
-rect 2659 313 2660 351
-rect 1170 149 1171 187
-rect 1209 149 1210 187
-rect 1170 139 1210 149
-rect 402 65 403 103
-rect 441 65 442 103
-rect 402 55 442 65
-rect 2620 103 2660 313
-rect 3100 351 3140 361
-rect 3100 313 3101 351
-rect 3139 313 3140 351
-rect 3100 187 3140 313
-rect 3100 149 3101 187
-rect 3139 149 3140 187
-rect 3100 139 3140 149
-rect 2620 65 2621 103
-rect 2659 65 2660 103
-rect 2620 55 2660 65
-rect 3388 103 3428 401
-rect 3580 410 3620 569
-rect 3580 372 3581 410
-rect 3619 372 3620 410
-rect 3580 362 3620 372
-rect 4252 523 4292 533
-rect 4252 485 4253 523
-rect 4291 485 4292 523
-rect 3772 351 3812 361
-rect 3772 313 3773 351
-rect 3811 313 3812 351
-rect 3772 271 3812 313
-rect 4252 351 4292 485
-rect 4252 313 4253 351
-rect 4291 313 4292 351
-rect 4252 303 4292 313
-rect 4540 439 4580 449
-rect 4540 401 4541 439
-rect 4579 401 4580 439
-rect 3772 233 3773 271
-rect 3811 233 3812 271
-rect 3772 201 3812 233
-rect 4540 187 4580 401
-rect 4540 149 4541 187
-rect 4579 149 4580 187
-rect 4540 139 4580 149
-rect 4924 351 4964 361
-rect 4924 313 4925 351
-rect 4963 313 4964 351
-rect 3388 65 3389 103
-rect 3427 65 3428 103
-rect 3388 55 3428 65
-rect 4924 103 4964 313
-rect 5404 351 5444 361
-rect 5404 313 5405 351
-rect 5443 313 5444 351
-rect 5404 187 5444 313
-rect 5404 149 5405 187
-rect 5443 149 5444 187
-rect 5404 139 5444 149
-rect 4924 65 4925 103
-rect 4963 65 4964 103
-rect 4924 55 4964 65
+rect 2428 608 2468 617
+rect 2219 524 2259 551
+rect 683 440 723 449
+rect 402 352 442 361
+rect 402 104 442 312
+rect 683 188 723 400
+rect 1451 440 1491 449
+rect 683 139 723 148
+rect 1170 352 1210 361
+rect 1170 188 1210 312
+rect 1451 272 1491 400
+rect 2219 440 2259 484
+rect 2219 391 2259 400
+rect 2428 411 2468 568
+rect 3580 608 3620 617
+rect 2428 362 2468 371
+rect 3388 440 3428 449
+rect 1451 223 1491 232
+rect 1938 352 1978 361
+rect 1938 272 1978 312
+rect 1938 201 1978 232
+rect 2620 352 2660 361
+rect 1170 139 1210 148
+rect 402 55 442 64
+rect 2620 104 2660 312
+rect 3100 352 3140 361
+rect 3100 188 3140 312
+rect 3100 139 3140 148
+rect 2620 55 2660 64
+rect 3388 104 3428 400
+rect 3580 411 3620 568
+rect 3580 362 3620 371
+rect 4252 524 4292 533
+rect 3772 352 3812 361
+rect 3772 272 3812 312
+rect 4252 352 4292 484
+rect 4252 303 4292 312
+rect 4540 440 4580 449
+rect 3772 201 3812 232
+rect 4540 188 4580 400
+rect 4540 139 4580 148
+rect 4924 352 4964 361
+rect 3388 55 3428 64
+rect 4924 104 4964 312
+rect 5404 352 5444 361
+rect 5404 188 5444 312
+rect 5404 139 5444 148
+rect 4924 55 4964 64
 << via2 >>
-rect 2429 569 2467 607
-rect 2220 485 2258 523
-rect 684 149 722 187
-rect 3581 569 3619 607
-rect 1452 233 1490 271
-rect 1939 233 1977 271
-rect 1171 149 1209 187
-rect 403 65 441 103
-rect 3101 149 3139 187
-rect 2621 65 2659 103
-rect 4253 485 4291 523
-rect 3773 233 3811 271
-rect 4541 149 4579 187
-rect 3389 65 3427 103
-rect 5405 149 5443 187
-rect 4925 65 4963 103
+rect 2428 568 2468 608
+rect 2219 484 2259 524
+rect 683 148 723 188
+rect 3580 568 3620 608
+rect 1451 232 1491 272
+rect 1938 232 1978 272
+rect 1170 148 1210 188
+rect 402 64 442 104
+rect 3100 148 3140 188
+rect 2620 64 2660 104
+rect 4252 484 4292 524
+rect 3772 232 3812 272
+rect 4540 148 4580 188
+rect 3388 64 3428 104
+rect 5404 148 5444 188
+rect 4924 64 4964 104
 << metal3 >>
-rect 2419 607 3629 608
-rect 2419 569 2429 607
-rect 2467 569 3581 607
-rect 3619 569 3629 607
-rect 2419 568 3629 569
-rect 2210 523 4301 524
-rect 2210 485 2220 523
-rect 2258 485 4253 523
-rect 4291 485 4301 523
-rect 2210 484 4301 485
-rect 1442 271 3821 272
-rect 1442 233 1452 271
-rect 1490 233 1939 271
-rect 1977 233 3773 271
-rect 3811 233 3821 271
-rect 1442 232 3821 233
-rect 674 187 3149 188
-rect 674 149 684 187
-rect 722 149 1171 187
-rect 1209 149 3101 187
-rect 3139 149 3149 187
-rect 674 148 3149 149
-rect 4531 187 5453 188
-rect 4531 149 4541 187
-rect 4579 149 5405 187
-rect 5443 149 5453 187
-rect 4531 148 5453 149
-rect 393 103 2669 104
-rect 393 65 403 103
-rect 441 65 2621 103
-rect 2659 65 2669 103
-rect 393 64 2669 65
-rect 3379 103 4973 104
-rect 3379 65 3389 103
-rect 3427 65 4925 103
-rect 4963 65 4973 103
-rect 3379 64 4973 65
+rect 2419 568 2428 608
+rect 2468 568 3580 608
+rect 3620 568 3629 608
+rect 2210 484 2219 524
+rect 2259 484 4252 524
+rect 4292 484 4301 524
+rect 1442 232 1451 272
+rect 1491 232 1938 272
+rect 1978 232 3772 272
+rect 3812 232 3821 272
+rect 674 148 683 188
+rect 723 148 1170 188
+rect 1210 148 3100 188
+rect 3140 148 3149 188
+rect 4531 148 4540 188
+rect 4580 148 5404 188
+rect 5444 148 5453 188
+rect 393 64 402 104
+rect 442 64 2620 104
+rect 2660 64 2669 104
+rect 3379 64 3388 104
+rect 3428 64 4924 104
+rect 4964 64 4973 104
 << labels >>
-rlabel metal1 114 302 403 362 0 A
+rlabel metal1 114 302 402 362 0 A
 port 1 nsew signal input
 rlabel metal1 4722 302 4782 362 0 S1
 port 2 nsew signal input
 rlabel metal1 2418 302 2478 362 0 S0
 port 3 nsew signal input
-rlabel metal2 2428 410 2468 569 0 S0
+rlabel metal2 2428 411 2468 568 0 S0
 port 3 nsew signal input
 rlabel metal1 5686 80 5738 844 0 Y
 port 4 nsew signal output
