@@ -52,7 +52,14 @@ proc sta::points {dir lib libname points} {
     set k 0
     foreach p $points {
         set cell [dict get $p cell]
+        if {[dict exists $p case]} {
+            # state-dependent arc: report_dcalc shows one arc set only; the path through the
+            # instance uses the arc its case analysis enables (the others are disabled by constant)
+            append s "puts \"@@ $k paths\"\n"
+            foreach e {rise fall} { append s "report_checks -from \[get_ports i${k}_[dict get $p in]\] -to \[get_ports o${k}_[dict get $p out]\] -unconstrained -fields {slew} -digits 6 -path_delay max_$e\n" }
+        } else {
         append s "puts \"@@ $k dcalc\"\nreport_dcalc -from u$k/[dict get $p in] -to u$k/[dict get $p out] -digits 6\n"
+        }
         append s "puts \"@@ $k cin \[get_property \[get_lib_pins $libname/$cell/[dict get $p in]\] capacitance\]\"\n"
         append s "puts \"@@ $k area \[get_property \[get_lib_cells $libname/$cell\] area\]\"\n"
         append s "puts \"@@ $k power\"\nreport_power -instances \[get_cells u$k\] -digits 8\n"
@@ -82,6 +89,14 @@ proc sta::points {dir lib libname points} {
                     else continue
                     # non-unate arcs list both input edges: keep the worst
                     if {![dict exists $r $k $key] || $x > [dict get $r $k $key]} { dict set r $k $key $x }
+                }
+            }
+            paths {
+                foreach line [split $txt \n] {
+                    if {[regexp "^\\s*(\[-0-9.eE+\]+)\\s+(\[-0-9.eE+\]+)\\s+\[-0-9.eE+\]+ (\[\\^v\]) u$k/\\S+ \\(" $line -> sl dl o]} {
+                        set od [expr {$o eq "^" ? "rise" : "fall"}]
+                        dict set r $k cell_$od $dl; dict set r $k ${od}_transition $sl
+                    }
                 }
             }
             cin { dict set r $k cin $val }
