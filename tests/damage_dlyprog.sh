@@ -24,7 +24,7 @@ expect_fail() {  # what name cmd...
 # 1. layout: S0/S1 labels exchanged (port numbers kept), cell name kept so that the
 #    library Verilog applies; extracted and measured like the real cell
 n=sswap_layout; mkdir -p $D/$n
-sed -e 's/^\(rlabel metal1 .* \)S0$/\1__TMP__/' -e 's/^\(rlabel metal1 .* \)S1$/\1S0/' -e 's/__TMP__$/S1/' \
+sed -e 's/^\(rlabel metal[12] .* \)S0$/\1__TMP__/' -e 's/^\(rlabel metal[12] .* \)S1$/\1S0/' -e 's/__TMP__$/S1/' \
     cells/$c/$c.mag > $D/$n/$c.mag
 if cmp -s <(grep rlabel cells/$c/$c.mag) <(grep rlabel $D/$n/$c.mag); then echo "FAIL damage: the S0/S1 label swap changed nothing"; fi
 CELL=$c MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
