@@ -43,7 +43,7 @@ proc codemap {c} {
     set o "\n## Code map (char/codemap.tcl: ngspice on the extracted netlist, 1 ps step; input slew $::char::ds_slew ns, load $::char::cm_load pF)\n\n"
     append o "Structure (cells/$c/$c.cdl): a tapped delay line of [expr {$N-1}] stages (each as dotaper_dly_hv_1) into a tree of [expr {$N-1}] 2:1 muxes\n"
     append o "(each as dotaper_mux2_hv), S0 at the taps, [lindex $sp 0] at the output. Code c selects tap c, so the delay is c stage delays plus $nb mux delays:\n"
-    append o "every code adds the same stage, which keeps the steps equal and the order fixed. The Verilog model (lib/dotaper_hv.v) holds these\n"
+    append o "every code adds one equal stage, which fixes the order and keeps the steps near equal (DNL below; the taps carry different loads). The Verilog model (lib/dotaper_hv.v) holds these\n"
     append o "per-code delays in a conditional specify block (typ; slow with +define+DOTAPER_SLOW); CI compares the two within 5 %.\n\n"
     append o "| code [join $sp {}] | [join [lmap k {typ slow} { string cat "$k tpLH ps | $k tpHL ps | $k mean ps | $k DNL | $k INL" }] { | }] |\n|---|[string repeat ---| 10]\n"
     set cols {}
@@ -53,7 +53,8 @@ proc codemap {c} {
         set st [expr {([lindex $m end]-[lindex $m 0])/($N-1)}]
         set rows {}
         for {set i 0} {$i < $N} {incr i} {
-            set dnl [expr {$i == 0 ? "" : [format %+.3f [expr {([lindex $m $i]-[lindex $m [expr {$i-1}]])/$st - 1}]]}]
+            set dnl ""
+            if {$i > 0} { set dnl [format %+.3f [expr {([lindex $m $i]-[lindex $m [expr {$i-1}]])/$st - 1}]] }
             set inl [format %+.3f [expr {([lindex $m $i]-[lindex $m 0]-$i*$st)/$st}]]
             lappend rows "[ps [dict get $d codes $i r]] | [ps [dict get $d codes $i f]] | [ps [lindex $m $i]] | $dnl | $inl"
         }
@@ -75,7 +76,9 @@ proc codemap {c} {
     set g [string trim [char::readfile $::root/build/codemap/glitch_${c}_typ.txt]]
     append o "\nWhile an A edge is inside the delay line the taps differ and the mux tree passes whichever tap it selects: a change to a\n"
     append o "shorter code gives one early edge, a change to a longer code can give a runt pulse (typ, [dict get $g fly]).\n"
-    append o "Change the code only while A is static for longer than the longest code's delay.\n"
+    append o "Change the code only while A is static for longer than the longest code's delay.\n\n"
+    append o "Timing arcs: A->Y once per code (Liberty when/sdf_cond, Verilog if). The Liberty has no S->Y arcs: with the taps\n"
+    append o "settled a select edge does not move Y (checked above), so a select-to-output delay exists only in the in-flight case.\n"
     return $o
 }
 proc lseq {n} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $i }; return $l }

@@ -72,15 +72,15 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 Structure (cells/dotaper_dly_prog_hv/dotaper_dly_prog_hv.cdl): a tapped delay line of 3 stages (each as dotaper_dly_hv_1) into a tree of 3 2:1 muxes
 (each as dotaper_mux2_hv), S0 at the taps, S1 at the output. Code c selects tap c, so the delay is c stage delays plus 2 mux delays:
-every code adds the same stage, which keeps the steps equal and the order fixed. The Verilog model (lib/dotaper_hv.v) holds these
+every code adds one equal stage, which fixes the order and keeps the steps near equal (DNL below; the taps carry different loads). The Verilog model (lib/dotaper_hv.v) holds these
 per-code delays in a conditional specify block (typ; slow with +define+DOTAPER_SLOW); CI compares the two within 5 %.
 
 | code S1S0 | typ tpLH ps | typ tpHL ps | typ mean ps | typ DNL | typ INL | slow tpLH ps | slow tpHL ps | slow mean ps | slow DNL | slow INL |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 00 | 418.1 | 513.1 | 465.6 |  | +0.000 | 633.4 | 776.5 | 704.9 |  | +0.000 |
-| 01 | 948.7 | 1181.9 | 1065.3 | 0.037 | +0.037 | 1453.5 | 1758.4 | 1606.0 | 0.006 | +0.006 |
-| 10 | 1523.2 | 1868.8 | 1696.0 | 0.09 | +0.127 | 2381.4 | 2807.0 | 2594.2 | 0.104 | +0.110 |
-| 11 | 1971.2 | 2430.9 | 2201.0 | -0.127 | +0.000 | 3104.6 | 3677.8 | 3391.2 | -0.11 | +0.000 |
+| 01 | 948.7 | 1181.9 | 1065.3 | +0.037 | +0.037 | 1453.5 | 1758.4 | 1606.0 | +0.006 | +0.006 |
+| 10 | 1523.2 | 1868.8 | 1696.0 | +0.090 | +0.127 | 2381.4 | 2807.0 | 2594.2 | +0.104 | +0.110 |
+| 11 | 1971.2 | 2430.9 | 2201.0 | -0.127 | +0.000 | 3104.6 | 3677.8 | 3391.2 | -0.110 | +0.000 |
 
 Mean step: typ 578.5 ps, slow 895.4 ps. DNL: step to the code minus the mean step, INL: delay minus the
 straight line from code 0 at the mean step, both in mean steps.
@@ -94,6 +94,9 @@ Code changes: Y = A for every static code. With A static (every tap at A's level
 While an A edge is inside the delay line the taps differ and the mux tree passes whichever tap it selects: a change to a
 shorter code gives one early edge, a change to a longer code can give a runt pulse (typ, code change at 1.195 ns after an A rise: 11->00: Y rises at 1.614 ns, one clean edge; 00->11: Y pulses high from 0.543 to 1.618 ns, then rises for good at 2.086 ns).
 Change the code only while A is static for longer than the longest code's delay.
+
+Timing arcs: A->Y once per code (Liberty when/sdf_cond, Verilog if). The Liberty has no S->Y arcs: with the taps
+settled a select edge does not move Y (checked above), so a select-to-output delay exists only in the in-flight case.
 
 ## Leakage (DC, per input state; pW)
 
