@@ -74,6 +74,7 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 | dotaper_dly_hv_2 | logic | 37.70 | A 29.41 | 117.65 | A->Y | 1330.1 / 1533.4 / 1431.8 | 1043.44 |
 | dotaper_dly_hv_3 | logic | 57.66 | A 29.41 | 117.65 | A->Y | 1817.1 / 2129.3 / 1973.2 | 1321.61 |
 | dotaper_dly_hv_4 | logic | 77.62 | A 29.44 | 117.76 | A->Y | 2304.2 / 2725.7 / 2515.0 | 1599.91 |
+| dotaper_dly_prog_hv | logic | 133.06 | A 38.05, S0 31.44, S1 14.86 | 152.19 | A->Y | 2542.0 / 2876.0 / 2709.0 | 2252.40 |
 | dotaper_dlygate_hv | logic | 37.70 | A 8.46 | 33.84 | A->Y | 1642.0 / 1391.3 / 1516.7 | 701.51 |
 | dotaper_fill_hv_1 | fill | 2.22 | - | - | physical cell, no timing | - | - |
 | dotaper_fill_hv_2 | fill | 4.44 | - | - | physical cell, no timing | - | - |
