@@ -3,6 +3,7 @@
 #   tclsh verilog/tb.tcl OUT.v CELL...
 # The bench prints "PASS <cell>: N rows" or "FAIL <cell>: inputs .. out=.. expected .."
 # per cell. With USE_POWER_PINS it also checks that an unpowered cell (VDD=0) gives X.
+# Each row waits 10 ns: the programmable delay models carry their per-code delays (up to ~4 ns slow).
 source [file dirname [info script]]/../char/common.tcl
 
 lassign $argv out
@@ -25,14 +26,14 @@ foreach c $cells {
     foreach r [dict get $tt rows] {
         lassign $r iv ov
         foreach p $ins b $iv { append body "        i${n}_$p = 1'b$b;\n" }
-        append body "        #1;\n"
+        append body "        #10;\n"
         foreach p $outs b $ov {
             append body "        if (o${n}_$p !== 1'b$b) begin \$display(\"FAIL $c: inputs $ins = $iv: $p=%b expected $b\", o${n}_$p); bad = 1; end\n"
         }
     }
-    append body "`ifdef USE_POWER_PINS\n        pvdd = 1'b0; #1;\n"
+    append body "`ifdef USE_POWER_PINS\n        pvdd = 1'b0; #10;\n"
     foreach p $outs { append body "        if (o${n}_$p !== 1'bx) begin \$display(\"FAIL $c: unpowered $p=%b expected x\", o${n}_$p); bad = 1; end\n" }
-    append body "        pvdd = 1'b1; #1;\n`endif\n"
+    append body "        pvdd = 1'b1; #10;\n`endif\n"
     append body "        if (!bad) \$display(\"PASS $c: [llength [dict get $tt rows]] rows\");\n"
     incr n
 }
