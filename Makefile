@@ -155,3 +155,4 @@ include char/benchtable.mk
 include bicmos/bicmos.mk
 include flow/klvs.mk
 include picker/picker.mk
+include char/codemap.mk

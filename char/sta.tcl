@@ -41,6 +41,7 @@ proc sta::points {dir lib libname points} {
     foreach p $points {
         foreach q [dict get $p ins] { append s "set_input_transition [dict get $p slew] \[get_ports i${k}_$q\]\n" }
         foreach q [dict get $p outs] { append s "set_load [dict get $p load] \[get_ports o${k}_$q\]\n" }
+        if {[dict exists $p case]} { foreach pv [dict get $p case] { lassign $pv q v; append s "set_case_analysis $v \[get_ports i${k}_$q\]\n" } }
         # one transition per clock period on the arc input, the others static
         foreach q [dict get $p ins] {
             if {$q eq [dict get $p in]} { append s "set_power_activity -input_ports \[get_ports i${k}_$q\] -activity 1 -duty 0.5\n" } \
@@ -51,7 +52,14 @@ proc sta::points {dir lib libname points} {
     set k 0
     foreach p $points {
         set cell [dict get $p cell]
+        if {[dict exists $p case]} {
+            # state-dependent arc: report_dcalc shows one arc set only; the path through the
+            # instance uses the arc its case analysis enables (the others are disabled by constant)
+            append s "puts \"@@ $k paths\"\n"
+            foreach e {rise fall} { append s "report_checks -from \[get_ports i${k}_[dict get $p in]\] -to \[get_ports o${k}_[dict get $p out]\] -unconstrained -fields {slew} -digits 6 -path_delay max_$e\n" }
+        } else {
         append s "puts \"@@ $k dcalc\"\nreport_dcalc -from u$k/[dict get $p in] -to u$k/[dict get $p out] -digits 6\n"
+        }
         append s "puts \"@@ $k cin \[get_property \[get_lib_pins $libname/$cell/[dict get $p in]\] capacitance\]\"\n"
         append s "puts \"@@ $k area \[get_property \[get_lib_cells $libname/$cell\] area\]\"\n"
         append s "puts \"@@ $k power\"\nreport_power -instances \[get_cells u$k\] -digits 8\n"
@@ -83,6 +91,14 @@ proc sta::points {dir lib libname points} {
                     if {![dict exists $r $k $key] || $x > [dict get $r $k $key]} { dict set r $k $key $x }
                 }
             }
+            paths {
+                foreach line [split $txt \n] {
+                    if {[regexp "^\\s*(\[-0-9.eE+\]+)\\s+(\[-0-9.eE+\]+)\\s+\[-0-9.eE+\]+ (\[\\^v\]) u$k/\\S+ \\(" $line -> sl dl o]} {
+                        set od [expr {$o eq "^" ? "rise" : "fall"}]
+                        dict set r $k cell_$od $dl; dict set r $k ${od}_transition $sl
+                    }
+                }
+            }
             cin { dict set r $k cin $val }
             area { dict set r $k area $val }
             power {
@@ -100,6 +116,8 @@ proc sta::arcpoint {cell ai slew load} {
     set a [lindex [char::arcs $tt] $ai]
     set p [dict create cell $cell ins [dict get $tt ins] outs [dict get $tt outs] in [dict get $a in] out [dict get $a out] slew $slew load $load]
     foreach q [dict get $tt ins] b [lindex [dict get $a vectors] 0 0] { if {$q ne [dict get $a in]} { dict set p side $q $b } }
+    # a state-dependent arc: its state is set by case analysis (OpenSTA then uses that arc)
+    if {[dict exists $a when]} { dict set p case [dict get $a when] }
     return $p
 }
 # library name in a Liberty file
