@@ -27,4 +27,21 @@ set cells [dict create \
     dotaper_dly_hv_4   {draw_stages {{1 2.0} {1 0.45} {1 2.0} {1 0.45} {1 2.0} {1 0.45} {1 2.0} {1 0.45}}} \
     dotaper_dlygate_hv {draw_stages {{1 0.45} {1 2.0} {1 2.0} {1 0.45}}} \
     dotaper_mux2_hv    {draw_mux2} \
+    dotaper_nand2_hv_1 {draw_logic {{{A B} {VSS - Y} {VDD Y VDD}}} {} Y} \
+    dotaper_nor2_hv_1  {draw_logic {{{A B} {VSS Y VSS} {VDD - Y}}} {} Y} \
+    dotaper_nand2_hv_2 {draw_logic {{{A A B B} {x VSS x Y x} {VDD Y VDD Y VDD}}} {{x n hi 0 2} {x n lo 2 4}} Y} \
+    dotaper_nor2_hv_2  {draw_logic {{{A A B B} {VSS Y VSS Y VSS} {x VDD x Y x}}} {{x p lo 0 2} {x p hi 2 4}} Y} \
+    dotaper_and2_hv_1  {draw_logic {{{A B nb} {nb - VSS X} {VDD nb VDD X}}} {} X} \
+    dotaper_or2_hv_1   {draw_logic {{{A B nb} {VSS nb VSS X} {nb - VDD X}}} {} X} \
+    dotaper_nand3_hv_1 {draw_logic {{{A B C} {VSS - - Y} {VDD Y VDD Y}}} {} Y} \
+    dotaper_nor3_hv_1  {draw_logic {{{A B C} {VSS Y VSS Y} {VDD - - Y}}} {} Y} \
+    dotaper_a21oi_hv_1 {draw_logic {{{B1 A1 A2} {VSS Y - VSS} {Y p VDD p}}} {{p p lo 1 3}} Y} \
+    dotaper_o21ai_hv_1 {draw_logic {{{B1 A1 A2} {Y n VSS n} {VDD Y - VDD}}} {{n n hi 1 3}} Y} \
+    dotaper_nand2b_hv_1 {draw_logic {{{B a A_N} {Y - VSS a} {VDD Y VDD a}}} {} Y} \
+    dotaper_nor2b_hv_1 {draw_logic {{{A b B_N} {VSS Y VSS b} {Y - VDD b}}} {} Y} \
+    dotaper_and3_hv_1  {draw_logic {{{A B C nb} {nb - - VSS X} {nb VDD nb VDD X}}} {} X} \
+    dotaper_or3_hv_1   {draw_logic {{{A B C nb} {nb VSS nb VSS X} {nb - - VDD X}}} {} X} \
+    dotaper_a22oi_hv_1 {draw_logic {{{A1 A2 B1 B2} {VSS - Y - VSS} {p VDD p Y p}}} {{p p lo 0 2} {p p hi 2 4}} Y} \
+    dotaper_a21o_hv_1  {draw_logic {{{A1 A2 B1} {VSS - yb VSS} {p VDD p yb}} {{yb} {VSS X} {VDD X}}} {{p p lo 0 2}} X} \
+    dotaper_o21a_hv_1  {draw_logic {{{A1 A2 B1} {n VSS n yb} {VDD - yb VDD}} {{yb} {VSS X} {VDD X}}} {{n n hi 0 2}} X} \
 ]

@@ -435,6 +435,171 @@ proc draw_mux2 {name} {
     rail_pins $W 5 6
 }
 
+# --- general static-CMOS stack cell (logic gates) --------------------------------
+# One diffusion row per island; every gate column carries one nMOS and one pMOS on the
+# same poly. spec: list of islands {gates nnets pnets}: gates = net on each gate column
+# (an input pin or an internal net), nnets/pnets = net on each diffusion column (one
+# more than gates); VSS/VDD join the rails, "-" = no contact (series node). Neighbouring
+# gates of one input share one poly bar and one pad. Nets with contacts on both rows,
+# and internal nets that drive a gate, meet on the bus track (ybus_y); nets on one row
+# only join through lanes: {net n|p lo|hi col0 col1} (global column indices), a Metal1
+# strap over the diffusion; a column of another net inside a lane's span is cut short
+# (lo lane: from above; hi lane: from below). outs: output pin nets.
+proc draw_logic {name spec lanes outs} {
+    lv
+    set H $::tpl::H; set cnt $::tpl::cnt; set pitch [stage_pitch $::tpl::L]
+    set cw [expr {$cnt + 2*$::tpl::cnt_act}]
+    # column and gate geometry (x relative to 0, shifted later)
+    set cols {}; set gates {}; set isl {}; set x $::tpl::cnt_act
+    foreach island $spec {
+        lassign $island gl nn pn
+        if {[llength $nn] != [llength $gl]+1 || [llength $pn] != [llength $gl]+1} { error "$name: island '$gl' needs [expr {[llength $gl]+1}] columns" }
+        if {[llength $cols]} { set x [expr {$x + $cnt + 2*$::tpl::cnt_act + 0.21}] }
+        set c0 [llength $cols]
+        for {set j 0} {$j <= [llength $gl]} {incr j} {
+            lappend cols [list $x [lindex $nn $j] [lindex $pn $j]]
+            if {$j < [llength $gl]} {
+                lappend gates [list [expr {$x + $cnt + $::tpl::cnt_gate}] [lindex $gl $j] [llength $isl]]
+                set x [expr {$x + $pitch}]
+            }
+        }
+        lappend isl [list $c0 [expr {[llength $cols]-1}]]
+    }
+    set total [expr {$x + $cnt + $::tpl::cnt_act}]
+    set W [snap_up [expr {$total + 2*$::tpl::diff_margin}]]
+    set dx [expr {($W - $total)/2.0}]
+    set cols [lmap c $cols { lreplace $c 0 0 [expr {[lindex $c 0]+$dx}] }]
+    set gates [lmap g $gates { lreplace $g 0 0 [expr {[lindex $g 0]+$dx}] }]
+    frame $name $W CORE
+    foreach i $isl {
+        lassign $i a b
+        set xl [expr {[lindex $cols $a 0] - $::tpl::cnt_act}]; set xr [expr {[lindex $cols $b 0] + $cnt + $::tpl::cnt_act}]
+        R hvndiff $xl $y(nd0) $xr $y(nd1)
+        R hvpdiff $xl $y(pd0) $xr $y(pd1)
+    }
+    foreach g $gates { set gx [lindex $g 0]; R poly $gx $y(po0) [expr {$gx+$::tpl::L}] $y(po1) }
+    # lane y ranges
+    # (lanes beside a rail keep M1.e 0.22 from it: the rail is wider than 0.3 and runs along)
+    set ly(n,lo) [list [expr {$y(rb)+0.22}] [expr {$y(rb)+0.38}]]
+    set ly(n,hi) [list [expr {$y(nsm1)-0.16}] $y(nsm1)]
+    set ly(p,lo) [list $y(psm0) [expr {$y(psm0)+0.16}]]
+    set ly(p,hi) [list [expr {$y(rt)-0.38}] [expr {$y(rt)-0.22}]]
+    # nets that use the bus: contacts on both rows, or driving a gate
+    set gnets [lsort -unique [lmap g $gates { lindex $g 1 }]]
+    set busnets {}
+    foreach c $cols {
+        lassign $c cx nn pn
+        foreach n [list $nn $pn] {
+            if {$n in {VDD VSS -}} continue
+            set both [expr {[lsearch -exact -index 1 $cols $n] >= 0 && [lsearch -exact -index 2 $cols $n] >= 0}]
+            if {$both || $n in $gnets || $n in $outs} { if {$n ni $busnets} { lappend busnets $n } }
+        }
+    }
+    # vertical metal per column and row: {y0 y1}
+    set ci 0
+    foreach c $cols {
+        lassign $c cx nn pn
+        foreach side {n p} net [list $nn $pn] {
+            if {$net eq "-"} continue
+            if {$side eq "n"} {
+                if {$net eq "VSS"} { set m [list 0 $y(nsm1)] } elseif {$net in $busnets} { set m [list $y(ndm0) $y(bus1)] } else { set m [list $y(ndm0) $y(nsm1)] }
+            } else {
+                if {$net eq "VDD"} { set m [list $y(psm0) $H] } elseif {$net in $busnets} { set m [list $y(bus0) $y(pdm1)] } else { set m [list $y(psm0) $y(pdm1)] }
+            }
+            lassign $m m0 m1
+            foreach ln $lanes {
+                lassign $ln lnet lside lev la lb
+                if {$lside ne $side || $ci < $la || $ci > $lb || $lnet eq $net} continue
+                lassign $ly($side,$lev) l0 l1
+                if {$lev eq "lo"} {
+                    if {($side eq "n" && $net eq "VSS") || ($side eq "p" && $net in $busnets)} { error "$name: column $ci ($net) crosses $side lo lane of $lnet" }
+                    set m0 [expr {max($m0, $l1 + $::tpl::m1_s)}]
+                } else {
+                    if {($side eq "p" && $net eq "VDD") || ($side eq "n" && $net in $busnets)} { error "$name: column $ci ($net) crosses $side hi lane of $lnet" }
+                    set m1 [expr {min($m1, $l0 - $::tpl::m1_s)}]
+                }
+            }
+            m1col $cx $m0 $m1
+            if {$side eq "n"} {
+                set k0 [expr {max($m0+0.05, $y(nd0)+$::tpl::cnt_act)}]; set k1 [expr {min($m1-0.05, $y(nd1)-$::tpl::cnt_act)}]
+                if {$k1 - $k0 < $cnt - 1e-6} { error "$name: column $ci n contact too short" }
+                ncont $cx $k0 $k1
+            } else {
+                set k0 [expr {max($m0+0.05, $y(pd0)+$::tpl::cnt_act)}]; set k1 [expr {min($m1-0.05, $y(pd1)-$::tpl::cnt_act)}]
+                if {$k1 - $k0 < $cnt - 1e-6} { error "$name: column $ci p contact too short" }
+                pcont $cx $k0 $k1
+            }
+        }
+        incr ci
+    }
+    foreach ln $lanes {
+        lassign $ln lnet lside lev la lb
+        lassign $ly($lside,$lev) l0 l1
+        R metal1 [lindex $cols $la 0] $l0 [expr {[lindex $cols $lb 0]+$cnt}] $l1
+    }
+    # gate groups: neighbouring gates of one net on one island share a poly bar and a pad
+    set groups {}; set cur {}
+    foreach g $gates {
+        if {[llength $cur] && ([lindex $cur end 1] ne [lindex $g 1] || [lindex $cur end 2] != [lindex $g 2])} { lappend groups $cur; set cur {} }
+        lappend cur $g
+    }
+    lappend groups $cur
+    # strips that cross the pad row: n-row columns of bus nets
+    set cross {}
+    foreach c $cols { if {[lindex $c 1] in $busnets} { lappend cross [lindex $c 0] } }
+    set half [expr {$::tpl::L/2.0}]
+    set pads {}
+    foreach gr $groups {
+        set net [lindex $gr 0 1]
+        set a [expr {[lindex $gr 0 0]+$half}]; set b [expr {[lindex $gr end 0]+$half}]
+        if {[llength $gr] > 1} { R poly [lindex $gr 0 0] [expr {$::tpl::pad_yc-0.15}] [expr {[lindex $gr end 0]+$::tpl::L}] [expr {$::tpl::pad_yc+0.15}] }
+        # pad position: on the bar, 0.18 from every crossing strip, nearest to a Metal2 track
+        set best ""
+        for {set xp $a} {$xp <= $b + 1e-6} {set xp [expr {$xp + 0.005}]} {
+            set ok 1
+            foreach s $cross { if {$xp + 0.15 > $s - $::tpl::m1_s + 1e-6 && $xp - 0.15 < $s + $cnt + $::tpl::m1_s - 1e-6} { set ok 0 } }
+            if {!$ok} continue
+            set k [expr {round(($xp - $::tpl::m2_xoff)/$::tpl::site_w)}]
+            set dt [expr {abs($xp - ($::tpl::m2_xoff + $k*$::tpl::site_w)) + 0.001*abs($xp - ($a+$b)/2)}]
+            if {$best eq "" || $dt < [lindex $best 1]} { set best [list $xp $dt] }
+        }
+        if {$best eq ""} { error "$name: no pad position for gate net $net" }
+        set xp [f [lindex $best 0]]
+        polycont $xp $::tpl::pad_yc
+        set r [list [expr {$xp-0.15}] $y(pad0) [expr {$xp+0.15}] $y(pad1)]
+        R metal1 {*}$r
+        lappend pads $net $r
+    }
+    # bus segments: columns of the net and risers of its pads
+    foreach net $busnets {
+        set xs {}
+        foreach c $cols { if {[lindex $c 1] eq $net || [lindex $c 2] eq $net} { lappend xs [lindex $c 0] [expr {[lindex $c 0]+$cnt}] } }
+        set ext [expr {$net in $outs ? 0.07 : 0.0}]
+        set x0 [expr {[tcl::mathfunc::min {*}$xs]-$ext}]; set x1 [expr {[tcl::mathfunc::max {*}$xs]+$ext}]
+        # a pad of this net rises to the bus on its side facing the net's columns (0.16 wide)
+        set xm [expr {([tcl::mathfunc::min {*}$xs]+[tcl::mathfunc::max {*}$xs])/2.0}]
+        foreach {pn r} $pads {
+            if {$pn ne $net} continue
+            lassign $r r0 - r1
+            if {($r0+$r1)/2.0 < $xm} { set r0 [expr {$r1-$::tpl::m1_w}] } else { set r1 [expr {$r0+$::tpl::m1_w}] }
+            R metal1 $r0 $y(pad0) $r1 $y(bus1)
+            set x0 [expr {min($x0, $r0)}]; set x1 [expr {max($x1, $r1)}]
+        }
+        R metal1 $x0 $y(bus0) $x1 $y(bus1)
+        set bus($net) [list $x0 $y(bus0) $x1 $y(bus1)]
+    }
+    # pins: inputs in gate order of first use, then outputs
+    set idx 1; set seen {}
+    foreach {pn r} $pads {
+        if {$pn in $busnets} continue
+        if {$pn in $seen} { error "$name: input $pn has gates that no poly bar joins" }
+        lappend seen $pn
+        pin $pn {*}$r $idx input signal; incr idx
+    }
+    foreach o $outs { pin $o {*}$bus($o) $idx output signal; incr idx }
+    rail_pins $W $idx [expr {$idx+1}]
+}
+
 # --- cell list ----------------------------------------------------------------
 source $root/layout/cells.tcl
 set want [expr {[info exists env(CELLS)] ? $env(CELLS) : [dict keys $cells]}]

@@ -1,0 +1,175 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797398921
+<< checkpaint >>
+rect -2000 2924 2960 2968
+rect -2044 -1640 3004 2924
+rect -2000 -2044 2960 -1640
+<< nwell >>
+rect -44 360 1004 924
+<< hvnmos >>
+rect 135 60 225 280
+rect 301 60 391 280
+rect 467 60 557 280
+rect 735 60 825 280
+<< hvpmos >>
+rect 135 440 225 860
+rect 301 440 391 860
+rect 467 440 557 860
+rect 735 440 825 860
+<< hvndiff >>
+rect 67 256 135 280
+rect 67 74 81 256
+rect 113 74 135 256
+rect 67 60 135 74
+rect 225 60 301 280
+rect 391 266 467 280
+rect 391 90 413 266
+rect 445 90 467 266
+rect 391 60 467 90
+rect 557 256 625 280
+rect 557 74 579 256
+rect 611 74 625 256
+rect 557 60 625 74
+rect 667 256 735 280
+rect 667 74 681 256
+rect 713 74 735 256
+rect 667 60 735 74
+rect 825 266 893 280
+rect 825 90 847 266
+rect 879 90 893 266
+rect 825 60 893 90
+<< hvpdiff >>
+rect 67 834 135 860
+rect 67 488 81 834
+rect 113 488 135 834
+rect 67 440 135 488
+rect 225 846 301 860
+rect 225 556 247 846
+rect 279 556 301 846
+rect 225 440 301 556
+rect 391 834 467 860
+rect 391 488 413 834
+rect 445 488 467 834
+rect 391 440 467 488
+rect 557 834 625 860
+rect 557 454 579 834
+rect 611 454 625 834
+rect 557 440 625 454
+rect 667 846 735 860
+rect 667 488 681 846
+rect 713 488 735 846
+rect 667 440 735 488
+rect 825 834 893 860
+rect 825 454 847 834
+rect 879 454 893 834
+rect 825 440 893 454
+<< hvndiffc >>
+rect 81 74 113 256
+rect 413 90 445 266
+rect 579 74 611 256
+rect 681 74 713 256
+rect 847 90 879 266
+<< hvpdiffc >>
+rect 81 488 113 834
+rect 247 556 279 846
+rect 413 488 445 834
+rect 579 454 611 834
+rect 681 488 713 846
+rect 847 454 879 834
+<< poly >>
+rect 135 860 225 896
+rect 301 860 391 896
+rect 467 860 557 896
+rect 735 860 825 896
+rect 135 348 225 440
+rect 135 316 164 348
+rect 196 316 225 348
+rect 135 280 225 316
+rect 301 348 391 440
+rect 301 316 330 348
+rect 362 316 391 348
+rect 301 280 391 316
+rect 467 348 557 440
+rect 467 316 496 348
+rect 528 316 557 348
+rect 467 280 557 316
+rect 735 348 825 440
+rect 735 316 764 348
+rect 796 316 825 348
+rect 735 280 825 316
+rect 135 24 225 60
+rect 301 24 391 60
+rect 467 24 557 60
+rect 735 24 825 60
+<< polycont >>
+rect 164 316 196 348
+rect 330 316 362 348
+rect 496 316 528 348
+rect 764 316 796 348
+<< metal1 >>
+rect 0 880 960 968
+rect 247 846 279 880
+rect 81 834 113 844
+rect 681 846 713 880
+rect 247 546 279 556
+rect 413 834 445 844
+rect 113 488 413 510
+rect 81 478 445 488
+rect 579 834 611 844
+rect 681 478 713 488
+rect 847 834 879 844
+rect 579 442 611 454
+rect 847 442 879 454
+rect 413 398 782 442
+rect 833 398 893 442
+rect 150 348 210 362
+rect 150 316 164 348
+rect 196 316 210 348
+rect 150 302 210 316
+rect 316 348 376 362
+rect 316 316 330 348
+rect 362 316 376 348
+rect 316 302 376 316
+rect 413 266 445 398
+rect 750 362 782 398
+rect 482 348 542 362
+rect 482 316 496 348
+rect 528 316 542 348
+rect 482 302 542 316
+rect 750 348 810 362
+rect 750 316 764 348
+rect 796 316 810 348
+rect 750 302 810 316
+rect 847 266 879 398
+rect 81 256 113 266
+rect 413 80 445 90
+rect 579 256 611 266
+rect 81 44 113 74
+rect 579 44 611 74
+rect 681 256 713 266
+rect 847 80 879 90
+rect 681 44 713 74
+rect 0 -44 960 44
+<< labels >>
+rlabel metal1 150 302 210 362 0 A1
+port 1 nsew signal input
+rlabel metal1 316 302 376 362 0 A2
+port 2 nsew signal input
+rlabel metal1 482 302 542 362 0 B1
+port 3 nsew signal input
+rlabel metal1 833 398 893 442 0 X
+port 4 nsew signal output
+rlabel metal1 0 880 960 968 0 VDD
+port 5 nsew power bidirectional
+rlabel metal1 0 -44 960 44 0 VSS
+port 6 nsew ground bidirectional
+rlabel nwell 0 922 2 924 0 VDD
+port 5 nsew
+<< properties >>
+string FIXED_BBOX 0 0 960 924
+string LEFclass CORE
+string LEFsite CoreSiteHV3v3
+string LEFsymmetry X Y
+<< end >>

@@ -1,0 +1,12 @@
+* dotaper_a22oi_hv_1: thick-oxide AND-OR-invert 2-2, drive x1. Y = !((A1 & A2) | (B1 & B2)).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_a22oi_hv_1 A1 A2 B1 B2 Y VDD VSS
+XMNA1 NA A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNA2 Y A2 NA VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB1 Y B1 NB VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB2 NB B2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA1 P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPA2 P1 A2 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB1 Y B1 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB2 Y B2 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends

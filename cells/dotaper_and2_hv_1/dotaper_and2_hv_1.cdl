@@ -1,0 +1,10 @@
+* dotaper_and2_hv_1: thick-oxide 2-input AND, drive x1: NAND2 (NB) and output inverter. X = A & B.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_and2_hv_1 A B X VDD VSS
+XMNA NB A N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB N1 B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA NB A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB NB B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNX X NB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPX X NB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends

@@ -1,0 +1,132 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797398921
+<< checkpaint >>
+rect -2000 2924 2672 2968
+rect -2044 -1640 2716 2924
+rect -2000 -2044 2672 -1640
+<< nwell >>
+rect -44 360 716 924
+<< hvnmos >>
+rect 125 60 215 280
+rect 291 60 381 280
+rect 457 60 547 280
+<< hvpmos >>
+rect 125 440 215 860
+rect 291 440 381 860
+rect 457 440 547 860
+<< hvndiff >>
+rect 57 266 125 280
+rect 57 90 71 266
+rect 103 90 125 266
+rect 57 60 125 90
+rect 215 60 291 280
+rect 381 256 457 280
+rect 381 74 403 256
+rect 435 74 457 256
+rect 381 60 457 74
+rect 547 266 615 280
+rect 547 90 569 266
+rect 601 90 615 266
+rect 547 60 615 90
+<< hvpdiff >>
+rect 57 846 125 860
+rect 57 488 71 846
+rect 103 488 125 846
+rect 57 440 125 488
+rect 215 834 291 860
+rect 215 454 237 834
+rect 269 454 291 834
+rect 215 440 291 454
+rect 381 846 457 860
+rect 381 488 403 846
+rect 435 488 457 846
+rect 381 440 457 488
+rect 547 834 615 860
+rect 547 454 569 834
+rect 601 454 615 834
+rect 547 440 615 454
+<< hvndiffc >>
+rect 71 90 103 266
+rect 403 74 435 256
+rect 569 90 601 266
+<< hvpdiffc >>
+rect 71 488 103 846
+rect 237 454 269 834
+rect 403 488 435 846
+rect 569 454 601 834
+<< poly >>
+rect 125 860 215 896
+rect 291 860 381 896
+rect 457 860 547 896
+rect 125 348 215 440
+rect 125 316 154 348
+rect 186 316 215 348
+rect 125 280 215 316
+rect 291 348 381 440
+rect 291 316 320 348
+rect 352 316 381 348
+rect 291 280 381 316
+rect 457 348 547 440
+rect 457 316 486 348
+rect 518 316 547 348
+rect 457 280 547 316
+rect 125 24 215 60
+rect 291 24 381 60
+rect 457 24 547 60
+<< polycont >>
+rect 154 316 186 348
+rect 320 316 352 348
+rect 486 316 518 348
+<< metal1 >>
+rect 0 880 672 968
+rect 71 846 103 880
+rect 403 846 435 880
+rect 71 478 103 488
+rect 237 834 269 844
+rect 403 478 435 488
+rect 569 834 601 844
+rect 237 442 269 454
+rect 569 442 601 454
+rect 71 398 504 442
+rect 555 398 615 442
+rect 71 266 103 398
+rect 472 362 504 398
+rect 140 348 200 362
+rect 140 316 154 348
+rect 186 316 200 348
+rect 140 302 200 316
+rect 306 348 366 362
+rect 306 316 320 348
+rect 352 316 366 348
+rect 306 302 366 316
+rect 472 348 532 362
+rect 472 316 486 348
+rect 518 316 532 348
+rect 472 302 532 316
+rect 569 266 601 398
+rect 71 80 103 90
+rect 403 256 435 266
+rect 569 80 601 90
+rect 403 44 435 74
+rect 0 -44 672 44
+<< labels >>
+rlabel metal1 140 302 200 362 0 A
+port 1 nsew signal input
+rlabel metal1 306 302 366 362 0 B
+port 2 nsew signal input
+rlabel metal1 555 398 615 442 0 X
+port 3 nsew signal output
+rlabel metal1 0 880 672 968 0 VDD
+port 4 nsew power bidirectional
+rlabel metal1 0 -44 672 44 0 VSS
+port 5 nsew ground bidirectional
+rlabel nwell 0 922 2 924 0 VDD
+port 4 nsew
+<< properties >>
+string FIXED_BBOX 0 0 672 924
+string LEFclass CORE
+string LEFsite CoreSiteHV3v3
+string LEFsymmetry X Y
+<< end >>

@@ -1,0 +1,10 @@
+* dotaper_nor2b_hv_1: thick-oxide 2-input NOR with inverted input B_N, drive x1. Y = !(A | !B_N).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_nor2b_hv_1 A B_N Y VDD VSS
+XMNI BI B_N VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPI BI B_N VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNA Y A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB Y BI VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA Y A P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB P1 BI VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends

@@ -1,0 +1,12 @@
+* dotaper_o21a_hv_1: thick-oxide OR-AND 2-1, drive x1: OAI21 (YB) and output inverter. X = (A1 | A2) & B1.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_o21a_hv_1 A1 A2 B1 X VDD VSS
+XMNA1 N1 A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNA2 N1 A2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB1 YB B1 N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA1 P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPA2 YB A2 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB1 YB B1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNX X YB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPX X YB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
