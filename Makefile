@@ -152,3 +152,4 @@ clean:
 include char/char.mk
 include flow/block/block.mk
 include char/benchtable.mk
+include flow/synth/synth.mk

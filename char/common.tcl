@@ -142,10 +142,11 @@ proc char::sop {tt out} {
     set primes [lsort -unique $primes]
     set chosen {}; set left $on
     foreach m $on {
-        set c [lmap p $primes { expr {[covers $p $m] ? $p : [continue]} }]
+        # (if, not expr: expr would turn a cube such as "00" into the number 0)
+        set c [lmap p $primes { if {[covers $p $m]} { set p } else continue }]
         if {[llength $c] == 1 && [lindex $c 0] ni $chosen} { lappend chosen [lindex $c 0] }
     }
-    set left [lmap m $on { set hit 0; foreach p $chosen { if {[covers $p $m]} { set hit 1 } }; expr {$hit ? [continue] : $m} }]
+    set left [lmap m $on { set hit 0; foreach p $chosen { if {[covers $p $m]} { set hit 1 } }; if {$hit} continue; set m }]
     while {[llength $left]} {
         set best ""; set bn 0
         foreach p $primes {
@@ -153,7 +154,7 @@ proc char::sop {tt out} {
             if {$k > $bn} { set bn $k; set best $p }
         }
         lappend chosen $best
-        set left [lmap m $left { expr {[covers $best $m] ? [continue] : $m} }]
+        set left [lmap m $left { if {[covers $best $m]} continue; set m }]
     }
     set cubes {}
     foreach p [lsort $chosen] {

@@ -15,6 +15,11 @@ foreach l [lrange $lines 1 end] {
     if {[llength $ins] == 0} { set b $a; set a {} }
     lappend rows [list [string trim $a] [string trim $b]]
 }
+# every row after every row (each ordered pair once): a node left floating by a broken
+# network keeps the previous row's charge, so each row is also entered from every state
+set seq {}
+foreach r1 $rows { foreach r2 $rows { lappend seq $r1 $r2 } }
+set rows $seq
 set per 4e-9; set tr 100e-12
 set d "* simcheck $cell $corner\n[spice::header $corner]"
 append d ".include [file normalize $pex]\nVDD VDD 0 $vdd\nVSS VSS 0 0\n"
@@ -33,7 +38,11 @@ foreach p $ins {
     incr i
 }
 append d "XDUT [spice::pins $pex $cell] $cell\n"
-foreach o $outs { append d "C$o $o 0 10f\n" }
+# 10 fF load, and 400 kohm to VDD/2: a driven output stays at its rail (4 uA at most), an
+# output left floating by a broken network drifts out of the 10 % band within the 4 ns row
+# (tau 4 ns; the delay cells need the 4 ns) instead of holding the previous row's charge
+append d "VMID vmid 0 [expr {$vdd/2.0}]\n"
+foreach o $outs { append d "C$o $o 0 10f\nRF$o $o vmid 400k\n" }
 append d ".tran 5p [expr {[llength $rows]*$per}]\n"
 set r 0
 foreach row $rows {

@@ -602,14 +602,17 @@ proc draw_logic {name spec lanes outs} {
 
 # --- cell list ----------------------------------------------------------------
 source $root/layout/cells.tcl
+# env SPEC "name {generator call}" adds a cell (damage tests), MAGOUT another output root
+if {[info exists env(SPEC)]} { dict set cells [lindex $env(SPEC) 0] [lindex $env(SPEC) 1] }
+set outroot [expr {[info exists env(MAGOUT)] ? $env(MAGOUT) : "$root/cells"}]
 set want [expr {[info exists env(CELLS)] ? $env(CELLS) : [dict keys $cells]}]
 foreach name $want {
     set spec [dict get $cells $name]
     load $name -silent
     select top cell; catch {delete}
     if {[catch {{*}[lreplace $spec 1 0 $name]} err]} { puts "ERROR $name: $::errorInfo"; quit -noprompt }
-    file mkdir $root/cells/$name
-    save $root/cells/$name/$name.mag
+    file mkdir $outroot/$name
+    save $outroot/$name/$name.mag
     puts "generated $name"
 }
 quit -noprompt

@@ -46,7 +46,7 @@ r=$(tclsh study/study.tcl plant 2>&1 | tail -n 1)
 case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
 
 # Liberty, Verilog, CDL, datasheets and their checks (tests/char.sh); the routed block (tests/block.sh)
-for t in tests/char.sh tests/block.sh tests/benchtable.sh; do
+for t in tests/char.sh tests/block.sh tests/benchtable.sh tests/synth.sh; do
     while read -r line; do
         case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
     done < <(bash $t 2>&1)
@@ -55,7 +55,7 @@ done
 # damaged copies must be caught by the check meant for them
 while read -r line; do
     case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
-done < <(bash tests/damage.sh 2>&1)
+done < <(bash tests/damage.sh 2>&1; bash tests/damage_logic.sh 2>&1)
 
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]
