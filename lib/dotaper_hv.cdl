@@ -1,5 +1,66 @@
 * dotaper_hv.cdl: Dotaper cell schematics (cells/*/*.cdl, concatenated by char/char.mk)
 
+* dotaper_a21o_hv_1: thick-oxide AND-OR 2-1, drive x1: AOI21 (YB) and output inverter. X = (A1 & A2) | B1.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_a21o_hv_1 A1 A2 B1 X VDD VSS
+XMNA1 N1 A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNA2 YB A2 N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB1 YB B1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA1 P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPA2 P1 A2 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB1 YB B1 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNX X YB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPX X YB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_a21oi_hv_1: thick-oxide AND-OR-invert 2-1, drive x1. Y = !((A1 & A2) | B1).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_a21oi_hv_1 A1 A2 B1 Y VDD VSS
+XMNA1 Y A1 N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNA2 N1 A2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB1 Y B1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA1 P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPA2 P1 A2 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB1 Y B1 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_a22oi_hv_1: thick-oxide AND-OR-invert 2-2, drive x1. Y = !((A1 & A2) | (B1 & B2)).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_a22oi_hv_1 A1 A2 B1 B2 Y VDD VSS
+XMNA1 NA A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNA2 Y A2 NA VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB1 Y B1 NB VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB2 NB B2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA1 P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPA2 P1 A2 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB1 Y B1 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB2 Y B2 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_and2_hv_1: thick-oxide 2-input AND, drive x1: NAND2 (NB) and output inverter. X = A & B.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_and2_hv_1 A B X VDD VSS
+XMNA NB A N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB N1 B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA NB A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB NB B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNX X NB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPX X NB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_and3_hv_1: thick-oxide 3-input AND, drive x1: NAND3 (NB) and output inverter. X = A & B & C.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_and3_hv_1 A B C X VDD VSS
+XMNA NB A N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB N1 B N2 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNC N2 C VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA NB A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB NB B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPC NB C VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNX X NB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPX X NB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
 * dotaper_buf_hv_1: thick-oxide buffer, drive x1. X = A. Stage 1: 1 finger(s), stage 2: 1 finger(s)
 * of Wn 1.1u / Wp 2.1u, L 0.45u (taper from the picker's fit, see the datasheet).
 .subckt dotaper_buf_hv_1 A Y VDD VSS
@@ -217,6 +278,134 @@ XMP1C YB SB P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
 XMP1A P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
 XMNY Y YB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
 XMPY Y YB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_nand2_hv_1: thick-oxide 2-input NAND, drive x1. Y = !(A & B).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_nand2_hv_1 A B Y VDD VSS
+XMNA N1 A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB Y B N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA Y A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB Y B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_nand2_hv_2: thick-oxide 2-input NAND, drive x2 (two fingers per device). Y = !(A & B).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_nand2_hv_2 A B Y VDD VSS
+XMNA N1 A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=2
+XMNB Y B N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=2
+XMPA Y A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=2
+XMPB Y B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=2
+.ends
+
+* dotaper_nand2b_hv_1: thick-oxide 2-input NAND with inverted input A_N, drive x1. Y = !(!A_N & B).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_nand2b_hv_1 A_N B Y VDD VSS
+XMNI AI A_N VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPI AI A_N VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNA N1 AI VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB Y B N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA Y AI VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB Y B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_nand3_hv_1: thick-oxide 3-input NAND, drive x1. Y = !(A & B & C).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_nand3_hv_1 A B C Y VDD VSS
+XMNA N1 A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB N2 B N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNC Y C N2 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA Y A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB Y B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPC Y C VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_nor2_hv_1: thick-oxide 2-input NOR, drive x1. Y = !(A | B).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_nor2_hv_1 A B Y VDD VSS
+XMNA Y A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB Y B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA P1 A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB Y B P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_nor2_hv_2: thick-oxide 2-input NOR, drive x2 (two fingers per device). Y = !(A | B).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_nor2_hv_2 A B Y VDD VSS
+XMNA Y A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=2
+XMNB Y B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=2
+XMPA P1 A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=2
+XMPB Y B P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=2
+.ends
+
+* dotaper_nor2b_hv_1: thick-oxide 2-input NOR with inverted input B_N, drive x1. Y = !(A | !B_N).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_nor2b_hv_1 A B_N Y VDD VSS
+XMNI BI B_N VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPI BI B_N VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNA Y A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB Y BI VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA Y A P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB P1 BI VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_nor3_hv_1: thick-oxide 3-input NOR, drive x1. Y = !(A | B | C).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_nor3_hv_1 A B C Y VDD VSS
+XMNA Y A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB Y B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNC Y C VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA P1 A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB P2 B P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPC Y C P2 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_o21a_hv_1: thick-oxide OR-AND 2-1, drive x1: OAI21 (YB) and output inverter. X = (A1 | A2) & B1.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_o21a_hv_1 A1 A2 B1 X VDD VSS
+XMNA1 N1 A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNA2 N1 A2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB1 YB B1 N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA1 P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPA2 YB A2 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB1 YB B1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNX X YB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPX X YB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_o21ai_hv_1: thick-oxide OR-AND-invert 2-1, drive x1. Y = !((A1 | A2) & B1).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_o21ai_hv_1 A1 A2 B1 Y VDD VSS
+XMNA1 N1 A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNA2 N1 A2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB1 Y B1 N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA1 Y A1 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPA2 P1 A2 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB1 Y B1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_or2_hv_1: thick-oxide 2-input OR, drive x1: NOR2 (NB) and output inverter. X = A | B.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_or2_hv_1 A B X VDD VSS
+XMNA NB A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB NB B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA NB A P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB P1 B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNX X NB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPX X NB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+.ends
+
+* dotaper_or3_hv_1: thick-oxide 3-input OR, drive x1: NOR3 (NB) and output inverter. X = A | B | C.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_or3_hv_1 A B C X VDD VSS
+XMNA NB A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNB NB B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMNC NB C VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPA NB A P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPB P1 B P2 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMPC P2 C VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+XMNX X NB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
+XMPX X NB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
 .ends
 
 * dotaper_tap_hv: well tap. N+ tie of the NWell to VDD, P+ tie of the substrate to VSS; no devices.

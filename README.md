@@ -77,9 +77,21 @@ with the kit's 1.2 V cells in `docs/benchmarks.md`. After a layout change:
 
 See `docs/cells.md` (generated) for sizes and the post-extraction FO4 delay of
 `dotaper_inv_hv_1`, `docs/benchmarks.md` for area, Cin, delay and energy against the kit.
-Currently 27 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16,
+Currently 44 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16,
 dly_hv 1-4 stages, dlygate_hv, mux2_hv, tiehi_hv, tielo_hv, tap_hv, fill_hv 1/2/4 sites,
-decap_hv 9 and 16 sites.
+decap_hv 9 and 16 sites; logic (issue 14): nand2_hv x1/x2, nor2_hv x1/x2, and2, or2, nand3,
+nor3, a21oi, o21ai, nand2b, nor2b, and3, or3, a22oi, a21o, o21a (all _hv_1). The logic cells
+come from one generator procedure, `draw_logic` in layout/gen.tcl: per diffusion island the
+gate columns and the net of every n and p diffusion column (an Euler ordering of the
+series/parallel stacks); nets on both rows meet on the bus track, one-row nets on Metal1
+lanes over the diffusion, gates of one input share a poly bar.
+
+## Synthesis
+
+`make synth` (flow/synth/synth.mk) maps ORFS's gcd with yosys (`abc -liberty` on the typ
+Liberty; flip-flops left generic, the library has none yet) and, for comparison, with the
+mux2 techmap; both netlists are proven equal to the RTL with our Verilog models (yosys miter
++ `sat -tempinduct`). Result: docs/synth.md.
 
 ## Timing (measured)
 
