@@ -34,5 +34,6 @@ for c in $(ls cells | grep -E '^dotaper_(dly_hv_|dlygate_hv)') sg13g2_dlygate4sd
         && ok "benchtable: delay row for $c" || bad "benchtable: no delay row for $c"
 done
 # no nan/inf or zero delays slipped in
-if grep -Eqi 'nan|inf[^o]|\| 0\.0 /' "$G"; then bad "benchtable: nan/inf/zero in $G: $(grep -Eim1 'nan|inf[^o]|\| 0\.0 /' "$G")"
+# (nan as a word: cell names such as dotaper_nand2 contain it)
+if grep -Eqi '(^|[^a-z_])nan([^a-z_0-9]|$)|inf[^o]|\| 0\.0 /' "$G"; then bad "benchtable: nan/inf/zero in $G: $(grep -Eim1 '(^|[^a-z_])nan([^a-z_0-9]|$)|inf[^o]|\| 0\.0 /' "$G")"
 else ok "benchtable: no nan, inf or zero delay"; fi
