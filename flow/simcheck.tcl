@@ -43,7 +43,7 @@ append d "XDUT [spice::pins $pex $cell] $cell\n"
 # (tau 4 ns; the delay cells need the 4 ns) instead of holding the previous row's charge
 append d "VMID vmid 0 [expr {$vdd/2.0}]\n"
 foreach o $outs { append d "C$o $o 0 10f\nRF$o $o vmid 400k\n" }
-append d ".tran 5p [expr {[llength $rows]*$per}]\n"
+append d ".tran 20p [expr {[llength $rows]*$per}]\n"
 set r 0
 foreach row $rows {
     foreach o $outs { append d ".meas tran o_[string tolower $o]_$r find v($o) at=[expr {($r+1)*$per-0.2e-9}]\n" }
