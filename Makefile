@@ -156,3 +156,4 @@ include bicmos/bicmos.mk
 include flow/klvs.mk
 include picker/picker.mk
 include char/codemap.mk
+include flow/synth/synth.mk
