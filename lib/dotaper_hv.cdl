@@ -3,62 +3,62 @@
 * dotaper_a21o_hv_1: thick-oxide AND-OR 2-1, drive x1: AOI21 (YB) and output inverter. X = (A1 & A2) | B1.
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_a21o_hv_1 A1 A2 B1 X VDD VSS
-XMNA1 N1 A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNA2 YB A2 N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB1 YB B1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA1 P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPA2 P1 A2 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB1 YB B1 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNX X YB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPX X YB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA1 N1 A1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNA2 YB A2 N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB1 YB B1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA1 P1 A1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPA2 P1 A2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB1 YB B1 P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNX X YB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPX X YB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_a21oi_hv_1: thick-oxide AND-OR-invert 2-1, drive x1. Y = !((A1 & A2) | B1).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_a21oi_hv_1 A1 A2 B1 Y VDD VSS
-XMNA1 Y A1 N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNA2 N1 A2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB1 Y B1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA1 P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPA2 P1 A2 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB1 Y B1 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA1 Y A1 N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNA2 N1 A2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB1 Y B1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA1 P1 A1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPA2 P1 A2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB1 Y B1 P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_a22oi_hv_1: thick-oxide AND-OR-invert 2-2, drive x1. Y = !((A1 & A2) | (B1 & B2)).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_a22oi_hv_1 A1 A2 B1 B2 Y VDD VSS
-XMNA1 NA A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNA2 Y A2 NA VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB1 Y B1 NB VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB2 NB B2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA1 P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPA2 P1 A2 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB1 Y B1 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB2 Y B2 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA1 NA A1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNA2 Y A2 NA VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB1 Y B1 NB VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB2 NB B2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA1 P1 A1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPA2 P1 A2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB1 Y B1 P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB2 Y B2 P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_and2_hv_1: thick-oxide 2-input AND, drive x1: NAND2 (NB) and output inverter. X = A & B.
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_and2_hv_1 A B X VDD VSS
-XMNA NB A N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB N1 B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA NB A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB NB B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNX X NB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPX X NB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA NB A N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB N1 B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA NB A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB NB B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNX X NB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPX X NB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_and3_hv_1: thick-oxide 3-input AND, drive x1: NAND3 (NB) and output inverter. X = A & B & C.
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_and3_hv_1 A B C X VDD VSS
-XMNA NB A N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB N1 B N2 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNC N2 C VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA NB A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB NB B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPC NB C VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNX X NB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPX X NB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA NB A N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB N1 B N2 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNC N2 C VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA NB A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB NB B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPC NB C VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNX X NB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPX X NB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_buf_hv_1: thick-oxide buffer, drive x1. X = A. Stage 1: 1 finger(s), stage 2: 1 finger(s)
@@ -189,59 +189,59 @@ MP4b Y s4a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 *   S inverter, two clocked inverters into YB, output inverter. Wn 1.1u / Wp 2.1u, 1 finger.
 .subckt dotaper_dly_prog_hv A S1 S0 Y VDD VSS
 * delay stage 1: A -> T1
-XMND1a D1S A VSS VSS sg13_hv_nmos w=1.1u l=2.0u m=1
-XMPD1a D1S A VDD VDD sg13_hv_pmos w=2.1u l=2.0u m=1
-XMND1b T1 D1S VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPD1b T1 D1S VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MND1a D1S A VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
+MPD1a D1S A VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
+MND1b T1 D1S VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPD1b T1 D1S VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 * delay stage 2: T1 -> T2
-XMND2a D2S T1 VSS VSS sg13_hv_nmos w=1.1u l=2.0u m=1
-XMPD2a D2S T1 VDD VDD sg13_hv_pmos w=2.1u l=2.0u m=1
-XMND2b T2 D2S VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPD2b T2 D2S VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MND2a D2S T1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
+MPD2a D2S T1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
+MND2b T2 D2S VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPD2b T2 D2S VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 * delay stage 3: T2 -> T3
-XMND3a D3S T2 VSS VSS sg13_hv_nmos w=1.1u l=2.0u m=1
-XMPD3a D3S T2 VDD VDD sg13_hv_pmos w=2.1u l=2.0u m=1
-XMND3b T3 D3S VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPD3b T3 D3S VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MND3a D3S T2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
+MPD3a D3S T2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
+MND3b T3 D3S VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPD3b T3 D3S VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 * mux M0: M0 = S0 ? T1 : A
-XMNM0S M0SB S0 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM0S M0SB S0 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNM00A M0N0 A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNM00C M0YB M0SB M0N0 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM00A M0P0 A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPM00C M0YB S0 M0P0 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNM01C M0YB S0 M0N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNM01A M0N1 T1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM01C M0YB M0SB M0P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPM01A M0P1 T1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNM0Y M0 M0YB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM0Y M0 M0YB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNM0S M0SB S0 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM0S M0SB S0 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNM00A M0N0 A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNM00C M0YB M0SB M0N0 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM00A M0P0 A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPM00C M0YB S0 M0P0 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNM01C M0YB S0 M0N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNM01A M0N1 T1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM01C M0YB M0SB M0P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPM01A M0P1 T1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNM0Y M0 M0YB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM0Y M0 M0YB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 * mux M1: M1 = S0 ? T3 : T2
-XMNM1S M1SB S0 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM1S M1SB S0 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNM10A M1N0 T2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNM10C M1YB M1SB M1N0 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM10A M1P0 T2 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPM10C M1YB S0 M1P0 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNM11C M1YB S0 M1N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNM11A M1N1 T3 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM11C M1YB M1SB M1P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPM11A M1P1 T3 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNM1Y M1 M1YB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM1Y M1 M1YB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNM1S M1SB S0 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM1S M1SB S0 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNM10A M1N0 T2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNM10C M1YB M1SB M1N0 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM10A M1P0 T2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPM10C M1YB S0 M1P0 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNM11C M1YB S0 M1N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNM11A M1N1 T3 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM11C M1YB M1SB M1P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPM11A M1P1 T3 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNM1Y M1 M1YB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM1Y M1 M1YB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 * mux M2: Y = S1 ? M1 : M0
-XMNM2S M2SB S1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM2S M2SB S1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNM20A M2N0 M0 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNM20C M2YB M2SB M2N0 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM20A M2P0 M0 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPM20C M2YB S1 M2P0 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNM21C M2YB S1 M2N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNM21A M2N1 M1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM21C M2YB M2SB M2P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPM21A M2P1 M1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNM2Y Y M2YB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPM2Y Y M2YB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNM2S M2SB S1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM2S M2SB S1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNM20A M2N0 M0 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNM20C M2YB M2SB M2N0 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM20A M2P0 M0 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPM20C M2YB S1 M2P0 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNM21C M2YB S1 M2N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNM21A M2N1 M1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM21C M2YB M2SB M2P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPM21A M2P1 M1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNM2Y Y M2YB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPM2Y Y M2YB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_dlygate_hv: hold-fix delay gate. Input inverter (L 0.45u), two long-channel
@@ -347,129 +347,129 @@ MPY Y YB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 * dotaper_nand2_hv_1: thick-oxide 2-input NAND, drive x1. Y = !(A & B).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_nand2_hv_1 A B Y VDD VSS
-XMNA N1 A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB Y B N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA Y A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB Y B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA N1 A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB Y B N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA Y A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB Y B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_nand2_hv_2: thick-oxide 2-input NAND, drive x2 (two fingers per device). Y = !(A & B).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_nand2_hv_2 A B Y VDD VSS
-XMNA N1 A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=2
-XMNB Y B N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=2
-XMPA Y A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=2
-XMPB Y B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=2
+MNA N1 A VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MNB Y B N1 VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MPA Y A VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+MPB Y B VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
 .ends
 
 * dotaper_nand2b_hv_1: thick-oxide 2-input NAND with inverted input A_N, drive x1. Y = !(!A_N & B).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_nand2b_hv_1 A_N B Y VDD VSS
-XMNI AI A_N VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPI AI A_N VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNA N1 AI VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB Y B N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA Y AI VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB Y B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNI AI A_N VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPI AI A_N VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNA N1 AI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB Y B N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA Y AI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB Y B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_nand3_hv_1: thick-oxide 3-input NAND, drive x1. Y = !(A & B & C).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_nand3_hv_1 A B C Y VDD VSS
-XMNA N1 A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB N2 B N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNC Y C N2 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA Y A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB Y B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPC Y C VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA N1 A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB N2 B N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNC Y C N2 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA Y A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB Y B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPC Y C VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_nor2_hv_1: thick-oxide 2-input NOR, drive x1. Y = !(A | B).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_nor2_hv_1 A B Y VDD VSS
-XMNA Y A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB Y B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA P1 A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB Y B P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA Y A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB Y B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA P1 A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB Y B P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_nor2_hv_2: thick-oxide 2-input NOR, drive x2 (two fingers per device). Y = !(A | B).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_nor2_hv_2 A B Y VDD VSS
-XMNA Y A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=2
-XMNB Y B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=2
-XMPA P1 A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=2
-XMPB Y B P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=2
+MNA Y A VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MNB Y B VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MPA P1 A VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+MPB Y B P1 VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
 .ends
 
 * dotaper_nor2b_hv_1: thick-oxide 2-input NOR with inverted input B_N, drive x1. Y = !(A | !B_N).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_nor2b_hv_1 A B_N Y VDD VSS
-XMNI BI B_N VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPI BI B_N VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNA Y A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB Y BI VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA Y A P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB P1 BI VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNI BI B_N VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPI BI B_N VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNA Y A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB Y BI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA Y A P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB P1 BI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_nor3_hv_1: thick-oxide 3-input NOR, drive x1. Y = !(A | B | C).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_nor3_hv_1 A B C Y VDD VSS
-XMNA Y A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB Y B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNC Y C VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA P1 A VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB P2 B P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPC Y C P2 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA Y A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB Y B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNC Y C VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA P1 A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB P2 B P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPC Y C P2 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_o21a_hv_1: thick-oxide OR-AND 2-1, drive x1: OAI21 (YB) and output inverter. X = (A1 | A2) & B1.
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_o21a_hv_1 A1 A2 B1 X VDD VSS
-XMNA1 N1 A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNA2 N1 A2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB1 YB B1 N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA1 P1 A1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPA2 YB A2 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB1 YB B1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNX X YB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPX X YB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA1 N1 A1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNA2 N1 A2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB1 YB B1 N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA1 P1 A1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPA2 YB A2 P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB1 YB B1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNX X YB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPX X YB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_o21ai_hv_1: thick-oxide OR-AND-invert 2-1, drive x1. Y = !((A1 | A2) & B1).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_o21ai_hv_1 A1 A2 B1 Y VDD VSS
-XMNA1 N1 A1 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNA2 N1 A2 VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB1 Y B1 N1 VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA1 Y A1 P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPA2 P1 A2 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB1 Y B1 VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA1 N1 A1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNA2 N1 A2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB1 Y B1 N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA1 Y A1 P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPA2 P1 A2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB1 Y B1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_or2_hv_1: thick-oxide 2-input OR, drive x1: NOR2 (NB) and output inverter. X = A | B.
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_or2_hv_1 A B X VDD VSS
-XMNA NB A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB NB B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA NB A P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB P1 B VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNX X NB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPX X NB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA NB A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB NB B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA NB A P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB P1 B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNX X NB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPX X NB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_or3_hv_1: thick-oxide 3-input OR, drive x1: NOR3 (NB) and output inverter. X = A | B | C.
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_or3_hv_1 A B C X VDD VSS
-XMNA NB A VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNB NB B VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMNC NB C VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPA NB A P1 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPB P1 B P2 VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMPC P2 C VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
-XMNX X NB VSS VSS sg13_hv_nmos w=1.1u l=0.45u m=1
-XMPX X NB VDD VDD sg13_hv_pmos w=2.1u l=0.45u m=1
+MNA NB A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB NB B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNC NB C VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA NB A P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB P1 B P2 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPC P2 C VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNX X NB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPX X NB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_tap_hv: well tap. N+ tie of the NWell to VDD, P+ tie of the substrate to VSS; no devices.
