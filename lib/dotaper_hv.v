@@ -375,20 +375,16 @@ module dotaper_dly_prog_hv (
     // delays (ns) at input slew 0.15 ns, load 0.008 pF
     specify
 `ifdef DOTAPER_SLOW
-        specparam tr0 = 0.6337, tf0 = 0.7767;
-        specparam tr1 = 1.4540, tf1 = 1.7586;
-        specparam tr2 = 2.3821, tf2 = 2.8073;
-        specparam tr3 = 3.1055, tf3 = 3.6781;
+        if (!S1 && !S0) (A +=> Y) = (0.6337, 0.7767);
+        if (!S1 && S0) (A +=> Y) = (1.4540, 1.7586);
+        if (S1 && !S0) (A +=> Y) = (2.3821, 2.8073);
+        if (S1 && S0) (A +=> Y) = (3.1055, 3.6781);
 `else
-        specparam tr0 = 0.4184, tf0 = 0.5131;
-        specparam tr1 = 0.9490, tf1 = 1.1820;
-        specparam tr2 = 1.5237, tf2 = 1.8690;
-        specparam tr3 = 1.9718, tf3 = 2.4310;
+        if (!S1 && !S0) (A +=> Y) = (0.4184, 0.5131);
+        if (!S1 && S0) (A +=> Y) = (0.9490, 1.1820);
+        if (S1 && !S0) (A +=> Y) = (1.5237, 1.8690);
+        if (S1 && S0) (A +=> Y) = (1.9718, 2.4310);
 `endif
-        if (!S1 && !S0) (A +=> Y) = (tr0, tf0);
-        if (!S1 && S0) (A +=> Y) = (tr1, tf1);
-        if (S1 && !S0) (A +=> Y) = (tr2, tf2);
-        if (S1 && S0) (A +=> Y) = (tr3, tf3);
     endspecify
 endmodule
 `endcelldefine

@@ -31,6 +31,8 @@ proc model {cell} {
         set si [lsearch -exact $char::slews $char::ds_slew]; set li [lsearch -exact [char::loads $cell] $char::cm_load]
         if {$si < 0 || $li < 0} { error "code-map point not on the table grid" }
         append o "    // delays (ns) at input slew $char::ds_slew ns, load $char::cm_load pF\n    specify\n"
+        # path delays written as numbers in each branch (yosys' reader takes no specparam
+        # inside specify, and flow/synth reads these models)
         foreach k {slow typ} pre {"`ifdef DOTAPER_SLOW" "`else"} {
             set d [string trim [char::readfile $char::root/build/char/$k/$cell.dat]]
             append o "$pre\n"
@@ -40,20 +42,16 @@ proc model {cell} {
                 set t [dict get $d arcs $ai]
                 if {[dict get $t when] ne [dict get $a when]} { error "$cell: arc $ai of the $k bench data is not [dict get $a when]" }
                 set r [lindex [dict get $t cell_rise] [expr {$si*7+$li}]]; set f [lindex [dict get $t cell_fall] [expr {$si*7+$li}]]
-                append o "        specparam tr$ai = [format %.4f $r], tf$ai = [format %.4f $f];\n"
+                set op [dict get {positive_unate +=> negative_unate -=> non_unate =>} [dict get $a sense]]
+                append o "        if ([char::cond [dict get $a when] verilog]) ([dict get $a in] $op [dict get $a out]) = ([format %.4f $r], [format %.4f $f]);\n"
                 incr ai
             }
         }
         append o "`endif\n"
-        set ai 0
         foreach a $arcs {
+            if {[dict exists $a when]} continue
             set op [dict get {positive_unate +=> negative_unate -=> non_unate =>} [dict get $a sense]]
-            if {[dict exists $a when]} {
-                append o "        if ([char::cond [dict get $a when] verilog]) ([dict get $a in] $op [dict get $a out]) = (tr$ai, tf$ai);\n"
-            } else {
-                append o "        ([dict get $a in] $op [dict get $a out]) = (0, 0);\n"
-            }
-            incr ai
+            append o "        ([dict get $a in] $op [dict get $a out]) = (0, 0);\n"
         }
         append o "    endspecify\n"
     } elseif {[llength $arcs]} {
