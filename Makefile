@@ -157,3 +157,4 @@ include flow/klvs.mk
 include picker/picker.mk
 include char/codemap.mk
 include flow/synth/synth.mk
+include flow/thickox.mk

@@ -11,11 +11,13 @@
 //       clk_out2: inv_hv_2 -> inv_hv_4 -> inv_hv_8 -> inv_hv_16 (even: true polarity)
 //  data_in -> dlygate_hv -> dly_prog_hv (code sel1:sel0) -> dlygate_hv -> data_out
 //         (hold-fix path with a programmable trim)
-module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2, data_out);
+//  sel0, sel1, data_in -> status: a mode/status decoder through every combinational gate
+module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2, data_out, status);
   input  clk_in, sel0, sel1, data_in;
-  output clk_out0, clk_out1, clk_out2, data_out;
+  output clk_out0, clk_out1, clk_out2, data_out, status;
   wire t0, t1, t2, t3, t4, m_a, m_b, m_sel, ck_n, m_pol, ck, hi, lo;
   wire b2, b4, b8, i3, i6, i12, j2, j4, j8, d1, d2;
+  wire n1, n2, n3, n4, a1, o1, n5, n6, x1, x2, x3, x4, x5, x6, x7, x8;
 
   // input buffer and tapped delay line
   dotaper_buf_hv_1   u_ibuf (.A(clk_in), .Y(t0));
@@ -52,4 +54,22 @@ module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2,
   dotaper_dlygate_hv u_hf1  (.A(data_in), .Y(d1));
   dotaper_dly_prog_hv u_hft (.A(d1), .S1(sel1), .S0(sel0), .Y(d2));
   dotaper_dlygate_hv u_hf2  (.A(d2), .Y(data_out));
+  // status decoder: every combinational gate of the library once
+  dotaper_nand2_hv_1  u_s1  (.A(sel0), .B(sel1), .Y(n1));
+  dotaper_nor2_hv_1   u_s2  (.A(sel0), .B(sel1), .Y(n2));
+  dotaper_nand2_hv_2  u_s3  (.A(n1), .B(data_in), .Y(n3));
+  dotaper_nor2_hv_2   u_s4  (.A(n2), .B(data_in), .Y(n4));
+  dotaper_and2_hv_1   u_s5  (.A(n3), .B(n4), .X(a1));
+  dotaper_or2_hv_1    u_s6  (.A(n3), .B(n4), .X(o1));
+  dotaper_nand3_hv_1  u_s7  (.A(a1), .B(o1), .C(sel0), .Y(n5));
+  dotaper_nor3_hv_1   u_s8  (.A(a1), .B(o1), .C(sel1), .Y(n6));
+  dotaper_a21oi_hv_1  u_s9  (.A1(n5), .A2(n6), .B1(data_in), .Y(x1));
+  dotaper_o21ai_hv_1  u_s10 (.A1(n5), .A2(n6), .B1(sel0), .Y(x2));
+  dotaper_nand2b_hv_1 u_s11 (.A_N(x1), .B(x2), .Y(x3));
+  dotaper_nor2b_hv_1  u_s12 (.A(x1), .B_N(x2), .Y(x4));
+  dotaper_and3_hv_1   u_s13 (.A(x3), .B(x4), .C(n1), .X(x5));
+  dotaper_or3_hv_1    u_s14 (.A(x3), .B(x4), .C(n2), .X(x6));
+  dotaper_a22oi_hv_1  u_s15 (.A1(x5), .A2(x6), .B1(x3), .B2(x4), .Y(x7));
+  dotaper_a21o_hv_1   u_s16 (.A1(x7), .A2(x5), .B1(x6), .X(x8));
+  dotaper_o21a_hv_1   u_s17 (.A1(x8), .A2(x7), .B1(x6), .X(status));
 endmodule

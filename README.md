@@ -73,7 +73,7 @@ delay; `make study-update` commits the result as study/variants.tcl).
 
 Library-level checks: an abutment array of every cell beside every other cell in
 flipped and unflipped rows with taps at the 36 um interval (kit DRC), and a KLayout
-XOR showing that no cell equals a kit cell. `tests/damage.sh` breaks copies of real
+kit-copy check (below). `tests/damage.sh` breaks copies of real
 cells (Metal1 spacing cut, poly contact removed, schematic width changed, tap tie
 removed, mux A0/A1 pins swapped in the layout, a buffer's inner node cut) and passes
 only if the matching check fails naming the cell; `tests/char.sh` adds a Liberty delay
@@ -112,6 +112,26 @@ NW.c1/d1/e1 and their .dig forms. Damage classes: `tests/damage_stamps.sh` (in a
 of one cell: broken schematic and truth table must remove the stamps and fail; a failed
 extraction must fail the old stamps), `tests/damage_drcdeck.sh` (a copy of the kit deck whose
 maximal deck raises at its first line, and one that never outputs NW.c1, must fail DRC).
+
+Kit-copy check (`flow/kitxor.py`, stamp build/xor/xor.ok): every cell against every cell of
+sg13g2_stdcell and sg13g2_io on Activ, GatPoly and Metal1, the kit cell in all four
+orientations and at every 5 nm offset (x over one site width around left/right alignment,
+y from bottom to top alignment, each +-0.24 um); metric J = area(AND)/area(OR) summed over
+the three layers at the best offset (re-measured with KLayout Region ops); fails above
+J = 0.60. Today's worst pair is printed (about 0.42, dotaper_buf_hv_1 ~ sg13g2_sighold:
+shared rails and diffusion rows); a copy gives 1.00. Limit: a kit cell embedded in a much
+larger cell of ours lowers J and is not what this metric targets. Damage:
+`tests/damage_kitcheck.sh` drops sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_io_nand2_x1,
+mirrored, shifted 5 nm and renamed, into a copy of the cell set under build/damage_kit.
+
+Only thick oxide (`flow/thickox.py`, `flow/thickox.mk`, stamp build/cells/<cell>/thickox.ok):
+every device of the extracted netlist, of cells/<cell>/<cell>.cdl and of the delivered
+lib/dotaper_hv.cdl must be sg13_hv_* (read with KLayout's SPICE reader; X and M cards).
+Exceptions (the level shifters' low-voltage side only) are listed in
+`tech/thickox_exceptions.txt` (cell, device, model; empty now); the check prints each one it
+uses and fails on an entry that names no device. Damage: `tests/damage_thickox.sh`
+repaints the pMOS of dotaper_inv_hv_2 as thin oxide in Magic (pmos/pdiff/pdiffc) and writes
+sg13_lv_pmos in its CDL; netgen LVS still matches, the check must fail naming the cell.
 
 ## Views for users (`char/`, `verilog/`, `lib/`)
 

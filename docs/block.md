@@ -5,7 +5,7 @@ block. clk_in goes through an input buffer into a tapped delay line (dly_hv_1..4
 tap 0/1/3/4 through a mux2_hv tree; a polarity mux (S tied high by tiehi_hv) and a bypass mux
 (S tied low by tielo_hv) feed the clock root, which drives clk_out0 through buf_hv_2/4/8/16 and
 clk_out1/clk_out2 through tapered inverter chains (inv_hv_3/6/12/16, inv_hv_2/4/8/16); data_in reaches
-data_out through two dlygate_hv hold-fix gates with a dly_prog_hv trim between them (code sel1:sel0). Every logic cell of the library is used (the flow checks it).
+data_out through two dlygate_hv hold-fix gates with a dly_prog_hv trim between them (code sel1:sel0); sel0, sel1 and data_in also feed a status decoder through each combinational gate once. Every logic cell of the library is used (the flow checks it).
 
 Flow (flow/block/pnr.tcl, one `openroad -exit` script): tech LEF + lib/dotaper_hv.lef, floorplan on
 SITE CoreSiteHV3v3 (flipped rows), our tracks, tapcell with dotaper_tap_hv (also as end cap; tapless runs
@@ -19,27 +19,32 @@ as fillers here (see the note on M1.b). GDS: DEF + cell GDS merged with KLayout 
 |---|---|
 | die | 60.00 x 50.82 um |
 | core | 50.40 x 41.58 um |
-| utilisation (logic cells / core) | 48.3 % (1011.23 um2) |
-| signal wirelength (detailed route) | 516.2 um |
+| utilisation (logic cells / core) | 62.1 % (1301.73 um2) |
+| signal wirelength (detailed route) | 1006.7 um |
 | detailed-route violations | 0 |
 | longest tapless run | 34.56 um |
 | kit DRC (run_drc.py --no_density, flow/drc.py) | DRC dotaper_block: clean |
-| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (206 devices, 119 nets; layout = routed netlist) |
+| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (310 devices, 171 nets; layout = routed netlist) |
 | Liberty cells missing | none |
 | typ: longest path / setup slack (period 20.0 ns) | 8.642 ns / 11.358 ns |
-| typ: shortest path / hold slack | 1.499 ns / 1.499 ns |
+| typ: shortest path / hold slack | 0.791 ns / 0.791 ns |
 | slow: longest path / setup slack (period 20.0 ns) | 13.035 ns / 6.965 ns |
-| slow: shortest path / hold slack | 2.251 ns / 2.251 ns |
-| run time (latest run of each step: pnr 82 s, gds 0 s, drc 18 s, lvs 6 s, sta 0 s, png 4 s) | 112 s |
+| slow: shortest path / hold slack | 1.171 ns / 1.171 ns |
+| run time (latest run of each step: pnr 81 s, gds 0 s, drc 17 s, lvs 10 s, sta 0 s, png 3 s) | 294 s |
 
 STA: OpenROAD's OpenSTA, lib/dotaper_hv_typ_3p30V_25C.lib and lib/dotaper_hv_slow_3p00V_125C.lib, RC from
 OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns, 0.2 ns input slew,
-1 pF on clk_out*, 0.05 pF on data_out. Reports: build/block/sta_typ.rpt, sta_slow.rpt.
+1 pF on clk_out*, 0.05 pF on data_out and status. Reports: build/block/sta_typ.rpt, sta_slow.rpt.
 
 ## Cells
 
 | cell | count |
 |---|---|
+| dotaper_a21o_hv_1 | 1 |
+| dotaper_a21oi_hv_1 | 1 |
+| dotaper_a22oi_hv_1 | 1 |
+| dotaper_and2_hv_1 | 1 |
+| dotaper_and3_hv_1 | 1 |
 | dotaper_buf_hv_1 | 1 |
 | dotaper_buf_hv_16 | 1 |
 | dotaper_buf_hv_2 | 1 |
@@ -51,9 +56,9 @@ OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns
 | dotaper_dly_hv_4 | 1 |
 | dotaper_dly_prog_hv | 1 |
 | dotaper_dlygate_hv | 2 |
-| dotaper_fill_hv_1 | 19 |
-| dotaper_fill_hv_2 | 14 |
-| dotaper_fill_hv_4 | 96 |
+| dotaper_fill_hv_1 | 18 |
+| dotaper_fill_hv_2 | 13 |
+| dotaper_fill_hv_4 | 64 |
 | dotaper_inv_hv_1 | 1 |
 | dotaper_inv_hv_12 | 1 |
 | dotaper_inv_hv_16 | 2 |
@@ -63,6 +68,18 @@ OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns
 | dotaper_inv_hv_6 | 1 |
 | dotaper_inv_hv_8 | 1 |
 | dotaper_mux2_hv | 5 |
+| dotaper_nand2_hv_1 | 1 |
+| dotaper_nand2_hv_2 | 1 |
+| dotaper_nand2b_hv_1 | 1 |
+| dotaper_nand3_hv_1 | 1 |
+| dotaper_nor2_hv_1 | 1 |
+| dotaper_nor2_hv_2 | 1 |
+| dotaper_nor2b_hv_1 | 1 |
+| dotaper_nor3_hv_1 | 1 |
+| dotaper_o21a_hv_1 | 1 |
+| dotaper_o21ai_hv_1 | 1 |
+| dotaper_or2_hv_1 | 1 |
+| dotaper_or3_hv_1 | 1 |
 | dotaper_tap_hv | 29 |
 | dotaper_tiehi_hv | 1 |
 | dotaper_tielo_hv | 1 |
