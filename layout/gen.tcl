@@ -576,6 +576,8 @@ proc draw_dlyprog {name nb} {
     }
     pin Y {*}[dict get $top Y] [incr idx] output signal
     rail_pins $W [incr idx] [incr idx]
+}
+
 # --- general static-CMOS stack cell (logic gates) --------------------------------
 # One diffusion row per island; every gate column carries one nMOS and one pMOS on the
 # same poly. spec: list of islands {gates nnets pnets}: gates = net on each gate column
