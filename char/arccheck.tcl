@@ -19,6 +19,8 @@ set V {}
 foreach body [split [string map {endmodule \x01} $vt] \x01] {
     if {![regexp {module ([A-Za-z0-9_]+)} $body -> m]} continue
     dict set V $m {}
+    # the default branch only (per-code delays repeat their paths under `ifdef DOTAPER_SLOW)
+    regsub -all {`ifdef DOTAPER_SLOW.*?`else} $body {} body
     foreach {- i op o} [regexp -all -inline {\((\S+) (\+=>|-=>|=>) (\S+)\) =} $body] {
         dict lappend V $m "$i $o [dict get {+=> positive_unate -=> negative_unate => non_unate} $op]"
     }
