@@ -177,6 +177,19 @@ Verilog within 5 %, delays increasing with >= 12 % steps, and no Y glitch on any
 A static. Damage: tests/damage_dlyprog.sh. Code map, DNL/INL and code-change behaviour:
 docs/datasheets/dotaper_dly_prog_hv.md.
 
+## npn13G2 output stage (issue 17)
+
+`make docs/npn13g2.md` (bicmos/npn.tcl, circuit in bicmos/circuit.tcl; about 3.5 min CPU) simulates
+an FSBiCMOS-style buffer (Fig. 1c of ../shared/refs/000_ace8f31f0d59a62c.txt) with npn13G2 and with
+npn13G2V over HBT corners x MOS corners x VDD 3.0/3.3/3.6 V x loads, tabulates the worst V_CE, V_CB,
+V_BE and reverse V_BE of every HBT against the process-spec minimum breakdown voltages and the
+model file's limits, fits eqs. (7)-(9) from eight simulations (held-out residuals stated),
+computes the crossover against our CMOS chain, and derives the verdict from the table: today
+EXCLUDED (V_CE reaches the full supply on the off HBT). `./dotaper pick ... --bicmos` reads that
+verdict and answers with the CMOS chain, citing the report. tests/npn.sh: regenerated = committed,
+verdict consistent with the table, and a damage run (every limit x3) that must flip it to IN.
+Schematic level only: no HBT layout was drawn, since the variant is excluded.
+
 ## Timing (measured)
 
 - `rm -rf build/block; taskset -c 0,1 tests/block.sh` (`make block`: P&R, GDS, kit DRC, LVS, STA, PNG, report; 2 cores): 51 s.
