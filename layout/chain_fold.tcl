@@ -89,7 +89,10 @@ for {set r 0} {$r < $R} {incr r} {
 }
 # routing
 set sw $::tpl::site_w; set xo $::tpl::m2_xoff
-set hv 0.095; set m2h 0.10
+# Via1/Via2 (m2c/m3c) 0.20 um squares: the kit's GDS writer shrinks a contact area by its
+# border to the 0.19 um cut and writes no cut for a smaller area (0.19 gave an open chain GDS).
+# DAMAGE_VIA_HALF overrides the half size for tests/damage_via.sh only.
+set hv [expr {[info exists ::env(DAMAGE_VIA_HALF)] ? $::env(DAMAGE_VIA_HALF) : 0.10}]; set m2h 0.10
 proc via {type xc yc} { R $type [expr {$xc-$::hv}] [expr {$yc-$::hv}] [expr {$xc+$::hv}] [expr {$yc+$::hv}] }
 proc hseg {layer xa xb y} { R $layer $xa [expr {$y-$::m2h}] $xb [expr {$y+$::m2h}] }
 proc vias {cells r} {

@@ -6,3 +6,6 @@ build/picker/cin_%.tcl: $(CINDEP)
 	@mkdir -p $(@D); tclsh picker/fitcin.tcl $* $@ > $@.log 2>&1 || (tail -n 3 $@.log; exit 1)
 # both corners share the two chain layouts: build them once (typ), then slow
 build/picker/cin_slow.tcl: build/picker/cin_typ.tcl
+# verify draws folded chains (layout/chain_fold.tcl) and runs the kit's LVS on their GDS
+$(VERIFY): layout/chain_fold.tcl flow/klvs.py
+build/study/layouts.ok: layout/chain_fold.tcl flow/klvs.py

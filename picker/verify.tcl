@@ -14,7 +14,12 @@ proc verify::sh {log args} {
 # first: optional first-stage spec {n j wn wp} (pick.tcl: n whole + j narrow fingers)
 proc verify::layout {root name fingers dir {stagger ""} {ndecap 0} {first ""}} {
     # one layout per distinct stage list; reused across corners
-    if {[file exists $dir/ok] && [file exists $dir/${name}_pexm.spice]} { return "" }
+    # (stale when a script that draws or checks it is newer than its stamp)
+    set fresh [expr {[file exists $dir/ok] && [file exists $dir/${name}_pexm.spice]}]
+    foreach f {layout/chain.tcl layout/chain_fold.tcl layout/gen.tcl picker/verify.tcl flow/gds.tcl flow/gds_post.py flow/drc.py flow/extract.tcl flow/lvs.tcl flow/klvs.py} {
+        if {$fresh && [file mtime $root/$f] > [file mtime $dir/ok]} { set fresh 0 }
+    }
+    if {$fresh} { return "" }
     file delete -force $dir/ok
     file mkdir $dir
     foreach {k v} [list STAGGER $stagger DECAP $ndecap FIRST $first] { if {$v ne "" && $v ne "0"} { set ::env($k) $v } else { unset -nocomplain ::env($k) } }
@@ -54,7 +59,8 @@ proc verify::layout {root name fingers dir {stagger ""} {ndecap 0} {first ""}} {
             # first stage (Cin honoured): n whole fingers and j fingers of wn / wp
             if {$first ne ""} { lassign $first n j wn wp } else { lassign [pick::first_of $m] n j wn wp }
             if {$n} { append s [inv 0 $y $a $n] }
-            append s "XMN0w $y $a VSS VSS sg13_hv_nmos w=${wn}u l=$::tpl::L\u m=$j\nXMP0w $y $a VDD VDD sg13_hv_pmos w=${wp}u l=$::tpl::L\u m=$j\n"
+            set tn [format %.6g [expr {$wn*$j}]]; set tp [format %.6g [expr {$wp*$j}]]
+            append s "MN0w $y $a VSS VSS sg13_hv_nmos m=1 w=${tn}u l=$::tpl::L\u ng=$j\nMP0w $y $a VDD VDD sg13_hv_pmos m=1 w=${tp}u l=$::tpl::L\u ng=$j\n"
         } elseif {$i == $N-1 && $stagger ne ""} {
             set sa [expr {($m+1)/2}]
             append s [inv ${i}a $y $a $sa] "XSTAG $a nD VDD VSS $stagger\n" [inv ${i}b $y nD [expr {$m-$sa}]]
@@ -65,6 +71,12 @@ proc verify::layout {root name fingers dir {stagger ""} {ndecap 0} {first ""}} {
     set fd [open $dir/$name.cdl w]; puts -nonewline $fd $s; close $fd
     if {![verify::sh $dir/lvs.out tclsh $root/flow/lvs.tcl $name $dir/${name}_lvs.spice $dir/$name.cdl $dir/lvs.rpt]} {
         set fd [open $dir/lvs.out]; set m [string trim [read $fd]]; close $fd; return $m
+    }
+    # second LVS, the kit's KLayout deck on the delivered GDS (flat; the chain's own tap cells
+    # tie the bodies): netgen above compares Magic's extraction of the .mag, which does not
+    # see a contact that the GDS writer drops (e.g. a Via1 too small for a cut)
+    if {![verify::sh $dir/klvs.out $py $root/flow/klvs.py block $name $dir/chain.gds $dir/$name.cdl $dir/klvs]} {
+        set fd [open $dir/klvs.out]; set m [string trim [read $fd]]; close $fd; return "kit LVS on chain.gds: $m"
     }
     close [open $dir/ok w]
     return ""
