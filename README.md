@@ -32,7 +32,7 @@ nothing drawable is within 10 %. Values need units (`10f`, `5pF`, `1.5n`, `800ps
 or `300um2` in um2, `3e-10m2`); CL/Cin is at most 1e5. `verify` lays the chain out from our cells
 (layout/chain.tcl, folded by layout/chain_fold.tcl: each stage a column cut into rows of at most
 80 um, taps at the interval, Metal2 routing per row, Metal3 straps across rows), runs the kit's DRC and netgen
-LVS on it, extracts it with Magic and simulates it (parallel devices merged) at the chosen corner;
+LVS on it, the kit's KLayout LVS on its GDS, extracts it with Magic and simulates it (parallel devices merged) at the chosen corner;
 it fails outside the 5 % band, when the extracted delay exceeds T_max x (1 + band), when the area
 exceeds A_max, or when the extracted Cin is more than 10 % from the request, and says which.
 Method, the paper's answer against the realised optimum, and the proof table: `docs/picker.md`.

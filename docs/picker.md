@@ -126,8 +126,8 @@ in the column of broken limits.
 `./dotaper verify tests/cases/picker/NAME` (picker/verify.tcl): the chain is built from
 our inverter cells (x16/x8/x4/x2/x1 per stage, narrow first-stage fingers drawn for the case, tap cells at the template interval),
 folded as a designer would (layout/chain_fold.tcl: each stage a column, cut into rows of at most 80 um, odd rows
-flipped, Metal2 on the pin tracks in each row, Metal3 straps joining a net's rows and the rails); the kit's DRC must be clean and netgen LVS must match a
-schematic written from the picked stages; the C-extracted flat netlist (routing included,
+flipped, Metal2 on the pin tracks in each row, Metal3 straps joining a net's rows and the rails); the kit's DRC must be clean, netgen LVS (Magic extraction) must match a
+schematic written from the picked stages, and so must the kit's KLayout LVS on the delivered chain GDS (flow/klvs.py, flat); the C-extracted flat netlist (routing included,
 parallel devices merged) is simulated with CL at the output and the input driven by a pre-driver (extracted
 dotaper_inv_hv_1, m = pre, whole inverters at the chain's first taper) fed by a 100 ps ramp; delay 50 %-50 %, mean of
 both edges; Cin is the gate charge through a probe / VDD. PASS needs: prediction within the
@@ -135,24 +135,24 @@ band, extracted delay <= T_max x (1 + band), eq. (1) area <= A_max, extracted Ci
 
 | case | corner | limit | paper's chain (rounded): fingers / predicted / area | realised fingers | area | Cin requested / extracted | predicted | extracted | error |
 |---|---|---|---|---|---|---|---|---|---|
-| r1000_min | slow | minimum delay | 1,3,10,32,100,316 / 1.26 ns / 1.671 kum2 | 1,3,9,28,85,247 | 1.349 kum2 | 8.1 fF / 8.102 fF (+0.0%) | 1.256 ns | 1.295 ns | +3.09% |
-| r1000_min | typ | minimum delay | 0.964,3,10,30,96,305 / 844 ps / 1.609 kum2 | 0.964,3,9,28,86,255 | 1.381 kum2 | 8.1 fF / 8.184 fF (+1.0%) | 841.7 ps | 868.1 ps | +3.14% |
+| r1000_min | slow | minimum delay | 1,3,10,32,100,316 / 1.26 ns / 1.671 kum2 | 1,3,9,28,85,247 | 1.349 kum2 | 8.1 fF / 8.105 fF (+0.1%) | 1.256 ns | 1.295 ns | +3.11% |
+| r1000_min | typ | minimum delay | 0.964,3,10,30,96,305 / 844 ps / 1.609 kum2 | 0.964,3,9,28,86,255 | 1.381 kum2 | 8.1 fF / 8.187 fF (+1.1%) | 841.7 ps | 868.3 ps | +3.16% |
 | r100_amax | slow | A_max=60 um2 | 3,13 / 1.338 ns / 57.86 um2 | 3,13 | 57.86 um2 | 24 fF / 24.61 fF (+2.6%) | 1.338 ns | 1.343 ns | +0.35% |
-| r100_amax | typ | A_max=60 um2 | 2.84,13 / 896.6 ps / 57.26 um2 | 2.84,13 | 57.26 um2 | 24 fF / 24.5 fF (+2.1%) | 896.6 ps | 900.3 ps | +0.40% |
-| r10_min | slow | minimum delay | 2,6 / 427.2 ps / 28.93 um2 | 2,6 | 28.93 um2 | 16 fF / 16.16 fF (+1.0%) | 427.2 ps | 426.6 ps | -0.14% |
-| r10_min | typ | minimum delay | 1.89,6 / 287.7 ps / 28.53 um2 | 1.89,5 | 24.92 um2 | 16 fF / 16.44 fF (+2.8%) | 287.5 ps | 293.8 ps | +2.19% |
-| r180_tmax_frac | slow | T_max=1.1 ns | 1.36,6,31 / 1.056 ns / 138.7 um2 | 1.36,6,24 | 113.4 um2 | 12 fF / 12.31 fF (+2.6%) | 1.094 ns | 1.116 ns | +2.02% |
-| r180_tmax_frac | typ | T_max=1.1 ns | 1.29,14 / 1.032 ns / 55.29 um2 | 1.29,11 | 44.44 um2 | 12 fF / 12.28 fF (+2.4%) | 1.085 ns | 1.09 ns | +0.47% |
-| r2000_tmax | slow | T_max=2.5 ns | 1.05,4,17,71 / 2.308 ns / 336.5 um2 | 1.05,3,10,64 | 282.2 um2 | 10 fF / 10.27 fF (+2.7%) | 2.495 ns | 2.526 ns | +1.25% |
-| r2000_tmax | typ | T_max=2.5 ns | 1,6,39 / 2.312 ns / 166.3 um2 | 1,4,36 | 148.3 um2 | 10 fF / 10.24 fF (+2.4%) | 2.486 ns | 2.489 ns | +0.13% |
-| r3000_amax | slow | A_max=300 um2 | 1,8,70 / 2.858 ns / 285.7 um2 | 1,3,10,68 | 296.5 um2 | 8.1 fF / 8.071 fF (-0.4%) | 2.733 ns | 2.748 ns | +0.57% |
-| r3000_amax | typ | A_max=300 um2 | 0.964,8,71 / 1.905 ns / 289.1 um2 | 0.964,3,10,69 | 300 um2 | 8.1 fF / 8.153 fF (+0.7%) | 1.81 ns | 1.821 ns | +0.59% |
-| r300_tmax | slow | T_max=1.2 ns | 2,7,21,70 / 1.116 ns / 361.6 um2 | 2,5,14,52 | 264 um2 | 16 fF / 16.16 fF (+1.0%) | 1.2 ns | 1.213 ns | +1.06% |
-| r300_tmax | typ | T_max=1.2 ns | 1.89,7,26 / 1.039 ns / 126.2 um2 | 1.89,4,21 | 97.24 um2 | 16 fF / 16.44 fF (+2.8%) | 1.196 ns | 1.201 ns | +0.41% |
-| r5000_tmax | slow | T_max=2 ns | 1,4,18,76,321 / 1.809 ns / 1.519 kum2 | 1,3,10,43,235 | 1.056 kum2 | 8.1 fF / 8.102 fF (+0.0%) | 2 ns | 2.03 ns | +1.52% |
-| r5000_tmax | typ | T_max=2 ns | 0.964,5,26,138 / 1.696 ns / 614.6 um2 | 0.964,3,14,105 | 444.6 um2 | 8.1 fF / 8.185 fF (+1.0%) | 1.999 ns | 2.009 ns | +0.49% |
-| r50_amax_frac | slow | A_max=40 um2 | 2.36,8 / 965.6 ps / 37.48 um2 | 2.36,8 | 37.48 um2 | 20 fF / 20.39 fF (+1.9%) | 965.6 ps | 968.8 ps | +0.33% |
-| r50_amax_frac | typ | A_max=40 um2 | 2.24,8 / 646.9 ps / 37.01 um2 | 2.24,8 | 37.01 um2 | 20 fF / 20.75 fF (+3.7%) | 646.9 ps | 654.4 ps | +1.16% |
+| r100_amax | typ | A_max=60 um2 | 2.84,13 / 896.6 ps / 57.26 um2 | 2.84,13 | 57.26 um2 | 24 fF / 24.5 fF (+2.1%) | 896.6 ps | 900.3 ps | +0.41% |
+| r10_min | slow | minimum delay | 2,6 / 427.2 ps / 28.93 um2 | 2,6 | 28.93 um2 | 16 fF / 16.16 fF (+1.0%) | 427.2 ps | 426.6 ps | -0.13% |
+| r10_min | typ | minimum delay | 1.89,6 / 287.7 ps / 28.53 um2 | 1.89,5 | 24.92 um2 | 16 fF / 16.45 fF (+2.8%) | 287.5 ps | 293.8 ps | +2.20% |
+| r180_tmax_frac | slow | T_max=1.1 ns | 1.36,6,31 / 1.056 ns / 138.7 um2 | 1.36,6,24 | 113.4 um2 | 12 fF / 12.31 fF (+2.6%) | 1.094 ns | 1.116 ns | +2.03% |
+| r180_tmax_frac | typ | T_max=1.1 ns | 1.29,14 / 1.032 ns / 55.29 um2 | 1.29,11 | 44.44 um2 | 12 fF / 12.29 fF (+2.4%) | 1.085 ns | 1.09 ns | +0.48% |
+| r2000_tmax | slow | T_max=2.5 ns | 1.05,4,17,71 / 2.308 ns / 336.5 um2 | 1.05,3,10,64 | 282.2 um2 | 10 fF / 10.28 fF (+2.8%) | 2.495 ns | 2.527 ns | +1.26% |
+| r2000_tmax | typ | T_max=2.5 ns | 1,6,39 / 2.312 ns / 166.3 um2 | 1,4,36 | 148.3 um2 | 10 fF / 10.25 fF (+2.5%) | 2.486 ns | 2.489 ns | +0.13% |
+| r3000_amax | slow | A_max=300 um2 | 1,8,70 / 2.858 ns / 285.7 um2 | 1,3,10,68 | 296.5 um2 | 8.1 fF / 8.075 fF (-0.3%) | 2.733 ns | 2.749 ns | +0.57% |
+| r3000_amax | typ | A_max=300 um2 | 0.964,8,71 / 1.905 ns / 289.1 um2 | 0.964,3,10,69 | 300 um2 | 8.1 fF / 8.157 fF (+0.7%) | 1.81 ns | 1.821 ns | +0.60% |
+| r300_tmax | slow | T_max=1.2 ns | 2,7,21,70 / 1.116 ns / 361.6 um2 | 2,5,14,52 | 264 um2 | 16 fF / 16.16 fF (+1.0%) | 1.2 ns | 1.213 ns | +1.07% |
+| r300_tmax | typ | T_max=1.2 ns | 1.89,7,26 / 1.039 ns / 126.2 um2 | 1.89,4,21 | 97.24 um2 | 16 fF / 16.45 fF (+2.8%) | 1.196 ns | 1.201 ns | +0.42% |
+| r5000_tmax | slow | T_max=2 ns | 1,4,18,76,321 / 1.809 ns / 1.519 kum2 | 1,3,10,43,235 | 1.056 kum2 | 8.1 fF / 8.105 fF (+0.1%) | 2 ns | 2.03 ns | +1.53% |
+| r5000_tmax | typ | T_max=2 ns | 0.964,5,26,138 / 1.696 ns / 614.6 um2 | 0.964,3,14,105 | 444.6 um2 | 8.1 fF / 8.188 fF (+1.1%) | 1.999 ns | 2.009 ns | +0.49% |
+| r50_amax_frac | slow | A_max=40 um2 | 2.36,8 / 965.6 ps / 37.48 um2 | 2.36,8 | 37.48 um2 | 20 fF / 20.39 fF (+1.9%) | 965.6 ps | 968.9 ps | +0.34% |
+| r50_amax_frac | typ | A_max=40 um2 | 2.24,8 / 646.9 ps / 37.01 um2 | 2.24,8 | 37.01 um2 | 20 fF / 20.75 fF (+3.7%) | 646.9 ps | 654.5 ps | +1.17% |
 
 First-stage sizes below one or with decimals are drive in fingers (n whole + narrow fingers; see above).
 The longest chains (r1000_min, 1.3 kum2 of fingers) come closest to the band; folding them into
