@@ -54,16 +54,16 @@ local VDD - local VSS, the supply the cells themselves see. Each corner is one n
 
 | chain | supply | stages (fingers) | area um2 | delay ps | vs ref | peak IDD mA e1/e2 | Q pC e1/e2 | droop mV e1/e2 | overshoot mV e1/e2 | gnd bounce mV e1/e2 | rail collapse mV e1/e2 | peak IDD vs ref | droop vs ref |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ref-leastarea | package | 2,22 | 115.3 | 1289.8 | +0.0 % | 1.57 / 9.19 | 0.55 / 16.90 | 36 / 50 | 32 / 9 | 36 / 50 | 72 / 100 | +0.0 % | +0.0 % |
-| ref-leastarea | grid | 2,22 | 115.3 | 1286.0 | +0.0 % | 1.71 / 9.07 | 0.56 / 16.90 | 4 / 18 | 1 / 0 | 4 / 18 | 8 / 36 | +0.0 % | +0.0 % |
-| v1-tapered | package | 2,6,18 | 126.4 | 1285.2 | -0.4 % | 7.94 / 1.57 | 17.00 / 0.31 | 111 / 1 | 32 / 32 | 111 / 32 | 222 / 2 | -13.7 % | +120.7 % |
-| v1-tapered | grid | 2,6,18 | 126.4 | 1284.3 | -0.1 % | 7.84 / 1.50 | 17.01 / 0.30 | 16 / 3 | 1 / 0 | 16 / 3 | 31 / 6 | -13.6 % | -13.6 % |
-| v2-areacap | package | 2,23 | 122.0 | 1276.6 | -1.0 % | 1.47 / 9.55 | 0.59 / 16.93 | 34 / 50 | 32 / 10 | 34 / 50 | 67 / 100 | +3.9 % | +0.1 % |
-| v2-areacap | grid | 2,23 | 122.0 | 1272.3 | -1.1 % | 1.61 / 9.42 | 0.59 / 16.93 | 4 / 19 | 1 / 0 | 4 / 19 | 7 / 38 | +3.8 % | +3.8 % |
-| v3-staggered | package | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1302.4 | +1.0 % | 8.77 / 1.69 | 17.27 / 0.57 | 101 / 18 | 32 / 37 | 101 / 37 | 202 / 37 | -4.6 % | +101.3 % |
-| v3-staggered | grid | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1301.6 | +1.2 % | 8.63 / 1.63 | 17.28 / 0.56 | 17 / 3 | 1 / 0 | 17 / 3 | 35 / 7 | -4.9 % | -4.8 % |
-| v4-decap | package | 2,22 + 4 decap | 261.7 | 1289.5 | -0.0 % | 1.26 / 9.22 | 0.53 / 16.93 | 47 / 58 | 31 / 9 | 47 / 58 | 94 / 115 | +0.3 % | +14.9 % |
-| v4-decap | grid | 2,22 + 4 decap | 261.7 | 1286.4 | +0.0 % | 1.69 / 9.07 | 0.56 / 16.90 | 4 / 18 | 1 / 0 | 4 / 18 | 8 / 36 | -0.0 % | -0.0 % |
+| ref-leastarea | package | 2,22 | 115.3 | 1289.9 | +0.0 % | 1.64 / 9.19 | 0.55 / 16.90 | 37 / 50 | 32 / 9 | 37 / 50 | 74 / 100 | +0.0 % | +0.0 % |
+| ref-leastarea | grid | 2,22 | 115.3 | 1286.0 | +0.0 % | 1.79 / 9.07 | 0.56 / 16.90 | 4 / 18 | 1 / 0 | 4 / 18 | 8 / 36 | +0.0 % | +0.0 % |
+| v1-tapered | package | 2,6,18 | 126.4 | 1285.3 | -0.4 % | 7.94 / 1.57 | 17.00 / 0.31 | 111 / 1 | 33 / 32 | 111 / 32 | 221 / 1 | -13.7 % | +120.6 % |
+| v1-tapered | grid | 2,6,18 | 126.4 | 1284.4 | -0.1 % | 7.84 / 1.50 | 17.01 / 0.30 | 16 / 3 | 1 / 0 | 16 / 3 | 31 / 6 | -13.6 % | -13.6 % |
+| v2-areacap | package | 2,23 | 122.0 | 1276.6 | -1.0 % | 1.54 / 9.55 | 0.59 / 16.93 | 35 / 50 | 32 / 10 | 35 / 50 | 69 / 100 | +3.9 % | +0.1 % |
+| v2-areacap | grid | 2,23 | 122.0 | 1272.3 | -1.1 % | 1.68 / 9.42 | 0.59 / 16.93 | 4 / 19 | 1 / 0 | 4 / 19 | 8 / 38 | +3.8 % | +3.8 % |
+| v3-staggered | package | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1302.5 | +1.0 % | 8.77 / 1.69 | 17.27 / 0.57 | 101 / 18 | 32 / 37 | 101 / 37 | 202 / 37 | -4.6 % | +101.4 % |
+| v3-staggered | grid | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1301.7 | +1.2 % | 8.63 / 1.63 | 17.28 / 0.56 | 17 / 3 | 1 / 0 | 17 / 3 | 35 / 7 | -4.9 % | -4.8 % |
+| v4-decap | package | 2,22 + 4 decap | 261.7 | 1289.5 | -0.0 % | 1.35 / 9.22 | 0.54 / 16.93 | 49 / 58 | 32 / 9 | 49 / 58 | 98 / 115 | +0.3 % | +14.9 % |
+| v4-decap | grid | 2,22 + 4 decap | 261.7 | 1286.4 | +0.0 % | 1.77 / 9.07 | 0.57 / 16.90 | 4 / 18 | 1 / 0 | 4 / 18 | 8 / 36 | -0.0 % | -0.0 % |
 
 ### Decap sweep, typ, package supply
 
@@ -71,15 +71,15 @@ The reference chain (2,22) with k extracted dotaper_decap_hv_16 cells (m = k) lu
 
 | decap cells | C pF | decap area um2 | delay ps | droop mV | rail collapse mV | gnd bounce mV | peak IDD mA |
 |---|---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 1289.8 | 50 | 100 | 50 | 9.19 |
-| 1 | 0.0576 | 35 | 1289.8 | 51 | 101 | 51 | 9.20 |
+| 0 | 0 | 0 | 1289.9 | 50 | 100 | 50 | 9.19 |
+| 1 | 0.0576 | 35 | 1289.9 | 51 | 101 | 51 | 9.20 |
 | 4 | 0.23 | 142 | 1289.1 | 58 | 115 | 58 | 9.22 |
-| 16 | 0.921 | 568 | 1292.5 | 71 | 142 | 71 | 9.34 |
+| 16 | 0.921 | 568 | 1292.6 | 71 | 142 | 71 | 9.34 |
 | 64 | 3.69 | 2271 | 1280.7 | 79 | 158 | 79 | 12.69 |
 | 256 | 14.7 | 9083 | 1307.6 | 63 | 125 | 63 | 15.37 |
-| 1024 | 59 | 36333 | 1285.9 | 35 | 71 | 39 | 14.84 |
+| 1024 | 59 | 36333 | 1286.0 | 35 | 71 | 39 | 14.84 |
 | 4096 | 236 | 145333 | 1281.3 | 19 | 35 | 30 | 10.98 |
-| 16384 | 943 | 581331 | 1280.9 | 19 | 13 | 30 | 5.80 |
+| 16384 | 943 | 581331 | 1281.0 | 19 | 13 | 31 | 5.80 |
 - droop: 50 mV without decap; worst 79 mV with 64 cells (3.69 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (59 pF, 36333 um2 of decap cells, 315 x the chain's area; the next smaller swept size, 256 cells, is not below it).
 - rail collapse: 100 mV without decap; worst 158 mV with 64 cells (3.69 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (59 pF, 36333 um2 of decap cells, 315 x the chain's area; the next smaller swept size, 256 cells, is not below it).
 
@@ -87,16 +87,16 @@ The reference chain (2,22) with k extracted dotaper_decap_hv_16 cells (m = k) lu
 
 | chain | supply | stages (fingers) | area um2 | delay ps | vs ref | peak IDD mA e1/e2 | Q pC e1/e2 | droop mV e1/e2 | overshoot mV e1/e2 | gnd bounce mV e1/e2 | rail collapse mV e1/e2 | peak IDD vs ref | droop vs ref |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ref-leastarea | package | 2,22 | 115.3 | 1932.5 | +0.0 % | 0.46 / 5.41 | 0.44 / 15.43 | 19 / 22 | 29 / 3 | 28 / 22 | 8 / 44 | +0.0 % | +0.0 % |
+| ref-leastarea | package | 2,22 | 115.3 | 1932.6 | +0.0 % | 0.46 / 5.41 | 0.44 / 15.43 | 19 / 22 | 29 / 3 | 28 / 22 | 8 / 44 | +0.0 % | +0.0 % |
 | ref-leastarea | grid | 2,22 | 115.3 | 1931.0 | +0.0 % | 0.45 / 5.36 | 0.44 / 15.43 | 1 / 11 | 1 / -0 | 1 / 11 | 2 / 21 | +0.0 % | +0.0 % |
 | v1-tapered | package | 2,6,18 | 126.4 | 1925.7 | -0.4 % | 4.66 / 0.91 | 15.46 / 0.40 | 48 / 11 | 29 / 11 | 48 / 11 | 97 / 22 | -13.8 % | +119.8 % |
-| v1-tapered | grid | 2,6,18 | 126.4 | 1926.0 | -0.3 % | 4.62 / 0.89 | 15.46 / 0.40 | 9 / 2 | 1 / 0 | 9 / 2 | 18 / 4 | -13.8 % | -13.8 % |
-| v2-areacap | package | 2,23 | 122.0 | 1912.0 | -1.1 % | 0.48 / 5.62 | 0.47 / 15.45 | 19 / 22 | 29 / 3 | 28 / 22 | 7 / 44 | +3.9 % | +0.3 % |
+| v1-tapered | grid | 2,6,18 | 126.4 | 1926.1 | -0.3 % | 4.62 / 0.89 | 15.46 / 0.40 | 9 / 2 | 1 / 0 | 9 / 2 | 18 / 4 | -13.8 % | -13.8 % |
+| v2-areacap | package | 2,23 | 122.0 | 1912.1 | -1.1 % | 0.48 / 5.62 | 0.47 / 15.45 | 19 / 22 | 29 / 3 | 28 / 22 | 7 / 44 | +3.9 % | +0.3 % |
 | v2-areacap | grid | 2,23 | 122.0 | 1910.2 | -1.1 % | 0.48 / 5.57 | 0.47 / 15.45 | 1 / 11 | 1 / -0 | 1 / 11 | 2 / 22 | +3.9 % | +3.9 % |
-| v3-staggered | package | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1947.3 | +0.8 % | 5.14 / 0.99 | 15.72 / 0.62 | 40 / 11 | 29 / 13 | 40 / 13 | 80 / 22 | -4.9 % | +81.5 % |
-| v3-staggered | grid | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1947.9 | +0.9 % | 5.09 / 0.97 | 15.73 / 0.62 | 10 / 2 | 1 / 0 | 10 / 2 | 20 / 4 | -5.0 % | -5.0 % |
-| v4-decap | package | 2,22 + 4 decap | 261.7 | 1933.4 | +0.0 % | 0.47 / 5.42 | 0.44 / 15.44 | 19 / 24 | 29 / 3 | 28 / 24 | 14 / 48 | +0.2 % | +8.8 % |
-| v4-decap | grid | 2,22 + 4 decap | 261.7 | 1931.6 | +0.0 % | 0.45 / 5.36 | 0.44 / 15.44 | 1 / 11 | 1 / -0 | 1 / 11 | 2 / 21 | -0.0 % | -0.0 % |
+| v3-staggered | package | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1947.4 | +0.8 % | 5.14 / 0.99 | 15.72 / 0.62 | 40 / 11 | 29 / 13 | 40 / 13 | 80 / 22 | -4.9 % | +81.5 % |
+| v3-staggered | grid | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1948.0 | +0.9 % | 5.09 / 0.97 | 15.73 / 0.62 | 10 / 2 | 1 / 0 | 10 / 2 | 20 / 4 | -5.0 % | -5.0 % |
+| v4-decap | package | 2,22 + 4 decap | 261.7 | 1933.5 | +0.0 % | 0.47 / 5.42 | 0.44 / 15.44 | 19 / 24 | 29 / 3 | 28 / 24 | 14 / 48 | +0.2 % | +8.8 % |
+| v4-decap | grid | 2,22 + 4 decap | 261.7 | 1931.7 | +0.0 % | 0.45 / 5.36 | 0.44 / 15.44 | 1 / 11 | 1 / -0 | 1 / 11 | 2 / 21 | -0.0 % | -0.0 % |
 
 ### Decap sweep, slow, package supply
 
@@ -104,15 +104,15 @@ The reference chain (2,22) with k extracted dotaper_decap_hv_16 cells (m = k) lu
 
 | decap cells | C pF | decap area um2 | delay ps | droop mV | rail collapse mV | gnd bounce mV | peak IDD mA |
 |---|---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 1932.5 | 22 | 44 | 28 | 5.41 |
+| 0 | 0 | 0 | 1932.6 | 22 | 44 | 28 | 5.41 |
 | 1 | 0.0576 | 35 | 1932.6 | 22 | 45 | 28 | 5.41 |
-| 4 | 0.23 | 142 | 1932.7 | 24 | 48 | 28 | 5.42 |
+| 4 | 0.23 | 142 | 1932.8 | 24 | 48 | 28 | 5.42 |
 | 16 | 0.921 | 568 | 1932.7 | 31 | 62 | 31 | 5.46 |
 | 64 | 3.69 | 2271 | 1931.4 | 34 | 68 | 34 | 6.50 |
-| 256 | 14.7 | 9083 | 1931.7 | 33 | 66 | 33 | 8.67 |
-| 1024 | 59 | 36333 | 1937.5 | 21 | 41 | 29 | 9.07 |
+| 256 | 14.7 | 9083 | 1931.8 | 33 | 66 | 33 | 8.67 |
+| 1024 | 59 | 36333 | 1937.6 | 21 | 41 | 29 | 9.07 |
 | 4096 | 236 | 145333 | 1927.2 | 19 | 23 | 28 | 7.85 |
-| 16384 | 943 | 581331 | 1926.1 | 19 | 10 | 28 | 4.83 |
+| 16384 | 943 | 581331 | 1926.2 | 19 | 10 | 28 | 4.83 |
 - droop: 22 mV without decap; worst 34 mV with 64 cells (3.69 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (59 pF, 36333 um2 of decap cells, 315 x the chain's area; the next smaller swept size, 256 cells, is not below it).
 - rail collapse: 44 mV without decap; worst 68 mV with 64 cells (3.69 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (59 pF, 36333 um2 of decap cells, 315 x the chain's area; the next smaller swept size, 256 cells, is not below it).
 
@@ -120,7 +120,7 @@ The reference chain (2,22) with k extracted dotaper_decap_hv_16 cells (m = k) lu
 
 - package supply: peak IDD lowest to highest: v1-tapered 7.94 mA, v3-staggered 8.77 mA, ref-leastarea 9.19 mA, v4-decap 9.22 mA, v2-areacap 9.55 mA.
   Droop: ref-leastarea 50 mV, v2-areacap 50 mV, v4-decap 58 mV, v3-staggered 101 mV, v1-tapered 111 mV.
-  Rail collapse: ref-leastarea 100 mV, v2-areacap 100 mV, v4-decap 115 mV, v3-staggered 202 mV, v1-tapered 222 mV.
+  Rail collapse: ref-leastarea 100 mV, v2-areacap 100 mV, v4-decap 115 mV, v3-staggered 202 mV, v1-tapered 221 mV.
 - grid supply: peak IDD lowest to highest: v1-tapered 7.84 mA, v3-staggered 8.63 mA, v4-decap 9.07 mA, ref-leastarea 9.07 mA, v2-areacap 9.42 mA.
   Droop: v1-tapered 16 mV, v3-staggered 17 mV, v4-decap 18 mV, ref-leastarea 18 mV, v2-areacap 19 mV.
   Rail collapse: v1-tapered 31 mV, v3-staggered 35 mV, v4-decap 36 mV, ref-leastarea 36 mV, v2-areacap 38 mV.
