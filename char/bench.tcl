@@ -141,10 +141,17 @@ proc bench::leak {cell corner pex dir} {
         append m ".meas dc lk$i find i(VD$i) at=0\n"
         incr i
     }
-    # leakage currents are pA: resolve them well below the default abstol (1 pA)
-    append d ".option abstol=1e-16\n.dc VDUM 0 1 1\n$m.end\n"
+    # leakage currents are pA: resolve them below the default abstol (1 pA). 1e-16 A is
+    # too tight: on stacked cells (nand3, a21o) at 125 C gmin and source stepping fail and
+    # ngspice reports a non-converged point (nA flowing INTO VDD: negative leakage);
+    # 1e-15 A (3 fW) converges. A run that did not converge is an error, never a result.
+    append d ".option abstol=1e-15\n.dc VDUM 0 1 1\n$m.end\n"
     char::writefile $dir/leak.sp $d
     set res [spice::run $dir leak.sp]
+    set lg [char::readfile $dir/leak.log]
+    if {[regexp -line {^.*(stepping failed|[Nn]o convergence|[Tt]imestep too small).*$} $lg msg]} {
+        error "$cell $corner: leakage DC did not converge: [string trim $msg] (see $dir/leak.log)"
+    }
     set out {}
     set i 0
     foreach v $vecs {

@@ -30,6 +30,23 @@ proc lib::table {ind name tmpl idx1 idx2 vals} {
 proc lib::when {ins vec} {
     join [lmap p $ins b $vec { expr {$b ? $p : "!$p"} }] &
 }
+# condition on the other inputs under which pin P toggles no output (the states whose
+# input-pin energy char/bench.tcl measures); "" if that holds in every state
+proc lib::pinwhen {tt p} {
+    set ins [dict get $tt ins]; set pidx [lsearch -exact $ins $p]
+    set others [lreplace $ins $pidx $pidx]
+    set terms {}
+    foreach r [dict get $tt rows] {
+        set v [lindex $r 0]
+        if {[lindex $v $pidx] != 0} continue
+        if {[char::eval_tt $tt $v] eq [char::eval_tt $tt [lreplace $v $pidx $pidx 1]]} {
+            lappend terms [when $others [lreplace $v $pidx $pidx]]
+        }
+    }
+    if {[llength $terms] == (1 << [llength $others])} { return "" }
+    if {[llength $terms] == 1} { return [lindex $terms 0] }
+    return [join [lmap t $terms { expr {"($t)"} }] |]
+}
 proc lib::pg {} {
     return "    pg_pin (VDD) {\n      pg_type : primary_power;\n      voltage_name : \"VDD\";\n    }\n    pg_pin (VSS) {\n      pg_type : primary_ground;\n      voltage_name : \"VSS\";\n    }\n"
 }
@@ -95,6 +112,11 @@ proc lib::cell {datf} {
         if {[dict exists $d pinpower $p]} {
             lassign [dict get $d pinpower $p] pr pf
             append o "      internal_power () {\n        related_pg_pin : \"VDD\";\n"
+            # measured on the states where the pin does not switch the output (char/bench.tcl):
+            # say so, or OpenSTA adds it to the arc energy on every edge (double count of
+            # e.g. the internal inverter of nand2b)
+            set w [pinwhen $tt $p]
+            if {$w ne ""} { append o "        when : \"$w\";\n" }
             append o [table "        " rise_power passive_power_template_7 $slews "" $pr]
             append o [table "        " fall_power passive_power_template_7 $slews "" $pf]
             append o "      }\n"

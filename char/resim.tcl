@@ -69,6 +69,18 @@ proc resim::sim {cell corner dir slew} {
     }
     # window: the input ramp plus 2 ns, doubled until every output settles
     lassign [bench::tran_settled $cell $corner $pex $dir point $copies [expr {($slew/0.6 + 2.0)*1e-9}] 1e-12] res W
+    # the output at its rail is not the end of the supply current: internal nodes of a
+    # delay chain (dly_prog) still draw charge (seen: 0.94 pJ at W=2.4 ns, 1.13 pJ from
+    # 6 ns on). Double the window until the internal energy (both edges, less C*VDD^2 of
+    # the load) summed over the copies changes by less than 1 %.
+    set etot [list {res} "tcl::mathop::+ {*}\[lmap {k r} \$res { expr {\[dict get \$r e1\] + \[dict get \$r e2\] - $load*1e-12*$vdd*$vdd} }\]"]
+    for {set i 0} {1} {incr i} {
+        if {$i == 4} { error "$cell $corner: supply energy did not settle within W=[expr {$W*1e9}] ns" }
+        lassign [bench::tran_settled $cell $corner $pex $dir point2 $copies [expr {2*$W}] 1e-12] res2 W2
+        set e0 [apply $etot $res]; set e1 [apply $etot $res2]
+        set res $res2; set W $W2
+        if {abs($e1 - $e0) <= 0.01*abs($e1)} break
+    }
     set v {}
     set vi 0
     foreach vs [dict get $a vectors] {
