@@ -24,6 +24,8 @@ namespace eval bench {
     variable opts ".option trtol=1 reltol=1e-4"
     variable reduce 1
     variable group 1
+    # absolute current tolerance of the leakage DC (tests/damage_leakdc.sh sets 1e-16)
+    variable leakabstol 1e-15
 }
 # instance line of CELL: pin -> node via map
 proc bench::inst {name cell pins map} {
@@ -145,7 +147,7 @@ proc bench::leak {cell corner pex dir} {
     # too tight: on stacked cells (nand3, a21o) at 125 C gmin and source stepping fail and
     # ngspice reports a non-converged point (nA flowing INTO VDD: negative leakage);
     # 1e-15 A (3 fW) converges. A run that did not converge is an error, never a result.
-    append d ".option abstol=1e-15\n.dc VDUM 0 1 1\n$m.end\n"
+    append d ".option abstol=$bench::leakabstol\n.dc VDUM 0 1 1\n$m.end\n"
     char::writefile $dir/leak.sp $d
     set res [spice::run $dir leak.sp]
     set lg [char::readfile $dir/leak.log]
