@@ -42,7 +42,7 @@ Cells meeting the area aim (<= 1.5x): dotaper_inv_hv_1, dotaper_mux2_hv (2 of 11
 | dotaper_inv_hv_8 | sg13g2_inv_8 | 35.48 / 18.14 | 1.96 | A 65.11 / A 26.21 | 174.6 / 97.0 | 1.80 | 1613.62 / 87.19 | 18.51 | **not met** |
 | dotaper_inv_hv_12 | (no kit cell of drive x12) | 51.00 / - | - | A 98.01 / - | 175.1 / - | - | 2428.87 / - | - | no comparison |
 | dotaper_inv_hv_16 | sg13g2_inv_16 | 64.31 / 34.47 | 1.87 | A 131.35 / A 52.09 | 175.8 / 100.3 | 1.75 | 3255.25 / 173.71 | 18.74 | **not met** |
-| dotaper_mux2_hv | sg13g2_mux2_1 | 26.61 / 18.14 | 1.47 | A0 7.90, A1 8.05, S 17.17 / A0 3.10, A1 3.20, S 6.00 | 510.8 / 244.0 | 2.09 | 618.48 / 30.44 | 20.31 | met |
+| dotaper_mux2_hv | sg13g2_mux2_1 | 26.61 / 18.14 | 1.47 | A0 7.90, A1 8.05, S 17.17 / A0 3.10, A1 3.20, S 6.00 | 510.8 / 244.0 | 2.09 | 554.36 / 30.44 | 18.21 | met |
 
 Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 um2, Cin A0 3.06, A1 3.16, S 5.99 fF, FO4-eq 230.9 ps (S->X), energy 34.15 fJ.
 
@@ -63,11 +63,11 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 
 | cell | kind | area um2 | Cin fF (per input) | FO4 load fF | arc shown | FO4-eq delay ps (rise / fall / mean) | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| dotaper_a21o_hv_1 | logic | 22.18 | A1 7.82, A2 8.05, B1 8.32 | 31.28 | A1->X | 301.4 / 344.2 / 322.8 | 307.00 |
-| dotaper_a21oi_hv_1 | logic | 15.52 | A1 8.04, A2 7.84, B1 8.29 | 31.35 | A2->Y | 364.8 / 230.5 / 297.7 | 235.38 |
-| dotaper_a22oi_hv_1 | logic | 19.96 | A1 7.83, A2 8.04, B1 8.29, B2 7.91 | 31.32 | A1->Y | 398.6 / 260.6 / 329.6 | 251.87 |
-| dotaper_and2_hv_1 | logic | 15.52 | A 8.30, B 8.18 | 32.74 | B->X | 273.5 / 256.6 / 265.1 | 290.84 |
-| dotaper_and3_hv_1 | logic | 19.96 | A 8.29, B 8.10, C 8.17 | 32.67 | C->X | 325.9 / 276.1 / 301.0 | 307.68 |
+| dotaper_a21o_hv_1 | logic | 22.18 | A1 7.82, A2 8.05, B1 8.32 | 31.28 | A1->X | 301.4 / 344.2 / 322.8 | 306.81 |
+| dotaper_a21oi_hv_1 | logic | 15.52 | A1 8.04, A2 7.84, B1 8.29 | 31.35 | A2->Y | 364.8 / 230.5 / 297.7 | 235.19 |
+| dotaper_a22oi_hv_1 | logic | 19.96 | A1 7.83, A2 8.04, B1 8.29, B2 7.91 | 31.32 | A1->Y | 398.6 / 260.6 / 329.6 | 251.68 |
+| dotaper_and2_hv_1 | logic | 15.52 | A 8.30, B 8.18 | 32.74 | B->X | 273.5 / 256.6 / 265.1 | 290.63 |
+| dotaper_and3_hv_1 | logic | 19.96 | A 8.29, B 8.10, C 8.17 | 32.67 | C->X | 325.9 / 276.1 / 301.0 | 307.64 |
 | dotaper_buf_hv_1 | logic | 11.09 | A 8.43 | 33.73 | A->Y | 243.1 / 241.2 / 242.1 | 283.28 |
 | dotaper_buf_hv_2 | logic | 15.52 | A 8.42 | 33.67 | A->Y | 208.1 / 228.9 / 218.5 | 342.64 |
 | dotaper_buf_hv_4 | logic | 22.18 | A 8.42 | 33.68 | A->Y | 231.7 / 269.2 / 250.4 | 496.83 |
@@ -92,19 +92,19 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 | dotaper_inv_hv_8 | logic | 35.48 | A 65.11 | 260.43 | A->Y | 198.1 / 151.0 / 174.6 | 1613.62 |
 | dotaper_inv_hv_12 | logic | 51.00 | A 98.01 | 392.04 | A->Y | 198.6 / 151.5 / 175.1 | 2428.87 |
 | dotaper_inv_hv_16 | logic | 64.31 | A 131.35 | 525.40 | A->Y | 199.5 / 152.1 / 175.8 | 3255.25 |
-| dotaper_mux2_hv | logic | 26.61 | A0 7.90, A1 8.05, S 17.17 | 68.68 | S->Y | 532.3 / 489.3 / 510.8 | 618.48 |
-| dotaper_nand2_hv_1 | logic | 11.09 | A 7.92, B 8.30 | 33.21 | B->Y | 207.3 / 215.7 / 211.5 | 214.72 |
-| dotaper_nand2_hv_2 | logic | 19.96 | A 16.28, B 16.26 | 65.12 | A->Y | 214.6 / 209.0 / 211.8 | 438.23 |
-| dotaper_nand2b_hv_1 | logic | 15.52 | A_N 8.38, B 8.30 | 33.50 | A_N->Y | 255.6 / 304.1 / 279.9 | 366.09 |
-| dotaper_nand3_hv_1 | logic | 15.52 | A 7.90, B 8.10, C 8.32 | 32.42 | B->Y | 220.1 / 280.2 / 250.1 | 226.51 |
-| dotaper_nor2_hv_1 | logic | 11.09 | A 7.93, B 8.29 | 31.72 | A->Y | 336.6 / 166.1 / 251.3 | 221.32 |
-| dotaper_nor2_hv_2 | logic | 19.96 | A 16.05, B 16.27 | 64.21 | A->Y | 340.7 / 167.4 / 254.1 | 446.51 |
-| dotaper_nor2b_hv_1 | logic | 15.52 | A 8.27, B_N 8.37 | 33.47 | B_N->Y | 406.2 / 256.6 / 331.4 | 375.90 |
-| dotaper_nor3_hv_1 | logic | 15.52 | A 7.91, B 8.11, C 8.29 | 31.64 | A->Y | 513.9 / 177.2 / 345.5 | 245.64 |
-| dotaper_o21a_hv_1 | logic | 22.18 | A1 7.89, A2 8.11, B1 8.35 | 31.57 | A1->X | 302.1 / 346.2 / 324.2 | 307.44 |
-| dotaper_o21ai_hv_1 | logic | 15.52 | A1 8.07, A2 7.89, B1 8.30 | 31.58 | A2->Y | 367.7 / 232.1 / 299.9 | 236.08 |
-| dotaper_or2_hv_1 | logic | 15.52 | A 8.27, B 8.20 | 32.81 | B->X | 262.9 / 313.3 / 288.1 | 298.86 |
-| dotaper_or3_hv_1 | logic | 19.96 | A 8.29, B 8.11, C 8.18 | 32.73 | C->X | 278.5 / 424.1 / 351.3 | 324.94 |
+| dotaper_mux2_hv | logic | 26.61 | A0 7.90, A1 8.05, S 17.17 | 68.68 | S->Y | 532.3 / 489.3 / 510.8 | 554.36 |
+| dotaper_nand2_hv_1 | logic | 11.09 | A 7.92, B 8.30 | 33.21 | B->Y | 207.3 / 215.7 / 211.5 | 212.39 |
+| dotaper_nand2_hv_2 | logic | 19.96 | A 16.28, B 16.26 | 65.12 | A->Y | 214.6 / 209.0 / 211.8 | 437.77 |
+| dotaper_nand2b_hv_1 | logic | 15.52 | A_N 8.38, B 8.30 | 33.50 | A_N->Y | 255.6 / 304.1 / 279.9 | 296.11 |
+| dotaper_nand3_hv_1 | logic | 15.52 | A 7.90, B 8.10, C 8.32 | 32.42 | B->Y | 220.1 / 280.2 / 250.1 | 225.85 |
+| dotaper_nor2_hv_1 | logic | 11.09 | A 7.93, B 8.29 | 31.72 | A->Y | 336.6 / 166.1 / 251.3 | 220.77 |
+| dotaper_nor2_hv_2 | logic | 19.96 | A 16.05, B 16.27 | 64.21 | A->Y | 340.7 / 167.4 / 254.1 | 445.60 |
+| dotaper_nor2b_hv_1 | logic | 15.52 | A 8.27, B_N 8.37 | 33.47 | B_N->Y | 406.2 / 256.6 / 331.4 | 304.96 |
+| dotaper_nor3_hv_1 | logic | 15.52 | A 7.91, B 8.11, C 8.29 | 31.64 | A->Y | 513.9 / 177.2 / 345.5 | 245.47 |
+| dotaper_o21a_hv_1 | logic | 22.18 | A1 7.89, A2 8.11, B1 8.35 | 31.57 | A1->X | 302.1 / 346.2 / 324.2 | 307.25 |
+| dotaper_o21ai_hv_1 | logic | 15.52 | A1 8.07, A2 7.89, B1 8.30 | 31.58 | A2->Y | 367.7 / 232.1 / 299.9 | 235.88 |
+| dotaper_or2_hv_1 | logic | 15.52 | A 8.27, B 8.20 | 32.81 | B->X | 262.9 / 313.3 / 288.1 | 298.34 |
+| dotaper_or3_hv_1 | logic | 19.96 | A 8.29, B 8.11, C 8.18 | 32.73 | C->X | 278.5 / 424.1 / 351.3 | 324.75 |
 | dotaper_tap_hv | tap | 4.44 | - | - | physical cell, no timing | - | - |
 | dotaper_tiehi_hv | logic | 6.65 | - | - | no timing arc (constant output) | - | - |
 | dotaper_tielo_hv | logic | 6.65 | - | - | no timing arc (constant output) | - | - |

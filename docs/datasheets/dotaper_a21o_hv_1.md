@@ -30,24 +30,24 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->X (positive_unate) | 0.008 | 204.4 | 259.7 | 73.9 | 69.4 | 180.6 |
-| typ | A1->X (positive_unate) | 0.04 | 336.4 | 372.8 | 243.3 | 182.0 | 354.6 |
-| typ | A1->X (positive_unate) | 0.11 | 610.4 | 580.2 | 627.9 | 439.3 | 737.0 |
-| typ | A2->X (positive_unate) | 0.008 | 209.7 | 234.6 | 73.9 | 64.8 | 168.8 |
-| typ | A2->X (positive_unate) | 0.04 | 341.5 | 346.0 | 243.2 | 179.8 | 343.4 |
-| typ | A2->X (positive_unate) | 0.11 | 615.6 | 553.0 | 628.0 | 438.3 | 726.2 |
+| typ | A1->X (positive_unate) | 0.008 | 204.4 | 259.7 | 73.9 | 69.4 | 180.4 |
+| typ | A1->X (positive_unate) | 0.04 | 336.4 | 372.8 | 243.3 | 182.0 | 354.4 |
+| typ | A1->X (positive_unate) | 0.11 | 610.4 | 580.2 | 627.9 | 439.3 | 736.8 |
+| typ | A2->X (positive_unate) | 0.008 | 209.7 | 234.6 | 73.9 | 64.8 | 167.9 |
+| typ | A2->X (positive_unate) | 0.04 | 341.5 | 346.0 | 243.2 | 179.8 | 342.6 |
+| typ | A2->X (positive_unate) | 0.11 | 615.6 | 553.0 | 628.0 | 438.3 | 725.3 |
 | typ | B1->X (positive_unate) | 0.008 | 156.9 | 247.8 | 66.9 | 69.2 | 150.8 |
 | typ | B1->X (positive_unate) | 0.04 | 284.7 | 360.8 | 239.0 | 182.1 | 326.5 |
 | typ | B1->X (positive_unate) | 0.11 | 557.7 | 568.2 | 625.2 | 439.2 | 709.3 |
-| slow | A1->X (positive_unate) | 0.008 | 304.7 | 386.0 | 115.0 | 103.7 | 144.8 |
-| slow | A1->X (positive_unate) | 0.04 | 510.7 | 551.9 | 382.1 | 270.6 | 289.5 |
-| slow | A1->X (positive_unate) | 0.11 | 937.0 | 850.1 | 984.2 | 644.2 | 605.6 |
-| slow | A2->X (positive_unate) | 0.008 | 304.2 | 347.4 | 115.1 | 98.3 | 135.6 |
-| slow | A2->X (positive_unate) | 0.04 | 510.1 | 511.1 | 381.5 | 267.2 | 280.8 |
-| slow | A2->X (positive_unate) | 0.11 | 936.4 | 808.5 | 984.4 | 642.7 | 597.1 |
+| slow | A1->X (positive_unate) | 0.008 | 304.7 | 386.0 | 115.0 | 103.7 | 144.5 |
+| slow | A1->X (positive_unate) | 0.04 | 510.7 | 551.9 | 382.1 | 270.6 | 289.2 |
+| slow | A1->X (positive_unate) | 0.11 | 937.0 | 850.1 | 984.2 | 644.2 | 605.3 |
+| slow | A2->X (positive_unate) | 0.008 | 304.2 | 347.4 | 115.1 | 98.3 | 134.7 |
+| slow | A2->X (positive_unate) | 0.04 | 510.1 | 511.1 | 381.5 | 267.2 | 280.0 |
+| slow | A2->X (positive_unate) | 0.11 | 936.4 | 808.5 | 984.4 | 642.7 | 596.3 |
 | slow | B1->X (positive_unate) | 0.008 | 222.0 | 355.7 | 102.9 | 103.8 | 119.0 |
 | slow | B1->X (positive_unate) | 0.04 | 421.8 | 521.5 | 375.1 | 270.4 | 265.0 |
-| slow | B1->X (positive_unate) | 0.11 | 846.2 | 819.7 | 980.5 | 644.2 | 581.3 |
+| slow | B1->X (positive_unate) | 0.11 | 846.2 | 819.7 | 980.5 | 644.2 | 581.2 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
@@ -73,12 +73,12 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A1&A2&!B1 | 1.221 |
 | typ | A1&A2&B1 | 1.808 |
 | typ | cell (mean) | 1.957 |
-| slow | !A1&!A2&!B1 | -2609 |
-| slow | !A1&!A2&B1 | -1204 |
-| slow | !A1&A2&!B1 | -2250 |
-| slow | !A1&A2&B1 | -1227 |
-| slow | A1&!A2&!B1 | -2355 |
-| slow | A1&!A2&B1 | -1046 |
-| slow | A1&A2&!B1 | -1156 |
-| slow | A1&A2&B1 | -774.1 |
-| slow | cell (mean) | -1578 |
+| slow | !A1&!A2&!B1 | 148.1 |
+| slow | !A1&!A2&B1 | 140.9 |
+| slow | !A1&A2&!B1 | 163.7 |
+| slow | !A1&A2&B1 | 140.9 |
+| slow | A1&!A2&!B1 | 169 |
+| slow | A1&!A2&B1 | 140.9 |
+| slow | A1&A2&!B1 | 286 |
+| slow | A1&A2&B1 | 112.2 |
+| slow | cell (mean) | 162.7 |

@@ -30,21 +30,21 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.008 | 165.0 | 128.0 | 136.0 | 107.8 | 97.3 |
-| typ | A1->Y (negative_unate) | 0.04 | 412.5 | 274.3 | 469.0 | 293.6 | 273.4 |
-| typ | A1->Y (negative_unate) | 0.11 | 943.4 | 587.5 | 1205.1 | 719.7 | 656.1 |
-| typ | A2->Y (negative_unate) | 0.008 | 186.7 | 122.4 | 159.9 | 106.2 | 107.8 |
-| typ | A2->Y (negative_unate) | 0.04 | 430.6 | 269.9 | 495.1 | 293.6 | 282.7 |
-| typ | A2->Y (negative_unate) | 0.11 | 958.8 | 583.4 | 1231.4 | 719.6 | 664.4 |
+| typ | A1->Y (negative_unate) | 0.008 | 165.0 | 128.0 | 136.0 | 107.8 | 96.4 |
+| typ | A1->Y (negative_unate) | 0.04 | 412.5 | 274.3 | 469.0 | 293.6 | 272.5 |
+| typ | A1->Y (negative_unate) | 0.11 | 943.4 | 587.5 | 1205.1 | 719.7 | 655.2 |
+| typ | A2->Y (negative_unate) | 0.008 | 186.7 | 122.4 | 159.9 | 106.2 | 107.6 |
+| typ | A2->Y (negative_unate) | 0.04 | 430.6 | 269.9 | 495.1 | 293.6 | 282.5 |
+| typ | A2->Y (negative_unate) | 0.11 | 958.8 | 583.4 | 1231.4 | 719.6 | 664.2 |
 | typ | B1->Y (negative_unate) | 0.008 | 174.4 | 81.6 | 159.2 | 76.3 | 80.1 |
 | typ | B1->Y (negative_unate) | 0.04 | 416.8 | 183.4 | 495.1 | 178.7 | 254.9 |
 | typ | B1->Y (negative_unate) | 0.11 | 946.0 | 386.7 | 1231.4 | 444.5 | 637.5 |
-| slow | A1->Y (negative_unate) | 0.008 | 241.0 | 181.5 | 207.3 | 153.8 | 79.2 |
-| slow | A1->Y (negative_unate) | 0.04 | 631.4 | 408.4 | 738.0 | 456.1 | 225.6 |
-| slow | A1->Y (negative_unate) | 0.11 | 1464.4 | 890.6 | 1898.2 | 1119.2 | 541.6 |
-| slow | A2->Y (negative_unate) | 0.008 | 273.8 | 182.0 | 245.0 | 154.2 | 87.4 |
-| slow | A2->Y (negative_unate) | 0.04 | 657.8 | 409.4 | 775.8 | 455.8 | 232.6 |
-| slow | A2->Y (negative_unate) | 0.11 | 1488.2 | 891.8 | 1936.1 | 1119.1 | 548.0 |
+| slow | A1->Y (negative_unate) | 0.008 | 241.0 | 181.5 | 207.3 | 153.8 | 78.3 |
+| slow | A1->Y (negative_unate) | 0.04 | 631.4 | 408.4 | 738.0 | 456.1 | 224.7 |
+| slow | A1->Y (negative_unate) | 0.11 | 1464.4 | 890.6 | 1898.2 | 1119.2 | 540.7 |
+| slow | A2->Y (negative_unate) | 0.008 | 273.8 | 182.0 | 245.0 | 154.2 | 87.1 |
+| slow | A2->Y (negative_unate) | 0.04 | 657.8 | 409.4 | 775.8 | 455.8 | 232.3 |
+| slow | A2->Y (negative_unate) | 0.11 | 1488.2 | 891.8 | 1936.1 | 1119.1 | 547.7 |
 | slow | B1->Y (negative_unate) | 0.008 | 243.2 | 112.6 | 243.8 | 90.0 | 63.1 |
 | slow | B1->Y (negative_unate) | 0.04 | 629.5 | 249.5 | 775.8 | 256.2 | 209.7 |
 | slow | B1->Y (negative_unate) | 0.11 | 1462.5 | 539.9 | 1936.1 | 646.8 | 526.2 |
@@ -73,12 +73,12 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A1&A2&!B1 | 0.788 |
 | typ | A1&A2&B1 | 1.375 |
 | typ | cell (mean) | 1.109 |
-| slow | !A1&!A2&!B1 | -1308 |
-| slow | !A1&!A2&B1 | -148.1 |
-| slow | !A1&A2&!B1 | -1252 |
-| slow | !A1&A2&B1 | -19.13 |
-| slow | A1&!A2&!B1 | -1171 |
-| slow | A1&!A2&B1 | -45.12 |
-| slow | A1&A2&!B1 | 282.3 |
-| slow | A1&A2&B1 | 151.7 |
-| slow | cell (mean) | -438.6 |
+| slow | !A1&!A2&!B1 | 35.71 |
+| slow | !A1&!A2&B1 | 112.3 |
+| slow | !A1&A2&!B1 | 56.65 |
+| slow | !A1&A2&B1 | 112.3 |
+| slow | A1&!A2&!B1 | 51.38 |
+| slow | A1&!A2&B1 | 112.3 |
+| slow | A1&A2&!B1 | 257.4 |
+| slow | A1&A2&B1 | 83.64 |
+| slow | cell (mean) | 102.7 |

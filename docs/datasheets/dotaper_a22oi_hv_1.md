@@ -31,30 +31,30 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.008 | 220.6 | 152.0 | 188.3 | 130.9 | 124.3 |
-| typ | A1->Y (negative_unate) | 0.04 | 464.5 | 300.3 | 525.8 | 318.8 | 299.3 |
-| typ | A1->Y (negative_unate) | 0.11 | 992.8 | 614.9 | 1262.3 | 745.1 | 681.1 |
-| typ | A2->Y (negative_unate) | 0.008 | 199.2 | 156.9 | 163.2 | 132.2 | 114.3 |
-| typ | A2->Y (negative_unate) | 0.04 | 446.8 | 304.7 | 499.2 | 318.8 | 290.6 |
-| typ | A2->Y (negative_unate) | 0.11 | 977.5 | 619.0 | 1235.9 | 745.0 | 673.3 |
-| typ | B1->Y (negative_unate) | 0.008 | 177.7 | 111.4 | 162.9 | 104.0 | 83.1 |
-| typ | B1->Y (negative_unate) | 0.04 | 422.9 | 259.1 | 499.6 | 285.3 | 259.7 |
-| typ | B1->Y (negative_unate) | 0.11 | 952.9 | 572.2 | 1236.2 | 711.5 | 642.8 |
-| typ | B2->Y (negative_unate) | 0.008 | 197.2 | 105.1 | 187.9 | 101.0 | 92.2 |
-| typ | B2->Y (negative_unate) | 0.04 | 439.2 | 254.0 | 525.9 | 285.5 | 267.8 |
-| typ | B2->Y (negative_unate) | 0.11 | 966.8 | 567.3 | 1262.4 | 711.5 | 650.1 |
-| slow | A1->Y (negative_unate) | 0.008 | 325.5 | 226.8 | 289.1 | 192.2 | 101.0 |
-| slow | A1->Y (negative_unate) | 0.04 | 709.5 | 455.5 | 820.7 | 493.4 | 246.1 |
-| slow | A1->Y (negative_unate) | 0.11 | 1539.8 | 939.3 | 1981.5 | 1156.5 | 561.5 |
-| slow | A2->Y (negative_unate) | 0.008 | 293.9 | 226.1 | 251.9 | 191.3 | 93.2 |
-| slow | A2->Y (negative_unate) | 0.04 | 683.2 | 454.5 | 783.3 | 493.4 | 239.5 |
-| slow | A2->Y (negative_unate) | 0.11 | 1516.2 | 938.1 | 1943.7 | 1156.4 | 555.5 |
-| slow | B1->Y (negative_unate) | 0.008 | 250.3 | 155.4 | 251.1 | 144.0 | 66.4 |
-| slow | B1->Y (negative_unate) | 0.04 | 638.8 | 382.9 | 783.3 | 443.4 | 213.9 |
-| slow | B1->Y (negative_unate) | 0.11 | 1472.0 | 865.1 | 1943.8 | 1106.8 | 530.5 |
-| slow | B2->Y (negative_unate) | 0.008 | 279.3 | 154.4 | 287.7 | 143.7 | 73.5 |
-| slow | B2->Y (negative_unate) | 0.04 | 662.9 | 382.6 | 820.1 | 443.8 | 220.0 |
-| slow | B2->Y (negative_unate) | 0.11 | 1493.5 | 865.0 | 1981.5 | 1106.8 | 536.1 |
+| typ | A1->Y (negative_unate) | 0.008 | 220.6 | 152.0 | 188.3 | 130.9 | 124.1 |
+| typ | A1->Y (negative_unate) | 0.04 | 464.5 | 300.3 | 525.8 | 318.8 | 299.1 |
+| typ | A1->Y (negative_unate) | 0.11 | 992.8 | 614.9 | 1262.3 | 745.1 | 680.9 |
+| typ | A2->Y (negative_unate) | 0.008 | 199.2 | 156.9 | 163.2 | 132.2 | 112.8 |
+| typ | A2->Y (negative_unate) | 0.04 | 446.8 | 304.7 | 499.2 | 318.8 | 289.2 |
+| typ | A2->Y (negative_unate) | 0.11 | 977.5 | 619.0 | 1235.9 | 745.0 | 671.9 |
+| typ | B1->Y (negative_unate) | 0.008 | 177.7 | 111.4 | 162.9 | 104.0 | 81.7 |
+| typ | B1->Y (negative_unate) | 0.04 | 422.9 | 259.1 | 499.6 | 285.3 | 258.3 |
+| typ | B1->Y (negative_unate) | 0.11 | 952.9 | 572.2 | 1236.2 | 711.5 | 641.4 |
+| typ | B2->Y (negative_unate) | 0.008 | 197.2 | 105.1 | 187.9 | 101.0 | 92.0 |
+| typ | B2->Y (negative_unate) | 0.04 | 439.2 | 254.0 | 525.9 | 285.5 | 267.6 |
+| typ | B2->Y (negative_unate) | 0.11 | 966.8 | 567.3 | 1262.4 | 711.5 | 650.0 |
+| slow | A1->Y (negative_unate) | 0.008 | 325.5 | 226.8 | 289.1 | 192.2 | 100.7 |
+| slow | A1->Y (negative_unate) | 0.04 | 709.5 | 455.5 | 820.7 | 493.4 | 245.8 |
+| slow | A1->Y (negative_unate) | 0.11 | 1539.8 | 939.3 | 1981.5 | 1156.5 | 561.2 |
+| slow | A2->Y (negative_unate) | 0.008 | 293.9 | 226.1 | 251.9 | 191.3 | 91.8 |
+| slow | A2->Y (negative_unate) | 0.04 | 683.2 | 454.5 | 783.3 | 493.4 | 238.2 |
+| slow | A2->Y (negative_unate) | 0.11 | 1516.2 | 938.1 | 1943.7 | 1156.4 | 554.2 |
+| slow | B1->Y (negative_unate) | 0.008 | 250.3 | 155.4 | 251.1 | 144.0 | 65.2 |
+| slow | B1->Y (negative_unate) | 0.04 | 638.8 | 382.9 | 783.3 | 443.4 | 212.7 |
+| slow | B1->Y (negative_unate) | 0.11 | 1472.0 | 865.1 | 1943.8 | 1106.8 | 529.3 |
+| slow | B2->Y (negative_unate) | 0.008 | 279.3 | 154.4 | 287.7 | 143.7 | 73.3 |
+| slow | B2->Y (negative_unate) | 0.04 | 662.9 | 382.6 | 820.1 | 443.8 | 219.8 |
+| slow | B2->Y (negative_unate) | 0.11 | 1493.5 | 865.0 | 1981.5 | 1106.8 | 535.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 

@@ -29,18 +29,18 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->X (positive_unate) | 0.008 | 177.0 | 165.9 | 71.3 | 50.1 | 146.4 |
-| typ | A->X (positive_unate) | 0.04 | 307.4 | 264.0 | 241.4 | 166.4 | 322.7 |
-| typ | A->X (positive_unate) | 0.11 | 580.8 | 467.4 | 626.9 | 433.0 | 705.9 |
-| typ | B->X (positive_unate) | 0.008 | 171.8 | 179.8 | 71.3 | 51.7 | 154.4 |
-| typ | B->X (positive_unate) | 0.04 | 302.5 | 278.2 | 241.3 | 166.9 | 330.8 |
-| typ | B->X (positive_unate) | 0.11 | 575.8 | 481.7 | 626.9 | 433.2 | 713.9 |
-| slow | A->X (positive_unate) | 0.008 | 255.3 | 226.4 | 110.5 | 74.0 | 115.2 |
-| slow | A->X (positive_unate) | 0.04 | 459.1 | 367.9 | 379.1 | 244.0 | 261.9 |
-| slow | A->X (positive_unate) | 0.11 | 884.1 | 657.6 | 982.9 | 632.0 | 578.4 |
-| slow | B->X (positive_unate) | 0.008 | 255.1 | 245.6 | 110.6 | 76.2 | 121.6 |
-| slow | B->X (positive_unate) | 0.04 | 459.1 | 388.0 | 379.0 | 244.9 | 268.2 |
-| slow | B->X (positive_unate) | 0.11 | 884.1 | 677.9 | 983.0 | 632.3 | 584.8 |
+| typ | A->X (positive_unate) | 0.008 | 177.0 | 165.9 | 71.3 | 50.1 | 144.0 |
+| typ | A->X (positive_unate) | 0.04 | 307.4 | 264.0 | 241.4 | 166.4 | 320.4 |
+| typ | A->X (positive_unate) | 0.11 | 580.8 | 467.4 | 626.9 | 433.0 | 703.6 |
+| typ | B->X (positive_unate) | 0.008 | 171.8 | 179.8 | 71.3 | 51.7 | 154.2 |
+| typ | B->X (positive_unate) | 0.04 | 302.5 | 278.2 | 241.3 | 166.9 | 330.6 |
+| typ | B->X (positive_unate) | 0.11 | 575.8 | 481.7 | 626.9 | 433.2 | 713.7 |
+| slow | A->X (positive_unate) | 0.008 | 255.3 | 226.4 | 110.5 | 74.0 | 113.1 |
+| slow | A->X (positive_unate) | 0.04 | 459.1 | 367.9 | 379.1 | 244.0 | 259.9 |
+| slow | A->X (positive_unate) | 0.11 | 884.1 | 657.6 | 982.9 | 632.0 | 576.4 |
+| slow | B->X (positive_unate) | 0.008 | 255.1 | 245.6 | 110.6 | 76.2 | 121.3 |
+| slow | B->X (positive_unate) | 0.04 | 459.1 | 388.0 | 379.0 | 244.9 | 268.0 |
+| slow | B->X (positive_unate) | 0.11 | 884.1 | 677.9 | 983.0 | 632.3 | 584.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 

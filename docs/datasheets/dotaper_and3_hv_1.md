@@ -30,21 +30,21 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->X (positive_unate) | 0.008 | 216.9 | 173.8 | 80.8 | 51.5 | 158.5 |
-| typ | A->X (positive_unate) | 0.04 | 355.0 | 273.0 | 248.5 | 167.1 | 334.0 |
-| typ | A->X (positive_unate) | 0.11 | 629.6 | 476.5 | 629.6 | 433.1 | 716.9 |
-| typ | B->X (positive_unate) | 0.008 | 219.1 | 187.0 | 80.9 | 53.1 | 163.1 |
-| typ | B->X (positive_unate) | 0.04 | 357.2 | 286.7 | 248.5 | 167.7 | 338.3 |
-| typ | B->X (positive_unate) | 0.11 | 631.8 | 490.3 | 629.6 | 433.2 | 721.2 |
-| typ | C->X (positive_unate) | 0.008 | 217.8 | 197.2 | 80.8 | 55.4 | 172.8 |
+| typ | A->X (positive_unate) | 0.008 | 216.9 | 173.8 | 80.8 | 51.5 | 152.1 |
+| typ | A->X (positive_unate) | 0.04 | 355.0 | 273.0 | 248.5 | 167.1 | 327.6 |
+| typ | A->X (positive_unate) | 0.11 | 629.6 | 476.5 | 629.6 | 433.1 | 710.5 |
+| typ | B->X (positive_unate) | 0.008 | 219.1 | 187.0 | 80.9 | 53.1 | 162.4 |
+| typ | B->X (positive_unate) | 0.04 | 357.2 | 286.7 | 248.5 | 167.7 | 337.6 |
+| typ | B->X (positive_unate) | 0.11 | 631.8 | 490.3 | 629.6 | 433.2 | 720.5 |
+| typ | C->X (positive_unate) | 0.008 | 217.8 | 197.2 | 80.8 | 55.4 | 172.7 |
 | typ | C->X (positive_unate) | 0.04 | 356.2 | 298.3 | 249.0 | 169.0 | 347.8 |
 | typ | C->X (positive_unate) | 0.11 | 630.9 | 502.3 | 629.6 | 433.8 | 730.7 |
-| slow | A->X (positive_unate) | 0.008 | 319.5 | 239.8 | 125.9 | 76.3 | 125.9 |
-| slow | A->X (positive_unate) | 0.04 | 535.6 | 383.4 | 390.1 | 245.6 | 271.9 |
-| slow | A->X (positive_unate) | 0.11 | 962.9 | 673.3 | 986.3 | 632.1 | 588.3 |
-| slow | B->X (positive_unate) | 0.008 | 331.1 | 258.8 | 126.2 | 78.9 | 129.8 |
-| slow | B->X (positive_unate) | 0.04 | 547.1 | 403.3 | 389.5 | 246.3 | 275.6 |
-| slow | B->X (positive_unate) | 0.11 | 974.4 | 693.5 | 986.6 | 632.3 | 592.0 |
+| slow | A->X (positive_unate) | 0.008 | 319.5 | 239.8 | 125.9 | 76.3 | 120.8 |
+| slow | A->X (positive_unate) | 0.04 | 535.6 | 383.4 | 390.1 | 245.6 | 266.7 |
+| slow | A->X (positive_unate) | 0.11 | 962.9 | 673.3 | 986.3 | 632.1 | 583.1 |
+| slow | B->X (positive_unate) | 0.008 | 331.1 | 258.8 | 126.2 | 78.9 | 129.1 |
+| slow | B->X (positive_unate) | 0.04 | 547.1 | 403.3 | 389.5 | 246.3 | 274.9 |
+| slow | B->X (positive_unate) | 0.11 | 974.4 | 693.5 | 986.6 | 632.3 | 591.3 |
 | slow | C->X (positive_unate) | 0.008 | 336.8 | 273.6 | 126.0 | 82.3 | 137.6 |
 | slow | C->X (positive_unate) | 0.04 | 553.0 | 420.3 | 390.1 | 248.6 | 283.2 |
 | slow | C->X (positive_unate) | 0.11 | 980.3 | 711.4 | 986.3 | 633.5 | 599.6 |

@@ -111,7 +111,7 @@ settled a select edge does not move Y (checked above), so a select-to-output del
 | typ | A&S1&!S0 | 13.71 |
 | typ | A&S1&S0 | 15.92 |
 | typ | cell (mean) | 13.89 |
-| slow | !A&!S1&!S0 | 878.4 |
+| slow | !A&!S1&!S0 | 878.3 |
 | slow | !A&!S1&S0 | 1046 |
 | slow | !A&S1&!S0 | 962.1 |
 | slow | !A&S1&S0 | 1130 |

@@ -49,6 +49,6 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | !A | 2.551 |
 | typ | A | 9.236 |
 | typ | cell (mean) | 5.894 |
-| slow | !A | 374.9 |
-| slow | A | 883.3 |
-| slow | cell (mean) | 629.1 |
+| slow | !A | 169.9 |
+| slow | A | 668.7 |
+| slow | cell (mean) | 419.3 |

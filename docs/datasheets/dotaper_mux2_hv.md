@@ -30,24 +30,24 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A0->Y (positive_unate) | 0.008 | 208.1 | 260.5 | 75.1 | 72.2 | 183.1 |
-| typ | A0->Y (positive_unate) | 0.04 | 340.5 | 375.3 | 244.8 | 184.5 | 356.8 |
-| typ | A0->Y (positive_unate) | 0.11 | 614.4 | 583.2 | 628.1 | 440.6 | 739.2 |
-| typ | A1->Y (positive_unate) | 0.008 | 205.3 | 261.2 | 74.8 | 71.5 | 181.2 |
-| typ | A1->Y (positive_unate) | 0.04 | 337.2 | 375.4 | 244.4 | 184.1 | 354.9 |
-| typ | A1->Y (positive_unate) | 0.11 | 611.0 | 583.4 | 627.9 | 440.5 | 737.4 |
-| typ | S->Y (non_unate) | 0.008 | 287.3 | 288.1 | 75.1 | 71.6 | 286.7 |
-| typ | S->Y (non_unate) | 0.04 | 419.7 | 402.4 | 243.9 | 184.0 | 461.6 |
-| typ | S->Y (non_unate) | 0.11 | 693.4 | 610.3 | 627.9 | 440.5 | 844.0 |
-| slow | A0->Y (positive_unate) | 0.008 | 311.8 | 388.4 | 117.3 | 108.4 | 146.6 |
-| slow | A0->Y (positive_unate) | 0.04 | 518.6 | 556.9 | 382.5 | 274.4 | 291.1 |
-| slow | A0->Y (positive_unate) | 0.11 | 944.6 | 856.1 | 985.1 | 646.4 | 607.2 |
-| slow | A1->Y (positive_unate) | 0.008 | 305.4 | 389.5 | 116.7 | 107.2 | 144.7 |
-| slow | A1->Y (positive_unate) | 0.04 | 511.5 | 557.2 | 382.4 | 273.8 | 289.3 |
-| slow | A1->Y (positive_unate) | 0.11 | 937.3 | 856.3 | 984.8 | 646.4 | 605.5 |
-| slow | S->Y (non_unate) | 0.008 | 412.9 | 435.9 | 117.0 | 107.2 | 221.7 |
-| slow | S->Y (non_unate) | 0.04 | 618.9 | 603.5 | 382.3 | 273.7 | 367.0 |
-| slow | S->Y (non_unate) | 0.11 | 1044.8 | 902.7 | 984.7 | 646.4 | 683.0 |
+| typ | A0->Y (positive_unate) | 0.008 | 208.1 | 260.5 | 75.1 | 72.2 | 182.8 |
+| typ | A0->Y (positive_unate) | 0.04 | 340.5 | 375.3 | 244.8 | 184.5 | 356.4 |
+| typ | A0->Y (positive_unate) | 0.11 | 614.4 | 583.2 | 628.1 | 440.6 | 738.9 |
+| typ | A1->Y (positive_unate) | 0.008 | 205.3 | 261.2 | 74.8 | 71.5 | 180.8 |
+| typ | A1->Y (positive_unate) | 0.04 | 337.2 | 375.4 | 244.4 | 184.1 | 354.5 |
+| typ | A1->Y (positive_unate) | 0.11 | 611.0 | 583.4 | 627.9 | 440.5 | 737.0 |
+| typ | S->Y (non_unate) | 0.008 | 287.3 | 288.1 | 75.1 | 71.6 | 222.6 |
+| typ | S->Y (non_unate) | 0.04 | 419.7 | 402.4 | 243.9 | 184.0 | 397.5 |
+| typ | S->Y (non_unate) | 0.11 | 693.4 | 610.3 | 627.9 | 440.5 | 779.8 |
+| slow | A0->Y (positive_unate) | 0.008 | 311.8 | 388.4 | 117.3 | 108.4 | 146.1 |
+| slow | A0->Y (positive_unate) | 0.04 | 518.6 | 556.9 | 382.5 | 274.4 | 290.7 |
+| slow | A0->Y (positive_unate) | 0.11 | 944.6 | 856.1 | 985.1 | 646.4 | 606.8 |
+| slow | A1->Y (positive_unate) | 0.008 | 305.4 | 389.5 | 116.7 | 107.2 | 144.3 |
+| slow | A1->Y (positive_unate) | 0.04 | 511.5 | 557.2 | 382.4 | 273.8 | 288.9 |
+| slow | A1->Y (positive_unate) | 0.11 | 937.3 | 856.3 | 984.8 | 646.4 | 605.0 |
+| slow | S->Y (non_unate) | 0.008 | 412.9 | 435.9 | 117.0 | 107.2 | 174.3 |
+| slow | S->Y (non_unate) | 0.04 | 618.9 | 603.5 | 382.3 | 273.7 | 319.5 |
+| slow | S->Y (non_unate) | 0.11 | 1044.8 | 902.7 | 984.7 | 646.4 | 635.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 

@@ -29,18 +29,18 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 117.6 | 94.0 | 90.2 | 82.9 | 85.0 |
-| typ | A->Y (negative_unate) | 0.04 | 242.2 | 240.8 | 253.7 | 265.1 | 259.2 |
-| typ | A->Y (negative_unate) | 0.11 | 513.7 | 553.6 | 639.9 | 690.8 | 640.9 |
-| typ | B->Y (negative_unate) | 0.008 | 105.9 | 100.0 | 79.7 | 86.5 | 77.0 |
-| typ | B->Y (negative_unate) | 0.04 | 233.9 | 246.1 | 240.2 | 264.9 | 251.9 |
-| typ | B->Y (negative_unate) | 0.11 | 506.5 | 558.5 | 626.8 | 690.9 | 634.6 |
-| slow | A->Y (negative_unate) | 0.008 | 152.0 | 140.4 | 124.9 | 115.2 | 66.7 |
-| slow | A->Y (negative_unate) | 0.04 | 347.3 | 364.4 | 397.0 | 413.4 | 212.6 |
-| slow | A->Y (negative_unate) | 0.11 | 770.5 | 845.7 | 1002.3 | 1076.1 | 528.7 |
-| slow | B->Y (negative_unate) | 0.008 | 137.9 | 141.6 | 108.1 | 116.8 | 60.5 |
-| slow | B->Y (negative_unate) | 0.04 | 335.1 | 364.6 | 377.2 | 413.3 | 207.2 |
-| slow | B->Y (negative_unate) | 0.11 | 759.4 | 845.8 | 983.2 | 1076.3 | 523.9 |
+| typ | A->Y (negative_unate) | 0.008 | 117.6 | 94.0 | 90.2 | 82.9 | 84.8 |
+| typ | A->Y (negative_unate) | 0.04 | 242.2 | 240.8 | 253.7 | 265.1 | 259.0 |
+| typ | A->Y (negative_unate) | 0.11 | 513.7 | 553.6 | 639.9 | 690.8 | 640.7 |
+| typ | B->Y (negative_unate) | 0.008 | 105.9 | 100.0 | 79.7 | 86.5 | 74.7 |
+| typ | B->Y (negative_unate) | 0.04 | 233.9 | 246.1 | 240.2 | 264.9 | 249.5 |
+| typ | B->Y (negative_unate) | 0.11 | 506.5 | 558.5 | 626.8 | 690.9 | 632.3 |
+| slow | A->Y (negative_unate) | 0.008 | 152.0 | 140.4 | 124.9 | 115.2 | 66.5 |
+| slow | A->Y (negative_unate) | 0.04 | 347.3 | 364.4 | 397.0 | 413.4 | 212.3 |
+| slow | A->Y (negative_unate) | 0.11 | 770.5 | 845.7 | 1002.3 | 1076.1 | 528.5 |
+| slow | B->Y (negative_unate) | 0.008 | 137.9 | 141.6 | 108.1 | 116.8 | 58.5 |
+| slow | B->Y (negative_unate) | 0.04 | 335.1 | 364.6 | 377.2 | 413.3 | 205.2 |
+| slow | B->Y (negative_unate) | 0.11 | 759.4 | 845.8 | 983.2 | 1076.3 | 521.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 

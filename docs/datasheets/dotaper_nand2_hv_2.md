@@ -29,18 +29,18 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.016 | 118.5 | 95.2 | 90.3 | 81.0 | 170.3 |
-| typ | A->Y (negative_unate) | 0.08 | 243.5 | 242.6 | 253.9 | 263.4 | 519.5 |
-| typ | A->Y (negative_unate) | 0.22 | 514.9 | 555.6 | 640.4 | 689.0 | 1283.3 |
-| typ | B->Y (negative_unate) | 0.016 | 104.1 | 97.9 | 78.4 | 85.0 | 154.8 |
-| typ | B->Y (negative_unate) | 0.08 | 232.4 | 244.1 | 238.5 | 263.2 | 504.2 |
-| typ | B->Y (negative_unate) | 0.22 | 504.9 | 556.4 | 625.2 | 689.1 | 1269.5 |
-| slow | A->Y (negative_unate) | 0.016 | 153.3 | 142.6 | 125.0 | 112.1 | 134.1 |
-| slow | A->Y (negative_unate) | 0.08 | 349.2 | 367.2 | 397.2 | 410.2 | 426.3 |
-| slow | A->Y (negative_unate) | 0.22 | 772.7 | 848.7 | 1003.0 | 1073.8 | 1058.8 |
-| slow | B->Y (negative_unate) | 0.016 | 135.5 | 138.6 | 105.9 | 114.1 | 121.4 |
-| slow | B->Y (negative_unate) | 0.08 | 332.5 | 361.3 | 374.5 | 410.4 | 414.6 |
-| slow | B->Y (negative_unate) | 0.22 | 756.7 | 842.5 | 980.6 | 1073.7 | 1047.9 |
+| typ | A->Y (negative_unate) | 0.016 | 118.5 | 95.2 | 90.3 | 81.0 | 169.8 |
+| typ | A->Y (negative_unate) | 0.08 | 243.5 | 242.6 | 253.9 | 263.4 | 519.1 |
+| typ | A->Y (negative_unate) | 0.22 | 514.9 | 555.6 | 640.4 | 689.0 | 1282.8 |
+| typ | B->Y (negative_unate) | 0.016 | 104.1 | 97.9 | 78.4 | 85.0 | 146.2 |
+| typ | B->Y (negative_unate) | 0.08 | 232.4 | 244.1 | 238.5 | 263.2 | 495.6 |
+| typ | B->Y (negative_unate) | 0.22 | 504.9 | 556.4 | 625.2 | 689.1 | 1260.8 |
+| slow | A->Y (negative_unate) | 0.016 | 153.3 | 142.6 | 125.0 | 112.1 | 133.5 |
+| slow | A->Y (negative_unate) | 0.08 | 349.2 | 367.2 | 397.2 | 410.2 | 425.7 |
+| slow | A->Y (negative_unate) | 0.22 | 772.7 | 848.7 | 1003.0 | 1073.8 | 1058.2 |
+| slow | B->Y (negative_unate) | 0.016 | 135.5 | 138.6 | 105.9 | 114.1 | 114.1 |
+| slow | B->Y (negative_unate) | 0.08 | 332.5 | 361.3 | 374.5 | 410.4 | 407.3 |
+| slow | B->Y (negative_unate) | 0.22 | 756.7 | 842.5 | 980.6 | 1073.7 | 1040.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 

@@ -29,18 +29,18 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A_N->Y (positive_unate) | 0.008 | 154.7 | 186.6 | 80.3 | 74.2 | 224.7 |
-| typ | A_N->Y (positive_unate) | 0.04 | 281.1 | 333.6 | 255.2 | 265.4 | 401.9 |
-| typ | A_N->Y (positive_unate) | 0.11 | 553.4 | 646.9 | 641.7 | 691.3 | 784.4 |
-| typ | B->Y (negative_unate) | 0.008 | 106.0 | 100.1 | 79.8 | 86.6 | 77.1 |
-| typ | B->Y (negative_unate) | 0.04 | 234.0 | 246.2 | 240.7 | 265.3 | 252.0 |
-| typ | B->Y (negative_unate) | 0.11 | 506.6 | 558.6 | 626.8 | 691.4 | 634.7 |
-| slow | A_N->Y (positive_unate) | 0.008 | 222.9 | 261.1 | 122.3 | 115.8 | 172.7 |
-| slow | A_N->Y (positive_unate) | 0.04 | 419.6 | 487.5 | 399.4 | 414.2 | 319.1 |
-| slow | A_N->Y (positive_unate) | 0.11 | 843.1 | 968.8 | 1004.8 | 1077.5 | 635.2 |
-| slow | B->Y (negative_unate) | 0.008 | 138.0 | 141.6 | 108.2 | 116.9 | 60.6 |
-| slow | B->Y (negative_unate) | 0.04 | 335.1 | 364.8 | 376.9 | 414.2 | 207.3 |
-| slow | B->Y (negative_unate) | 0.11 | 759.5 | 846.0 | 983.4 | 1077.2 | 524.0 |
+| typ | A_N->Y (positive_unate) | 0.008 | 154.7 | 186.6 | 80.3 | 74.2 | 154.7 |
+| typ | A_N->Y (positive_unate) | 0.04 | 281.1 | 333.6 | 255.2 | 265.4 | 331.9 |
+| typ | A_N->Y (positive_unate) | 0.11 | 553.4 | 646.9 | 641.7 | 691.3 | 714.4 |
+| typ | B->Y (negative_unate) | 0.008 | 106.0 | 100.1 | 79.8 | 86.6 | 74.8 |
+| typ | B->Y (negative_unate) | 0.04 | 234.0 | 246.2 | 240.7 | 265.3 | 249.6 |
+| typ | B->Y (negative_unate) | 0.11 | 506.6 | 558.6 | 626.8 | 691.4 | 632.4 |
+| slow | A_N->Y (positive_unate) | 0.008 | 222.9 | 261.1 | 122.3 | 115.8 | 121.0 |
+| slow | A_N->Y (positive_unate) | 0.04 | 419.6 | 487.5 | 399.4 | 414.2 | 267.4 |
+| slow | A_N->Y (positive_unate) | 0.11 | 843.1 | 968.8 | 1004.8 | 1077.5 | 583.5 |
+| slow | B->Y (negative_unate) | 0.008 | 138.0 | 141.6 | 108.2 | 116.9 | 58.6 |
+| slow | B->Y (negative_unate) | 0.04 | 335.1 | 364.8 | 376.9 | 414.2 | 205.3 |
+| slow | B->Y (negative_unate) | 0.11 | 759.5 | 846.0 | 983.4 | 1077.2 | 522.0 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 

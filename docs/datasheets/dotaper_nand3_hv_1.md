@@ -30,24 +30,24 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 131.7 | 129.1 | 106.7 | 117.2 | 101.8 |
-| typ | A->Y (negative_unate) | 0.04 | 257.6 | 324.7 | 274.7 | 379.7 | 277.0 |
-| typ | A->Y (negative_unate) | 0.11 | 529.8 | 746.0 | 660.9 | 965.4 | 659.4 |
-| typ | B->Y (negative_unate) | 0.008 | 124.5 | 131.2 | 95.6 | 120.7 | 92.4 |
-| typ | B->Y (negative_unate) | 0.04 | 249.7 | 326.2 | 261.0 | 380.1 | 268.1 |
-| typ | B->Y (negative_unate) | 0.11 | 521.6 | 747.0 | 647.0 | 965.6 | 650.5 |
-| typ | C->Y (negative_unate) | 0.008 | 112.8 | 129.1 | 84.5 | 120.4 | 88.0 |
-| typ | C->Y (negative_unate) | 0.04 | 240.2 | 322.0 | 247.9 | 379.8 | 263.7 |
-| typ | C->Y (negative_unate) | 0.11 | 512.7 | 742.3 | 633.8 | 965.2 | 646.6 |
+| typ | A->Y (negative_unate) | 0.008 | 131.7 | 129.1 | 106.7 | 117.2 | 101.7 |
+| typ | A->Y (negative_unate) | 0.04 | 257.6 | 324.7 | 274.7 | 379.7 | 276.9 |
+| typ | A->Y (negative_unate) | 0.11 | 529.8 | 746.0 | 660.9 | 965.4 | 659.3 |
+| typ | B->Y (negative_unate) | 0.008 | 124.5 | 131.2 | 95.6 | 120.7 | 91.7 |
+| typ | B->Y (negative_unate) | 0.04 | 249.7 | 326.2 | 261.0 | 380.1 | 267.5 |
+| typ | B->Y (negative_unate) | 0.11 | 521.6 | 747.0 | 647.0 | 965.6 | 649.8 |
+| typ | C->Y (negative_unate) | 0.008 | 112.8 | 129.1 | 84.5 | 120.4 | 81.6 |
+| typ | C->Y (negative_unate) | 0.04 | 240.2 | 322.0 | 247.9 | 379.8 | 257.3 |
+| typ | C->Y (negative_unate) | 0.11 | 512.7 | 742.3 | 633.8 | 965.2 | 640.2 |
 | slow | A->Y (negative_unate) | 0.008 | 173.3 | 204.3 | 151.7 | 181.7 | 81.6 |
 | slow | A->Y (negative_unate) | 0.04 | 371.3 | 519.2 | 427.7 | 610.3 | 227.7 |
 | slow | A->Y (negative_unate) | 0.11 | 795.5 | 1193.1 | 1033.2 | 1550.1 | 543.8 |
-| slow | B->Y (negative_unate) | 0.008 | 163.3 | 200.3 | 134.7 | 182.7 | 74.2 |
-| slow | B->Y (negative_unate) | 0.04 | 359.4 | 514.5 | 408.1 | 610.7 | 220.6 |
-| slow | B->Y (negative_unate) | 0.11 | 782.8 | 1188.3 | 1014.5 | 1550.3 | 536.9 |
-| slow | C->Y (negative_unate) | 0.008 | 147.9 | 188.1 | 117.6 | 181.0 | 70.5 |
-| slow | C->Y (negative_unate) | 0.04 | 344.9 | 500.7 | 388.7 | 611.1 | 217.3 |
-| slow | C->Y (negative_unate) | 0.11 | 768.9 | 1174.2 | 995.0 | 1550.3 | 533.9 |
+| slow | B->Y (negative_unate) | 0.008 | 163.3 | 200.3 | 134.7 | 182.7 | 73.6 |
+| slow | B->Y (negative_unate) | 0.04 | 359.4 | 514.5 | 408.1 | 610.7 | 220.0 |
+| slow | B->Y (negative_unate) | 0.11 | 782.8 | 1188.3 | 1014.5 | 1550.3 | 536.4 |
+| slow | C->Y (negative_unate) | 0.008 | 147.9 | 188.1 | 117.6 | 181.0 | 65.3 |
+| slow | C->Y (negative_unate) | 0.04 | 344.9 | 500.7 | 388.7 | 611.1 | 212.1 |
+| slow | C->Y (negative_unate) | 0.11 | 768.9 | 1174.2 | 995.0 | 1550.3 | 528.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
@@ -73,12 +73,12 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A&B&!C | 0.4329 |
 | typ | A&B&C | 4.619 |
 | typ | cell (mean) | 0.7485 |
-| slow | !A&!B&!C | -1.151e+04 |
-| slow | !A&!B&C | -8364 |
-| slow | !A&B&!C | -8930 |
-| slow | !A&B&C | -5643 |
-| slow | A&!B&!C | -9101 |
-| slow | A&!B&C | -5874 |
-| slow | A&B&!C | -6645 |
-| slow | A&B&C | -6596 |
-| slow | cell (mean) | -7832 |
+| slow | !A&!B&!C | 4.569 |
+| slow | !A&!B&C | 7.367 |
+| slow | !A&B&!C | 7.638 |
+| slow | !A&B&C | 23.18 |
+| slow | A&!B&!C | 7.599 |
+| slow | A&!B&C | 23.27 |
+| slow | A&B&!C | 28.53 |
+| slow | A&B&C | 335.3 |
+| slow | cell (mean) | 54.68 |

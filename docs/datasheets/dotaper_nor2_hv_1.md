@@ -29,15 +29,15 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 155.4 | 92.3 | 136.5 | 77.6 | 92.0 |
-| typ | A->Y (negative_unate) | 0.04 | 399.6 | 190.3 | 467.8 | 182.0 | 266.6 |
-| typ | A->Y (negative_unate) | 0.11 | 929.5 | 393.3 | 1203.9 | 448.1 | 648.6 |
+| typ | A->Y (negative_unate) | 0.008 | 155.4 | 92.3 | 136.5 | 77.6 | 91.5 |
+| typ | A->Y (negative_unate) | 0.04 | 399.6 | 190.3 | 467.8 | 182.0 | 266.0 |
+| typ | A->Y (negative_unate) | 0.11 | 929.5 | 393.3 | 1203.9 | 448.1 | 648.1 |
 | typ | B->Y (negative_unate) | 0.008 | 151.6 | 77.5 | 136.1 | 64.0 | 75.6 |
-| typ | B->Y (negative_unate) | 0.04 | 393.2 | 179.4 | 467.2 | 167.5 | 250.8 |
+| typ | B->Y (negative_unate) | 0.04 | 393.2 | 179.4 | 467.2 | 167.5 | 250.7 |
 | typ | B->Y (negative_unate) | 0.11 | 922.2 | 382.2 | 1203.5 | 433.0 | 633.4 |
-| slow | A->Y (negative_unate) | 0.008 | 224.8 | 125.3 | 205.8 | 92.7 | 73.8 |
-| slow | A->Y (negative_unate) | 0.04 | 611.7 | 260.5 | 736.2 | 261.1 | 219.4 |
-| slow | A->Y (negative_unate) | 0.11 | 1444.4 | 550.0 | 1896.0 | 651.5 | 535.2 |
+| slow | A->Y (negative_unate) | 0.008 | 224.8 | 125.3 | 205.8 | 92.7 | 73.2 |
+| slow | A->Y (negative_unate) | 0.04 | 611.7 | 260.5 | 736.2 | 261.1 | 218.8 |
+| slow | A->Y (negative_unate) | 0.11 | 1444.4 | 550.0 | 1896.0 | 651.5 | 534.6 |
 | slow | B->Y (negative_unate) | 0.008 | 207.7 | 109.8 | 205.3 | 75.2 | 59.7 |
 | slow | B->Y (negative_unate) | 0.04 | 593.4 | 245.6 | 736.3 | 240.6 | 206.5 |
 | slow | B->Y (negative_unate) | 0.11 | 1426.5 | 534.5 | 1896.2 | 631.0 | 523.0 |

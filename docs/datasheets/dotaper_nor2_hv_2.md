@@ -29,15 +29,15 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.016 | 156.4 | 92.0 | 131.8 | 77.4 | 183.6 |
-| typ | A->Y (negative_unate) | 0.08 | 401.0 | 190.6 | 463.7 | 181.8 | 532.9 |
-| typ | A->Y (negative_unate) | 0.22 | 931.0 | 394.0 | 1199.8 | 448.1 | 1297.1 |
+| typ | A->Y (negative_unate) | 0.016 | 156.4 | 92.0 | 131.8 | 77.4 | 182.7 |
+| typ | A->Y (negative_unate) | 0.08 | 401.0 | 190.6 | 463.7 | 181.8 | 532.0 |
+| typ | A->Y (negative_unate) | 0.22 | 931.0 | 394.0 | 1199.8 | 448.1 | 1296.2 |
 | typ | B->Y (negative_unate) | 0.016 | 147.8 | 75.5 | 131.8 | 62.8 | 147.3 |
 | typ | B->Y (negative_unate) | 0.08 | 388.8 | 178.0 | 463.3 | 166.3 | 497.3 |
 | typ | B->Y (negative_unate) | 0.22 | 917.9 | 380.8 | 1199.8 | 431.8 | 1262.5 |
-| slow | A->Y (negative_unate) | 0.016 | 226.3 | 124.7 | 199.0 | 92.1 | 147.6 |
-| slow | A->Y (negative_unate) | 0.08 | 613.3 | 261.0 | 728.8 | 260.8 | 438.9 |
-| slow | A->Y (negative_unate) | 0.22 | 1446.0 | 551.0 | 1889.4 | 651.4 | 1070.6 |
+| slow | A->Y (negative_unate) | 0.016 | 226.3 | 124.7 | 199.0 | 92.1 | 146.4 |
+| slow | A->Y (negative_unate) | 0.08 | 613.3 | 261.0 | 728.8 | 260.8 | 437.6 |
+| slow | A->Y (negative_unate) | 0.22 | 1446.0 | 551.0 | 1889.4 | 651.4 | 1069.4 |
 | slow | B->Y (negative_unate) | 0.016 | 200.8 | 107.2 | 198.0 | 73.5 | 115.8 |
 | slow | B->Y (negative_unate) | 0.08 | 586.1 | 243.4 | 729.3 | 238.5 | 409.1 |
 | slow | B->Y (negative_unate) | 0.22 | 1419.1 | 532.3 | 1889.2 | 629.0 | 1042.0 |

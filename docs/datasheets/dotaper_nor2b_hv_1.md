@@ -32,15 +32,15 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A->Y (negative_unate) | 0.008 | 151.7 | 77.6 | 136.7 | 64.1 | 75.8 |
 | typ | A->Y (negative_unate) | 0.04 | 393.4 | 179.5 | 468.1 | 167.6 | 250.9 |
 | typ | A->Y (negative_unate) | 0.11 | 922.5 | 382.3 | 1204.3 | 433.1 | 633.6 |
-| typ | B_N->Y (positive_unate) | 0.008 | 209.3 | 179.0 | 131.4 | 64.2 | 235.4 |
-| typ | B_N->Y (positive_unate) | 0.04 | 456.2 | 276.0 | 468.5 | 182.7 | 411.8 |
-| typ | B_N->Y (positive_unate) | 0.11 | 985.8 | 479.7 | 1204.5 | 450.1 | 794.2 |
+| typ | B_N->Y (positive_unate) | 0.008 | 209.3 | 179.0 | 131.4 | 64.2 | 164.4 |
+| typ | B_N->Y (positive_unate) | 0.04 | 456.2 | 276.0 | 468.5 | 182.7 | 340.8 |
+| typ | B_N->Y (positive_unate) | 0.11 | 985.8 | 479.7 | 1204.5 | 450.1 | 723.2 |
 | slow | A->Y (negative_unate) | 0.008 | 207.9 | 109.9 | 206.2 | 75.0 | 59.9 |
 | slow | A->Y (negative_unate) | 0.04 | 593.7 | 245.7 | 737.2 | 240.8 | 206.6 |
 | slow | A->Y (negative_unate) | 0.11 | 1426.8 | 534.7 | 1897.2 | 631.4 | 523.1 |
-| slow | B_N->Y (positive_unate) | 0.008 | 310.9 | 243.1 | 207.0 | 93.8 | 181.4 |
-| slow | B_N->Y (positive_unate) | 0.04 | 698.2 | 382.4 | 737.2 | 266.6 | 327.3 |
-| slow | B_N->Y (positive_unate) | 0.11 | 1529.6 | 672.4 | 1897.2 | 655.3 | 642.9 |
+| slow | B_N->Y (positive_unate) | 0.008 | 310.9 | 243.1 | 207.0 | 93.8 | 129.0 |
+| slow | B_N->Y (positive_unate) | 0.04 | 698.2 | 382.4 | 737.2 | 266.6 | 274.9 |
+| slow | B_N->Y (positive_unate) | 0.11 | 1529.6 | 672.4 | 1897.2 | 655.3 | 590.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 

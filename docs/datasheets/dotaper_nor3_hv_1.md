@@ -30,21 +30,21 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 243.9 | 102.4 | 223.4 | 90.3 | 116.0 |
-| typ | A->Y (negative_unate) | 0.04 | 608.7 | 202.6 | 719.6 | 199.2 | 291.4 |
-| typ | A->Y (negative_unate) | 0.11 | 1394.4 | 409.2 | 1805.5 | 466.7 | 673.6 |
-| typ | B->Y (negative_unate) | 0.008 | 230.1 | 99.4 | 224.2 | 78.3 | 98.3 |
-| typ | B->Y (negative_unate) | 0.04 | 594.1 | 196.7 | 719.5 | 185.3 | 274.2 |
-| typ | B->Y (negative_unate) | 0.11 | 1380.3 | 399.9 | 1805.5 | 452.1 | 656.6 |
+| typ | A->Y (negative_unate) | 0.008 | 243.9 | 102.4 | 223.4 | 90.3 | 115.8 |
+| typ | A->Y (negative_unate) | 0.04 | 608.7 | 202.6 | 719.6 | 199.2 | 291.3 |
+| typ | A->Y (negative_unate) | 0.11 | 1394.4 | 409.2 | 1805.5 | 466.7 | 673.4 |
+| typ | B->Y (negative_unate) | 0.008 | 230.1 | 99.4 | 224.2 | 78.3 | 98.9 |
+| typ | B->Y (negative_unate) | 0.04 | 594.1 | 196.7 | 719.5 | 185.3 | 274.7 |
+| typ | B->Y (negative_unate) | 0.11 | 1380.3 | 399.9 | 1805.5 | 452.1 | 657.2 |
 | typ | C->Y (negative_unate) | 0.008 | 199.7 | 83.7 | 221.0 | 66.4 | 82.1 |
 | typ | C->Y (negative_unate) | 0.04 | 559.0 | 183.7 | 719.7 | 171.0 | 257.6 |
-| typ | C->Y (negative_unate) | 0.11 | 1343.8 | 386.4 | 1805.5 | 437.2 | 640.3 |
-| slow | A->Y (negative_unate) | 0.008 | 370.3 | 135.6 | 350.8 | 112.6 | 94.8 |
-| slow | A->Y (negative_unate) | 0.04 | 944.5 | 278.1 | 1134.2 | 287.4 | 240.2 |
-| slow | A->Y (negative_unate) | 0.11 | 2181.0 | 572.7 | 2845.8 | 678.4 | 556.0 |
-| slow | B->Y (negative_unate) | 0.008 | 346.6 | 134.4 | 351.5 | 95.8 | 80.3 |
-| slow | B->Y (negative_unate) | 0.04 | 922.1 | 269.9 | 1134.2 | 267.0 | 226.2 |
-| slow | B->Y (negative_unate) | 0.11 | 2159.1 | 559.5 | 2845.8 | 657.6 | 542.2 |
+| typ | C->Y (negative_unate) | 0.11 | 1343.8 | 386.4 | 1805.5 | 437.2 | 640.2 |
+| slow | A->Y (negative_unate) | 0.008 | 370.3 | 135.6 | 350.8 | 112.6 | 94.4 |
+| slow | A->Y (negative_unate) | 0.04 | 944.5 | 278.1 | 1134.2 | 287.4 | 239.8 |
+| slow | A->Y (negative_unate) | 0.11 | 2181.0 | 572.7 | 2845.8 | 678.4 | 555.6 |
+| slow | B->Y (negative_unate) | 0.008 | 346.6 | 134.4 | 351.5 | 95.8 | 80.6 |
+| slow | B->Y (negative_unate) | 0.04 | 922.1 | 269.9 | 1134.2 | 267.0 | 226.5 |
+| slow | B->Y (negative_unate) | 0.11 | 2159.1 | 559.5 | 2845.8 | 657.6 | 542.5 |
 | slow | C->Y (negative_unate) | 0.008 | 285.5 | 117.1 | 348.6 | 78.7 | 65.8 |
 | slow | C->Y (negative_unate) | 0.04 | 859.2 | 251.5 | 1134.2 | 246.8 | 212.3 |
 | slow | C->Y (negative_unate) | 0.11 | 2096.6 | 540.3 | 2845.8 | 637.4 | 528.8 |
@@ -73,12 +73,12 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A&B&!C | 0.2092 |
 | typ | A&B&C | 1.251 |
 | typ | cell (mean) | 0.9628 |
-| slow | !A&!B&!C | 219.2 |
-| slow | !A&!B&C | 237.9 |
-| slow | !A&B&!C | 278 |
-| slow | !A&B&C | 191.9 |
-| slow | A&!B&!C | 323.4 |
-| slow | A&!B&C | 187.7 |
-| slow | A&B&!C | 236.9 |
-| slow | A&B&C | 178.1 |
-| slow | cell (mean) | 231.6 |
+| slow | !A&!B&!C | 85.18 |
+| slow | !A&!B&C | 112.3 |
+| slow | !A&B&!C | 161.1 |
+| slow | !A&B&C | 71.02 |
+| slow | A&!B&!C | 215.3 |
+| slow | A&!B&C | 71.98 |
+| slow | A&B&!C | 124.6 |
+| slow | A&B&C | 60.52 |
+| slow | cell (mean) | 112.8 |

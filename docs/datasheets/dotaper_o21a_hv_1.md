@@ -30,24 +30,24 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->X (positive_unate) | 0.008 | 204.3 | 260.6 | 73.3 | 70.9 | 179.5 |
-| typ | A1->X (positive_unate) | 0.04 | 335.9 | 374.0 | 243.3 | 182.5 | 353.4 |
-| typ | A1->X (positive_unate) | 0.11 | 609.7 | 581.3 | 627.4 | 439.2 | 735.8 |
-| typ | A2->X (positive_unate) | 0.008 | 179.3 | 254.7 | 71.1 | 71.0 | 161.5 |
+| typ | A1->X (positive_unate) | 0.008 | 204.3 | 260.6 | 73.3 | 70.9 | 179.3 |
+| typ | A1->X (positive_unate) | 0.04 | 335.9 | 374.0 | 243.3 | 182.5 | 353.2 |
+| typ | A1->X (positive_unate) | 0.11 | 609.7 | 581.3 | 627.4 | 439.2 | 735.6 |
+| typ | A2->X (positive_unate) | 0.008 | 179.3 | 254.7 | 71.1 | 71.0 | 161.4 |
 | typ | A2->X (positive_unate) | 0.04 | 310.4 | 368.0 | 241.7 | 182.4 | 335.9 |
-| typ | A2->X (positive_unate) | 0.11 | 583.7 | 575.3 | 626.8 | 439.3 | 718.5 |
-| typ | B1->X (positive_unate) | 0.008 | 206.9 | 174.7 | 72.9 | 58.0 | 158.2 |
-| typ | B1->X (positive_unate) | 0.04 | 338.4 | 280.4 | 243.0 | 172.0 | 334.6 |
-| typ | B1->X (positive_unate) | 0.11 | 612.0 | 484.9 | 627.2 | 434.0 | 717.7 |
-| slow | A1->X (positive_unate) | 0.008 | 304.2 | 388.0 | 113.6 | 105.7 | 143.8 |
-| slow | A1->X (positive_unate) | 0.04 | 509.5 | 554.1 | 380.9 | 270.9 | 288.5 |
-| slow | A1->X (positive_unate) | 0.11 | 935.2 | 852.1 | 983.5 | 644.3 | 604.6 |
-| slow | A2->X (positive_unate) | 0.008 | 267.9 | 368.5 | 110.8 | 105.5 | 128.5 |
-| slow | A2->X (positive_unate) | 0.04 | 472.4 | 534.6 | 378.9 | 270.9 | 273.7 |
-| slow | A2->X (positive_unate) | 0.11 | 897.4 | 832.6 | 983.0 | 644.3 | 589.8 |
-| slow | B1->X (positive_unate) | 0.008 | 298.3 | 241.0 | 114.0 | 86.4 | 124.8 |
-| slow | B1->X (positive_unate) | 0.04 | 503.5 | 394.7 | 380.3 | 253.4 | 271.4 |
-| slow | B1->X (positive_unate) | 0.11 | 929.3 | 686.8 | 983.7 | 634.2 | 587.8 |
+| typ | A2->X (positive_unate) | 0.11 | 583.7 | 575.3 | 626.8 | 439.3 | 718.4 |
+| typ | B1->X (positive_unate) | 0.008 | 206.9 | 174.7 | 72.9 | 58.0 | 151.2 |
+| typ | B1->X (positive_unate) | 0.04 | 338.4 | 280.4 | 243.0 | 172.0 | 327.6 |
+| typ | B1->X (positive_unate) | 0.11 | 612.0 | 484.9 | 627.2 | 434.0 | 710.7 |
+| slow | A1->X (positive_unate) | 0.008 | 304.2 | 388.0 | 113.6 | 105.7 | 143.5 |
+| slow | A1->X (positive_unate) | 0.04 | 509.5 | 554.1 | 380.9 | 270.9 | 288.2 |
+| slow | A1->X (positive_unate) | 0.11 | 935.2 | 852.1 | 983.5 | 644.3 | 604.3 |
+| slow | A2->X (positive_unate) | 0.008 | 267.9 | 368.5 | 110.8 | 105.5 | 128.4 |
+| slow | A2->X (positive_unate) | 0.04 | 472.4 | 534.6 | 378.9 | 270.9 | 273.6 |
+| slow | A2->X (positive_unate) | 0.11 | 897.4 | 832.6 | 983.0 | 644.3 | 589.7 |
+| slow | B1->X (positive_unate) | 0.008 | 298.3 | 241.0 | 114.0 | 86.4 | 118.9 |
+| slow | B1->X (positive_unate) | 0.04 | 503.5 | 394.7 | 380.3 | 253.4 | 265.5 |
+| slow | B1->X (positive_unate) | 0.11 | 929.3 | 686.8 | 983.7 | 634.2 | 581.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
@@ -73,12 +73,12 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A1&A2&!B1 | 1.973 |
 | typ | A1&A2&B1 | 3.279 |
 | typ | cell (mean) | 2.366 |
-| slow | !A1&!A2&!B1 | 299.1 |
-| slow | !A1&!A2&B1 | 339.3 |
-| slow | !A1&A2&!B1 | 317.7 |
-| slow | !A1&A2&B1 | 409.5 |
-| slow | A1&!A2&!B1 | 315.5 |
-| slow | A1&!A2&B1 | 449.7 |
-| slow | A1&A2&!B1 | 318.1 |
-| slow | A1&A2&B1 | 363.9 |
-| slow | cell (mean) | 351.6 |
+| slow | !A1&!A2&!B1 | 124.3 |
+| slow | !A1&!A2&B1 | 158.2 |
+| slow | !A1&A2&!B1 | 140.9 |
+| slow | !A1&A2&B1 | 251.4 |
+| slow | A1&!A2&!B1 | 140.9 |
+| slow | A1&!A2&B1 | 300.2 |
+| slow | A1&A2&!B1 | 140.9 |
+| slow | A1&A2&B1 | 210.1 |
+| slow | cell (mean) | 183.4 |

@@ -33,21 +33,21 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A1->Y (negative_unate) | 0.008 | 181.3 | 103.2 | 167.9 | 80.9 | 89.6 |
 | typ | A1->Y (negative_unate) | 0.04 | 423.7 | 251.4 | 503.2 | 265.6 | 266.0 |
 | typ | A1->Y (negative_unate) | 0.11 | 951.6 | 564.8 | 1239.6 | 691.5 | 648.6 |
-| typ | A2->Y (negative_unate) | 0.008 | 187.5 | 123.9 | 168.4 | 101.2 | 107.1 |
-| typ | A2->Y (negative_unate) | 0.04 | 431.7 | 270.2 | 502.3 | 288.8 | 282.2 |
-| typ | A2->Y (negative_unate) | 0.11 | 960.0 | 583.2 | 1239.4 | 714.6 | 664.0 |
-| typ | B1->Y (negative_unate) | 0.008 | 108.2 | 126.9 | 103.6 | 101.8 | 89.1 |
-| typ | B1->Y (negative_unate) | 0.04 | 236.2 | 272.4 | 265.3 | 288.7 | 263.9 |
-| typ | B1->Y (negative_unate) | 0.11 | 509.6 | 585.9 | 651.9 | 714.6 | 646.2 |
-| slow | A1->Y (negative_unate) | 0.008 | 255.9 | 155.0 | 256.8 | 113.9 | 72.0 |
+| typ | A2->Y (negative_unate) | 0.008 | 187.5 | 123.9 | 168.4 | 101.2 | 106.9 |
+| typ | A2->Y (negative_unate) | 0.04 | 431.7 | 270.2 | 502.3 | 288.8 | 282.0 |
+| typ | A2->Y (negative_unate) | 0.11 | 960.0 | 583.2 | 1239.4 | 714.6 | 663.8 |
+| typ | B1->Y (negative_unate) | 0.008 | 108.2 | 126.9 | 103.6 | 101.8 | 82.0 |
+| typ | B1->Y (negative_unate) | 0.04 | 236.2 | 272.4 | 265.3 | 288.7 | 256.9 |
+| typ | B1->Y (negative_unate) | 0.11 | 509.6 | 585.9 | 651.9 | 714.6 | 639.1 |
+| slow | A1->Y (negative_unate) | 0.008 | 255.9 | 155.0 | 256.8 | 113.9 | 71.9 |
 | slow | A1->Y (negative_unate) | 0.04 | 640.9 | 380.8 | 787.8 | 413.8 | 219.0 |
 | slow | A1->Y (negative_unate) | 0.11 | 1471.8 | 862.4 | 1948.3 | 1077.5 | 535.2 |
-| slow | A2->Y (negative_unate) | 0.008 | 275.4 | 184.0 | 256.0 | 146.5 | 86.7 |
-| slow | A2->Y (negative_unate) | 0.04 | 660.7 | 409.1 | 787.6 | 448.2 | 232.1 |
-| slow | A2->Y (negative_unate) | 0.11 | 1491.4 | 890.4 | 1948.2 | 1111.4 | 547.5 |
-| slow | B1->Y (negative_unate) | 0.008 | 140.1 | 178.1 | 144.3 | 145.7 | 70.2 |
-| slow | B1->Y (negative_unate) | 0.04 | 337.8 | 404.5 | 414.6 | 448.2 | 216.8 |
-| slow | B1->Y (negative_unate) | 0.11 | 763.2 | 887.1 | 1020.9 | 1111.3 | 533.3 |
+| slow | A2->Y (negative_unate) | 0.008 | 275.4 | 184.0 | 256.0 | 146.5 | 86.4 |
+| slow | A2->Y (negative_unate) | 0.04 | 660.7 | 409.1 | 787.6 | 448.2 | 231.8 |
+| slow | A2->Y (negative_unate) | 0.11 | 1491.4 | 890.4 | 1948.2 | 1111.4 | 547.2 |
+| slow | B1->Y (negative_unate) | 0.008 | 140.1 | 178.1 | 144.3 | 145.7 | 64.3 |
+| slow | B1->Y (negative_unate) | 0.04 | 337.8 | 404.5 | 414.6 | 448.2 | 210.9 |
+| slow | B1->Y (negative_unate) | 0.11 | 763.2 | 887.1 | 1020.9 | 1111.3 | 527.4 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
@@ -73,12 +73,12 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A1&A2&!B1 | 0.4329 |
 | typ | A1&A2&B1 | 2.846 |
 | typ | cell (mean) | 1.241 |
-| slow | !A1&!A2&!B1 | 138 |
-| slow | !A1&!A2&B1 | 178.1 |
-| slow | !A1&A2&!B1 | 154.6 |
-| slow | !A1&A2&B1 | 379.6 |
-| slow | A1&!A2&!B1 | 154.5 |
-| slow | A1&!A2&B1 | 339.9 |
-| slow | A1&A2&!B1 | 154.5 |
-| slow | A1&A2&B1 | 293.6 |
-| slow | cell (mean) | 224.1 |
+| slow | !A1&!A2&!B1 | 11.95 |
+| slow | !A1&!A2&B1 | 45.86 |
+| slow | !A1&A2&!B1 | 28.53 |
+| slow | !A1&A2&B1 | 271.6 |
+| slow | A1&!A2&!B1 | 28.53 |
+| slow | A1&!A2&B1 | 222.9 |
+| slow | A1&A2&!B1 | 28.53 |
+| slow | A1&A2&B1 | 181.6 |
+| slow | cell (mean) | 102.4 |

@@ -32,15 +32,15 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A->X (positive_unate) | 0.008 | 146.1 | 221.6 | 64.7 | 64.6 | 146.1 |
 | typ | A->X (positive_unate) | 0.04 | 273.6 | 332.2 | 238.8 | 179.2 | 321.9 |
 | typ | A->X (positive_unate) | 0.11 | 546.5 | 538.9 | 625.0 | 438.0 | 704.8 |
-| typ | B->X (positive_unate) | 0.008 | 163.8 | 226.0 | 65.1 | 64.7 | 162.9 |
-| typ | B->X (positive_unate) | 0.04 | 291.3 | 336.7 | 239.6 | 179.2 | 338.3 |
-| typ | B->X (positive_unate) | 0.11 | 564.6 | 543.4 | 625.5 | 438.1 | 721.1 |
+| typ | B->X (positive_unate) | 0.008 | 163.8 | 226.0 | 65.1 | 64.7 | 162.3 |
+| typ | B->X (positive_unate) | 0.04 | 291.3 | 336.7 | 239.6 | 179.2 | 337.8 |
+| typ | B->X (positive_unate) | 0.11 | 564.6 | 543.4 | 625.5 | 438.1 | 720.6 |
 | slow | A->X (positive_unate) | 0.008 | 210.0 | 314.2 | 99.6 | 97.9 | 115.6 |
-| slow | A->X (positive_unate) | 0.04 | 408.8 | 476.7 | 375.0 | 266.2 | 261.7 |
+| slow | A->X (positive_unate) | 0.04 | 408.8 | 476.7 | 375.0 | 266.2 | 261.6 |
 | slow | A->X (positive_unate) | 0.11 | 833.1 | 773.4 | 980.5 | 642.0 | 577.9 |
-| slow | B->X (positive_unate) | 0.008 | 230.1 | 332.7 | 100.7 | 97.8 | 129.8 |
-| slow | B->X (positive_unate) | 0.04 | 429.3 | 495.4 | 375.0 | 266.2 | 275.7 |
-| slow | B->X (positive_unate) | 0.11 | 854.2 | 792.0 | 980.9 | 642.1 | 592.0 |
+| slow | B->X (positive_unate) | 0.008 | 230.1 | 332.7 | 100.7 | 97.8 | 129.2 |
+| slow | B->X (positive_unate) | 0.04 | 429.3 | 495.4 | 375.0 | 266.2 | 275.1 |
+| slow | B->X (positive_unate) | 0.11 | 854.2 | 792.0 | 980.9 | 642.1 | 591.4 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 

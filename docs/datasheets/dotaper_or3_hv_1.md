@@ -31,23 +31,23 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
 | typ | A->X (positive_unate) | 0.008 | 153.5 | 278.2 | 65.2 | 82.0 | 156.7 |
-| typ | A->X (positive_unate) | 0.04 | 281.2 | 405.6 | 239.1 | 202.2 | 330.3 |
+| typ | A->X (positive_unate) | 0.04 | 281.2 | 405.6 | 239.1 | 202.2 | 330.2 |
 | typ | A->X (positive_unate) | 0.11 | 554.2 | 624.1 | 624.8 | 454.0 | 712.2 |
-| typ | B->X (positive_unate) | 0.008 | 171.3 | 308.0 | 65.7 | 82.0 | 173.4 |
-| typ | B->X (positive_unate) | 0.04 | 299.0 | 435.4 | 239.6 | 202.4 | 346.5 |
-| typ | B->X (positive_unate) | 0.11 | 572.3 | 653.9 | 625.5 | 454.0 | 728.4 |
-| typ | C->X (positive_unate) | 0.008 | 178.1 | 323.3 | 67.5 | 82.3 | 191.6 |
-| typ | C->X (positive_unate) | 0.04 | 307.6 | 450.9 | 241.0 | 202.4 | 364.4 |
-| typ | C->X (positive_unate) | 0.11 | 582.0 | 669.4 | 626.9 | 454.0 | 746.2 |
+| typ | B->X (positive_unate) | 0.008 | 171.3 | 308.0 | 65.7 | 82.0 | 173.9 |
+| typ | B->X (positive_unate) | 0.04 | 299.0 | 435.4 | 239.6 | 202.4 | 347.0 |
+| typ | B->X (positive_unate) | 0.11 | 572.3 | 653.9 | 625.5 | 454.0 | 728.9 |
+| typ | C->X (positive_unate) | 0.008 | 178.1 | 323.3 | 67.5 | 82.3 | 191.4 |
+| typ | C->X (positive_unate) | 0.04 | 307.6 | 450.9 | 241.0 | 202.4 | 364.2 |
+| typ | C->X (positive_unate) | 0.11 | 582.0 | 669.4 | 626.9 | 454.0 | 746.1 |
 | slow | A->X (positive_unate) | 0.008 | 219.4 | 407.3 | 100.0 | 125.4 | 124.7 |
 | slow | A->X (positive_unate) | 0.04 | 418.5 | 597.4 | 374.1 | 304.0 | 269.0 |
 | slow | A->X (positive_unate) | 0.11 | 842.9 | 915.1 | 980.6 | 670.9 | 584.6 |
-| slow | B->X (positive_unate) | 0.008 | 240.9 | 467.3 | 102.1 | 124.9 | 139.2 |
-| slow | B->X (positive_unate) | 0.04 | 440.6 | 657.5 | 375.8 | 303.9 | 283.3 |
-| slow | B->X (positive_unate) | 0.11 | 865.4 | 975.3 | 980.6 | 670.7 | 599.0 |
-| slow | C->X (positive_unate) | 0.008 | 248.6 | 493.4 | 105.7 | 125.5 | 154.0 |
-| slow | C->X (positive_unate) | 0.04 | 451.5 | 683.5 | 379.0 | 304.0 | 297.9 |
-| slow | C->X (positive_unate) | 0.11 | 878.2 | 1001.3 | 982.6 | 670.9 | 613.6 |
+| slow | B->X (positive_unate) | 0.008 | 240.9 | 467.3 | 102.1 | 124.9 | 139.5 |
+| slow | B->X (positive_unate) | 0.04 | 440.6 | 657.5 | 375.8 | 303.9 | 283.6 |
+| slow | B->X (positive_unate) | 0.11 | 865.4 | 975.3 | 980.6 | 670.7 | 599.3 |
+| slow | C->X (positive_unate) | 0.008 | 248.6 | 493.4 | 105.7 | 125.5 | 153.7 |
+| slow | C->X (positive_unate) | 0.04 | 451.5 | 683.5 | 379.0 | 304.0 | 297.6 |
+| slow | C->X (positive_unate) | 0.11 | 878.2 | 1001.3 | 982.6 | 670.9 | 613.3 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
@@ -73,12 +73,12 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A&B&!C | 1.741 |
 | typ | A&B&C | 1.684 |
 | typ | cell (mean) | 1.534 |
-| slow | !A&!B&!C | 385.6 |
-| slow | !A&!B&C | 396.6 |
-| slow | !A&B&!C | 351.2 |
-| slow | !A&B&C | 310.2 |
-| slow | A&!B&!C | 311.1 |
-| slow | A&!B&C | 261 |
-| slow | A&B&!C | 265.2 |
-| slow | A&B&C | 251.3 |
-| slow | cell (mean) | 316.5 |
+| slow | !A&!B&!C | 197.5 |
+| slow | !A&!B&C | 243.9 |
+| slow | !A&B&!C | 189.6 |
+| slow | !A&B&C | 153.1 |
+| slow | A&!B&!C | 140.9 |
+| slow | A&!B&C | 100.5 |
+| slow | A&B&!C | 99.55 |
+| slow | A&B&C | 89.05 |
+| slow | cell (mean) | 151.8 |
