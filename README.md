@@ -113,16 +113,10 @@ of one cell: broken schematic and truth table must remove the stamps and fail; a
 extraction must fail the old stamps), `tests/damage_drcdeck.sh` (a copy of the kit deck whose
 maximal deck raises at its first line, and one that never outputs NW.c1, must fail DRC).
 
-Kit-copy check (`flow/kitxor.py`, stamp build/xor/xor.ok): every cell against every cell of
-sg13g2_stdcell and sg13g2_io on Activ, GatPoly and Metal1, the kit cell in all four
-orientations and at every 5 nm offset (x over one site width around left/right alignment,
-y from bottom to top alignment, each +-0.24 um); metric J = area(AND)/area(OR) summed over
-the three layers at the best offset (re-measured with KLayout Region ops); fails above
-J = 0.60. Today's worst pair is printed (about 0.42, dotaper_buf_hv_1 ~ sg13g2_sighold:
-shared rails and diffusion rows); a copy gives 1.00. Limit: a kit cell embedded in a much
-larger cell of ours lowers J and is not what this metric targets. Damage:
-`tests/damage_kitcheck.sh` drops sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_io_nand2_x1,
-mirrored, shifted 5 nm and renamed, into a copy of the cell set under build/damage_kit.
+Kit-copy check (`flow/kitxor.py`, stamp build/xor/xor.ok): still the first release's KLayout
+XOR of each cell against the kit cells, which only catches an origin-aligned exact copy
+(issue 11 item 5 is open: a best-alignment search over orientations and 5 nm offsets exists on
+branch wt-kitxor but takes over 12 min on 2 cores for 45 cells, too slow for CI).
 
 Only thick oxide (`flow/thickox.py`, `flow/thickox.mk`, stamp build/cells/<cell>/thickox.ok):
 every device of the extracted netlist, of cells/<cell>/<cell>.cdl and of the delivered
