@@ -188,10 +188,12 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
 
 - `rm -rf build/block; taskset -c 0,1 tests/block.sh` (`make block`: P&R, GDS, kit DRC, LVS, STA, PNG, report; 2 cores): 51 s.
 - `rm -rf build/char build/verilog; taskset -c 0,1 make -j2 char` (Liberty for 3 corners, Verilog, CDL; 27 cells, 2 cores): 2 min 50 s (334 s CPU).
-- Full CI (`bash .ci/run` = `make test` on a clean clone, `taskset -c 0,1`, 2 cores): 12 to 17 min
-  (measured three times on this machine, 17 min 09 s on the last run)
-  (386 checks: cells, array, XOR, picker proof on 10 laid-out chains, study, Liberty/Verilog
-  checks, block, damage tests).
+- Full CI (`bash .ci/run` = `make test` on a clean clone, 2 cores): NOT re-measured on an idle
+  machine after this session's growth (45 cells, kit LVS per cell and per chain, Liberty
+  re-simulation at three corners, npn13G2 report, synthesis, study sweep). A clean-clone run
+  pinned to 2 cores (`taskset -c 0,1`) on a machine loaded by other jobs was still running after
+  46 min (previous release: 12 to 17 min for 386 checks); the incremental `make test` on 6 cores
+  gives 1002 passed, 0 failed. Bringing CI back under 45 min on 2 cores is open work.
 - One-cell check after editing its layout (`make -j2 build/cells/C/{drc,lvs,sim_typ,sim_slow}.ok
   build/cells/C/cell.lef`, 2 cores): 8 s. `make test` then rebuilds only what depends on
   files that really changed (netlists and LEF are replaced only when their content differs).
