@@ -7,6 +7,7 @@ cd "$(dirname "$0")/.."
 RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC="magic -dnull -noconsole -rcfile $RC"
 D=build/damage; rm -rf $D; mkdir -p $D
+source tests/damage_lib.sh   # expect_fail, cut_node
 cell=dotaper_inv_hv_1
 tap=build/cells/dotaper_tap_hv/cell.gds
 
@@ -23,13 +24,6 @@ save $PWD/$dir/$name.mag
 quit -noprompt
 TCL
     $MAGIC $dir/edit.tcl > $dir/edit.log 2>&1
-}
-expect_fail() {  # what name cmd...
-    local what=$1 name=$2; shift 2
-    out=$("$@" 2>&1); rc=$?
-    # caught = the check itself reports FAIL for this cell (a crash does not count)
-    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(tail -n1 <<<"$out")"
-    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi
 }
 
 # pin A rectangle of the real cell, from its LEF (x0 y0 x1 y1, um)
@@ -88,20 +82,6 @@ expect_fail "mux A0/A1 swapped, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$
 # 6. an inner node cut: a 0.06 um slice taken out of the buffer's internal Metal1 bus
 #    (the OBS rectangle on the output track that is not the Y pin)
 b=dotaper_buf_hv_2; n=${b}_cut
-read bx0 by0 bx1 by1 < <(awk '/^  OBS/{o=1} o&&/^ *RECT /&&$3=="1.990"{print $2,$3,$4,$5; exit}' build/cells/$b/cell.lef)
-xm=$(awk -v a="$bx0" -v b="$bx1" 'BEGIN{printf "%.4f", (a+b)/2}')
-mkdir -p $D/$n
-cat > $D/$n/edit.tcl <<TCL
-addpath $PWD/cells/$b
-load $b -silent
-cellname rename $b $n
-box [format %.3f [expr {$xm-0.03}]]um ${by0}um [format %.3f [expr {$xm+0.03}]]um ${by1}um
-erase metal1
-save $PWD/$D/$n/$n.mag
-quit -noprompt
-TCL
-$MAGIC $D/$n/edit.tcl > $D/$n/edit.log 2>&1
-CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
-sed "s/\b$b\b/$n/" cells/$b/$b.cdl > $D/$n/$n.cdl
+cut_node $b $n
 expect_fail "buffer inner node cut, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
 expect_fail "buffer inner node cut, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$b/$b.tt typ $D/$n/sim

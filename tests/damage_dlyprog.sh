@@ -11,15 +11,10 @@ cd "$(dirname "$0")/.."
 RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC="magic -dnull -noconsole -rcfile $RC"
 D=build/damage_dlyprog; rm -rf $D; mkdir -p $D
+source tests/damage_lib.sh   # expect_fail, cut_node
 c=dotaper_dly_prog_hv
 make -s build/codemap/${c}_typ.dat build/lib/dotaper_hv.v build/cells/$c/cell.lef > $D/make.log 2>&1 \
     || { echo "FAIL damage_dlyprog: prerequisites not built (see $D/make.log)"; exit 0; }
-expect_fail() {  # what name cmd...
-    local what=$1 name=$2; shift 2
-    out=$("$@" 2>&1); rc=$?
-    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 FAIL <<<"$out")"
-    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi
-}
 
 # 1. layout: S0/S1 labels exchanged (port numbers kept), cell name kept so that the
 #    library Verilog applies; extracted and measured like the real cell
@@ -42,19 +37,6 @@ expect_fail "S0/S1 swapped in the Verilog model, code map typ ($c)" $c \
 # 3. inner stage node cut: a 0.06 um slice out of the first stage's internal Metal1 bus
 #    (the first OBS rectangle on the output track, from the first stage's drain to the
 #    second inverter's gate pad)
-n=${c}_cut; mkdir -p $D/$n
-read bx0 by0 bx1 by1 < <(awk '/^  OBS/{o=1} o&&/^ *RECT /&&$3=="1.990"{print $2,$3,$4,$5; exit}' build/cells/$c/cell.lef)
-xm=$(awk -v a="$bx0" -v b="$bx1" 'BEGIN{printf "%.4f", (a+b)/2}')
-cat > $D/$n/edit.tcl <<TCL
-addpath $PWD/cells/$c
-load $c -silent
-cellname rename $c $n
-box [format %.3f [expr {$xm-0.03}]]um ${by0}um [format %.3f [expr {$xm+0.03}]]um ${by1}um
-erase metal1
-save $PWD/$D/$n/$n.mag
-quit -noprompt
-TCL
-$MAGIC $D/$n/edit.tcl > $D/$n/edit.log 2>&1
-CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
-sed "s/\b$c\b/$n/" cells/$c/$c.cdl > $D/$n/$n.cdl
+n=${c}_cut
+cut_node $c $n
 expect_fail "delay stage inner node cut, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
