@@ -49,7 +49,11 @@ char-update: $(CHAR_VIEWS)
 
 # datasheets: numbers from the Liberty (read by OpenSTA) and the bench data
 CHAR_DS_DEPS := $(CHAR_LIBS) $(foreach k,typ slow,$(foreach c,$(CELLS),build/char/$(k)/$(c).dat)) char/datasheet.tcl char/sta.tcl flow/fo4.tcl
-datasheets: $(CHAR_DS_DEPS)
+# datasheet-inputs: everything char/datasheet.tcl reads (tests/char.sh builds it before
+# regenerating the datasheets into build/check)
+.PHONY: datasheet-inputs
+datasheet-inputs: $(CHAR_DS_DEPS)
+datasheets: datasheet-inputs
 	@tclsh char/datasheet.tcl docs/datasheets $(NOTES) $(CELLS)
 
 char-test:

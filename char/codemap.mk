@@ -20,4 +20,4 @@ endef
 $(foreach k,$(CM_CORNERS),$(eval $(call CM_RULES,$(k))))
 codemap: $(CM_OK)
 # the datasheets carry the code map
-datasheets: $(foreach c,$(CM_CELLS),$(foreach k,$(CM_CORNERS),build/codemap/$(c)_$(k).dat build/codemap/glitch_$(c)_$(k).ok))
+datasheet-inputs: $(foreach c,$(CM_CELLS),$(foreach k,$(CM_CORNERS),build/codemap/$(c)_$(k).dat build/codemap/glitch_$(c)_$(k).ok))

@@ -11,7 +11,7 @@ C=build/check; rm -rf $C; mkdir -p $C/damage
 libs=() ; for k in typ slow fast; do libs+=("$(tclsh char/common.tcl libbase $k).lib"); done
 # the compared library files are goals, so that make names any it could not remake
 views=(); for f in "${libs[@]}" dotaper_hv.v dotaper_hv.cdl dotaper_hv.lef; do views+=(build/lib/$f); done
-"${MK[@]}" -k -j"$J" char "${views[@]}" > $C/make.log 2>&1 \
+"${MK[@]}" -k -j"$J" char datasheet-inputs "${views[@]}" > $C/make.log 2>&1 \
     || echo "FAIL make char: $(grep -m1 -i 'error\|char:' $C/make.log || tail -n1 $C/make.log)"
 cells=$(ls cells)
 # run CMD, pass its PASS/FAIL lines through; a crash without them is a FAIL
