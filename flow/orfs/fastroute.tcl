@@ -1,0 +1,3 @@
+# Dotaper ORFS platform: global routing on Metal2..Metal5 (cell pins are Metal1 pads reached by Via1)
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.05
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
