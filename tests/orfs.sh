@@ -25,4 +25,24 @@ v=$O/results/dotaper_hv/cmp8/base/6_final.v
 if [ -f $O/orfs.ok ] && grep -q dotaper_tiehi_hv $v && grep -q dotaper_tielo_hv $v && grep -Eq "dotaper_(nand|nor|a21oi|o21ai)" $v; then
     echo "PASS orfs cmp8 cells: tie cells and NAND/NOR/AOI/OAI in the routed netlist"
 else echo "FAIL orfs cmp8 cells: no tie or logic cells in $v"; fi
+# latch and clock-gate maps: ports checked against the Liberty cell (or the stub pin list while
+# the cell is not in the library); a map with a wrong port must fail naming it
+M=build/orfs/maps; rm -rf $M; mkdir -p $M/bad
+lib=lib/dotaper_hv_typ_3p30V_25C.lib
+if LIB=$lib PLAT=flow/orfs CASE=tests/cases/orfs/maps yosys -q -c flow/orfs/mapcheck.tcl > $M/check.log 2>&1; then
+    echo "PASS orfs maps: $(grep -h '^MAPCHECK PASS' $M/check.log | sed 's/^MAPCHECK PASS: //')"
+else echo "FAIL orfs maps: $(grep -h 'ERROR' $M/check.log | head -n 1) (see $M/check.log)"; fi
+sed 's/\.GATE(E)/.G(E)/' flow/orfs/cells_latch.v > $M/bad/cells_latch.v; cp flow/orfs/cells_clkgate.v $M/bad/
+if LIB=$lib PLAT=$M/bad CASE=tests/cases/orfs/maps yosys -q -c flow/orfs/mapcheck.tcl > $M/bad.log 2>&1; then
+    echo "FAIL damage orfs maps: latch map with port G instead of GATE passes"
+elif grep -q "dotaper_dlhq_hv_1.*port named 'G'" $M/bad.log; then echo "PASS damage orfs maps: latch map port G instead of GATE caught ($(grep -ho "does not have a port named 'G'" $M/bad.log | head -n 1))"
+else echo "FAIL damage orfs maps: wrong port not named (see $M/bad.log)"; fi
+# the latch map is used exactly when the Liberty has its cell
+lmf=$(env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PWD/tests/cases/orfs/cmp8/config.mk" \
+      PLATFORM_DIR="$PWD/build/orfs/platform" WORK_HOME="$PWD/$O" print-LATCH_MAP_FILE 2>/dev/null | sed -n 's/^LATCH_MAP_FILE: *//p')
+if grep -q 'cell *( *dotaper_dlhq_hv_1 *)' build/orfs/platform/lib/dotaper_hv_typ_3p30V_25C.lib; then
+    [ -n "$lmf" ] && echo "PASS orfs maps: dotaper_dlhq_hv_1 in the Liberty, LATCH_MAP_FILE=$lmf" || echo "FAIL orfs maps: dotaper_dlhq_hv_1 in the Liberty but LATCH_MAP_FILE unset"
+else
+    [ -z "$lmf" ] && echo "PASS orfs maps: no dotaper_dlhq_hv_1 in the Liberty yet, LATCH_MAP_FILE unset" || echo "FAIL orfs maps: LATCH_MAP_FILE=$lmf names a cell the Liberty lacks"
+fi
 bash tests/damage_orfs.sh 2>&1
