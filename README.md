@@ -159,6 +159,40 @@ Liberty; flip-flops left generic, the library has none yet) and, for comparison,
 mux2 techmap; both netlists are proven equal to the RTL with our Verilog models (yosys miter
 + `sat -tempinduct`). Result: docs/synth.md.
 
+## OpenROAD-flow-scripts platform (issue 14)
+
+`flow/orfs/` is an ORFS platform for the library: `config.mk` (our LEF/Liberty/GDS, site, tie
+cells dotaper_tiehi_hv/tielo_hv, min buffer dotaper_buf_hv_1, ABC driver dotaper_buf_hv_4, fill
+cells = every dotaper_fill_hv_* of the LEF, don't-use delay/tap/fill/decap cells, CTS buffer
+list = the dotaper_clkbuf_hv_* of the LEF when there are any, else dotaper_buf_hv_*; change
+`CTS_BUF_LIST` there), `make_tracks.tcl` (Metal2 on x = m2_xoff + k*site_w, Metal1 on
+y = m1_yoff + k*track_h; upper layers from the kit's tech LEF), `tapcell.tcl` (dotaper_tap_hv as
+tap and end cap at tap_max), `pdn.tcl` (Metal1 followpins of rail_w, Metal4/Metal5 straps),
+`fastroute.tcl` (signals on Metal2..Metal5), `cells_latch.v` / `cells_clkgate.v` (yosys maps to
+dotaper_dlhq_hv_1 and dotaper_dlclkp_hv_1; the latch map is switched on by config.mk only when
+the Liberty has its cell; a design opts into the clock gate with `VERILOG_DEFINES += -DOPENROAD_CLKGATE`).
+Every template number is read from tech/template.tcl (copied in as template.tcl and, for
+config.mk, as template.mk by `flow/orfs/tplmk.tcl`). `make orfs-platform` builds the platform
+directory build/orfs/platform/ from these sources, lib/dotaper_hv.lef, lib/*.lib,
+build/cells/*/cell.gds and the kit files of `$FLOW_HOME/platforms/ihp-sg13g2` (tech LEF, KLayout
+tech/layer map, OpenRCX rules, setRC.tcl); nothing of ORFS is committed.
+
+`make orfs` (flow/orfs/orfs.mk) runs ORFS synth -> floorplan -> place -> cts -> route -> finish on
+tests/cases/orfs/cmp8 (an 8-bit window comparator with a constant id; combinational, so CTS finds
+no clock), then: `flow/orfs/platcheck.tcl` on 6_final.odb (rows on our site and grid, Metal1/Metal2
+tracks, followpins on every rail, every row filled, tapless runs <= tap_max), kit DRC of the merged
+6_final.gds (flow/drc.py, no waiver), Magic extraction + netgen LVS against the routed netlist
+(write_cdl with our cell schematics, flow/block/extract.tcl and lvs.tcl) and a yosys proof that
+6_final.v equals the RTL with our Verilog models. `tests/orfs.sh` prints one line per check;
+`tests/damage_orfs.sh` runs platform copies with Metal2 tracks off by half a pitch, taps at twice
+the interval and narrow followpins to the floorplan, and the platform check must fail naming each;
+a latch map with a wrong port must fail the map check. CI: about 2 min 10 s on 2 cores (ORFS run
+about 90 s of it, mostly pin access and detailed routing).
+
+ORFS's gcd, once the library has flip-flops: `make orfs ORFS_DESIGN=gcd` (tests/cases/orfs/gcd/config.mk
+reads $FLOW_HOME/designs/src/gcd/gcd.v and the kit platform's gcd SDC). Today it stops in yosys
+dfflibmap ("D flip-flops are not supported"), as it must.
+
 ## Programmable delay (dly_prog_hv, issue 16)
 
 `dotaper_dly_prog_hv` (A, S1, S0 -> Y): three dly_hv_1 stages give taps T0 = A .. T3, a tree of
