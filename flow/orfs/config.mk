@@ -35,7 +35,7 @@ export TIEHI_CELL_AND_PORT = dotaper_tiehi_hv HI
 export TIELO_CELL_AND_PORT = dotaper_tielo_hv LO
 export MIN_BUF_CELL_AND_PORTS = dotaper_buf_hv_1 A Y
 export ABC_DRIVER_CELL = dotaper_buf_hv_4
-# about four x1 inputs (dotaper_inv_hv_1 A is ~5 fF at typ)
+# ABC load: about 2.5 x1 inputs (dotaper_inv_hv_1 A is 8.1 fF at typ); a tuning value
 export ABC_LOAD_IN_FF = 20.0
 ifeq ($(origin ABC_CLOCK_PERIOD_IN_PS), undefined)
   ifneq ($(wildcard $(SDC_FILE)),)

@@ -1,6 +1,7 @@
 # flow/orfs/orfs.mk (issue 14): OpenROAD-flow-scripts on the Dotaper platform.
 #   make orfs                     platform, then ORFS synth..finish of tests/cases/orfs/$(ORFS_DESIGN),
-#                                 platform check, kit DRC and netgen LVS of the routed GDS
+#                                 platform check, kit DRC and netgen LVS of the routed GDS,
+#                                 routed netlist proven equal to the RTL (yosys)
 #   make orfs ORFS_DESIGN=gcd     the same for ORFS's gcd (needs flip-flops in the library)
 # The platform is built under build/orfs/platform/ from committed sources (flow/orfs/), the
 # row template, our LEF/Liberty/GDS and the kit files ORFS's ihp-sg13g2 platform holds.
