@@ -45,4 +45,8 @@ set cells [dict create \
     dotaper_a22oi_hv_1 {draw_logic {{{A1 A2 B1 B2} {VSS - Y - VSS} {p VDD p Y p}}} {{p p lo 0 2} {p p hi 2 4}} Y} \
     dotaper_a21o_hv_1  {draw_logic {{{A1 A2 B1} {VSS - yb VSS} {p VDD p yb}} {{yb} {VSS X} {VDD X}}} {{p p lo 0 2}} X} \
     dotaper_o21a_hv_1  {draw_logic {{{A1 A2 B1} {n VSS n yb} {VDD - yb VDD}} {{yb} {VSS X} {VDD X}}} {{n n hi 0 2}} X} \
+    dotaper_lsup_hv_1  {draw_lsup 1} \
+    dotaper_lsup_hv_4  {draw_lsup 4} \
+    dotaper_lsdn_hv_1  {draw_lsdn 1} \
+    dotaper_lsdn_hv_4  {draw_lsdn 4} \
 ]

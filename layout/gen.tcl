@@ -743,6 +743,9 @@ proc draw_logic {name spec lanes outs} {
     rail_pins $W $idx [expr {$idx+1}]
 }
 
+# level shifters (issue 15)
+source $root/layout/gen_ls.tcl
+
 # --- cell list ----------------------------------------------------------------
 # GEN_PROCS_ONLY (layout/chain.tcl): only the drawing procedures are wanted
 if {[info exists ::GEN_PROCS_ONLY]} return

@@ -1,0 +1,345 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797411481
+<< checkpaint >>
+rect -2000 2924 3728 2968
+rect -2044 -1640 3772 2924
+rect -2000 -2044 3728 -1640
+<< nwell >>
+rect -44 360 1772 924
+<< hvnmos >>
+rect 286 60 376 280
+rect 452 60 542 280
+rect 720 60 810 280
+rect 886 60 976 280
+rect 1052 60 1142 280
+rect 1218 60 1308 280
+rect 1539 60 1629 280
+<< hvpmos >>
+rect 286 740 486 860
+rect 562 740 962 860
+rect 1539 440 1629 860
+<< hvndiff >>
+rect 218 256 286 280
+rect 218 90 232 256
+rect 264 90 286 256
+rect 218 60 286 90
+rect 376 256 452 280
+rect 376 90 398 256
+rect 430 90 452 256
+rect 376 60 452 90
+rect 542 256 610 280
+rect 542 90 564 256
+rect 596 90 610 256
+rect 542 60 610 90
+rect 652 256 720 280
+rect 652 74 666 256
+rect 698 74 720 256
+rect 652 60 720 74
+rect 810 256 886 280
+rect 810 90 832 256
+rect 864 90 886 256
+rect 810 60 886 90
+rect 976 256 1052 280
+rect 976 74 998 256
+rect 1030 74 1052 256
+rect 976 60 1052 74
+rect 1142 256 1218 280
+rect 1142 90 1164 256
+rect 1196 90 1218 256
+rect 1142 60 1218 90
+rect 1308 256 1376 280
+rect 1308 74 1330 256
+rect 1362 74 1376 256
+rect 1308 60 1376 74
+rect 1471 256 1539 280
+rect 1471 74 1485 256
+rect 1517 74 1539 256
+rect 1471 60 1539 74
+rect 1629 256 1697 280
+rect 1629 90 1651 256
+rect 1683 90 1697 256
+rect 1629 60 1697 90
+<< hvpdiff >>
+rect 218 834 286 860
+rect 218 754 232 834
+rect 264 754 286 834
+rect 218 740 286 754
+rect 486 846 562 860
+rect 486 754 508 846
+rect 540 754 562 846
+rect 486 740 562 754
+rect 962 834 1030 860
+rect 962 754 984 834
+rect 1016 754 1030 834
+rect 962 740 1030 754
+rect 1471 846 1539 860
+rect 1471 488 1485 846
+rect 1517 488 1539 846
+rect 1471 440 1539 488
+rect 1629 834 1697 860
+rect 1629 454 1651 834
+rect 1683 454 1697 834
+rect 1629 440 1697 454
+<< hvndiffc >>
+rect 232 90 264 256
+rect 398 90 430 256
+rect 564 90 596 256
+rect 666 74 698 256
+rect 832 90 864 256
+rect 998 74 1030 256
+rect 1164 90 1196 256
+rect 1330 74 1362 256
+rect 1485 74 1517 256
+rect 1651 90 1683 256
+<< hvpdiffc >>
+rect 232 754 264 834
+rect 508 754 540 846
+rect 984 754 1016 834
+rect 1485 488 1517 846
+rect 1651 454 1683 834
+<< poly >>
+rect 286 860 486 896
+rect 562 860 962 896
+rect 1539 860 1629 896
+rect 286 676 486 740
+rect 286 644 370 676
+rect 402 644 486 676
+rect 286 630 486 644
+rect 562 676 962 740
+rect 562 644 746 676
+rect 778 644 962 676
+rect 562 630 962 644
+rect 286 348 542 362
+rect 286 316 315 348
+rect 347 316 542 348
+rect 286 302 542 316
+rect 286 280 376 302
+rect 452 280 542 302
+rect 720 348 1308 362
+rect 720 316 915 348
+rect 947 316 1308 348
+rect 720 302 1308 316
+rect 720 280 810 302
+rect 886 280 976 302
+rect 1052 280 1142 302
+rect 1218 280 1308 302
+rect 1539 348 1629 440
+rect 1539 316 1568 348
+rect 1600 316 1629 348
+rect 1539 280 1629 316
+rect 286 24 376 60
+rect 452 24 542 60
+rect 720 24 810 60
+rect 886 24 976 60
+rect 1052 24 1142 60
+rect 1218 24 1308 60
+rect 1539 24 1629 60
+<< polycont >>
+rect 370 644 402 676
+rect 746 644 778 676
+rect 315 316 347 348
+rect 915 316 947 348
+rect 1568 316 1600 348
+<< metal1 >>
+rect 0 880 1728 968
+rect 508 846 540 880
+rect 232 834 264 844
+rect 218 814 232 824
+rect 264 814 278 824
+rect 218 774 228 814
+rect 268 774 278 814
+rect 218 764 232 774
+rect 264 764 278 774
+rect 232 744 264 754
+rect 1485 846 1517 880
+rect 984 834 1016 844
+rect 970 814 984 824
+rect 1016 814 1030 824
+rect 970 774 980 814
+rect 1020 774 1030 814
+rect 970 764 984 774
+rect 508 744 540 754
+rect 1016 764 1030 774
+rect 984 744 1016 754
+rect 356 680 416 690
+rect 356 640 366 680
+rect 406 640 416 680
+rect 356 630 416 640
+rect 732 680 792 690
+rect 732 640 742 680
+rect 782 640 792 680
+rect 732 630 792 640
+rect 1485 478 1517 488
+rect 1650 834 1710 844
+rect 1650 454 1651 834
+rect 1683 454 1710 834
+rect 114 352 361 362
+rect 114 312 124 352
+rect 164 348 361 352
+rect 164 316 315 348
+rect 347 316 361 348
+rect 164 312 361 316
+rect 114 302 361 312
+rect 398 348 961 362
+rect 398 316 915 348
+rect 947 316 961 348
+rect 398 302 961 316
+rect 1554 352 1614 362
+rect 1554 312 1564 352
+rect 1604 312 1614 352
+rect 1554 302 1614 312
+rect 232 256 264 266
+rect 218 193 232 203
+rect 398 256 430 302
+rect 264 193 278 203
+rect 218 153 228 193
+rect 268 153 278 193
+rect 218 143 232 153
+rect 264 143 278 153
+rect 232 80 264 90
+rect 564 256 596 266
+rect 550 193 564 203
+rect 666 256 698 266
+rect 596 193 610 203
+rect 550 153 560 193
+rect 600 153 610 193
+rect 550 143 564 153
+rect 398 80 430 90
+rect 596 143 610 153
+rect 564 80 596 90
+rect 832 256 864 266
+rect 818 193 832 203
+rect 998 256 1030 266
+rect 864 193 878 203
+rect 818 153 828 193
+rect 868 153 878 193
+rect 818 143 832 153
+rect 864 143 878 153
+rect 832 80 864 90
+rect 666 44 698 74
+rect 1164 256 1196 266
+rect 1150 193 1164 203
+rect 1330 256 1362 266
+rect 1196 193 1210 203
+rect 1150 153 1160 193
+rect 1200 153 1210 193
+rect 1150 143 1164 153
+rect 1196 143 1210 153
+rect 1164 80 1196 90
+rect 998 44 1030 74
+rect 1330 44 1362 74
+rect 1485 256 1517 266
+rect 1650 256 1710 454
+rect 1650 90 1651 256
+rect 1683 90 1710 256
+rect 1650 80 1710 90
+rect 1485 44 1517 74
+rect 0 -44 1728 44
+<< via1 >>
+rect 228 774 232 814
+rect 232 774 264 814
+rect 264 774 268 814
+rect 980 774 984 814
+rect 984 774 1016 814
+rect 1016 774 1020 814
+rect 366 676 406 680
+rect 366 644 370 676
+rect 370 644 402 676
+rect 402 644 406 676
+rect 366 640 406 644
+rect 742 676 782 680
+rect 742 644 746 676
+rect 746 644 778 676
+rect 778 644 782 676
+rect 742 640 782 644
+rect 124 312 164 352
+rect 1564 348 1604 352
+rect 1564 316 1568 348
+rect 1568 316 1600 348
+rect 1600 316 1604 348
+rect 1564 312 1604 316
+rect 228 153 232 193
+rect 232 153 264 193
+rect 264 153 268 193
+rect 560 153 564 193
+rect 564 153 596 193
+rect 596 153 600 193
+rect 828 153 832 193
+rect 832 153 864 193
+rect 864 153 868 193
+rect 1160 153 1164 193
+rect 1164 153 1196 193
+rect 1196 153 1200 193
+<< metal2 >>
+rect 124 352 164 968
+rect 228 814 268 823
+rect 980 814 1020 823
+rect 228 692 268 774
+rect 742 692 782 791
+rect 228 643 268 652
+rect 366 680 406 689
+rect 124 -44 164 312
+rect 228 524 268 533
+rect 228 193 268 484
+rect 366 524 406 640
+rect 742 631 782 640
+rect 828 692 868 701
+rect 366 475 406 484
+rect 560 524 600 533
+rect 228 144 268 153
+rect 560 193 600 484
+rect 560 144 600 153
+rect 828 193 868 652
+rect 980 524 1020 774
+rect 980 475 1020 484
+rect 1160 692 1200 701
+rect 828 144 868 153
+rect 1160 193 1200 652
+rect 1564 692 1604 701
+rect 1564 352 1604 652
+rect 1564 303 1604 312
+rect 1160 144 1200 153
+<< via2 >>
+rect 228 652 268 692
+rect 228 484 268 524
+rect 742 680 782 692
+rect 742 652 782 680
+rect 828 652 868 692
+rect 366 484 406 524
+rect 560 484 600 524
+rect 980 484 1020 524
+rect 1160 652 1200 692
+rect 1564 652 1604 692
+<< metal3 >>
+rect 219 652 228 692
+rect 268 652 742 692
+rect 782 652 828 692
+rect 868 652 1160 692
+rect 1200 652 1564 692
+rect 1604 652 1613 692
+rect 219 484 228 524
+rect 268 484 366 524
+rect 406 484 560 524
+rect 600 484 980 524
+rect 1020 484 1029 524
+<< labels >>
+rlabel metal1 901 302 961 362 0 A
+port 1 nsew signal input
+rlabel metal1 1650 80 1710 844 0 Y
+port 2 nsew signal output
+rlabel metal2 124 -44 164 968 0 VDDL
+port 3 nsew power bidirectional
+rlabel metal1 0 880 1728 968 0 VDD
+port 4 nsew power bidirectional
+rlabel metal1 0 -44 1728 44 0 VSS
+port 5 nsew ground bidirectional
+rlabel nwell 0 922 2 924 0 VDD
+port 4 nsew
+<< properties >>
+string FIXED_BBOX 0 0 1728 924
+string LEFclass CORE
+string LEFsite CoreSiteHV3v3
+string LEFsymmetry X Y
+<< end >>
