@@ -111,8 +111,12 @@ proc ls_rect_c {r} { lassign $r x0 y0 x1 y1; return [list [expr {($x0+$x1)/2.0}]
 # high; MN2 (gate VDDL, source A) pulls XB low when A is low (its gate-source voltage is then
 # VDDL; with A high it has none and is off). MP1 (gate XB) pulls X up, MP2 (gate X) pulls XB
 # up: narrow, long pMOS the 1.2 V-driven nMOS overpower at every corner (MP1 stronger than
-# MP2: it sets the Y-falling delay and makes X win at power-up, Y = 0). Output inverter X -> Y.
-# n row: [MN2 XB|VDDL|A|VDDL|XB] [MN1 VSS|A|X|A|VSS|A|X|A|VSS]; p row above them: the
+# MP2: it sets the Y-falling delay). MN5 (gate X) holds XB low while X is high: with VDDL off
+# (both input nMOS off) the latch is then a full-rail half latch that only the X-high state
+# satisfies, so the cell powers up and stays at Y = 0 without a floating latch node (without
+# MN5 the low node floated to 2 V at mos_fs 125 C and the output inverter drew 150 uA).
+# Output inverter X -> Y.
+# n row: [MN2 XB|VDDL|A|VDDL|XB] [MN1 VSS|A|X|A|VSS|A|X|A|VSS MN5 X|XB]; p row above them: the
 # narrow island [MP1 X|XB|VDD|X|XB MP2]; then the output inverter (draw_inv, nf fingers).
 proc draw_lsup {name nf} {
     lv
@@ -123,11 +127,12 @@ proc draw_lsup {name nf} {
     set L $::tpl::L
     set n2 [ls_island n $x0 $::tpl::Wn $L {VDDL VDDL} {XB A XB} {0}]
     set n1x0 [expr {[dict get $n2 x1] + 0.21}]
-    set n1 [ls_island n $n1x0 $::tpl::Wn $L {A A A A} {VSS X VSS X VSS} {1}]
+    set n1 [ls_island n $n1x0 $::tpl::Wn $L {A A A A X} {VSS X VSS X VSS XB} {1 4}]
     # p island: MP1 W 0.6 L 1.0, MP2 W 0.6 L 2.0; shifted right until its XB stubs (MP1 gate,
     # MP2 drain) keep Metal2 spacing from MN1's X stubs
     set xn {}
     foreach {x net} [dict get $n1 cols] { if {$net eq "X"} { lappend xn $x } }
+    lappend xn [lindex [ls_rect_c [lindex [dict get $n1 pads] 3]] 0]
     set cg $::tpl::cnt_gate; set ca $::tpl::cnt_act; set cnt $::tpl::cnt
     for {set dx 0.0} {$dx < 4.0} {set dx [expr {$dx + 0.01}]} {
         set c0 [expr {$x0 + $dx + $ca + $cnt/2.0}]
@@ -163,7 +168,8 @@ proc draw_lsup {name nf} {
     set ym [expr {($y(ndm0)+$y(nsm1))/2.0}]
     set yp [expr {($y(pdm1) + $y(pd1)-$::lsp(wp)+$::tpl::cnt_act-0.05)/2.0}]
     foreach {x net} [dict get $n2 cols] { if {$net eq "XB"} { dict lappend pts XB [list $x $ym] } }
-    foreach {x net} [dict get $n1 cols] { if {$net eq "X"} { dict lappend pts X [list $x $ym] } }
+    foreach {x net} [dict get $n1 cols] { if {$net in {X XB}} { dict lappend pts $net [list $x $ym] } }
+    dict lappend pts X [ls_rect_c [lindex [dict get $n1 pads] 3]]
     dict lappend pts X [list [lindex [dict get $p1 cols] 0] $yp]
     dict lappend pts XB [list [lindex [dict get $p2 cols] 2] $yp]
     dict lappend pts XB [ls_rect_c [lindex [dict get $p1 pads] 1]]

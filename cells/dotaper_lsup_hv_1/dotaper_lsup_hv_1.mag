@@ -1,13 +1,13 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411481
+timestamp 1797412937
 << checkpaint >>
-rect -2000 2924 3728 2968
-rect -2044 -1640 3772 2924
-rect -2000 -2044 3728 -1640
+rect -2000 2924 3920 2968
+rect -2044 -1640 3964 2924
+rect -2000 -2044 3920 -1640
 << nwell >>
-rect -44 360 1772 924
+rect -44 360 1964 924
 << hvnmos >>
 rect 286 60 376 280
 rect 452 60 542 280
@@ -15,11 +15,12 @@ rect 720 60 810 280
 rect 886 60 976 280
 rect 1052 60 1142 280
 rect 1218 60 1308 280
-rect 1539 60 1629 280
+rect 1384 60 1474 280
+rect 1731 60 1821 280
 << hvpmos >>
 rect 286 740 486 860
 rect 562 740 962 860
-rect 1539 440 1629 860
+rect 1731 440 1821 860
 << hvndiff >>
 rect 218 256 286 280
 rect 218 90 232 256
@@ -49,18 +50,22 @@ rect 1142 256 1218 280
 rect 1142 90 1164 256
 rect 1196 90 1218 256
 rect 1142 60 1218 90
-rect 1308 256 1376 280
+rect 1308 256 1384 280
 rect 1308 74 1330 256
-rect 1362 74 1376 256
-rect 1308 60 1376 74
-rect 1471 256 1539 280
-rect 1471 74 1485 256
-rect 1517 74 1539 256
-rect 1471 60 1539 74
-rect 1629 256 1697 280
-rect 1629 90 1651 256
-rect 1683 90 1697 256
-rect 1629 60 1697 90
+rect 1362 74 1384 256
+rect 1308 60 1384 74
+rect 1474 256 1542 280
+rect 1474 90 1496 256
+rect 1528 90 1542 256
+rect 1474 60 1542 90
+rect 1663 256 1731 280
+rect 1663 74 1677 256
+rect 1709 74 1731 256
+rect 1663 60 1731 74
+rect 1821 256 1889 280
+rect 1821 90 1843 256
+rect 1875 90 1889 256
+rect 1821 60 1889 90
 << hvpdiff >>
 rect 218 834 286 860
 rect 218 754 232 834
@@ -74,14 +79,14 @@ rect 962 834 1030 860
 rect 962 754 984 834
 rect 1016 754 1030 834
 rect 962 740 1030 754
-rect 1471 846 1539 860
-rect 1471 488 1485 846
-rect 1517 488 1539 846
-rect 1471 440 1539 488
-rect 1629 834 1697 860
-rect 1629 454 1651 834
-rect 1683 454 1697 834
-rect 1629 440 1697 454
+rect 1663 846 1731 860
+rect 1663 488 1677 846
+rect 1709 488 1731 846
+rect 1663 440 1731 488
+rect 1821 834 1889 860
+rect 1821 454 1843 834
+rect 1875 454 1889 834
+rect 1821 440 1889 454
 << hvndiffc >>
 rect 232 90 264 256
 rect 398 90 430 256
@@ -91,18 +96,19 @@ rect 832 90 864 256
 rect 998 74 1030 256
 rect 1164 90 1196 256
 rect 1330 74 1362 256
-rect 1485 74 1517 256
-rect 1651 90 1683 256
+rect 1496 90 1528 256
+rect 1677 74 1709 256
+rect 1843 90 1875 256
 << hvpdiffc >>
 rect 232 754 264 834
 rect 508 754 540 846
 rect 984 754 1016 834
-rect 1485 488 1517 846
-rect 1651 454 1683 834
+rect 1677 488 1709 846
+rect 1843 454 1875 834
 << poly >>
 rect 286 860 486 896
 rect 562 860 962 896
-rect 1539 860 1629 896
+rect 1731 860 1821 896
 rect 286 676 486 740
 rect 286 644 370 676
 rect 402 644 486 676
@@ -125,25 +131,31 @@ rect 720 280 810 302
 rect 886 280 976 302
 rect 1052 280 1142 302
 rect 1218 280 1308 302
-rect 1539 348 1629 440
-rect 1539 316 1568 348
-rect 1600 316 1629 348
-rect 1539 280 1629 316
+rect 1384 348 1474 362
+rect 1384 316 1413 348
+rect 1445 316 1474 348
+rect 1384 280 1474 316
+rect 1731 348 1821 440
+rect 1731 316 1760 348
+rect 1792 316 1821 348
+rect 1731 280 1821 316
 rect 286 24 376 60
 rect 452 24 542 60
 rect 720 24 810 60
 rect 886 24 976 60
 rect 1052 24 1142 60
 rect 1218 24 1308 60
-rect 1539 24 1629 60
+rect 1384 24 1474 60
+rect 1731 24 1821 60
 << polycont >>
 rect 370 644 402 676
 rect 746 644 778 676
 rect 315 316 347 348
 rect 915 316 947 348
-rect 1568 316 1600 348
+rect 1413 316 1445 348
+rect 1760 316 1792 348
 << metal1 >>
-rect 0 880 1728 968
+rect 0 880 1920 968
 rect 508 846 540 880
 rect 232 834 264 844
 rect 218 814 232 824
@@ -153,7 +165,7 @@ rect 268 774 278 814
 rect 218 764 232 774
 rect 264 764 278 774
 rect 232 744 264 754
-rect 1485 846 1517 880
+rect 1677 846 1709 880
 rect 984 834 1016 844
 rect 970 814 984 824
 rect 1016 814 1030 824
@@ -171,10 +183,10 @@ rect 732 680 792 690
 rect 732 640 742 680
 rect 782 640 792 680
 rect 732 630 792 640
-rect 1485 478 1517 488
-rect 1650 834 1710 844
-rect 1650 454 1651 834
-rect 1683 454 1710 834
+rect 1677 478 1709 488
+rect 1842 834 1902 844
+rect 1842 454 1843 834
+rect 1875 454 1902 834
 rect 114 352 361 362
 rect 114 312 124 352
 rect 164 348 361 352
@@ -186,10 +198,14 @@ rect 398 348 961 362
 rect 398 316 915 348
 rect 947 316 961 348
 rect 398 302 961 316
-rect 1554 352 1614 362
-rect 1554 312 1564 352
-rect 1604 312 1614 352
-rect 1554 302 1614 312
+rect 1399 352 1459 362
+rect 1399 312 1409 352
+rect 1449 312 1459 352
+rect 1399 302 1459 312
+rect 1746 352 1806 362
+rect 1746 312 1756 352
+rect 1796 312 1806 352
+rect 1746 302 1806 312
 rect 232 256 264 266
 rect 218 193 232 203
 rect 398 256 430 302
@@ -229,14 +245,22 @@ rect 1150 143 1164 153
 rect 1196 143 1210 153
 rect 1164 80 1196 90
 rect 998 44 1030 74
+rect 1496 256 1528 266
+rect 1482 193 1496 203
+rect 1677 256 1709 266
+rect 1528 193 1542 203
+rect 1482 153 1492 193
+rect 1532 153 1542 193
+rect 1482 143 1496 153
+rect 1528 143 1542 153
+rect 1496 80 1528 90
 rect 1330 44 1362 74
-rect 1485 256 1517 266
-rect 1650 256 1710 454
-rect 1650 90 1651 256
-rect 1683 90 1710 256
-rect 1650 80 1710 90
-rect 1485 44 1517 74
-rect 0 -44 1728 44
+rect 1842 256 1902 454
+rect 1842 90 1843 256
+rect 1875 90 1902 256
+rect 1842 80 1902 90
+rect 1677 44 1709 74
+rect 0 -44 1920 44
 << via1 >>
 rect 228 774 232 814
 rect 232 774 264 814
@@ -255,11 +279,16 @@ rect 746 644 778 676
 rect 778 644 782 676
 rect 742 640 782 644
 rect 124 312 164 352
-rect 1564 348 1604 352
-rect 1564 316 1568 348
-rect 1568 316 1600 348
-rect 1600 316 1604 348
-rect 1564 312 1604 316
+rect 1409 348 1449 352
+rect 1409 316 1413 348
+rect 1413 316 1445 348
+rect 1445 316 1449 348
+rect 1409 312 1449 316
+rect 1756 348 1796 352
+rect 1756 316 1760 348
+rect 1760 316 1792 348
+rect 1792 316 1796 348
+rect 1756 312 1796 316
 rect 228 153 232 193
 rect 232 153 264 193
 rect 264 153 268 193
@@ -272,6 +301,9 @@ rect 864 153 868 193
 rect 1160 153 1164 193
 rect 1164 153 1196 193
 rect 1196 153 1200 193
+rect 1492 153 1496 193
+rect 1496 153 1528 193
+rect 1528 153 1532 193
 << metal2 >>
 rect 124 352 164 968
 rect 228 814 268 823
@@ -297,10 +329,16 @@ rect 980 475 1020 484
 rect 1160 692 1200 701
 rect 828 144 868 153
 rect 1160 193 1200 652
-rect 1564 692 1604 701
-rect 1564 352 1604 652
-rect 1564 303 1604 312
+rect 1409 692 1449 701
+rect 1409 352 1449 652
+rect 1756 692 1796 701
+rect 1409 303 1449 312
+rect 1492 524 1532 533
 rect 1160 144 1200 153
+rect 1492 193 1532 484
+rect 1756 352 1796 652
+rect 1756 303 1796 312
+rect 1492 144 1532 153
 << via2 >>
 rect 228 652 268 692
 rect 228 484 268 524
@@ -311,34 +349,38 @@ rect 366 484 406 524
 rect 560 484 600 524
 rect 980 484 1020 524
 rect 1160 652 1200 692
-rect 1564 652 1604 692
+rect 1409 652 1449 692
+rect 1756 652 1796 692
+rect 1492 484 1532 524
 << metal3 >>
 rect 219 652 228 692
 rect 268 652 742 692
 rect 782 652 828 692
 rect 868 652 1160 692
-rect 1200 652 1564 692
-rect 1604 652 1613 692
+rect 1200 652 1409 692
+rect 1449 652 1756 692
+rect 1796 652 1805 692
 rect 219 484 228 524
 rect 268 484 366 524
 rect 406 484 560 524
 rect 600 484 980 524
-rect 1020 484 1029 524
+rect 1020 484 1492 524
+rect 1532 484 1541 524
 << labels >>
 rlabel metal1 901 302 961 362 0 A
 port 1 nsew signal input
-rlabel metal1 1650 80 1710 844 0 Y
+rlabel metal1 1842 80 1902 844 0 Y
 port 2 nsew signal output
 rlabel metal2 124 -44 164 968 0 VDDL
 port 3 nsew power bidirectional
-rlabel metal1 0 880 1728 968 0 VDD
+rlabel metal1 0 880 1920 968 0 VDD
 port 4 nsew power bidirectional
-rlabel metal1 0 -44 1728 44 0 VSS
+rlabel metal1 0 -44 1920 44 0 VSS
 port 5 nsew ground bidirectional
 rlabel nwell 0 922 2 924 0 VDD
 port 4 nsew
 << properties >>
-string FIXED_BBOX 0 0 1728 924
+string FIXED_BBOX 0 0 1920 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

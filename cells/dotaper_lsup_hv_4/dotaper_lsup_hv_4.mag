@@ -1,13 +1,13 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411481
+timestamp 1797412937
 << checkpaint >>
-rect -2000 2924 4304 2968
-rect -2044 -1640 4348 2924
-rect -2000 -2044 4304 -1640
+rect -2000 2924 4496 2968
+rect -2044 -1640 4540 2924
+rect -2000 -2044 4496 -1640
 << nwell >>
-rect -44 360 2348 924
+rect -44 360 2540 924
 << hvnmos >>
 rect 286 60 376 280
 rect 452 60 542 280
@@ -15,17 +15,18 @@ rect 720 60 810 280
 rect 886 60 976 280
 rect 1052 60 1142 280
 rect 1218 60 1308 280
-rect 1578 60 1668 280
-rect 1744 60 1834 280
-rect 1910 60 2000 280
-rect 2076 60 2166 280
+rect 1384 60 1474 280
+rect 1770 60 1860 280
+rect 1936 60 2026 280
+rect 2102 60 2192 280
+rect 2268 60 2358 280
 << hvpmos >>
 rect 286 740 486 860
 rect 562 740 962 860
-rect 1578 440 1668 860
-rect 1744 440 1834 860
-rect 1910 440 2000 860
-rect 2076 440 2166 860
+rect 1770 440 1860 860
+rect 1936 440 2026 860
+rect 2102 440 2192 860
+rect 2268 440 2358 860
 << hvndiff >>
 rect 218 256 286 280
 rect 218 90 232 256
@@ -55,30 +56,34 @@ rect 1142 256 1218 280
 rect 1142 90 1164 256
 rect 1196 90 1218 256
 rect 1142 60 1218 90
-rect 1308 256 1376 280
+rect 1308 256 1384 280
 rect 1308 74 1330 256
-rect 1362 74 1376 256
-rect 1308 60 1376 74
-rect 1510 256 1578 280
-rect 1510 74 1524 256
-rect 1556 74 1578 256
-rect 1510 60 1578 74
-rect 1668 256 1744 280
-rect 1668 90 1690 256
-rect 1722 90 1744 256
-rect 1668 60 1744 90
-rect 1834 256 1910 280
-rect 1834 74 1856 256
-rect 1888 74 1910 256
-rect 1834 60 1910 74
-rect 2000 256 2076 280
-rect 2000 90 2022 256
-rect 2054 90 2076 256
-rect 2000 60 2076 90
-rect 2166 256 2234 280
-rect 2166 74 2188 256
-rect 2220 74 2234 256
-rect 2166 60 2234 74
+rect 1362 74 1384 256
+rect 1308 60 1384 74
+rect 1474 256 1542 280
+rect 1474 90 1496 256
+rect 1528 90 1542 256
+rect 1474 60 1542 90
+rect 1702 256 1770 280
+rect 1702 74 1716 256
+rect 1748 74 1770 256
+rect 1702 60 1770 74
+rect 1860 256 1936 280
+rect 1860 90 1882 256
+rect 1914 90 1936 256
+rect 1860 60 1936 90
+rect 2026 256 2102 280
+rect 2026 74 2048 256
+rect 2080 74 2102 256
+rect 2026 60 2102 74
+rect 2192 256 2268 280
+rect 2192 90 2214 256
+rect 2246 90 2268 256
+rect 2192 60 2268 90
+rect 2358 256 2426 280
+rect 2358 74 2380 256
+rect 2412 74 2426 256
+rect 2358 60 2426 74
 << hvpdiff >>
 rect 218 834 286 860
 rect 218 754 232 834
@@ -92,26 +97,26 @@ rect 962 834 1030 860
 rect 962 754 984 834
 rect 1016 754 1030 834
 rect 962 740 1030 754
-rect 1510 846 1578 860
-rect 1510 488 1524 846
-rect 1556 488 1578 846
-rect 1510 440 1578 488
-rect 1668 834 1744 860
-rect 1668 454 1690 834
-rect 1722 454 1744 834
-rect 1668 440 1744 454
-rect 1834 846 1910 860
-rect 1834 488 1856 846
-rect 1888 488 1910 846
-rect 1834 440 1910 488
-rect 2000 834 2076 860
-rect 2000 454 2022 834
-rect 2054 454 2076 834
-rect 2000 440 2076 454
-rect 2166 846 2234 860
-rect 2166 488 2188 846
-rect 2220 488 2234 846
-rect 2166 440 2234 488
+rect 1702 846 1770 860
+rect 1702 488 1716 846
+rect 1748 488 1770 846
+rect 1702 440 1770 488
+rect 1860 834 1936 860
+rect 1860 454 1882 834
+rect 1914 454 1936 834
+rect 1860 440 1936 454
+rect 2026 846 2102 860
+rect 2026 488 2048 846
+rect 2080 488 2102 846
+rect 2026 440 2102 488
+rect 2192 834 2268 860
+rect 2192 454 2214 834
+rect 2246 454 2268 834
+rect 2192 440 2268 454
+rect 2358 846 2426 860
+rect 2358 488 2380 846
+rect 2412 488 2426 846
+rect 2358 440 2426 488
 << hvndiffc >>
 rect 232 90 264 256
 rect 398 90 430 256
@@ -121,27 +126,28 @@ rect 832 90 864 256
 rect 998 74 1030 256
 rect 1164 90 1196 256
 rect 1330 74 1362 256
-rect 1524 74 1556 256
-rect 1690 90 1722 256
-rect 1856 74 1888 256
-rect 2022 90 2054 256
-rect 2188 74 2220 256
+rect 1496 90 1528 256
+rect 1716 74 1748 256
+rect 1882 90 1914 256
+rect 2048 74 2080 256
+rect 2214 90 2246 256
+rect 2380 74 2412 256
 << hvpdiffc >>
 rect 232 754 264 834
 rect 508 754 540 846
 rect 984 754 1016 834
-rect 1524 488 1556 846
-rect 1690 454 1722 834
-rect 1856 488 1888 846
-rect 2022 454 2054 834
-rect 2188 488 2220 846
+rect 1716 488 1748 846
+rect 1882 454 1914 834
+rect 2048 488 2080 846
+rect 2214 454 2246 834
+rect 2380 488 2412 846
 << poly >>
 rect 286 860 486 896
 rect 562 860 962 896
-rect 1578 860 1668 896
-rect 1744 860 1834 896
-rect 1910 860 2000 896
-rect 2076 860 2166 896
+rect 1770 860 1860 896
+rect 1936 860 2026 896
+rect 2102 860 2192 896
+rect 2268 860 2358 896
 rect 286 676 486 740
 rect 286 644 370 676
 rect 402 644 486 676
@@ -150,10 +156,10 @@ rect 562 676 962 740
 rect 562 644 746 676
 rect 778 644 962 676
 rect 562 630 962 644
-rect 1578 362 1668 440
-rect 1744 362 1834 440
-rect 1910 362 2000 440
-rect 2076 362 2166 440
+rect 1770 362 1860 440
+rect 1936 362 2026 440
+rect 2102 362 2192 440
+rect 2268 362 2358 440
 rect 286 348 542 362
 rect 286 316 315 348
 rect 347 316 542 348
@@ -168,32 +174,38 @@ rect 720 280 810 302
 rect 886 280 976 302
 rect 1052 280 1142 302
 rect 1218 280 1308 302
-rect 1578 348 2166 362
-rect 1578 316 1856 348
-rect 1888 316 2166 348
-rect 1578 302 2166 316
-rect 1578 280 1668 302
-rect 1744 280 1834 302
-rect 1910 280 2000 302
-rect 2076 280 2166 302
+rect 1384 348 1474 362
+rect 1384 316 1413 348
+rect 1445 316 1474 348
+rect 1384 280 1474 316
+rect 1770 348 2358 362
+rect 1770 316 2048 348
+rect 2080 316 2358 348
+rect 1770 302 2358 316
+rect 1770 280 1860 302
+rect 1936 280 2026 302
+rect 2102 280 2192 302
+rect 2268 280 2358 302
 rect 286 24 376 60
 rect 452 24 542 60
 rect 720 24 810 60
 rect 886 24 976 60
 rect 1052 24 1142 60
 rect 1218 24 1308 60
-rect 1578 24 1668 60
-rect 1744 24 1834 60
-rect 1910 24 2000 60
-rect 2076 24 2166 60
+rect 1384 24 1474 60
+rect 1770 24 1860 60
+rect 1936 24 2026 60
+rect 2102 24 2192 60
+rect 2268 24 2358 60
 << polycont >>
 rect 370 644 402 676
 rect 746 644 778 676
 rect 315 316 347 348
 rect 915 316 947 348
-rect 1856 316 1888 348
+rect 1413 316 1445 348
+rect 2048 316 2080 348
 << metal1 >>
-rect 0 880 2304 968
+rect 0 880 2496 968
 rect 508 846 540 880
 rect 232 834 264 844
 rect 218 814 232 824
@@ -203,7 +215,7 @@ rect 268 774 278 814
 rect 218 764 232 774
 rect 264 764 278 774
 rect 232 744 264 754
-rect 1524 846 1556 880
+rect 1716 846 1748 880
 rect 984 834 1016 844
 rect 970 814 984 824
 rect 1016 814 1030 824
@@ -221,16 +233,16 @@ rect 732 680 792 690
 rect 732 640 742 680
 rect 782 640 792 680
 rect 732 630 792 640
-rect 1856 846 1888 880
-rect 1524 478 1556 488
-rect 1690 834 1722 844
-rect 2188 846 2220 880
-rect 1856 478 1888 488
-rect 2022 834 2054 844
-rect 1690 442 1722 454
-rect 2188 478 2220 488
-rect 2022 442 2054 454
-rect 1676 398 2068 442
+rect 2048 846 2080 880
+rect 1716 478 1748 488
+rect 1882 834 1914 844
+rect 2380 846 2412 880
+rect 2048 478 2080 488
+rect 2214 834 2246 844
+rect 1882 442 1914 454
+rect 2380 478 2412 488
+rect 2214 442 2246 454
+rect 1868 398 2260 442
 rect 114 352 361 362
 rect 114 312 124 352
 rect 164 348 361 352
@@ -242,6 +254,10 @@ rect 398 348 961 362
 rect 398 316 915 348
 rect 947 316 961 348
 rect 398 302 961 316
+rect 1399 352 1459 362
+rect 1399 312 1409 352
+rect 1449 312 1459 352
+rect 1399 302 1459 312
 rect 232 256 264 266
 rect 218 193 232 203
 rect 398 256 430 302
@@ -281,22 +297,30 @@ rect 1150 143 1164 153
 rect 1196 143 1210 153
 rect 1164 80 1196 90
 rect 998 44 1030 74
+rect 1496 256 1528 266
+rect 1482 193 1496 203
+rect 1716 256 1748 266
+rect 1528 193 1542 203
+rect 1482 153 1492 193
+rect 1532 153 1542 193
+rect 1482 143 1496 153
+rect 1528 143 1542 153
+rect 1496 80 1528 90
 rect 1330 44 1362 74
-rect 1524 256 1556 266
-rect 1690 256 1722 398
-rect 1842 352 1902 362
-rect 1842 312 1852 352
-rect 1892 312 1902 352
-rect 1842 302 1902 312
-rect 1690 80 1722 90
-rect 1856 256 1888 266
-rect 1524 44 1556 74
-rect 2022 256 2054 398
-rect 2022 80 2054 90
-rect 2188 256 2220 266
-rect 1856 44 1888 74
-rect 2188 44 2220 74
-rect 0 -44 2304 44
+rect 1882 256 1914 398
+rect 2034 352 2094 362
+rect 2034 312 2044 352
+rect 2084 312 2094 352
+rect 2034 302 2094 312
+rect 1882 80 1914 90
+rect 2048 256 2080 266
+rect 1716 44 1748 74
+rect 2214 256 2246 398
+rect 2214 80 2246 90
+rect 2380 256 2412 266
+rect 2048 44 2080 74
+rect 2380 44 2412 74
+rect 0 -44 2496 44
 << via1 >>
 rect 228 774 232 814
 rect 232 774 264 814
@@ -315,6 +339,11 @@ rect 746 644 778 676
 rect 778 644 782 676
 rect 742 640 782 644
 rect 124 312 164 352
+rect 1409 348 1449 352
+rect 1409 316 1413 348
+rect 1413 316 1445 348
+rect 1445 316 1449 348
+rect 1409 312 1449 316
 rect 228 153 232 193
 rect 232 153 264 193
 rect 264 153 268 193
@@ -327,11 +356,14 @@ rect 864 153 868 193
 rect 1160 153 1164 193
 rect 1164 153 1196 193
 rect 1196 153 1200 193
-rect 1852 348 1892 352
-rect 1852 316 1856 348
-rect 1856 316 1888 348
-rect 1888 316 1892 348
-rect 1852 312 1892 316
+rect 1492 153 1496 193
+rect 1496 153 1528 193
+rect 1528 153 1532 193
+rect 2044 348 2084 352
+rect 2044 316 2048 348
+rect 2048 316 2080 348
+rect 2080 316 2084 348
+rect 2044 312 2084 316
 << metal2 >>
 rect 124 352 164 968
 rect 228 814 268 823
@@ -357,10 +389,16 @@ rect 980 475 1020 484
 rect 1160 692 1200 701
 rect 828 144 868 153
 rect 1160 193 1200 652
-rect 1852 692 1892 701
-rect 1852 352 1892 652
-rect 1852 303 1892 312
+rect 1409 692 1449 701
+rect 1409 352 1449 652
+rect 2044 692 2084 701
+rect 1409 303 1449 312
+rect 1492 524 1532 533
 rect 1160 144 1200 153
+rect 1492 193 1532 484
+rect 2044 352 2084 652
+rect 2044 303 2084 312
+rect 1492 144 1532 153
 << via2 >>
 rect 228 652 268 692
 rect 228 484 268 524
@@ -371,34 +409,38 @@ rect 366 484 406 524
 rect 560 484 600 524
 rect 980 484 1020 524
 rect 1160 652 1200 692
-rect 1852 652 1892 692
+rect 1409 652 1449 692
+rect 2044 652 2084 692
+rect 1492 484 1532 524
 << metal3 >>
 rect 219 652 228 692
 rect 268 652 742 692
 rect 782 652 828 692
 rect 868 652 1160 692
-rect 1200 652 1852 692
-rect 1892 652 1901 692
+rect 1200 652 1409 692
+rect 1449 652 2044 692
+rect 2084 652 2093 692
 rect 219 484 228 524
 rect 268 484 366 524
 rect 406 484 560 524
 rect 600 484 980 524
-rect 1020 484 1029 524
+rect 1020 484 1492 524
+rect 1532 484 1541 524
 << labels >>
 rlabel metal1 901 302 961 362 0 A
 port 1 nsew signal input
-rlabel metal1 1676 398 2068 442 0 Y
+rlabel metal1 1868 398 2260 442 0 Y
 port 2 nsew signal output
 rlabel metal2 124 -44 164 968 0 VDDL
 port 3 nsew power bidirectional
-rlabel metal1 0 880 2304 968 0 VDD
+rlabel metal1 0 880 2496 968 0 VDD
 port 4 nsew power bidirectional
-rlabel metal1 0 -44 2304 44 0 VSS
+rlabel metal1 0 -44 2496 44 0 VSS
 port 5 nsew ground bidirectional
 rlabel nwell 0 922 2 924 0 VDD
 port 4 nsew
 << properties >>
-string FIXED_BBOX 0 0 2304 924
+string FIXED_BBOX 0 0 2496 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y
