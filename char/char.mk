@@ -7,6 +7,8 @@
 #   make datasheets      docs/datasheets/<cell>.md
 #   bash tests/char.sh   the checks (PASS/FAIL lines)
 CHAR_CORNERS := typ slow fast
+# the level shifters (two supplies) are characterised by char/ls.mk
+CHAR_CELLS   := $(filter-out dotaper_lsup_% dotaper_lsdn_%,$(CELLS))
 CHAR_COMMON  := char/common.tcl flow/spice.tcl $(TPL)
 CHAR_LIBBASE  = $(shell tclsh char/common.tcl libbase $(1))
 CHAR_LIBS    := $(foreach k,$(CHAR_CORNERS),build/lib/$(call CHAR_LIBBASE,$(k)).lib)
@@ -16,7 +18,7 @@ NOTES        ?= ../shared/notes
 .PHONY: char char-update datasheets char-test
 
 # biggest cells (by .mag size) first, so that make -j does not end on one long run
-CHAR_ORDER   := $(foreach f,$(shell ls -S $(foreach c,$(CELLS),cells/$(c)/$(c).mag)),$(notdir $(patsubst %/,%,$(dir $(f)))))
+CHAR_ORDER   := $(foreach f,$(shell ls -S $(foreach c,$(CHAR_CELLS),cells/$(c)/$(c).mag)),$(notdir $(patsubst %/,%,$(dir $(f)))))
 CHAR_DATS    := $(foreach c,$(CHAR_ORDER),$(foreach k,$(CHAR_CORNERS),build/char/$(k)/$(c).dat))
 char: $(CHAR_DATS) $(CHAR_VIEWS)
 
@@ -28,7 +30,7 @@ build/char/$(1)/%.dat: $(B)/%/pex.spice $(B)/%/lvs.ok $$$$(wildcard cells/$$$$*/
 	@rm -f $$@; mkdir -p $$(@D); tclsh char/bench.tcl $$* $(1) build/char/$(1) > build/char/$(1)/$$*.log 2>&1 || (cat build/char/$(1)/$$*.log; exit 1)
 build/char/$(1)/%.lib: build/char/$(1)/%.dat $(B)/%/cell.lef char/liberty.tcl $(CHAR_COMMON)
 	@tclsh char/liberty.tcl cell $$< $$@
-build/lib/$(call CHAR_LIBBASE,$(1)).lib: $(foreach c,$(CELLS),build/char/$(1)/$(c).lib) char/liberty.tcl
+build/lib/$(call CHAR_LIBBASE,$(1)).lib: $(foreach c,$(CHAR_CELLS),build/char/$(1)/$(c).lib) char/liberty.tcl
 	@mkdir -p $$(@D); tclsh char/liberty.tcl merge $(1) $$@ $$(filter build/char/%,$$^)
 endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULES,$(k))))
@@ -36,7 +38,7 @@ $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULES,$(k))))
 # Verilog: one model per cell (truth table + Liberty arcs), merged library file
 build/verilog/%.v: $$(wildcard cells/$$*/$$*.tt) $$(if $$(wildcard cells/$$*/$$*.when),build/char/typ/$$*.dat build/char/slow/$$*.dat) verilog/models.tcl char/common.tcl
 	@mkdir -p $(@D); tclsh verilog/models.tcl $* $@
-build/lib/dotaper_hv.v: $(foreach c,$(CELLS),build/verilog/$(c).v) verilog/models.tcl
+build/lib/dotaper_hv.v: $(foreach c,$(CHAR_CELLS),build/verilog/$(c).v) verilog/models.tcl
 	@mkdir -p $(@D); tclsh verilog/models.tcl -merge $@ $(filter build/verilog/%,$^)
 
 # CDL: the hand-written schematics, MOS as M-cards (kit form, flow/cdl_mcards.tcl)
@@ -48,13 +50,13 @@ char-update: $(CHAR_VIEWS)
 	mkdir -p lib; cp $^ lib/
 
 # datasheets: numbers from the Liberty (read by OpenSTA) and the bench data
-CHAR_DS_DEPS := $(CHAR_LIBS) $(foreach k,typ slow,$(foreach c,$(CELLS),build/char/$(k)/$(c).dat)) char/datasheet.tcl char/sta.tcl flow/fo4.tcl
+CHAR_DS_DEPS := $(CHAR_LIBS) $(foreach k,typ slow,$(foreach c,$(CHAR_CELLS),build/char/$(k)/$(c).dat)) char/datasheet.tcl char/sta.tcl flow/fo4.tcl
 # datasheet-inputs: everything char/datasheet.tcl reads (tests/char.sh builds it before
 # regenerating the datasheets into build/check)
 .PHONY: datasheet-inputs
 datasheet-inputs: $(CHAR_DS_DEPS)
 datasheets: datasheet-inputs
-	@tclsh char/datasheet.tcl docs/datasheets $(NOTES) $(CELLS)
+	@tclsh char/datasheet.tcl docs/datasheets $(NOTES) $(CHAR_CELLS)
 
 char-test:
 	@bash tests/char.sh

@@ -32,9 +32,10 @@ proc char::kind {cell} {
     if {[string match *decap_hv_* $cell]} { return decap }
     error "cell $cell: no truth table and not a tap/fill/decap name"
 }
+# (the level shifters, two supplies, have their own bench and Liberty: char/lslib.tcl)
 proc char::cells {} {
     variable root
-    lsort [lmap d [glob -nocomplain -type d $root/cells/*] { file tail $d }]
+    lsort [lsearch -all -inline -not -regexp [lmap d [glob -nocomplain -type d $root/cells/*] { file tail $d }] {^dotaper_ls(up|dn)_}]
 }
 # footprint family: dotaper_inv_hv_4 -> inv, dotaper_tiehi_hv -> tiehi
 proc char::footprint {cell} {

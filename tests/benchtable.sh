@@ -17,6 +17,8 @@ else bad "benchtable: $P differs from regenerated ($G), first difference: $(diff
 # every cell of cells/ in the all-cells table, with its area
 miss=""
 for d in cells/*/; do c=$(basename "$d")
+    # level shifters: area in docs/levelshift.md (their Liberty is lib/dotaper_ls_hv_*.lib)
+    case $c in dotaper_lsup_*|dotaper_lsdn_*) continue;; esac
     grep -Eq "^\| $c \| [a-z]+ \| [0-9]+\.[0-9]+ \|" "$G" || miss="$miss $c"
 done
 [ -z "$miss" ] && ok "benchtable: every cell of cells/ has a row with its area" || bad "benchtable: cells without a row:$miss"

@@ -13,7 +13,8 @@ libs=() ; for k in typ slow fast; do libs+=("$(tclsh char/common.tcl libbase $k)
 views=(); for f in "${libs[@]}" dotaper_hv.v dotaper_hv.cdl dotaper_hv.lef; do views+=(build/lib/$f); done
 "${MK[@]}" -k -j"$J" char datasheet-inputs "${views[@]}" > $C/make.log 2>&1 \
     || echo "FAIL make char: $(grep -m1 -i 'error\|char:' $C/make.log || tail -n1 $C/make.log)"
-cells=$(ls cells)
+# (level shifters: their own Liberty, Verilog and checks, tests/levelshift.sh)
+cells=$(ls cells | grep -Ev '^dotaper_ls(up|dn)_')
 # run CMD, pass its PASS/FAIL lines through; a crash without them is a FAIL
 run() { local what=$1; shift; out=$("$@" 2>&1); rc=$?
     if grep -q '^PASS\|^FAIL' <<<"$out"; then grep '^PASS\|^FAIL' <<<"$out"
@@ -61,7 +62,7 @@ done; done
 #    rails full width (KLayout). SITE, MACRO site/size/symmetry, pin DIRECTION/USE against
 #    the template, the schematic and the Liberty (OpenROAD's LEF reader, OpenSTA)
 run lef-vs-layout $PYTHON_EXE char/lefcheck.py lib/dotaper_hv.lef build/cells
-LEF=lib/dotaper_hv.lef LIB=lib/${libs[0]} run lef-src openroad -no_init -no_splash -exit char/lefsrc.tcl
+CELLS="$cells" LEF=lib/dotaper_hv.lef LIB=lib/${libs[0]} run lef-src openroad -no_init -no_splash -exit char/lefsrc.tcl
 
 # 8. committed datasheets equal the regenerated ones
 if tclsh char/datasheet.tcl $C/datasheets "${NOTES:-../shared/notes}" $cells > $C/datasheets.log 2>&1; then
