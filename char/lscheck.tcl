@@ -186,6 +186,8 @@ proc ls::eval {dat} {
     }
     return [list $err $sum]
 }
+# sourced by char/lsreport.tcl: procedures only
+if {[file tail $argv0] ne "lscheck.tcl"} return
 set cmd [lindex $argv 0]
 switch -- $cmd {
     corners { puts $ls::corners }
