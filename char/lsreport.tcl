@@ -28,9 +28,10 @@ NWell and no exception in tech/thickox_exceptions.txt):
   Y: MN3 (gate AB) to VSS, MN4 (gate AA, drain VDDL) up to VDDL (its gate is at VDD >= VDDL + Vth).
 
 VDDL pin: a full-height Metal2 strap on the cell's Metal2 track 1 (x = 0.72 um from the cell's left
-edge; LEF PIN VDDL USE POWER, LAYER Metal2), the same in all four cells. Shifters stacked in a column
-abut their straps across rows; a row of shifters is fed by one horizontal Metal3 strap over the
-straps (Via2 on each).
+edge, from 0.105 um above the bottom edge to 0.105 um below the top edge, so that straps of cells in
+neighbouring rows keep Metal2 spacing; LEF PIN VDDL USE POWER, LAYER Metal2), the same in all four
+cells. A row of shifters is fed by one horizontal Metal3 strap over their straps (Via2 on each), a
+column of them by one vertical Metal2 strap over the aligned straps.
 
 ## Function and delay
 

@@ -2,9 +2,13 @@
 # the VDDL net touches only an nMOS gate (lsup) or an nMOS drain (lsdn).
 #
 # VDDL: a full-height Metal2 strap on the cell's Metal2 track 1 (x = m2_xoff + site_w from the
-# cell origin), the same in every level shifter: shifters stacked in a column abut their straps
-# across rows, and a row of them is fed by one horizontal Metal3 strap over their straps (Via2).
+# cell origin), the same in every level shifter: a row of them is fed by one horizontal Metal3
+# strap over their straps (Via2 on each), or a column of them by one vertical Metal2 strap.
 proc ls_strap_x {} { return [expr {$::tpl::m2_xoff + $::tpl::site_w}] }
+# the strap ends 0.105 (half of M2.b 0.21) inside the cell's top and bottom edges: the straps of
+# cells in neighbouring rows, mirrored or not, keep Metal2 spacing (kit DRC of the abutment array)
+proc ls_strap_y0 {} { return 0.105 }
+proc ls_strap_y1 {} { return [expr {$::tpl::H - 0.105}] }
 
 # One diffusion island of a level shifter. row n: full-height nMOS (template active); row p:
 # pMOS of width w at the top of the p row (a narrow weak device), gate contacts below it.
@@ -72,7 +76,7 @@ proc ls_route {name pts tracks strap} {
         }
     }
     lassign $strap snet sx
-    lappend stubs [list $snet $sx [expr {-$::tpl::rail_w/2}] [expr {$::tpl::H+$::tpl::rail_w/2}] {}]
+    lappend stubs [list $snet $sx [ls_strap_y0] [ls_strap_y1] {}]
     foreach s $stubs {
         lassign $s net x lo hi
         foreach s2 $stubs {
@@ -99,7 +103,7 @@ proc ls_route {name pts tracks strap} {
         R metal3 $m0 [expr {$t-$hw}] $m1 [expr {$t+$hw}]
         if {$net eq $snet} { R m3c [expr {$sx-$hv}] [expr {$t-$hv}] [expr {$sx+$hv}] [expr {$t+$hv}] }
     }
-    R metal2 [expr {$sx-$hw}] [expr {-$::tpl::rail_w/2}] [expr {$sx+$hw}] [expr {$::tpl::H+$::tpl::rail_w/2}]
+    R metal2 [expr {$sx-$hw}] [ls_strap_y0] [expr {$sx+$hw}] [ls_strap_y1]
 }
 
 # Via point of an embedded inverter's output strip: on the bus track
@@ -184,7 +188,7 @@ proc draw_lsup {name nf} {
 set ::lsp(wp) 0.60; set ::lsp(lp1) 1.0; set ::lsp(lp2) 2.0; set ::lsp(dx) 0.0
 
 proc ls_vddl_pin {sx idx} {
-    box [f [expr {$sx-0.10}]]um [f [expr {-$::tpl::rail_w/2}]]um [f [expr {$sx+0.10}]]um [f [expr {$::tpl::H+$::tpl::rail_w/2}]]um
+    box [f [expr {$sx-0.10}]]um [f [ls_strap_y0]]um [f [expr {$sx+0.10}]]um [f [ls_strap_y1]]um
     label VDDL c metal2
     port make $idx; port class inout; port use power
 }

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411559
+timestamp 1797414125
 << checkpaint >>
 rect -2000 2924 3056 2968
 rect -2044 -1640 3100 2924
@@ -185,7 +185,7 @@ rect 949 153 953 193
 rect 953 153 985 193
 rect 985 153 989 193
 << metal2 >>
-rect 124 104 164 968
+rect 124 104 164 903
 rect 508 608 548 617
 rect 220 524 260 551
 rect 220 440 260 484
@@ -201,7 +201,7 @@ rect 700 352 740 484
 rect 700 303 740 312
 rect 866 352 906 568
 rect 866 303 906 312
-rect 124 -44 164 64
+rect 124 21 164 64
 rect 949 193 989 202
 rect 949 104 989 153
 rect 949 42 989 64
@@ -229,7 +229,7 @@ rlabel metal1 114 302 174 362 0 A
 port 1 nsew signal input
 rlabel metal1 773 398 833 442 0 Y
 port 2 nsew signal output
-rlabel metal2 124 -44 164 968 0 VDDL
+rlabel metal2 124 21 164 903 0 VDDL
 port 3 nsew power bidirectional
 rlabel metal1 0 880 1056 968 0 VDD
 port 4 nsew power bidirectional

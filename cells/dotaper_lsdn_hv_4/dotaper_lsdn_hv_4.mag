@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411559
+timestamp 1797414125
 << checkpaint >>
 rect -2000 2924 4112 2968
 rect -2044 -1640 4156 2924
@@ -256,7 +256,7 @@ rect 1779 153 1783 193
 rect 1783 153 1815 193
 rect 1815 153 1819 193
 << metal2 >>
-rect 124 104 164 968
+rect 124 104 164 903
 rect 508 608 548 617
 rect 220 524 260 551
 rect 220 440 260 484
@@ -272,7 +272,7 @@ rect 700 352 740 484
 rect 700 303 740 312
 rect 1364 352 1404 568
 rect 1364 303 1404 312
-rect 124 -44 164 64
+rect 124 21 164 64
 rect 1447 193 1487 202
 rect 1447 104 1487 153
 rect 1447 42 1487 64
@@ -305,7 +305,7 @@ rlabel metal1 114 302 174 362 0 A
 port 1 nsew signal input
 rlabel metal1 607 398 1995 442 0 Y
 port 2 nsew signal output
-rlabel metal2 124 -44 164 968 0 VDDL
+rlabel metal2 124 21 164 903 0 VDDL
 port 3 nsew power bidirectional
 rlabel metal1 0 880 2112 968 0 VDD
 port 4 nsew power bidirectional

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797412937
+timestamp 1797414125
 << checkpaint >>
 rect -2000 2924 4496 2968
 rect -2044 -1640 4540 2924
@@ -365,14 +365,14 @@ rect 2048 316 2080 348
 rect 2080 316 2084 348
 rect 2044 312 2084 316
 << metal2 >>
-rect 124 352 164 968
+rect 124 352 164 903
 rect 228 814 268 823
 rect 980 814 1020 823
 rect 228 692 268 774
 rect 742 692 782 791
 rect 228 643 268 652
 rect 366 680 406 689
-rect 124 -44 164 312
+rect 124 21 164 312
 rect 228 524 268 533
 rect 228 193 268 484
 rect 366 524 406 640
@@ -431,7 +431,7 @@ rlabel metal1 901 302 961 362 0 A
 port 1 nsew signal input
 rlabel metal1 1868 398 2260 442 0 Y
 port 2 nsew signal output
-rlabel metal2 124 -44 164 968 0 VDDL
+rlabel metal2 124 21 164 903 0 VDDL
 port 3 nsew power bidirectional
 rlabel metal1 0 880 2496 968 0 VDD
 port 4 nsew power bidirectional
