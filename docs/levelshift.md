@@ -22,9 +22,10 @@ NWell and no exception in tech/thickox_exceptions.txt):
   Y: MN3 (gate AB) to VSS, MN4 (gate AA, drain VDDL) up to VDDL (its gate is at VDD >= VDDL + Vth).
 
 VDDL pin: a full-height Metal2 strap on the cell's Metal2 track 1 (x = 0.72 um from the cell's left
-edge; LEF PIN VDDL USE POWER, LAYER Metal2), the same in all four cells. Shifters stacked in a column
-abut their straps across rows; a row of shifters is fed by one horizontal Metal3 strap over the
-straps (Via2 on each).
+edge, from 0.105 um above the bottom edge to 0.105 um below the top edge, so that straps of cells in
+neighbouring rows keep Metal2 spacing; LEF PIN VDDL USE POWER, LAYER Metal2), the same in all four
+cells. A row of shifters is fed by one horizontal Metal3 strap over their straps (Via2 on each), a
+column of them by one vertical Metal2 strap over the aligned straps.
 
 ## Function and delay
 
@@ -102,26 +103,26 @@ of each phase (IDD, IDDL in nA); peak: largest IDD+IDDL during the whole sequenc
 
 | cell | corner | sequence | A | Y phase 1 (V) | Y phase 2 (V) | IDD / IDDL phase 1 (nA) | phase 2 (nA) | peak (uA) |
 |---|---|---|---|---|---|---|---|---|
-| dotaper_lsdn_hv_1 | tt_25 | off | 0 | -0.000 | 0.000 | 0.000603 / 7.4e-08 | 0.000598 / 1.9e-13 | 0.0847 |
-| dotaper_lsdn_hv_1 | tt_25 | off | 1 | -0.000 | 0.000 | 0.000603 / 1.24e-06 | 0.000598 / 5.69e-12 | 0.121 |
+| dotaper_lsdn_hv_1 | tt_25 | off | 0 | -0.000 | 0.000 | 0.000603 / 7.4e-08 | 0.000598 / 2.56e-13 | 0.0847 |
+| dotaper_lsdn_hv_1 | tt_25 | off | 1 | -0.000 | 0.000 | 0.000603 / 1.24e-06 | 0.000598 / 5.72e-12 | 0.121 |
 | dotaper_lsdn_hv_1 | tt_25 | hfirst | 0 | -0.000 | 0.000 | 0.000603 / 7.4e-08 | 0.000598 / 4.22e-05 | 0.0847 |
 | dotaper_lsdn_hv_1 | tt_25 | hfirst | 1 | -0.000 | 1.200 | 0.000603 / 1.24e-06 | 0.000597 / 4.56e-05 | 0.128 |
 | dotaper_lsdn_hv_1 | tt_25 | lfirst | 0 | 0.015 | 0.000 | 0.00189 / 0.000854 | 0.000603 / 4.2e-05 | 0.0865 |
 | dotaper_lsdn_hv_1 | tt_25 | lfirst | 1 | 0.015 | 1.200 | 0.00189 / 0.000854 | 0.000603 / 4.13e-05 | 0.162 |
-| dotaper_lsdn_hv_1 | ss_m40 | off | 0 | -0.000 | 0.000 | 1.36e-05 / 1.18e-07 | 7.56e-06 / 2.87e-12 | 0.144 |
-| dotaper_lsdn_hv_1 | ss_m40 | off | 1 | -0.000 | -0.000 | 1.23e-05 / 2.15e-06 | 7.6e-06 / 1.89e-11 | 0.179 |
+| dotaper_lsdn_hv_1 | ss_m40 | off | 0 | -0.000 | 0.000 | 1.36e-05 / 1.18e-07 | 7.56e-06 / 2.86e-12 | 0.144 |
+| dotaper_lsdn_hv_1 | ss_m40 | off | 1 | -0.000 | -0.000 | 1.23e-05 / 2.15e-06 | 7.6e-06 / 1.9e-11 | 0.179 |
 | dotaper_lsdn_hv_1 | ss_m40 | hfirst | 0 | -0.000 | 0.000 | 1.36e-05 / 1.18e-07 | 7.57e-06 / 1.25e-06 | 0.144 |
-| dotaper_lsdn_hv_1 | ss_m40 | hfirst | 1 | -0.000 | 1.200 | 1.23e-05 / 2.15e-06 | 7.01e-06 / 3.69e-06 | 0.179 |
+| dotaper_lsdn_hv_1 | ss_m40 | hfirst | 1 | -0.000 | 1.200 | 1.23e-05 / 2.15e-06 | 7.02e-06 / 3.69e-06 | 0.179 |
 | dotaper_lsdn_hv_1 | ss_m40 | lfirst | 0 | 0.014 | -0.000 | 8.62e-07 / 1.62e-06 | 1.38e-05 / 1.45e-06 | 0.169 |
 | dotaper_lsdn_hv_1 | ss_m40 | lfirst | 1 | 0.014 | 1.200 | 8.62e-07 / 1.62e-06 | 1.26e-05 / 4.81e-07 | 0.156 |
 | dotaper_lsdn_hv_1 | ff_125 | off | 0 | -0.000 | 0.000 | 0.468 / 8.31e-08 | 0.468 / 5.58e-14 | 0.0354 |
-| dotaper_lsdn_hv_1 | ff_125 | off | 1 | -0.000 | -0.000 | 0.468 / 1.48e-06 | 0.468 / 7.17e-12 | 0.0564 |
+| dotaper_lsdn_hv_1 | ff_125 | off | 1 | -0.000 | -0.000 | 0.468 / 1.48e-06 | 0.468 / 7.16e-12 | 0.0563 |
 | dotaper_lsdn_hv_1 | ff_125 | hfirst | 0 | -0.000 | 0.000 | 0.468 / 8.31e-08 | 0.468 / 0.0892 | 0.0354 |
-| dotaper_lsdn_hv_1 | ff_125 | hfirst | 1 | -0.000 | 1.200 | 0.468 / 1.48e-06 | 0.468 / 0.0892 | 0.066 |
+| dotaper_lsdn_hv_1 | ff_125 | hfirst | 1 | -0.000 | 1.200 | 0.468 / 1.48e-06 | 0.468 / 0.0892 | 0.0659 |
 | dotaper_lsdn_hv_1 | ff_125 | lfirst | 0 | 0.023 | 0.000 | 0.0268 / 0.0565 | 0.468 / 0.0892 | 0.0357 |
 | dotaper_lsdn_hv_1 | ff_125 | lfirst | 1 | 0.023 | 1.200 | 0.0268 / 0.0565 | 0.468 / 0.0892 | 0.0814 |
-| dotaper_lsdn_hv_1 | sf_m40 | off | 0 | -0.000 | -0.000 | 0.000353 / 7.75e-08 | 0.000348 / 4.18e-13 | 0.0915 |
-| dotaper_lsdn_hv_1 | sf_m40 | off | 1 | -0.000 | 0.000 | 0.000351 / 6.31e-07 | 0.000348 / 4.27e-12 | 0.264 |
+| dotaper_lsdn_hv_1 | sf_m40 | off | 0 | -0.000 | -0.000 | 0.000353 / 7.75e-08 | 0.000348 / 4.08e-13 | 0.0915 |
+| dotaper_lsdn_hv_1 | sf_m40 | off | 1 | -0.000 | 0.000 | 0.000351 / 6.31e-07 | 0.000348 / 4.3e-12 | 0.264 |
 | dotaper_lsdn_hv_1 | sf_m40 | hfirst | 0 | -0.000 | 0.000 | 0.000353 / 7.75e-08 | 0.000348 / 1.27e-06 | 0.0915 |
 | dotaper_lsdn_hv_1 | sf_m40 | hfirst | 1 | -0.000 | 1.200 | 0.000351 / 6.31e-07 | 0.000347 / 3.62e-06 | 0.264 |
 | dotaper_lsdn_hv_1 | sf_m40 | lfirst | 0 | 0.015 | -0.000 | 1.59e-05 / 4.58e-06 | 0.000353 / 1.23e-06 | 0.0781 |
@@ -132,96 +133,96 @@ of each phase (IDD, IDDL in nA); peak: largest IDD+IDDL during the whole sequenc
 | dotaper_lsdn_hv_1 | fs_125 | hfirst | 1 | -0.000 | 1.200 | 0.154 / 1.55e-06 | 0.154 / 0.0429 | 0.0661 |
 | dotaper_lsdn_hv_1 | fs_125 | lfirst | 0 | 0.024 | 0.000 | 0.0399 / 0.0568 | 0.154 / 0.0429 | 0.058 |
 | dotaper_lsdn_hv_1 | fs_125 | lfirst | 1 | 0.024 | 1.200 | 0.0399 / 0.0568 | 0.154 / 0.0429 | 0.089 |
-| dotaper_lsdn_hv_4 | tt_25 | off | 0 | -0.000 | 0.000 | 0.000608 / 1.33e-07 | 0.000598 / 1e-12 | 0.172 |
-| dotaper_lsdn_hv_4 | tt_25 | off | 1 | -0.000 | 0.000 | 0.000608 / 7.4e-06 | 0.000598 / 1.13e-12 | 0.214 |
+| dotaper_lsdn_hv_4 | tt_25 | off | 0 | -0.000 | 0.000 | 0.000608 / 1.33e-07 | 0.000598 / 1.06e-12 | 0.172 |
+| dotaper_lsdn_hv_4 | tt_25 | off | 1 | -0.000 | 0.000 | 0.000608 / 7.4e-06 | 0.000598 / 2.39e-12 | 0.214 |
 | dotaper_lsdn_hv_4 | tt_25 | hfirst | 0 | -0.000 | 0.000 | 0.000608 / 1.33e-07 | 0.000598 / 0.000168 | 0.172 |
 | dotaper_lsdn_hv_4 | tt_25 | hfirst | 1 | -0.000 | 1.200 | 0.000608 / 7.4e-06 | 0.000595 / 0.000183 | 0.232 |
 | dotaper_lsdn_hv_4 | tt_25 | lfirst | 0 | 0.020 | 0.000 | 0.0525 / 0.0263 | 0.000608 / 0.000168 | 0.171 |
 | dotaper_lsdn_hv_4 | tt_25 | lfirst | 1 | 0.020 | 1.200 | 0.0525 / 0.0263 | 0.000608 / 0.000165 | 0.404 |
 | dotaper_lsdn_hv_4 | ss_m40 | off | 0 | -0.000 | -0.000 | 1.63e-05 / 6.1e-07 | 7.75e-06 / 1.29e-11 | 0.264 |
-| dotaper_lsdn_hv_4 | ss_m40 | off | 1 | -0.000 | -0.000 | 1.73e-05 / 1.22e-05 | 7.68e-06 / 1e-10 | 0.537 |
+| dotaper_lsdn_hv_4 | ss_m40 | off | 1 | -0.000 | -0.000 | 1.73e-05 / 1.22e-05 | 7.69e-06 / 1e-10 | 0.537 |
 | dotaper_lsdn_hv_4 | ss_m40 | hfirst | 0 | -0.000 | 0.000 | 1.63e-05 / 6.1e-07 | 7.67e-06 / 5.02e-06 | 0.264 |
 | dotaper_lsdn_hv_4 | ss_m40 | hfirst | 1 | -0.000 | 1.200 | 1.73e-05 / 1.22e-05 | 5.21e-06 / 1.5e-05 | 0.537 |
 | dotaper_lsdn_hv_4 | ss_m40 | lfirst | 0 | 0.020 | 0.000 | 0.000102 / 4.52e-05 | 1.61e-05 / 5.16e-06 | 0.293 |
 | dotaper_lsdn_hv_4 | ss_m40 | lfirst | 1 | 0.020 | 1.200 | 0.000102 / 4.52e-05 | 1.72e-05 / 9.94e-07 | 0.391 |
-| dotaper_lsdn_hv_4 | ff_125 | off | 0 | -0.000 | 0.000 | 0.468 / 1.6e-08 | 0.468 / 3.52e-13 | 0.0789 |
-| dotaper_lsdn_hv_4 | ff_125 | off | 1 | -0.000 | 0.000 | 0.468 / 7.23e-06 | 0.468 / 5.77e-12 | 0.114 |
+| dotaper_lsdn_hv_4 | ff_125 | off | 0 | -0.000 | 0.000 | 0.468 / 1.6e-08 | 0.468 / 3.29e-13 | 0.0789 |
+| dotaper_lsdn_hv_4 | ff_125 | off | 1 | -0.000 | 0.000 | 0.468 / 7.23e-06 | 0.468 / 5.79e-12 | 0.114 |
 | dotaper_lsdn_hv_4 | ff_125 | hfirst | 0 | -0.000 | 0.000 | 0.468 / 1.6e-08 | 0.468 / 0.357 | 0.0789 |
 | dotaper_lsdn_hv_4 | ff_125 | hfirst | 1 | -0.000 | 1.200 | 0.468 / 7.23e-06 | 0.468 / 0.357 | 0.15 |
 | dotaper_lsdn_hv_4 | ff_125 | lfirst | 0 | 0.032 | 0.000 | 0.15 / 0.255 | 0.468 / 0.357 | 0.0816 |
 | dotaper_lsdn_hv_4 | ff_125 | lfirst | 1 | 0.032 | 1.200 | 0.15 / 0.255 | 0.468 / 0.357 | 0.196 |
-| dotaper_lsdn_hv_4 | sf_m40 | off | 0 | -0.000 | -0.000 | 0.000359 / 3.39e-08 | 0.000348 / 8.87e-13 | 0.209 |
+| dotaper_lsdn_hv_4 | sf_m40 | off | 0 | -0.000 | -0.000 | 0.000359 / 3.39e-08 | 0.000348 / 8.58e-13 | 0.209 |
 | dotaper_lsdn_hv_4 | sf_m40 | off | 1 | -0.000 | -0.000 | 0.000358 / 1.1e-05 | 0.000348 / 7.87e-11 | 0.619 |
 | dotaper_lsdn_hv_4 | sf_m40 | hfirst | 0 | -0.000 | 0.000 | 0.000359 / 3.39e-08 | 0.000348 / 5.1e-06 | 0.209 |
 | dotaper_lsdn_hv_4 | sf_m40 | hfirst | 1 | -0.000 | 1.200 | 0.000358 / 1.1e-05 | 0.000345 / 1.53e-05 | 0.619 |
 | dotaper_lsdn_hv_4 | sf_m40 | lfirst | 0 | 0.020 | -0.000 | 0.00204 / 0.000522 | 0.000358 / 4.77e-06 | 0.197 |
 | dotaper_lsdn_hv_4 | sf_m40 | lfirst | 1 | 0.020 | 1.200 | 0.00204 / 0.000522 | 0.000357 / 1.49e-06 | 0.504 |
-| dotaper_lsdn_hv_4 | fs_125 | off | 0 | -0.000 | 0.000 | 0.154 / 4.7e-09 | 0.154 / 6.71e-13 | 0.112 |
-| dotaper_lsdn_hv_4 | fs_125 | off | 1 | -0.000 | 0.000 | 0.154 / 5.6e-06 | 0.154 / 4.06e-12 | 0.116 |
+| dotaper_lsdn_hv_4 | fs_125 | off | 0 | -0.000 | 0.000 | 0.154 / 4.7e-09 | 0.154 / 6.5e-13 | 0.112 |
+| dotaper_lsdn_hv_4 | fs_125 | off | 1 | -0.000 | 0.000 | 0.154 / 5.6e-06 | 0.154 / 6.62e-12 | 0.116 |
 | dotaper_lsdn_hv_4 | fs_125 | hfirst | 0 | -0.000 | 0.000 | 0.154 / 4.7e-09 | 0.154 / 0.171 | 0.112 |
 | dotaper_lsdn_hv_4 | fs_125 | hfirst | 1 | -0.000 | 1.200 | 0.154 / 5.6e-06 | 0.154 / 0.172 | 0.15 |
 | dotaper_lsdn_hv_4 | fs_125 | lfirst | 0 | 0.038 | 0.000 | 0.181 / 0.286 | 0.154 / 0.171 | 0.114 |
 | dotaper_lsdn_hv_4 | fs_125 | lfirst | 1 | 0.038 | 1.200 | 0.181 / 0.286 | 0.154 / 0.172 | 0.227 |
 | dotaper_lsup_hv_1 | tt_25 | off | 0 | -0.000 | 0.000 | 0.0011 / 3.09e-06 | 0.00109 / 5.66e-11 | 1.1 |
 | dotaper_lsup_hv_1 | tt_25 | off | 1 | -0.000 | 0.000 | 0.0011 / 3.09e-06 | 0.00109 / 5.68e-11 | 1.1 |
-| dotaper_lsup_hv_1 | tt_25 | hfirst | 0 | -0.000 | 0.000 | 0.0011 / 3.09e-06 | 0.00109 / 5.2e-08 | 1.1 |
+| dotaper_lsup_hv_1 | tt_25 | hfirst | 0 | -0.000 | 0.000 | 0.0011 / 3.09e-06 | 0.00109 / 5.66e-08 | 1.1 |
 | dotaper_lsup_hv_1 | tt_25 | hfirst | 1 | -0.000 | 3.300 | 0.0011 / 3.09e-06 | 0.000238 / 1.02e-05 | 174 |
-| dotaper_lsup_hv_1 | tt_25 | lfirst | 0 | 0.001 | 0.000 | 7.42e-06 / 5.11e-07 | 0.00109 / 1.59e-07 | 0.106 |
-| dotaper_lsup_hv_1 | tt_25 | lfirst | 1 | 0.000 | 3.300 | 221 / 4.32e-08 | 0.000396 / 1.08e-07 | 0.168 |
+| dotaper_lsup_hv_1 | tt_25 | lfirst | 0 | 0.001 | 0.000 | 7.42e-06 / 5.14e-07 | 0.00109 / 1.62e-07 | 0.106 |
+| dotaper_lsup_hv_1 | tt_25 | lfirst | 1 | 0.000 | 3.300 | 221 / 4.69e-08 | 0.000396 / 1.12e-07 | 0.168 |
 | dotaper_lsup_hv_1 | ss_m40 | off | 0 | -0.000 | 0.000 | 4.22e-05 / 4.85e-06 | 2.15e-05 / 8.52e-11 | 1.64 |
 | dotaper_lsup_hv_1 | ss_m40 | off | 1 | -0.000 | 0.000 | 4.22e-05 / 4.85e-06 | 2.15e-05 / 8.53e-11 | 1.64 |
-| dotaper_lsup_hv_1 | ss_m40 | hfirst | 0 | -0.000 | 0.000 | 4.23e-05 / 4.85e-06 | 2.14e-05 / 4.03e-08 | 1.64 |
+| dotaper_lsup_hv_1 | ss_m40 | hfirst | 0 | -0.000 | 0.000 | 4.23e-05 / 4.85e-06 | 2.14e-05 / 4.39e-08 | 1.64 |
 | dotaper_lsup_hv_1 | ss_m40 | hfirst | 1 | -0.000 | 3.300 | 4.22e-05 / 4.85e-06 | 0.00102 / 5.82e-06 | 168 |
-| dotaper_lsup_hv_1 | ss_m40 | lfirst | 0 | 0.001 | -0.000 | 1.37e-07 / 1.27e-07 | 2.22e-05 / 1.52e-07 | 0.139 |
-| dotaper_lsup_hv_1 | ss_m40 | lfirst | 1 | 0.000 | 3.300 | 18.3 / 2.94e-08 | 2.64e-05 / 5.24e-08 | 0.286 |
-| dotaper_lsup_hv_1 | ff_125 | off | 0 | 0.000 | 0.000 | 1.08 / 1.23e-07 | 1.08 / 2.05e-12 | 0.195 |
+| dotaper_lsup_hv_1 | ss_m40 | lfirst | 0 | 0.001 | -0.000 | 1.37e-07 / 1.31e-07 | 2.22e-05 / 1.56e-07 | 0.139 |
+| dotaper_lsup_hv_1 | ss_m40 | lfirst | 1 | 0.000 | 3.300 | 18.3 / 3.37e-08 | 2.64e-05 / 5.61e-08 | 0.285 |
+| dotaper_lsup_hv_1 | ff_125 | off | 0 | 0.000 | 0.000 | 1.08 / 1.23e-07 | 1.08 / 2.04e-12 | 0.195 |
 | dotaper_lsup_hv_1 | ff_125 | off | 1 | 0.000 | 0.000 | 1.08 / 1.23e-07 | 1.08 / 2.06e-12 | 0.195 |
-| dotaper_lsup_hv_1 | ff_125 | hfirst | 0 | 0.000 | 0.000 | 1.08 / 1.23e-07 | 1.08 / 7.79e-08 | 0.195 |
+| dotaper_lsup_hv_1 | ff_125 | hfirst | 0 | 0.000 | 0.000 | 1.08 / 1.23e-07 | 1.08 / 8.11e-08 | 0.195 |
 | dotaper_lsup_hv_1 | ff_125 | hfirst | 1 | 0.000 | 3.300 | 1.08 / 1.23e-07 | 0.426 / 2.86e-06 | 162 |
-| dotaper_lsup_hv_1 | ff_125 | lfirst | 0 | -0.000 | 0.000 | 0.00806 / 0.000247 | 1.08 / 2.51e-07 | 0.0685 |
-| dotaper_lsup_hv_1 | ff_125 | lfirst | 1 | 0.000 | 3.300 | 1.29e+03 / 6.83e-08 | 0.426 / 1.47e-07 | 0.0497 |
+| dotaper_lsup_hv_1 | ff_125 | lfirst | 0 | -0.000 | 0.000 | 0.00806 / 0.000247 | 1.08 / 2.55e-07 | 0.0684 |
+| dotaper_lsup_hv_1 | ff_125 | lfirst | 1 | 0.000 | 3.300 | 1.29e+03 / 7.16e-08 | 0.426 / 1.51e-07 | 0.0497 |
 | dotaper_lsup_hv_1 | sf_m40 | off | 0 | -0.000 | 0.000 | 0.000476 / 3.94e-06 | 0.000458 / 6.89e-11 | 1.47 |
 | dotaper_lsup_hv_1 | sf_m40 | off | 1 | -0.000 | 0.000 | 0.000476 / 3.94e-06 | 0.000459 / 6.9e-11 | 1.47 |
-| dotaper_lsup_hv_1 | sf_m40 | hfirst | 0 | -0.000 | 0.000 | 0.000476 / 3.94e-06 | 0.000459 / 3.79e-08 | 1.47 |
+| dotaper_lsup_hv_1 | sf_m40 | hfirst | 0 | -0.000 | 0.000 | 0.000476 / 3.94e-06 | 0.000459 / 4.16e-08 | 1.47 |
 | dotaper_lsup_hv_1 | sf_m40 | hfirst | 1 | -0.000 | 3.300 | 0.000476 / 3.94e-06 | 0.000821 / 8.52e-06 | 209 |
-| dotaper_lsup_hv_1 | sf_m40 | lfirst | 0 | 0.001 | 0.000 | 1.21e-07 / 1.2e-07 | 0.000459 / 1.14e-07 | 0.127 |
-| dotaper_lsup_hv_1 | sf_m40 | lfirst | 1 | 0.000 | 3.300 | 68.3 / 2.99e-08 | 0.000123 / 1.3e-07 | 0.23 |
-| dotaper_lsup_hv_1 | fs_125 | off | 0 | 0.000 | 0.000 | 0.445 / 1.8e-07 | 0.445 / 4.63e-12 | 0.243 |
+| dotaper_lsup_hv_1 | sf_m40 | lfirst | 0 | 0.001 | 0.000 | 1.21e-07 / 1.23e-07 | 0.000459 / 1.17e-07 | 0.127 |
+| dotaper_lsup_hv_1 | sf_m40 | lfirst | 1 | 0.000 | 3.300 | 68.3 / 3.38e-08 | 0.000123 / 1.34e-07 | 0.23 |
+| dotaper_lsup_hv_1 | fs_125 | off | 0 | 0.000 | 0.000 | 0.445 / 1.8e-07 | 0.445 / 4.64e-12 | 0.243 |
 | dotaper_lsup_hv_1 | fs_125 | off | 1 | 0.000 | 0.000 | 0.445 / 1.8e-07 | 0.445 / 4.62e-12 | 0.243 |
-| dotaper_lsup_hv_1 | fs_125 | hfirst | 0 | 0.000 | 0.000 | 0.445 / 1.8e-07 | 0.445 / 1.6e-07 | 0.243 |
+| dotaper_lsup_hv_1 | fs_125 | hfirst | 0 | 0.000 | 0.000 | 0.445 / 1.8e-07 | 0.445 / 1.56e-07 | 0.243 |
 | dotaper_lsup_hv_1 | fs_125 | hfirst | 1 | 0.000 | 3.300 | 0.445 / 1.8e-07 | 0.2 / 9.09e-06 | 140 |
-| dotaper_lsup_hv_1 | fs_125 | lfirst | 0 | 0.000 | 0.000 | 0.0067 / 0.000198 | 0.445 / 5.3e-07 | 0.0696 |
-| dotaper_lsup_hv_1 | fs_125 | lfirst | 1 | 0.000 | 3.300 | 896 / 6.61e-08 | 0.199 / 2.14e-07 | 0.0487 |
-| dotaper_lsup_hv_4 | tt_25 | off | 0 | -0.000 | 0.000 | 0.0025 / 2.84e-06 | 0.00249 / 1.13e-13 | 1.16 |
-| dotaper_lsup_hv_4 | tt_25 | off | 1 | -0.000 | 0.000 | 0.0025 / 2.84e-06 | 0.00249 / 7.68e-14 | 1.16 |
-| dotaper_lsup_hv_4 | tt_25 | hfirst | 0 | -0.000 | 0.000 | 0.0025 / 2.84e-06 | 0.00249 / 4.62e-07 | 1.16 |
-| dotaper_lsup_hv_4 | tt_25 | hfirst | 1 | -0.000 | 3.300 | 0.0025 / 2.84e-06 | 0.000666 / 1.98e-06 | 497 |
-| dotaper_lsup_hv_4 | tt_25 | lfirst | 0 | 0.000 | 0.000 | 2.43e-06 / 2.59e-07 | 0.00248 / 1.33e-06 | 0.146 |
-| dotaper_lsup_hv_4 | tt_25 | lfirst | 1 | 0.000 | 3.300 | 221 / 3.52e-08 | 0.000769 / 2.31e-07 | 0.679 |
+| dotaper_lsup_hv_1 | fs_125 | lfirst | 0 | 0.000 | 0.000 | 0.0067 / 0.000198 | 0.445 / 5.26e-07 | 0.0696 |
+| dotaper_lsup_hv_1 | fs_125 | lfirst | 1 | 0.000 | 3.300 | 896 / 6.96e-08 | 0.199 / 2.1e-07 | 0.0486 |
+| dotaper_lsup_hv_4 | tt_25 | off | 0 | -0.000 | 0.000 | 0.0025 / 2.84e-06 | 0.00249 / 1.08e-13 | 1.16 |
+| dotaper_lsup_hv_4 | tt_25 | off | 1 | -0.000 | 0.000 | 0.0025 / 2.84e-06 | 0.00249 / 7.81e-14 | 1.16 |
+| dotaper_lsup_hv_4 | tt_25 | hfirst | 0 | -0.000 | 0.000 | 0.0025 / 2.84e-06 | 0.00249 / 4.56e-07 | 1.16 |
+| dotaper_lsup_hv_4 | tt_25 | hfirst | 1 | -0.000 | 3.300 | 0.0025 / 2.84e-06 | 0.000666 / 1.97e-06 | 497 |
+| dotaper_lsup_hv_4 | tt_25 | lfirst | 0 | 0.000 | 0.000 | 2.43e-06 / 2.66e-07 | 0.00248 / 1.32e-06 | 0.146 |
+| dotaper_lsup_hv_4 | tt_25 | lfirst | 1 | 0.000 | 3.300 | 221 / 4.21e-08 | 0.000769 / 2.37e-07 | 0.679 |
 | dotaper_lsup_hv_4 | ss_m40 | off | 0 | -0.000 | 0.000 | 4.83e-05 / 3.55e-06 | 3.17e-05 / 6.38e-11 | 2.03 |
 | dotaper_lsup_hv_4 | ss_m40 | off | 1 | -0.000 | 0.000 | 4.82e-05 / 3.55e-06 | 3.17e-05 / 6.37e-11 | 2.03 |
-| dotaper_lsup_hv_4 | ss_m40 | hfirst | 0 | -0.000 | 0.000 | 4.85e-05 / 3.55e-06 | 3.18e-05 / 3.53e-08 | 2.03 |
-| dotaper_lsup_hv_4 | ss_m40 | hfirst | 1 | -0.000 | 3.300 | 4.83e-05 / 3.55e-06 | 0.00135 / 5.87e-06 | 497 |
-| dotaper_lsup_hv_4 | ss_m40 | lfirst | 0 | 0.000 | 0.000 | 1.35e-07 / 1.22e-07 | 3.11e-05 / 9.55e-08 | 0.209 |
-| dotaper_lsup_hv_4 | ss_m40 | lfirst | 1 | 0.000 | 3.300 | 18.3 / 2.44e-08 | 6.16e-05 / 2.6e-07 | 1.05 |
+| dotaper_lsup_hv_4 | ss_m40 | hfirst | 0 | -0.000 | 0.000 | 4.85e-05 / 3.55e-06 | 3.18e-05 / 4.21e-08 | 2.03 |
+| dotaper_lsup_hv_4 | ss_m40 | hfirst | 1 | -0.000 | 3.300 | 4.83e-05 / 3.55e-06 | 0.00135 / 5.86e-06 | 497 |
+| dotaper_lsup_hv_4 | ss_m40 | lfirst | 0 | 0.000 | 0.000 | 1.35e-07 / 1.28e-07 | 3.11e-05 / 1.02e-07 | 0.209 |
+| dotaper_lsup_hv_4 | ss_m40 | lfirst | 1 | 0.000 | 3.300 | 18.3 / 3.11e-08 | 6.16e-05 / 2.66e-07 | 1.05 |
 | dotaper_lsup_hv_4 | ff_125 | off | 0 | 0.000 | 0.000 | 1.89 / 1.59e-07 | 1.89 / 2.29e-12 | 0.251 |
 | dotaper_lsup_hv_4 | ff_125 | off | 1 | 0.000 | 0.000 | 1.89 / 1.59e-07 | 1.89 / 2.33e-12 | 0.251 |
-| dotaper_lsup_hv_4 | ff_125 | hfirst | 0 | 0.000 | 0.000 | 1.89 / 1.59e-07 | 1.89 / 7.37e-08 | 0.251 |
-| dotaper_lsup_hv_4 | ff_125 | hfirst | 1 | 0.000 | 3.300 | 1.89 / 1.59e-07 | 1.02 / 2.97e-06 | 511 |
-| dotaper_lsup_hv_4 | ff_125 | lfirst | 0 | -0.000 | 0.000 | 0.00762 / 0.000114 | 1.89 / 2.53e-07 | 0.102 |
-| dotaper_lsup_hv_4 | ff_125 | lfirst | 1 | 0.000 | 3.300 | 1.29e+03 / 5.21e-08 | 1.02 / 1.52e-07 | 0.128 |
+| dotaper_lsup_hv_4 | ff_125 | hfirst | 0 | 0.000 | 0.000 | 1.89 / 1.59e-07 | 1.89 / 8.05e-08 | 0.251 |
+| dotaper_lsup_hv_4 | ff_125 | hfirst | 1 | 0.000 | 3.300 | 1.89 / 1.59e-07 | 1.02 / 2.98e-06 | 511 |
+| dotaper_lsup_hv_4 | ff_125 | lfirst | 0 | -0.000 | 0.000 | 0.00762 / 0.000114 | 1.89 / 2.59e-07 | 0.102 |
+| dotaper_lsup_hv_4 | ff_125 | lfirst | 1 | 0.000 | 3.300 | 1.29e+03 / 5.89e-08 | 1.02 / 1.59e-07 | 0.128 |
 | dotaper_lsup_hv_4 | sf_m40 | off | 0 | -0.000 | 0.000 | 0.00151 / 4.23e-06 | 0.00149 / 7.49e-11 | 2.02 |
 | dotaper_lsup_hv_4 | sf_m40 | off | 1 | -0.000 | 0.000 | 0.00151 / 4.23e-06 | 0.00149 / 7.53e-11 | 2.02 |
-| dotaper_lsup_hv_4 | sf_m40 | hfirst | 0 | -0.000 | 0.000 | 0.00151 / 4.23e-06 | 0.00149 / 3.31e-08 | 2.02 |
+| dotaper_lsup_hv_4 | sf_m40 | hfirst | 0 | -0.000 | 0.000 | 0.00151 / 4.23e-06 | 0.00149 / 3.99e-08 | 2.02 |
 | dotaper_lsup_hv_4 | sf_m40 | hfirst | 1 | -0.000 | 3.300 | 0.00151 / 4.23e-06 | 0.000428 / 1.74e-05 | 597 |
-| dotaper_lsup_hv_4 | sf_m40 | lfirst | 0 | 0.001 | 0.000 | 1.11e-07 / 1.1e-07 | 0.00149 / 1.11e-07 | 0.176 |
-| dotaper_lsup_hv_4 | sf_m40 | lfirst | 1 | 0.000 | 3.300 | 68.3 / 2.51e-08 | 0.000157 / 2.63e-07 | 0.898 |
+| dotaper_lsup_hv_4 | sf_m40 | lfirst | 0 | 0.001 | 0.000 | 1.11e-07 / 1.17e-07 | 0.00149 / 1.18e-07 | 0.176 |
+| dotaper_lsup_hv_4 | sf_m40 | lfirst | 1 | 0.000 | 3.300 | 68.3 / 3.21e-08 | 0.000157 / 2.69e-07 | 0.898 |
 | dotaper_lsup_hv_4 | fs_125 | off | 0 | 0.000 | 0.000 | 0.622 / 3.18e-07 | 0.622 / 4.93e-12 | 0.266 |
 | dotaper_lsup_hv_4 | fs_125 | off | 1 | 0.000 | 0.000 | 0.622 / 3.18e-07 | 0.622 / 4.95e-12 | 0.266 |
-| dotaper_lsup_hv_4 | fs_125 | hfirst | 0 | 0.000 | 0.000 | 0.622 / 3.18e-07 | 0.622 / 7.22e-08 | 0.266 |
-| dotaper_lsup_hv_4 | fs_125 | hfirst | 1 | 0.000 | 3.300 | 0.622 / 3.18e-07 | 0.484 / 5.53e-07 | 423 |
-| dotaper_lsup_hv_4 | fs_125 | lfirst | 0 | 0.000 | 0.000 | 0.00482 / 7.34e-05 | 0.622 / 2.51e-07 | 0.11 |
-| dotaper_lsup_hv_4 | fs_125 | lfirst | 1 | 0.000 | 3.300 | 896 / 4.48e-08 | 0.483 / 1.02e-07 | 0.273 |
+| dotaper_lsup_hv_4 | fs_125 | hfirst | 0 | 0.000 | 0.000 | 0.622 / 3.18e-07 | 0.622 / 7.89e-08 | 0.266 |
+| dotaper_lsup_hv_4 | fs_125 | hfirst | 1 | 0.000 | 3.300 | 0.622 / 3.18e-07 | 0.484 / 5.46e-07 | 423 |
+| dotaper_lsup_hv_4 | fs_125 | lfirst | 0 | 0.000 | 0.000 | 0.00482 / 7.34e-05 | 0.622 / 2.58e-07 | 0.11 |
+| dotaper_lsup_hv_4 | fs_125 | lfirst | 1 | 0.000 | 3.300 | 896 / 5.17e-08 | 0.483 / 1.09e-07 | 0.273 |
 
 ## Views
 
