@@ -40,5 +40,7 @@ ls-update: $(LS_VIEWS)
 .PHONY: ls-update
 
 # report: every number from the check runs and the typ Liberty bench
-docs/levelshift.md: $(foreach c,$(LS_CELLS),$(foreach k,$(LS_CORNERS),build/ls/$(c)/$(k).dat)) $(LS_LIBS) char/lsreport.tcl char/lscheck.tcl
+docs/levelshift.md: $(foreach c,$(LS_CELLS),$(foreach k,$(LS_CORNERS),build/ls/$(c)/$(k).dat)) $(LS_LIBS) build/ls/vth.txt char/lsreport.tcl char/lscheck.tcl
 	@tclsh char/lsreport.tcl $@ $(LS_CELLS)
+build/ls/vth.txt: char/lsvth.tcl flow/spice.tcl
+	@mkdir -p $(@D); tclsh char/lsvth.tcl $@

@@ -27,6 +27,16 @@ NWell and no exception in tech/thickox_exceptions.txt):
 - lsdn_hv: two VDD inverters make AB = !A and AA = A at full swing; an all-nMOS output stage drives
   Y: MN3 (gate AB) to VSS, MN4 (gate AA, drain VDDL) up to VDDL (its gate is at VDD >= VDDL + Vth).
 
+Sizing (char/lsvth.tcl, build/ls/vth.txt): threshold voltage (constant current 222 nA x W/L at
+|VDS| 0.1 V) of sg13_hv_nmos 1.1/0.45 um and sg13_hv_pmos 0.6/1.0 um, and the latch's current
+ratios at the weakest drive, |VDS| 1.8 V: MN1 at VGS 1.08 V over MP1 at VGS -3.6 V (MN1/MP1), MN2
+over MP2 (MN2/MP2). The 1.2 V gate drive of a thick-oxide nMOS is weak (Vth @VTSS@ V at mos_ss -40 C
+leaves @VOV@ V at VDDL 1.08 V), so the pull-ups are 0.6 um wide and 1.0 / 2.0 um long, which keeps
+both ratios at @RMIN@ or above at every corner.
+
+| corner | T (C) | Vth n (V) | Vth p (V) | MN1/MP1 | MN2/MP2 |
+|---|---|---|---|---|---|
+@VTH@
 VDDL pin: a full-height Metal2 strap on the cell's Metal2 track 1 (x = 0.72 um from the cell's left
 edge, from 0.105 um above the bottom edge to 0.105 um below the top edge, so that straps of cells in
 neighbouring rows keep Metal2 spacing; LEF PIN VDDL USE POWER, LAYER Metal2), the same in all four
@@ -44,6 +54,12 @@ high time of Y for the 5.000 ns high time of the input (duty-cycle distortion = 
 | cell | corner | tpLH (ns) | tpHL (ns) | Y high time (ns) | static IDD+IDDL, A=0 (nA) | A=1 (nA) |
 |---|---|---|---|---|---|---|
 "
+set fd [open build/ls/vth.txt]; set vth [read $fd]; close $fd
+set vt ""
+dict for {p ts} $vth { dict for {t v} $ts { lassign $v a b r1 r2; append vt "| mos_$p | $t | [format %.3f $a] | [format %.3f $b] | [format %.2f $r1] | [format %.2f $r2] |\n" } }
+set vtss [lindex [dict get $vth ss -40] 0]
+set rmin [tcl::mathfunc::min {*}[concat {*}[lmap {p ts} $vth { concat {*}[lmap {t v} $ts { lrange $v 2 3 }] }]]]
+set o [string map [list "@VTH@\n" $vt @VTSS@ [format %.2f $vtss] @VOV@ [format %.2f [expr {1.08-$vtss}]] @RMIN@ [format %.2f $rmin]] $o]
 set seqrows {}
 foreach c $cells {
     foreach k $ls::corners {

@@ -21,6 +21,30 @@ NWell and no exception in tech/thickox_exceptions.txt):
 - lsdn_hv: two VDD inverters make AB = !A and AA = A at full swing; an all-nMOS output stage drives
   Y: MN3 (gate AB) to VSS, MN4 (gate AA, drain VDDL) up to VDDL (its gate is at VDD >= VDDL + Vth).
 
+Sizing (char/lsvth.tcl, build/ls/vth.txt): threshold voltage (constant current 222 nA x W/L at
+|VDS| 0.1 V) of sg13_hv_nmos 1.1/0.45 um and sg13_hv_pmos 0.6/1.0 um, and the latch's current
+ratios at the weakest drive, |VDS| 1.8 V: MN1 at VGS 1.08 V over MP1 at VGS -3.6 V (MN1/MP1), MN2
+over MP2 (MN2/MP2). The 1.2 V gate drive of a thick-oxide nMOS is weak (Vth 0.74 V at mos_ss -40 C
+leaves 0.34 V at VDDL 1.08 V), so the pull-ups are 0.6 um wide and 1.0 / 2.0 um long, which keeps
+both ratios at 1.89 or above at every corner.
+
+| corner | T (C) | Vth n (V) | Vth p (V) | MN1/MP1 | MN2/MP2 |
+|---|---|---|---|---|---|
+| mos_tt | -40 | 0.671 | -0.778 | 2.48 | 2.47 |
+| mos_tt | 25 | 0.639 | -0.722 | 2.54 | 2.54 |
+| mos_tt | 125 | 0.571 | -0.617 | 2.73 | 2.75 |
+| mos_ss | -40 | 0.743 | -0.837 | 1.98 | 1.89 |
+| mos_ss | 25 | 0.712 | -0.781 | 2.05 | 1.98 |
+| mos_ss | 125 | 0.645 | -0.674 | 2.27 | 2.23 |
+| mos_ff | -40 | 0.598 | -0.719 | 3.06 | 3.12 |
+| mos_ff | 25 | 0.566 | -0.664 | 3.09 | 3.17 |
+| mos_ff | 125 | 0.496 | -0.560 | 3.25 | 3.35 |
+| mos_sf | -40 | 0.707 | -0.749 | 1.97 | 1.98 |
+| mos_sf | 25 | 0.676 | -0.693 | 2.03 | 2.06 |
+| mos_sf | 125 | 0.608 | -0.588 | 2.24 | 2.29 |
+| mos_fs | -40 | 0.634 | -0.808 | 3.11 | 3.04 |
+| mos_fs | 25 | 0.602 | -0.752 | 3.14 | 3.10 |
+| mos_fs | 125 | 0.534 | -0.646 | 3.31 | 3.30 |
 VDDL pin: a full-height Metal2 strap on the cell's Metal2 track 1 (x = 0.72 um from the cell's left
 edge, from 0.105 um above the bottom edge to 0.105 um below the top edge, so that straps of cells in
 neighbouring rows keep Metal2 spacing; LEF PIN VDDL USE POWER, LAYER Metal2), the same in all four
