@@ -2,7 +2,7 @@
 #   build/ls/<cell>/<corner>.dat   one ngspice run per process corner/temperature (char/lscheck.tcl)
 #   build/cells/<cell>/ls.ok       function, delay, sequencing and static-current check
 #   build/lib/dotaper_ls_hv_<corner>.lib, build/lib/dotaper_ls_hv.v   views (char/lslib.tcl)
-#   docs/levelshift.md             report (char/lsreport.tcl)
+#   docs/levelshift.md             report and docs/datasheets/<cell>.md (char/lsreport.tcl)
 LS_CELLS   := $(filter dotaper_lsup_% dotaper_lsdn_%,$(CELLS))
 LS_CORNERS := $(shell tclsh char/lscheck.tcl corners)
 LS_OK      := $(foreach c,$(LS_CELLS),$(B)/$(c)/ls.ok)
@@ -40,7 +40,7 @@ ls-update: $(LS_VIEWS)
 .PHONY: ls-update
 
 # report: every number from the check runs and the typ Liberty bench
-docs/levelshift.md: $(foreach c,$(LS_CELLS),$(foreach k,$(LS_CORNERS),build/ls/$(c)/$(k).dat)) $(LS_LIBS) build/ls/vth.txt char/lsreport.tcl char/lscheck.tcl
+docs/levelshift.md: $(foreach c,$(LS_CELLS),$(foreach k,$(LS_CORNERS),build/ls/$(c)/$(k).dat)) $(LS_LIBS) $(foreach k,$(LS_LCORNERS),$(foreach c,$(LS_CELLS),build/lslib/$(k)/$(c).dat)) build/ls/vth.txt char/lsreport.tcl char/lscheck.tcl
 	@tclsh char/lsreport.tcl $@ $(LS_CELLS)
 build/ls/vth.txt: char/lsvth.tcl flow/spice.tcl
 	@mkdir -p $(@D); tclsh char/lsvth.tcl $@

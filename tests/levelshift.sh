@@ -23,5 +23,5 @@ for d in "" -DUSE_POWER_PINS; do
     if out=$(iverilog -g2005 -gspecify $d -o build/check_ls/v.vvp lib/dotaper_ls_hv.v 2>&1); then echo "PASS iverilog lib/dotaper_ls_hv.v ${d:-plain}"
     else echo "FAIL iverilog lib/dotaper_ls_hv.v ${d:-plain}: $(head -n1 <<<"$out")"; fi
 done
-if git diff --quiet -- docs/levelshift.md 2>/dev/null && ! grep -Fq "Target 'docs/levelshift.md' not remade" build/check_ls/make.log; then echo "PASS docs/levelshift.md equals regenerated"
-else echo "FAIL docs/levelshift.md differs from regenerated or was not remade (see build/check_ls/make.log)"; fi
+if git diff --quiet -- docs/levelshift.md docs/datasheets/dotaper_lsup_hv_1.md docs/datasheets/dotaper_lsup_hv_4.md docs/datasheets/dotaper_lsdn_hv_1.md docs/datasheets/dotaper_lsdn_hv_4.md 2>/dev/null && ! grep -Fq "Target 'docs/levelshift.md' not remade" build/check_ls/make.log; then echo "PASS docs/levelshift.md and the level-shifter datasheets equal regenerated"
+else echo "FAIL docs/levelshift.md or a docs/datasheets/dotaper_ls*.md differs from regenerated or was not remade (see build/check_ls/make.log)"; fi
