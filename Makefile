@@ -159,3 +159,4 @@ include char/codemap.mk
 include flow/synth/synth.mk
 include flow/thickox.mk
 include flow/orfs/orfs.mk
+include char/ls.mk
