@@ -102,7 +102,7 @@ build/array/array.gds: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds) flow/array.py $(
 build/array/drc.ok: build/array/array.gds flow/drc.py
 	@rm -f $@; rm -rf $(@D)/drc; $(PY) flow/drc.py dotaper_array $< $(@D)/drc > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 
-# no cell equals a kit cell (KLayout XOR on Activ, GatPoly, Metal1)
+# no cell contains a kit cell at any orientation and offset (flow/kitxor.py; Activ, GatPoly, Metal1)
 build/xor/xor.ok: $(foreach c,$(CELLS),$(B)/$(c)/cell.gds) flow/kitxor.py
 	@rm -f $@; mkdir -p $(@D); $(PY) flow/kitxor.py $(filter %.gds,$^) > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 
