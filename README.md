@@ -113,10 +113,43 @@ of one cell: broken schematic and truth table must remove the stamps and fail; a
 extraction must fail the old stamps), `tests/damage_drcdeck.sh` (a copy of the kit deck whose
 maximal deck raises at its first line, and one that never outputs NW.c1, must fail DRC).
 
-Kit-copy check (`flow/kitxor.py`, stamp build/xor/xor.ok): still the first release's KLayout
-XOR of each cell against the kit cells, which only catches an origin-aligned exact copy
-(issue 11 item 5 is open: a best-alignment search over orientations and 5 nm offsets exists on
-branch wt-kitxor but takes over 12 min on 2 cores for 45 cells, too slow for CI).
+Kit-copy check (`flow/kitxor.py`, stamp build/xor/xor.ok): every cell against every cell of
+sg13g2_stdcell and sg13g2_io, on Activ, GatPoly and Metal1, the kit cell in all 8 orientations
+at every 1 nm offset. Metric: C = min over the kit cell's non-empty layers of
+area(kit layer AND our layer) / area(kit layer), the share of each kit layer that our cell
+covers at that alignment; the check fails at C >= 0.85 and names our cell, the kit cell, the
+orientation and the offset. The search is exact: it only drops offsets that a bound proves
+below the threshold (area window, 160 nm block bound, branch and bound on rectangle pairs
+down to 1 nm); the best offset is measured again with KLayout (kit NOT ours). The IO pads,
+clamps, fillers, diodes and GateDecode (36 cells) are not searched because one of their layers
+has more area than 0.85 x the largest area of any cell of ours on that layer, so they cannot
+reach 0.85; the other IO cells (cores such as sg13g2_io_inv_x1, level shifters,
+SecondaryProtection) are searched, and being taller than a row they fit, if at all, only
+rotated by 90 degrees into our wider cells.
+It finds: a kit cell copied into one of our cells, alone or with our shapes around or on top
+of it, mirrored, rotated and moved by any amount (C = 1.000); the same with shapes added
+(adding never lowers C); an edited copy as long as at one alignment at least 85 % of each of
+the three kit layers is still covered (removing, shrinking or moving shapes lowers C_l by
+their share of the layer: sg13g2_inv_1 without its input Metal1 pad, 4 % of its Metal1,
+gives 0.959 and fails). It cannot find: a copy in which more than 15 % of one layer's kit
+area was removed or moved relative to the rest (e.g. sg13g2_inv_1 with its output Metal1
+strip, 23 % of its Metal1, deleted, or its one GatPoly shape moved off its place); a copy
+redrawn at other dimensions (scaled, or gates lengthened to thick-oxide size); anything on
+other layers (contacts, wells, Metal2 and up); non-Manhattan shapes (exit 2). Threshold:
+`taskset -c 2 $PYTHON_EXE flow/kitxor.py --floor 0.7 build/cells/*/cell.gds` proves C < 0.70
+for all 45 cells and every kit cell (no offset survives the bounds; about 8 min CPU, not in
+CI), while a copy gives 1.000; 0.85 leaves 0.15 on both sides (new cells may come 0.15 closer
+to kit geometry before a false alarm; an edited copy must lose more than 15 % of a layer to
+pass). Kit cells resemble one another (sg13g2_inv_1 lies at C = 0.93 in
+sg13g2_nand2_1 and 0.88 in sg13g2_dfrbp_1), and in a kit cell pasted over our shapes small
+kit cells such as sg13g2_fill_1 reach C = 1, so a pasted kit cell is reported together with
+other kit cells. Cost: about 25 s on one
+core for 45 cells, linear in the number of cells. Damage: `tests/damage_kitxor.sh` pastes
+(`tests/kitpaste.py`) sg13g2_inv_1 and sg13g2_dfrbp_1 into copies of built cells under
+build/damage_kitxor, (a) at the origin, (b) mirrored and moved 15 nm in x and -10 nm in y
+from the aligned place, (c) rotated 180 degrees off the 5 nm grid, and (d) sg13g2_inv_1
+without its input pad; each must fail naming both cells (about 25 s). `tests/kitxor_brute.py`
+(manual, minutes) compares the search with the value at every 1 nm offset.
 
 Only thick oxide (`flow/thickox.py`, `flow/thickox.mk`, stamp build/cells/<cell>/thickox.ok):
 every device of the extracted netlist, of cells/<cell>/<cell>.cdl and of the delivered
