@@ -138,9 +138,9 @@ redrawn at other dimensions (scaled, or gates lengthened to thick-oxide size); a
 other layers (contacts, wells, Metal2 and up); non-Manhattan shapes (exit 2). Threshold:
 `$PYTHON_EXE flow/kitxor.py --floor 0.7 build/cells/*/cell.gds` proves C < 0.70 for all 45
 cells and every kit cell (no offset survives the bounds; 1.5 min CPU), and `--floor 0.6`
-(4 min CPU; neither in CI) measures the largest: C = 0.654, dotaper_inv_hv_1 (and the tie
-cells drawn on it) against sg13g2_fill_2 rotated 180 degrees (Metal1 0.654: the kit's rails
-are 3.78 um apart, ours 4.62 um, so only one kit rail can lie on one of ours). A copy gives
+(4 min CPU; neither in CI) measures the largest: C = 0.654, dotaper_inv_hv_1, dotaper_tiehi_hv
+and dotaper_tielo_hv against sg13g2_fill_2 rotated 180 degrees, limited by Metal1 (the kit's
+rails are 3.78 um apart, ours 4.62 um, so at most one kit rail lies on one of ours). A copy gives
 1.000; 0.85 leaves about 0.2 above our closest cell (room for new cells before a false alarm)
 and 0.15 below a copy (an edited copy must lose more than 15 % of a layer to pass). Kit cells resemble one another (sg13g2_inv_1 lies at C = 0.93 in
 sg13g2_nand2_1 and 0.88 in sg13g2_dfrbp_1), and in a kit cell pasted over our shapes small
