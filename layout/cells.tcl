@@ -46,3 +46,8 @@ set cells [dict create \
     dotaper_a21o_hv_1  {draw_logic {{{A1 A2 B1} {VSS - yb VSS} {p VDD p yb}} {{yb} {VSS X} {VDD X}}} {{p p lo 0 2}} X} \
     dotaper_o21a_hv_1  {draw_logic {{{A1 A2 B1} {n VSS n yb} {VDD - yb VDD}} {{yb} {VSS X} {VDD X}}} {{n n hi 0 2}} X} \
 ]
+# xor2 / xnor2 (issue 14): nor2 (nand2) of A, B beside an a21oi (o21ai) of A, B and that net n;
+# A's two gates share one poly bar across the island gap, B's two pads are joined in Metal2, Y's
+# lone column reaches its other column by a lane over the diffusion
+dict set cells dotaper_xor2_hv_1  {draw_logic {{{B A} {VSS n VSS} {VDD - n}} {{A B n} {Y - VSS Y} {p VDD p Y}}} {{p p lo 3 5} {Y n hi 3 6}} Y B}
+dict set cells dotaper_xnor2_hv_1 {draw_logic {{{B A} {VSS - n} {VDD n VDD}} {{A B n} {q VSS q Y} {Y - VDD Y}}} {{q n hi 3 5} {Y p lo 3 6}} Y B}

@@ -588,7 +588,15 @@ proc draw_dlyprog {name nb} {
 # only join through lanes: {net n|p lo|hi col0 col1} (global column indices), a Metal1
 # strap over the diffusion; a column of another net inside a lane's span is cut short
 # (lo lane: from above; hi lane: from below). outs: output pin nets.
-proc draw_logic {name spec lanes outs} {
+# A bus net's column on one row only that lies in a lane of its net on that row stays at the
+# lane (it neither rises to the bus nor counts for the bus span): a net on both rows can thus
+# reach a far column over the diffusion while another net uses the bus there (xor2, xnor2).
+# Gates of one net on neighbouring columns share a poly bar also across an island gap.
+# jumps: input nets whose gates cannot all be joined by poly (another input's pad lies between):
+# each of their pads gets a Via1 and the pads are joined by a Metal2 strap at y = jump_y below
+# the pad row (on horizontal track 2, over the nMOS, clear of every pad's Via1 access); the
+# strap is the pin.
+proc draw_logic {name spec lanes outs {jumps {}}} {
     lv
     set H $::tpl::H; set cnt $::tpl::cnt; set pitch [stage_pitch $::tpl::L]
     set cw [expr {$cnt + 2*$::tpl::cnt_act}]
@@ -638,16 +646,31 @@ proc draw_logic {name spec lanes outs} {
             if {$both || $n in $gnets || $n in $outs} { if {$n ni $busnets} { lappend busnets $n } }
         }
     }
+    # lane-only columns {ci side}: a bus net on one row of this column, inside a lane of its net
+    set laneonly {}
+    set ci 0
+    foreach c $cols {
+        lassign $c cx nn pn
+        foreach side {n p} net [list $nn $pn] other [list $pn $nn] {
+            if {$net ni $busnets || $other eq $net} continue
+            foreach ln $lanes {
+                lassign $ln lnet lside lev la lb
+                if {$lnet eq $net && $lside eq $side && $ci >= $la && $ci <= $lb} { lappend laneonly [list $ci $side] }
+            }
+        }
+        incr ci
+    }
     # vertical metal per column and row: {y0 y1}
     set ci 0
     foreach c $cols {
         lassign $c cx nn pn
         foreach side {n p} net [list $nn $pn] {
             if {$net eq "-"} continue
+            set bn [expr {$net in $busnets && [list $ci $side] ni $laneonly}]
             if {$side eq "n"} {
-                if {$net eq "VSS"} { set m [list 0 $y(nsm1)] } elseif {$net in $busnets} { set m [list $y(ndm0) $y(bus1)] } else { set m [list $y(ndm0) $y(nsm1)] }
+                if {$net eq "VSS"} { set m [list 0 $y(nsm1)] } elseif {$bn} { set m [list $y(ndm0) $y(bus1)] } else { set m [list $y(ndm0) $y(nsm1)] }
             } else {
-                if {$net eq "VDD"} { set m [list $y(psm0) $H] } elseif {$net in $busnets} { set m [list $y(bus0) $y(pdm1)] } else { set m [list $y(psm0) $y(pdm1)] }
+                if {$net eq "VDD"} { set m [list $y(psm0) $H] } elseif {$bn} { set m [list $y(bus0) $y(pdm1)] } else { set m [list $y(psm0) $y(pdm1)] }
             }
             lassign $m m0 m1
             foreach ln $lanes {
@@ -655,10 +678,10 @@ proc draw_logic {name spec lanes outs} {
                 if {$lside ne $side || $ci < $la || $ci > $lb || $lnet eq $net} continue
                 lassign $ly($side,$lev) l0 l1
                 if {$lev eq "lo"} {
-                    if {($side eq "n" && $net eq "VSS") || ($side eq "p" && $net in $busnets)} { error "$name: column $ci ($net) crosses $side lo lane of $lnet" }
+                    if {($side eq "n" && $net eq "VSS") || ($side eq "p" && $bn)} { error "$name: column $ci ($net) crosses $side lo lane of $lnet" }
                     set m0 [expr {max($m0, $l1 + $::tpl::m1_s)}]
                 } else {
-                    if {($side eq "p" && $net eq "VDD") || ($side eq "n" && $net in $busnets)} { error "$name: column $ci ($net) crosses $side hi lane of $lnet" }
+                    if {($side eq "p" && $net eq "VDD") || ($side eq "n" && $bn)} { error "$name: column $ci ($net) crosses $side hi lane of $lnet" }
                     set m1 [expr {min($m1, $l0 - $::tpl::m1_s)}]
                 }
             }
@@ -683,13 +706,13 @@ proc draw_logic {name spec lanes outs} {
     # gate groups: neighbouring gates of one net on one island share a poly bar and a pad
     set groups {}; set cur {}
     foreach g $gates {
-        if {[llength $cur] && ([lindex $cur end 1] ne [lindex $g 1] || [lindex $cur end 2] != [lindex $g 2])} { lappend groups $cur; set cur {} }
+        if {[llength $cur] && [lindex $cur end 1] ne [lindex $g 1]} { lappend groups $cur; set cur {} }
         lappend cur $g
     }
     lappend groups $cur
     # strips that cross the pad row: n-row columns of bus nets
-    set cross {}
-    foreach c $cols { if {[lindex $c 1] in $busnets} { lappend cross [lindex $c 0] } }
+    set cross {}; set ci 0
+    foreach c $cols { if {[lindex $c 1] in $busnets && [list $ci n] ni $laneonly} { lappend cross [lindex $c 0] }; incr ci }
     set half [expr {$::tpl::L/2.0}]
     set pads {}
     foreach gr $groups {
@@ -715,8 +738,11 @@ proc draw_logic {name spec lanes outs} {
     }
     # bus segments: columns of the net and risers of its pads
     foreach net $busnets {
-        set xs {}
-        foreach c $cols { if {[lindex $c 1] eq $net || [lindex $c 2] eq $net} { lappend xs [lindex $c 0] [expr {[lindex $c 0]+$cnt}] } }
+        set xs {}; set ci 0
+        foreach c $cols {
+            if {([lindex $c 1] eq $net && [list $ci n] ni $laneonly) || ([lindex $c 2] eq $net && [list $ci p] ni $laneonly)} { lappend xs [lindex $c 0] [expr {[lindex $c 0]+$cnt}] }
+            incr ci
+        }
         set ext [expr {$net in $outs ? 0.07 : 0.0}]
         set x0 [expr {[tcl::mathfunc::min {*}$xs]-$ext}]; set x1 [expr {[tcl::mathfunc::max {*}$xs]+$ext}]
         # a pad of this net rises to the bus on its side facing the net's columns (0.16 wide)
@@ -732,9 +758,33 @@ proc draw_logic {name spec lanes outs} {
         set bus($net) [list $x0 $y(bus0) $x1 $y(bus1)]
     }
     # pins: inputs in gate order of first use, then outputs
+    # Metal2 jumps: Via1 on every pad of the net, stubs down to the strap (0.20 wide; a 0.20 Via1
+    # box gives the kit's 0.19 cut; stub ends 0.145 past the via centre: V1 end enclosure)
+    set hv 0.10; set e 0.145
+    foreach jn $jumps {
+        set xs [lmap {pn r} $pads { if {$pn ne $jn} continue; expr {([lindex $r 0]+[lindex $r 2])/2.0} }]
+        if {[llength $xs] < 2} { error "$name: jump net $jn has [llength $xs] pad(s)" }
+        set yj [expr {$::tpl::m1_yoff + 2*$::tpl::track_h}]
+        foreach xp $xs {
+            R m2c [expr {$xp-$hv}] [expr {$::tpl::pad_yc-$hv}] [expr {$xp+$hv}] [expr {$::tpl::pad_yc+$hv}]
+            R metal2 [expr {$xp-$hv}] [expr {$yj-$hv}] [expr {$xp+$hv}] [expr {$::tpl::pad_yc+$e}]
+        }
+        set jx0 [expr {[tcl::mathfunc::min {*}$xs]-$hv}]; set jx1 [expr {[tcl::mathfunc::max {*}$xs]+$hv}]
+        R metal2 $jx0 [expr {$yj-$hv}] $jx1 [expr {$yj+$hv}]
+        set jump($jn) [list $jx0 [expr {$yj-$hv}] $jx1 [expr {$yj+$hv}]]
+    }
     set idx 1; set seen {}
     foreach {pn r} $pads {
         if {$pn in $busnets} continue
+        if {$pn in $jumps} {
+            if {$pn in $seen} continue
+            lappend seen $pn
+            lassign $jump($pn) x0 y0 x1 y1
+            box [f $x0]um [f $y0]um [f $x1]um [f $y1]um
+            label $pn c metal2
+            port make $idx; port class input; port use signal
+            incr idx; continue
+        }
         if {$pn in $seen} { error "$name: input $pn has gates that no poly bar joins" }
         lappend seen $pn
         pin $pn {*}$r $idx input signal; incr idx

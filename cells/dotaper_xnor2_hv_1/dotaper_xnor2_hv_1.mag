@@ -1,0 +1,207 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797411420
+<< checkpaint >>
+rect -2000 2924 3056 2968
+rect -2044 -1640 3100 2924
+rect -2000 -2044 3056 -1640
+<< nwell >>
+rect -44 360 1100 924
+<< hvnmos >>
+rect 100 60 190 280
+rect 266 60 356 280
+rect 534 60 624 280
+rect 700 60 790 280
+rect 866 60 956 280
+<< hvpmos >>
+rect 100 440 190 860
+rect 266 440 356 860
+rect 534 440 624 860
+rect 700 440 790 860
+rect 866 440 956 860
+<< hvndiff >>
+rect 32 256 100 280
+rect 32 74 46 256
+rect 78 74 100 256
+rect 32 60 100 74
+rect 190 60 266 280
+rect 356 266 424 280
+rect 356 90 378 266
+rect 410 90 424 266
+rect 356 60 424 90
+rect 466 256 534 280
+rect 466 90 480 256
+rect 512 90 534 256
+rect 466 60 534 90
+rect 624 188 700 280
+rect 624 74 646 188
+rect 678 74 700 188
+rect 624 60 700 74
+rect 790 256 866 280
+rect 790 90 812 256
+rect 844 90 866 256
+rect 790 60 866 90
+rect 956 266 1024 280
+rect 956 90 978 266
+rect 1010 90 1024 266
+rect 956 60 1024 90
+<< hvpdiff >>
+rect 32 846 100 860
+rect 32 488 46 846
+rect 78 488 100 846
+rect 32 440 100 488
+rect 190 834 266 860
+rect 190 454 212 834
+rect 244 454 266 834
+rect 190 440 266 454
+rect 356 846 424 860
+rect 356 488 378 846
+rect 410 488 424 846
+rect 356 440 424 488
+rect 466 834 534 860
+rect 466 488 480 834
+rect 512 488 534 834
+rect 466 440 534 488
+rect 624 440 700 860
+rect 790 846 866 860
+rect 790 556 812 846
+rect 844 556 866 846
+rect 790 440 866 556
+rect 956 834 1024 860
+rect 956 454 978 834
+rect 1010 454 1024 834
+rect 956 440 1024 454
+<< hvndiffc >>
+rect 46 74 78 256
+rect 378 90 410 266
+rect 480 90 512 256
+rect 646 74 678 188
+rect 812 90 844 256
+rect 978 90 1010 266
+<< hvpdiffc >>
+rect 46 488 78 846
+rect 212 454 244 834
+rect 378 488 410 846
+rect 480 488 512 834
+rect 812 556 844 846
+rect 978 454 1010 834
+<< poly >>
+rect 100 860 190 896
+rect 266 860 356 896
+rect 534 860 624 896
+rect 700 860 790 896
+rect 866 860 956 896
+rect 100 348 190 440
+rect 100 316 129 348
+rect 161 316 190 348
+rect 100 280 190 316
+rect 266 362 356 440
+rect 534 362 624 440
+rect 266 348 624 362
+rect 266 316 512 348
+rect 544 316 624 348
+rect 266 302 624 316
+rect 266 280 356 302
+rect 534 280 624 302
+rect 700 348 790 440
+rect 700 316 729 348
+rect 761 316 790 348
+rect 700 280 790 316
+rect 866 348 956 440
+rect 866 316 895 348
+rect 927 316 956 348
+rect 866 280 956 316
+rect 100 24 190 60
+rect 266 24 356 60
+rect 534 24 624 60
+rect 700 24 790 60
+rect 866 24 956 60
+<< polycont >>
+rect 129 316 161 348
+rect 512 316 544 348
+rect 729 316 761 348
+rect 895 316 927 348
+<< metal1 >>
+rect 0 880 1056 968
+rect 46 846 78 880
+rect 378 846 410 880
+rect 46 478 78 488
+rect 212 834 244 844
+rect 812 846 844 880
+rect 378 478 410 488
+rect 480 834 512 844
+rect 812 546 844 556
+rect 978 834 1010 844
+rect 512 488 978 510
+rect 480 478 978 488
+rect 212 442 244 454
+rect 978 442 1010 454
+rect 212 398 913 442
+rect 964 398 1024 442
+rect 115 352 175 362
+rect 115 312 125 352
+rect 165 312 175 352
+rect 115 302 175 312
+rect 378 266 410 398
+rect 881 362 913 398
+rect 498 348 558 362
+rect 498 316 512 348
+rect 544 316 558 348
+rect 498 302 558 316
+rect 715 352 775 362
+rect 715 312 725 352
+rect 765 312 775 352
+rect 715 302 775 312
+rect 881 348 941 362
+rect 881 316 895 348
+rect 927 316 941 348
+rect 881 302 941 316
+rect 978 266 1010 398
+rect 46 256 78 266
+rect 378 80 410 90
+rect 480 256 844 266
+rect 512 234 812 256
+rect 480 80 512 90
+rect 646 188 678 198
+rect 46 44 78 74
+rect 812 80 844 90
+rect 978 80 1010 90
+rect 646 44 678 74
+rect 0 -44 1056 44
+<< via1 >>
+rect 125 348 165 352
+rect 125 316 129 348
+rect 129 316 161 348
+rect 161 316 165 348
+rect 125 312 165 316
+rect 725 348 765 352
+rect 725 316 729 348
+rect 729 316 761 348
+rect 761 316 765 348
+rect 725 312 765 316
+<< metal2 >>
+rect 125 352 165 361
+rect 125 188 165 312
+rect 725 352 765 361
+rect 725 188 765 312
+rect 125 148 765 188
+<< labels >>
+rlabel metal2 125 148 765 188 0 B
+port 1 nsew signal input
+rlabel metal1 498 302 558 362 0 A
+port 2 nsew signal input
+rlabel metal1 964 398 1024 442 0 Y
+port 3 nsew signal output
+rlabel metal1 0 880 1056 968 0 VDD
+port 4 nsew power bidirectional
+rlabel metal1 0 -44 1056 44 0 VSS
+port 5 nsew ground bidirectional
+rlabel nwell 0 922 2 924 0 VDD
+port 4 nsew
+<< properties >>
+string FIXED_BBOX 0 0 1056 924
+string LEFclass CORE
+string LEFsite CoreSiteHV3v3
+string LEFsymmetry X Y
+<< end >>
