@@ -133,10 +133,15 @@ proc bench::leak {cell corner pex dir} {
         set vecs [lmap r [dict get $tt rows] { lindex $r 0 }]
     } else { set ins {}; set outs {}; set vecs [list {}] }
     set d [deckhead $cell $corner $pex]
+    # antenna cell: the kit's diode models; its pin A held at VSS (the diode's own reverse
+    # current is drawn from the net on A, not from the cell's VDD)
+    set ant [expr {[char::kind $cell] eq "antenna"}]
+    if {$ant} { append d [antlib $corner] }
     append d "VDUM dum 0 0\n"
     set i 0; set m ""
     foreach v $vecs {
         set map [dict create VDD vd_$i VSS 0]
+        if {$ant} { dict set map A 0 }
         foreach p $ins b $v { dict set map $p [expr {$b ? "vhi" : "0"}] }
         foreach o $outs { dict set map $o o${o}_$i }
         append d "VD$i vd_$i 0 $vdd\n[inst L$i $cell $pins $map]"
@@ -163,6 +168,39 @@ proc bench::leak {cell corner pex dir} {
     }
     return $out
 }
+# the kit's diode corner of a MOS corner (mos_tt -> dio_tt ...)
+proc bench::antlib {corner} {
+    lassign [spice::corner $corner] lib vdd temp
+    return ".lib cornerDIO.lib [string map {mos_ dio_} $lib]\n"
+}
+# antenna cell: capacitance of pin A (extracted wiring + the dantenna junction) by AC analysis
+# (1 MHz) at five bias points 0 .. VDD; the full-swing value is the charge over VDD (trapezoid
+# rule over the five points), the range is the smallest and largest small-signal value.
+# Returns {c c cmin cmax cmin cmax} in pF (rise = fall: the junction has no switching state).
+proc bench::antcap {cell corner pex dir} {
+    lassign [spice::corner $corner] lib vdd temp
+    set pins [spice::pins $pex $cell]
+    set d "[deckhead $cell $corner $pex][antlib $corner]VDD VDD 0 $vdd\nVSS VSS 0 0\nVA A 0 DC 0 AC 1\n"
+    append d [inst C $cell $pins [dict create A A VDD VDD VSS VSS]]
+    append d ".control\n"
+    set n 4
+    for {set i 0} {$i <= $n} {incr i} {
+        append d "alter VA dc = [expr {$vdd*$i/double($n)}]\nac lin 1 1meg 1meg\nlet ca$i = -imag(i(va))/(2*3.14159265358979*1e6)\nprint ca$i\n"
+    }
+    append d ".endc\n.end\n"
+    char::writefile $dir/antcap.sp $d
+    set res [spice::run $dir antcap.sp]
+    set cs {}
+    for {set i 0} {$i <= $n} {incr i} {
+        if {![dict exists $res ca$i]} { error "$cell $corner: no AC result ca$i (see $dir/antcap.log)" }
+        lappend cs [expr {[dict get $res ca$i]*1e12}]
+    }
+    set q 0.0
+    for {set i 0} {$i < $n} {incr i} { set q [expr {$q + ([lindex $cs $i]+[lindex $cs [expr {$i+1}]])/2.0/$n}] }
+    set lo [tcl::mathfunc::min {*}$cs]; set hi [tcl::mathfunc::max {*}$cs]
+    if {$lo <= 0} { error "$cell $corner: pin A capacitance not positive ($cs pF)" }
+    return [list $q $q $lo $hi $lo $hi]
+}
 # initial window: slowest input ramp plus a drive-independent RC allowance
 proc bench::window {} {
     set smax [lindex $char::slews end]
@@ -182,6 +220,7 @@ proc bench::cell {cell corner dir} {
     lassign [spice::corner $corner] lib vdd temp
     set data [dict create cell $cell corner $corner kind [char::kind $cell] vdd $vdd temp $temp devices [list $nin $nout] \
         slews $char::slews loads [char::loads $cell] leak [leak $cell $corner $pex0 $dir/$cell]]
+    if {[char::kind $cell] eq "antenna"} { dict set data pincap [dict create A [antcap $cell $corner $pex0 $dir/$cell]] }
     if {[char::kind $cell] ne "logic"} { return $data }
     set tt [char::tt $cell]
     set arcs [char::arcs $tt]

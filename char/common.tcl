@@ -23,14 +23,15 @@ proc char::writefile {f t} {
     file mkdir [file dirname $f]
     set fd [open $f.tmp w]; puts -nonewline $fd $t; close $fd; file rename -force $f.tmp $f
 }
-# kind of a cell: logic (has .tt), tap, fill, decap (names as in the Makefile)
+# kind of a cell: logic (has .tt), tap, fill, decap, antenna (names as in the Makefile)
 proc char::kind {cell} {
     variable root
     if {[file exists $root/cells/$cell/$cell.tt]} { return logic }
     if {[string match *_tap_hv $cell]} { return tap }
     if {[string match *fill_hv_* $cell]} { return fill }
     if {[string match *decap_hv_* $cell]} { return decap }
-    error "cell $cell: no truth table and not a tap/fill/decap name"
+    if {[string match *_antenna_hv $cell]} { return antenna }
+    error "cell $cell: no truth table and not a tap/fill/decap/antenna name"
 }
 proc char::cells {} {
     variable root

@@ -184,6 +184,8 @@ foreach c $cells {
         set tt [char::tt $c]
         set fn [join [lmap q [dict get $tt outs] { expr {"$q = [char::func $tt $q liberty]"} }] ", "]
         append o "| function | `[string map {| \\|} $fn]` |\n"
+    } elseif {$kind eq "antenna"} {
+        append o "| function | antenna diode: N+ / p-substrate junction (kit device dantenna) from A to VSS; no logic function, no timing |\n"
     } else {
         append o "| function | $kind cell, physical only (no logic function, no timing) |\n"
     }
@@ -234,6 +236,22 @@ foreach c $cells {
         }
     }
     if {$kind eq "logic" && [dict exists $tt when]} { append o [codemap $c] }
+    if {$kind eq "antenna"} {
+        # pin capacitance (char/bench.tcl antcap) and the DC check of the diode (flow/dccheck.tcl)
+        append o "\n## Pins\n\n| pin | direction | C typ fF (full swing; small-signal range) | C slow fF |\n|---|---|---|---|\n"
+        set cc {}
+        foreach k $corners {
+            lassign [dict get [dat $k $c] pincap A] cr - lo hi
+            lappend cc "[ff $cr] ([ff $lo] .. [ff $hi])"
+        }
+        append o "| A | input (diode cathode) | [lindex $cc 0] | [lindex $cc 1] |\n| VDD, VSS | power, ground (VSS = diode anode, the substrate) | | |\n"
+        append o "\n## Diode (DC on the extracted netlist with the kit's diode model, flow/dccheck.tcl)\n\n| corner | result |\n|---|---|\n"
+        foreach k $corners {
+            set f $char::root/build/cells/$c/dc/ant_$k.txt
+            append o "| $k | [string trim [char::readfile $f]] |\n"
+        }
+        append o "\nThe LEF pin A carries ANTENNADIFFAREA (the diode's N+ area, from Magic); the router's antenna repair places this cell (CLASS CORE ANTENNACELL).\n"
+    }
     append o "\n## Leakage (DC, per input state; pW)\n\n| corner | state | leakage pW |\n|---|---|---|\n"
     foreach k $corners {
         lassign [lib_leak $k $c] tot st

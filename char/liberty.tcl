@@ -59,6 +59,17 @@ proc lib::cell {datf} {
     set leak [dict get $d leak]
     set lk [dict values $leak]
     append o "    cell_leakage_power : [num [expr {[tcl::mathop::+ {*}$lk]/double([llength $lk])}]];\n"
+    if {$kind eq "antenna"} {
+        # antenna diode: no function, no timing; pin A is an input load (its measured
+        # capacitance: wiring and the reverse-biased dantenna junction, char/bench.tcl antcap)
+        lassign [dict get $d pincap A] cr cf rmin rmax fmin fmax
+        append o "    dont_touch : true;\n    dont_use : true;\n    antenna_diode_type : ground;\n" [pg]
+        append o "    pin (A) {\n      direction : input;\n      related_power_pin : \"VDD\";\n      related_ground_pin : \"VSS\";\n"
+        append o "      capacitance : [num [expr {($cr+$cf)/2}]];\n      rise_capacitance : [num $cr];\n      fall_capacitance : [num $cf];\n"
+        append o "      rise_capacitance_range ([num $rmin], [num $rmax]);\n      fall_capacitance_range ([num $fmin], [num $fmax]);\n"
+        append o "    }\n  \}\n"
+        return $o
+    }
     set flag [dict get {tap is_physical_only fill is_filler_cell decap is_decap_cell logic ""} $kind]
     if {$flag ne ""} {
         append o "    dont_touch : true;\n    dont_use : true;\n    $flag : true;\n" [pg] "  \}\n"

@@ -7,7 +7,8 @@
 #
 # usage: tclsh flow/cdl_mcards.tcl FILE.cdl...         rewrite X-card MOS lines in place
 #        tclsh flow/cdl_mcards.tcl -check FILE.cdl...  FAIL (exit 1) on any X-card MOS, naming the cell
-#        tclsh flow/cdl_mcards.tcl -netgen IN.cdl OUT.cdl  copy for netgen: M-card MOS as X-cards
+#        tclsh flow/cdl_mcards.tcl -netgen IN.cdl OUT.cdl  copy for netgen: M-card MOS (and the
+#                                        kit's D-card antenna diodes, w and l kept) as X-cards
 # netgen compares against Magic's extraction, which writes every MOS as an X-card (a call of
 # the kit's sg13_hv_* subcircuit); it matches only like with like, so flow/lvs.tcl and
 # flow/block/lvs.tcl hand netgen this copy (`M<name> ...` -> `XM<name> ...`, nothing else changed).
@@ -24,6 +25,11 @@ if {[lindex $argv 0] eq "-netgen"} {
     foreach ln [split [read -nonewline $fd] \n] {
         set w [regexp -all -inline {\S+} $ln]
         if {[regexp -nocase {^m} [lindex $w 0]] && [llength $w] >= 6 && [regexp -nocase "^$MOS\$" [lindex $w 5]]} { set ln X$ln }
+        # a kit diode (D<name> anode cathode dantenna|dpantenna m=1 w= l= a= p=, the kit's CDL form):
+        # Magic extracts it as an X-card with w and l only
+        if {[regexp -nocase {^d} [lindex $w 0]] && [llength $w] >= 4 && [regexp -nocase {^dp?antenna$} [lindex $w 3]]} {
+            set ln [join [concat X[lindex $w 0] [lrange $w 1 3] [lsearch -all -inline -regexp -nocase [lrange $w 4 end] {^[wl]=}]] " "]
+        }
         lappend o $ln
     }
     close $fd

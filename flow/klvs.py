@@ -206,8 +206,8 @@ if mode == "cell":
         f.write(f"* {top}: {cell} between two {tapname} (klvs.py)\n{taptxt}\n{txt if cell != tapname else ''}\n"
                 f".subckt {top} {' '.join(pins)}\n"
                 f"XTAPL {tapx} {tapname}\nXCELL {' '.join(pins)} {cell}\nXTAPR {tapx} {tapname}\n.ends\n")
-    # a cell without M-card devices: check pins and absence of devices on the extraction
-    if not re.search(r"^M\S*\s", txt, re.I | re.M):
+    # a cell without M-card (MOS) or D-card (diode) devices: check pins and absence of devices
+    if not re.search(r"^[MD]\S*\s", txt, re.I | re.M):
         if re.search(r"^X\S*(\s+\S+){4}\s+sg13_\w+mos", txt, re.I | re.M):
             fail(cell, f"X-card MOS in {cdl}: the kit deck cannot read it (tclsh flow/cdl_mcards.tcl {cdl})")
         db_path, dt = run_deck(cell, flat, ref, top, rundir, [])

@@ -51,3 +51,5 @@ set cells [dict create \
 # lone column reaches its other column by a lane over the diffusion
 dict set cells dotaper_xor2_hv_1  {draw_logic {{{B A} {VSS n VSS} {VDD - n}} {{A B n} {Y - VSS Y} {p VDD p Y}}} {{p p lo 3 5} {Y n hi 3 6}} Y B}
 dict set cells dotaper_xnor2_hv_1 {draw_logic {{{B A} {VSS - n} {VDD n VDD}} {{A B n} {q VSS q Y} {Y - VDD Y}}} {{q n hi 3 5} {Y p lo 3 6}} Y B}
+# antenna diode (issue 14): N+ / substrate diode, pin A (LEF CLASS CORE ANTENNACELL)
+dict set cells dotaper_antenna_hv {draw_antenna}

@@ -314,6 +314,25 @@ proc draw_tap {name} {
     rail_pins $W 1 2 0
 }
 
+# --- antenna diode: an N+ diffusion in the substrate (the kit's dantenna: Magic's ndiode,
+#     Activ + the diode recognition layer) on the nMOS row, pin A over it ----------------
+# Two sites wide; the diffusion spans the nMOS active of the row (diff_margin from the cell
+# edges, ndiff_y0..ndiff_y1); two contact columns; the Metal1 pin covers both Metal2 tracks
+# and reaches the pad row, where a router lands its Via1 as on any input pad.
+proc draw_antenna {name} {
+    lv
+    set W [expr {2*$::tpl::site_w}]
+    frame $name $W "CORE ANTENNACELL"
+    set x0 $::tpl::diff_margin; set x1 [expr {$W-$::tpl::diff_margin}]
+    R ndiode $x0 $y(nd0) $x1 $y(nd1)
+    set c0 [expr {$x0+$::tpl::cnt_act}]; set c1 [expr {$x1-$::tpl::cnt_act-$::tpl::cnt}]
+    foreach cx [list $c0 $c1] { R ndiodec $cx $y(ndc0) [expr {$cx+$::tpl::cnt}] $y(ndc1) }
+    set pa [list [expr {$c0-0.07}] $y(ndm0) [expr {$c1+$::tpl::cnt+0.07}] $y(pad1)]
+    R metal1 {*}$pa
+    pin A {*}$pa 1 input signal
+    rail_pins $W 2 3
+}
+
 # --- fill: rails and NWell only ----------------------------------------------
 proc draw_fill {name sites} {
     set W [expr {$sites*$::tpl::site_w}]
