@@ -236,6 +236,15 @@ foreach c $cells {
         }
     }
     if {$kind eq "logic" && [dict exists $tt when]} { append o [codemap $c] }
+    if {[file exists $char::root/cells/$c/$c.clk]} {
+        # clock cell: rise/fall balance of the extracted cell (flow/clkbal.tcl, stamp clkbal_<corner>.ok)
+        append o "\n## Clock balance (CTS cell; Liberty is_clock_cell)\n\n"
+        append o "Bench flow/clkbal.tcl: 100 ps ramp -> $c (shaping, loaded by four) -> DUT -> four $c, each loaded by four (FO4 of itself); 50 %-50 %, transitions 20-80 %. "
+        append o "The nMOS is narrowed (pMOS at full template width) so that tpLH ~ tpHL; the check fails above the stated limit.\n\n| corner | result |\n|---|---|\n"
+        foreach k $corners {
+            append o "| $k | [string trim [char::readfile $char::root/build/cells/$c/clkbal/clkbal_$k.txt]] |\n"
+        }
+    }
     if {$kind eq "antenna"} {
         # pin capacitance (char/bench.tcl antcap) and the DC check of the diode (flow/dccheck.tcl)
         append o "\n## Pins\n\n| pin | direction | C typ fF (full swing; small-signal range) | C slow fF |\n|---|---|---|---|\n"

@@ -75,6 +75,8 @@ proc lib::cell {datf} {
         append o "    dont_touch : true;\n    dont_use : true;\n    $flag : true;\n" [pg] "  \}\n"
         return $o
     }
+    # clock cells (cells/<cell>/<cell>.clk: rise/fall balanced, flow/clkbal.tcl): for CTS
+    if {[file exists $char::root/cells/$cell/$cell.clk]} { append o "    is_clock_cell : true;\n" }
     set tt [char::tt $cell]
     set ins [dict get $tt ins]
     if {[llength $ins]} {

@@ -9,3 +9,15 @@ checks: $(ANT_STAMPS)
 $(ANT_STAMPS): DCKIND = antenna
 # the antenna datasheet quotes the DC check's results
 datasheet-inputs: $(ANT_STAMPS)
+
+# clock cells (cells/<cell>/<cell>.clk holds the stated balance limit, %): tpLH vs tpHL of the
+# extracted cell at FO4 of itself, typ and slow (flow/clkbal.tcl); the datasheet quotes them
+CLK := $(patsubst cells/%/,%,$(dir $(wildcard cells/*/*.clk)))
+CLK_STAMPS := $(foreach c,$(CLK),$(foreach k,$(SIMCORN),$(B)/$(c)/clkbal_$(k).ok))
+STAMPS += $(CLK_STAMPS)
+checks: $(CLK_STAMPS)
+datasheet-inputs: $(CLK_STAMPS)
+$(B)/%/clkbal_typ.ok: $(B)/%/pex.spice cells/%/$$*.clk flow/clkbal.tcl flow/spice.tcl $(TPL)
+	@rm -f $@; tclsh flow/clkbal.tcl $* $< typ "$$(cat cells/$*/$*.clk)" $(@D)/clkbal > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+$(B)/%/clkbal_slow.ok: $(B)/%/pex.spice cells/%/$$*.clk flow/clkbal.tcl flow/spice.tcl $(TPL)
+	@rm -f $@; tclsh flow/clkbal.tcl $* $< slow "$$(cat cells/$*/$*.clk)" $(@D)/clkbal > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@

@@ -53,3 +53,10 @@ dict set cells dotaper_xor2_hv_1  {draw_logic {{{B A} {VSS n VSS} {VDD - n}} {{A
 dict set cells dotaper_xnor2_hv_1 {draw_logic {{{B A} {VSS - n} {VDD n VDD}} {{A B n} {q VSS q Y} {Y - VDD Y}}} {{q n hi 3 5} {Y p lo 3 6}} Y B}
 # antenna diode (issue 14): N+ / substrate diode, pin A (LEF CLASS CORE ANTENNACELL)
 dict set cells dotaper_antenna_hv {draw_antenna}
+# clock buffers and inverters for CTS (issue 14): the buffer/inverter drawings with the nMOS
+# narrowed so that tpLH ~ tpHL at FO4 (flow/clkbal.tcl; limit in cells/<cell>/<cell>.clk)
+dict set cells dotaper_clkinv_hv_2 {draw_narrow 0.55 {draw_inv 2 inv}}
+dict set cells dotaper_clkinv_hv_4 {draw_narrow 0.55 {draw_inv 4 inv}}
+dict set cells dotaper_clkbuf_hv_2 {draw_narrow 0.7 {draw_stages {{1 0.45} {2 0.45}}}}
+dict set cells dotaper_clkbuf_hv_4 {draw_narrow 0.7 {draw_stages {{1 0.45} {4 0.45}}}}
+dict set cells dotaper_clkbuf_hv_8 {draw_narrow 0.7 {draw_stages {{2 0.45} {8 0.45}}}}

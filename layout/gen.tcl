@@ -184,6 +184,18 @@ proc draw_inv {name n kind} {
     rail_pins $W 3 4
 }
 
+# --- clock cells: another generator call with the nMOS active narrowed to wn (um) -------
+# The pMOS keeps the template's full width, so that the pull-up to pull-down ratio balances
+# rise and fall at the FO4 load (measured: flow/clkbal.tcl); contacts stay inside (lv).
+proc draw_narrow {name wn call} {
+    if {$wn > $::tpl::Wn + 1e-9 || $wn < $::tpl::cnt + 2*$::tpl::cnt_act - 1e-9} { error "$name: nMOS width $wn outside [expr {$::tpl::cnt + 2*$::tpl::cnt_act}] .. $::tpl::Wn" }
+    set keep $::tpl::ndiff_y1
+    set ::tpl::ndiff_y1 [expr {$::tpl::ndiff_y0 + $wn}]
+    set rc [catch {{*}[lreplace $call 1 0 $name]} err opts]
+    set ::tpl::ndiff_y1 $keep
+    return -options $opts $err
+}
+
 # --- multi-stage cells (buffers, delay cells): one folded diffusion row --------
 # stages: list of {fingers L}. Stage i drives stage i+1; neighbouring stages share a
 # source column. Stage 0's gates are pin A; the last stage's drains are pin Y. Stage
