@@ -60,3 +60,9 @@ dict set cells dotaper_clkinv_hv_4 {draw_narrow 0.55 {draw_inv 4 inv}}
 dict set cells dotaper_clkbuf_hv_2 {draw_narrow 0.7 {draw_stages {{1 0.45} {2 0.45}}}}
 dict set cells dotaper_clkbuf_hv_4 {draw_narrow 0.7 {draw_stages {{1 0.45} {4 0.45}}}}
 dict set cells dotaper_clkbuf_hv_8 {draw_narrow 0.7 {draw_stages {{2 0.45} {8 0.45}}}}
+# drive x2 where synthesis uses them (issue 14): and2/or2 with a two-finger output inverter;
+# a21oi/o21ai with every device doubled (A2's two gates joined in Metal2)
+dict set cells dotaper_and2_hv_2  {draw_logic {{{A B nb nb} {nb - VSS X VSS} {VDD nb VDD X VDD}}} {} X}
+dict set cells dotaper_or2_hv_2   {draw_logic {{{A B nb nb} {VSS nb VSS X VSS} {nb - VDD X VDD}}} {} X}
+dict set cells dotaper_a21oi_hv_2 {draw_logic {{{B1 B1 A2 A1 A1 A2} {VSS Y VSS x Y x VSS} {p Y p VDD p VDD p}}} {{x n lo 3 5} {p p lo 2 6} {p p hi 0 2}} Y A2}
+dict set cells dotaper_o21ai_hv_2 {draw_logic {{{B1 B1 A2 A1 A1 A2} {q Y q VSS q VSS q} {VDD Y VDD r Y r VDD}}} {{r p hi 3 5} {q n hi 2 6} {q n lo 0 2}} Y A2}

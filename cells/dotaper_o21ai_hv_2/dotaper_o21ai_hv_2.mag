@@ -1,0 +1,230 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1797412280
+<< checkpaint >>
+rect -2000 2924 3152 2968
+rect -2044 -1640 3196 2924
+rect -2000 -2044 3152 -1640
+<< nwell >>
+rect -44 360 1196 924
+<< hvnmos >>
+rect 116 60 206 280
+rect 282 60 372 280
+rect 448 60 538 280
+rect 614 60 704 280
+rect 780 60 870 280
+rect 946 60 1036 280
+<< hvpmos >>
+rect 116 440 206 860
+rect 282 440 372 860
+rect 448 440 538 860
+rect 614 440 704 860
+rect 780 440 870 860
+rect 946 440 1036 860
+<< hvndiff >>
+rect 48 256 116 280
+rect 48 90 62 256
+rect 94 90 116 256
+rect 48 60 116 90
+rect 206 266 282 280
+rect 206 166 228 266
+rect 260 166 282 266
+rect 206 60 282 166
+rect 372 256 448 280
+rect 372 90 394 256
+rect 426 90 448 256
+rect 372 60 448 90
+rect 538 188 614 280
+rect 538 74 560 188
+rect 592 74 614 188
+rect 538 60 614 74
+rect 704 256 780 280
+rect 704 90 726 256
+rect 758 90 780 256
+rect 704 60 780 90
+rect 870 188 946 280
+rect 870 74 892 188
+rect 924 74 946 188
+rect 870 60 946 74
+rect 1036 256 1104 280
+rect 1036 90 1058 256
+rect 1090 90 1104 256
+rect 1036 60 1104 90
+<< hvpdiff >>
+rect 48 846 116 860
+rect 48 488 62 846
+rect 94 488 116 846
+rect 48 440 116 488
+rect 206 834 282 860
+rect 206 454 228 834
+rect 260 454 282 834
+rect 206 440 282 454
+rect 372 846 448 860
+rect 372 488 394 846
+rect 426 488 448 846
+rect 372 440 448 488
+rect 538 834 614 860
+rect 538 488 560 834
+rect 592 488 614 834
+rect 538 440 614 488
+rect 704 758 780 860
+rect 704 454 726 758
+rect 758 454 780 758
+rect 704 440 780 454
+rect 870 834 946 860
+rect 870 488 892 834
+rect 924 488 946 834
+rect 870 440 946 488
+rect 1036 846 1104 860
+rect 1036 488 1058 846
+rect 1090 488 1104 846
+rect 1036 440 1104 488
+<< hvndiffc >>
+rect 62 90 94 256
+rect 228 166 260 266
+rect 394 90 426 256
+rect 560 74 592 188
+rect 726 90 758 256
+rect 892 74 924 188
+rect 1058 90 1090 256
+<< hvpdiffc >>
+rect 62 488 94 846
+rect 228 454 260 834
+rect 394 488 426 846
+rect 560 488 592 834
+rect 726 454 758 758
+rect 892 488 924 834
+rect 1058 488 1090 846
+<< poly >>
+rect 116 860 206 896
+rect 282 860 372 896
+rect 448 860 538 896
+rect 614 860 704 896
+rect 780 860 870 896
+rect 946 860 1036 896
+rect 116 362 206 440
+rect 282 362 372 440
+rect 116 348 372 362
+rect 116 316 311 348
+rect 343 316 372 348
+rect 116 302 372 316
+rect 116 280 206 302
+rect 282 280 372 302
+rect 448 348 538 440
+rect 448 316 477 348
+rect 509 316 538 348
+rect 448 280 538 316
+rect 614 362 704 440
+rect 780 362 870 440
+rect 614 348 870 362
+rect 614 316 704 348
+rect 736 316 870 348
+rect 614 302 870 316
+rect 614 280 704 302
+rect 780 280 870 302
+rect 946 348 1036 440
+rect 946 316 975 348
+rect 1007 316 1036 348
+rect 946 280 1036 316
+rect 116 24 206 60
+rect 282 24 372 60
+rect 448 24 538 60
+rect 614 24 704 60
+rect 780 24 870 60
+rect 946 24 1036 60
+<< polycont >>
+rect 311 316 343 348
+rect 477 316 509 348
+rect 704 316 736 348
+rect 975 316 1007 348
+<< metal1 >>
+rect 0 880 1152 968
+rect 62 846 94 880
+rect 394 846 426 880
+rect 62 478 94 488
+rect 228 834 260 844
+rect 1058 846 1090 880
+rect 394 478 426 488
+rect 560 836 592 844
+rect 892 836 924 844
+rect 560 834 924 836
+rect 592 804 892 834
+rect 560 478 592 488
+rect 726 758 758 768
+rect 228 442 260 454
+rect 892 478 924 488
+rect 1058 478 1090 488
+rect 726 442 758 454
+rect 214 398 772 442
+rect 228 266 260 398
+rect 297 348 357 362
+rect 297 316 311 348
+rect 343 316 357 348
+rect 297 302 357 316
+rect 463 352 523 362
+rect 463 312 473 352
+rect 513 312 523 352
+rect 463 302 523 312
+rect 690 348 750 362
+rect 690 316 704 348
+rect 736 316 750 348
+rect 690 302 750 316
+rect 961 352 1021 362
+rect 961 312 971 352
+rect 1011 312 1021 352
+rect 961 302 1021 312
+rect 62 256 94 266
+rect 228 156 260 166
+rect 394 256 1090 266
+rect 94 90 394 120
+rect 426 234 726 256
+rect 62 88 426 90
+rect 62 80 94 88
+rect 394 80 426 88
+rect 560 188 592 198
+rect 758 234 1058 256
+rect 726 80 758 90
+rect 892 188 924 198
+rect 560 44 592 74
+rect 1058 80 1090 90
+rect 892 44 924 74
+rect 0 -44 1152 44
+<< via1 >>
+rect 473 348 513 352
+rect 473 316 477 348
+rect 477 316 509 348
+rect 509 316 513 348
+rect 473 312 513 316
+rect 971 348 1011 352
+rect 971 316 975 348
+rect 975 316 1007 348
+rect 1007 316 1011 348
+rect 971 312 1011 316
+<< metal2 >>
+rect 473 352 513 361
+rect 473 188 513 312
+rect 971 352 1011 361
+rect 971 188 1011 312
+rect 473 148 1011 188
+<< labels >>
+rlabel metal1 297 302 357 362 0 B1
+port 1 nsew signal input
+rlabel metal2 473 148 1011 188 0 A2
+port 2 nsew signal input
+rlabel metal1 690 302 750 362 0 A1
+port 3 nsew signal input
+rlabel metal1 214 398 772 442 0 Y
+port 4 nsew signal output
+rlabel metal1 0 880 1152 968 0 VDD
+port 5 nsew power bidirectional
+rlabel metal1 0 -44 1152 44 0 VSS
+port 6 nsew ground bidirectional
+rlabel nwell 0 922 2 924 0 VDD
+port 5 nsew
+<< properties >>
+string FIXED_BBOX 0 0 1152 924
+string LEFclass CORE
+string LEFsite CoreSiteHV3v3
+string LEFsymmetry X Y
+<< end >>
