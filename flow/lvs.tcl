@@ -11,6 +11,9 @@ if {[regexp {has no elements and/or nodes} $txt]} {
     # device-less cell (fill, tap): netgen only compares pins; also demand no device in the layout
     set lf [open $lay]; set ltxt [read $lf]; close $lf
     if {[regexp -line {^[XMxm]\S*\s} $ltxt]} { lappend bad "layout has devices, schematic has none" }
+    # (and the other way round: a schematic with devices against a layout without any)
+    set sf [open $rpt.cdl]; set stxt [read $sf]; close $sf
+    if {[regexp -line {^[XMDxmd]\S*\s} $stxt]} { lappend bad "schematic has devices, layout has none" }
     if {![regexp {Cell pin lists are equivalent} $txt]} { lappend bad "pin mismatch" }
     if {[llength $bad]} { puts "LVS $cell: FAIL [join $bad {; }] (see $rpt)"; exit 1 }
     puts "LVS $cell: match (no devices; pins equivalent)"

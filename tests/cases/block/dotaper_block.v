@@ -9,15 +9,18 @@
 //       clk_out0: buf_hv_2 -> buf_hv_4 -> buf_hv_8 -> buf_hv_16
 //       clk_out1: inv_hv_3 -> inv_hv_6 -> inv_hv_12 -> inv_hv_16 (even: true polarity)
 //       clk_out2: inv_hv_2 -> inv_hv_4 -> inv_hv_8 -> inv_hv_16 (even: true polarity)
+//       clk_out3: clkbuf_hv_2 -> clkbuf_hv_4 -> clkbuf_hv_8 -> clkinv_hv_2 -> clkinv_hv_4
 //  data_in -> dlygate_hv -> dly_prog_hv (code sel1:sel0) -> dlygate_hv -> data_out
 //         (hold-fix path with a programmable trim)
 //  sel0, sel1, data_in -> status: a mode/status decoder through every combinational gate
-module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2, data_out, status);
+//  data_in also carries an antenna diode (antenna_hv)
+module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2, clk_out3, data_out, status);
   input  clk_in, sel0, sel1, data_in;
-  output clk_out0, clk_out1, clk_out2, data_out, status;
+  output clk_out0, clk_out1, clk_out2, clk_out3, data_out, status;
   wire t0, t1, t2, t3, t4, m_a, m_b, m_sel, ck_n, m_pol, ck, hi, lo;
   wire b2, b4, b8, i3, i6, i12, j2, j4, j8, d1, d2;
   wire n1, n2, n3, n4, a1, o1, n5, n6, x1, x2, x3, x4, x5, x6, x7, x8;
+  wire x9, y1, y2, y3, y4, y5, c2, c4, c8, c9;
 
   // input buffer and tapped delay line
   dotaper_buf_hv_1   u_ibuf (.A(clk_in), .Y(t0));
@@ -71,5 +74,19 @@ module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2,
   dotaper_or3_hv_1    u_s14 (.A(x3), .B(x4), .C(n2), .X(x6));
   dotaper_a22oi_hv_1  u_s15 (.A1(x5), .A2(x6), .B1(x3), .B2(x4), .Y(x7));
   dotaper_a21o_hv_1   u_s16 (.A1(x7), .A2(x5), .B1(x6), .X(x8));
-  dotaper_o21a_hv_1   u_s17 (.A1(x8), .A2(x7), .B1(x6), .X(status));
+  dotaper_o21a_hv_1   u_s17 (.A1(x8), .A2(x7), .B1(x6), .X(x9));
+  // issue 14 additions: parity, x2 drives, an antenna diode on a long input net
+  dotaper_xor2_hv_1   u_s18 (.A(x9), .B(x8), .Y(y1));
+  dotaper_xnor2_hv_1  u_s19 (.A(y1), .B(x5), .Y(y2));
+  dotaper_and2_hv_2   u_s20 (.A(y1), .B(y2), .X(y3));
+  dotaper_or2_hv_2    u_s21 (.A(y1), .B(y2), .X(y4));
+  dotaper_a21oi_hv_2  u_s22 (.A1(y3), .A2(y4), .B1(x9), .Y(y5));
+  dotaper_o21ai_hv_2  u_s23 (.A1(y3), .A2(y4), .B1(y5), .Y(status));
+  dotaper_antenna_hv  u_ant (.A(data_in));
+  // clk_out3: the balanced clock cells (CTS buffers, then two clock inverters: true polarity)
+  dotaper_clkbuf_hv_2 u_c2  (.A(ck), .Y(c2));
+  dotaper_clkbuf_hv_4 u_c4  (.A(c2), .Y(c4));
+  dotaper_clkbuf_hv_8 u_c8  (.A(c4), .Y(c8));
+  dotaper_clkinv_hv_2 u_ci2 (.A(c8), .Y(c9));
+  dotaper_clkinv_hv_4 u_ci4 (.A(c9), .Y(clk_out3));
 endmodule
