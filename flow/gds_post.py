@@ -4,6 +4,8 @@
   row-high rectangle over the whole cell, widened by TGO_XEXT on left and right, so
   that abutted cells merge into one strip (TGO.e/TGO.f 0.86 otherwise fail at cell
   edges) and TGO.c (0.27 around hv Activ) holds for diffusion near the cell edge;
+  an antenna diode (Activ under the diode recognition 99/31) is cut out, grown by 0.28
+  and open to the cell's bottom edge;
 - replace the pSD (14/0) that magic grows above the NWell edge by one full-width band
   from nw_y to H + psd_top_ext (pSD.i1: 0.40 past the hv pMOS gate), so that the
   bands of abutted and flipped rows merge (pSD.a/b/l fail on per-cell pieces). Where a
@@ -34,7 +36,19 @@ for c in ly.each_cell():
         c.shapes(tgo).clear()
         b = r.bbox()
         x = int(round(TGO_XEXT / ly.dbu))
-        c.shapes(tgo).insert(db.Box(b.left - x, b.bottom, b.right + x, b.top))
+        u = lambda v: int(round(v / ly.dbu))
+        tg = db.Region(db.Box(b.left - x, b.bottom, b.right + x, b.top))
+        # an antenna diode (Activ under the diode recognition layer 99/31) stays outside the
+        # ThickGateOx, grown by 0.28 (TGO.b 0.27), so that the kit extracts it as dantenna
+        # (layout/gen.tcl draw_antenna keeps the hole's TGO.e/f distances)
+        dio = db.Region(c.shapes(act)) & db.Region(c.shapes(ly.layer(99, 31)))
+        if not dio.is_empty():
+            # open to the cell's bottom edge (a TGO strip under it would be narrower than
+            # TGO.f 0.86; the flipped row below keeps its own ThickGateOx up to the edge)
+            for h in dio.sized(int(round(0.28 / ly.dbu))).each():
+                hb = h.bbox()
+                tg -= db.Region(db.Box(hb.left, b.bottom - u(1), hb.right, hb.top))
+        c.shapes(tgo).insert(tg)
         u = lambda v: int(round(v / ly.dbu))
         upper = db.Region(db.Box(b.left - u(1), u(T['nw_y']), b.right + u(1), b.top + u(1)))
         old = db.Region(c.shapes(psd))

@@ -328,18 +328,27 @@ proc draw_tap {name} {
 
 # --- antenna diode: an N+ diffusion in the substrate (the kit's dantenna: Magic's ndiode,
 #     Activ + the diode recognition layer) on the nMOS row, pin A over it ----------------
-# Two sites wide; the diffusion spans the nMOS active of the row (diff_margin from the cell
-# edges, ndiff_y0..ndiff_y1); two contact columns; the Metal1 pin covers both Metal2 tracks
-# and reaches the pad row, where a router lands its Via1 as on any input pad.
+# The kit extracts dantenna only outside ThickGateOx (Magic's GDS input: ndiode is Activ and
+# DIODE and not THKOX), so flow/gds_post.py cuts the row's ThickGateOx around the diode,
+# grown by 0.28 (TGO.b 0.27: ThickGateOx to Activ outside it) and open to the cell's bottom
+# edge. The hole keeps TGO.e/f (0.86) beside another antenna cell: 0.43 from the cell's
+# left/right edges, at least 0.86 wide. Four sites, the diode centred: x 0.72 .. 1.20 over
+# the nMOS active rows (ndiff_y0 .. ndiff_y1; the flipped row's ThickGateOx ends at the cell
+# edge, 0.30 from it). The Metal1 pin covers the two middle Metal2 tracks and reaches the pad
+# row, where a router lands its Via1.
 proc draw_antenna {name} {
     lv
-    set W [expr {2*$::tpl::site_w}]
+    set sw $::tpl::site_w
+    set W [expr {4*$sw}]
     frame $name $W "CORE ANTENNACELL"
-    set x0 $::tpl::diff_margin; set x1 [expr {$W-$::tpl::diff_margin}]
-    R ndiode $x0 $y(nd0) $x1 $y(nd1)
-    set c0 [expr {$x0+$::tpl::cnt_act}]; set c1 [expr {$x1-$::tpl::cnt_act-$::tpl::cnt}]
-    foreach cx [list $c0 $c1] { R ndiodec $cx $y(ndc0) [expr {$cx+$::tpl::cnt}] $y(ndc1) }
-    set pa [list [expr {$c0-0.07}] $y(ndm0) [expr {$c1+$::tpl::cnt+0.07}] $y(pad1)]
+    set grow 0.28; set keep 0.43
+    set x0 [expr {1.5*$sw}]; set x1 [expr {2.5*$sw}]
+    set yd0 $y(nd0)
+    if {$x0 - $grow < $keep - 1e-9 || ($x1 - $x0) + 2*$grow < 0.86 - 1e-9} { error "$name: TGO hole rules" }
+    R ndiode $x0 $yd0 $x1 $y(nd1)
+    set cx [expr {($x0+$x1-$::tpl::cnt)/2.0}]
+    R ndiodec $cx [expr {max($yd0+$::tpl::cnt_act, $y(ndc0))}] [expr {$cx+$::tpl::cnt}] [expr {$y(nd1)-$::tpl::cnt_act}]
+    set pa [list [expr {$::tpl::m2_xoff + $sw - 0.16}] $y(ndm0) [expr {$::tpl::m2_xoff + 2*$sw + 0.16}] $y(pad1)]
     R metal1 {*}$pa
     pin A {*}$pa 1 input signal
     rail_pins $W 2 3

@@ -1,41 +1,37 @@
 magic
 tech ihp-sg13g2
-magscale 1 2
-timestamp 1797411503
+timestamp 1797416436
 << checkpaint >>
-rect -2000 2924 2192 2968
-rect -2044 -1640 2236 2924
-rect -2000 -2044 2192 -1640
+rect -1000 1462 1192 1484
+rect -1022 -820 1214 1462
+rect -1000 -1022 1192 -820
 << nwell >>
-rect -44 360 236 924
+rect -22 180 214 462
 << ndiode >>
-rect 31 256 161 280
-rect 31 90 45 256
-rect 77 90 115 256
-rect 147 90 161 256
-rect 31 60 161 90
+rect 72 133 120 140
+rect 72 45 88 133
+rect 104 45 120 133
+rect 72 30 120 45
 << ndiodecont >>
-rect 45 90 77 256
-rect 115 90 147 256
+rect 88 45 104 133
 << metal1 >>
-rect 0 880 192 968
-rect 31 256 161 362
-rect 31 90 45 256
-rect 77 90 115 256
-rect 147 90 161 256
-rect 31 80 161 90
-rect 0 -44 192 44
+rect 0 440 192 484
+rect 56 133 136 181
+rect 56 45 88 133
+rect 104 45 136 133
+rect 56 40 136 45
+rect 0 -22 192 22
 << labels >>
-rlabel metal1 31 80 161 362 0 A
+rlabel metal1 56 40 136 181 0 A
 port 1 nsew signal input
-rlabel metal1 0 880 192 968 0 VDD
+rlabel metal1 0 440 192 484 0 VDD
 port 2 nsew power bidirectional
-rlabel metal1 0 -44 192 44 0 VSS
+rlabel metal1 0 -22 192 22 0 VSS
 port 3 nsew ground bidirectional
-rlabel nwell 0 922 2 924 0 VDD
+rlabel nwell 0 461 1 462 0 VDD
 port 2 nsew
 << properties >>
-string FIXED_BBOX 0 0 192 924
+string FIXED_BBOX 0 0 192 462
 string LEFclass CORE ANTENNACELL
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y
