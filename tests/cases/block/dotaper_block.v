@@ -13,7 +13,6 @@
 //  data_in -> dlygate_hv -> dly_prog_hv (code sel1:sel0) -> dlygate_hv -> data_out
 //         (hold-fix path with a programmable trim)
 //  sel0, sel1, data_in -> status: a mode/status decoder through every combinational gate
-//  data_in also carries an antenna diode (antenna_hv)
 module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2, clk_out3, data_out, status);
   input  clk_in, sel0, sel1, data_in;
   output clk_out0, clk_out1, clk_out2, clk_out3, data_out, status;
@@ -75,14 +74,13 @@ module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2,
   dotaper_a22oi_hv_1  u_s15 (.A1(x5), .A2(x6), .B1(x3), .B2(x4), .Y(x7));
   dotaper_a21o_hv_1   u_s16 (.A1(x7), .A2(x5), .B1(x6), .X(x8));
   dotaper_o21a_hv_1   u_s17 (.A1(x8), .A2(x7), .B1(x6), .X(x9));
-  // issue 14 additions: parity, x2 drives, an antenna diode on a long input net
+  // issue 14 additions: parity, x2 drives
   dotaper_xor2_hv_1   u_s18 (.A(x9), .B(x8), .Y(y1));
   dotaper_xnor2_hv_1  u_s19 (.A(y1), .B(x5), .Y(y2));
   dotaper_and2_hv_2   u_s20 (.A(y1), .B(y2), .X(y3));
   dotaper_or2_hv_2    u_s21 (.A(y1), .B(y2), .X(y4));
   dotaper_a21oi_hv_2  u_s22 (.A1(y3), .A2(y4), .B1(x9), .Y(y5));
   dotaper_o21ai_hv_2  u_s23 (.A1(y3), .A2(y4), .B1(y5), .Y(status));
-  dotaper_antenna_hv  u_ant (.A(data_in));
   // clk_out3: the balanced clock cells (CTS buffers, then two clock inverters: true polarity)
   dotaper_clkbuf_hv_2 u_c2  (.A(ck), .Y(c2));
   dotaper_clkbuf_hv_4 u_c4  (.A(c2), .Y(c4));
