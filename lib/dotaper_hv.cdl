@@ -24,6 +24,17 @@ MPA2 P1 A2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 MPB1 Y B1 P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
+* dotaper_a21oi_hv_2: thick-oxide AND-OR-invert 2-1, drive x2 (every device two fingers). Y = !((A1 & A2) | B1).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_a21oi_hv_2 A1 A2 B1 Y VDD VSS
+MNA1 Y A1 N1 VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MNA2 N1 A2 VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MNB1 Y B1 VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MPA1 P1 A1 VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+MPA2 P1 A2 VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+MPB1 Y B1 P1 VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+.ends
+
 * dotaper_a22oi_hv_1: thick-oxide AND-OR-invert 2-2, drive x1. Y = !((A1 & A2) | (B1 & B2)).
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_a22oi_hv_1 A1 A2 B1 B2 Y VDD VSS
@@ -48,6 +59,17 @@ MNX X NB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MPX X NB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
+* dotaper_and2_hv_2: thick-oxide 2-input AND, drive x2: NAND2 (NB) and a two-finger output inverter. X = A & B.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_and2_hv_2 A B X VDD VSS
+MNA NB A N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB N1 B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA NB A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB NB B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNX X NB VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MPX X NB VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+.ends
+
 * dotaper_and3_hv_1: thick-oxide 3-input AND, drive x1: NAND3 (NB) and output inverter. X = A & B & C.
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_and3_hv_1 A B C X VDD VSS
@@ -59,6 +81,13 @@ MPB NB B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 MPC NB C VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 MNX X NB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MPX X NB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+.ends
+
+* dotaper_antenna_hv: antenna diode, an N+ diffusion in the p-substrate (kit device dantenna,
+* anode = substrate VSS, cathode = A) that discharges the routing on A during processing.
+* Written from the circuit (not extracted): N+ 0.48u x 1.1u, area 0.528 um2, perimeter 3.16 um.
+.subckt dotaper_antenna_hv A VDD VSS
+DD1 VSS A dantenna m=1 w=0.48u l=1.1u a=0.528p p=3.16u
 .ends
 
 * dotaper_buf_hv_1: thick-oxide buffer, drive x1. X = A. Stage 1: 1 finger(s), stage 2: 1 finger(s)
@@ -104,6 +133,52 @@ MN1 X A VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
 MP1 X A VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
 MN2 Y X VSS VSS sg13_hv_nmos m=1 w=8.8u l=0.45u ng=8
 MP2 Y X VDD VDD sg13_hv_pmos m=1 w=16.8u l=0.45u ng=8
+.ends
+
+* dotaper_clkbuf_hv_2: thick-oxide clock buffer, drive x2. Y = A. Stage 1: 1 finger(s), stage 2: 2 finger(s)
+* of Wn 0.7u / Wp 2.1u, L 0.45u: the nMOS narrowed from the template's 1.1u so that tpLH ~ tpHL
+* at FO4 (see the datasheet). Written from the circuit (not extracted).
+.subckt dotaper_clkbuf_hv_2 A Y VDD VSS
+MN1 X A VSS VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
+MP1 X A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN2 Y X VSS VSS sg13_hv_nmos m=1 w=1.4u l=0.45u ng=2
+MP2 Y X VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+.ends
+
+* dotaper_clkbuf_hv_4: thick-oxide clock buffer, drive x4. Y = A. Stage 1: 1 finger(s), stage 2: 4 finger(s)
+* of Wn 0.7u / Wp 2.1u, L 0.45u: the nMOS narrowed from the template's 1.1u so that tpLH ~ tpHL
+* at FO4 (see the datasheet). Written from the circuit (not extracted).
+.subckt dotaper_clkbuf_hv_4 A Y VDD VSS
+MN1 X A VSS VSS sg13_hv_nmos m=1 w=0.7u l=0.45u ng=1
+MP1 X A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN2 Y X VSS VSS sg13_hv_nmos m=1 w=2.8u l=0.45u ng=4
+MP2 Y X VDD VDD sg13_hv_pmos m=1 w=8.4u l=0.45u ng=4
+.ends
+
+* dotaper_clkbuf_hv_8: thick-oxide clock buffer, drive x8. Y = A. Stage 1: 2 finger(s), stage 2: 8 finger(s)
+* of Wn 0.7u / Wp 2.1u, L 0.45u: the nMOS narrowed from the template's 1.1u so that tpLH ~ tpHL
+* at FO4 (see the datasheet). Written from the circuit (not extracted).
+.subckt dotaper_clkbuf_hv_8 A Y VDD VSS
+MN1 X A VSS VSS sg13_hv_nmos m=1 w=1.4u l=0.45u ng=2
+MP1 X A VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+MN2 Y X VSS VSS sg13_hv_nmos m=1 w=5.6u l=0.45u ng=8
+MP2 Y X VDD VDD sg13_hv_pmos m=1 w=16.8u l=0.45u ng=8
+.ends
+
+* dotaper_clkinv_hv_2: thick-oxide clock inverter, drive x2 (2 finger(s) of Wn 0.55u / Wp 2.1u, L 0.45u): the nMOS
+* narrowed from the template's 1.1u so that tpLH ~ tpHL at FO4 (see the datasheet). Y = !A.
+* Written from the circuit (not extracted).
+.subckt dotaper_clkinv_hv_2 A Y VDD VSS
+MN Y A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=2
+MP Y A VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+.ends
+
+* dotaper_clkinv_hv_4: thick-oxide clock inverter, drive x4 (4 finger(s) of Wn 0.55u / Wp 2.1u, L 0.45u): the nMOS
+* narrowed from the template's 1.1u so that tpLH ~ tpHL at FO4 (see the datasheet). Y = !A.
+* Written from the circuit (not extracted).
+.subckt dotaper_clkinv_hv_4 A Y VDD VSS
+MN Y A VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=4
+MP Y A VDD VDD sg13_hv_pmos m=1 w=8.4u l=0.45u ng=4
 .ends
 
 * dotaper_decap_hv_16: decoupling capacitor, 16 sites. 7 nMOS gates held at VDD over VSS channel,
@@ -448,6 +523,17 @@ MPA2 P1 A2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 MPB1 Y B1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
+* dotaper_o21ai_hv_2: thick-oxide OR-AND-invert 2-1, drive x2 (every device two fingers). Y = !((A1 | A2) & B1).
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_o21ai_hv_2 A1 A2 B1 Y VDD VSS
+MNA1 N1 A1 VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MNA2 N1 A2 VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MNB1 Y B1 N1 VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MPA1 Y A1 P1 VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+MPA2 P1 A2 VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+MPB1 Y B1 VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+.ends
+
 * dotaper_or2_hv_1: thick-oxide 2-input OR, drive x1: NOR2 (NB) and output inverter. X = A | B.
 * Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
 .subckt dotaper_or2_hv_1 A B X VDD VSS
@@ -457,6 +543,17 @@ MPA NB A P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 MPB P1 B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 MNX X NB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MPX X NB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+.ends
+
+* dotaper_or2_hv_2: thick-oxide 2-input OR, drive x2: NOR2 (NB) and a two-finger output inverter. X = A | B.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_or2_hv_2 A B X VDD VSS
+MNA NB A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB NB B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA NB A P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB P1 B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNX X NB VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MPX X NB VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
 .ends
 
 * dotaper_or3_hv_1: thick-oxide 3-input OR, drive x1: NOR3 (NB) and output inverter. X = A | B | C.
@@ -488,4 +585,34 @@ MP HI G VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .subckt dotaper_tielo_hv LO VDD VSS
 MN LO G VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MP G G VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+.ends
+
+* dotaper_xnor2_hv_1: thick-oxide 2-input XNOR, drive x1: NAND2 (N = !(A & B)) and an OR-AND-invert
+* Y = !((A | B) & N). Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_xnor2_hv_1 A B Y VDD VSS
+MNNB N2 B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNNA N A N2 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPNA N A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPNB N B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNA Q A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB Q B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNN Y N Q VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA Y A P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB P1 B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPN Y N VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+.ends
+
+* dotaper_xor2_hv_1: thick-oxide 2-input XOR, drive x1: NOR2 (N = !(A | B)) and an AND-OR-invert
+* Y = !((A & B) | N). Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_xor2_hv_1 A B Y VDD VSS
+MNNA N A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNNB N B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPNB P2 B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPNA N A P2 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNA Y A N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNB N1 B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNN Y N VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPA P1 A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPB P1 B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPN Y N P1 VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
