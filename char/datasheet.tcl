@@ -259,7 +259,7 @@ foreach c $cells {
             set f $char::root/build/cells/$c/dc/ant_$k.txt
             append o "| $k | [string trim [char::readfile $f]] |\n"
         }
-        append o "\nThe LEF pin A carries ANTENNADIFFAREA (the diode's N+ area, from Magic); the router's antenna repair places this cell (CLASS CORE ANTENNACELL).\n"
+        append o "\nThe LEF pin A carries ANTENNADIFFAREA (the N+ area, written by Magic) and the MACRO is CLASS CORE ANTENNACELL, the class antenna repair looks for; not yet placed in the routed block (netgen block LVS from GDS: open).\n"
     }
     append o "\n## Leakage (DC, per input state; pW)\n\n| corner | state | leakage pW |\n|---|---|---|\n"
     foreach k $corners {
