@@ -14,10 +14,10 @@ Area is the Liberty cell area of the mapped cells (yosys `stat -liberty`; generi
 
 | mapping | cell area um2 | cells |
 |---|---|---|
-| abc -liberty | 3891.9 | 240 |
+| abc -liberty | 3565.9 | 199 |
 | techmap mux2 | 8868.2 | 388 |
 
-abc / techmap area: 0.439
+abc / techmap area: 0.402
 
 ## Cells used
 
@@ -25,20 +25,21 @@ abc / techmap area: 0.439
 |---|---|---|
 | $_DFF_P_ | 35 | 35 |
 | dotaper_a21o_hv_1 | 1 | 0 |
-| dotaper_a21oi_hv_1 | 8 | 0 |
+| dotaper_a21oi_hv_1 | 4 | 0 |
 | dotaper_a22oi_hv_1 | 32 | 0 |
 | dotaper_and2_hv_1 | 1 | 0 |
-| dotaper_and3_hv_1 | 1 | 0 |
-| dotaper_inv_hv_1 | 20 | 71 |
+| dotaper_inv_hv_1 | 19 | 71 |
 | dotaper_mux2_hv | 32 | 315 |
-| dotaper_nand2_hv_1 | 15 | 0 |
-| dotaper_nand2b_hv_1 | 20 | 0 |
-| dotaper_nand3_hv_1 | 10 | 0 |
-| dotaper_nor2_hv_1 | 25 | 0 |
-| dotaper_nor2b_hv_1 | 22 | 0 |
-| dotaper_nor3_hv_1 | 10 | 0 |
+| dotaper_nand2_hv_1 | 9 | 0 |
+| dotaper_nand2b_hv_1 | 15 | 0 |
+| dotaper_nand3_hv_1 | 3 | 0 |
+| dotaper_nor2_hv_1 | 12 | 0 |
+| dotaper_nor2b_hv_1 | 11 | 0 |
+| dotaper_nor3_hv_1 | 3 | 0 |
 | dotaper_o21a_hv_1 | 2 | 0 |
-| dotaper_o21ai_hv_1 | 40 | 0 |
+| dotaper_o21ai_hv_1 | 29 | 0 |
 | dotaper_or2_hv_1 | 1 | 0 |
 | dotaper_tiehi_hv | 0 | 1 |
 | dotaper_tielo_hv | 0 | 1 |
+| dotaper_xnor2_hv_1 | 23 | 0 |
+| dotaper_xor2_hv_1 | 2 | 0 |
