@@ -160,3 +160,4 @@ include flow/synth/synth.mk
 include flow/thickox.mk
 include flow/orfs/orfs.mk
 include char/ls.mk
+include flow/misc.mk

@@ -50,3 +50,23 @@ set cells [dict create \
     dotaper_lsdn_hv_1  {draw_lsdn 1} \
     dotaper_lsdn_hv_4  {draw_lsdn 4} \
 ]
+# xor2 / xnor2 (issue 14): nor2 (nand2) of A, B beside an a21oi (o21ai) of A, B and that net n;
+# A's two gates share one poly bar across the island gap, B's two pads are joined in Metal2, Y's
+# lone column reaches its other column by a lane over the diffusion
+dict set cells dotaper_xor2_hv_1  {draw_logic {{{B A} {VSS n VSS} {VDD - n}} {{A B n} {Y - VSS Y} {p VDD p Y}}} {{p p lo 3 5} {Y n hi 3 6}} Y B}
+dict set cells dotaper_xnor2_hv_1 {draw_logic {{{B A} {VSS - n} {VDD n VDD}} {{A B n} {q VSS q Y} {Y - VDD Y}}} {{q n hi 3 5} {Y p lo 3 6}} Y B}
+# antenna diode (issue 14): N+ / substrate diode, pin A (LEF CLASS CORE ANTENNACELL)
+dict set cells dotaper_antenna_hv {draw_antenna}
+# clock buffers and inverters for CTS (issue 14): the buffer/inverter drawings with the nMOS
+# narrowed so that tpLH ~ tpHL at FO4 (flow/clkbal.tcl; limit in cells/<cell>/<cell>.clk)
+dict set cells dotaper_clkinv_hv_2 {draw_narrow 0.55 {draw_inv 2 inv}}
+dict set cells dotaper_clkinv_hv_4 {draw_narrow 0.55 {draw_inv 4 inv}}
+dict set cells dotaper_clkbuf_hv_2 {draw_narrow 0.7 {draw_stages {{1 0.45} {2 0.45}}}}
+dict set cells dotaper_clkbuf_hv_4 {draw_narrow 0.7 {draw_stages {{1 0.45} {4 0.45}}}}
+dict set cells dotaper_clkbuf_hv_8 {draw_narrow 0.7 {draw_stages {{2 0.45} {8 0.45}}}}
+# drive x2 where synthesis uses them (issue 14): and2/or2 with a two-finger output inverter;
+# a21oi/o21ai with every device doubled (A2's two gates joined in Metal2)
+dict set cells dotaper_and2_hv_2  {draw_logic {{{A B nb nb} {nb - VSS X VSS} {VDD nb VDD X VDD}}} {} X}
+dict set cells dotaper_or2_hv_2   {draw_logic {{{A B nb nb} {VSS nb VSS X VSS} {nb - VDD X VDD}}} {} X}
+dict set cells dotaper_a21oi_hv_2 {draw_logic {{{B1 B1 A2 A1 A1 A2} {VSS Y VSS x Y x VSS} {p Y p VDD p VDD p}}} {{x n lo 3 5} {p p lo 2 6} {p p hi 0 2}} Y A2}
+dict set cells dotaper_o21ai_hv_2 {draw_logic {{{B1 B1 A2 A1 A1 A2} {q Y q VSS q VSS q} {VDD Y VDD r Y r VDD}}} {{r p hi 3 5} {q n hi 2 6} {q n lo 0 2}} Y A2}

@@ -73,5 +73,6 @@ while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "$
 
 # ORFS platform: cmp8 through synth..finish, platform check, DRC, LVS, equivalence; damaged platforms (tests/orfs.sh)
 while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash tests/orfs.sh 2>&1)
+while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash tests/damage_misc.sh 2>&1)
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]
