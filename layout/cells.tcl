@@ -46,3 +46,46 @@ set cells [dict create \
     dotaper_a21o_hv_1  {draw_logic {{{A1 A2 B1} {VSS - yb VSS} {p VDD p yb}} {{yb} {VSS X} {VDD X}}} {{p p lo 0 2}} X} \
     dotaper_o21a_hv_1  {draw_logic {{{A1 A2 B1} {n VSS n yb} {VDD - yb VDD}} {{yb} {VSS X} {VDD X}}} {{n n hi 0 2}} X} \
 ]
+
+# sequential cells (issue 14): static gates composed by draw_seq, internal nets on Metal2/3.
+# Gate helpers: a draw_logic call {spec lanes outs} with the cell's net names as pins.
+proc g_inv {a y {n 1}} {
+    set nn {}; set pn {}
+    for {set i 0} {$i <= $n} {incr i} { lappend nn [expr {$i % 2 ? $y : "VSS"}]; lappend pn [expr {$i % 2 ? $y : "VDD"}] }
+    return [list [list [list [lrepeat $n $a] $nn $pn]] {} $y]
+}
+# (both: the middle net m is an output of the gate too, routed to other gates)
+proc g_buf {a m y {both 0}} { return [list [list [list [list $a $m] [list $m VSS $y] [list $m VDD $y]]] {} [expr {$both ? [list $m $y] : $y}]] }
+proc g_nand2 {a b y} { return [list [list [list [list $a $b] [list VSS - $y] [list VDD $y VDD]]] {} $y] }
+proc g_nand3 {a b c y} { return [list [list [list [list $a $b $c] [list VSS - - $y] [list VDD $y VDD $y]]] {} $y] }
+proc g_and2 {a b m y} { return [list [list [list [list $a $b $m] [list $m - VSS $y] [list VDD $m VDD $y]]] {} $y] }
+# positive-edge D flip-flop, active-low clear (six-NAND edge-triggered core; CLK and RESET_B
+# buffered so that every pin drives one gate): n1 = !(n4 n2), n2 = !(n1 ck r),
+# n3 = !(n2 ck n4), n4 = !(n3 D r), q = !(n2 qn), qn = !(q n3 r); Q = !qn, Q_N = !q
+proc seq_dfrbp {n} {
+    list [g_buf CLK cb ck] [g_buf RESET_B rb r] [g_nand3 n1 ck r n2] [g_nand2 n4 n2 n1] \
+        [g_nand3 n3 D r n4] [g_nand3 n2 ck n4 n3] [g_nand3 q n3 r qn] [g_nand2 n2 qn q] \
+        [g_inv qn Q $n] [g_inv q Q_N $n]
+}
+# with set as well: n1 = !(n4 n2 s), q = !(n2 qn s)
+proc seq_dfsrbp {n} {
+    list [g_buf CLK cb ck] [g_buf RESET_B rb r] [g_buf SET_B sb s] [g_nand3 n1 ck r n2] [g_nand3 n4 n2 s n1] \
+        [g_nand3 n3 D r n4] [g_nand3 n2 ck n4 n3] [g_nand3 q n3 r qn] [g_nand3 n2 qn s q] \
+        [g_inv qn Q $n] [g_inv q Q_N $n]
+}
+# transparent-high latch: D and GATE buffered (dn/dd, g), NAND set/reset into a NAND latch
+proc seq_dlhq {} {
+    list [g_buf D dn dd 1] [g_buf GATE gb g] [g_nand2 dd g sn] [g_nand2 dn g rn] \
+        [g_nand2 sn qn q] [g_nand2 rn q qn] [g_inv qn Q]
+}
+# integrated clock gate: latch open while CLK is low (enable en = !ck, one inverter after
+# ck so that ck has fallen before the latch opens), GCLK = ck & q
+proc seq_dlclkp {} {
+    list [g_buf GATE gn gd 1] [g_buf CLK cb ck] [g_inv ck en] [g_nand2 gd en sn] [g_nand2 gn en rn] \
+        [g_nand2 sn qn q] [g_nand2 rn q qn] [g_and2 q ck gx GCLK]
+}
+dict set cells dotaper_dfrbp_hv_1  [list draw_seq [seq_dfrbp 1] {CLK D RESET_B} {Q Q_N}]
+dict set cells dotaper_dfrbp_hv_2  [list draw_seq [seq_dfrbp 2] {CLK D RESET_B} {Q Q_N}]
+dict set cells dotaper_dfsrbp_hv_1 [list draw_seq [seq_dfsrbp 1] {CLK D RESET_B SET_B} {Q Q_N}]
+dict set cells dotaper_dlhq_hv_1   [list draw_seq [seq_dlhq] {D GATE} {Q}]
+dict set cells dotaper_dlclkp_hv_1 [list draw_seq [seq_dlclkp] {CLK GATE} {GCLK}]

@@ -743,6 +743,126 @@ proc draw_logic {name spec lanes outs} {
     rail_pins $W $idx [expr {$idx+1}]
 }
 
+# --- composed cells (sequential): static gates in a row, nets on Metal2/Metal3 ----------
+# gates: list of {spec lanes outs} draw_logic calls whose pin names are the cell's nets;
+# each is drawn in place (::embed, ::ox) beside the previous one. A net with pins on
+# several gates is routed as in draw_dlyprog: a Via1 on each pin (pad centre, or a point
+# of an output bus free of other nets' stubs), a vertical Metal2 stub to a horizontal
+# Metal3 track (Via2). ins/outs: the cell's pins, in port order; each must be a net with
+# exactly one pin shape (a single input pad or an output bus), so no via sits on a pin.
+proc draw_seq {name gates ins outs} {
+    lv
+    set x 0.0; set nets {}
+    set ::embed 1
+    set gi 0
+    foreach g $gates {
+        set ::ox $x; set ::epins {}
+        draw_logic ${name}_g$gi {*}$g
+        dict for {n r} $::epins { dict lappend nets $n $r }
+        set x [expr {$x + $::ew}]
+        incr gi
+    }
+    set ::embed 0; set ::ox 0.0
+    set W $x
+    frame $name $W CORE
+    foreach p [concat $ins $outs] {
+        if {![dict exists $nets $p] || [llength [dict get $nets $p]] != 1} { error "$name: pin $p needs exactly one shape" }
+    }
+    set hv 0.10; set e 0.145; set hw 0.10
+    set rnets [dict filter $nets script {net rects} { expr {[llength $rects] > 1} }]
+    # Metal3 tracks: each net spans its pins; overlapping nets take different tracks
+    set tracks {0.42 0.84 1.26 2.52 2.94 3.36 3.78 4.20}
+    set used {}; set ty {}
+    set order [lsort -command [list apply {{nets a b} {
+        set sa [lmap r [dict get $nets $a] { lindex $r 0 }]; set sb [lmap r [dict get $nets $b] { lindex $r 0 }]
+        expr {([tcl::mathfunc::max {*}$sb]-[tcl::mathfunc::min {*}$sb]) > ([tcl::mathfunc::max {*}$sa]-[tcl::mathfunc::min {*}$sa]) ? 1 : -1}
+    }} $rnets] [dict keys $rnets]]
+    set stubs {}
+    # pad vias are fixed: a bus via keeps Metal2 spacing to every other net's pad in x
+    set padx {}
+    dict for {net rects} $rnets {
+        foreach r $rects { lassign $r x0 - x1; if {$x1-$x0 <= 0.35 + 1e-6} { lappend padx [list $net [expr {($x0+$x1)/2}]] } }
+    }
+    foreach net $order {
+        set rects [dict get $rnets $net]
+        # candidate via points per shape: a pad (0.35 or less wide) only at its centre,
+        # a bus anywhere along it (right end first)
+        set cands {}
+        foreach r $rects {
+            lassign $r x0 y0 x1 y1
+            set yc [expr {($y0+$y1)/2}]
+            if {$x1-$x0 <= 0.35 + 1e-6} { lappend cands [list [list [expr {($x0+$x1)/2}] $yc]] } else {
+                set l {}
+                # (the bus is lengthened by 0.06 on the right: a via there keeps 0.41 from the
+                # gate's last pad)
+                for {set vx [expr {$x1+0.06-0.20}]} {$vx >= $x0+0.20-1e-6} {set vx [expr {$vx-0.05}]} {
+                    set ok 1
+                    foreach pp $padx { if {[lindex $pp 0] ne $net && abs([lindex $pp 1]-$vx) < 2*$hw+0.21} { set ok 0 } }
+                    if {$ok} { lappend l [list $vx $yc] }
+                }
+                if {![llength $l]} { error "$name: no via point on the $net bus $r clear of other nets' pads" }
+                lappend cands $l
+            }
+        }
+        set xs [lmap c $cands { lindex $c 0 0 }]
+        set a [expr {[tcl::mathfunc::min {*}$xs]-0.5}]; set b [expr {[tcl::mathfunc::max {*}$xs]+0.5}]
+        set done 0
+        foreach t $tracks {
+            set free 1
+            foreach u [lsearch -all -inline -index 0 $used $t] { if {!([lindex $u 2] < $a || [lindex $u 1] > $b)} { set free 0 } }
+            if {!$free} continue
+            # pick a via point per shape whose stub keeps Metal2 spacing to every placed stub
+            set pick {}
+            foreach cl $cands {
+                set got ""
+                foreach c $cl {
+                    lassign $c vx vy
+                    lassign [stubspan $vy $t $e] lo hi
+                    set ok 1
+                    foreach s $stubs {
+                        lassign $s n2 x2 y2 t2
+                        if {$n2 eq $net} continue
+                        lassign [stubspan $y2 $t2 $e] lo2 hi2
+                        if {abs($x2-$vx) < 2*$hw+0.21 && !($hi2 < $lo-0.21 || $lo2 > $hi+0.21)} { set ok 0; break }
+                    }
+                    if {$ok} { set got $c; break }
+                }
+                if {$got eq ""} { set pick ""; break }
+                lappend pick $got
+            }
+            if {$pick eq ""} continue
+            # the Metal3 track of this net spans the picked vias
+            set px [lmap c $pick { lindex $c 0 }]
+            set a [expr {[tcl::mathfunc::min {*}$px]-0.5}]; set b [expr {[tcl::mathfunc::max {*}$px]+0.5}]
+            set clash 0
+            foreach u [lsearch -all -inline -index 0 $used $t] { if {!([lindex $u 2] < $a || [lindex $u 1] > $b)} { set clash 1 } }
+            if {$clash} continue
+            lappend used [list $t $a $b]; dict set ty $net $t
+            foreach c $pick { lappend stubs [list $net {*}$c $t] }
+            set done 1; break
+        }
+        if {!$done} { error "$name: no Metal3 track and stub positions for net $net (shapes $rects; stubs $stubs; used $used)" }
+        set t [dict get $ty $net]
+        set m0 [expr {$a+0.5-$e}]; set m1 [expr {$b-0.5+$e}]
+        if {$m1-$m0 < 0.8} { set c [expr {($m0+$m1)/2}]; set m0 [expr {$c-0.4}]; set m1 [expr {$c+0.4}] }
+        R metal3 $m0 [expr {$t-$hw}] $m1 [expr {$t+$hw}]
+    }
+    dict for {net rects} $rnets {
+        foreach r $rects { lassign $r x0 y0 x1 y1; if {$x1-$x0 > 0.35 + 1e-6} { R metal1 $x1 $y0 [expr {$x1+0.06}] $y1 } }
+    }
+    foreach s $stubs {
+        lassign $s net vx vy t
+        lassign [stubspan $vy $t $e] lo hi
+        R m2c [expr {$vx-$hv}] [expr {$vy-$hv}] [expr {$vx+$hv}] [expr {$vy+$hv}]
+        R metal2 [expr {$vx-$hw}] $lo [expr {$vx+$hw}] $hi
+        R m3c [expr {$vx-$hv}] [expr {$t-$hv}] [expr {$vx+$hv}] [expr {$t+$hv}]
+    }
+    set idx 1
+    foreach p $ins { pin $p {*}[lindex [dict get $nets $p] 0] $idx input signal; incr idx }
+    foreach p $outs { pin $p {*}[lindex [dict get $nets $p] 0] $idx output signal; incr idx }
+    rail_pins $W $idx [expr {$idx+1}]
+}
+
 # --- cell list ----------------------------------------------------------------
 # GEN_PROCS_ONLY (layout/chain.tcl): only the drawing procedures are wanted
 if {[info exists ::GEN_PROCS_ONLY]} return
