@@ -14,6 +14,7 @@ namespace eval char {
     # char/codemap.tcl (on the load axis of a drive-1 cell)
     variable cm_load 0.008
 }
+source [file dirname [info script]]/seq.tcl
 proc char::die {msg} { puts stderr "char: $msg"; exit 2 }
 proc char::readfile {f} {
     if {![file readable $f]} { error "cannot read $f" }
@@ -23,10 +24,11 @@ proc char::writefile {f t} {
     file mkdir [file dirname $f]
     set fd [open $f.tmp w]; puts -nonewline $fd $t; close $fd; file rename -force $f.tmp $f
 }
-# kind of a cell: logic (has .tt), tap, fill, decap (names as in the Makefile)
+# kind of a cell: logic (has .tt), seq (has .seq, char/seq.tcl), tap, fill, decap (names as in the Makefile)
 proc char::kind {cell} {
     variable root
     if {[file exists $root/cells/$cell/$cell.tt]} { return logic }
+    if {[file exists $root/cells/$cell/$cell.seq]} { return seq }
     if {[string match *_tap_hv $cell]} { return tap }
     if {[string match *fill_hv_* $cell]} { return fill }
     if {[string match *decap_hv_* $cell]} { return decap }
