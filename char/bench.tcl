@@ -173,6 +173,8 @@ proc bench::cell {cell corner dir} {
     set pex0 [char::pex $cell]
     if {![file exists $pex0]} { error "no extracted netlist $pex0 (run make checks first)" }
     file mkdir $dir/$cell
+    # sequential cells: char/seqbench.tcl
+    if {[char::kind $cell] eq "seq"} { return [seqb::cell $cell $corner $dir $pex0] }
     # parallel fingers merged (char::reduce); the resim check uses the unreduced netlist
     set pex $dir/$cell/reduced.spice
     if {$bench::reduce} {
@@ -339,6 +341,8 @@ proc bench::point {cell corner dir ai slew load tstep} {
     dict for {k x} $v { dict set out $k [tcl::mathfunc::max {*}$x] }
     return $out
 }
+
+source [file dirname [info script]]/seqbench.tcl
 
 if {[info exists argv0] && [file tail $argv0] eq "bench.tcl"} {
     if {[llength $argv] < 3} { char::die "usage: bench.tcl CELL CORNER OUTDIR \[-point ARC SLEW LOAD \[TSTEP\]\]" }
