@@ -184,7 +184,7 @@ foreach c $cells {
         set r [dict get $MF $c]
         append o "| $c | $kind | [um2 [dict get $MI $c area]] | [cinlist $MI $c] | [ff [dict get $r load]] | [dict get $r arc] | [ps [dict get $r rise]] / [ps [dict get $r fall]] / [ps [dict get $r mean]] | [fj [dict get $r energy]] |\n"
     } else {
-        set why [expr {$kind eq "logic" ? "no timing arc (constant output)" : "physical cell, no timing"}]
+        set why [expr {$kind eq "logic" ? "no timing arc (constant output)" : ($kind eq "seq" ? "sequential: timing in its datasheet" : "physical cell, no timing")}]
         append o "| $c | $kind | [um2 [dict get $MI $c area]] | [expr {[llength [ins $MI $c]] ? [cinlist $MI $c] : "-"}] | - | $why | - | - |\n"
     }
 }

@@ -7,6 +7,7 @@
 # (flow/fo4.tcl on the extracted cell) and the thick-oxide inverter measured in
 # NOTESDIR/kit-baseline.md section 3.1 (row hv_tt), parsed from that file.
 source [file dirname [info script]]/sta.tcl
+source [file dirname [info script]]/seqbench.tcl
 source [file dirname [info script]]/../flow/fo4.tcl
 lassign $argv outdir notes
 set cells [lrange $argv 2 end]
@@ -152,6 +153,45 @@ proc compare {c} {
     append o "from $notes/kit-baseline.md and anchors.md at generation time (n/a when absent).\n"
     return $o
 }
+# sequential cell: pins, arcs (Liberty through OpenSTA), constraints (bench data)
+proc seqsheet {c} {
+    global corners dsl R
+    set o "\n## Pins\n\n| pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |\n|---|---|---|---|\n"
+    foreach p [seq::ins $c] {
+        set cc [lmap k $corners { lassign [dict get [dat $k $c] pincap $p] cr cf; string cat "[ff $cr] / [ff $cf]" }]
+        append o "| $p | input | [lindex $cc 0] | [lindex $cc 1] |\n"
+    }
+    foreach p [seq::outs $c] { append o "| $p | output | | |\n" }
+    append o "| VDD, VSS | power, ground | | |\n"
+    set arcs [dict get [seqb::arcdefs $c] arcs]
+    set loads [char::loads $c]
+    append o "\n## Timing and energy (input slew $dsl ns, 20-80 %; delay 50 %-50 %)\n\n"
+    append o "Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per output edge = internal energy + 1/2 C V^2 (OpenSTA report_power, one related-pin edge per 100 ns).\n\n"
+    append o "| corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |\n|---|---|---|---|---|---|---|\n"
+    foreach k $corners {
+        set ai 0
+        foreach a $arcs {
+            foreach li {1 3 5} {
+                set l [lindex $loads $li]
+                set r [dict get $R $k $c $ai $l]
+                set v {}
+                foreach q {cell_rise cell_fall rise_transition fall_transition} { lappend v [expr {[dict exists $r $q] ? [ps [dict get $r $q]] : "-"}] }
+                append o "| $k | [lindex $a 0]->[lindex $a 1] ([lindex $a 2]) | $l | [join $v { | }] |\n"
+            }
+            incr ai
+        }
+    }
+    append o "\n## Constraints (ns; ngspice bisection on the extracted netlist, char/seqbench.tcl)\n\n"
+    append o "Pass criterion: the output reaches the value to capture with its delay at most 10 % above the delay with the data settled early, or (removal, hold of a latch, blocked clock-gate pulse) the output does not move by 10 % of VDD. Slews: constrained pin / related pin.\n\n"
+    append o "| corner | check | pin | edge | slews ns | value ns |\n|---|---|---|---|---|---|\n"
+    foreach k $corners {
+        foreach x [dict get [dat $k $c] constraints] {
+            set rel [expr {[string match mpw_* [dict get $x type]] ? "" : " (to [dict get $x related])"}]
+            append o "| $k | [dict get $x type]$rel | [dict get $x pin] | [dict get $x edge] | [dict get $x cs] / [dict get $x rs] | [format %.3f [dict get $x value]] |\n"
+        }
+    }
+    return $o
+}
 # STA points of every arc at three loads, per corner
 set pts {}; set meta {}
 foreach c $cells {
@@ -162,6 +202,19 @@ foreach c $cells {
         foreach li {1 3 5} {
             set l [lindex [char::loads $c] $li]
             lappend pts [sta::arcpoint $c $ai $dsl $l]; lappend meta [list $c $ai $l]
+        }
+        incr ai
+    }
+}
+# sequential cells: every table arc (char/seqbench.tcl) at the same three loads
+foreach c $cells {
+    if {[char::kind $c] ne "seq"} continue
+    set ai 0
+    foreach a [dict get [seqb::arcdefs $c] arcs] {
+        foreach li {1 3 5} {
+            set l [lindex [char::loads $c] $li]
+            lappend pts [dict create cell $c ins [seq::ins $c] outs [seq::outs $c] in [lindex $a 0] out [lindex $a 1] slew $dsl load $l]
+            lappend meta [list $c $ai $l]
         }
         incr ai
     }
@@ -184,6 +237,15 @@ foreach c $cells {
         set tt [char::tt $c]
         set fn [join [lmap q [dict get $tt outs] { expr {"$q = [char::func $tt $q liberty]"} }] ", "]
         append o "| function | `[string map {| \\|} $fn]` |\n"
+    } elseif {$kind eq "seq"} {
+        set sp [seq::spec $c]
+        set fn [dict get {ff "positive-edge D flip-flop" latch "transparent-high D latch" icg "integrated clock gate (latch_posedge): GCLK = CLK & (GATE latched while CLK is low)"} [dict get $sp type]]
+        if {[dict get $sp type] eq "ff"} {
+            append fn ", asynchronous active-low clear [dict get $sp clear]"
+            if {[dict exists $sp preset]} { append fn " and preset [dict get $sp preset] (both asserted: Q = Q_N = 0)" }
+            append fn "; Q, Q_N"
+        }
+        append o "| function | $fn |\n"
     } else {
         append o "| function | $kind cell, physical only (no logic function, no timing) |\n"
     }
@@ -233,6 +295,7 @@ foreach c $cells {
             }
         }
     }
+    if {$kind eq "seq"} { append o [seqsheet $c] }
     if {$kind eq "logic" && [dict exists $tt when]} { append o [codemap $c] }
     append o "\n## Leakage (DC, per input state; pW)\n\n| corner | state | leakage pW |\n|---|---|---|\n"
     foreach k $corners {

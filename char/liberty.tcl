@@ -7,6 +7,7 @@
 source [file dirname [info script]]/common.tcl
 
 namespace eval lib {}
+source [file dirname [info script]]/seqlib.tcl
 proc lib::num {x} {
     set s [format %.6g $x]
     if {$s eq "-0"} { set s 0 }
@@ -55,6 +56,7 @@ proc lib::cell {datf} {
     set cell [dict get $d cell]
     lassign [char::size $cell] w h
     set kind [dict get $d kind]
+    if {$kind eq "seq"} { return [seqcell $d] }
     set o "  cell ($cell) {\n    area : [format %.4f [expr {$w*$h}]];\n    cell_footprint : \"[char::footprint $cell]\";\n"
     set leak [dict get $d leak]
     set lk [dict values $leak]
@@ -160,6 +162,13 @@ proc lib::merge {corner frags} {
         append o "    index_1 (\"[lib::csv $s]\");\n    index_2 (\"[lib::csv $l]\");\n  }\n"
         append o "  power_lut_template (power_template_7x7_x$dr) {\n    variable_1 : input_transition_time;\n    variable_2 : total_output_net_capacitance;\n"
         append o "    index_1 (\"[lib::csv $s]\");\n    index_2 (\"[lib::csv $l]\");\n  }\n"
+    }
+    if {[string first constraint_template_2x2 $body] >= 0} {
+        # sequential cells (char/seqlib.tcl): constrained-pin slew x related-pin slew
+        source [file dirname [info script]]/seqbench.tcl
+        set c [lib::csv $seqb::cslews]
+        append o "  lu_table_template (constraint_template_2x2) {\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+        append o "    index_1 (\"$c\");\n    index_2 (\"$c\");\n  }\n"
     }
     append o "  power_lut_template (passive_power_template_7) {\n    variable_1 : input_transition_time;\n    index_1 (\"[lib::csv $s]\");\n  }\n"
     append o $body

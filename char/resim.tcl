@@ -56,6 +56,18 @@ proc resim::sim {cell corner dir slew} {
     set pex [char::pex $cell]
     if {![file exists $pex]} { error "no extracted netlist $pex" }
     file mkdir $dir
+    if {[char::kind $cell] eq "seq"} {
+        # sequential cell: leakage in its one determined state; the first arc (CLK->Q) at the
+        # point, from the char/seqbench.tcl stimulus on the unreduced netlist at a 1 ps step
+        set out [dict create leak [seqb::leak $cell $corner $pex $dir]]
+        set seqb::tstep 1e-12
+        lassign [seqb::arcs $cell $corner $pex $dir [list [load $cell]] [list $slew]] arcs pincap
+        set a [dict get $arcs 0]
+        foreach k {cell_rise cell_fall rise_transition fall_transition} { dict set out $k [lindex [dict get $a $k] 0] }
+        lassign [dict get $pincap [dict get $a in]] cr cf
+        dict set out cin [expr {($cr+$cf)/2}]
+        return $out
+    }
     set out [dict create leak [bench::leak $cell $corner $pex $dir]]
     if {[char::kind $cell] ne "logic"} { return $out }
     set arcs [char::arcs [char::tt $cell]]
@@ -136,6 +148,12 @@ while {[llength $queue] || [dict size $sims] < [llength $cells]} {
 # ---- the Liberty through OpenSTA ----
 set pts {}; set arccells {}
 foreach c $cells {
+    if {[char::kind $c] eq "seq"} {
+        set a [lindex [dict get [seqb::arcdefs $c] arcs] 0]
+        lappend pts [dict create cell $c ins [seq::ins $c] outs [seq::outs $c] in [lindex $a 0] out [lindex $a 1] slew $slew load [resim::load $c]]
+        lappend arccells $c
+        continue
+    }
     if {[char::kind $c] ne "logic" || ![llength [char::arcs [char::tt $c]]]} continue
     set p [sta::arcpoint $c 0 $slew [resim::load $c]]
     lappend pts $p; lappend arccells $c
@@ -154,7 +172,15 @@ foreach c $cells {
     set r [char::readfile $dir/$c/sim.dict]
     set vec [resim::state [dict get $r leak]]
     set conns {}
-    if {[char::kind $c] eq "logic"} {
+    if {[char::kind $c] eq "seq"} {
+        # the state is the leakage's when condition (char/seqbench.tcl: every input named)
+        foreach lit [split $vec &] {
+            set b [expr {[string index $lit 0] ne "!"}]; set q [string trimleft $lit !]
+            lappend ports "l${k}_$q"; lappend conns ".$q\(l${k}_$q\)"
+            append acts "set_power_activity -input_ports \[get_ports l${k}_$q\] -activity 0 -duty $b\n"
+        }
+        foreach q [seq::outs $c] { lappend ports "m${k}_$q"; lappend conns ".$q\(m${k}_$q\)" }
+    } elseif {[char::kind $c] eq "logic"} {
         set tt [char::tt $c]
         foreach q [dict get $tt ins] b $vec {
             lappend ports "l${k}_$q"; lappend conns ".$q\(l${k}_$q\)"
@@ -203,11 +229,17 @@ foreach c $cells {
     set where ""
     if {$ai >= 0} {
         set t [lindex $tab $ai]
-        set a [lindex [char::arcs [char::tt $c]] 0]
+        if {[char::kind $c] eq "seq"} {
+            set a [lindex [dict get [seqb::arcdefs $c] arcs] 0]
+            set a [dict create in [lindex $a 0] out [lindex $a 1]]
+        } else { set a [lindex [char::arcs [char::tt $c]] 0] }
         set where " [dict get $a in]->[dict get $a out] at [format %.4f $slew] ns, [format %.4g [resim::load $c]] pF"
         # OpenSTA: internal power (W) at one arc-input edge per period -> mean energy per edge (pJ)
         dict set t energy [expr {[dict get $t internal]*$resim::period*1e-9*1e12}]
         foreach {k cls unit} {cell_rise delay ns cell_fall delay ns rise_transition transition ns fall_transition transition ns cin cin pF energy energy pJ} {
+            # sequential cells: no energy compared (OpenSTA's report_power toggles the clock with
+            # the data static, a state the bench's clock-to-output energy does not describe)
+            if {$k eq "energy" && [char::kind $c] eq "seq"} continue
             if {![dict exists $t $k]} { lappend msg "$k missing from OpenSTA's report"; dict set worst $cls 1e9; continue }
             lassign [resim::cmp $k [dict get $t $k] [dict get $r $k] [dict get $resim::tol $cls] $unit] err m
             if {![dict exists $worst $cls] || $err > [dict get $worst $cls]} { dict set worst $cls $err }

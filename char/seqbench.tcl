@@ -112,18 +112,18 @@ proc seqb::arcdefs {cell {W 10.0}} {
             lassign [list [dict get $s clock] [dict get $s data] [dict get $s clear]] C D R
             set S [expr {[dict exists $s preset] ? [dict get $s preset] : ""}]
             lassign [dict get $s outs] Q QN
-            # CLK: capture 1 at t0, 0 at t2, 1 at t4; D falls at t0+W/2, rises at t2+W/2;
+            # CLK: capture 1 at t0, 0 at t2, 1 at t4; D falls at t1+W/2, rises at t3+W/2 (CLK low);
             # RESET_B: released at 1 ns, falls at t5 (clear), rises at t6; SET_B falls at t7, rises at t8
             set in [list $C [list 0 [list [list [lindex $t 0] 1 table] [list [lindex $t 1] 0 table] [list [lindex $t 2] 1 table] [list [lindex $t 3] 0 table] [list [lindex $t 4] 1 table]]] \
-                $D [list 1 [list [list [expr {[lindex $t 0]+$h}] 0 ds] [list [expr {[lindex $t 2]+$h}] 1 ds]]] \
+                $D [list 1 [list [list [expr {[lindex $t 1]+$h}] 0 ds] [list [expr {[lindex $t 3]+$h}] 1 ds]]] \
                 $R [list 0 [list {1.0 1 ds} [list [lindex $t 5] 0 table] [list [lindex $t 6] 1 table]]]]
             set arcs [list [list $C $Q rising_edge non_unate] [list $C $QN rising_edge non_unate] \
                 [list $R $Q clear positive_unate] [list $R $QN clear negative_unate]]
-            set edges [list [list 0 1 rise rise [lindex $t 0] [expr {[lindex $t 0]+$h}]] [list 1 1 rise fall [lindex $t 0] [expr {[lindex $t 0]+$h}]] \
-                [list 0 2 rise fall [lindex $t 2] [expr {[lindex $t 2]+$h}]] [list 1 2 rise rise [lindex $t 2] [expr {[lindex $t 2]+$h}]] \
+            set edges [list [list 0 1 rise rise [lindex $t 0] [lindex $t 1]] [list 1 1 rise fall [lindex $t 0] [lindex $t 1]] \
+                [list 0 2 rise fall [lindex $t 2] [lindex $t 3]] [list 1 2 rise rise [lindex $t 2] [lindex $t 3]] \
                 [list 2 1 fall fall [lindex $t 5] [lindex $t 6]] [list 3 1 fall rise [lindex $t 5] [lindex $t 6]]]
-            set qpins [list $C [list [list rise [lindex $t 0] [expr {[lindex $t 0]+$h}]] [list fall [lindex $t 1] [lindex $t 2]]] \
-                $D [list [list fall [expr {[lindex $t 0]+$h}] [lindex $t 1]] [list rise [expr {[lindex $t 2]+$h}] [lindex $t 3]]] \
+            set qpins [list $C [list [list rise [lindex $t 0] [lindex $t 1]] [list fall [lindex $t 1] [expr {[lindex $t 1]+$h}]]] \
+                $D [list [list fall [expr {[lindex $t 1]+$h}] [lindex $t 2]] [list rise [expr {[lindex $t 3]+$h}] [lindex $t 4]]] \
                 $R [list [list fall [lindex $t 5] [lindex $t 6]] [list rise [lindex $t 6] [lindex $t 7]]]]
             set tend [lindex $t 7]
             if {$S ne ""} {
@@ -137,36 +137,37 @@ proc seqb::arcdefs {cell {W 10.0}} {
         latch {
             lassign [list [dict get $s enable] [dict get $s data] [dict get $s outs]] G D Q
             # GATE open until 2 ns with D=0; D=1 at 3 ns; GATE opens at t0 (Q rises), closes at
-            # t0+W/2; D=0 at t1; GATE opens at t2 (Q falls) and stays open: D rises at t3, falls at t4
-            set in [list $G [list 1 [list {2.0 0 ds} [list [lindex $t 0] 1 table] [list [expr {[lindex $t 0]+$h}] 0 table] [list [lindex $t 2] 1 table]]] \
-                $D [list 0 [list {3.0 1 ds} [list [lindex $t 1] 0 ds] [list [lindex $t 3] 1 table] [list [lindex $t 4] 0 table]]]]
+            # t1; D=0 at t1+W/2; GATE opens at t2 (Q falls) and stays open: D rises at t3, falls at t4
+            set in [list $G [list 1 [list {2.0 0 ds} [list [lindex $t 0] 1 table] [list [lindex $t 1] 0 table] [list [lindex $t 2] 1 table]]] \
+                $D [list 0 [list {3.0 1 ds} [list [expr {[lindex $t 1]+$h}] 0 ds] [list [lindex $t 3] 1 table] [list [lindex $t 4] 0 table]]]]
             set arcs [list [list $G $Q rising_edge non_unate] [list $D $Q combinational positive_unate]]
-            set edges [list [list 0 1 rise rise [lindex $t 0] [expr {[lindex $t 0]+$h}]] [list 0 2 rise fall [lindex $t 2] [lindex $t 3]] \
+            set edges [list [list 0 1 rise rise [lindex $t 0] [lindex $t 1]] [list 0 2 rise fall [lindex $t 2] [lindex $t 3]] \
                 [list 1 1 rise rise [lindex $t 3] [lindex $t 4]] [list 1 2 fall fall [lindex $t 4] [lindex $t 5]]]
-            set qpins [list $G [list [list rise [lindex $t 0] [expr {[lindex $t 0]+$h}]] [list fall [expr {[lindex $t 0]+$h}] [lindex $t 1]]] \
+            set qpins [list $G [list [list rise [lindex $t 0] [lindex $t 1]] [list fall [lindex $t 1] [expr {[lindex $t 1]+$h}]]] \
                 $D [list [list rise [lindex $t 3] [lindex $t 4]] [list fall [lindex $t 4] [lindex $t 5]]]]
             set tend [lindex $t 5]
         }
         icg {
             lassign [list [dict get $s clock] [dict get $s enable] [dict get $s outs]] C E Q
-            # enabled; CLK rises at t0, falls at t1; GATE falls at t1+W/2, rises at t2+W/2 (CLK low)
+            # enabled; CLK rises at t0, falls at t1; GATE falls at t2, rises at t3 (CLK low)
             set in [list $C [list 0 [list [list [lindex $t 0] 1 table] [list [lindex $t 1] 0 table]]] \
-                $E [list 1 [list [list [expr {[lindex $t 1]+$h}] 0 ds] [list [expr {[lindex $t 2]+$h}] 1 ds]]]]
+                $E [list 1 [list [list [lindex $t 2] 0 ds] [list [lindex $t 3] 1 ds]]]]
             set arcs [list [list $C $Q combinational positive_unate]]
-            set edges [list [list 0 1 rise rise [lindex $t 0] [lindex $t 1]] [list 0 2 fall fall [lindex $t 1] [expr {[lindex $t 1]+$h}]]]
-            set qpins [list $C [list [list rise [lindex $t 0] [lindex $t 1]] [list fall [lindex $t 1] [expr {[lindex $t 1]+$h}]]] \
-                $E [list [list fall [expr {[lindex $t 1]+$h}] [expr {[lindex $t 2]+$h}]] [list rise [expr {[lindex $t 2]+$h}] [lindex $t 3]]]]
-            set tend [lindex $t 3]
+            set edges [list [list 0 1 rise rise [lindex $t 0] [lindex $t 1]] [list 0 2 fall fall [lindex $t 1] [lindex $t 2]]]
+            set qpins [list $C [list [list rise [lindex $t 0] [lindex $t 1]] [list fall [lindex $t 1] [lindex $t 2]]] \
+                $E [list [list fall [lindex $t 2] [lindex $t 3]] [list rise [lindex $t 3] [lindex $t 4]]]]
+            set tend [lindex $t 4]
         }
     }
     return [dict create in $in arcs $arcs edges $edges qpins $qpins tend $tend]
 }
-proc seqb::arcs {cell corner pex dir loads} {
+proc seqb::arcs {cell corner pex dir loads {slews ""}} {
     lassign [spice::corner $corner] lib vdd temp
+    if {$slews eq ""} { set slews $char::slews }
     set arcs [dict get [arcdefs $cell] arcs]
     array set T {}; set qs {}
     set si 0
-    foreach s $char::slews {
+    foreach s $slews {
         # window of one edge: the ramp plus 8 ns
         set def [arcdefs $cell [expr {[ramp $s] + $seqb::W}]]
         # inputs at this table slew

@@ -120,6 +120,282 @@ MN VSS VDD VSS VSS sg13_hv_nmos m=1 w=3.3u l=0.45u ng=3
 MP VDD VSS VDD VDD sg13_hv_pmos m=1 w=6.3u l=0.45u ng=3
 .ends
 
+* dotaper_dfrbp_hv_1: thick-oxide positive-edge D flip-flop, active-low asynchronous clear, Q and Q_N, drive x1.
+* Written from the circuit (not extracted): six-NAND edge-triggered core with CLK and RESET_B
+* buffered (CK, R), N1 = !(N4 N2), N2 = !(N1 CK R), N3 = !(N2 CK N4), N4 = !(N3 D R),
+* QI = !(N2 QNI), QNI = !(QI N3 R), Q = !QNI, Q_N = !QI. Stacks listed from VSS up.
+* Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_dfrbp_hv_1 CLK D RESET_B Q Q_N VDD VSS
+* clock buffer CLK -> CB -> CK
+MNC1 CB CLK VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPC1 CB CLK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNC2 CK CB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPC2 CK CB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* reset buffer RESET_B -> RB -> R
+MNR1 RB RESET_B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPR1 RB RESET_B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNR2 R RB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPR2 R RB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N2 = !(N1 CK R)
+MN2A S2A N1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN2B S2B CK S2A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN2C N2 R S2B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP2A N2 N1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP2B N2 CK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP2C N2 R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N1 = !(N4 N2)
+MN1A S1A N4 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN1B N1 N2 S1A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP1A N1 N4 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP1B N1 N2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N4 = !(N3 D R)
+MN4A S4A N3 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN4B S4B D S4A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN4C N4 R S4B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP4A N4 N3 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP4B N4 D VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP4C N4 R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N3 = !(N2 CK N4)
+MN3A S3A N2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN3B S3B CK S3A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN3C N3 N4 S3B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP3A N3 N2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP3B N3 CK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP3C N3 N4 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* QNI = !(QI N3 R)
+MN6A S6A QI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN6B S6B N3 S6A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN6C QNI R S6B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP6A QNI QI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP6B QNI N3 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP6C QNI R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* QI = !(N2 QNI)
+MN5A S5A N2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN5B QI QNI S5A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP5A QI N2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP5B QI QNI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* outputs
+MNQ Q QNI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPQ Q QNI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNQN Q_N QI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPQN Q_N QI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+.ends
+
+* dotaper_dfrbp_hv_2: thick-oxide positive-edge D flip-flop, active-low asynchronous clear, Q and Q_N, drive x2 (output inverters two fingers).
+* Written from the circuit (not extracted): six-NAND edge-triggered core with CLK and RESET_B
+* buffered (CK, R), N1 = !(N4 N2), N2 = !(N1 CK R), N3 = !(N2 CK N4), N4 = !(N3 D R),
+* QI = !(N2 QNI), QNI = !(QI N3 R), Q = !QNI, Q_N = !QI. Stacks listed from VSS up.
+* Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_dfrbp_hv_2 CLK D RESET_B Q Q_N VDD VSS
+* clock buffer CLK -> CB -> CK
+MNC1 CB CLK VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPC1 CB CLK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNC2 CK CB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPC2 CK CB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* reset buffer RESET_B -> RB -> R
+MNR1 RB RESET_B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPR1 RB RESET_B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNR2 R RB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPR2 R RB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N2 = !(N1 CK R)
+MN2A S2A N1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN2B S2B CK S2A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN2C N2 R S2B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP2A N2 N1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP2B N2 CK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP2C N2 R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N1 = !(N4 N2)
+MN1A S1A N4 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN1B N1 N2 S1A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP1A N1 N4 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP1B N1 N2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N4 = !(N3 D R)
+MN4A S4A N3 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN4B S4B D S4A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN4C N4 R S4B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP4A N4 N3 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP4B N4 D VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP4C N4 R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N3 = !(N2 CK N4)
+MN3A S3A N2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN3B S3B CK S3A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN3C N3 N4 S3B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP3A N3 N2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP3B N3 CK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP3C N3 N4 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* QNI = !(QI N3 R)
+MN6A S6A QI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN6B S6B N3 S6A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN6C QNI R S6B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP6A QNI QI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP6B QNI N3 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP6C QNI R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* QI = !(N2 QNI)
+MN5A S5A N2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN5B QI QNI S5A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP5A QI N2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP5B QI QNI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* outputs
+MNQ Q QNI VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MPQ Q QNI VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+MNQN Q_N QI VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MPQN Q_N QI VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+.ends
+
+* dotaper_dfsrbp_hv_1: thick-oxide positive-edge D flip-flop, active-low asynchronous clear and set, Q and Q_N, drive x1.
+* Written from the circuit (not extracted): six-NAND edge-triggered core with CLK and RESET_B
+* buffered (CK, R), SET_B buffered (S), N1 = !(N4 N2 S), N2 = !(N1 CK R), N3 = !(N2 CK N4), N4 = !(N3 D R),
+* QI = !(N2 QNI S), QNI = !(QI N3 R), Q = !QNI, Q_N = !QI. Stacks listed from VSS up.
+* Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_dfsrbp_hv_1 CLK D RESET_B SET_B Q Q_N VDD VSS
+* clock buffer CLK -> CB -> CK
+MNC1 CB CLK VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPC1 CB CLK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNC2 CK CB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPC2 CK CB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* reset buffer RESET_B -> RB -> R
+MNR1 RB RESET_B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPR1 RB RESET_B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNR2 R RB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPR2 R RB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* set buffer SET_B -> SB -> S
+MNS1 SB SET_B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPS1 SB SET_B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNS2 S SB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPS2 S SB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N2 = !(N1 CK R)
+MN2A S2A N1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN2B S2B CK S2A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN2C N2 R S2B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP2A N2 N1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP2B N2 CK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP2C N2 R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N1 = !(N4 N2 S)
+MN1A S1A N4 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN1B S1B N2 S1A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN1C N1 S S1B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP1A N1 N4 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP1B N1 N2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP1C N1 S VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N4 = !(N3 D R)
+MN4A S4A N3 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN4B S4B D S4A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN4C N4 R S4B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP4A N4 N3 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP4B N4 D VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP4C N4 R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* N3 = !(N2 CK N4)
+MN3A S3A N2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN3B S3B CK S3A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN3C N3 N4 S3B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP3A N3 N2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP3B N3 CK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP3C N3 N4 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* QNI = !(QI N3 R)
+MN6A S6A QI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN6B S6B N3 S6A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN6C QNI R S6B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP6A QNI QI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP6B QNI N3 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP6C QNI R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* QI = !(N2 QNI S)
+MN5A S5A N2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN5B S5B QNI S5A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN5C QI S S5B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MP5A QI N2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP5B QI QNI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MP5C QI S VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* outputs
+MNQ Q QNI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPQ Q QNI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNQN Q_N QI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPQN Q_N QI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+.ends
+
+* dotaper_dlclkp_hv_1: thick-oxide integrated clock gate (latch_posedge), drive x1.
+* Written from the circuit (not extracted): GATE buffered (GN = !GATE, GD = !GN), CLK
+* buffered (CB, CK), latch enable EN = !CK (open while CLK is low, after CK has fallen);
+* SN = !(GD EN), RN = !(GN EN); NAND latch QI = !(SN QNI), QNI = !(RN QI);
+* GCLK = QI & CK (NAND XB = !(QI CK) and inverter). Stacks listed from VSS up.
+* Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_dlclkp_hv_1 CLK GATE GCLK VDD VSS
+MNG1 GN GATE VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPG1 GN GATE VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNG2 GD GN VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPG2 GD GN VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNC1 CB CLK VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPC1 CB CLK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNC2 CK CB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPC2 CK CB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNE EN CK VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPE EN CK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* SN = !(GD EN)
+MNSA SSA GD VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNSB SN EN SSA VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPSA SN GD VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPSB SN EN VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* RN = !(GN EN)
+MNRA SRA GN VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNRB RN EN SRA VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPRA RN GN VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPRB RN EN VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* QI = !(SN QNI)
+MNQA SQA SN VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNQB QI QNI SQA VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPQA QI SN VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPQB QI QNI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* QNI = !(RN QI)
+MNNA SNA RN VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNNB QNI QI SNA VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPNA QNI RN VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPNB QNI QI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* GCLK = QI & CK: XB = !(QI CK) (CK at VSS), GCLK = !XB
+MNXA SXA CK VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNXB XB QI SXA VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPXA XB QI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPXB XB CK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNX GCLK XB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPX GCLK XB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+.ends
+
+* dotaper_dlhq_hv_1: thick-oxide transparent-high D latch, output Q, drive x1.
+* Written from the circuit (not extracted): D buffered (DN = !D, DD = !DN), GATE buffered
+* (GB, G); SN = !(DD G), RN = !(DN G); NAND latch QI = !(SN QNI), QNI = !(RN QI); Q = !QNI.
+* Stacks listed from VSS up. Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+.subckt dotaper_dlhq_hv_1 D GATE Q VDD VSS
+MND1 DN D VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPD1 DN D VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MND2 DD DN VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPD2 DD DN VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNG1 GB GATE VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPG1 GB GATE VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MNG2 G GB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPG2 G GB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* SN = !(DD G)
+MNSA SSA DD VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNSB SN G SSA VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPSA SN DD VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPSB SN G VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* RN = !(DN G)
+MNRA SRA DN VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNRB RN G SRA VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPRA RN DN VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPRB RN G VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* QI = !(SN QNI)
+MNQA SQA SN VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNQB QI QNI SQA VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPQA QI SN VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPQB QI QNI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* QNI = !(RN QI)
+MNNA SNA RN VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MNNB QNI QI SNA VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPNA QNI RN VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPNB QNI QI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+* output
+MNQ Q QNI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPQ Q QNI VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+.ends
+
 * dotaper_dly_hv_1: delay element of 1 stage(s). Each stage: a long-channel inverter (L 2.0u)
 * followed by a restoring inverter (L 0.45u); Wn 1.1u / Wp 2.1u. Y = A.
 .subckt dotaper_dly_hv_1 A Y VDD VSS

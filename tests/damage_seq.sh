@@ -31,3 +31,38 @@ mkcopy dotaper_dfrbp_hv_1_ckswap "$(gates 0 '[g_buf CLK cb ck 1]' 2 '[g_nand3 n1
     "dfrbp clock phases swapped (N2, N3 on CB)"
 # 2. feedback node cut: the output latch's QI gate takes a floating net instead of QNI
 mkcopy dotaper_dfrbp_hv_1_fbcut "$(gates 7 '[g_nand2 n2 qx q]')" "dfrbp output-latch feedback QNI->QI cut"
+# 3. Liberty with the setup of dotaper_dfrbp_hv_1 zeroed (typ, every setup_rising table of pin D):
+#    the constraint recheck (char/seqresim.tcl) must fail naming the cell
+lib=lib/$(tclsh char/common.tcl libbase typ).lib
+cell=dotaper_dfrbp_hv_1
+awk -v c="$cell" '
+  /^  cell \(/ { inc = ($0 ~ "cell \\(" c "\\)") }
+  inc && /^    pin \(D\)/ { inpin = 1 } inc && /^    pin \(/ && !/pin \(D\)/ { inpin = 0 }
+  inpin && /timing_type : setup_rising/ { insetup = 1 } inpin && /timing_type : hold_rising/ { insetup = 0 }
+  insetup && /^ +"/ { gsub(/-?[0-9.]+(e-?[0-9]+)?/, "0") }
+  { print }' $lib > $D/setup0.lib
+if cmp -s $lib $D/setup0.lib; then echo "FAIL damage setup zeroed: the copy of $lib is unchanged"
+else expect_fail "setup of $cell zeroed in the typ Liberty (seqresim)" $cell tclsh char/seqresim.tcl typ $D/setup0.lib $D/seqresim $cell; fi
+# 4. Verilog model: a setup violation must make Q unknown (behavioural timing check, notifier);
+#    the same stimulus with the data early captures it
+cat > $D/tb_setup.v <<'EOV'
+`timescale 1ns/1ps
+module tb;
+    reg ck = 0, d = 0, rb = 0;
+    wire q, qn;
+    dotaper_dfrbp_hv_1 u (.CLK(ck), .D(d), .RESET_B(rb), .Q(q), .Q_N(qn));
+    initial begin
+        #5 rb = 1;
+        #5 d = 1; #5 ck = 1; #5 ck = 0;
+        if (q !== 1'b1) $display("FAIL verilog setup: data 5 ns before the edge not captured (q=%b)", q);
+        else $display("PASS verilog setup: data 5 ns before the edge captured");
+        #5 d = 0; #0.001 ck = 1; #5;
+        if (q !== 1'bx) $display("FAIL verilog setup violation: data 1 ps before the edge gave q=%b, expected x", q);
+        else $display("PASS verilog setup violation: data 1 ps before the edge gives q=x (notifier %b)", u.notifier);
+        $finish;
+    end
+endmodule
+EOV
+if iverilog -g2005 -gspecify -o $D/tb_setup.vvp $D/tb_setup.v lib/dotaper_hv.v > $D/iverilog.log 2>&1; then
+    vvp -n $D/tb_setup.vvp | grep '^PASS\|^FAIL'
+else echo "FAIL verilog setup: iverilog: $(grep -m1 -i error $D/iverilog.log)"; fi

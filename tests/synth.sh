@@ -14,6 +14,13 @@ done
 if [ -e build/synth/gcd_abc.stat ] && grep -Eq "dotaper_(nand|nor|a21oi|o21ai|a22oi)" build/synth/gcd_abc.stat; then
     echo "PASS synth gcd abc: NAND/NOR/AOI/OAI cells used"
 else echo "FAIL synth gcd abc: no NAND/NOR/AOI/OAI cell in build/synth/gcd_abc.stat"; fi
+# every flip-flop mapped onto the library (no generic $_DFF cell left)
+for m in abc mux; do
+    st=build/synth/gcd_$m.stat
+    if [ -e $st ] && grep -q dotaper_dfrbp_hv_1 $st && ! grep -q '\$_DFF\|\$_SDFF\|\$_DLATCH\|\$dff' $st; then
+        echo "PASS synth gcd $m: $(awk '$NF=="dotaper_dfrbp_hv_1" {print $1; exit}' $st) flip-flops on dotaper_dfrbp_hv_1, no generic flip-flop"
+    else echo "FAIL synth gcd $m: generic flip-flops left or no dotaper_dfrbp_hv_1 in $st"; fi
+done
 # committed report equals the regenerated one
 rm -f build/synth/synth.md
 if [ -e build/synth/gcd_abc.stat ] && [ -e build/synth/gcd_mux.stat ] && tclsh flow/synth/report.tcl build/synth/synth.md build/synth/gcd_abc.stat build/synth/gcd_mux.stat \

@@ -39,6 +39,7 @@ set_input_transition 0.2 [all_inputs]
 set_load 1.0 [get_ports clk_out*]
 set_load 0.05 [get_ports data_out]
 set_load 0.05 [get_ports status]
+set_load 0.05 [get_ports seq_out]
 set neg 0
 foreach c [dict keys $libs] {
     report_checks -corner $c -path_delay max -format full_clock_expanded -fields {slew cap} -digits 3 > $out/sta_$c.rpt

@@ -1,7 +1,8 @@
 # Dotaper synthesis check (issue 14): map a design onto the library with yosys.
 #   yosys -c flow/synth/map.tcl   env: MODE (abc|mux) SRC TOP LIB OUT [MUXMAP]
 # Both modes: synth -flatten, then every flip-flop becomes a plain $_DFF_P_ (enables and
-# synchronous resets turn into logic; the library has no flip-flop yet), left unmapped.
+# synchronous resets turn into logic), mapped by dfflibmap onto the library's flip-flop
+# (dotaper_dfrbp_hv_1, its RESET_B tied inactive through a tie cell).
 #   abc: the combinational logic through `abc -liberty` on our Liberty, constants to tie cells.
 #   mux: the techmap baseline: `abc -g AND,OR,XOR,MUX` mapped by MUXMAP (gates as muxes)
 #        onto dotaper_mux2_hv / dotaper_inv_hv_1 / dotaper_buf_hv_1.
@@ -14,6 +15,7 @@ synth -flatten -top $::env(TOP)
 dfflegalize -cell {$_DFF_P_} 01
 opt_clean
 read_liberty -lib $lib
+dfflibmap -liberty $lib
 if {$mode eq "abc"} {
     abc -liberty $lib
 } elseif {$mode eq "mux"} {

@@ -1,5 +1,5 @@
-# flow/synth/synth.mk (issue 14): yosys maps ORFS's gcd onto the library, flip-flops left
-# generic (the library has none yet): `abc -liberty` on our typ Liberty against the techmap
+# flow/synth/synth.mk (issue 14): yosys maps ORFS's gcd onto the library, flip-flops by dfflibmap
+# onto dotaper_dfrbp_hv_1: `abc -liberty` on our typ Liberty against the techmap
 # baseline (mux2 + inverter + buffer), each proven equal to the RTL with our Verilog models.
 #   make synth     build/synth/gcd_{abc,mux}.{v,stat}, equivalence stamps, docs/synth.md
 SYN      := build/synth
