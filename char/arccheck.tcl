@@ -24,9 +24,9 @@ foreach body [split [string map {endmodule \x01} $vt] \x01] {
     foreach {- i op o} [regexp -all -inline {\((\S+) (\+=>|-=>|=>) (\S+)\) =} $body] {
         dict lappend V $m "$i $o [dict get {+=> positive_unate -=> negative_unate => non_unate} $op]"
     }
-    # edge-sensitive paths of the sequential models (posedge CLK => (Q +: D)): Liberty
-    # rising_edge arcs, written non_unate
-    foreach {- i o} [regexp -all -inline {\(posedge (\S+) => \((\S+) \+: \S+\)\) =} $body] {
+    # edge-sensitive paths of the sequential models (posedge CLK => (Q +: D), Q_N -: D):
+    # Liberty rising_edge arcs, written non_unate
+    foreach {- i o} [regexp -all -inline {\(posedge (\S+) => \((\S+) [-+]: \S+\)\) =} $body] {
         dict lappend V $m "$i $o non_unate"
     }
 }

@@ -66,7 +66,7 @@ proc seqmodel {cell} {
             append o "    assign $Q = pwr_ok ? [expr {$S ne "" ? "((!$R && !$S) ? 1'b0 : iq)" : "iq"}] : 1'bx;\n"
             append o "    assign $QN = pwr_ok ? [expr {$S ne "" ? "((!$R && !$S) ? 1'b0 : ~iq)" : "~iq"}] : 1'bx;\n"
             append o "    specify\n"
-            foreach q $outs { append o "        (posedge $C => ($q +: $D)) = (0, 0);\n" }
+            append o "        (posedge $C => ($Q +: $D)) = (0, 0);\n        (posedge $C => ($QN -: $D)) = (0, 0);\n"
             append o "        ($R +=> $Q) = (0, 0);\n        ($R -=> $QN) = (0, 0);\n"
             if {$S ne ""} { append o "        ($S -=> $Q) = (0, 0);\n        ($S +=> $QN) = (0, 0);\n" }
             set chk [list "\$setuphold(posedge $C, $D, %SETUP_RISING_$D, %HOLD_RISING_$D, notifier);" \
@@ -97,7 +97,9 @@ proc seqmodel {cell} {
             set chk [list "\$setuphold(posedge $C, $E, %SETUP_RISING_$E, %HOLD_RISING_$E, notifier);"]
         }
     }
-    # timing checks with numbers (yosys' reader takes no parameters in specify)
+    # timing checks with numbers; yosys' specify reader takes neither a notifier nor $width:
+    # they are outside SYNTHESIS (yosys defines it), as the behavioural checks
+    append o "`ifndef SYNTHESIS\n"
     foreach k {slow typ} pre {"`ifdef DOTAPER_SLOW" "`else"} {
         append o "$pre\n"
         foreach l $chk {
@@ -106,6 +108,6 @@ proc seqmodel {cell} {
             append o "        $l\n"
         }
     }
-    append o "`endif\n    endspecify\nendmodule\n`endcelldefine\n"
+    append o "`endif\n`endif\n    endspecify\nendmodule\n`endcelldefine\n"
     return $o
 }

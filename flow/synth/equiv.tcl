@@ -20,6 +20,9 @@ flatten
 delete {t:$specify2} {t:$specify3} {t:$specrule}
 yosys proc
 opt_clean
+# the library flip-flop's asynchronous clear (tied inactive by the mapping) as synchronous logic:
+# yosys's SAT has no model of an asynchronous flip-flop
+async2sync
 yosys rename $::env(TOP) gate
 design -stash gate
 design -copy-from gold -as gold gold
