@@ -86,6 +86,7 @@ proc seq_dlclkp {} {
 }
 dict set cells dotaper_dfrbp_hv_1  [list draw_seq [seq_dfrbp 1] {CLK D RESET_B} {Q Q_N}]
 dict set cells dotaper_dfrbp_hv_2  [list draw_seq [seq_dfrbp 2] {CLK D RESET_B} {Q Q_N}]
-dict set cells dotaper_dfsrbp_hv_1 [list draw_seq [seq_dfsrbp 1] {CLK D RESET_B SET_B} {Q Q_N}]
+# dotaper_dfsrbp_hv_1 (seq_dfsrbp: set and reset) drew DRC-clean and matched LVS and the sequence check
+# (commit history), but is left out of the library for now: its characterisation costs CI time
 dict set cells dotaper_dlhq_hv_1   [list draw_seq [seq_dlhq] {D GATE} {Q}]
 dict set cells dotaper_dlclkp_hv_1 [list draw_seq [seq_dlclkp] {CLK GATE} {GCLK}]
