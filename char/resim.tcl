@@ -61,9 +61,10 @@ proc resim::sim {cell corner dir slew} {
         # point, from the char/seqbench.tcl stimulus on the unreduced netlist at a 1 ps step
         set out [dict create leak [seqb::leak $cell $corner $pex $dir]]
         set seqb::tstep 1e-12
-        lassign [seqb::arcs $cell $corner $pex $dir [list [load $cell]] [list $slew]] arcs pincap
+        lassign [seqb::arcs $cell $corner $pex $dir [list [load $cell]] [list $slew] 1] arcs pincap
         set a [dict get $arcs 0]
         foreach k {cell_rise cell_fall rise_transition fall_transition} { dict set out $k [lindex [dict get $a $k] 0] }
+        set seqb::tstep 5e-11
         lassign [dict get $pincap [dict get $a in]] cr cf
         dict set out cin [expr {($cr+$cf)/2}]
         return $out

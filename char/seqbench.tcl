@@ -19,6 +19,9 @@ source [file dirname [info script]]/common.tcl
 
 namespace eval seqb {
     variable tstep 5e-11
+    # bisection and constraint recheck decks: 100 ps maximum step (the PWL corners are
+    # breakpoints; the 10 % delay criterion is some 80 ps at typ)
+    variable btstep 1e-10
     # ngspice's default reltol (1e-3): 4x faster than the tables' 1e-4 of char/bench.tcl on these
     # 44-device cells; delays within 0.5 % of 1e-4 (measured on the dfrbp CLK->Q deck), and
     # char/resim.tcl re-checks the tables at a 1 ps step
@@ -50,7 +53,8 @@ proc seqb::pwl {vdd init events slew} {
 }
 # one deck: copies are dicts {name pins {pin {init events slew}} loads {out pF} meas {lines}}
 # where meas lines use %k for the copy suffix; returns dict meas-name -> value
-proc seqb::run {cell corner pex dir tag copies tend} {
+proc seqb::run {cell corner pex dir tag copies tend {tstep ""}} {
+    if {$tstep eq ""} { set tstep $seqb::tstep }
     lassign [spice::corner $corner] lib vdd temp
     set pins [spice::pins $pex $cell]
     set d "* dotaper seq char $cell $corner\n[spice::header $corner].include [file normalize $pex]\n"
@@ -72,7 +76,7 @@ proc seqb::run {cell corner pex dir tag copies tend} {
         append d [bench::inst $k $cell $pins $map]
         foreach l [dict get $c meas] { append m "[string map [list %k $k] $l]\n" }
     }
-    append d "$m$seqb::opts\n.tran $seqb::tstep ${tend}n\n.end\n"
+    append d "$m$seqb::opts\n.tran $tstep ${tend}n\n.end\n"
     char::writefile $dir/$tag.sp $d
     return [spice::run $dir $tag.sp]
 }
@@ -161,7 +165,7 @@ proc seqb::arcdefs {cell {W 10.0}} {
     }
     return [dict create in $in arcs $arcs edges $edges qpins $qpins tend $tend]
 }
-proc seqb::arcs {cell corner pex dir loads {slews ""}} {
+proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
     lassign [spice::corner $corner] lib vdd temp
     if {$slews eq ""} { set slews $char::slews }
     set arcs [dict get [arcdefs $cell] arcs]
@@ -170,6 +174,15 @@ proc seqb::arcs {cell corner pex dir loads {slews ""}} {
     foreach s $slews {
         # window of one edge: the ramp plus 8 ns
         set def [arcdefs $cell [expr {[ramp $s] + $seqb::W}]]
+        if {$only0} {
+            # the first arc only (char/resim.tcl): its edges and its input's charge, the deck
+            # ending after its last edge window
+            set e0 [lmap e [dict get $def edges] { expr {[lindex $e 0] == 0 ? $e : [continue]} }]
+            dict set def edges $e0
+            set p0 [lindex [dict get $def arcs] 0 0]
+            dict set def qpins [list $p0 [dict get [dict get $def qpins] $p0]]
+            dict set def tend [expr {max([tcl::mathfunc::max {*}[lmap e $e0 { lindex $e 5 }]], [tcl::mathfunc::max {*}[lmap q [dict get $def qpins $p0] { lindex $q 2 }]]) + 0.5}]
+        }
         # inputs at this table slew
         set pins {}; set evslew {}
         dict for {p v} [dict get $def in] {
@@ -380,7 +393,7 @@ proc seqb::casepass {c res k ref vdd} {
 proc seqb::constraints {cell corner pex dir} {
     lassign [spice::corner $corner] lib vdd temp
     set cases [cases $cell]
-    set n [llength $cases]; set tend 13.5
+    set n [llength $cases]; set tend 12.0
     # offsets: setup/recovery/hold/removal on [lo, hi]; pulse widths on [0.02, hi]
     set lo {}; set hi {}
     foreach c $cases { lappend lo [expr {[string match mpw* [dict get $c type]] ? 0.02 : $seqb::lo}]; lappend hi $seqb::hi }
@@ -394,7 +407,7 @@ proc seqb::constraints {cell corner pex dir} {
         }
         incr i
     }
-    set res [run $cell $corner $pex $dir bis0 $copies $tend]
+    set res [run $cell $corner $pex $dir bis0 $copies $tend $seqb::btstep]
     set ref {}
     set i 0
     foreach c $cases {
@@ -412,7 +425,7 @@ proc seqb::constraints {cell corner pex dir} {
             lappend copies [dict create name c${i}m pins [casepins $c $x] loads {} meas [lvl [casemeas $c $x] $vdd]]
             incr i
         }
-        set res [run $cell $corner $pex $dir bis$it $copies $tend]
+        set res [run $cell $corner $pex $dir bis$it $copies $tend $seqb::btstep]
         set i 0
         foreach c $cases {
             if {[casepass $c $res c${i}m [lindex $ref $i] $vdd]} { lset hi $i [lindex $mid $i] } else { lset lo $i [lindex $mid $i] }
