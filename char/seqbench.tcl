@@ -210,7 +210,9 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
             lappend copies [dict create name l$li pins $pins loads $ld meas [lvl $m $vdd]]
             incr li
         }
-        set res [run $cell $corner $pex $dir arcs_s$si $copies [dict get $def tend]]
+        # (an end time on a PWL corner of the grid gave "timestep too small" at the last point:
+        # the deck ends 0.37 ns later)
+        set res [run $cell $corner $pex $dir arcs_s$si $copies [expr {[dict get $def tend] + 0.37}]]
         set li 0
         foreach cl $loads {
             set k l$li
@@ -393,7 +395,7 @@ proc seqb::casepass {c res k ref vdd} {
 proc seqb::constraints {cell corner pex dir} {
     lassign [spice::corner $corner] lib vdd temp
     set cases [cases $cell]
-    set n [llength $cases]; set tend 12.0
+    set n [llength $cases]; set tend 12.37
     # offsets: setup/recovery/hold/removal on [lo, hi]; pulse widths on [0.02, hi]
     set lo {}; set hi {}
     foreach c $cases { lappend lo [expr {[string match mpw* [dict get $c type]] ? 0.02 : $seqb::lo}]; lappend hi $seqb::hi }

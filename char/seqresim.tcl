@@ -81,7 +81,7 @@ foreach cell $cells {
         }
         incr i
     }
-    if {[catch {seqb::run $cell $corner $pex $dir/$cell recheck $copies 12.0 $seqb::btstep} res]} { puts "FAIL seqresim $cell $corner: $res"; set bad 1; continue }
+    if {[catch {seqb::run $cell $corner $pex $dir/$cell recheck $copies 12.37 $seqb::btstep} res]} { puts "FAIL seqresim $cell $corner: $res"; set bad 1; continue }
     set msg {}; set ok {}
     set i 0
     foreach c $cases v $vals {

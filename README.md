@@ -152,11 +152,45 @@ gate columns and the net of every n and p diffusion column (an Euler ordering of
 series/parallel stacks); nets on both rows meet on the bus track, one-row nets on Metal1
 lanes over the diffusion, gates of one input share a poly bar.
 
+Sequential cells (issue 14), 49 cells in all: dfrbp_hv x1/x2 (positive-edge D flip-flop,
+active-low asynchronous clear RESET_B, Q and Q_N), dlhq_hv_1 (transparent-high latch),
+dlclkp_hv_1 (integrated clock gate, Liberty `clock_gating_integrated_cell : "latch_posedge"`).
+`draw_seq` (layout/gen.tcl) places static gates drawn by `draw_logic` side by side and routes
+the nets between them with a Via1 on each pin, a vertical Metal2 stub and a horizontal Metal3
+track (as dly_prog); the gate lists are in layout/cells.tcl (flip-flop: the six-NAND
+edge-triggered core with CLK and RESET_B buffered, so that every pin drives one gate). Each
+has a `cells/<cell>/<cell>.seq` (pin roles, char/seq.tcl) instead of a truth table:
+- `flow/seqcheck.tcl` (flow/seq.mk, stamps seq_typ.ok / seq_slow.ok): a clocked sequence on
+  the extracted netlist (capture of 0 and 1, hold with D toggling while the clock is stable,
+  reset priority over the clock, asynchronous reset mid-cycle and released while CLK is high;
+  latch transparency and hold; clock-gate pass, block and no glitch); every output sampled at
+  the end of every step and held within 10 % of VDD over the step.
+- `char/seqbench.tcl`: 7x7 arc tables (CLK->Q/Q_N rising_edge, RESET_B->Q/Q_N clear; latch
+  GATE->Q rising_edge and D->Q; CLK->GCLK) and, by bisection on a 2x2 grid (slews 0.06 and
+  0.7 ns), setup/hold, recovery/removal and min_pulse_width. Pass criterion of an offset: the
+  output reaches the captured value with its delay at most 10 % above the delay with the data
+  settled long before; removal, latch hold and a blocked clock-gate pulse: the output moves by
+  less than 10 % of VDD. Liberty groups from char/seqlib.tcl (ff / latch, constraint_template_2x2).
+- `char/seqresim.tcl` (tests/char.sh): every constraint at the first grid point, as OpenSTA
+  reads it from the Liberty, re-simulated at value + m (must pass) and value - m (must fail),
+  m = max(25 ps, 10 %); char/resim.tcl re-simulates the CLK->Q arc (delay, transition, Cin; no
+  energy for these cells) and the leakage.
+- Verilog (verilog/seqmodels.tcl): behavioural model, specify with the paths and `$setuphold`,
+  `$recrem`, `$width` (worst table value, typ; slow with +define+DOTAPER_SLOW); Icarus ignores
+  specify timing checks, so the same limits are also checked behaviourally (outside SYNTHESIS):
+  a violation toggles the notifier and makes the state X.
+- Damage (tests/damage_seq.sh): the flip-flop with its clock phases swapped and with its output
+  latch's feedback cut must fail the sequence check naming the cell; a Liberty whose setup of
+  dfrbp_hv_1 is zeroed must fail char/seqresim.tcl; a setup violation in Icarus must give X.
+A flip-flop with set and reset (`seq_dfsrbp` in layout/cells.tcl) drew DRC-clean and passed LVS
+and the sequence check, but is not in the library (characterisation time).
+
 ## Synthesis
 
-`make synth` (flow/synth/synth.mk) maps ORFS's gcd with yosys (`abc -liberty` on the typ
-Liberty; flip-flops left generic, the library has none yet) and, for comparison, with the
-mux2 techmap; both netlists are proven equal to the RTL with our Verilog models (yosys miter
+`make synth` (flow/synth/synth.mk) maps ORFS's gcd with yosys (`dfflibmap` puts every
+flip-flop on dotaper_dfrbp_hv_1, RESET_B tied inactive; `abc -liberty` on the typ
+Liberty) and, for comparison, with the mux2 techmap; tests/synth.sh fails if a generic
+flip-flop is left; both netlists are proven equal to the RTL with our Verilog models (yosys miter
 + `sat -tempinduct`). Result: docs/synth.md.
 
 ## Programmable delay (dly_prog_hv, issue 16)
