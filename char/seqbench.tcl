@@ -140,10 +140,11 @@ proc seqb::arcdefs {cell {W 10.0}} {
         }
         latch {
             lassign [list [dict get $s enable] [dict get $s data] [dict get $s outs]] G D Q
-            # GATE open until 2 ns with D=0; D=1 at 3 ns; GATE opens at t0 (Q rises), closes at
+            # GATE open until 1 ns with D=0; D=1 at 1.3 ns; GATE opens at t0 (Q rises), closes at
             # t1; D=0 at t1+W/2; GATE opens at t2 (Q falls) and stays open: D rises at t3, falls at t4
-            set in [list $G [list 1 [list {2.0 0 ds} [list [lindex $t 0] 1 table] [list [lindex $t 1] 0 table] [list [lindex $t 2] 1 table]]] \
-                $D [list 0 [list {3.0 1 ds} [list [expr {[lindex $t 1]+$h}] 0 ds] [list [lindex $t 3] 1 table] [list [lindex $t 4] 0 table]]]]
+            # (input-charge windows start 2.5 ns before their edge: no earlier edge of the pin inside)
+            set in [list $G [list 1 [list {1.0 0 ds} [list [lindex $t 0] 1 table] [list [lindex $t 1] 0 table] [list [lindex $t 2] 1 table]]] \
+                $D [list 0 [list {1.3 1 ds} [list [expr {[lindex $t 1]+$h}] 0 ds] [list [lindex $t 3] 1 table] [list [lindex $t 4] 0 table]]]]
             set arcs [list [list $G $Q rising_edge non_unate] [list $D $Q combinational positive_unate]]
             set edges [list [list 0 1 rise rise [lindex $t 0] [lindex $t 1]] [list 0 2 rise fall [lindex $t 2] [lindex $t 3]] \
                 [list 1 1 rise rise [lindex $t 3] [lindex $t 4]] [list 1 2 fall fall [lindex $t 4] [lindex $t 5]]]
@@ -221,7 +222,10 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
                 foreach q {d t e s} { set M($q) [get $res ${q}${ai}_${e}_$k]; if {$M($q) eq ""} { error "$cell $corner: no result ${q}${ai}_${e}_$k (see $dir/arcs_s$si.log)" } }
                 set want [expr {$oe eq "rise" ? $vdd : 0}]
                 if {abs($M(s) - $want) > 0.02*$vdd} { error "$cell $corner: [lindex $arcs $ai 0]->[lindex $arcs $ai 1] $oe not settled at the end of its window (load $cl pF, $dir/arcs_s$si.log)" }
-                set en [expr {$oe eq "rise" ? -$M(e)*$vdd - $cl*1e-12*$vdd*$vdd : 0.0}]
+                # one output: the edge's energy on its arc (less C*VDD^2 when it rises); two
+                # outputs switching on one edge: on the rising one's arc only (see above)
+                if {[llength [seq::outs $cell]] == 1} { set en [expr {-$M(e)*$vdd - ($oe eq "rise" ? $cl*1e-12*$vdd*$vdd : 0.0)}] } \
+                else { set en [expr {$oe eq "rise" ? -$M(e)*$vdd - $cl*1e-12*$vdd*$vdd : 0.0}] }
                 lappend T($ai,cell_$oe) [expr {$M(d)*1e9}]
                 lappend T($ai,${oe}_transition) [expr {$M(t)*1e9}]
                 lappend T($ai,${oe}_power) [expr {$en*1e12}]
