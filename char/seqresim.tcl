@@ -3,7 +3,8 @@
 #   tclsh char/seqresim.tcl CORNER LIB.lib OUTDIR [CELL...]
 # For every constraint of the cell at the first point of the constraint grid (both slews
 # seqb::cslews[0]), the value OpenSTA reads from the Liberty (report_checks on one instance:
-# "library setup time" etc.; min_pulse_width from the pin attribute) is re-simulated at
+# "library setup time" etc.; min_pulse_width of the clock pin from report_check_types; a pulse
+# width on another pin is not rechecked: OpenSTA checks clock pins only) is re-simulated at
 # value + m (must pass) and value - m (must fail), m = max(25 ps, 10 % of |value|): the Liberty
 # is within m of the criterion's threshold (the bisection resolves it to under 20 ps).
 # Prints "PASS seqresim CELL CORNER ..." or "FAIL seqresim CELL CORNER ..."; exit 1 on a failure.
@@ -42,7 +43,12 @@ proc libvalues {cell cases} {
     foreach c $cases {
         set ty [dict get $c type]; set p [dict get $c pin]; set e [dict get $c edge]
         if {[string match mpw_* $ty]} {
-            append scr "puts \"@@ $k \[get_property \[get_lib_pins $libname/$cell/$p\] min_pulse_width_[string range $ty 4 end]\]\"\n"
+            # OpenSTA reports a pulse-width check on clock pins only, the worst phase: a clock
+            # whose checked phase is 1 ns long makes it the reported one
+            if {$p ne $clk} { append scr "puts \"@@ $k none\"\n"; incr k; continue }
+            set wf [expr {$ty eq "mpw_high" ? "{0 1}" : "{0 39}"}]
+            append scr "create_clock -name ck -period 40 -waveform $wf \[get_ports i_$clk\]\nputs \"@@ $k\"\nreport_check_types -min_pulse_width -verbose -digits 6\n"
+            append scr "create_clock -name ck -period 40 \[get_ports i_$clk\]\n"
         } else {
             set pd [expr {[string match setup* $ty] || [string match recovery* $ty] ? "max" : "min"}]
             append scr "puts \"@@ $k\"\nreport_checks -path_delay $pd -${e}_to u/$p -format full -digits 6\n"
@@ -55,7 +61,12 @@ proc libvalues {cell cases} {
     set parts [split [string map {"@@ " \x01} $out] \x01]
     foreach part [lrange $parts 1 end] {
         set k [lindex $part 0]; set c [lindex $cases $k]
-        if {[string match mpw_* [dict get $c type]]} { lappend vals [lindex $part 1]; continue }
+        if {[string match mpw_* [dict get $c type]]} {
+            if {[lindex $part 1] eq "none"} { lappend vals ""; continue }
+            set ph [string range [dict get $c type] 4 end]
+            if {![regexp -line "^\\s*(\[0-9.\]+)\\s+required pulse width \\($ph\\)" $part -> x]} { error "sta: no $ph pulse width of $cell/[dict get $c pin] (see $dir/$cell/sta/run.log)" }
+            lappend vals $x; continue
+        }
         if {![regexp -line {^\s*(-?[0-9.]+)\s+[-0-9.]+\s+library (setup|hold|recovery|removal) time} $part -> x]} {
             error "sta: no library [dict get $c type] time for $cell/[dict get $c pin] [dict get $c edge] (see $dir/$cell/sta/run.log)"
         }
@@ -73,6 +84,11 @@ foreach cell $cells {
     if {[catch {libvalues $cell $cases} vals]} { puts "FAIL seqresim $cell $corner: $vals"; set bad 1; continue }
     # re-simulate at value +- m: one deck, reference delays first (as the bench)
     set pex [char::pex $cell]
+    # a pulse width on a pin that is not the clock: OpenSTA does not report it, not rechecked
+    set skip {}
+    set keep {}; set kv {}
+    foreach c $cases v $vals { if {$v eq ""} { lappend skip "[dict get $c type] [dict get $c pin]" } else { lappend keep $c; lappend kv $v } }
+    set cases $keep; set vals $kv
     set copies {}; set i 0
     foreach c $cases v $vals {
         set m [expr {max(0.025, 0.1*abs($v))}]
@@ -95,6 +111,6 @@ foreach cell $cells {
         incr i
     }
     if {[llength $msg]} { puts "FAIL seqresim $cell $corner: [join $msg {; }]"; set bad 1 } \
-    else { puts "PASS seqresim $cell $corner: [llength $ok] constraints at slews $s0/$s0 ns within max(25 ps, 10 %) of ngspice ([join $ok {, }])" }
+    else { puts "PASS seqresim $cell $corner: [llength $ok] constraints at slews $s0/$s0 ns within max(25 ps, 10 %) of ngspice ([join $ok {, }])[expr {[llength $skip] ? "; not rechecked (OpenSTA has no pulse-width check off clock pins): [join $skip {, }]" : ""}]" }
 }
 exit $bad
