@@ -770,8 +770,10 @@ proc draw_seq {name gates ins outs} {
     }
     set hv 0.10; set e 0.145; set hw 0.10
     set rnets [dict filter $nets script {net rects} { expr {[llength $rects] > 1} }]
-    # Metal3 tracks: each net spans its pins; overlapping nets take different tracks
-    set tracks {0.42 0.84 1.26 2.52 2.94 3.36 3.78 4.20}
+    # Metal3 tracks: each net spans its pins; overlapping nets take different tracks. Not the
+    # tracks next to the rails (0.42, 4.20): the power grid's Via1-Via3 stacks on the rails (where
+    # a Metal4 stripe crosses a row) put Metal2/Metal3 pads there, which ignore the cell's OBS
+    set tracks {0.84 1.26 2.52 2.94 3.36 3.78}
     set used {}; set ty {}
     set order [lsort -command [list apply {{nets a b} {
         set sa [lmap r [dict get $nets $a] { lindex $r 0 }]; set sb [lmap r [dict get $nets $b] { lindex $r 0 }]

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411373
+timestamp 1797416932
 << checkpaint >>
 rect -2000 2924 7184 2968
 rect -2044 -1640 7228 2924
@@ -826,141 +826,141 @@ rect 5024 316 5056 348
 rect 5056 316 5060 348
 rect 5020 312 5060 316
 << metal2 >>
-rect 1769 608 1809 617
-rect 1110 524 1150 533
-rect 386 440 426 449
-rect 386 272 426 400
-rect 386 223 426 232
+rect 1769 692 1809 701
+rect 1110 608 1150 617
+rect 386 524 426 551
+rect 386 440 426 484
+rect 386 391 426 400
 rect 866 440 906 449
-rect 866 188 906 400
-rect 1110 352 1150 484
-rect 1527 440 1567 449
+rect 866 272 906 400
+rect 1110 352 1150 568
 rect 1110 303 1150 312
-rect 1276 352 1316 361
-rect 1276 272 1316 312
-rect 1276 201 1316 232
+rect 1276 524 1316 533
+rect 1276 352 1316 484
+rect 1527 440 1567 449
+rect 1276 303 1316 312
 rect 1442 352 1482 361
-rect 866 139 906 148
-rect 1442 188 1482 312
-rect 1442 139 1482 148
-rect 1527 104 1567 400
-rect 1769 352 1809 568
-rect 2679 608 2719 617
-rect 2020 524 2060 551
-rect 2020 440 2060 484
+rect 866 223 906 232
+rect 1442 272 1482 312
+rect 1442 201 1482 232
+rect 1527 188 1567 400
+rect 1769 352 1809 652
+rect 2679 692 2719 701
+rect 2020 608 2060 617
+rect 2020 440 2060 568
 rect 2020 391 2060 400
-rect 2262 524 2302 533
+rect 2262 608 2302 617
 rect 1769 303 1809 312
 rect 1935 352 1975 361
-rect 1527 55 1567 64
-rect 1935 104 1975 312
-rect 2262 352 2302 484
-rect 2679 440 2719 568
+rect 1527 139 1567 148
+rect 1935 188 1975 312
+rect 2262 352 2302 568
+rect 2679 440 2719 652
+rect 3266 692 3306 701
 rect 2679 391 2719 400
-rect 3266 608 3306 617
+rect 3100 524 3140 533
 rect 2262 303 2302 312
 rect 2594 352 2634 361
-rect 2594 188 2634 312
-rect 2594 139 2634 148
+rect 2594 272 2634 312
+rect 2594 201 2634 232
 rect 2934 352 2974 361
-rect 1935 55 1975 64
-rect 2934 104 2974 312
-rect 3100 352 3140 361
-rect 3100 272 3140 312
-rect 3266 352 3306 568
-rect 3351 524 3391 551
-rect 3351 440 3391 484
+rect 1935 139 1975 148
+rect 2934 188 2974 312
+rect 3100 352 3140 484
+rect 3100 303 3140 312
+rect 3266 352 3306 652
+rect 3351 608 3391 617
+rect 3351 440 3391 568
+rect 3772 608 3812 617
 rect 3351 391 3391 400
-rect 3772 524 3812 533
+rect 3606 524 3646 533
 rect 3266 303 3306 312
-rect 3606 352 3646 361
-rect 3100 201 3140 232
-rect 3606 272 3646 312
-rect 3772 352 3812 484
-rect 4023 524 4063 551
-rect 4023 440 4063 484
+rect 3606 352 3646 484
+rect 3606 303 3646 312
+rect 3772 352 3812 568
+rect 4023 608 4063 617
+rect 4023 440 4063 568
 rect 4023 391 4063 400
-rect 4431 524 4471 533
+rect 4431 608 4471 617
 rect 3772 303 3812 312
 rect 3938 352 3978 361
-rect 3606 201 3646 232
-rect 3938 188 3978 312
-rect 3938 139 3978 148
+rect 3938 272 3978 312
+rect 3938 201 3978 232
 rect 4265 352 4305 361
-rect 2934 55 2974 64
-rect 4265 104 4305 312
-rect 4431 352 4471 484
-rect 4732 524 4772 533
+rect 2934 139 2974 148
+rect 4265 188 4305 312
+rect 4431 352 4471 568
+rect 4732 608 4772 617
+rect 4516 524 4556 551
+rect 4516 440 4556 484
+rect 4516 391 4556 400
 rect 4431 303 4471 312
-rect 4516 440 4556 449
-rect 4516 272 4556 400
-rect 4732 352 4772 484
+rect 4732 352 4772 568
 rect 4732 303 4772 312
-rect 5020 352 5060 361
-rect 4516 223 4556 232
-rect 5020 272 5060 312
-rect 5020 201 5060 232
-rect 4265 55 4305 64
+rect 5020 524 5060 533
+rect 5020 352 5060 484
+rect 5020 303 5060 312
+rect 4265 139 4305 148
 << via2 >>
-rect 1769 568 1809 608
-rect 1110 484 1150 524
-rect 386 232 426 272
-rect 1276 232 1316 272
-rect 866 148 906 188
-rect 1442 148 1482 188
-rect 2679 568 2719 608
-rect 2020 484 2060 524
-rect 2262 484 2302 524
-rect 1527 64 1567 104
-rect 3266 568 3306 608
-rect 2594 148 2634 188
-rect 1935 64 1975 104
-rect 3351 484 3391 524
-rect 3772 484 3812 524
-rect 3100 232 3140 272
-rect 4023 484 4063 524
-rect 4431 484 4471 524
-rect 3606 232 3646 272
-rect 3938 148 3978 188
-rect 2934 64 2974 104
-rect 4732 484 4772 524
-rect 4516 232 4556 272
-rect 5020 232 5060 272
-rect 4265 64 4305 104
+rect 1769 652 1809 692
+rect 1110 568 1150 608
+rect 386 484 426 524
+rect 1276 484 1316 524
+rect 866 232 906 272
+rect 1442 232 1482 272
+rect 2679 652 2719 692
+rect 2020 568 2060 608
+rect 2262 568 2302 608
+rect 1527 148 1567 188
+rect 3266 652 3306 692
+rect 3100 484 3140 524
+rect 2594 232 2634 272
+rect 1935 148 1975 188
+rect 3351 568 3391 608
+rect 3772 568 3812 608
+rect 3606 484 3646 524
+rect 4023 568 4063 608
+rect 4431 568 4471 608
+rect 3938 232 3978 272
+rect 2934 148 2974 188
+rect 4732 568 4772 608
+rect 4516 484 4556 524
+rect 5020 484 5060 524
+rect 4265 148 4305 188
 << metal3 >>
-rect 1760 568 1769 608
-rect 1809 568 2679 608
-rect 2719 568 3266 608
-rect 3306 568 3315 608
-rect 1101 484 1110 524
-rect 1150 484 2020 524
-rect 2060 484 2069 524
-rect 2253 484 2262 524
-rect 2302 484 3351 524
-rect 3391 484 3772 524
-rect 3812 484 3821 524
-rect 4014 484 4023 524
-rect 4063 484 4431 524
-rect 4471 484 4732 524
-rect 4772 484 4781 524
-rect 377 232 386 272
-rect 426 232 1276 272
-rect 1316 232 3100 272
-rect 3140 232 3149 272
-rect 3597 232 3606 272
-rect 3646 232 4516 272
-rect 4556 232 5020 272
-rect 5060 232 5069 272
-rect 857 148 866 188
-rect 906 148 1442 188
-rect 1482 148 2594 188
-rect 2634 148 3938 188
-rect 3978 148 3987 188
-rect 1518 64 1527 104
-rect 1567 64 1935 104
-rect 1975 64 2934 104
-rect 2974 64 4265 104
-rect 4305 64 4314 104
+rect 1760 652 1769 692
+rect 1809 652 2679 692
+rect 2719 652 3266 692
+rect 3306 652 3315 692
+rect 1101 568 1110 608
+rect 1150 568 2020 608
+rect 2060 568 2069 608
+rect 2253 568 2262 608
+rect 2302 568 3351 608
+rect 3391 568 3772 608
+rect 3812 568 3821 608
+rect 4014 568 4023 608
+rect 4063 568 4431 608
+rect 4471 568 4732 608
+rect 4772 568 4781 608
+rect 377 484 386 524
+rect 426 484 1276 524
+rect 1316 484 3100 524
+rect 3140 484 3149 524
+rect 3597 484 3606 524
+rect 3646 484 4516 524
+rect 4556 484 5020 524
+rect 5060 484 5069 524
+rect 857 232 866 272
+rect 906 232 1442 272
+rect 1482 232 2594 272
+rect 2634 232 3938 272
+rect 3978 232 3987 272
+rect 1518 148 1527 188
+rect 1567 148 1935 188
+rect 1975 148 2934 188
+rect 2974 148 4265 188
+rect 4305 148 4314 188
 << labels >>
 rlabel metal1 127 302 187 362 0 CLK
 port 1 nsew signal input

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411401
+timestamp 1797416933
 << checkpaint >>
 rect -2000 2924 5840 2968
 rect -2044 -1640 5884 2924
@@ -636,111 +636,111 @@ rect 3488 316 3520 348
 rect 3520 316 3524 348
 rect 3484 312 3524 316
 << metal2 >>
-rect 1167 608 1207 617
+rect 1167 692 1207 701
+rect 386 524 426 551
 rect 277 440 317 449
-rect 277 188 317 400
-rect 386 440 426 449
-rect 386 272 426 400
-rect 386 223 426 232
+rect 277 272 317 400
+rect 386 440 426 484
+rect 386 391 426 400
 rect 866 440 906 449
-rect 277 139 317 148
-rect 866 104 906 400
-rect 1167 440 1207 568
+rect 277 223 317 232
+rect 866 188 906 400
+rect 1167 440 1207 652
+rect 1551 692 1591 701
 rect 1167 391 1207 400
-rect 1551 608 1591 617
-rect 866 55 906 64
+rect 1385 524 1425 533
+rect 866 139 906 148
 rect 1084 352 1124 361
-rect 1084 104 1124 312
-rect 1385 352 1425 361
-rect 1385 272 1425 312
-rect 1551 352 1591 568
-rect 2031 608 2071 617
+rect 1084 188 1124 312
+rect 1385 352 1425 484
+rect 1385 303 1425 312
+rect 1551 352 1591 652
+rect 2031 692 2071 701
+rect 1636 524 1676 551
+rect 1636 440 1676 484
+rect 1636 391 1676 400
 rect 1551 303 1591 312
-rect 1636 440 1676 449
-rect 1385 201 1425 232
-rect 1636 272 1676 400
-rect 1636 223 1676 232
 rect 1865 352 1905 361
-rect 1865 188 1905 312
-rect 2031 352 2071 568
-rect 2511 608 2551 617
-rect 2116 524 2156 551
-rect 2116 440 2156 484
+rect 1865 272 1905 312
+rect 2031 352 2071 652
+rect 2511 692 2551 701
+rect 2116 608 2156 617
+rect 2116 440 2156 568
 rect 2116 391 2156 400
+rect 2345 524 2385 533
 rect 2031 303 2071 312
-rect 2345 352 2385 361
-rect 2345 272 2385 312
-rect 2511 352 2551 568
-rect 3076 608 3116 617
-rect 2825 524 2865 533
+rect 2345 352 2385 484
+rect 2345 303 2385 312
+rect 2511 352 2551 652
+rect 3076 692 3116 701
+rect 2825 608 2865 617
 rect 2511 303 2551 312
 rect 2596 440 2636 449
-rect 2345 201 2385 232
-rect 1865 139 1905 148
-rect 2596 188 2636 400
-rect 2825 352 2865 484
-rect 3076 440 3116 568
+rect 1865 201 1905 232
+rect 2596 272 2636 400
+rect 2825 352 2865 568
+rect 3076 440 3116 652
 rect 3076 391 3116 400
 rect 2825 303 2865 312
 rect 2991 352 3031 361
-rect 2596 139 2636 148
-rect 2991 188 3031 312
-rect 2991 139 3031 148
+rect 2596 223 2636 232
+rect 2991 272 3031 312
+rect 2991 201 3031 232
 rect 3318 352 3358 361
-rect 3318 188 3358 312
-rect 3318 139 3358 148
+rect 3318 272 3358 312
+rect 3318 201 3358 232
 rect 3484 352 3524 361
-rect 1084 55 1124 64
-rect 3484 104 3524 312
-rect 3484 55 3524 64
+rect 1084 139 1124 148
+rect 3484 188 3524 312
+rect 3484 139 3524 148
 << via2 >>
-rect 1167 568 1207 608
-rect 386 232 426 272
-rect 277 148 317 188
-rect 1551 568 1591 608
-rect 866 64 906 104
-rect 2031 568 2071 608
-rect 1385 232 1425 272
-rect 1636 232 1676 272
-rect 2511 568 2551 608
-rect 2116 484 2156 524
-rect 3076 568 3116 608
-rect 2825 484 2865 524
-rect 2345 232 2385 272
-rect 1865 148 1905 188
-rect 2596 148 2636 188
-rect 2991 148 3031 188
-rect 3318 148 3358 188
-rect 1084 64 1124 104
-rect 3484 64 3524 104
+rect 1167 652 1207 692
+rect 386 484 426 524
+rect 277 232 317 272
+rect 1551 652 1591 692
+rect 1385 484 1425 524
+rect 866 148 906 188
+rect 2031 652 2071 692
+rect 1636 484 1676 524
+rect 2511 652 2551 692
+rect 2116 568 2156 608
+rect 2345 484 2385 524
+rect 3076 652 3116 692
+rect 2825 568 2865 608
+rect 1865 232 1905 272
+rect 2596 232 2636 272
+rect 2991 232 3031 272
+rect 3318 232 3358 272
+rect 1084 148 1124 188
+rect 3484 148 3524 188
 << metal3 >>
-rect 1158 568 1167 608
-rect 1207 568 1551 608
-rect 1591 568 2031 608
-rect 2071 568 2080 608
-rect 2502 568 2511 608
-rect 2551 568 3076 608
-rect 3116 568 3125 608
-rect 2107 484 2116 524
-rect 2156 484 2825 524
-rect 2865 484 2874 524
-rect 377 232 386 272
-rect 426 232 1385 272
-rect 1425 232 1434 272
-rect 1627 232 1636 272
-rect 1676 232 2345 272
-rect 2385 232 2394 272
-rect 268 148 277 188
-rect 317 148 1865 188
-rect 1905 148 1914 188
-rect 2587 148 2596 188
-rect 2636 148 2991 188
-rect 3031 148 3318 188
-rect 3358 148 3367 188
-rect 857 64 866 104
-rect 906 64 1084 104
-rect 1124 64 3484 104
-rect 3524 64 3533 104
+rect 1158 652 1167 692
+rect 1207 652 1551 692
+rect 1591 652 2031 692
+rect 2071 652 2080 692
+rect 2502 652 2511 692
+rect 2551 652 3076 692
+rect 3116 652 3125 692
+rect 2107 568 2116 608
+rect 2156 568 2825 608
+rect 2865 568 2874 608
+rect 377 484 386 524
+rect 426 484 1385 524
+rect 1425 484 1434 524
+rect 1627 484 1636 524
+rect 1676 484 2345 524
+rect 2385 484 2394 524
+rect 268 232 277 272
+rect 317 232 1865 272
+rect 1905 232 1914 272
+rect 2587 232 2596 272
+rect 2636 232 2991 272
+rect 3031 232 3318 272
+rect 3358 232 3367 272
+rect 857 148 866 188
+rect 906 148 1084 188
+rect 1124 148 3484 188
+rect 3524 148 3533 188
 << labels >>
 rlabel metal1 607 302 667 362 0 CLK
 port 1 nsew signal input

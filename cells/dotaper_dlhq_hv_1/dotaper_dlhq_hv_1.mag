@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411401
+timestamp 1797416933
 << checkpaint >>
 rect -2000 2924 5168 2968
 rect -2044 -1640 5212 2924
@@ -530,95 +530,95 @@ rect 3008 316 3040 348
 rect 3040 316 3044 348
 rect 3004 312 3044 316
 << metal2 >>
+rect 866 524 906 551
 rect 277 440 317 449
-rect 277 104 317 400
+rect 277 188 317 400
 rect 386 440 426 449
-rect 386 188 426 400
-rect 866 440 906 449
-rect 866 272 906 400
-rect 1348 440 1388 449
-rect 866 223 906 232
+rect 386 272 426 400
+rect 866 440 906 484
+rect 866 391 906 400
+rect 1263 524 1303 533
+rect 386 223 426 232
 rect 1097 352 1137 361
-rect 386 139 426 148
-rect 1097 188 1137 312
-rect 1263 352 1303 361
-rect 1263 272 1303 312
-rect 1263 201 1303 232
-rect 1097 139 1137 148
-rect 1348 188 1388 400
-rect 1828 440 1868 449
-rect 1348 139 1388 148
+rect 1097 272 1137 312
+rect 1263 352 1303 484
+rect 1743 524 1783 533
+rect 1263 303 1303 312
+rect 1348 440 1388 449
+rect 1097 201 1137 232
+rect 1348 272 1388 400
+rect 1348 223 1388 232
 rect 1577 352 1617 361
-rect 277 55 317 64
-rect 1577 104 1617 312
-rect 1743 352 1783 361
-rect 1743 272 1783 312
-rect 1743 201 1783 232
-rect 1577 55 1617 64
-rect 1828 104 1868 400
-rect 2308 440 2348 449
+rect 277 139 317 148
+rect 1577 188 1617 312
+rect 1743 352 1783 484
+rect 2223 524 2263 533
+rect 1743 303 1783 312
+rect 1828 440 1868 449
+rect 1577 139 1617 148
+rect 1828 188 1868 400
 rect 2057 352 2097 361
-rect 2057 188 2097 312
-rect 2223 352 2263 361
-rect 2223 272 2263 312
-rect 2223 201 2263 232
-rect 2057 139 2097 148
-rect 2308 188 2348 400
-rect 2788 440 2828 449
-rect 2308 139 2348 148
+rect 2057 272 2097 312
+rect 2223 352 2263 484
+rect 2788 524 2828 551
+rect 2223 303 2263 312
+rect 2308 440 2348 449
+rect 2057 201 2097 232
+rect 2308 272 2348 400
+rect 2788 440 2828 484
+rect 2788 391 2828 400
+rect 3004 524 3044 533
+rect 2308 223 2348 232
 rect 2537 352 2577 361
-rect 1828 55 1868 64
-rect 2537 104 2577 312
+rect 1828 139 1868 148
+rect 2537 188 2577 312
 rect 2703 352 2743 361
-rect 2703 188 2743 312
-rect 2788 272 2828 400
-rect 2788 223 2828 232
-rect 3004 352 3044 361
-rect 3004 272 3044 312
-rect 3004 201 3044 232
-rect 2703 139 2743 148
-rect 2537 55 2577 64
+rect 2703 272 2743 312
+rect 3004 352 3044 484
+rect 3004 303 3044 312
+rect 2703 201 2743 232
+rect 2537 139 2577 148
 << via2 >>
-rect 866 232 906 272
-rect 386 148 426 188
-rect 1263 232 1303 272
-rect 1097 148 1137 188
-rect 1348 148 1388 188
-rect 277 64 317 104
-rect 1743 232 1783 272
-rect 1577 64 1617 104
-rect 2223 232 2263 272
-rect 2057 148 2097 188
-rect 2308 148 2348 188
-rect 1828 64 1868 104
-rect 2788 232 2828 272
-rect 3004 232 3044 272
-rect 2703 148 2743 188
-rect 2537 64 2577 104
+rect 866 484 906 524
+rect 1263 484 1303 524
+rect 386 232 426 272
+rect 1743 484 1783 524
+rect 1097 232 1137 272
+rect 1348 232 1388 272
+rect 277 148 317 188
+rect 2223 484 2263 524
+rect 1577 148 1617 188
+rect 2788 484 2828 524
+rect 2057 232 2097 272
+rect 3004 484 3044 524
+rect 2308 232 2348 272
+rect 1828 148 1868 188
+rect 2703 232 2743 272
+rect 2537 148 2577 188
 << metal3 >>
-rect 857 232 866 272
-rect 906 232 1263 272
-rect 1303 232 1743 272
-rect 1783 232 1792 272
-rect 2214 232 2223 272
-rect 2263 232 2788 272
-rect 2828 232 3004 272
-rect 3044 232 3053 272
-rect 377 148 386 188
-rect 426 148 1097 188
-rect 1137 148 1146 188
-rect 1339 148 1348 188
-rect 1388 148 2057 188
-rect 2097 148 2106 188
-rect 2299 148 2308 188
-rect 2348 148 2703 188
-rect 2743 148 2752 188
-rect 268 64 277 104
-rect 317 64 1577 104
-rect 1617 64 1626 104
-rect 1819 64 1828 104
-rect 1868 64 2537 104
-rect 2577 64 2586 104
+rect 857 484 866 524
+rect 906 484 1263 524
+rect 1303 484 1743 524
+rect 1783 484 1792 524
+rect 2214 484 2223 524
+rect 2263 484 2788 524
+rect 2828 484 3004 524
+rect 3044 484 3053 524
+rect 377 232 386 272
+rect 426 232 1097 272
+rect 1137 232 1146 272
+rect 1339 232 1348 272
+rect 1388 232 2057 272
+rect 2097 232 2106 272
+rect 2299 232 2308 272
+rect 2348 232 2703 272
+rect 2743 232 2752 272
+rect 268 148 277 188
+rect 317 148 1577 188
+rect 1617 148 1626 188
+rect 1819 148 1828 188
+rect 1868 148 2537 188
+rect 2577 148 2586 188
 << labels >>
 rlabel metal1 127 302 187 362 0 D
 port 1 nsew signal input
