@@ -228,6 +228,11 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   pinned to 2 cores (`taskset -c 0,1`) on a machine loaded by other jobs was still running after
   46 min (previous release: 12 to 17 min for 386 checks); the incremental `make test` on 6 cores
   gives 1002 passed, 0 failed. Bringing CI back under 45 min on 2 cores is open work.
+- Sequential cells (issue 14): characterisation of the four cells at three corners
+  (`make build/char/{typ,slow,fast}/<cell>.dat`, char/seqbench.tcl) took 39 min 49 s CPU on a
+  machine loaded to 20-25 by other jobs (about 3.3 min per cell and corner; the bisection is
+  about 60 % of it); not re-measured idle. Their per-cell checks (DRC, 2 LVS, sequence check at
+  2 corners, LEF) cost about as much as a logic cell.
 - One-cell check after editing its layout (`make -j2 build/cells/C/{drc,lvs,sim_typ,sim_slow}.ok
   build/cells/C/cell.lef`, 2 cores): 8 s. `make test` then rebuilds only what depends on
   files that really changed (netlists and LEF are replaced only when their content differs).
