@@ -34,7 +34,8 @@ proc libvalues {cell cases} {
     set scr "read_liberty [file normalize $lib]\nread_verilog [file normalize $dir/$cell/sta/top.v]\nlink_design top\n"
     set rel [lsort -unique [lmap c $cases { dict get $c related }]]
     set clk [lindex $rel 0]
-    append scr "create_clock -name ck -period 40 \[get_ports i_$clk\]\n"
+    # an ideal clock has zero slew unless given one: the related pin's slew of the table point
+    append scr "create_clock -name ck -period 40 \[get_ports i_$clk\]\nset_clock_transition $s0 \[get_clocks ck\]\n"
     foreach p $ins {
         append scr "set_input_transition $s0 \[get_ports i_$p\]\n"
         if {$p ne $clk} { append scr "set_input_delay 0 -clock ck \[get_ports i_$p\]\n" }
@@ -48,7 +49,7 @@ proc libvalues {cell cases} {
             if {$p ne $clk} { append scr "puts \"@@ $k none\"\n"; incr k; continue }
             set wf [expr {$ty eq "mpw_high" ? "{0 1}" : "{0 39}"}]
             append scr "create_clock -name ck -period 40 -waveform $wf \[get_ports i_$clk\]\nputs \"@@ $k\"\nreport_check_types -min_pulse_width -verbose -digits 6\n"
-            append scr "create_clock -name ck -period 40 \[get_ports i_$clk\]\n"
+            append scr "create_clock -name ck -period 40 \[get_ports i_$clk\]\nset_clock_transition $s0 \[get_clocks ck\]\n"
         } else {
             set pd [expr {[string match setup* $ty] || [string match recovery* $ty] ? "max" : "min"}]
             append scr "puts \"@@ $k\"\nreport_checks -path_delay $pd -${e}_to u/$p -format full -digits 6\n"
@@ -67,7 +68,9 @@ proc libvalues {cell cases} {
             if {![regexp -line "^\\s*(\[0-9.\]+)\\s+required pulse width \\($ph\\)" $part -> x]} { error "sta: no $ph pulse width of $cell/[dict get $c pin] (see $dir/$cell/sta/run.log)" }
             lappend vals $x; continue
         }
-        if {![regexp -line {^\s*(-?[0-9.]+)\s+[-0-9.]+\s+library (setup|hold|recovery|removal) time} $part -> x]} {
+        # (a latch's setup is printed in the time-borrowing section: "library setup time  VALUE")
+        if {![regexp -line {^\s*(-?[0-9.]+)\s+[-0-9.]+\s+library (setup|hold|recovery|removal) time} $part -> x]
+            && ![regexp -line {^library (?:setup|hold) time\s+(-?[0-9.]+)\s*$} $part -> x]} {
             error "sta: no library [dict get $c type] time for $cell/[dict get $c pin] [dict get $c edge] (see $dir/$cell/sta/run.log)"
         }
         # OpenSTA prints a setup/recovery time subtracted from the required time (negative for a
