@@ -103,7 +103,8 @@ foreach cell $cells {
     set libdir {}
     if {$lc eq ""} { lappend err "no cell $cell in $env(LIB)" } else {
         set it [$lc liberty_port_iterator]
-        while {[$it has_next]} { set p [$it next]; dict set libdir [$p name] [sta::liberty_port_direction $p] }
+        # (the state variables of a sequential cell's ff/latch group, IQ/IQN, are internal ports)
+        while {[$it has_next]} { set p [$it next]; if {[sta::liberty_port_direction $p] eq "internal"} continue; dict set libdir [$p name] [sta::liberty_port_direction $p] }
         $it finish
     }
     dict for {p v} $lefpins {
