@@ -161,3 +161,4 @@ include flow/thickox.mk
 include flow/orfs/orfs.mk
 include char/ls.mk
 include flow/misc.mk
+include flow/seq.mk

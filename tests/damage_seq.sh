@@ -1,0 +1,68 @@
+#!/usr/bin/env bash
+# Damage tests of the sequential cells (issue 14): broken copies built in build/damage_seq by the
+# generator (layout/gen.tcl, env SPEC/MAGOUT; never the sources) must fail the clocked-sequence
+# check (flow/seqcheck.tcl) naming the cell; a Liberty with a setup value zeroed must fail the
+# constraint recheck (char/seqresim.tcl). PASS/FAIL lines as tests/damage.sh.
+set -u
+cd "$(dirname "$0")/.."
+RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC="magic -dnull -noconsole -rcfile $RC"
+D=build/damage_seq; rm -rf $D; mkdir -p $D
+expect_fail() {  # what name cmd...
+    local what=$1 name=$2; shift 2
+    out=$("$@" 2>&1); rc=$?
+    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(tail -n1 <<<"$out" | cut -c1-300)"
+    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out" | cut -c1-300)"; fi
+}
+# a copy of dotaper_dfrbp_hv_1 drawn from a changed gate list (layout/cells.tcl helpers), extracted,
+# checked with the flip-flop's sequence
+mkcopy() {  # name gate-list what
+    local n=$1
+    SPEC="$n {draw_seq {$2} {CLK D RESET_B} {Q Q_N}}" CELLS=$n MAGOUT=$PWD/$D \
+        $MAGIC layout/gen.tcl > $D/gen_$n.log 2>&1
+    mkdir -p $D/$n/ext
+    CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$PWD/$D/$n/ext $MAGIC flow/extract.tcl > $D/$n/extract.log 2>&1
+    expect_fail "$3" $n tclsh flow/seqcheck.tcl $n $D/$n/ext/${n}_pex.spice typ $D/$n/seq cells/dotaper_dfrbp_hv_1/dotaper_dfrbp_hv_1.seq
+}
+# gate list of dotaper_dfrbp_hv_1 with one gate replaced (index, new gate)
+gates() { tclsh <(echo 'set cells {}; source layout/cells.tcl; set g [seq_dfrbp 1]; foreach {i x} $argv { set g [lreplace $g $i $i [subst $x]] }; puts $g') "$@"; }
+# 1. master and slave clock phases swapped: N2 and N3 clocked by the inverted clock CB
+mkcopy dotaper_dfrbp_hv_1_ckswap "$(gates 0 '[g_buf CLK cb ck 1]' 2 '[g_nand3 n1 cb r n2]' 5 '[g_nand3 n2 cb n4 n3]')" \
+    "dfrbp clock phases swapped (N2, N3 on CB)"
+# 2. feedback node cut: the output latch's QI gate takes a floating net instead of QNI
+mkcopy dotaper_dfrbp_hv_1_fbcut "$(gates 7 '[g_nand2 n2 qx q]')" "dfrbp output-latch feedback QNI->QI cut"
+# 3. Liberty with the setup of dotaper_dfrbp_hv_1 zeroed (typ, every setup_rising table of pin D):
+#    the constraint recheck (char/seqresim.tcl) must fail naming the cell
+lib=lib/$(tclsh char/common.tcl libbase typ).lib
+cell=dotaper_dfrbp_hv_1
+awk -v c="$cell" '
+  /^  cell \(/ { inc = ($0 ~ "cell \\(" c "\\)") }
+  inc && /^    pin \(D\)/ { inpin = 1 } inc && /^    pin \(/ && !/pin \(D\)/ { inpin = 0 }
+  inpin && /timing_type : setup_rising/ { insetup = 1 } inpin && /timing_type : hold_rising/ { insetup = 0 }
+  insetup && /^ +"/ { gsub(/-?[0-9.]+(e-?[0-9]+)?/, "0") }
+  { print }' $lib > $D/setup0.lib
+if cmp -s $lib $D/setup0.lib; then echo "FAIL damage setup zeroed: the copy of $lib is unchanged"
+else expect_fail "setup of $cell zeroed in the typ Liberty (seqresim)" $cell tclsh char/seqresim.tcl typ $D/setup0.lib $D/seqresim $cell; fi
+# 4. Verilog model: a setup violation must make Q unknown (behavioural timing check, notifier);
+#    the same stimulus with the data early captures it
+cat > $D/tb_setup.v <<'EOV'
+`timescale 1ns/1ps
+module tb;
+    reg ck = 0, d = 0, rb = 0;
+    wire q, qn;
+    dotaper_dfrbp_hv_1 u (.CLK(ck), .D(d), .RESET_B(rb), .Q(q), .Q_N(qn));
+    initial begin
+        #5 rb = 1;
+        #5 d = 1; #5 ck = 1; #5 ck = 0;
+        if (q !== 1'b1) $display("FAIL verilog setup: data 5 ns before the edge not captured (q=%b)", q);
+        else $display("PASS verilog setup: data 5 ns before the edge captured");
+        #5 d = 0; #0.001 ck = 1; #5;
+        if (q !== 1'bx) $display("FAIL verilog setup violation: data 1 ps before the edge gave q=%b, expected x", q);
+        else $display("PASS verilog setup violation: data 1 ps before the edge gives q=x (notifier %b)", u.notifier);
+        $finish;
+    end
+endmodule
+EOV
+if iverilog -g2005 -gspecify -o $D/tb_setup.vvp $D/tb_setup.v lib/dotaper_hv.v > $D/iverilog.log 2>&1; then
+    vvp -n $D/tb_setup.vvp | grep '^PASS\|^FAIL'
+else echo "FAIL verilog setup: iverilog: $(grep -m1 -i error $D/iverilog.log)"; fi
