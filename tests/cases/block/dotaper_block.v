@@ -93,6 +93,6 @@ module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2,
   // status register: clock gate, flip-flops, latch
   dotaper_dlclkp_hv_1 u_cg  (.CLK(t0), .GATE(sel0), .GCLK(gck));
   dotaper_dfrbp_hv_1  u_r1  (.CLK(gck), .D(status), .RESET_B(sel1), .Q(), .Q_N(q1n));
-  dotaper_dfrbp_hv_2  u_r2  (.CLK(t0), .D(q1n), .RESET_B(sel1), .Q(q2), .Q_N());
+  dotaper_dfrbp_hv_1  u_r2  (.CLK(t0), .D(q1n), .RESET_B(sel1), .Q(q2), .Q_N());
   dotaper_dlhq_hv_1   u_l1  (.D(q2), .GATE(t0), .Q(seq_out));
 endmodule
