@@ -550,7 +550,7 @@ proc draw_dlyprog {name nb} {
         }
     }
     # Metal3 tracks: each net spans its stubs; nets that overlap in x take different tracks
-    set tracks {0.42 0.84 1.26 2.52 2.94 3.36 3.78 4.20}
+    set tracks {0.84 1.26 2.52 2.94 3.36 3.78}
     set used {}; set ty {}
     foreach net [dict keys $nets] {
         set xs [lmap s [lsearch -all -inline -index 0 $stubs $net] { lindex $s 1 }]

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797401477
+timestamp 1797420148
 << checkpaint >>
 rect -2000 2924 7760 2968
 rect -2044 -1640 7804 2924
@@ -856,95 +856,95 @@ rect 5404 316 5417 348
 rect 5417 316 5444 348
 rect 5404 312 5444 316
 << metal2 >>
-rect 2428 608 2468 617
-rect 2219 524 2259 551
+rect 2428 692 2468 701
+rect 2219 608 2259 617
+rect 1451 524 1491 551
 rect 683 440 723 449
 rect 402 352 442 361
-rect 402 104 442 312
-rect 683 188 723 400
-rect 1451 440 1491 449
-rect 683 139 723 148
+rect 402 188 442 312
+rect 683 272 723 400
+rect 1451 440 1491 484
+rect 1451 391 1491 400
+rect 1938 524 1978 533
+rect 683 223 723 232
 rect 1170 352 1210 361
-rect 1170 188 1210 312
-rect 1451 272 1491 400
-rect 2219 440 2259 484
+rect 1170 272 1210 312
+rect 1938 352 1978 484
+rect 2219 440 2259 568
 rect 2219 391 2259 400
-rect 2428 411 2468 568
-rect 3580 608 3620 617
+rect 2428 411 2468 652
+rect 3580 692 3620 701
 rect 2428 362 2468 371
 rect 3388 440 3428 449
-rect 1451 223 1491 232
-rect 1938 352 1978 361
-rect 1938 272 1978 312
-rect 1938 201 1978 232
+rect 1938 303 1978 312
 rect 2620 352 2660 361
-rect 1170 139 1210 148
-rect 402 55 442 64
-rect 2620 104 2660 312
+rect 1170 201 1210 232
+rect 402 139 442 148
+rect 2620 188 2660 312
 rect 3100 352 3140 361
-rect 3100 188 3140 312
-rect 3100 139 3140 148
-rect 2620 55 2660 64
-rect 3388 104 3428 400
-rect 3580 411 3620 568
+rect 3100 272 3140 312
+rect 3100 201 3140 232
+rect 2620 139 2660 148
+rect 3388 188 3428 400
+rect 3580 411 3620 652
+rect 4252 608 4292 617
 rect 3580 362 3620 371
-rect 4252 524 4292 533
-rect 3772 352 3812 361
-rect 3772 272 3812 312
-rect 4252 352 4292 484
+rect 3772 524 3812 533
+rect 3772 352 3812 484
+rect 3772 303 3812 312
+rect 4252 352 4292 568
 rect 4252 303 4292 312
 rect 4540 440 4580 449
-rect 3772 201 3812 232
-rect 4540 188 4580 400
-rect 4540 139 4580 148
+rect 4540 272 4580 400
+rect 4540 223 4580 232
 rect 4924 352 4964 361
-rect 3388 55 3428 64
-rect 4924 104 4964 312
+rect 3388 139 3428 148
+rect 4924 188 4964 312
 rect 5404 352 5444 361
-rect 5404 188 5444 312
-rect 5404 139 5444 148
-rect 4924 55 4964 64
+rect 5404 272 5444 312
+rect 5404 201 5444 232
+rect 4924 139 4964 148
 << via2 >>
-rect 2428 568 2468 608
-rect 2219 484 2259 524
-rect 683 148 723 188
-rect 3580 568 3620 608
-rect 1451 232 1491 272
-rect 1938 232 1978 272
-rect 1170 148 1210 188
-rect 402 64 442 104
-rect 3100 148 3140 188
-rect 2620 64 2660 104
-rect 4252 484 4292 524
-rect 3772 232 3812 272
-rect 4540 148 4580 188
-rect 3388 64 3428 104
-rect 5404 148 5444 188
-rect 4924 64 4964 104
+rect 2428 652 2468 692
+rect 2219 568 2259 608
+rect 1451 484 1491 524
+rect 1938 484 1978 524
+rect 683 232 723 272
+rect 3580 652 3620 692
+rect 1170 232 1210 272
+rect 402 148 442 188
+rect 3100 232 3140 272
+rect 2620 148 2660 188
+rect 4252 568 4292 608
+rect 3772 484 3812 524
+rect 4540 232 4580 272
+rect 3388 148 3428 188
+rect 5404 232 5444 272
+rect 4924 148 4964 188
 << metal3 >>
-rect 2419 568 2428 608
-rect 2468 568 3580 608
-rect 3620 568 3629 608
-rect 2210 484 2219 524
-rect 2259 484 4252 524
-rect 4292 484 4301 524
-rect 1442 232 1451 272
-rect 1491 232 1938 272
-rect 1978 232 3772 272
-rect 3812 232 3821 272
-rect 674 148 683 188
-rect 723 148 1170 188
-rect 1210 148 3100 188
-rect 3140 148 3149 188
-rect 4531 148 4540 188
-rect 4580 148 5404 188
-rect 5444 148 5453 188
-rect 393 64 402 104
-rect 442 64 2620 104
-rect 2660 64 2669 104
-rect 3379 64 3388 104
-rect 3428 64 4924 104
-rect 4964 64 4973 104
+rect 2419 652 2428 692
+rect 2468 652 3580 692
+rect 3620 652 3629 692
+rect 2210 568 2219 608
+rect 2259 568 4252 608
+rect 4292 568 4301 608
+rect 1442 484 1451 524
+rect 1491 484 1938 524
+rect 1978 484 3772 524
+rect 3812 484 3821 524
+rect 674 232 683 272
+rect 723 232 1170 272
+rect 1210 232 3100 272
+rect 3140 232 3149 272
+rect 4531 232 4540 272
+rect 4580 232 5404 272
+rect 5444 232 5453 272
+rect 393 148 402 188
+rect 442 148 2620 188
+rect 2660 148 2669 188
+rect 3379 148 3388 188
+rect 3428 148 4924 188
+rect 4964 148 4973 188
 << labels >>
 rlabel metal1 114 302 402 362 0 A
 port 1 nsew signal input
@@ -952,7 +952,7 @@ rlabel metal1 4722 302 4782 362 0 S1
 port 2 nsew signal input
 rlabel metal1 2418 302 2478 362 0 S0
 port 3 nsew signal input
-rlabel metal2 2428 411 2468 568 0 S0
+rlabel metal2 2428 411 2468 652 0 S0
 port 3 nsew signal input
 rlabel metal1 5686 80 5738 844 0 Y
 port 4 nsew signal output
