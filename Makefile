@@ -158,3 +158,4 @@ include picker/picker.mk
 include char/codemap.mk
 include flow/synth/synth.mk
 include flow/thickox.mk
+include char/family.mk

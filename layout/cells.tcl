@@ -16,15 +16,6 @@ set cells [dict create \
     dotaper_fill_hv_4  {draw_fill 4} \
     dotaper_decap_hv_9  {draw_decap 3} \
     dotaper_decap_hv_16 {draw_decap 7} \
-    dotaper_buf_hv_1   {draw_stages {{1 0.45} {1 0.45}}} \
-    dotaper_buf_hv_2   {draw_stages {{1 0.45} {2 0.45}}} \
-    dotaper_buf_hv_4   {draw_stages {{1 0.45} {4 0.45}}} \
-    dotaper_buf_hv_8   {draw_stages {{2 0.45} {8 0.45}}} \
-    dotaper_buf_hv_16  {draw_stages {{4 0.45} {16 0.45}}} \
-    dotaper_dly_hv_1   {draw_stages {{1 2.0} {1 0.45}}} \
-    dotaper_dly_hv_2   {draw_stages {{1 2.0} {1 0.45} {1 2.0} {1 0.45}}} \
-    dotaper_dly_hv_3   {draw_stages {{1 2.0} {1 0.45} {1 2.0} {1 0.45} {1 2.0} {1 0.45}}} \
-    dotaper_dly_hv_4   {draw_stages {{1 2.0} {1 0.45} {1 2.0} {1 0.45} {1 2.0} {1 0.45} {1 2.0} {1 0.45}}} \
     dotaper_dlygate_hv {draw_stages {{1 0.45} {1 2.0} {1 2.0} {1 0.45}}} \
     dotaper_mux2_hv    {draw_mux2} \
     dotaper_dly_prog_hv {draw_dlyprog 2} \
@@ -46,3 +37,41 @@ set cells [dict create \
     dotaper_a21o_hv_1  {draw_logic {{{A1 A2 B1} {VSS - yb VSS} {p VDD p yb}} {{yb} {VSS X} {VDD X}}} {{p p lo 0 2}} X} \
     dotaper_o21a_hv_1  {draw_logic {{{A1 A2 B1} {n VSS n yb} {VDD - yb VDD}} {{yb} {VSS X} {VDD X}}} {{n n hi 0 2}} X} \
 ]
+
+# --- tapered buffers and the delay family (issue 13) ------------------------------
+# Buffers: the output stage has N fingers; the first stage is the fewest whole fingers
+# whose step up to the output stage is at most the optimum taper of our own fitted stage
+# model (picker/fit_typ.tcl, t = tau*(g + f) on the extracted dotaper_inv_hv_1): eq. (4)
+# of ../shared/refs/000_ace8f31f0d59a62c.txt at fixed CL/Cin is least where ln f = 1 + g/f.
+source $root/picker/fit_typ.tcl
+proc taper_rho {g} {
+    set r 3.0
+    for {set i 0} {$i < 100} {incr i} { set r [expr {exp(1.0 + $g/$r)}] }
+    return $r
+}
+set buf_rho [taper_rho $fit(g)]
+proc buf_first {N} { return [expr {max(1, int(ceil($N/$::buf_rho - 1e-9)))}] }
+foreach N {1 2 4 8 16} {
+    dict set cells dotaper_buf_hv_$N [list draw_stages [list [list [buf_first $N] $::tpl::L] [list $N $::tpl::L]]]
+}
+# Delay family: a narrow minimum-length input inverter (input capacitance), N narrow
+# long-channel inverters (the delay, one per stage), a narrow minimum-length restoring
+# inverter when N is odd (polarity; it also sharpens the edge into the output stage) and a
+# normal one-finger output inverter. Narrow = the smallest nMOS whose drain contact fits
+# the template (Wn 0.40, as the picker's narrow fingers), Wp = 2 Wn.
+set dly_w {0.40 0.80}
+set dly_L 1.5    ;# long-channel stage length: delay per stage near the first release's
+proc dly_narrow {L} { return [list 1 $L {*}$::dly_w] }
+proc dly_chain {nlong L} {
+    set s [list [dly_narrow $::tpl::L]]
+    for {set i 0} {$i < $nlong} {incr i} { lappend s [dly_narrow $L] }
+    if {$nlong % 2} { lappend s [dly_narrow $::tpl::L] }
+    lappend s [list 1 $::tpl::L]
+    return $s
+}
+foreach N {1 2 3 4} { dict set cells dotaper_dly_hv_$N [list draw_stages [dly_chain $N $dly_L]] }
+# hold-fix gates of the 0.6 and 0.3 ns classes (typ, 8 fF): the 0.6 ns gate is dly_hv_1 with a
+# shorter long stage; the 0.3 ns gate is two inverters, a narrow input inverter of L 0.8
+# (the delay) and the output inverter (four minimum-length inverters are already 0.34-0.37 ns)
+dict set cells dotaper_dlygate_hv_03 [list draw_stages [list [dly_narrow 0.8] [list 1 $::tpl::L]]]
+dict set cells dotaper_dlygate_hv_06 [list draw_stages [dly_chain 1 1.2]]

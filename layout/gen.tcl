@@ -189,7 +189,16 @@ proc draw_inv {name n kind} {
 # source column. Stage 0's gates are pin A; the last stage's drains are pin Y. Stage
 # i+1's gates take stage i's output through a pad on the shared column, fed from
 # stage i's drain strips by a Metal1 bus on the output track.
+# A stage may be narrower: {fingers L Wn Wp} (per finger; default the template's full
+# widths). Its active runs from ndiff_y0 up Wn and from pdiff_y1 down Wp (as the picker's
+# narrow first stage); a stage of other widths than its predecessor starts a new island.
 proc stage_pitch {L} { return [expr {$::tpl::cnt + 2*$::tpl::cnt_gate + $L}] }
+proc stage_w {st} {
+    lassign $st n L wn wp
+    if {$wn eq ""} { set wn $::tpl::Wn }
+    if {$wp eq ""} { set wp $::tpl::Wp }
+    return [list $wn $wp]
+}
 proc draw_stages {name stages} {
     lv
     set cw [expr {$::tpl::cnt + 2*$::tpl::cnt_act}]
@@ -203,13 +212,13 @@ proc draw_stages {name stages} {
         set x0 [expr {$::tpl::diff_margin + 0.005*$try}]
         # columns: list of {x type region}; gates: list of {x L region}
         set cols {}; set gates {}; set x [expr {$x0 + $::tpl::cnt_act}]
-        set r 0; set isl 0; set rstart {}; set total $cw
+        set r 0; set isl 0; set rstart {}; set total $cw; set islw [list [stage_w [lindex $stages 0]]]
         foreach st $stages {
             lassign $st n L
-            if {$r > 0 && [lindex $cols end 1] eq "D"} {
+            if {$r > 0 && ([lindex $cols end 1] eq "D" || [stage_w $st] ne [lindex $islw end])} {
                 # previous stage ends on its output: start a new diffusion island (Act.b 0.21)
                 set x [expr {$x + $::tpl::cnt + 2*$::tpl::cnt_act + 0.21}]
-                incr isl
+                incr isl; lappend islw [stage_w $st]
             }
             lappend rstart $x
             for {set j 0} {$j <= $n} {incr j} {
@@ -238,18 +247,23 @@ proc draw_stages {name stages} {
     for {set i 0} {$i <= [lindex $cols end 3]} {incr i} {
         set ic [lsearch -all -inline -index 3 $cols $i]
         set xl [expr {[lindex $ic 0 0] - $::tpl::cnt_act}]; set xr [expr {[lindex $ic end 0] + $::tpl::cnt + $::tpl::cnt_act}]
-        R hvndiff $xl $y(nd0) $xr $y(nd1)
-        R hvpdiff $xl $y(pd0) $xr $y(pd1)
+        lassign [lindex $islw $i] wn wp
+        R hvndiff $xl $y(nd0) $xr [expr {$y(nd0)+$wn}]
+        R hvpdiff $xl [expr {$y(pd1)-$wp}] $xr $y(pd1)
     }
     foreach g $gates { lassign $g gx L; R poly $gx $y(po0) [expr {$gx+$L}] $y(po1) }
     set b0 [expr {$::tpl::pad_yc - 0.15}]; set b1 [expr {$::tpl::pad_yc + 0.15}]
     foreach c $cols {
-        lassign $c cx typ
+        lassign $c cx typ - ci
+        # contacts stay inside a narrowed active (no-ops at the full template widths)
+        lassign [lindex $islw $ci] wn wp
+        set nk1 [expr {min($y(ndc1), $y(nd0)+$wn-$::tpl::cnt_act)}]
+        set pk0 [expr {$y(pd1)-$wp+$::tpl::cnt_act}]
         if {$typ eq "S"} {
-            ncont $cx $y(nsc0) $y(ndc1); m1col $cx 0 $y(nsm1)
-            pcont $cx $y(psc0) $y(psc1); m1col $cx $y(psm0) $::tpl::H
+            ncont $cx $y(nsc0) $nk1; m1col $cx 0 $y(nsm1)
+            pcont $cx [expr {max($y(psc0), $pk0)}] $y(psc1); m1col $cx $y(psm0) $::tpl::H
         } else {
-            ncont $cx $y(ndc0) $y(ndc1); pcont $cx $y(pdc0) $y(pdc1)
+            ncont $cx $y(ndc0) $nk1; pcont $cx [expr {max($y(pdc0), $pk0)}] $y(pdc1)
             m1col $cx $y(ndm0) $y(pdm1)
         }
     }

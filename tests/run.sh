@@ -58,7 +58,7 @@ r=$(tclsh study/study.tcl distinct 2>&1 | tail -n 1); case "$r" in PASS*) ok "${
 while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash tests/damage_study.sh 2>&1)
 
 # Liberty, Verilog, CDL, datasheets and their checks (tests/char.sh); the routed block (tests/block.sh)
-for t in tests/char.sh tests/block.sh tests/benchtable.sh tests/npn.sh tests/synth.sh; do
+for t in tests/char.sh tests/block.sh tests/benchtable.sh tests/npn.sh tests/synth.sh tests/family.sh; do
     while read -r line; do
         case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
     done < <(bash $t 2>&1)
@@ -68,7 +68,7 @@ done
 while read -r line; do
     case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
 done < <(bash tests/damage.sh 2>&1)
-for t in tests/damage_logic.sh tests/damage_stamps.sh tests/damage_drcdeck.sh tests/damage_klvs.sh tests/damage_libcheck.sh tests/damage_picker.sh tests/codemap.sh tests/damage_dlyprog.sh tests/damage_thickox.sh tests/damage_via.sh tests/damage_leakdc.sh; do while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash $t 2>&1); done
+for t in tests/damage_logic.sh tests/damage_stamps.sh tests/damage_drcdeck.sh tests/damage_klvs.sh tests/damage_libcheck.sh tests/damage_picker.sh tests/codemap.sh tests/damage_dlyprog.sh tests/damage_thickox.sh tests/damage_via.sh tests/damage_leakdc.sh tests/damage_family.sh; do while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash $t 2>&1); done
 
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]

@@ -1,13 +1,13 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797386808
+timestamp 1797411438
 << checkpaint >>
-rect -2000 2924 3824 2968
-rect -2044 -1640 3868 2924
-rect -2000 -2044 3824 -1640
+rect -2000 2924 4016 2968
+rect -2044 -1640 4060 2924
+rect -2000 -2044 4016 -1640
 << nwell >>
-rect -44 360 1868 924
+rect -44 360 2060 924
 << hvnmos >>
 rect 99 60 189 280
 rect 265 60 355 280
@@ -19,6 +19,7 @@ rect 1095 60 1185 280
 rect 1261 60 1351 280
 rect 1427 60 1517 280
 rect 1593 60 1683 280
+rect 1759 60 1849 280
 << hvpmos >>
 rect 99 440 189 860
 rect 265 440 355 860
@@ -30,120 +31,131 @@ rect 1095 440 1185 860
 rect 1261 440 1351 860
 rect 1427 440 1517 860
 rect 1593 440 1683 860
+rect 1759 440 1849 860
 << hvndiff >>
 rect 31 256 99 280
-rect 31 74 45 256
-rect 77 74 99 256
-rect 31 60 99 74
+rect 31 90 45 256
+rect 77 90 99 256
+rect 31 60 99 90
 rect 189 256 265 280
-rect 189 90 211 256
-rect 243 90 265 256
-rect 189 60 265 90
+rect 189 74 211 256
+rect 243 74 265 256
+rect 189 60 265 74
 rect 355 256 431 280
-rect 355 74 377 256
-rect 409 74 431 256
-rect 355 60 431 74
+rect 355 90 377 256
+rect 409 90 431 256
+rect 355 60 431 90
 rect 521 256 597 280
-rect 521 90 543 256
-rect 575 90 597 256
-rect 521 60 597 90
+rect 521 74 543 256
+rect 575 74 597 256
+rect 521 60 597 74
 rect 687 256 763 280
-rect 687 74 709 256
-rect 741 74 763 256
-rect 687 60 763 74
+rect 687 90 709 256
+rect 741 90 763 256
+rect 687 60 763 90
 rect 853 256 929 280
-rect 853 90 875 256
-rect 907 90 929 256
-rect 853 60 929 90
+rect 853 74 875 256
+rect 907 74 929 256
+rect 853 60 929 74
 rect 1019 256 1095 280
-rect 1019 74 1041 256
-rect 1073 74 1095 256
-rect 1019 60 1095 74
+rect 1019 90 1041 256
+rect 1073 90 1095 256
+rect 1019 60 1095 90
 rect 1185 256 1261 280
-rect 1185 90 1207 256
-rect 1239 90 1261 256
-rect 1185 60 1261 90
+rect 1185 74 1207 256
+rect 1239 74 1261 256
+rect 1185 60 1261 74
 rect 1351 256 1427 280
-rect 1351 74 1373 256
-rect 1405 74 1427 256
-rect 1351 60 1427 74
+rect 1351 90 1373 256
+rect 1405 90 1427 256
+rect 1351 60 1427 90
 rect 1517 256 1593 280
-rect 1517 90 1539 256
-rect 1571 90 1593 256
-rect 1517 60 1593 90
-rect 1683 256 1751 280
-rect 1683 74 1705 256
-rect 1737 74 1751 256
-rect 1683 60 1751 74
+rect 1517 74 1539 256
+rect 1571 74 1593 256
+rect 1517 60 1593 74
+rect 1683 256 1759 280
+rect 1683 90 1705 256
+rect 1737 90 1759 256
+rect 1683 60 1759 90
+rect 1849 256 1917 280
+rect 1849 74 1871 256
+rect 1903 74 1917 256
+rect 1849 60 1917 74
 << hvpdiff >>
-rect 31 846 99 860
-rect 31 488 45 846
-rect 77 488 99 846
-rect 31 440 99 488
-rect 189 834 265 860
-rect 189 454 211 834
-rect 243 454 265 834
-rect 189 440 265 454
-rect 355 846 431 860
-rect 355 488 377 846
-rect 409 488 431 846
-rect 355 440 431 488
-rect 521 834 597 860
-rect 521 454 543 834
-rect 575 454 597 834
-rect 521 440 597 454
-rect 687 846 763 860
-rect 687 488 709 846
-rect 741 488 763 846
-rect 687 440 763 488
-rect 853 834 929 860
-rect 853 454 875 834
-rect 907 454 929 834
-rect 853 440 929 454
-rect 1019 846 1095 860
-rect 1019 488 1041 846
-rect 1073 488 1095 846
-rect 1019 440 1095 488
-rect 1185 834 1261 860
-rect 1185 454 1207 834
-rect 1239 454 1261 834
-rect 1185 440 1261 454
-rect 1351 846 1427 860
-rect 1351 488 1373 846
-rect 1405 488 1427 846
-rect 1351 440 1427 488
-rect 1517 834 1593 860
-rect 1517 454 1539 834
-rect 1571 454 1593 834
-rect 1517 440 1593 454
-rect 1683 846 1751 860
-rect 1683 488 1705 846
-rect 1737 488 1751 846
-rect 1683 440 1751 488
+rect 31 834 99 860
+rect 31 454 45 834
+rect 77 454 99 834
+rect 31 440 99 454
+rect 189 846 265 860
+rect 189 488 211 846
+rect 243 488 265 846
+rect 189 440 265 488
+rect 355 834 431 860
+rect 355 454 377 834
+rect 409 454 431 834
+rect 355 440 431 454
+rect 521 846 597 860
+rect 521 488 543 846
+rect 575 488 597 846
+rect 521 440 597 488
+rect 687 834 763 860
+rect 687 454 709 834
+rect 741 454 763 834
+rect 687 440 763 454
+rect 853 846 929 860
+rect 853 488 875 846
+rect 907 488 929 846
+rect 853 440 929 488
+rect 1019 834 1095 860
+rect 1019 454 1041 834
+rect 1073 454 1095 834
+rect 1019 440 1095 454
+rect 1185 846 1261 860
+rect 1185 488 1207 846
+rect 1239 488 1261 846
+rect 1185 440 1261 488
+rect 1351 834 1427 860
+rect 1351 454 1373 834
+rect 1405 454 1427 834
+rect 1351 440 1427 454
+rect 1517 846 1593 860
+rect 1517 488 1539 846
+rect 1571 488 1593 846
+rect 1517 440 1593 488
+rect 1683 834 1759 860
+rect 1683 454 1705 834
+rect 1737 454 1759 834
+rect 1683 440 1759 454
+rect 1849 846 1917 860
+rect 1849 488 1871 846
+rect 1903 488 1917 846
+rect 1849 440 1917 488
 << hvndiffc >>
-rect 45 74 77 256
-rect 211 90 243 256
-rect 377 74 409 256
-rect 543 90 575 256
-rect 709 74 741 256
-rect 875 90 907 256
-rect 1041 74 1073 256
-rect 1207 90 1239 256
-rect 1373 74 1405 256
-rect 1539 90 1571 256
-rect 1705 74 1737 256
+rect 45 90 77 256
+rect 211 74 243 256
+rect 377 90 409 256
+rect 543 74 575 256
+rect 709 90 741 256
+rect 875 74 907 256
+rect 1041 90 1073 256
+rect 1207 74 1239 256
+rect 1373 90 1405 256
+rect 1539 74 1571 256
+rect 1705 90 1737 256
+rect 1871 74 1903 256
 << hvpdiffc >>
-rect 45 488 77 846
-rect 211 454 243 834
-rect 377 488 409 846
-rect 543 454 575 834
-rect 709 488 741 846
-rect 875 454 907 834
-rect 1041 488 1073 846
-rect 1207 454 1239 834
-rect 1373 488 1405 846
-rect 1539 454 1571 834
-rect 1705 488 1737 846
+rect 45 454 77 834
+rect 211 488 243 846
+rect 377 454 409 834
+rect 543 488 575 846
+rect 709 454 741 834
+rect 875 488 907 846
+rect 1041 454 1073 834
+rect 1207 488 1239 846
+rect 1373 454 1405 834
+rect 1539 488 1571 846
+rect 1705 454 1737 834
+rect 1871 488 1903 846
 << poly >>
 rect 99 860 189 896
 rect 265 860 355 896
@@ -155,6 +167,7 @@ rect 1095 860 1185 896
 rect 1261 860 1351 896
 rect 1427 860 1517 896
 rect 1593 860 1683 896
+rect 1759 860 1849 896
 rect 99 362 189 440
 rect 265 362 355 440
 rect 431 362 521 440
@@ -165,14 +178,16 @@ rect 1095 362 1185 440
 rect 1261 362 1351 440
 rect 1427 362 1517 440
 rect 1593 362 1683 440
-rect 99 348 355 362
+rect 1759 362 1849 440
+rect 99 348 521 362
 rect 99 316 128 348
-rect 160 316 355 348
-rect 99 302 355 316
-rect 397 348 1683 362
-rect 397 316 411 348
-rect 443 316 1683 348
-rect 397 302 1683 316
+rect 160 316 224 348
+rect 256 316 521 348
+rect 99 302 521 316
+rect 563 348 1849 362
+rect 563 316 577 348
+rect 609 316 1849 348
+rect 563 302 1849 316
 rect 99 280 189 302
 rect 265 280 355 302
 rect 431 280 521 302
@@ -183,6 +198,7 @@ rect 1095 280 1185 302
 rect 1261 280 1351 302
 rect 1427 280 1517 302
 rect 1593 280 1683 302
+rect 1759 280 1849 302
 rect 99 24 189 60
 rect 265 24 355 60
 rect 431 24 521 60
@@ -193,79 +209,86 @@ rect 1095 24 1185 60
 rect 1261 24 1351 60
 rect 1427 24 1517 60
 rect 1593 24 1683 60
+rect 1759 24 1849 60
 << polycont >>
 rect 128 316 160 348
-rect 411 316 443 348
+rect 224 316 256 348
+rect 577 316 609 348
 << metal1 >>
-rect 0 880 1824 968
-rect 45 846 77 880
-rect 377 846 409 880
-rect 45 478 77 488
-rect 211 834 243 844
-rect 709 846 741 880
-rect 377 478 409 488
-rect 543 834 575 844
-rect 211 442 243 454
-rect 1041 846 1073 880
-rect 709 478 741 488
-rect 875 834 907 844
-rect 543 442 575 454
-rect 1373 846 1405 880
-rect 1041 478 1073 488
-rect 1207 834 1239 844
-rect 875 442 907 454
-rect 1705 846 1737 880
-rect 1373 478 1405 488
-rect 1539 834 1571 844
-rect 1207 442 1239 454
-rect 1705 478 1737 488
-rect 1539 442 1571 454
-rect 197 398 457 442
-rect 529 398 1585 442
-rect 114 348 174 362
+rect 0 880 2016 968
+rect 211 846 243 880
+rect 45 834 77 844
+rect 543 846 575 880
+rect 211 478 243 488
+rect 377 834 409 844
+rect 45 442 77 454
+rect 875 846 907 880
+rect 543 478 575 488
+rect 709 834 741 844
+rect 377 442 409 454
+rect 1207 846 1239 880
+rect 875 478 907 488
+rect 1041 834 1073 844
+rect 709 442 741 454
+rect 1539 846 1571 880
+rect 1207 478 1239 488
+rect 1373 834 1405 844
+rect 1041 442 1073 454
+rect 1871 846 1903 880
+rect 1539 478 1571 488
+rect 1705 834 1737 844
+rect 1373 442 1405 454
+rect 1871 478 1903 488
+rect 1705 442 1737 454
+rect 31 398 623 442
+rect 695 398 1751 442
+rect 45 256 77 398
+rect 114 348 270 362
 rect 114 316 128 348
-rect 160 316 174 348
-rect 114 302 174 316
-rect 45 256 77 266
-rect 211 256 243 398
-rect 397 348 457 398
-rect 397 316 411 348
-rect 443 316 457 348
-rect 397 302 457 316
-rect 211 80 243 90
-rect 377 256 409 266
-rect 45 44 77 74
-rect 543 256 575 398
-rect 543 80 575 90
-rect 709 256 741 266
-rect 377 44 409 74
-rect 875 256 907 398
-rect 875 80 907 90
-rect 1041 256 1073 266
-rect 709 44 741 74
-rect 1207 256 1239 398
-rect 1207 80 1239 90
-rect 1373 256 1405 266
-rect 1041 44 1073 74
-rect 1539 256 1571 398
-rect 1539 80 1571 90
-rect 1705 256 1737 266
-rect 1373 44 1405 74
-rect 1705 44 1737 74
-rect 0 -44 1824 44
+rect 160 316 224 348
+rect 256 316 270 348
+rect 114 302 270 316
+rect 45 80 77 90
+rect 211 256 243 266
+rect 377 256 409 398
+rect 563 348 623 398
+rect 563 316 577 348
+rect 609 316 623 348
+rect 563 302 623 316
+rect 377 80 409 90
+rect 543 256 575 266
+rect 211 44 243 74
+rect 709 256 741 398
+rect 709 80 741 90
+rect 875 256 907 266
+rect 543 44 575 74
+rect 1041 256 1073 398
+rect 1041 80 1073 90
+rect 1207 256 1239 266
+rect 875 44 907 74
+rect 1373 256 1405 398
+rect 1373 80 1405 90
+rect 1539 256 1571 266
+rect 1207 44 1239 74
+rect 1705 256 1737 398
+rect 1705 80 1737 90
+rect 1871 256 1903 266
+rect 1539 44 1571 74
+rect 1871 44 1903 74
+rect 0 -44 2016 44
 << labels >>
-rlabel metal1 114 302 174 362 0 A
+rlabel metal1 114 302 270 362 0 A
 port 1 nsew signal input
-rlabel metal1 529 398 1585 442 0 Y
+rlabel metal1 695 398 1751 442 0 Y
 port 2 nsew signal output
-rlabel metal1 0 880 1824 968 0 VDD
+rlabel metal1 0 880 2016 968 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 0 -44 1824 44 0 VSS
+rlabel metal1 0 -44 2016 44 0 VSS
 port 4 nsew ground bidirectional
 rlabel nwell 0 922 2 924 0 VDD
 port 3 nsew
 << properties >>
-string FIXED_BBOX 0 0 1824 924
+string FIXED_BBOX 0 0 2016 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

@@ -1,294 +1,285 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797386808
+timestamp 1797411438
 << checkpaint >>
-rect -2000 2924 4496 2968
-rect -2044 -1640 4540 2924
-rect -2000 -2044 4496 -1640
+rect -2000 2924 4208 2968
+rect -2044 -1640 4252 2924
+rect -2000 -2044 4208 -1640
 << nwell >>
-rect -44 360 2540 924
+rect -44 360 2252 924
 << hvnmos >>
-rect 99 60 499 280
-rect 575 60 665 280
-rect 843 60 1243 280
-rect 1421 60 1511 280
-rect 1689 60 2089 280
-rect 2267 60 2357 280
+rect 99 60 189 140
+rect 265 60 565 140
+rect 743 60 1043 140
+rect 1221 60 1521 140
+rect 1699 60 1789 140
+rect 1967 60 2057 280
 << hvpmos >>
-rect 99 440 499 860
-rect 575 440 665 860
-rect 843 440 1243 860
-rect 1421 440 1511 860
-rect 1689 440 2089 860
-rect 2267 440 2357 860
+rect 99 700 189 860
+rect 265 700 565 860
+rect 743 700 1043 860
+rect 1221 700 1521 860
+rect 1699 700 1789 860
+rect 1967 440 2057 860
 << hvndiff >>
-rect 31 256 99 280
-rect 31 90 45 256
-rect 77 90 99 256
+rect 1899 256 1967 280
+rect 31 126 99 140
+rect 31 90 45 126
+rect 77 90 99 126
 rect 31 60 99 90
-rect 499 256 575 280
-rect 499 74 521 256
-rect 553 74 575 256
-rect 499 60 575 74
-rect 665 256 733 280
-rect 665 90 687 256
-rect 719 90 733 256
-rect 665 60 733 90
-rect 775 256 843 280
-rect 775 74 789 256
-rect 821 74 843 256
-rect 775 60 843 74
-rect 1243 256 1311 280
-rect 1243 90 1265 256
-rect 1297 90 1311 256
-rect 1243 60 1311 90
-rect 1353 256 1421 280
-rect 1353 74 1367 256
-rect 1399 74 1421 256
-rect 1353 60 1421 74
-rect 1511 256 1579 280
-rect 1511 90 1533 256
-rect 1565 90 1579 256
-rect 1511 60 1579 90
-rect 1621 256 1689 280
-rect 1621 74 1635 256
-rect 1667 74 1689 256
-rect 1621 60 1689 74
-rect 2089 256 2157 280
-rect 2089 90 2111 256
-rect 2143 90 2157 256
-rect 2089 60 2157 90
-rect 2199 256 2267 280
-rect 2199 74 2213 256
-rect 2245 74 2267 256
-rect 2199 60 2267 74
-rect 2357 256 2425 280
-rect 2357 90 2379 256
-rect 2411 90 2425 256
-rect 2357 60 2425 90
+rect 189 126 265 140
+rect 189 74 211 126
+rect 243 74 265 126
+rect 189 60 265 74
+rect 565 126 633 140
+rect 565 90 587 126
+rect 619 90 633 126
+rect 565 60 633 90
+rect 675 126 743 140
+rect 675 74 689 126
+rect 721 74 743 126
+rect 675 60 743 74
+rect 1043 126 1111 140
+rect 1043 90 1065 126
+rect 1097 90 1111 126
+rect 1043 60 1111 90
+rect 1153 126 1221 140
+rect 1153 74 1167 126
+rect 1199 74 1221 126
+rect 1153 60 1221 74
+rect 1521 126 1589 140
+rect 1521 90 1543 126
+rect 1575 90 1589 126
+rect 1521 60 1589 90
+rect 1631 126 1699 140
+rect 1631 74 1645 126
+rect 1677 74 1699 126
+rect 1631 60 1699 74
+rect 1789 126 1857 140
+rect 1789 90 1811 126
+rect 1843 90 1857 126
+rect 1789 60 1857 90
+rect 1899 74 1913 256
+rect 1945 74 1967 256
+rect 1899 60 1967 74
+rect 2057 256 2125 280
+rect 2057 90 2079 256
+rect 2111 90 2125 256
+rect 2057 60 2125 90
 << hvpdiff >>
 rect 31 834 99 860
-rect 31 454 45 834
-rect 77 454 99 834
-rect 31 440 99 454
-rect 499 846 575 860
-rect 499 488 521 846
-rect 553 488 575 846
-rect 499 440 575 488
-rect 665 834 733 860
-rect 665 454 687 834
-rect 719 454 733 834
-rect 665 440 733 454
-rect 775 846 843 860
-rect 775 488 789 846
-rect 821 488 843 846
-rect 775 440 843 488
-rect 1243 834 1311 860
-rect 1243 454 1265 834
-rect 1297 454 1311 834
-rect 1243 440 1311 454
-rect 1353 846 1421 860
-rect 1353 488 1367 846
-rect 1399 488 1421 846
-rect 1353 440 1421 488
-rect 1511 834 1579 860
-rect 1511 454 1533 834
-rect 1565 454 1579 834
-rect 1511 440 1579 454
-rect 1621 846 1689 860
-rect 1621 488 1635 846
-rect 1667 488 1689 846
-rect 1621 440 1689 488
-rect 2089 834 2157 860
-rect 2089 454 2111 834
-rect 2143 454 2157 834
-rect 2089 440 2157 454
-rect 2199 846 2267 860
-rect 2199 488 2213 846
-rect 2245 488 2267 846
-rect 2199 440 2267 488
-rect 2357 834 2425 860
-rect 2357 454 2379 834
-rect 2411 454 2425 834
-rect 2357 440 2425 454
+rect 31 714 45 834
+rect 77 714 99 834
+rect 31 700 99 714
+rect 189 846 265 860
+rect 189 714 211 846
+rect 243 714 265 846
+rect 189 700 265 714
+rect 565 834 633 860
+rect 565 714 587 834
+rect 619 714 633 834
+rect 565 700 633 714
+rect 675 846 743 860
+rect 675 714 689 846
+rect 721 714 743 846
+rect 675 700 743 714
+rect 1043 834 1111 860
+rect 1043 714 1065 834
+rect 1097 714 1111 834
+rect 1043 700 1111 714
+rect 1153 846 1221 860
+rect 1153 714 1167 846
+rect 1199 714 1221 846
+rect 1153 700 1221 714
+rect 1521 834 1589 860
+rect 1521 714 1543 834
+rect 1575 714 1589 834
+rect 1521 700 1589 714
+rect 1631 846 1699 860
+rect 1631 714 1645 846
+rect 1677 714 1699 846
+rect 1631 700 1699 714
+rect 1789 834 1857 860
+rect 1789 714 1811 834
+rect 1843 714 1857 834
+rect 1789 700 1857 714
+rect 1899 846 1967 860
+rect 1899 488 1913 846
+rect 1945 488 1967 846
+rect 1899 440 1967 488
+rect 2057 834 2125 860
+rect 2057 454 2079 834
+rect 2111 454 2125 834
+rect 2057 440 2125 454
 << hvndiffc >>
-rect 45 90 77 256
-rect 521 74 553 256
-rect 687 90 719 256
-rect 789 74 821 256
-rect 1265 90 1297 256
-rect 1367 74 1399 256
-rect 1533 90 1565 256
-rect 1635 74 1667 256
-rect 2111 90 2143 256
-rect 2213 74 2245 256
-rect 2379 90 2411 256
+rect 45 90 77 126
+rect 211 74 243 126
+rect 587 90 619 126
+rect 689 74 721 126
+rect 1065 90 1097 126
+rect 1167 74 1199 126
+rect 1543 90 1575 126
+rect 1645 74 1677 126
+rect 1811 90 1843 126
+rect 1913 74 1945 256
+rect 2079 90 2111 256
 << hvpdiffc >>
-rect 45 454 77 834
-rect 521 488 553 846
-rect 687 454 719 834
-rect 789 488 821 846
-rect 1265 454 1297 834
-rect 1367 488 1399 846
-rect 1533 454 1565 834
-rect 1635 488 1667 846
-rect 2111 454 2143 834
-rect 2213 488 2245 846
-rect 2379 454 2411 834
+rect 45 714 77 834
+rect 211 714 243 846
+rect 587 714 619 834
+rect 689 714 721 846
+rect 1065 714 1097 834
+rect 1167 714 1199 846
+rect 1543 714 1575 834
+rect 1645 714 1677 846
+rect 1811 714 1843 834
+rect 1913 488 1945 846
+rect 2079 454 2111 834
 << poly >>
-rect 99 860 499 896
-rect 575 860 665 896
-rect 843 860 1243 896
-rect 1421 860 1511 896
-rect 1689 860 2089 896
-rect 2267 860 2357 896
-rect 99 348 499 440
-rect 575 362 665 440
-rect 843 362 1243 440
-rect 1421 362 1511 440
-rect 1689 362 2089 440
-rect 2267 362 2357 440
+rect 99 860 189 896
+rect 265 860 565 896
+rect 743 860 1043 896
+rect 1221 860 1521 896
+rect 1699 860 1789 896
+rect 1967 860 2057 896
+rect 99 348 189 700
+rect 265 362 565 700
+rect 743 362 1043 700
+rect 1221 362 1521 700
+rect 1699 362 1789 700
+rect 1967 362 2057 440
 rect 99 316 128 348
-rect 160 316 224 348
-rect 256 316 320 348
-rect 352 316 416 348
-rect 448 316 499 348
-rect 99 280 499 316
-rect 541 348 665 362
-rect 541 316 555 348
-rect 587 316 665 348
-rect 541 302 665 316
-rect 809 348 1243 362
-rect 809 316 823 348
-rect 855 316 1243 348
-rect 809 302 1243 316
-rect 1387 348 1511 362
-rect 1387 316 1401 348
-rect 1433 316 1511 348
-rect 1387 302 1511 316
-rect 1655 348 2089 362
-rect 1655 316 1669 348
-rect 1701 316 2089 348
-rect 1655 302 2089 316
-rect 2233 348 2357 362
-rect 2233 316 2247 348
-rect 2279 316 2357 348
-rect 2233 302 2357 316
-rect 575 280 665 302
-rect 843 280 1243 302
-rect 1421 280 1511 302
-rect 1689 280 2089 302
-rect 2267 280 2357 302
-rect 99 24 499 60
-rect 575 24 665 60
-rect 843 24 1243 60
-rect 1421 24 1511 60
-rect 1689 24 2089 60
-rect 2267 24 2357 60
+rect 160 316 189 348
+rect 99 140 189 316
+rect 231 348 565 362
+rect 231 316 245 348
+rect 277 316 565 348
+rect 231 302 565 316
+rect 709 348 1043 362
+rect 709 316 723 348
+rect 755 316 1043 348
+rect 709 302 1043 316
+rect 1187 348 1521 362
+rect 1187 316 1201 348
+rect 1233 316 1521 348
+rect 1187 302 1521 316
+rect 1665 348 1789 362
+rect 1665 316 1679 348
+rect 1711 316 1789 348
+rect 1665 302 1789 316
+rect 1933 348 2057 362
+rect 1933 316 1947 348
+rect 1979 316 2057 348
+rect 1933 302 2057 316
+rect 265 140 565 302
+rect 743 140 1043 302
+rect 1221 140 1521 302
+rect 1699 140 1789 302
+rect 1967 280 2057 302
+rect 99 24 189 60
+rect 265 24 565 60
+rect 743 24 1043 60
+rect 1221 24 1521 60
+rect 1699 24 1789 60
+rect 1967 24 2057 60
 << polycont >>
 rect 128 316 160 348
-rect 224 316 256 348
-rect 320 316 352 348
-rect 416 316 448 348
-rect 555 316 587 348
-rect 823 316 855 348
-rect 1401 316 1433 348
-rect 1669 316 1701 348
-rect 2247 316 2279 348
+rect 245 316 277 348
+rect 723 316 755 348
+rect 1201 316 1233 348
+rect 1679 316 1711 348
+rect 1947 316 1979 348
 << metal1 >>
-rect 0 880 2496 968
-rect 521 846 553 880
+rect 0 880 2208 968
+rect 211 846 243 880
 rect 45 834 77 844
-rect 789 846 821 880
-rect 521 478 553 488
-rect 687 834 719 844
-rect 45 442 77 454
-rect 1367 846 1399 880
-rect 789 478 821 488
-rect 1265 834 1297 844
-rect 687 442 719 454
-rect 1635 846 1667 880
-rect 1367 478 1399 488
-rect 1533 834 1565 844
-rect 1265 442 1297 454
-rect 2213 846 2245 880
-rect 1635 478 1667 488
-rect 2111 834 2143 844
-rect 1533 442 1565 454
-rect 2213 478 2245 488
-rect 2379 834 2411 844
-rect 2111 442 2143 454
-rect 2379 442 2411 454
-rect 31 398 601 442
-rect 673 398 869 442
-rect 1251 398 1447 442
-rect 1519 398 1715 442
-rect 2097 398 2293 442
-rect 2365 398 2425 442
-rect 45 256 77 398
-rect 114 348 462 362
+rect 45 442 77 714
+rect 689 846 721 880
+rect 211 478 243 714
+rect 587 834 619 844
+rect 587 442 619 714
+rect 1167 846 1199 880
+rect 689 478 721 714
+rect 1065 834 1097 844
+rect 1065 442 1097 714
+rect 1645 846 1677 880
+rect 1167 478 1199 714
+rect 1543 834 1575 844
+rect 1543 442 1575 714
+rect 1913 846 1945 880
+rect 1645 478 1677 714
+rect 1811 834 1843 844
+rect 1811 442 1843 714
+rect 1913 478 1945 488
+rect 2079 834 2111 844
+rect 2079 442 2111 454
+rect 31 398 291 442
+rect 573 398 769 442
+rect 1051 398 1247 442
+rect 1529 398 1725 442
+rect 1797 398 1993 442
+rect 2065 398 2125 442
+rect 45 126 77 398
+rect 114 348 174 362
 rect 114 316 128 348
-rect 160 316 224 348
-rect 256 316 320 348
-rect 352 316 416 348
-rect 448 316 462 348
-rect 114 302 462 316
-rect 541 348 601 398
-rect 541 316 555 348
-rect 587 316 601 348
-rect 541 302 601 316
+rect 160 316 174 348
+rect 114 302 174 316
+rect 231 348 291 398
+rect 231 316 245 348
+rect 277 316 291 348
+rect 231 302 291 316
 rect 45 80 77 90
-rect 521 256 553 266
-rect 687 256 719 398
-rect 809 348 869 398
-rect 809 316 823 348
-rect 855 316 869 348
-rect 809 302 869 316
-rect 687 80 719 90
-rect 789 256 821 266
-rect 521 44 553 74
-rect 1265 256 1297 398
-rect 1387 348 1447 398
-rect 1387 316 1401 348
-rect 1433 316 1447 348
-rect 1387 302 1447 316
-rect 1265 80 1297 90
-rect 1367 256 1399 266
-rect 789 44 821 74
-rect 1533 256 1565 398
-rect 1655 348 1715 398
-rect 1655 316 1669 348
-rect 1701 316 1715 348
-rect 1655 302 1715 316
-rect 1533 80 1565 90
-rect 1635 256 1667 266
-rect 1367 44 1399 74
-rect 2111 256 2143 398
-rect 2233 348 2293 398
-rect 2233 316 2247 348
-rect 2279 316 2293 348
-rect 2233 302 2293 316
-rect 2111 80 2143 90
-rect 2213 256 2245 266
-rect 1635 44 1667 74
-rect 2379 256 2411 398
-rect 2379 80 2411 90
-rect 2213 44 2245 74
-rect 0 -44 2496 44
+rect 211 126 243 266
+rect 587 126 619 398
+rect 709 348 769 398
+rect 709 316 723 348
+rect 755 316 769 348
+rect 709 302 769 316
+rect 587 80 619 90
+rect 689 126 721 266
+rect 211 44 243 74
+rect 1065 126 1097 398
+rect 1187 348 1247 398
+rect 1187 316 1201 348
+rect 1233 316 1247 348
+rect 1187 302 1247 316
+rect 1065 80 1097 90
+rect 1167 126 1199 266
+rect 689 44 721 74
+rect 1543 126 1575 398
+rect 1665 348 1725 398
+rect 1665 316 1679 348
+rect 1711 316 1725 348
+rect 1665 302 1725 316
+rect 1543 80 1575 90
+rect 1645 126 1677 266
+rect 1167 44 1199 74
+rect 1811 126 1843 398
+rect 1933 348 1993 398
+rect 1933 316 1947 348
+rect 1979 316 1993 348
+rect 1933 302 1993 316
+rect 1811 80 1843 90
+rect 1913 256 1945 266
+rect 1645 44 1677 74
+rect 2079 256 2111 398
+rect 2079 80 2111 90
+rect 1913 44 1945 74
+rect 0 -44 2208 44
 << labels >>
-rlabel metal1 114 302 462 362 0 A
+rlabel metal1 114 302 174 362 0 A
 port 1 nsew signal input
-rlabel metal1 2365 398 2425 442 0 Y
+rlabel metal1 2065 398 2125 442 0 Y
 port 2 nsew signal output
-rlabel metal1 0 880 2496 968 0 VDD
+rlabel metal1 0 880 2208 968 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 0 -44 2496 44 0 VSS
+rlabel metal1 0 -44 2208 44 0 VSS
 port 4 nsew ground bidirectional
 rlabel nwell 0 922 2 924 0 VDD
 port 3 nsew
 << properties >>
-string FIXED_BBOX 0 0 2496 924
+string FIXED_BBOX 0 0 2208 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

@@ -16,7 +16,7 @@ append o "block. clk_in goes through an input buffer into a tapped delay line (d
 append o "tap 0/1/3/4 through a mux2_hv tree; a polarity mux (S tied high by tiehi_hv) and a bypass mux\n"
 append o "(S tied low by tielo_hv) feed the clock root, which drives clk_out0 through buf_hv_2/4/8/16 and\n"
 append o "clk_out1/clk_out2 through tapered inverter chains (inv_hv_3/6/12/16, inv_hv_2/4/8/16); data_in reaches\n"
-append o "data_out through two dlygate_hv hold-fix gates with a dly_prog_hv trim between them (code sel1:sel0); sel0, sel1 and data_in also feed a status decoder through each combinational gate once. Every logic cell of the library is used (the flow checks it).\n\n"
+append o "data_out through the hold-fix gates dlygate_hv_03, a dly_prog_hv trim (code sel1:sel0), dlygate_hv_06 and dlygate_hv; sel0, sel1 and data_in also feed a status decoder through each combinational gate once. Every logic cell of the library is used (the flow checks it).\n\n"
 append o "Flow (flow/block/pnr.tcl, one `openroad -exit` script): tech LEF + lib/dotaper_hv.lef, floorplan on\n"
 append o "SITE CoreSiteHV3v3 (flipped rows), our tracks, tapcell with dotaper_tap_hv (also as end cap; tapless runs\n"
 append o "checked against tap_max), power grid (Metal1 0.44 um followpins, Metal4 stripes, Metal5 straps and pins),\n"

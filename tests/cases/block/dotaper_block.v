@@ -9,14 +9,14 @@
 //       clk_out0: buf_hv_2 -> buf_hv_4 -> buf_hv_8 -> buf_hv_16
 //       clk_out1: inv_hv_3 -> inv_hv_6 -> inv_hv_12 -> inv_hv_16 (even: true polarity)
 //       clk_out2: inv_hv_2 -> inv_hv_4 -> inv_hv_8 -> inv_hv_16 (even: true polarity)
-//  data_in -> dlygate_hv -> dly_prog_hv (code sel1:sel0) -> dlygate_hv -> data_out
-//         (hold-fix path with a programmable trim)
+//  data_in -> dlygate_hv_03 -> dly_prog_hv (code sel1:sel0) -> dlygate_hv_06 -> dlygate_hv
+//         -> data_out (hold-fix path with a programmable trim)
 //  sel0, sel1, data_in -> status: a mode/status decoder through every combinational gate
 module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2, data_out, status);
   input  clk_in, sel0, sel1, data_in;
   output clk_out0, clk_out1, clk_out2, data_out, status;
   wire t0, t1, t2, t3, t4, m_a, m_b, m_sel, ck_n, m_pol, ck, hi, lo;
-  wire b2, b4, b8, i3, i6, i12, j2, j4, j8, d1, d2;
+  wire b2, b4, b8, i3, i6, i12, j2, j4, j8, d1, d2, d3;
   wire n1, n2, n3, n4, a1, o1, n5, n6, x1, x2, x3, x4, x5, x6, x7, x8;
 
   // input buffer and tapped delay line
@@ -51,9 +51,10 @@ module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2,
   dotaper_inv_hv_8   u_j8   (.A(j4),  .Y(j8));
   dotaper_inv_hv_16  u_j16  (.A(j8),  .Y(clk_out2));
   // hold-fix path
-  dotaper_dlygate_hv u_hf1  (.A(data_in), .Y(d1));
+  dotaper_dlygate_hv_03 u_hf1 (.A(data_in), .Y(d1));
   dotaper_dly_prog_hv u_hft (.A(d1), .S1(sel1), .S0(sel0), .Y(d2));
-  dotaper_dlygate_hv u_hf2  (.A(d2), .Y(data_out));
+  dotaper_dlygate_hv_06 u_hf3 (.A(d2), .Y(d3));
+  dotaper_dlygate_hv u_hf2  (.A(d3), .Y(data_out));
   // status decoder: every combinational gate of the library once
   dotaper_nand2_hv_1  u_s1  (.A(sel0), .B(sel1), .Y(n1));
   dotaper_nor2_hv_1   u_s2  (.A(sel0), .B(sel1), .Y(n2));
