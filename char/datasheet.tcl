@@ -81,6 +81,25 @@ proc codemap {c} {
     append o "settled a select edge does not move Y (checked above), so a select-to-output delay exists only in the in-flight case.\n"
     return $o
 }
+# the delay family next to each other (Liberty, OpenSTA; load index 1 = 8 fF, datasheet slew):
+# delay per stage count at typ and slow, every dly/dlygate cell of the datasheet run
+proc dlyfamily {c} {
+    set l [lindex [char::loads $c] 1]
+    set o "\n## Delay family (Liberty, input slew $::dsl ns, load $l pF; docs/family.md has the ngspice figures and the per-stage slope)\n\n"
+    append o "| cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |\n|---|---|---|---|---|---|---|\n"
+    foreach f $::cells {
+        if {[char::kind $f] ne "logic" || [char::footprint $f] ni {dly dlygate}} continue
+        if {[dict exists [char::tt $f] when]} continue
+        set st [expr {[regexp {^dotaper_dly_hv_([0-9]+)$} $f -> n] ? $n : "-"}]
+        set row "| [expr {$f eq $c ? "**$f**" : $f}] | $st | [ff [lindex [dict get [dat typ $f] pincap A] 0]] |"
+        foreach k {typ slow} {
+            set r [dict get $::R $k $f 0 $l]
+            append row " [ps [dict get $r cell_rise]] / [ps [dict get $r cell_fall]] | [format %.1f [expr {([dict get $r cell_rise]+[dict get $r cell_fall])*500}]] |"
+        }
+        append o "$row\n"
+    }
+    return $o
+}
 proc lseq {n} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $i }; return $l }
 proc mdrow {text headkey rowkey} {
     set head ""
@@ -234,6 +253,7 @@ foreach c $cells {
         }
     }
     if {$kind eq "logic" && [dict exists $tt when]} { append o [codemap $c] }
+    if {$kind eq "logic" && [char::footprint $c] in {dly dlygate}} { append o [dlyfamily $c] }
     append o "\n## Leakage (DC, per input state; pW)\n\n| corner | state | leakage pW |\n|---|---|---|\n"
     foreach k $corners {
         lassign [lib_leak $k $c] tot st

@@ -70,11 +70,12 @@ MN2 Y X VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MP2 Y X VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
-* dotaper_buf_hv_16: thick-oxide buffer, drive x16. X = A. Stage 1: 4 finger(s), stage 2: 16 finger(s)
-* of Wn 1.1u / Wp 2.1u, L 0.45u (taper from the picker's fit, see the datasheet).
+* dotaper_buf_hv_16: thick-oxide buffer, drive x16. X = A. Stage 1: 5 finger(s), stage 2: 16 finger(s)
+* of Wn 1.1u / Wp 2.1u, L 0.45u. Stage 1 is the fewest whole fingers whose step to stage 2 is
+* at most the optimum taper of the picker's fitted stage model (layout/cells.tcl, buf_first).
 .subckt dotaper_buf_hv_16 A Y VDD VSS
-MN1 X A VSS VSS sg13_hv_nmos m=1 w=4.4u l=0.45u ng=4
-MP1 X A VDD VDD sg13_hv_pmos m=1 w=8.4u l=0.45u ng=4
+MN1 X A VSS VSS sg13_hv_nmos m=1 w=5.5u l=0.45u ng=5
+MP1 X A VDD VDD sg13_hv_pmos m=1 w=10.5u l=0.45u ng=5
 MN2 Y X VSS VSS sg13_hv_nmos m=1 w=17.6u l=0.45u ng=16
 MP2 Y X VDD VDD sg13_hv_pmos m=1 w=33.6u l=0.45u ng=16
 .ends
@@ -88,20 +89,22 @@ MN2 Y X VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
 MP2 Y X VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
 .ends
 
-* dotaper_buf_hv_4: thick-oxide buffer, drive x4. X = A. Stage 1: 1 finger(s), stage 2: 4 finger(s)
-* of Wn 1.1u / Wp 2.1u, L 0.45u (taper from the picker's fit, see the datasheet).
+* dotaper_buf_hv_4: thick-oxide buffer, drive x4. X = A. Stage 1: 2 finger(s), stage 2: 4 finger(s)
+* of Wn 1.1u / Wp 2.1u, L 0.45u. Stage 1 is the fewest whole fingers whose step to stage 2 is
+* at most the optimum taper of the picker's fitted stage model (layout/cells.tcl, buf_first).
 .subckt dotaper_buf_hv_4 A Y VDD VSS
-MN1 X A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP1 X A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN1 X A VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
+MP1 X A VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
 MN2 Y X VSS VSS sg13_hv_nmos m=1 w=4.4u l=0.45u ng=4
 MP2 Y X VDD VDD sg13_hv_pmos m=1 w=8.4u l=0.45u ng=4
 .ends
 
-* dotaper_buf_hv_8: thick-oxide buffer, drive x8. X = A. Stage 1: 2 finger(s), stage 2: 8 finger(s)
-* of Wn 1.1u / Wp 2.1u, L 0.45u (taper from the picker's fit, see the datasheet).
+* dotaper_buf_hv_8: thick-oxide buffer, drive x8. X = A. Stage 1: 3 finger(s), stage 2: 8 finger(s)
+* of Wn 1.1u / Wp 2.1u, L 0.45u. Stage 1 is the fewest whole fingers whose step to stage 2 is
+* at most the optimum taper of the picker's fitted stage model (layout/cells.tcl, buf_first).
 .subckt dotaper_buf_hv_8 A Y VDD VSS
-MN1 X A VSS VSS sg13_hv_nmos m=1 w=2.2u l=0.45u ng=2
-MP1 X A VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
+MN1 X A VSS VSS sg13_hv_nmos m=1 w=3.3u l=0.45u ng=3
+MP1 X A VDD VDD sg13_hv_pmos m=1 w=6.3u l=0.45u ng=3
 MN2 Y X VSS VSS sg13_hv_nmos m=1 w=8.8u l=0.45u ng=8
 MP2 Y X VDD VDD sg13_hv_pmos m=1 w=16.8u l=0.45u ng=8
 .ends
@@ -120,64 +123,72 @@ MN VSS VDD VSS VSS sg13_hv_nmos m=1 w=3.3u l=0.45u ng=3
 MP VDD VSS VDD VDD sg13_hv_pmos m=1 w=6.3u l=0.45u ng=3
 .ends
 
-* dotaper_dly_hv_1: delay element of 1 stage(s). Each stage: a long-channel inverter (L 2.0u)
-* followed by a restoring inverter (L 0.45u); Wn 1.1u / Wp 2.1u. Y = A.
+* dotaper_dly_hv_1: delay element of 1 stage(s). Y = A.
+* Narrow minimum-length input inverter (Wn 0.4u / Wp 0.8u, L 0.45u), 1 narrow long-channel
+* inverter(s) (Wn 0.4u / Wp 0.8u, L 1.5u), a narrow restoring inverter (L 0.45u), and a
+* one-finger output inverter (Wn 1.1u / Wp 2.1u, L 0.45u).
 .subckt dotaper_dly_hv_1 A Y VDD VSS
-MN1a s1a A VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
-MP1a s1a A VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
-MN1b Y s1a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP1b Y s1a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN0 n0 A VSS VSS sg13_hv_nmos m=1 w=0.4u l=0.45u ng=1
+MP0 n0 A VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.45u ng=1
+MN1 n1 n0 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.5u ng=1
+MP1 n1 n0 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.5u ng=1
+MNR nr n1 VSS VSS sg13_hv_nmos m=1 w=0.4u l=0.45u ng=1
+MPR nr n1 VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.45u ng=1
+MNY Y nr VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPY Y nr VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
-* dotaper_dly_hv_2: delay element of 2 stage(s). Each stage: a long-channel inverter (L 2.0u)
-* followed by a restoring inverter (L 0.45u); Wn 1.1u / Wp 2.1u. Y = A.
+* dotaper_dly_hv_2: delay element of 2 stage(s). Y = A.
+* Narrow minimum-length input inverter (Wn 0.4u / Wp 0.8u, L 0.45u), 2 narrow long-channel
+* inverter(s) (Wn 0.4u / Wp 0.8u, L 1.5u), and a
+* one-finger output inverter (Wn 1.1u / Wp 2.1u, L 0.45u).
 .subckt dotaper_dly_hv_2 A Y VDD VSS
-MN1a s1a A VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
-MP1a s1a A VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
-MN1b s1b s1a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP1b s1b s1a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
-MN2a s2a s1b VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
-MP2a s2a s1b VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
-MN2b Y s2a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP2b Y s2a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN0 n0 A VSS VSS sg13_hv_nmos m=1 w=0.4u l=0.45u ng=1
+MP0 n0 A VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.45u ng=1
+MN1 n1 n0 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.5u ng=1
+MP1 n1 n0 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.5u ng=1
+MN2 n2 n1 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.5u ng=1
+MP2 n2 n1 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.5u ng=1
+MNY Y n2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPY Y n2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
-* dotaper_dly_hv_3: delay element of 3 stage(s). Each stage: a long-channel inverter (L 2.0u)
-* followed by a restoring inverter (L 0.45u); Wn 1.1u / Wp 2.1u. Y = A.
+* dotaper_dly_hv_3: delay element of 3 stage(s). Y = A.
+* Narrow minimum-length input inverter (Wn 0.4u / Wp 0.8u, L 0.45u), 3 narrow long-channel
+* inverter(s) (Wn 0.4u / Wp 0.8u, L 1.5u), a narrow restoring inverter (L 0.45u), and a
+* one-finger output inverter (Wn 1.1u / Wp 2.1u, L 0.45u).
 .subckt dotaper_dly_hv_3 A Y VDD VSS
-MN1a s1a A VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
-MP1a s1a A VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
-MN1b s1b s1a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP1b s1b s1a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
-MN2a s2a s1b VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
-MP2a s2a s1b VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
-MN2b s2b s2a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP2b s2b s2a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
-MN3a s3a s2b VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
-MP3a s3a s2b VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
-MN3b Y s3a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP3b Y s3a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN0 n0 A VSS VSS sg13_hv_nmos m=1 w=0.4u l=0.45u ng=1
+MP0 n0 A VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.45u ng=1
+MN1 n1 n0 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.5u ng=1
+MP1 n1 n0 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.5u ng=1
+MN2 n2 n1 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.5u ng=1
+MP2 n2 n1 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.5u ng=1
+MN3 n3 n2 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.5u ng=1
+MP3 n3 n2 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.5u ng=1
+MNR nr n3 VSS VSS sg13_hv_nmos m=1 w=0.4u l=0.45u ng=1
+MPR nr n3 VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.45u ng=1
+MNY Y nr VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPY Y nr VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
-* dotaper_dly_hv_4: delay element of 4 stage(s). Each stage: a long-channel inverter (L 2.0u)
-* followed by a restoring inverter (L 0.45u); Wn 1.1u / Wp 2.1u. Y = A.
+* dotaper_dly_hv_4: delay element of 4 stage(s). Y = A.
+* Narrow minimum-length input inverter (Wn 0.4u / Wp 0.8u, L 0.45u), 4 narrow long-channel
+* inverter(s) (Wn 0.4u / Wp 0.8u, L 1.5u), and a
+* one-finger output inverter (Wn 1.1u / Wp 2.1u, L 0.45u).
 .subckt dotaper_dly_hv_4 A Y VDD VSS
-MN1a s1a A VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
-MP1a s1a A VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
-MN1b s1b s1a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP1b s1b s1a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
-MN2a s2a s1b VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
-MP2a s2a s1b VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
-MN2b s2b s2a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP2b s2b s2a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
-MN3a s3a s2b VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
-MP3a s3a s2b VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
-MN3b s3b s3a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP3b s3b s3a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
-MN4a s4a s3b VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
-MP4a s4a s3b VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
-MN4b Y s4a VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MP4b Y s4a VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MN0 n0 A VSS VSS sg13_hv_nmos m=1 w=0.4u l=0.45u ng=1
+MP0 n0 A VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.45u ng=1
+MN1 n1 n0 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.5u ng=1
+MP1 n1 n0 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.5u ng=1
+MN2 n2 n1 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.5u ng=1
+MP2 n2 n1 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.5u ng=1
+MN3 n3 n2 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.5u ng=1
+MP3 n3 n2 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.5u ng=1
+MN4 n4 n3 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.5u ng=1
+MP4 n4 n3 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.5u ng=1
+MNY Y n4 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPY Y n4 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_dly_prog_hv: 2-bit programmable delay, Y = A delayed by code {S1,S0} (S1 the MSB).
@@ -255,6 +266,31 @@ MN3 n3 n2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=2.0u ng=1
 MP3 n3 n2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=2.0u ng=1
 MN4 Y n3 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MP4 Y n3 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+.ends
+
+* dotaper_dlygate_hv_03: hold-fix delay gate, 0.3 ns class (typ). Y = A.
+* Narrow input inverter (Wn 0.4u / Wp 0.8u, L 0.8u: the delay) and a one-finger output
+* inverter (Wn 1.1u / Wp 2.1u, L 0.45u).
+.subckt dotaper_dlygate_hv_03 A Y VDD VSS
+MN0 n0 A VSS VSS sg13_hv_nmos m=1 w=0.4u l=0.8u ng=1
+MP0 n0 A VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.8u ng=1
+MNY Y n0 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPY Y n0 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+.ends
+
+* dotaper_dlygate_hv_06: hold-fix delay gate, 0.6 ns class (typ). Y = A.
+* Narrow minimum-length input inverter (Wn 0.4u / Wp 0.8u, L 0.45u), 1 narrow long-channel
+* inverter(s) (Wn 0.4u / Wp 0.8u, L 1.2u), a narrow restoring inverter (L 0.45u), and a
+* one-finger output inverter (Wn 1.1u / Wp 2.1u, L 0.45u).
+.subckt dotaper_dlygate_hv_06 A Y VDD VSS
+MN0 n0 A VSS VSS sg13_hv_nmos m=1 w=0.4u l=0.45u ng=1
+MP0 n0 A VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.45u ng=1
+MN1 n1 n0 VSS VSS sg13_hv_nmos m=1 w=0.4u l=1.2u ng=1
+MP1 n1 n0 VDD VDD sg13_hv_pmos m=1 w=0.8u l=1.2u ng=1
+MNR nr n1 VSS VSS sg13_hv_nmos m=1 w=0.4u l=0.45u ng=1
+MPR nr n1 VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.45u ng=1
+MNY Y nr VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MPY Y nr VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
 .ends
 
 * dotaper_fill_hv_1: filler, 1 site(s): rails and NWell only, no devices.

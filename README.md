@@ -143,14 +143,36 @@ with the kit's 1.2 V cells in `docs/benchmarks.md`. After a layout change:
 
 See `docs/cells.md` (generated) for sizes and the post-extraction FO4 delay of
 `dotaper_inv_hv_1`, `docs/benchmarks.md` for area, Cin, delay and energy against the kit.
-Currently 45 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16,
-dly_hv 1-4 stages, dlygate_hv, dly_prog_hv (2-bit programmable delay), mux2_hv, tiehi_hv, tielo_hv, tap_hv, fill_hv 1/2/4 sites,
+Currently 47 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16,
+dly_hv 1-4 stages, dlygate_hv, dlygate_hv_03/_06 (hold-fix, 0.3/0.6 ns), dly_prog_hv (2-bit programmable delay), mux2_hv, tiehi_hv, tielo_hv, tap_hv, fill_hv 1/2/4 sites,
 decap_hv 9 and 16 sites; logic (issue 14): nand2_hv x1/x2, nor2_hv x1/x2, and2, or2, nand3,
 nor3, a21oi, o21ai, nand2b, nor2b, and3, or3, a22oi, a21o, o21a (all _hv_1). The logic cells
 come from one generator procedure, `draw_logic` in layout/gen.tcl: per diffusion island the
 gate columns and the net of every n and p diffusion column (an Euler ordering of the
 series/parallel stacks); nets on both rows meet on the bus track, one-row nets on Metal1
 lanes over the diffusion, gates of one input share a poly bar.
+
+## Buffer taper and delay family (issue 13, items 2 and 3)
+
+buf_hv_N: the first stage is the fewest whole fingers whose step up to the N-finger output
+stage is at most the optimum taper of our fitted stage model (picker/fit_typ.tcl; the minimum
+of eq. (4) of ../shared/refs/000_ace8f31f0d59a62c.txt over N gives ln f = 1 + g/f, f = 3.28):
+first stages 1, 1, 2, 3, 5 fingers for x1..x16 (layout/cells.tcl `buf_first`). dly_hv_N: a narrow
+minimum-length input inverter (Wn 0.40 / Wp 0.80 um), N narrow inverters of L 1.5 um (one per
+stage), a narrow restoring inverter when N is odd, a one-finger output inverter
+(`dly_chain`; `draw_stages` takes per-stage widths). dlygate_hv_06 is dly_hv_1 with L 1.2 um,
+dlygate_hv_03 a narrow L 0.8 um inverter into the output inverter. `make family`
+(char/family.mk, char/family.tcl; tests/family.sh) simulates the extracted cells with ngspice
+at typ and slow and checks: each pair buf_hv_N / buf_hv_2N at 8 N Cin(inv_hv_1) the larger
+>= 15 % faster (mean of both edges); no buffer slower, on either edge, than a smaller one at any
+load from its own FO4 load (4 x its Cin) to the smaller one's table limit (Cu x 2^(k/2) grid);
+every delay cell Cin <= 10 fF; dly_hv_1..4 delays increasing; at typ the delay per stage
+(least-squares slope over dly_hv_1..4) within 10 % of the first release's and the energy per
+edge per stage at most half of it, the first release's cells being regenerated from
+tests/cases/family/ref_dly.txt; the hold-fix classes (250-350, 500-700 ps typ). Figures:
+docs/family.md. Damage: tests/damage_family.sh (buf_hv_4 with buf_hv_2's first stage, buf_hv_16
+replaced by buf_hv_8, the first-release dly_hv_2 / dly_hv_1..4, minimum-length inner stages,
+dly_hv_3 replaced by dly_hv_2, dlygate_hv_03 replaced by dlygate_hv_06).
 
 ## Synthesis
 

@@ -21,8 +21,8 @@ Definitions:
 
 ## Headline
 
-Over the 11 matched pairs (inv, buf, mux2 of equal drive number): area ratio ours/kit 1.22 to 1.96,
-FO4-eq delay ratio 1.72 to 2.09, energy-per-edge ratio 15.34 to 22.43.
+Over the 11 matched pairs (inv, buf, mux2 of equal drive number): area ratio ours/kit 1.22 to 1.97,
+FO4-eq delay ratio 1.55 to 2.09, energy-per-edge ratio 16.82 to 22.43.
 Cells meeting the area aim (<= 1.5x): dotaper_inv_hv_1, dotaper_mux2_hv (2 of 11).
 
 ## inv, buf, mux2 against the kit at equal drive
@@ -31,9 +31,9 @@ Cells meeting the area aim (<= 1.5x): dotaper_inv_hv_1, dotaper_mux2_hv (2 of 11
 |---|---|---|---|---|---|---|---|---|---|
 | dotaper_buf_hv_1 | sg13g2_buf_1 | 11.09 / 7.26 | 1.53 | A 8.43 / A 2.45 | 242.1 / 122.7 | 1.97 | 283.28 / 12.63 | 22.43 | **not met** |
 | dotaper_buf_hv_2 | sg13g2_buf_2 | 15.52 / 9.07 | 1.71 | A 8.42 / A 2.83 | 218.5 / 127.4 | 1.72 | 342.64 / 17.68 | 19.38 | **not met** |
-| dotaper_buf_hv_4 | sg13g2_buf_4 | 22.18 / 14.52 | 1.53 | A 8.42 / A 4.04 | 250.4 / 136.8 | 1.83 | 496.83 / 29.66 | 16.75 | **not met** |
-| dotaper_buf_hv_8 | sg13g2_buf_8 | 42.13 / 23.59 | 1.79 | A 16.22 / A 9.29 | 245.3 / 127.9 | 1.92 | 969.51 / 63.19 | 15.34 | **not met** |
-| dotaper_buf_hv_16 | sg13g2_buf_16 | 79.83 / 45.36 | 1.76 | A 32.77 / A 18.51 | 246.0 / 128.0 | 1.92 | 1947.77 / 126.09 | 15.45 | **not met** |
+| dotaper_buf_hv_4 | sg13g2_buf_4 | 26.61 / 14.52 | 1.83 | A 16.21 / A 4.04 | 211.7 / 136.8 | 1.55 | 663.09 / 29.66 | 22.35 | **not met** |
+| dotaper_buf_hv_8 | sg13g2_buf_8 | 46.57 / 23.59 | 1.97 | A 24.71 / A 9.29 | 221.4 / 127.9 | 1.73 | 1147.09 / 63.19 | 18.15 | **not met** |
+| dotaper_buf_hv_16 | sg13g2_buf_16 | 84.27 / 45.36 | 1.86 | A 41.56 / A 18.51 | 230.9 / 128.0 | 1.80 | 2120.46 / 126.09 | 16.82 | **not met** |
 | dotaper_inv_hv_1 | sg13g2_inv_1 | 6.65 / 5.44 | 1.22 | A 8.11 / A 3.27 | 176.1 / 100.2 | 1.76 | 204.33 / 11.06 | 18.48 | met |
 | dotaper_inv_hv_2 | sg13g2_inv_2 | 11.09 / 7.26 | 1.53 | A 16.13 / A 6.55 | 173.2 / 97.8 | 1.77 | 399.31 / 21.81 | 18.31 | **not met** |
 | dotaper_inv_hv_3 | (no kit cell of drive x3) | 15.52 / - | - | A 24.57 / - | 176.1 / - | - | 612.02 / - | - | no comparison |
@@ -50,11 +50,13 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 
 | cell | library | area um2 | Cin fF | FO4-eq delay ps (rise / fall / mean) | energy/edge fJ |
 |---|---|---|---|---|---|
-| dotaper_dly_hv_1 | ours, 3.3 V | 17.74 | A 29.40 | 842.8 / 938.2 / 890.5 | 765.32 |
-| dotaper_dly_hv_2 | ours, 3.3 V | 37.70 | A 29.41 | 1330.1 / 1533.4 / 1431.8 | 1043.44 |
-| dotaper_dly_hv_3 | ours, 3.3 V | 57.66 | A 29.41 | 1817.1 / 2129.3 / 1973.2 | 1321.61 |
-| dotaper_dly_hv_4 | ours, 3.3 V | 77.62 | A 29.44 | 2304.2 / 2725.7 / 2515.0 | 1599.91 |
+| dotaper_dly_hv_1 | ours, 3.3 V | 28.83 | A 4.15 | 733.0 / 678.8 / 705.9 | 283.01 |
+| dotaper_dly_hv_2 | ours, 3.3 V | 33.26 | A 4.17 | 1293.6 / 1231.2 / 1262.4 | 348.56 |
+| dotaper_dly_hv_3 | ours, 3.3 V | 51.00 | A 4.16 | 1834.7 / 1758.5 / 1796.6 | 426.99 |
+| dotaper_dly_hv_4 | ours, 3.3 V | 55.44 | A 4.24 | 2403.3 / 2341.0 / 2372.1 | 490.22 |
 | dotaper_dlygate_hv | ours, 3.3 V | 37.70 | A 8.46 | 1642.0 / 1391.3 / 1516.7 | 701.51 |
+| dotaper_dlygate_hv_03 | ours, 3.3 V | 15.52 | A 6.01 | 360.5 / 401.9 / 381.2 | 221.05 |
+| dotaper_dlygate_hv_06 | ours, 3.3 V | 26.61 | A 4.15 | 628.9 / 599.9 / 614.4 | 270.06 |
 | sg13g2_dlygate4sd1_1 | kit, 1.2 V | 14.52 | A 1.60 | 180.3 / 206.7 / 193.5 | 16.75 |
 | sg13g2_dlygate4sd2_1 | kit, 1.2 V | 14.52 | A 1.59 | 236.5 / 267.3 / 251.9 | 18.93 |
 | sg13g2_dlygate4sd3_1 | kit, 1.2 V | 16.33 | A 1.58 | 424.8 / 445.5 / 435.2 | 25.14 |
@@ -70,17 +72,19 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 | dotaper_and3_hv_1 | logic | 19.96 | A 8.29, B 8.10, C 8.17 | 32.67 | C->X | 325.9 / 276.1 / 301.0 | 307.64 |
 | dotaper_buf_hv_1 | logic | 11.09 | A 8.43 | 33.73 | A->Y | 243.1 / 241.2 / 242.1 | 283.28 |
 | dotaper_buf_hv_2 | logic | 15.52 | A 8.42 | 33.67 | A->Y | 208.1 / 228.9 / 218.5 | 342.64 |
-| dotaper_buf_hv_4 | logic | 22.18 | A 8.42 | 33.68 | A->Y | 231.7 / 269.2 / 250.4 | 496.83 |
-| dotaper_buf_hv_8 | logic | 42.13 | A 16.22 | 64.88 | A->Y | 226.6 / 264.0 / 245.3 | 969.51 |
-| dotaper_buf_hv_16 | logic | 79.83 | A 32.77 | 131.07 | A->Y | 227.3 / 264.7 / 246.0 | 1947.77 |
+| dotaper_buf_hv_4 | logic | 26.61 | A 16.21 | 64.85 | A->Y | 201.3 / 222.1 / 211.7 | 663.09 |
+| dotaper_buf_hv_8 | logic | 46.57 | A 24.71 | 98.83 | A->Y | 207.7 / 235.1 / 221.4 | 1147.09 |
+| dotaper_buf_hv_16 | logic | 84.27 | A 41.56 | 166.24 | A->Y | 215.0 / 246.8 / 230.9 | 2120.46 |
 | dotaper_decap_hv_9 | decap | 19.96 | - | - | physical cell, no timing | - | - |
 | dotaper_decap_hv_16 | decap | 35.48 | - | - | physical cell, no timing | - | - |
-| dotaper_dly_hv_1 | logic | 17.74 | A 29.40 | 117.60 | A->Y | 842.8 / 938.2 / 890.5 | 765.32 |
-| dotaper_dly_hv_2 | logic | 37.70 | A 29.41 | 117.65 | A->Y | 1330.1 / 1533.4 / 1431.8 | 1043.44 |
-| dotaper_dly_hv_3 | logic | 57.66 | A 29.41 | 117.65 | A->Y | 1817.1 / 2129.3 / 1973.2 | 1321.61 |
-| dotaper_dly_hv_4 | logic | 77.62 | A 29.44 | 117.76 | A->Y | 2304.2 / 2725.7 / 2515.0 | 1599.91 |
+| dotaper_dly_hv_1 | logic | 28.83 | A 4.15 | 16.61 | A->Y | 733.0 / 678.8 / 705.9 | 283.01 |
+| dotaper_dly_hv_2 | logic | 33.26 | A 4.17 | 16.68 | A->Y | 1293.6 / 1231.2 / 1262.4 | 348.56 |
+| dotaper_dly_hv_3 | logic | 51.00 | A 4.16 | 16.63 | A->Y | 1834.7 / 1758.5 / 1796.6 | 426.99 |
+| dotaper_dly_hv_4 | logic | 55.44 | A 4.24 | 16.98 | A->Y | 2403.3 / 2341.0 / 2372.1 | 490.22 |
 | dotaper_dly_prog_hv | logic | 133.06 | A 38.05, S0 31.44, S1 14.86 | 152.19 | A->Y | 2542.0 / 2876.0 / 2709.0 | 2252.40 |
 | dotaper_dlygate_hv | logic | 37.70 | A 8.46 | 33.84 | A->Y | 1642.0 / 1391.3 / 1516.7 | 701.51 |
+| dotaper_dlygate_hv_03 | logic | 15.52 | A 6.01 | 24.02 | A->Y | 360.5 / 401.9 / 381.2 | 221.05 |
+| dotaper_dlygate_hv_06 | logic | 26.61 | A 4.15 | 16.60 | A->Y | 628.9 / 599.9 / 614.4 | 270.06 |
 | dotaper_fill_hv_1 | fill | 2.22 | - | - | physical cell, no timing | - | - |
 | dotaper_fill_hv_2 | fill | 4.44 | - | - | physical cell, no timing | - | - |
 | dotaper_fill_hv_4 | fill | 8.87 | - | - | physical cell, no timing | - | - |

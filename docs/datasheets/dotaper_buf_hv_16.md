@@ -7,14 +7,14 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 |---|---|
 | function | `Y = A` |
 | footprint | buf, drive x16 |
-| size | 17.28 x 4.62 um (36 sites of 0.48 um), 79.8336 um2 |
+| size | 18.24 x 4.62 um (38 sites of 0.48 um), 84.2688 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
 ## Pins
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 32.75 / 32.76 | 31.38 / 31.40 |
+| A | input | 41.54 / 41.57 | 39.84 / 39.86 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.128 | 226.4 | 263.9 | 76.6 | 74.7 | 1931.6 |
-| typ | A->Y (positive_unate) | 0.64 | 359.0 | 379.2 | 242.8 | 185.2 | 4675.0 |
-| typ | A->Y (positive_unate) | 1.76 | 632.2 | 585.9 | 626.3 | 440.1 | 10780.5 |
-| slow | A->Y (positive_unate) | 0.128 | 311.2 | 375.5 | 116.2 | 111.8 | 1521.8 |
-| slow | A->Y (positive_unate) | 0.64 | 518.7 | 544.6 | 379.8 | 274.7 | 3813.3 |
-| slow | A->Y (positive_unate) | 1.76 | 944.1 | 841.8 | 981.5 | 645.9 | 8865.4 |
+| typ | A->Y (positive_unate) | 0.128 | 204.9 | 237.5 | 72.0 | 67.3 | 1915.5 |
+| typ | A->Y (positive_unate) | 0.64 | 335.4 | 347.8 | 240.4 | 177.9 | 4688.6 |
+| typ | A->Y (positive_unate) | 1.76 | 608.5 | 553.0 | 625.4 | 436.7 | 10804.4 |
+| slow | A->Y (positive_unate) | 0.128 | 282.1 | 334.4 | 109.6 | 100.6 | 1512.7 |
+| slow | A->Y (positive_unate) | 0.64 | 486.4 | 495.6 | 376.0 | 263.4 | 3825.5 |
+| slow | A->Y (positive_unate) | 1.76 | 911.6 | 789.8 | 979.4 | 639.8 | 8883.1 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 1.76 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 6.880 | 8.771 |
-| slow | A->Y | 4.031 | 5.535 |
+| typ | A->Y | 6.938 | 8.885 |
+| slow | A->Y | 4.064 | 5.625 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 26.33 |
-| typ | A | 12.96 |
-| typ | cell (mean) | 19.65 |
-| slow | !A | 1897 |
-| slow | A | 899 |
-| slow | cell (mean) | 1398 |
+| typ | !A | 26.76 |
+| typ | A | 14.5 |
+| typ | cell (mean) | 20.63 |
+| slow | !A | 1925 |
+| slow | A | 1011 |
+| slow | cell (mean) | 1468 |

@@ -7,14 +7,14 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 |---|---|
 | function | `Y = A` |
 | footprint | buf, drive x4 |
-| size | 4.80 x 4.62 um (10 sites of 0.48 um), 22.1760 um2 |
+| size | 5.76 x 4.62 um (12 sites of 0.48 um), 26.6112 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
 ## Pins
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 8.41 / 8.42 | 8.07 / 8.08 |
+| A | input | 16.20 / 16.22 | 15.52 / 15.53 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.032 | 229.8 | 267.5 | 77.1 | 75.4 | 488.0 |
-| typ | A->Y (positive_unate) | 0.16 | 362.8 | 383.6 | 243.2 | 186.1 | 1172.8 |
-| typ | A->Y (positive_unate) | 0.44 | 636.1 | 590.7 | 626.7 | 440.5 | 2699.1 |
-| slow | A->Y (positive_unate) | 0.032 | 316.4 | 381.7 | 117.3 | 112.9 | 384.9 |
-| slow | A->Y (positive_unate) | 0.16 | 524.5 | 552.3 | 380.3 | 276.1 | 957.0 |
-| slow | A->Y (positive_unate) | 0.44 | 949.9 | 850.2 | 981.2 | 646.6 | 2219.9 |
+| typ | A->Y (positive_unate) | 0.032 | 167.7 | 193.7 | 65.1 | 55.3 | 482.9 |
+| typ | A->Y (positive_unate) | 0.16 | 295.7 | 296.0 | 237.5 | 168.3 | 1185.4 |
+| typ | A->Y (positive_unate) | 0.44 | 568.7 | 499.8 | 623.0 | 432.7 | 2717.2 |
+| slow | A->Y (positive_unate) | 0.032 | 232.6 | 265.6 | 99.5 | 82.2 | 379.6 |
+| slow | A->Y (positive_unate) | 0.16 | 433.0 | 414.2 | 371.5 | 247.8 | 964.5 |
+| slow | A->Y (positive_unate) | 0.44 | 857.6 | 705.0 | 976.5 | 632.1 | 2230.3 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.44 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 1.718 | 2.190 |
-| slow | A->Y | 1.007 | 1.381 |
+| typ | A->Y | 1.758 | 2.266 |
+| slow | A->Y | 1.031 | 1.443 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 6.59 |
-| typ | A | 3.241 |
-| typ | cell (mean) | 4.915 |
-| slow | !A | 474.4 |
-| slow | A | 225.6 |
-| slow | cell (mean) | 350 |
+| typ | !A | 7.008 |
+| typ | A | 4.779 |
+| typ | cell (mean) | 5.893 |
+| slow | !A | 502.5 |
+| slow | A | 336.2 |
+| slow | cell (mean) | 419.3 |

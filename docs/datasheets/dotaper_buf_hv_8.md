@@ -7,14 +7,14 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 |---|---|
 | function | `Y = A` |
 | footprint | buf, drive x8 |
-| size | 9.12 x 4.62 um (19 sites of 0.48 um), 42.1344 um2 |
+| size | 10.08 x 4.62 um (21 sites of 0.48 um), 46.5696 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
 ## Pins
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 16.21 / 16.22 | 15.53 / 15.54 |
+| A | input | 24.69 / 24.72 | 23.67 / 23.70 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.064 | 226.1 | 263.5 | 76.6 | 74.7 | 964.9 |
-| typ | A->Y (positive_unate) | 0.32 | 358.7 | 378.8 | 242.9 | 185.1 | 2336.2 |
-| typ | A->Y (positive_unate) | 0.88 | 632.0 | 585.5 | 626.7 | 440.1 | 5389.4 |
-| slow | A->Y (positive_unate) | 0.064 | 310.7 | 374.8 | 116.5 | 111.6 | 760.0 |
-| slow | A->Y (positive_unate) | 0.32 | 518.1 | 543.9 | 379.9 | 274.6 | 1905.6 |
-| slow | A->Y (positive_unate) | 0.88 | 943.6 | 841.0 | 981.5 | 645.9 | 4431.9 |
+| typ | A->Y (positive_unate) | 0.064 | 189.5 | 219.0 | 68.8 | 62.2 | 958.4 |
+| typ | A->Y (positive_unate) | 0.32 | 318.8 | 325.8 | 239.0 | 173.4 | 2353.6 |
+| typ | A->Y (positive_unate) | 0.88 | 591.9 | 530.3 | 624.2 | 434.7 | 5414.4 |
+| slow | A->Y (positive_unate) | 0.064 | 261.5 | 305.4 | 105.5 | 92.9 | 756.7 |
+| slow | A->Y (positive_unate) | 0.32 | 463.9 | 461.3 | 374.1 | 256.3 | 1919.3 |
+| slow | A->Y (positive_unate) | 0.88 | 888.9 | 753.7 | 978.2 | 636.3 | 4449.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.88 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 3.440 | 4.386 |
-| slow | A->Y | 2.016 | 2.768 |
+| typ | A->Y | 3.491 | 4.481 |
+| slow | A->Y | 2.044 | 2.844 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 13.17 |
-| typ | A | 6.48 |
-| typ | cell (mean) | 9.823 |
-| slow | !A | 948.3 |
-| slow | A | 449.5 |
-| slow | cell (mean) | 698.9 |
+| typ | !A | 13.6 |
+| typ | A | 8.021 |
+| typ | cell (mean) | 10.81 |
+| slow | !A | 976.8 |
+| slow | A | 561.8 |
+| slow | cell (mean) | 769.3 |

@@ -7,14 +7,14 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 |---|---|
 | function | `Y = A` |
 | footprint | dly, drive x1 |
-| size | 3.84 x 4.62 um (8 sites of 0.48 um), 17.7408 um2 |
+| size | 6.24 x 4.62 um (13 sites of 0.48 um), 28.8288 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
 ## Pins
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 29.38 / 29.41 | 28.31 / 28.33 |
+| A | input | 4.15 / 4.15 | 4.01 / 4.03 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 388.3 | 532.8 | 89.8 | 102.5 | 175.1 |
-| typ | A->Y (positive_unate) | 0.04 | 534.9 | 677.8 | 258.7 | 231.3 | 343.4 |
-| typ | A->Y (positive_unate) | 0.11 | 813.2 | 915.0 | 634.0 | 482.6 | 724.0 |
-| slow | A->Y (positive_unate) | 0.008 | 584.3 | 780.4 | 144.3 | 153.3 | 135.3 |
-| slow | A->Y (positive_unate) | 0.04 | 816.7 | 995.6 | 409.1 | 344.1 | 275.6 |
-| slow | A->Y (positive_unate) | 0.11 | 1251.5 | 1339.7 | 995.8 | 710.5 | 590.5 |
+| typ | A->Y (positive_unate) | 0.008 | 696.0 | 646.4 | 80.7 | 69.0 | 237.4 |
+| typ | A->Y (positive_unate) | 0.04 | 826.7 | 754.8 | 244.4 | 178.4 | 409.3 |
+| typ | A->Y (positive_unate) | 0.11 | 1099.4 | 959.5 | 628.3 | 437.6 | 791.1 |
+| slow | A->Y (positive_unate) | 0.008 | 1047.2 | 1004.2 | 125.3 | 104.3 | 189.9 |
+| slow | A->Y (positive_unate) | 0.04 | 1251.8 | 1163.1 | 383.2 | 265.3 | 332.9 |
+| slow | A->Y (positive_unate) | 0.11 | 1676.5 | 1456.7 | 984.8 | 641.5 | 648.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.418 | 0.496 |
-| slow | A->Y | 0.243 | 0.310 |
+| typ | A->Y | 0.442 | 0.562 |
+| slow | A->Y | 0.259 | 0.355 |
+
+## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
+
+| cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
+|---|---|---|---|---|---|---|
+| **dotaper_dly_hv_1** | 1 | 4.15 | 696.0 / 646.4 | 671.2 | 1047.2 / 1004.2 | 1025.7 |
+| dotaper_dly_hv_2 | 2 | 4.15 | 1246.8 / 1184.5 | 1215.7 | 1934.3 / 1870.0 | 1902.2 |
+| dotaper_dly_hv_3 | 3 | 4.15 | 1797.5 / 1725.8 | 1761.7 | 2811.3 / 2736.9 | 2774.1 |
+| dotaper_dly_hv_4 | 4 | 4.16 | 2354.9 / 2292.7 | 2323.8 | 3712.0 / 3647.7 | 3679.9 |
+| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
+| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
+| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 1.588 |
-| typ | A | 1.626 |
-| typ | cell (mean) | 1.607 |
-| slow | !A | 121.4 |
-| slow | A | 78.44 |
-| slow | cell (mean) | 99.9 |
+| typ | !A | 2.358 |
+| typ | A | 1.759 |
+| typ | cell (mean) | 2.059 |
+| slow | !A | 162.7 |
+| slow | A | 129.5 |
+| slow | cell (mean) | 146.1 |

@@ -7,14 +7,14 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 |---|---|
 | function | `Y = A` |
 | footprint | dly, drive x1 |
-| size | 8.16 x 4.62 um (17 sites of 0.48 um), 37.6992 um2 |
+| size | 7.20 x 4.62 um (15 sites of 0.48 um), 33.2640 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
 ## Pins
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 29.39 / 29.41 | 28.31 / 28.34 |
+| A | input | 4.15 / 4.17 | 4.02 / 4.02 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 875.1 | 1129.8 | 89.7 | 100.5 | 452.9 |
-| typ | A->Y (positive_unate) | 0.04 | 1021.5 | 1273.3 | 259.6 | 229.8 | 621.2 |
-| typ | A->Y (positive_unate) | 0.11 | 1300.3 | 1510.0 | 634.5 | 482.2 | 1001.8 |
-| slow | A->Y (positive_unate) | 0.008 | 1368.3 | 1690.2 | 144.2 | 150.9 | 355.2 |
-| slow | A->Y (positive_unate) | 0.04 | 1600.4 | 1903.2 | 409.6 | 341.9 | 495.5 |
-| slow | A->Y (positive_unate) | 0.11 | 2035.9 | 2246.5 | 997.1 | 710.1 | 810.4 |
+| typ | A->Y (positive_unate) | 0.008 | 1246.8 | 1184.5 | 117.2 | 132.5 | 309.3 |
+| typ | A->Y (positive_unate) | 0.04 | 1403.3 | 1335.5 | 286.1 | 258.5 | 464.4 |
+| typ | A->Y (positive_unate) | 0.11 | 1687.2 | 1578.1 | 652.5 | 504.5 | 837.7 |
+| slow | A->Y (positive_unate) | 0.008 | 1934.3 | 1870.0 | 186.7 | 197.9 | 244.4 |
+| slow | A->Y (positive_unate) | 0.04 | 2184.3 | 2096.8 | 451.1 | 387.6 | 374.9 |
+| slow | A->Y (positive_unate) | 0.11 | 2629.6 | 2451.6 | 1024.7 | 747.3 | 684.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.427 | 0.508 |
-| slow | A->Y | 0.247 | 0.316 |
+| typ | A->Y | 0.398 | 0.482 |
+| slow | A->Y | 0.231 | 0.297 |
+
+## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
+
+| cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
+|---|---|---|---|---|---|---|
+| dotaper_dly_hv_1 | 1 | 4.15 | 696.0 / 646.4 | 671.2 | 1047.2 / 1004.2 | 1025.7 |
+| **dotaper_dly_hv_2** | 2 | 4.15 | 1246.8 / 1184.5 | 1215.7 | 1934.3 / 1870.0 | 1902.2 |
+| dotaper_dly_hv_3 | 3 | 4.15 | 1797.5 / 1725.8 | 1761.7 | 2811.3 / 2736.9 | 2774.1 |
+| dotaper_dly_hv_4 | 4 | 4.16 | 2354.9 / 2292.7 | 2323.8 | 3712.0 / 3647.7 | 3679.9 |
+| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
+| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
+| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 3.177 |
-| typ | A | 3.251 |
-| typ | cell (mean) | 3.214 |
-| slow | !A | 242.7 |
-| slow | A | 156.9 |
-| slow | cell (mean) | 199.8 |
+| typ | !A | 2.211 |
+| typ | A | 1.579 |
+| typ | cell (mean) | 1.895 |
+| slow | !A | 152.1 |
+| slow | A | 102.7 |
+| slow | cell (mean) | 127.4 |

@@ -7,14 +7,14 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 |---|---|
 | function | `Y = A` |
 | footprint | dly, drive x1 |
-| size | 12.48 x 4.62 um (26 sites of 0.48 um), 57.6576 um2 |
+| size | 11.04 x 4.62 um (23 sites of 0.48 um), 51.0048 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
 ## Pins
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 29.38 / 29.41 | 28.32 / 28.35 |
+| A | input | 4.15 / 4.15 | 4.02 / 4.04 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 1362.0 | 1725.7 | 89.8 | 100.8 | 731.1 |
-| typ | A->Y (positive_unate) | 0.04 | 1508.5 | 1869.2 | 259.5 | 229.7 | 899.4 |
-| typ | A->Y (positive_unate) | 0.11 | 1787.3 | 2106.0 | 634.8 | 482.2 | 1280.0 |
-| slow | A->Y (positive_unate) | 0.008 | 2152.4 | 2598.3 | 144.5 | 150.7 | 575.0 |
-| slow | A->Y (positive_unate) | 0.04 | 2384.5 | 2811.4 | 409.6 | 341.9 | 715.3 |
-| slow | A->Y (positive_unate) | 0.11 | 2820.0 | 3154.6 | 997.1 | 710.1 | 1030.2 |
+| typ | A->Y (positive_unate) | 0.008 | 1797.5 | 1725.8 | 81.0 | 70.3 | 381.4 |
+| typ | A->Y (positive_unate) | 0.04 | 1928.2 | 1834.5 | 244.7 | 179.1 | 552.8 |
+| typ | A->Y (positive_unate) | 0.11 | 2200.8 | 2039.3 | 628.4 | 437.8 | 934.5 |
+| slow | A->Y (positive_unate) | 0.008 | 2811.3 | 2736.9 | 126.3 | 106.5 | 305.1 |
+| slow | A->Y (positive_unate) | 0.04 | 3016.0 | 2896.3 | 383.6 | 266.5 | 447.7 |
+| slow | A->Y (positive_unate) | 0.11 | 3440.5 | 3190.1 | 984.8 | 641.9 | 763.4 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.427 | 0.507 |
-| slow | A->Y | 0.249 | 0.317 |
+| typ | A->Y | 0.445 | 0.567 |
+| slow | A->Y | 0.260 | 0.357 |
+
+## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
+
+| cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
+|---|---|---|---|---|---|---|
+| dotaper_dly_hv_1 | 1 | 4.15 | 696.0 / 646.4 | 671.2 | 1047.2 / 1004.2 | 1025.7 |
+| dotaper_dly_hv_2 | 2 | 4.15 | 1246.8 / 1184.5 | 1215.7 | 1934.3 / 1870.0 | 1902.2 |
+| **dotaper_dly_hv_3** | 3 | 4.15 | 1797.5 / 1725.8 | 1761.7 | 2811.3 / 2736.9 | 2774.1 |
+| dotaper_dly_hv_4 | 4 | 4.16 | 2354.9 / 2292.7 | 2323.8 | 3712.0 / 3647.7 | 3679.9 |
+| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
+| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
+| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 4.765 |
-| typ | A | 4.877 |
-| typ | cell (mean) | 4.821 |
-| slow | !A | 364.1 |
-| slow | A | 235.3 |
-| slow | cell (mean) | 299.7 |
+| typ | !A | 2.855 |
+| typ | A | 2.256 |
+| typ | cell (mean) | 2.555 |
+| slow | !A | 188.3 |
+| slow | A | 155.1 |
+| slow | cell (mean) | 171.7 |

@@ -7,14 +7,14 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 |---|---|
 | function | `Y = A` |
 | footprint | dly, drive x1 |
-| size | 16.80 x 4.62 um (35 sites of 0.48 um), 77.6160 um2 |
+| size | 12.00 x 4.62 um (25 sites of 0.48 um), 55.4400 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
 ## Pins
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 29.40 / 29.41 | 28.32 / 28.33 |
+| A | input | 4.16 / 4.17 | 4.02 / 4.05 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 1848.9 | 2321.8 | 89.8 | 100.8 | 1008.8 |
-| typ | A->Y (positive_unate) | 0.04 | 1995.3 | 2465.2 | 259.1 | 229.8 | 1177.0 |
-| typ | A->Y (positive_unate) | 0.11 | 2274.0 | 2702.0 | 634.8 | 482.2 | 1557.7 |
-| slow | A->Y (positive_unate) | 0.008 | 2936.4 | 3506.4 | 144.3 | 150.8 | 794.8 |
-| slow | A->Y (positive_unate) | 0.04 | 3168.5 | 3719.5 | 409.3 | 341.9 | 935.1 |
-| slow | A->Y (positive_unate) | 0.11 | 3604.0 | 4062.7 | 997.1 | 710.1 | 1250.0 |
+| typ | A->Y (positive_unate) | 0.008 | 2354.9 | 2292.7 | 117.4 | 132.7 | 449.7 |
+| typ | A->Y (positive_unate) | 0.04 | 2511.4 | 2443.7 | 286.3 | 259.1 | 604.6 |
+| typ | A->Y (positive_unate) | 0.11 | 2795.4 | 2686.3 | 652.7 | 505.0 | 977.7 |
+| slow | A->Y (positive_unate) | 0.008 | 3712.0 | 3647.7 | 186.7 | 199.7 | 357.5 |
+| slow | A->Y (positive_unate) | 0.04 | 3962.2 | 3874.7 | 452.1 | 388.5 | 487.9 |
+| slow | A->Y (positive_unate) | 0.11 | 4407.6 | 4229.7 | 1025.0 | 748.1 | 797.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.425 | 0.508 |
-| slow | A->Y | 0.249 | 0.317 |
+| typ | A->Y | 0.399 | 0.480 |
+| slow | A->Y | 0.231 | 0.297 |
+
+## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
+
+| cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
+|---|---|---|---|---|---|---|
+| dotaper_dly_hv_1 | 1 | 4.15 | 696.0 / 646.4 | 671.2 | 1047.2 / 1004.2 | 1025.7 |
+| dotaper_dly_hv_2 | 2 | 4.15 | 1246.8 / 1184.5 | 1215.7 | 1934.3 / 1870.0 | 1902.2 |
+| dotaper_dly_hv_3 | 3 | 4.15 | 1797.5 / 1725.8 | 1761.7 | 2811.3 / 2736.9 | 2774.1 |
+| **dotaper_dly_hv_4** | 4 | 4.16 | 2354.9 / 2292.7 | 2323.8 | 3712.0 / 3647.7 | 3679.9 |
+| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
+| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
+| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 6.354 |
-| typ | A | 6.503 |
-| typ | cell (mean) | 6.428 |
-| slow | !A | 485.5 |
-| slow | A | 313.8 |
-| slow | cell (mean) | 399.6 |
+| typ | !A | 2.708 |
+| typ | A | 2.076 |
+| typ | cell (mean) | 2.392 |
+| slow | !A | 177.7 |
+| slow | A | 128.3 |
+| slow | cell (mean) | 153 |
