@@ -60,7 +60,7 @@ foreach N {1 2 4 8 16} {
 # normal one-finger output inverter. Narrow = the smallest nMOS whose drain contact fits
 # the template (Wn 0.40, as the picker's narrow fingers), Wp = 2 Wn.
 set dly_w {0.40 0.80}
-set dly_L 1.5    ;# long-channel stage length: delay per stage near the first release's
+set dly_L 1.45   ;# long-channel stage length: delay per stage near the first release's
 proc dly_narrow {L} { return [list 1 $L {*}$::dly_w] }
 proc dly_chain {nlong L} {
     set s [list [dly_narrow $::tpl::L]]

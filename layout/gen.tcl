@@ -197,7 +197,7 @@ proc stage_w {st} {
     lassign $st n L wn wp
     if {$wn eq ""} { set wn $::tpl::Wn }
     if {$wp eq ""} { set wp $::tpl::Wp }
-    return [list $wn $wp]
+    return [list [format %.3f $wn] [format %.3f $wp]]
 }
 proc draw_stages {name stages} {
     lv

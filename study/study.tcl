@@ -32,7 +32,9 @@ file mkdir $study::dir
 # fingers, stagger and decap cells only (variants with the same chain share one layout)
 proc study::cname {v} {
     lassign $v name fingers stagger ndecap
-    return study_[join $fingers _][expr {$stagger ne "" ? "_s" : ""}][expr {$ndecap ? "_d$ndecap" : ""}]
+    # a fractional first stage (1.89091) would give Magic a cell name with a dot (read as a file
+    # extension: "couldn't load file"): the dot becomes p
+    return study_[string map {. p} [join $fingers _]][expr {$stagger ne "" ? "_s" : ""}][expr {$ndecap ? "_d$ndecap" : ""}]
 }
 # lay out one variant; returns the directory of its extracted netlist and its cell name
 proc study::build {v} {

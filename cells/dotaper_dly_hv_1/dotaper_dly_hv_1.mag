@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411438
+timestamp 1797414676
 << checkpaint >>
 rect -2000 2924 3248 2968
 rect -2044 -1640 3292 2924
@@ -10,16 +10,16 @@ rect -2000 -2044 3248 -1640
 rect -44 360 1292 924
 << hvnmos >>
 rect 99 60 189 140
-rect 265 60 565 140
-rect 743 60 833 140
-rect 1011 60 1101 280
+rect 265 60 555 140
+rect 733 60 823 140
+rect 1001 60 1091 280
 << hvpmos >>
 rect 99 700 189 860
-rect 265 700 565 860
-rect 743 700 833 860
-rect 1011 440 1101 860
+rect 265 700 555 860
+rect 733 700 823 860
+rect 1001 440 1091 860
 << hvndiff >>
-rect 943 256 1011 280
+rect 933 256 1001 280
 rect 31 126 99 140
 rect 31 90 45 126
 rect 77 90 99 126
@@ -28,25 +28,25 @@ rect 189 126 265 140
 rect 189 74 211 126
 rect 243 74 265 126
 rect 189 60 265 74
-rect 565 126 633 140
-rect 565 90 587 126
-rect 619 90 633 126
-rect 565 60 633 90
-rect 675 126 743 140
-rect 675 74 689 126
-rect 721 74 743 126
-rect 675 60 743 74
-rect 833 126 901 140
-rect 833 90 855 126
-rect 887 90 901 126
-rect 833 60 901 90
-rect 943 74 957 256
-rect 989 74 1011 256
-rect 943 60 1011 74
-rect 1101 256 1169 280
-rect 1101 90 1123 256
-rect 1155 90 1169 256
-rect 1101 60 1169 90
+rect 555 126 623 140
+rect 555 90 577 126
+rect 609 90 623 126
+rect 555 60 623 90
+rect 665 126 733 140
+rect 665 74 679 126
+rect 711 74 733 126
+rect 665 60 733 74
+rect 823 126 891 140
+rect 823 90 845 126
+rect 877 90 891 126
+rect 823 60 891 90
+rect 933 74 947 256
+rect 979 74 1001 256
+rect 933 60 1001 74
+rect 1091 256 1159 280
+rect 1091 90 1113 256
+rect 1145 90 1159 256
+rect 1091 60 1159 90
 << hvpdiff >>
 rect 31 834 99 860
 rect 31 714 45 834
@@ -56,98 +56,98 @@ rect 189 846 265 860
 rect 189 714 211 846
 rect 243 714 265 846
 rect 189 700 265 714
-rect 565 834 633 860
-rect 565 714 587 834
-rect 619 714 633 834
-rect 565 700 633 714
-rect 675 846 743 860
-rect 675 714 689 846
-rect 721 714 743 846
-rect 675 700 743 714
-rect 833 834 901 860
-rect 833 714 855 834
-rect 887 714 901 834
-rect 833 700 901 714
-rect 943 846 1011 860
-rect 943 488 957 846
-rect 989 488 1011 846
-rect 943 440 1011 488
-rect 1101 834 1169 860
-rect 1101 454 1123 834
-rect 1155 454 1169 834
-rect 1101 440 1169 454
+rect 555 834 623 860
+rect 555 714 577 834
+rect 609 714 623 834
+rect 555 700 623 714
+rect 665 846 733 860
+rect 665 714 679 846
+rect 711 714 733 846
+rect 665 700 733 714
+rect 823 834 891 860
+rect 823 714 845 834
+rect 877 714 891 834
+rect 823 700 891 714
+rect 933 846 1001 860
+rect 933 488 947 846
+rect 979 488 1001 846
+rect 933 440 1001 488
+rect 1091 834 1159 860
+rect 1091 454 1113 834
+rect 1145 454 1159 834
+rect 1091 440 1159 454
 << hvndiffc >>
 rect 45 90 77 126
 rect 211 74 243 126
-rect 587 90 619 126
-rect 689 74 721 126
-rect 855 90 887 126
-rect 957 74 989 256
-rect 1123 90 1155 256
+rect 577 90 609 126
+rect 679 74 711 126
+rect 845 90 877 126
+rect 947 74 979 256
+rect 1113 90 1145 256
 << hvpdiffc >>
 rect 45 714 77 834
 rect 211 714 243 846
-rect 587 714 619 834
-rect 689 714 721 846
-rect 855 714 887 834
-rect 957 488 989 846
-rect 1123 454 1155 834
+rect 577 714 609 834
+rect 679 714 711 846
+rect 845 714 877 834
+rect 947 488 979 846
+rect 1113 454 1145 834
 << poly >>
 rect 99 860 189 896
-rect 265 860 565 896
-rect 743 860 833 896
-rect 1011 860 1101 896
+rect 265 860 555 896
+rect 733 860 823 896
+rect 1001 860 1091 896
 rect 99 348 189 700
-rect 265 362 565 700
-rect 743 362 833 700
-rect 1011 362 1101 440
+rect 265 362 555 700
+rect 733 362 823 700
+rect 1001 362 1091 440
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 140 189 316
-rect 231 348 565 362
+rect 231 348 555 362
 rect 231 316 245 348
-rect 277 316 565 348
-rect 231 302 565 316
-rect 709 348 833 362
-rect 709 316 723 348
-rect 755 316 833 348
-rect 709 302 833 316
-rect 977 348 1101 362
-rect 977 316 991 348
-rect 1023 316 1101 348
-rect 977 302 1101 316
-rect 265 140 565 302
-rect 743 140 833 302
-rect 1011 280 1101 302
+rect 277 316 555 348
+rect 231 302 555 316
+rect 699 348 823 362
+rect 699 316 713 348
+rect 745 316 823 348
+rect 699 302 823 316
+rect 967 348 1091 362
+rect 967 316 981 348
+rect 1013 316 1091 348
+rect 967 302 1091 316
+rect 265 140 555 302
+rect 733 140 823 302
+rect 1001 280 1091 302
 rect 99 24 189 60
-rect 265 24 565 60
-rect 743 24 833 60
-rect 1011 24 1101 60
+rect 265 24 555 60
+rect 733 24 823 60
+rect 1001 24 1091 60
 << polycont >>
 rect 128 316 160 348
 rect 245 316 277 348
-rect 723 316 755 348
-rect 991 316 1023 348
+rect 713 316 745 348
+rect 981 316 1013 348
 << metal1 >>
 rect 0 880 1248 968
 rect 211 846 243 880
 rect 45 834 77 844
 rect 45 442 77 714
-rect 689 846 721 880
+rect 679 846 711 880
 rect 211 478 243 714
-rect 587 834 619 844
-rect 587 442 619 714
-rect 957 846 989 880
-rect 689 478 721 714
-rect 855 834 887 844
-rect 855 442 887 714
-rect 957 478 989 488
-rect 1123 834 1155 844
-rect 1123 442 1155 454
+rect 577 834 609 844
+rect 577 442 609 714
+rect 947 846 979 880
+rect 679 478 711 714
+rect 845 834 877 844
+rect 845 442 877 714
+rect 947 478 979 488
+rect 1113 834 1145 844
+rect 1113 442 1145 454
 rect 31 398 291 442
-rect 573 398 769 442
-rect 841 398 1037 442
-rect 1109 398 1169 442
+rect 563 398 759 442
+rect 831 398 1027 442
+rect 1099 398 1159 442
 rect 45 126 77 398
 rect 114 348 174 362
 rect 114 316 128 348
@@ -159,30 +159,30 @@ rect 277 316 291 348
 rect 231 302 291 316
 rect 45 80 77 90
 rect 211 126 243 266
-rect 587 126 619 398
-rect 709 348 769 398
-rect 709 316 723 348
-rect 755 316 769 348
-rect 709 302 769 316
-rect 587 80 619 90
-rect 689 126 721 266
+rect 577 126 609 398
+rect 699 348 759 398
+rect 699 316 713 348
+rect 745 316 759 348
+rect 699 302 759 316
+rect 577 80 609 90
+rect 679 126 711 266
 rect 211 44 243 74
-rect 855 126 887 398
-rect 977 348 1037 398
-rect 977 316 991 348
-rect 1023 316 1037 348
-rect 977 302 1037 316
-rect 855 80 887 90
-rect 957 256 989 266
-rect 689 44 721 74
-rect 1123 256 1155 398
-rect 1123 80 1155 90
-rect 957 44 989 74
+rect 845 126 877 398
+rect 967 348 1027 398
+rect 967 316 981 348
+rect 1013 316 1027 348
+rect 967 302 1027 316
+rect 845 80 877 90
+rect 947 256 979 266
+rect 679 44 711 74
+rect 1113 256 1145 398
+rect 1113 80 1145 90
+rect 947 44 979 74
 rect 0 -44 1248 44
 << labels >>
 rlabel metal1 114 302 174 362 0 A
 port 1 nsew signal input
-rlabel metal1 1109 398 1169 442 0 Y
+rlabel metal1 1099 398 1159 442 0 Y
 port 2 nsew signal output
 rlabel metal1 0 880 1248 968 0 VDD
 port 3 nsew power bidirectional

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411438
+timestamp 1797414676
 << checkpaint >>
 rect -2000 2924 3440 2968
 rect -2044 -1640 3484 2924
@@ -10,16 +10,16 @@ rect -2000 -2044 3440 -1640
 rect -44 360 1484 924
 << hvnmos >>
 rect 99 60 189 140
-rect 265 60 565 140
-rect 743 60 1043 140
-rect 1221 60 1311 280
+rect 265 60 555 140
+rect 733 60 1023 140
+rect 1201 60 1291 280
 << hvpmos >>
 rect 99 700 189 860
-rect 265 700 565 860
-rect 743 700 1043 860
-rect 1221 440 1311 860
+rect 265 700 555 860
+rect 733 700 1023 860
+rect 1201 440 1291 860
 << hvndiff >>
-rect 1153 256 1221 280
+rect 1133 256 1201 280
 rect 31 126 99 140
 rect 31 90 45 126
 rect 77 90 99 126
@@ -28,25 +28,25 @@ rect 189 126 265 140
 rect 189 74 211 126
 rect 243 74 265 126
 rect 189 60 265 74
-rect 565 126 633 140
-rect 565 90 587 126
-rect 619 90 633 126
-rect 565 60 633 90
-rect 675 126 743 140
-rect 675 74 689 126
-rect 721 74 743 126
-rect 675 60 743 74
-rect 1043 126 1111 140
-rect 1043 90 1065 126
-rect 1097 90 1111 126
-rect 1043 60 1111 90
-rect 1153 74 1167 256
-rect 1199 74 1221 256
-rect 1153 60 1221 74
-rect 1311 256 1379 280
-rect 1311 90 1333 256
-rect 1365 90 1379 256
-rect 1311 60 1379 90
+rect 555 126 623 140
+rect 555 90 577 126
+rect 609 90 623 126
+rect 555 60 623 90
+rect 665 126 733 140
+rect 665 74 679 126
+rect 711 74 733 126
+rect 665 60 733 74
+rect 1023 126 1091 140
+rect 1023 90 1045 126
+rect 1077 90 1091 126
+rect 1023 60 1091 90
+rect 1133 74 1147 256
+rect 1179 74 1201 256
+rect 1133 60 1201 74
+rect 1291 256 1359 280
+rect 1291 90 1313 256
+rect 1345 90 1359 256
+rect 1291 60 1359 90
 << hvpdiff >>
 rect 31 834 99 860
 rect 31 714 45 834
@@ -56,98 +56,98 @@ rect 189 846 265 860
 rect 189 714 211 846
 rect 243 714 265 846
 rect 189 700 265 714
-rect 565 834 633 860
-rect 565 714 587 834
-rect 619 714 633 834
-rect 565 700 633 714
-rect 675 846 743 860
-rect 675 714 689 846
-rect 721 714 743 846
-rect 675 700 743 714
-rect 1043 834 1111 860
-rect 1043 714 1065 834
-rect 1097 714 1111 834
-rect 1043 700 1111 714
-rect 1153 846 1221 860
-rect 1153 488 1167 846
-rect 1199 488 1221 846
-rect 1153 440 1221 488
-rect 1311 834 1379 860
-rect 1311 454 1333 834
-rect 1365 454 1379 834
-rect 1311 440 1379 454
+rect 555 834 623 860
+rect 555 714 577 834
+rect 609 714 623 834
+rect 555 700 623 714
+rect 665 846 733 860
+rect 665 714 679 846
+rect 711 714 733 846
+rect 665 700 733 714
+rect 1023 834 1091 860
+rect 1023 714 1045 834
+rect 1077 714 1091 834
+rect 1023 700 1091 714
+rect 1133 846 1201 860
+rect 1133 488 1147 846
+rect 1179 488 1201 846
+rect 1133 440 1201 488
+rect 1291 834 1359 860
+rect 1291 454 1313 834
+rect 1345 454 1359 834
+rect 1291 440 1359 454
 << hvndiffc >>
 rect 45 90 77 126
 rect 211 74 243 126
-rect 587 90 619 126
-rect 689 74 721 126
-rect 1065 90 1097 126
-rect 1167 74 1199 256
-rect 1333 90 1365 256
+rect 577 90 609 126
+rect 679 74 711 126
+rect 1045 90 1077 126
+rect 1147 74 1179 256
+rect 1313 90 1345 256
 << hvpdiffc >>
 rect 45 714 77 834
 rect 211 714 243 846
-rect 587 714 619 834
-rect 689 714 721 846
-rect 1065 714 1097 834
-rect 1167 488 1199 846
-rect 1333 454 1365 834
+rect 577 714 609 834
+rect 679 714 711 846
+rect 1045 714 1077 834
+rect 1147 488 1179 846
+rect 1313 454 1345 834
 << poly >>
 rect 99 860 189 896
-rect 265 860 565 896
-rect 743 860 1043 896
-rect 1221 860 1311 896
+rect 265 860 555 896
+rect 733 860 1023 896
+rect 1201 860 1291 896
 rect 99 348 189 700
-rect 265 362 565 700
-rect 743 362 1043 700
-rect 1221 362 1311 440
+rect 265 362 555 700
+rect 733 362 1023 700
+rect 1201 362 1291 440
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 140 189 316
-rect 231 348 565 362
+rect 231 348 555 362
 rect 231 316 245 348
-rect 277 316 565 348
-rect 231 302 565 316
-rect 709 348 1043 362
-rect 709 316 723 348
-rect 755 316 1043 348
-rect 709 302 1043 316
-rect 1187 348 1311 362
-rect 1187 316 1201 348
-rect 1233 316 1311 348
-rect 1187 302 1311 316
-rect 265 140 565 302
-rect 743 140 1043 302
-rect 1221 280 1311 302
+rect 277 316 555 348
+rect 231 302 555 316
+rect 699 348 1023 362
+rect 699 316 713 348
+rect 745 316 1023 348
+rect 699 302 1023 316
+rect 1167 348 1291 362
+rect 1167 316 1181 348
+rect 1213 316 1291 348
+rect 1167 302 1291 316
+rect 265 140 555 302
+rect 733 140 1023 302
+rect 1201 280 1291 302
 rect 99 24 189 60
-rect 265 24 565 60
-rect 743 24 1043 60
-rect 1221 24 1311 60
+rect 265 24 555 60
+rect 733 24 1023 60
+rect 1201 24 1291 60
 << polycont >>
 rect 128 316 160 348
 rect 245 316 277 348
-rect 723 316 755 348
-rect 1201 316 1233 348
+rect 713 316 745 348
+rect 1181 316 1213 348
 << metal1 >>
 rect 0 880 1440 968
 rect 211 846 243 880
 rect 45 834 77 844
 rect 45 442 77 714
-rect 689 846 721 880
+rect 679 846 711 880
 rect 211 478 243 714
-rect 587 834 619 844
-rect 587 442 619 714
-rect 1167 846 1199 880
-rect 689 478 721 714
-rect 1065 834 1097 844
-rect 1065 442 1097 714
-rect 1167 478 1199 488
-rect 1333 834 1365 844
-rect 1333 442 1365 454
+rect 577 834 609 844
+rect 577 442 609 714
+rect 1147 846 1179 880
+rect 679 478 711 714
+rect 1045 834 1077 844
+rect 1045 442 1077 714
+rect 1147 478 1179 488
+rect 1313 834 1345 844
+rect 1313 442 1345 454
 rect 31 398 291 442
-rect 573 398 769 442
-rect 1051 398 1247 442
-rect 1319 398 1379 442
+rect 563 398 759 442
+rect 1031 398 1227 442
+rect 1299 398 1359 442
 rect 45 126 77 398
 rect 114 348 174 362
 rect 114 316 128 348
@@ -159,30 +159,30 @@ rect 277 316 291 348
 rect 231 302 291 316
 rect 45 80 77 90
 rect 211 126 243 266
-rect 587 126 619 398
-rect 709 348 769 398
-rect 709 316 723 348
-rect 755 316 769 348
-rect 709 302 769 316
-rect 587 80 619 90
-rect 689 126 721 266
+rect 577 126 609 398
+rect 699 348 759 398
+rect 699 316 713 348
+rect 745 316 759 348
+rect 699 302 759 316
+rect 577 80 609 90
+rect 679 126 711 266
 rect 211 44 243 74
-rect 1065 126 1097 398
-rect 1187 348 1247 398
-rect 1187 316 1201 348
-rect 1233 316 1247 348
-rect 1187 302 1247 316
-rect 1065 80 1097 90
-rect 1167 256 1199 266
-rect 689 44 721 74
-rect 1333 256 1365 398
-rect 1333 80 1365 90
-rect 1167 44 1199 74
+rect 1045 126 1077 398
+rect 1167 348 1227 398
+rect 1167 316 1181 348
+rect 1213 316 1227 348
+rect 1167 302 1227 316
+rect 1045 80 1077 90
+rect 1147 256 1179 266
+rect 679 44 711 74
+rect 1313 256 1345 398
+rect 1313 80 1345 90
+rect 1147 44 1179 74
 rect 0 -44 1440 44
 << labels >>
 rlabel metal1 114 302 174 362 0 A
 port 1 nsew signal input
-rlabel metal1 1319 398 1379 442 0 Y
+rlabel metal1 1299 398 1359 442 0 Y
 port 2 nsew signal output
 rlabel metal1 0 880 1440 968 0 VDD
 port 3 nsew power bidirectional

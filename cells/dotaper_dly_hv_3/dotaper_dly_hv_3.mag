@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411438
+timestamp 1797414676
 << checkpaint >>
 rect -2000 2924 4208 2968
 rect -2044 -1640 4252 2924
@@ -10,20 +10,20 @@ rect -2000 -2044 4208 -1640
 rect -44 360 2252 924
 << hvnmos >>
 rect 99 60 189 140
-rect 265 60 565 140
-rect 743 60 1043 140
-rect 1221 60 1521 140
-rect 1699 60 1789 140
-rect 1967 60 2057 280
+rect 265 60 555 140
+rect 733 60 1023 140
+rect 1201 60 1491 140
+rect 1669 60 1759 140
+rect 1937 60 2027 280
 << hvpmos >>
 rect 99 700 189 860
-rect 265 700 565 860
-rect 743 700 1043 860
-rect 1221 700 1521 860
-rect 1699 700 1789 860
-rect 1967 440 2057 860
+rect 265 700 555 860
+rect 733 700 1023 860
+rect 1201 700 1491 860
+rect 1669 700 1759 860
+rect 1937 440 2027 860
 << hvndiff >>
-rect 1899 256 1967 280
+rect 1869 256 1937 280
 rect 31 126 99 140
 rect 31 90 45 126
 rect 77 90 99 126
@@ -32,41 +32,41 @@ rect 189 126 265 140
 rect 189 74 211 126
 rect 243 74 265 126
 rect 189 60 265 74
-rect 565 126 633 140
-rect 565 90 587 126
-rect 619 90 633 126
-rect 565 60 633 90
-rect 675 126 743 140
-rect 675 74 689 126
-rect 721 74 743 126
-rect 675 60 743 74
-rect 1043 126 1111 140
-rect 1043 90 1065 126
-rect 1097 90 1111 126
-rect 1043 60 1111 90
-rect 1153 126 1221 140
-rect 1153 74 1167 126
-rect 1199 74 1221 126
-rect 1153 60 1221 74
-rect 1521 126 1589 140
-rect 1521 90 1543 126
-rect 1575 90 1589 126
-rect 1521 60 1589 90
-rect 1631 126 1699 140
-rect 1631 74 1645 126
-rect 1677 74 1699 126
-rect 1631 60 1699 74
-rect 1789 126 1857 140
-rect 1789 90 1811 126
-rect 1843 90 1857 126
-rect 1789 60 1857 90
-rect 1899 74 1913 256
-rect 1945 74 1967 256
-rect 1899 60 1967 74
-rect 2057 256 2125 280
-rect 2057 90 2079 256
-rect 2111 90 2125 256
-rect 2057 60 2125 90
+rect 555 126 623 140
+rect 555 90 577 126
+rect 609 90 623 126
+rect 555 60 623 90
+rect 665 126 733 140
+rect 665 74 679 126
+rect 711 74 733 126
+rect 665 60 733 74
+rect 1023 126 1091 140
+rect 1023 90 1045 126
+rect 1077 90 1091 126
+rect 1023 60 1091 90
+rect 1133 126 1201 140
+rect 1133 74 1147 126
+rect 1179 74 1201 126
+rect 1133 60 1201 74
+rect 1491 126 1559 140
+rect 1491 90 1513 126
+rect 1545 90 1559 126
+rect 1491 60 1559 90
+rect 1601 126 1669 140
+rect 1601 74 1615 126
+rect 1647 74 1669 126
+rect 1601 60 1669 74
+rect 1759 126 1827 140
+rect 1759 90 1781 126
+rect 1813 90 1827 126
+rect 1759 60 1827 90
+rect 1869 74 1883 256
+rect 1915 74 1937 256
+rect 1869 60 1937 74
+rect 2027 256 2095 280
+rect 2027 90 2049 256
+rect 2081 90 2095 256
+rect 2027 60 2095 90
 << hvpdiff >>
 rect 31 834 99 860
 rect 31 714 45 834
@@ -76,150 +76,150 @@ rect 189 846 265 860
 rect 189 714 211 846
 rect 243 714 265 846
 rect 189 700 265 714
-rect 565 834 633 860
-rect 565 714 587 834
-rect 619 714 633 834
-rect 565 700 633 714
-rect 675 846 743 860
-rect 675 714 689 846
-rect 721 714 743 846
-rect 675 700 743 714
-rect 1043 834 1111 860
-rect 1043 714 1065 834
-rect 1097 714 1111 834
-rect 1043 700 1111 714
-rect 1153 846 1221 860
-rect 1153 714 1167 846
-rect 1199 714 1221 846
-rect 1153 700 1221 714
-rect 1521 834 1589 860
-rect 1521 714 1543 834
-rect 1575 714 1589 834
-rect 1521 700 1589 714
-rect 1631 846 1699 860
-rect 1631 714 1645 846
-rect 1677 714 1699 846
-rect 1631 700 1699 714
-rect 1789 834 1857 860
-rect 1789 714 1811 834
-rect 1843 714 1857 834
-rect 1789 700 1857 714
-rect 1899 846 1967 860
-rect 1899 488 1913 846
-rect 1945 488 1967 846
-rect 1899 440 1967 488
-rect 2057 834 2125 860
-rect 2057 454 2079 834
-rect 2111 454 2125 834
-rect 2057 440 2125 454
+rect 555 834 623 860
+rect 555 714 577 834
+rect 609 714 623 834
+rect 555 700 623 714
+rect 665 846 733 860
+rect 665 714 679 846
+rect 711 714 733 846
+rect 665 700 733 714
+rect 1023 834 1091 860
+rect 1023 714 1045 834
+rect 1077 714 1091 834
+rect 1023 700 1091 714
+rect 1133 846 1201 860
+rect 1133 714 1147 846
+rect 1179 714 1201 846
+rect 1133 700 1201 714
+rect 1491 834 1559 860
+rect 1491 714 1513 834
+rect 1545 714 1559 834
+rect 1491 700 1559 714
+rect 1601 846 1669 860
+rect 1601 714 1615 846
+rect 1647 714 1669 846
+rect 1601 700 1669 714
+rect 1759 834 1827 860
+rect 1759 714 1781 834
+rect 1813 714 1827 834
+rect 1759 700 1827 714
+rect 1869 846 1937 860
+rect 1869 488 1883 846
+rect 1915 488 1937 846
+rect 1869 440 1937 488
+rect 2027 834 2095 860
+rect 2027 454 2049 834
+rect 2081 454 2095 834
+rect 2027 440 2095 454
 << hvndiffc >>
 rect 45 90 77 126
 rect 211 74 243 126
-rect 587 90 619 126
-rect 689 74 721 126
-rect 1065 90 1097 126
-rect 1167 74 1199 126
-rect 1543 90 1575 126
-rect 1645 74 1677 126
-rect 1811 90 1843 126
-rect 1913 74 1945 256
-rect 2079 90 2111 256
+rect 577 90 609 126
+rect 679 74 711 126
+rect 1045 90 1077 126
+rect 1147 74 1179 126
+rect 1513 90 1545 126
+rect 1615 74 1647 126
+rect 1781 90 1813 126
+rect 1883 74 1915 256
+rect 2049 90 2081 256
 << hvpdiffc >>
 rect 45 714 77 834
 rect 211 714 243 846
-rect 587 714 619 834
-rect 689 714 721 846
-rect 1065 714 1097 834
-rect 1167 714 1199 846
-rect 1543 714 1575 834
-rect 1645 714 1677 846
-rect 1811 714 1843 834
-rect 1913 488 1945 846
-rect 2079 454 2111 834
+rect 577 714 609 834
+rect 679 714 711 846
+rect 1045 714 1077 834
+rect 1147 714 1179 846
+rect 1513 714 1545 834
+rect 1615 714 1647 846
+rect 1781 714 1813 834
+rect 1883 488 1915 846
+rect 2049 454 2081 834
 << poly >>
 rect 99 860 189 896
-rect 265 860 565 896
-rect 743 860 1043 896
-rect 1221 860 1521 896
-rect 1699 860 1789 896
-rect 1967 860 2057 896
+rect 265 860 555 896
+rect 733 860 1023 896
+rect 1201 860 1491 896
+rect 1669 860 1759 896
+rect 1937 860 2027 896
 rect 99 348 189 700
-rect 265 362 565 700
-rect 743 362 1043 700
-rect 1221 362 1521 700
-rect 1699 362 1789 700
-rect 1967 362 2057 440
+rect 265 362 555 700
+rect 733 362 1023 700
+rect 1201 362 1491 700
+rect 1669 362 1759 700
+rect 1937 362 2027 440
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 140 189 316
-rect 231 348 565 362
+rect 231 348 555 362
 rect 231 316 245 348
-rect 277 316 565 348
-rect 231 302 565 316
-rect 709 348 1043 362
-rect 709 316 723 348
-rect 755 316 1043 348
-rect 709 302 1043 316
-rect 1187 348 1521 362
-rect 1187 316 1201 348
-rect 1233 316 1521 348
-rect 1187 302 1521 316
-rect 1665 348 1789 362
-rect 1665 316 1679 348
-rect 1711 316 1789 348
-rect 1665 302 1789 316
-rect 1933 348 2057 362
-rect 1933 316 1947 348
-rect 1979 316 2057 348
-rect 1933 302 2057 316
-rect 265 140 565 302
-rect 743 140 1043 302
-rect 1221 140 1521 302
-rect 1699 140 1789 302
-rect 1967 280 2057 302
+rect 277 316 555 348
+rect 231 302 555 316
+rect 699 348 1023 362
+rect 699 316 713 348
+rect 745 316 1023 348
+rect 699 302 1023 316
+rect 1167 348 1491 362
+rect 1167 316 1181 348
+rect 1213 316 1491 348
+rect 1167 302 1491 316
+rect 1635 348 1759 362
+rect 1635 316 1649 348
+rect 1681 316 1759 348
+rect 1635 302 1759 316
+rect 1903 348 2027 362
+rect 1903 316 1917 348
+rect 1949 316 2027 348
+rect 1903 302 2027 316
+rect 265 140 555 302
+rect 733 140 1023 302
+rect 1201 140 1491 302
+rect 1669 140 1759 302
+rect 1937 280 2027 302
 rect 99 24 189 60
-rect 265 24 565 60
-rect 743 24 1043 60
-rect 1221 24 1521 60
-rect 1699 24 1789 60
-rect 1967 24 2057 60
+rect 265 24 555 60
+rect 733 24 1023 60
+rect 1201 24 1491 60
+rect 1669 24 1759 60
+rect 1937 24 2027 60
 << polycont >>
 rect 128 316 160 348
 rect 245 316 277 348
-rect 723 316 755 348
-rect 1201 316 1233 348
-rect 1679 316 1711 348
-rect 1947 316 1979 348
+rect 713 316 745 348
+rect 1181 316 1213 348
+rect 1649 316 1681 348
+rect 1917 316 1949 348
 << metal1 >>
 rect 0 880 2208 968
 rect 211 846 243 880
 rect 45 834 77 844
 rect 45 442 77 714
-rect 689 846 721 880
+rect 679 846 711 880
 rect 211 478 243 714
-rect 587 834 619 844
-rect 587 442 619 714
-rect 1167 846 1199 880
-rect 689 478 721 714
-rect 1065 834 1097 844
-rect 1065 442 1097 714
-rect 1645 846 1677 880
-rect 1167 478 1199 714
-rect 1543 834 1575 844
-rect 1543 442 1575 714
-rect 1913 846 1945 880
-rect 1645 478 1677 714
-rect 1811 834 1843 844
-rect 1811 442 1843 714
-rect 1913 478 1945 488
-rect 2079 834 2111 844
-rect 2079 442 2111 454
+rect 577 834 609 844
+rect 577 442 609 714
+rect 1147 846 1179 880
+rect 679 478 711 714
+rect 1045 834 1077 844
+rect 1045 442 1077 714
+rect 1615 846 1647 880
+rect 1147 478 1179 714
+rect 1513 834 1545 844
+rect 1513 442 1545 714
+rect 1883 846 1915 880
+rect 1615 478 1647 714
+rect 1781 834 1813 844
+rect 1781 442 1813 714
+rect 1883 478 1915 488
+rect 2049 834 2081 844
+rect 2049 442 2081 454
 rect 31 398 291 442
-rect 573 398 769 442
-rect 1051 398 1247 442
-rect 1529 398 1725 442
-rect 1797 398 1993 442
-rect 2065 398 2125 442
+rect 563 398 759 442
+rect 1031 398 1227 442
+rect 1499 398 1695 442
+rect 1767 398 1963 442
+rect 2035 398 2095 442
 rect 45 126 77 398
 rect 114 348 174 362
 rect 114 316 128 348
@@ -231,46 +231,46 @@ rect 277 316 291 348
 rect 231 302 291 316
 rect 45 80 77 90
 rect 211 126 243 266
-rect 587 126 619 398
-rect 709 348 769 398
-rect 709 316 723 348
-rect 755 316 769 348
-rect 709 302 769 316
-rect 587 80 619 90
-rect 689 126 721 266
+rect 577 126 609 398
+rect 699 348 759 398
+rect 699 316 713 348
+rect 745 316 759 348
+rect 699 302 759 316
+rect 577 80 609 90
+rect 679 126 711 266
 rect 211 44 243 74
-rect 1065 126 1097 398
-rect 1187 348 1247 398
-rect 1187 316 1201 348
-rect 1233 316 1247 348
-rect 1187 302 1247 316
-rect 1065 80 1097 90
-rect 1167 126 1199 266
-rect 689 44 721 74
-rect 1543 126 1575 398
-rect 1665 348 1725 398
-rect 1665 316 1679 348
-rect 1711 316 1725 348
-rect 1665 302 1725 316
-rect 1543 80 1575 90
-rect 1645 126 1677 266
-rect 1167 44 1199 74
-rect 1811 126 1843 398
-rect 1933 348 1993 398
-rect 1933 316 1947 348
-rect 1979 316 1993 348
-rect 1933 302 1993 316
-rect 1811 80 1843 90
-rect 1913 256 1945 266
-rect 1645 44 1677 74
-rect 2079 256 2111 398
-rect 2079 80 2111 90
-rect 1913 44 1945 74
+rect 1045 126 1077 398
+rect 1167 348 1227 398
+rect 1167 316 1181 348
+rect 1213 316 1227 348
+rect 1167 302 1227 316
+rect 1045 80 1077 90
+rect 1147 126 1179 266
+rect 679 44 711 74
+rect 1513 126 1545 398
+rect 1635 348 1695 398
+rect 1635 316 1649 348
+rect 1681 316 1695 348
+rect 1635 302 1695 316
+rect 1513 80 1545 90
+rect 1615 126 1647 266
+rect 1147 44 1179 74
+rect 1781 126 1813 398
+rect 1903 348 1963 398
+rect 1903 316 1917 348
+rect 1949 316 1963 348
+rect 1903 302 1963 316
+rect 1781 80 1813 90
+rect 1883 256 1915 266
+rect 1615 44 1647 74
+rect 2049 256 2081 398
+rect 2049 80 2081 90
+rect 1883 44 1915 74
 rect 0 -44 2208 44
 << labels >>
 rlabel metal1 114 302 174 362 0 A
 port 1 nsew signal input
-rlabel metal1 2065 398 2125 442 0 Y
+rlabel metal1 2035 398 2095 442 0 Y
 port 2 nsew signal output
 rlabel metal1 0 880 2208 968 0 VDD
 port 3 nsew power bidirectional

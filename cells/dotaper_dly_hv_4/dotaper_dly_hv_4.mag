@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411438
+timestamp 1797414676
 << checkpaint >>
 rect -2000 2924 4400 2968
 rect -2044 -1640 4444 2924
@@ -10,20 +10,20 @@ rect -2000 -2044 4400 -1640
 rect -44 360 2444 924
 << hvnmos >>
 rect 99 60 189 140
-rect 265 60 565 140
-rect 743 60 1043 140
-rect 1221 60 1521 140
-rect 1699 60 1999 140
-rect 2177 60 2267 280
+rect 265 60 555 140
+rect 733 60 1023 140
+rect 1201 60 1491 140
+rect 1669 60 1959 140
+rect 2137 60 2227 280
 << hvpmos >>
 rect 99 700 189 860
-rect 265 700 565 860
-rect 743 700 1043 860
-rect 1221 700 1521 860
-rect 1699 700 1999 860
-rect 2177 440 2267 860
+rect 265 700 555 860
+rect 733 700 1023 860
+rect 1201 700 1491 860
+rect 1669 700 1959 860
+rect 2137 440 2227 860
 << hvndiff >>
-rect 2109 256 2177 280
+rect 2069 256 2137 280
 rect 31 126 99 140
 rect 31 90 45 126
 rect 77 90 99 126
@@ -32,41 +32,41 @@ rect 189 126 265 140
 rect 189 74 211 126
 rect 243 74 265 126
 rect 189 60 265 74
-rect 565 126 633 140
-rect 565 90 587 126
-rect 619 90 633 126
-rect 565 60 633 90
-rect 675 126 743 140
-rect 675 74 689 126
-rect 721 74 743 126
-rect 675 60 743 74
-rect 1043 126 1111 140
-rect 1043 90 1065 126
-rect 1097 90 1111 126
-rect 1043 60 1111 90
-rect 1153 126 1221 140
-rect 1153 74 1167 126
-rect 1199 74 1221 126
-rect 1153 60 1221 74
-rect 1521 126 1589 140
-rect 1521 90 1543 126
-rect 1575 90 1589 126
-rect 1521 60 1589 90
-rect 1631 126 1699 140
-rect 1631 74 1645 126
-rect 1677 74 1699 126
-rect 1631 60 1699 74
-rect 1999 126 2067 140
-rect 1999 90 2021 126
-rect 2053 90 2067 126
-rect 1999 60 2067 90
-rect 2109 74 2123 256
-rect 2155 74 2177 256
-rect 2109 60 2177 74
-rect 2267 256 2335 280
-rect 2267 90 2289 256
-rect 2321 90 2335 256
-rect 2267 60 2335 90
+rect 555 126 623 140
+rect 555 90 577 126
+rect 609 90 623 126
+rect 555 60 623 90
+rect 665 126 733 140
+rect 665 74 679 126
+rect 711 74 733 126
+rect 665 60 733 74
+rect 1023 126 1091 140
+rect 1023 90 1045 126
+rect 1077 90 1091 126
+rect 1023 60 1091 90
+rect 1133 126 1201 140
+rect 1133 74 1147 126
+rect 1179 74 1201 126
+rect 1133 60 1201 74
+rect 1491 126 1559 140
+rect 1491 90 1513 126
+rect 1545 90 1559 126
+rect 1491 60 1559 90
+rect 1601 126 1669 140
+rect 1601 74 1615 126
+rect 1647 74 1669 126
+rect 1601 60 1669 74
+rect 1959 126 2027 140
+rect 1959 90 1981 126
+rect 2013 90 2027 126
+rect 1959 60 2027 90
+rect 2069 74 2083 256
+rect 2115 74 2137 256
+rect 2069 60 2137 74
+rect 2227 256 2295 280
+rect 2227 90 2249 256
+rect 2281 90 2295 256
+rect 2227 60 2295 90
 << hvpdiff >>
 rect 31 834 99 860
 rect 31 714 45 834
@@ -76,150 +76,150 @@ rect 189 846 265 860
 rect 189 714 211 846
 rect 243 714 265 846
 rect 189 700 265 714
-rect 565 834 633 860
-rect 565 714 587 834
-rect 619 714 633 834
-rect 565 700 633 714
-rect 675 846 743 860
-rect 675 714 689 846
-rect 721 714 743 846
-rect 675 700 743 714
-rect 1043 834 1111 860
-rect 1043 714 1065 834
-rect 1097 714 1111 834
-rect 1043 700 1111 714
-rect 1153 846 1221 860
-rect 1153 714 1167 846
-rect 1199 714 1221 846
-rect 1153 700 1221 714
-rect 1521 834 1589 860
-rect 1521 714 1543 834
-rect 1575 714 1589 834
-rect 1521 700 1589 714
-rect 1631 846 1699 860
-rect 1631 714 1645 846
-rect 1677 714 1699 846
-rect 1631 700 1699 714
-rect 1999 834 2067 860
-rect 1999 714 2021 834
-rect 2053 714 2067 834
-rect 1999 700 2067 714
-rect 2109 846 2177 860
-rect 2109 488 2123 846
-rect 2155 488 2177 846
-rect 2109 440 2177 488
-rect 2267 834 2335 860
-rect 2267 454 2289 834
-rect 2321 454 2335 834
-rect 2267 440 2335 454
+rect 555 834 623 860
+rect 555 714 577 834
+rect 609 714 623 834
+rect 555 700 623 714
+rect 665 846 733 860
+rect 665 714 679 846
+rect 711 714 733 846
+rect 665 700 733 714
+rect 1023 834 1091 860
+rect 1023 714 1045 834
+rect 1077 714 1091 834
+rect 1023 700 1091 714
+rect 1133 846 1201 860
+rect 1133 714 1147 846
+rect 1179 714 1201 846
+rect 1133 700 1201 714
+rect 1491 834 1559 860
+rect 1491 714 1513 834
+rect 1545 714 1559 834
+rect 1491 700 1559 714
+rect 1601 846 1669 860
+rect 1601 714 1615 846
+rect 1647 714 1669 846
+rect 1601 700 1669 714
+rect 1959 834 2027 860
+rect 1959 714 1981 834
+rect 2013 714 2027 834
+rect 1959 700 2027 714
+rect 2069 846 2137 860
+rect 2069 488 2083 846
+rect 2115 488 2137 846
+rect 2069 440 2137 488
+rect 2227 834 2295 860
+rect 2227 454 2249 834
+rect 2281 454 2295 834
+rect 2227 440 2295 454
 << hvndiffc >>
 rect 45 90 77 126
 rect 211 74 243 126
-rect 587 90 619 126
-rect 689 74 721 126
-rect 1065 90 1097 126
-rect 1167 74 1199 126
-rect 1543 90 1575 126
-rect 1645 74 1677 126
-rect 2021 90 2053 126
-rect 2123 74 2155 256
-rect 2289 90 2321 256
+rect 577 90 609 126
+rect 679 74 711 126
+rect 1045 90 1077 126
+rect 1147 74 1179 126
+rect 1513 90 1545 126
+rect 1615 74 1647 126
+rect 1981 90 2013 126
+rect 2083 74 2115 256
+rect 2249 90 2281 256
 << hvpdiffc >>
 rect 45 714 77 834
 rect 211 714 243 846
-rect 587 714 619 834
-rect 689 714 721 846
-rect 1065 714 1097 834
-rect 1167 714 1199 846
-rect 1543 714 1575 834
-rect 1645 714 1677 846
-rect 2021 714 2053 834
-rect 2123 488 2155 846
-rect 2289 454 2321 834
+rect 577 714 609 834
+rect 679 714 711 846
+rect 1045 714 1077 834
+rect 1147 714 1179 846
+rect 1513 714 1545 834
+rect 1615 714 1647 846
+rect 1981 714 2013 834
+rect 2083 488 2115 846
+rect 2249 454 2281 834
 << poly >>
 rect 99 860 189 896
-rect 265 860 565 896
-rect 743 860 1043 896
-rect 1221 860 1521 896
-rect 1699 860 1999 896
-rect 2177 860 2267 896
+rect 265 860 555 896
+rect 733 860 1023 896
+rect 1201 860 1491 896
+rect 1669 860 1959 896
+rect 2137 860 2227 896
 rect 99 348 189 700
-rect 265 362 565 700
-rect 743 362 1043 700
-rect 1221 362 1521 700
-rect 1699 362 1999 700
-rect 2177 362 2267 440
+rect 265 362 555 700
+rect 733 362 1023 700
+rect 1201 362 1491 700
+rect 1669 362 1959 700
+rect 2137 362 2227 440
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 140 189 316
-rect 231 348 565 362
+rect 231 348 555 362
 rect 231 316 245 348
-rect 277 316 565 348
-rect 231 302 565 316
-rect 709 348 1043 362
-rect 709 316 723 348
-rect 755 316 1043 348
-rect 709 302 1043 316
-rect 1187 348 1521 362
-rect 1187 316 1201 348
-rect 1233 316 1521 348
-rect 1187 302 1521 316
-rect 1665 348 1999 362
-rect 1665 316 1679 348
-rect 1711 316 1999 348
-rect 1665 302 1999 316
-rect 2143 348 2267 362
-rect 2143 316 2157 348
-rect 2189 316 2267 348
-rect 2143 302 2267 316
-rect 265 140 565 302
-rect 743 140 1043 302
-rect 1221 140 1521 302
-rect 1699 140 1999 302
-rect 2177 280 2267 302
+rect 277 316 555 348
+rect 231 302 555 316
+rect 699 348 1023 362
+rect 699 316 713 348
+rect 745 316 1023 348
+rect 699 302 1023 316
+rect 1167 348 1491 362
+rect 1167 316 1181 348
+rect 1213 316 1491 348
+rect 1167 302 1491 316
+rect 1635 348 1959 362
+rect 1635 316 1649 348
+rect 1681 316 1959 348
+rect 1635 302 1959 316
+rect 2103 348 2227 362
+rect 2103 316 2117 348
+rect 2149 316 2227 348
+rect 2103 302 2227 316
+rect 265 140 555 302
+rect 733 140 1023 302
+rect 1201 140 1491 302
+rect 1669 140 1959 302
+rect 2137 280 2227 302
 rect 99 24 189 60
-rect 265 24 565 60
-rect 743 24 1043 60
-rect 1221 24 1521 60
-rect 1699 24 1999 60
-rect 2177 24 2267 60
+rect 265 24 555 60
+rect 733 24 1023 60
+rect 1201 24 1491 60
+rect 1669 24 1959 60
+rect 2137 24 2227 60
 << polycont >>
 rect 128 316 160 348
 rect 245 316 277 348
-rect 723 316 755 348
-rect 1201 316 1233 348
-rect 1679 316 1711 348
-rect 2157 316 2189 348
+rect 713 316 745 348
+rect 1181 316 1213 348
+rect 1649 316 1681 348
+rect 2117 316 2149 348
 << metal1 >>
 rect 0 880 2400 968
 rect 211 846 243 880
 rect 45 834 77 844
 rect 45 442 77 714
-rect 689 846 721 880
+rect 679 846 711 880
 rect 211 478 243 714
-rect 587 834 619 844
-rect 587 442 619 714
-rect 1167 846 1199 880
-rect 689 478 721 714
-rect 1065 834 1097 844
-rect 1065 442 1097 714
-rect 1645 846 1677 880
-rect 1167 478 1199 714
-rect 1543 834 1575 844
-rect 1543 442 1575 714
-rect 2123 846 2155 880
-rect 1645 478 1677 714
-rect 2021 834 2053 844
-rect 2021 442 2053 714
-rect 2123 478 2155 488
-rect 2289 834 2321 844
-rect 2289 442 2321 454
+rect 577 834 609 844
+rect 577 442 609 714
+rect 1147 846 1179 880
+rect 679 478 711 714
+rect 1045 834 1077 844
+rect 1045 442 1077 714
+rect 1615 846 1647 880
+rect 1147 478 1179 714
+rect 1513 834 1545 844
+rect 1513 442 1545 714
+rect 2083 846 2115 880
+rect 1615 478 1647 714
+rect 1981 834 2013 844
+rect 1981 442 2013 714
+rect 2083 478 2115 488
+rect 2249 834 2281 844
+rect 2249 442 2281 454
 rect 31 398 291 442
-rect 573 398 769 442
-rect 1051 398 1247 442
-rect 1529 398 1725 442
-rect 2007 398 2203 442
-rect 2275 398 2335 442
+rect 563 398 759 442
+rect 1031 398 1227 442
+rect 1499 398 1695 442
+rect 1967 398 2163 442
+rect 2235 398 2295 442
 rect 45 126 77 398
 rect 114 348 174 362
 rect 114 316 128 348
@@ -231,46 +231,46 @@ rect 277 316 291 348
 rect 231 302 291 316
 rect 45 80 77 90
 rect 211 126 243 266
-rect 587 126 619 398
-rect 709 348 769 398
-rect 709 316 723 348
-rect 755 316 769 348
-rect 709 302 769 316
-rect 587 80 619 90
-rect 689 126 721 266
+rect 577 126 609 398
+rect 699 348 759 398
+rect 699 316 713 348
+rect 745 316 759 348
+rect 699 302 759 316
+rect 577 80 609 90
+rect 679 126 711 266
 rect 211 44 243 74
-rect 1065 126 1097 398
-rect 1187 348 1247 398
-rect 1187 316 1201 348
-rect 1233 316 1247 348
-rect 1187 302 1247 316
-rect 1065 80 1097 90
-rect 1167 126 1199 266
-rect 689 44 721 74
-rect 1543 126 1575 398
-rect 1665 348 1725 398
-rect 1665 316 1679 348
-rect 1711 316 1725 348
-rect 1665 302 1725 316
-rect 1543 80 1575 90
-rect 1645 126 1677 266
-rect 1167 44 1199 74
-rect 2021 126 2053 398
-rect 2143 348 2203 398
-rect 2143 316 2157 348
-rect 2189 316 2203 348
-rect 2143 302 2203 316
-rect 2021 80 2053 90
-rect 2123 256 2155 266
-rect 1645 44 1677 74
-rect 2289 256 2321 398
-rect 2289 80 2321 90
-rect 2123 44 2155 74
+rect 1045 126 1077 398
+rect 1167 348 1227 398
+rect 1167 316 1181 348
+rect 1213 316 1227 348
+rect 1167 302 1227 316
+rect 1045 80 1077 90
+rect 1147 126 1179 266
+rect 679 44 711 74
+rect 1513 126 1545 398
+rect 1635 348 1695 398
+rect 1635 316 1649 348
+rect 1681 316 1695 348
+rect 1635 302 1695 316
+rect 1513 80 1545 90
+rect 1615 126 1647 266
+rect 1147 44 1179 74
+rect 1981 126 2013 398
+rect 2103 348 2163 398
+rect 2103 316 2117 348
+rect 2149 316 2163 348
+rect 2103 302 2163 316
+rect 1981 80 2013 90
+rect 2083 256 2115 266
+rect 1615 44 1647 74
+rect 2249 256 2281 398
+rect 2249 80 2281 90
+rect 2083 44 2115 74
 rect 0 -44 2400 44
 << labels >>
 rlabel metal1 114 302 174 362 0 A
 port 1 nsew signal input
-rlabel metal1 2275 398 2335 442 0 Y
+rlabel metal1 2235 398 2295 442 0 Y
 port 2 nsew signal output
 rlabel metal1 0 880 2400 968 0 VDD
 port 3 nsew power bidirectional

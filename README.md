@@ -158,7 +158,7 @@ buf_hv_N: the first stage is the fewest whole fingers whose step up to the N-fin
 stage is at most the optimum taper of our fitted stage model (picker/fit_typ.tcl; the minimum
 of eq. (4) of ../shared/refs/000_ace8f31f0d59a62c.txt over N gives ln f = 1 + g/f, f = 3.28):
 first stages 1, 1, 2, 3, 5 fingers for x1..x16 (layout/cells.tcl `buf_first`). dly_hv_N: a narrow
-minimum-length input inverter (Wn 0.40 / Wp 0.80 um), N narrow inverters of L 1.5 um (one per
+minimum-length input inverter (Wn 0.40 / Wp 0.80 um), N narrow inverters of L 1.45 um (one per
 stage), a narrow restoring inverter when N is odd, a one-finger output inverter
 (`dly_chain`; `draw_stages` takes per-stage widths). dlygate_hv_06 is dly_hv_1 with L 1.2 um,
 dlygate_hv_03 a narrow L 0.8 um inverter into the output inverter. `make family`

@@ -50,10 +50,10 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 
 | cell | library | area um2 | Cin fF | FO4-eq delay ps (rise / fall / mean) | energy/edge fJ |
 |---|---|---|---|---|---|
-| dotaper_dly_hv_1 | ours, 3.3 V | 28.83 | A 4.15 | 733.0 / 678.8 / 705.9 | 283.01 |
-| dotaper_dly_hv_2 | ours, 3.3 V | 33.26 | A 4.17 | 1293.6 / 1231.2 / 1262.4 | 348.56 |
-| dotaper_dly_hv_3 | ours, 3.3 V | 51.00 | A 4.16 | 1834.7 / 1758.5 / 1796.6 | 426.99 |
-| dotaper_dly_hv_4 | ours, 3.3 V | 55.44 | A 4.24 | 2403.3 / 2341.0 / 2372.1 | 490.22 |
+| dotaper_dly_hv_1 | ours, 3.3 V | 28.83 | A 4.15 | 715.3 / 665.3 / 690.3 | 280.86 |
+| dotaper_dly_hv_2 | ours, 3.3 V | 33.26 | A 4.16 | 1237.9 / 1184.4 / 1211.1 | 342.48 |
+| dotaper_dly_hv_3 | ours, 3.3 V | 51.00 | A 4.16 | 1753.4 / 1683.8 / 1718.6 | 420.83 |
+| dotaper_dly_hv_4 | ours, 3.3 V | 55.44 | A 4.16 | 2282.0 / 2228.4 / 2255.2 | 479.69 |
 | dotaper_dlygate_hv | ours, 3.3 V | 37.70 | A 8.46 | 1642.0 / 1391.3 / 1516.7 | 701.51 |
 | dotaper_dlygate_hv_03 | ours, 3.3 V | 15.52 | A 6.01 | 360.5 / 401.9 / 381.2 | 221.05 |
 | dotaper_dlygate_hv_06 | ours, 3.3 V | 26.61 | A 4.15 | 628.9 / 599.9 / 614.4 | 270.06 |
@@ -77,10 +77,10 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 | dotaper_buf_hv_16 | logic | 84.27 | A 41.56 | 166.24 | A->Y | 215.0 / 246.8 / 230.9 | 2120.46 |
 | dotaper_decap_hv_9 | decap | 19.96 | - | - | physical cell, no timing | - | - |
 | dotaper_decap_hv_16 | decap | 35.48 | - | - | physical cell, no timing | - | - |
-| dotaper_dly_hv_1 | logic | 28.83 | A 4.15 | 16.61 | A->Y | 733.0 / 678.8 / 705.9 | 283.01 |
-| dotaper_dly_hv_2 | logic | 33.26 | A 4.17 | 16.68 | A->Y | 1293.6 / 1231.2 / 1262.4 | 348.56 |
-| dotaper_dly_hv_3 | logic | 51.00 | A 4.16 | 16.63 | A->Y | 1834.7 / 1758.5 / 1796.6 | 426.99 |
-| dotaper_dly_hv_4 | logic | 55.44 | A 4.24 | 16.98 | A->Y | 2403.3 / 2341.0 / 2372.1 | 490.22 |
+| dotaper_dly_hv_1 | logic | 28.83 | A 4.15 | 16.61 | A->Y | 715.3 / 665.3 / 690.3 | 280.86 |
+| dotaper_dly_hv_2 | logic | 33.26 | A 4.16 | 16.62 | A->Y | 1237.9 / 1184.4 / 1211.1 | 342.48 |
+| dotaper_dly_hv_3 | logic | 51.00 | A 4.16 | 16.63 | A->Y | 1753.4 / 1683.8 / 1718.6 | 420.83 |
+| dotaper_dly_hv_4 | logic | 55.44 | A 4.16 | 16.63 | A->Y | 2282.0 / 2228.4 / 2255.2 | 479.69 |
 | dotaper_dly_prog_hv | logic | 133.06 | A 38.05, S0 31.44, S1 14.86 | 152.19 | A->Y | 2542.0 / 2876.0 / 2709.0 | 2252.40 |
 | dotaper_dlygate_hv | logic | 37.70 | A 8.46 | 33.84 | A->Y | 1642.0 / 1391.3 / 1516.7 | 701.51 |
 | dotaper_dlygate_hv_03 | logic | 15.52 | A 6.01 | 24.02 | A->Y | 360.5 / 401.9 / 381.2 | 221.05 |

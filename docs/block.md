@@ -5,7 +5,7 @@ block. clk_in goes through an input buffer into a tapped delay line (dly_hv_1..4
 tap 0/1/3/4 through a mux2_hv tree; a polarity mux (S tied high by tiehi_hv) and a bypass mux
 (S tied low by tielo_hv) feed the clock root, which drives clk_out0 through buf_hv_2/4/8/16 and
 clk_out1/clk_out2 through tapered inverter chains (inv_hv_3/6/12/16, inv_hv_2/4/8/16); data_in reaches
-data_out through two dlygate_hv hold-fix gates with a dly_prog_hv trim between them (code sel1:sel0); sel0, sel1 and data_in also feed a status decoder through each combinational gate once. Every logic cell of the library is used (the flow checks it).
+data_out through the hold-fix gates dlygate_hv_03, a dly_prog_hv trim (code sel1:sel0), dlygate_hv_06 and dlygate_hv; sel0, sel1 and data_in also feed a status decoder through each combinational gate once. Every logic cell of the library is used (the flow checks it).
 
 Flow (flow/block/pnr.tcl, one `openroad -exit` script): tech LEF + lib/dotaper_hv.lef, floorplan on
 SITE CoreSiteHV3v3 (flipped rows), our tracks, tapcell with dotaper_tap_hv (also as end cap; tapless runs
@@ -19,18 +19,18 @@ as fillers here (see the note on M1.b). GDS: DEF + cell GDS merged with KLayout 
 |---|---|
 | die | 60.00 x 50.82 um |
 | core | 50.40 x 41.58 um |
-| utilisation (logic cells / core) | 62.1 % (1301.73 um2) |
-| signal wirelength (detailed route) | 1006.7 um |
+| utilisation (logic cells / core) | 61.9 % (1297.30 um2) |
+| signal wirelength (detailed route) | 984.1 um |
 | detailed-route violations | 0 |
 | longest tapless run | 34.56 um |
 | kit DRC (run_drc.py --no_density, flow/drc.py) | DRC dotaper_block: clean |
-| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (310 devices, 171 nets; layout = routed netlist) |
+| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (314 devices, 173 nets; layout = routed netlist) |
 | Liberty cells missing | none |
-| typ: longest path / setup slack (period 20.0 ns) | 8.642 ns / 11.358 ns |
+| typ: longest path / setup slack (period 20.0 ns) | 7.872 ns / 12.128 ns |
 | typ: shortest path / hold slack | 0.791 ns / 0.791 ns |
-| slow: longest path / setup slack (period 20.0 ns) | 13.035 ns / 6.965 ns |
+| slow: longest path / setup slack (period 20.0 ns) | 12.292 ns / 7.708 ns |
 | slow: shortest path / hold slack | 1.171 ns / 1.171 ns |
-| run time (latest run of each step: pnr 81 s, gds 0 s, drc 17 s, lvs 10 s, sta 0 s, png 3 s) | 294 s |
+| run time (latest run of each step: pnr 129 s, gds 0 s, drc 27 s, lvs 13 s, sta 1 s, png 5 s) | 621 s |
 
 STA: OpenROAD's OpenSTA, lib/dotaper_hv_typ_3p30V_25C.lib and lib/dotaper_hv_slow_3p00V_125C.lib, RC from
 OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns, 0.2 ns input slew,
@@ -55,9 +55,11 @@ OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns
 | dotaper_dly_hv_3 | 1 |
 | dotaper_dly_hv_4 | 1 |
 | dotaper_dly_prog_hv | 1 |
-| dotaper_dlygate_hv | 2 |
-| dotaper_fill_hv_1 | 18 |
-| dotaper_fill_hv_2 | 13 |
+| dotaper_dlygate_hv | 1 |
+| dotaper_dlygate_hv_03 | 1 |
+| dotaper_dlygate_hv_06 | 1 |
+| dotaper_fill_hv_1 | 16 |
+| dotaper_fill_hv_2 | 15 |
 | dotaper_fill_hv_4 | 64 |
 | dotaper_inv_hv_1 | 1 |
 | dotaper_inv_hv_12 | 1 |

@@ -10,18 +10,18 @@ The first release's delay cells (reference) are regenerated from tests/cases/fam
 
 | cell | stages | Cin typ fF | delay typ ps | delay slow ps | energy/edge typ fJ | first release: Cin fF / delay typ ps / energy fJ |
 |---|---|---|---|---|---|---|
-| dotaper_dly_hv_1 | 1 | 4.15 | 671 | 1026 | 260 | 29.4 / 461 / 335 |
-| dotaper_dly_hv_2 | 2 | 4.15 | 1216 | 1902 | 331 | 29.4 / 1002 / 613 |
-| dotaper_dly_hv_3 | 3 | 4.15 | 1761 | 2774 | 404 | 29.4 / 1544 / 891 |
-| dotaper_dly_hv_4 | 4 | 4.15 | 2323 | 3679 | 472 | 29.4 / 2085 / 1169 |
+| dotaper_dly_hv_1 | 1 | 4.16 | 656 | 1001 | 258 | 29.4 / 461 / 335 |
+| dotaper_dly_hv_2 | 2 | 4.15 | 1165 | 1821 | 325 | 29.4 / 1002 / 613 |
+| dotaper_dly_hv_3 | 3 | 4.15 | 1683 | 2648 | 398 | 29.4 / 1544 / 891 |
+| dotaper_dly_hv_4 | 4 | 4.15 | 2208 | 3495 | 463 | 29.4 / 2085 / 1169 |
 | dotaper_dlygate_hv | - | 8.42 | 1396 | 2181 | 616 | - |
-| dotaper_dlygate_hv_03 | - | 5.97 | 312 | 461 | 170 | - |
+| dotaper_dlygate_hv_03 | - | 5.97 | 312 | 462 | 170 | - |
 | dotaper_dlygate_hv_06 | - | 4.16 | 580 | 880 | 247 | - |
 
 | corner | delay per stage ps | energy per edge per stage fJ | first release: delay / energy per stage |
 |---|---|---|---|
-| typ | 550 | 71.0 | 541 ps / 277.9 fJ |
-| slow | 883 | 56.4 | 846 ps / 219.9 fJ |
+| typ | 518 | 68.8 | 541 ps / 277.9 fJ |
+| slow | 831 | 54.6 | 846 ps / 219.9 fJ |
 
 Per stage: least-squares slope over dotaper_dly_hv_1..4.
 
@@ -47,7 +47,7 @@ typ (Cu = 8.11 fF):
 | 181.0 |  |  |  |  | 519 |
 | 256.0 |  |  |  |  | 648 |
 
-slow (Cu = 7.76 fF):
+slow (Cu = 7.77 fF):
 
 | load / Cu | buf_hv_1 (Cin 8.1 fF) | buf_hv_2 (Cin 8.1 fF) | buf_hv_4 (Cin 15.5 fF) | buf_hv_8 (Cin 23.7 fF) | buf_hv_16 (Cin 39.9 fF) |
 |---|---|---|---|---|---|

@@ -24,7 +24,7 @@ on both corners and both supply models).
    The cap of 85.3 um2 gives the reference chain itself (2,22); it is
    left out so that the four variants are different chains (that chain is v4's), and the next cap within
    2 % of the delay is used.
-3. **v3-staggered** (2,6,20 + dotaper_buf_hv_4): slew-limited by staggering the last stage: it is split in two halves,
+3. **v3-staggered** (2,6,19 + dotaper_buf_hv_4): slew-limited by staggering the last stage: it is split in two halves,
    the second switched through a dotaper_buf_hv_4, so the output current rises in two steps; the one-taper
    chain before it (as v1) re-tuned on the extracted delay, which the stagger slows.
 4. **v4-decap** (2,22 + 4 x dotaper_decap_hv_16): the reference chain with 4 decap cells
@@ -60,8 +60,8 @@ local VDD - local VSS, the supply the cells themselves see. Each corner is one n
 | v1-tapered | grid | 2,6,18 | 126.4 | 1284.4 | -0.1 % | 7.84 / 1.50 | 17.01 / 0.30 | 16 / 3 | 1 / 0 | 16 / 3 | 31 / 6 | -13.6 % | -13.6 % |
 | v2-areacap | package | 2,23 | 122.0 | 1276.6 | -1.0 % | 1.54 / 9.55 | 0.59 / 16.93 | 35 / 50 | 32 / 10 | 35 / 50 | 69 / 100 | +3.9 % | +0.1 % |
 | v2-areacap | grid | 2,23 | 122.0 | 1272.3 | -1.1 % | 1.68 / 9.42 | 0.59 / 16.93 | 4 / 19 | 1 / 0 | 4 / 19 | 8 / 38 | +3.8 % | +3.8 % |
-| v3-staggered | package | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1302.5 | +1.0 % | 8.77 / 1.69 | 17.27 / 0.57 | 101 / 18 | 32 / 37 | 101 / 37 | 202 / 37 | -4.6 % | +101.4 % |
-| v3-staggered | grid | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1301.7 | +1.2 % | 8.63 / 1.63 | 17.28 / 0.56 | 17 / 3 | 1 / 0 | 17 / 3 | 35 / 7 | -4.9 % | -4.8 % |
+| v3-staggered | package | 2,6,19 + dotaper_buf_hv_4 | 166.3 | 1295.9 | +0.5 % | 8.39 / 1.71 | 17.16 / 0.50 | 101 / 14 | 32 / 35 | 101 / 35 | 202 / 28 | -8.8 % | +101.2 % |
+| v3-staggered | grid | 2,6,19 + dotaper_buf_hv_4 | 166.3 | 1295.4 | +0.7 % | 8.25 / 1.68 | 17.18 / 0.49 | 17 / 3 | 1 / 0 | 17 / 3 | 33 / 7 | -9.1 % | -9.0 % |
 | v4-decap | package | 2,22 + 4 decap | 261.7 | 1289.5 | -0.0 % | 1.35 / 9.22 | 0.54 / 16.93 | 49 / 58 | 32 / 9 | 49 / 58 | 98 / 115 | +0.3 % | +14.9 % |
 | v4-decap | grid | 2,22 + 4 decap | 261.7 | 1286.4 | +0.0 % | 1.77 / 9.07 | 0.57 / 16.90 | 4 / 18 | 1 / 0 | 4 / 18 | 8 / 36 | -0.0 % | -0.0 % |
 
@@ -93,8 +93,8 @@ The reference chain (2,22) with k extracted dotaper_decap_hv_16 cells (m = k) lu
 | v1-tapered | grid | 2,6,18 | 126.4 | 1926.1 | -0.3 % | 4.62 / 0.89 | 15.46 / 0.40 | 9 / 2 | 1 / 0 | 9 / 2 | 18 / 4 | -13.8 % | -13.8 % |
 | v2-areacap | package | 2,23 | 122.0 | 1912.1 | -1.1 % | 0.48 / 5.62 | 0.47 / 15.45 | 19 / 22 | 29 / 3 | 28 / 22 | 7 / 44 | +3.9 % | +0.3 % |
 | v2-areacap | grid | 2,23 | 122.0 | 1910.2 | -1.1 % | 0.48 / 5.57 | 0.47 / 15.45 | 1 / 11 | 1 / -0 | 1 / 11 | 2 / 22 | +3.9 % | +3.9 % |
-| v3-staggered | package | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1947.4 | +0.8 % | 5.14 / 0.99 | 15.72 / 0.62 | 40 / 11 | 29 / 13 | 40 / 13 | 80 / 22 | -4.9 % | +81.5 % |
-| v3-staggered | grid | 2,6,20 + dotaper_buf_hv_4 | 166.3 | 1948.0 | +0.9 % | 5.09 / 0.97 | 15.73 / 0.62 | 10 / 2 | 1 / 0 | 10 / 2 | 20 / 4 | -5.0 % | -5.0 % |
+| v3-staggered | package | 2,6,19 + dotaper_buf_hv_4 | 166.3 | 1939.1 | +0.3 % | 4.92 / 1.03 | 15.62 / 0.57 | 39 / 11 | 29 / 13 | 40 / 13 | 79 / 21 | -9.1 % | +80.0 % |
+| v3-staggered | grid | 2,6,19 + dotaper_buf_hv_4 | 166.3 | 1939.9 | +0.5 % | 4.87 / 1.00 | 15.64 / 0.56 | 10 / 2 | 1 / 0 | 10 / 2 | 19 / 4 | -9.2 % | -9.2 % |
 | v4-decap | package | 2,22 + 4 decap | 261.7 | 1933.5 | +0.0 % | 0.47 / 5.42 | 0.44 / 15.44 | 19 / 24 | 29 / 3 | 28 / 24 | 14 / 48 | +0.2 % | +8.8 % |
 | v4-decap | grid | 2,22 + 4 decap | 261.7 | 1931.7 | +0.0 % | 0.45 / 5.36 | 0.44 / 15.44 | 1 / 11 | 1 / -0 | 1 / 11 | 2 / 21 | -0.0 % | -0.0 % |
 
@@ -118,12 +118,12 @@ The reference chain (2,22) with k extracted dotaper_decap_hv_16 cells (m = k) lu
 
 ## Reading (typ)
 
-- package supply: peak IDD lowest to highest: v1-tapered 7.94 mA, v3-staggered 8.77 mA, ref-leastarea 9.19 mA, v4-decap 9.22 mA, v2-areacap 9.55 mA.
+- package supply: peak IDD lowest to highest: v1-tapered 7.94 mA, v3-staggered 8.39 mA, ref-leastarea 9.19 mA, v4-decap 9.22 mA, v2-areacap 9.55 mA.
   Droop: ref-leastarea 50 mV, v2-areacap 50 mV, v4-decap 58 mV, v3-staggered 101 mV, v1-tapered 111 mV.
   Rail collapse: ref-leastarea 100 mV, v2-areacap 100 mV, v4-decap 115 mV, v3-staggered 202 mV, v1-tapered 221 mV.
-- grid supply: peak IDD lowest to highest: v1-tapered 7.84 mA, v3-staggered 8.63 mA, v4-decap 9.07 mA, ref-leastarea 9.07 mA, v2-areacap 9.42 mA.
+- grid supply: peak IDD lowest to highest: v1-tapered 7.84 mA, v3-staggered 8.25 mA, v4-decap 9.07 mA, ref-leastarea 9.07 mA, v2-areacap 9.42 mA.
   Droop: v1-tapered 16 mV, v3-staggered 17 mV, v4-decap 18 mV, ref-leastarea 18 mV, v2-areacap 19 mV.
-  Rail collapse: v1-tapered 31 mV, v3-staggered 35 mV, v4-decap 36 mV, ref-leastarea 36 mV, v2-areacap 38 mV.
+  Rail collapse: v1-tapered 31 mV, v3-staggered 33 mV, v4-decap 36 mV, ref-leastarea 36 mV, v2-areacap 38 mV.
 - Under the package supply the lowest peak current (v1-tapered) does not give the lowest droop (ref-leastarea):
   over 2 nH the droop follows L di/dt more than the peak current. This is consistent with the chains
   whose last stage is driven by a slow edge (the two-stage chains: 2 fingers drive the whole last

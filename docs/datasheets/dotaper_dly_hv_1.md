@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 4.15 / 4.15 | 4.01 / 4.03 |
+| A | input | 4.14 / 4.16 | 4.02 / 4.04 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,12 +28,12 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 696.0 | 646.4 | 80.7 | 69.0 | 237.4 |
-| typ | A->Y (positive_unate) | 0.04 | 826.7 | 754.8 | 244.4 | 178.4 | 409.3 |
-| typ | A->Y (positive_unate) | 0.11 | 1099.4 | 959.5 | 628.3 | 437.6 | 791.1 |
-| slow | A->Y (positive_unate) | 0.008 | 1047.2 | 1004.2 | 125.3 | 104.3 | 189.9 |
-| slow | A->Y (positive_unate) | 0.04 | 1251.8 | 1163.1 | 383.2 | 265.3 | 332.9 |
-| slow | A->Y (positive_unate) | 0.11 | 1676.5 | 1456.7 | 984.8 | 641.5 | 648.7 |
+| typ | A->Y (positive_unate) | 0.008 | 678.3 | 633.0 | 80.4 | 68.8 | 235.2 |
+| typ | A->Y (positive_unate) | 0.04 | 808.9 | 741.2 | 244.4 | 178.2 | 407.2 |
+| typ | A->Y (positive_unate) | 0.11 | 1081.7 | 946.0 | 628.3 | 437.5 | 789.1 |
+| slow | A->Y (positive_unate) | 0.008 | 1019.8 | 981.8 | 124.6 | 103.9 | 188.1 |
+| slow | A->Y (positive_unate) | 0.04 | 1224.3 | 1140.6 | 383.2 | 265.1 | 331.2 |
+| slow | A->Y (positive_unate) | 0.11 | 1649.0 | 1434.2 | 984.7 | 641.4 | 647.0 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
@@ -46,10 +46,10 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| **dotaper_dly_hv_1** | 1 | 4.15 | 696.0 / 646.4 | 671.2 | 1047.2 / 1004.2 | 1025.7 |
-| dotaper_dly_hv_2 | 2 | 4.15 | 1246.8 / 1184.5 | 1215.7 | 1934.3 / 1870.0 | 1902.2 |
-| dotaper_dly_hv_3 | 3 | 4.15 | 1797.5 / 1725.8 | 1761.7 | 2811.3 / 2736.9 | 2774.1 |
-| dotaper_dly_hv_4 | 4 | 4.16 | 2354.9 / 2292.7 | 2323.8 | 3712.0 / 3647.7 | 3679.9 |
+| **dotaper_dly_hv_1** | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
+| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
+| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
+| dotaper_dly_hv_4 | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
 | dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
 | dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
 | dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
@@ -58,9 +58,9 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 2.358 |
+| typ | !A | 2.359 |
 | typ | A | 1.759 |
 | typ | cell (mean) | 2.059 |
-| slow | !A | 162.7 |
-| slow | A | 129.5 |
-| slow | cell (mean) | 146.1 |
+| slow | !A | 163 |
+| slow | A | 129.6 |
+| slow | cell (mean) | 146.3 |

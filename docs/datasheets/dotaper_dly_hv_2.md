@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 4.15 / 4.17 | 4.02 / 4.02 |
+| A | input | 4.14 / 4.15 | 4.01 / 4.04 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,28 +28,28 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 1246.8 | 1184.5 | 117.2 | 132.5 | 309.3 |
-| typ | A->Y (positive_unate) | 0.04 | 1403.3 | 1335.5 | 286.1 | 258.5 | 464.4 |
-| typ | A->Y (positive_unate) | 0.11 | 1687.2 | 1578.1 | 652.5 | 504.5 | 837.7 |
-| slow | A->Y (positive_unate) | 0.008 | 1934.3 | 1870.0 | 186.7 | 197.9 | 244.4 |
-| slow | A->Y (positive_unate) | 0.04 | 2184.3 | 2096.8 | 451.1 | 387.6 | 374.9 |
-| slow | A->Y (positive_unate) | 0.11 | 2629.6 | 2451.6 | 1024.7 | 747.3 | 684.7 |
+| typ | A->Y (positive_unate) | 0.008 | 1191.9 | 1138.6 | 115.1 | 128.7 | 303.1 |
+| typ | A->Y (positive_unate) | 0.04 | 1347.1 | 1287.8 | 283.6 | 254.4 | 459.2 |
+| typ | A->Y (positive_unate) | 0.11 | 1630.0 | 1528.1 | 650.5 | 499.9 | 833.1 |
+| slow | A->Y (positive_unate) | 0.008 | 1847.9 | 1794.6 | 182.4 | 193.1 | 239.8 |
+| slow | A->Y (positive_unate) | 0.04 | 2095.8 | 2018.6 | 447.5 | 381.3 | 371.1 |
+| slow | A->Y (positive_unate) | 0.11 | 2539.3 | 2369.8 | 1021.4 | 740.3 | 681.4 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.398 | 0.482 |
-| slow | A->Y | 0.231 | 0.297 |
+| typ | A->Y | 0.400 | 0.486 |
+| slow | A->Y | 0.232 | 0.300 |
 
 ## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| dotaper_dly_hv_1 | 1 | 4.15 | 696.0 / 646.4 | 671.2 | 1047.2 / 1004.2 | 1025.7 |
-| **dotaper_dly_hv_2** | 2 | 4.15 | 1246.8 / 1184.5 | 1215.7 | 1934.3 / 1870.0 | 1902.2 |
-| dotaper_dly_hv_3 | 3 | 4.15 | 1797.5 / 1725.8 | 1761.7 | 2811.3 / 2736.9 | 2774.1 |
-| dotaper_dly_hv_4 | 4 | 4.16 | 2354.9 / 2292.7 | 2323.8 | 3712.0 / 3647.7 | 3679.9 |
+| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
+| **dotaper_dly_hv_2** | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
+| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
+| dotaper_dly_hv_4 | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
 | dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
 | dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
 | dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
@@ -58,9 +58,9 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 2.211 |
-| typ | A | 1.579 |
-| typ | cell (mean) | 1.895 |
-| slow | !A | 152.1 |
-| slow | A | 102.7 |
-| slow | cell (mean) | 127.4 |
+| typ | !A | 2.212 |
+| typ | A | 1.581 |
+| typ | cell (mean) | 1.896 |
+| slow | !A | 152.5 |
+| slow | A | 103.1 |
+| slow | cell (mean) | 127.8 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 4.15 / 4.15 | 4.02 / 4.04 |
+| A | input | 4.15 / 4.14 | 4.02 / 4.04 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,28 +28,28 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 1797.5 | 1725.8 | 81.0 | 70.3 | 381.4 |
-| typ | A->Y (positive_unate) | 0.04 | 1928.2 | 1834.5 | 244.7 | 179.1 | 552.8 |
-| typ | A->Y (positive_unate) | 0.11 | 2200.8 | 2039.3 | 628.4 | 437.8 | 934.5 |
-| slow | A->Y (positive_unate) | 0.008 | 2811.3 | 2736.9 | 126.3 | 106.5 | 305.1 |
-| slow | A->Y (positive_unate) | 0.04 | 3016.0 | 2896.3 | 383.6 | 266.5 | 447.7 |
-| slow | A->Y (positive_unate) | 0.11 | 3440.5 | 3190.1 | 984.8 | 641.9 | 763.4 |
+| typ | A->Y (positive_unate) | 0.008 | 1716.3 | 1651.2 | 80.7 | 69.7 | 375.2 |
+| typ | A->Y (positive_unate) | 0.04 | 1846.9 | 1759.8 | 244.7 | 178.9 | 546.8 |
+| typ | A->Y (positive_unate) | 0.11 | 2119.6 | 1964.5 | 628.4 | 437.8 | 928.5 |
+| slow | A->Y (positive_unate) | 0.008 | 2681.8 | 2615.7 | 125.7 | 105.9 | 300.4 |
+| slow | A->Y (positive_unate) | 0.04 | 2886.4 | 2774.9 | 383.4 | 266.2 | 443.1 |
+| slow | A->Y (positive_unate) | 0.11 | 3310.9 | 3068.6 | 984.7 | 641.8 | 758.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.445 | 0.567 |
+| typ | A->Y | 0.444 | 0.568 |
 | slow | A->Y | 0.260 | 0.357 |
 
 ## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| dotaper_dly_hv_1 | 1 | 4.15 | 696.0 / 646.4 | 671.2 | 1047.2 / 1004.2 | 1025.7 |
-| dotaper_dly_hv_2 | 2 | 4.15 | 1246.8 / 1184.5 | 1215.7 | 1934.3 / 1870.0 | 1902.2 |
-| **dotaper_dly_hv_3** | 3 | 4.15 | 1797.5 / 1725.8 | 1761.7 | 2811.3 / 2736.9 | 2774.1 |
-| dotaper_dly_hv_4 | 4 | 4.16 | 2354.9 / 2292.7 | 2323.8 | 3712.0 / 3647.7 | 3679.9 |
+| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
+| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
+| **dotaper_dly_hv_3** | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
+| dotaper_dly_hv_4 | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
 | dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
 | dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
 | dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
@@ -58,9 +58,9 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 2.855 |
-| typ | A | 2.256 |
-| typ | cell (mean) | 2.555 |
-| slow | !A | 188.3 |
-| slow | A | 155.1 |
-| slow | cell (mean) | 171.7 |
+| typ | !A | 2.857 |
+| typ | A | 2.257 |
+| typ | cell (mean) | 2.557 |
+| slow | !A | 188.9 |
+| slow | A | 155.4 |
+| slow | cell (mean) | 172.2 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 4.16 / 4.17 | 4.02 / 4.05 |
+| A | input | 4.15 / 4.15 | 4.02 / 4.03 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,28 +28,28 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 2354.9 | 2292.7 | 117.4 | 132.7 | 449.7 |
-| typ | A->Y (positive_unate) | 0.04 | 2511.4 | 2443.7 | 286.3 | 259.1 | 604.6 |
-| typ | A->Y (positive_unate) | 0.11 | 2795.4 | 2686.3 | 652.7 | 505.0 | 977.7 |
-| slow | A->Y (positive_unate) | 0.008 | 3712.0 | 3647.7 | 186.7 | 199.7 | 357.5 |
-| slow | A->Y (positive_unate) | 0.04 | 3962.2 | 3874.7 | 452.1 | 388.5 | 487.9 |
-| slow | A->Y (positive_unate) | 0.11 | 4407.6 | 4229.7 | 1025.0 | 748.1 | 797.6 |
+| typ | A->Y (positive_unate) | 0.008 | 2235.9 | 2182.5 | 115.4 | 129.7 | 440.4 |
+| typ | A->Y (positive_unate) | 0.04 | 2391.2 | 2331.8 | 283.8 | 255.0 | 596.2 |
+| typ | A->Y (positive_unate) | 0.11 | 2674.2 | 2572.2 | 650.8 | 500.3 | 970.0 |
+| slow | A->Y (positive_unate) | 0.008 | 3522.2 | 3468.7 | 183.9 | 194.5 | 349.9 |
+| slow | A->Y (positive_unate) | 0.04 | 3770.2 | 3692.8 | 447.3 | 382.2 | 481.0 |
+| slow | A->Y (positive_unate) | 0.11 | 4213.8 | 4044.2 | 1021.9 | 741.1 | 791.1 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.399 | 0.480 |
-| slow | A->Y | 0.231 | 0.297 |
+| typ | A->Y | 0.401 | 0.486 |
+| slow | A->Y | 0.233 | 0.300 |
 
 ## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| dotaper_dly_hv_1 | 1 | 4.15 | 696.0 / 646.4 | 671.2 | 1047.2 / 1004.2 | 1025.7 |
-| dotaper_dly_hv_2 | 2 | 4.15 | 1246.8 / 1184.5 | 1215.7 | 1934.3 / 1870.0 | 1902.2 |
-| dotaper_dly_hv_3 | 3 | 4.15 | 1797.5 / 1725.8 | 1761.7 | 2811.3 / 2736.9 | 2774.1 |
-| **dotaper_dly_hv_4** | 4 | 4.16 | 2354.9 / 2292.7 | 2323.8 | 3712.0 / 3647.7 | 3679.9 |
+| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
+| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
+| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
+| **dotaper_dly_hv_4** | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
 | dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
 | dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
 | dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
@@ -58,9 +58,9 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 2.708 |
-| typ | A | 2.076 |
-| typ | cell (mean) | 2.392 |
-| slow | !A | 177.7 |
-| slow | A | 128.3 |
-| slow | cell (mean) | 153 |
+| typ | !A | 2.71 |
+| typ | A | 2.079 |
+| typ | cell (mean) | 2.394 |
+| slow | !A | 178.4 |
+| slow | A | 129 |
+| slow | cell (mean) | 153.7 |
