@@ -162,3 +162,4 @@ include flow/orfs/orfs.mk
 include char/ls.mk
 include flow/misc.mk
 include flow/seq.mk
+include char/family.mk

@@ -1,118 +1,197 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797386808
+timestamp 1797414676
 << checkpaint >>
-rect -2000 2924 2768 2968
-rect -2044 -1640 2812 2924
-rect -2000 -2044 2768 -1640
+rect -2000 2924 3248 2968
+rect -2044 -1640 3292 2924
+rect -2000 -2044 3248 -1640
 << nwell >>
-rect -44 360 812 924
+rect -44 360 1292 924
 << hvnmos >>
-rect 99 60 499 280
-rect 575 60 665 280
+rect 99 60 189 140
+rect 265 60 555 140
+rect 733 60 823 140
+rect 1001 60 1091 280
 << hvpmos >>
-rect 99 440 499 860
-rect 575 440 665 860
+rect 99 700 189 860
+rect 265 700 555 860
+rect 733 700 823 860
+rect 1001 440 1091 860
 << hvndiff >>
-rect 31 256 99 280
-rect 31 90 45 256
-rect 77 90 99 256
+rect 933 256 1001 280
+rect 31 126 99 140
+rect 31 90 45 126
+rect 77 90 99 126
 rect 31 60 99 90
-rect 499 256 575 280
-rect 499 74 521 256
-rect 553 74 575 256
-rect 499 60 575 74
-rect 665 256 733 280
-rect 665 90 687 256
-rect 719 90 733 256
-rect 665 60 733 90
+rect 189 126 265 140
+rect 189 74 211 126
+rect 243 74 265 126
+rect 189 60 265 74
+rect 555 126 623 140
+rect 555 90 577 126
+rect 609 90 623 126
+rect 555 60 623 90
+rect 665 126 733 140
+rect 665 74 679 126
+rect 711 74 733 126
+rect 665 60 733 74
+rect 823 126 891 140
+rect 823 90 845 126
+rect 877 90 891 126
+rect 823 60 891 90
+rect 933 74 947 256
+rect 979 74 1001 256
+rect 933 60 1001 74
+rect 1091 256 1159 280
+rect 1091 90 1113 256
+rect 1145 90 1159 256
+rect 1091 60 1159 90
 << hvpdiff >>
 rect 31 834 99 860
-rect 31 454 45 834
-rect 77 454 99 834
-rect 31 440 99 454
-rect 499 846 575 860
-rect 499 488 521 846
-rect 553 488 575 846
-rect 499 440 575 488
-rect 665 834 733 860
-rect 665 454 687 834
-rect 719 454 733 834
-rect 665 440 733 454
+rect 31 714 45 834
+rect 77 714 99 834
+rect 31 700 99 714
+rect 189 846 265 860
+rect 189 714 211 846
+rect 243 714 265 846
+rect 189 700 265 714
+rect 555 834 623 860
+rect 555 714 577 834
+rect 609 714 623 834
+rect 555 700 623 714
+rect 665 846 733 860
+rect 665 714 679 846
+rect 711 714 733 846
+rect 665 700 733 714
+rect 823 834 891 860
+rect 823 714 845 834
+rect 877 714 891 834
+rect 823 700 891 714
+rect 933 846 1001 860
+rect 933 488 947 846
+rect 979 488 1001 846
+rect 933 440 1001 488
+rect 1091 834 1159 860
+rect 1091 454 1113 834
+rect 1145 454 1159 834
+rect 1091 440 1159 454
 << hvndiffc >>
-rect 45 90 77 256
-rect 521 74 553 256
-rect 687 90 719 256
+rect 45 90 77 126
+rect 211 74 243 126
+rect 577 90 609 126
+rect 679 74 711 126
+rect 845 90 877 126
+rect 947 74 979 256
+rect 1113 90 1145 256
 << hvpdiffc >>
-rect 45 454 77 834
-rect 521 488 553 846
-rect 687 454 719 834
+rect 45 714 77 834
+rect 211 714 243 846
+rect 577 714 609 834
+rect 679 714 711 846
+rect 845 714 877 834
+rect 947 488 979 846
+rect 1113 454 1145 834
 << poly >>
-rect 99 860 499 896
-rect 575 860 665 896
-rect 99 348 499 440
-rect 575 362 665 440
+rect 99 860 189 896
+rect 265 860 555 896
+rect 733 860 823 896
+rect 1001 860 1091 896
+rect 99 348 189 700
+rect 265 362 555 700
+rect 733 362 823 700
+rect 1001 362 1091 440
 rect 99 316 128 348
-rect 160 316 224 348
-rect 256 316 320 348
-rect 352 316 416 348
-rect 448 316 499 348
-rect 99 280 499 316
-rect 541 348 665 362
-rect 541 316 555 348
-rect 587 316 665 348
-rect 541 302 665 316
-rect 575 280 665 302
-rect 99 24 499 60
-rect 575 24 665 60
+rect 160 316 189 348
+rect 99 140 189 316
+rect 231 348 555 362
+rect 231 316 245 348
+rect 277 316 555 348
+rect 231 302 555 316
+rect 699 348 823 362
+rect 699 316 713 348
+rect 745 316 823 348
+rect 699 302 823 316
+rect 967 348 1091 362
+rect 967 316 981 348
+rect 1013 316 1091 348
+rect 967 302 1091 316
+rect 265 140 555 302
+rect 733 140 823 302
+rect 1001 280 1091 302
+rect 99 24 189 60
+rect 265 24 555 60
+rect 733 24 823 60
+rect 1001 24 1091 60
 << polycont >>
 rect 128 316 160 348
-rect 224 316 256 348
-rect 320 316 352 348
-rect 416 316 448 348
-rect 555 316 587 348
+rect 245 316 277 348
+rect 713 316 745 348
+rect 981 316 1013 348
 << metal1 >>
-rect 0 880 768 968
-rect 521 846 553 880
+rect 0 880 1248 968
+rect 211 846 243 880
 rect 45 834 77 844
-rect 521 478 553 488
-rect 687 834 719 844
-rect 45 442 77 454
-rect 687 442 719 454
-rect 31 398 601 442
-rect 673 398 733 442
-rect 45 256 77 398
-rect 114 348 462 362
+rect 45 442 77 714
+rect 679 846 711 880
+rect 211 478 243 714
+rect 577 834 609 844
+rect 577 442 609 714
+rect 947 846 979 880
+rect 679 478 711 714
+rect 845 834 877 844
+rect 845 442 877 714
+rect 947 478 979 488
+rect 1113 834 1145 844
+rect 1113 442 1145 454
+rect 31 398 291 442
+rect 563 398 759 442
+rect 831 398 1027 442
+rect 1099 398 1159 442
+rect 45 126 77 398
+rect 114 348 174 362
 rect 114 316 128 348
-rect 160 316 224 348
-rect 256 316 320 348
-rect 352 316 416 348
-rect 448 316 462 348
-rect 114 302 462 316
-rect 541 348 601 398
-rect 541 316 555 348
-rect 587 316 601 348
-rect 541 302 601 316
+rect 160 316 174 348
+rect 114 302 174 316
+rect 231 348 291 398
+rect 231 316 245 348
+rect 277 316 291 348
+rect 231 302 291 316
 rect 45 80 77 90
-rect 521 256 553 266
-rect 687 256 719 398
-rect 687 80 719 90
-rect 521 44 553 74
-rect 0 -44 768 44
+rect 211 126 243 266
+rect 577 126 609 398
+rect 699 348 759 398
+rect 699 316 713 348
+rect 745 316 759 348
+rect 699 302 759 316
+rect 577 80 609 90
+rect 679 126 711 266
+rect 211 44 243 74
+rect 845 126 877 398
+rect 967 348 1027 398
+rect 967 316 981 348
+rect 1013 316 1027 348
+rect 967 302 1027 316
+rect 845 80 877 90
+rect 947 256 979 266
+rect 679 44 711 74
+rect 1113 256 1145 398
+rect 1113 80 1145 90
+rect 947 44 979 74
+rect 0 -44 1248 44
 << labels >>
-rlabel metal1 114 302 462 362 0 A
+rlabel metal1 114 302 174 362 0 A
 port 1 nsew signal input
-rlabel metal1 673 398 733 442 0 Y
+rlabel metal1 1099 398 1159 442 0 Y
 port 2 nsew signal output
-rlabel metal1 0 880 768 968 0 VDD
+rlabel metal1 0 880 1248 968 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 0 -44 768 44 0 VSS
+rlabel metal1 0 -44 1248 44 0 VSS
 port 4 nsew ground bidirectional
 rlabel nwell 0 922 2 924 0 VDD
 port 3 nsew
 << properties >>
-string FIXED_BBOX 0 0 768 924
+string FIXED_BBOX 0 0 1248 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

@@ -1,206 +1,197 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797386808
+timestamp 1797414676
 << checkpaint >>
-rect -2000 2924 3632 2968
-rect -2044 -1640 3676 2924
-rect -2000 -2044 3632 -1640
+rect -2000 2924 3440 2968
+rect -2044 -1640 3484 2924
+rect -2000 -2044 3440 -1640
 << nwell >>
-rect -44 360 1676 924
+rect -44 360 1484 924
 << hvnmos >>
-rect 99 60 499 280
-rect 575 60 665 280
-rect 843 60 1243 280
-rect 1421 60 1511 280
+rect 99 60 189 140
+rect 265 60 555 140
+rect 733 60 1023 140
+rect 1201 60 1291 280
 << hvpmos >>
-rect 99 440 499 860
-rect 575 440 665 860
-rect 843 440 1243 860
-rect 1421 440 1511 860
+rect 99 700 189 860
+rect 265 700 555 860
+rect 733 700 1023 860
+rect 1201 440 1291 860
 << hvndiff >>
-rect 31 256 99 280
-rect 31 90 45 256
-rect 77 90 99 256
+rect 1133 256 1201 280
+rect 31 126 99 140
+rect 31 90 45 126
+rect 77 90 99 126
 rect 31 60 99 90
-rect 499 256 575 280
-rect 499 74 521 256
-rect 553 74 575 256
-rect 499 60 575 74
-rect 665 256 733 280
-rect 665 90 687 256
-rect 719 90 733 256
-rect 665 60 733 90
-rect 775 256 843 280
-rect 775 74 789 256
-rect 821 74 843 256
-rect 775 60 843 74
-rect 1243 256 1311 280
-rect 1243 90 1265 256
-rect 1297 90 1311 256
-rect 1243 60 1311 90
-rect 1353 256 1421 280
-rect 1353 74 1367 256
-rect 1399 74 1421 256
-rect 1353 60 1421 74
-rect 1511 256 1579 280
-rect 1511 90 1533 256
-rect 1565 90 1579 256
-rect 1511 60 1579 90
+rect 189 126 265 140
+rect 189 74 211 126
+rect 243 74 265 126
+rect 189 60 265 74
+rect 555 126 623 140
+rect 555 90 577 126
+rect 609 90 623 126
+rect 555 60 623 90
+rect 665 126 733 140
+rect 665 74 679 126
+rect 711 74 733 126
+rect 665 60 733 74
+rect 1023 126 1091 140
+rect 1023 90 1045 126
+rect 1077 90 1091 126
+rect 1023 60 1091 90
+rect 1133 74 1147 256
+rect 1179 74 1201 256
+rect 1133 60 1201 74
+rect 1291 256 1359 280
+rect 1291 90 1313 256
+rect 1345 90 1359 256
+rect 1291 60 1359 90
 << hvpdiff >>
 rect 31 834 99 860
-rect 31 454 45 834
-rect 77 454 99 834
-rect 31 440 99 454
-rect 499 846 575 860
-rect 499 488 521 846
-rect 553 488 575 846
-rect 499 440 575 488
-rect 665 834 733 860
-rect 665 454 687 834
-rect 719 454 733 834
-rect 665 440 733 454
-rect 775 846 843 860
-rect 775 488 789 846
-rect 821 488 843 846
-rect 775 440 843 488
-rect 1243 834 1311 860
-rect 1243 454 1265 834
-rect 1297 454 1311 834
-rect 1243 440 1311 454
-rect 1353 846 1421 860
-rect 1353 488 1367 846
-rect 1399 488 1421 846
-rect 1353 440 1421 488
-rect 1511 834 1579 860
-rect 1511 454 1533 834
-rect 1565 454 1579 834
-rect 1511 440 1579 454
+rect 31 714 45 834
+rect 77 714 99 834
+rect 31 700 99 714
+rect 189 846 265 860
+rect 189 714 211 846
+rect 243 714 265 846
+rect 189 700 265 714
+rect 555 834 623 860
+rect 555 714 577 834
+rect 609 714 623 834
+rect 555 700 623 714
+rect 665 846 733 860
+rect 665 714 679 846
+rect 711 714 733 846
+rect 665 700 733 714
+rect 1023 834 1091 860
+rect 1023 714 1045 834
+rect 1077 714 1091 834
+rect 1023 700 1091 714
+rect 1133 846 1201 860
+rect 1133 488 1147 846
+rect 1179 488 1201 846
+rect 1133 440 1201 488
+rect 1291 834 1359 860
+rect 1291 454 1313 834
+rect 1345 454 1359 834
+rect 1291 440 1359 454
 << hvndiffc >>
-rect 45 90 77 256
-rect 521 74 553 256
-rect 687 90 719 256
-rect 789 74 821 256
-rect 1265 90 1297 256
-rect 1367 74 1399 256
-rect 1533 90 1565 256
+rect 45 90 77 126
+rect 211 74 243 126
+rect 577 90 609 126
+rect 679 74 711 126
+rect 1045 90 1077 126
+rect 1147 74 1179 256
+rect 1313 90 1345 256
 << hvpdiffc >>
-rect 45 454 77 834
-rect 521 488 553 846
-rect 687 454 719 834
-rect 789 488 821 846
-rect 1265 454 1297 834
-rect 1367 488 1399 846
-rect 1533 454 1565 834
+rect 45 714 77 834
+rect 211 714 243 846
+rect 577 714 609 834
+rect 679 714 711 846
+rect 1045 714 1077 834
+rect 1147 488 1179 846
+rect 1313 454 1345 834
 << poly >>
-rect 99 860 499 896
-rect 575 860 665 896
-rect 843 860 1243 896
-rect 1421 860 1511 896
-rect 99 348 499 440
-rect 575 362 665 440
-rect 843 362 1243 440
-rect 1421 362 1511 440
+rect 99 860 189 896
+rect 265 860 555 896
+rect 733 860 1023 896
+rect 1201 860 1291 896
+rect 99 348 189 700
+rect 265 362 555 700
+rect 733 362 1023 700
+rect 1201 362 1291 440
 rect 99 316 128 348
-rect 160 316 224 348
-rect 256 316 320 348
-rect 352 316 416 348
-rect 448 316 499 348
-rect 99 280 499 316
-rect 541 348 665 362
-rect 541 316 555 348
-rect 587 316 665 348
-rect 541 302 665 316
-rect 809 348 1243 362
-rect 809 316 823 348
-rect 855 316 1243 348
-rect 809 302 1243 316
-rect 1387 348 1511 362
-rect 1387 316 1401 348
-rect 1433 316 1511 348
-rect 1387 302 1511 316
-rect 575 280 665 302
-rect 843 280 1243 302
-rect 1421 280 1511 302
-rect 99 24 499 60
-rect 575 24 665 60
-rect 843 24 1243 60
-rect 1421 24 1511 60
+rect 160 316 189 348
+rect 99 140 189 316
+rect 231 348 555 362
+rect 231 316 245 348
+rect 277 316 555 348
+rect 231 302 555 316
+rect 699 348 1023 362
+rect 699 316 713 348
+rect 745 316 1023 348
+rect 699 302 1023 316
+rect 1167 348 1291 362
+rect 1167 316 1181 348
+rect 1213 316 1291 348
+rect 1167 302 1291 316
+rect 265 140 555 302
+rect 733 140 1023 302
+rect 1201 280 1291 302
+rect 99 24 189 60
+rect 265 24 555 60
+rect 733 24 1023 60
+rect 1201 24 1291 60
 << polycont >>
 rect 128 316 160 348
-rect 224 316 256 348
-rect 320 316 352 348
-rect 416 316 448 348
-rect 555 316 587 348
-rect 823 316 855 348
-rect 1401 316 1433 348
+rect 245 316 277 348
+rect 713 316 745 348
+rect 1181 316 1213 348
 << metal1 >>
-rect 0 880 1632 968
-rect 521 846 553 880
+rect 0 880 1440 968
+rect 211 846 243 880
 rect 45 834 77 844
-rect 789 846 821 880
-rect 521 478 553 488
-rect 687 834 719 844
-rect 45 442 77 454
-rect 1367 846 1399 880
-rect 789 478 821 488
-rect 1265 834 1297 844
-rect 687 442 719 454
-rect 1367 478 1399 488
-rect 1533 834 1565 844
-rect 1265 442 1297 454
-rect 1533 442 1565 454
-rect 31 398 601 442
-rect 673 398 869 442
-rect 1251 398 1447 442
-rect 1519 398 1579 442
-rect 45 256 77 398
-rect 114 348 462 362
+rect 45 442 77 714
+rect 679 846 711 880
+rect 211 478 243 714
+rect 577 834 609 844
+rect 577 442 609 714
+rect 1147 846 1179 880
+rect 679 478 711 714
+rect 1045 834 1077 844
+rect 1045 442 1077 714
+rect 1147 478 1179 488
+rect 1313 834 1345 844
+rect 1313 442 1345 454
+rect 31 398 291 442
+rect 563 398 759 442
+rect 1031 398 1227 442
+rect 1299 398 1359 442
+rect 45 126 77 398
+rect 114 348 174 362
 rect 114 316 128 348
-rect 160 316 224 348
-rect 256 316 320 348
-rect 352 316 416 348
-rect 448 316 462 348
-rect 114 302 462 316
-rect 541 348 601 398
-rect 541 316 555 348
-rect 587 316 601 348
-rect 541 302 601 316
+rect 160 316 174 348
+rect 114 302 174 316
+rect 231 348 291 398
+rect 231 316 245 348
+rect 277 316 291 348
+rect 231 302 291 316
 rect 45 80 77 90
-rect 521 256 553 266
-rect 687 256 719 398
-rect 809 348 869 398
-rect 809 316 823 348
-rect 855 316 869 348
-rect 809 302 869 316
-rect 687 80 719 90
-rect 789 256 821 266
-rect 521 44 553 74
-rect 1265 256 1297 398
-rect 1387 348 1447 398
-rect 1387 316 1401 348
-rect 1433 316 1447 348
-rect 1387 302 1447 316
-rect 1265 80 1297 90
-rect 1367 256 1399 266
-rect 789 44 821 74
-rect 1533 256 1565 398
-rect 1533 80 1565 90
-rect 1367 44 1399 74
-rect 0 -44 1632 44
+rect 211 126 243 266
+rect 577 126 609 398
+rect 699 348 759 398
+rect 699 316 713 348
+rect 745 316 759 348
+rect 699 302 759 316
+rect 577 80 609 90
+rect 679 126 711 266
+rect 211 44 243 74
+rect 1045 126 1077 398
+rect 1167 348 1227 398
+rect 1167 316 1181 348
+rect 1213 316 1227 348
+rect 1167 302 1227 316
+rect 1045 80 1077 90
+rect 1147 256 1179 266
+rect 679 44 711 74
+rect 1313 256 1345 398
+rect 1313 80 1345 90
+rect 1147 44 1179 74
+rect 0 -44 1440 44
 << labels >>
-rlabel metal1 114 302 462 362 0 A
+rlabel metal1 114 302 174 362 0 A
 port 1 nsew signal input
-rlabel metal1 1519 398 1579 442 0 Y
+rlabel metal1 1299 398 1359 442 0 Y
 port 2 nsew signal output
-rlabel metal1 0 880 1632 968 0 VDD
+rlabel metal1 0 880 1440 968 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 0 -44 1632 44 0 VSS
+rlabel metal1 0 -44 1440 44 0 VSS
 port 4 nsew ground bidirectional
 rlabel nwell 0 922 2 924 0 VDD
 port 3 nsew
 << properties >>
-string FIXED_BBOX 0 0 1632 924
+string FIXED_BBOX 0 0 1440 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

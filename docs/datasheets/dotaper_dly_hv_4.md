@@ -7,14 +7,14 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 |---|---|
 | function | `Y = A` |
 | footprint | dly, drive x1 |
-| size | 16.80 x 4.62 um (35 sites of 0.48 um), 77.6160 um2 |
+| size | 12.00 x 4.62 um (25 sites of 0.48 um), 55.4400 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
 ## Pins
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 29.40 / 29.41 | 28.32 / 28.33 |
+| A | input | 4.15 / 4.15 | 4.02 / 4.03 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 1848.9 | 2321.8 | 89.8 | 100.8 | 1008.8 |
-| typ | A->Y (positive_unate) | 0.04 | 1995.3 | 2465.2 | 259.1 | 229.8 | 1177.0 |
-| typ | A->Y (positive_unate) | 0.11 | 2274.0 | 2702.0 | 634.8 | 482.2 | 1557.7 |
-| slow | A->Y (positive_unate) | 0.008 | 2936.4 | 3506.4 | 144.3 | 150.8 | 794.8 |
-| slow | A->Y (positive_unate) | 0.04 | 3168.5 | 3719.5 | 409.3 | 341.9 | 935.1 |
-| slow | A->Y (positive_unate) | 0.11 | 3604.0 | 4062.7 | 997.1 | 710.1 | 1250.0 |
+| typ | A->Y (positive_unate) | 0.008 | 2235.9 | 2182.5 | 115.4 | 129.7 | 440.4 |
+| typ | A->Y (positive_unate) | 0.04 | 2391.2 | 2331.8 | 283.8 | 255.0 | 596.2 |
+| typ | A->Y (positive_unate) | 0.11 | 2674.2 | 2572.2 | 650.8 | 500.3 | 970.0 |
+| slow | A->Y (positive_unate) | 0.008 | 3522.2 | 3468.7 | 183.9 | 194.5 | 349.9 |
+| slow | A->Y (positive_unate) | 0.04 | 3770.2 | 3692.8 | 447.3 | 382.2 | 481.0 |
+| slow | A->Y (positive_unate) | 0.11 | 4213.8 | 4044.2 | 1021.9 | 741.1 | 791.1 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.425 | 0.508 |
-| slow | A->Y | 0.249 | 0.317 |
+| typ | A->Y | 0.401 | 0.486 |
+| slow | A->Y | 0.233 | 0.300 |
+
+## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
+
+| cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
+|---|---|---|---|---|---|---|
+| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
+| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
+| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
+| **dotaper_dly_hv_4** | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
+| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
+| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
+| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 6.354 |
-| typ | A | 6.503 |
-| typ | cell (mean) | 6.428 |
-| slow | !A | 485.5 |
-| slow | A | 313.8 |
-| slow | cell (mean) | 399.6 |
+| typ | !A | 2.71 |
+| typ | A | 2.079 |
+| typ | cell (mean) | 2.394 |
+| slow | !A | 178.4 |
+| slow | A | 129 |
+| slow | cell (mean) | 153.7 |

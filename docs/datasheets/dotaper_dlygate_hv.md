@@ -42,6 +42,18 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | A->Y | 0.428 | 0.504 |
 | slow | A->Y | 0.247 | 0.313 |
 
+## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
+
+| cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
+|---|---|---|---|---|---|---|
+| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
+| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
+| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
+| dotaper_dly_hv_4 | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
+| **dotaper_dlygate_hv** | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
+| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
+| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
+
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
