@@ -189,10 +189,10 @@ proc draw_inv {name n kind} {
 # rise and fall at the FO4 load (measured: flow/clkbal.tcl); contacts stay inside (lv).
 proc draw_narrow {name wn call} {
     if {$wn > $::tpl::Wn + 1e-9 || $wn < $::tpl::cnt + 2*$::tpl::cnt_act - 1e-9} { error "$name: nMOS width $wn outside [expr {$::tpl::cnt + 2*$::tpl::cnt_act}] .. $::tpl::Wn" }
-    set keep $::tpl::ndiff_y1
-    set ::tpl::ndiff_y1 [expr {$::tpl::ndiff_y0 + $wn}]
+    set keep $::tpl::ndiff_y1; set keepw $::tpl::Wn
+    set ::tpl::ndiff_y1 [expr {$::tpl::ndiff_y0 + $wn}]; set ::tpl::Wn $wn
     set rc [catch {{*}[lreplace $call 1 0 $name]} err opts]
-    set ::tpl::ndiff_y1 $keep
+    set ::tpl::ndiff_y1 $keep; set ::tpl::Wn $keepw
     return -options $opts $err
 }
 
