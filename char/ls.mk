@@ -11,7 +11,7 @@ checks: $(LS_OK)
 .PHONY: ls
 define LS_CORNER_RULE
 build/ls/%/$(1).dat: $(B)/%/pex.spice $(B)/%/lvs.ok char/lscheck.tcl flow/spice.tcl
-	@rm -f $$@; tclsh char/lscheck.tcl run $$* $$< $(1) $$(@D) > $$(@D).$(1).log 2>&1 || (cat $$(@D).$(1).log; exit 1)
+	@rm -f $$@; mkdir -p $$(@D); tclsh char/lscheck.tcl run $$* $$< $(1) $$(@D) > $$(@D).$(1).log 2>&1 || (cat $$(@D).$(1).log; exit 1)
 endef
 $(foreach k,$(LS_CORNERS),$(eval $(call LS_CORNER_RULE,$(k))))
 $(B)/%/ls.ok: $$(foreach k,$(LS_CORNERS),build/ls/$$*/$$(k).dat) char/lscheck.tcl

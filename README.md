@@ -178,16 +178,20 @@ with the kit's 1.2 V cells in `docs/benchmarks.md`. After a layout change:
 
 See `docs/cells.md` (generated) for sizes and the post-extraction FO4 delay of
 `dotaper_inv_hv_1`, `docs/benchmarks.md` for area, Cin, delay and energy against the kit.
-Currently 47 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16,
-dly_hv 1-4 stages, dlygate_hv, dlygate_hv_03/_06 (hold-fix, 0.3/0.6 ns), dly_prog_hv (2-bit programmable delay), mux2_hv, tiehi_hv, tielo_hv, tap_hv, fill_hv 1/2/4 sites,
-decap_hv 9 and 16 sites; logic (issue 14): nand2_hv x1/x2, nor2_hv x1/x2, and2, or2, nand3,
-nor3, a21oi, o21ai, nand2b, nor2b, and3, or3, a22oi, a21o, o21a (all _hv_1). The logic cells
+Currently 66 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16 (tapered),
+clkbuf_hv x2/x4/x8 and clkinv_hv x2/x4 (balanced rise/fall, for CTS), dly_hv 1-4 stages,
+dlygate_hv, dlygate_hv_03/_06 (hold-fix, 0.3/0.6 ns), dly_prog_hv (2-bit programmable delay),
+mux2_hv, tiehi_hv, tielo_hv, tap_hv, fill_hv 1/2/4 sites, decap_hv 9 and 16 sites, antenna_hv
+(N+ diode, CORE ANTENNACELL); logic (issue 14): nand2_hv x1/x2, nor2_hv x1/x2, and2 x1/x2,
+or2 x1/x2, nand3, nor3, a21oi x1/x2, o21ai x1/x2, nand2b, nor2b, and3, or3, a22oi, a21o, o21a,
+xor2, xnor2; sequential: dfrbp_hv_1, dlhq_hv_1, dlclkp_hv_1; level shifters (issue 15):
+lsup_hv x1/x4, lsdn_hv x1/x4 (VDDL pin). The logic cells
 come from one generator procedure, `draw_logic` in layout/gen.tcl: per diffusion island the
 gate columns and the net of every n and p diffusion column (an Euler ordering of the
 series/parallel stacks); nets on both rows meet on the bus track, one-row nets on Metal1
 lanes over the diffusion, gates of one input share a poly bar.
 
-Sequential cells (issue 14), 49 cells in all: dfrbp_hv x1/x2 (positive-edge D flip-flop,
+Sequential cells (issue 14): dfrbp_hv_1 (positive-edge D flip-flop,
 active-low asynchronous clear RESET_B, Q and Q_N), dlhq_hv_1 (transparent-high latch),
 dlclkp_hv_1 (integrated clock gate, Liberty `clock_gating_integrated_cell : "latch_posedge"`).
 `draw_seq` (layout/gen.tcl) places static gates drawn by `draw_logic` side by side and routes
@@ -218,7 +222,9 @@ has a `cells/<cell>/<cell>.seq` (pin roles, char/seq.tcl) instead of a truth tab
   latch's feedback cut must fail the sequence check naming the cell; a Liberty whose setup of
   dfrbp_hv_1 is zeroed must fail char/seqresim.tcl; a setup violation in Icarus must give X.
 A flip-flop with set and reset (`seq_dfsrbp` in layout/cells.tcl) drew DRC-clean and passed LVS
-and the sequence check, but is not in the library (characterisation time).
+and the sequence check, but is not in the library (characterisation time); dfrbp_hv_2 likewise
+drew clean but is left out: its slow setup recheck failed (Liberty 31 ps pessimistic, beyond the
+25 ps margin; not investigated).
 
 ## Buffer taper and delay family (issue 13, items 2 and 3)
 
