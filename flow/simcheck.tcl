@@ -20,7 +20,7 @@ foreach l [lrange $lines 1 end] {
 set seq {}
 foreach r1 $rows { foreach r2 $rows { lappend seq $r1 $r2 } }
 set rows $seq
-set per 4e-9; set tr 100e-12
+set per 5e-9; set tr 100e-12
 set d "* simcheck $cell $corner\n[spice::header $corner]"
 append d ".include [file normalize $pex]\nVDD VDD 0 $vdd\nVSS VSS 0 0\n"
 set i 0
@@ -39,8 +39,9 @@ foreach p $ins {
 }
 append d "XDUT [spice::pins $pex $cell] $cell\n"
 # 10 fF load, and 400 kohm to VDD/2: a driven output stays at its rail (4 uA at most), an
-# output left floating by a broken network drifts out of the 10 % band within the 4 ns row
-# (tau 4 ns; the delay cells need the 4 ns) instead of holding the previous row's charge
+# output left floating by a broken network drifts out of the 10 % band within the 5 ns row
+# (tau 4 ns) instead of holding the previous row's charge. 5 ns: dly_prog_hv code 11 at slow
+# (3.7 ns into 8 fF) had only just settled in a 4 ns row
 append d "VMID vmid 0 [expr {$vdd/2.0}]\n"
 foreach o $outs { append d "C$o $o 0 10f\nRF$o $o vmid 400k\n" }
 append d ".tran 20p [expr {[llength $rows]*$per}]\n"

@@ -67,21 +67,32 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 |---|---|---|---|---|---|---|---|
 | dotaper_a21o_hv_1 | logic | 22.18 | A1 7.82, A2 8.05, B1 8.32 | 31.28 | A1->X | 301.4 / 344.2 / 322.8 | 306.81 |
 | dotaper_a21oi_hv_1 | logic | 15.52 | A1 8.04, A2 7.84, B1 8.29 | 31.35 | A2->Y | 364.8 / 230.5 / 297.7 | 235.19 |
+| dotaper_a21oi_hv_2 | logic | 26.61 | A1 16.00, A2 16.32, B1 16.27 | 65.28 | A2->Y | 375.1 / 236.5 / 305.8 | 482.83 |
 | dotaper_a22oi_hv_1 | logic | 19.96 | A1 7.83, A2 8.04, B1 8.29, B2 7.91 | 31.32 | A1->Y | 398.6 / 260.6 / 329.6 | 251.68 |
 | dotaper_and2_hv_1 | logic | 15.52 | A 8.30, B 8.18 | 32.74 | B->X | 273.5 / 256.6 / 265.1 | 290.63 |
+| dotaper_and2_hv_2 | logic | 19.96 | A 8.29, B 8.17 | 32.68 | B->X | 250.9 / 243.8 / 247.4 | 353.41 |
 | dotaper_and3_hv_1 | logic | 19.96 | A 8.29, B 8.10, C 8.17 | 32.67 | C->X | 325.9 / 276.1 / 301.0 | 307.64 |
+| dotaper_antenna_hv | antenna | 8.87 | A 0.94 | - | physical cell, no timing | - | - |
 | dotaper_buf_hv_1 | logic | 11.09 | A 8.43 | 33.73 | A->Y | 243.1 / 241.2 / 242.1 | 283.28 |
 | dotaper_buf_hv_2 | logic | 15.52 | A 8.42 | 33.67 | A->Y | 208.1 / 228.9 / 218.5 | 342.64 |
 | dotaper_buf_hv_4 | logic | 26.61 | A 16.21 | 64.85 | A->Y | 201.3 / 222.1 / 211.7 | 663.09 |
 | dotaper_buf_hv_8 | logic | 46.57 | A 24.71 | 98.83 | A->Y | 207.7 / 235.1 / 221.4 | 1147.09 |
 | dotaper_buf_hv_16 | logic | 84.27 | A 41.56 | 166.24 | A->Y | 215.0 / 246.8 / 230.9 | 2120.46 |
+| dotaper_clkbuf_hv_2 | logic | 15.52 | A 7.44 | 29.77 | A->Y | 228.9 / 243.8 / 236.3 | 300.11 |
+| dotaper_clkbuf_hv_4 | logic | 22.18 | A 7.44 | 29.76 | A->Y | 267.4 / 275.6 / 271.5 | 434.18 |
+| dotaper_clkbuf_hv_8 | logic | 42.13 | A 14.24 | 56.97 | A->Y | 259.9 / 269.1 / 264.5 | 845.75 |
+| dotaper_clkinv_hv_2 | logic | 11.09 | A 13.36 | 53.45 | A->Y | 170.8 / 222.5 / 196.6 | 328.68 |
+| dotaper_clkinv_hv_4 | logic | 19.96 | A 26.69 | 106.75 | A->Y | 170.8 / 222.5 / 196.6 | 657.12 |
 | dotaper_decap_hv_9 | decap | 19.96 | - | - | physical cell, no timing | - | - |
 | dotaper_decap_hv_16 | decap | 35.48 | - | - | physical cell, no timing | - | - |
+| dotaper_dfrbp_hv_1 | seq | 119.75 | CLK 8.40, D 8.26, RESET_B 8.71 | - | sequential: timing in its datasheet | - | - |
+| dotaper_dlclkp_hv_1 | seq | 88.70 | CLK 8.45, GATE 8.47 | - | sequential: timing in its datasheet | - | - |
+| dotaper_dlhq_hv_1 | seq | 73.18 | D 8.46, GATE 8.46 | - | sequential: timing in its datasheet | - | - |
 | dotaper_dly_hv_1 | logic | 28.83 | A 4.15 | 16.61 | A->Y | 715.3 / 665.3 / 690.3 | 280.86 |
 | dotaper_dly_hv_2 | logic | 33.26 | A 4.16 | 16.62 | A->Y | 1237.9 / 1184.4 / 1211.1 | 342.48 |
 | dotaper_dly_hv_3 | logic | 51.00 | A 4.16 | 16.63 | A->Y | 1753.4 / 1683.8 / 1718.6 | 420.83 |
 | dotaper_dly_hv_4 | logic | 55.44 | A 4.16 | 16.63 | A->Y | 2282.0 / 2228.4 / 2255.2 | 479.69 |
-| dotaper_dly_prog_hv | logic | 133.06 | A 38.05, S0 31.44, S1 14.86 | 152.19 | A->Y | 2542.0 / 2876.0 / 2709.0 | 2252.40 |
+| dotaper_dly_prog_hv | logic | 133.06 | A 37.99, S0 31.59, S1 14.86 | 151.98 | A->Y | 2541.1 / 2876.9 / 2709.0 | 2249.30 |
 | dotaper_dlygate_hv | logic | 37.70 | A 8.46 | 33.84 | A->Y | 1642.0 / 1391.3 / 1516.7 | 701.51 |
 | dotaper_dlygate_hv_03 | logic | 15.52 | A 6.01 | 24.02 | A->Y | 360.5 / 401.9 / 381.2 | 221.05 |
 | dotaper_dlygate_hv_06 | logic | 26.61 | A 4.15 | 16.60 | A->Y | 628.9 / 599.9 / 614.4 | 270.06 |
@@ -107,8 +118,12 @@ Kit cell without a Dotaper counterpart of that drive: sg13g2_mux2_2, area 19.96 
 | dotaper_nor3_hv_1 | logic | 15.52 | A 7.91, B 8.11, C 8.29 | 31.64 | A->Y | 513.9 / 177.2 / 345.5 | 245.47 |
 | dotaper_o21a_hv_1 | logic | 22.18 | A1 7.89, A2 8.11, B1 8.35 | 31.57 | A1->X | 302.1 / 346.2 / 324.2 | 307.25 |
 | dotaper_o21ai_hv_1 | logic | 15.52 | A1 8.07, A2 7.89, B1 8.30 | 31.58 | A2->Y | 367.7 / 232.1 / 299.9 | 235.88 |
+| dotaper_o21ai_hv_2 | logic | 26.61 | A1 16.24, A2 16.54, B1 16.27 | 66.16 | A2->Y | 380.9 / 240.2 / 310.6 | 489.04 |
 | dotaper_or2_hv_1 | logic | 15.52 | A 8.27, B 8.20 | 32.81 | B->X | 262.9 / 313.3 / 288.1 | 298.34 |
+| dotaper_or2_hv_2 | logic | 19.96 | A 8.27, B 8.20 | 32.80 | B->X | 227.0 / 325.3 / 276.1 | 366.81 |
 | dotaper_or3_hv_1 | logic | 19.96 | A 8.29, B 8.11, C 8.18 | 32.73 | C->X | 278.5 / 424.1 / 351.3 | 324.75 |
 | dotaper_tap_hv | tap | 4.44 | - | - | physical cell, no timing | - | - |
 | dotaper_tiehi_hv | logic | 6.65 | - | - | no timing arc (constant output) | - | - |
 | dotaper_tielo_hv | logic | 6.65 | - | - | no timing arc (constant output) | - | - |
+| dotaper_xnor2_hv_1 | logic | 24.39 | A 13.88, B 15.85 | 63.39 | B->Y | 619.4 / 467.9 / 543.6 | 448.10 |
+| dotaper_xor2_hv_1 | logic | 24.39 | A 13.53, B 15.80 | 63.20 | B->Y | 642.4 / 418.1 / 530.3 | 446.50 |

@@ -17,20 +17,20 @@ as fillers here (see the note on M1.b). GDS: DEF + cell GDS merged with KLayout 
 
 | item | value |
 |---|---|
-| die | 60.00 x 50.82 um |
-| core | 50.40 x 41.58 um |
-| utilisation (logic cells / core) | 74.2 % (1554.54 um2) |
-| signal wirelength (detailed route) | 1238.7 um |
+| die | 60.00 x 73.92 um |
+| core | 50.40 x 64.68 um |
+| utilisation (logic cells / core) | 59.9 % (1951.49 um2) |
+| signal wirelength (detailed route) | 1398.4 um |
 | detailed-route violations | 0 |
 | longest tapless run | 34.56 um |
 | kit DRC (run_drc.py --no_density, flow/drc.py) | DRC dotaper_block: clean |
-| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (370 devices, 201 nets; layout = routed netlist) |
+| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (520 devices, 276 nets; layout = routed netlist) |
 | Liberty cells missing | none |
-| typ: longest path / setup slack (period 20.0 ns) | 9.842 ns / 10.158 ns |
-| typ: shortest path / hold slack | 0.944 ns / 0.944 ns |
-| slow: longest path / setup slack (period 20.0 ns) | 14.733 ns / 5.267 ns |
-| slow: shortest path / hold slack | 1.412 ns / 1.412 ns |
-| run time (latest run of each step: pnr 152 s, gds 1 s, drc 24 s, lvs 15 s, sta 1 s, png 4 s) | 1441 s |
+| typ: longest path / setup slack (period 20.0 ns) | 9.276 ns / 10.724 ns |
+| typ: shortest path / hold slack | 0.961 ns / 0.961 ns |
+| slow: longest path / setup slack (period 20.0 ns) | 14.317 ns / 5.683 ns |
+| slow: shortest path / hold slack | 1.436 ns / 1.436 ns |
+| run time (latest run of each step: pnr 201 s, gds 0 s, drc 19 s, lvs 13 s, sta 0 s, png 3 s) | 531 s |
 
 STA: OpenROAD's OpenSTA, lib/dotaper_hv_typ_3p30V_25C.lib and lib/dotaper_hv_slow_3p00V_125C.lib, RC from
 OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns, 0.2 ns input slew,
@@ -57,15 +57,20 @@ OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns
 | dotaper_clkbuf_hv_8 | 1 |
 | dotaper_clkinv_hv_2 | 1 |
 | dotaper_clkinv_hv_4 | 1 |
+| dotaper_dfrbp_hv_1 | 2 |
+| dotaper_dlclkp_hv_1 | 1 |
+| dotaper_dlhq_hv_1 | 1 |
 | dotaper_dly_hv_1 | 1 |
 | dotaper_dly_hv_2 | 1 |
 | dotaper_dly_hv_3 | 1 |
 | dotaper_dly_hv_4 | 1 |
 | dotaper_dly_prog_hv | 1 |
-| dotaper_dlygate_hv | 2 |
-| dotaper_fill_hv_1 | 20 |
-| dotaper_fill_hv_2 | 15 |
-| dotaper_fill_hv_4 | 34 |
+| dotaper_dlygate_hv | 1 |
+| dotaper_dlygate_hv_03 | 1 |
+| dotaper_dlygate_hv_06 | 1 |
+| dotaper_fill_hv_1 | 30 |
+| dotaper_fill_hv_2 | 26 |
+| dotaper_fill_hv_4 | 105 |
 | dotaper_inv_hv_1 | 1 |
 | dotaper_inv_hv_12 | 1 |
 | dotaper_inv_hv_16 | 2 |
@@ -89,7 +94,7 @@ OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns
 | dotaper_or2_hv_1 | 1 |
 | dotaper_or2_hv_2 | 1 |
 | dotaper_or3_hv_1 | 1 |
-| dotaper_tap_hv | 29 |
+| dotaper_tap_hv | 44 |
 | dotaper_tiehi_hv | 1 |
 | dotaper_tielo_hv | 1 |
 | dotaper_xnor2_hv_1 | 1 |

@@ -14,10 +14,10 @@ Area is the Liberty cell area of the mapped cells (yosys `stat -liberty`), flip-
 
 | mapping | cell area um2 | cells |
 |---|---|---|
-| abc -liberty | 8089.8 | 276 |
+| abc -liberty | 7763.8 | 235 |
 | techmap mux2 | 13059.4 | 423 |
 
-abc / techmap area: 0.619
+abc / techmap area: 0.594
 
 ## Cells used
 
@@ -27,9 +27,8 @@ abc / techmap area: 0.619
 | dotaper_a21oi_hv_1 | 4 | 0 |
 | dotaper_a22oi_hv_1 | 32 | 0 |
 | dotaper_and2_hv_1 | 1 | 0 |
-| dotaper_and3_hv_1 | 1 | 0 |
 | dotaper_dfrbp_hv_1 | 35 | 35 |
-| dotaper_inv_hv_1 | 20 | 71 |
+| dotaper_inv_hv_1 | 19 | 71 |
 | dotaper_mux2_hv | 32 | 315 |
 | dotaper_nand2_hv_1 | 9 | 0 |
 | dotaper_nand2b_hv_1 | 15 | 0 |

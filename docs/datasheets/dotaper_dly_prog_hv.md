@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 37.75 / 37.73 | 36.34 / 36.33 |
-| S1 | input | 14.39 / 14.46 | 13.89 / 13.97 |
-| S0 | input | 30.64 / 30.80 | 29.66 / 29.82 |
+| A | input | 37.69 / 37.68 | 36.28 / 36.28 |
+| S1 | input | 14.38 / 14.46 | 13.89 / 13.97 |
+| S0 | input | 30.79 / 30.95 | 29.81 / 29.98 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,43 +30,43 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate, when !S1&!S0) | 0.008 | 418.4 | 513.1 | 75.2 | 72.7 | 1466.0 |
-| typ | A->Y (positive_unate, when !S1&!S0) | 0.04 | 551.2 | 628.3 | 244.5 | 184.8 | 1640.2 |
-| typ | A->Y (positive_unate, when !S1&!S0) | 0.11 | 824.9 | 836.3 | 628.3 | 440.7 | 2022.4 |
-| typ | A->Y (positive_unate, when !S1&S0) | 0.008 | 949.0 | 1182.0 | 75.2 | 72.7 | 1466.0 |
-| typ | A->Y (positive_unate, when !S1&S0) | 0.04 | 1081.7 | 1297.1 | 244.5 | 184.8 | 1640.2 |
-| typ | A->Y (positive_unate, when !S1&S0) | 0.11 | 1355.5 | 1505.1 | 628.3 | 440.7 | 2022.4 |
-| typ | A->Y (positive_unate, when S1&!S0) | 0.008 | 1523.7 | 1869.0 | 75.2 | 72.7 | 1466.0 |
-| typ | A->Y (positive_unate, when S1&!S0) | 0.04 | 1656.0 | 1983.6 | 244.5 | 184.8 | 1640.2 |
-| typ | A->Y (positive_unate, when S1&!S0) | 0.11 | 1929.6 | 2191.6 | 628.3 | 440.7 | 2022.4 |
-| typ | A->Y (positive_unate, when S1&S0) | 0.008 | 1971.8 | 2431.0 | 75.2 | 72.7 | 1466.0 |
-| typ | A->Y (positive_unate, when S1&S0) | 0.04 | 2104.2 | 2545.6 | 244.5 | 184.8 | 1640.2 |
-| typ | A->Y (positive_unate, when S1&S0) | 0.11 | 2378.1 | 2753.6 | 628.3 | 440.7 | 2022.4 |
-| slow | A->Y (positive_unate, when !S1&!S0) | 0.008 | 633.7 | 776.7 | 117.3 | 108.8 | 1163.0 |
-| slow | A->Y (positive_unate, when !S1&!S0) | 0.04 | 840.6 | 945.5 | 382.9 | 274.7 | 1307.7 |
-| slow | A->Y (positive_unate, when !S1&!S0) | 0.11 | 1266.5 | 1244.8 | 984.9 | 646.6 | 1623.6 |
-| slow | A->Y (positive_unate, when !S1&S0) | 0.008 | 1454.0 | 1758.6 | 117.3 | 108.8 | 1163.0 |
-| slow | A->Y (positive_unate, when !S1&S0) | 0.04 | 1660.8 | 1927.3 | 382.9 | 274.7 | 1307.7 |
-| slow | A->Y (positive_unate, when !S1&S0) | 0.11 | 2086.7 | 2226.7 | 984.9 | 646.6 | 1623.6 |
-| slow | A->Y (positive_unate, when S1&!S0) | 0.008 | 2382.1 | 2807.3 | 117.3 | 108.8 | 1163.0 |
-| slow | A->Y (positive_unate, when S1&!S0) | 0.04 | 2588.1 | 2975.2 | 382.9 | 274.7 | 1307.7 |
-| slow | A->Y (positive_unate, when S1&!S0) | 0.11 | 3013.9 | 3274.6 | 984.9 | 646.6 | 1623.6 |
-| slow | A->Y (positive_unate, when S1&S0) | 0.008 | 3105.5 | 3678.1 | 117.3 | 108.8 | 1163.0 |
-| slow | A->Y (positive_unate, when S1&S0) | 0.04 | 3311.8 | 3846.0 | 382.9 | 274.7 | 1307.7 |
-| slow | A->Y (positive_unate, when S1&S0) | 0.11 | 3737.6 | 4145.3 | 984.9 | 646.6 | 1623.6 |
+| typ | A->Y (positive_unate, when !S1&!S0) | 0.008 | 417.3 | 512.1 | 75.2 | 72.8 | 1464.1 |
+| typ | A->Y (positive_unate, when !S1&!S0) | 0.04 | 550.1 | 627.2 | 244.0 | 184.7 | 1638.3 |
+| typ | A->Y (positive_unate, when !S1&!S0) | 0.11 | 823.8 | 835.2 | 628.1 | 440.6 | 2020.5 |
+| typ | A->Y (positive_unate, when !S1&S0) | 0.008 | 940.4 | 1173.6 | 75.2 | 72.8 | 1464.1 |
+| typ | A->Y (positive_unate, when !S1&S0) | 0.04 | 1073.1 | 1288.8 | 244.0 | 184.7 | 1638.3 |
+| typ | A->Y (positive_unate, when !S1&S0) | 0.11 | 1346.9 | 1496.8 | 628.1 | 440.6 | 2020.5 |
+| typ | A->Y (positive_unate, when S1&!S0) | 0.008 | 1514.0 | 1860.0 | 75.2 | 72.8 | 1464.1 |
+| typ | A->Y (positive_unate, when S1&!S0) | 0.04 | 1646.3 | 1974.5 | 244.0 | 184.7 | 1638.3 |
+| typ | A->Y (positive_unate, when S1&!S0) | 0.11 | 1920.0 | 2182.6 | 628.1 | 440.6 | 2020.5 |
+| typ | A->Y (positive_unate, when S1&S0) | 0.008 | 1971.9 | 2432.6 | 75.2 | 72.8 | 1464.1 |
+| typ | A->Y (positive_unate, when S1&S0) | 0.04 | 2104.3 | 2547.1 | 244.0 | 184.7 | 1638.3 |
+| typ | A->Y (positive_unate, when S1&S0) | 0.11 | 2378.0 | 2755.2 | 628.1 | 440.6 | 2020.5 |
+| slow | A->Y (positive_unate, when !S1&!S0) | 0.008 | 632.0 | 775.0 | 117.4 | 109.0 | 1161.4 |
+| slow | A->Y (positive_unate, when !S1&!S0) | 0.04 | 838.9 | 943.7 | 383.0 | 274.6 | 1306.0 |
+| slow | A->Y (positive_unate, when !S1&!S0) | 0.11 | 1264.8 | 1243.0 | 984.8 | 646.6 | 1622.0 |
+| slow | A->Y (positive_unate, when !S1&S0) | 0.008 | 1440.0 | 1746.5 | 117.4 | 109.0 | 1161.4 |
+| slow | A->Y (positive_unate, when !S1&S0) | 0.04 | 1646.8 | 1915.2 | 383.0 | 274.6 | 1306.0 |
+| slow | A->Y (positive_unate, when !S1&S0) | 0.11 | 2072.8 | 2214.6 | 984.8 | 646.6 | 1622.0 |
+| slow | A->Y (positive_unate, when S1&!S0) | 0.008 | 2365.8 | 2793.5 | 117.4 | 109.0 | 1161.4 |
+| slow | A->Y (positive_unate, when S1&!S0) | 0.04 | 2571.9 | 2961.4 | 383.0 | 274.6 | 1306.0 |
+| slow | A->Y (positive_unate, when S1&!S0) | 0.11 | 2997.7 | 3260.8 | 984.8 | 646.6 | 1622.0 |
+| slow | A->Y (positive_unate, when S1&S0) | 0.008 | 3105.6 | 3680.2 | 117.4 | 109.0 | 1161.4 |
+| slow | A->Y (positive_unate, when S1&S0) | 0.04 | 3311.9 | 3848.2 | 383.0 | 274.6 | 1306.0 |
+| slow | A->Y (positive_unate, when S1&S0) | 0.11 | 3737.7 | 4147.5 | 984.8 | 646.6 | 1622.0 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y when !S1&!S0 | 0.622 | 0.806 |
-| typ | A->Y when !S1&S0 | 0.627 | 0.798 |
-| typ | A->Y when S1&!S0 | 0.644 | 0.785 |
-| typ | A->Y when S1&S0 | 0.439 | 0.565 |
-| slow | A->Y when !S1&!S0 | 0.359 | 0.501 |
-| slow | A->Y when !S1&S0 | 0.358 | 0.497 |
-| slow | A->Y when S1&!S0 | 0.370 | 0.481 |
-| slow | A->Y when S1&S0 | 0.259 | 0.354 |
+| typ | A->Y when !S1&!S0 | 0.615 | 0.800 |
+| typ | A->Y when !S1&S0 | 0.634 | 0.813 |
+| typ | A->Y when S1&!S0 | 0.639 | 0.776 |
+| typ | A->Y when S1&S0 | 0.438 | 0.563 |
+| slow | A->Y when !S1&!S0 | 0.355 | 0.497 |
+| slow | A->Y when !S1&S0 | 0.362 | 0.505 |
+| slow | A->Y when S1&!S0 | 0.369 | 0.478 |
+| slow | A->Y when S1&S0 | 0.256 | 0.354 |
 
 ## Code map (char/codemap.tcl: ngspice on the extracted netlist, 1 ps step; input slew 0.15 ns, load 0.008 pF)
 
@@ -77,12 +77,12 @@ per-code delays in a conditional specify block (typ; slow with +define+DOTAPER_S
 
 | code S1S0 | typ tpLH ps | typ tpHL ps | typ mean ps | typ DNL | typ INL | slow tpLH ps | slow tpHL ps | slow mean ps | slow DNL | slow INL |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 00 | 418.1 | 513.1 | 465.6 |  | +0.000 | 633.4 | 776.5 | 704.9 |  | +0.000 |
-| 01 | 948.7 | 1181.9 | 1065.3 | +0.037 | +0.037 | 1453.5 | 1758.4 | 1606.0 | +0.006 | +0.006 |
-| 10 | 1523.2 | 1868.8 | 1696.0 | +0.090 | +0.127 | 2381.4 | 2807.0 | 2594.2 | +0.104 | +0.110 |
-| 11 | 1971.2 | 2430.9 | 2201.0 | -0.127 | +0.000 | 3104.6 | 3677.8 | 3391.2 | -0.110 | +0.000 |
+| 00 | 417.1 | 512.0 | 464.5 |  | +0.000 | 631.6 | 774.8 | 703.2 |  | +0.000 |
+| 01 | 940.1 | 1173.5 | 1056.8 | +0.023 | +0.023 | 1439.5 | 1746.3 | 1592.9 | -0.007 | -0.007 |
+| 10 | 1513.5 | 1859.8 | 1686.7 | +0.088 | +0.110 | 2365.1 | 2793.2 | 2579.1 | +0.100 | +0.093 |
+| 11 | 1971.4 | 2432.4 | 2201.9 | -0.110 | -0.000 | 3104.7 | 3679.9 | 3392.3 | -0.093 | +0.000 |
 
-Mean step: typ 578.5 ps, slow 895.4 ps. DNL: step to the code minus the mean step, INL: delay minus the
+Mean step: typ 579.1 ps, slow 896.4 ps. DNL: step to the code minus the mean step, INL: delay minus the
 straight line from code 0 at the mean step, both in mean steps.
 
 Code changes: Y = A for every static code. With A static (every tap at A's level) a code change does not move Y
@@ -92,7 +92,7 @@ Code changes: Y = A for every static code. With A static (every tap at A's level
 - slow: worst excursion 12.9 mV over 12 code changes.
 
 While an A edge is inside the delay line the taps differ and the mux tree passes whichever tap it selects: a change to a
-shorter code gives one early edge, a change to a longer code can give a runt pulse (typ, code change at 1.195 ns after an A rise: 11->00: Y rises at 1.614 ns, one clean edge; 00->11: Y pulses high from 0.543 to 1.618 ns, then rises for good at 2.086 ns).
+shorter code gives one early edge, a change to a longer code can give a runt pulse (typ, code change at 1.194 ns after an A rise: 11->00: Y rises at 1.613 ns, one clean edge; 00->11: Y pulses high from 0.542 to 1.625 ns, then rises for good at 2.084 ns).
 Change the code only while A is static for longer than the longest code's delay.
 
 Timing arcs: A->Y once per code (Liberty when/sdf_cond, Verilog if). The Liberty has no S->Y arcs: with the taps
