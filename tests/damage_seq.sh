@@ -25,7 +25,7 @@ mkcopy() {  # name gate-list what
     expect_fail "$3" $n tclsh flow/seqcheck.tcl $n $D/$n/ext/${n}_pex.spice typ $D/$n/seq cells/dotaper_dfrbp_hv_1/dotaper_dfrbp_hv_1.seq
 }
 # gate list of dotaper_dfrbp_hv_1 with one gate replaced (index, new gate)
-gates() { tclsh <(echo 'set cells {}; source layout/cells.tcl; set g [seq_dfrbp 1]; foreach {i x} $argv { set g [lreplace $g $i $i [subst $x]] }; puts $g') "$@"; }
+gates() { tclsh <(echo 'set cells {}; set root [pwd]; source tech/template.tcl; source layout/cells.tcl; set g [seq_dfrbp 1]; foreach {i x} $argv { set g [lreplace $g $i $i [subst $x]] }; puts $g') "$@"; }
 # 1. master and slave clock phases swapped: N2 and N3 clocked by the inverted clock CB
 mkcopy dotaper_dfrbp_hv_1_ckswap "$(gates 0 '[g_buf CLK cb ck 1]' 2 '[g_nand3 n1 cb r n2]' 5 '[g_nand3 n2 cb n4 n3]')" \
     "dfrbp clock phases swapped (N2, N3 on CB)"
