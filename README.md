@@ -319,12 +319,14 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
 
 - `rm -rf build/block; taskset -c 0,1 tests/block.sh` (`make block`: P&R, GDS, kit DRC, LVS, STA, PNG, report; 2 cores): 51 s.
 - `rm -rf build/char build/verilog; taskset -c 0,1 make -j2 char` (Liberty for 3 corners, Verilog, CDL; 27 cells, 2 cores): 2 min 50 s (334 s CPU).
-- Full CI (`bash .ci/run` = `make test` on a clean clone, 2 cores): NOT re-measured on an idle
-  machine after this session's growth (45 cells, kit LVS per cell and per chain, Liberty
-  re-simulation at three corners, npn13G2 report, synthesis, study sweep). A clean-clone run
-  pinned to 2 cores (`taskset -c 0,1`) on a machine loaded by other jobs was still running after
-  46 min (previous release: 12 to 17 min for 386 checks); the incremental `make test` on 6 cores
-  gives 1002 passed, 0 failed. Bringing CI back under 45 min on 2 cores is open work.
+- Full CI (`bash .ci/run` = `make test` on a clean clone): the last CI on record (45 cells)
+  took 2034 s on its 2 cores. After this session's growth to 66 cells (sequential cells with
+  bisection, level shifters at 11 corners, clock-balance and delay-family checks, ORFS platform
+  run, kit-copy search) a clean clone pinned to 6 cores here (`taskset -c 2-7`) and one pinned to
+  2 cores (`taskset -c 0,1`, sharing the machine with the other) were run; see the closing note of
+  the session for their times. Expect well over the 45 min target on 2 cores (the hard limit is 90):
+  characterisation (`tests/char.sh`) and the first stamp build dominate. Bringing CI back under
+  45 min is open work.
 - Sequential cells (issue 14): characterisation of the four cells at three corners
   (`make build/char/{typ,slow,fast}/<cell>.dat`, char/seqbench.tcl) took 39 min 49 s CPU on a
   machine loaded to 20-25 by other jobs (about 3.3 min per cell and corner; the bisection is
