@@ -322,11 +322,12 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
 - Full CI (`bash .ci/run` = `make test` on a clean clone): the last CI on record (45 cells)
   took 2034 s on its 2 cores. After this session's growth to 66 cells (sequential cells with
   bisection, level shifters at 11 corners, clock-balance and delay-family checks, ORFS platform
-  run, kit-copy search) a clean clone pinned to 6 cores here (`taskset -c 2-7`) and one pinned to
-  2 cores (`taskset -c 0,1`, sharing the machine with the other) were run; see the closing note of
-  the session for their times. Expect well over the 45 min target on 2 cores (the hard limit is 90):
-  characterisation (`tests/char.sh`) and the first stamp build dominate. Bringing CI back under
-  45 min is open work.
+  run, kit-copy search): a clean clone pinned to 6 cores here (`taskset -c 2-7 bash .ci/run`)
+  gave 1467 passed, 0 failed in 56 min 46 s wall, 165 min user CPU; a clean clone pinned to 2 cores
+  (`taskset -c 0,1`) was still in the Liberty re-simulation after 83 min. CI on 2 cores is now far
+  over the 45 min target and near the 90 min hard limit. Characterisation is about 75 min CPU of it
+  (dly_prog_hv alone about 25 min: 7 decks of 28 copies of the 48-device cell per corner, 60-70 s
+  each; dfrbp_hv_1 about 12 min). Bringing CI back under 45 min is the first open work.
 - Sequential cells (issue 14): characterisation of the four cells at three corners
   (`make build/char/{typ,slow,fast}/<cell>.dat`, char/seqbench.tcl) took 39 min 49 s CPU on a
   machine loaded to 20-25 by other jobs (about 3.3 min per cell and corner; the bisection is
