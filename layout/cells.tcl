@@ -50,11 +50,11 @@ dict set cells dotaper_xnor2_hv_1 {draw_logic {{{B A} {VSS - n} {VDD n VDD}} {{A
 dict set cells dotaper_antenna_hv {draw_antenna}
 # clock buffers and inverters for CTS (issue 14): the buffer/inverter drawings with the nMOS
 # narrowed so that tpLH ~ tpHL at FO4 (flow/clkbal.tcl; limit in cells/<cell>/<cell>.clk)
-dict set cells dotaper_clkinv_hv_2 {draw_narrow 0.55 {draw_inv 2 inv}}
-dict set cells dotaper_clkinv_hv_4 {draw_narrow 0.55 {draw_inv 4 inv}}
-dict set cells dotaper_clkbuf_hv_2 {draw_narrow 0.7 {draw_stages {{1 0.45} {2 0.45}}}}
-dict set cells dotaper_clkbuf_hv_4 {draw_narrow 0.7 {draw_stages {{1 0.45} {4 0.45}}}}
-dict set cells dotaper_clkbuf_hv_8 {draw_narrow 0.7 {draw_stages {{2 0.45} {8 0.45}}}}
+dict set cells dotaper_clkinv_hv_2 {draw_narrow 0.66 {draw_inv 2 inv}}
+dict set cells dotaper_clkinv_hv_4 {draw_narrow 0.66 {draw_inv 4 inv}}
+dict set cells dotaper_clkbuf_hv_2 {draw_narrow 0.8 {draw_stages {{1 0.45} {2 0.45}}}}
+dict set cells dotaper_clkbuf_hv_4 {draw_narrow 0.8 {draw_stages {{1 0.45} {4 0.45}}}}
+dict set cells dotaper_clkbuf_hv_8 {draw_narrow 0.8 {draw_stages {{2 0.45} {8 0.45}}}}
 # drive x2 where synthesis uses them (issue 14): and2/or2 with a two-finger output inverter;
 # a21oi/o21ai with every device doubled (A2's two gates joined in Metal2)
 dict set cells dotaper_and2_hv_2  {draw_logic {{{A B nb nb} {nb - VSS X VSS} {VDD nb VDD X VDD}}} {} X}
@@ -74,12 +74,13 @@ proc g_buf {a m y {both 0}} { return [list [list [list [list $a $m] [list $m VSS
 proc g_nand2 {a b y} { return [list [list [list [list $a $b] [list VSS - $y] [list VDD $y VDD]]] {} $y] }
 proc g_nand3 {a b c y} { return [list [list [list [list $a $b $c] [list VSS - - $y] [list VDD $y VDD $y]]] {} $y] }
 proc g_and2 {a b m y} { return [list [list [list [list $a $b $m] [list $m - VSS $y] [list VDD $m VDD $y]]] {} $y] }
-# positive-edge D flip-flop, active-low clear (six-NAND edge-triggered core; CLK and RESET_B
-# buffered so that every pin drives one gate): n1 = !(n4 n2), n2 = !(n1 ck r),
-# n3 = !(n2 ck n4), n4 = !(n3 D r), q = !(n2 qn), qn = !(q n3 r); Q = !qn, Q_N = !q
+# positive-edge D flip-flop, active-low clear (six-NAND edge-triggered core; RESET_B buffered,
+# CLK straight into the two clocked NAND3s: two stage delays less from CLK to Q, issue 14's Fmax):
+# n1 = !(n4 n2), n2 = !(n1 CLK r), n3 = !(n2 CLK n4), n4 = !(n3 D r), q = !(n2 qn),
+# qn = !(q n3 r); Q = !qn, Q_N = !q
 proc seq_dfrbp {n} {
-    list [g_buf CLK cb ck] [g_buf RESET_B rb r] [g_nand3 n1 ck r n2] [g_nand2 n4 n2 n1] \
-        [g_nand3 n3 D r n4] [g_nand3 n2 ck n4 n3] [g_nand3 q n3 r qn] [g_nand2 n2 qn q] \
+    list [g_nand3 n1 CLK r n2] [g_buf RESET_B rb r] [g_nand2 n4 n2 n1] \
+        [g_nand3 n3 D r n4] [g_nand3 n2 CLK n4 n3] [g_nand3 q n3 r qn] [g_nand2 n2 qn q] \
         [g_inv qn Q $n] [g_inv q Q_N $n]
 }
 # with set as well: n1 = !(n4 n2 s), q = !(n2 qn s)

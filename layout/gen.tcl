@@ -7,8 +7,20 @@ source $root/tech/template.tcl
 proc f {v} { return [format %.3f $v] }
 # ::ox shifts every shape in x; ::embed set: a primitive drawn inside a bigger cell
 # (frame paints only wells and rails, pins are recorded in ::epins instead of labelled)
-set ::ox 0.0; set ::embed 0
+# ::lp_narrow: a vertical gate of width L that reaches the top of the p active is drawn
+# L wide up to tpl::lp_jog_y and tpl::Lp wide (centred) above it: pMOS L = Lp, nMOS L = L
+set ::ox 0.0; set ::embed 0; set ::lp_narrow 1
 proc R {type x0 y0 x1 y1} {
+    if {$type eq "poly" && $::lp_narrow && abs(($x1-$x0)-$::tpl::L) < 1e-6 && $y1 >= $::tpl::pdiff_y1} {
+        set d [expr {($::tpl::L-$::tpl::Lp)/2.0}]
+        # (a piece shorter than 0.20 below the step would leave a ledge under Gat.a: narrowed whole)
+        if {$y0 < $::tpl::lp_jog_y - 0.20} { Rp poly $x0 $y0 $x1 $::tpl::lp_jog_y; set y0 $::tpl::lp_jog_y }
+        Rp poly [expr {$x0+$d}] $y0 [expr {$x1-$d}] $y1
+        return
+    }
+    Rp $type $x0 $y0 $x1 $y1
+}
+proc Rp {type x0 y0 x1 y1} {
     box [f [expr {$x0+$::ox}]]um [f $y0]um [f [expr {$x1+$::ox}]]um [f $y1]um
     paint $type
 }
@@ -891,9 +903,12 @@ proc draw_seq {name gates ins outs} {
     set ::embed 0; set ::ox 0.0
     set W $x
     frame $name $W CORE
-    foreach p [concat $ins $outs] {
-        if {![dict exists $nets $p] || [llength [dict get $nets $p]] != 1} { error "$name: pin $p needs exactly one shape" }
+    # an output pin is one shape; an input pin may feed several gates: its first shape is the
+    # pin, the others are joined to it by the Metal3 routing below (LEF: the rest is OBS)
+    foreach p $outs {
+        if {![dict exists $nets $p] || [llength [dict get $nets $p]] != 1} { error "$name: output pin $p needs exactly one shape" }
     }
+    foreach p $ins { if {![dict exists $nets $p]} { error "$name: input pin $p has no shape" } }
     set hv 0.10; set e 0.145; set hw 0.10
     set rnets [dict filter $nets script {net rects} { expr {[llength $rects] > 1} }]
     # Metal3 tracks: each net spans its pins; overlapping nets take different tracks. Not the
@@ -1003,6 +1018,8 @@ foreach name $want {
     set spec [dict get $cells $name]
     load $name -silent
     select top cell; catch {delete}
+    # level shifters keep L = 0.45 on both devices (their ratioed pull-down vs weak pMOS pair)
+    set ::lp_narrow [expr {![string match dotaper_ls* $name]}]
     if {[catch {{*}[lreplace $spec 1 0 $name]} err]} { puts "ERROR $name: $::errorInfo"; quit -noprompt }
     file mkdir $outroot/$name
     save $outroot/$name/$name.mag

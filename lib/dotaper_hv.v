@@ -573,21 +573,21 @@ module dotaper_dfrbp_hv_1 (
     reg notifier;
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
-    localparam real HOLD_RISING_D = 0.4563;
-    localparam real MPW_HIGH_CLK = 0.6495;
-    localparam real MPW_LOW_CLK = 0.6372;
-    localparam real MPW_LOW_RESET_B = 0.4767;
-    localparam real RECOVERY_RISING_RESET_B = 0.5312;
+    localparam real HOLD_RISING_D = 0.4188;
+    localparam real MPW_HIGH_CLK = 0.5878;
+    localparam real MPW_LOW_CLK = 0.5878;
+    localparam real MPW_LOW_RESET_B = 0.4150;
+    localparam real RECOVERY_RISING_RESET_B = 0.4750;
     localparam real REMOVAL_RISING_RESET_B = 0.1750;
     localparam real SETUP_RISING_D = 0.2313;
 `else
-    localparam real HOLD_RISING_D = 0.3063;
-    localparam real MPW_HIGH_CLK = 0.4150;
-    localparam real MPW_LOW_CLK = 0.4273;
-    localparam real MPW_LOW_RESET_B = 0.3163;
-    localparam real RECOVERY_RISING_RESET_B = 0.3250;
-    localparam real REMOVAL_RISING_RESET_B = 0.1000;
-    localparam real SETUP_RISING_D = 0.1562;
+    localparam real HOLD_RISING_D = 0.2875;
+    localparam real MPW_HIGH_CLK = 0.3780;
+    localparam real MPW_LOW_CLK = 0.3780;
+    localparam real MPW_LOW_RESET_B = 0.2916;
+    localparam real RECOVERY_RISING_RESET_B = 0.3063;
+    localparam real REMOVAL_RISING_RESET_B = 0.1188;
+    localparam real SETUP_RISING_D = 0.1750;
 `endif
     real t_d, t_c, t_cf, t_r, t_rf, t_s, t_sf;
     initial begin t_d = -1e9; t_c = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
@@ -617,17 +617,17 @@ module dotaper_dfrbp_hv_1 (
         (RESET_B -=> Q_N) = (0, 0);
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
-        $setuphold(posedge CLK, D, 0.2313, 0.4563, notifier);
-        $recrem(posedge RESET_B, posedge CLK, 0.5312, 0.1750, notifier);
-        $width(posedge CLK, 0.6495, 0, notifier);
-        $width(negedge CLK, 0.6372, 0, notifier);
-        $width(negedge RESET_B, 0.4767, 0, notifier);
+        $setuphold(posedge CLK, D, 0.2313, 0.4188, notifier);
+        $recrem(posedge RESET_B, posedge CLK, 0.4750, 0.1750, notifier);
+        $width(posedge CLK, 0.5878, 0, notifier);
+        $width(negedge CLK, 0.5878, 0, notifier);
+        $width(negedge RESET_B, 0.4150, 0, notifier);
 `else
-        $setuphold(posedge CLK, D, 0.1562, 0.3063, notifier);
-        $recrem(posedge RESET_B, posedge CLK, 0.3250, 0.1000, notifier);
-        $width(posedge CLK, 0.4150, 0, notifier);
-        $width(negedge CLK, 0.4273, 0, notifier);
-        $width(negedge RESET_B, 0.3163, 0, notifier);
+        $setuphold(posedge CLK, D, 0.1750, 0.2875, notifier);
+        $recrem(posedge RESET_B, posedge CLK, 0.3063, 0.1188, notifier);
+        $width(posedge CLK, 0.3780, 0, notifier);
+        $width(negedge CLK, 0.3780, 0, notifier);
+        $width(negedge RESET_B, 0.2916, 0, notifier);
 `endif
 `endif
     endspecify
@@ -654,11 +654,11 @@ module dotaper_dlclkp_hv_1 (
     reg notifier;
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
-    localparam real HOLD_RISING_GATE = 0.0437;
-    localparam real SETUP_RISING_GATE = 0.4750;
+    localparam real HOLD_RISING_GATE = 0.0625;
+    localparam real SETUP_RISING_GATE = 0.4188;
 `else
-    localparam real HOLD_RISING_GATE = 0.0250;
-    localparam real SETUP_RISING_GATE = 0.3625;
+    localparam real HOLD_RISING_GATE = 0.0437;
+    localparam real SETUP_RISING_GATE = 0.3250;
 `endif
     real t_d, t_c, t_cf, t_r, t_rf, t_s, t_sf;
     initial begin t_d = -1e9; t_c = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
@@ -676,9 +676,9 @@ module dotaper_dlclkp_hv_1 (
         (CLK +=> GCLK) = (0, 0);
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
-        $setuphold(posedge CLK, GATE, 0.4750, 0.0437, notifier);
+        $setuphold(posedge CLK, GATE, 0.4188, 0.0625, notifier);
 `else
-        $setuphold(posedge CLK, GATE, 0.3625, 0.0250, notifier);
+        $setuphold(posedge CLK, GATE, 0.3250, 0.0437, notifier);
 `endif
 `endif
     endspecify
@@ -706,12 +706,12 @@ module dotaper_dlhq_hv_1 (
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
     localparam real HOLD_FALLING_D = 0.0000;
-    localparam real MPW_HIGH_GATE = 0.3039;
-    localparam real SETUP_FALLING_D = 0.4563;
+    localparam real MPW_HIGH_GATE = 0.2669;
+    localparam real SETUP_FALLING_D = 0.4188;
 `else
     localparam real HOLD_FALLING_D = 0.0437;
-    localparam real MPW_HIGH_GATE = 0.2052;
-    localparam real SETUP_FALLING_D = 0.3625;
+    localparam real MPW_HIGH_GATE = 0.1805;
+    localparam real SETUP_FALLING_D = 0.3250;
 `endif
     real t_d, t_c, t_cf, t_r, t_rf, t_s, t_sf;
     initial begin t_d = -1e9; t_c = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
@@ -731,11 +731,11 @@ module dotaper_dlhq_hv_1 (
         (D +=> Q) = (0, 0);
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
-        $setuphold(negedge GATE, D, 0.4563, 0.0000, notifier);
-        $width(posedge GATE, 0.3039, 0, notifier);
+        $setuphold(negedge GATE, D, 0.4188, 0.0000, notifier);
+        $width(posedge GATE, 0.2669, 0, notifier);
 `else
-        $setuphold(negedge GATE, D, 0.3625, 0.0437, notifier);
-        $width(posedge GATE, 0.2052, 0, notifier);
+        $setuphold(negedge GATE, D, 0.3250, 0.0437, notifier);
+        $width(posedge GATE, 0.1805, 0, notifier);
 `endif
 `endif
     endspecify
@@ -851,15 +851,15 @@ module dotaper_dly_prog_hv (
     // delays (ns) at input slew 0.15 ns, load 0.008 pF
     specify
 `ifdef DOTAPER_SLOW
-        if (!S1 && !S0) (A +=> Y) = (0.6320, 0.7750);
-        if (!S1 && S0) (A +=> Y) = (1.4400, 1.7466);
-        if (S1 && !S0) (A +=> Y) = (2.3660, 2.7937);
-        if (S1 && S0) (A +=> Y) = (3.1059, 3.6801);
+        if (!S1 && !S0) (A +=> Y) = (0.5821, 0.6756);
+        if (!S1 && S0) (A +=> Y) = (1.3309, 1.6211);
+        if (S1 && !S0) (A +=> Y) = (2.1850, 2.6444);
+        if (S1 && S0) (A +=> Y) = (2.8734, 3.5121);
 `else
-        if (!S1 && !S0) (A +=> Y) = (0.4173, 0.5121);
-        if (!S1 && S0) (A +=> Y) = (0.9405, 1.1737);
-        if (S1 && !S0) (A +=> Y) = (1.5141, 1.8601);
-        if (S1 && S0) (A +=> Y) = (1.9721, 2.4326);
+        if (!S1 && !S0) (A +=> Y) = (0.3859, 0.4488);
+        if (!S1 && S0) (A +=> Y) = (0.8725, 1.0945);
+        if (S1 && !S0) (A +=> Y) = (1.4027, 1.7659);
+        if (S1 && S0) (A +=> Y) = (1.8303, 2.3265);
 `endif
     endspecify
 endmodule

@@ -50,7 +50,7 @@ proc verify::layout {root name fingers dir {stagger ""} {ndecap 0} {first ""}} {
     # MOS as M-cards, the kit's CDL form (flow/cdl_mcards.tcl): w = total of the m fingers
     proc inv {i y a m} {
         set wn [format %.6g [expr {$::tpl::Wn*$m}]]; set wp [format %.6g [expr {$::tpl::Wp*$m}]]
-        return "MN$i $y $a VSS VSS sg13_hv_nmos m=1 w=$wn\u l=$::tpl::L\u ng=$m\nMP$i $y $a VDD VDD sg13_hv_pmos m=1 w=$wp\u l=$::tpl::L\u ng=$m\n"
+        return "MN$i $y $a VSS VSS sg13_hv_nmos m=1 w=$wn\u l=$::tpl::L\u ng=$m\nMP$i $y $a VDD VDD sg13_hv_pmos m=1 w=$wp\u l=$::tpl::Lp\u ng=$m\n"
     }
     for {set i 0} {$i < $N} {incr i} {
         set a [expr {$i == 0 ? "IN" : "n$i"}]; set y [expr {$i == $N-1 ? "OUT" : "n[expr {$i+1}]"}]
@@ -60,7 +60,7 @@ proc verify::layout {root name fingers dir {stagger ""} {ndecap 0} {first ""}} {
             if {$first ne ""} { lassign $first n j wn wp } else { lassign [pick::first_of $m] n j wn wp }
             if {$n} { append s [inv 0 $y $a $n] }
             set tn [format %.6g [expr {$wn*$j}]]; set tp [format %.6g [expr {$wp*$j}]]
-            append s "MN0w $y $a VSS VSS sg13_hv_nmos m=1 w=${tn}u l=$::tpl::L\u ng=$j\nMP0w $y $a VDD VDD sg13_hv_pmos m=1 w=${tp}u l=$::tpl::L\u ng=$j\n"
+            append s "MN0w $y $a VSS VSS sg13_hv_nmos m=1 w=${tn}u l=$::tpl::L\u ng=$j\nMP0w $y $a VDD VDD sg13_hv_pmos m=1 w=${tp}u l=$::tpl::Lp\u ng=$j\n"
         } elseif {$i == $N-1 && $stagger ne ""} {
             set sa [expr {($m+1)/2}]
             append s [inv ${i}a $y $a $sa] "XSTAG $a nD VDD VSS $stagger\n" [inv ${i}b $y nD [expr {$m-$sa}]]

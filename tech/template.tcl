@@ -13,7 +13,9 @@ namespace eval tpl {
     variable m1_yoff    0.0    ;# horizontal tracks at y = m1_yoff + k*track_h
     variable nw_y       1.80   ;# NWell lower edge; NWell runs to y=H (merges with flipped row)
     variable nw_xext    0.22   ;# NWell overhang past left/right cell edge (NW.c1.dig 0.31 - diff margin)
-    variable L          0.45   ;# gate length, sg13_hv_nmos and sg13_hv_pmos (Gat.a3)
+    variable L          0.45   ;# gate length of sg13_hv_nmos (Gat.a3); gate pitch of both rows
+    variable Lp         0.40   ;# gate length of sg13_hv_pmos (Gat.a4): the gate narrows, centred, above lp_jog_y
+    variable lp_jog_y   2.02   ;# = pdiff_y0 - poly_ext: the width step is off the active (Gat.f)
     variable ndiff_y0   0.30   ;# nMOS active, bottom
     variable ndiff_y1   1.40   ;# nMOS active, top -> Wn max 1.10
     variable pdiff_y0   2.20   ;# pMOS active, bottom (>= ndiff_y1+0.80: pSD.j1 HV gate spacing)

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797432452
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 2864 2968
 rect -2044 -1640 2908 2924
@@ -14,10 +14,10 @@ rect 304 60 394 280
 rect 470 60 560 280
 rect 636 60 726 280
 << hvpmos >>
-rect 138 440 228 860
-rect 304 440 394 860
-rect 470 440 560 860
-rect 636 440 726 860
+rect 143 440 223 860
+rect 309 440 389 860
+rect 475 440 555 860
+rect 641 440 721 860
 << hvndiff >>
 rect 70 256 138 280
 rect 70 74 84 256
@@ -37,23 +37,23 @@ rect 726 90 748 266
 rect 780 90 794 266
 rect 726 60 794 90
 << hvpdiff >>
-rect 70 834 138 860
+rect 70 834 143 860
 rect 70 454 84 834
-rect 116 454 138 834
-rect 70 440 138 454
-rect 228 440 304 860
-rect 394 834 470 860
-rect 394 488 416 834
-rect 448 488 470 834
-rect 394 440 470 488
-rect 560 846 636 860
-rect 560 556 582 846
-rect 614 556 636 846
-rect 560 440 636 556
-rect 726 834 794 860
-rect 726 488 748 834
+rect 116 454 143 834
+rect 70 440 143 454
+rect 223 440 309 860
+rect 389 834 475 860
+rect 389 488 416 834
+rect 448 488 475 834
+rect 389 440 475 488
+rect 555 846 641 860
+rect 555 556 582 846
+rect 614 556 641 846
+rect 555 440 641 556
+rect 721 834 794 860
+rect 721 488 748 834
 rect 780 488 794 834
-rect 726 440 794 488
+rect 721 440 794 488
 << hvndiffc >>
 rect 84 74 116 256
 rect 250 90 282 266
@@ -65,23 +65,27 @@ rect 416 488 448 834
 rect 582 556 614 846
 rect 748 488 780 834
 << poly >>
-rect 138 860 228 896
-rect 304 860 394 896
-rect 470 860 560 896
-rect 636 860 726 896
-rect 138 348 228 440
+rect 143 860 223 896
+rect 309 860 389 896
+rect 475 860 555 896
+rect 641 860 721 896
+rect 143 404 223 440
+rect 309 404 389 440
+rect 475 404 555 440
+rect 641 404 721 440
+rect 138 348 228 404
 rect 138 316 167 348
 rect 199 316 228 348
 rect 138 280 228 316
-rect 304 348 394 440
+rect 304 348 394 404
 rect 304 316 333 348
 rect 365 316 394 348
 rect 304 280 394 316
-rect 470 348 560 440
+rect 470 348 560 404
 rect 470 316 499 348
 rect 531 316 560 348
 rect 470 280 560 316
-rect 636 348 726 440
+rect 636 348 726 404
 rect 636 316 665 348
 rect 697 316 726 348
 rect 636 280 726 316

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797412280
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 3152 2968
 rect -2044 -1640 3196 2924
@@ -16,12 +16,12 @@ rect 614 60 704 280
 rect 780 60 870 280
 rect 946 60 1036 280
 << hvpmos >>
-rect 116 440 206 860
-rect 282 440 372 860
-rect 448 440 538 860
-rect 614 440 704 860
-rect 780 440 870 860
-rect 946 440 1036 860
+rect 121 440 201 860
+rect 287 440 367 860
+rect 453 440 533 860
+rect 619 440 699 860
+rect 785 440 865 860
+rect 951 440 1031 860
 << hvndiff >>
 rect 48 256 116 280
 rect 48 74 62 256
@@ -52,34 +52,34 @@ rect 1036 74 1058 256
 rect 1090 74 1104 256
 rect 1036 60 1104 74
 << hvpdiff >>
-rect 48 834 116 860
+rect 48 834 121 860
 rect 48 488 62 834
-rect 94 488 116 834
-rect 48 440 116 488
-rect 206 758 282 860
-rect 206 454 228 758
-rect 260 454 282 758
-rect 206 440 282 454
-rect 372 834 448 860
-rect 372 488 394 834
-rect 426 488 448 834
-rect 372 440 448 488
-rect 538 846 614 860
-rect 538 556 560 846
-rect 592 556 614 846
-rect 538 440 614 556
-rect 704 834 780 860
-rect 704 488 726 834
-rect 758 488 780 834
-rect 704 440 780 488
-rect 870 846 946 860
-rect 870 556 892 846
-rect 924 556 946 846
-rect 870 440 946 556
-rect 1036 834 1104 860
-rect 1036 488 1058 834
+rect 94 488 121 834
+rect 48 440 121 488
+rect 201 758 287 860
+rect 201 454 228 758
+rect 260 454 287 758
+rect 201 440 287 454
+rect 367 834 453 860
+rect 367 488 394 834
+rect 426 488 453 834
+rect 367 440 453 488
+rect 533 846 619 860
+rect 533 556 560 846
+rect 592 556 619 846
+rect 533 440 619 556
+rect 699 834 785 860
+rect 699 488 726 834
+rect 758 488 785 834
+rect 699 440 785 488
+rect 865 846 951 860
+rect 865 556 892 846
+rect 924 556 951 846
+rect 865 440 951 556
+rect 1031 834 1104 860
+rect 1031 488 1058 834
 rect 1090 488 1104 834
-rect 1036 440 1104 488
+rect 1031 440 1104 488
 << hvndiffc >>
 rect 62 74 94 256
 rect 228 90 260 266
@@ -97,33 +97,39 @@ rect 726 488 758 834
 rect 892 556 924 846
 rect 1058 488 1090 834
 << poly >>
-rect 116 860 206 896
-rect 282 860 372 896
-rect 448 860 538 896
-rect 614 860 704 896
-rect 780 860 870 896
-rect 946 860 1036 896
-rect 116 362 206 440
-rect 282 362 372 440
+rect 121 860 201 896
+rect 287 860 367 896
+rect 453 860 533 896
+rect 619 860 699 896
+rect 785 860 865 896
+rect 951 860 1031 896
+rect 121 404 201 440
+rect 287 404 367 440
+rect 453 404 533 440
+rect 619 404 699 440
+rect 785 404 865 440
+rect 951 404 1031 440
+rect 116 362 206 404
+rect 282 362 372 404
 rect 116 348 372 362
 rect 116 316 311 348
 rect 343 316 372 348
 rect 116 302 372 316
 rect 116 280 206 302
 rect 282 280 372 302
-rect 448 348 538 440
+rect 448 348 538 404
 rect 448 316 477 348
 rect 509 316 538 348
 rect 448 280 538 316
-rect 614 362 704 440
-rect 780 362 870 440
+rect 614 362 704 404
+rect 780 362 870 404
 rect 614 348 870 362
 rect 614 316 808 348
 rect 840 316 870 348
 rect 614 302 870 316
 rect 614 280 704 302
 rect 780 280 870 302
-rect 946 348 1036 440
+rect 946 348 1036 404
 rect 946 316 975 348
 rect 1007 316 1036 348
 rect 946 280 1036 316

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797432452
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 3056 2968
 rect -2044 -1640 3100 2924
@@ -15,11 +15,11 @@ rect 432 60 522 280
 rect 598 60 688 280
 rect 866 60 956 280
 << hvpmos >>
-rect 100 440 190 860
-rect 266 440 356 860
-rect 432 440 522 860
-rect 598 440 688 860
-rect 866 440 956 860
+rect 105 440 185 860
+rect 271 440 351 860
+rect 437 440 517 860
+rect 603 440 683 860
+rect 871 440 951 860
 << hvndiff >>
 rect 32 256 100 280
 rect 32 74 46 256
@@ -44,34 +44,34 @@ rect 956 90 978 266
 rect 1010 90 1024 266
 rect 956 60 1024 90
 << hvpdiff >>
-rect 32 834 100 860
+rect 32 834 105 860
 rect 32 488 46 834
-rect 78 488 100 834
-rect 32 440 100 488
-rect 190 846 266 860
-rect 190 556 212 846
-rect 244 556 266 846
-rect 190 440 266 556
-rect 356 834 432 860
-rect 356 488 378 834
-rect 410 488 432 834
-rect 356 440 432 488
-rect 522 758 598 860
-rect 522 454 544 758
-rect 576 454 598 758
-rect 522 440 598 454
-rect 688 834 756 860
-rect 688 488 710 834
+rect 78 488 105 834
+rect 32 440 105 488
+rect 185 846 271 860
+rect 185 556 212 846
+rect 244 556 271 846
+rect 185 440 271 556
+rect 351 834 437 860
+rect 351 488 378 834
+rect 410 488 437 834
+rect 351 440 437 488
+rect 517 758 603 860
+rect 517 454 544 758
+rect 576 454 603 758
+rect 517 440 603 454
+rect 683 834 756 860
+rect 683 488 710 834
 rect 742 488 756 834
-rect 688 440 756 488
-rect 798 846 866 860
+rect 683 440 756 488
+rect 798 846 871 860
 rect 798 488 812 846
-rect 844 488 866 846
-rect 798 440 866 488
-rect 956 834 1024 860
-rect 956 454 978 834
+rect 844 488 871 846
+rect 798 440 871 488
+rect 951 834 1024 860
+rect 951 454 978 834
 rect 1010 454 1024 834
-rect 956 440 1024 454
+rect 951 440 1024 454
 << hvndiffc >>
 rect 46 74 78 256
 rect 378 90 410 266
@@ -87,28 +87,33 @@ rect 710 488 742 834
 rect 812 488 844 846
 rect 978 454 1010 834
 << poly >>
-rect 100 860 190 896
-rect 266 860 356 896
-rect 432 860 522 896
-rect 598 860 688 896
-rect 866 860 956 896
-rect 100 348 190 440
+rect 105 860 185 896
+rect 271 860 351 896
+rect 437 860 517 896
+rect 603 860 683 896
+rect 871 860 951 896
+rect 105 404 185 440
+rect 271 404 351 440
+rect 437 404 517 440
+rect 603 404 683 440
+rect 871 404 951 440
+rect 100 348 190 404
 rect 100 316 129 348
 rect 161 316 190 348
 rect 100 280 190 316
-rect 266 348 356 440
+rect 266 348 356 404
 rect 266 316 295 348
 rect 327 316 356 348
 rect 266 280 356 316
-rect 432 348 522 440
+rect 432 348 522 404
 rect 432 316 461 348
 rect 493 316 522 348
 rect 432 280 522 316
-rect 598 348 688 440
+rect 598 348 688 404
 rect 598 316 627 348
 rect 659 316 688 348
 rect 598 280 688 316
-rect 866 348 956 440
+rect 866 348 956 404
 rect 866 316 895 348
 rect 927 316 956 348
 rect 866 280 956 316

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411438
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 5648 2968
 rect -2044 -1640 5692 2924
@@ -31,27 +31,27 @@ rect 3087 60 3177 280
 rect 3253 60 3343 280
 rect 3419 60 3509 280
 << hvpmos >>
-rect 99 440 189 860
-rect 265 440 355 860
-rect 431 440 521 860
-rect 597 440 687 860
-rect 763 440 853 860
-rect 929 440 1019 860
-rect 1095 440 1185 860
-rect 1261 440 1351 860
-rect 1427 440 1517 860
-rect 1593 440 1683 860
-rect 1759 440 1849 860
-rect 1925 440 2015 860
-rect 2091 440 2181 860
-rect 2257 440 2347 860
-rect 2423 440 2513 860
-rect 2589 440 2679 860
-rect 2755 440 2845 860
-rect 2921 440 3011 860
-rect 3087 440 3177 860
-rect 3253 440 3343 860
-rect 3419 440 3509 860
+rect 104 440 184 860
+rect 270 440 350 860
+rect 436 440 516 860
+rect 602 440 682 860
+rect 768 440 848 860
+rect 934 440 1014 860
+rect 1100 440 1180 860
+rect 1266 440 1346 860
+rect 1432 440 1512 860
+rect 1598 440 1678 860
+rect 1764 440 1844 860
+rect 1930 440 2010 860
+rect 2096 440 2176 860
+rect 2262 440 2342 860
+rect 2428 440 2508 860
+rect 2594 440 2674 860
+rect 2760 440 2840 860
+rect 2926 440 3006 860
+rect 3092 440 3172 860
+rect 3258 440 3338 860
+rect 3424 440 3504 860
 << hvndiff >>
 rect 31 256 99 280
 rect 31 90 45 256
@@ -142,94 +142,94 @@ rect 3509 74 3531 256
 rect 3563 74 3577 256
 rect 3509 60 3577 74
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 454 45 834
-rect 77 454 99 834
-rect 31 440 99 454
-rect 189 846 265 860
-rect 189 488 211 846
-rect 243 488 265 846
-rect 189 440 265 488
-rect 355 834 431 860
-rect 355 454 377 834
-rect 409 454 431 834
-rect 355 440 431 454
-rect 521 846 597 860
-rect 521 488 543 846
-rect 575 488 597 846
-rect 521 440 597 488
-rect 687 834 763 860
-rect 687 454 709 834
-rect 741 454 763 834
-rect 687 440 763 454
-rect 853 846 929 860
-rect 853 488 875 846
-rect 907 488 929 846
-rect 853 440 929 488
-rect 1019 834 1095 860
-rect 1019 454 1041 834
-rect 1073 454 1095 834
-rect 1019 440 1095 454
-rect 1185 846 1261 860
-rect 1185 488 1207 846
-rect 1239 488 1261 846
-rect 1185 440 1261 488
-rect 1351 834 1427 860
-rect 1351 454 1373 834
-rect 1405 454 1427 834
-rect 1351 440 1427 454
-rect 1517 846 1593 860
-rect 1517 488 1539 846
-rect 1571 488 1593 846
-rect 1517 440 1593 488
-rect 1683 834 1759 860
-rect 1683 454 1705 834
-rect 1737 454 1759 834
-rect 1683 440 1759 454
-rect 1849 846 1925 860
-rect 1849 488 1871 846
-rect 1903 488 1925 846
-rect 1849 440 1925 488
-rect 2015 834 2091 860
-rect 2015 454 2037 834
-rect 2069 454 2091 834
-rect 2015 440 2091 454
-rect 2181 846 2257 860
-rect 2181 488 2203 846
-rect 2235 488 2257 846
-rect 2181 440 2257 488
-rect 2347 834 2423 860
-rect 2347 454 2369 834
-rect 2401 454 2423 834
-rect 2347 440 2423 454
-rect 2513 846 2589 860
-rect 2513 488 2535 846
-rect 2567 488 2589 846
-rect 2513 440 2589 488
-rect 2679 834 2755 860
-rect 2679 454 2701 834
-rect 2733 454 2755 834
-rect 2679 440 2755 454
-rect 2845 846 2921 860
-rect 2845 488 2867 846
-rect 2899 488 2921 846
-rect 2845 440 2921 488
-rect 3011 834 3087 860
-rect 3011 454 3033 834
-rect 3065 454 3087 834
-rect 3011 440 3087 454
-rect 3177 846 3253 860
-rect 3177 488 3199 846
-rect 3231 488 3253 846
-rect 3177 440 3253 488
-rect 3343 834 3419 860
-rect 3343 454 3365 834
-rect 3397 454 3419 834
-rect 3343 440 3419 454
-rect 3509 846 3577 860
-rect 3509 488 3531 846
+rect 77 454 104 834
+rect 31 440 104 454
+rect 184 846 270 860
+rect 184 488 211 846
+rect 243 488 270 846
+rect 184 440 270 488
+rect 350 834 436 860
+rect 350 454 377 834
+rect 409 454 436 834
+rect 350 440 436 454
+rect 516 846 602 860
+rect 516 488 543 846
+rect 575 488 602 846
+rect 516 440 602 488
+rect 682 834 768 860
+rect 682 454 709 834
+rect 741 454 768 834
+rect 682 440 768 454
+rect 848 846 934 860
+rect 848 488 875 846
+rect 907 488 934 846
+rect 848 440 934 488
+rect 1014 834 1100 860
+rect 1014 454 1041 834
+rect 1073 454 1100 834
+rect 1014 440 1100 454
+rect 1180 846 1266 860
+rect 1180 488 1207 846
+rect 1239 488 1266 846
+rect 1180 440 1266 488
+rect 1346 834 1432 860
+rect 1346 454 1373 834
+rect 1405 454 1432 834
+rect 1346 440 1432 454
+rect 1512 846 1598 860
+rect 1512 488 1539 846
+rect 1571 488 1598 846
+rect 1512 440 1598 488
+rect 1678 834 1764 860
+rect 1678 454 1705 834
+rect 1737 454 1764 834
+rect 1678 440 1764 454
+rect 1844 846 1930 860
+rect 1844 488 1871 846
+rect 1903 488 1930 846
+rect 1844 440 1930 488
+rect 2010 834 2096 860
+rect 2010 454 2037 834
+rect 2069 454 2096 834
+rect 2010 440 2096 454
+rect 2176 846 2262 860
+rect 2176 488 2203 846
+rect 2235 488 2262 846
+rect 2176 440 2262 488
+rect 2342 834 2428 860
+rect 2342 454 2369 834
+rect 2401 454 2428 834
+rect 2342 440 2428 454
+rect 2508 846 2594 860
+rect 2508 488 2535 846
+rect 2567 488 2594 846
+rect 2508 440 2594 488
+rect 2674 834 2760 860
+rect 2674 454 2701 834
+rect 2733 454 2760 834
+rect 2674 440 2760 454
+rect 2840 846 2926 860
+rect 2840 488 2867 846
+rect 2899 488 2926 846
+rect 2840 440 2926 488
+rect 3006 834 3092 860
+rect 3006 454 3033 834
+rect 3065 454 3092 834
+rect 3006 440 3092 454
+rect 3172 846 3258 860
+rect 3172 488 3199 846
+rect 3231 488 3258 846
+rect 3172 440 3258 488
+rect 3338 834 3424 860
+rect 3338 454 3365 834
+rect 3397 454 3424 834
+rect 3338 440 3424 454
+rect 3504 846 3577 860
+rect 3504 488 3531 846
 rect 3563 488 3577 846
-rect 3509 440 3577 488
+rect 3504 440 3577 488
 << hvndiffc >>
 rect 45 90 77 256
 rect 211 74 243 256
@@ -277,48 +277,69 @@ rect 3199 488 3231 846
 rect 3365 454 3397 834
 rect 3531 488 3563 846
 << poly >>
-rect 99 860 189 896
-rect 265 860 355 896
-rect 431 860 521 896
-rect 597 860 687 896
-rect 763 860 853 896
-rect 929 860 1019 896
-rect 1095 860 1185 896
-rect 1261 860 1351 896
-rect 1427 860 1517 896
-rect 1593 860 1683 896
-rect 1759 860 1849 896
-rect 1925 860 2015 896
-rect 2091 860 2181 896
-rect 2257 860 2347 896
-rect 2423 860 2513 896
-rect 2589 860 2679 896
-rect 2755 860 2845 896
-rect 2921 860 3011 896
-rect 3087 860 3177 896
-rect 3253 860 3343 896
-rect 3419 860 3509 896
-rect 99 362 189 440
-rect 265 362 355 440
-rect 431 362 521 440
-rect 597 362 687 440
-rect 763 362 853 440
-rect 929 362 1019 440
-rect 1095 362 1185 440
-rect 1261 362 1351 440
-rect 1427 362 1517 440
-rect 1593 362 1683 440
-rect 1759 362 1849 440
-rect 1925 362 2015 440
-rect 2091 362 2181 440
-rect 2257 362 2347 440
-rect 2423 362 2513 440
-rect 2589 362 2679 440
-rect 2755 362 2845 440
-rect 2921 362 3011 440
-rect 3087 362 3177 440
-rect 3253 362 3343 440
-rect 3419 362 3509 440
+rect 104 860 184 896
+rect 270 860 350 896
+rect 436 860 516 896
+rect 602 860 682 896
+rect 768 860 848 896
+rect 934 860 1014 896
+rect 1100 860 1180 896
+rect 1266 860 1346 896
+rect 1432 860 1512 896
+rect 1598 860 1678 896
+rect 1764 860 1844 896
+rect 1930 860 2010 896
+rect 2096 860 2176 896
+rect 2262 860 2342 896
+rect 2428 860 2508 896
+rect 2594 860 2674 896
+rect 2760 860 2840 896
+rect 2926 860 3006 896
+rect 3092 860 3172 896
+rect 3258 860 3338 896
+rect 3424 860 3504 896
+rect 104 404 184 440
+rect 270 404 350 440
+rect 436 404 516 440
+rect 602 404 682 440
+rect 768 404 848 440
+rect 934 404 1014 440
+rect 1100 404 1180 440
+rect 1266 404 1346 440
+rect 1432 404 1512 440
+rect 1598 404 1678 440
+rect 1764 404 1844 440
+rect 1930 404 2010 440
+rect 2096 404 2176 440
+rect 2262 404 2342 440
+rect 2428 404 2508 440
+rect 2594 404 2674 440
+rect 2760 404 2840 440
+rect 2926 404 3006 440
+rect 3092 404 3172 440
+rect 3258 404 3338 440
+rect 3424 404 3504 440
+rect 99 362 189 404
+rect 265 362 355 404
+rect 431 362 521 404
+rect 597 362 687 404
+rect 763 362 853 404
+rect 929 362 1019 404
+rect 1095 362 1185 404
+rect 1261 362 1351 404
+rect 1427 362 1517 404
+rect 1593 362 1683 404
+rect 1759 362 1849 404
+rect 1925 362 2015 404
+rect 2091 362 2181 404
+rect 2257 362 2347 404
+rect 2423 362 2513 404
+rect 2589 362 2679 404
+rect 2755 362 2845 404
+rect 2921 362 3011 404
+rect 3087 362 3177 404
+rect 3253 362 3343 404
+rect 3419 362 3509 404
 rect 99 348 853 362
 rect 99 316 128 348
 rect 160 316 224 348

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797386808
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 2672 2968
 rect -2044 -1640 2716 2924
@@ -13,9 +13,9 @@ rect 99 60 189 280
 rect 265 60 355 280
 rect 431 60 521 280
 << hvpmos >>
-rect 99 440 189 860
-rect 265 440 355 860
-rect 431 440 521 860
+rect 104 440 184 860
+rect 270 440 350 860
+rect 436 440 516 860
 << hvndiff >>
 rect 31 256 99 280
 rect 31 90 45 256
@@ -34,22 +34,22 @@ rect 521 74 543 256
 rect 575 74 589 256
 rect 521 60 589 74
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 454 45 834
-rect 77 454 99 834
-rect 31 440 99 454
-rect 189 846 265 860
-rect 189 488 211 846
-rect 243 488 265 846
-rect 189 440 265 488
-rect 355 834 431 860
-rect 355 454 377 834
-rect 409 454 431 834
-rect 355 440 431 454
-rect 521 846 589 860
-rect 521 488 543 846
+rect 77 454 104 834
+rect 31 440 104 454
+rect 184 846 270 860
+rect 184 488 211 846
+rect 243 488 270 846
+rect 184 440 270 488
+rect 350 834 436 860
+rect 350 454 377 834
+rect 409 454 436 834
+rect 350 440 436 454
+rect 516 846 589 860
+rect 516 488 543 846
 rect 575 488 589 846
-rect 521 440 589 488
+rect 516 440 589 488
 << hvndiffc >>
 rect 45 90 77 256
 rect 211 74 243 256
@@ -61,12 +61,15 @@ rect 211 488 243 846
 rect 377 454 409 834
 rect 543 488 575 846
 << poly >>
-rect 99 860 189 896
-rect 265 860 355 896
-rect 431 860 521 896
-rect 99 348 189 440
-rect 265 362 355 440
-rect 431 362 521 440
+rect 104 860 184 896
+rect 270 860 350 896
+rect 436 860 516 896
+rect 104 404 184 440
+rect 270 404 350 440
+rect 436 404 516 440
+rect 99 348 189 404
+rect 265 362 355 404
+rect 431 362 521 404
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 280 189 316

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411438
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 3152 2968
 rect -2044 -1640 3196 2924
@@ -16,12 +16,12 @@ rect 597 60 687 280
 rect 763 60 853 280
 rect 929 60 1019 280
 << hvpmos >>
-rect 99 440 189 860
-rect 265 440 355 860
-rect 431 440 521 860
-rect 597 440 687 860
-rect 763 440 853 860
-rect 929 440 1019 860
+rect 104 440 184 860
+rect 270 440 350 860
+rect 436 440 516 860
+rect 602 440 682 860
+rect 768 440 848 860
+rect 934 440 1014 860
 << hvndiff >>
 rect 31 256 99 280
 rect 31 74 45 256
@@ -52,34 +52,34 @@ rect 1019 74 1041 256
 rect 1073 74 1087 256
 rect 1019 60 1087 74
 << hvpdiff >>
-rect 31 846 99 860
+rect 31 846 104 860
 rect 31 488 45 846
-rect 77 488 99 846
-rect 31 440 99 488
-rect 189 834 265 860
-rect 189 454 211 834
-rect 243 454 265 834
-rect 189 440 265 454
-rect 355 846 431 860
-rect 355 488 377 846
-rect 409 488 431 846
-rect 355 440 431 488
-rect 521 834 597 860
-rect 521 454 543 834
-rect 575 454 597 834
-rect 521 440 597 454
-rect 687 846 763 860
-rect 687 488 709 846
-rect 741 488 763 846
-rect 687 440 763 488
-rect 853 834 929 860
-rect 853 454 875 834
-rect 907 454 929 834
-rect 853 440 929 454
-rect 1019 846 1087 860
-rect 1019 488 1041 846
+rect 77 488 104 846
+rect 31 440 104 488
+rect 184 834 270 860
+rect 184 454 211 834
+rect 243 454 270 834
+rect 184 440 270 454
+rect 350 846 436 860
+rect 350 488 377 846
+rect 409 488 436 846
+rect 350 440 436 488
+rect 516 834 602 860
+rect 516 454 543 834
+rect 575 454 602 834
+rect 516 440 602 454
+rect 682 846 768 860
+rect 682 488 709 846
+rect 741 488 768 846
+rect 682 440 768 488
+rect 848 834 934 860
+rect 848 454 875 834
+rect 907 454 934 834
+rect 848 440 934 454
+rect 1014 846 1087 860
+rect 1014 488 1041 846
 rect 1073 488 1087 846
-rect 1019 440 1087 488
+rect 1014 440 1087 488
 << hvndiffc >>
 rect 45 74 77 256
 rect 211 90 243 256
@@ -97,18 +97,24 @@ rect 709 488 741 846
 rect 875 454 907 834
 rect 1041 488 1073 846
 << poly >>
-rect 99 860 189 896
-rect 265 860 355 896
-rect 431 860 521 896
-rect 597 860 687 896
-rect 763 860 853 896
-rect 929 860 1019 896
-rect 99 362 189 440
-rect 265 362 355 440
-rect 431 362 521 440
-rect 597 362 687 440
-rect 763 362 853 440
-rect 929 362 1019 440
+rect 104 860 184 896
+rect 270 860 350 896
+rect 436 860 516 896
+rect 602 860 682 896
+rect 768 860 848 896
+rect 934 860 1014 896
+rect 104 404 184 440
+rect 270 404 350 440
+rect 436 404 516 440
+rect 602 404 682 440
+rect 768 404 848 440
+rect 934 404 1014 440
+rect 99 362 189 404
+rect 265 362 355 404
+rect 431 362 521 404
+rect 597 362 687 404
+rect 763 362 853 404
+rect 929 362 1019 404
 rect 99 348 355 362
 rect 99 316 128 348
 rect 160 316 355 348

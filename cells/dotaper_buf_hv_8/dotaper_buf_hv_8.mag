@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411438
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 4016 2968
 rect -2044 -1640 4060 2924
@@ -21,17 +21,17 @@ rect 1427 60 1517 280
 rect 1593 60 1683 280
 rect 1759 60 1849 280
 << hvpmos >>
-rect 99 440 189 860
-rect 265 440 355 860
-rect 431 440 521 860
-rect 597 440 687 860
-rect 763 440 853 860
-rect 929 440 1019 860
-rect 1095 440 1185 860
-rect 1261 440 1351 860
-rect 1427 440 1517 860
-rect 1593 440 1683 860
-rect 1759 440 1849 860
+rect 104 440 184 860
+rect 270 440 350 860
+rect 436 440 516 860
+rect 602 440 682 860
+rect 768 440 848 860
+rect 934 440 1014 860
+rect 1100 440 1180 860
+rect 1266 440 1346 860
+rect 1432 440 1512 860
+rect 1598 440 1678 860
+rect 1764 440 1844 860
 << hvndiff >>
 rect 31 256 99 280
 rect 31 90 45 256
@@ -82,54 +82,54 @@ rect 1849 74 1871 256
 rect 1903 74 1917 256
 rect 1849 60 1917 74
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 454 45 834
-rect 77 454 99 834
-rect 31 440 99 454
-rect 189 846 265 860
-rect 189 488 211 846
-rect 243 488 265 846
-rect 189 440 265 488
-rect 355 834 431 860
-rect 355 454 377 834
-rect 409 454 431 834
-rect 355 440 431 454
-rect 521 846 597 860
-rect 521 488 543 846
-rect 575 488 597 846
-rect 521 440 597 488
-rect 687 834 763 860
-rect 687 454 709 834
-rect 741 454 763 834
-rect 687 440 763 454
-rect 853 846 929 860
-rect 853 488 875 846
-rect 907 488 929 846
-rect 853 440 929 488
-rect 1019 834 1095 860
-rect 1019 454 1041 834
-rect 1073 454 1095 834
-rect 1019 440 1095 454
-rect 1185 846 1261 860
-rect 1185 488 1207 846
-rect 1239 488 1261 846
-rect 1185 440 1261 488
-rect 1351 834 1427 860
-rect 1351 454 1373 834
-rect 1405 454 1427 834
-rect 1351 440 1427 454
-rect 1517 846 1593 860
-rect 1517 488 1539 846
-rect 1571 488 1593 846
-rect 1517 440 1593 488
-rect 1683 834 1759 860
-rect 1683 454 1705 834
-rect 1737 454 1759 834
-rect 1683 440 1759 454
-rect 1849 846 1917 860
-rect 1849 488 1871 846
+rect 77 454 104 834
+rect 31 440 104 454
+rect 184 846 270 860
+rect 184 488 211 846
+rect 243 488 270 846
+rect 184 440 270 488
+rect 350 834 436 860
+rect 350 454 377 834
+rect 409 454 436 834
+rect 350 440 436 454
+rect 516 846 602 860
+rect 516 488 543 846
+rect 575 488 602 846
+rect 516 440 602 488
+rect 682 834 768 860
+rect 682 454 709 834
+rect 741 454 768 834
+rect 682 440 768 454
+rect 848 846 934 860
+rect 848 488 875 846
+rect 907 488 934 846
+rect 848 440 934 488
+rect 1014 834 1100 860
+rect 1014 454 1041 834
+rect 1073 454 1100 834
+rect 1014 440 1100 454
+rect 1180 846 1266 860
+rect 1180 488 1207 846
+rect 1239 488 1266 846
+rect 1180 440 1266 488
+rect 1346 834 1432 860
+rect 1346 454 1373 834
+rect 1405 454 1432 834
+rect 1346 440 1432 454
+rect 1512 846 1598 860
+rect 1512 488 1539 846
+rect 1571 488 1598 846
+rect 1512 440 1598 488
+rect 1678 834 1764 860
+rect 1678 454 1705 834
+rect 1737 454 1764 834
+rect 1678 440 1764 454
+rect 1844 846 1917 860
+rect 1844 488 1871 846
 rect 1903 488 1917 846
-rect 1849 440 1917 488
+rect 1844 440 1917 488
 << hvndiffc >>
 rect 45 90 77 256
 rect 211 74 243 256
@@ -157,28 +157,39 @@ rect 1539 488 1571 846
 rect 1705 454 1737 834
 rect 1871 488 1903 846
 << poly >>
-rect 99 860 189 896
-rect 265 860 355 896
-rect 431 860 521 896
-rect 597 860 687 896
-rect 763 860 853 896
-rect 929 860 1019 896
-rect 1095 860 1185 896
-rect 1261 860 1351 896
-rect 1427 860 1517 896
-rect 1593 860 1683 896
-rect 1759 860 1849 896
-rect 99 362 189 440
-rect 265 362 355 440
-rect 431 362 521 440
-rect 597 362 687 440
-rect 763 362 853 440
-rect 929 362 1019 440
-rect 1095 362 1185 440
-rect 1261 362 1351 440
-rect 1427 362 1517 440
-rect 1593 362 1683 440
-rect 1759 362 1849 440
+rect 104 860 184 896
+rect 270 860 350 896
+rect 436 860 516 896
+rect 602 860 682 896
+rect 768 860 848 896
+rect 934 860 1014 896
+rect 1100 860 1180 896
+rect 1266 860 1346 896
+rect 1432 860 1512 896
+rect 1598 860 1678 896
+rect 1764 860 1844 896
+rect 104 404 184 440
+rect 270 404 350 440
+rect 436 404 516 440
+rect 602 404 682 440
+rect 768 404 848 440
+rect 934 404 1014 440
+rect 1100 404 1180 440
+rect 1266 404 1346 440
+rect 1432 404 1512 440
+rect 1598 404 1678 440
+rect 1764 404 1844 440
+rect 99 362 189 404
+rect 265 362 355 404
+rect 431 362 521 404
+rect 597 362 687 404
+rect 763 362 853 404
+rect 929 362 1019 404
+rect 1095 362 1185 404
+rect 1261 362 1351 404
+rect 1427 362 1517 404
+rect 1593 362 1683 404
+rect 1759 362 1849 404
 rect 99 348 521 362
 rect 99 316 128 348
 rect 160 316 224 348

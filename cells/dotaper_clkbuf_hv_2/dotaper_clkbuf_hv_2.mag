@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797412054
+timestamp 1797450827
 << checkpaint >>
 rect -2000 2924 2672 2968
 rect -2044 -1640 2716 2924
@@ -9,73 +9,76 @@ rect -2000 -2044 2672 -1640
 << nwell >>
 rect -44 360 716 924
 << hvnmos >>
-rect 99 60 189 200
-rect 265 60 355 200
-rect 431 60 521 200
+rect 99 60 189 220
+rect 265 60 355 220
+rect 431 60 521 220
 << hvpmos >>
-rect 99 440 189 860
-rect 265 440 355 860
-rect 431 440 521 860
+rect 104 440 184 860
+rect 270 440 350 860
+rect 436 440 516 860
 << hvndiff >>
-rect 31 186 99 200
-rect 31 90 45 186
-rect 77 90 99 186
+rect 31 206 99 220
+rect 31 90 45 206
+rect 77 90 99 206
 rect 31 60 99 90
-rect 189 186 265 200
-rect 189 74 211 186
-rect 243 74 265 186
+rect 189 206 265 220
+rect 189 74 211 206
+rect 243 74 265 206
 rect 189 60 265 74
-rect 355 186 431 200
-rect 355 90 377 186
-rect 409 90 431 186
+rect 355 206 431 220
+rect 355 90 377 206
+rect 409 90 431 206
 rect 355 60 431 90
-rect 521 186 589 200
-rect 521 74 543 186
-rect 575 74 589 186
+rect 521 206 589 220
+rect 521 74 543 206
+rect 575 74 589 206
 rect 521 60 589 74
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 454 45 834
-rect 77 454 99 834
-rect 31 440 99 454
-rect 189 846 265 860
-rect 189 488 211 846
-rect 243 488 265 846
-rect 189 440 265 488
-rect 355 834 431 860
-rect 355 454 377 834
-rect 409 454 431 834
-rect 355 440 431 454
-rect 521 846 589 860
-rect 521 488 543 846
+rect 77 454 104 834
+rect 31 440 104 454
+rect 184 846 270 860
+rect 184 488 211 846
+rect 243 488 270 846
+rect 184 440 270 488
+rect 350 834 436 860
+rect 350 454 377 834
+rect 409 454 436 834
+rect 350 440 436 454
+rect 516 846 589 860
+rect 516 488 543 846
 rect 575 488 589 846
-rect 521 440 589 488
+rect 516 440 589 488
 << hvndiffc >>
-rect 45 90 77 186
-rect 211 74 243 186
-rect 377 90 409 186
-rect 543 74 575 186
+rect 45 90 77 206
+rect 211 74 243 206
+rect 377 90 409 206
+rect 543 74 575 206
 << hvpdiffc >>
 rect 45 454 77 834
 rect 211 488 243 846
 rect 377 454 409 834
 rect 543 488 575 846
 << poly >>
-rect 99 860 189 896
-rect 265 860 355 896
-rect 431 860 521 896
-rect 99 348 189 440
-rect 265 362 355 440
-rect 431 362 521 440
+rect 104 860 184 896
+rect 270 860 350 896
+rect 436 860 516 896
+rect 104 404 184 440
+rect 270 404 350 440
+rect 436 404 516 440
+rect 99 348 189 404
+rect 265 362 355 404
+rect 431 362 521 404
 rect 99 316 128 348
 rect 160 316 189 348
-rect 99 200 189 316
+rect 99 220 189 316
 rect 231 348 521 362
 rect 231 316 245 348
 rect 277 316 521 348
 rect 231 302 521 316
-rect 265 200 355 302
-rect 431 200 521 302
+rect 265 220 355 302
+rect 431 220 521 302
 rect 99 24 189 60
 rect 265 24 355 60
 rect 431 24 521 60
@@ -94,7 +97,7 @@ rect 543 478 575 488
 rect 377 442 409 454
 rect 31 398 291 442
 rect 363 398 423 442
-rect 45 186 77 398
+rect 45 206 77 398
 rect 114 348 174 362
 rect 114 316 128 348
 rect 160 316 174 348
@@ -104,10 +107,10 @@ rect 231 316 245 348
 rect 277 316 291 348
 rect 231 302 291 316
 rect 45 80 77 90
-rect 211 186 243 266
-rect 377 186 409 398
+rect 211 206 243 266
+rect 377 206 409 398
 rect 377 80 409 90
-rect 543 186 575 266
+rect 543 206 575 266
 rect 211 44 243 74
 rect 543 44 575 74
 rect 0 -44 672 44

@@ -1,9 +1,9 @@
 * dotaper_clkbuf_hv_8: thick-oxide clock buffer, drive x8. Y = A. Stage 1: 2 finger(s), stage 2: 8 finger(s)
-* of Wn 0.7u / Wp 2.1u, L 0.45u: the nMOS narrowed from the template's 1.1u so that tpLH ~ tpHL
+* of Wn 0.8u / Wp 2.1u, Ln 0.45u / Lp 0.40u: the nMOS narrowed from the template's 1.1u so that tpLH ~ tpHL
 * at FO4 (see the datasheet). Written from the circuit (not extracted).
 .subckt dotaper_clkbuf_hv_8 A Y VDD VSS
-MN1 X A VSS VSS sg13_hv_nmos m=1 w=1.4u l=0.45u ng=2
-MP1 X A VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.45u ng=2
-MN2 Y X VSS VSS sg13_hv_nmos m=1 w=5.6u l=0.45u ng=8
-MP2 Y X VDD VDD sg13_hv_pmos m=1 w=16.8u l=0.45u ng=8
+MN1 X A VSS VSS sg13_hv_nmos m=1 w=1.6u l=0.45u ng=2
+MP1 X A VDD VDD sg13_hv_pmos m=1 w=4.2u l=0.40u ng=2
+MN2 Y X VSS VSS sg13_hv_nmos m=1 w=6.4u l=0.45u ng=8
+MP2 Y X VDD VDD sg13_hv_pmos m=1 w=16.8u l=0.40u ng=8
 .ends

@@ -1,200 +1,201 @@
 magic
 tech ihp-sg13g2
-timestamp 1797385845
+magscale 1 2
+timestamp 1797450769
 << checkpaint >>
-rect -1000 1462 1768 1484
-rect -1022 -820 1790 1462
-rect -1000 -1022 1768 -820
+rect -2000 2924 3536 2968
+rect -2044 -1640 3580 2924
+rect -2000 -2044 3536 -1640
 << nwell >>
-rect -22 180 790 462
+rect -44 360 1580 924
 << hvnmos >>
-rect 71 30 116 140
-rect 154 30 199 140
-rect 237 30 282 140
-rect 320 30 365 140
-rect 403 30 448 140
-rect 486 30 531 140
-rect 569 30 614 140
+rect 142 60 232 280
+rect 308 60 398 280
+rect 474 60 564 280
+rect 640 60 730 280
+rect 806 60 896 280
+rect 972 60 1062 280
+rect 1138 60 1228 280
 << hvpmos >>
-rect 154 220 199 430
-rect 237 220 282 430
-rect 320 220 365 430
-rect 403 220 448 430
-rect 486 220 531 430
-rect 569 220 614 430
-rect 652 220 697 430
+rect 313 440 393 860
+rect 479 440 559 860
+rect 645 440 725 860
+rect 811 440 891 860
+rect 977 440 1057 860
+rect 1143 440 1223 860
+rect 1309 440 1389 860
 << hvndiff >>
-rect 37 128 71 140
-rect 37 37 44 128
-rect 60 37 71 128
-rect 37 30 71 37
-rect 116 128 154 140
-rect 116 37 127 128
-rect 143 37 154 128
-rect 116 30 154 37
-rect 199 128 237 140
-rect 199 37 210 128
-rect 226 37 237 128
-rect 199 30 237 37
-rect 282 128 320 140
-rect 282 37 293 128
-rect 309 37 320 128
-rect 282 30 320 37
-rect 365 128 403 140
-rect 365 37 376 128
-rect 392 37 403 128
-rect 365 30 403 37
-rect 448 128 486 140
-rect 448 37 459 128
-rect 475 37 486 128
-rect 448 30 486 37
-rect 531 128 569 140
-rect 531 37 542 128
-rect 558 37 569 128
-rect 531 30 569 37
-rect 614 128 648 140
-rect 614 37 625 128
-rect 641 37 648 128
-rect 614 30 648 37
+rect 74 256 142 280
+rect 74 74 88 256
+rect 120 74 142 256
+rect 74 60 142 74
+rect 232 256 308 280
+rect 232 74 254 256
+rect 286 74 308 256
+rect 232 60 308 74
+rect 398 256 474 280
+rect 398 74 420 256
+rect 452 74 474 256
+rect 398 60 474 74
+rect 564 256 640 280
+rect 564 74 586 256
+rect 618 74 640 256
+rect 564 60 640 74
+rect 730 256 806 280
+rect 730 74 752 256
+rect 784 74 806 256
+rect 730 60 806 74
+rect 896 256 972 280
+rect 896 74 918 256
+rect 950 74 972 256
+rect 896 60 972 74
+rect 1062 256 1138 280
+rect 1062 74 1084 256
+rect 1116 74 1138 256
+rect 1062 60 1138 74
+rect 1228 256 1296 280
+rect 1228 74 1250 256
+rect 1282 74 1296 256
+rect 1228 60 1296 74
 << hvpdiff >>
-rect 120 423 154 430
-rect 120 244 127 423
-rect 143 244 154 423
-rect 120 220 154 244
-rect 199 423 237 430
-rect 199 244 210 423
-rect 226 244 237 423
-rect 199 220 237 244
-rect 282 423 320 430
-rect 282 244 293 423
-rect 309 244 320 423
-rect 282 220 320 244
-rect 365 423 403 430
-rect 365 244 376 423
-rect 392 244 403 423
-rect 365 220 403 244
-rect 448 423 486 430
-rect 448 244 459 423
-rect 475 244 486 423
-rect 448 220 486 244
-rect 531 423 569 430
-rect 531 244 542 423
-rect 558 244 569 423
-rect 531 220 569 244
-rect 614 423 652 430
-rect 614 244 625 423
-rect 641 244 652 423
-rect 614 220 652 244
-rect 697 423 731 430
-rect 697 244 708 423
-rect 724 244 731 423
-rect 697 220 731 244
+rect 240 846 313 860
+rect 240 488 254 846
+rect 286 488 313 846
+rect 240 440 313 488
+rect 393 846 479 860
+rect 393 488 420 846
+rect 452 488 479 846
+rect 393 440 479 488
+rect 559 846 645 860
+rect 559 488 586 846
+rect 618 488 645 846
+rect 559 440 645 488
+rect 725 846 811 860
+rect 725 488 752 846
+rect 784 488 811 846
+rect 725 440 811 488
+rect 891 846 977 860
+rect 891 488 918 846
+rect 950 488 977 846
+rect 891 440 977 488
+rect 1057 846 1143 860
+rect 1057 488 1084 846
+rect 1116 488 1143 846
+rect 1057 440 1143 488
+rect 1223 846 1309 860
+rect 1223 488 1250 846
+rect 1282 488 1309 846
+rect 1223 440 1309 488
+rect 1389 846 1462 860
+rect 1389 488 1416 846
+rect 1448 488 1462 846
+rect 1389 440 1462 488
 << hvndiffc >>
-rect 44 37 60 128
-rect 127 37 143 128
-rect 210 37 226 128
-rect 293 37 309 128
-rect 376 37 392 128
-rect 459 37 475 128
-rect 542 37 558 128
-rect 625 37 641 128
+rect 88 74 120 256
+rect 254 74 286 256
+rect 420 74 452 256
+rect 586 74 618 256
+rect 752 74 784 256
+rect 918 74 950 256
+rect 1084 74 1116 256
+rect 1250 74 1282 256
 << hvpdiffc >>
-rect 127 244 143 423
-rect 210 244 226 423
-rect 293 244 309 423
-rect 376 244 392 423
-rect 459 244 475 423
-rect 542 244 558 423
-rect 625 244 641 423
-rect 708 244 724 423
+rect 254 488 286 846
+rect 420 488 452 846
+rect 586 488 618 846
+rect 752 488 784 846
+rect 918 488 950 846
+rect 1084 488 1116 846
+rect 1250 488 1282 846
+rect 1416 488 1448 846
 << poly >>
-rect 154 430 199 448
-rect 237 430 282 448
-rect 320 430 365 448
-rect 403 430 448 448
-rect 486 430 531 448
-rect 569 430 614 448
-rect 652 430 697 448
-rect 37 223 67 230
-rect 37 207 44 223
-rect 60 210 67 223
-rect 154 210 199 220
-rect 237 210 282 220
-rect 320 210 365 220
-rect 403 210 448 220
-rect 486 210 531 220
-rect 569 210 614 220
-rect 652 210 697 220
-rect 60 207 697 210
-rect 37 190 697 207
-rect 71 153 731 170
-rect 71 150 708 153
-rect 71 140 116 150
-rect 154 140 199 150
-rect 237 140 282 150
-rect 320 140 365 150
-rect 403 140 448 150
-rect 486 140 531 150
-rect 569 140 614 150
-rect 701 137 708 150
-rect 724 137 731 153
-rect 701 130 731 137
-rect 71 12 116 30
-rect 154 12 199 30
-rect 237 12 282 30
-rect 320 12 365 30
-rect 403 12 448 30
-rect 486 12 531 30
-rect 569 12 614 30
+rect 313 860 393 896
+rect 479 860 559 896
+rect 645 860 725 896
+rect 811 860 891 896
+rect 977 860 1057 896
+rect 1143 860 1223 896
+rect 1309 860 1389 896
+rect 74 446 134 460
+rect 74 414 88 446
+rect 120 420 134 446
+rect 313 420 393 440
+rect 479 420 559 440
+rect 645 420 725 440
+rect 811 420 891 440
+rect 977 420 1057 440
+rect 1143 420 1223 440
+rect 1309 420 1389 440
+rect 120 414 1394 420
+rect 74 380 1394 414
+rect 142 306 1462 340
+rect 142 300 1416 306
+rect 142 280 232 300
+rect 308 280 398 300
+rect 474 280 564 300
+rect 640 280 730 300
+rect 806 280 896 300
+rect 972 280 1062 300
+rect 1138 280 1228 300
+rect 1402 274 1416 300
+rect 1448 274 1462 306
+rect 1402 260 1462 274
+rect 142 24 232 60
+rect 308 24 398 60
+rect 474 24 564 60
+rect 640 24 730 60
+rect 806 24 896 60
+rect 972 24 1062 60
+rect 1138 24 1228 60
 << polycont >>
-rect 44 207 60 223
-rect 708 137 724 153
+rect 88 414 120 446
+rect 1416 274 1448 306
 << metal1 >>
-rect 0 440 768 484
-rect 127 423 143 440
-rect 127 239 143 244
-rect 210 423 226 440
-rect 210 239 226 244
-rect 293 423 309 440
-rect 293 239 309 244
-rect 376 423 392 440
-rect 376 239 392 244
-rect 459 423 475 440
-rect 459 239 475 244
-rect 542 423 558 440
-rect 542 239 558 244
-rect 625 423 641 440
-rect 625 239 641 244
-rect 708 423 724 440
-rect 44 223 60 228
-rect 44 128 60 207
-rect 708 153 724 244
-rect 44 22 60 37
-rect 127 128 143 133
-rect 127 22 143 37
-rect 210 128 226 133
-rect 210 22 226 37
-rect 293 128 309 133
-rect 293 22 309 37
-rect 376 128 392 133
-rect 376 22 392 37
-rect 459 128 475 133
-rect 459 22 475 37
-rect 542 128 558 133
-rect 542 22 558 37
-rect 625 128 641 133
-rect 708 132 724 137
-rect 625 22 641 37
-rect 0 -22 768 22
+rect 0 880 1536 968
+rect 254 846 286 880
+rect 254 478 286 488
+rect 420 846 452 880
+rect 420 478 452 488
+rect 586 846 618 880
+rect 586 478 618 488
+rect 752 846 784 880
+rect 752 478 784 488
+rect 918 846 950 880
+rect 918 478 950 488
+rect 1084 846 1116 880
+rect 1084 478 1116 488
+rect 1250 846 1282 880
+rect 1250 478 1282 488
+rect 1416 846 1448 880
+rect 88 446 120 456
+rect 88 256 120 414
+rect 1416 306 1448 488
+rect 88 44 120 74
+rect 254 256 286 266
+rect 254 44 286 74
+rect 420 256 452 266
+rect 420 44 452 74
+rect 586 256 618 266
+rect 586 44 618 74
+rect 752 256 784 266
+rect 752 44 784 74
+rect 918 256 950 266
+rect 918 44 950 74
+rect 1084 256 1116 266
+rect 1084 44 1116 74
+rect 1250 256 1282 266
+rect 1416 264 1448 274
+rect 1250 44 1282 74
+rect 0 -44 1536 44
 << labels >>
-rlabel metal1 0 440 768 484 0 VDD
+rlabel metal1 0 880 1536 968 0 VDD
 port 1 nsew power bidirectional
-rlabel metal1 0 -22 768 22 0 VSS
+rlabel metal1 0 -44 1536 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel nwell 0 461 1 462 0 VDD
+rlabel nwell 0 922 2 924 0 VDD
 port 1 nsew
 << properties >>
-string FIXED_BBOX 0 0 768 462
+string FIXED_BBOX 0 0 1536 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

@@ -1,120 +1,121 @@
 magic
 tech ihp-sg13g2
-timestamp 1797385845
+magscale 1 2
+timestamp 1797450769
 << checkpaint >>
-rect -1000 1462 1432 1484
-rect -1022 -820 1454 1462
-rect -1000 -1022 1432 -820
+rect -2000 2924 2864 2968
+rect -2044 -1640 2908 2924
+rect -2000 -2044 2864 -1640
 << nwell >>
-rect -22 180 454 462
+rect -44 360 908 924
 << hvnmos >>
-rect 69 30 114 140
-rect 152 30 197 140
-rect 235 30 280 140
+rect 138 60 228 280
+rect 304 60 394 280
+rect 470 60 560 280
 << hvpmos >>
-rect 152 220 197 430
-rect 235 220 280 430
-rect 318 220 363 430
+rect 309 440 389 860
+rect 475 440 555 860
+rect 641 440 721 860
 << hvndiff >>
-rect 35 128 69 140
-rect 35 37 42 128
-rect 58 37 69 128
-rect 35 30 69 37
-rect 114 128 152 140
-rect 114 37 125 128
-rect 141 37 152 128
-rect 114 30 152 37
-rect 197 128 235 140
-rect 197 37 208 128
-rect 224 37 235 128
-rect 197 30 235 37
-rect 280 128 314 140
-rect 280 37 291 128
-rect 307 37 314 128
-rect 280 30 314 37
+rect 70 256 138 280
+rect 70 74 84 256
+rect 116 74 138 256
+rect 70 60 138 74
+rect 228 256 304 280
+rect 228 74 250 256
+rect 282 74 304 256
+rect 228 60 304 74
+rect 394 256 470 280
+rect 394 74 416 256
+rect 448 74 470 256
+rect 394 60 470 74
+rect 560 256 628 280
+rect 560 74 582 256
+rect 614 74 628 256
+rect 560 60 628 74
 << hvpdiff >>
-rect 118 423 152 430
-rect 118 244 125 423
-rect 141 244 152 423
-rect 118 220 152 244
-rect 197 423 235 430
-rect 197 244 208 423
-rect 224 244 235 423
-rect 197 220 235 244
-rect 280 423 318 430
-rect 280 244 291 423
-rect 307 244 318 423
-rect 280 220 318 244
-rect 363 423 397 430
-rect 363 244 374 423
-rect 390 244 397 423
-rect 363 220 397 244
+rect 236 846 309 860
+rect 236 488 250 846
+rect 282 488 309 846
+rect 236 440 309 488
+rect 389 846 475 860
+rect 389 488 416 846
+rect 448 488 475 846
+rect 389 440 475 488
+rect 555 846 641 860
+rect 555 488 582 846
+rect 614 488 641 846
+rect 555 440 641 488
+rect 721 846 794 860
+rect 721 488 748 846
+rect 780 488 794 846
+rect 721 440 794 488
 << hvndiffc >>
-rect 42 37 58 128
-rect 125 37 141 128
-rect 208 37 224 128
-rect 291 37 307 128
+rect 84 74 116 256
+rect 250 74 282 256
+rect 416 74 448 256
+rect 582 74 614 256
 << hvpdiffc >>
-rect 125 244 141 423
-rect 208 244 224 423
-rect 291 244 307 423
-rect 374 244 390 423
+rect 250 488 282 846
+rect 416 488 448 846
+rect 582 488 614 846
+rect 748 488 780 846
 << poly >>
-rect 152 430 197 448
-rect 235 430 280 448
-rect 318 430 363 448
-rect 35 223 65 230
-rect 35 207 42 223
-rect 58 210 65 223
-rect 152 210 197 220
-rect 235 210 280 220
-rect 318 210 363 220
-rect 58 207 363 210
-rect 35 190 363 207
-rect 69 153 397 170
-rect 69 150 374 153
-rect 69 140 114 150
-rect 152 140 197 150
-rect 235 140 280 150
-rect 367 137 374 150
-rect 390 137 397 153
-rect 367 130 397 137
-rect 69 12 114 30
-rect 152 12 197 30
-rect 235 12 280 30
+rect 309 860 389 896
+rect 475 860 555 896
+rect 641 860 721 896
+rect 70 446 130 460
+rect 70 414 84 446
+rect 116 420 130 446
+rect 309 420 389 440
+rect 475 420 555 440
+rect 641 420 721 440
+rect 116 414 726 420
+rect 70 380 726 414
+rect 138 306 794 340
+rect 138 300 748 306
+rect 138 280 228 300
+rect 304 280 394 300
+rect 470 280 560 300
+rect 734 274 748 300
+rect 780 274 794 306
+rect 734 260 794 274
+rect 138 24 228 60
+rect 304 24 394 60
+rect 470 24 560 60
 << polycont >>
-rect 42 207 58 223
-rect 374 137 390 153
+rect 84 414 116 446
+rect 748 274 780 306
 << metal1 >>
-rect 0 440 432 484
-rect 125 423 141 440
-rect 125 239 141 244
-rect 208 423 224 440
-rect 208 239 224 244
-rect 291 423 307 440
-rect 291 239 307 244
-rect 374 423 390 440
-rect 42 223 58 228
-rect 42 128 58 207
-rect 374 153 390 244
-rect 42 22 58 37
-rect 125 128 141 133
-rect 125 22 141 37
-rect 208 128 224 133
-rect 208 22 224 37
-rect 291 128 307 133
-rect 374 132 390 137
-rect 291 22 307 37
-rect 0 -22 432 22
+rect 0 880 864 968
+rect 250 846 282 880
+rect 250 478 282 488
+rect 416 846 448 880
+rect 416 478 448 488
+rect 582 846 614 880
+rect 582 478 614 488
+rect 748 846 780 880
+rect 84 446 116 456
+rect 84 256 116 414
+rect 748 306 780 488
+rect 84 44 116 74
+rect 250 256 282 266
+rect 250 44 282 74
+rect 416 256 448 266
+rect 416 44 448 74
+rect 582 256 614 266
+rect 748 264 780 274
+rect 582 44 614 74
+rect 0 -44 864 44
 << labels >>
-rlabel metal1 0 440 432 484 0 VDD
+rlabel metal1 0 880 864 968 0 VDD
 port 1 nsew power bidirectional
-rlabel metal1 0 -22 432 22 0 VSS
+rlabel metal1 0 -44 864 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel nwell 0 461 1 462 0 VDD
+rlabel nwell 0 922 2 924 0 VDD
 port 1 nsew
 << properties >>
-string FIXED_BBOX 0 0 432 462
+string FIXED_BBOX 0 0 864 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

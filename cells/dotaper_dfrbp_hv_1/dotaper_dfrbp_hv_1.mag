@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797416932
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 7184 2968
 rect -2044 -1640 7228 2924
@@ -32,28 +32,28 @@ rect 4406 60 4496 280
 rect 4707 60 4797 280
 rect 4995 60 5085 280
 << hvpmos >>
-rect 112 440 202 860
-rect 278 440 368 860
-rect 592 440 682 860
-rect 758 440 848 860
-rect 1085 440 1175 860
-rect 1251 440 1341 860
-rect 1417 440 1507 860
-rect 1744 440 1834 860
-rect 1910 440 2000 860
-rect 2237 440 2327 860
-rect 2403 440 2493 860
-rect 2569 440 2659 860
-rect 2909 440 2999 860
-rect 3075 440 3165 860
-rect 3241 440 3331 860
-rect 3581 440 3671 860
-rect 3747 440 3837 860
-rect 3913 440 4003 860
-rect 4240 440 4330 860
-rect 4406 440 4496 860
-rect 4707 440 4797 860
-rect 4995 440 5085 860
+rect 117 440 197 860
+rect 283 440 363 860
+rect 597 440 677 860
+rect 763 440 843 860
+rect 1090 440 1170 860
+rect 1256 440 1336 860
+rect 1422 440 1502 860
+rect 1749 440 1829 860
+rect 1915 440 1995 860
+rect 2242 440 2322 860
+rect 2408 440 2488 860
+rect 2574 440 2654 860
+rect 2914 440 2994 860
+rect 3080 440 3160 860
+rect 3246 440 3326 860
+rect 3586 440 3666 860
+rect 3752 440 3832 860
+rect 3918 440 3998 860
+rect 4245 440 4325 860
+rect 4411 440 4491 860
+rect 4712 440 4792 860
+rect 5000 440 5080 860
 << hvndiff >>
 rect 44 266 112 280
 rect 44 90 58 266
@@ -154,134 +154,134 @@ rect 5085 90 5107 266
 rect 5139 90 5153 266
 rect 5085 60 5153 90
 << hvpdiff >>
-rect 44 834 112 860
+rect 44 834 117 860
 rect 44 454 58 834
-rect 90 454 112 834
-rect 44 440 112 454
-rect 202 846 278 860
-rect 202 488 224 846
-rect 256 488 278 846
-rect 202 440 278 488
-rect 368 834 436 860
-rect 368 454 390 834
+rect 90 454 117 834
+rect 44 440 117 454
+rect 197 846 283 860
+rect 197 488 224 846
+rect 256 488 283 846
+rect 197 440 283 488
+rect 363 834 436 860
+rect 363 454 390 834
 rect 422 454 436 834
-rect 368 440 436 454
-rect 524 834 592 860
+rect 363 440 436 454
+rect 524 834 597 860
 rect 524 454 538 834
-rect 570 454 592 834
-rect 524 440 592 454
-rect 682 846 758 860
-rect 682 488 704 846
-rect 736 488 758 846
-rect 682 440 758 488
-rect 848 834 916 860
-rect 848 454 870 834
+rect 570 454 597 834
+rect 524 440 597 454
+rect 677 846 763 860
+rect 677 488 704 846
+rect 736 488 763 846
+rect 677 440 763 488
+rect 843 834 916 860
+rect 843 454 870 834
 rect 902 454 916 834
-rect 848 440 916 454
-rect 1017 846 1085 860
+rect 843 440 916 454
+rect 1017 846 1090 860
 rect 1017 488 1031 846
-rect 1063 488 1085 846
-rect 1017 440 1085 488
-rect 1175 834 1251 860
-rect 1175 454 1197 834
-rect 1229 454 1251 834
-rect 1175 440 1251 454
-rect 1341 846 1417 860
-rect 1341 488 1363 846
-rect 1395 488 1417 846
-rect 1341 440 1417 488
-rect 1507 834 1575 860
-rect 1507 454 1529 834
+rect 1063 488 1090 846
+rect 1017 440 1090 488
+rect 1170 834 1256 860
+rect 1170 454 1197 834
+rect 1229 454 1256 834
+rect 1170 440 1256 454
+rect 1336 846 1422 860
+rect 1336 488 1363 846
+rect 1395 488 1422 846
+rect 1336 440 1422 488
+rect 1502 834 1575 860
+rect 1502 454 1529 834
 rect 1561 454 1575 834
-rect 1507 440 1575 454
-rect 1676 846 1744 860
+rect 1502 440 1575 454
+rect 1676 846 1749 860
 rect 1676 488 1690 846
-rect 1722 488 1744 846
-rect 1676 440 1744 488
-rect 1834 834 1910 860
-rect 1834 454 1856 834
-rect 1888 454 1910 834
-rect 1834 440 1910 454
-rect 2000 846 2068 860
-rect 2000 488 2022 846
+rect 1722 488 1749 846
+rect 1676 440 1749 488
+rect 1829 834 1915 860
+rect 1829 454 1856 834
+rect 1888 454 1915 834
+rect 1829 440 1915 454
+rect 1995 846 2068 860
+rect 1995 488 2022 846
 rect 2054 488 2068 846
-rect 2000 440 2068 488
-rect 2169 846 2237 860
+rect 1995 440 2068 488
+rect 2169 846 2242 860
 rect 2169 488 2183 846
-rect 2215 488 2237 846
-rect 2169 440 2237 488
-rect 2327 834 2403 860
-rect 2327 454 2349 834
-rect 2381 454 2403 834
-rect 2327 440 2403 454
-rect 2493 846 2569 860
-rect 2493 488 2515 846
-rect 2547 488 2569 846
-rect 2493 440 2569 488
-rect 2659 834 2727 860
-rect 2659 454 2681 834
+rect 2215 488 2242 846
+rect 2169 440 2242 488
+rect 2322 834 2408 860
+rect 2322 454 2349 834
+rect 2381 454 2408 834
+rect 2322 440 2408 454
+rect 2488 846 2574 860
+rect 2488 488 2515 846
+rect 2547 488 2574 846
+rect 2488 440 2574 488
+rect 2654 834 2727 860
+rect 2654 454 2681 834
 rect 2713 454 2727 834
-rect 2659 440 2727 454
-rect 2841 846 2909 860
+rect 2654 440 2727 454
+rect 2841 846 2914 860
 rect 2841 488 2855 846
-rect 2887 488 2909 846
-rect 2841 440 2909 488
-rect 2999 834 3075 860
-rect 2999 454 3021 834
-rect 3053 454 3075 834
-rect 2999 440 3075 454
-rect 3165 846 3241 860
-rect 3165 488 3187 846
-rect 3219 488 3241 846
-rect 3165 440 3241 488
-rect 3331 834 3399 860
-rect 3331 454 3353 834
+rect 2887 488 2914 846
+rect 2841 440 2914 488
+rect 2994 834 3080 860
+rect 2994 454 3021 834
+rect 3053 454 3080 834
+rect 2994 440 3080 454
+rect 3160 846 3246 860
+rect 3160 488 3187 846
+rect 3219 488 3246 846
+rect 3160 440 3246 488
+rect 3326 834 3399 860
+rect 3326 454 3353 834
 rect 3385 454 3399 834
-rect 3331 440 3399 454
-rect 3513 846 3581 860
+rect 3326 440 3399 454
+rect 3513 846 3586 860
 rect 3513 488 3527 846
-rect 3559 488 3581 846
-rect 3513 440 3581 488
-rect 3671 834 3747 860
-rect 3671 454 3693 834
-rect 3725 454 3747 834
-rect 3671 440 3747 454
-rect 3837 846 3913 860
-rect 3837 488 3859 846
-rect 3891 488 3913 846
-rect 3837 440 3913 488
-rect 4003 834 4071 860
-rect 4003 454 4025 834
+rect 3559 488 3586 846
+rect 3513 440 3586 488
+rect 3666 834 3752 860
+rect 3666 454 3693 834
+rect 3725 454 3752 834
+rect 3666 440 3752 454
+rect 3832 846 3918 860
+rect 3832 488 3859 846
+rect 3891 488 3918 846
+rect 3832 440 3918 488
+rect 3998 834 4071 860
+rect 3998 454 4025 834
 rect 4057 454 4071 834
-rect 4003 440 4071 454
-rect 4172 846 4240 860
+rect 3998 440 4071 454
+rect 4172 846 4245 860
 rect 4172 488 4186 846
-rect 4218 488 4240 846
-rect 4172 440 4240 488
-rect 4330 834 4406 860
-rect 4330 454 4352 834
-rect 4384 454 4406 834
-rect 4330 440 4406 454
-rect 4496 846 4564 860
-rect 4496 488 4518 846
+rect 4218 488 4245 846
+rect 4172 440 4245 488
+rect 4325 834 4411 860
+rect 4325 454 4352 834
+rect 4384 454 4411 834
+rect 4325 440 4411 454
+rect 4491 846 4564 860
+rect 4491 488 4518 846
 rect 4550 488 4564 846
-rect 4496 440 4564 488
-rect 4639 846 4707 860
+rect 4491 440 4564 488
+rect 4639 846 4712 860
 rect 4639 488 4653 846
-rect 4685 488 4707 846
-rect 4639 440 4707 488
-rect 4797 834 4865 860
-rect 4797 454 4819 834
+rect 4685 488 4712 846
+rect 4639 440 4712 488
+rect 4792 834 4865 860
+rect 4792 454 4819 834
 rect 4851 454 4865 834
-rect 4797 440 4865 454
-rect 4927 846 4995 860
+rect 4792 440 4865 454
+rect 4927 846 5000 860
 rect 4927 488 4941 846
-rect 4973 488 4995 846
-rect 4927 440 4995 488
-rect 5085 834 5153 860
-rect 5085 454 5107 834
+rect 4973 488 5000 846
+rect 4927 440 5000 488
+rect 5080 834 5153 860
+rect 5080 454 5107 834
 rect 5139 454 5153 834
-rect 5085 440 5153 454
+rect 5080 440 5153 454
 << hvndiffc >>
 rect 58 90 90 266
 rect 224 74 256 256
@@ -339,113 +339,135 @@ rect 4819 454 4851 834
 rect 4941 488 4973 846
 rect 5107 454 5139 834
 << poly >>
-rect 112 860 202 896
-rect 278 860 368 896
-rect 592 860 682 896
-rect 758 860 848 896
-rect 1085 860 1175 896
-rect 1251 860 1341 896
-rect 1417 860 1507 896
-rect 1744 860 1834 896
-rect 1910 860 2000 896
-rect 2237 860 2327 896
-rect 2403 860 2493 896
-rect 2569 860 2659 896
-rect 2909 860 2999 896
-rect 3075 860 3165 896
-rect 3241 860 3331 896
-rect 3581 860 3671 896
-rect 3747 860 3837 896
-rect 3913 860 4003 896
-rect 4240 860 4330 896
-rect 4406 860 4496 896
-rect 4707 860 4797 896
-rect 4995 860 5085 896
-rect 112 348 202 440
+rect 117 860 197 896
+rect 283 860 363 896
+rect 597 860 677 896
+rect 763 860 843 896
+rect 1090 860 1170 896
+rect 1256 860 1336 896
+rect 1422 860 1502 896
+rect 1749 860 1829 896
+rect 1915 860 1995 896
+rect 2242 860 2322 896
+rect 2408 860 2488 896
+rect 2574 860 2654 896
+rect 2914 860 2994 896
+rect 3080 860 3160 896
+rect 3246 860 3326 896
+rect 3586 860 3666 896
+rect 3752 860 3832 896
+rect 3918 860 3998 896
+rect 4245 860 4325 896
+rect 4411 860 4491 896
+rect 4712 860 4792 896
+rect 5000 860 5080 896
+rect 117 404 197 440
+rect 283 404 363 440
+rect 597 404 677 440
+rect 763 404 843 440
+rect 1090 404 1170 440
+rect 1256 404 1336 440
+rect 1422 404 1502 440
+rect 1749 404 1829 440
+rect 1915 404 1995 440
+rect 2242 404 2322 440
+rect 2408 404 2488 440
+rect 2574 404 2654 440
+rect 2914 404 2994 440
+rect 3080 404 3160 440
+rect 3246 404 3326 440
+rect 3586 404 3666 440
+rect 3752 404 3832 440
+rect 3918 404 3998 440
+rect 4245 404 4325 440
+rect 4411 404 4491 440
+rect 4712 404 4792 440
+rect 5000 404 5080 440
+rect 112 348 202 404
 rect 112 316 141 348
 rect 173 316 202 348
 rect 112 280 202 316
-rect 278 348 368 440
+rect 278 348 368 404
 rect 278 316 307 348
 rect 339 316 368 348
 rect 278 280 368 316
-rect 592 348 682 440
+rect 592 348 682 404
 rect 592 316 621 348
 rect 653 316 682 348
 rect 592 280 682 316
-rect 758 348 848 440
+rect 758 348 848 404
 rect 758 316 787 348
 rect 819 316 848 348
 rect 758 280 848 316
-rect 1085 348 1175 440
+rect 1085 348 1175 404
 rect 1085 316 1114 348
 rect 1146 316 1175 348
 rect 1085 280 1175 316
-rect 1251 348 1341 440
+rect 1251 348 1341 404
 rect 1251 316 1280 348
 rect 1312 316 1341 348
 rect 1251 280 1341 316
-rect 1417 348 1507 440
+rect 1417 348 1507 404
 rect 1417 316 1446 348
 rect 1478 316 1507 348
 rect 1417 280 1507 316
-rect 1744 348 1834 440
+rect 1744 348 1834 404
 rect 1744 316 1773 348
 rect 1805 316 1834 348
 rect 1744 280 1834 316
-rect 1910 348 2000 440
+rect 1910 348 2000 404
 rect 1910 316 1939 348
 rect 1971 316 2000 348
 rect 1910 280 2000 316
-rect 2237 348 2327 440
+rect 2237 348 2327 404
 rect 2237 316 2266 348
 rect 2298 316 2327 348
 rect 2237 280 2327 316
-rect 2403 348 2493 440
+rect 2403 348 2493 404
 rect 2403 316 2432 348
 rect 2464 316 2493 348
 rect 2403 280 2493 316
-rect 2569 348 2659 440
+rect 2569 348 2659 404
 rect 2569 316 2598 348
 rect 2630 316 2659 348
 rect 2569 280 2659 316
-rect 2909 348 2999 440
+rect 2909 348 2999 404
 rect 2909 316 2938 348
 rect 2970 316 2999 348
 rect 2909 280 2999 316
-rect 3075 348 3165 440
+rect 3075 348 3165 404
 rect 3075 316 3104 348
 rect 3136 316 3165 348
 rect 3075 280 3165 316
-rect 3241 348 3331 440
+rect 3241 348 3331 404
 rect 3241 316 3270 348
 rect 3302 316 3331 348
 rect 3241 280 3331 316
-rect 3581 348 3671 440
+rect 3581 348 3671 404
 rect 3581 316 3610 348
 rect 3642 316 3671 348
 rect 3581 280 3671 316
-rect 3747 348 3837 440
+rect 3747 348 3837 404
 rect 3747 316 3776 348
 rect 3808 316 3837 348
 rect 3747 280 3837 316
-rect 3913 348 4003 440
+rect 3913 348 4003 404
 rect 3913 316 3942 348
 rect 3974 316 4003 348
 rect 3913 280 4003 316
-rect 4240 348 4330 440
+rect 4240 348 4330 404
 rect 4240 316 4269 348
 rect 4301 316 4330 348
 rect 4240 280 4330 316
-rect 4406 348 4496 440
+rect 4406 348 4496 404
 rect 4406 316 4435 348
 rect 4467 316 4496 348
 rect 4406 280 4496 316
-rect 4707 348 4797 440
+rect 4707 348 4797 404
 rect 4707 316 4736 348
 rect 4768 316 4797 348
 rect 4707 280 4797 316
-rect 4995 348 5085 440
+rect 4995 348 5085 404
 rect 4995 316 5024 348
 rect 5056 316 5085 348
 rect 4995 280 5085 316

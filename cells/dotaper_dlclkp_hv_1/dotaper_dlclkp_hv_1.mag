@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797416933
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 5840 2968
 rect -2044 -1640 5884 2924
@@ -26,22 +26,22 @@ rect 3293 60 3383 280
 rect 3459 60 3549 280
 rect 3625 60 3715 280
 << hvpmos >>
-rect 112 440 202 860
-rect 278 440 368 860
-rect 592 440 682 860
-rect 758 440 848 860
-rect 1059 440 1149 860
-rect 1360 440 1450 860
-rect 1526 440 1616 860
-rect 1840 440 1930 860
-rect 2006 440 2096 860
-rect 2320 440 2410 860
-rect 2486 440 2576 860
-rect 2800 440 2890 860
-rect 2966 440 3056 860
-rect 3293 440 3383 860
-rect 3459 440 3549 860
-rect 3625 440 3715 860
+rect 117 440 197 860
+rect 283 440 363 860
+rect 597 440 677 860
+rect 763 440 843 860
+rect 1064 440 1144 860
+rect 1365 440 1445 860
+rect 1531 440 1611 860
+rect 1845 440 1925 860
+rect 2011 440 2091 860
+rect 2325 440 2405 860
+rect 2491 440 2571 860
+rect 2805 440 2885 860
+rect 2971 440 3051 860
+rect 3298 440 3378 860
+rect 3464 440 3544 860
+rect 3630 440 3710 860
 << hvndiff >>
 rect 44 266 112 280
 rect 44 90 58 266
@@ -125,102 +125,102 @@ rect 3715 90 3737 266
 rect 3769 90 3783 266
 rect 3715 60 3783 90
 << hvpdiff >>
-rect 44 834 112 860
+rect 44 834 117 860
 rect 44 454 58 834
-rect 90 454 112 834
-rect 44 440 112 454
-rect 202 846 278 860
-rect 202 488 224 846
-rect 256 488 278 846
-rect 202 440 278 488
-rect 368 834 436 860
-rect 368 454 390 834
+rect 90 454 117 834
+rect 44 440 117 454
+rect 197 846 283 860
+rect 197 488 224 846
+rect 256 488 283 846
+rect 197 440 283 488
+rect 363 834 436 860
+rect 363 454 390 834
 rect 422 454 436 834
-rect 368 440 436 454
-rect 524 834 592 860
+rect 363 440 436 454
+rect 524 834 597 860
 rect 524 454 538 834
-rect 570 454 592 834
-rect 524 440 592 454
-rect 682 846 758 860
-rect 682 488 704 846
-rect 736 488 758 846
-rect 682 440 758 488
-rect 848 834 916 860
-rect 848 454 870 834
+rect 570 454 597 834
+rect 524 440 597 454
+rect 677 846 763 860
+rect 677 488 704 846
+rect 736 488 763 846
+rect 677 440 763 488
+rect 843 834 916 860
+rect 843 454 870 834
 rect 902 454 916 834
-rect 848 440 916 454
-rect 991 846 1059 860
+rect 843 440 916 454
+rect 991 846 1064 860
 rect 991 488 1005 846
-rect 1037 488 1059 846
-rect 991 440 1059 488
-rect 1149 834 1217 860
-rect 1149 454 1171 834
+rect 1037 488 1064 846
+rect 991 440 1064 488
+rect 1144 834 1217 860
+rect 1144 454 1171 834
 rect 1203 454 1217 834
-rect 1149 440 1217 454
-rect 1292 846 1360 860
+rect 1144 440 1217 454
+rect 1292 846 1365 860
 rect 1292 488 1306 846
-rect 1338 488 1360 846
-rect 1292 440 1360 488
-rect 1450 834 1526 860
-rect 1450 454 1472 834
-rect 1504 454 1526 834
-rect 1450 440 1526 454
-rect 1616 846 1684 860
-rect 1616 488 1638 846
+rect 1338 488 1365 846
+rect 1292 440 1365 488
+rect 1445 834 1531 860
+rect 1445 454 1472 834
+rect 1504 454 1531 834
+rect 1445 440 1531 454
+rect 1611 846 1684 860
+rect 1611 488 1638 846
 rect 1670 488 1684 846
-rect 1616 440 1684 488
-rect 1772 846 1840 860
+rect 1611 440 1684 488
+rect 1772 846 1845 860
 rect 1772 488 1786 846
-rect 1818 488 1840 846
-rect 1772 440 1840 488
-rect 1930 834 2006 860
-rect 1930 454 1952 834
-rect 1984 454 2006 834
-rect 1930 440 2006 454
-rect 2096 846 2164 860
-rect 2096 488 2118 846
+rect 1818 488 1845 846
+rect 1772 440 1845 488
+rect 1925 834 2011 860
+rect 1925 454 1952 834
+rect 1984 454 2011 834
+rect 1925 440 2011 454
+rect 2091 846 2164 860
+rect 2091 488 2118 846
 rect 2150 488 2164 846
-rect 2096 440 2164 488
-rect 2252 846 2320 860
+rect 2091 440 2164 488
+rect 2252 846 2325 860
 rect 2252 488 2266 846
-rect 2298 488 2320 846
-rect 2252 440 2320 488
-rect 2410 834 2486 860
-rect 2410 454 2432 834
-rect 2464 454 2486 834
-rect 2410 440 2486 454
-rect 2576 846 2644 860
-rect 2576 488 2598 846
+rect 2298 488 2325 846
+rect 2252 440 2325 488
+rect 2405 834 2491 860
+rect 2405 454 2432 834
+rect 2464 454 2491 834
+rect 2405 440 2491 454
+rect 2571 846 2644 860
+rect 2571 488 2598 846
 rect 2630 488 2644 846
-rect 2576 440 2644 488
-rect 2732 846 2800 860
+rect 2571 440 2644 488
+rect 2732 846 2805 860
 rect 2732 488 2746 846
-rect 2778 488 2800 846
-rect 2732 440 2800 488
-rect 2890 834 2966 860
-rect 2890 454 2912 834
-rect 2944 454 2966 834
-rect 2890 440 2966 454
-rect 3056 846 3124 860
-rect 3056 488 3078 846
+rect 2778 488 2805 846
+rect 2732 440 2805 488
+rect 2885 834 2971 860
+rect 2885 454 2912 834
+rect 2944 454 2971 834
+rect 2885 440 2971 454
+rect 3051 846 3124 860
+rect 3051 488 3078 846
 rect 3110 488 3124 846
-rect 3056 440 3124 488
-rect 3225 846 3293 860
+rect 3051 440 3124 488
+rect 3225 846 3298 860
 rect 3225 488 3239 846
-rect 3271 488 3293 846
-rect 3225 440 3293 488
-rect 3383 834 3459 860
-rect 3383 454 3405 834
-rect 3437 454 3459 834
-rect 3383 440 3459 454
-rect 3549 846 3625 860
-rect 3549 488 3571 846
-rect 3603 488 3625 846
-rect 3549 440 3625 488
-rect 3715 834 3783 860
-rect 3715 454 3737 834
+rect 3271 488 3298 846
+rect 3225 440 3298 488
+rect 3378 834 3464 860
+rect 3378 454 3405 834
+rect 3437 454 3464 834
+rect 3378 440 3464 454
+rect 3544 846 3630 860
+rect 3544 488 3571 846
+rect 3603 488 3630 846
+rect 3544 440 3630 488
+rect 3710 834 3783 860
+rect 3710 454 3737 834
 rect 3769 454 3783 834
-rect 3715 440 3783 454
+rect 3710 440 3783 454
 << hvndiffc >>
 rect 58 90 90 266
 rect 224 74 256 256
@@ -267,83 +267,99 @@ rect 3405 454 3437 834
 rect 3571 488 3603 846
 rect 3737 454 3769 834
 << poly >>
-rect 112 860 202 896
-rect 278 860 368 896
-rect 592 860 682 896
-rect 758 860 848 896
-rect 1059 860 1149 896
-rect 1360 860 1450 896
-rect 1526 860 1616 896
-rect 1840 860 1930 896
-rect 2006 860 2096 896
-rect 2320 860 2410 896
-rect 2486 860 2576 896
-rect 2800 860 2890 896
-rect 2966 860 3056 896
-rect 3293 860 3383 896
-rect 3459 860 3549 896
-rect 3625 860 3715 896
-rect 112 348 202 440
+rect 117 860 197 896
+rect 283 860 363 896
+rect 597 860 677 896
+rect 763 860 843 896
+rect 1064 860 1144 896
+rect 1365 860 1445 896
+rect 1531 860 1611 896
+rect 1845 860 1925 896
+rect 2011 860 2091 896
+rect 2325 860 2405 896
+rect 2491 860 2571 896
+rect 2805 860 2885 896
+rect 2971 860 3051 896
+rect 3298 860 3378 896
+rect 3464 860 3544 896
+rect 3630 860 3710 896
+rect 117 404 197 440
+rect 283 404 363 440
+rect 597 404 677 440
+rect 763 404 843 440
+rect 1064 404 1144 440
+rect 1365 404 1445 440
+rect 1531 404 1611 440
+rect 1845 404 1925 440
+rect 2011 404 2091 440
+rect 2325 404 2405 440
+rect 2491 404 2571 440
+rect 2805 404 2885 440
+rect 2971 404 3051 440
+rect 3298 404 3378 440
+rect 3464 404 3544 440
+rect 3630 404 3710 440
+rect 112 348 202 404
 rect 112 316 141 348
 rect 173 316 202 348
 rect 112 280 202 316
-rect 278 348 368 440
+rect 278 348 368 404
 rect 278 316 307 348
 rect 339 316 368 348
 rect 278 280 368 316
-rect 592 348 682 440
+rect 592 348 682 404
 rect 592 316 621 348
 rect 653 316 682 348
 rect 592 280 682 316
-rect 758 348 848 440
+rect 758 348 848 404
 rect 758 316 787 348
 rect 819 316 848 348
 rect 758 280 848 316
-rect 1059 348 1149 440
+rect 1059 348 1149 404
 rect 1059 316 1088 348
 rect 1120 316 1149 348
 rect 1059 280 1149 316
-rect 1360 348 1450 440
+rect 1360 348 1450 404
 rect 1360 316 1389 348
 rect 1421 316 1450 348
 rect 1360 280 1450 316
-rect 1526 348 1616 440
+rect 1526 348 1616 404
 rect 1526 316 1555 348
 rect 1587 316 1616 348
 rect 1526 280 1616 316
-rect 1840 348 1930 440
+rect 1840 348 1930 404
 rect 1840 316 1869 348
 rect 1901 316 1930 348
 rect 1840 280 1930 316
-rect 2006 348 2096 440
+rect 2006 348 2096 404
 rect 2006 316 2035 348
 rect 2067 316 2096 348
 rect 2006 280 2096 316
-rect 2320 348 2410 440
+rect 2320 348 2410 404
 rect 2320 316 2349 348
 rect 2381 316 2410 348
 rect 2320 280 2410 316
-rect 2486 348 2576 440
+rect 2486 348 2576 404
 rect 2486 316 2515 348
 rect 2547 316 2576 348
 rect 2486 280 2576 316
-rect 2800 348 2890 440
+rect 2800 348 2890 404
 rect 2800 316 2829 348
 rect 2861 316 2890 348
 rect 2800 280 2890 316
-rect 2966 348 3056 440
+rect 2966 348 3056 404
 rect 2966 316 2995 348
 rect 3027 316 3056 348
 rect 2966 280 3056 316
-rect 3293 348 3383 440
+rect 3293 348 3383 404
 rect 3293 316 3322 348
 rect 3354 316 3383 348
 rect 3293 280 3383 316
-rect 3459 348 3549 440
+rect 3459 348 3549 404
 rect 3459 316 3488 348
 rect 3520 316 3549 348
 rect 3459 280 3549 316
-rect 3625 348 3715 440
+rect 3625 348 3715 404
 rect 3625 316 3654 348
 rect 3686 316 3715 348
 rect 3625 280 3715 316

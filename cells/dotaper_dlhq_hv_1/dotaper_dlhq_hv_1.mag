@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797416933
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 5168 2968
 rect -2044 -1640 5212 2924
@@ -23,19 +23,19 @@ rect 2512 60 2602 280
 rect 2678 60 2768 280
 rect 2979 60 3069 280
 << hvpmos >>
-rect 112 440 202 860
-rect 278 440 368 860
-rect 592 440 682 860
-rect 758 440 848 860
-rect 1072 440 1162 860
-rect 1238 440 1328 860
-rect 1552 440 1642 860
-rect 1718 440 1808 860
-rect 2032 440 2122 860
-rect 2198 440 2288 860
-rect 2512 440 2602 860
-rect 2678 440 2768 860
-rect 2979 440 3069 860
+rect 117 440 197 860
+rect 283 440 363 860
+rect 597 440 677 860
+rect 763 440 843 860
+rect 1077 440 1157 860
+rect 1243 440 1323 860
+rect 1557 440 1637 860
+rect 1723 440 1803 860
+rect 2037 440 2117 860
+rect 2203 440 2283 860
+rect 2517 440 2597 860
+rect 2683 440 2763 860
+rect 2984 440 3064 860
 << hvndiff >>
 rect 44 266 112 280
 rect 44 90 58 266
@@ -106,86 +106,86 @@ rect 3069 90 3091 266
 rect 3123 90 3137 266
 rect 3069 60 3137 90
 << hvpdiff >>
-rect 44 834 112 860
+rect 44 834 117 860
 rect 44 454 58 834
-rect 90 454 112 834
-rect 44 440 112 454
-rect 202 846 278 860
-rect 202 488 224 846
-rect 256 488 278 846
-rect 202 440 278 488
-rect 368 834 436 860
-rect 368 454 390 834
+rect 90 454 117 834
+rect 44 440 117 454
+rect 197 846 283 860
+rect 197 488 224 846
+rect 256 488 283 846
+rect 197 440 283 488
+rect 363 834 436 860
+rect 363 454 390 834
 rect 422 454 436 834
-rect 368 440 436 454
-rect 524 834 592 860
+rect 363 440 436 454
+rect 524 834 597 860
 rect 524 454 538 834
-rect 570 454 592 834
-rect 524 440 592 454
-rect 682 846 758 860
-rect 682 488 704 846
-rect 736 488 758 846
-rect 682 440 758 488
-rect 848 834 916 860
-rect 848 454 870 834
+rect 570 454 597 834
+rect 524 440 597 454
+rect 677 846 763 860
+rect 677 488 704 846
+rect 736 488 763 846
+rect 677 440 763 488
+rect 843 834 916 860
+rect 843 454 870 834
 rect 902 454 916 834
-rect 848 440 916 454
-rect 1004 846 1072 860
+rect 843 440 916 454
+rect 1004 846 1077 860
 rect 1004 488 1018 846
-rect 1050 488 1072 846
-rect 1004 440 1072 488
-rect 1162 834 1238 860
-rect 1162 454 1184 834
-rect 1216 454 1238 834
-rect 1162 440 1238 454
-rect 1328 846 1396 860
-rect 1328 488 1350 846
+rect 1050 488 1077 846
+rect 1004 440 1077 488
+rect 1157 834 1243 860
+rect 1157 454 1184 834
+rect 1216 454 1243 834
+rect 1157 440 1243 454
+rect 1323 846 1396 860
+rect 1323 488 1350 846
 rect 1382 488 1396 846
-rect 1328 440 1396 488
-rect 1484 846 1552 860
+rect 1323 440 1396 488
+rect 1484 846 1557 860
 rect 1484 488 1498 846
-rect 1530 488 1552 846
-rect 1484 440 1552 488
-rect 1642 834 1718 860
-rect 1642 454 1664 834
-rect 1696 454 1718 834
-rect 1642 440 1718 454
-rect 1808 846 1876 860
-rect 1808 488 1830 846
+rect 1530 488 1557 846
+rect 1484 440 1557 488
+rect 1637 834 1723 860
+rect 1637 454 1664 834
+rect 1696 454 1723 834
+rect 1637 440 1723 454
+rect 1803 846 1876 860
+rect 1803 488 1830 846
 rect 1862 488 1876 846
-rect 1808 440 1876 488
-rect 1964 846 2032 860
+rect 1803 440 1876 488
+rect 1964 846 2037 860
 rect 1964 488 1978 846
-rect 2010 488 2032 846
-rect 1964 440 2032 488
-rect 2122 834 2198 860
-rect 2122 454 2144 834
-rect 2176 454 2198 834
-rect 2122 440 2198 454
-rect 2288 846 2356 860
-rect 2288 488 2310 846
+rect 2010 488 2037 846
+rect 1964 440 2037 488
+rect 2117 834 2203 860
+rect 2117 454 2144 834
+rect 2176 454 2203 834
+rect 2117 440 2203 454
+rect 2283 846 2356 860
+rect 2283 488 2310 846
 rect 2342 488 2356 846
-rect 2288 440 2356 488
-rect 2444 846 2512 860
+rect 2283 440 2356 488
+rect 2444 846 2517 860
 rect 2444 488 2458 846
-rect 2490 488 2512 846
-rect 2444 440 2512 488
-rect 2602 834 2678 860
-rect 2602 454 2624 834
-rect 2656 454 2678 834
-rect 2602 440 2678 454
-rect 2768 846 2836 860
-rect 2768 488 2790 846
+rect 2490 488 2517 846
+rect 2444 440 2517 488
+rect 2597 834 2683 860
+rect 2597 454 2624 834
+rect 2656 454 2683 834
+rect 2597 440 2683 454
+rect 2763 846 2836 860
+rect 2763 488 2790 846
 rect 2822 488 2836 846
-rect 2768 440 2836 488
-rect 2911 846 2979 860
+rect 2763 440 2836 488
+rect 2911 846 2984 860
 rect 2911 488 2925 846
-rect 2957 488 2979 846
-rect 2911 440 2979 488
-rect 3069 834 3137 860
-rect 3069 454 3091 834
+rect 2957 488 2984 846
+rect 2911 440 2984 488
+rect 3064 834 3137 860
+rect 3064 454 3091 834
 rect 3123 454 3137 834
-rect 3069 440 3137 454
+rect 3064 440 3137 454
 << hvndiffc >>
 rect 58 90 90 266
 rect 224 74 256 256
@@ -225,68 +225,81 @@ rect 2790 488 2822 846
 rect 2925 488 2957 846
 rect 3091 454 3123 834
 << poly >>
-rect 112 860 202 896
-rect 278 860 368 896
-rect 592 860 682 896
-rect 758 860 848 896
-rect 1072 860 1162 896
-rect 1238 860 1328 896
-rect 1552 860 1642 896
-rect 1718 860 1808 896
-rect 2032 860 2122 896
-rect 2198 860 2288 896
-rect 2512 860 2602 896
-rect 2678 860 2768 896
-rect 2979 860 3069 896
-rect 112 348 202 440
+rect 117 860 197 896
+rect 283 860 363 896
+rect 597 860 677 896
+rect 763 860 843 896
+rect 1077 860 1157 896
+rect 1243 860 1323 896
+rect 1557 860 1637 896
+rect 1723 860 1803 896
+rect 2037 860 2117 896
+rect 2203 860 2283 896
+rect 2517 860 2597 896
+rect 2683 860 2763 896
+rect 2984 860 3064 896
+rect 117 404 197 440
+rect 283 404 363 440
+rect 597 404 677 440
+rect 763 404 843 440
+rect 1077 404 1157 440
+rect 1243 404 1323 440
+rect 1557 404 1637 440
+rect 1723 404 1803 440
+rect 2037 404 2117 440
+rect 2203 404 2283 440
+rect 2517 404 2597 440
+rect 2683 404 2763 440
+rect 2984 404 3064 440
+rect 112 348 202 404
 rect 112 316 141 348
 rect 173 316 202 348
 rect 112 280 202 316
-rect 278 348 368 440
+rect 278 348 368 404
 rect 278 316 307 348
 rect 339 316 368 348
 rect 278 280 368 316
-rect 592 348 682 440
+rect 592 348 682 404
 rect 592 316 621 348
 rect 653 316 682 348
 rect 592 280 682 316
-rect 758 348 848 440
+rect 758 348 848 404
 rect 758 316 787 348
 rect 819 316 848 348
 rect 758 280 848 316
-rect 1072 348 1162 440
+rect 1072 348 1162 404
 rect 1072 316 1101 348
 rect 1133 316 1162 348
 rect 1072 280 1162 316
-rect 1238 348 1328 440
+rect 1238 348 1328 404
 rect 1238 316 1267 348
 rect 1299 316 1328 348
 rect 1238 280 1328 316
-rect 1552 348 1642 440
+rect 1552 348 1642 404
 rect 1552 316 1581 348
 rect 1613 316 1642 348
 rect 1552 280 1642 316
-rect 1718 348 1808 440
+rect 1718 348 1808 404
 rect 1718 316 1747 348
 rect 1779 316 1808 348
 rect 1718 280 1808 316
-rect 2032 348 2122 440
+rect 2032 348 2122 404
 rect 2032 316 2061 348
 rect 2093 316 2122 348
 rect 2032 280 2122 316
-rect 2198 348 2288 440
+rect 2198 348 2288 404
 rect 2198 316 2227 348
 rect 2259 316 2288 348
 rect 2198 280 2288 316
-rect 2512 348 2602 440
+rect 2512 348 2602 404
 rect 2512 316 2541 348
 rect 2573 316 2602 348
 rect 2512 280 2602 316
-rect 2678 348 2768 440
+rect 2678 348 2768 404
 rect 2678 316 2707 348
 rect 2739 316 2768 348
 rect 2678 280 2768 316
-rect 2979 348 3069 440
+rect 2979 348 3069 404
 rect 2979 316 3008 348
 rect 3040 316 3069 348
 rect 2979 280 3069 316

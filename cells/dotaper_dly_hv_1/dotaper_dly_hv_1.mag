@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797414676
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 3248 2968
 rect -2044 -1640 3292 2924
@@ -14,10 +14,10 @@ rect 265 60 555 140
 rect 733 60 823 140
 rect 1001 60 1091 280
 << hvpmos >>
-rect 99 700 189 860
+rect 104 700 184 860
 rect 265 700 555 860
-rect 733 700 823 860
-rect 1001 440 1091 860
+rect 738 700 818 860
+rect 1006 440 1086 860
 << hvndiff >>
 rect 933 256 1001 280
 rect 31 126 99 140
@@ -48,34 +48,34 @@ rect 1091 90 1113 256
 rect 1145 90 1159 256
 rect 1091 60 1159 90
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 714 45 834
-rect 77 714 99 834
-rect 31 700 99 714
-rect 189 846 265 860
-rect 189 714 211 846
+rect 77 714 104 834
+rect 31 700 104 714
+rect 184 846 265 860
+rect 184 714 211 846
 rect 243 714 265 846
-rect 189 700 265 714
+rect 184 700 265 714
 rect 555 834 623 860
 rect 555 714 577 834
 rect 609 714 623 834
 rect 555 700 623 714
-rect 665 846 733 860
+rect 665 846 738 860
 rect 665 714 679 846
-rect 711 714 733 846
-rect 665 700 733 714
-rect 823 834 891 860
-rect 823 714 845 834
+rect 711 714 738 846
+rect 665 700 738 714
+rect 818 834 891 860
+rect 818 714 845 834
 rect 877 714 891 834
-rect 823 700 891 714
-rect 933 846 1001 860
+rect 818 700 891 714
+rect 933 846 1006 860
 rect 933 488 947 846
-rect 979 488 1001 846
-rect 933 440 1001 488
-rect 1091 834 1159 860
-rect 1091 454 1113 834
+rect 979 488 1006 846
+rect 933 440 1006 488
+rect 1086 834 1159 860
+rect 1086 454 1113 834
 rect 1145 454 1159 834
-rect 1091 440 1159 454
+rect 1086 440 1159 454
 << hvndiffc >>
 rect 45 90 77 126
 rect 211 74 243 126
@@ -93,14 +93,17 @@ rect 845 714 877 834
 rect 947 488 979 846
 rect 1113 454 1145 834
 << poly >>
-rect 99 860 189 896
+rect 104 860 184 896
 rect 265 860 555 896
-rect 733 860 823 896
-rect 1001 860 1091 896
-rect 99 348 189 700
+rect 738 860 818 896
+rect 1006 860 1086 896
+rect 104 404 184 700
+rect 99 348 189 404
 rect 265 362 555 700
-rect 733 362 823 700
-rect 1001 362 1091 440
+rect 738 404 818 700
+rect 1006 404 1086 440
+rect 733 362 823 404
+rect 1001 362 1091 404
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 140 189 316

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797414676
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 3440 2968
 rect -2044 -1640 3484 2924
@@ -14,10 +14,10 @@ rect 265 60 555 140
 rect 733 60 1023 140
 rect 1201 60 1291 280
 << hvpmos >>
-rect 99 700 189 860
+rect 104 700 184 860
 rect 265 700 555 860
 rect 733 700 1023 860
-rect 1201 440 1291 860
+rect 1206 440 1286 860
 << hvndiff >>
 rect 1133 256 1201 280
 rect 31 126 99 140
@@ -48,14 +48,14 @@ rect 1291 90 1313 256
 rect 1345 90 1359 256
 rect 1291 60 1359 90
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 714 45 834
-rect 77 714 99 834
-rect 31 700 99 714
-rect 189 846 265 860
-rect 189 714 211 846
+rect 77 714 104 834
+rect 31 700 104 714
+rect 184 846 265 860
+rect 184 714 211 846
 rect 243 714 265 846
-rect 189 700 265 714
+rect 184 700 265 714
 rect 555 834 623 860
 rect 555 714 577 834
 rect 609 714 623 834
@@ -68,14 +68,14 @@ rect 1023 834 1091 860
 rect 1023 714 1045 834
 rect 1077 714 1091 834
 rect 1023 700 1091 714
-rect 1133 846 1201 860
+rect 1133 846 1206 860
 rect 1133 488 1147 846
-rect 1179 488 1201 846
-rect 1133 440 1201 488
-rect 1291 834 1359 860
-rect 1291 454 1313 834
+rect 1179 488 1206 846
+rect 1133 440 1206 488
+rect 1286 834 1359 860
+rect 1286 454 1313 834
 rect 1345 454 1359 834
-rect 1291 440 1359 454
+rect 1286 440 1359 454
 << hvndiffc >>
 rect 45 90 77 126
 rect 211 74 243 126
@@ -93,14 +93,16 @@ rect 1045 714 1077 834
 rect 1147 488 1179 846
 rect 1313 454 1345 834
 << poly >>
-rect 99 860 189 896
+rect 104 860 184 896
 rect 265 860 555 896
 rect 733 860 1023 896
-rect 1201 860 1291 896
-rect 99 348 189 700
+rect 1206 860 1286 896
+rect 104 404 184 700
+rect 99 348 189 404
 rect 265 362 555 700
 rect 733 362 1023 700
-rect 1201 362 1291 440
+rect 1206 404 1286 440
+rect 1201 362 1291 404
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 140 189 316

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797414676
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 4208 2968
 rect -2044 -1640 4252 2924
@@ -16,12 +16,12 @@ rect 1201 60 1491 140
 rect 1669 60 1759 140
 rect 1937 60 2027 280
 << hvpmos >>
-rect 99 700 189 860
+rect 104 700 184 860
 rect 265 700 555 860
 rect 733 700 1023 860
 rect 1201 700 1491 860
-rect 1669 700 1759 860
-rect 1937 440 2027 860
+rect 1674 700 1754 860
+rect 1942 440 2022 860
 << hvndiff >>
 rect 1869 256 1937 280
 rect 31 126 99 140
@@ -68,14 +68,14 @@ rect 2027 90 2049 256
 rect 2081 90 2095 256
 rect 2027 60 2095 90
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 714 45 834
-rect 77 714 99 834
-rect 31 700 99 714
-rect 189 846 265 860
-rect 189 714 211 846
+rect 77 714 104 834
+rect 31 700 104 714
+rect 184 846 265 860
+rect 184 714 211 846
 rect 243 714 265 846
-rect 189 700 265 714
+rect 184 700 265 714
 rect 555 834 623 860
 rect 555 714 577 834
 rect 609 714 623 834
@@ -96,22 +96,22 @@ rect 1491 834 1559 860
 rect 1491 714 1513 834
 rect 1545 714 1559 834
 rect 1491 700 1559 714
-rect 1601 846 1669 860
+rect 1601 846 1674 860
 rect 1601 714 1615 846
-rect 1647 714 1669 846
-rect 1601 700 1669 714
-rect 1759 834 1827 860
-rect 1759 714 1781 834
+rect 1647 714 1674 846
+rect 1601 700 1674 714
+rect 1754 834 1827 860
+rect 1754 714 1781 834
 rect 1813 714 1827 834
-rect 1759 700 1827 714
-rect 1869 846 1937 860
+rect 1754 700 1827 714
+rect 1869 846 1942 860
 rect 1869 488 1883 846
-rect 1915 488 1937 846
-rect 1869 440 1937 488
-rect 2027 834 2095 860
-rect 2027 454 2049 834
+rect 1915 488 1942 846
+rect 1869 440 1942 488
+rect 2022 834 2095 860
+rect 2022 454 2049 834
 rect 2081 454 2095 834
-rect 2027 440 2095 454
+rect 2022 440 2095 454
 << hvndiffc >>
 rect 45 90 77 126
 rect 211 74 243 126
@@ -137,18 +137,21 @@ rect 1781 714 1813 834
 rect 1883 488 1915 846
 rect 2049 454 2081 834
 << poly >>
-rect 99 860 189 896
+rect 104 860 184 896
 rect 265 860 555 896
 rect 733 860 1023 896
 rect 1201 860 1491 896
-rect 1669 860 1759 896
-rect 1937 860 2027 896
-rect 99 348 189 700
+rect 1674 860 1754 896
+rect 1942 860 2022 896
+rect 104 404 184 700
+rect 99 348 189 404
 rect 265 362 555 700
 rect 733 362 1023 700
 rect 1201 362 1491 700
-rect 1669 362 1759 700
-rect 1937 362 2027 440
+rect 1674 404 1754 700
+rect 1942 404 2022 440
+rect 1669 362 1759 404
+rect 1937 362 2027 404
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 140 189 316

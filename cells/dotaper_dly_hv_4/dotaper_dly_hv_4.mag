@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797414676
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 4400 2968
 rect -2044 -1640 4444 2924
@@ -16,12 +16,12 @@ rect 1201 60 1491 140
 rect 1669 60 1959 140
 rect 2137 60 2227 280
 << hvpmos >>
-rect 99 700 189 860
+rect 104 700 184 860
 rect 265 700 555 860
 rect 733 700 1023 860
 rect 1201 700 1491 860
 rect 1669 700 1959 860
-rect 2137 440 2227 860
+rect 2142 440 2222 860
 << hvndiff >>
 rect 2069 256 2137 280
 rect 31 126 99 140
@@ -68,14 +68,14 @@ rect 2227 90 2249 256
 rect 2281 90 2295 256
 rect 2227 60 2295 90
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 714 45 834
-rect 77 714 99 834
-rect 31 700 99 714
-rect 189 846 265 860
-rect 189 714 211 846
+rect 77 714 104 834
+rect 31 700 104 714
+rect 184 846 265 860
+rect 184 714 211 846
 rect 243 714 265 846
-rect 189 700 265 714
+rect 184 700 265 714
 rect 555 834 623 860
 rect 555 714 577 834
 rect 609 714 623 834
@@ -104,14 +104,14 @@ rect 1959 834 2027 860
 rect 1959 714 1981 834
 rect 2013 714 2027 834
 rect 1959 700 2027 714
-rect 2069 846 2137 860
+rect 2069 846 2142 860
 rect 2069 488 2083 846
-rect 2115 488 2137 846
-rect 2069 440 2137 488
-rect 2227 834 2295 860
-rect 2227 454 2249 834
+rect 2115 488 2142 846
+rect 2069 440 2142 488
+rect 2222 834 2295 860
+rect 2222 454 2249 834
 rect 2281 454 2295 834
-rect 2227 440 2295 454
+rect 2222 440 2295 454
 << hvndiffc >>
 rect 45 90 77 126
 rect 211 74 243 126
@@ -137,18 +137,20 @@ rect 1981 714 2013 834
 rect 2083 488 2115 846
 rect 2249 454 2281 834
 << poly >>
-rect 99 860 189 896
+rect 104 860 184 896
 rect 265 860 555 896
 rect 733 860 1023 896
 rect 1201 860 1491 896
 rect 1669 860 1959 896
-rect 2137 860 2227 896
-rect 99 348 189 700
+rect 2142 860 2222 896
+rect 104 404 184 700
+rect 99 348 189 404
 rect 265 362 555 700
 rect 733 362 1023 700
 rect 1201 362 1491 700
 rect 1669 362 1959 700
-rect 2137 362 2227 440
+rect 2142 404 2222 440
+rect 2137 362 2227 404
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 140 189 316

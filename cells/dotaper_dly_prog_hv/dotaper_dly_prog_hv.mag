@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797420148
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 7760 2968
 rect -2044 -1640 7804 2924
@@ -35,29 +35,29 @@ rect 5403 60 5493 280
 rect 5569 60 5659 280
 << hvpmos >>
 rect 99 440 499 860
-rect 575 440 665 860
+rect 580 440 660 860
 rect 867 440 1267 860
-rect 1343 440 1433 860
+rect 1348 440 1428 860
 rect 1635 440 2035 860
-rect 2111 440 2201 860
-rect 2403 440 2493 860
-rect 2581 440 2671 860
-rect 2767 440 2857 860
-rect 2959 440 3049 860
-rect 3099 440 3189 860
-rect 3265 440 3355 860
-rect 3555 440 3645 860
-rect 3733 440 3823 860
-rect 3919 440 4009 860
-rect 4111 440 4201 860
-rect 4251 440 4341 860
-rect 4417 440 4507 860
-rect 4707 440 4797 860
-rect 4885 440 4975 860
-rect 5071 440 5161 860
-rect 5263 440 5353 860
-rect 5403 440 5493 860
-rect 5569 440 5659 860
+rect 2116 440 2196 860
+rect 2408 440 2488 860
+rect 2586 440 2666 860
+rect 2772 440 2852 860
+rect 2964 440 3044 860
+rect 3104 440 3184 860
+rect 3270 440 3350 860
+rect 3560 440 3640 860
+rect 3738 440 3818 860
+rect 3924 440 4004 860
+rect 4116 440 4196 860
+rect 4256 440 4336 860
+rect 4422 440 4502 860
+rect 4712 440 4792 860
+rect 4890 440 4970 860
+rect 5076 440 5156 860
+rect 5268 440 5348 860
+rect 5408 440 5488 860
+rect 5574 440 5654 860
 << hvndiff >>
 rect 31 256 99 280
 rect 31 90 45 256
@@ -166,104 +166,104 @@ rect 31 834 99 860
 rect 31 454 45 834
 rect 77 454 99 834
 rect 31 440 99 454
-rect 499 846 575 860
+rect 499 846 580 860
 rect 499 488 521 846
-rect 553 488 575 846
-rect 499 440 575 488
-rect 665 834 733 860
-rect 665 454 687 834
+rect 553 488 580 846
+rect 499 440 580 488
+rect 660 834 733 860
+rect 660 454 687 834
 rect 719 454 733 834
-rect 665 440 733 454
+rect 660 440 733 454
 rect 799 834 867 860
 rect 799 454 813 834
 rect 845 454 867 834
 rect 799 440 867 454
-rect 1267 846 1343 860
+rect 1267 846 1348 860
 rect 1267 488 1289 846
-rect 1321 488 1343 846
-rect 1267 440 1343 488
-rect 1433 834 1501 860
-rect 1433 454 1455 834
+rect 1321 488 1348 846
+rect 1267 440 1348 488
+rect 1428 834 1501 860
+rect 1428 454 1455 834
 rect 1487 454 1501 834
-rect 1433 440 1501 454
+rect 1428 440 1501 454
 rect 1567 834 1635 860
 rect 1567 454 1581 834
 rect 1613 454 1635 834
 rect 1567 440 1635 454
-rect 2035 846 2111 860
+rect 2035 846 2116 860
 rect 2035 488 2057 846
-rect 2089 488 2111 846
-rect 2035 440 2111 488
-rect 2201 834 2269 860
-rect 2201 454 2223 834
+rect 2089 488 2116 846
+rect 2035 440 2116 488
+rect 2196 834 2269 860
+rect 2196 454 2223 834
 rect 2255 454 2269 834
-rect 2201 440 2269 454
-rect 2335 834 2403 860
+rect 2196 440 2269 454
+rect 2335 834 2408 860
 rect 2335 454 2349 834
-rect 2381 454 2403 834
-rect 2335 440 2403 454
-rect 2493 846 2581 860
-rect 2493 488 2515 846
-rect 2547 488 2581 846
-rect 2493 440 2581 488
-rect 2671 440 2767 860
-rect 2857 834 2959 860
-rect 2857 490 2879 834
-rect 2911 490 2959 834
-rect 2857 440 2959 490
-rect 3049 440 3099 860
-rect 3189 846 3265 860
-rect 3189 558 3211 846
-rect 3243 558 3265 846
-rect 3189 440 3265 558
-rect 3355 834 3423 860
-rect 3355 454 3377 834
+rect 2381 454 2408 834
+rect 2335 440 2408 454
+rect 2488 846 2586 860
+rect 2488 488 2515 846
+rect 2547 488 2586 846
+rect 2488 440 2586 488
+rect 2666 440 2772 860
+rect 2852 834 2964 860
+rect 2852 490 2879 834
+rect 2911 490 2964 834
+rect 2852 440 2964 490
+rect 3044 440 3104 860
+rect 3184 846 3270 860
+rect 3184 558 3211 846
+rect 3243 558 3270 846
+rect 3184 440 3270 558
+rect 3350 834 3423 860
+rect 3350 454 3377 834
 rect 3409 454 3423 834
-rect 3355 440 3423 454
-rect 3487 834 3555 860
+rect 3350 440 3423 454
+rect 3487 834 3560 860
 rect 3487 454 3501 834
-rect 3533 454 3555 834
-rect 3487 440 3555 454
-rect 3645 846 3733 860
-rect 3645 488 3667 846
-rect 3699 488 3733 846
-rect 3645 440 3733 488
-rect 3823 440 3919 860
-rect 4009 834 4111 860
-rect 4009 490 4031 834
-rect 4063 490 4111 834
-rect 4009 440 4111 490
-rect 4201 440 4251 860
-rect 4341 846 4417 860
-rect 4341 558 4363 846
-rect 4395 558 4417 846
-rect 4341 440 4417 558
-rect 4507 834 4575 860
-rect 4507 454 4529 834
+rect 3533 454 3560 834
+rect 3487 440 3560 454
+rect 3640 846 3738 860
+rect 3640 488 3667 846
+rect 3699 488 3738 846
+rect 3640 440 3738 488
+rect 3818 440 3924 860
+rect 4004 834 4116 860
+rect 4004 490 4031 834
+rect 4063 490 4116 834
+rect 4004 440 4116 490
+rect 4196 440 4256 860
+rect 4336 846 4422 860
+rect 4336 558 4363 846
+rect 4395 558 4422 846
+rect 4336 440 4422 558
+rect 4502 834 4575 860
+rect 4502 454 4529 834
 rect 4561 454 4575 834
-rect 4507 440 4575 454
-rect 4639 834 4707 860
+rect 4502 440 4575 454
+rect 4639 834 4712 860
 rect 4639 454 4653 834
-rect 4685 454 4707 834
-rect 4639 440 4707 454
-rect 4797 846 4885 860
-rect 4797 488 4819 846
-rect 4851 488 4885 846
-rect 4797 440 4885 488
-rect 4975 440 5071 860
-rect 5161 834 5263 860
-rect 5161 490 5183 834
-rect 5215 490 5263 834
-rect 5161 440 5263 490
-rect 5353 440 5403 860
-rect 5493 846 5569 860
-rect 5493 558 5515 846
-rect 5547 558 5569 846
-rect 5493 440 5569 558
-rect 5659 834 5727 860
-rect 5659 454 5681 834
+rect 4685 454 4712 834
+rect 4639 440 4712 454
+rect 4792 846 4890 860
+rect 4792 488 4819 846
+rect 4851 488 4890 846
+rect 4792 440 4890 488
+rect 4970 440 5076 860
+rect 5156 834 5268 860
+rect 5156 490 5183 834
+rect 5215 490 5268 834
+rect 5156 440 5268 490
+rect 5348 440 5408 860
+rect 5488 846 5574 860
+rect 5488 558 5515 846
+rect 5547 558 5574 846
+rect 5488 440 5574 558
+rect 5654 834 5727 860
+rect 5654 454 5681 834
 rect 5713 454 5727 834
-rect 5659 440 5727 454
+rect 5654 440 5727 454
 << hvndiffc >>
 rect 45 90 77 256
 rect 521 74 553 256
@@ -316,31 +316,32 @@ rect 5515 558 5547 846
 rect 5681 454 5713 834
 << poly >>
 rect 99 860 499 896
-rect 575 860 665 896
+rect 580 860 660 896
 rect 867 860 1267 896
-rect 1343 860 1433 896
+rect 1348 860 1428 896
 rect 1635 860 2035 896
-rect 2111 860 2201 896
-rect 2403 860 2493 896
-rect 2581 860 2671 896
-rect 2767 860 2857 896
-rect 2959 860 3049 896
-rect 3099 860 3189 896
-rect 3265 860 3355 896
-rect 3555 860 3645 896
-rect 3733 860 3823 896
-rect 3919 860 4009 896
-rect 4111 860 4201 896
-rect 4251 860 4341 896
-rect 4417 860 4507 896
-rect 4707 860 4797 896
-rect 4885 860 4975 896
-rect 5071 860 5161 896
-rect 5263 860 5353 896
-rect 5403 860 5493 896
-rect 5569 860 5659 896
+rect 2116 860 2196 896
+rect 2408 860 2488 896
+rect 2586 860 2666 896
+rect 2772 860 2852 896
+rect 2964 860 3044 896
+rect 3104 860 3184 896
+rect 3270 860 3350 896
+rect 3560 860 3640 896
+rect 3738 860 3818 896
+rect 3924 860 4004 896
+rect 4116 860 4196 896
+rect 4256 860 4336 896
+rect 4422 860 4502 896
+rect 4712 860 4792 896
+rect 4890 860 4970 896
+rect 5076 860 5156 896
+rect 5268 860 5348 896
+rect 5408 860 5488 896
+rect 5574 860 5654 896
 rect 99 348 499 440
-rect 575 362 665 440
+rect 580 404 660 440
+rect 575 362 665 404
 rect 99 316 128 348
 rect 160 316 224 348
 rect 256 316 320 348
@@ -353,7 +354,8 @@ rect 587 316 665 348
 rect 541 302 665 316
 rect 575 280 665 302
 rect 867 348 1267 440
-rect 1343 362 1433 440
+rect 1348 404 1428 440
+rect 1343 362 1433 404
 rect 867 316 896 348
 rect 928 316 992 348
 rect 1024 316 1088 348
@@ -366,7 +368,12 @@ rect 1355 316 1433 348
 rect 1309 302 1433 316
 rect 1343 280 1433 302
 rect 1635 348 2035 440
-rect 2111 362 2201 440
+rect 2116 404 2196 440
+rect 2408 404 2488 440
+rect 2586 404 2666 440
+rect 2772 426 2852 440
+rect 2772 412 2923 426
+rect 2111 362 2201 404
 rect 1635 316 1664 348
 rect 1696 316 1760 348
 rect 1792 316 1856 348
@@ -378,14 +385,12 @@ rect 2077 316 2091 348
 rect 2123 316 2201 348
 rect 2077 302 2201 316
 rect 2111 280 2201 302
-rect 2403 348 2493 440
+rect 2403 348 2493 404
 rect 2403 316 2432 348
 rect 2464 316 2493 348
 rect 2403 280 2493 316
-rect 2581 348 2671 440
-rect 2767 426 2857 440
-rect 2767 412 2923 426
-rect 2767 390 2837 412
+rect 2581 348 2671 404
+rect 2772 390 2837 412
 rect 2823 380 2837 390
 rect 2869 380 2923 412
 rect 2581 316 2624 348
@@ -393,14 +398,20 @@ rect 2656 316 2671 348
 rect 2581 280 2671 316
 rect 2707 340 2787 354
 rect 2823 352 2923 380
-rect 2959 412 3049 440
-rect 2959 380 2988 412
-rect 3020 380 3049 412
-rect 2959 366 3049 380
+rect 2964 412 3044 440
+rect 2964 380 2988 412
+rect 3020 380 3044 412
+rect 3104 404 3184 440
+rect 3270 404 3350 440
+rect 3560 404 3640 440
+rect 3738 404 3818 440
+rect 3924 426 4004 440
+rect 3924 412 4075 426
+rect 2964 366 3044 380
 rect 2707 308 2721 340
 rect 2753 316 2787 340
 rect 2893 330 2923 352
-rect 3099 348 3189 440
+rect 3099 348 3189 404
 rect 2753 308 2857 316
 rect 2707 294 2857 308
 rect 2893 294 3049 330
@@ -409,18 +420,16 @@ rect 2959 280 3049 294
 rect 3099 316 3113 348
 rect 3145 316 3189 348
 rect 3099 280 3189 316
-rect 3265 348 3355 440
+rect 3265 348 3355 404
 rect 3265 316 3294 348
 rect 3326 316 3355 348
 rect 3265 280 3355 316
-rect 3555 348 3645 440
+rect 3555 348 3645 404
 rect 3555 316 3584 348
 rect 3616 316 3645 348
 rect 3555 280 3645 316
-rect 3733 348 3823 440
-rect 3919 426 4009 440
-rect 3919 412 4075 426
-rect 3919 390 3989 412
+rect 3733 348 3823 404
+rect 3924 390 3989 412
 rect 3975 380 3989 390
 rect 4021 380 4075 412
 rect 3733 316 3776 348
@@ -428,14 +437,20 @@ rect 3808 316 3823 348
 rect 3733 280 3823 316
 rect 3859 340 3939 354
 rect 3975 352 4075 380
-rect 4111 412 4201 440
-rect 4111 380 4140 412
-rect 4172 380 4201 412
-rect 4111 366 4201 380
+rect 4116 412 4196 440
+rect 4116 380 4140 412
+rect 4172 380 4196 412
+rect 4256 404 4336 440
+rect 4422 404 4502 440
+rect 4712 404 4792 440
+rect 4890 404 4970 440
+rect 5076 426 5156 440
+rect 5076 412 5227 426
+rect 4116 366 4196 380
 rect 3859 308 3873 340
 rect 3905 316 3939 340
 rect 4045 330 4075 352
-rect 4251 348 4341 440
+rect 4251 348 4341 404
 rect 3905 308 4009 316
 rect 3859 294 4009 308
 rect 4045 294 4201 330
@@ -444,18 +459,16 @@ rect 4111 280 4201 294
 rect 4251 316 4265 348
 rect 4297 316 4341 348
 rect 4251 280 4341 316
-rect 4417 348 4507 440
+rect 4417 348 4507 404
 rect 4417 316 4446 348
 rect 4478 316 4507 348
 rect 4417 280 4507 316
-rect 4707 348 4797 440
+rect 4707 348 4797 404
 rect 4707 316 4736 348
 rect 4768 316 4797 348
 rect 4707 280 4797 316
-rect 4885 348 4975 440
-rect 5071 426 5161 440
-rect 5071 412 5227 426
-rect 5071 390 5141 412
+rect 4885 348 4975 404
+rect 5076 390 5141 412
 rect 5127 380 5141 390
 rect 5173 380 5227 412
 rect 4885 316 4928 348
@@ -463,14 +476,16 @@ rect 4960 316 4975 348
 rect 4885 280 4975 316
 rect 5011 340 5091 354
 rect 5127 352 5227 380
-rect 5263 412 5353 440
-rect 5263 380 5292 412
-rect 5324 380 5353 412
-rect 5263 366 5353 380
+rect 5268 412 5348 440
+rect 5268 380 5292 412
+rect 5324 380 5348 412
+rect 5408 404 5488 440
+rect 5574 404 5654 440
+rect 5268 366 5348 380
 rect 5011 308 5025 340
 rect 5057 316 5091 340
 rect 5197 330 5227 352
-rect 5403 348 5493 440
+rect 5403 348 5493 404
 rect 5057 308 5161 316
 rect 5011 294 5161 308
 rect 5197 294 5353 330
@@ -479,7 +494,7 @@ rect 5263 280 5353 294
 rect 5403 316 5417 348
 rect 5449 316 5493 348
 rect 5403 280 5493 316
-rect 5569 348 5659 440
+rect 5569 348 5659 404
 rect 5569 316 5598 348
 rect 5630 316 5659 348
 rect 5569 280 5659 316

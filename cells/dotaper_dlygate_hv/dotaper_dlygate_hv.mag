@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797386808
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 3632 2968
 rect -2044 -1640 3676 2924
@@ -14,10 +14,10 @@ rect 265 60 665 280
 rect 843 60 1243 280
 rect 1421 60 1511 280
 << hvpmos >>
-rect 99 440 189 860
+rect 104 440 184 860
 rect 265 440 665 860
 rect 843 440 1243 860
-rect 1421 440 1511 860
+rect 1426 440 1506 860
 << hvndiff >>
 rect 31 256 99 280
 rect 31 90 45 256
@@ -48,14 +48,14 @@ rect 1511 90 1533 256
 rect 1565 90 1579 256
 rect 1511 60 1579 90
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 454 45 834
-rect 77 454 99 834
-rect 31 440 99 454
-rect 189 846 265 860
-rect 189 488 211 846
+rect 77 454 104 834
+rect 31 440 104 454
+rect 184 846 265 860
+rect 184 488 211 846
 rect 243 488 265 846
-rect 189 440 265 488
+rect 184 440 265 488
 rect 665 834 733 860
 rect 665 454 687 834
 rect 719 454 733 834
@@ -68,14 +68,14 @@ rect 1243 834 1311 860
 rect 1243 454 1265 834
 rect 1297 454 1311 834
 rect 1243 440 1311 454
-rect 1353 846 1421 860
+rect 1353 846 1426 860
 rect 1353 488 1367 846
-rect 1399 488 1421 846
-rect 1353 440 1421 488
-rect 1511 834 1579 860
-rect 1511 454 1533 834
+rect 1399 488 1426 846
+rect 1353 440 1426 488
+rect 1506 834 1579 860
+rect 1506 454 1533 834
 rect 1565 454 1579 834
-rect 1511 440 1579 454
+rect 1506 440 1579 454
 << hvndiffc >>
 rect 45 90 77 256
 rect 211 74 243 256
@@ -93,14 +93,16 @@ rect 1265 454 1297 834
 rect 1367 488 1399 846
 rect 1533 454 1565 834
 << poly >>
-rect 99 860 189 896
+rect 104 860 184 896
 rect 265 860 665 896
 rect 843 860 1243 896
-rect 1421 860 1511 896
-rect 99 348 189 440
+rect 1426 860 1506 896
+rect 104 404 184 440
+rect 99 348 189 404
 rect 265 362 665 440
 rect 843 362 1243 440
-rect 1421 362 1511 440
+rect 1426 404 1506 440
+rect 1421 362 1511 404
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 280 189 316

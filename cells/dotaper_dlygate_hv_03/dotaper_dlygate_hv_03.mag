@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411646
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 2672 2968
 rect -2044 -1640 2716 2924
@@ -13,7 +13,7 @@ rect 99 60 259 140
 rect 437 60 527 280
 << hvpmos >>
 rect 99 700 259 860
-rect 437 440 527 860
+rect 442 440 522 860
 << hvndiff >>
 rect 369 256 437 280
 rect 31 126 99 140
@@ -40,14 +40,14 @@ rect 259 846 327 860
 rect 259 714 281 846
 rect 313 714 327 846
 rect 259 700 327 714
-rect 369 846 437 860
+rect 369 846 442 860
 rect 369 488 383 846
-rect 415 488 437 846
-rect 369 440 437 488
-rect 527 834 595 860
-rect 527 454 549 834
+rect 415 488 442 846
+rect 369 440 442 488
+rect 522 834 595 860
+rect 522 454 549 834
 rect 581 454 595 834
-rect 527 440 595 454
+rect 522 440 595 454
 << hvndiffc >>
 rect 45 90 77 126
 rect 281 74 313 126
@@ -60,9 +60,10 @@ rect 383 488 415 846
 rect 549 454 581 834
 << poly >>
 rect 99 860 259 896
-rect 437 860 527 896
+rect 442 860 522 896
 rect 99 348 259 700
-rect 437 362 527 440
+rect 442 404 522 440
+rect 437 362 527 404
 rect 99 316 128 348
 rect 160 316 259 348
 rect 99 140 259 316

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411438
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 3152 2968
 rect -2044 -1640 3196 2924
@@ -14,10 +14,10 @@ rect 265 60 505 140
 rect 683 60 773 140
 rect 951 60 1041 280
 << hvpmos >>
-rect 99 700 189 860
+rect 104 700 184 860
 rect 265 700 505 860
-rect 683 700 773 860
-rect 951 440 1041 860
+rect 688 700 768 860
+rect 956 440 1036 860
 << hvndiff >>
 rect 883 256 951 280
 rect 31 126 99 140
@@ -48,34 +48,34 @@ rect 1041 90 1063 256
 rect 1095 90 1109 256
 rect 1041 60 1109 90
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 714 45 834
-rect 77 714 99 834
-rect 31 700 99 714
-rect 189 846 265 860
-rect 189 714 211 846
+rect 77 714 104 834
+rect 31 700 104 714
+rect 184 846 265 860
+rect 184 714 211 846
 rect 243 714 265 846
-rect 189 700 265 714
+rect 184 700 265 714
 rect 505 834 573 860
 rect 505 714 527 834
 rect 559 714 573 834
 rect 505 700 573 714
-rect 615 846 683 860
+rect 615 846 688 860
 rect 615 714 629 846
-rect 661 714 683 846
-rect 615 700 683 714
-rect 773 834 841 860
-rect 773 714 795 834
+rect 661 714 688 846
+rect 615 700 688 714
+rect 768 834 841 860
+rect 768 714 795 834
 rect 827 714 841 834
-rect 773 700 841 714
-rect 883 846 951 860
+rect 768 700 841 714
+rect 883 846 956 860
 rect 883 488 897 846
-rect 929 488 951 846
-rect 883 440 951 488
-rect 1041 834 1109 860
-rect 1041 454 1063 834
+rect 929 488 956 846
+rect 883 440 956 488
+rect 1036 834 1109 860
+rect 1036 454 1063 834
 rect 1095 454 1109 834
-rect 1041 440 1109 454
+rect 1036 440 1109 454
 << hvndiffc >>
 rect 45 90 77 126
 rect 211 74 243 126
@@ -93,14 +93,17 @@ rect 795 714 827 834
 rect 897 488 929 846
 rect 1063 454 1095 834
 << poly >>
-rect 99 860 189 896
+rect 104 860 184 896
 rect 265 860 505 896
-rect 683 860 773 896
-rect 951 860 1041 896
-rect 99 348 189 700
+rect 688 860 768 896
+rect 956 860 1036 896
+rect 104 404 184 700
+rect 99 348 189 404
 rect 265 362 505 700
-rect 683 362 773 700
-rect 951 362 1041 440
+rect 688 404 768 700
+rect 956 404 1036 440
+rect 683 362 773 404
+rect 951 362 1041 404
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 140 189 316

@@ -1,106 +1,109 @@
 magic
 tech ihp-sg13g2
-timestamp 1797385845
+magscale 1 2
+timestamp 1797450769
 << checkpaint >>
-rect -1000 1462 1240 1484
-rect -1022 -820 1262 1462
-rect -1000 -1022 1240 -820
+rect -2000 2924 2480 2968
+rect -2044 -1640 2524 2924
+rect -2000 -2044 2480 -1640
 << nwell >>
-rect -22 180 262 462
+rect -44 360 524 924
 << hvnmos >>
-rect 56 30 101 140
-rect 139 30 184 140
+rect 112 60 202 280
+rect 278 60 368 280
 << hvpmos >>
-rect 56 220 101 430
-rect 139 220 184 430
+rect 117 440 197 860
+rect 283 440 363 860
 << hvndiff >>
-rect 22 128 56 140
-rect 22 37 29 128
-rect 45 37 56 128
-rect 22 30 56 37
-rect 101 128 139 140
-rect 101 45 112 128
-rect 128 45 139 128
-rect 101 30 139 45
-rect 184 128 218 140
-rect 184 37 195 128
-rect 211 37 218 128
-rect 184 30 218 37
+rect 44 256 112 280
+rect 44 74 58 256
+rect 90 74 112 256
+rect 44 60 112 74
+rect 202 256 278 280
+rect 202 90 224 256
+rect 256 90 278 256
+rect 202 60 278 90
+rect 368 256 436 280
+rect 368 74 390 256
+rect 422 74 436 256
+rect 368 60 436 74
 << hvpdiff >>
-rect 22 423 56 430
-rect 22 244 29 423
-rect 45 244 56 423
-rect 22 220 56 244
-rect 101 417 139 430
-rect 101 227 112 417
-rect 128 227 139 417
-rect 101 220 139 227
-rect 184 423 218 430
-rect 184 244 195 423
-rect 211 244 218 423
-rect 184 220 218 244
+rect 44 846 117 860
+rect 44 488 58 846
+rect 90 488 117 846
+rect 44 440 117 488
+rect 197 834 283 860
+rect 197 454 224 834
+rect 256 454 283 834
+rect 197 440 283 454
+rect 363 846 436 860
+rect 363 488 390 846
+rect 422 488 436 846
+rect 363 440 436 488
 << hvndiffc >>
-rect 29 37 45 128
-rect 112 45 128 128
-rect 195 37 211 128
+rect 58 74 90 256
+rect 224 90 256 256
+rect 390 74 422 256
 << hvpdiffc >>
-rect 29 244 45 423
-rect 112 227 128 417
-rect 195 244 211 423
+rect 58 488 90 846
+rect 224 454 256 834
+rect 390 488 422 846
 << poly >>
-rect 56 430 101 448
-rect 139 430 184 448
-rect 56 181 101 220
-rect 139 181 184 220
-rect 56 174 184 181
-rect 56 158 64 174
-rect 80 158 160 174
-rect 176 158 184 174
-rect 56 151 184 158
-rect 56 140 101 151
-rect 139 140 184 151
-rect 56 12 101 30
-rect 139 12 184 30
+rect 117 860 197 896
+rect 283 860 363 896
+rect 117 404 197 440
+rect 283 404 363 440
+rect 112 362 202 404
+rect 278 362 368 404
+rect 112 348 368 362
+rect 112 316 128 348
+rect 160 316 320 348
+rect 352 316 368 348
+rect 112 302 368 316
+rect 112 280 202 302
+rect 278 280 368 302
+rect 112 24 202 60
+rect 278 24 368 60
 << polycont >>
-rect 64 158 80 174
-rect 160 158 176 174
+rect 128 316 160 348
+rect 320 316 352 348
 << metal1 >>
-rect 0 440 240 484
-rect 29 423 45 440
-rect 195 423 211 440
-rect 29 239 45 244
-rect 112 417 128 422
-rect 195 239 211 244
-rect 112 221 128 227
-rect 105 199 135 221
-rect 57 174 87 181
-rect 57 158 64 174
-rect 80 158 87 174
-rect 57 151 87 158
-rect 29 128 45 133
-rect 112 128 128 199
-rect 153 174 183 181
-rect 153 158 160 174
-rect 176 158 183 174
-rect 153 151 183 158
-rect 112 40 128 45
-rect 195 128 211 133
-rect 29 22 45 37
-rect 195 22 211 37
-rect 0 -22 240 22
+rect 0 880 480 968
+rect 58 846 90 880
+rect 390 846 422 880
+rect 58 478 90 488
+rect 224 834 256 844
+rect 390 478 422 488
+rect 224 442 256 454
+rect 210 398 270 442
+rect 114 348 174 362
+rect 114 316 128 348
+rect 160 316 174 348
+rect 114 302 174 316
+rect 58 256 90 266
+rect 224 256 256 398
+rect 306 348 366 362
+rect 306 316 320 348
+rect 352 316 366 348
+rect 306 302 366 316
+rect 224 80 256 90
+rect 390 256 422 266
+rect 58 44 90 74
+rect 390 44 422 74
+rect 0 -44 480 44
 << labels >>
-rlabel metal1 153 151 183 181 0 A
+rlabel metal1 306 302 366 362 0 A
 port 1 nsew signal input
-rlabel metal1 105 199 135 221 0 Y
+rlabel metal1 210 398 270 442 0 Y
 port 2 nsew signal output
-rlabel metal1 0 440 240 484 0 VDD
+rlabel metal1 0 880 480 968 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 0 -22 240 22 0 VSS
+rlabel metal1 0 -44 480 44 0 VSS
 port 4 nsew ground bidirectional
-rlabel nwell 0 461 1 462 0 VDD
+rlabel nwell 0 922 2 924 0 VDD
 port 3 nsew
 << properties >>
-string FIXED_BBOX 0 0 240 462
+string FIXED_BBOX 0 0 480 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

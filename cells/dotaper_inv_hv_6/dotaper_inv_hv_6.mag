@@ -1,192 +1,199 @@
 magic
 tech ihp-sg13g2
-timestamp 1797388238
+magscale 1 2
+timestamp 1797450769
 << checkpaint >>
-rect -1000 1462 1576 1484
-rect -1022 -820 1598 1462
-rect -1000 -1022 1576 -820
+rect -2000 2924 3152 2968
+rect -2044 -1640 3196 2924
+rect -2000 -2044 3152 -1640
 << nwell >>
-rect -22 180 598 462
+rect -44 360 1196 924
 << hvnmos >>
-rect 58 30 103 140
-rect 141 30 186 140
-rect 224 30 269 140
-rect 307 30 352 140
-rect 390 30 435 140
-rect 473 30 518 140
+rect 116 60 206 280
+rect 282 60 372 280
+rect 448 60 538 280
+rect 614 60 704 280
+rect 780 60 870 280
+rect 946 60 1036 280
 << hvpmos >>
-rect 58 220 103 430
-rect 141 220 186 430
-rect 224 220 269 430
-rect 307 220 352 430
-rect 390 220 435 430
-rect 473 220 518 430
+rect 121 440 201 860
+rect 287 440 367 860
+rect 453 440 533 860
+rect 619 440 699 860
+rect 785 440 865 860
+rect 951 440 1031 860
 << hvndiff >>
-rect 24 128 58 140
-rect 24 37 31 128
-rect 47 37 58 128
-rect 24 30 58 37
-rect 103 128 141 140
-rect 103 45 114 128
-rect 130 45 141 128
-rect 103 30 141 45
-rect 186 128 224 140
-rect 186 37 197 128
-rect 213 37 224 128
-rect 186 30 224 37
-rect 269 128 307 140
-rect 269 45 280 128
-rect 296 45 307 128
-rect 269 30 307 45
-rect 352 128 390 140
-rect 352 37 363 128
-rect 379 37 390 128
-rect 352 30 390 37
-rect 435 128 473 140
-rect 435 45 446 128
-rect 462 45 473 128
-rect 435 30 473 45
-rect 518 128 552 140
-rect 518 37 529 128
-rect 545 37 552 128
-rect 518 30 552 37
+rect 48 256 116 280
+rect 48 74 62 256
+rect 94 74 116 256
+rect 48 60 116 74
+rect 206 256 282 280
+rect 206 90 228 256
+rect 260 90 282 256
+rect 206 60 282 90
+rect 372 256 448 280
+rect 372 74 394 256
+rect 426 74 448 256
+rect 372 60 448 74
+rect 538 256 614 280
+rect 538 90 560 256
+rect 592 90 614 256
+rect 538 60 614 90
+rect 704 256 780 280
+rect 704 74 726 256
+rect 758 74 780 256
+rect 704 60 780 74
+rect 870 256 946 280
+rect 870 90 892 256
+rect 924 90 946 256
+rect 870 60 946 90
+rect 1036 256 1104 280
+rect 1036 74 1058 256
+rect 1090 74 1104 256
+rect 1036 60 1104 74
 << hvpdiff >>
-rect 24 423 58 430
-rect 24 244 31 423
-rect 47 244 58 423
-rect 24 220 58 244
-rect 103 417 141 430
-rect 103 227 114 417
-rect 130 227 141 417
-rect 103 220 141 227
-rect 186 423 224 430
-rect 186 244 197 423
-rect 213 244 224 423
-rect 186 220 224 244
-rect 269 417 307 430
-rect 269 227 280 417
-rect 296 227 307 417
-rect 269 220 307 227
-rect 352 423 390 430
-rect 352 244 363 423
-rect 379 244 390 423
-rect 352 220 390 244
-rect 435 417 473 430
-rect 435 227 446 417
-rect 462 227 473 417
-rect 435 220 473 227
-rect 518 423 552 430
-rect 518 244 529 423
-rect 545 244 552 423
-rect 518 220 552 244
+rect 48 846 121 860
+rect 48 488 62 846
+rect 94 488 121 846
+rect 48 440 121 488
+rect 201 834 287 860
+rect 201 454 228 834
+rect 260 454 287 834
+rect 201 440 287 454
+rect 367 846 453 860
+rect 367 488 394 846
+rect 426 488 453 846
+rect 367 440 453 488
+rect 533 834 619 860
+rect 533 454 560 834
+rect 592 454 619 834
+rect 533 440 619 454
+rect 699 846 785 860
+rect 699 488 726 846
+rect 758 488 785 846
+rect 699 440 785 488
+rect 865 834 951 860
+rect 865 454 892 834
+rect 924 454 951 834
+rect 865 440 951 454
+rect 1031 846 1104 860
+rect 1031 488 1058 846
+rect 1090 488 1104 846
+rect 1031 440 1104 488
 << hvndiffc >>
-rect 31 37 47 128
-rect 114 45 130 128
-rect 197 37 213 128
-rect 280 45 296 128
-rect 363 37 379 128
-rect 446 45 462 128
-rect 529 37 545 128
+rect 62 74 94 256
+rect 228 90 260 256
+rect 394 74 426 256
+rect 560 90 592 256
+rect 726 74 758 256
+rect 892 90 924 256
+rect 1058 74 1090 256
 << hvpdiffc >>
-rect 31 244 47 423
-rect 114 227 130 417
-rect 197 244 213 423
-rect 280 227 296 417
-rect 363 244 379 423
-rect 446 227 462 417
-rect 529 244 545 423
+rect 62 488 94 846
+rect 228 454 260 834
+rect 394 488 426 846
+rect 560 454 592 834
+rect 726 488 758 846
+rect 892 454 924 834
+rect 1058 488 1090 846
 << poly >>
-rect 58 430 103 448
-rect 141 430 186 448
-rect 224 430 269 448
-rect 307 430 352 448
-rect 390 430 435 448
-rect 473 430 518 448
-rect 58 181 103 220
-rect 141 181 186 220
-rect 224 181 269 220
-rect 307 181 352 220
-rect 390 181 435 220
-rect 473 181 518 220
-rect 58 174 518 181
-rect 58 158 160 174
-rect 176 158 208 174
-rect 224 158 352 174
-rect 368 158 400 174
-rect 416 158 518 174
-rect 58 151 518 158
-rect 58 140 103 151
-rect 141 140 186 151
-rect 224 140 269 151
-rect 307 140 352 151
-rect 390 140 435 151
-rect 473 140 518 151
-rect 58 12 103 30
-rect 141 12 186 30
-rect 224 12 269 30
-rect 307 12 352 30
-rect 390 12 435 30
-rect 473 12 518 30
+rect 121 860 201 896
+rect 287 860 367 896
+rect 453 860 533 896
+rect 619 860 699 896
+rect 785 860 865 896
+rect 951 860 1031 896
+rect 121 404 201 440
+rect 287 404 367 440
+rect 453 404 533 440
+rect 619 404 699 440
+rect 785 404 865 440
+rect 951 404 1031 440
+rect 116 362 206 404
+rect 282 362 372 404
+rect 448 362 538 404
+rect 614 362 704 404
+rect 780 362 870 404
+rect 946 362 1036 404
+rect 116 348 1036 362
+rect 116 316 320 348
+rect 352 316 416 348
+rect 448 316 704 348
+rect 736 316 800 348
+rect 832 316 1036 348
+rect 116 302 1036 316
+rect 116 280 206 302
+rect 282 280 372 302
+rect 448 280 538 302
+rect 614 280 704 302
+rect 780 280 870 302
+rect 946 280 1036 302
+rect 116 24 206 60
+rect 282 24 372 60
+rect 448 24 538 60
+rect 614 24 704 60
+rect 780 24 870 60
+rect 946 24 1036 60
 << polycont >>
-rect 160 158 176 174
-rect 208 158 224 174
-rect 352 158 368 174
-rect 400 158 416 174
+rect 320 316 352 348
+rect 416 316 448 348
+rect 704 316 736 348
+rect 800 316 832 348
 << metal1 >>
-rect 0 440 576 484
-rect 31 423 47 440
-rect 197 423 213 440
-rect 31 239 47 244
-rect 114 417 130 422
-rect 363 423 379 440
-rect 197 239 213 244
-rect 280 417 296 422
-rect 114 221 130 227
-rect 529 423 545 440
-rect 363 239 379 244
-rect 446 417 462 422
-rect 280 221 296 227
-rect 529 239 545 244
-rect 446 221 462 227
-rect 107 199 469 221
-rect 31 128 47 133
-rect 114 128 130 199
-rect 153 174 231 181
-rect 153 158 160 174
-rect 176 158 208 174
-rect 224 158 231 174
-rect 153 151 231 158
-rect 114 40 130 45
-rect 197 128 213 133
-rect 31 22 47 37
-rect 280 128 296 199
-rect 345 174 423 181
-rect 345 158 352 174
-rect 368 158 400 174
-rect 416 158 423 174
-rect 345 151 423 158
-rect 280 40 296 45
-rect 363 128 379 133
-rect 197 22 213 37
-rect 446 128 462 199
-rect 446 40 462 45
-rect 529 128 545 133
-rect 363 22 379 37
-rect 529 22 545 37
-rect 0 -22 576 22
+rect 0 880 1152 968
+rect 62 846 94 880
+rect 394 846 426 880
+rect 62 478 94 488
+rect 228 834 260 844
+rect 726 846 758 880
+rect 394 478 426 488
+rect 560 834 592 844
+rect 228 442 260 454
+rect 1058 846 1090 880
+rect 726 478 758 488
+rect 892 834 924 844
+rect 560 442 592 454
+rect 1058 478 1090 488
+rect 892 442 924 454
+rect 214 398 938 442
+rect 62 256 94 266
+rect 228 256 260 398
+rect 306 348 462 362
+rect 306 316 320 348
+rect 352 316 416 348
+rect 448 316 462 348
+rect 306 302 462 316
+rect 228 80 260 90
+rect 394 256 426 266
+rect 62 44 94 74
+rect 560 256 592 398
+rect 690 348 846 362
+rect 690 316 704 348
+rect 736 316 800 348
+rect 832 316 846 348
+rect 690 302 846 316
+rect 560 80 592 90
+rect 726 256 758 266
+rect 394 44 426 74
+rect 892 256 924 398
+rect 892 80 924 90
+rect 1058 256 1090 266
+rect 726 44 758 74
+rect 1058 44 1090 74
+rect 0 -44 1152 44
 << labels >>
-rlabel metal1 345 151 423 181 0 A
+rlabel metal1 690 302 846 362 0 A
 port 1 nsew signal input
-rlabel metal1 107 199 469 221 0 Y
+rlabel metal1 214 398 938 442 0 Y
 port 2 nsew signal output
-rlabel metal1 0 440 576 484 0 VDD
+rlabel metal1 0 880 1152 968 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 0 -22 576 22 0 VSS
+rlabel metal1 0 -44 1152 44 0 VSS
 port 4 nsew ground bidirectional
-rlabel nwell 0 461 1 462 0 VDD
+rlabel nwell 0 922 2 924 0 VDD
 port 3 nsew
 << properties >>
-string FIXED_BBOX 0 0 576 462
+string FIXED_BBOX 0 0 1152 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

@@ -1,235 +1,244 @@
 magic
 tech ihp-sg13g2
-timestamp 1797385845
+magscale 1 2
+timestamp 1797450769
 << checkpaint >>
-rect -1000 1462 1768 1484
-rect -1022 -820 1790 1462
-rect -1000 -1022 1768 -820
+rect -2000 2924 3536 2968
+rect -2044 -1640 3580 2924
+rect -2000 -2044 3536 -1640
 << nwell >>
-rect -22 180 790 462
+rect -44 360 1580 924
 << hvnmos >>
-rect 71 30 116 140
-rect 154 30 199 140
-rect 237 30 282 140
-rect 320 30 365 140
-rect 403 30 448 140
-rect 486 30 531 140
-rect 569 30 614 140
-rect 652 30 697 140
+rect 142 60 232 280
+rect 308 60 398 280
+rect 474 60 564 280
+rect 640 60 730 280
+rect 806 60 896 280
+rect 972 60 1062 280
+rect 1138 60 1228 280
+rect 1304 60 1394 280
 << hvpmos >>
-rect 71 220 116 430
-rect 154 220 199 430
-rect 237 220 282 430
-rect 320 220 365 430
-rect 403 220 448 430
-rect 486 220 531 430
-rect 569 220 614 430
-rect 652 220 697 430
+rect 147 440 227 860
+rect 313 440 393 860
+rect 479 440 559 860
+rect 645 440 725 860
+rect 811 440 891 860
+rect 977 440 1057 860
+rect 1143 440 1223 860
+rect 1309 440 1389 860
 << hvndiff >>
-rect 37 128 71 140
-rect 37 37 44 128
-rect 60 37 71 128
-rect 37 30 71 37
-rect 116 128 154 140
-rect 116 45 127 128
-rect 143 45 154 128
-rect 116 30 154 45
-rect 199 128 237 140
-rect 199 37 210 128
-rect 226 37 237 128
-rect 199 30 237 37
-rect 282 128 320 140
-rect 282 45 293 128
-rect 309 45 320 128
-rect 282 30 320 45
-rect 365 128 403 140
-rect 365 37 376 128
-rect 392 37 403 128
-rect 365 30 403 37
-rect 448 128 486 140
-rect 448 45 459 128
-rect 475 45 486 128
-rect 448 30 486 45
-rect 531 128 569 140
-rect 531 37 542 128
-rect 558 37 569 128
-rect 531 30 569 37
-rect 614 128 652 140
-rect 614 45 625 128
-rect 641 45 652 128
-rect 614 30 652 45
-rect 697 128 731 140
-rect 697 37 708 128
-rect 724 37 731 128
-rect 697 30 731 37
+rect 74 256 142 280
+rect 74 74 88 256
+rect 120 74 142 256
+rect 74 60 142 74
+rect 232 256 308 280
+rect 232 90 254 256
+rect 286 90 308 256
+rect 232 60 308 90
+rect 398 256 474 280
+rect 398 74 420 256
+rect 452 74 474 256
+rect 398 60 474 74
+rect 564 256 640 280
+rect 564 90 586 256
+rect 618 90 640 256
+rect 564 60 640 90
+rect 730 256 806 280
+rect 730 74 752 256
+rect 784 74 806 256
+rect 730 60 806 74
+rect 896 256 972 280
+rect 896 90 918 256
+rect 950 90 972 256
+rect 896 60 972 90
+rect 1062 256 1138 280
+rect 1062 74 1084 256
+rect 1116 74 1138 256
+rect 1062 60 1138 74
+rect 1228 256 1304 280
+rect 1228 90 1250 256
+rect 1282 90 1304 256
+rect 1228 60 1304 90
+rect 1394 256 1462 280
+rect 1394 74 1416 256
+rect 1448 74 1462 256
+rect 1394 60 1462 74
 << hvpdiff >>
-rect 37 423 71 430
-rect 37 244 44 423
-rect 60 244 71 423
-rect 37 220 71 244
-rect 116 417 154 430
-rect 116 227 127 417
-rect 143 227 154 417
-rect 116 220 154 227
-rect 199 423 237 430
-rect 199 244 210 423
-rect 226 244 237 423
-rect 199 220 237 244
-rect 282 417 320 430
-rect 282 227 293 417
-rect 309 227 320 417
-rect 282 220 320 227
-rect 365 423 403 430
-rect 365 244 376 423
-rect 392 244 403 423
-rect 365 220 403 244
-rect 448 417 486 430
-rect 448 227 459 417
-rect 475 227 486 417
-rect 448 220 486 227
-rect 531 423 569 430
-rect 531 244 542 423
-rect 558 244 569 423
-rect 531 220 569 244
-rect 614 417 652 430
-rect 614 227 625 417
-rect 641 227 652 417
-rect 614 220 652 227
-rect 697 423 731 430
-rect 697 244 708 423
-rect 724 244 731 423
-rect 697 220 731 244
+rect 74 846 147 860
+rect 74 488 88 846
+rect 120 488 147 846
+rect 74 440 147 488
+rect 227 834 313 860
+rect 227 454 254 834
+rect 286 454 313 834
+rect 227 440 313 454
+rect 393 846 479 860
+rect 393 488 420 846
+rect 452 488 479 846
+rect 393 440 479 488
+rect 559 834 645 860
+rect 559 454 586 834
+rect 618 454 645 834
+rect 559 440 645 454
+rect 725 846 811 860
+rect 725 488 752 846
+rect 784 488 811 846
+rect 725 440 811 488
+rect 891 834 977 860
+rect 891 454 918 834
+rect 950 454 977 834
+rect 891 440 977 454
+rect 1057 846 1143 860
+rect 1057 488 1084 846
+rect 1116 488 1143 846
+rect 1057 440 1143 488
+rect 1223 834 1309 860
+rect 1223 454 1250 834
+rect 1282 454 1309 834
+rect 1223 440 1309 454
+rect 1389 846 1462 860
+rect 1389 488 1416 846
+rect 1448 488 1462 846
+rect 1389 440 1462 488
 << hvndiffc >>
-rect 44 37 60 128
-rect 127 45 143 128
-rect 210 37 226 128
-rect 293 45 309 128
-rect 376 37 392 128
-rect 459 45 475 128
-rect 542 37 558 128
-rect 625 45 641 128
-rect 708 37 724 128
+rect 88 74 120 256
+rect 254 90 286 256
+rect 420 74 452 256
+rect 586 90 618 256
+rect 752 74 784 256
+rect 918 90 950 256
+rect 1084 74 1116 256
+rect 1250 90 1282 256
+rect 1416 74 1448 256
 << hvpdiffc >>
-rect 44 244 60 423
-rect 127 227 143 417
-rect 210 244 226 423
-rect 293 227 309 417
-rect 376 244 392 423
-rect 459 227 475 417
-rect 542 244 558 423
-rect 625 227 641 417
-rect 708 244 724 423
+rect 88 488 120 846
+rect 254 454 286 834
+rect 420 488 452 846
+rect 586 454 618 834
+rect 752 488 784 846
+rect 918 454 950 834
+rect 1084 488 1116 846
+rect 1250 454 1282 834
+rect 1416 488 1448 846
 << poly >>
-rect 71 430 116 448
-rect 154 430 199 448
-rect 237 430 282 448
-rect 320 430 365 448
-rect 403 430 448 448
-rect 486 430 531 448
-rect 569 430 614 448
-rect 652 430 697 448
-rect 71 181 116 220
-rect 154 181 199 220
-rect 237 181 282 220
-rect 320 181 365 220
-rect 403 181 448 220
-rect 486 181 531 220
-rect 569 181 614 220
-rect 652 181 697 220
-rect 71 174 697 181
-rect 71 158 208 174
-rect 224 158 352 174
-rect 368 158 400 174
-rect 416 158 544 174
-rect 560 158 697 174
-rect 71 151 697 158
-rect 71 140 116 151
-rect 154 140 199 151
-rect 237 140 282 151
-rect 320 140 365 151
-rect 403 140 448 151
-rect 486 140 531 151
-rect 569 140 614 151
-rect 652 140 697 151
-rect 71 12 116 30
-rect 154 12 199 30
-rect 237 12 282 30
-rect 320 12 365 30
-rect 403 12 448 30
-rect 486 12 531 30
-rect 569 12 614 30
-rect 652 12 697 30
+rect 147 860 227 896
+rect 313 860 393 896
+rect 479 860 559 896
+rect 645 860 725 896
+rect 811 860 891 896
+rect 977 860 1057 896
+rect 1143 860 1223 896
+rect 1309 860 1389 896
+rect 147 404 227 440
+rect 313 404 393 440
+rect 479 404 559 440
+rect 645 404 725 440
+rect 811 404 891 440
+rect 977 404 1057 440
+rect 1143 404 1223 440
+rect 1309 404 1389 440
+rect 142 362 232 404
+rect 308 362 398 404
+rect 474 362 564 404
+rect 640 362 730 404
+rect 806 362 896 404
+rect 972 362 1062 404
+rect 1138 362 1228 404
+rect 1304 362 1394 404
+rect 142 348 1394 362
+rect 142 316 416 348
+rect 448 316 704 348
+rect 736 316 800 348
+rect 832 316 1088 348
+rect 1120 316 1394 348
+rect 142 302 1394 316
+rect 142 280 232 302
+rect 308 280 398 302
+rect 474 280 564 302
+rect 640 280 730 302
+rect 806 280 896 302
+rect 972 280 1062 302
+rect 1138 280 1228 302
+rect 1304 280 1394 302
+rect 142 24 232 60
+rect 308 24 398 60
+rect 474 24 564 60
+rect 640 24 730 60
+rect 806 24 896 60
+rect 972 24 1062 60
+rect 1138 24 1228 60
+rect 1304 24 1394 60
 << polycont >>
-rect 208 158 224 174
-rect 352 158 368 174
-rect 400 158 416 174
-rect 544 158 560 174
+rect 416 316 448 348
+rect 704 316 736 348
+rect 800 316 832 348
+rect 1088 316 1120 348
 << metal1 >>
-rect 0 440 768 484
-rect 44 423 60 440
-rect 210 423 226 440
-rect 44 239 60 244
-rect 127 417 143 422
-rect 376 423 392 440
-rect 210 239 226 244
-rect 293 417 309 422
-rect 127 221 143 227
-rect 542 423 558 440
-rect 376 239 392 244
-rect 459 417 475 422
-rect 293 221 309 227
-rect 708 423 724 440
-rect 542 239 558 244
-rect 625 417 641 422
-rect 459 221 475 227
-rect 708 239 724 244
-rect 625 221 641 227
-rect 120 199 648 221
-rect 44 128 60 133
-rect 127 128 143 199
-rect 201 174 231 181
-rect 201 158 208 174
-rect 224 158 231 174
-rect 201 151 231 158
-rect 127 40 143 45
-rect 210 128 226 133
-rect 44 22 60 37
-rect 293 128 309 199
-rect 345 174 423 181
-rect 345 158 352 174
-rect 368 158 400 174
-rect 416 158 423 174
-rect 345 151 423 158
-rect 293 40 309 45
-rect 376 128 392 133
-rect 210 22 226 37
-rect 459 128 475 199
-rect 537 174 567 181
-rect 537 158 544 174
-rect 560 158 567 174
-rect 537 151 567 158
-rect 459 40 475 45
-rect 542 128 558 133
-rect 376 22 392 37
-rect 625 128 641 199
-rect 625 40 641 45
-rect 708 128 724 133
-rect 542 22 558 37
-rect 708 22 724 37
-rect 0 -22 768 22
+rect 0 880 1536 968
+rect 88 846 120 880
+rect 420 846 452 880
+rect 88 478 120 488
+rect 254 834 286 844
+rect 752 846 784 880
+rect 420 478 452 488
+rect 586 834 618 844
+rect 254 442 286 454
+rect 1084 846 1116 880
+rect 752 478 784 488
+rect 918 834 950 844
+rect 586 442 618 454
+rect 1416 846 1448 880
+rect 1084 478 1116 488
+rect 1250 834 1282 844
+rect 918 442 950 454
+rect 1416 478 1448 488
+rect 1250 442 1282 454
+rect 240 398 1296 442
+rect 88 256 120 266
+rect 254 256 286 398
+rect 402 348 462 362
+rect 402 316 416 348
+rect 448 316 462 348
+rect 402 302 462 316
+rect 254 80 286 90
+rect 420 256 452 266
+rect 88 44 120 74
+rect 586 256 618 398
+rect 690 348 846 362
+rect 690 316 704 348
+rect 736 316 800 348
+rect 832 316 846 348
+rect 690 302 846 316
+rect 586 80 618 90
+rect 752 256 784 266
+rect 420 44 452 74
+rect 918 256 950 398
+rect 1074 348 1134 362
+rect 1074 316 1088 348
+rect 1120 316 1134 348
+rect 1074 302 1134 316
+rect 918 80 950 90
+rect 1084 256 1116 266
+rect 752 44 784 74
+rect 1250 256 1282 398
+rect 1250 80 1282 90
+rect 1416 256 1448 266
+rect 1084 44 1116 74
+rect 1416 44 1448 74
+rect 0 -44 1536 44
 << labels >>
-rlabel metal1 345 151 423 181 0 A
+rlabel metal1 690 302 846 362 0 A
 port 1 nsew signal input
-rlabel metal1 120 199 648 221 0 Y
+rlabel metal1 240 398 1296 442 0 Y
 port 2 nsew signal output
-rlabel metal1 0 440 768 484 0 VDD
+rlabel metal1 0 880 1536 968 0 VDD
 port 3 nsew power bidirectional
-rlabel metal1 0 -22 768 22 0 VSS
+rlabel metal1 0 -44 1536 44 0 VSS
 port 4 nsew ground bidirectional
-rlabel nwell 0 461 1 462 0 VDD
+rlabel nwell 0 922 2 924 0 VDD
 port 3 nsew
 << properties >>
-string FIXED_BBOX 0 0 768 462
+string FIXED_BBOX 0 0 1536 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

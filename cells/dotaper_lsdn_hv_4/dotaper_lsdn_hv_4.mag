@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797433261
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 4208 2968
 rect -2044 -1640 4252 2924

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797414125
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 4496 2968
 rect -2044 -1640 4540 2924

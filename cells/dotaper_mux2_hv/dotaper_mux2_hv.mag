@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797388168
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 3152 2968
 rect -2044 -1640 3196 2924
@@ -16,12 +16,12 @@ rect 655 60 745 280
 rect 795 60 885 280
 rect 961 60 1051 280
 << hvpmos >>
-rect 99 440 189 860
-rect 277 440 367 860
-rect 463 440 553 860
-rect 655 440 745 860
-rect 795 440 885 860
-rect 961 440 1051 860
+rect 104 440 184 860
+rect 282 440 362 860
+rect 468 440 548 860
+rect 660 440 740 860
+rect 800 440 880 860
+rect 966 440 1046 860
 << hvndiff >>
 rect 31 256 99 280
 rect 31 90 45 256
@@ -46,28 +46,28 @@ rect 1051 90 1073 256
 rect 1105 90 1119 256
 rect 1051 60 1119 90
 << hvpdiff >>
-rect 31 834 99 860
+rect 31 834 104 860
 rect 31 454 45 834
-rect 77 454 99 834
-rect 31 440 99 454
-rect 189 846 277 860
-rect 189 488 211 846
-rect 243 488 277 846
-rect 189 440 277 488
-rect 367 440 463 860
-rect 553 834 655 860
-rect 553 490 575 834
-rect 607 490 655 834
-rect 553 440 655 490
-rect 745 440 795 860
-rect 885 846 961 860
-rect 885 558 907 846
-rect 939 558 961 846
-rect 885 440 961 558
-rect 1051 834 1119 860
-rect 1051 454 1073 834
+rect 77 454 104 834
+rect 31 440 104 454
+rect 184 846 282 860
+rect 184 488 211 846
+rect 243 488 282 846
+rect 184 440 282 488
+rect 362 440 468 860
+rect 548 834 660 860
+rect 548 490 575 834
+rect 607 490 660 834
+rect 548 440 660 490
+rect 740 440 800 860
+rect 880 846 966 860
+rect 880 558 907 846
+rect 939 558 966 846
+rect 880 440 966 558
+rect 1046 834 1119 860
+rect 1046 454 1073 834
 rect 1105 454 1119 834
-rect 1051 440 1119 454
+rect 1046 440 1119 454
 << hvndiffc >>
 rect 45 90 77 256
 rect 211 74 243 178
@@ -81,20 +81,22 @@ rect 575 490 607 834
 rect 907 558 939 846
 rect 1073 454 1105 834
 << poly >>
-rect 99 860 189 896
-rect 277 860 367 896
-rect 463 860 553 896
-rect 655 860 745 896
-rect 795 860 885 896
-rect 961 860 1051 896
-rect 99 348 189 440
+rect 104 860 184 896
+rect 282 860 362 896
+rect 468 860 548 896
+rect 660 860 740 896
+rect 800 860 880 896
+rect 966 860 1046 896
+rect 104 404 184 440
+rect 282 404 362 440
+rect 468 426 548 440
+rect 468 412 619 426
+rect 99 348 189 404
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 280 189 316
-rect 277 348 367 440
-rect 463 426 553 440
-rect 463 412 619 426
-rect 463 390 533 412
+rect 277 348 367 404
+rect 468 390 533 412
 rect 519 380 533 390
 rect 565 380 619 412
 rect 277 316 320 348
@@ -102,14 +104,16 @@ rect 352 316 367 348
 rect 277 280 367 316
 rect 403 340 483 354
 rect 519 352 619 380
-rect 655 412 745 440
-rect 655 380 684 412
-rect 716 380 745 412
-rect 655 366 745 380
+rect 660 412 740 440
+rect 660 380 684 412
+rect 716 380 740 412
+rect 800 404 880 440
+rect 966 404 1046 440
+rect 660 366 740 380
 rect 403 308 417 340
 rect 449 316 483 340
 rect 589 330 619 352
-rect 795 348 885 440
+rect 795 348 885 404
 rect 449 308 553 316
 rect 403 294 553 308
 rect 589 294 745 330
@@ -118,7 +122,7 @@ rect 655 280 745 294
 rect 795 316 809 348
 rect 841 316 885 348
 rect 795 280 885 316
-rect 961 348 1051 440
+rect 961 348 1051 404
 rect 961 316 990 348
 rect 1022 316 1051 348
 rect 961 280 1051 316

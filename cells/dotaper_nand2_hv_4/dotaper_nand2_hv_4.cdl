@@ -1,8 +1,8 @@
 * dotaper_nand2_hv_4: thick-oxide 2-input NAND, drive x4 (four fingers per device). Y = !(A & B).
-* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, Ln 0.45u / Lp 0.40u.
 .subckt dotaper_nand2_hv_4 A B Y VDD VSS
 MNA N1 A VSS VSS sg13_hv_nmos m=1 w=4.4u l=0.45u ng=4
 MNB Y B N1 VSS sg13_hv_nmos m=1 w=4.4u l=0.45u ng=4
-MPA Y A VDD VDD sg13_hv_pmos m=1 w=8.4u l=0.45u ng=4
-MPB Y B VDD VDD sg13_hv_pmos m=1 w=8.4u l=0.45u ng=4
+MPA Y A VDD VDD sg13_hv_pmos m=1 w=8.4u l=0.40u ng=4
+MPB Y B VDD VDD sg13_hv_pmos m=1 w=8.4u l=0.40u ng=4
 .ends

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797398921
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 2672 2968
 rect -2044 -1640 2716 2924
@@ -13,9 +13,9 @@ rect 125 60 215 280
 rect 291 60 381 280
 rect 457 60 547 280
 << hvpmos >>
-rect 125 440 215 860
-rect 291 440 381 860
-rect 457 440 547 860
+rect 130 440 210 860
+rect 296 440 376 860
+rect 462 440 542 860
 << hvndiff >>
 rect 57 256 125 280
 rect 57 74 71 256
@@ -28,22 +28,22 @@ rect 547 90 569 266
 rect 601 90 615 266
 rect 547 60 615 90
 << hvpdiff >>
-rect 57 846 125 860
+rect 57 846 130 860
 rect 57 488 71 846
-rect 103 488 125 846
-rect 57 440 125 488
-rect 215 834 291 860
-rect 215 454 237 834
-rect 269 454 291 834
-rect 215 440 291 454
-rect 381 846 457 860
-rect 381 488 403 846
-rect 435 488 457 846
-rect 381 440 457 488
-rect 547 834 615 860
-rect 547 454 569 834
+rect 103 488 130 846
+rect 57 440 130 488
+rect 210 834 296 860
+rect 210 454 237 834
+rect 269 454 296 834
+rect 210 440 296 454
+rect 376 846 462 860
+rect 376 488 403 846
+rect 435 488 462 846
+rect 376 440 462 488
+rect 542 834 615 860
+rect 542 454 569 834
 rect 601 454 615 834
-rect 547 440 615 454
+rect 542 440 615 454
 << hvndiffc >>
 rect 71 74 103 256
 rect 569 90 601 266
@@ -53,18 +53,21 @@ rect 237 454 269 834
 rect 403 488 435 846
 rect 569 454 601 834
 << poly >>
-rect 125 860 215 896
-rect 291 860 381 896
-rect 457 860 547 896
-rect 125 348 215 440
+rect 130 860 210 896
+rect 296 860 376 896
+rect 462 860 542 896
+rect 130 404 210 440
+rect 296 404 376 440
+rect 462 404 542 440
+rect 125 348 215 404
 rect 125 316 154 348
 rect 186 316 215 348
 rect 125 280 215 316
-rect 291 348 381 440
+rect 291 348 381 404
 rect 291 316 320 348
 rect 352 316 381 348
 rect 291 280 381 316
-rect 457 348 547 440
+rect 457 348 547 404
 rect 457 316 486 348
 rect 518 316 547 348
 rect 457 280 547 316

@@ -1,12 +1,12 @@
 * dotaper_nand4_hv_1: thick-oxide 4-input NAND, drive x1. Y = !(A & B & C & D).
-* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, L 0.45u.
+* Written from the circuit (not extracted). Wn 1.1u / Wp 2.1u per finger, Ln 0.45u / Lp 0.40u.
 .subckt dotaper_nand4_hv_1 A B C D Y VDD VSS
 MNA N1 A VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MNB N2 B N1 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MNC N3 C N2 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MND Y D N3 VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MPA Y A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
-MPB Y B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
-MPC Y C VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
-MPD Y D VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.45u ng=1
+MPA Y A VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
+MPB Y B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
+MPC Y C VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
+MPD Y D VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
 .ends

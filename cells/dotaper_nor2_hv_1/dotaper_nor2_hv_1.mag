@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797398921
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 2480 2968
 rect -2044 -1640 2524 2924
@@ -12,8 +12,8 @@ rect -44 360 524 924
 rect 112 60 202 280
 rect 278 60 368 280
 << hvpmos >>
-rect 112 440 202 860
-rect 278 440 368 860
+rect 117 440 197 860
+rect 283 440 363 860
 << hvndiff >>
 rect 44 256 112 280
 rect 44 74 58 256
@@ -28,15 +28,15 @@ rect 368 74 390 256
 rect 422 74 436 256
 rect 368 60 436 74
 << hvpdiff >>
-rect 44 846 112 860
+rect 44 846 117 860
 rect 44 488 58 846
-rect 90 488 112 846
-rect 44 440 112 488
-rect 202 440 278 860
-rect 368 834 436 860
-rect 368 454 390 834
+rect 90 488 117 846
+rect 44 440 117 488
+rect 197 440 283 860
+rect 363 834 436 860
+rect 363 454 390 834
 rect 422 454 436 834
-rect 368 440 436 454
+rect 363 440 436 454
 << hvndiffc >>
 rect 58 74 90 256
 rect 224 90 256 266
@@ -45,13 +45,15 @@ rect 390 74 422 256
 rect 58 488 90 846
 rect 390 454 422 834
 << poly >>
-rect 112 860 202 896
-rect 278 860 368 896
-rect 112 348 202 440
+rect 117 860 197 896
+rect 283 860 363 896
+rect 117 404 197 440
+rect 283 404 363 440
+rect 112 348 202 404
 rect 112 316 141 348
 rect 173 316 202 348
 rect 112 280 202 316
-rect 278 348 368 440
+rect 278 348 368 404
 rect 278 316 307 348
 rect 339 316 368 348
 rect 278 280 368 316

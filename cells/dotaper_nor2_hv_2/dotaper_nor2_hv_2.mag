@@ -1,153 +1,158 @@
 magic
 tech ihp-sg13g2
-timestamp 1797398921
+magscale 1 2
+timestamp 1797450769
 << checkpaint >>
-rect -1000 1462 1432 1484
-rect -1022 -820 1454 1462
-rect -1000 -1022 1432 -820
+rect -2000 2924 2864 2968
+rect -2044 -1640 2908 2924
+rect -2000 -2044 2864 -1640
 << nwell >>
-rect -22 180 454 462
+rect -44 360 908 924
 << hvnmos >>
-rect 69 30 114 140
-rect 152 30 197 140
-rect 235 30 280 140
-rect 318 30 363 140
+rect 138 60 228 280
+rect 304 60 394 280
+rect 470 60 560 280
+rect 636 60 726 280
 << hvpmos >>
-rect 69 220 114 430
-rect 152 220 197 430
-rect 235 220 280 430
-rect 318 220 363 430
+rect 143 440 223 860
+rect 309 440 389 860
+rect 475 440 555 860
+rect 641 440 721 860
 << hvndiff >>
-rect 35 128 69 140
-rect 35 37 42 128
-rect 58 37 69 128
-rect 35 30 69 37
-rect 114 133 152 140
-rect 114 45 125 133
-rect 141 45 152 133
-rect 114 30 152 45
-rect 197 128 235 140
-rect 197 37 208 128
-rect 224 37 235 128
-rect 197 30 235 37
-rect 280 133 318 140
-rect 280 45 291 133
-rect 307 45 318 133
-rect 280 30 318 45
-rect 363 128 397 140
-rect 363 37 374 128
-rect 390 37 397 128
-rect 363 30 397 37
+rect 70 256 138 280
+rect 70 74 84 256
+rect 116 74 138 256
+rect 70 60 138 74
+rect 228 266 304 280
+rect 228 90 250 266
+rect 282 90 304 266
+rect 228 60 304 90
+rect 394 256 470 280
+rect 394 74 416 256
+rect 448 74 470 256
+rect 394 60 470 74
+rect 560 266 636 280
+rect 560 90 582 266
+rect 614 90 636 266
+rect 560 60 636 90
+rect 726 256 794 280
+rect 726 74 748 256
+rect 780 74 794 256
+rect 726 60 794 74
 << hvpdiff >>
-rect 35 417 69 430
-rect 35 244 42 417
-rect 58 244 69 417
-rect 35 220 69 244
-rect 114 423 152 430
-rect 114 278 125 423
-rect 141 278 152 423
-rect 114 220 152 278
-rect 197 417 235 430
-rect 197 244 208 417
-rect 224 244 235 417
-rect 197 220 235 244
-rect 280 379 318 430
-rect 280 227 291 379
-rect 307 227 318 379
-rect 280 220 318 227
-rect 363 417 397 430
-rect 363 244 374 417
-rect 390 244 397 417
-rect 363 220 397 244
+rect 70 834 143 860
+rect 70 488 84 834
+rect 116 488 143 834
+rect 70 440 143 488
+rect 223 846 309 860
+rect 223 556 250 846
+rect 282 556 309 846
+rect 223 440 309 556
+rect 389 834 475 860
+rect 389 488 416 834
+rect 448 488 475 834
+rect 389 440 475 488
+rect 555 758 641 860
+rect 555 454 582 758
+rect 614 454 641 758
+rect 555 440 641 454
+rect 721 834 794 860
+rect 721 488 748 834
+rect 780 488 794 834
+rect 721 440 794 488
 << hvndiffc >>
-rect 42 37 58 128
-rect 125 45 141 133
-rect 208 37 224 128
-rect 291 45 307 133
-rect 374 37 390 128
+rect 84 74 116 256
+rect 250 90 282 266
+rect 416 74 448 256
+rect 582 90 614 266
+rect 748 74 780 256
 << hvpdiffc >>
-rect 42 244 58 417
-rect 125 278 141 423
-rect 208 244 224 417
-rect 291 227 307 379
-rect 374 244 390 417
+rect 84 488 116 834
+rect 250 556 282 846
+rect 416 488 448 834
+rect 582 454 614 758
+rect 748 488 780 834
 << poly >>
-rect 69 430 114 448
-rect 152 430 197 448
-rect 235 430 280 448
-rect 318 430 363 448
-rect 69 181 114 220
-rect 152 181 197 220
-rect 69 174 197 181
-rect 69 158 166 174
-rect 182 158 197 174
-rect 69 151 197 158
-rect 69 140 114 151
-rect 152 140 197 151
-rect 235 181 280 220
-rect 318 181 363 220
-rect 235 174 363 181
-rect 235 158 250 174
-rect 266 158 363 174
-rect 235 151 363 158
-rect 235 140 280 151
-rect 318 140 363 151
-rect 69 12 114 30
-rect 152 12 197 30
-rect 235 12 280 30
-rect 318 12 363 30
+rect 143 860 223 896
+rect 309 860 389 896
+rect 475 860 555 896
+rect 641 860 721 896
+rect 143 404 223 440
+rect 309 404 389 440
+rect 475 404 555 440
+rect 641 404 721 440
+rect 138 362 228 404
+rect 304 362 394 404
+rect 138 348 394 362
+rect 138 316 332 348
+rect 364 316 394 348
+rect 138 302 394 316
+rect 138 280 228 302
+rect 304 280 394 302
+rect 470 362 560 404
+rect 636 362 726 404
+rect 470 348 726 362
+rect 470 316 500 348
+rect 532 316 726 348
+rect 470 302 726 316
+rect 470 280 560 302
+rect 636 280 726 302
+rect 138 24 228 60
+rect 304 24 394 60
+rect 470 24 560 60
+rect 636 24 726 60
 << polycont >>
-rect 166 158 182 174
-rect 250 158 266 174
+rect 332 316 364 348
+rect 500 316 532 348
 << metal1 >>
-rect 0 440 432 484
-rect 125 423 141 440
-rect 42 417 58 422
-rect 125 273 141 278
-rect 208 418 224 422
-rect 374 418 390 422
-rect 208 417 390 418
-rect 58 244 208 255
-rect 224 402 374 417
-rect 42 239 224 244
-rect 291 379 307 384
-rect 374 239 390 244
-rect 291 221 307 227
-rect 118 199 314 221
-rect 125 133 141 199
-rect 159 174 189 181
-rect 159 158 166 174
-rect 182 158 189 174
-rect 159 151 189 158
-rect 243 174 273 181
-rect 243 158 250 174
-rect 266 158 273 174
-rect 243 151 273 158
-rect 291 133 307 199
-rect 42 128 58 133
-rect 125 40 141 45
-rect 208 128 224 133
-rect 42 22 58 37
-rect 291 40 307 45
-rect 374 128 390 133
-rect 208 22 224 37
-rect 374 22 390 37
-rect 0 -22 432 22
+rect 0 880 864 968
+rect 250 846 282 880
+rect 84 834 116 844
+rect 250 546 282 556
+rect 416 836 448 844
+rect 748 836 780 844
+rect 416 834 780 836
+rect 116 488 416 510
+rect 448 804 748 834
+rect 84 478 448 488
+rect 582 758 614 768
+rect 748 478 780 488
+rect 582 442 614 454
+rect 236 398 628 442
+rect 250 266 282 398
+rect 318 348 378 362
+rect 318 316 332 348
+rect 364 316 378 348
+rect 318 302 378 316
+rect 486 348 546 362
+rect 486 316 500 348
+rect 532 316 546 348
+rect 486 302 546 316
+rect 582 266 614 398
+rect 84 256 116 266
+rect 250 80 282 90
+rect 416 256 448 266
+rect 84 44 116 74
+rect 582 80 614 90
+rect 748 256 780 266
+rect 416 44 448 74
+rect 748 44 780 74
+rect 0 -44 864 44
 << labels >>
-rlabel metal1 159 151 189 181 0 A
+rlabel metal1 318 302 378 362 0 A
 port 1 nsew signal input
-rlabel metal1 243 151 273 181 0 B
+rlabel metal1 486 302 546 362 0 B
 port 2 nsew signal input
-rlabel metal1 118 199 314 221 0 Y
+rlabel metal1 236 398 628 442 0 Y
 port 3 nsew signal output
-rlabel metal1 0 440 432 484 0 VDD
+rlabel metal1 0 880 864 968 0 VDD
 port 4 nsew power bidirectional
-rlabel metal1 0 -22 432 22 0 VSS
+rlabel metal1 0 -44 864 44 0 VSS
 port 5 nsew ground bidirectional
-rlabel nwell 0 461 1 462 0 VDD
+rlabel nwell 0 922 2 924 0 VDD
 port 4 nsew
 << properties >>
-string FIXED_BBOX 0 0 432 462
+string FIXED_BBOX 0 0 864 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

@@ -1,234 +1,243 @@
 magic
 tech ihp-sg13g2
-timestamp 1797432452
+magscale 1 2
+timestamp 1797450769
 << checkpaint >>
-rect -1000 1462 1768 1484
-rect -1022 -820 1790 1462
-rect -1000 -1022 1768 -820
+rect -2000 2924 3536 2968
+rect -2044 -1640 3580 2924
+rect -2000 -2044 3536 -1640
 << nwell >>
-rect -22 180 790 462
+rect -44 360 1580 924
 << hvnmos >>
-rect 71 30 116 140
-rect 154 30 199 140
-rect 237 30 282 140
-rect 320 30 365 140
-rect 403 30 448 140
-rect 486 30 531 140
-rect 569 30 614 140
-rect 652 30 697 140
+rect 142 60 232 280
+rect 308 60 398 280
+rect 474 60 564 280
+rect 640 60 730 280
+rect 806 60 896 280
+rect 972 60 1062 280
+rect 1138 60 1228 280
+rect 1304 60 1394 280
 << hvpmos >>
-rect 71 220 116 430
-rect 154 220 199 430
-rect 237 220 282 430
-rect 320 220 365 430
-rect 403 220 448 430
-rect 486 220 531 430
-rect 569 220 614 430
-rect 652 220 697 430
+rect 147 440 227 860
+rect 313 440 393 860
+rect 479 440 559 860
+rect 645 440 725 860
+rect 811 440 891 860
+rect 977 440 1057 860
+rect 1143 440 1223 860
+rect 1309 440 1389 860
 << hvndiff >>
-rect 37 128 71 140
-rect 37 37 44 128
-rect 60 37 71 128
-rect 37 30 71 37
-rect 116 133 154 140
-rect 116 45 127 133
-rect 143 45 154 133
-rect 116 30 154 45
-rect 199 128 237 140
-rect 199 37 210 128
-rect 226 37 237 128
-rect 199 30 237 37
-rect 282 133 320 140
-rect 282 45 293 133
-rect 309 45 320 133
-rect 282 30 320 45
-rect 365 128 403 140
-rect 365 37 376 128
-rect 392 37 403 128
-rect 365 30 403 37
-rect 448 133 486 140
-rect 448 45 459 133
-rect 475 45 486 133
-rect 448 30 486 45
-rect 531 128 569 140
-rect 531 37 542 128
-rect 558 37 569 128
-rect 531 30 569 37
-rect 614 133 652 140
-rect 614 45 625 133
-rect 641 45 652 133
-rect 614 30 652 45
-rect 697 128 731 140
-rect 697 37 708 128
-rect 724 37 731 128
-rect 697 30 731 37
+rect 74 256 142 280
+rect 74 74 88 256
+rect 120 74 142 256
+rect 74 60 142 74
+rect 232 266 308 280
+rect 232 90 254 266
+rect 286 90 308 266
+rect 232 60 308 90
+rect 398 256 474 280
+rect 398 74 420 256
+rect 452 74 474 256
+rect 398 60 474 74
+rect 564 266 640 280
+rect 564 90 586 266
+rect 618 90 640 266
+rect 564 60 640 90
+rect 730 256 806 280
+rect 730 74 752 256
+rect 784 74 806 256
+rect 730 60 806 74
+rect 896 266 972 280
+rect 896 90 918 266
+rect 950 90 972 266
+rect 896 60 972 90
+rect 1062 256 1138 280
+rect 1062 74 1084 256
+rect 1116 74 1138 256
+rect 1062 60 1138 74
+rect 1228 266 1304 280
+rect 1228 90 1250 266
+rect 1282 90 1304 266
+rect 1228 60 1304 90
+rect 1394 256 1462 280
+rect 1394 74 1416 256
+rect 1448 74 1462 256
+rect 1394 60 1462 74
 << hvpdiff >>
-rect 37 417 71 430
-rect 37 244 44 417
-rect 60 244 71 417
-rect 37 220 71 244
-rect 116 423 154 430
-rect 116 278 127 423
-rect 143 278 154 423
-rect 116 220 154 278
-rect 199 417 237 430
-rect 199 244 210 417
-rect 226 244 237 417
-rect 199 220 237 244
-rect 282 423 320 430
-rect 282 278 293 423
-rect 309 278 320 423
-rect 282 220 320 278
-rect 365 417 403 430
-rect 365 244 376 417
-rect 392 244 403 417
-rect 365 220 403 244
-rect 448 379 486 430
-rect 448 227 459 379
-rect 475 227 486 379
-rect 448 220 486 227
-rect 531 417 569 430
-rect 531 244 542 417
-rect 558 244 569 417
-rect 531 220 569 244
-rect 614 379 652 430
-rect 614 227 625 379
-rect 641 227 652 379
-rect 614 220 652 227
-rect 697 417 731 430
-rect 697 244 708 417
-rect 724 244 731 417
-rect 697 220 731 244
+rect 74 834 147 860
+rect 74 488 88 834
+rect 120 488 147 834
+rect 74 440 147 488
+rect 227 846 313 860
+rect 227 556 254 846
+rect 286 556 313 846
+rect 227 440 313 556
+rect 393 834 479 860
+rect 393 488 420 834
+rect 452 488 479 834
+rect 393 440 479 488
+rect 559 846 645 860
+rect 559 556 586 846
+rect 618 556 645 846
+rect 559 440 645 556
+rect 725 834 811 860
+rect 725 488 752 834
+rect 784 488 811 834
+rect 725 440 811 488
+rect 891 758 977 860
+rect 891 454 918 758
+rect 950 454 977 758
+rect 891 440 977 454
+rect 1057 834 1143 860
+rect 1057 488 1084 834
+rect 1116 488 1143 834
+rect 1057 440 1143 488
+rect 1223 758 1309 860
+rect 1223 454 1250 758
+rect 1282 454 1309 758
+rect 1223 440 1309 454
+rect 1389 834 1462 860
+rect 1389 488 1416 834
+rect 1448 488 1462 834
+rect 1389 440 1462 488
 << hvndiffc >>
-rect 44 37 60 128
-rect 127 45 143 133
-rect 210 37 226 128
-rect 293 45 309 133
-rect 376 37 392 128
-rect 459 45 475 133
-rect 542 37 558 128
-rect 625 45 641 133
-rect 708 37 724 128
+rect 88 74 120 256
+rect 254 90 286 266
+rect 420 74 452 256
+rect 586 90 618 266
+rect 752 74 784 256
+rect 918 90 950 266
+rect 1084 74 1116 256
+rect 1250 90 1282 266
+rect 1416 74 1448 256
 << hvpdiffc >>
-rect 44 244 60 417
-rect 127 278 143 423
-rect 210 244 226 417
-rect 293 278 309 423
-rect 376 244 392 417
-rect 459 227 475 379
-rect 542 244 558 417
-rect 625 227 641 379
-rect 708 244 724 417
+rect 88 488 120 834
+rect 254 556 286 846
+rect 420 488 452 834
+rect 586 556 618 846
+rect 752 488 784 834
+rect 918 454 950 758
+rect 1084 488 1116 834
+rect 1250 454 1282 758
+rect 1416 488 1448 834
 << poly >>
-rect 71 430 116 448
-rect 154 430 199 448
-rect 237 430 282 448
-rect 320 430 365 448
-rect 403 430 448 448
-rect 486 430 531 448
-rect 569 430 614 448
-rect 652 430 697 448
-rect 71 181 116 220
-rect 154 181 199 220
-rect 237 181 282 220
-rect 320 181 365 220
-rect 71 174 365 181
-rect 71 158 208 174
-rect 224 158 365 174
-rect 71 151 365 158
-rect 71 140 116 151
-rect 154 140 199 151
-rect 237 140 282 151
-rect 320 140 365 151
-rect 403 181 448 220
-rect 486 181 531 220
-rect 569 181 614 220
-rect 652 181 697 220
-rect 403 174 697 181
-rect 403 158 544 174
-rect 560 158 697 174
-rect 403 151 697 158
-rect 403 140 448 151
-rect 486 140 531 151
-rect 569 140 614 151
-rect 652 140 697 151
-rect 71 12 116 30
-rect 154 12 199 30
-rect 237 12 282 30
-rect 320 12 365 30
-rect 403 12 448 30
-rect 486 12 531 30
-rect 569 12 614 30
-rect 652 12 697 30
+rect 147 860 227 896
+rect 313 860 393 896
+rect 479 860 559 896
+rect 645 860 725 896
+rect 811 860 891 896
+rect 977 860 1057 896
+rect 1143 860 1223 896
+rect 1309 860 1389 896
+rect 147 404 227 440
+rect 313 404 393 440
+rect 479 404 559 440
+rect 645 404 725 440
+rect 811 404 891 440
+rect 977 404 1057 440
+rect 1143 404 1223 440
+rect 1309 404 1389 440
+rect 142 362 232 404
+rect 308 362 398 404
+rect 474 362 564 404
+rect 640 362 730 404
+rect 142 348 730 362
+rect 142 316 416 348
+rect 448 316 730 348
+rect 142 302 730 316
+rect 142 280 232 302
+rect 308 280 398 302
+rect 474 280 564 302
+rect 640 280 730 302
+rect 806 362 896 404
+rect 972 362 1062 404
+rect 1138 362 1228 404
+rect 1304 362 1394 404
+rect 806 348 1394 362
+rect 806 316 1088 348
+rect 1120 316 1394 348
+rect 806 302 1394 316
+rect 806 280 896 302
+rect 972 280 1062 302
+rect 1138 280 1228 302
+rect 1304 280 1394 302
+rect 142 24 232 60
+rect 308 24 398 60
+rect 474 24 564 60
+rect 640 24 730 60
+rect 806 24 896 60
+rect 972 24 1062 60
+rect 1138 24 1228 60
+rect 1304 24 1394 60
 << polycont >>
-rect 208 158 224 174
-rect 544 158 560 174
+rect 416 316 448 348
+rect 1088 316 1120 348
 << metal1 >>
-rect 0 440 768 484
-rect 127 423 143 440
-rect 44 417 60 422
-rect 293 423 309 440
-rect 127 273 143 278
-rect 210 417 226 422
-rect 60 244 210 255
-rect 293 273 309 278
-rect 376 418 392 422
-rect 542 418 558 422
-rect 708 418 724 422
-rect 376 417 724 418
-rect 226 244 376 255
-rect 392 402 542 417
-rect 44 239 392 244
-rect 459 379 475 384
-rect 558 402 708 417
-rect 542 239 558 244
-rect 625 379 641 384
-rect 459 221 475 227
-rect 708 239 724 244
-rect 625 221 641 227
-rect 120 199 648 221
-rect 127 133 143 199
-rect 201 174 231 181
-rect 201 158 208 174
-rect 224 158 231 174
-rect 201 151 231 158
-rect 293 133 309 199
-rect 459 133 475 199
-rect 537 174 567 181
-rect 537 158 544 174
-rect 560 158 567 174
-rect 537 151 567 158
-rect 625 133 641 199
-rect 44 128 60 133
-rect 127 40 143 45
-rect 210 128 226 133
-rect 44 22 60 37
-rect 293 40 309 45
-rect 376 128 392 133
-rect 210 22 226 37
-rect 459 40 475 45
-rect 542 128 558 133
-rect 376 22 392 37
-rect 625 40 641 45
-rect 708 128 724 133
-rect 542 22 558 37
-rect 708 22 724 37
-rect 0 -22 768 22
+rect 0 880 1536 968
+rect 254 846 286 880
+rect 88 834 120 844
+rect 586 846 618 880
+rect 254 546 286 556
+rect 420 834 452 844
+rect 120 488 420 510
+rect 586 546 618 556
+rect 752 836 784 844
+rect 1084 836 1116 844
+rect 1416 836 1448 844
+rect 752 834 1448 836
+rect 452 488 752 510
+rect 784 804 1084 834
+rect 88 478 784 488
+rect 918 758 950 768
+rect 1116 804 1416 834
+rect 1084 478 1116 488
+rect 1250 758 1282 768
+rect 918 442 950 454
+rect 1416 478 1448 488
+rect 1250 442 1282 454
+rect 240 398 1296 442
+rect 254 266 286 398
+rect 402 348 462 362
+rect 402 316 416 348
+rect 448 316 462 348
+rect 402 302 462 316
+rect 586 266 618 398
+rect 918 266 950 398
+rect 1074 348 1134 362
+rect 1074 316 1088 348
+rect 1120 316 1134 348
+rect 1074 302 1134 316
+rect 1250 266 1282 398
+rect 88 256 120 266
+rect 254 80 286 90
+rect 420 256 452 266
+rect 88 44 120 74
+rect 586 80 618 90
+rect 752 256 784 266
+rect 420 44 452 74
+rect 918 80 950 90
+rect 1084 256 1116 266
+rect 752 44 784 74
+rect 1250 80 1282 90
+rect 1416 256 1448 266
+rect 1084 44 1116 74
+rect 1416 44 1448 74
+rect 0 -44 1536 44
 << labels >>
-rlabel metal1 201 151 231 181 0 A
+rlabel metal1 402 302 462 362 0 A
 port 1 nsew signal input
-rlabel metal1 537 151 567 181 0 B
+rlabel metal1 1074 302 1134 362 0 B
 port 2 nsew signal input
-rlabel metal1 120 199 648 221 0 Y
+rlabel metal1 240 398 1296 442 0 Y
 port 3 nsew signal output
-rlabel metal1 0 440 768 484 0 VDD
+rlabel metal1 0 880 1536 968 0 VDD
 port 4 nsew power bidirectional
-rlabel metal1 0 -22 768 22 0 VSS
+rlabel metal1 0 -44 1536 44 0 VSS
 port 5 nsew ground bidirectional
-rlabel nwell 0 461 1 462 0 VDD
+rlabel nwell 0 922 2 924 0 VDD
 port 4 nsew
 << properties >>
-string FIXED_BBOX 0 0 768 462
+string FIXED_BBOX 0 0 1536 924
 string LEFclass CORE
 string LEFsite CoreSiteHV3v3
 string LEFsymmetry X Y

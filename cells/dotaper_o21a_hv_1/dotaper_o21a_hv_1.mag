@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797398921
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 2960 2968
 rect -2044 -1640 3004 2924
@@ -14,10 +14,10 @@ rect 301 60 391 280
 rect 467 60 557 280
 rect 735 60 825 280
 << hvpmos >>
-rect 135 440 225 860
-rect 301 440 391 860
-rect 467 440 557 860
-rect 735 440 825 860
+rect 140 440 220 860
+rect 306 440 386 860
+rect 472 440 552 860
+rect 740 440 820 860
 << hvndiff >>
 rect 67 256 135 280
 rect 67 90 81 256
@@ -44,27 +44,27 @@ rect 825 90 847 266
 rect 879 90 893 266
 rect 825 60 893 90
 << hvpdiff >>
-rect 67 846 135 860
+rect 67 846 140 860
 rect 67 488 81 846
-rect 113 488 135 846
-rect 67 440 135 488
-rect 225 440 301 860
-rect 391 834 467 860
-rect 391 454 413 834
-rect 445 454 467 834
-rect 391 440 467 454
-rect 557 846 625 860
-rect 557 488 579 846
+rect 113 488 140 846
+rect 67 440 140 488
+rect 220 440 306 860
+rect 386 834 472 860
+rect 386 454 413 834
+rect 445 454 472 834
+rect 386 440 472 454
+rect 552 846 625 860
+rect 552 488 579 846
 rect 611 488 625 846
-rect 557 440 625 488
-rect 667 846 735 860
+rect 552 440 625 488
+rect 667 846 740 860
 rect 667 488 681 846
-rect 713 488 735 846
-rect 667 440 735 488
-rect 825 834 893 860
-rect 825 454 847 834
+rect 713 488 740 846
+rect 667 440 740 488
+rect 820 834 893 860
+rect 820 454 847 834
 rect 879 454 893 834
-rect 825 440 893 454
+rect 820 440 893 454
 << hvndiffc >>
 rect 81 90 113 256
 rect 247 74 279 188
@@ -79,23 +79,27 @@ rect 579 488 611 846
 rect 681 488 713 846
 rect 847 454 879 834
 << poly >>
-rect 135 860 225 896
-rect 301 860 391 896
-rect 467 860 557 896
-rect 735 860 825 896
-rect 135 348 225 440
+rect 140 860 220 896
+rect 306 860 386 896
+rect 472 860 552 896
+rect 740 860 820 896
+rect 140 404 220 440
+rect 306 404 386 440
+rect 472 404 552 440
+rect 740 404 820 440
+rect 135 348 225 404
 rect 135 316 164 348
 rect 196 316 225 348
 rect 135 280 225 316
-rect 301 348 391 440
+rect 301 348 391 404
 rect 301 316 330 348
 rect 362 316 391 348
 rect 301 280 391 316
-rect 467 348 557 440
+rect 467 348 557 404
 rect 467 316 496 348
 rect 528 316 557 348
 rect 467 280 557 316
-rect 735 348 825 440
+rect 735 348 825 404
 rect 735 316 764 348
 rect 796 316 825 348
 rect 735 280 825 316

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797412280
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 3152 2968
 rect -2044 -1640 3196 2924
@@ -16,12 +16,12 @@ rect 614 60 704 280
 rect 780 60 870 280
 rect 946 60 1036 280
 << hvpmos >>
-rect 116 440 206 860
-rect 282 440 372 860
-rect 448 440 538 860
-rect 614 440 704 860
-rect 780 440 870 860
-rect 946 440 1036 860
+rect 121 440 201 860
+rect 287 440 367 860
+rect 453 440 533 860
+rect 619 440 699 860
+rect 785 440 865 860
+rect 951 440 1031 860
 << hvndiff >>
 rect 48 256 116 280
 rect 48 90 62 256
@@ -52,34 +52,34 @@ rect 1036 90 1058 256
 rect 1090 90 1104 256
 rect 1036 60 1104 90
 << hvpdiff >>
-rect 48 846 116 860
+rect 48 846 121 860
 rect 48 488 62 846
-rect 94 488 116 846
-rect 48 440 116 488
-rect 206 834 282 860
-rect 206 454 228 834
-rect 260 454 282 834
-rect 206 440 282 454
-rect 372 846 448 860
-rect 372 488 394 846
-rect 426 488 448 846
-rect 372 440 448 488
-rect 538 834 614 860
-rect 538 488 560 834
-rect 592 488 614 834
-rect 538 440 614 488
-rect 704 758 780 860
-rect 704 454 726 758
-rect 758 454 780 758
-rect 704 440 780 454
-rect 870 834 946 860
-rect 870 488 892 834
-rect 924 488 946 834
-rect 870 440 946 488
-rect 1036 846 1104 860
-rect 1036 488 1058 846
+rect 94 488 121 846
+rect 48 440 121 488
+rect 201 834 287 860
+rect 201 454 228 834
+rect 260 454 287 834
+rect 201 440 287 454
+rect 367 846 453 860
+rect 367 488 394 846
+rect 426 488 453 846
+rect 367 440 453 488
+rect 533 834 619 860
+rect 533 488 560 834
+rect 592 488 619 834
+rect 533 440 619 488
+rect 699 758 785 860
+rect 699 454 726 758
+rect 758 454 785 758
+rect 699 440 785 454
+rect 865 834 951 860
+rect 865 488 892 834
+rect 924 488 951 834
+rect 865 440 951 488
+rect 1031 846 1104 860
+rect 1031 488 1058 846
 rect 1090 488 1104 846
-rect 1036 440 1104 488
+rect 1031 440 1104 488
 << hvndiffc >>
 rect 62 90 94 256
 rect 228 166 260 266
@@ -97,33 +97,39 @@ rect 726 454 758 758
 rect 892 488 924 834
 rect 1058 488 1090 846
 << poly >>
-rect 116 860 206 896
-rect 282 860 372 896
-rect 448 860 538 896
-rect 614 860 704 896
-rect 780 860 870 896
-rect 946 860 1036 896
-rect 116 362 206 440
-rect 282 362 372 440
+rect 121 860 201 896
+rect 287 860 367 896
+rect 453 860 533 896
+rect 619 860 699 896
+rect 785 860 865 896
+rect 951 860 1031 896
+rect 121 404 201 440
+rect 287 404 367 440
+rect 453 404 533 440
+rect 619 404 699 440
+rect 785 404 865 440
+rect 951 404 1031 440
+rect 116 362 206 404
+rect 282 362 372 404
 rect 116 348 372 362
 rect 116 316 311 348
 rect 343 316 372 348
 rect 116 302 372 316
 rect 116 280 206 302
 rect 282 280 372 302
-rect 448 348 538 440
+rect 448 348 538 404
 rect 448 316 477 348
 rect 509 316 538 348
 rect 448 280 538 316
-rect 614 362 704 440
-rect 780 362 870 440
+rect 614 362 704 404
+rect 780 362 870 404
 rect 614 348 870 362
 rect 614 316 704 348
 rect 736 316 870 348
 rect 614 302 870 316
 rect 614 280 704 302
 rect 780 280 870 302
-rect 946 348 1036 440
+rect 946 348 1036 404
 rect 946 316 975 348
 rect 1007 316 1036 348
 rect 946 280 1036 316

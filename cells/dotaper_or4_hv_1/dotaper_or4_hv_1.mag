@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797432452
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 2960 2968
 rect -2044 -1640 3004 2924
@@ -15,11 +15,11 @@ rect 435 60 525 280
 rect 601 60 691 280
 rect 767 60 857 280
 << hvpmos >>
-rect 103 440 193 860
-rect 269 440 359 860
-rect 435 440 525 860
-rect 601 440 691 860
-rect 767 440 857 860
+rect 108 440 188 860
+rect 274 440 354 860
+rect 440 440 520 860
+rect 606 440 686 860
+rect 772 440 852 860
 << hvndiff >>
 rect 35 256 103 280
 rect 35 74 49 256
@@ -46,21 +46,21 @@ rect 857 90 879 266
 rect 911 90 925 266
 rect 857 60 925 90
 << hvpdiff >>
-rect 35 834 103 860
+rect 35 834 108 860
 rect 35 454 49 834
-rect 81 454 103 834
-rect 35 440 103 454
-rect 193 440 269 860
-rect 359 440 435 860
-rect 525 440 601 860
-rect 691 846 767 860
-rect 691 488 713 846
-rect 745 488 767 846
-rect 691 440 767 488
-rect 857 834 925 860
-rect 857 454 879 834
+rect 81 454 108 834
+rect 35 440 108 454
+rect 188 440 274 860
+rect 354 440 440 860
+rect 520 440 606 860
+rect 686 846 772 860
+rect 686 488 713 846
+rect 745 488 772 846
+rect 686 440 772 488
+rect 852 834 925 860
+rect 852 454 879 834
 rect 911 454 925 834
-rect 857 440 925 454
+rect 852 440 925 454
 << hvndiffc >>
 rect 49 74 81 256
 rect 215 90 247 266
@@ -73,28 +73,33 @@ rect 49 454 81 834
 rect 713 488 745 846
 rect 879 454 911 834
 << poly >>
-rect 103 860 193 896
-rect 269 860 359 896
-rect 435 860 525 896
-rect 601 860 691 896
-rect 767 860 857 896
-rect 103 348 193 440
+rect 108 860 188 896
+rect 274 860 354 896
+rect 440 860 520 896
+rect 606 860 686 896
+rect 772 860 852 896
+rect 108 404 188 440
+rect 274 404 354 440
+rect 440 404 520 440
+rect 606 404 686 440
+rect 772 404 852 440
+rect 103 348 193 404
 rect 103 316 132 348
 rect 164 316 193 348
 rect 103 280 193 316
-rect 269 348 359 440
+rect 269 348 359 404
 rect 269 316 298 348
 rect 330 316 359 348
 rect 269 280 359 316
-rect 435 348 525 440
+rect 435 348 525 404
 rect 435 316 464 348
 rect 496 316 525 348
 rect 435 280 525 316
-rect 601 348 691 440
+rect 601 348 691 404
 rect 601 316 630 348
 rect 662 316 691 348
 rect 601 280 691 316
-rect 767 348 857 440
+rect 767 348 857 404
 rect 767 316 796 348
 rect 828 316 857 348
 rect 767 280 857 316

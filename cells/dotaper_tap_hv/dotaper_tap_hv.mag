@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1797385845
+timestamp 1797450769
 << checkpaint >>
 rect -1000 1462 1096 1484
 rect -1022 -820 1118 1462

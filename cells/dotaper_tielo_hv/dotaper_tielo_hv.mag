@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797385845
+timestamp 1797450769
 << checkpaint >>
 rect -2000 2924 2288 2968
 rect -2044 -1640 2332 2924
@@ -11,7 +11,7 @@ rect -44 360 332 924
 << hvnmos >>
 rect 99 60 189 280
 << hvpmos >>
-rect 99 440 189 860
+rect 104 440 184 860
 << hvndiff >>
 rect 31 256 99 280
 rect 31 74 45 256
@@ -22,14 +22,14 @@ rect 189 90 211 256
 rect 243 90 257 256
 rect 189 60 257 90
 << hvpdiff >>
-rect 31 846 99 860
+rect 31 846 104 860
 rect 31 488 45 846
-rect 77 488 99 846
-rect 31 440 99 488
-rect 189 834 257 860
-rect 189 454 211 834
+rect 77 488 104 846
+rect 31 440 104 488
+rect 184 834 257 860
+rect 184 454 211 834
 rect 243 454 257 834
-rect 189 440 257 454
+rect 184 440 257 454
 << hvndiffc >>
 rect 45 74 77 256
 rect 211 90 243 256
@@ -37,8 +37,9 @@ rect 211 90 243 256
 rect 45 488 77 846
 rect 211 454 243 834
 << poly >>
-rect 99 860 189 896
-rect 99 348 189 440
+rect 104 860 184 896
+rect 104 404 184 440
+rect 99 348 189 404
 rect 99 316 128 348
 rect 160 316 189 348
 rect 99 280 189 316

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797411420
+timestamp 1797450770
 << checkpaint >>
 rect -2000 2924 3056 2968
 rect -2044 -1640 3100 2924
@@ -15,11 +15,11 @@ rect 534 60 624 280
 rect 700 60 790 280
 rect 866 60 956 280
 << hvpmos >>
-rect 100 440 190 860
-rect 266 440 356 860
-rect 534 440 624 860
-rect 700 440 790 860
-rect 866 440 956 860
+rect 105 440 185 860
+rect 271 440 351 860
+rect 539 440 619 860
+rect 705 440 785 860
+rect 871 440 951 860
 << hvndiff >>
 rect 32 256 100 280
 rect 32 74 46 256
@@ -47,31 +47,31 @@ rect 956 90 978 266
 rect 1010 90 1024 266
 rect 956 60 1024 90
 << hvpdiff >>
-rect 32 846 100 860
+rect 32 846 105 860
 rect 32 488 46 846
-rect 78 488 100 846
-rect 32 440 100 488
-rect 190 440 266 860
-rect 356 834 424 860
-rect 356 454 378 834
+rect 78 488 105 846
+rect 32 440 105 488
+rect 185 440 271 860
+rect 351 834 424 860
+rect 351 454 378 834
 rect 410 454 424 834
-rect 356 440 424 454
-rect 466 834 534 860
+rect 351 440 424 454
+rect 466 834 539 860
 rect 466 488 480 834
-rect 512 488 534 834
-rect 466 440 534 488
-rect 624 846 700 860
-rect 624 556 646 846
-rect 678 556 700 846
-rect 624 440 700 556
-rect 790 834 866 860
-rect 790 488 812 834
-rect 844 488 866 834
-rect 790 440 866 488
-rect 956 834 1024 860
-rect 956 454 978 834
+rect 512 488 539 834
+rect 466 440 539 488
+rect 619 846 705 860
+rect 619 556 646 846
+rect 678 556 705 846
+rect 619 440 705 556
+rect 785 834 871 860
+rect 785 488 812 834
+rect 844 488 871 834
+rect 785 440 871 488
+rect 951 834 1024 860
+rect 951 454 978 834
 rect 1010 454 1024 834
-rect 956 440 1024 454
+rect 951 440 1024 454
 << hvndiffc >>
 rect 46 74 78 256
 rect 212 90 244 266
@@ -87,28 +87,33 @@ rect 646 556 678 846
 rect 812 488 844 834
 rect 978 454 1010 834
 << poly >>
-rect 100 860 190 896
-rect 266 860 356 896
-rect 534 860 624 896
-rect 700 860 790 896
-rect 866 860 956 896
-rect 100 348 190 440
+rect 105 860 185 896
+rect 271 860 351 896
+rect 539 860 619 896
+rect 705 860 785 896
+rect 871 860 951 896
+rect 105 404 185 440
+rect 271 404 351 440
+rect 539 404 619 440
+rect 705 404 785 440
+rect 871 404 951 440
+rect 100 348 190 404
 rect 100 316 129 348
 rect 161 316 190 348
 rect 100 280 190 316
-rect 266 362 356 440
-rect 534 362 624 440
+rect 266 362 356 404
+rect 534 362 624 404
 rect 266 348 624 362
 rect 266 316 416 348
 rect 448 316 624 348
 rect 266 302 624 316
 rect 266 280 356 302
 rect 534 280 624 302
-rect 700 348 790 440
+rect 700 348 790 404
 rect 700 316 729 348
 rect 761 316 790 348
 rect 700 280 790 316
-rect 866 348 956 440
+rect 866 348 956 404
 rect 866 316 895 348
 rect 927 316 956 348
 rect 866 280 956 316

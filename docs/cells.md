@@ -90,5 +90,5 @@ Bench (flow/fo4.tcl): 100 ps ramp -> dotaper_inv_hv_1 (shaping, loaded by four) 
 
 | corner | model | VDD | T C | tpHL ps | tpLH ps | mean ps |
 |---|---|---|---|---|---|---|
-| typ | mos_tt | 3.3 | 25 | 161.8 | 207.3 | 184.5 |
-| slow | mos_ss | 3.0 | 125 | 248.9 | 300.4 | 274.7 |
+| typ | mos_tt | 3.3 | 25 | 150.6 | 175.1 | 162.9 |
+| slow | mos_ss | 3.0 | 125 | 229.4 | 252.8 | 241.1 |

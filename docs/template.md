@@ -17,7 +17,7 @@ Rule names are those of the kit's KLayout deck (`libs.tech/klayout/tech/drc`,
 | horizontal routing tracks | y = k x 0.42 | rails on tracks 0 and 11 |
 | input pin (A) | Metal1 pad 0.30 x 0.30 (holds a Via1) centred on (track x, y = 1.68, track 4) | M1.d area 0.09 um2; pad over a poly contact |
 | output pin (Y) | Metal1 bus 0.22 high on y = 2.10 (track 5), or a 0.30 wide strip on a track x (x1) | Via1 0.19 + V1.c 0.01; M1.b 0.18 to the input pad one track below |
-| gate length | 0.45 um for sg13_hv_nmos and sg13_hv_pmos | Gat.a3 (0.45); Gat.a4 allows 0.40 for pMOS, one straight gate is kept |
+| gate length | 0.45 um for sg13_hv_nmos, **0.40 um for sg13_hv_pmos** (`L`, `Lp`); the gate pitch is set by the 0.45 gate | Gat.a3 (0.45), Gat.a4 (0.40): each gate is drawn 0.45 wide up to y = 2.02 (`lp_jog_y`, 0.18 below the p active) and 0.40 wide, centred, above it, so the width step is off the active (Gat.f); a gate piece shorter than 0.20 below the step is drawn 0.40 whole (a 0.025 ledge under it would break Gat.a). Level shifters keep 0.45 on both devices (their pull-downs are ratioed against the weak pMOS pair). Long-channel delay stages are unchanged. FO4 of the extracted dotaper_inv_hv_1: docs/cells.md |
 | nMOS active | y 0.30 - 1.40 (Wn = 1.10 um per finger) | Gat.c end cap 0.18 and poly space 0.18 to the flipped row |
 | pMOS active | y 2.20 - 4.30 (Wp = 2.10 um per finger) | NW.c1.dig 0.31 to the NWell top at y = 4.62 |
 | n-to-p active gap | 0.80 um | pSD.j1 / pSD.i1: generated pSD 0.40 around the hv pMOS gate must stay 0.40 from the hv nMOS gate |
