@@ -83,10 +83,10 @@ proc seq_dfrbp {n} {
         [g_nand3 n3 D r n4] [g_nand3 n2 CLK n4 n3] [g_nand3 q n3 r qn] [g_nand2 n2 qn q] \
         [g_inv qn Q $n] [g_inv q Q_N $n]
 }
-# with set as well: n1 = !(n4 n2 s), q = !(n2 qn s)
+# with set as well (SET_B buffered, CLK straight in): n1 = !(n4 n2 s), q = !(n2 qn s)
 proc seq_dfsrbp {n} {
-    list [g_buf CLK cb ck] [g_buf RESET_B rb r] [g_buf SET_B sb s] [g_nand3 n1 ck r n2] [g_nand3 n4 n2 s n1] \
-        [g_nand3 n3 D r n4] [g_nand3 n2 ck n4 n3] [g_nand3 q n3 r qn] [g_nand3 n2 qn s q] \
+    list [g_nand3 n1 CLK r n2] [g_buf RESET_B rb r] [g_buf SET_B sb s] [g_nand3 n4 n2 s n1] \
+        [g_nand3 n3 D r n4] [g_nand3 n2 CLK n4 n3] [g_nand3 q n3 r qn] [g_nand3 n2 qn s q] \
         [g_inv qn Q $n] [g_inv q Q_N $n]
 }
 # transparent-high latch: D and GATE buffered (dn/dd, g), NAND set/reset into a NAND latch
@@ -104,8 +104,7 @@ dict set cells dotaper_dfrbp_hv_1  [list draw_seq [seq_dfrbp 1] {CLK D RESET_B} 
 # dotaper_dfrbp_hv_2 (seq_dfrbp 2) drew DRC/LVS clean but is left out: its slow setup recheck
 # (char/seqresim.tcl) failed (Liberty setup of falling D 31 ps pessimistic, beyond the 25 ps margin; not
 # investigated) and its characterisation costs CI time
-# dotaper_dfsrbp_hv_1 (seq_dfsrbp: set and reset) drew DRC-clean and matched LVS and the sequence check
-# (commit history), but is left out of the library for now: its characterisation costs CI time
+dict set cells dotaper_dfsrbp_hv_1 [list draw_seq [seq_dfsrbp 1] {CLK D RESET_B SET_B} {Q Q_N}]
 dict set cells dotaper_dlhq_hv_1   [list draw_seq [seq_dlhq] {D GATE} {Q}]
 dict set cells dotaper_dlclkp_hv_1 [list draw_seq [seq_dlclkp] {CLK GATE} {GCLK}]
 

@@ -1,25 +1,20 @@
 * dotaper_dfrbp_hv_1: thick-oxide positive-edge D flip-flop, active-low asynchronous clear, Q and Q_N, drive x1.
-* Written from the circuit (not extracted): six-NAND edge-triggered core with CLK and RESET_B
-* buffered (CK, R), N1 = !(N4 N2), N2 = !(N1 CK R), N3 = !(N2 CK N4), N4 = !(N3 D R),
+* Written from the circuit (not extracted): six-NAND edge-triggered core with RESET_B buffered (R)
+* and CLK straight into N2 and N3, N1 = !(N4 N2), N2 = !(N1 CLK R), N3 = !(N2 CLK N4), N4 = !(N3 D R),
 * QI = !(N2 QNI), QNI = !(QI N3 R), Q = !QNI, Q_N = !QI. Stacks listed from VSS up.
 * Wn 1.1u / Wp 2.1u per finger, Ln 0.45u / Lp 0.40u.
 .subckt dotaper_dfrbp_hv_1 CLK D RESET_B Q Q_N VDD VSS
-* clock buffer CLK -> CB -> CK
-MNC1 CB CLK VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MPC1 CB CLK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
-MNC2 CK CB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MPC2 CK CB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
 * reset buffer RESET_B -> RB -> R
 MNR1 RB RESET_B VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MPR1 RB RESET_B VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
 MNR2 R RB VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MPR2 R RB VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
-* N2 = !(N1 CK R)
+* N2 = !(N1 CLK R)
 MN2A S2A N1 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MN2B S2B CK S2A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN2B S2B CLK S2A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MN2C N2 R S2B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MP2A N2 N1 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
-MP2B N2 CK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
+MP2B N2 CLK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
 MP2C N2 R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
 * N1 = !(N4 N2)
 MN1A S1A N4 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
@@ -33,12 +28,12 @@ MN4C N4 R S4B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MP4A N4 N3 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
 MP4B N4 D VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
 MP4C N4 R VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
-* N3 = !(N2 CK N4)
+* N3 = !(N2 CLK N4)
 MN3A S3A N2 VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
-MN3B S3B CK S3A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
+MN3B S3B CLK S3A VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MN3C N3 N4 S3B VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
 MP3A N3 N2 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
-MP3B N3 CK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
+MP3B N3 CLK VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
 MP3C N3 N4 VDD VDD sg13_hv_pmos m=1 w=2.1u l=0.40u ng=1
 * QNI = !(QI N3 R)
 MN6A S6A QI VSS VSS sg13_hv_nmos m=1 w=1.1u l=0.45u ng=1
