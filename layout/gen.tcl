@@ -915,7 +915,7 @@ proc draw_seq {name gates ins outs} {
     # tracks next to the rails (0.42, 4.20): the power grid's Via1-Via3 stacks on the rails (where
     # a Metal4 stripe crosses a row) put Metal2/Metal3 pads there, which ignore the cell's OBS
     set tracks {0.84 1.26 2.52 2.94 3.36 3.78}
-    set used {}; set ty {}
+    set used {}; set ty {}; set m3 {}
     set order [lsort -command [list apply {{nets a b} {
         set sa [lmap r [dict get $nets $a] { lindex $r 0 }]; set sb [lmap r [dict get $nets $b] { lindex $r 0 }]
         expr {([tcl::mathfunc::max {*}$sb]-[tcl::mathfunc::min {*}$sb]) > ([tcl::mathfunc::max {*}$sa]-[tcl::mathfunc::min {*}$sa]) ? 1 : -1}
@@ -989,6 +989,7 @@ proc draw_seq {name gates ins outs} {
         set m0 [expr {$a+0.5-$e}]; set m1 [expr {$b-0.5+$e}]
         if {$m1-$m0 < 0.8} { set c [expr {($m0+$m1)/2}]; set m0 [expr {$c-0.4}]; set m1 [expr {$c+0.4}] }
         R metal3 $m0 [expr {$t-$hw}] $m1 [expr {$t+$hw}]
+        dict set m3 $net [list $m0 [expr {$t-$hw}] $m1 [expr {$t+$hw}]]
     }
     dict for {net rects} $rnets {
         foreach r $rects { lassign $r x0 y0 x1 y1; if {$x1-$x0 > 0.35 + 1e-6} { R metal1 $x1 $y0 [expr {$x1+0.06}] $y1 } }
@@ -1001,7 +1002,19 @@ proc draw_seq {name gates ins outs} {
         R m3c [expr {$vx-$hv}] [expr {$t-$hv}] [expr {$vx+$hv}] [expr {$t+$hv}]
     }
     set idx 1
-    foreach p $ins { pin $p {*}[lindex [dict get $nets $p] 0] $idx input signal; incr idx }
+    foreach p $ins {
+        # a routed input (several gates): its pads carry the routing's Via1, so its Metal3
+        # track is the pin (a router reaches it from Metal4 through a Via3, or along Metal3)
+        if {![dict exists $m3 $p]} { pin $p {*}[lindex [dict get $nets $p] 0] $idx input signal } else {
+            lassign [dict get $m3 $p] x0 y0 x1 y1
+            box [f $x0]um [f $y0]um [f $x1]um [f $y1]um
+            label $p c metal3
+            port make $idx
+            port class input
+            port use signal
+        }
+        incr idx
+    }
     foreach p $outs { pin $p {*}[lindex [dict get $nets $p] 0] $idx output signal; incr idx }
     rail_pins $W $idx [expr {$idx+1}]
 }

@@ -12,7 +12,8 @@ source $root/picker/verify.tcl
 namespace eval study {
     variable CIN 16e-15
     variable CL 5e-12
-    variable TMAX 1.3e-9          ;# the reference: least-area whole-finger chain meeting this (typ, package)
+    variable TMAX 1.15e-9         ;# the reference: least-area whole-finger chain meeting this (typ, package); 1.3 ns
+                                  ;# before the pMOS went to L 0.40 (tau 37.9 -> 33.1 ps): about the same 35 tau
     variable TOL 0.02             ;# equal-delay tolerance
     variable BAND 0.05            ;# picker model band: chains predicted slower than TMAX*(1+BAND) are not tried
     variable STAGGER dotaper_buf_hv_4

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797451111
+timestamp 1797453344
 << checkpaint >>
 rect -2000 2924 6704 2968
 rect -2044 -1640 6748 2924
@@ -902,7 +902,7 @@ rect 1495 148 2454 188
 rect 2494 148 3785 188
 rect 3825 148 3834 188
 << labels >>
-rlabel metal1 306 302 316 362 0 CLK
+rlabel metal3 307 484 2669 524 0 CLK
 port 1 nsew signal input
 rlabel metal1 1938 302 1998 362 0 D
 port 2 nsew signal input

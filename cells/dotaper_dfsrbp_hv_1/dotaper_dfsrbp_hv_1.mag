@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797451873
+timestamp 1797453344
 << checkpaint >>
 rect -2000 2924 7568 2968
 rect -2044 -1640 7612 2924
@@ -1049,7 +1049,7 @@ rect 1988 148 3126 188
 rect 3166 148 4470 188
 rect 4510 148 4519 188
 << labels >>
-rlabel metal1 306 302 316 362 0 CLK
+rlabel metal3 307 568 3341 608 0 CLK
 port 1 nsew signal input
 rlabel metal1 2610 302 2670 362 0 D
 port 2 nsew signal input

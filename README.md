@@ -41,7 +41,7 @@ Bad input exits 2 with one line on stderr.
 ## Supply-noise study
 
 `make docs/study.md` regenerates the study (study/study.tcl): for Cin 16 fF / CL 5 pF, a reference
-(the least-area whole-finger chain meeting 1.3 ns, found by search and extraction) and four different
+(the least-area whole-finger chain meeting 1.15 ns, found by search and extraction) and four different
 chain variants at its extracted delay (within 2 %): one-taper, area-capped (steps 4e-4i, fewer
 stages), slew-limited with a staggered last stage, and decap-padded. Each is laid out, DRC/LVS clean
 and extracted, and simulated in one ngspice session per corner (typ, slow) behind a series R-L
