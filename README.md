@@ -3,7 +3,8 @@
 A 3.3 V thick-oxide (sg13_hv_nmos / sg13_hv_pmos) standard-cell row library and
 buffer-chain study for IHP SG13G2. Every cell is a Magic layout drawn on one row
 template (`tech/template.tcl`, explained in `docs/template.md`: 0.48 um site,
-11 tracks = 4.62 um, Metal1 rails, DigiBnd), with a hand-written schematic, and is
+11 tracks = 4.62 um, Metal1 rails, DigiBnd; gate length 0.45 um for sg13_hv_nmos and 0.40 um for
+sg13_hv_pmos, Gat.a3/Gat.a4), with a hand-written schematic, and is
 signed off with the kit's own decks.
 
 ## Two commands
@@ -211,13 +212,13 @@ the deck; the copies are independent circuits, the results agree to time-grid no
 
 See `docs/cells.md` (generated) for sizes and the post-extraction FO4 delay of
 `dotaper_inv_hv_1`, `docs/benchmarks.md` for area, Cin, delay and energy against the kit.
-Currently 79 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16 (tapered),
+Currently 80 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16 (tapered),
 clkbuf_hv x2/x4/x8 and clkinv_hv x2/x4 (balanced rise/fall, for CTS), dly_hv 1-4 stages,
 dlygate_hv, dlygate_hv_03/_06 (hold-fix, 0.3/0.6 ns), dly_prog_hv (2-bit programmable delay),
 mux2_hv x1/x2, tiehi_hv, tielo_hv, tap_hv, fill_hv 1/2/4 sites, decap_hv 9 and 16 sites, antenna_hv
 (N+ diode, CORE ANTENNACELL); logic (issue 14): nand2_hv x1/x2/x4, nor2_hv x1/x2/x4, and2 x1/x2,
 or2 x1/x2, nand3, nor3, nand4, nor4, and4, or4, a21oi x1/x2, o21ai x1/x2, nand2b, nor2b, and3, or3,
-a22oi, a22o, o22ai, a21o, o21a, a31oi, o31ai, a211oi, o211ai, xor2, xnor2; sequential: dfrbp_hv_1, dlhq_hv_1, dlclkp_hv_1; level shifters (issue 15):
+a22oi, a22o, o22ai, a21o, o21a, a31oi, o31ai, a211oi, o211ai, xor2, xnor2; sequential: dfrbp_hv_1, dfsrbp_hv_1, dlhq_hv_1, dlclkp_hv_1; level shifters (issue 15):
 lsup_hv x1/x4, lsdn_hv x1/x4 (VDDL pin). The logic cells
 come from one generator procedure, `draw_logic` in layout/gen.tcl: per diffusion island the
 gate columns and the net of every n and p diffusion column (an Euler ordering of the
@@ -225,12 +226,15 @@ series/parallel stacks); nets on both rows meet on the bus track, one-row nets o
 lanes over the diffusion, gates of one input share a poly bar.
 
 Sequential cells (issue 14): dfrbp_hv_1 (positive-edge D flip-flop,
-active-low asynchronous clear RESET_B, Q and Q_N), dlhq_hv_1 (transparent-high latch),
+active-low asynchronous clear RESET_B, Q and Q_N), dfsrbp_hv_1 (the same with active-low set SET_B;
+both asserted: Q = Q_N = 0), dlhq_hv_1 (transparent-high latch),
 dlclkp_hv_1 (integrated clock gate, Liberty `clock_gating_integrated_cell : "latch_posedge"`).
 `draw_seq` (layout/gen.tcl) places static gates drawn by `draw_logic` side by side and routes
 the nets between them with a Via1 on each pin, a vertical Metal2 stub and a horizontal Metal3
 track (as dly_prog); the gate lists are in layout/cells.tcl (flip-flop: the six-NAND
-edge-triggered core with CLK and RESET_B buffered, so that every pin drives one gate). Each
+edge-triggered core with RESET_B (and SET_B) buffered and CLK straight into the two clocked NAND3s:
+no clock buffer, two stage delays less from CLK to Q; CLK, which feeds two gates, has its Metal3
+track as its LEF pin, since its pads carry the internal routing's Via1s). Each
 has a `cells/<cell>/<cell>.seq` (pin roles, char/seq.tcl) instead of a truth table:
 - `flow/seqcheck.tcl` (flow/seq.mk, stamps seq_typ.ok / seq_slow.ok): a clocked sequence on
   the extracted netlist (capture of 0 and 1, hold with D toggling while the clock is stable,
@@ -254,9 +258,7 @@ has a `cells/<cell>/<cell>.seq` (pin roles, char/seq.tcl) instead of a truth tab
 - Damage (tests/damage_seq.sh): the flip-flop with its clock phases swapped and with its output
   latch's feedback cut must fail the sequence check naming the cell; a Liberty whose setup of
   dfrbp_hv_1 is zeroed must fail char/seqresim.tcl; a setup violation in Icarus must give X.
-A flip-flop with set and reset (`seq_dfsrbp` in layout/cells.tcl) drew DRC-clean and passed LVS
-and the sequence check, but is not in the library (characterisation time); dfrbp_hv_2 likewise
-drew clean but is left out: its slow setup recheck failed (Liberty 31 ps pessimistic, beyond the
+dfrbp_hv_2 drew clean but is left out: its slow setup recheck failed (Liberty 31 ps pessimistic, beyond the
 25 ps margin). Retried in session 5 with the generator's layout (identical to the historical one;
 DRC, both LVS, sequence check at typ/slow, kit-copy check clean): char/seqresim.tcl failed at typ
 (setup of rising D, Liberty 0.081 ns, still passes 25 ps below) and slow (setup of falling D),

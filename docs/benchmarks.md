@@ -22,40 +22,40 @@ Definitions:
 ## Headline
 
 Over the 12 matched pairs (inv, buf, mux2 of equal drive number): area ratio ours/kit 1.22 to 1.97,
-FO4-eq delay ratio 1.55 to 2.09, energy-per-edge ratio 16.82 to 22.43.
+FO4-eq delay ratio 1.40 to 1.86, energy-per-edge ratio 16.12 to 21.58.
 Cells meeting the area aim (<= 1.5x): dotaper_inv_hv_1, dotaper_mux2_hv (2 of 12).
 
 ## inv, buf, mux2 against the kit at equal drive
 
 | our cell | kit cell | area um2 ours / kit | area ratio | Cin fF ours / kit | FO4-eq ps ours / kit | delay ratio | energy fJ ours / kit | energy ratio | area aim (<= 1.5x) |
 |---|---|---|---|---|---|---|---|---|---|
-| dotaper_buf_hv_1 | sg13g2_buf_1 | 11.09 / 7.26 | 1.53 | A 8.43 / A 2.45 | 242.1 / 122.7 | 1.97 | 283.28 / 12.63 | 22.43 | **not met** |
-| dotaper_buf_hv_2 | sg13g2_buf_2 | 15.52 / 9.07 | 1.71 | A 8.42 / A 2.83 | 218.5 / 127.4 | 1.72 | 342.64 / 17.68 | 19.38 | **not met** |
-| dotaper_buf_hv_4 | sg13g2_buf_4 | 26.61 / 14.52 | 1.83 | A 16.21 / A 4.04 | 211.7 / 136.8 | 1.55 | 663.09 / 29.66 | 22.35 | **not met** |
-| dotaper_buf_hv_8 | sg13g2_buf_8 | 46.57 / 23.59 | 1.97 | A 24.71 / A 9.29 | 221.4 / 127.9 | 1.73 | 1147.09 / 63.19 | 18.15 | **not met** |
-| dotaper_buf_hv_16 | sg13g2_buf_16 | 84.27 / 45.36 | 1.86 | A 41.56 / A 18.51 | 230.9 / 128.0 | 1.80 | 2120.46 / 126.09 | 16.82 | **not met** |
-| dotaper_inv_hv_1 | sg13g2_inv_1 | 6.65 / 5.44 | 1.22 | A 8.11 / A 3.27 | 176.1 / 100.2 | 1.76 | 204.33 / 11.06 | 18.48 | met |
-| dotaper_inv_hv_2 | sg13g2_inv_2 | 11.09 / 7.26 | 1.53 | A 16.13 / A 6.55 | 173.2 / 97.8 | 1.77 | 399.31 / 21.81 | 18.31 | **not met** |
-| dotaper_inv_hv_3 | (no kit cell of drive x3) | 15.52 / - | - | A 24.57 / - | 176.1 / - | - | 612.02 / - | - | no comparison |
-| dotaper_inv_hv_4 | sg13g2_inv_4 | 19.96 / 10.89 | 1.83 | A 32.24 / A 13.06 | 173.2 / 96.9 | 1.79 | 798.84 / 43.43 | 18.40 | **not met** |
-| dotaper_inv_hv_6 | (no kit cell of drive x6) | 26.61 / - | - | A 49.08 / - | 175.3 / - | - | 1216.14 / - | - | no comparison |
-| dotaper_inv_hv_8 | sg13g2_inv_8 | 35.48 / 18.14 | 1.96 | A 65.11 / A 26.21 | 174.6 / 97.0 | 1.80 | 1613.62 / 87.19 | 18.51 | **not met** |
-| dotaper_inv_hv_12 | (no kit cell of drive x12) | 51.00 / - | - | A 98.01 / - | 175.1 / - | - | 2428.87 / - | - | no comparison |
-| dotaper_inv_hv_16 | sg13g2_inv_16 | 64.31 / 34.47 | 1.87 | A 131.35 / A 52.09 | 175.8 / 100.3 | 1.75 | 3255.25 / 173.71 | 18.74 | **not met** |
-| dotaper_mux2_hv | sg13g2_mux2_1 | 26.61 / 18.14 | 1.47 | A0 7.90, A1 8.05, S 17.17 / A0 3.10, A1 3.20, S 6.00 | 510.8 / 244.0 | 2.09 | 554.36 / 30.44 | 18.21 | met |
-| dotaper_mux2_hv_2 | sg13g2_mux2_2 | 31.05 / 19.96 | 1.56 | A0 7.93, A1 8.05, S 17.16 / A0 3.06, A1 3.16, S 5.99 | 447.7 / 230.9 | 1.94 | 623.11 / 34.15 | 18.25 | **not met** |
+| dotaper_buf_hv_1 | sg13g2_buf_1 | 11.09 / 7.26 | 1.53 | A 7.99 / A 2.45 | 217.5 / 122.7 | 1.77 | 272.44 / 12.63 | 21.58 | **not met** |
+| dotaper_buf_hv_2 | sg13g2_buf_2 | 15.52 / 9.07 | 1.71 | A 7.98 / A 2.83 | 197.6 / 127.4 | 1.55 | 329.04 / 17.68 | 18.61 | **not met** |
+| dotaper_buf_hv_4 | sg13g2_buf_4 | 26.61 / 14.52 | 1.83 | A 15.35 / A 4.04 | 191.3 / 136.8 | 1.40 | 636.34 / 29.66 | 21.45 | **not met** |
+| dotaper_buf_hv_8 | sg13g2_buf_8 | 46.57 / 23.59 | 1.97 | A 23.42 / A 9.29 | 200.4 / 127.9 | 1.57 | 1100.61 / 63.19 | 17.42 | **not met** |
+| dotaper_buf_hv_16 | sg13g2_buf_16 | 84.27 / 45.36 | 1.86 | A 39.38 / A 18.51 | 208.9 / 128.0 | 1.63 | 2032.30 / 126.09 | 16.12 | **not met** |
+| dotaper_inv_hv_1 | sg13g2_inv_1 | 6.65 / 5.44 | 1.22 | A 7.67 / A 3.27 | 160.1 / 100.2 | 1.60 | 195.42 / 11.06 | 17.67 | met |
+| dotaper_inv_hv_2 | sg13g2_inv_2 | 11.09 / 7.26 | 1.53 | A 15.27 / A 6.55 | 157.4 / 97.8 | 1.61 | 381.89 / 21.81 | 17.51 | **not met** |
+| dotaper_inv_hv_3 | (no kit cell of drive x3) | 15.52 / - | - | A 23.25 / - | 160.0 / - | - | 585.26 / - | - | no comparison |
+| dotaper_inv_hv_4 | sg13g2_inv_4 | 19.96 / 10.89 | 1.83 | A 30.50 / A 13.06 | 157.4 / 96.9 | 1.62 | 763.46 / 43.43 | 17.58 | **not met** |
+| dotaper_inv_hv_6 | (no kit cell of drive x6) | 26.61 / - | - | A 46.46 / - | 159.3 / - | - | 1162.81 / - | - | no comparison |
+| dotaper_inv_hv_8 | sg13g2_inv_8 | 35.48 / 18.14 | 1.96 | A 61.66 / A 26.21 | 158.7 / 97.0 | 1.64 | 1543.16 / 87.19 | 17.70 | **not met** |
+| dotaper_inv_hv_12 | (no kit cell of drive x12) | 51.00 / - | - | A 92.79 / - | 159.1 / - | - | 2322.84 / - | - | no comparison |
+| dotaper_inv_hv_16 | sg13g2_inv_16 | 64.31 / 34.47 | 1.87 | A 124.37 / A 52.09 | 159.8 / 100.3 | 1.59 | 3113.64 / 173.71 | 17.92 | **not met** |
+| dotaper_mux2_hv | sg13g2_mux2_1 | 26.61 / 18.14 | 1.47 | A0 7.47, A1 7.62, S 16.30 / A0 3.10, A1 3.20, S 6.00 | 454.4 / 244.0 | 1.86 | 532.18 / 30.44 | 17.48 | met |
+| dotaper_mux2_hv_2 | sg13g2_mux2_2 | 31.05 / 19.96 | 1.56 | A0 7.48, A1 7.62, S 16.30 / A0 3.06, A1 3.16, S 5.99 | 398.6 / 230.9 | 1.73 | 597.71 / 34.15 | 17.50 | **not met** |
 
 ## Delay cells next to the kit's dlygate4sd
 
 | cell | library | area um2 | Cin fF | FO4-eq delay ps (rise / fall / mean) | energy/edge fJ |
 |---|---|---|---|---|---|
-| dotaper_dly_hv_1 | ours, 3.3 V | 28.83 | A 4.15 | 715.3 / 665.3 / 690.3 | 280.86 |
-| dotaper_dly_hv_2 | ours, 3.3 V | 33.26 | A 4.16 | 1237.9 / 1184.4 / 1211.1 | 342.48 |
-| dotaper_dly_hv_3 | ours, 3.3 V | 51.00 | A 4.16 | 1753.4 / 1683.8 / 1718.6 | 420.83 |
-| dotaper_dly_hv_4 | ours, 3.3 V | 55.44 | A 4.16 | 2282.0 / 2228.4 / 2255.2 | 479.69 |
-| dotaper_dlygate_hv | ours, 3.3 V | 37.70 | A 8.46 | 1642.0 / 1391.3 / 1516.7 | 701.51 |
-| dotaper_dlygate_hv_03 | ours, 3.3 V | 15.52 | A 6.01 | 360.5 / 401.9 / 381.2 | 221.05 |
-| dotaper_dlygate_hv_06 | ours, 3.3 V | 26.61 | A 4.15 | 628.9 / 599.9 / 614.4 | 270.06 |
+| dotaper_dly_hv_1 | ours, 3.3 V | 28.83 | A 3.96 | 684.7 / 610.1 / 647.4 | 273.51 |
+| dotaper_dly_hv_2 | ours, 3.3 V | 33.26 | A 3.96 | 1204.6 / 1141.1 / 1172.8 | 339.85 |
+| dotaper_dly_hv_3 | ours, 3.3 V | 51.00 | A 3.96 | 1722.7 / 1626.0 / 1674.3 | 414.83 |
+| dotaper_dly_hv_4 | ours, 3.3 V | 55.44 | A 3.97 | 2248.7 / 2185.4 / 2217.0 | 477.00 |
+| dotaper_dlygate_hv | ours, 3.3 V | 37.70 | A 7.99 | 1600.9 / 1344.8 / 1472.8 | 691.88 |
+| dotaper_dlygate_hv_03 | ours, 3.3 V | 15.52 | A 5.98 | 335.6 / 390.7 / 363.2 | 218.50 |
+| dotaper_dlygate_hv_06 | ours, 3.3 V | 26.61 | A 3.96 | 600.1 / 548.5 / 574.3 | 262.75 |
 | sg13g2_dlygate4sd1_1 | kit, 1.2 V | 14.52 | A 1.60 | 180.3 / 206.7 / 193.5 | 16.75 |
 | sg13g2_dlygate4sd2_1 | kit, 1.2 V | 14.52 | A 1.59 | 236.5 / 267.3 / 251.9 | 18.93 |
 | sg13g2_dlygate4sd3_1 | kit, 1.2 V | 16.33 | A 1.58 | 424.8 / 445.5 / 435.2 | 25.14 |
@@ -64,78 +64,79 @@ Cells meeting the area aim (<= 1.5x): dotaper_inv_hv_1, dotaper_mux2_hv (2 of 12
 
 | cell | kind | area um2 | Cin fF (per input) | FO4 load fF | arc shown | FO4-eq delay ps (rise / fall / mean) | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| dotaper_a21o_hv_1 | logic | 22.18 | A1 7.82, A2 8.05, B1 8.32 | 31.28 | A1->X | 301.4 / 344.2 / 322.8 | 306.81 |
-| dotaper_a21oi_hv_1 | logic | 15.52 | A1 8.04, A2 7.84, B1 8.29 | 31.35 | A2->Y | 364.8 / 230.5 / 297.7 | 235.19 |
-| dotaper_a21oi_hv_2 | logic | 26.61 | A1 16.00, A2 16.32, B1 16.27 | 65.28 | A2->Y | 375.1 / 236.5 / 305.8 | 482.83 |
-| dotaper_a22o_hv_1 | logic | 24.39 | A1 7.83, A2 8.03, B1 8.29, B2 8.12 | 31.30 | A1->X | 336.5 / 384.7 / 360.6 | 324.22 |
-| dotaper_a22oi_hv_1 | logic | 19.96 | A1 7.83, A2 8.04, B1 8.29, B2 7.91 | 31.32 | A1->Y | 398.6 / 260.6 / 329.6 | 251.68 |
-| dotaper_a31oi_hv_1 | logic | 19.96 | A1 8.03, A2 7.83, A3 7.74, B1 8.31 | 30.97 | A3->Y | 386.2 / 303.9 / 345.1 | 246.18 |
-| dotaper_a211oi_hv_1 | logic | 19.96 | A1 7.97, A2 8.16, B1 8.13, C1 8.27 | 31.88 | A1->Y | 565.3 / 254.4 / 409.8 | 265.32 |
-| dotaper_and2_hv_1 | logic | 15.52 | A 8.30, B 8.18 | 32.74 | B->X | 273.5 / 256.6 / 265.1 | 290.63 |
-| dotaper_and2_hv_2 | logic | 19.96 | A 8.29, B 8.17 | 32.68 | B->X | 250.9 / 243.8 / 247.4 | 353.41 |
-| dotaper_and3_hv_1 | logic | 19.96 | A 8.29, B 8.10, C 8.17 | 32.67 | C->X | 325.9 / 276.1 / 301.0 | 307.64 |
-| dotaper_and4_hv_1 | logic | 22.18 | A 8.30, B 8.10, C 8.09, D 8.17 | 32.69 | D->X | 384.7 / 289.7 / 337.2 | 322.93 |
+| dotaper_a21o_hv_1 | logic | 22.18 | A1 7.41, A2 7.60, B1 7.88 | 29.62 | A1->X | 270.7 / 304.2 / 287.5 | 293.83 |
+| dotaper_a21oi_hv_1 | logic | 15.52 | A1 7.60, A2 7.40, B1 7.86 | 29.62 | A2->Y | 304.3 / 220.4 / 262.3 | 224.17 |
+| dotaper_a21oi_hv_2 | logic | 26.61 | A1 15.14, A2 15.46, B1 15.41 | 61.84 | A2->Y | 313.2 / 226.4 / 269.8 | 460.89 |
+| dotaper_a22o_hv_1 | logic | 24.39 | A1 7.40, A2 7.60, B1 7.85, B2 7.68 | 29.58 | A1->X | 303.1 / 339.8 / 321.4 | 310.53 |
+| dotaper_a22oi_hv_1 | logic | 19.96 | A1 7.40, A2 7.61, B1 7.87, B2 7.47 | 29.61 | A1->Y | 334.0 / 248.2 / 291.1 | 240.35 |
+| dotaper_a31oi_hv_1 | logic | 19.96 | A1 7.60, A2 7.40, A3 7.31, B1 7.86 | 29.26 | A3->Y | 322.6 / 290.2 / 306.4 | 235.17 |
+| dotaper_a211oi_hv_1 | logic | 19.96 | A1 7.54, A2 7.72, B1 7.72, C1 7.84 | 30.16 | A1->Y | 467.8 / 243.8 / 355.8 | 252.49 |
+| dotaper_and2_hv_1 | logic | 15.52 | A 7.86, B 7.73 | 30.93 | B->X | 243.8 / 234.2 / 239.0 | 279.24 |
+| dotaper_and2_hv_2 | logic | 19.96 | A 7.86, B 7.73 | 30.93 | B->X | 229.6 / 218.6 / 224.1 | 339.73 |
+| dotaper_and3_hv_1 | logic | 19.96 | A 7.86, B 7.67, C 7.73 | 30.91 | C->X | 294.1 / 251.6 / 272.8 | 296.24 |
+| dotaper_and4_hv_1 | logic | 22.18 | A 7.85, B 7.66, C 7.66, D 7.73 | 30.91 | D->X | 350.3 / 263.2 / 306.7 | 311.42 |
 | dotaper_antenna_hv | antenna | 8.87 | A 0.72 | - | physical cell, no timing | - | - |
-| dotaper_buf_hv_1 | logic | 11.09 | A 8.43 | 33.73 | A->Y | 243.1 / 241.2 / 242.1 | 283.28 |
-| dotaper_buf_hv_2 | logic | 15.52 | A 8.42 | 33.67 | A->Y | 208.1 / 228.9 / 218.5 | 342.64 |
-| dotaper_buf_hv_4 | logic | 26.61 | A 16.21 | 64.85 | A->Y | 201.3 / 222.1 / 211.7 | 663.09 |
-| dotaper_buf_hv_8 | logic | 46.57 | A 24.71 | 98.83 | A->Y | 207.7 / 235.1 / 221.4 | 1147.09 |
-| dotaper_buf_hv_16 | logic | 84.27 | A 41.56 | 166.24 | A->Y | 215.0 / 246.8 / 230.9 | 2120.46 |
-| dotaper_clkbuf_hv_2 | logic | 15.52 | A 7.44 | 29.77 | A->Y | 228.9 / 243.8 / 236.3 | 300.11 |
-| dotaper_clkbuf_hv_4 | logic | 22.18 | A 7.44 | 29.76 | A->Y | 267.4 / 275.6 / 271.5 | 434.18 |
-| dotaper_clkbuf_hv_8 | logic | 42.13 | A 14.24 | 56.97 | A->Y | 259.9 / 269.1 / 264.5 | 845.75 |
-| dotaper_clkinv_hv_2 | logic | 11.09 | A 13.36 | 53.45 | A->Y | 170.8 / 222.5 / 196.6 | 328.68 |
-| dotaper_clkinv_hv_4 | logic | 19.96 | A 26.69 | 106.75 | A->Y | 170.8 / 222.5 / 196.6 | 657.12 |
+| dotaper_buf_hv_1 | logic | 11.09 | A 7.99 | 31.97 | A->Y | 214.4 / 220.5 / 217.5 | 272.44 |
+| dotaper_buf_hv_2 | logic | 15.52 | A 7.98 | 31.92 | A->Y | 189.7 / 205.5 / 197.6 | 329.04 |
+| dotaper_buf_hv_4 | logic | 26.61 | A 15.35 | 61.40 | A->Y | 183.3 / 199.3 / 191.3 | 636.34 |
+| dotaper_buf_hv_8 | logic | 46.57 | A 23.42 | 93.66 | A->Y | 191.2 / 209.6 / 200.4 | 1100.61 |
+| dotaper_buf_hv_16 | logic | 84.27 | A 39.38 | 157.54 | A->Y | 198.9 / 219.0 / 208.9 | 2032.30 |
+| dotaper_clkbuf_hv_2 | logic | 15.52 | A 7.25 | 28.98 | A->Y | 202.4 / 213.5 / 207.9 | 296.92 |
+| dotaper_clkbuf_hv_4 | logic | 22.18 | A 7.25 | 28.99 | A->Y | 236.0 / 239.5 / 237.7 | 429.92 |
+| dotaper_clkbuf_hv_8 | logic | 42.13 | A 13.85 | 55.42 | A->Y | 229.5 / 233.8 / 231.6 | 837.28 |
+| dotaper_clkinv_hv_2 | logic | 11.09 | A 13.04 | 52.18 | A->Y | 152.2 / 189.9 / 171.0 | 324.61 |
+| dotaper_clkinv_hv_4 | logic | 19.96 | A 26.08 | 104.33 | A->Y | 152.3 / 190.0 / 171.2 | 649.47 |
 | dotaper_decap_hv_9 | decap | 19.96 | - | - | physical cell, no timing | - | - |
 | dotaper_decap_hv_16 | decap | 35.48 | - | - | physical cell, no timing | - | - |
-| dotaper_dfrbp_hv_1 | seq | 119.75 | CLK 8.40, D 8.26, RESET_B 8.71 | - | sequential: timing in its datasheet | - | - |
-| dotaper_dlclkp_hv_1 | seq | 88.70 | CLK 8.45, GATE 8.47 | - | sequential: timing in its datasheet | - | - |
-| dotaper_dlhq_hv_1 | seq | 73.18 | D 8.46, GATE 8.46 | - | sequential: timing in its datasheet | - | - |
-| dotaper_dly_hv_1 | logic | 28.83 | A 4.15 | 16.61 | A->Y | 715.3 / 665.3 / 690.3 | 280.86 |
-| dotaper_dly_hv_2 | logic | 33.26 | A 4.16 | 16.62 | A->Y | 1237.9 / 1184.4 / 1211.1 | 342.48 |
-| dotaper_dly_hv_3 | logic | 51.00 | A 4.16 | 16.63 | A->Y | 1753.4 / 1683.8 / 1718.6 | 420.83 |
-| dotaper_dly_hv_4 | logic | 55.44 | A 4.16 | 16.63 | A->Y | 2282.0 / 2228.4 / 2255.2 | 479.69 |
-| dotaper_dly_prog_hv | logic | 133.06 | A 38.01, S0 31.59, S1 14.86 | 152.06 | A->Y | 2541.9 / 2877.3 / 2709.6 | 2249.78 |
-| dotaper_dlygate_hv | logic | 37.70 | A 8.46 | 33.84 | A->Y | 1642.0 / 1391.3 / 1516.7 | 701.51 |
-| dotaper_dlygate_hv_03 | logic | 15.52 | A 6.01 | 24.02 | A->Y | 360.5 / 401.9 / 381.2 | 221.05 |
-| dotaper_dlygate_hv_06 | logic | 26.61 | A 4.15 | 16.60 | A->Y | 628.9 / 599.9 / 614.4 | 270.06 |
+| dotaper_dfrbp_hv_1 | seq | 108.66 | CLK 18.00, D 7.80, RESET_B 8.02 | - | sequential: timing in its datasheet | - | - |
+| dotaper_dfsrbp_hv_1 | seq | 128.62 | CLK 20.09, D 7.79, RESET_B 8.11, SET_B 8.03 | - | sequential: timing in its datasheet | - | - |
+| dotaper_dlclkp_hv_1 | seq | 88.70 | CLK 8.00, GATE 8.02 | - | sequential: timing in its datasheet | - | - |
+| dotaper_dlhq_hv_1 | seq | 73.18 | D 8.12, GATE 8.04 | - | sequential: timing in its datasheet | - | - |
+| dotaper_dly_hv_1 | logic | 28.83 | A 3.96 | 15.82 | A->Y | 684.7 / 610.1 / 647.4 | 273.51 |
+| dotaper_dly_hv_2 | logic | 33.26 | A 3.96 | 15.83 | A->Y | 1204.6 / 1141.1 / 1172.8 | 339.85 |
+| dotaper_dly_hv_3 | logic | 51.00 | A 3.96 | 15.85 | A->Y | 1722.7 / 1626.0 / 1674.3 | 414.83 |
+| dotaper_dly_hv_4 | logic | 55.44 | A 3.97 | 15.86 | A->Y | 2248.7 / 2185.4 / 2217.0 | 477.00 |
+| dotaper_dly_prog_hv | logic | 133.06 | A 37.58, S0 29.84, S1 13.90 | 150.32 | A->Y | 2320.5 / 2759.3 / 2539.9 | 2212.15 |
+| dotaper_dlygate_hv | logic | 37.70 | A 7.99 | 31.98 | A->Y | 1600.9 / 1344.8 / 1472.8 | 691.88 |
+| dotaper_dlygate_hv_03 | logic | 15.52 | A 5.98 | 23.90 | A->Y | 335.6 / 390.7 / 363.2 | 218.50 |
+| dotaper_dlygate_hv_06 | logic | 26.61 | A 3.96 | 15.83 | A->Y | 600.1 / 548.5 / 574.3 | 262.75 |
 | dotaper_fill_hv_1 | fill | 2.22 | - | - | physical cell, no timing | - | - |
 | dotaper_fill_hv_2 | fill | 4.44 | - | - | physical cell, no timing | - | - |
 | dotaper_fill_hv_4 | fill | 8.87 | - | - | physical cell, no timing | - | - |
-| dotaper_inv_hv_1 | logic | 6.65 | A 8.11 | 32.45 | A->Y | 199.8 / 152.4 / 176.1 | 204.33 |
-| dotaper_inv_hv_2 | logic | 11.09 | A 16.13 | 64.53 | A->Y | 196.5 / 149.8 / 173.2 | 399.31 |
-| dotaper_inv_hv_3 | logic | 15.52 | A 24.57 | 98.28 | A->Y | 199.8 / 152.4 / 176.1 | 612.02 |
-| dotaper_inv_hv_4 | logic | 19.96 | A 32.24 | 128.95 | A->Y | 196.6 / 149.8 / 173.2 | 798.84 |
-| dotaper_inv_hv_6 | logic | 26.61 | A 49.08 | 196.31 | A->Y | 198.9 / 151.6 / 175.3 | 1216.14 |
-| dotaper_inv_hv_8 | logic | 35.48 | A 65.11 | 260.43 | A->Y | 198.1 / 151.0 / 174.6 | 1613.62 |
-| dotaper_inv_hv_12 | logic | 51.00 | A 98.01 | 392.04 | A->Y | 198.6 / 151.5 / 175.1 | 2428.87 |
-| dotaper_inv_hv_16 | logic | 64.31 | A 131.35 | 525.40 | A->Y | 199.5 / 152.1 / 175.8 | 3255.25 |
-| dotaper_mux2_hv | logic | 26.61 | A0 7.90, A1 8.05, S 17.17 | 68.68 | S->Y | 532.3 / 489.3 / 510.8 | 554.36 |
-| dotaper_mux2_hv_2 | logic | 31.05 | A0 7.93, A1 8.05, S 17.16 | 68.66 | S->Y | 440.7 / 454.7 / 447.7 | 623.11 |
-| dotaper_nand2_hv_1 | logic | 11.09 | A 7.92, B 8.30 | 33.21 | B->Y | 207.3 / 215.7 / 211.5 | 212.39 |
-| dotaper_nand2_hv_2 | logic | 19.96 | A 16.28, B 16.26 | 65.12 | A->Y | 214.6 / 209.0 / 211.8 | 437.77 |
-| dotaper_nand2_hv_4 | logic | 35.48 | A 32.17, B 32.29 | 128.68 | A->Y | 212.6 / 206.8 / 209.7 | 864.95 |
-| dotaper_nand2b_hv_1 | logic | 15.52 | A_N 8.38, B 8.30 | 33.50 | A_N->Y | 255.6 / 304.1 / 279.9 | 296.11 |
-| dotaper_nand3_hv_1 | logic | 15.52 | A 7.90, B 8.10, C 8.32 | 32.42 | B->Y | 220.1 / 280.2 / 250.1 | 225.85 |
-| dotaper_nand4_hv_1 | logic | 19.96 | A 7.91, B 8.11, C 8.10, D 8.29 | 32.44 | B->Y | 233.0 / 356.6 / 294.8 | 240.28 |
-| dotaper_nor2_hv_1 | logic | 11.09 | A 7.93, B 8.29 | 31.72 | A->Y | 336.6 / 166.1 / 251.3 | 220.77 |
-| dotaper_nor2_hv_2 | logic | 19.96 | A 16.05, B 16.27 | 64.21 | A->Y | 340.7 / 167.4 / 254.1 | 445.60 |
-| dotaper_nor2_hv_4 | logic | 35.48 | A 31.84, B 32.31 | 127.35 | A->Y | 337.2 / 166.0 / 251.6 | 881.21 |
-| dotaper_nor2b_hv_1 | logic | 15.52 | A 8.27, B_N 8.37 | 33.47 | B_N->Y | 406.2 / 256.6 / 331.4 | 304.96 |
-| dotaper_nor3_hv_1 | logic | 15.52 | A 7.91, B 8.11, C 8.29 | 31.64 | A->Y | 513.9 / 177.2 / 345.5 | 245.47 |
-| dotaper_nor4_hv_1 | logic | 19.96 | A 7.91, B 8.10, C 8.11, D 8.26 | 31.65 | A->Y | 711.0 / 182.7 / 446.9 | 269.54 |
-| dotaper_o21a_hv_1 | logic | 22.18 | A1 7.89, A2 8.11, B1 8.35 | 31.57 | A1->X | 302.1 / 346.2 / 324.2 | 307.25 |
-| dotaper_o21ai_hv_1 | logic | 15.52 | A1 8.07, A2 7.89, B1 8.30 | 31.58 | A2->Y | 367.7 / 232.1 / 299.9 | 235.88 |
-| dotaper_o21ai_hv_2 | logic | 26.61 | A1 16.24, A2 16.54, B1 16.27 | 66.16 | A2->Y | 380.9 / 240.2 / 310.6 | 489.04 |
-| dotaper_o22ai_hv_1 | logic | 19.96 | A1 7.89, A2 8.07, B1 8.28, B2 7.93 | 31.58 | A1->Y | 396.3 / 265.4 / 330.8 | 252.18 |
-| dotaper_o31ai_hv_1 | logic | 19.96 | A1 8.06, A2 7.89, A3 7.72, B1 8.31 | 30.87 | A3->Y | 545.2 / 246.9 / 396.0 | 253.56 |
-| dotaper_o211ai_hv_1 | logic | 19.96 | A1 8.11, A2 8.23, B1 8.13, C1 8.29 | 32.44 | A1->Y | 408.7 / 321.9 / 365.3 | 261.22 |
-| dotaper_or2_hv_1 | logic | 15.52 | A 8.27, B 8.20 | 32.81 | B->X | 262.9 / 313.3 / 288.1 | 298.34 |
-| dotaper_or2_hv_2 | logic | 19.96 | A 8.27, B 8.20 | 32.80 | B->X | 227.0 / 325.3 / 276.1 | 366.81 |
-| dotaper_or3_hv_1 | logic | 19.96 | A 8.29, B 8.11, C 8.18 | 32.73 | C->X | 278.5 / 424.1 / 351.3 | 324.75 |
-| dotaper_or4_hv_1 | logic | 22.18 | A 8.26, B 8.12, C 8.10, D 8.17 | 32.69 | D->X | 286.7 / 551.0 / 418.8 | 351.82 |
+| dotaper_inv_hv_1 | logic | 6.65 | A 7.67 | 30.70 | A->Y | 173.2 / 146.9 / 160.1 | 195.42 |
+| dotaper_inv_hv_2 | logic | 11.09 | A 15.27 | 61.08 | A->Y | 170.4 / 144.4 / 157.4 | 381.89 |
+| dotaper_inv_hv_3 | logic | 15.52 | A 23.25 | 93.02 | A->Y | 173.2 / 146.9 / 160.0 | 585.26 |
+| dotaper_inv_hv_4 | logic | 19.96 | A 30.50 | 122.00 | A->Y | 170.4 / 144.4 / 157.4 | 763.46 |
+| dotaper_inv_hv_6 | logic | 26.61 | A 46.46 | 185.84 | A->Y | 172.4 / 146.2 / 159.3 | 1162.81 |
+| dotaper_inv_hv_8 | logic | 35.48 | A 61.66 | 246.63 | A->Y | 171.8 / 145.6 / 158.7 | 1543.16 |
+| dotaper_inv_hv_12 | logic | 51.00 | A 92.79 | 371.16 | A->Y | 172.2 / 146.0 / 159.1 | 2322.84 |
+| dotaper_inv_hv_16 | logic | 64.31 | A 124.37 | 497.48 | A->Y | 172.9 / 146.6 / 159.8 | 3113.64 |
+| dotaper_mux2_hv | logic | 26.61 | A0 7.47, A1 7.62, S 16.30 | 65.19 | S->Y | 461.9 / 447.0 / 454.4 | 532.18 |
+| dotaper_mux2_hv_2 | logic | 31.05 | A0 7.48, A1 7.62, S 16.30 | 65.18 | S->Y | 390.9 / 406.3 / 398.6 | 597.71 |
+| dotaper_nand2_hv_1 | logic | 11.09 | A 7.52, B 7.86 | 31.43 | B->Y | 179.4 / 207.1 / 193.3 | 203.08 |
+| dotaper_nand2_hv_2 | logic | 19.96 | A 15.27, B 15.40 | 61.07 | A->Y | 184.8 / 199.1 / 192.0 | 416.05 |
+| dotaper_nand2_hv_4 | logic | 35.48 | A 30.44, B 30.55 | 121.76 | A->Y | 184.1 / 198.2 / 191.1 | 828.07 |
+| dotaper_nand2b_hv_1 | logic | 15.52 | A_N 7.93, B 7.88 | 31.71 | A_N->Y | 225.1 / 281.6 / 253.3 | 285.11 |
+| dotaper_nand3_hv_1 | logic | 15.52 | A 7.47, B 7.68, C 7.88 | 30.72 | B->Y | 190.7 / 268.9 / 229.8 | 216.78 |
+| dotaper_nand4_hv_1 | logic | 19.96 | A 7.46, B 7.66, C 7.66, D 7.85 | 30.65 | B->Y | 201.3 / 341.7 / 271.5 | 230.69 |
+| dotaper_nor2_hv_1 | logic | 11.09 | A 7.50, B 7.84 | 31.35 | B->Y | 288.0 / 153.2 / 220.6 | 203.10 |
+| dotaper_nor2_hv_2 | logic | 19.96 | A 15.19, B 15.41 | 60.76 | A->Y | 283.5 / 161.1 / 222.3 | 423.93 |
+| dotaper_nor2_hv_4 | logic | 35.48 | A 30.11, B 30.56 | 120.43 | A->Y | 280.4 / 159.6 / 220.0 | 837.92 |
+| dotaper_nor2b_hv_1 | logic | 15.52 | A 7.84, B_N 7.94 | 31.76 | B_N->Y | 346.6 / 235.3 / 290.9 | 292.70 |
+| dotaper_nor3_hv_1 | logic | 15.52 | A 7.49, B 7.69, C 7.84 | 29.97 | A->Y | 423.1 / 170.9 / 297.0 | 232.97 |
+| dotaper_nor4_hv_1 | logic | 19.96 | A 7.49, B 7.68, C 7.68, D 7.83 | 29.94 | A->Y | 583.0 / 177.0 / 380.0 | 254.86 |
+| dotaper_o21a_hv_1 | logic | 22.18 | A1 7.48, A2 7.63, B1 7.88 | 29.92 | A1->X | 271.1 / 306.2 / 288.7 | 294.47 |
+| dotaper_o21ai_hv_1 | logic | 15.52 | A1 7.66, A2 7.47, B1 7.86 | 29.86 | A2->Y | 306.7 / 221.9 / 264.3 | 225.08 |
+| dotaper_o21ai_hv_2 | logic | 26.61 | A1 15.36, A2 15.68, B1 15.40 | 62.72 | A2->Y | 318.0 / 229.9 / 273.9 | 467.03 |
+| dotaper_o22ai_hv_1 | logic | 19.96 | A1 7.47, A2 7.64, B1 7.85, B2 7.52 | 29.87 | A1->Y | 331.4 / 252.9 / 292.2 | 240.77 |
+| dotaper_o31ai_hv_1 | logic | 19.96 | A1 7.64, A2 7.46, A3 7.30, B1 7.87 | 29.19 | A3->Y | 450.2 / 236.4 / 343.3 | 241.02 |
+| dotaper_o211ai_hv_1 | logic | 19.96 | A1 7.68, A2 7.80, B1 7.68, C1 7.85 | 30.71 | A1->Y | 341.6 / 307.8 / 324.7 | 250.19 |
+| dotaper_or2_hv_1 | logic | 15.52 | A 7.85, B 7.77 | 31.06 | B->X | 233.2 / 278.0 / 255.6 | 285.43 |
+| dotaper_or2_hv_2 | logic | 19.96 | A 7.84, B 7.77 | 31.10 | B->X | 207.5 / 282.1 / 244.8 | 350.37 |
+| dotaper_or3_hv_1 | logic | 19.96 | A 7.84, B 7.69, C 7.75 | 31.01 | C->X | 248.8 / 368.1 / 308.4 | 309.16 |
+| dotaper_or4_hv_1 | logic | 22.18 | A 7.83, B 7.68, C 7.68, D 7.75 | 30.98 | D->X | 257.3 / 473.4 / 365.4 | 334.21 |
 | dotaper_tap_hv | tap | 4.44 | - | - | physical cell, no timing | - | - |
 | dotaper_tiehi_hv | logic | 6.65 | - | - | no timing arc (constant output) | - | - |
 | dotaper_tielo_hv | logic | 6.65 | - | - | no timing arc (constant output) | - | - |
-| dotaper_xnor2_hv_1 | logic | 24.39 | A 13.88, B 15.85 | 63.39 | B->Y | 619.4 / 467.9 / 543.6 | 448.10 |
-| dotaper_xor2_hv_1 | logic | 24.39 | A 13.53, B 15.80 | 63.20 | B->Y | 642.4 / 418.1 / 530.3 | 446.50 |
+| dotaper_xnor2_hv_1 | logic | 24.39 | A 13.01, B 15.00 | 59.99 | B->Y | 513.1 / 435.0 / 474.0 | 427.80 |
+| dotaper_xor2_hv_1 | logic | 24.39 | A 12.66, B 14.94 | 59.76 | B->Y | 543.3 / 376.8 / 460.1 | 425.06 |

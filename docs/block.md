@@ -29,19 +29,19 @@ as fillers here (see the note on M1.b). GDS: DEF + cell GDS merged with KLayout 
 |---|---|
 | die | 60.00 x 73.92 um |
 | core | 50.40 x 64.68 um |
-| utilisation (logic cells / core) | 78.0 % (2543.59 um2) |
-| signal wirelength (detailed route) | 1786.6 um |
+| utilisation (logic cells / core) | 81.3 % (2650.03 um2) |
+| signal wirelength (detailed route) | 1904.0 um |
 | detailed-route violations | 0 |
 | longest tapless run | 34.56 um |
 | kit DRC (run_drc.py --no_density, flow/drc.py) | DRC dotaper_block: clean |
-| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (666 devices, 349 nets; layout = routed netlist) |
+| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (706 devices, 369 nets; layout = routed netlist) |
 | VDDL (second supply) check (flow/block/vddl.tcl) | VDDL dotaper_block: 6 level shifters, each with VDDL on net VDDL and VDD/VSS on VDD/VSS; no other pin on VDDL; VDDL, VDD, VSS separate ports |
 | Liberty cells missing | none |
-| typ: longest path / setup slack (period 20.0 ns) | 11.192 ns / 8.808 ns |
-| typ: shortest path / hold slack | 1.932 ns / 1.932 ns |
-| slow: longest path / setup slack (period 20.0 ns) | 17.549 ns / 2.451 ns |
-| slow: shortest path / hold slack | 3.091 ns / 3.091 ns |
-| run time (latest run of each step: pnr 271 s, gds 0 s, sta 0 s, png 3 s, drc 20 s, ext 20 s, lvs 1 s) | 315 s |
+| typ: longest path / setup slack (period 20.0 ns) | 10.593 ns / 9.407 ns |
+| typ: shortest path / hold slack | 1.794 ns / 1.794 ns |
+| slow: longest path / setup slack (period 20.0 ns) | 16.613 ns / 3.387 ns |
+| slow: shortest path / hold slack | 2.879 ns / 2.879 ns |
+| run time (latest run of each step: pnr 310 s, gds 0 s, sta 0 s, png 3 s, drc 19 s, ext 19 s, lvs 1 s) | 353 s |
 
 STA: OpenROAD's OpenSTA, lib/dotaper_hv_typ_3p30V_25C.lib with lib/dotaper_ls_hv_typ_3p30V_1p20V_25C.lib and
 lib/dotaper_hv_slow_3p00V_125C.lib with lib/dotaper_ls_hv_slow_3p00V_1p08V_125C.lib (level shifters), RC from
@@ -74,6 +74,7 @@ OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns
 | dotaper_clkinv_hv_2 | 1 |
 | dotaper_clkinv_hv_4 | 1 |
 | dotaper_dfrbp_hv_1 | 2 |
+| dotaper_dfsrbp_hv_1 | 1 |
 | dotaper_dlclkp_hv_1 | 1 |
 | dotaper_dlhq_hv_1 | 1 |
 | dotaper_dly_hv_1 | 1 |
@@ -84,9 +85,9 @@ OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns
 | dotaper_dlygate_hv | 1 |
 | dotaper_dlygate_hv_03 | 1 |
 | dotaper_dlygate_hv_06 | 1 |
-| dotaper_fill_hv_1 | 27 |
-| dotaper_fill_hv_2 | 28 |
-| dotaper_fill_hv_4 | 38 |
+| dotaper_fill_hv_1 | 23 |
+| dotaper_fill_hv_2 | 24 |
+| dotaper_fill_hv_4 | 29 |
 | dotaper_inv_hv_1 | 1 |
 | dotaper_inv_hv_12 | 1 |
 | dotaper_inv_hv_16 | 2 |

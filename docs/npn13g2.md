@@ -53,18 +53,18 @@ C_xov is the load at which the fitted BiCMOS delay (eq. 7) equals the optimum CM
 
 | variant | corner | Cin (fF) | C_xov |
 |---|---|---|---|
-| A | typ | 24.4 | 52 fF (CL/Cin 2.1), below the fitted loads: extrapolated |
-| A | typ | 49.0 | 86 fF (CL/Cin 1.8), below the fitted loads: extrapolated |
-| A | typ | 98.4 | 127 fF (CL/Cin 1.3), below the fitted loads: extrapolated |
-| A | slow | 23.2 | 48 fF (CL/Cin 2.1), below the fitted loads: extrapolated |
-| A | slow | 46.3 | 74 fF (CL/Cin 1.6), below the fitted loads: extrapolated |
-| A | slow | 93.2 | 102 fF (CL/Cin 1.1), below the fitted loads: extrapolated |
-| B | typ | 24.7 | 108 fF (CL/Cin 4.4), below the fitted loads: extrapolated |
-| B | typ | 49.3 | 134 fF (CL/Cin 2.7), below the fitted loads: extrapolated |
-| B | typ | 98.6 | 166 fF (CL/Cin 1.7), below the fitted loads: extrapolated |
-| B | slow | 23.2 | 114 fF (CL/Cin 4.9), below the fitted loads: extrapolated |
-| B | slow | 46.5 | 135 fF (CL/Cin 2.9), below the fitted loads: extrapolated |
-| B | slow | 93.3 | 158 fF (CL/Cin 1.7), below the fitted loads: extrapolated |
+| A | typ | 24.4 | 62 fF (CL/Cin 2.5), below the fitted loads: extrapolated |
+| A | typ | 49.0 | 102 fF (CL/Cin 2.1), below the fitted loads: extrapolated |
+| A | typ | 98.4 | 153 fF (CL/Cin 1.6), below the fitted loads: extrapolated |
+| A | slow | 23.2 | 57 fF (CL/Cin 2.5), below the fitted loads: extrapolated |
+| A | slow | 46.3 | 89 fF (CL/Cin 1.9), below the fitted loads: extrapolated |
+| A | slow | 93.2 | 125 fF (CL/Cin 1.3), below the fitted loads: extrapolated |
+| B | typ | 24.7 | 126 fF (CL/Cin 5.1), below the fitted loads: extrapolated |
+| B | typ | 49.3 | 159 fF (CL/Cin 3.2), below the fitted loads: extrapolated |
+| B | typ | 98.6 | 203 fF (CL/Cin 2.1), below the fitted loads: extrapolated |
+| B | slow | 23.2 | 150 fF (CL/Cin 6.4), below the fitted loads: extrapolated |
+| B | slow | 46.5 | 159 fF (CL/Cin 3.4), below the fitted loads: extrapolated |
+| B | slow | 93.3 | 191 fF (CL/Cin 2.0), below the fitted loads: extrapolated |
 
 ## Verdict
 

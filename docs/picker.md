@@ -8,8 +8,8 @@ eqs. (1), (4), (10), (11), guideline 4 steps e-i and guideline 5 steps b-c.
 
 | corner | tau = alpha*Cin (ps) | g | Cu (fF) | rms residual | max residual |
 |---|---|---|---|---|---|
-| typ | 37.91 | 0.620 | 8.109 | 0.009% | 0.021% |
-| slow | 56.28 | 0.641 | 7.768 | 0.005% | 0.010% |
+| typ | 33.09 | 0.646 | 7.676 | 0.006% | 0.013% |
+| slow | 48.86 | 0.669 | 7.347 | 0.009% | 0.023% |
 
 Eq. (1) constants of our layout: lambda = L = 0.45 um, W1 = 1.1 um per finger,
 beta_m = Wp/Wn = 2.1/1.1, a = 0.34/0.45 (S/D length: contact enclosure + contact + contact-to-gate).
@@ -106,13 +106,13 @@ minimum-delay realised chain.
 
 | limit | picks | paper's rounded chain breaks the limit | realised better than the paper's rounded chain: mean | median | largest |
 |---|---|---|---|---|---|
-| T_max (area saved) | 60 | 3 | 14.4% | 15.0% | 67.9% |
-| A_max (delay saved) | 60 | 2 | 1.9% | 0.5% | 27.4% |
+| T_max (area saved) | 60 | 4 | 12.9% | 15.6% | 66.7% |
+| A_max (delay saved) | 60 | 2 | 2.3% | 0.6% | 31.3% |
 
 Where the difference comes from, on the same grid (T_max picks where step 5b/5c gave an
 answer): eq. (4) with the fitted tau, g puts the paper's own chain at T_max, while the
-stage model predicts that chain (rounded) -2.3 % to +21.9 % away
-(median +5.3 %, eq. (4) minus stage model). Eq. (4) gives each stage the
+stage model predicts that chain (rounded) -2.8 % to +21.4 % away
+(median +5.5 %, eq. (4) minus stage model). Eq. (4) gives each stage the
 delay tau (g + f) of a stage inside a uniform chain; in the realised chains the stage
 model, which also knows each stage's input slew and that the last stage drives a plain
 capacitor, lets the middle stages shrink and the last stage take a larger fan-out (see the
@@ -135,24 +135,24 @@ band, extracted delay <= T_max x (1 + band), eq. (1) area <= A_max, extracted Ci
 
 | case | corner | limit | paper's chain (rounded): fingers / predicted / area | realised fingers | area | Cin requested / extracted | predicted | extracted | error |
 |---|---|---|---|---|---|---|---|---|---|
-| r1000_min | slow | minimum delay | 1,3,10,32,100,316 / 1.26 ns / 1.671 kum2 | 1,3,9,28,85,247 | 1.349 kum2 | 8.1 fF / 8.105 fF (+0.1%) | 1.256 ns | 1.295 ns | +3.11% |
-| r1000_min | typ | minimum delay | 0.964,3,10,30,96,305 / 844 ps / 1.609 kum2 | 0.964,3,9,28,86,255 | 1.381 kum2 | 8.1 fF / 8.187 fF (+1.1%) | 841.7 ps | 868.3 ps | +3.16% |
-| r100_amax | slow | A_max=60 um2 | 3,13 / 1.338 ns / 57.86 um2 | 3,13 | 57.86 um2 | 24 fF / 24.61 fF (+2.6%) | 1.338 ns | 1.343 ns | +0.35% |
-| r100_amax | typ | A_max=60 um2 | 2.84,13 / 896.6 ps / 57.26 um2 | 2.84,13 | 57.26 um2 | 24 fF / 24.5 fF (+2.1%) | 896.6 ps | 900.3 ps | +0.41% |
-| r10_min | slow | minimum delay | 2,6 / 427.2 ps / 28.93 um2 | 2,6 | 28.93 um2 | 16 fF / 16.16 fF (+1.0%) | 427.2 ps | 426.6 ps | -0.13% |
-| r10_min | typ | minimum delay | 1.89,6 / 287.7 ps / 28.53 um2 | 1.89,5 | 24.92 um2 | 16 fF / 16.45 fF (+2.8%) | 287.5 ps | 293.8 ps | +2.20% |
-| r180_tmax_frac | slow | T_max=1.1 ns | 1.36,6,31 / 1.056 ns / 138.7 um2 | 1.36,6,24 | 113.4 um2 | 12 fF / 12.31 fF (+2.6%) | 1.094 ns | 1.116 ns | +2.03% |
-| r180_tmax_frac | typ | T_max=1.1 ns | 1.29,14 / 1.032 ns / 55.29 um2 | 1.29,11 | 44.44 um2 | 12 fF / 12.29 fF (+2.4%) | 1.085 ns | 1.09 ns | +0.48% |
-| r2000_tmax | slow | T_max=2.5 ns | 1.05,4,17,71 / 2.308 ns / 336.5 um2 | 1.05,3,10,64 | 282.2 um2 | 10 fF / 10.28 fF (+2.8%) | 2.495 ns | 2.527 ns | +1.26% |
-| r2000_tmax | typ | T_max=2.5 ns | 1,6,39 / 2.312 ns / 166.3 um2 | 1,4,36 | 148.3 um2 | 10 fF / 10.25 fF (+2.5%) | 2.486 ns | 2.489 ns | +0.13% |
-| r3000_amax | slow | A_max=300 um2 | 1,8,70 / 2.858 ns / 285.7 um2 | 1,3,10,68 | 296.5 um2 | 8.1 fF / 8.075 fF (-0.3%) | 2.733 ns | 2.749 ns | +0.57% |
-| r3000_amax | typ | A_max=300 um2 | 0.964,8,71 / 1.905 ns / 289.1 um2 | 0.964,3,10,69 | 300 um2 | 8.1 fF / 8.157 fF (+0.7%) | 1.81 ns | 1.821 ns | +0.60% |
-| r300_tmax | slow | T_max=1.2 ns | 2,7,21,70 / 1.116 ns / 361.6 um2 | 2,5,14,52 | 264 um2 | 16 fF / 16.16 fF (+1.0%) | 1.2 ns | 1.213 ns | +1.07% |
-| r300_tmax | typ | T_max=1.2 ns | 1.89,7,26 / 1.039 ns / 126.2 um2 | 1.89,4,21 | 97.24 um2 | 16 fF / 16.45 fF (+2.8%) | 1.196 ns | 1.201 ns | +0.42% |
-| r5000_tmax | slow | T_max=2 ns | 1,4,18,76,321 / 1.809 ns / 1.519 kum2 | 1,3,10,43,235 | 1.056 kum2 | 8.1 fF / 8.105 fF (+0.1%) | 2 ns | 2.03 ns | +1.53% |
-| r5000_tmax | typ | T_max=2 ns | 0.964,5,26,138 / 1.696 ns / 614.6 um2 | 0.964,3,14,105 | 444.6 um2 | 8.1 fF / 8.188 fF (+1.1%) | 1.999 ns | 2.009 ns | +0.49% |
-| r50_amax_frac | slow | A_max=40 um2 | 2.36,8 / 965.6 ps / 37.48 um2 | 2.36,8 | 37.48 um2 | 20 fF / 20.39 fF (+1.9%) | 965.6 ps | 968.9 ps | +0.34% |
-| r50_amax_frac | typ | A_max=40 um2 | 2.24,8 / 646.9 ps / 37.01 um2 | 2.24,8 | 37.01 um2 | 20 fF / 20.75 fF (+3.7%) | 646.9 ps | 654.5 ps | +1.17% |
+| r1000_min | slow | minimum delay | 0.8,3,8,25,80,253 / 1.14 ns / 1.337 kum2 | 0.8,3,9,28,87,257 | 1.391 kum2 | 8.1 fF / 8.243 fF (+1.8%) | 1.138 ns | 1.198 ns | +5.23% |
+| r1000_min | typ | minimum delay | 1,3,10,32,100,316 / 744.3 ps / 1.671 kum2 | 1,3,9,28,86,254 | 1.378 kum2 | 8.1 fF / 8.013 fF (-1.1%) | 742.5 ps | 766.2 ps | +3.18% |
+| r100_amax | slow | A_max=60 um2 | 2.93,12 / 1.272 ns / 53.98 um2 | 2.93,13 | 57.59 um2 | 24 fF / 24.73 fF (+3.0%) | 1.218 ns | 1.233 ns | +1.27% |
+| r100_amax | typ | A_max=60 um2 | 3,13 / 809.4 ps / 57.86 um2 | 3,13 | 57.86 um2 | 24 fF / 24.34 fF (+1.4%) | 809.4 ps | 812.7 ps | +0.40% |
+| r10_min | slow | minimum delay | 1.85,6 / 390.6 ps / 28.4 um2 | 1.85,6 | 28.4 um2 | 16 fF / 16.64 fF (+4.0%) | 390.6 ps | 410.2 ps | +5.01% |
+| r10_min | typ | minimum delay | 2,6 / 253.6 ps / 28.93 um2 | 2,6 | 28.93 um2 | 16 fF / 15.98 fF (-0.1%) | 253.6 ps | 253.8 ps | +0.08% |
+| r180_tmax_frac | slow | T_max=1.1 ns | 1.46,5,21 / 1.006 ns / 99.31 um2 | 1.46,4,17 | 81.23 um2 | 12 fF / 12.34 fF (+2.8%) | 1.091 ns | 1.106 ns | +1.42% |
+| r180_tmax_frac | typ | T_max=1.1 ns | 1.39,10 / 999.6 ps / 41.19 um2 | 1.39,9 | 37.57 um2 | 12 fF / 12.34 fF (+2.9%) | 1.052 ns | 1.059 ns | +0.73% |
+| r2000_tmax | slow | T_max=2.5 ns | 1.13,9,67 / 2.296 ns / 278.9 um2 | 1.13,7,57 | 235.5 um2 | 10 fF / 10.23 fF (+2.3%) | 2.495 ns | 2.526 ns | +1.25% |
+| r2000_tmax | typ | T_max=2.5 ns | 1.07,6,34 / 2.303 ns / 148.5 um2 | 1.07,4,31 | 130.4 um2 | 10 fF / 10.27 fF (+2.7%) | 2.495 ns | 2.503 ns | +0.31% |
+| r3000_amax | slow | A_max=300 um2 | 0.8,7,53 / 3.058 ns / 219.9 um2 | 0.8,3,10,69 | 299.4 um2 | 8.1 fF / 8.208 fF (+1.3%) | 2.483 ns | 2.524 ns | +1.64% |
+| r3000_amax | typ | A_max=300 um2 | 1,8,69 / 1.734 ns / 282 um2 | 1,3,10,68 | 296.5 um2 | 8.1 fF / 7.983 fF (-1.4%) | 1.652 ns | 1.662 ns | +0.64% |
+| r300_tmax | slow | T_max=1.2 ns | 1.85,9,46 / 1.146 ns / 205.6 um2 | 1.85,7,41 | 180.3 um2 | 16 fF / 16.64 fF (+4.0%) | 1.197 ns | 1.227 ns | +2.49% |
+| r300_tmax | typ | T_max=1.2 ns | 2,7,23 / 1.001 ns / 115.7 um2 | 2,20 | 79.55 um2 | 16 fF / 15.98 fF (-0.1%) | 1.198 ns | 1.196 ns | -0.16% |
+| r5000_tmax | slow | T_max=2 ns | 0.8,3,12,46,179 / 1.997 ns / 870.7 um2 | 0.8,3,9,29,188 | 831 um2 | 8.1 fF / 8.242 fF (+1.8%) | 1.999 ns | 2.049 ns | +2.49% |
+| r5000_tmax | typ | T_max=2 ns | 1,5,24,114 / 1.686 ns / 520.7 um2 | 1,3,11,90 | 379.7 um2 | 8.1 fF / 8.014 fF (-1.1%) | 1.998 ns | 2.008 ns | +0.47% |
+| r50_amax_frac | slow | A_max=40 um2 | 2.53,8 / 865.3 ps / 38.07 um2 | 2.53,8 | 38.07 um2 | 20 fF / 20.41 fF (+2.0%) | 865.3 ps | 869 ps | +0.42% |
+| r50_amax_frac | typ | A_max=40 um2 | 2.4,8 / 581.2 ps / 37.61 um2 | 2.4,8 | 37.61 um2 | 20 fF / 20.39 fF (+2.0%) | 581.2 ps | 583.4 ps | +0.38% |
 
 First-stage sizes below one or with decimals are drive in fingers (n whole + narrow fingers; see above).
 The longest chains (r1000_min, 1.3 kum2 of fingers) come closest to the band; folding them into

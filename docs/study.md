@@ -8,27 +8,24 @@ C-extracted (routing and the layout's own VDD-VSS capacitance included). The var
 `make study-design` (study/study.tcl design: every delay it compares is an extracted delay at typ under the
 package supply) and committed as study/variants.tcl.
 
-**Reference**: the least-area whole-finger chain meeting 1.30 ns: every
+**Reference**: the least-area whole-finger chain meeting 1.15 ns: every
 non-decreasing chain of 2 to 4 stages from 2 fingers is predicted with the picker's stage-delay table;
 those predicted within its 5 % band of the limit are laid out and extracted in order of row width until
-one meets it. Result: **2,22** fingers, 1289.8 ps. Its
+one meets it. Result: **2,24** fingers, 1142.6 ps. Its
 delay is the one every variant must match within 2 % (checked by `make test`
 on both corners and both supply models).
 
-1. **v1-tapered** (2,6,18): one taper for all stages, stage i = 2 f^i fingers (f = 3.00), one stage
+1. **v1-tapered** (2,4,9,19): one taper for all stages, stage i = 2 f^i fingers (f = 2.12), one stage
    more than v2; f tuned by bisection on the extracted delay.
-2. **v2-areacap** (2,23): design guideline 4, steps 4e-4i of ../shared/refs/000_ace8f31f0d59a62c.txt
+2. **v2-areacap** (2,4,19): design guideline 4, steps 4e-4i of ../shared/refs/000_ace8f31f0d59a62c.txt
    (`pick --amax`, eqs. 1 and 10) with the area cap tuned on the extracted delay: A_max =
-   88.8 um2 (eq. 1 area). Fewer stages than v1, and its last stage drives a larger
+   90.5 um2 (eq. 1 area). Fewer stages than v1, and its last stage drives a larger
    fan-out than the taper of the stages before it.
-   The cap of 85.3 um2 gives the reference chain itself (2,22); it is
-   left out so that the four variants are different chains (that chain is v4's), and the next cap within
-   2 % of the delay is used.
-3. **v3-staggered** (2,6,19 + dotaper_buf_hv_4): slew-limited by staggering the last stage: it is split in two halves,
+3. **v3-staggered** (2,4,9,21 + dotaper_buf_hv_4): slew-limited by staggering the last stage: it is split in two halves,
    the second switched through a dotaper_buf_hv_4, so the output current rises in two steps; the one-taper
    chain before it (as v1) re-tuned on the extracted delay, which the stagger slows.
-4. **v4-decap** (2,22 + 4 x dotaper_decap_hv_16): the reference chain with 4 decap cells
-   (230 fF together) on its local rails, laid out in the same row.
+4. **v4-decap** (2,24 + 4 x dotaper_decap_hv_16): the reference chain with 4 decap cells
+   (217 fF together) on its local rails, laid out in the same row.
 
 `make test` checks that the four are different chains (stages and stagger; decap cells on the rails
 do not make a different chain) and that v2 has fewer stages than v1 (`study.tcl distinct`; the damage
@@ -54,77 +51,77 @@ local VDD - local VSS, the supply the cells themselves see. Each corner is one n
 
 | chain | supply | stages (fingers) | area um2 | delay ps | vs ref | peak IDD mA e1/e2 | Q pC e1/e2 | droop mV e1/e2 | overshoot mV e1/e2 | gnd bounce mV e1/e2 | rail collapse mV e1/e2 | peak IDD vs ref | droop vs ref |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ref-leastarea | package | 2,22 | 115.3 | 1289.9 | +0.0 % | 1.64 / 9.19 | 0.55 / 16.90 | 37 / 50 | 32 / 9 | 37 / 50 | 74 / 100 | +0.0 % | +0.0 % |
-| ref-leastarea | grid | 2,22 | 115.3 | 1286.0 | +0.0 % | 1.79 / 9.07 | 0.56 / 16.90 | 4 / 18 | 1 / 0 | 4 / 18 | 8 / 36 | +0.0 % | +0.0 % |
-| v1-tapered | package | 2,6,18 | 126.4 | 1285.3 | -0.4 % | 7.94 / 1.57 | 17.00 / 0.31 | 111 / 1 | 33 / 32 | 111 / 32 | 221 / 1 | -13.7 % | +120.6 % |
-| v1-tapered | grid | 2,6,18 | 126.4 | 1284.4 | -0.1 % | 7.84 / 1.50 | 17.01 / 0.30 | 16 / 3 | 1 / 0 | 16 / 3 | 31 / 6 | -13.6 % | -13.6 % |
-| v2-areacap | package | 2,23 | 122.0 | 1276.6 | -1.0 % | 1.54 / 9.55 | 0.59 / 16.93 | 35 / 50 | 32 / 10 | 35 / 50 | 69 / 100 | +3.9 % | +0.1 % |
-| v2-areacap | grid | 2,23 | 122.0 | 1272.3 | -1.1 % | 1.68 / 9.42 | 0.59 / 16.93 | 4 / 19 | 1 / 0 | 4 / 19 | 8 / 38 | +3.8 % | +3.8 % |
-| v3-staggered | package | 2,6,19 + dotaper_buf_hv_4 | 166.3 | 1295.9 | +0.5 % | 8.39 / 1.71 | 17.16 / 0.50 | 101 / 14 | 32 / 35 | 101 / 35 | 202 / 28 | -8.8 % | +101.2 % |
-| v3-staggered | grid | 2,6,19 + dotaper_buf_hv_4 | 166.3 | 1295.4 | +0.7 % | 8.25 / 1.68 | 17.18 / 0.49 | 17 / 3 | 1 / 0 | 17 / 3 | 33 / 7 | -9.1 % | -9.0 % |
-| v4-decap | package | 2,22 + 4 decap | 261.7 | 1289.5 | -0.0 % | 1.35 / 9.22 | 0.54 / 16.93 | 49 / 58 | 32 / 9 | 49 / 58 | 98 / 115 | +0.3 % | +14.9 % |
-| v4-decap | grid | 2,22 + 4 decap | 261.7 | 1286.4 | +0.0 % | 1.77 / 9.07 | 0.57 / 16.90 | 4 / 18 | 1 / 0 | 4 / 18 | 8 / 36 | -0.0 % | -0.0 % |
+| ref-leastarea | package | 2,24 | 119.8 | 1142.6 | +0.0 % | 2.26 / 11.31 | 0.61 / 16.87 | 48 / 61 | 30 / 14 | 48 / 61 | 96 / 121 | +0.0 % | +0.0 % |
+| ref-leastarea | grid | 2,24 | 119.8 | 1136.5 | +0.0 % | 2.51 / 11.14 | 0.63 / 16.86 | 6 / 22 | 1 / 0 | 6 / 22 | 11 / 45 | +0.0 % | +0.0 % |
+| v1-tapered | package | 2,4,9,19 | 164.1 | 1159.0 | +1.4 % | 2.75 / 9.73 | 0.58 / 16.91 | 60 / 196 | 83 / 9 | 82 / 196 | 120 / 391 | -14.0 % | +222.9 % |
+| v1-tapered | grid | 2,4,9,19 | 164.1 | 1158.3 | +1.9 % | 3.19 / 9.56 | 0.58 / 16.90 | 8 / 19 | 1 / 0 | 8 / 19 | 16 / 38 | -14.2 % | -14.2 % |
+| v2-areacap | package | 2,4,19 | 122.0 | 1154.0 | +1.0 % | 9.50 / 1.25 | 16.85 / 0.26 | 106 / 0 | 31 / 24 | 106 / 24 | 211 / 0 | -16.0 % | +74.4 % |
+| v2-areacap | grid | 2,4,19 | 122.0 | 1150.6 | +1.2 % | 9.37 / 1.19 | 16.83 / 0.26 | 19 / 2 | 1 / 0 | 19 / 2 | 37 / 5 | -15.9 % | -15.9 % |
+| v3-staggered | package | 2,4,9,21 + dotaper_buf_hv_4 | 212.9 | 1152.7 | +0.9 % | 2.72 / 10.63 | 0.82 / 17.12 | 72 / 165 | 49 / 11 | 71 / 165 | 143 / 329 | -6.0 % | +171.8 % |
+| v3-staggered | grid | 2,4,9,21 + dotaper_buf_hv_4 | 212.9 | 1151.0 | +1.3 % | 3.76 / 10.40 | 0.81 / 17.11 | 9 / 21 | 1 / 0 | 9 / 21 | 18 / 42 | -6.7 % | -6.6 % |
+| v4-decap | package | 2,24 + 4 decap | 266.1 | 1143.1 | +0.0 % | 2.09 / 11.34 | 0.59 / 16.91 | 64 / 66 | 30 / 14 | 64 / 66 | 128 / 132 | +0.3 % | +8.6 % |
+| v4-decap | grid | 2,24 + 4 decap | 266.1 | 1136.9 | +0.0 % | 2.49 / 11.14 | 0.63 / 16.87 | 5 / 22 | 1 / 0 | 6 / 22 | 11 / 45 | -0.0 % | -0.0 % |
 
 ### Decap sweep, typ, package supply
 
-The reference chain (2,22) with k extracted dotaper_decap_hv_16 cells (m = k) lumped on its local rails:
+The reference chain (2,24) with k extracted dotaper_decap_hv_16 cells (m = k) lumped on its local rails:
 
 | decap cells | C pF | decap area um2 | delay ps | droop mV | rail collapse mV | gnd bounce mV | peak IDD mA |
 |---|---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 1289.9 | 50 | 100 | 50 | 9.19 |
-| 1 | 0.0576 | 35 | 1289.9 | 51 | 101 | 51 | 9.20 |
-| 4 | 0.23 | 142 | 1289.1 | 58 | 115 | 58 | 9.22 |
-| 16 | 0.921 | 568 | 1292.6 | 71 | 142 | 71 | 9.34 |
-| 64 | 3.69 | 2271 | 1280.7 | 79 | 158 | 79 | 12.69 |
-| 256 | 14.7 | 9083 | 1307.6 | 63 | 125 | 63 | 15.37 |
-| 1024 | 59 | 36333 | 1286.0 | 35 | 71 | 39 | 14.84 |
-| 4096 | 236 | 145333 | 1281.3 | 19 | 35 | 30 | 10.98 |
-| 16384 | 943 | 581331 | 1281.0 | 19 | 13 | 31 | 5.80 |
-- droop: 50 mV without decap; worst 79 mV with 64 cells (3.69 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (59 pF, 36333 um2 of decap cells, 315 x the chain's area; the next smaller swept size, 256 cells, is not below it).
-- rail collapse: 100 mV without decap; worst 158 mV with 64 cells (3.69 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (59 pF, 36333 um2 of decap cells, 315 x the chain's area; the next smaller swept size, 256 cells, is not below it).
+| 0 | 0 | 0 | 1142.6 | 61 | 121 | 61 | 11.31 |
+| 1 | 0.0541 | 35 | 1142.8 | 61 | 122 | 61 | 11.32 |
+| 4 | 0.217 | 142 | 1142.8 | 66 | 132 | 66 | 11.34 |
+| 16 | 0.866 | 568 | 1143.3 | 84 | 169 | 84 | 11.33 |
+| 64 | 3.46 | 2271 | 1140.2 | 94 | 189 | 94 | 15.20 |
+| 256 | 13.9 | 9083 | 1157.4 | 80 | 160 | 80 | 18.83 |
+| 1024 | 55.4 | 36333 | 1134.6 | 44 | 89 | 53 | 17.61 |
+| 4096 | 222 | 145333 | 1132.0 | 21 | 42 | 29 | 12.25 |
+| 16384 | 887 | 581331 | 1131.8 | 20 | 15 | 29 | 6.19 |
+- droop: 61 mV without decap; worst 94 mV with 64 cells (3.46 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (55.4 pF, 36333 um2 of decap cells, 303 x the chain's area; the next smaller swept size, 256 cells, is not below it).
+- rail collapse: 121 mV without decap; worst 189 mV with 64 cells (3.46 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (55.4 pF, 36333 um2 of decap cells, 303 x the chain's area; the next smaller swept size, 256 cells, is not below it).
 
 ## slow (mos_ss, 3.0 V, 125 C)
 
 | chain | supply | stages (fingers) | area um2 | delay ps | vs ref | peak IDD mA e1/e2 | Q pC e1/e2 | droop mV e1/e2 | overshoot mV e1/e2 | gnd bounce mV e1/e2 | rail collapse mV e1/e2 | peak IDD vs ref | droop vs ref |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ref-leastarea | package | 2,22 | 115.3 | 1932.6 | +0.0 % | 0.46 / 5.41 | 0.44 / 15.43 | 19 / 22 | 29 / 3 | 28 / 22 | 8 / 44 | +0.0 % | +0.0 % |
-| ref-leastarea | grid | 2,22 | 115.3 | 1931.0 | +0.0 % | 0.45 / 5.36 | 0.44 / 15.43 | 1 / 11 | 1 / -0 | 1 / 11 | 2 / 21 | +0.0 % | +0.0 % |
-| v1-tapered | package | 2,6,18 | 126.4 | 1925.7 | -0.4 % | 4.66 / 0.91 | 15.46 / 0.40 | 48 / 11 | 29 / 11 | 48 / 11 | 97 / 22 | -13.8 % | +119.8 % |
-| v1-tapered | grid | 2,6,18 | 126.4 | 1926.1 | -0.3 % | 4.62 / 0.89 | 15.46 / 0.40 | 9 / 2 | 1 / 0 | 9 / 2 | 18 / 4 | -13.8 % | -13.8 % |
-| v2-areacap | package | 2,23 | 122.0 | 1912.1 | -1.1 % | 0.48 / 5.62 | 0.47 / 15.45 | 19 / 22 | 29 / 3 | 28 / 22 | 7 / 44 | +3.9 % | +0.3 % |
-| v2-areacap | grid | 2,23 | 122.0 | 1910.2 | -1.1 % | 0.48 / 5.57 | 0.47 / 15.45 | 1 / 11 | 1 / -0 | 1 / 11 | 2 / 22 | +3.9 % | +3.9 % |
-| v3-staggered | package | 2,6,19 + dotaper_buf_hv_4 | 166.3 | 1939.1 | +0.3 % | 4.92 / 1.03 | 15.62 / 0.57 | 39 / 11 | 29 / 13 | 40 / 13 | 79 / 21 | -9.1 % | +80.0 % |
-| v3-staggered | grid | 2,6,19 + dotaper_buf_hv_4 | 166.3 | 1939.9 | +0.5 % | 4.87 / 1.00 | 15.64 / 0.56 | 10 / 2 | 1 / 0 | 10 / 2 | 19 / 4 | -9.2 % | -9.2 % |
-| v4-decap | package | 2,22 + 4 decap | 261.7 | 1933.5 | +0.0 % | 0.47 / 5.42 | 0.44 / 15.44 | 19 / 24 | 29 / 3 | 28 / 24 | 14 / 48 | +0.2 % | +8.8 % |
-| v4-decap | grid | 2,22 + 4 decap | 261.7 | 1931.7 | +0.0 % | 0.45 / 5.36 | 0.44 / 15.44 | 1 / 11 | 1 / -0 | 1 / 11 | 2 / 21 | -0.0 % | -0.0 % |
+| ref-leastarea | package | 2,24 | 119.8 | 1701.6 | +0.0 % | 0.54 / 6.68 | 0.47 / 15.44 | 18 / 27 | 24 / 5 | 23 / 27 | 14 / 54 | +0.0 % | +0.0 % |
+| ref-leastarea | grid | 2,24 | 119.8 | 1698.4 | +0.0 % | 0.54 / 6.61 | 0.47 / 15.44 | 1 / 13 | 1 / 0 | 1 / 13 | 2 / 26 | +0.0 % | +0.0 % |
+| v1-tapered | package | 2,4,9,19 | 164.1 | 1728.4 | +1.6 % | 1.67 / 5.73 | 0.55 / 15.52 | 23 / 81 | 28 / 5 | 28 / 81 | 47 / 162 | -14.2 % | +200.3 % |
+| v1-tapered | grid | 2,4,9,19 | 164.1 | 1728.8 | +1.8 % | 1.62 / 5.66 | 0.56 / 15.53 | 3 / 11 | 1 / -0 | 3 / 11 | 7 / 23 | -14.3 % | -14.3 % |
+| v2-areacap | package | 2,4,19 | 122.0 | 1720.7 | +1.1 % | 5.60 / 0.73 | 15.43 / 0.35 | 47 / 0 | 25 / 8 | 47 / 8 | 94 / 0 | -16.1 % | +75.2 % |
+| v2-areacap | grid | 2,4,19 | 122.0 | 1719.3 | +1.2 % | 5.55 / 0.71 | 15.44 / 0.34 | 11 / 1 | 1 / 0 | 11 / 1 | 22 / 3 | -16.0 % | -16.0 % |
+| v3-staggered | package | 2,4,9,21 + dotaper_buf_hv_4 | 212.9 | 1715.8 | +0.8 % | 1.59 / 6.25 | 0.74 / 15.71 | 22 / 77 | 26 / 7 | 22 / 77 | 44 / 155 | -6.5 % | +187.3 % |
+| v3-staggered | grid | 2,4,9,21 + dotaper_buf_hv_4 | 212.9 | 1715.8 | +1.0 % | 1.53 / 6.16 | 0.74 / 15.72 | 3 / 12 | 1 / -0 | 3 / 12 | 6 / 25 | -6.8 % | -6.8 % |
+| v4-decap | package | 2,24 + 4 decap | 266.1 | 1702.3 | +0.0 % | 0.56 / 6.69 | 0.46 / 15.45 | 18 / 29 | 24 / 5 | 23 / 29 | 15 / 58 | +0.1 % | +8.3 % |
+| v4-decap | grid | 2,24 + 4 decap | 266.1 | 1699.0 | +0.0 % | 0.54 / 6.61 | 0.47 / 15.44 | 1 / 13 | 1 / 0 | 1 / 13 | 2 / 26 | -0.0 % | -0.0 % |
 
 ### Decap sweep, slow, package supply
 
-The reference chain (2,22) with k extracted dotaper_decap_hv_16 cells (m = k) lumped on its local rails:
+The reference chain (2,24) with k extracted dotaper_decap_hv_16 cells (m = k) lumped on its local rails:
 
 | decap cells | C pF | decap area um2 | delay ps | droop mV | rail collapse mV | gnd bounce mV | peak IDD mA |
 |---|---|---|---|---|---|---|---|
-| 0 | 0 | 0 | 1932.6 | 22 | 44 | 28 | 5.41 |
-| 1 | 0.0576 | 35 | 1932.6 | 22 | 45 | 28 | 5.41 |
-| 4 | 0.23 | 142 | 1932.8 | 24 | 48 | 28 | 5.42 |
-| 16 | 0.921 | 568 | 1932.7 | 31 | 62 | 31 | 5.46 |
-| 64 | 3.69 | 2271 | 1931.4 | 34 | 68 | 34 | 6.50 |
-| 256 | 14.7 | 9083 | 1931.8 | 33 | 66 | 33 | 8.67 |
-| 1024 | 59 | 36333 | 1937.6 | 21 | 41 | 29 | 9.07 |
-| 4096 | 236 | 145333 | 1927.2 | 19 | 23 | 28 | 7.85 |
-| 16384 | 943 | 581331 | 1926.2 | 19 | 10 | 28 | 4.83 |
-- droop: 22 mV without decap; worst 34 mV with 64 cells (3.69 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (59 pF, 36333 um2 of decap cells, 315 x the chain's area; the next smaller swept size, 256 cells, is not below it).
-- rail collapse: 44 mV without decap; worst 68 mV with 64 cells (3.69 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (59 pF, 36333 um2 of decap cells, 315 x the chain's area; the next smaller swept size, 256 cells, is not below it).
+| 0 | 0 | 0 | 1701.6 | 27 | 54 | 27 | 6.68 |
+| 1 | 0.0541 | 35 | 1701.6 | 27 | 54 | 27 | 6.68 |
+| 4 | 0.217 | 142 | 1701.7 | 29 | 58 | 29 | 6.69 |
+| 16 | 0.866 | 568 | 1702.2 | 37 | 73 | 37 | 6.74 |
+| 64 | 3.46 | 2271 | 1706.6 | 41 | 83 | 41 | 7.88 |
+| 256 | 13.9 | 9083 | 1711.6 | 41 | 83 | 41 | 10.60 |
+| 1024 | 55.4 | 36333 | 1701.6 | 27 | 53 | 27 | 11.13 |
+| 4096 | 222 | 145333 | 1694.4 | 18 | 28 | 23 | 9.17 |
+| 16384 | 887 | 581331 | 1693.8 | 18 | 12 | 24 | 5.30 |
+- droop: 27 mV without decap; worst 41 mV with 256 cells (13.9 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (55.4 pF, 36333 um2 of decap cells, 303 x the chain's area; the next smaller swept size, 256 cells, is not below it).
+- rail collapse: 54 mV without decap; worst 83 mV with 256 cells (13.9 pF), i.e. a small decap makes it worse; it stays below the no-decap value from 1024 cells on (55.4 pF, 36333 um2 of decap cells, 303 x the chain's area; the next smaller swept size, 256 cells, is not below it).
 
 ## Reading (typ)
 
-- package supply: peak IDD lowest to highest: v1-tapered 7.94 mA, v3-staggered 8.39 mA, ref-leastarea 9.19 mA, v4-decap 9.22 mA, v2-areacap 9.55 mA.
-  Droop: ref-leastarea 50 mV, v2-areacap 50 mV, v4-decap 58 mV, v3-staggered 101 mV, v1-tapered 111 mV.
-  Rail collapse: ref-leastarea 100 mV, v2-areacap 100 mV, v4-decap 115 mV, v3-staggered 202 mV, v1-tapered 221 mV.
-- grid supply: peak IDD lowest to highest: v1-tapered 7.84 mA, v3-staggered 8.25 mA, v4-decap 9.07 mA, ref-leastarea 9.07 mA, v2-areacap 9.42 mA.
-  Droop: v1-tapered 16 mV, v3-staggered 17 mV, v4-decap 18 mV, ref-leastarea 18 mV, v2-areacap 19 mV.
-  Rail collapse: v1-tapered 31 mV, v3-staggered 33 mV, v4-decap 36 mV, ref-leastarea 36 mV, v2-areacap 38 mV.
-- Under the package supply the lowest peak current (v1-tapered) does not give the lowest droop (ref-leastarea):
+- package supply: peak IDD lowest to highest: v2-areacap 9.50 mA, v1-tapered 9.73 mA, v3-staggered 10.63 mA, ref-leastarea 11.31 mA, v4-decap 11.34 mA.
+  Droop: ref-leastarea 61 mV, v4-decap 66 mV, v2-areacap 106 mV, v3-staggered 165 mV, v1-tapered 196 mV.
+  Rail collapse: ref-leastarea 121 mV, v4-decap 132 mV, v2-areacap 211 mV, v3-staggered 329 mV, v1-tapered 391 mV.
+- grid supply: peak IDD lowest to highest: v2-areacap 9.37 mA, v1-tapered 9.56 mA, v3-staggered 10.40 mA, v4-decap 11.14 mA, ref-leastarea 11.14 mA.
+  Droop: v2-areacap 19 mV, v1-tapered 19 mV, v3-staggered 21 mV, v4-decap 22 mV, ref-leastarea 22 mV.
+  Rail collapse: v2-areacap 37 mV, v1-tapered 38 mV, v3-staggered 42 mV, v4-decap 45 mV, ref-leastarea 45 mV.
+- Under the package supply the lowest peak current (v2-areacap) does not give the lowest droop (ref-leastarea):
   over 2 nH the droop follows L di/dt more than the peak current. This is consistent with the chains
   whose last stage is driven by a slow edge (the two-stage chains: 2 fingers drive the whole last
   stage) drawing their current more slowly; we did not measure di/dt itself.

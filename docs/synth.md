@@ -14,10 +14,10 @@ Area is the Liberty cell area of the mapped cells (yosys `stat -liberty`), flip-
 
 | mapping | cell area um2 | cells |
 |---|---|---|
-| abc -liberty | 8615.4 | 282 |
-| techmap mux2 | 13059.4 | 423 |
+| abc -liberty | 8227.3 | 282 |
+| techmap mux2 | 12671.4 | 423 |
 
-abc / techmap area: 0.660
+abc / techmap area: 0.649
 
 ## Cells used
 

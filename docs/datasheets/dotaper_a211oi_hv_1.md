@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.62 / 7.61 | 7.29 / 7.29 |
-| A2 | input | 7.62 / 7.63 | 7.30 / 7.31 |
-| B1 | input | 7.88 / 7.83 | 7.55 / 7.51 |
-| C1 | input | 7.62 / 7.63 | 7.32 / 7.33 |
+| A1 | input | 7.19 / 7.18 | 6.88 / 6.86 |
+| A2 | input | 7.19 / 7.20 | 6.88 / 6.90 |
+| B1 | input | 7.46 / 7.42 | 7.15 / 7.11 |
+| C1 | input | 7.24 / 7.24 | 6.95 / 6.95 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,79 +31,79 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.008 | 295.1 | 138.8 | 267.8 | 132.7 | 134.6 |
-| typ | A1->Y (negative_unate) | 0.04 | 656.7 | 292.7 | 765.6 | 324.5 | 309.7 |
-| typ | A1->Y (negative_unate) | 0.11 | 1439.5 | 610.8 | 1851.7 | 751.0 | 691.3 |
-| typ | A2->Y (negative_unate) | 0.008 | 262.4 | 143.9 | 230.0 | 133.4 | 123.1 |
-| typ | A2->Y (negative_unate) | 0.04 | 630.0 | 296.9 | 727.0 | 324.6 | 299.7 |
-| typ | A2->Y (negative_unate) | 0.11 | 1416.9 | 614.8 | 1813.0 | 751.0 | 682.3 |
-| typ | B1->Y (negative_unate) | 0.008 | 272.5 | 105.5 | 268.1 | 91.3 | 106.1 |
-| typ | B1->Y (negative_unate) | 0.04 | 636.7 | 202.5 | 765.6 | 198.8 | 281.8 |
-| typ | B1->Y (negative_unate) | 0.11 | 1422.6 | 406.0 | 1851.7 | 465.6 | 664.3 |
-| typ | C1->Y (negative_unate) | 0.008 | 241.1 | 89.6 | 265.8 | 79.5 | 89.4 |
-| typ | C1->Y (negative_unate) | 0.04 | 601.2 | 189.2 | 765.0 | 184.3 | 265.0 |
-| typ | C1->Y (negative_unate) | 0.11 | 1385.9 | 392.5 | 1851.5 | 450.5 | 647.6 |
-| slow | A1->Y (negative_unate) | 0.008 | 445.7 | 207.3 | 416.8 | 198.3 | 110.0 |
-| slow | A1->Y (negative_unate) | 0.04 | 1014.9 | 445.3 | 1201.2 | 504.1 | 254.8 |
-| slow | A1->Y (negative_unate) | 0.11 | 2247.8 | 934.3 | 2913.4 | 1166.4 | 570.1 |
-| slow | A2->Y (negative_unate) | 0.008 | 397.6 | 206.5 | 362.9 | 196.6 | 101.0 |
-| slow | A2->Y (negative_unate) | 0.04 | 975.7 | 444.1 | 1145.8 | 504.2 | 247.1 |
-| slow | A2->Y (negative_unate) | 0.11 | 2212.8 | 933.0 | 2857.6 | 1166.3 | 563.0 |
-| slow | B1->Y (negative_unate) | 0.008 | 412.4 | 139.6 | 417.6 | 114.4 | 86.3 |
-| slow | B1->Y (negative_unate) | 0.04 | 987.2 | 276.5 | 1201.1 | 285.8 | 232.2 |
-| slow | B1->Y (negative_unate) | 0.11 | 2224.2 | 567.2 | 2913.3 | 676.2 | 548.2 |
-| slow | C1->Y (negative_unate) | 0.008 | 350.7 | 122.3 | 415.7 | 96.4 | 71.7 |
-| slow | C1->Y (negative_unate) | 0.04 | 924.2 | 257.8 | 1200.9 | 265.4 | 218.3 |
-| slow | C1->Y (negative_unate) | 0.11 | 2161.3 | 548.0 | 2913.3 | 655.9 | 534.7 |
+| typ | A1->Y (negative_unate) | 0.008 | 251.3 | 137.8 | 231.1 | 130.9 | 131.4 |
+| typ | A1->Y (negative_unate) | 0.04 | 563.5 | 289.8 | 663.7 | 321.8 | 306.3 |
+| typ | A1->Y (negative_unate) | 0.11 | 1239.7 | 606.6 | 1608.2 | 748.0 | 687.9 |
+| typ | A2->Y (negative_unate) | 0.008 | 223.2 | 142.8 | 198.7 | 131.7 | 120.0 |
+| typ | A2->Y (negative_unate) | 0.04 | 540.5 | 294.1 | 630.3 | 321.6 | 296.3 |
+| typ | A2->Y (negative_unate) | 0.11 | 1220.1 | 610.7 | 1574.7 | 747.7 | 678.8 |
+| typ | B1->Y (negative_unate) | 0.008 | 235.0 | 103.7 | 232.1 | 91.1 | 104.7 |
+| typ | B1->Y (negative_unate) | 0.04 | 548.5 | 200.6 | 663.3 | 198.0 | 279.8 |
+| typ | B1->Y (negative_unate) | 0.11 | 1226.9 | 403.8 | 1608.1 | 464.7 | 662.1 |
+| typ | C1->Y (negative_unate) | 0.008 | 213.7 | 88.6 | 229.2 | 80.2 | 89.6 |
+| typ | C1->Y (negative_unate) | 0.04 | 523.7 | 188.2 | 663.7 | 184.5 | 264.5 |
+| typ | C1->Y (negative_unate) | 0.11 | 1200.8 | 391.3 | 1608.1 | 450.8 | 646.8 |
+| slow | A1->Y (negative_unate) | 0.008 | 380.2 | 205.5 | 361.7 | 195.0 | 107.2 |
+| slow | A1->Y (negative_unate) | 0.04 | 872.7 | 440.9 | 1045.1 | 499.9 | 252.0 |
+| slow | A1->Y (negative_unate) | 0.11 | 1939.7 | 928.1 | 2539.0 | 1162.0 | 567.4 |
+| slow | A2->Y (negative_unate) | 0.008 | 339.1 | 204.8 | 313.4 | 193.8 | 98.3 |
+| slow | A2->Y (negative_unate) | 0.04 | 838.9 | 439.8 | 996.9 | 499.8 | 244.4 |
+| slow | A2->Y (negative_unate) | 0.11 | 1909.3 | 926.9 | 2490.5 | 1162.0 | 560.3 |
+| slow | B1->Y (negative_unate) | 0.008 | 353.3 | 137.4 | 361.0 | 113.7 | 84.7 |
+| slow | B1->Y (negative_unate) | 0.04 | 850.5 | 273.7 | 1045.1 | 284.5 | 230.4 |
+| slow | B1->Y (negative_unate) | 0.11 | 1920.8 | 564.1 | 2538.8 | 675.0 | 546.4 |
+| slow | C1->Y (negative_unate) | 0.008 | 307.9 | 120.9 | 359.7 | 97.2 | 71.4 |
+| slow | C1->Y (negative_unate) | 0.04 | 803.1 | 256.3 | 1045.2 | 265.6 | 217.7 |
+| slow | C1->Y (negative_unate) | 0.11 | 1873.0 | 546.4 | 2538.9 | 656.1 | 533.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->Y | 0.213 | 0.410 |
-| typ | A2->Y | 0.214 | 0.385 |
-| typ | B1->Y | 0.217 | 0.601 |
-| typ | C1->Y | 0.189 | 0.600 |
-| slow | A1->Y | 0.141 | 0.255 |
-| slow | A2->Y | 0.141 | 0.232 |
-| slow | B1->Y | 0.135 | 0.393 |
-| slow | C1->Y | 0.113 | 0.393 |
+| typ | A1->Y | 0.228 | 0.412 |
+| typ | A2->Y | 0.227 | 0.386 |
+| typ | B1->Y | 0.242 | 0.600 |
+| typ | C1->Y | 0.217 | 0.600 |
+| slow | A1->Y | 0.148 | 0.255 |
+| slow | A2->Y | 0.148 | 0.232 |
+| slow | B1->Y | 0.148 | 0.393 |
+| slow | C1->Y | 0.128 | 0.394 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A1&!A2&!B1&!C1 | 0.9271 |
-| typ | !A1&!A2&!B1&C1 | 1.54 |
-| typ | !A1&!A2&B1&!C1 | 0.4018 |
-| typ | !A1&!A2&B1&C1 | 1.308 |
+| typ | !A1&!A2&!B1&C1 | 1.712 |
+| typ | !A1&!A2&B1&!C1 | 0.5428 |
+| typ | !A1&!A2&B1&C1 | 1.356 |
 | typ | !A1&A2&!B1&!C1 | 1.178 |
-| typ | !A1&A2&!B1&C1 | 1.54 |
-| typ | !A1&A2&B1&!C1 | 0.4018 |
-| typ | !A1&A2&B1&C1 | 1.308 |
+| typ | !A1&A2&!B1&C1 | 1.712 |
+| typ | !A1&A2&B1&!C1 | 0.5428 |
+| typ | !A1&A2&B1&C1 | 1.356 |
 | typ | A1&!A2&!B1&!C1 | 1.283 |
-| typ | A1&!A2&!B1&C1 | 1.54 |
-| typ | A1&!A2&B1&!C1 | 0.4018 |
-| typ | A1&!A2&B1&C1 | 1.308 |
-| typ | A1&A2&!B1&!C1 | 0.7812 |
-| typ | A1&A2&!B1&C1 | 1.375 |
-| typ | A1&A2&B1&!C1 | 0.2671 |
-| typ | A1&A2&B1&C1 | 1.273 |
-| typ | cell (mean) | 1.052 |
+| typ | A1&!A2&!B1&C1 | 1.712 |
+| typ | A1&!A2&B1&!C1 | 0.5428 |
+| typ | A1&!A2&B1&C1 | 1.356 |
+| typ | A1&A2&!B1&!C1 | 1.057 |
+| typ | A1&A2&!B1&C1 | 1.452 |
+| typ | A1&A2&B1&!C1 | 0.3412 |
+| typ | A1&A2&B1&C1 | 1.308 |
+| typ | cell (mean) | 1.149 |
 | slow | !A1&!A2&!B1&!C1 | 64.24 |
-| slow | !A1&!A2&!B1&C1 | 112.3 |
-| slow | !A1&!A2&B1&!C1 | 161.1 |
-| slow | !A1&!A2&B1&C1 | 71.02 |
+| slow | !A1&!A2&!B1&C1 | 124.2 |
+| slow | !A1&!A2&B1&!C1 | 170.3 |
+| slow | !A1&!A2&B1&C1 | 74.14 |
 | slow | !A1&A2&!B1&!C1 | 79.92 |
-| slow | !A1&A2&!B1&C1 | 112.3 |
-| slow | !A1&A2&B1&!C1 | 161.1 |
-| slow | !A1&A2&B1&C1 | 71.02 |
+| slow | !A1&A2&!B1&C1 | 124.2 |
+| slow | !A1&A2&B1&!C1 | 170.3 |
+| slow | !A1&A2&B1&C1 | 74.14 |
 | slow | A1&!A2&!B1&!C1 | 85.18 |
-| slow | A1&!A2&!B1&C1 | 112.3 |
-| slow | A1&!A2&B1&!C1 | 161.1 |
-| slow | A1&!A2&B1&C1 | 71.02 |
-| slow | A1&A2&!B1&!C1 | 311 |
-| slow | A1&A2&!B1&C1 | 84.06 |
-| slow | A1&A2&B1&!C1 | 136.1 |
-| slow | A1&A2&B1&C1 | 64.57 |
-| slow | cell (mean) | 116.1 |
+| slow | A1&!A2&!B1&C1 | 124.2 |
+| slow | A1&!A2&B1&!C1 | 170.3 |
+| slow | A1&!A2&B1&C1 | 74.14 |
+| slow | A1&A2&!B1&!C1 | 329.2 |
+| slow | A1&A2&!B1&C1 | 89.32 |
+| slow | A1&A2&B1&!C1 | 140.8 |
+| slow | A1&A2&B1&C1 | 66.83 |
+| slow | cell (mean) | 122.6 |

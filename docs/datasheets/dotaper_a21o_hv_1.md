@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.64 / 7.62 | 7.30 / 7.28 |
-| A2 | input | 7.64 / 7.66 | 7.32 / 7.34 |
-| B1 | input | 8.16 / 8.17 | 7.83 / 7.84 |
+| A1 | input | 7.20 / 7.19 | 6.88 / 6.86 |
+| A2 | input | 7.21 / 7.23 | 6.91 / 6.92 |
+| B1 | input | 7.74 / 7.75 | 7.42 / 7.43 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->X (positive_unate) | 0.008 | 204.4 | 259.7 | 73.9 | 69.4 | 180.4 |
-| typ | A1->X (positive_unate) | 0.04 | 336.4 | 372.8 | 243.3 | 182.0 | 354.4 |
-| typ | A1->X (positive_unate) | 0.11 | 610.4 | 580.2 | 627.9 | 439.3 | 736.8 |
-| typ | A2->X (positive_unate) | 0.008 | 209.7 | 234.6 | 73.9 | 64.8 | 167.9 |
-| typ | A2->X (positive_unate) | 0.04 | 341.5 | 346.0 | 243.2 | 179.8 | 342.6 |
-| typ | A2->X (positive_unate) | 0.11 | 615.6 | 553.0 | 628.0 | 438.3 | 725.3 |
-| typ | B1->X (positive_unate) | 0.008 | 156.9 | 247.8 | 66.9 | 69.2 | 150.8 |
-| typ | B1->X (positive_unate) | 0.04 | 284.7 | 360.8 | 239.0 | 182.1 | 326.5 |
-| typ | B1->X (positive_unate) | 0.11 | 557.7 | 568.2 | 625.2 | 439.2 | 709.3 |
-| slow | A1->X (positive_unate) | 0.008 | 304.7 | 386.0 | 115.0 | 103.7 | 144.5 |
-| slow | A1->X (positive_unate) | 0.04 | 510.7 | 551.9 | 382.1 | 270.6 | 289.2 |
-| slow | A1->X (positive_unate) | 0.11 | 937.0 | 850.1 | 984.2 | 644.2 | 605.3 |
-| slow | A2->X (positive_unate) | 0.008 | 304.2 | 347.4 | 115.1 | 98.3 | 134.7 |
-| slow | A2->X (positive_unate) | 0.04 | 510.1 | 511.1 | 381.5 | 267.2 | 280.0 |
-| slow | A2->X (positive_unate) | 0.11 | 936.4 | 808.5 | 984.4 | 642.7 | 596.3 |
-| slow | B1->X (positive_unate) | 0.008 | 222.0 | 355.7 | 102.9 | 103.8 | 119.0 |
-| slow | B1->X (positive_unate) | 0.04 | 421.8 | 521.5 | 375.1 | 270.4 | 265.0 |
-| slow | B1->X (positive_unate) | 0.11 | 846.2 | 819.7 | 980.5 | 644.2 | 581.2 |
+| typ | A1->X (positive_unate) | 0.008 | 191.6 | 228.9 | 66.2 | 64.8 | 176.6 |
+| typ | A1->X (positive_unate) | 0.04 | 307.0 | 337.3 | 213.6 | 177.5 | 350.4 |
+| typ | A1->X (positive_unate) | 0.11 | 545.2 | 542.9 | 548.5 | 437.1 | 732.5 |
+| typ | A2->X (positive_unate) | 0.008 | 197.1 | 206.9 | 65.9 | 60.9 | 164.6 |
+| typ | A2->X (positive_unate) | 0.04 | 312.3 | 314.0 | 213.7 | 175.8 | 339.0 |
+| typ | A2->X (positive_unate) | 0.11 | 550.4 | 519.5 | 548.0 | 436.5 | 721.4 |
+| typ | B1->X (positive_unate) | 0.008 | 146.7 | 223.3 | 60.1 | 64.3 | 148.9 |
+| typ | B1->X (positive_unate) | 0.04 | 257.9 | 331.6 | 208.7 | 177.4 | 324.4 |
+| typ | B1->X (positive_unate) | 0.11 | 495.1 | 537.3 | 546.0 | 437.0 | 706.9 |
+| slow | A1->X (positive_unate) | 0.008 | 284.1 | 337.7 | 102.8 | 96.8 | 140.8 |
+| slow | A1->X (positive_unate) | 0.04 | 464.0 | 496.7 | 334.9 | 263.4 | 285.3 |
+| slow | A1->X (positive_unate) | 0.11 | 833.7 | 791.8 | 860.9 | 640.3 | 601.4 |
+| slow | A2->X (positive_unate) | 0.008 | 283.8 | 304.2 | 102.6 | 92.1 | 131.2 |
+| slow | A2->X (positive_unate) | 0.04 | 463.7 | 461.5 | 335.1 | 260.9 | 276.2 |
+| slow | A2->X (positive_unate) | 0.11 | 833.4 | 756.0 | 860.6 | 639.3 | 592.5 |
+| slow | B1->X (positive_unate) | 0.008 | 206.0 | 317.1 | 91.4 | 96.5 | 116.6 |
+| slow | B1->X (positive_unate) | 0.04 | 379.6 | 476.0 | 328.2 | 263.3 | 262.4 |
+| slow | B1->X (positive_unate) | 0.11 | 747.8 | 771.1 | 857.2 | 640.4 | 578.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->X | 0.433 | 0.551 |
-| typ | A2->X | 0.433 | 0.553 |
-| typ | B1->X | 0.445 | 0.563 |
-| slow | A1->X | 0.253 | 0.348 |
-| slow | A2->X | 0.254 | 0.349 |
-| slow | B1->X | 0.264 | 0.358 |
+| typ | A1->X | 0.496 | 0.557 |
+| typ | A2->X | 0.496 | 0.558 |
+| typ | B1->X | 0.510 | 0.566 |
+| slow | A1->X | 0.291 | 0.352 |
+| slow | A2->X | 0.291 | 0.353 |
+| slow | B1->X | 0.301 | 0.361 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A1&!A2&!B1 | 2.034 |
-| typ | !A1&!A2&B1 | 1.973 |
-| typ | !A1&A2&!B1 | 2.285 |
-| typ | !A1&A2&B1 | 1.973 |
-| typ | A1&!A2&!B1 | 2.391 |
-| typ | A1&!A2&B1 | 1.973 |
-| typ | A1&A2&!B1 | 1.221 |
-| typ | A1&A2&B1 | 1.808 |
-| typ | cell (mean) | 1.957 |
-| slow | !A1&!A2&!B1 | 148.1 |
-| slow | !A1&!A2&B1 | 140.9 |
-| slow | !A1&A2&!B1 | 163.7 |
-| slow | !A1&A2&B1 | 140.9 |
-| slow | A1&!A2&!B1 | 169 |
-| slow | A1&!A2&B1 | 140.9 |
-| slow | A1&A2&!B1 | 286 |
-| slow | A1&A2&B1 | 112.2 |
-| slow | cell (mean) | 162.7 |
+| typ | !A1&!A2&!B1 | 2.207 |
+| typ | !A1&!A2&B1 | 2.145 |
+| typ | !A1&A2&!B1 | 2.457 |
+| typ | !A1&A2&B1 | 2.145 |
+| typ | A1&!A2&!B1 | 2.563 |
+| typ | A1&!A2&B1 | 2.145 |
+| typ | A1&A2&!B1 | 1.501 |
+| typ | A1&A2&B1 | 1.885 |
+| typ | cell (mean) | 2.131 |
+| slow | !A1&!A2&!B1 | 159.9 |
+| slow | !A1&!A2&B1 | 152.7 |
+| slow | !A1&A2&!B1 | 175.5 |
+| slow | !A1&A2&B1 | 152.7 |
+| slow | A1&!A2&!B1 | 180.8 |
+| slow | A1&!A2&B1 | 152.7 |
+| slow | A1&A2&!B1 | 304 |
+| slow | A1&A2&B1 | 117.4 |
+| slow | cell (mean) | 174.5 |

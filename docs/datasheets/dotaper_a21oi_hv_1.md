@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.64 / 7.66 | 7.32 / 7.34 |
-| A2 | input | 7.64 / 7.61 | 7.30 / 7.28 |
-| B1 | input | 8.13 / 8.14 | 7.81 / 7.82 |
+| A1 | input | 7.21 / 7.23 | 6.91 / 6.92 |
+| A2 | input | 7.21 / 7.19 | 6.88 / 6.86 |
+| B1 | input | 7.71 / 7.72 | 7.39 / 7.40 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.008 | 165.0 | 128.0 | 136.0 | 107.8 | 96.4 |
-| typ | A1->Y (negative_unate) | 0.04 | 412.5 | 274.3 | 469.0 | 293.6 | 272.5 |
-| typ | A1->Y (negative_unate) | 0.11 | 943.4 | 587.5 | 1205.1 | 719.7 | 655.2 |
-| typ | A2->Y (negative_unate) | 0.008 | 186.7 | 122.4 | 159.9 | 106.2 | 107.6 |
-| typ | A2->Y (negative_unate) | 0.04 | 430.6 | 269.9 | 495.1 | 293.6 | 282.5 |
-| typ | A2->Y (negative_unate) | 0.11 | 958.8 | 583.4 | 1231.4 | 719.6 | 664.2 |
-| typ | B1->Y (negative_unate) | 0.008 | 174.4 | 81.6 | 159.2 | 76.3 | 80.1 |
-| typ | B1->Y (negative_unate) | 0.04 | 416.8 | 183.4 | 495.1 | 178.7 | 254.9 |
-| typ | B1->Y (negative_unate) | 0.11 | 946.0 | 386.7 | 1231.4 | 444.5 | 637.5 |
-| slow | A1->Y (negative_unate) | 0.008 | 241.0 | 181.5 | 207.3 | 153.8 | 78.3 |
-| slow | A1->Y (negative_unate) | 0.04 | 631.4 | 408.4 | 738.0 | 456.1 | 224.7 |
-| slow | A1->Y (negative_unate) | 0.11 | 1464.4 | 890.6 | 1898.2 | 1119.2 | 540.7 |
-| slow | A2->Y (negative_unate) | 0.008 | 273.8 | 182.0 | 245.0 | 154.2 | 87.1 |
-| slow | A2->Y (negative_unate) | 0.04 | 657.8 | 409.4 | 775.8 | 455.8 | 232.3 |
-| slow | A2->Y (negative_unate) | 0.11 | 1488.2 | 891.8 | 1936.1 | 1119.1 | 547.7 |
-| slow | B1->Y (negative_unate) | 0.008 | 243.2 | 112.6 | 243.8 | 90.0 | 63.1 |
-| slow | B1->Y (negative_unate) | 0.04 | 629.5 | 249.5 | 775.8 | 256.2 | 209.7 |
-| slow | B1->Y (negative_unate) | 0.11 | 1462.5 | 539.9 | 1936.1 | 646.8 | 526.2 |
+| typ | A1->Y (negative_unate) | 0.008 | 143.6 | 126.6 | 120.0 | 107.5 | 95.4 |
+| typ | A1->Y (negative_unate) | 0.04 | 356.9 | 271.8 | 406.9 | 292.4 | 271.0 |
+| typ | A1->Y (negative_unate) | 0.11 | 815.6 | 584.6 | 1047.8 | 718.6 | 653.4 |
+| typ | A2->Y (negative_unate) | 0.008 | 162.1 | 120.8 | 140.7 | 105.7 | 106.4 |
+| typ | A2->Y (negative_unate) | 0.04 | 372.3 | 267.4 | 429.2 | 292.4 | 280.8 |
+| typ | A2->Y (negative_unate) | 0.11 | 828.8 | 580.5 | 1070.7 | 718.5 | 662.4 |
+| typ | B1->Y (negative_unate) | 0.008 | 156.0 | 80.9 | 140.4 | 77.0 | 80.8 |
+| typ | B1->Y (negative_unate) | 0.04 | 364.7 | 182.5 | 429.1 | 179.1 | 254.7 |
+| typ | B1->Y (negative_unate) | 0.11 | 821.8 | 385.6 | 1070.7 | 444.5 | 636.9 |
+| slow | A1->Y (negative_unate) | 0.008 | 207.9 | 178.8 | 180.7 | 152.8 | 77.0 |
+| slow | A1->Y (negative_unate) | 0.04 | 545.2 | 404.5 | 643.3 | 454.0 | 223.2 |
+| slow | A1->Y (negative_unate) | 0.11 | 1266.1 | 886.3 | 1655.6 | 1117.1 | 539.2 |
+| slow | A2->Y (negative_unate) | 0.008 | 235.7 | 179.2 | 212.3 | 152.9 | 85.8 |
+| slow | A2->Y (negative_unate) | 0.04 | 568.0 | 405.5 | 675.5 | 454.4 | 230.8 |
+| slow | A2->Y (negative_unate) | 0.11 | 1286.6 | 887.3 | 1688.4 | 1117.4 | 546.2 |
+| slow | B1->Y (negative_unate) | 0.008 | 214.6 | 111.3 | 211.0 | 91.0 | 63.0 |
+| slow | B1->Y (negative_unate) | 0.04 | 548.1 | 248.1 | 675.8 | 256.4 | 209.1 |
+| slow | B1->Y (negative_unate) | 0.11 | 1268.8 | 538.4 | 1688.4 | 646.9 | 525.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->Y | 0.273 | 0.387 |
-| typ | A2->Y | 0.273 | 0.413 |
-| typ | B1->Y | 0.317 | 0.602 |
-| slow | A1->Y | 0.173 | 0.233 |
-| slow | A2->Y | 0.173 | 0.253 |
-| slow | B1->Y | 0.190 | 0.395 |
+| typ | A1->Y | 0.305 | 0.386 |
+| typ | A2->Y | 0.306 | 0.413 |
+| typ | B1->Y | 0.364 | 0.603 |
+| slow | A1->Y | 0.187 | 0.233 |
+| slow | A2->Y | 0.189 | 0.256 |
+| slow | B1->Y | 0.216 | 0.395 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A1&!A2&!B1 | 0.4942 |
-| typ | !A1&!A2&B1 | 1.54 |
-| typ | !A1&A2&!B1 | 0.8504 |
-| typ | !A1&A2&B1 | 1.54 |
-| typ | A1&!A2&!B1 | 0.745 |
-| typ | A1&!A2&B1 | 1.54 |
-| typ | A1&A2&!B1 | 0.788 |
-| typ | A1&A2&B1 | 1.375 |
-| typ | cell (mean) | 1.109 |
+| typ | !A1&!A2&B1 | 1.712 |
+| typ | !A1&A2&!B1 | 0.8503 |
+| typ | !A1&A2&B1 | 1.712 |
+| typ | A1&!A2&!B1 | 0.7449 |
+| typ | A1&!A2&B1 | 1.712 |
+| typ | A1&A2&!B1 | 1.068 |
+| typ | A1&A2&B1 | 1.452 |
+| typ | cell (mean) | 1.218 |
 | slow | !A1&!A2&!B1 | 35.71 |
-| slow | !A1&!A2&B1 | 112.3 |
+| slow | !A1&!A2&B1 | 124.2 |
 | slow | !A1&A2&!B1 | 56.65 |
-| slow | !A1&A2&B1 | 112.3 |
+| slow | !A1&A2&B1 | 124.2 |
 | slow | A1&!A2&!B1 | 51.38 |
-| slow | A1&!A2&B1 | 112.3 |
-| slow | A1&A2&!B1 | 257.4 |
-| slow | A1&A2&B1 | 83.64 |
-| slow | cell (mean) | 102.7 |
+| slow | A1&!A2&B1 | 124.2 |
+| slow | A1&A2&!B1 | 275.5 |
+| slow | A1&A2&B1 | 88.83 |
+| slow | cell (mean) | 110.1 |

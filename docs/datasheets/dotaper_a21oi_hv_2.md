@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 15.22 / 15.26 | 14.58 / 14.62 |
-| A2 | input | 15.89 / 15.84 | 15.22 / 15.17 |
-| B1 | input | 15.97 / 15.98 | 15.30 / 15.31 |
+| A1 | input | 14.36 / 14.40 | 13.75 / 13.79 |
+| A2 | input | 15.03 / 14.98 | 14.38 / 14.33 |
+| B1 | input | 15.13 / 15.13 | 14.48 / 14.49 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.016 | 162.9 | 126.0 | 132.0 | 106.3 | 188.8 |
-| typ | A1->Y (negative_unate) | 0.08 | 410.3 | 272.3 | 465.2 | 291.5 | 541.1 |
-| typ | A1->Y (negative_unate) | 0.22 | 941.1 | 585.7 | 1201.4 | 717.7 | 1306.4 |
-| typ | A2->Y (negative_unate) | 0.016 | 186.9 | 122.2 | 157.7 | 104.1 | 213.1 |
-| typ | A2->Y (negative_unate) | 0.08 | 431.1 | 270.1 | 492.4 | 291.6 | 563.3 |
-| typ | A2->Y (negative_unate) | 0.22 | 959.5 | 583.8 | 1229.4 | 717.6 | 1327.1 |
-| typ | B1->Y (negative_unate) | 0.016 | 173.2 | 79.9 | 157.3 | 76.5 | 157.6 |
-| typ | B1->Y (negative_unate) | 0.08 | 415.5 | 182.3 | 492.4 | 178.7 | 507.2 |
-| typ | B1->Y (negative_unate) | 0.22 | 944.6 | 385.9 | 1229.4 | 444.4 | 1272.1 |
-| slow | A1->Y (negative_unate) | 0.016 | 237.1 | 177.9 | 201.1 | 150.6 | 152.9 |
-| slow | A1->Y (negative_unate) | 0.08 | 627.2 | 405.1 | 731.6 | 452.4 | 445.8 |
-| slow | A1->Y (negative_unate) | 0.22 | 1460.3 | 887.5 | 1891.9 | 1115.8 | 1077.8 |
-| slow | A2->Y (negative_unate) | 0.016 | 273.6 | 181.5 | 240.3 | 150.8 | 172.5 |
-| slow | A2->Y (negative_unate) | 0.08 | 658.3 | 409.4 | 772.0 | 452.5 | 463.0 |
-| slow | A2->Y (negative_unate) | 0.22 | 1489.0 | 892.0 | 1932.4 | 1115.8 | 1094.0 |
-| slow | B1->Y (negative_unate) | 0.016 | 240.7 | 110.3 | 239.6 | 90.2 | 123.7 |
-| slow | B1->Y (negative_unate) | 0.08 | 626.9 | 247.5 | 772.0 | 255.6 | 416.6 |
-| slow | B1->Y (negative_unate) | 0.22 | 1459.9 | 538.4 | 1932.5 | 646.3 | 1049.5 |
+| typ | A1->Y (negative_unate) | 0.016 | 141.7 | 124.6 | 116.7 | 105.6 | 187.1 |
+| typ | A1->Y (negative_unate) | 0.08 | 355.1 | 269.9 | 403.1 | 290.3 | 537.9 |
+| typ | A1->Y (negative_unate) | 0.22 | 813.6 | 582.8 | 1044.6 | 716.3 | 1302.9 |
+| typ | A2->Y (negative_unate) | 0.016 | 162.2 | 120.6 | 138.8 | 103.4 | 210.7 |
+| typ | A2->Y (negative_unate) | 0.08 | 372.8 | 267.6 | 427.4 | 290.2 | 559.9 |
+| typ | A2->Y (negative_unate) | 0.22 | 829.5 | 580.9 | 1068.9 | 716.4 | 1323.4 |
+| typ | B1->Y (negative_unate) | 0.016 | 155.0 | 79.2 | 138.5 | 77.2 | 158.9 |
+| typ | B1->Y (negative_unate) | 0.08 | 363.6 | 181.4 | 427.6 | 179.1 | 506.7 |
+| typ | B1->Y (negative_unate) | 0.22 | 820.6 | 384.8 | 1069.0 | 444.5 | 1270.7 |
+| slow | A1->Y (negative_unate) | 0.016 | 204.5 | 175.3 | 174.9 | 149.3 | 150.4 |
+| slow | A1->Y (negative_unate) | 0.08 | 541.5 | 401.3 | 637.7 | 450.7 | 442.8 |
+| slow | A1->Y (negative_unate) | 0.22 | 1262.6 | 883.1 | 1650.0 | 1114.1 | 1074.9 |
+| slow | A2->Y (negative_unate) | 0.016 | 235.6 | 178.7 | 208.8 | 149.4 | 169.7 |
+| slow | A2->Y (negative_unate) | 0.08 | 568.4 | 405.5 | 672.0 | 450.7 | 460.0 |
+| slow | A2->Y (negative_unate) | 0.22 | 1287.3 | 887.6 | 1685.1 | 1114.1 | 1091.1 |
+| slow | B1->Y (negative_unate) | 0.016 | 212.4 | 109.0 | 207.6 | 91.0 | 123.5 |
+| slow | B1->Y (negative_unate) | 0.08 | 546.0 | 246.1 | 672.7 | 256.0 | 415.6 |
+| slow | B1->Y (negative_unate) | 0.22 | 1266.6 | 536.9 | 1685.3 | 646.6 | 1048.2 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->Y | 0.548 | 0.773 |
-| typ | A2->Y | 0.548 | 0.828 |
-| typ | B1->Y | 0.637 | 1.206 |
-| slow | A1->Y | 0.345 | 0.466 |
-| slow | A2->Y | 0.345 | 0.513 |
-| slow | B1->Y | 0.380 | 0.789 |
+| typ | A1->Y | 0.611 | 0.773 |
+| typ | A2->Y | 0.611 | 0.830 |
+| typ | B1->Y | 0.728 | 1.206 |
+| slow | A1->Y | 0.377 | 0.466 |
+| slow | A2->Y | 0.377 | 0.512 |
+| slow | B1->Y | 0.433 | 0.789 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A1&!A2&!B1 | 0.9884 |
-| typ | !A1&!A2&B1 | 3.079 |
+| typ | !A1&!A2&!B1 | 0.9885 |
+| typ | !A1&!A2&B1 | 3.423 |
 | typ | !A1&A2&!B1 | 1.701 |
-| typ | !A1&A2&B1 | 3.079 |
+| typ | !A1&A2&B1 | 3.423 |
 | typ | A1&!A2&!B1 | 1.49 |
-| typ | A1&!A2&B1 | 3.079 |
-| typ | A1&A2&!B1 | 1.574 |
-| typ | A1&A2&B1 | 2.748 |
-| typ | cell (mean) | 2.217 |
+| typ | A1&!A2&B1 | 3.423 |
+| typ | A1&A2&!B1 | 2.134 |
+| typ | A1&A2&B1 | 2.902 |
+| typ | cell (mean) | 2.436 |
 | slow | !A1&!A2&!B1 | 71.42 |
-| slow | !A1&!A2&B1 | 222.9 |
+| slow | !A1&!A2&B1 | 246.5 |
 | slow | !A1&A2&!B1 | 113.3 |
-| slow | !A1&A2&B1 | 222.9 |
+| slow | !A1&A2&B1 | 246.5 |
 | slow | A1&!A2&!B1 | 102.8 |
-| slow | A1&!A2&B1 | 222.9 |
-| slow | A1&A2&!B1 | 513.1 |
-| slow | A1&A2&B1 | 165.5 |
-| slow | cell (mean) | 204.3 |
+| slow | A1&!A2&B1 | 246.5 |
+| slow | A1&A2&!B1 | 549.1 |
+| slow | A1&A2&B1 | 175.9 |
+| slow | cell (mean) | 219 |

@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.70 / 7.68 | 7.36 / 7.34 |
-| A2 | input | 7.69 / 7.72 | 7.37 / 7.40 |
-| B1 | input | 7.73 / 7.76 | 7.43 / 7.45 |
-| B2 | input | 7.78 / 7.75 | 7.45 / 7.43 |
+| A1 | input | 7.27 / 7.25 | 6.94 / 6.92 |
+| A2 | input | 7.26 / 7.28 | 6.96 / 6.98 |
+| B1 | input | 7.32 / 7.34 | 7.02 / 7.05 |
+| B2 | input | 7.36 / 7.34 | 7.04 / 7.02 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,79 +31,79 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->X (positive_unate) | 0.008 | 239.1 | 297.5 | 79.1 | 75.3 | 198.4 |
-| typ | A1->X (positive_unate) | 0.04 | 371.5 | 413.9 | 246.8 | 186.0 | 371.5 |
-| typ | A1->X (positive_unate) | 0.11 | 645.8 | 622.3 | 628.4 | 440.8 | 753.8 |
-| typ | A2->X (positive_unate) | 0.008 | 244.0 | 273.2 | 79.0 | 70.2 | 185.9 |
-| typ | A2->X (positive_unate) | 0.04 | 376.4 | 387.5 | 246.8 | 183.3 | 359.8 |
-| typ | A2->X (positive_unate) | 0.11 | 650.7 | 595.6 | 628.4 | 440.0 | 742.3 |
-| typ | B1->X (positive_unate) | 0.008 | 196.6 | 251.4 | 76.0 | 70.2 | 153.3 |
-| typ | B1->X (positive_unate) | 0.04 | 330.3 | 365.7 | 244.2 | 183.3 | 328.3 |
-| typ | B1->X (positive_unate) | 0.11 | 603.9 | 573.8 | 627.2 | 439.9 | 711.0 |
-| typ | B2->X (positive_unate) | 0.008 | 191.4 | 274.8 | 75.6 | 75.2 | 164.8 |
-| typ | B2->X (positive_unate) | 0.04 | 325.3 | 391.1 | 244.2 | 186.0 | 339.1 |
-| typ | B2->X (positive_unate) | 0.11 | 598.7 | 599.5 | 626.9 | 440.8 | 721.6 |
-| slow | A1->X (positive_unate) | 0.008 | 356.2 | 444.8 | 123.6 | 111.6 | 159.1 |
-| slow | A1->X (positive_unate) | 0.04 | 562.7 | 615.0 | 386.7 | 276.1 | 303.2 |
-| slow | A1->X (positive_unate) | 0.11 | 989.4 | 915.2 | 985.3 | 646.9 | 619.2 |
-| slow | A2->X (positive_unate) | 0.008 | 355.5 | 407.7 | 123.6 | 105.4 | 149.4 |
-| slow | A2->X (positive_unate) | 0.04 | 562.1 | 575.6 | 386.7 | 272.8 | 294.1 |
-| slow | A2->X (positive_unate) | 0.11 | 988.7 | 875.1 | 985.3 | 645.4 | 610.2 |
-| slow | B1->X (positive_unate) | 0.008 | 283.5 | 363.5 | 118.2 | 105.2 | 121.5 |
-| slow | B1->X (positive_unate) | 0.04 | 492.9 | 531.4 | 382.7 | 272.8 | 267.1 |
-| slow | B1->X (positive_unate) | 0.11 | 918.4 | 830.8 | 983.1 | 645.6 | 583.4 |
-| slow | B2->X (positive_unate) | 0.008 | 283.5 | 399.8 | 118.3 | 111.5 | 130.5 |
-| slow | B2->X (positive_unate) | 0.04 | 492.9 | 569.9 | 382.6 | 276.0 | 275.6 |
-| slow | B2->X (positive_unate) | 0.11 | 918.4 | 870.1 | 983.2 | 647.0 | 591.7 |
+| typ | A1->X (positive_unate) | 0.008 | 223.7 | 262.6 | 71.2 | 69.2 | 194.1 |
+| typ | A1->X (positive_unate) | 0.04 | 339.6 | 373.5 | 216.5 | 180.6 | 367.2 |
+| typ | A1->X (positive_unate) | 0.11 | 577.9 | 579.8 | 549.4 | 438.3 | 749.0 |
+| typ | A2->X (positive_unate) | 0.008 | 228.8 | 241.2 | 71.3 | 65.2 | 182.1 |
+| typ | A2->X (positive_unate) | 0.04 | 344.7 | 350.8 | 216.6 | 178.6 | 355.8 |
+| typ | A2->X (positive_unate) | 0.11 | 583.0 | 557.0 | 549.4 | 437.7 | 737.8 |
+| typ | B1->X (positive_unate) | 0.008 | 184.6 | 226.4 | 68.4 | 65.1 | 151.5 |
+| typ | B1->X (positive_unate) | 0.04 | 302.0 | 335.9 | 214.0 | 178.6 | 326.3 |
+| typ | B1->X (positive_unate) | 0.11 | 539.8 | 542.1 | 548.0 | 437.6 | 708.5 |
+| typ | B2->X (positive_unate) | 0.008 | 179.3 | 247.1 | 68.5 | 69.3 | 162.6 |
+| typ | B2->X (positive_unate) | 0.04 | 296.9 | 358.0 | 213.9 | 180.4 | 336.8 |
+| typ | B2->X (positive_unate) | 0.11 | 534.7 | 564.3 | 548.0 | 438.2 | 718.9 |
+| slow | A1->X (positive_unate) | 0.008 | 331.9 | 390.3 | 111.1 | 102.9 | 155.1 |
+| slow | A1->X (positive_unate) | 0.04 | 512.5 | 552.9 | 340.0 | 268.0 | 299.1 |
+| slow | A1->X (positive_unate) | 0.11 | 882.5 | 849.6 | 862.1 | 642.6 | 615.0 |
+| slow | A2->X (positive_unate) | 0.008 | 331.4 | 357.7 | 111.3 | 98.0 | 145.7 |
+| slow | A2->X (positive_unate) | 0.04 | 511.9 | 518.7 | 340.2 | 265.4 | 290.1 |
+| slow | A2->X (positive_unate) | 0.11 | 882.0 | 814.9 | 861.7 | 641.5 | 606.1 |
+| slow | B1->X (positive_unate) | 0.008 | 264.3 | 324.1 | 106.0 | 98.0 | 119.3 |
+| slow | B1->X (positive_unate) | 0.04 | 448.0 | 485.0 | 336.5 | 265.4 | 264.7 |
+| slow | B1->X (positive_unate) | 0.11 | 817.3 | 781.1 | 859.8 | 641.5 | 580.9 |
+| slow | B2->X (positive_unate) | 0.008 | 264.0 | 355.7 | 106.1 | 103.1 | 128.1 |
+| slow | B2->X (positive_unate) | 0.04 | 447.8 | 518.3 | 336.1 | 268.2 | 273.0 |
+| slow | B2->X (positive_unate) | 0.11 | 817.2 | 815.0 | 860.1 | 642.4 | 589.1 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->X | 0.432 | 0.550 |
-| typ | A2->X | 0.432 | 0.551 |
-| typ | B1->X | 0.436 | 0.562 |
-| typ | B2->X | 0.435 | 0.561 |
-| slow | A1->X | 0.253 | 0.347 |
-| slow | A2->X | 0.253 | 0.348 |
-| slow | B1->X | 0.255 | 0.357 |
-| slow | B2->X | 0.255 | 0.356 |
+| typ | A1->X | 0.495 | 0.555 |
+| typ | A2->X | 0.495 | 0.556 |
+| typ | B1->X | 0.499 | 0.566 |
+| typ | B2->X | 0.499 | 0.565 |
+| slow | A1->X | 0.291 | 0.351 |
+| slow | A2->X | 0.291 | 0.352 |
+| slow | B1->X | 0.293 | 0.360 |
+| slow | B2->X | 0.293 | 0.359 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A1&!A2&!B1&!B2 | 1.678 |
-| typ | !A1&!A2&!B1&B2 | 2.034 |
-| typ | !A1&!A2&B1&!B2 | 1.929 |
-| typ | !A1&!A2&B1&B2 | 3.512 |
-| typ | !A1&A2&!B1&!B2 | 1.929 |
-| typ | !A1&A2&!B1&B2 | 2.285 |
-| typ | !A1&A2&B1&!B2 | 2.18 |
-| typ | !A1&A2&B1&B2 | 3.512 |
-| typ | A1&!A2&!B1&!B2 | 2.034 |
-| typ | A1&!A2&!B1&B2 | 2.391 |
-| typ | A1&!A2&B1&!B2 | 2.285 |
-| typ | A1&!A2&B1&B2 | 3.512 |
-| typ | A1&A2&!B1&!B2 | 1.236 |
-| typ | A1&A2&!B1&B2 | 2.422 |
-| typ | A1&A2&B1&!B2 | 2.422 |
-| typ | A1&A2&B1&B2 | 3.047 |
-| typ | cell (mean) | 2.401 |
-| slow | !A1&!A2&!B1&!B2 | 127.1 |
-| slow | !A1&!A2&!B1&B2 | 148.1 |
-| slow | !A1&!A2&B1&!B2 | 142.8 |
-| slow | !A1&!A2&B1&B2 | 251.4 |
-| slow | !A1&A2&!B1&!B2 | 142.8 |
-| slow | !A1&A2&!B1&B2 | 163.7 |
-| slow | !A1&A2&B1&!B2 | 158.5 |
-| slow | !A1&A2&B1&B2 | 251.4 |
-| slow | A1&!A2&!B1&!B2 | 148.1 |
-| slow | A1&!A2&!B1&B2 | 169 |
-| slow | A1&!A2&B1&!B2 | 163.7 |
-| slow | A1&!A2&B1&B2 | 251.4 |
-| slow | A1&A2&!B1&!B2 | 350.3 |
-| slow | A1&A2&!B1&B2 | 349.9 |
-| slow | A1&A2&B1&!B2 | 349.9 |
-| slow | A1&A2&B1&B2 | 168.9 |
-| slow | cell (mean) | 208.6 |
+| typ | !A1&!A2&!B1&!B2 | 1.851 |
+| typ | !A1&!A2&!B1&B2 | 2.207 |
+| typ | !A1&!A2&B1&!B2 | 2.101 |
+| typ | !A1&!A2&B1&B2 | 3.856 |
+| typ | !A1&A2&!B1&!B2 | 2.101 |
+| typ | !A1&A2&!B1&B2 | 2.457 |
+| typ | !A1&A2&B1&!B2 | 2.352 |
+| typ | !A1&A2&B1&B2 | 3.856 |
+| typ | A1&!A2&!B1&!B2 | 2.207 |
+| typ | A1&!A2&!B1&B2 | 2.563 |
+| typ | A1&!A2&B1&!B2 | 2.457 |
+| typ | A1&!A2&B1&B2 | 3.856 |
+| typ | A1&A2&!B1&!B2 | 1.518 |
+| typ | A1&A2&!B1&B2 | 2.708 |
+| typ | A1&A2&B1&!B2 | 2.708 |
+| typ | A1&A2&B1&B2 | 3.143 |
+| typ | cell (mean) | 2.621 |
+| slow | !A1&!A2&!B1&!B2 | 138.9 |
+| slow | !A1&!A2&!B1&B2 | 159.9 |
+| slow | !A1&!A2&B1&!B2 | 154.6 |
+| slow | !A1&!A2&B1&B2 | 275.1 |
+| slow | !A1&A2&!B1&!B2 | 154.6 |
+| slow | !A1&A2&!B1&B2 | 175.5 |
+| slow | !A1&A2&B1&!B2 | 170.3 |
+| slow | !A1&A2&B1&B2 | 275.1 |
+| slow | A1&!A2&!B1&!B2 | 159.9 |
+| slow | A1&!A2&!B1&B2 | 180.8 |
+| slow | A1&!A2&B1&!B2 | 175.5 |
+| slow | A1&!A2&B1&B2 | 275.1 |
+| slow | A1&A2&!B1&!B2 | 368.7 |
+| slow | A1&A2&!B1&B2 | 368.2 |
+| slow | A1&A2&B1&!B2 | 368.2 |
+| slow | A1&A2&B1&B2 | 175.2 |
+| slow | cell (mean) | 223.5 |

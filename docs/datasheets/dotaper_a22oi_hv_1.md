@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.70 / 7.68 | 7.37 / 7.34 |
-| A2 | input | 7.69 / 7.72 | 7.38 / 7.40 |
-| B1 | input | 7.74 / 7.76 | 7.43 / 7.45 |
-| B2 | input | 7.58 / 7.56 | 7.25 / 7.23 |
+| A1 | input | 7.27 / 7.25 | 6.94 / 6.92 |
+| A2 | input | 7.26 / 7.29 | 6.96 / 6.98 |
+| B1 | input | 7.32 / 7.34 | 7.02 / 7.05 |
+| B2 | input | 7.17 / 7.14 | 6.85 / 6.83 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,79 +31,79 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.008 | 220.6 | 152.0 | 188.3 | 130.9 | 124.1 |
-| typ | A1->Y (negative_unate) | 0.04 | 464.5 | 300.3 | 525.8 | 318.8 | 299.1 |
-| typ | A1->Y (negative_unate) | 0.11 | 992.8 | 614.9 | 1262.3 | 745.1 | 680.9 |
-| typ | A2->Y (negative_unate) | 0.008 | 199.2 | 156.9 | 163.2 | 132.2 | 112.8 |
-| typ | A2->Y (negative_unate) | 0.04 | 446.8 | 304.7 | 499.2 | 318.8 | 289.2 |
-| typ | A2->Y (negative_unate) | 0.11 | 977.5 | 619.0 | 1235.9 | 745.0 | 671.9 |
-| typ | B1->Y (negative_unate) | 0.008 | 177.7 | 111.4 | 162.9 | 104.0 | 81.7 |
-| typ | B1->Y (negative_unate) | 0.04 | 422.9 | 259.1 | 499.6 | 285.3 | 258.3 |
-| typ | B1->Y (negative_unate) | 0.11 | 952.9 | 572.2 | 1236.2 | 711.5 | 641.4 |
-| typ | B2->Y (negative_unate) | 0.008 | 197.2 | 105.1 | 187.9 | 101.0 | 92.0 |
-| typ | B2->Y (negative_unate) | 0.04 | 439.2 | 254.0 | 525.9 | 285.5 | 267.6 |
-| typ | B2->Y (negative_unate) | 0.11 | 966.8 | 567.3 | 1262.4 | 711.5 | 650.0 |
-| slow | A1->Y (negative_unate) | 0.008 | 325.5 | 226.8 | 289.1 | 192.2 | 100.7 |
-| slow | A1->Y (negative_unate) | 0.04 | 709.5 | 455.5 | 820.7 | 493.4 | 245.8 |
-| slow | A1->Y (negative_unate) | 0.11 | 1539.8 | 939.3 | 1981.5 | 1156.5 | 561.2 |
-| slow | A2->Y (negative_unate) | 0.008 | 293.9 | 226.1 | 251.9 | 191.3 | 91.8 |
-| slow | A2->Y (negative_unate) | 0.04 | 683.2 | 454.5 | 783.3 | 493.4 | 238.2 |
-| slow | A2->Y (negative_unate) | 0.11 | 1516.2 | 938.1 | 1943.7 | 1156.4 | 554.2 |
-| slow | B1->Y (negative_unate) | 0.008 | 250.3 | 155.4 | 251.1 | 144.0 | 65.2 |
-| slow | B1->Y (negative_unate) | 0.04 | 638.8 | 382.9 | 783.3 | 443.4 | 212.7 |
-| slow | B1->Y (negative_unate) | 0.11 | 1472.0 | 865.1 | 1943.8 | 1106.8 | 529.3 |
-| slow | B2->Y (negative_unate) | 0.008 | 279.3 | 154.4 | 287.7 | 143.7 | 73.3 |
-| slow | B2->Y (negative_unate) | 0.04 | 662.9 | 382.6 | 820.1 | 443.8 | 219.8 |
-| slow | B2->Y (negative_unate) | 0.11 | 1493.5 | 865.0 | 1981.5 | 1106.8 | 535.9 |
+| typ | A1->Y (negative_unate) | 0.008 | 191.5 | 148.3 | 164.7 | 130.3 | 122.4 |
+| typ | A1->Y (negative_unate) | 0.04 | 402.1 | 295.5 | 456.7 | 317.7 | 297.0 |
+| typ | A1->Y (negative_unate) | 0.11 | 858.8 | 609.4 | 1097.8 | 743.8 | 678.7 |
+| typ | A2->Y (negative_unate) | 0.008 | 173.4 | 153.3 | 143.3 | 131.7 | 111.4 |
+| typ | A2->Y (negative_unate) | 0.04 | 386.9 | 299.9 | 434.4 | 317.7 | 287.2 |
+| typ | A2->Y (negative_unate) | 0.11 | 845.6 | 613.6 | 1074.9 | 743.8 | 669.7 |
+| typ | B1->Y (negative_unate) | 0.008 | 158.8 | 110.5 | 143.7 | 104.9 | 82.3 |
+| typ | B1->Y (negative_unate) | 0.04 | 369.9 | 257.8 | 434.1 | 285.7 | 258.1 |
+| typ | B1->Y (negative_unate) | 0.11 | 827.6 | 570.6 | 1075.2 | 711.9 | 640.9 |
+| typ | B2->Y (negative_unate) | 0.008 | 175.4 | 104.2 | 164.7 | 101.8 | 92.5 |
+| typ | B2->Y (negative_unate) | 0.04 | 383.9 | 252.6 | 456.2 | 285.8 | 267.3 |
+| typ | B2->Y (negative_unate) | 0.11 | 839.6 | 565.8 | 1098.0 | 711.9 | 649.3 |
+| slow | A1->Y (negative_unate) | 0.008 | 281.1 | 220.9 | 251.5 | 191.3 | 99.0 |
+| slow | A1->Y (negative_unate) | 0.04 | 613.5 | 448.2 | 715.3 | 492.1 | 244.0 |
+| slow | A1->Y (negative_unate) | 0.11 | 1332.3 | 931.2 | 1728.3 | 1155.2 | 559.4 |
+| slow | A2->Y (negative_unate) | 0.008 | 254.1 | 220.4 | 219.1 | 190.5 | 90.3 |
+| slow | A2->Y (negative_unate) | 0.04 | 590.8 | 447.3 | 683.0 | 492.2 | 236.4 |
+| slow | A2->Y (negative_unate) | 0.11 | 1311.8 | 930.1 | 1695.7 | 1155.3 | 552.4 |
+| slow | B1->Y (negative_unate) | 0.008 | 220.8 | 153.5 | 218.1 | 145.1 | 65.3 |
+| slow | B1->Y (negative_unate) | 0.04 | 556.3 | 380.8 | 682.8 | 444.5 | 212.2 |
+| slow | B1->Y (negative_unate) | 0.11 | 1277.0 | 862.9 | 1695.6 | 1107.4 | 528.8 |
+| slow | B2->Y (negative_unate) | 0.008 | 245.5 | 152.6 | 250.7 | 144.8 | 73.2 |
+| slow | B2->Y (negative_unate) | 0.04 | 577.0 | 380.5 | 715.5 | 444.3 | 219.3 |
+| slow | B2->Y (negative_unate) | 0.11 | 1295.7 | 862.8 | 1728.4 | 1107.5 | 535.4 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->Y | 0.328 | 0.413 |
-| typ | A2->Y | 0.327 | 0.387 |
-| typ | B1->Y | 0.317 | 0.387 |
-| typ | B2->Y | 0.318 | 0.411 |
-| slow | A1->Y | 0.198 | 0.253 |
-| slow | A2->Y | 0.198 | 0.233 |
-| slow | B1->Y | 0.190 | 0.233 |
-| slow | B2->Y | 0.190 | 0.256 |
+| typ | A1->Y | 0.371 | 0.413 |
+| typ | A2->Y | 0.371 | 0.386 |
+| typ | B1->Y | 0.363 | 0.387 |
+| typ | B2->Y | 0.363 | 0.413 |
+| slow | A1->Y | 0.222 | 0.256 |
+| slow | A2->Y | 0.220 | 0.233 |
+| slow | B1->Y | 0.216 | 0.233 |
+| slow | B2->Y | 0.216 | 0.256 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A1&!A2&!B1&!B2 | 0.1381 |
+| typ | !A1&!A2&!B1&!B2 | 0.138 |
 | typ | !A1&!A2&!B1&B2 | 0.4942 |
 | typ | !A1&!A2&B1&!B2 | 0.3888 |
-| typ | !A1&!A2&B1&B2 | 3.079 |
+| typ | !A1&!A2&B1&B2 | 3.423 |
 | typ | !A1&A2&!B1&!B2 | 0.3888 |
-| typ | !A1&A2&!B1&B2 | 0.745 |
-| typ | !A1&A2&B1&!B2 | 0.6396 |
-| typ | !A1&A2&B1&B2 | 3.079 |
+| typ | !A1&A2&!B1&B2 | 0.7449 |
+| typ | !A1&A2&B1&!B2 | 0.6395 |
+| typ | !A1&A2&B1&B2 | 3.423 |
 | typ | A1&!A2&!B1&!B2 | 0.4942 |
-| typ | A1&!A2&!B1&B2 | 0.8504 |
+| typ | A1&!A2&!B1&B2 | 0.8503 |
 | typ | A1&!A2&B1&!B2 | 0.745 |
-| typ | A1&!A2&B1&B2 | 3.079 |
-| typ | A1&A2&!B1&!B2 | 0.803 |
-| typ | A1&A2&!B1&B2 | 1.989 |
-| typ | A1&A2&B1&!B2 | 1.989 |
-| typ | A1&A2&B1&B2 | 2.614 |
-| typ | cell (mean) | 1.345 |
+| typ | A1&!A2&B1&B2 | 3.423 |
+| typ | A1&A2&!B1&!B2 | 1.085 |
+| typ | A1&A2&!B1&B2 | 2.275 |
+| typ | A1&A2&B1&!B2 | 2.275 |
+| typ | A1&A2&B1&B2 | 2.71 |
+| typ | cell (mean) | 1.469 |
 | slow | !A1&!A2&!B1&!B2 | 14.78 |
 | slow | !A1&!A2&!B1&B2 | 35.71 |
 | slow | !A1&!A2&B1&!B2 | 30.45 |
-| slow | !A1&!A2&B1&B2 | 222.9 |
+| slow | !A1&!A2&B1&B2 | 246.5 |
 | slow | !A1&A2&!B1&!B2 | 30.45 |
 | slow | !A1&A2&!B1&B2 | 51.38 |
 | slow | !A1&A2&B1&!B2 | 46.12 |
-| slow | !A1&A2&B1&B2 | 222.9 |
+| slow | !A1&A2&B1&B2 | 246.5 |
 | slow | A1&!A2&!B1&!B2 | 35.71 |
 | slow | A1&!A2&!B1&B2 | 56.65 |
 | slow | A1&!A2&B1&!B2 | 51.38 |
-| slow | A1&!A2&B1&B2 | 222.9 |
-| slow | A1&A2&!B1&!B2 | 321.7 |
-| slow | A1&A2&!B1&B2 | 321.4 |
-| slow | A1&A2&B1&!B2 | 321.4 |
-| slow | A1&A2&B1&B2 | 140.4 |
-| slow | cell (mean) | 132.9 |
+| slow | A1&!A2&B1&B2 | 246.5 |
+| slow | A1&A2&!B1&!B2 | 340.2 |
+| slow | A1&A2&!B1&B2 | 339.7 |
+| slow | A1&A2&B1&!B2 | 339.7 |
+| slow | A1&A2&B1&B2 | 146.7 |
+| slow | cell (mean) | 141.2 |

@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.30 / 7.34 | 7.00 / 7.04 |
-| A2 | input | 7.21 / 7.20 | 6.91 / 6.90 |
-| A3 | input | 7.46 / 7.43 | 7.12 / 7.10 |
-| B1 | input | 8.22 / 8.23 | 7.89 / 7.89 |
+| A1 | input | 6.87 / 6.90 | 6.58 / 6.62 |
+| A2 | input | 6.77 / 6.76 | 6.48 / 6.48 |
+| A3 | input | 7.03 / 7.00 | 6.71 / 6.69 |
+| B1 | input | 7.79 / 7.80 | 7.47 / 7.47 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,79 +31,79 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.008 | 169.1 | 158.4 | 135.5 | 146.0 | 98.2 |
-| typ | A1->Y (negative_unate) | 0.04 | 417.7 | 355.2 | 469.4 | 410.7 | 275.0 |
-| typ | A1->Y (negative_unate) | 0.11 | 948.4 | 776.3 | 1205.5 | 996.3 | 657.7 |
-| typ | A2->Y (negative_unate) | 0.008 | 191.3 | 162.0 | 159.5 | 147.3 | 109.4 |
-| typ | A2->Y (negative_unate) | 0.04 | 437.0 | 359.7 | 494.7 | 410.5 | 285.4 |
-| typ | A2->Y (negative_unate) | 0.11 | 965.9 | 781.2 | 1231.5 | 995.9 | 667.5 |
-| typ | A3->Y (negative_unate) | 0.008 | 209.6 | 160.9 | 184.0 | 145.5 | 120.4 |
-| typ | A3->Y (negative_unate) | 0.04 | 455.1 | 359.2 | 520.6 | 410.2 | 295.6 |
-| typ | A3->Y (negative_unate) | 0.11 | 983.4 | 780.9 | 1257.5 | 996.0 | 677.3 |
-| typ | B1->Y (negative_unate) | 0.008 | 195.4 | 81.6 | 182.8 | 85.5 | 83.1 |
-| typ | B1->Y (negative_unate) | 0.04 | 440.2 | 183.7 | 520.8 | 189.6 | 257.7 |
-| typ | B1->Y (negative_unate) | 0.11 | 970.1 | 389.3 | 1257.4 | 455.6 | 640.2 |
-| slow | A1->Y (negative_unate) | 0.008 | 247.3 | 237.1 | 207.9 | 226.6 | 80.0 |
-| slow | A1->Y (negative_unate) | 0.04 | 638.3 | 553.7 | 738.5 | 656.1 | 226.7 |
-| slow | A1->Y (negative_unate) | 0.11 | 1470.9 | 1228.1 | 1898.9 | 1595.6 | 542.6 |
-| slow | A2->Y (negative_unate) | 0.008 | 281.3 | 250.4 | 244.4 | 226.8 | 89.2 |
-| slow | A2->Y (negative_unate) | 0.04 | 667.4 | 567.6 | 776.2 | 656.5 | 234.8 |
-| slow | A2->Y (negative_unate) | 0.11 | 1498.2 | 1242.1 | 1936.6 | 1595.8 | 550.4 |
-| slow | A3->Y (negative_unate) | 0.008 | 308.2 | 255.9 | 281.4 | 226.9 | 97.8 |
-| slow | A3->Y (negative_unate) | 0.04 | 694.4 | 573.4 | 812.8 | 656.1 | 242.8 |
-| slow | A3->Y (negative_unate) | 0.11 | 1525.4 | 1248.1 | 1973.5 | 1595.6 | 558.1 |
-| slow | B1->Y (negative_unate) | 0.008 | 275.3 | 112.5 | 280.0 | 99.9 | 65.3 |
-| slow | B1->Y (negative_unate) | 0.04 | 665.0 | 249.4 | 812.9 | 270.9 | 211.8 |
-| slow | B1->Y (negative_unate) | 0.11 | 1499.4 | 541.1 | 1973.5 | 661.9 | 528.2 |
+| typ | A1->Y (negative_unate) | 0.008 | 147.3 | 156.3 | 119.7 | 145.3 | 97.3 |
+| typ | A1->Y (negative_unate) | 0.04 | 361.5 | 352.0 | 406.8 | 409.1 | 273.5 |
+| typ | A1->Y (negative_unate) | 0.11 | 820.1 | 772.4 | 1048.2 | 994.6 | 656.0 |
+| typ | A2->Y (negative_unate) | 0.008 | 166.1 | 159.7 | 140.3 | 145.8 | 108.3 |
+| typ | A2->Y (negative_unate) | 0.04 | 378.0 | 356.4 | 429.9 | 409.1 | 283.8 |
+| typ | A2->Y (negative_unate) | 0.11 | 835.2 | 777.3 | 1071.0 | 994.8 | 665.8 |
+| typ | A3->Y (negative_unate) | 0.008 | 181.2 | 158.5 | 161.5 | 144.0 | 119.0 |
+| typ | A3->Y (negative_unate) | 0.04 | 393.2 | 355.8 | 452.5 | 409.2 | 293.9 |
+| typ | A3->Y (negative_unate) | 0.11 | 850.1 | 777.0 | 1093.2 | 994.9 | 675.6 |
+| typ | B1->Y (negative_unate) | 0.008 | 173.5 | 80.9 | 159.6 | 86.3 | 83.8 |
+| typ | B1->Y (negative_unate) | 0.04 | 384.7 | 182.8 | 451.6 | 189.8 | 257.5 |
+| typ | B1->Y (negative_unate) | 0.11 | 842.5 | 388.2 | 1093.4 | 455.7 | 639.6 |
+| slow | A1->Y (negative_unate) | 0.008 | 213.8 | 233.1 | 181.3 | 224.4 | 78.9 |
+| slow | A1->Y (negative_unate) | 0.04 | 551.4 | 548.3 | 644.0 | 654.1 | 225.3 |
+| slow | A1->Y (negative_unate) | 0.11 | 1272.0 | 1222.1 | 1656.3 | 1593.7 | 541.3 |
+| slow | A2->Y (negative_unate) | 0.008 | 242.6 | 246.2 | 213.1 | 224.8 | 87.9 |
+| slow | A2->Y (negative_unate) | 0.04 | 576.7 | 562.2 | 676.0 | 654.3 | 233.4 |
+| slow | A2->Y (negative_unate) | 0.11 | 1295.7 | 1236.2 | 1688.8 | 1593.7 | 549.0 |
+| slow | A3->Y (negative_unate) | 0.008 | 264.8 | 251.7 | 244.7 | 224.8 | 96.4 |
+| slow | A3->Y (negative_unate) | 0.04 | 599.7 | 568.1 | 708.3 | 654.4 | 241.4 |
+| slow | A3->Y (negative_unate) | 0.11 | 1319.0 | 1242.2 | 1721.2 | 1593.8 | 556.7 |
+| slow | B1->Y (negative_unate) | 0.008 | 241.5 | 111.2 | 243.0 | 100.9 | 65.3 |
+| slow | B1->Y (negative_unate) | 0.04 | 578.4 | 248.0 | 708.0 | 271.2 | 211.2 |
+| slow | B1->Y (negative_unate) | 0.11 | 1300.5 | 539.6 | 1721.1 | 662.1 | 527.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->Y | 0.274 | 0.285 |
-| typ | A2->Y | 0.275 | 0.303 |
-| typ | A3->Y | 0.275 | 0.321 |
-| typ | B1->Y | 0.354 | 0.603 |
-| slow | A1->Y | 0.173 | 0.164 |
-| slow | A2->Y | 0.172 | 0.179 |
-| slow | A3->Y | 0.172 | 0.195 |
-| slow | B1->Y | 0.211 | 0.395 |
+| typ | A1->Y | 0.306 | 0.285 |
+| typ | A2->Y | 0.306 | 0.303 |
+| typ | A3->Y | 0.306 | 0.321 |
+| typ | B1->Y | 0.406 | 0.602 |
+| slow | A1->Y | 0.189 | 0.164 |
+| slow | A2->Y | 0.189 | 0.178 |
+| slow | A3->Y | 0.188 | 0.195 |
+| slow | B1->Y | 0.241 | 0.394 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A1&!A2&!A3&!B1 | 0.4651 |
-| typ | !A1&!A2&!A3&B1 | 1.54 |
+| typ | !A1&!A2&!A3&B1 | 1.712 |
 | typ | !A1&!A2&A3&!B1 | 0.4942 |
-| typ | !A1&!A2&A3&B1 | 1.54 |
+| typ | !A1&!A2&A3&B1 | 1.712 |
 | typ | !A1&A2&!A3&!B1 | 0.4945 |
-| typ | !A1&A2&!A3&B1 | 1.54 |
+| typ | !A1&A2&!A3&B1 | 1.712 |
 | typ | !A1&A2&A3&!B1 | 0.8504 |
-| typ | !A1&A2&A3&B1 | 1.54 |
+| typ | !A1&A2&A3&B1 | 1.712 |
 | typ | A1&!A2&!A3&!B1 | 0.4964 |
-| typ | A1&!A2&!A3&B1 | 1.54 |
-| typ | A1&!A2&A3&!B1 | 0.745 |
-| typ | A1&!A2&A3&B1 | 1.54 |
+| typ | A1&!A2&!A3&B1 | 1.712 |
+| typ | A1&!A2&A3&!B1 | 0.7449 |
+| typ | A1&!A2&A3&B1 | 1.712 |
 | typ | A1&A2&!A3&!B1 | 0.7459 |
-| typ | A1&A2&!A3&B1 | 1.54 |
-| typ | A1&A2&A3&!B1 | 1.17 |
-| typ | A1&A2&A3&B1 | 1.412 |
-| typ | cell (mean) | 1.103 |
+| typ | A1&A2&!A3&B1 | 1.712 |
+| typ | A1&A2&A3&!B1 | 1.588 |
+| typ | A1&A2&A3&B1 | 1.507 |
+| typ | cell (mean) | 1.211 |
 | slow | !A1&!A2&!A3&!B1 | 32.68 |
-| slow | !A1&!A2&!A3&B1 | 112.3 |
+| slow | !A1&!A2&!A3&B1 | 124.2 |
 | slow | !A1&!A2&A3&!B1 | 35.71 |
-| slow | !A1&!A2&A3&B1 | 112.3 |
+| slow | !A1&!A2&A3&B1 | 124.2 |
 | slow | !A1&A2&!A3&!B1 | 35.75 |
-| slow | !A1&A2&!A3&B1 | 112.3 |
+| slow | !A1&A2&!A3&B1 | 124.2 |
 | slow | !A1&A2&A3&!B1 | 56.65 |
-| slow | !A1&A2&A3&B1 | 112.3 |
+| slow | !A1&A2&A3&B1 | 124.2 |
 | slow | A1&!A2&!A3&!B1 | 35.48 |
-| slow | A1&!A2&!A3&B1 | 112.3 |
+| slow | A1&!A2&!A3&B1 | 124.2 |
 | slow | A1&!A2&A3&!B1 | 51.38 |
-| slow | A1&!A2&A3&B1 | 112.3 |
+| slow | A1&!A2&A3&B1 | 124.2 |
 | slow | A1&A2&!A3&!B1 | 51.29 |
-| slow | A1&A2&!A3&B1 | 112.3 |
-| slow | A1&A2&A3&!B1 | 352.2 |
-| slow | A1&A2&A3&B1 | 90.32 |
-| slow | cell (mean) | 95.49 |
+| slow | A1&A2&!A3&B1 | 124.2 |
+| slow | A1&A2&A3&!B1 | 379 |
+| slow | A1&A2&A3&B1 | 96.82 |
+| slow | cell (mean) | 102.7 |

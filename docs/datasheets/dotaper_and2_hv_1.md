@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.97 / 7.99 | 7.65 / 7.67 |
-| B | input | 8.06 / 8.03 | 7.72 / 7.69 |
+| A | input | 7.53 / 7.55 | 7.22 / 7.24 |
+| B | input | 7.62 / 7.60 | 7.29 / 7.27 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->X (positive_unate) | 0.008 | 177.0 | 165.9 | 71.3 | 50.1 | 144.0 |
-| typ | A->X (positive_unate) | 0.04 | 307.4 | 264.0 | 241.4 | 166.4 | 320.4 |
-| typ | A->X (positive_unate) | 0.11 | 580.8 | 467.4 | 626.9 | 433.0 | 703.6 |
-| typ | B->X (positive_unate) | 0.008 | 171.8 | 179.8 | 71.3 | 51.7 | 154.2 |
-| typ | B->X (positive_unate) | 0.04 | 302.5 | 278.2 | 241.3 | 166.9 | 330.6 |
-| typ | B->X (positive_unate) | 0.11 | 575.8 | 481.7 | 626.9 | 433.2 | 713.7 |
-| slow | A->X (positive_unate) | 0.008 | 255.3 | 226.4 | 110.5 | 74.0 | 113.1 |
-| slow | A->X (positive_unate) | 0.04 | 459.1 | 367.9 | 379.1 | 244.0 | 259.9 |
-| slow | A->X (positive_unate) | 0.11 | 884.1 | 657.6 | 982.9 | 632.0 | 576.4 |
-| slow | B->X (positive_unate) | 0.008 | 255.1 | 245.6 | 110.6 | 76.2 | 121.3 |
-| slow | B->X (positive_unate) | 0.04 | 459.1 | 388.0 | 379.0 | 244.9 | 268.0 |
-| slow | B->X (positive_unate) | 0.11 | 884.1 | 677.9 | 983.0 | 632.3 | 584.5 |
+| typ | A->X (positive_unate) | 0.008 | 166.4 | 151.1 | 63.7 | 49.0 | 143.0 |
+| typ | A->X (positive_unate) | 0.04 | 280.5 | 248.0 | 211.7 | 165.6 | 319.1 |
+| typ | A->X (positive_unate) | 0.11 | 517.9 | 451.3 | 547.2 | 432.9 | 701.8 |
+| typ | B->X (positive_unate) | 0.008 | 161.1 | 164.1 | 63.8 | 49.8 | 153.1 |
+| typ | B->X (positive_unate) | 0.04 | 275.3 | 261.1 | 211.5 | 166.0 | 329.1 |
+| typ | B->X (positive_unate) | 0.11 | 512.6 | 464.4 | 547.5 | 433.0 | 711.7 |
+| slow | A->X (positive_unate) | 0.008 | 238.0 | 205.8 | 98.5 | 71.5 | 111.4 |
+| slow | A->X (positive_unate) | 0.04 | 415.6 | 345.2 | 331.6 | 242.9 | 257.8 |
+| slow | A->X (positive_unate) | 0.11 | 784.5 | 634.6 | 859.6 | 631.7 | 574.2 |
+| slow | B->X (positive_unate) | 0.008 | 237.6 | 222.7 | 98.2 | 73.4 | 119.5 |
+| slow | B->X (positive_unate) | 0.04 | 415.4 | 362.8 | 332.4 | 243.5 | 265.8 |
+| slow | B->X (positive_unate) | 0.11 | 784.1 | 652.5 | 859.3 | 632.0 | 582.2 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->X | 0.435 | 0.572 |
-| typ | B->X | 0.435 | 0.571 |
-| slow | A->X | 0.255 | 0.366 |
-| slow | B->X | 0.255 | 0.365 |
+| typ | A->X | 0.499 | 0.574 |
+| typ | B->X | 0.499 | 0.573 |
+| slow | A->X | 0.293 | 0.368 |
+| slow | B->X | 0.293 | 0.367 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B | 1.617 |
-| typ | !A&B | 1.973 |
-| typ | A&!B | 1.868 |
-| typ | A&B | 3.512 |
-| typ | cell (mean) | 2.242 |
-| slow | !A&!B | 119.9 |
-| slow | !A&B | 140.9 |
-| slow | A&!B | 135.6 |
-| slow | A&B | 251.4 |
-| slow | cell (mean) | 162 |
+| typ | !A&!B | 1.789 |
+| typ | !A&B | 2.145 |
+| typ | A&!B | 2.04 |
+| typ | A&B | 3.856 |
+| typ | cell (mean) | 2.458 |
+| slow | !A&!B | 131.8 |
+| slow | !A&B | 152.7 |
+| slow | A&!B | 147.4 |
+| slow | A&B | 275.1 |
+| slow | cell (mean) | 176.7 |

@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.96 / 7.99 | 7.64 / 7.67 |
-| B | input | 8.06 / 8.03 | 7.71 / 7.70 |
+| A | input | 7.53 / 7.55 | 7.22 / 7.24 |
+| B | input | 7.62 / 7.60 | 7.29 / 7.27 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->X (positive_unate) | 0.016 | 218.3 | 201.7 | 76.4 | 57.0 | 252.2 |
-| typ | A->X (positive_unate) | 0.08 | 354.3 | 305.5 | 245.0 | 169.5 | 601.0 |
-| typ | A->X (positive_unate) | 0.22 | 628.2 | 509.5 | 626.8 | 433.0 | 1366.2 |
-| typ | B->X (positive_unate) | 0.016 | 213.1 | 213.9 | 76.8 | 59.3 | 263.3 |
-| typ | B->X (positive_unate) | 0.08 | 349.1 | 318.6 | 244.7 | 170.5 | 611.5 |
-| typ | B->X (positive_unate) | 0.22 | 623.3 | 522.6 | 627.0 | 433.2 | 1376.5 |
-| slow | A->X (positive_unate) | 0.016 | 313.7 | 280.3 | 118.8 | 85.0 | 199.7 |
-| slow | A->X (positive_unate) | 0.08 | 526.2 | 431.5 | 382.5 | 250.1 | 490.1 |
-| slow | A->X (positive_unate) | 0.22 | 952.8 | 722.9 | 982.0 | 632.9 | 1122.7 |
-| slow | B->X (positive_unate) | 0.016 | 314.1 | 298.4 | 118.9 | 88.0 | 208.3 |
-| slow | B->X (positive_unate) | 0.08 | 526.8 | 450.7 | 381.9 | 251.4 | 498.2 |
-| slow | B->X (positive_unate) | 0.22 | 953.2 | 742.3 | 982.0 | 633.2 | 1130.7 |
+| typ | A->X (positive_unate) | 0.016 | 205.1 | 182.2 | 69.1 | 53.6 | 248.5 |
+| typ | A->X (positive_unate) | 0.08 | 324.5 | 283.0 | 215.2 | 167.4 | 596.4 |
+| typ | A->X (positive_unate) | 0.22 | 562.7 | 486.6 | 548.1 | 432.3 | 1361.1 |
+| typ | B->X (positive_unate) | 0.016 | 199.7 | 193.1 | 69.2 | 55.4 | 259.4 |
+| typ | B->X (positive_unate) | 0.08 | 319.1 | 294.5 | 214.7 | 168.0 | 606.6 |
+| typ | B->X (positive_unate) | 0.22 | 557.5 | 498.1 | 547.9 | 432.5 | 1371.2 |
+| slow | A->X (positive_unate) | 0.016 | 292.2 | 250.6 | 106.5 | 79.6 | 195.6 |
+| slow | A->X (positive_unate) | 0.08 | 478.7 | 397.5 | 336.9 | 246.6 | 485.5 |
+| slow | A->X (positive_unate) | 0.22 | 848.9 | 688.0 | 858.8 | 631.4 | 1117.9 |
+| slow | B->X (positive_unate) | 0.016 | 292.4 | 266.5 | 106.6 | 82.0 | 204.1 |
+| slow | B->X (positive_unate) | 0.08 | 478.9 | 414.1 | 336.6 | 247.6 | 493.5 |
+| slow | B->X (positive_unate) | 0.22 | 849.2 | 704.8 | 859.0 | 631.7 | 1125.8 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->X | 0.855 | 1.130 |
-| typ | B->X | 0.855 | 1.128 |
-| slow | A->X | 0.500 | 0.718 |
-| slow | B->X | 0.500 | 0.717 |
+| typ | A->X | 0.978 | 1.136 |
+| typ | B->X | 0.978 | 1.134 |
+| slow | A->X | 0.574 | 0.724 |
+| slow | B->X | 0.574 | 0.722 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B | 3.155 |
-| typ | !A&B | 3.512 |
-| typ | A&!B | 3.406 |
-| typ | A&B | 3.929 |
-| typ | cell (mean) | 3.501 |
-| slow | !A&!B | 230.5 |
-| slow | !A&B | 251.4 |
-| slow | A&!B | 246.2 |
-| slow | A&B | 279.6 |
-| slow | cell (mean) | 251.9 |
+| typ | !A&!B | 3.5 |
+| typ | !A&B | 3.856 |
+| typ | A&!B | 3.751 |
+| typ | A&B | 4.273 |
+| typ | cell (mean) | 3.845 |
+| slow | !A&!B | 254.1 |
+| slow | !A&B | 275.1 |
+| slow | A&!B | 269.8 |
+| slow | A&B | 303.2 |
+| slow | cell (mean) | 275.6 |

@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.51 / 7.57 | 7.22 / 7.28 |
-| B | input | 7.55 / 7.55 | 7.24 / 7.24 |
-| C | input | 7.90 / 7.88 | 7.56 / 7.53 |
+| A | input | 7.07 / 7.13 | 6.79 / 6.85 |
+| B | input | 7.11 / 7.11 | 6.82 / 6.81 |
+| C | input | 7.46 / 7.43 | 7.14 / 7.11 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->X (positive_unate) | 0.008 | 216.9 | 173.8 | 80.8 | 51.5 | 152.1 |
-| typ | A->X (positive_unate) | 0.04 | 355.0 | 273.0 | 248.5 | 167.1 | 327.6 |
-| typ | A->X (positive_unate) | 0.11 | 629.6 | 476.5 | 629.6 | 433.1 | 710.5 |
-| typ | B->X (positive_unate) | 0.008 | 219.1 | 187.0 | 80.9 | 53.1 | 162.4 |
-| typ | B->X (positive_unate) | 0.04 | 357.2 | 286.7 | 248.5 | 167.7 | 337.6 |
-| typ | B->X (positive_unate) | 0.11 | 631.8 | 490.3 | 629.6 | 433.2 | 720.5 |
-| typ | C->X (positive_unate) | 0.008 | 217.8 | 197.2 | 80.8 | 55.4 | 172.7 |
-| typ | C->X (positive_unate) | 0.04 | 356.2 | 298.3 | 249.0 | 169.0 | 347.8 |
-| typ | C->X (positive_unate) | 0.11 | 630.9 | 502.3 | 629.6 | 433.8 | 730.7 |
-| slow | A->X (positive_unate) | 0.008 | 319.5 | 239.8 | 125.9 | 76.3 | 120.8 |
-| slow | A->X (positive_unate) | 0.04 | 535.6 | 383.4 | 390.1 | 245.6 | 266.7 |
-| slow | A->X (positive_unate) | 0.11 | 962.9 | 673.3 | 986.3 | 632.1 | 583.1 |
-| slow | B->X (positive_unate) | 0.008 | 331.1 | 258.8 | 126.2 | 78.9 | 129.1 |
-| slow | B->X (positive_unate) | 0.04 | 547.1 | 403.3 | 389.5 | 246.3 | 274.9 |
-| slow | B->X (positive_unate) | 0.11 | 974.4 | 693.5 | 986.6 | 632.3 | 591.3 |
-| slow | C->X (positive_unate) | 0.008 | 336.8 | 273.6 | 126.0 | 82.3 | 137.6 |
-| slow | C->X (positive_unate) | 0.04 | 553.0 | 420.3 | 390.1 | 248.6 | 283.2 |
-| slow | C->X (positive_unate) | 0.11 | 980.3 | 711.4 | 986.3 | 633.5 | 599.6 |
+| typ | A->X (positive_unate) | 0.008 | 204.7 | 158.5 | 72.7 | 50.0 | 151.1 |
+| typ | A->X (positive_unate) | 0.04 | 326.5 | 256.2 | 219.2 | 166.2 | 326.2 |
+| typ | A->X (positive_unate) | 0.11 | 565.7 | 459.6 | 550.4 | 432.9 | 708.6 |
+| typ | B->X (positive_unate) | 0.008 | 206.6 | 170.8 | 72.8 | 51.1 | 161.3 |
+| typ | B->X (positive_unate) | 0.04 | 328.3 | 268.7 | 219.3 | 166.6 | 336.0 |
+| typ | B->X (positive_unate) | 0.11 | 567.5 | 472.1 | 549.8 | 433.0 | 718.4 |
+| typ | C->X (positive_unate) | 0.008 | 205.1 | 179.8 | 72.8 | 52.9 | 171.4 |
+| typ | C->X (positive_unate) | 0.04 | 327.1 | 278.8 | 219.2 | 167.7 | 345.9 |
+| typ | C->X (positive_unate) | 0.11 | 566.2 | 482.5 | 549.9 | 433.5 | 728.5 |
+| slow | A->X (positive_unate) | 0.008 | 299.0 | 218.1 | 113.3 | 73.6 | 119.3 |
+| slow | A->X (positive_unate) | 0.04 | 489.4 | 359.2 | 344.1 | 243.9 | 264.8 |
+| slow | A->X (positive_unate) | 0.11 | 860.8 | 648.8 | 863.3 | 631.5 | 581.1 |
+| slow | B->X (positive_unate) | 0.008 | 310.3 | 234.6 | 113.3 | 75.6 | 127.5 |
+| slow | B->X (positive_unate) | 0.04 | 500.7 | 376.5 | 344.1 | 244.6 | 272.8 |
+| slow | B->X (positive_unate) | 0.11 | 872.1 | 666.4 | 863.3 | 632.1 | 589.1 |
+| slow | C->X (positive_unate) | 0.008 | 315.7 | 247.2 | 113.1 | 78.5 | 135.8 |
+| slow | C->X (positive_unate) | 0.04 | 506.2 | 391.0 | 343.9 | 246.6 | 281.0 |
+| slow | C->X (positive_unate) | 0.11 | 877.7 | 681.7 | 863.3 | 633.1 | 597.3 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->X | 0.425 | 0.571 |
-| typ | B->X | 0.425 | 0.570 |
-| typ | C->X | 0.425 | 0.568 |
-| slow | A->X | 0.249 | 0.364 |
-| slow | B->X | 0.249 | 0.363 |
-| slow | C->X | 0.249 | 0.362 |
+| typ | A->X | 0.486 | 0.573 |
+| typ | B->X | 0.486 | 0.572 |
+| typ | C->X | 0.486 | 0.570 |
+| slow | A->X | 0.285 | 0.366 |
+| slow | B->X | 0.285 | 0.365 |
+| slow | C->X | 0.285 | 0.363 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B&!C | 1.588 |
-| typ | !A&!B&C | 1.617 |
-| typ | !A&B&!C | 1.617 |
-| typ | !A&B&C | 1.973 |
-| typ | A&!B&!C | 1.619 |
-| typ | A&!B&C | 1.868 |
-| typ | A&B&!C | 1.869 |
-| typ | A&B&C | 5.052 |
-| typ | cell (mean) | 2.15 |
-| slow | !A&!B&!C | 116.9 |
-| slow | !A&!B&C | 119.9 |
-| slow | !A&B&!C | 120 |
-| slow | !A&B&C | 140.9 |
-| slow | A&!B&!C | 119.7 |
-| slow | A&!B&C | 135.6 |
-| slow | A&B&!C | 135.5 |
-| slow | A&B&C | 363.8 |
-| slow | cell (mean) | 156.5 |
+| typ | !A&!B&!C | 1.76 |
+| typ | !A&!B&C | 1.789 |
+| typ | !A&B&!C | 1.79 |
+| typ | !A&B&C | 2.145 |
+| typ | A&!B&!C | 1.791 |
+| typ | A&!B&C | 2.04 |
+| typ | A&B&!C | 2.041 |
+| typ | A&B&C | 5.568 |
+| typ | cell (mean) | 2.366 |
+| slow | !A&!B&!C | 128.7 |
+| slow | !A&!B&C | 131.8 |
+| slow | !A&B&!C | 131.8 |
+| slow | !A&B&C | 152.7 |
+| slow | A&!B&!C | 131.5 |
+| slow | A&!B&C | 147.4 |
+| slow | A&B&!C | 147.3 |
+| slow | A&B&C | 399.2 |
+| slow | cell (mean) | 171.3 |

@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 6.99 / 7.09 | 6.73 / 6.83 |
-| B | input | 7.09 / 7.10 | 6.81 / 6.83 |
-| C | input | 7.31 / 7.30 | 7.02 / 7.01 |
-| D | input | 7.72 / 7.70 | 7.39 / 7.37 |
+| A | input | 6.55 / 6.66 | 6.31 / 6.41 |
+| B | input | 6.65 / 6.67 | 6.39 / 6.41 |
+| C | input | 6.88 / 6.86 | 6.59 / 6.58 |
+| D | input | 7.29 / 7.27 | 6.97 / 6.94 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,79 +31,79 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->X (positive_unate) | 0.008 | 251.3 | 178.1 | 89.9 | 52.0 | 157.6 |
-| typ | A->X (positive_unate) | 0.04 | 398.3 | 277.9 | 259.6 | 167.4 | 331.9 |
-| typ | A->X (positive_unate) | 0.11 | 676.5 | 481.4 | 633.9 | 433.1 | 714.4 |
-| typ | B->X (positive_unate) | 0.008 | 260.6 | 191.3 | 89.9 | 53.8 | 168.1 |
-| typ | B->X (positive_unate) | 0.04 | 407.5 | 291.7 | 259.7 | 168.1 | 342.0 |
-| typ | B->X (positive_unate) | 0.11 | 685.7 | 495.3 | 633.9 | 433.3 | 724.4 |
-| typ | C->X (positive_unate) | 0.008 | 266.5 | 201.5 | 90.3 | 56.1 | 178.5 |
-| typ | C->X (positive_unate) | 0.04 | 413.6 | 303.1 | 259.2 | 169.3 | 352.1 |
-| typ | C->X (positive_unate) | 0.11 | 691.8 | 507.2 | 634.5 | 433.9 | 734.6 |
-| typ | D->X (positive_unate) | 0.008 | 269.4 | 208.7 | 90.1 | 58.4 | 189.3 |
-| typ | D->X (positive_unate) | 0.04 | 416.6 | 312.2 | 259.7 | 171.5 | 362.8 |
-| typ | D->X (positive_unate) | 0.11 | 694.8 | 517.1 | 634.3 | 435.1 | 745.1 |
-| slow | A->X (positive_unate) | 0.008 | 375.8 | 246.4 | 141.1 | 77.5 | 125.5 |
-| slow | A->X (positive_unate) | 0.04 | 606.4 | 390.9 | 406.4 | 246.2 | 270.5 |
-| slow | A->X (positive_unate) | 0.11 | 1039.5 | 680.9 | 993.9 | 632.3 | 586.6 |
-| slow | B->X (positive_unate) | 0.008 | 398.9 | 265.9 | 141.4 | 80.0 | 134.0 |
-| slow | B->X (positive_unate) | 0.04 | 629.5 | 411.3 | 406.0 | 247.2 | 278.8 |
-| slow | B->X (positive_unate) | 0.11 | 1062.6 | 701.6 | 994.0 | 632.7 | 594.9 |
-| slow | C->X (positive_unate) | 0.008 | 416.1 | 280.9 | 141.2 | 83.5 | 142.7 |
-| slow | C->X (positive_unate) | 0.04 | 646.7 | 428.6 | 406.5 | 249.5 | 287.3 |
-| slow | C->X (positive_unate) | 0.11 | 1079.8 | 719.8 | 993.8 | 633.6 | 603.4 |
-| slow | D->X (positive_unate) | 0.008 | 425.1 | 291.6 | 141.3 | 86.9 | 151.4 |
-| slow | D->X (positive_unate) | 0.04 | 655.8 | 442.1 | 406.5 | 252.8 | 295.9 |
-| slow | D->X (positive_unate) | 0.11 | 1088.9 | 735.1 | 993.7 | 636.2 | 611.9 |
+| typ | A->X (positive_unate) | 0.008 | 237.4 | 162.6 | 81.8 | 50.4 | 156.8 |
+| typ | A->X (positive_unate) | 0.04 | 368.0 | 260.8 | 229.9 | 166.4 | 330.5 |
+| typ | A->X (positive_unate) | 0.11 | 611.2 | 464.1 | 556.0 | 432.9 | 712.6 |
+| typ | B->X (positive_unate) | 0.008 | 246.3 | 174.7 | 81.8 | 51.7 | 167.2 |
+| typ | B->X (positive_unate) | 0.04 | 376.8 | 273.2 | 229.8 | 166.9 | 340.4 |
+| typ | B->X (positive_unate) | 0.11 | 620.0 | 476.6 | 556.0 | 433.0 | 722.5 |
+| typ | C->X (positive_unate) | 0.008 | 251.9 | 183.6 | 81.9 | 53.5 | 177.3 |
+| typ | C->X (positive_unate) | 0.04 | 382.5 | 283.2 | 229.5 | 168.1 | 350.3 |
+| typ | C->X (positive_unate) | 0.11 | 625.7 | 487.0 | 556.0 | 433.5 | 732.4 |
+| typ | D->X (positive_unate) | 0.008 | 254.7 | 189.6 | 82.0 | 55.4 | 188.0 |
+| typ | D->X (positive_unate) | 0.04 | 385.4 | 290.8 | 230.0 | 169.9 | 360.8 |
+| typ | D->X (positive_unate) | 0.11 | 628.6 | 495.4 | 556.0 | 434.6 | 742.9 |
+| slow | A->X (positive_unate) | 0.008 | 352.4 | 224.2 | 128.1 | 74.5 | 124.3 |
+| slow | A->X (positive_unate) | 0.04 | 556.9 | 366.1 | 360.0 | 244.4 | 268.8 |
+| slow | A->X (positive_unate) | 0.11 | 935.0 | 655.8 | 871.9 | 631.6 | 584.7 |
+| slow | B->X (positive_unate) | 0.008 | 375.1 | 241.1 | 128.1 | 76.7 | 132.6 |
+| slow | B->X (positive_unate) | 0.04 | 579.5 | 383.9 | 359.6 | 245.2 | 277.0 |
+| slow | B->X (positive_unate) | 0.11 | 957.8 | 673.8 | 872.0 | 632.1 | 592.9 |
+| slow | C->X (positive_unate) | 0.008 | 392.1 | 253.9 | 128.2 | 79.6 | 141.2 |
+| slow | C->X (positive_unate) | 0.04 | 596.6 | 398.6 | 360.2 | 247.2 | 285.3 |
+| slow | C->X (positive_unate) | 0.11 | 974.8 | 689.3 | 871.9 | 633.2 | 601.3 |
+| slow | D->X (positive_unate) | 0.008 | 401.1 | 262.4 | 128.1 | 82.6 | 149.8 |
+| slow | D->X (positive_unate) | 0.04 | 605.6 | 409.8 | 360.0 | 250.5 | 293.8 |
+| slow | D->X (positive_unate) | 0.11 | 983.9 | 702.2 | 871.9 | 635.4 | 609.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->X | 0.414 | 0.570 |
-| typ | B->X | 0.414 | 0.569 |
-| typ | C->X | 0.414 | 0.567 |
-| typ | D->X | 0.414 | 0.563 |
-| slow | A->X | 0.242 | 0.364 |
-| slow | B->X | 0.242 | 0.363 |
-| slow | C->X | 0.242 | 0.361 |
-| slow | D->X | 0.243 | 0.358 |
+| typ | A->X | 0.472 | 0.572 |
+| typ | B->X | 0.472 | 0.571 |
+| typ | C->X | 0.472 | 0.569 |
+| typ | D->X | 0.472 | 0.565 |
+| slow | A->X | 0.276 | 0.365 |
+| slow | B->X | 0.276 | 0.365 |
+| slow | C->X | 0.276 | 0.363 |
+| slow | D->X | 0.277 | 0.360 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B&!C&!D | 1.577 |
-| typ | !A&!B&!C&D | 1.588 |
-| typ | !A&!B&C&!D | 1.588 |
-| typ | !A&!B&C&D | 1.617 |
-| typ | !A&B&!C&!D | 1.588 |
-| typ | !A&B&!C&D | 1.617 |
-| typ | !A&B&C&!D | 1.618 |
-| typ | !A&B&C&D | 1.973 |
-| typ | A&!B&!C&!D | 1.593 |
-| typ | A&!B&!C&D | 1.619 |
-| typ | A&!B&C&!D | 1.619 |
-| typ | A&!B&C&D | 1.868 |
-| typ | A&B&!C&!D | 1.625 |
-| typ | A&B&!C&D | 1.869 |
-| typ | A&B&C&!D | 1.872 |
-| typ | A&B&C&D | 6.59 |
-| typ | cell (mean) | 1.989 |
-| slow | !A&!B&!C&!D | 115.7 |
-| slow | !A&!B&!C&D | 116.9 |
-| slow | !A&!B&C&!D | 116.9 |
-| slow | !A&!B&C&D | 119.9 |
-| slow | !A&B&!C&!D | 117 |
-| slow | !A&B&!C&D | 120 |
-| slow | !A&B&C&!D | 120 |
-| slow | !A&B&C&D | 140.9 |
-| slow | A&!B&!C&!D | 117 |
-| slow | A&!B&!C&D | 119.7 |
-| slow | A&!B&C&!D | 119.7 |
-| slow | A&!B&C&D | 135.6 |
-| slow | A&B&!C&!D | 119.9 |
-| slow | A&B&!C&D | 135.5 |
-| slow | A&B&C&!D | 135.6 |
-| slow | A&B&C&D | 474.4 |
-| slow | cell (mean) | 145.3 |
+| typ | !A&!B&!C&!D | 1.749 |
+| typ | !A&!B&!C&D | 1.76 |
+| typ | !A&!B&C&!D | 1.76 |
+| typ | !A&!B&C&D | 1.789 |
+| typ | !A&B&!C&!D | 1.761 |
+| typ | !A&B&!C&D | 1.789 |
+| typ | !A&B&C&!D | 1.79 |
+| typ | !A&B&C&D | 2.145 |
+| typ | A&!B&!C&!D | 1.765 |
+| typ | A&!B&!C&D | 1.791 |
+| typ | A&!B&C&!D | 1.792 |
+| typ | A&!B&C&D | 2.04 |
+| typ | A&B&!C&!D | 1.797 |
+| typ | A&B&!C&D | 2.041 |
+| typ | A&B&C&!D | 2.044 |
+| typ | A&B&C&D | 7.279 |
+| typ | cell (mean) | 2.193 |
+| slow | !A&!B&!C&!D | 127.5 |
+| slow | !A&!B&!C&D | 128.7 |
+| slow | !A&!B&C&!D | 128.7 |
+| slow | !A&!B&C&D | 131.8 |
+| slow | !A&B&!C&!D | 128.8 |
+| slow | !A&B&!C&D | 131.8 |
+| slow | !A&B&C&!D | 131.8 |
+| slow | !A&B&C&D | 152.7 |
+| slow | A&!B&!C&!D | 128.8 |
+| slow | A&!B&!C&D | 131.5 |
+| slow | A&!B&C&!D | 131.6 |
+| slow | A&!B&C&D | 147.4 |
+| slow | A&B&!C&!D | 131.7 |
+| slow | A&B&!C&D | 147.3 |
+| slow | A&B&C&!D | 147.4 |
+| slow | A&B&C&D | 521.6 |
+| slow | cell (mean) | 159.3 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 8.41 / 8.42 | 8.07 / 8.08 |
+| A | input | 7.98 / 7.98 | 7.65 / 7.65 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 140.5 | 162.2 | 64.2 | 49.4 | 140.8 |
-| typ | A->Y (positive_unate) | 0.04 | 267.9 | 259.7 | 238.8 | 165.8 | 317.8 |
-| typ | A->Y (positive_unate) | 0.11 | 540.8 | 463.1 | 624.8 | 432.7 | 701.0 |
-| slow | A->Y (positive_unate) | 0.008 | 201.2 | 219.0 | 98.8 | 72.5 | 109.6 |
-| slow | A->Y (positive_unate) | 0.04 | 399.6 | 359.6 | 374.5 | 243.2 | 256.5 |
-| slow | A->Y (positive_unate) | 0.11 | 823.9 | 649.2 | 979.6 | 631.5 | 572.9 |
+| typ | A->Y (positive_unate) | 0.008 | 131.3 | 147.8 | 57.0 | 48.3 | 139.9 |
+| typ | A->Y (positive_unate) | 0.04 | 241.9 | 244.2 | 208.3 | 165.1 | 316.6 |
+| typ | A->Y (positive_unate) | 0.11 | 479.0 | 447.5 | 545.1 | 432.6 | 699.5 |
+| slow | A->Y (positive_unate) | 0.008 | 186.4 | 199.0 | 87.1 | 70.2 | 107.9 |
+| slow | A->Y (positive_unate) | 0.04 | 358.3 | 337.6 | 327.5 | 242.1 | 254.6 |
+| slow | A->Y (positive_unate) | 0.11 | 726.2 | 627.0 | 856.7 | 631.3 | 570.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.446 | 0.574 |
-| slow | A->Y | 0.264 | 0.366 |
+| typ | A->Y | 0.510 | 0.575 |
+| slow | A->Y | 0.301 | 0.368 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 1.973 |
-| typ | A | 1.973 |
-| typ | cell (mean) | 1.973 |
-| slow | !A | 140.9 |
-| slow | A | 140.9 |
-| slow | cell (mean) | 140.9 |
+| typ | !A | 2.145 |
+| typ | A | 2.145 |
+| typ | cell (mean) | 2.145 |
+| slow | !A | 152.7 |
+| slow | A | 152.7 |
+| slow | cell (mean) | 152.7 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 41.54 / 41.57 | 39.84 / 39.86 |
+| A | input | 39.37 / 39.39 | 37.73 / 37.74 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.128 | 204.9 | 237.5 | 72.0 | 67.3 | 1915.5 |
-| typ | A->Y (positive_unate) | 0.64 | 335.4 | 347.8 | 240.4 | 177.9 | 4688.6 |
-| typ | A->Y (positive_unate) | 1.76 | 608.5 | 553.0 | 625.4 | 436.7 | 10804.4 |
-| slow | A->Y (positive_unate) | 0.128 | 282.1 | 334.4 | 109.6 | 100.6 | 1512.7 |
-| slow | A->Y (positive_unate) | 0.64 | 486.4 | 495.6 | 376.0 | 263.4 | 3825.5 |
-| slow | A->Y (positive_unate) | 1.76 | 911.6 | 789.8 | 979.4 | 639.8 | 8883.1 |
+| typ | A->Y (positive_unate) | 0.128 | 192.0 | 212.3 | 64.5 | 61.8 | 1874.1 |
+| typ | A->Y (positive_unate) | 0.64 | 305.9 | 317.9 | 210.3 | 173.4 | 4646.7 |
+| typ | A->Y (positive_unate) | 1.76 | 543.1 | 522.1 | 546.4 | 435.1 | 10757.0 |
+| slow | A->Y (positive_unate) | 0.128 | 262.1 | 295.1 | 97.8 | 92.5 | 1473.2 |
+| slow | A->Y (positive_unate) | 0.64 | 440.1 | 449.6 | 329.2 | 256.6 | 3785.2 |
+| slow | A->Y (positive_unate) | 1.76 | 808.9 | 741.8 | 856.9 | 636.9 | 8842.3 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 1.76 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 6.938 | 8.885 |
-| slow | A->Y | 4.064 | 5.625 |
+| typ | A->Y | 7.960 | 8.962 |
+| slow | A->Y | 4.678 | 5.685 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 26.76 |
-| typ | A | 14.5 |
-| typ | cell (mean) | 20.63 |
-| slow | !A | 1925 |
-| slow | A | 1011 |
-| slow | cell (mean) | 1468 |
+| typ | !A | 29.52 |
+| typ | A | 15.36 |
+| typ | cell (mean) | 22.44 |
+| slow | !A | 2114 |
+| slow | A | 1070 |
+| slow | cell (mean) | 1592 |

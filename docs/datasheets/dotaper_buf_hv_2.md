@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 8.41 / 8.42 | 8.07 / 8.08 |
+| A | input | 7.97 / 7.98 | 7.64 / 7.65 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.016 | 171.9 | 197.9 | 65.4 | 56.1 | 245.9 |
-| typ | A->Y (positive_unate) | 0.08 | 300.0 | 301.0 | 237.2 | 168.9 | 596.8 |
-| typ | A->Y (positive_unate) | 0.22 | 573.1 | 504.9 | 622.8 | 432.7 | 1362.6 |
-| slow | A->Y (positive_unate) | 0.016 | 238.6 | 272.9 | 100.1 | 83.5 | 193.8 |
-| slow | A->Y (positive_unate) | 0.08 | 439.2 | 423.0 | 370.8 | 248.9 | 486.0 |
-| slow | A->Y (positive_unate) | 0.22 | 864.0 | 714.1 | 976.6 | 632.3 | 1118.8 |
+| typ | A->Y (positive_unate) | 0.016 | 161.1 | 178.9 | 58.4 | 52.8 | 242.1 |
+| typ | A->Y (positive_unate) | 0.08 | 272.6 | 279.1 | 206.7 | 166.8 | 592.4 |
+| typ | A->Y (positive_unate) | 0.22 | 509.8 | 482.6 | 544.0 | 432.1 | 1357.5 |
+| slow | A->Y (positive_unate) | 0.016 | 221.8 | 244.0 | 88.6 | 78.4 | 189.5 |
+| slow | A->Y (positive_unate) | 0.08 | 396.1 | 389.8 | 325.1 | 245.5 | 481.3 |
+| slow | A->Y (positive_unate) | 0.22 | 764.5 | 680.1 | 853.7 | 631.0 | 1114.0 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.879 | 1.131 |
-| slow | A->Y | 0.515 | 0.720 |
+| typ | A->Y | 1.009 | 1.138 |
+| slow | A->Y | 0.594 | 0.725 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 3.512 |
-| typ | A | 2.391 |
-| typ | cell (mean) | 2.951 |
-| slow | !A | 251.4 |
-| slow | A | 169 |
-| slow | cell (mean) | 210.2 |
+| typ | !A | 3.856 |
+| typ | A | 2.563 |
+| typ | cell (mean) | 3.209 |
+| slow | !A | 275.1 |
+| slow | A | 180.8 |
+| slow | cell (mean) | 227.9 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 16.20 / 16.22 | 15.52 / 15.53 |
+| A | input | 15.34 / 15.35 | 14.68 / 14.69 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.032 | 167.7 | 193.7 | 65.1 | 55.3 | 482.9 |
-| typ | A->Y (positive_unate) | 0.16 | 295.7 | 296.0 | 237.5 | 168.3 | 1185.4 |
-| typ | A->Y (positive_unate) | 0.44 | 568.7 | 499.8 | 623.0 | 432.7 | 2717.2 |
-| slow | A->Y (positive_unate) | 0.032 | 232.6 | 265.6 | 99.5 | 82.2 | 379.6 |
-| slow | A->Y (positive_unate) | 0.16 | 433.0 | 414.2 | 371.5 | 247.8 | 964.5 |
-| slow | A->Y (positive_unate) | 0.44 | 857.6 | 705.0 | 976.5 | 632.1 | 2230.3 |
+| typ | A->Y (positive_unate) | 0.032 | 157.1 | 175.0 | 58.1 | 52.2 | 475.6 |
+| typ | A->Y (positive_unate) | 0.16 | 268.3 | 274.5 | 207.3 | 166.4 | 1177.0 |
+| typ | A->Y (positive_unate) | 0.44 | 505.5 | 478.0 | 543.7 | 432.0 | 2707.2 |
+| slow | A->Y (positive_unate) | 0.032 | 215.9 | 237.5 | 88.3 | 77.2 | 371.2 |
+| slow | A->Y (positive_unate) | 0.16 | 389.9 | 382.0 | 325.2 | 244.7 | 955.2 |
+| slow | A->Y (positive_unate) | 0.44 | 758.2 | 672.2 | 853.8 | 631.0 | 2220.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.44 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 1.758 | 2.266 |
-| slow | A->Y | 1.031 | 1.443 |
+| typ | A->Y | 2.020 | 2.278 |
+| slow | A->Y | 1.187 | 1.453 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 7.008 |
-| typ | A | 4.779 |
-| typ | cell (mean) | 5.893 |
-| slow | !A | 502.5 |
-| slow | A | 336.2 |
-| slow | cell (mean) | 419.3 |
+| typ | !A | 7.697 |
+| typ | A | 5.124 |
+| typ | cell (mean) | 6.41 |
+| slow | !A | 549.7 |
+| slow | A | 359.8 |
+| slow | cell (mean) | 454.8 |

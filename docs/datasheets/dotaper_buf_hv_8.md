@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 24.69 / 24.72 | 23.67 / 23.70 |
+| A | input | 23.39 / 23.41 | 22.40 / 22.42 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.064 | 189.5 | 219.0 | 68.8 | 62.2 | 958.4 |
-| typ | A->Y (positive_unate) | 0.32 | 318.8 | 325.8 | 239.0 | 173.4 | 2353.6 |
-| typ | A->Y (positive_unate) | 0.88 | 591.9 | 530.3 | 624.2 | 434.7 | 5414.4 |
-| slow | A->Y (positive_unate) | 0.064 | 261.5 | 305.4 | 105.5 | 92.9 | 756.7 |
-| slow | A->Y (positive_unate) | 0.32 | 463.9 | 461.3 | 374.1 | 256.3 | 1919.3 |
-| slow | A->Y (positive_unate) | 0.88 | 888.9 | 753.7 | 978.2 | 636.3 | 4449.7 |
+| typ | A->Y (positive_unate) | 0.064 | 177.6 | 196.7 | 61.5 | 57.7 | 940.3 |
+| typ | A->Y (positive_unate) | 0.32 | 290.3 | 299.6 | 208.7 | 170.2 | 2332.7 |
+| typ | A->Y (positive_unate) | 0.88 | 527.5 | 503.4 | 545.1 | 433.7 | 5392.5 |
+| slow | A->Y (positive_unate) | 0.064 | 242.9 | 270.9 | 93.9 | 86.1 | 738.0 |
+| slow | A->Y (positive_unate) | 0.32 | 419.0 | 421.1 | 327.6 | 251.1 | 1899.7 |
+| slow | A->Y (positive_unate) | 0.88 | 787.6 | 712.3 | 855.2 | 634.1 | 4429.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.88 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 3.491 | 4.481 |
-| slow | A->Y | 2.044 | 2.844 |
+| typ | A->Y | 4.005 | 4.513 |
+| slow | A->Y | 2.353 | 2.869 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 13.6 |
-| typ | A | 8.021 |
-| typ | cell (mean) | 10.81 |
-| slow | !A | 976.8 |
-| slow | A | 561.8 |
-| slow | cell (mean) | 769.3 |
+| typ | !A | 14.98 |
+| typ | A | 8.537 |
+| typ | cell (mean) | 11.76 |
+| slow | !A | 1071 |
+| slow | A | 597.3 |
+| slow | cell (mean) | 834.3 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.44 / 7.44 | 7.15 / 7.16 |
+| A | input | 7.24 / 7.25 | 6.96 / 6.96 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,19 +28,19 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.016 | 199.3 | 209.7 | 70.3 | 70.2 | 224.4 |
-| typ | A->Y (positive_unate) | 0.08 | 330.4 | 362.5 | 238.8 | 256.5 | 575.9 |
-| typ | A->Y (positive_unate) | 0.22 | 602.9 | 684.3 | 623.3 | 680.6 | 1341.2 |
-| slow | A->Y (positive_unate) | 0.016 | 274.9 | 290.9 | 107.0 | 104.9 | 178.2 |
-| slow | A->Y (positive_unate) | 0.08 | 479.1 | 512.0 | 372.9 | 376.6 | 470.2 |
-| slow | A->Y (positive_unate) | 0.22 | 903.1 | 971.9 | 976.6 | 995.8 | 1102.6 |
+| typ | A->Y (positive_unate) | 0.016 | 178.3 | 185.5 | 61.6 | 62.3 | 225.8 |
+| typ | A->Y (positive_unate) | 0.08 | 291.6 | 318.7 | 208.2 | 224.9 | 576.6 |
+| typ | A->Y (positive_unate) | 0.22 | 528.5 | 599.9 | 543.7 | 595.2 | 1341.3 |
+| slow | A->Y (positive_unate) | 0.016 | 243.8 | 254.7 | 93.3 | 92.5 | 177.8 |
+| slow | A->Y (positive_unate) | 0.08 | 420.3 | 447.5 | 326.2 | 330.3 | 469.5 |
+| slow | A->Y (positive_unate) | 0.22 | 788.3 | 849.1 | 853.7 | 870.5 | 1101.8 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.869 | 0.728 |
-| slow | A->Y | 0.509 | 0.464 |
+| typ | A->Y | 1.001 | 0.833 |
+| slow | A->Y | 0.588 | 0.531 |
 
 ## Clock balance (CTS cell; Liberty is_clock_cell)
 
@@ -48,16 +48,16 @@ Bench flow/clkbal.tcl: 100 ps ramp -> dotaper_clkbuf_hv_2 (shaping, loaded by fo
 
 | corner | result |
 |---|---|
-| typ | tpLH 218.3 ps, tpHL 217.4 ps, balance 0.4 % (limit 5 %); tr 105.7 ps, tf 101.9 ps (FO4 of itself) |
-| slow | tpLH 323.3 ps, tpHL 322.4 ps, balance 0.3 % (limit 5 %); tr 157.3 ps, tf 146.3 ps (FO4 of itself) |
+| typ | tpLH 186.1 ps, tpHL 185.3 ps, balance 0.4 % (limit 5 %); tr 89.6 ps, tf 88.4 ps (FO4 of itself) |
+| slow | tpLH 275.0 ps, tpHL 274.3 ps, balance 0.3 % (limit 5 %); tr 133.4 ps, tf 126.9 ps (FO4 of itself) |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 3.356 |
-| typ | A | 2.083 |
-| typ | cell (mean) | 2.719 |
-| slow | !A | 242.5 |
-| slow | A | 151.1 |
-| slow | cell (mean) | 196.8 |
+| typ | !A | 3.738 |
+| typ | A | 2.33 |
+| typ | cell (mean) | 3.034 |
+| slow | !A | 268.2 |
+| slow | A | 167.2 |
+| slow | cell (mean) | 217.7 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.44 / 7.44 | 7.14 / 7.15 |
+| A | input | 7.24 / 7.25 | 6.95 / 6.96 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,19 +28,19 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.032 | 271.2 | 279.7 | 88.0 | 87.2 | 444.3 |
-| typ | A->Y (positive_unate) | 0.16 | 412.9 | 439.8 | 251.1 | 265.4 | 1133.1 |
-| typ | A->Y (positive_unate) | 0.44 | 686.7 | 761.6 | 629.1 | 684.6 | 2659.9 |
-| slow | A->Y (positive_unate) | 0.032 | 374.0 | 398.6 | 132.3 | 130.8 | 352.1 |
-| slow | A->Y (positive_unate) | 0.16 | 594.1 | 632.5 | 389.4 | 392.5 | 926.4 |
-| slow | A->Y (positive_unate) | 0.44 | 1020.7 | 1093.8 | 984.8 | 1003.0 | 2189.3 |
+| typ | A->Y (positive_unate) | 0.032 | 240.3 | 244.2 | 76.3 | 76.5 | 443.5 |
+| typ | A->Y (positive_unate) | 0.16 | 362.2 | 383.8 | 218.4 | 232.8 | 1131.3 |
+| typ | A->Y (positive_unate) | 0.44 | 599.9 | 665.2 | 549.2 | 598.9 | 2657.4 |
+| slow | A->Y (positive_unate) | 0.032 | 328.5 | 344.4 | 114.5 | 114.8 | 350.1 |
+| slow | A->Y (positive_unate) | 0.16 | 517.8 | 548.5 | 339.2 | 344.1 | 924.0 |
+| slow | A->Y (positive_unate) | 0.44 | 887.6 | 951.4 | 860.5 | 877.1 | 2186.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.44 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 1.685 | 1.432 |
-| slow | A->Y | 0.987 | 0.908 |
+| typ | A->Y | 1.942 | 1.637 |
+| slow | A->Y | 1.140 | 1.038 |
 
 ## Clock balance (CTS cell; Liberty is_clock_cell)
 
@@ -48,16 +48,16 @@ Bench flow/clkbal.tcl: 100 ps ramp -> dotaper_clkbuf_hv_4 (shaping, loaded by fo
 
 | corner | result |
 |---|---|
-| typ | tpLH 251.1 ps, tpHL 245.6 ps, balance 2.2 % (limit 5 %); tr 84.8 ps, tf 81.2 ps (FO4 of itself) |
-| slow | tpLH 360.5 ps, tpHL 371.2 ps, balance 2.9 % (limit 5 %); tr 123.6 ps, tf 118.9 ps (FO4 of itself) |
+| typ | tpLH 215.4 ps, tpHL 207.8 ps, balance 3.6 % (limit 5 %); tr 72.6 ps, tf 70.2 ps (FO4 of itself) |
+| slow | tpLH 308.2 ps, tpHL 313.7 ps, balance 1.8 % (limit 5 %); tr 105.3 ps, tf 102.8 ps (FO4 of itself) |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 6.435 |
-| typ | A | 2.626 |
-| typ | cell (mean) | 4.531 |
-| slow | !A | 465.4 |
-| slow | A | 190 |
-| slow | cell (mean) | 327.7 |
+| typ | !A | 7.162 |
+| typ | A | 2.948 |
+| typ | cell (mean) | 5.055 |
+| slow | !A | 514.8 |
+| slow | A | 210.3 |
+| slow | cell (mean) | 362.6 |

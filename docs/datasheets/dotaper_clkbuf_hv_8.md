@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 14.22 / 14.23 | 13.64 / 13.65 |
+| A | input | 13.84 / 13.85 | 13.26 / 13.27 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,19 +28,19 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.064 | 265.8 | 275.3 | 87.1 | 86.5 | 877.8 |
-| typ | A->Y (positive_unate) | 0.32 | 406.7 | 434.7 | 250.5 | 265.0 | 2257.1 |
-| typ | A->Y (positive_unate) | 0.88 | 680.5 | 756.5 | 628.7 | 684.5 | 5311.4 |
-| slow | A->Y (positive_unate) | 0.064 | 365.7 | 391.2 | 130.8 | 129.5 | 694.9 |
-| slow | A->Y (positive_unate) | 0.32 | 584.7 | 623.7 | 389.3 | 391.5 | 1844.9 |
-| slow | A->Y (positive_unate) | 0.88 | 1011.0 | 1084.8 | 984.4 | 1002.9 | 4371.1 |
+| typ | A->Y (positive_unate) | 0.064 | 235.6 | 240.4 | 75.8 | 75.8 | 876.3 |
+| typ | A->Y (positive_unate) | 0.32 | 356.8 | 379.4 | 217.9 | 232.3 | 2253.7 |
+| typ | A->Y (positive_unate) | 0.88 | 594.5 | 660.7 | 549.0 | 598.9 | 5306.5 |
+| slow | A->Y (positive_unate) | 0.064 | 321.3 | 337.9 | 113.4 | 113.7 | 690.9 |
+| slow | A->Y (positive_unate) | 0.32 | 509.6 | 540.9 | 338.3 | 343.3 | 1840.0 |
+| slow | A->Y (positive_unate) | 0.88 | 879.2 | 943.6 | 860.5 | 877.4 | 4365.8 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.88 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 3.372 | 2.867 |
-| slow | A->Y | 1.977 | 1.818 |
+| typ | A->Y | 3.889 | 3.277 |
+| slow | A->Y | 2.285 | 2.080 |
 
 ## Clock balance (CTS cell; Liberty is_clock_cell)
 
@@ -48,16 +48,16 @@ Bench flow/clkbal.tcl: 100 ps ramp -> dotaper_clkbuf_hv_8 (shaping, loaded by fo
 
 | corner | result |
 |---|---|
-| typ | tpLH 243.9 ps, tpHL 239.3 ps, balance 1.9 % (limit 5 %); tr 82.9 ps, tf 79.4 ps (FO4 of itself) |
-| slow | tpLH 349.5 ps, tpHL 361.0 ps, balance 3.2 % (limit 5 %); tr 120.7 ps, tf 116.0 ps (FO4 of itself) |
+| typ | tpLH 209.1 ps, tpHL 202.4 ps, balance 3.3 % (limit 5 %); tr 70.9 ps, tf 68.6 ps (FO4 of itself) |
+| slow | tpLH 298.6 ps, tpHL 304.7 ps, balance 2.0 % (limit 5 %); tr 102.8 ps, tf 100.4 ps (FO4 of itself) |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 12.86 |
-| typ | A | 5.251 |
-| typ | cell (mean) | 9.055 |
-| slow | !A | 930.4 |
-| slow | A | 378.1 |
-| slow | cell (mean) | 654.3 |
+| typ | !A | 14.31 |
+| typ | A | 5.895 |
+| typ | cell (mean) | 10.1 |
+| slow | !A | 1029 |
+| slow | A | 418.9 |
+| slow | cell (mean) | 724.1 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 13.35 / 13.36 | 12.81 / 12.83 |
+| A | input | 13.04 / 13.05 | 12.49 / 12.51 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,19 +28,19 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.016 | 92.3 | 112.4 | 77.1 | 85.1 | 125.2 |
-| typ | A->Y (negative_unate) | 0.08 | 222.3 | 300.1 | 232.2 | 319.7 | 473.4 |
-| typ | A->Y (negative_unate) | 0.22 | 493.9 | 707.7 | 618.4 | 859.9 | 1237.7 |
-| slow | A->Y (negative_unate) | 0.016 | 122.0 | 147.7 | 99.6 | 111.7 | 98.0 |
-| slow | A->Y (negative_unate) | 0.08 | 317.0 | 418.6 | 363.6 | 467.9 | 389.6 |
-| slow | A->Y (negative_unate) | 0.22 | 740.1 | 1002.6 | 969.9 | 1257.8 | 1021.9 |
+| typ | A->Y (negative_unate) | 0.016 | 83.6 | 99.9 | 71.7 | 77.7 | 129.9 |
+| typ | A->Y (negative_unate) | 0.08 | 199.0 | 257.4 | 204.1 | 267.5 | 475.7 |
+| typ | A->Y (negative_unate) | 0.22 | 434.8 | 597.6 | 540.2 | 718.8 | 1238.5 |
+| slow | A->Y (negative_unate) | 0.016 | 109.8 | 131.9 | 92.0 | 98.3 | 99.7 |
+| slow | A->Y (negative_unate) | 0.08 | 280.7 | 356.7 | 318.9 | 391.4 | 390.1 |
+| slow | A->Y (negative_unate) | 0.22 | 647.8 | 843.9 | 848.0 | 1050.2 | 1022.2 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.956 | 0.613 |
-| slow | A->Y | 0.582 | 0.399 |
+| typ | A->Y | 1.082 | 0.730 |
+| slow | A->Y | 0.656 | 0.475 |
 
 ## Clock balance (CTS cell; Liberty is_clock_cell)
 
@@ -48,16 +48,16 @@ Bench flow/clkbal.tcl: 100 ps ramp -> dotaper_clkinv_hv_2 (shaping, loaded by fo
 
 | corner | result |
 |---|---|
-| typ | tpLH 215.6 ps, tpHL 209.6 ps, balance 2.9 % (limit 5 %); tr 195.2 ps, tf 213.3 ps (FO4 of itself) |
-| slow | tpLH 311.1 ps, tpHL 311.0 ps, balance 0.0 % (limit 5 %); tr 286.5 ps, tf 303.5 ps (FO4 of itself) |
+| typ | tpLH 176.7 ps, tpHL 177.0 ps, balance 0.2 % (limit 5 %); tr 163.4 ps, tf 178.0 ps (FO4 of itself) |
+| slow | tpLH 253.9 ps, tpHL 263.0 ps, balance 3.5 % (limit 5 %); tr 239.8 ps, tf 253.6 ps (FO4 of itself) |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 0.4354 |
-| typ | A | 3.079 |
-| typ | cell (mean) | 1.757 |
-| slow | !A | 32.89 |
-| slow | A | 222.9 |
-| slow | cell (mean) | 127.9 |
+| typ | !A | 0.5136 |
+| typ | A | 3.423 |
+| typ | cell (mean) | 1.968 |
+| slow | !A | 37.15 |
+| slow | A | 246.5 |
+| slow | cell (mean) | 141.8 |

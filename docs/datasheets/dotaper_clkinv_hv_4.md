@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 26.66 / 26.69 | 25.58 / 25.61 |
+| A | input | 26.04 / 26.07 | 24.95 / 24.98 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,19 +28,19 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.032 | 92.5 | 112.6 | 77.1 | 85.2 | 251.0 |
-| typ | A->Y (negative_unate) | 0.16 | 222.5 | 300.3 | 231.9 | 319.8 | 947.4 |
-| typ | A->Y (negative_unate) | 0.44 | 494.1 | 707.9 | 618.7 | 860.0 | 2476.1 |
-| slow | A->Y (negative_unate) | 0.032 | 122.2 | 148.0 | 99.8 | 111.6 | 196.3 |
-| slow | A->Y (negative_unate) | 0.16 | 317.3 | 418.8 | 363.8 | 468.0 | 779.7 |
-| slow | A->Y (negative_unate) | 0.44 | 740.4 | 1003.0 | 970.1 | 1257.8 | 2044.2 |
+| typ | A->Y (negative_unate) | 0.032 | 83.7 | 100.0 | 71.8 | 77.8 | 260.1 |
+| typ | A->Y (negative_unate) | 0.16 | 199.2 | 257.6 | 204.1 | 267.7 | 951.9 |
+| typ | A->Y (negative_unate) | 0.44 | 435.1 | 597.8 | 540.5 | 718.8 | 2477.6 |
+| slow | A->Y (negative_unate) | 0.032 | 110.0 | 132.1 | 92.1 | 98.5 | 199.7 |
+| slow | A->Y (negative_unate) | 0.16 | 280.9 | 357.0 | 318.3 | 391.5 | 780.6 |
+| slow | A->Y (negative_unate) | 0.44 | 647.9 | 844.1 | 848.6 | 1050.8 | 2044.8 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.44 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 1.912 | 1.224 |
-| slow | A->Y | 1.165 | 0.798 |
+| typ | A->Y | 2.164 | 1.457 |
+| slow | A->Y | 1.313 | 0.951 |
 
 ## Clock balance (CTS cell; Liberty is_clock_cell)
 
@@ -48,16 +48,16 @@ Bench flow/clkbal.tcl: 100 ps ramp -> dotaper_clkinv_hv_4 (shaping, loaded by fo
 
 | corner | result |
 |---|---|
-| typ | tpLH 215.5 ps, tpHL 209.4 ps, balance 2.9 % (limit 5 %); tr 195.1 ps, tf 213.1 ps (FO4 of itself) |
-| slow | tpLH 311.0 ps, tpHL 310.8 ps, balance 0.0 % (limit 5 %); tr 286.3 ps, tf 303.3 ps (FO4 of itself) |
+| typ | tpLH 176.6 ps, tpHL 176.9 ps, balance 0.2 % (limit 5 %); tr 163.3 ps, tf 177.9 ps (FO4 of itself) |
+| slow | tpLH 253.8 ps, tpHL 262.8 ps, balance 3.5 % (limit 5 %); tr 239.6 ps, tf 253.4 ps (FO4 of itself) |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 0.8707 |
-| typ | A | 6.157 |
-| typ | cell (mean) | 3.514 |
-| slow | !A | 65.77 |
-| slow | A | 445.8 |
-| slow | cell (mean) | 255.8 |
+| typ | !A | 1.027 |
+| typ | A | 6.846 |
+| typ | cell (mean) | 3.937 |
+| slow | !A | 74.31 |
+| slow | A | 493.1 |
+| slow | cell (mean) | 283.7 |

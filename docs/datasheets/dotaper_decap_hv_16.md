@@ -14,5 +14,5 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | cell (mean) | 0.001282 |
-| slow | cell (mean) | -0.0005829 |
+| typ | cell (mean) | -0.002839 |
+| slow | cell (mean) | -0.0005412 |

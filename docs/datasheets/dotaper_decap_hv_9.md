@@ -14,5 +14,5 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | cell (mean) | 0.0008701 |
-| slow | cell (mean) | 0.0001665 |
+| typ | cell (mean) | 0.0004122 |
+| slow | cell (mean) | 0.0003331 |

@@ -7,16 +7,16 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 |---|---|
 | function | positive-edge D flip-flop, asynchronous active-low clear RESET_B; Q, Q_N |
 | footprint | dfrbp |
-| size | 25.92 x 4.62 um (54 sites of 0.48 um), 119.7504 um2 |
+| size | 23.52 x 4.62 um (49 sites of 0.48 um), 108.6624 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
 ## Pins
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 7.73 / 8.44 | 7.42 / 8.08 |
-| D | input | 8.25 / 8.20 | 7.84 / 7.84 |
-| RESET_B | input | 8.39 / 7.65 | 8.08 / 7.32 |
+| CLK | input | 16.25 / 18.01 | 14.81 / 17.40 |
+| D | input | 7.78 / 7.73 | 7.40 / 7.42 |
+| RESET_B | input | 7.96 / 7.25 | 7.66 / 6.93 |
 | Q | output | | |
 | Q_N | output | | |
 | VDD, VSS | power, ground | | |
@@ -27,27 +27,27 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | CLK->Q (rising_edge) | 0.008 | 918.5 | 638.1 | 53.3 | 42.9 |
-| typ | CLK->Q (rising_edge) | 0.04 | 1064.6 | 753.7 | 121.3 | 93.9 |
-| typ | CLK->Q (rising_edge) | 0.11 | 1341.9 | 961.3 | 277.0 | 234.6 |
-| typ | CLK->Q_N (rising_edge) | 0.008 | 824.8 | 684.9 | 47.7 | 43.9 |
-| typ | CLK->Q_N (rising_edge) | 0.04 | 959.1 | 802.3 | 111.3 | 94.0 |
-| typ | CLK->Q_N (rising_edge) | 0.11 | 1231.6 | 1010.1 | 271.4 | 234.8 |
-| typ | RESET_B->Q (clear) | 0.008 | - | 424.8 | - | 41.3 |
-| typ | RESET_B->Q (clear) | 0.04 | - | 537.7 | - | 95.8 |
-| typ | RESET_B->Q (clear) | 0.11 | - | 749.5 | - | 235.3 |
+| typ | CLK->Q (rising_edge) | 0.008 | 682.7 | 426.6 | 48.4 | 39.3 |
+| typ | CLK->Q (rising_edge) | 0.04 | 812.1 | 537.3 | 108.1 | 94.5 |
+| typ | CLK->Q (rising_edge) | 0.11 | 1054.9 | 743.7 | 242.5 | 234.9 |
+| typ | CLK->Q_N (rising_edge) | 0.008 | 593.7 | 468.8 | 43.3 | 36.9 |
+| typ | CLK->Q_N (rising_edge) | 0.04 | 712.0 | 579.4 | 98.9 | 94.3 |
+| typ | CLK->Q_N (rising_edge) | 0.11 | 949.3 | 786.2 | 236.7 | 235.0 |
+| typ | RESET_B->Q (clear) | 0.008 | - | 386.5 | - | 38.3 |
+| typ | RESET_B->Q (clear) | 0.04 | - | 495.5 | - | 95.9 |
+| typ | RESET_B->Q (clear) | 0.11 | - | 705.3 | - | 235.6 |
 | typ | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |
-| slow | CLK->Q (rising_edge) | 0.008 | 1400.5 | 972.3 | 77.2 | 56.1 |
-| slow | CLK->Q (rising_edge) | 0.04 | 1630.5 | 1138.7 | 188.0 | 141.5 |
-| slow | CLK->Q (rising_edge) | 0.11 | 2063.7 | 1437.6 | 431.6 | 347.8 |
-| slow | CLK->Q_N (rising_edge) | 0.008 | 1250.0 | 1042.2 | 67.5 | 54.0 |
-| slow | CLK->Q_N (rising_edge) | 0.04 | 1460.8 | 1210.8 | 173.0 | 139.5 |
-| slow | CLK->Q_N (rising_edge) | 0.11 | 1886.0 | 1510.0 | 422.9 | 348.1 |
-| slow | RESET_B->Q (clear) | 0.008 | - | 612.6 | - | 52.0 |
-| slow | RESET_B->Q (clear) | 0.04 | - | 774.5 | - | 144.1 |
-| slow | RESET_B->Q (clear) | 0.11 | - | 1080.4 | - | 349.5 |
+| slow | CLK->Q (rising_edge) | 0.008 | 1041.6 | 651.7 | 70.7 | 49.3 |
+| slow | CLK->Q (rising_edge) | 0.04 | 1245.6 | 810.7 | 167.4 | 138.3 |
+| slow | CLK->Q (rising_edge) | 0.11 | 1624.0 | 1106.9 | 377.6 | 347.3 |
+| slow | CLK->Q_N (rising_edge) | 0.008 | 899.4 | 713.1 | 61.2 | 53.7 |
+| slow | CLK->Q_N (rising_edge) | 0.04 | 1085.2 | 873.8 | 153.0 | 139.2 |
+| slow | CLK->Q_N (rising_edge) | 0.11 | 1454.5 | 1170.6 | 368.3 | 348.0 |
+| slow | RESET_B->Q (clear) | 0.008 | - | 554.3 | - | 46.6 |
+| slow | RESET_B->Q (clear) | 0.04 | - | 710.6 | - | 140.9 |
+| slow | RESET_B->Q (clear) | 0.11 | - | 1012.9 | - | 348.7 |
 | slow | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | slow | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | slow | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |
@@ -58,66 +58,66 @@ Pass criterion: the output reaches the value to capture with its delay at most 1
 
 | corner | check | pin | edge | slews ns | value ns |
 |---|---|---|---|---|---|
-| typ | setup_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.081 |
-| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | -0.050 |
-| typ | hold_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.231 |
-| typ | hold_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.119 |
-| typ | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.287 |
-| typ | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.044 |
-| typ | setup_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.025 |
-| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.7 | -0.087 |
-| typ | hold_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.287 |
-| typ | hold_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.156 |
-| typ | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.231 |
-| typ | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.100 |
-| typ | setup_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.156 |
-| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.156 |
-| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.250 |
-| typ | hold_rising (to CLK) | D | fall | 0.7 / 0.06 | -0.050 |
-| typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.325 |
-| typ | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.006 |
-| typ | setup_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.119 |
-| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.100 |
-| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.306 |
-| typ | hold_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.006 |
-| typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.269 |
-| typ | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.044 |
-| typ | mpw_high | CLK | rise | 0.06 / 0.06 | 0.415 |
-| typ | mpw_low | CLK | rise | 0.06 / 0.06 | 0.427 |
-| typ | mpw_low | RESET_B | fall | 0.06 / 0.06 | 0.316 |
-| slow | setup_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.119 |
-| slow | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | -0.050 |
-| slow | hold_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.363 |
-| slow | hold_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.175 |
-| slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.438 |
-| slow | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.081 |
-| slow | setup_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.025 |
-| slow | setup_rising (to CLK) | D | fall | 0.06 / 0.7 | -0.144 |
-| slow | hold_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.456 |
-| slow | hold_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.269 |
-| slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.325 |
-| slow | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.175 |
-| slow | setup_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.231 |
-| slow | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.138 |
-| slow | hold_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.344 |
-| slow | hold_rising (to CLK) | D | fall | 0.7 / 0.06 | -0.013 |
-| slow | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.531 |
-| slow | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | -0.013 |
-| slow | setup_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.119 |
-| slow | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.062 |
-| slow | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.438 |
-| slow | hold_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.081 |
-| slow | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.419 |
-| slow | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.062 |
-| slow | mpw_high | CLK | rise | 0.06 / 0.06 | 0.650 |
-| slow | mpw_low | CLK | rise | 0.06 / 0.06 | 0.637 |
-| slow | mpw_low | RESET_B | fall | 0.06 / 0.06 | 0.477 |
+| typ | setup_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.269 |
+| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.231 |
+| typ | hold_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.081 |
+| typ | hold_rising (to CLK) | D | fall | 0.06 / 0.06 | -0.031 |
+| typ | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.419 |
+| typ | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | -0.087 |
+| typ | setup_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.212 |
+| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.194 |
+| typ | hold_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.138 |
+| typ | hold_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.025 |
+| typ | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.381 |
+| typ | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | -0.031 |
+| typ | setup_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.344 |
+| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.400 |
+| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.138 |
+| typ | hold_rising (to CLK) | D | fall | 0.7 / 0.06 | -0.181 |
+| typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.475 |
+| typ | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | -0.144 |
+| typ | setup_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.306 |
+| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.325 |
+| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.119 |
+| typ | hold_rising (to CLK) | D | fall | 0.7 / 0.7 | -0.125 |
+| typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.438 |
+| typ | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | -0.087 |
+| typ | mpw_high | CLK | rise | 0.06 / 0.06 | 0.378 |
+| typ | mpw_low | CLK | rise | 0.06 / 0.06 | 0.390 |
+| typ | mpw_low | RESET_B | fall | 0.06 / 0.06 | 0.292 |
+| slow | setup_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.381 |
+| slow | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.231 |
+| slow | hold_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.119 |
+| slow | hold_rising (to CLK) | D | fall | 0.06 / 0.06 | -0.069 |
+| slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.644 |
+| slow | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | -0.144 |
+| slow | setup_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.325 |
+| slow | setup_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.138 |
+| slow | hold_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.194 |
+| slow | hold_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.025 |
+| slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.588 |
+| slow | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | -0.069 |
+| slow | setup_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.494 |
+| slow | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.400 |
+| slow | hold_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.100 |
+| slow | hold_rising (to CLK) | D | fall | 0.7 / 0.06 | -0.219 |
+| slow | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.756 |
+| slow | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | -0.238 |
+| slow | setup_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.438 |
+| slow | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.325 |
+| slow | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.138 |
+| slow | hold_rising (to CLK) | D | fall | 0.7 / 0.7 | -0.144 |
+| slow | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.681 |
+| slow | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | -0.163 |
+| slow | mpw_high | CLK | rise | 0.06 / 0.06 | 0.588 |
+| slow | mpw_low | CLK | rise | 0.06 / 0.06 | 0.613 |
+| slow | mpw_low | RESET_B | fall | 0.06 / 0.06 | 0.427 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !CLK&!D&!RESET_B | 12.61 |
-| typ | cell (mean) | 12.61 |
-| slow | !CLK&!D&!RESET_B | 911.5 |
-| slow | cell (mean) | 911.5 |
+| typ | !CLK&!D&!RESET_B | 11.67 |
+| typ | cell (mean) | 11.67 |
+| slow | !CLK&!D&!RESET_B | 841.6 |
+| slow | cell (mean) | 841.6 |

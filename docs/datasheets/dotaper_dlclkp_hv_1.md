@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 7.77 / 8.28 | 7.45 / 8.10 |
-| GATE | input | 8.45 / 8.43 | 8.10 / 8.12 |
+| CLK | input | 7.34 / 7.96 | 7.04 / 7.67 |
+| GATE | input | 7.99 / 8.00 | 7.65 / 7.66 |
 | GCLK | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -25,12 +25,12 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | CLK->GCLK (combinational) | 0.008 | 364.1 | 356.6 | 41.7 | 29.7 |
-| typ | CLK->GCLK (combinational) | 0.04 | 491.6 | 454.3 | 105.3 | 91.8 |
-| typ | CLK->GCLK (combinational) | 0.11 | 763.9 | 657.5 | 270.3 | 235.2 |
-| slow | CLK->GCLK (combinational) | 0.008 | 535.1 | 507.0 | 56.7 | 41.5 |
-| slow | CLK->GCLK (combinational) | 0.04 | 738.8 | 649.3 | 163.7 | 134.9 |
-| slow | CLK->GCLK (combinational) | 0.11 | 1163.1 | 938.8 | 421.2 | 347.8 |
+| typ | CLK->GCLK (combinational) | 0.008 | 329.5 | 324.6 | 36.3 | 30.5 |
+| typ | CLK->GCLK (combinational) | 0.04 | 442.6 | 421.7 | 93.2 | 91.5 |
+| typ | CLK->GCLK (combinational) | 0.11 | 678.5 | 624.6 | 235.3 | 235.3 |
+| slow | CLK->GCLK (combinational) | 0.008 | 484.6 | 457.3 | 51.7 | 40.5 |
+| slow | CLK->GCLK (combinational) | 0.04 | 661.8 | 596.7 | 143.3 | 134.7 |
+| slow | CLK->GCLK (combinational) | 0.11 | 1029.7 | 885.9 | 366.4 | 347.7 |
 
 ## Constraints (ns; ngspice bisection on the extracted netlist, char/seqbench.tcl)
 
@@ -39,43 +39,43 @@ Pass criterion: the output reaches the value to capture with its delay at most 1
 | corner | check | pin | edge | slews ns | value ns |
 |---|---|---|---|---|---|
 | typ | setup_rising (to CLK) | GATE | rise | 0.06 / 0.06 | 0.194 |
-| typ | setup_rising (to CLK) | GATE | fall | 0.06 / 0.06 | 0.175 |
+| typ | setup_rising (to CLK) | GATE | fall | 0.06 / 0.06 | 0.156 |
 | typ | hold_rising (to CLK) | GATE | rise | 0.06 / 0.06 | -0.087 |
-| typ | hold_rising (to CLK) | GATE | fall | 0.06 / 0.06 | -0.031 |
-| typ | setup_rising (to CLK) | GATE | rise | 0.06 / 0.7 | 0.156 |
-| typ | setup_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.119 |
-| typ | hold_rising (to CLK) | GATE | rise | 0.06 / 0.7 | -0.031 |
-| typ | hold_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.025 |
-| typ | setup_rising (to CLK) | GATE | rise | 0.7 / 0.06 | 0.269 |
-| typ | setup_rising (to CLK) | GATE | fall | 0.7 / 0.06 | 0.363 |
+| typ | hold_rising (to CLK) | GATE | fall | 0.06 / 0.06 | -0.013 |
+| typ | setup_rising (to CLK) | GATE | rise | 0.06 / 0.7 | 0.119 |
+| typ | setup_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.100 |
+| typ | hold_rising (to CLK) | GATE | rise | 0.06 / 0.7 | -0.013 |
+| typ | hold_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.044 |
+| typ | setup_rising (to CLK) | GATE | rise | 0.7 / 0.06 | 0.287 |
+| typ | setup_rising (to CLK) | GATE | fall | 0.7 / 0.06 | 0.325 |
 | typ | hold_rising (to CLK) | GATE | rise | 0.7 / 0.06 | -0.181 |
-| typ | hold_rising (to CLK) | GATE | fall | 0.7 / 0.06 | -0.219 |
-| typ | setup_rising (to CLK) | GATE | rise | 0.7 / 0.7 | 0.231 |
-| typ | setup_rising (to CLK) | GATE | fall | 0.7 / 0.7 | 0.306 |
+| typ | hold_rising (to CLK) | GATE | fall | 0.7 / 0.06 | -0.181 |
+| typ | setup_rising (to CLK) | GATE | rise | 0.7 / 0.7 | 0.212 |
+| typ | setup_rising (to CLK) | GATE | fall | 0.7 / 0.7 | 0.250 |
 | typ | hold_rising (to CLK) | GATE | rise | 0.7 / 0.7 | -0.125 |
-| typ | hold_rising (to CLK) | GATE | fall | 0.7 / 0.7 | -0.163 |
-| slow | setup_rising (to CLK) | GATE | rise | 0.06 / 0.06 | 0.325 |
-| slow | setup_rising (to CLK) | GATE | fall | 0.06 / 0.06 | 0.250 |
+| typ | hold_rising (to CLK) | GATE | fall | 0.7 / 0.7 | -0.125 |
+| slow | setup_rising (to CLK) | GATE | rise | 0.06 / 0.06 | 0.269 |
+| slow | setup_rising (to CLK) | GATE | fall | 0.06 / 0.06 | 0.231 |
 | slow | hold_rising (to CLK) | GATE | rise | 0.06 / 0.06 | -0.125 |
 | slow | hold_rising (to CLK) | GATE | fall | 0.06 / 0.06 | -0.050 |
-| slow | setup_rising (to CLK) | GATE | rise | 0.06 / 0.7 | 0.212 |
-| slow | setup_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.156 |
+| slow | setup_rising (to CLK) | GATE | rise | 0.06 / 0.7 | 0.138 |
+| slow | setup_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.119 |
 | slow | hold_rising (to CLK) | GATE | rise | 0.06 / 0.7 | -0.031 |
-| slow | hold_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.044 |
-| slow | setup_rising (to CLK) | GATE | rise | 0.7 / 0.06 | 0.475 |
-| slow | setup_rising (to CLK) | GATE | fall | 0.7 / 0.06 | 0.456 |
+| slow | hold_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.062 |
+| slow | setup_rising (to CLK) | GATE | rise | 0.7 / 0.06 | 0.419 |
+| slow | setup_rising (to CLK) | GATE | fall | 0.7 / 0.06 | 0.400 |
 | slow | hold_rising (to CLK) | GATE | rise | 0.7 / 0.06 | -0.275 |
-| slow | hold_rising (to CLK) | GATE | fall | 0.7 / 0.06 | -0.238 |
-| slow | setup_rising (to CLK) | GATE | rise | 0.7 / 0.7 | 0.344 |
-| slow | setup_rising (to CLK) | GATE | fall | 0.7 / 0.7 | 0.363 |
-| slow | hold_rising (to CLK) | GATE | rise | 0.7 / 0.7 | -0.181 |
-| slow | hold_rising (to CLK) | GATE | fall | 0.7 / 0.7 | -0.144 |
+| slow | hold_rising (to CLK) | GATE | fall | 0.7 / 0.06 | -0.200 |
+| slow | setup_rising (to CLK) | GATE | rise | 0.7 / 0.7 | 0.287 |
+| slow | setup_rising (to CLK) | GATE | fall | 0.7 / 0.7 | 0.306 |
+| slow | hold_rising (to CLK) | GATE | rise | 0.7 / 0.7 | -0.163 |
+| slow | hold_rising (to CLK) | GATE | fall | 0.7 / 0.7 | -0.106 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !CLK&!GATE | 12.56 |
-| typ | cell (mean) | 12.56 |
-| slow | !CLK&!GATE | 906.9 |
-| slow | cell (mean) | 906.9 |
+| typ | !CLK&!GATE | 13.76 |
+| typ | cell (mean) | 13.76 |
+| slow | !CLK&!GATE | 989.6 |
+| slow | cell (mean) | 989.6 |

@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| GATE | input | 7.76 / 8.44 | 7.43 / 8.10 |
-| D | input | 7.72 / 8.41 | 7.43 / 8.02 |
+| GATE | input | 7.34 / 8.00 | 7.03 / 7.66 |
+| D | input | 7.37 / 7.94 | 7.04 / 7.61 |
 | Q | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -25,18 +25,18 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | GATE->Q (rising_edge) | 0.008 | 593.8 | 470.4 | 41.1 | 36.1 |
-| typ | GATE->Q (rising_edge) | 0.04 | 732.0 | 581.0 | 110.3 | 93.2 |
-| typ | GATE->Q (rising_edge) | 0.11 | 1005.1 | 785.4 | 270.9 | 234.5 |
-| typ | D->Q (combinational) | 0.008 | 611.5 | 442.4 | 46.2 | 40.7 |
-| typ | D->Q (combinational) | 0.04 | 746.3 | 555.4 | 109.7 | 92.0 |
-| typ | D->Q (combinational) | 0.11 | 1019.6 | 759.7 | 271.0 | 233.8 |
-| slow | GATE->Q (rising_edge) | 0.008 | 884.9 | 702.1 | 63.5 | 48.9 |
-| slow | GATE->Q (rising_edge) | 0.04 | 1098.8 | 863.3 | 170.1 | 135.6 |
-| slow | GATE->Q (rising_edge) | 0.11 | 1525.0 | 1155.6 | 422.3 | 346.3 |
-| slow | D->Q (combinational) | 0.008 | 898.0 | 649.8 | 63.1 | 49.1 |
-| slow | D->Q (combinational) | 0.04 | 1111.9 | 811.9 | 170.2 | 136.0 |
-| slow | D->Q (combinational) | 0.11 | 1537.9 | 1104.5 | 422.3 | 346.2 |
+| typ | GATE->Q (rising_edge) | 0.008 | 537.2 | 424.0 | 37.1 | 35.5 |
+| typ | GATE->Q (rising_edge) | 0.04 | 659.1 | 531.3 | 97.2 | 92.8 |
+| typ | GATE->Q (rising_edge) | 0.11 | 896.4 | 735.1 | 236.1 | 234.7 |
+| typ | D->Q (combinational) | 0.008 | 564.0 | 401.9 | 42.6 | 33.0 |
+| typ | D->Q (combinational) | 0.04 | 683.2 | 507.2 | 96.9 | 91.3 |
+| typ | D->Q (combinational) | 0.11 | 921.0 | 711.1 | 236.3 | 233.9 |
+| slow | GATE->Q (rising_edge) | 0.008 | 800.4 | 632.2 | 56.2 | 50.8 |
+| slow | GATE->Q (rising_edge) | 0.04 | 987.9 | 787.7 | 150.0 | 136.3 |
+| slow | GATE->Q (rising_edge) | 0.11 | 1357.8 | 1079.0 | 367.6 | 346.8 |
+| slow | D->Q (combinational) | 0.008 | 820.6 | 582.3 | 57.8 | 50.9 |
+| slow | D->Q (combinational) | 0.04 | 1008.1 | 738.3 | 149.7 | 136.5 |
+| slow | D->Q (combinational) | 0.11 | 1378.0 | 1029.7 | 367.7 | 346.8 |
 
 ## Constraints (ns; ngspice bisection on the extracted netlist, char/seqbench.tcl)
 
@@ -45,45 +45,45 @@ Pass criterion: the output reaches the value to capture with its delay at most 1
 | corner | check | pin | edge | slews ns | value ns |
 |---|---|---|---|---|---|
 | typ | setup_falling (to GATE) | D | rise | 0.06 / 0.06 | 0.194 |
-| typ | setup_falling (to GATE) | D | fall | 0.06 / 0.06 | 0.156 |
-| typ | hold_falling (to GATE) | D | rise | 0.06 / 0.06 | -0.181 |
-| typ | hold_falling (to GATE) | D | fall | 0.06 / 0.06 | -0.106 |
-| typ | setup_falling (to GATE) | D | rise | 0.06 / 0.7 | 0.044 |
+| typ | setup_falling (to GATE) | D | fall | 0.06 / 0.06 | 0.138 |
+| typ | hold_falling (to GATE) | D | rise | 0.06 / 0.06 | -0.163 |
+| typ | hold_falling (to GATE) | D | fall | 0.06 / 0.06 | -0.087 |
+| typ | setup_falling (to GATE) | D | rise | 0.06 / 0.7 | 0.062 |
 | typ | setup_falling (to GATE) | D | fall | 0.06 / 0.7 | 0.006 |
 | typ | hold_falling (to GATE) | D | rise | 0.06 / 0.7 | -0.031 |
 | typ | hold_falling (to GATE) | D | fall | 0.06 / 0.7 | 0.044 |
 | typ | setup_falling (to GATE) | D | rise | 0.7 / 0.06 | 0.287 |
-| typ | setup_falling (to GATE) | D | fall | 0.7 / 0.06 | 0.363 |
-| typ | hold_falling (to GATE) | D | rise | 0.7 / 0.06 | -0.275 |
-| typ | hold_falling (to GATE) | D | fall | 0.7 / 0.06 | -0.294 |
-| typ | setup_falling (to GATE) | D | rise | 0.7 / 0.7 | 0.138 |
-| typ | setup_falling (to GATE) | D | fall | 0.7 / 0.7 | 0.194 |
+| typ | setup_falling (to GATE) | D | fall | 0.7 / 0.06 | 0.325 |
+| typ | hold_falling (to GATE) | D | rise | 0.7 / 0.06 | -0.256 |
+| typ | hold_falling (to GATE) | D | fall | 0.7 / 0.06 | -0.256 |
+| typ | setup_falling (to GATE) | D | rise | 0.7 / 0.7 | 0.156 |
+| typ | setup_falling (to GATE) | D | fall | 0.7 / 0.7 | 0.175 |
 | typ | hold_falling (to GATE) | D | rise | 0.7 / 0.7 | -0.125 |
-| typ | hold_falling (to GATE) | D | fall | 0.7 / 0.7 | -0.144 |
-| typ | mpw_high | GATE | rise | 0.06 / 0.06 | 0.205 |
-| slow | setup_falling (to GATE) | D | rise | 0.06 / 0.06 | 0.306 |
-| slow | setup_falling (to GATE) | D | fall | 0.06 / 0.06 | 0.250 |
-| slow | hold_falling (to GATE) | D | rise | 0.06 / 0.06 | -0.275 |
-| slow | hold_falling (to GATE) | D | fall | 0.06 / 0.06 | -0.181 |
-| slow | setup_falling (to GATE) | D | rise | 0.06 / 0.7 | 0.138 |
-| slow | setup_falling (to GATE) | D | fall | 0.06 / 0.7 | 0.100 |
+| typ | hold_falling (to GATE) | D | fall | 0.7 / 0.7 | -0.125 |
+| typ | mpw_high | GATE | rise | 0.06 / 0.06 | 0.180 |
+| slow | setup_falling (to GATE) | D | rise | 0.06 / 0.06 | 0.287 |
+| slow | setup_falling (to GATE) | D | fall | 0.06 / 0.06 | 0.231 |
+| slow | hold_falling (to GATE) | D | rise | 0.06 / 0.06 | -0.256 |
+| slow | hold_falling (to GATE) | D | fall | 0.06 / 0.06 | -0.163 |
+| slow | setup_falling (to GATE) | D | rise | 0.06 / 0.7 | 0.156 |
+| slow | setup_falling (to GATE) | D | fall | 0.06 / 0.7 | 0.081 |
 | slow | hold_falling (to GATE) | D | rise | 0.06 / 0.7 | -0.125 |
 | slow | hold_falling (to GATE) | D | fall | 0.06 / 0.7 | -0.031 |
-| slow | setup_falling (to GATE) | D | rise | 0.7 / 0.06 | 0.438 |
-| slow | setup_falling (to GATE) | D | fall | 0.7 / 0.06 | 0.456 |
-| slow | hold_falling (to GATE) | D | rise | 0.7 / 0.06 | -0.425 |
-| slow | hold_falling (to GATE) | D | fall | 0.7 / 0.06 | -0.369 |
+| slow | setup_falling (to GATE) | D | rise | 0.7 / 0.06 | 0.419 |
+| slow | setup_falling (to GATE) | D | fall | 0.7 / 0.06 | 0.400 |
+| slow | hold_falling (to GATE) | D | rise | 0.7 / 0.06 | -0.406 |
+| slow | hold_falling (to GATE) | D | fall | 0.7 / 0.06 | -0.331 |
 | slow | setup_falling (to GATE) | D | rise | 0.7 / 0.7 | 0.287 |
-| slow | setup_falling (to GATE) | D | fall | 0.7 / 0.7 | 0.287 |
-| slow | hold_falling (to GATE) | D | rise | 0.7 / 0.7 | -0.256 |
+| slow | setup_falling (to GATE) | D | fall | 0.7 / 0.7 | 0.250 |
+| slow | hold_falling (to GATE) | D | rise | 0.7 / 0.7 | -0.275 |
 | slow | hold_falling (to GATE) | D | fall | 0.7 / 0.7 | -0.200 |
-| slow | mpw_high | GATE | rise | 0.06 / 0.06 | 0.304 |
+| slow | mpw_high | GATE | rise | 0.06 / 0.06 | 0.267 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | GATE&!D | 12.05 |
-| typ | cell (mean) | 12.05 |
-| slow | GATE&!D | 870.8 |
-| slow | cell (mean) | 870.8 |
+| typ | GATE&!D | 13.25 |
+| typ | cell (mean) | 13.25 |
+| slow | GATE&!D | 953.5 |
+| slow | cell (mean) | 953.5 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 4.14 / 4.16 | 4.02 / 4.04 |
+| A | input | 3.95 / 3.96 | 3.83 / 3.83 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,39 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 678.3 | 633.0 | 80.4 | 68.8 | 235.2 |
-| typ | A->Y (positive_unate) | 0.04 | 808.9 | 741.2 | 244.4 | 178.2 | 407.2 |
-| typ | A->Y (positive_unate) | 0.11 | 1081.7 | 946.0 | 628.3 | 437.5 | 789.1 |
-| slow | A->Y (positive_unate) | 0.008 | 1019.8 | 981.8 | 124.6 | 103.9 | 188.1 |
-| slow | A->Y (positive_unate) | 0.04 | 1224.3 | 1140.6 | 383.2 | 265.1 | 331.2 |
-| slow | A->Y (positive_unate) | 0.11 | 1649.0 | 1434.2 | 984.7 | 641.4 | 647.0 |
+| typ | A->Y (positive_unate) | 0.008 | 655.0 | 582.2 | 72.8 | 64.1 | 232.1 |
+| typ | A->Y (positive_unate) | 0.04 | 769.6 | 686.6 | 214.9 | 174.6 | 404.0 |
+| typ | A->Y (positive_unate) | 0.11 | 1006.5 | 890.6 | 549.0 | 436.3 | 785.4 |
+| slow | A->Y (positive_unate) | 0.008 | 982.8 | 899.4 | 112.8 | 97.0 | 185.4 |
+| slow | A->Y (positive_unate) | 0.04 | 1162.0 | 1052.2 | 337.2 | 259.2 | 328.2 |
+| slow | A->Y (positive_unate) | 0.11 | 1530.2 | 1344.1 | 861.1 | 638.9 | 644.0 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.442 | 0.562 |
-| slow | A->Y | 0.259 | 0.355 |
+| typ | A->Y | 0.506 | 0.566 |
+| slow | A->Y | 0.297 | 0.358 |
 
 ## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| **dotaper_dly_hv_1** | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
-| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
-| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
-| dotaper_dly_hv_4 | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
-| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
-| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
-| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
+| **dotaper_dly_hv_1** | 1 | 3.95 | 655.0 / 582.2 | 618.6 | 982.8 / 899.4 | 941.1 |
+| dotaper_dly_hv_2 | 2 | 3.94 | 1167.1 / 1101.1 | 1134.1 | 1807.4 / 1734.2 | 1770.8 |
+| dotaper_dly_hv_3 | 3 | 3.95 | 1692.8 / 1597.9 | 1645.4 | 2644.3 / 2529.0 | 2586.7 |
+| dotaper_dly_hv_4 | 4 | 3.95 | 2211.1 / 2145.1 | 2178.1 | 3481.6 / 3408.5 | 3445.1 |
+| dotaper_dlygate_hv | - | 7.98 | 1498.8 / 1237.1 | 1368.0 | 2298.7 / 1973.7 | 2136.2 |
+| dotaper_dlygate_hv_03 | - | 5.96 | 271.7 / 326.1 | 298.9 | 398.5 / 484.0 | 441.2 |
+| dotaper_dlygate_hv_06 | - | 3.95 | 570.5 / 520.7 | 545.6 | 852.1 / 796.5 | 824.3 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 2.359 |
-| typ | A | 1.759 |
-| typ | cell (mean) | 2.059 |
-| slow | !A | 163 |
-| slow | A | 129.6 |
-| slow | cell (mean) | 146.3 |
+| typ | !A | 2.531 |
+| typ | A | 1.964 |
+| typ | cell (mean) | 2.248 |
+| slow | !A | 174.9 |
+| slow | A | 142.4 |
+| slow | cell (mean) | 158.6 |

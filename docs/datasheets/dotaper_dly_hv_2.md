@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 4.14 / 4.15 | 4.01 / 4.04 |
+| A | input | 3.94 / 3.95 | 3.83 / 3.85 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,39 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 1191.9 | 1138.6 | 115.1 | 128.7 | 303.1 |
-| typ | A->Y (positive_unate) | 0.04 | 1347.1 | 1287.8 | 283.6 | 254.4 | 459.2 |
-| typ | A->Y (positive_unate) | 0.11 | 1630.0 | 1528.1 | 650.5 | 499.9 | 833.1 |
-| slow | A->Y (positive_unate) | 0.008 | 1847.9 | 1794.6 | 182.4 | 193.1 | 239.8 |
-| slow | A->Y (positive_unate) | 0.04 | 2095.8 | 2018.6 | 447.5 | 381.3 | 371.1 |
-| slow | A->Y (positive_unate) | 0.11 | 2539.3 | 2369.8 | 1021.4 | 740.3 | 681.4 |
+| typ | A->Y (positive_unate) | 0.008 | 1167.1 | 1101.1 | 107.1 | 125.9 | 305.0 |
+| typ | A->Y (positive_unate) | 0.04 | 1305.3 | 1245.6 | 253.6 | 250.2 | 458.7 |
+| typ | A->Y (positive_unate) | 0.11 | 1553.4 | 1482.8 | 572.1 | 496.9 | 831.6 |
+| slow | A->Y (positive_unate) | 0.008 | 1807.4 | 1734.2 | 169.7 | 188.5 | 240.7 |
+| slow | A->Y (positive_unate) | 0.04 | 2027.6 | 1951.2 | 400.3 | 375.1 | 370.3 |
+| slow | A->Y (positive_unate) | 0.11 | 2416.3 | 2298.0 | 899.1 | 735.7 | 679.8 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.400 | 0.486 |
-| slow | A->Y | 0.232 | 0.300 |
+| typ | A->Y | 0.455 | 0.489 |
+| slow | A->Y | 0.264 | 0.301 |
 
 ## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
-| **dotaper_dly_hv_2** | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
-| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
-| dotaper_dly_hv_4 | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
-| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
-| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
-| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
+| dotaper_dly_hv_1 | 1 | 3.95 | 655.0 / 582.2 | 618.6 | 982.8 / 899.4 | 941.1 |
+| **dotaper_dly_hv_2** | 2 | 3.94 | 1167.1 / 1101.1 | 1134.1 | 1807.4 / 1734.2 | 1770.8 |
+| dotaper_dly_hv_3 | 3 | 3.95 | 1692.8 / 1597.9 | 1645.4 | 2644.3 / 2529.0 | 2586.7 |
+| dotaper_dly_hv_4 | 4 | 3.95 | 2211.1 / 2145.1 | 2178.1 | 3481.6 / 3408.5 | 3445.1 |
+| dotaper_dlygate_hv | - | 7.98 | 1498.8 / 1237.1 | 1368.0 | 2298.7 / 1973.7 | 2136.2 |
+| dotaper_dlygate_hv_03 | - | 5.96 | 271.7 / 326.1 | 298.9 | 398.5 / 484.0 | 441.2 |
+| dotaper_dlygate_hv_06 | - | 3.95 | 570.5 / 520.7 | 545.6 | 852.1 / 796.5 | 824.3 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 2.212 |
-| typ | A | 1.581 |
-| typ | cell (mean) | 1.896 |
-| slow | !A | 152.5 |
-| slow | A | 103.1 |
-| slow | cell (mean) | 127.8 |
+| typ | !A | 2.384 |
+| typ | A | 1.683 |
+| typ | cell (mean) | 2.034 |
+| slow | !A | 164.3 |
+| slow | A | 109.5 |
+| slow | cell (mean) | 136.9 |

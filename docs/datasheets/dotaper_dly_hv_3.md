@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 4.15 / 4.14 | 4.02 / 4.04 |
+| A | input | 3.95 / 3.96 | 3.82 / 3.85 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,39 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 1716.3 | 1651.2 | 80.7 | 69.7 | 375.2 |
-| typ | A->Y (positive_unate) | 0.04 | 1846.9 | 1759.8 | 244.7 | 178.9 | 546.8 |
-| typ | A->Y (positive_unate) | 0.11 | 2119.6 | 1964.5 | 628.4 | 437.8 | 928.5 |
-| slow | A->Y (positive_unate) | 0.008 | 2681.8 | 2615.7 | 125.7 | 105.9 | 300.4 |
-| slow | A->Y (positive_unate) | 0.04 | 2886.4 | 2774.9 | 383.4 | 266.2 | 443.1 |
-| slow | A->Y (positive_unate) | 0.11 | 3310.9 | 3068.6 | 984.7 | 641.8 | 758.9 |
+| typ | A->Y (positive_unate) | 0.008 | 1692.8 | 1597.9 | 73.3 | 65.4 | 373.5 |
+| typ | A->Y (positive_unate) | 0.04 | 1807.5 | 1702.5 | 215.3 | 175.2 | 544.7 |
+| typ | A->Y (positive_unate) | 0.11 | 2044.3 | 1906.4 | 548.4 | 436.5 | 926.1 |
+| slow | A->Y (positive_unate) | 0.008 | 2644.3 | 2529.0 | 113.5 | 98.7 | 298.2 |
+| slow | A->Y (positive_unate) | 0.04 | 2823.7 | 2682.3 | 337.3 | 260.3 | 440.6 |
+| slow | A->Y (positive_unate) | 0.11 | 3191.8 | 2974.2 | 861.5 | 639.3 | 756.2 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.444 | 0.568 |
-| slow | A->Y | 0.260 | 0.357 |
+| typ | A->Y | 0.508 | 0.573 |
+| slow | A->Y | 0.298 | 0.361 |
 
 ## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
-| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
-| **dotaper_dly_hv_3** | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
-| dotaper_dly_hv_4 | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
-| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
-| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
-| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
+| dotaper_dly_hv_1 | 1 | 3.95 | 655.0 / 582.2 | 618.6 | 982.8 / 899.4 | 941.1 |
+| dotaper_dly_hv_2 | 2 | 3.94 | 1167.1 / 1101.1 | 1134.1 | 1807.4 / 1734.2 | 1770.8 |
+| **dotaper_dly_hv_3** | 3 | 3.95 | 1692.8 / 1597.9 | 1645.4 | 2644.3 / 2529.0 | 2586.7 |
+| dotaper_dly_hv_4 | 4 | 3.95 | 2211.1 / 2145.1 | 2178.1 | 3481.6 / 3408.5 | 3445.1 |
+| dotaper_dlygate_hv | - | 7.98 | 1498.8 / 1237.1 | 1368.0 | 2298.7 / 1973.7 | 2136.2 |
+| dotaper_dlygate_hv_03 | - | 5.96 | 271.7 / 326.1 | 298.9 | 398.5 / 484.0 | 441.2 |
+| dotaper_dlygate_hv_06 | - | 3.95 | 570.5 / 520.7 | 545.6 | 852.1 / 796.5 | 824.3 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 2.857 |
-| typ | A | 2.257 |
-| typ | cell (mean) | 2.557 |
-| slow | !A | 188.9 |
-| slow | A | 155.4 |
-| slow | cell (mean) | 172.2 |
+| typ | !A | 3.029 |
+| typ | A | 2.462 |
+| typ | cell (mean) | 2.746 |
+| slow | !A | 200.7 |
+| slow | A | 168.3 |
+| slow | cell (mean) | 184.5 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 4.15 / 4.15 | 4.02 / 4.03 |
+| A | input | 3.95 / 3.95 | 3.82 / 3.84 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,39 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 2235.9 | 2182.5 | 115.4 | 129.7 | 440.4 |
-| typ | A->Y (positive_unate) | 0.04 | 2391.2 | 2331.8 | 283.8 | 255.0 | 596.2 |
-| typ | A->Y (positive_unate) | 0.11 | 2674.2 | 2572.2 | 650.8 | 500.3 | 970.0 |
-| slow | A->Y (positive_unate) | 0.008 | 3522.2 | 3468.7 | 183.9 | 194.5 | 349.9 |
-| slow | A->Y (positive_unate) | 0.04 | 3770.2 | 3692.8 | 447.3 | 382.2 | 481.0 |
-| slow | A->Y (positive_unate) | 0.11 | 4213.8 | 4044.2 | 1021.9 | 741.1 | 791.1 |
+| typ | A->Y (positive_unate) | 0.008 | 2211.1 | 2145.1 | 107.0 | 126.4 | 442.1 |
+| typ | A->Y (positive_unate) | 0.04 | 2349.4 | 2289.8 | 253.2 | 250.8 | 595.6 |
+| typ | A->Y (positive_unate) | 0.11 | 2597.4 | 2527.0 | 572.5 | 497.4 | 968.2 |
+| slow | A->Y (positive_unate) | 0.008 | 3481.6 | 3408.5 | 170.6 | 189.1 | 350.9 |
+| slow | A->Y (positive_unate) | 0.04 | 3702.1 | 3625.7 | 400.6 | 376.0 | 480.2 |
+| slow | A->Y (positive_unate) | 0.11 | 4090.8 | 3972.6 | 899.2 | 736.5 | 789.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.401 | 0.486 |
-| slow | A->Y | 0.233 | 0.300 |
+| typ | A->Y | 0.455 | 0.489 |
+| slow | A->Y | 0.264 | 0.301 |
 
 ## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
-| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
-| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
-| **dotaper_dly_hv_4** | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
-| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
-| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
-| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
+| dotaper_dly_hv_1 | 1 | 3.95 | 655.0 / 582.2 | 618.6 | 982.8 / 899.4 | 941.1 |
+| dotaper_dly_hv_2 | 2 | 3.94 | 1167.1 / 1101.1 | 1134.1 | 1807.4 / 1734.2 | 1770.8 |
+| dotaper_dly_hv_3 | 3 | 3.95 | 1692.8 / 1597.9 | 1645.4 | 2644.3 / 2529.0 | 2586.7 |
+| **dotaper_dly_hv_4** | 4 | 3.95 | 2211.1 / 2145.1 | 2178.1 | 3481.6 / 3408.5 | 3445.1 |
+| dotaper_dlygate_hv | - | 7.98 | 1498.8 / 1237.1 | 1368.0 | 2298.7 / 1973.7 | 2136.2 |
+| dotaper_dlygate_hv_03 | - | 5.96 | 271.7 / 326.1 | 298.9 | 398.5 / 484.0 | 441.2 |
+| dotaper_dlygate_hv_06 | - | 3.95 | 570.5 / 520.7 | 545.6 | 852.1 / 796.5 | 824.3 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 2.71 |
-| typ | A | 2.079 |
-| typ | cell (mean) | 2.394 |
-| slow | !A | 178.4 |
-| slow | A | 129 |
-| slow | cell (mean) | 153.7 |
+| typ | !A | 2.882 |
+| typ | A | 2.181 |
+| typ | cell (mean) | 2.532 |
+| slow | !A | 190.2 |
+| slow | A | 135.4 |
+| slow | cell (mean) | 162.8 |

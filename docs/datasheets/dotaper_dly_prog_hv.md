@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 37.69 / 37.68 | 36.28 / 36.28 |
-| S1 | input | 14.38 / 14.46 | 13.89 / 13.97 |
-| S0 | input | 30.79 / 30.95 | 29.81 / 29.98 |
+| A | input | 37.26 / 37.25 | 35.87 / 35.86 |
+| S1 | input | 13.63 / 13.71 | 13.16 / 13.24 |
+| S0 | input | 29.30 / 29.46 | 28.37 / 28.53 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,43 +30,43 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate, when !S1&!S0) | 0.008 | 417.3 | 512.1 | 75.3 | 72.8 | 1464.1 |
-| typ | A->Y (positive_unate, when !S1&!S0) | 0.04 | 550.1 | 627.2 | 245.5 | 184.9 | 1638.3 |
-| typ | A->Y (positive_unate, when !S1&!S0) | 0.11 | 823.9 | 835.2 | 628.4 | 440.8 | 2020.5 |
-| typ | A->Y (positive_unate, when !S1&S0) | 0.008 | 940.5 | 1173.7 | 75.3 | 72.8 | 1464.1 |
-| typ | A->Y (positive_unate, when !S1&S0) | 0.04 | 1073.1 | 1288.8 | 245.5 | 184.9 | 1638.3 |
-| typ | A->Y (positive_unate, when !S1&S0) | 0.11 | 1347.1 | 1497.0 | 628.4 | 440.8 | 2020.5 |
-| typ | A->Y (positive_unate, when S1&!S0) | 0.008 | 1514.1 | 1860.1 | 75.3 | 72.8 | 1464.1 |
-| typ | A->Y (positive_unate, when S1&!S0) | 0.04 | 1646.4 | 1974.6 | 245.5 | 184.9 | 1638.3 |
-| typ | A->Y (positive_unate, when S1&!S0) | 0.11 | 1920.2 | 2182.8 | 628.4 | 440.8 | 2020.5 |
-| typ | A->Y (positive_unate, when S1&S0) | 0.008 | 1972.1 | 2432.6 | 75.3 | 72.8 | 1464.1 |
-| typ | A->Y (positive_unate, when S1&S0) | 0.04 | 2105.1 | 2547.4 | 245.5 | 184.9 | 1638.3 |
-| typ | A->Y (positive_unate, when S1&S0) | 0.11 | 2378.6 | 2755.4 | 628.4 | 440.8 | 2020.5 |
-| slow | A->Y (positive_unate, when !S1&!S0) | 0.008 | 632.0 | 775.0 | 117.3 | 108.9 | 1161.3 |
-| slow | A->Y (positive_unate, when !S1&!S0) | 0.04 | 838.8 | 943.8 | 383.2 | 274.9 | 1305.9 |
-| slow | A->Y (positive_unate, when !S1&!S0) | 0.11 | 1264.8 | 1243.1 | 985.0 | 646.7 | 1621.9 |
-| slow | A->Y (positive_unate, when !S1&S0) | 0.008 | 1440.0 | 1746.5 | 117.3 | 108.9 | 1161.3 |
-| slow | A->Y (positive_unate, when !S1&S0) | 0.04 | 1646.8 | 1915.3 | 383.2 | 274.9 | 1305.9 |
-| slow | A->Y (positive_unate, when !S1&S0) | 0.11 | 2072.9 | 2214.9 | 985.0 | 646.7 | 1621.9 |
-| slow | A->Y (positive_unate, when S1&!S0) | 0.008 | 2366.0 | 2793.7 | 117.3 | 108.9 | 1161.3 |
-| slow | A->Y (positive_unate, when S1&!S0) | 0.04 | 2572.0 | 2961.6 | 383.2 | 274.9 | 1305.9 |
-| slow | A->Y (positive_unate, when S1&!S0) | 0.11 | 2998.0 | 3261.0 | 985.0 | 646.7 | 1621.9 |
-| slow | A->Y (positive_unate, when S1&S0) | 0.008 | 3105.9 | 3680.1 | 117.3 | 108.9 | 1161.3 |
-| slow | A->Y (positive_unate, when S1&S0) | 0.04 | 3312.7 | 3848.4 | 383.2 | 274.9 | 1305.9 |
-| slow | A->Y (positive_unate, when S1&S0) | 0.11 | 3738.3 | 4147.6 | 985.0 | 646.7 | 1621.9 |
+| typ | A->Y (positive_unate, when !S1&!S0) | 0.008 | 385.9 | 448.8 | 67.2 | 67.4 | 1436.3 |
+| typ | A->Y (positive_unate, when !S1&!S0) | 0.04 | 502.2 | 559.0 | 214.9 | 179.7 | 1610.5 |
+| typ | A->Y (positive_unate, when !S1&!S0) | 0.11 | 740.1 | 765.0 | 548.3 | 438.2 | 1992.4 |
+| typ | A->Y (positive_unate, when !S1&S0) | 0.008 | 872.5 | 1094.5 | 67.2 | 67.4 | 1436.3 |
+| typ | A->Y (positive_unate, when !S1&S0) | 0.04 | 988.7 | 1204.6 | 214.9 | 179.7 | 1610.5 |
+| typ | A->Y (positive_unate, when !S1&S0) | 0.11 | 1226.7 | 1410.8 | 548.3 | 438.2 | 1992.4 |
+| typ | A->Y (positive_unate, when S1&!S0) | 0.008 | 1402.7 | 1765.8 | 67.2 | 67.4 | 1436.3 |
+| typ | A->Y (positive_unate, when S1&!S0) | 0.04 | 1518.6 | 1875.6 | 214.9 | 179.7 | 1610.5 |
+| typ | A->Y (positive_unate, when S1&!S0) | 0.11 | 1756.5 | 2081.8 | 548.3 | 438.2 | 1992.4 |
+| typ | A->Y (positive_unate, when S1&S0) | 0.008 | 1830.3 | 2326.5 | 67.2 | 67.4 | 1436.3 |
+| typ | A->Y (positive_unate, when S1&S0) | 0.04 | 1946.7 | 2436.5 | 214.9 | 179.7 | 1610.5 |
+| typ | A->Y (positive_unate, when S1&S0) | 0.11 | 2184.5 | 2642.5 | 548.3 | 438.2 | 1992.4 |
+| slow | A->Y (positive_unate, when !S1&!S0) | 0.008 | 582.1 | 675.6 | 105.1 | 101.5 | 1137.1 |
+| slow | A->Y (positive_unate, when !S1&!S0) | 0.04 | 763.0 | 837.0 | 336.0 | 266.9 | 1281.7 |
+| slow | A->Y (positive_unate, when !S1&!S0) | 0.11 | 1132.5 | 1133.0 | 861.4 | 642.4 | 1597.6 |
+| slow | A->Y (positive_unate, when !S1&S0) | 0.008 | 1330.9 | 1621.1 | 105.1 | 101.5 | 1137.1 |
+| slow | A->Y (positive_unate, when !S1&S0) | 0.04 | 1511.8 | 1782.5 | 336.0 | 266.9 | 1281.7 |
+| slow | A->Y (positive_unate, when !S1&S0) | 0.11 | 1881.5 | 2078.7 | 861.4 | 642.4 | 1597.6 |
+| slow | A->Y (positive_unate, when S1&!S0) | 0.008 | 2185.0 | 2644.4 | 105.1 | 101.5 | 1137.1 |
+| slow | A->Y (positive_unate, when S1&!S0) | 0.04 | 2365.1 | 2805.2 | 336.0 | 266.9 | 1281.7 |
+| slow | A->Y (positive_unate, when S1&!S0) | 0.11 | 2734.6 | 3101.3 | 861.4 | 642.4 | 1597.6 |
+| slow | A->Y (positive_unate, when S1&S0) | 0.008 | 2873.4 | 3512.0 | 105.1 | 101.5 | 1137.1 |
+| slow | A->Y (positive_unate, when S1&S0) | 0.04 | 3054.2 | 3673.2 | 336.0 | 266.9 | 1281.7 |
+| slow | A->Y (positive_unate, when S1&S0) | 0.11 | 3423.4 | 3969.0 | 861.4 | 642.4 | 1597.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y when !S1&!S0 | 0.615 | 0.800 |
-| typ | A->Y when !S1&S0 | 0.629 | 0.812 |
-| typ | A->Y when S1&!S0 | 0.638 | 0.777 |
-| typ | A->Y when S1&S0 | 0.438 | 0.562 |
-| slow | A->Y when !S1&!S0 | 0.355 | 0.496 |
-| slow | A->Y when !S1&S0 | 0.363 | 0.505 |
-| slow | A->Y when S1&!S0 | 0.369 | 0.479 |
-| slow | A->Y when S1&S0 | 0.256 | 0.353 |
+| typ | A->Y when !S1&!S0 | 0.693 | 0.797 |
+| typ | A->Y when !S1&S0 | 0.717 | 0.807 |
+| typ | A->Y when S1&!S0 | 0.725 | 0.792 |
+| typ | A->Y when S1&S0 | 0.503 | 0.568 |
+| slow | A->Y when !S1&!S0 | 0.404 | 0.497 |
+| slow | A->Y when !S1&S0 | 0.413 | 0.501 |
+| slow | A->Y when S1&!S0 | 0.418 | 0.488 |
+| slow | A->Y when S1&S0 | 0.295 | 0.360 |
 
 ## Code map (char/codemap.tcl: ngspice on the extracted netlist, 1 ps step; input slew 0.15 ns, load 0.008 pF)
 
@@ -77,22 +77,22 @@ per-code delays in a conditional specify block (typ; slow with +define+DOTAPER_S
 
 | code S1S0 | typ tpLH ps | typ tpHL ps | typ mean ps | typ DNL | typ INL | slow tpLH ps | slow tpHL ps | slow mean ps | slow DNL | slow INL |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 00 | 417.1 | 512.0 | 464.5 |  | +0.000 | 631.6 | 774.8 | 703.2 |  | +0.000 |
-| 01 | 940.1 | 1173.5 | 1056.8 | +0.023 | +0.023 | 1439.5 | 1746.3 | 1592.9 | -0.007 | -0.007 |
-| 10 | 1513.5 | 1859.8 | 1686.7 | +0.088 | +0.110 | 2365.1 | 2793.2 | 2579.1 | +0.100 | +0.093 |
-| 11 | 1971.4 | 2432.4 | 2201.9 | -0.110 | -0.000 | 3104.7 | 3679.9 | 3392.3 | -0.093 | +0.000 |
+| 00 | 385.7 | 448.7 | 417.2 |  | +0.000 | 581.8 | 675.4 | 628.6 |  | +0.000 |
+| 01 | 872.2 | 1094.3 | 983.2 | +0.023 | +0.023 | 1330.5 | 1620.8 | 1475.6 | -0.009 | -0.009 |
+| 10 | 1402.3 | 1765.6 | 1583.9 | +0.085 | +0.108 | 2184.2 | 2643.8 | 2414.0 | +0.098 | +0.089 |
+| 11 | 1829.7 | 2326.2 | 2078.0 | -0.108 | +0.000 | 2872.4 | 3511.6 | 3192.0 | -0.089 | +0.000 |
 
-Mean step: typ 579.1 ps, slow 896.4 ps. DNL: step to the code minus the mean step, INL: delay minus the
+Mean step: typ 553.6 ps, slow 854.5 ps. DNL: step to the code minus the mean step, INL: delay minus the
 straight line from code 0 at the mean step, both in mean steps.
 
 Code changes: Y = A for every static code. With A static (every tap at A's level) a code change does not move Y
 (checked for every ordered pair of codes, select bits switching together, A low and A high):
 
-- typ: worst excursion 10.3 mV over 12 code changes.
-- slow: worst excursion 12.9 mV over 12 code changes.
+- typ: worst excursion 8.8 mV over 12 code changes.
+- slow: worst excursion 11.2 mV over 12 code changes.
 
 While an A edge is inside the delay line the taps differ and the mux tree passes whichever tap it selects: a change to a
-shorter code gives one early edge, a change to a longer code can give a runt pulse (typ, code change at 1.194 ns after an A rise: 11->00: Y rises at 1.613 ns, one clean edge; 00->11: Y pulses high from 0.542 to 1.625 ns, then rises for good at 2.084 ns).
+shorter code gives one early edge, a change to a longer code can give a runt pulse (typ, code change at 1.108 ns after an A rise: 11->00: Y rises at 1.499 ns, one clean edge; 00->11: Y pulses high from 0.511 to 1.51 ns, then rises for good at 1.946 ns).
 Change the code only while A is static for longer than the longest code's delay.
 
 Timing arcs: A->Y once per code (Liberty when/sdf_cond, Verilog if). The Liberty has no S->Y arcs: with the taps
@@ -102,21 +102,21 @@ settled a select edge does not move Y (checked above), so a select-to-output del
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!S1&!S0 | 11.86 |
-| typ | !A&!S1&S0 | 14.07 |
-| typ | !A&S1&!S0 | 12.96 |
-| typ | !A&S1&S0 | 15.18 |
-| typ | A&!S1&!S0 | 12.6 |
-| typ | A&!S1&S0 | 14.82 |
-| typ | A&S1&!S0 | 13.71 |
-| typ | A&S1&S0 | 15.92 |
-| typ | cell (mean) | 13.89 |
-| slow | !A&!S1&!S0 | 878.3 |
-| slow | !A&!S1&S0 | 1046 |
-| slow | !A&S1&!S0 | 962.1 |
-| slow | !A&S1&S0 | 1130 |
-| slow | A&!S1&!S0 | 1098 |
-| slow | A&!S1&S0 | 1265 |
-| slow | A&S1&!S0 | 1182 |
-| slow | A&S1&S0 | 1349 |
-| slow | cell (mean) | 1114 |
+| typ | !A&!S1&!S0 | 12.89 |
+| typ | !A&!S1&S0 | 15.45 |
+| typ | !A&S1&!S0 | 14.17 |
+| typ | !A&S1&S0 | 16.73 |
+| typ | A&!S1&!S0 | 13.17 |
+| typ | A&!S1&S0 | 15.73 |
+| typ | A&S1&!S0 | 14.45 |
+| typ | A&S1&S0 | 17.01 |
+| typ | cell (mean) | 14.95 |
+| slow | !A&!S1&!S0 | 949.2 |
+| slow | !A&!S1&S0 | 1140 |
+| slow | !A&S1&!S0 | 1045 |
+| slow | !A&S1&S0 | 1236 |
+| slow | A&!S1&!S0 | 1135 |
+| slow | A&!S1&S0 | 1326 |
+| slow | A&S1&!S0 | 1230 |
+| slow | A&S1&S0 | 1421 |
+| slow | cell (mean) | 1185 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 8.42 / 8.42 | 8.07 / 8.09 |
+| A | input | 7.98 / 7.99 | 7.65 / 7.66 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,39 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 1519.1 | 1273.5 | 101.9 | 105.5 | 570.6 |
-| typ | A->Y (positive_unate) | 0.04 | 1669.4 | 1416.8 | 271.8 | 234.3 | 733.7 |
-| typ | A->Y (positive_unate) | 0.11 | 1952.2 | 1655.1 | 645.0 | 488.2 | 1111.4 |
-| slow | A->Y (positive_unate) | 0.008 | 2331.9 | 2029.3 | 162.7 | 160.1 | 453.0 |
-| slow | A->Y (positive_unate) | 0.04 | 2571.5 | 2243.3 | 428.6 | 350.2 | 589.5 |
-| slow | A->Y (positive_unate) | 0.11 | 3013.6 | 2590.2 | 1011.7 | 721.3 | 902.4 |
+| typ | A->Y (positive_unate) | 0.008 | 1498.8 | 1237.1 | 94.4 | 104.6 | 572.2 |
+| typ | A->Y (positive_unate) | 0.04 | 1632.5 | 1377.5 | 241.5 | 232.5 | 733.4 |
+| typ | A->Y (positive_unate) | 0.11 | 1880.0 | 1614.1 | 566.8 | 487.1 | 1110.2 |
+| slow | A->Y (positive_unate) | 0.008 | 2298.7 | 1973.7 | 150.0 | 157.3 | 453.3 |
+| slow | A->Y (positive_unate) | 0.04 | 2511.4 | 2183.3 | 381.7 | 347.8 | 588.3 |
+| slow | A->Y (positive_unate) | 0.11 | 2898.5 | 2528.0 | 889.9 | 719.7 | 900.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.428 | 0.504 |
-| slow | A->Y | 0.247 | 0.313 |
+| typ | A->Y | 0.484 | 0.506 |
+| slow | A->Y | 0.280 | 0.314 |
 
 ## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
-| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
-| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
-| dotaper_dly_hv_4 | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
-| **dotaper_dlygate_hv** | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
-| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
-| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
+| dotaper_dly_hv_1 | 1 | 3.95 | 655.0 / 582.2 | 618.6 | 982.8 / 899.4 | 941.1 |
+| dotaper_dly_hv_2 | 2 | 3.94 | 1167.1 / 1101.1 | 1134.1 | 1807.4 / 1734.2 | 1770.8 |
+| dotaper_dly_hv_3 | 3 | 3.95 | 1692.8 / 1597.9 | 1645.4 | 2644.3 / 2529.0 | 2586.7 |
+| dotaper_dly_hv_4 | 4 | 3.95 | 2211.1 / 2145.1 | 2178.1 | 3481.6 / 3408.5 | 3445.1 |
+| **dotaper_dlygate_hv** | - | 7.98 | 1498.8 / 1237.1 | 1368.0 | 2298.7 / 1973.7 | 2136.2 |
+| dotaper_dlygate_hv_03 | - | 5.96 | 271.7 / 326.1 | 298.9 | 398.5 / 484.0 | 441.2 |
+| dotaper_dlygate_hv_06 | - | 3.95 | 570.5 / 520.7 | 545.6 | 852.1 / 796.5 | 824.3 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 3.214 |
-| typ | A | 3.214 |
-| typ | cell (mean) | 3.214 |
-| slow | !A | 199.8 |
-| slow | A | 199.8 |
-| slow | cell (mean) | 199.8 |
+| typ | !A | 3.386 |
+| typ | A | 3.386 |
+| typ | cell (mean) | 3.386 |
+| slow | !A | 211.6 |
+| slow | A | 211.6 |
+| slow | cell (mean) | 211.6 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 5.97 / 5.97 | 5.78 / 5.79 |
+| A | input | 5.96 / 5.97 | 5.78 / 5.78 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,39 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 287.7 | 335.0 | 87.7 | 86.8 | 137.5 |
-| typ | A->Y (positive_unate) | 0.04 | 426.5 | 459.0 | 253.0 | 200.7 | 306.7 |
-| typ | A->Y (positive_unate) | 0.11 | 700.8 | 671.9 | 632.0 | 450.3 | 687.5 |
-| slow | A->Y (positive_unate) | 0.008 | 423.8 | 498.7 | 137.8 | 131.9 | 110.3 |
-| slow | A->Y (positive_unate) | 0.04 | 642.1 | 682.0 | 395.9 | 299.2 | 251.5 |
-| slow | A->Y (positive_unate) | 0.11 | 1069.5 | 989.5 | 991.2 | 662.6 | 566.6 |
+| typ | A->Y (positive_unate) | 0.008 | 271.7 | 326.1 | 79.4 | 85.0 | 136.3 |
+| typ | A->Y (positive_unate) | 0.04 | 394.1 | 447.3 | 223.2 | 198.9 | 304.6 |
+| typ | A->Y (positive_unate) | 0.11 | 632.9 | 659.1 | 552.8 | 449.5 | 684.7 |
+| slow | A->Y (positive_unate) | 0.008 | 398.5 | 484.0 | 124.4 | 128.9 | 109.2 |
+| slow | A->Y (positive_unate) | 0.04 | 590.6 | 663.3 | 350.3 | 296.5 | 249.6 |
+| slow | A->Y (positive_unate) | 0.11 | 962.0 | 969.1 | 867.3 | 661.3 | 564.3 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.421 | 0.533 |
-| slow | A->Y | 0.246 | 0.335 |
+| typ | A->Y | 0.482 | 0.535 |
+| slow | A->Y | 0.282 | 0.336 |
 
 ## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
-| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
-| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
-| dotaper_dly_hv_4 | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
-| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
-| **dotaper_dlygate_hv_03** | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
-| dotaper_dlygate_hv_06 | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
+| dotaper_dly_hv_1 | 1 | 3.95 | 655.0 / 582.2 | 618.6 | 982.8 / 899.4 | 941.1 |
+| dotaper_dly_hv_2 | 2 | 3.94 | 1167.1 / 1101.1 | 1134.1 | 1807.4 / 1734.2 | 1770.8 |
+| dotaper_dly_hv_3 | 3 | 3.95 | 1692.8 / 1597.9 | 1645.4 | 2644.3 / 2529.0 | 2586.7 |
+| dotaper_dly_hv_4 | 4 | 3.95 | 2211.1 / 2145.1 | 2178.1 | 3481.6 / 3408.5 | 3445.1 |
+| dotaper_dlygate_hv | - | 7.98 | 1498.8 / 1237.1 | 1368.0 | 2298.7 / 1973.7 | 2136.2 |
+| **dotaper_dlygate_hv_03** | - | 5.96 | 271.7 / 326.1 | 298.9 | 398.5 / 484.0 | 441.2 |
+| dotaper_dlygate_hv_06 | - | 3.95 | 570.5 / 520.7 | 545.6 | 852.1 / 796.5 | 824.3 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 1.569 |
+| typ | !A | 1.741 |
 | typ | A | 0.9368 |
-| typ | cell (mean) | 1.253 |
-| slow | !A | 116.4 |
+| typ | cell (mean) | 1.339 |
+| slow | !A | 128.2 |
 | slow | A | 59.22 |
-| slow | cell (mean) | 87.81 |
+| slow | cell (mean) | 93.72 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 4.14 / 4.15 | 4.02 / 4.03 |
+| A | input | 3.95 / 3.96 | 3.83 / 3.84 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,39 +28,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (positive_unate) | 0.008 | 592.1 | 567.8 | 78.5 | 67.6 | 224.1 |
-| typ | A->Y (positive_unate) | 0.04 | 722.6 | 675.7 | 244.3 | 177.5 | 396.8 |
-| typ | A->Y (positive_unate) | 0.11 | 995.5 | 880.4 | 628.2 | 437.4 | 778.9 |
-| slow | A->Y (positive_unate) | 0.008 | 886.4 | 872.8 | 121.7 | 102.1 | 179.4 |
-| slow | A->Y (positive_unate) | 0.04 | 1090.4 | 1031.1 | 382.1 | 264.1 | 322.9 |
-| slow | A->Y (positive_unate) | 0.11 | 1515.1 | 1324.5 | 984.4 | 641.0 | 638.9 |
+| typ | A->Y (positive_unate) | 0.008 | 570.5 | 520.7 | 71.2 | 63.1 | 221.1 |
+| typ | A->Y (positive_unate) | 0.04 | 684.8 | 624.8 | 213.8 | 174.1 | 393.6 |
+| typ | A->Y (positive_unate) | 0.11 | 921.8 | 828.8 | 548.8 | 436.1 | 775.3 |
+| slow | A->Y (positive_unate) | 0.008 | 852.1 | 796.5 | 109.6 | 95.2 | 176.6 |
+| slow | A->Y (positive_unate) | 0.04 | 1030.7 | 948.8 | 336.2 | 258.4 | 320.0 |
+| slow | A->Y (positive_unate) | 0.11 | 1398.9 | 1240.6 | 860.8 | 638.6 | 635.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.441 | 0.562 |
-| slow | A->Y | 0.258 | 0.355 |
+| typ | A->Y | 0.505 | 0.565 |
+| slow | A->Y | 0.297 | 0.358 |
 
 ## Delay family (Liberty, input slew 0.15 ns, load 0.008 pF; docs/family.md has the ngspice figures and the per-stage slope)
 
 | cell | stages | Cin typ fF | typ tpLH / tpHL ps | typ mean ps | slow tpLH / tpHL ps | slow mean ps |
 |---|---|---|---|---|---|---|
-| dotaper_dly_hv_1 | 1 | 4.14 | 678.3 / 633.0 | 655.6 | 1019.8 / 981.8 | 1000.8 |
-| dotaper_dly_hv_2 | 2 | 4.14 | 1191.9 / 1138.6 | 1165.2 | 1847.9 / 1794.6 | 1821.2 |
-| dotaper_dly_hv_3 | 3 | 4.15 | 1716.3 / 1651.2 | 1683.7 | 2681.8 / 2615.7 | 2648.7 |
-| dotaper_dly_hv_4 | 4 | 4.15 | 2235.9 / 2182.5 | 2209.2 | 3522.2 / 3468.7 | 3495.4 |
-| dotaper_dlygate_hv | - | 8.42 | 1519.1 / 1273.5 | 1396.3 | 2331.9 / 2029.3 | 2180.6 |
-| dotaper_dlygate_hv_03 | - | 5.97 | 287.7 / 335.0 | 311.3 | 423.8 / 498.7 | 461.2 |
-| **dotaper_dlygate_hv_06** | - | 4.14 | 592.1 / 567.8 | 579.9 | 886.4 / 872.8 | 879.6 |
+| dotaper_dly_hv_1 | 1 | 3.95 | 655.0 / 582.2 | 618.6 | 982.8 / 899.4 | 941.1 |
+| dotaper_dly_hv_2 | 2 | 3.94 | 1167.1 / 1101.1 | 1134.1 | 1807.4 / 1734.2 | 1770.8 |
+| dotaper_dly_hv_3 | 3 | 3.95 | 1692.8 / 1597.9 | 1645.4 | 2644.3 / 2529.0 | 2586.7 |
+| dotaper_dly_hv_4 | 4 | 3.95 | 2211.1 / 2145.1 | 2178.1 | 3481.6 / 3408.5 | 3445.1 |
+| dotaper_dlygate_hv | - | 7.98 | 1498.8 / 1237.1 | 1368.0 | 2298.7 / 1973.7 | 2136.2 |
+| dotaper_dlygate_hv_03 | - | 5.96 | 271.7 / 326.1 | 298.9 | 398.5 / 484.0 | 441.2 |
+| **dotaper_dlygate_hv_06** | - | 3.95 | 570.5 / 520.7 | 545.6 | 852.1 / 796.5 | 824.3 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 2.366 |
-| typ | A | 1.759 |
-| typ | cell (mean) | 2.063 |
-| slow | !A | 165 |
-| slow | A | 129.7 |
-| slow | cell (mean) | 147.4 |
+| typ | !A | 2.538 |
+| typ | A | 1.965 |
+| typ | cell (mean) | 2.251 |
+| slow | !A | 176.9 |
+| slow | A | 142.5 |
+| slow | cell (mean) | 159.7 |

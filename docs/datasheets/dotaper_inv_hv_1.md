@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 8.10 / 8.11 | 7.76 / 7.77 |
+| A | input | 7.67 / 7.68 | 7.34 / 7.35 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,30 +28,30 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 102.3 | 72.3 | 77.5 | 64.1 | 72.6 |
-| typ | A->Y (negative_unate) | 0.04 | 229.0 | 174.5 | 236.7 | 166.2 | 245.3 |
-| typ | A->Y (negative_unate) | 0.11 | 501.0 | 376.9 | 623.7 | 431.0 | 627.1 |
-| slow | A->Y (negative_unate) | 0.008 | 131.7 | 101.8 | 105.4 | 75.5 | 55.6 |
-| slow | A->Y (negative_unate) | 0.04 | 327.1 | 238.1 | 372.7 | 237.4 | 201.2 |
-| slow | A->Y (negative_unate) | 0.11 | 751.1 | 527.0 | 978.0 | 628.1 | 517.5 |
+| typ | A->Y (negative_unate) | 0.008 | 92.1 | 72.5 | 72.6 | 64.3 | 74.0 |
+| typ | A->Y (negative_unate) | 0.04 | 204.4 | 174.0 | 207.9 | 166.4 | 245.7 |
+| typ | A->Y (negative_unate) | 0.11 | 440.5 | 376.2 | 544.4 | 431.1 | 626.8 |
+| slow | A->Y (negative_unate) | 0.008 | 118.8 | 101.1 | 96.1 | 76.3 | 56.0 |
+| slow | A->Y (negative_unate) | 0.04 | 288.5 | 237.1 | 325.9 | 237.8 | 200.9 |
+| slow | A->Y (negative_unate) | 0.11 | 656.0 | 525.8 | 855.1 | 628.1 | 517.1 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.477 | 0.603 |
-| slow | A->Y | 0.290 | 0.395 |
+| typ | A->Y | 0.541 | 0.603 |
+| slow | A->Y | 0.328 | 0.395 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A | 0.4329 |
-| typ | A | 1.54 |
-| typ | cell (mean) | 0.9866 |
+| typ | A | 1.712 |
+| typ | cell (mean) | 1.073 |
 | slow | !A | 28.53 |
-| slow | A | 112.3 |
-| slow | cell (mean) | 70.44 |
+| slow | A | 124.2 |
+| slow | cell (mean) | 76.35 |
 
 ## Side by side: kit thin-oxide inverter and thick-oxide references
 
@@ -61,30 +61,30 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 |---|---|---|
 | supply | 3.3 V, sg13_hv devices | 1.2 V, sg13_lv devices |
 | area um2 | 6.653 | 5.443 |
-| Cin fF | 8.11 | 3.27 |
-| load (4 x own Cin) fF | 32.45 | 13.06 |
-| tpLH / tpHL ps, 4 x own Cin | 183.0 / 139.8 | 88.0 / 82.8 |
-| tr / tf ps, 4 x own Cin | 196.3 / 137.0 | 73.6 / 60.2 |
-| energy/edge fJ, 4 x own Cin | 203.1 | 11.02 |
+| Cin fF | 7.67 | 3.27 |
+| load (4 x own Cin) fF | 30.70 | 13.06 |
+| tpLH / tpHL ps, 4 x own Cin | 156.5 / 134.0 | 88.0 / 82.8 |
+| tr / tf ps, 4 x own Cin | 163.7 / 130.9 | 73.6 / 60.2 |
+| energy/edge fJ, 4 x own Cin | 193.5 | 11.02 |
 | load (20 fF) fF | 20.00 | 20.00 |
-| tpLH / tpHL ps, 20 fF | 134.4 / 103.4 | 115.4 / 107.3 |
-| tr / tf ps, 20 fF | 129.1 / 92.1 | 98.7 / 80.0 |
-| energy/edge fJ, 20 fF | 134.9 | 16.09 |
-| leakage pW (OpenSTA, inputs at duty 0.5) | 0.987 | 63 |
+| tpLH / tpHL ps, 20 fF | 120.2 / 102.8 | 115.4 / 107.3 |
+| tr / tf ps, 20 fF | 114.0 / 92.2 | 98.7 / 80.0 |
+| energy/edge fJ, 20 fF | 135.1 | 16.09 |
+| leakage pW (OpenSTA, inputs at duty 0.5) | 1.07 | 63 |
 
 ### FO4 (ngspice) next to thick-oxide inverters of the same drive
 
 | | dotaper_inv_hv_1 | kit-baseline.md 3.1 hv_Lp045_tt | kit-baseline.md 3.1 hv_tt | hv_inv_1 of sg13g2_stdcell_hv (anchors.md) |
 |---|---|---|---|---|
-| devices | sg13_hv_nmos w=1.1u l=0.45u, sg13_hv_pmos w=2.1u l=0.45u | sg13_hv Wn 1 / Wp 2 um, L 0.45 / 0.45 um | sg13_hv Wn 1 / Wp 2 um, L 0.45 / 0.40 um | sg13_hv, L 0.45 um |
+| devices | sg13_hv_nmos w=1.1u l=0.45u, sg13_hv_pmos w=2.1u l=0.40u | sg13_hv Wn 1 / Wp 2 um, L 0.45 / 0.45 um | sg13_hv Wn 1 / Wp 2 um, L 0.45 / 0.40 um | sg13_hv, L 0.45 um |
 | netlist | C-extracted layout | schematic | schematic | (library data) |
 | area um2 | 6.653 | no layout | no layout | 13.7 |
 | bench | flow/fo4.tcl, mos_tt 3.3 V 25 C | 6-stage FO4 chain, mos_tt 3.3 V 27 C | same | typ 3.3 V 25 C |
-| FO4 tpHL / tpLH ps | 161.8 / 207.3 | 142.1 / 177.4 | 131.0 / 148.3 | |
-| FO4 mean ps | 184.5 | 159.7 | 139.7 | 142 |
-| Cin fF | 8.11 (Liberty: input charge / VDD, mean over the table) | 6.93 (gate charge in FO4 context) | 6.54 | 5.87 |
-| energy/edge fJ | 203.1 (Liberty, load 4 x Cin, slew 0.1 ns) | 174.4 (FO4) | 165.0 (FO4) | not published |
-| leakage pW | 0.987 (mean of states) | 1.03 | 1.12 | |
+| FO4 tpHL / tpLH ps | 150.6 / 175.1 | 142.1 / 177.4 | 131.0 / 148.3 | |
+| FO4 mean ps | 162.9 | 159.7 | 139.7 | 142 |
+| Cin fF | 7.67 (Liberty: input charge / VDD, mean over the table) | 6.93 (gate charge in FO4 context) | 6.54 | 5.87 |
+| energy/edge fJ | 193.5 (Liberty, load 4 x Cin, slew 0.1 ns) | 174.4 (FO4) | 165.0 (FO4) | not published |
+| leakage pW | 1.07 (mean of states) | 1.03 | 1.12 | |
 
 Note: the kit-baseline.md inverters are schematics (no layout parasitics) with Wn 1.0 / Wp 2.0 um (this cell: row devices);
 hv_tt uses the DRC-minimum pMOS length 0.40 um, hv_Lp045_tt the 0.45 um this cell draws. Benches differ

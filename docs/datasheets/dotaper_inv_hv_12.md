@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 97.96 / 97.97 | 93.85 / 93.87 |
+| A | input | 92.74 / 92.74 | 88.79 / 88.80 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.096 | 99.7 | 69.8 | 74.8 | 61.8 | 834.3 |
-| typ | A->Y (negative_unate) | 0.48 | 227.0 | 172.9 | 234.0 | 163.9 | 2906.2 |
-| typ | A->Y (negative_unate) | 1.32 | 498.9 | 375.4 | 620.0 | 428.6 | 7488.6 |
-| slow | A->Y (negative_unate) | 0.096 | 128.3 | 98.5 | 100.2 | 72.9 | 632.5 |
-| slow | A->Y (negative_unate) | 0.48 | 323.7 | 235.7 | 367.3 | 233.8 | 2380.6 |
-| slow | A->Y (negative_unate) | 1.32 | 747.9 | 524.6 | 972.5 | 624.4 | 6177.8 |
+| typ | A->Y (negative_unate) | 0.096 | 89.7 | 70.0 | 70.4 | 61.9 | 851.3 |
+| typ | A->Y (negative_unate) | 0.48 | 202.7 | 172.5 | 204.8 | 164.2 | 2911.5 |
+| typ | A->Y (negative_unate) | 1.32 | 438.6 | 374.7 | 541.6 | 428.7 | 7483.7 |
+| slow | A->Y (negative_unate) | 0.096 | 115.3 | 97.9 | 92.0 | 73.6 | 636.5 |
+| slow | A->Y (negative_unate) | 0.48 | 285.6 | 234.7 | 320.5 | 234.0 | 2377.2 |
+| slow | A->Y (negative_unate) | 1.32 | 653.3 | 523.5 | 850.4 | 624.5 | 6171.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 1.32 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 5.740 | 7.244 |
-| slow | A->Y | 3.495 | 4.744 |
+| typ | A->Y | 6.497 | 7.242 |
+| slow | A->Y | 3.942 | 4.743 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 5.103 |
-| typ | A | 18.47 |
-| typ | cell (mean) | 11.79 |
+| typ | !A | 5.102 |
+| typ | A | 20.54 |
+| typ | cell (mean) | 12.82 |
 | slow | !A | 339.9 |
-| slow | A | 1337 |
-| slow | cell (mean) | 838.7 |
+| slow | A | 1479 |
+| slow | cell (mean) | 909.6 |

@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 131.30 / 131.32 | 125.85 / 125.87 |
+| A | input | 124.33 / 124.38 | 119.08 / 119.10 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.128 | 99.9 | 70.0 | 74.9 | 61.8 | 1114.2 |
-| typ | A->Y (negative_unate) | 0.64 | 227.3 | 173.1 | 233.9 | 164.0 | 3877.2 |
-| typ | A->Y (negative_unate) | 1.76 | 499.2 | 375.6 | 620.3 | 428.8 | 9987.7 |
-| slow | A->Y (negative_unate) | 0.128 | 128.6 | 98.7 | 100.6 | 73.0 | 845.0 |
-| slow | A->Y (negative_unate) | 0.64 | 323.9 | 235.9 | 367.0 | 233.9 | 3176.6 |
-| slow | A->Y (negative_unate) | 1.76 | 748.2 | 524.8 | 973.0 | 624.5 | 8239.6 |
+| typ | A->Y (negative_unate) | 0.128 | 89.9 | 70.2 | 70.5 | 62.0 | 1136.8 |
+| typ | A->Y (negative_unate) | 0.64 | 202.8 | 172.6 | 205.0 | 164.2 | 3884.9 |
+| typ | A->Y (negative_unate) | 1.76 | 438.8 | 374.8 | 541.6 | 428.9 | 9980.8 |
+| slow | A->Y (negative_unate) | 0.128 | 115.6 | 98.1 | 92.1 | 73.7 | 850.4 |
+| slow | A->Y (negative_unate) | 0.64 | 285.7 | 234.9 | 320.4 | 234.1 | 3172.5 |
+| slow | A->Y (negative_unate) | 1.76 | 653.6 | 523.7 | 850.7 | 624.5 | 8231.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 1.76 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 7.654 | 9.658 |
-| slow | A->Y | 4.660 | 6.326 |
+| typ | A->Y | 8.663 | 9.657 |
+| slow | A->Y | 5.256 | 6.324 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A | 6.804 |
-| typ | A | 24.63 |
-| typ | cell (mean) | 15.72 |
+| typ | !A | 6.803 |
+| typ | A | 27.38 |
+| typ | cell (mean) | 17.09 |
 | slow | !A | 453.2 |
-| slow | A | 1783 |
-| slow | cell (mean) | 1118 |
+| slow | A | 1972 |
+| slow | cell (mean) | 1213 |

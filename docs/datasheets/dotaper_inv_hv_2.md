@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 16.11 / 16.12 | 15.42 / 15.44 |
+| A | input | 15.25 / 15.26 | 14.59 / 14.60 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.016 | 99.1 | 69.2 | 74.6 | 61.6 | 138.2 |
-| typ | A->Y (negative_unate) | 0.08 | 226.4 | 172.4 | 233.3 | 163.8 | 483.2 |
-| typ | A->Y (negative_unate) | 0.22 | 498.4 | 374.9 | 619.8 | 428.4 | 1246.9 |
-| slow | A->Y (negative_unate) | 0.016 | 127.5 | 97.8 | 100.0 | 72.7 | 104.7 |
-| slow | A->Y (negative_unate) | 0.08 | 322.7 | 235.0 | 366.1 | 233.4 | 395.8 |
-| slow | A->Y (negative_unate) | 0.22 | 746.8 | 523.8 | 972.1 | 623.9 | 1028.6 |
+| typ | A->Y (negative_unate) | 0.016 | 89.2 | 69.5 | 70.1 | 61.7 | 141.1 |
+| typ | A->Y (negative_unate) | 0.08 | 202.2 | 172.0 | 204.8 | 164.0 | 484.1 |
+| typ | A->Y (negative_unate) | 0.22 | 438.1 | 374.2 | 541.3 | 428.4 | 1246.1 |
+| slow | A->Y (negative_unate) | 0.016 | 114.5 | 97.2 | 91.5 | 73.4 | 105.4 |
+| slow | A->Y (negative_unate) | 0.08 | 284.7 | 234.0 | 319.5 | 233.7 | 395.2 |
+| slow | A->Y (negative_unate) | 0.22 | 652.4 | 522.7 | 850.0 | 624.2 | 1027.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.957 | 1.208 |
-| slow | A->Y | 0.583 | 0.790 |
+| typ | A->Y | 1.083 | 1.208 |
+| slow | A->Y | 0.656 | 0.791 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A | 0.8504 |
-| typ | A | 3.079 |
-| typ | cell (mean) | 1.964 |
+| typ | A | 3.423 |
+| typ | cell (mean) | 2.137 |
 | slow | !A | 56.65 |
-| slow | A | 222.9 |
-| slow | cell (mean) | 139.8 |
+| slow | A | 246.5 |
+| slow | cell (mean) | 151.6 |

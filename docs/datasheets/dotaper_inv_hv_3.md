@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 24.55 / 24.56 | 23.53 / 23.54 |
+| A | input | 23.24 / 23.26 | 22.25 / 22.28 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.024 | 100.8 | 70.8 | 75.7 | 62.5 | 211.9 |
-| typ | A->Y (negative_unate) | 0.12 | 227.8 | 173.6 | 235.0 | 164.7 | 729.8 |
-| typ | A->Y (negative_unate) | 0.33 | 499.9 | 376.1 | 621.3 | 429.5 | 1875.7 |
-| slow | A->Y (negative_unate) | 0.024 | 129.7 | 99.8 | 102.0 | 73.7 | 161.3 |
-| slow | A->Y (negative_unate) | 0.12 | 325.1 | 236.7 | 368.7 | 235.0 | 598.3 |
-| slow | A->Y (negative_unate) | 0.33 | 749.2 | 525.6 | 974.7 | 625.5 | 1547.6 |
+| typ | A->Y (negative_unate) | 0.024 | 90.6 | 71.0 | 71.1 | 62.7 | 216.1 |
+| typ | A->Y (negative_unate) | 0.12 | 203.4 | 173.1 | 205.5 | 164.9 | 731.1 |
+| typ | A->Y (negative_unate) | 0.33 | 439.5 | 375.3 | 542.3 | 429.6 | 1874.6 |
+| slow | A->Y (negative_unate) | 0.024 | 116.7 | 99.2 | 93.3 | 74.5 | 162.3 |
+| slow | A->Y (negative_unate) | 0.12 | 286.7 | 235.7 | 322.2 | 235.3 | 597.5 |
+| slow | A->Y (negative_unate) | 0.33 | 654.4 | 524.4 | 852.1 | 625.8 | 1546.1 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.33 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 1.434 | 1.810 |
-| slow | A->Y | 0.873 | 1.185 |
+| typ | A->Y | 1.623 | 1.809 |
+| slow | A->Y | 0.985 | 1.185 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A | 1.283 |
-| typ | A | 4.619 |
-| typ | cell (mean) | 2.951 |
+| typ | A | 5.136 |
+| typ | cell (mean) | 3.209 |
 | slow | !A | 85.18 |
-| slow | A | 335.3 |
-| slow | cell (mean) | 210.2 |
+| slow | A | 370.7 |
+| slow | cell (mean) | 227.9 |

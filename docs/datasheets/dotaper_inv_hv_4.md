@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 32.21 / 32.23 | 30.86 / 30.87 |
+| A | input | 30.48 / 30.51 | 29.17 / 29.19 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.032 | 99.3 | 69.4 | 74.7 | 61.7 | 277.0 |
-| typ | A->Y (negative_unate) | 0.16 | 226.6 | 172.6 | 233.7 | 163.8 | 967.3 |
-| typ | A->Y (negative_unate) | 0.44 | 498.5 | 375.0 | 619.8 | 428.5 | 2494.3 |
-| slow | A->Y (negative_unate) | 0.032 | 127.7 | 97.9 | 100.1 | 72.8 | 209.8 |
-| slow | A->Y (negative_unate) | 0.16 | 323.0 | 235.1 | 366.5 | 233.5 | 792.1 |
-| slow | A->Y (negative_unate) | 0.44 | 747.0 | 524.0 | 972.3 | 624.0 | 2057.6 |
+| typ | A->Y (negative_unate) | 0.032 | 89.3 | 69.6 | 70.2 | 61.8 | 282.6 |
+| typ | A->Y (negative_unate) | 0.16 | 202.2 | 172.1 | 204.7 | 164.0 | 968.8 |
+| typ | A->Y (negative_unate) | 0.44 | 438.3 | 374.3 | 540.9 | 428.6 | 2492.8 |
+| slow | A->Y (negative_unate) | 0.032 | 114.7 | 97.3 | 91.8 | 73.5 | 211.2 |
+| slow | A->Y (negative_unate) | 0.16 | 284.9 | 234.1 | 320.6 | 233.7 | 791.0 |
+| slow | A->Y (negative_unate) | 0.44 | 652.6 | 522.9 | 849.8 | 624.2 | 2055.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.44 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 1.913 | 2.415 |
-| slow | A->Y | 1.165 | 1.581 |
+| typ | A->Y | 2.165 | 2.414 |
+| slow | A->Y | 1.314 | 1.581 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A | 1.701 |
-| typ | A | 6.157 |
-| typ | cell (mean) | 3.929 |
+| typ | A | 6.846 |
+| typ | cell (mean) | 4.273 |
 | slow | !A | 113.3 |
-| slow | A | 445.8 |
-| slow | cell (mean) | 279.6 |
+| slow | A | 493.1 |
+| slow | cell (mean) | 303.2 |

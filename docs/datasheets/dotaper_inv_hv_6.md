@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 49.05 / 49.07 | 47.03 / 47.03 |
+| A | input | 46.44 / 46.47 | 44.48 / 44.49 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.048 | 99.8 | 69.8 | 74.8 | 61.8 | 417.3 |
-| typ | A->Y (negative_unate) | 0.24 | 227.1 | 173.0 | 233.9 | 164.0 | 1453.2 |
-| typ | A->Y (negative_unate) | 0.66 | 499.1 | 375.4 | 620.4 | 428.7 | 3744.6 |
-| slow | A->Y (negative_unate) | 0.048 | 128.4 | 98.6 | 100.4 | 72.9 | 316.4 |
-| slow | A->Y (negative_unate) | 0.24 | 323.8 | 235.8 | 366.7 | 233.8 | 1190.6 |
-| slow | A->Y (negative_unate) | 0.66 | 748.0 | 524.7 | 972.9 | 624.4 | 3089.2 |
+| typ | A->Y (negative_unate) | 0.048 | 89.7 | 70.1 | 70.4 | 62.0 | 425.8 |
+| typ | A->Y (negative_unate) | 0.24 | 202.7 | 172.5 | 204.7 | 164.2 | 1455.6 |
+| typ | A->Y (negative_unate) | 0.66 | 438.8 | 374.7 | 541.6 | 428.8 | 3742.4 |
+| slow | A->Y (negative_unate) | 0.048 | 115.4 | 97.9 | 91.9 | 73.6 | 318.5 |
+| slow | A->Y (negative_unate) | 0.24 | 285.6 | 234.7 | 319.9 | 234.0 | 1188.7 |
+| slow | A->Y (negative_unate) | 0.66 | 653.4 | 523.5 | 850.6 | 624.7 | 3086.3 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.66 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 2.871 | 3.622 |
-| slow | A->Y | 1.748 | 2.372 |
+| typ | A->Y | 3.248 | 3.621 |
+| slow | A->Y | 1.971 | 2.371 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A | 2.551 |
-| typ | A | 9.236 |
-| typ | cell (mean) | 5.894 |
+| typ | A | 10.27 |
+| typ | cell (mean) | 6.41 |
 | slow | !A | 169.9 |
-| slow | A | 668.7 |
-| slow | cell (mean) | 419.3 |
+| slow | A | 739.6 |
+| slow | cell (mean) | 454.8 |

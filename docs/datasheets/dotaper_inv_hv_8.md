@@ -14,7 +14,7 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 65.09 / 65.10 | 62.37 / 62.37 |
+| A | input | 61.62 / 61.62 | 58.98 / 59.00 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -28,27 +28,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.064 | 99.6 | 69.7 | 74.8 | 61.8 | 555.7 |
-| typ | A->Y (negative_unate) | 0.32 | 227.0 | 172.8 | 234.1 | 163.9 | 1936.8 |
-| typ | A->Y (negative_unate) | 0.88 | 498.8 | 375.3 | 619.8 | 428.6 | 4991.5 |
-| slow | A->Y (negative_unate) | 0.064 | 128.2 | 98.4 | 100.5 | 72.8 | 421.1 |
-| slow | A->Y (negative_unate) | 0.32 | 323.6 | 235.6 | 367.2 | 233.8 | 1586.3 |
-| slow | A->Y (negative_unate) | 0.88 | 747.6 | 524.5 | 972.4 | 624.4 | 4117.7 |
+| typ | A->Y (negative_unate) | 0.064 | 89.6 | 69.9 | 70.4 | 61.9 | 567.0 |
+| typ | A->Y (negative_unate) | 0.32 | 202.6 | 172.4 | 204.8 | 164.1 | 1939.7 |
+| typ | A->Y (negative_unate) | 0.88 | 438.6 | 374.6 | 541.6 | 428.8 | 4988.5 |
+| slow | A->Y (negative_unate) | 0.064 | 115.2 | 97.8 | 92.0 | 73.5 | 423.8 |
+| slow | A->Y (negative_unate) | 0.32 | 285.4 | 234.5 | 320.7 | 234.0 | 1584.0 |
+| slow | A->Y (negative_unate) | 0.88 | 653.2 | 523.3 | 850.4 | 624.4 | 4113.8 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.88 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 3.827 | 4.829 |
-| slow | A->Y | 2.330 | 3.162 |
+| typ | A->Y | 4.331 | 4.828 |
+| slow | A->Y | 2.628 | 3.162 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A | 3.402 |
-| typ | A | 12.31 |
-| typ | cell (mean) | 7.858 |
+| typ | A | 13.69 |
+| typ | cell (mean) | 8.547 |
 | slow | !A | 226.6 |
-| slow | A | 891.6 |
-| slow | cell (mean) | 559.1 |
+| slow | A | 986.2 |
+| slow | cell (mean) | 606.4 |

@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A0 | input | 7.83 / 7.80 | 7.49 / 7.46 |
-| A1 | input | 7.95 / 7.93 | 7.61 / 7.59 |
-| S | input | 14.30 / 14.39 | 13.83 / 13.91 |
+| A0 | input | 7.40 / 7.38 | 7.08 / 7.05 |
+| A1 | input | 7.52 / 7.50 | 7.19 / 7.17 |
+| S | input | 13.56 / 13.63 | 13.09 / 13.18 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A0->Y (positive_unate) | 0.008 | 208.1 | 260.5 | 75.1 | 72.2 | 182.8 |
-| typ | A0->Y (positive_unate) | 0.04 | 340.5 | 375.3 | 244.8 | 184.5 | 356.4 |
-| typ | A0->Y (positive_unate) | 0.11 | 614.4 | 583.2 | 628.1 | 440.6 | 738.9 |
-| typ | A1->Y (positive_unate) | 0.008 | 205.3 | 261.2 | 74.8 | 71.5 | 180.8 |
-| typ | A1->Y (positive_unate) | 0.04 | 337.2 | 375.4 | 244.4 | 184.1 | 354.5 |
-| typ | A1->Y (positive_unate) | 0.11 | 611.0 | 583.4 | 627.9 | 440.5 | 737.0 |
-| typ | S->Y (non_unate) | 0.008 | 287.3 | 288.1 | 75.1 | 71.6 | 222.6 |
-| typ | S->Y (non_unate) | 0.04 | 419.7 | 402.4 | 243.9 | 184.0 | 397.5 |
-| typ | S->Y (non_unate) | 0.11 | 693.4 | 610.3 | 627.9 | 440.5 | 779.8 |
-| slow | A0->Y (positive_unate) | 0.008 | 311.8 | 388.4 | 117.3 | 108.4 | 146.1 |
-| slow | A0->Y (positive_unate) | 0.04 | 518.6 | 556.9 | 382.5 | 274.4 | 290.7 |
-| slow | A0->Y (positive_unate) | 0.11 | 944.6 | 856.1 | 985.1 | 646.4 | 606.8 |
-| slow | A1->Y (positive_unate) | 0.008 | 305.4 | 389.5 | 116.7 | 107.2 | 144.3 |
-| slow | A1->Y (positive_unate) | 0.04 | 511.5 | 557.2 | 382.4 | 273.8 | 288.9 |
-| slow | A1->Y (positive_unate) | 0.11 | 937.3 | 856.3 | 984.8 | 646.4 | 605.0 |
-| slow | S->Y (non_unate) | 0.008 | 412.9 | 435.9 | 117.0 | 107.2 | 174.3 |
-| slow | S->Y (non_unate) | 0.04 | 618.9 | 603.5 | 382.3 | 273.7 | 319.5 |
-| slow | S->Y (non_unate) | 0.11 | 1044.8 | 902.7 | 984.7 | 646.4 | 635.5 |
+| typ | A0->Y (positive_unate) | 0.008 | 194.7 | 230.1 | 67.3 | 67.2 | 179.2 |
+| typ | A0->Y (positive_unate) | 0.04 | 310.6 | 339.9 | 214.4 | 179.5 | 352.7 |
+| typ | A0->Y (positive_unate) | 0.11 | 548.7 | 545.9 | 548.9 | 438.1 | 734.8 |
+| typ | A1->Y (positive_unate) | 0.008 | 192.1 | 230.6 | 67.2 | 66.4 | 177.2 |
+| typ | A1->Y (positive_unate) | 0.04 | 307.5 | 339.9 | 213.6 | 179.3 | 350.9 |
+| typ | A1->Y (positive_unate) | 0.11 | 545.2 | 545.9 | 548.7 | 438.1 | 732.9 |
+| typ | S->Y (non_unate) | 0.008 | 260.0 | 262.3 | 67.1 | 66.4 | 219.8 |
+| typ | S->Y (non_unate) | 0.04 | 376.0 | 371.8 | 213.8 | 179.2 | 394.5 |
+| typ | S->Y (non_unate) | 0.11 | 613.8 | 577.8 | 548.4 | 438.1 | 776.7 |
+| slow | A0->Y (positive_unate) | 0.008 | 290.3 | 340.3 | 104.6 | 100.9 | 142.5 |
+| slow | A0->Y (positive_unate) | 0.04 | 471.0 | 501.5 | 336.3 | 266.7 | 286.9 |
+| slow | A0->Y (positive_unate) | 0.11 | 840.6 | 797.5 | 861.4 | 642.3 | 603.0 |
+| slow | A1->Y (positive_unate) | 0.008 | 284.3 | 341.0 | 104.0 | 99.8 | 140.6 |
+| slow | A1->Y (positive_unate) | 0.04 | 464.4 | 501.5 | 335.8 | 266.2 | 285.1 |
+| slow | A1->Y (positive_unate) | 0.11 | 833.6 | 797.4 | 861.0 | 642.3 | 601.2 |
+| slow | S->Y (non_unate) | 0.008 | 372.5 | 393.9 | 104.7 | 99.9 | 170.7 |
+| slow | S->Y (non_unate) | 0.04 | 552.7 | 554.3 | 335.5 | 266.2 | 315.8 |
+| slow | S->Y (non_unate) | 0.11 | 922.3 | 850.2 | 861.3 | 642.2 | 631.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A0->Y | 0.439 | 0.549 |
-| typ | A1->Y | 0.433 | 0.553 |
-| typ | S->Y | 0.440 | 0.553 |
-| slow | A0->Y | 0.257 | 0.347 |
-| slow | A1->Y | 0.253 | 0.349 |
-| slow | S->Y | 0.257 | 0.349 |
+| typ | A0->Y | 0.501 | 0.555 |
+| typ | A1->Y | 0.496 | 0.559 |
+| typ | S->Y | 0.501 | 0.559 |
+| slow | A0->Y | 0.295 | 0.351 |
+| slow | A1->Y | 0.291 | 0.353 |
+| slow | S->Y | 0.295 | 0.353 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A0&!A1&!S | 2.364 |
-| typ | !A0&!A1&S | 3.47 |
-| typ | !A0&A1&!S | 2.72 |
-| typ | !A0&A1&S | 3.913 |
-| typ | A0&!A1&!S | 2.806 |
-| typ | A0&!A1&S | 3.826 |
-| typ | A0&A1&!S | 2.574 |
-| typ | A0&A1&S | 3.681 |
-| typ | cell (mean) | 3.169 |
-| slow | !A0&!A1&!S | 171.4 |
-| slow | !A0&!A1&S | 255.2 |
-| slow | !A0&A1&!S | 192.4 |
-| slow | !A0&A1&S | 412.5 |
-| slow | A0&!A1&!S | 328.9 |
-| slow | A0&!A1&S | 276.1 |
-| slow | A0&A1&!S | 287.5 |
-| slow | A0&A1&S | 371.2 |
-| slow | cell (mean) | 286.9 |
+| typ | !A0&!A1&!S | 2.536 |
+| typ | !A0&!A1&S | 3.815 |
+| typ | !A0&A1&!S | 2.892 |
+| typ | !A0&A1&S | 4.399 |
+| typ | A0&!A1&!S | 3.119 |
+| typ | A0&!A1&S | 4.171 |
+| typ | A0&A1&!S | 2.763 |
+| typ | A0&A1&S | 4.042 |
+| typ | cell (mean) | 3.467 |
+| slow | !A0&!A1&!S | 183.2 |
+| slow | !A0&!A1&S | 278.8 |
+| slow | !A0&A1&!S | 204.2 |
+| slow | !A0&A1&S | 445.4 |
+| slow | A0&!A1&!S | 349.9 |
+| slow | A0&!A1&S | 299.7 |
+| slow | A0&A1&!S | 299.9 |
+| slow | A0&A1&S | 395.4 |
+| slow | cell (mean) | 307.1 |

@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A0 | input | 7.83 / 7.80 | 7.48 / 7.47 |
-| A1 | input | 7.95 / 7.93 | 7.61 / 7.59 |
-| S | input | 14.30 / 14.38 | 13.84 / 13.92 |
+| A0 | input | 7.40 / 7.38 | 7.07 / 7.05 |
+| A1 | input | 7.52 / 7.49 | 7.19 / 7.17 |
+| S | input | 13.56 / 13.64 | 13.10 / 13.18 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A0->Y (positive_unate) | 0.016 | 249.2 | 322.1 | 80.3 | 86.9 | 305.6 |
-| typ | A0->Y (positive_unate) | 0.08 | 386.8 | 449.1 | 248.0 | 200.6 | 643.8 |
-| typ | A0->Y (positive_unate) | 0.22 | 661.3 | 663.1 | 628.2 | 449.3 | 1405.1 |
-| typ | A1->Y (positive_unate) | 0.016 | 246.0 | 323.0 | 80.2 | 86.4 | 303.6 |
-| typ | A1->Y (positive_unate) | 0.08 | 383.3 | 449.5 | 247.3 | 200.0 | 641.8 |
-| typ | A1->Y (positive_unate) | 0.22 | 657.6 | 663.4 | 628.2 | 449.1 | 1403.2 |
-| typ | S->Y (non_unate) | 0.016 | 326.6 | 348.7 | 80.4 | 86.6 | 344.3 |
-| typ | S->Y (non_unate) | 0.08 | 464.0 | 475.3 | 247.1 | 200.0 | 684.2 |
-| typ | S->Y (non_unate) | 0.22 | 738.4 | 689.2 | 627.6 | 449.1 | 1445.5 |
-| slow | A0->Y (positive_unate) | 0.016 | 370.7 | 485.2 | 124.8 | 130.5 | 242.4 |
-| slow | A0->Y (positive_unate) | 0.08 | 585.9 | 672.8 | 387.3 | 298.7 | 524.7 |
-| slow | A0->Y (positive_unate) | 0.22 | 1013.3 | 982.8 | 984.0 | 661.8 | 1154.8 |
-| slow | A1->Y (positive_unate) | 0.016 | 363.8 | 486.6 | 124.2 | 129.7 | 240.3 |
-| slow | A1->Y (positive_unate) | 0.08 | 578.4 | 673.4 | 386.5 | 297.9 | 522.8 |
-| slow | A1->Y (positive_unate) | 0.22 | 1005.6 | 983.2 | 983.7 | 661.5 | 1153.0 |
-| slow | S->Y (non_unate) | 0.016 | 468.7 | 529.4 | 124.4 | 129.2 | 269.5 |
-| slow | S->Y (non_unate) | 0.08 | 683.5 | 716.2 | 386.1 | 297.9 | 553.0 |
-| slow | S->Y (non_unate) | 0.22 | 1110.7 | 1026.0 | 983.9 | 661.6 | 1183.0 |
+| typ | A0->Y (positive_unate) | 0.016 | 233.1 | 281.0 | 72.8 | 78.9 | 297.9 |
+| typ | A0->Y (positive_unate) | 0.08 | 354.1 | 400.6 | 218.1 | 191.5 | 636.1 |
+| typ | A0->Y (positive_unate) | 0.22 | 592.9 | 610.7 | 548.9 | 443.8 | 1397.4 |
+| typ | A1->Y (positive_unate) | 0.016 | 230.0 | 281.6 | 72.6 | 78.7 | 295.7 |
+| typ | A1->Y (positive_unate) | 0.08 | 350.7 | 400.8 | 217.7 | 191.2 | 634.2 |
+| typ | A1->Y (positive_unate) | 0.22 | 589.4 | 610.9 | 548.7 | 443.9 | 1395.5 |
+| typ | S->Y (non_unate) | 0.016 | 296.6 | 312.5 | 72.5 | 78.3 | 337.5 |
+| typ | S->Y (non_unate) | 0.08 | 417.6 | 431.8 | 217.5 | 191.1 | 677.5 |
+| typ | S->Y (non_unate) | 0.22 | 656.3 | 641.9 | 548.6 | 443.8 | 1438.8 |
+| slow | A0->Y (positive_unate) | 0.016 | 345.0 | 420.3 | 112.7 | 118.1 | 235.7 |
+| slow | A0->Y (positive_unate) | 0.08 | 534.0 | 597.0 | 340.1 | 285.3 | 518.0 |
+| slow | A0->Y (positive_unate) | 0.22 | 905.4 | 900.8 | 861.2 | 653.0 | 1148.2 |
+| slow | A1->Y (positive_unate) | 0.016 | 338.6 | 421.2 | 112.2 | 117.4 | 233.7 |
+| slow | A1->Y (positive_unate) | 0.08 | 527.1 | 597.3 | 339.3 | 284.8 | 516.2 |
+| slow | A1->Y (positive_unate) | 0.22 | 898.1 | 901.0 | 860.9 | 652.8 | 1146.5 |
+| slow | S->Y (non_unate) | 0.016 | 424.3 | 471.2 | 112.4 | 117.3 | 262.8 |
+| slow | S->Y (non_unate) | 0.08 | 613.0 | 647.3 | 340.0 | 285.0 | 546.4 |
+| slow | S->Y (non_unate) | 0.22 | 984.1 | 951.0 | 860.8 | 652.9 | 1176.4 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A0->Y | 0.851 | 1.066 |
-| typ | A1->Y | 0.849 | 1.069 |
-| typ | S->Y | 0.852 | 1.069 |
-| slow | A0->Y | 0.498 | 0.667 |
-| slow | A1->Y | 0.497 | 0.670 |
-| slow | S->Y | 0.499 | 0.670 |
+| typ | A0->Y | 0.974 | 1.082 |
+| typ | A1->Y | 0.972 | 1.085 |
+| typ | S->Y | 0.974 | 1.086 |
+| slow | A0->Y | 0.572 | 0.679 |
+| slow | A1->Y | 0.570 | 0.682 |
+| slow | S->Y | 0.572 | 0.682 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A0&!A1&!S | 3.902 |
-| typ | !A0&!A1&S | 5.009 |
-| typ | !A0&A1&!S | 4.259 |
-| typ | !A0&A1&S | 4.331 |
-| typ | A0&!A1&!S | 3.224 |
-| typ | A0&!A1&S | 5.365 |
-| typ | A0&A1&!S | 2.991 |
-| typ | A0&A1&S | 4.099 |
-| typ | cell (mean) | 4.147 |
-| slow | !A0&!A1&!S | 282 |
-| slow | !A0&!A1&S | 365.7 |
-| slow | !A0&A1&!S | 302.9 |
-| slow | !A0&A1&S | 440.6 |
-| slow | A0&!A1&!S | 357 |
-| slow | A0&!A1&S | 386.7 |
-| slow | A0&A1&!S | 315.7 |
-| slow | A0&A1&S | 399.3 |
-| slow | cell (mean) | 356.2 |
+| typ | !A0&!A1&!S | 4.247 |
+| typ | !A0&!A1&S | 5.525 |
+| typ | !A0&A1&!S | 4.603 |
+| typ | !A0&A1&S | 4.816 |
+| typ | A0&!A1&!S | 3.537 |
+| typ | A0&!A1&S | 5.882 |
+| typ | A0&A1&!S | 3.18 |
+| typ | A0&A1&S | 4.46 |
+| typ | cell (mean) | 4.531 |
+| slow | !A0&!A1&!S | 305.6 |
+| slow | !A0&!A1&S | 401.2 |
+| slow | !A0&A1&!S | 326.6 |
+| slow | !A0&A1&S | 473.5 |
+| slow | A0&!A1&!S | 378 |
+| slow | A0&!A1&S | 422.1 |
+| slow | A0&A1&!S | 328 |
+| slow | A0&A1&S | 423.5 |
+| slow | cell (mean) | 382.3 |

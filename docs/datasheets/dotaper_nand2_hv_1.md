@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.81 / 7.79 | 7.46 / 7.44 |
-| B | input | 7.96 / 7.99 | 7.64 / 7.67 |
+| A | input | 7.38 / 7.36 | 7.05 / 7.03 |
+| B | input | 7.53 / 7.55 | 7.22 / 7.24 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 117.6 | 94.0 | 90.2 | 82.9 | 84.8 |
-| typ | A->Y (negative_unate) | 0.04 | 242.2 | 240.8 | 253.7 | 265.1 | 259.0 |
-| typ | A->Y (negative_unate) | 0.11 | 513.7 | 553.6 | 639.9 | 690.8 | 640.7 |
-| typ | B->Y (negative_unate) | 0.008 | 105.9 | 100.0 | 79.7 | 86.5 | 74.7 |
-| typ | B->Y (negative_unate) | 0.04 | 233.9 | 246.1 | 240.2 | 264.9 | 249.5 |
-| typ | B->Y (negative_unate) | 0.11 | 506.5 | 558.5 | 626.8 | 690.9 | 632.3 |
-| slow | A->Y (negative_unate) | 0.008 | 152.0 | 140.4 | 124.9 | 115.2 | 66.5 |
-| slow | A->Y (negative_unate) | 0.04 | 347.3 | 364.4 | 397.0 | 413.4 | 212.3 |
-| slow | A->Y (negative_unate) | 0.11 | 770.5 | 845.7 | 1002.3 | 1076.1 | 528.5 |
-| slow | B->Y (negative_unate) | 0.008 | 137.9 | 141.6 | 108.1 | 116.8 | 58.5 |
-| slow | B->Y (negative_unate) | 0.04 | 335.1 | 364.6 | 377.2 | 413.3 | 205.2 |
-| slow | B->Y (negative_unate) | 0.11 | 759.4 | 845.8 | 983.2 | 1076.3 | 521.9 |
+| typ | A->Y (negative_unate) | 0.008 | 105.9 | 93.9 | 83.7 | 83.4 | 85.8 |
+| typ | A->Y (negative_unate) | 0.04 | 215.7 | 240.0 | 221.9 | 265.6 | 259.1 |
+| typ | A->Y (negative_unate) | 0.11 | 451.4 | 552.5 | 559.3 | 690.8 | 640.3 |
+| typ | B->Y (negative_unate) | 0.008 | 95.2 | 100.1 | 74.6 | 87.0 | 75.9 |
+| typ | B->Y (negative_unate) | 0.04 | 208.5 | 245.3 | 210.4 | 265.0 | 249.8 |
+| typ | B->Y (negative_unate) | 0.11 | 445.2 | 557.4 | 547.3 | 691.3 | 631.9 |
+| slow | A->Y (negative_unate) | 0.008 | 136.8 | 139.4 | 113.1 | 116.4 | 66.7 |
+| slow | A->Y (negative_unate) | 0.04 | 305.9 | 362.8 | 347.0 | 413.5 | 212.1 |
+| slow | A->Y (negative_unate) | 0.11 | 673.0 | 844.0 | 876.8 | 1077.2 | 528.1 |
+| slow | B->Y (negative_unate) | 0.008 | 124.9 | 140.8 | 98.1 | 117.8 | 58.8 |
+| slow | B->Y (negative_unate) | 0.04 | 295.5 | 363.1 | 330.1 | 413.9 | 205.0 |
+| slow | B->Y (negative_unate) | 0.11 | 663.4 | 844.1 | 859.6 | 1077.0 | 521.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.476 | 0.414 |
-| typ | B->Y | 0.476 | 0.387 |
-| slow | A->Y | 0.291 | 0.256 |
-| slow | B->Y | 0.290 | 0.233 |
+| typ | A->Y | 0.540 | 0.410 |
+| typ | B->Y | 0.540 | 0.387 |
+| slow | A->Y | 0.327 | 0.255 |
+| slow | B->Y | 0.327 | 0.233 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B | 0.07677 |
+| typ | !A&!B | 0.07674 |
 | typ | !A&B | 0.3275 |
 | typ | A&!B | 0.4329 |
-| typ | A&B | 3.079 |
-| typ | cell (mean) | 0.979 |
+| typ | A&B | 3.423 |
+| typ | cell (mean) | 1.065 |
 | slow | !A&!B | 7.598 |
 | slow | !A&B | 23.27 |
 | slow | A&!B | 28.53 |
-| slow | A&B | 222.9 |
-| slow | cell (mean) | 70.58 |
+| slow | A&B | 246.5 |
+| slow | cell (mean) | 76.49 |

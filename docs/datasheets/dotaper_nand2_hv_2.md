@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 15.93 / 15.87 | 15.24 / 15.17 |
-| B | input | 15.61 / 15.68 | 14.97 / 15.04 |
+| A | input | 15.06 / 14.99 | 14.39 / 14.33 |
+| B | input | 14.74 / 14.82 | 14.13 / 14.20 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,27 +29,27 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.016 | 118.5 | 95.2 | 90.3 | 81.0 | 169.8 |
-| typ | A->Y (negative_unate) | 0.08 | 243.5 | 242.6 | 253.9 | 263.4 | 519.1 |
-| typ | A->Y (negative_unate) | 0.22 | 514.9 | 555.6 | 640.4 | 689.0 | 1282.8 |
-| typ | B->Y (negative_unate) | 0.016 | 104.1 | 97.9 | 78.4 | 85.0 | 146.2 |
-| typ | B->Y (negative_unate) | 0.08 | 232.4 | 244.1 | 238.5 | 263.2 | 495.6 |
-| typ | B->Y (negative_unate) | 0.22 | 504.9 | 556.4 | 625.2 | 689.1 | 1260.8 |
-| slow | A->Y (negative_unate) | 0.016 | 153.3 | 142.6 | 125.0 | 112.1 | 133.5 |
-| slow | A->Y (negative_unate) | 0.08 | 349.2 | 367.2 | 397.2 | 410.2 | 425.7 |
-| slow | A->Y (negative_unate) | 0.22 | 772.7 | 848.7 | 1003.0 | 1073.8 | 1058.2 |
-| slow | B->Y (negative_unate) | 0.016 | 135.5 | 138.6 | 105.9 | 114.1 | 114.1 |
-| slow | B->Y (negative_unate) | 0.08 | 332.5 | 361.3 | 374.5 | 410.4 | 407.3 |
-| slow | B->Y (negative_unate) | 0.22 | 756.7 | 842.5 | 980.6 | 1073.7 | 1040.5 |
+| typ | A->Y (negative_unate) | 0.016 | 106.8 | 95.0 | 83.8 | 81.6 | 171.6 |
+| typ | A->Y (negative_unate) | 0.08 | 216.7 | 241.6 | 222.0 | 263.7 | 519.2 |
+| typ | A->Y (negative_unate) | 0.22 | 452.4 | 554.5 | 559.5 | 689.6 | 1281.9 |
+| typ | B->Y (negative_unate) | 0.016 | 93.6 | 98.1 | 73.6 | 85.4 | 148.6 |
+| typ | B->Y (negative_unate) | 0.08 | 207.2 | 243.4 | 209.2 | 263.4 | 496.2 |
+| typ | B->Y (negative_unate) | 0.22 | 443.7 | 555.4 | 545.9 | 689.2 | 1260.1 |
+| slow | A->Y (negative_unate) | 0.016 | 137.8 | 141.5 | 113.1 | 112.9 | 133.9 |
+| slow | A->Y (negative_unate) | 0.08 | 307.6 | 365.5 | 347.2 | 410.8 | 425.2 |
+| slow | A->Y (negative_unate) | 0.22 | 674.8 | 846.9 | 876.9 | 1074.4 | 1057.4 |
+| slow | B->Y (negative_unate) | 0.016 | 122.6 | 137.8 | 96.7 | 114.8 | 114.8 |
+| slow | B->Y (negative_unate) | 0.08 | 293.3 | 359.9 | 327.0 | 410.7 | 406.9 |
+| slow | B->Y (negative_unate) | 0.22 | 661.2 | 840.8 | 857.6 | 1074.2 | 1039.8 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.954 | 0.829 |
-| typ | B->Y | 0.954 | 0.776 |
-| slow | A->Y | 0.581 | 0.511 |
-| slow | B->Y | 0.581 | 0.468 |
+| typ | A->Y | 1.079 | 0.822 |
+| typ | B->Y | 1.080 | 0.777 |
+| slow | A->Y | 0.654 | 0.510 |
+| slow | B->Y | 0.655 | 0.468 |
 
 ## Leakage (DC, per input state; pW)
 
@@ -57,11 +57,11 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 |---|---|---|
 | typ | !A&!B | 0.1381 |
 | typ | !A&B | 0.6465 |
-| typ | A&!B | 0.8504 |
-| typ | A&B | 6.157 |
-| typ | cell (mean) | 1.948 |
+| typ | A&!B | 0.8503 |
+| typ | A&B | 6.846 |
+| typ | cell (mean) | 2.12 |
 | slow | !A&!B | 14.81 |
 | slow | !A&B | 46.4 |
 | slow | A&!B | 56.65 |
-| slow | A&B | 445.8 |
-| slow | cell (mean) | 140.9 |
+| slow | A&B | 493.1 |
+| slow | cell (mean) | 152.7 |

@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 31.74 / 31.62 | 30.36 / 30.25 |
-| B | input | 31.01 / 31.14 | 29.73 / 29.86 |
+| A | input | 30.01 / 29.88 | 28.68 / 28.56 |
+| B | input | 29.27 / 29.40 | 28.05 / 28.18 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.032 | 118.1 | 94.7 | 90.0 | 80.9 | 337.6 |
-| typ | A->Y (negative_unate) | 0.16 | 243.0 | 242.0 | 253.4 | 263.2 | 1036.2 |
-| typ | A->Y (negative_unate) | 0.44 | 514.5 | 555.0 | 640.3 | 688.7 | 2563.5 |
-| typ | B->Y (negative_unate) | 0.032 | 104.0 | 97.9 | 78.2 | 84.8 | 292.3 |
-| typ | B->Y (negative_unate) | 0.16 | 232.3 | 244.0 | 238.4 | 262.9 | 990.9 |
-| typ | B->Y (negative_unate) | 0.44 | 504.8 | 556.4 | 625.3 | 689.0 | 2521.4 |
-| slow | A->Y (negative_unate) | 0.032 | 152.6 | 141.8 | 124.2 | 112.1 | 265.3 |
-| slow | A->Y (negative_unate) | 0.16 | 348.4 | 366.3 | 395.9 | 410.0 | 850.0 |
-| slow | A->Y (negative_unate) | 0.44 | 771.9 | 847.8 | 1002.2 | 1073.6 | 2114.5 |
-| slow | B->Y (negative_unate) | 0.032 | 135.4 | 138.5 | 105.8 | 113.5 | 228.1 |
-| slow | B->Y (negative_unate) | 0.16 | 332.4 | 361.3 | 374.6 | 410.1 | 814.4 |
-| slow | B->Y (negative_unate) | 0.44 | 756.5 | 842.4 | 980.6 | 1073.6 | 2080.8 |
+| typ | A->Y (negative_unate) | 0.032 | 106.4 | 94.5 | 83.3 | 81.5 | 341.5 |
+| typ | A->Y (negative_unate) | 0.16 | 216.3 | 241.1 | 221.6 | 263.6 | 1036.4 |
+| typ | A->Y (negative_unate) | 0.44 | 452.0 | 553.9 | 558.8 | 689.2 | 2562.1 |
+| typ | B->Y (negative_unate) | 0.032 | 93.5 | 98.0 | 73.4 | 85.2 | 297.0 |
+| typ | B->Y (negative_unate) | 0.16 | 207.1 | 243.3 | 209.2 | 263.2 | 992.3 |
+| typ | B->Y (negative_unate) | 0.44 | 443.5 | 555.3 | 545.8 | 689.3 | 2520.0 |
+| slow | A->Y (negative_unate) | 0.032 | 137.2 | 140.7 | 112.3 | 113.1 | 266.0 |
+| slow | A->Y (negative_unate) | 0.16 | 306.9 | 364.6 | 345.8 | 410.6 | 848.9 |
+| slow | A->Y (negative_unate) | 0.44 | 674.1 | 846.1 | 876.5 | 1074.2 | 2112.9 |
+| slow | B->Y (negative_unate) | 0.032 | 122.4 | 137.7 | 96.6 | 114.7 | 229.5 |
+| slow | B->Y (negative_unate) | 0.16 | 293.1 | 359.7 | 327.1 | 410.7 | 813.5 |
+| slow | B->Y (negative_unate) | 0.44 | 661.0 | 840.7 | 857.7 | 1074.2 | 2079.3 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.44 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 1.908 | 1.650 |
-| typ | B->Y | 1.909 | 1.552 |
-| slow | A->Y | 1.161 | 1.020 |
-| slow | B->Y | 1.162 | 0.936 |
+| typ | A->Y | 2.158 | 1.650 |
+| typ | B->Y | 2.158 | 1.552 |
+| slow | A->Y | 1.309 | 1.020 |
+| slow | B->Y | 1.310 | 0.935 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B | 0.2764 |
+| typ | !A&!B | 0.2762 |
 | typ | !A&B | 1.286 |
 | typ | A&!B | 1.701 |
-| typ | A&B | 12.31 |
-| typ | cell (mean) | 3.894 |
+| typ | A&B | 13.69 |
+| typ | cell (mean) | 4.239 |
 | slow | !A&!B | 29.59 |
 | slow | !A&B | 92.52 |
 | slow | A&!B | 113.3 |
-| slow | A&B | 891.6 |
-| slow | cell (mean) | 281.8 |
+| slow | A&B | 986.2 |
+| slow | cell (mean) | 305.4 |

@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A_N | input | 8.36 / 8.37 | 8.02 / 8.03 |
-| B | input | 7.97 / 7.99 | 7.65 / 7.67 |
+| A_N | input | 7.92 / 7.93 | 7.60 / 7.60 |
+| B | input | 7.53 / 7.56 | 7.22 / 7.25 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A_N->Y (positive_unate) | 0.008 | 154.7 | 186.6 | 80.3 | 74.2 | 154.7 |
-| typ | A_N->Y (positive_unate) | 0.04 | 281.1 | 333.6 | 255.2 | 265.4 | 331.9 |
-| typ | A_N->Y (positive_unate) | 0.11 | 553.4 | 646.9 | 641.7 | 691.3 | 714.4 |
-| typ | B->Y (negative_unate) | 0.008 | 106.0 | 100.1 | 79.8 | 86.6 | 74.8 |
-| typ | B->Y (negative_unate) | 0.04 | 234.0 | 246.2 | 240.7 | 265.3 | 249.6 |
-| typ | B->Y (negative_unate) | 0.11 | 506.6 | 558.6 | 626.8 | 691.4 | 632.4 |
-| slow | A_N->Y (positive_unate) | 0.008 | 222.9 | 261.1 | 122.3 | 115.8 | 121.0 |
-| slow | A_N->Y (positive_unate) | 0.04 | 419.6 | 487.5 | 399.4 | 414.2 | 267.4 |
-| slow | A_N->Y (positive_unate) | 0.11 | 843.1 | 968.8 | 1004.8 | 1077.5 | 583.5 |
-| slow | B->Y (negative_unate) | 0.008 | 138.0 | 141.6 | 108.2 | 116.9 | 58.6 |
-| slow | B->Y (negative_unate) | 0.04 | 335.1 | 364.8 | 376.9 | 414.2 | 205.3 |
-| slow | B->Y (negative_unate) | 0.11 | 759.5 | 846.0 | 983.4 | 1077.2 | 522.0 |
+| typ | A_N->Y (positive_unate) | 0.008 | 143.5 | 172.7 | 70.8 | 74.0 | 153.9 |
+| typ | A_N->Y (positive_unate) | 0.04 | 253.3 | 319.1 | 223.1 | 265.9 | 330.7 |
+| typ | A_N->Y (positive_unate) | 0.11 | 489.8 | 632.3 | 560.8 | 691.8 | 713.1 |
+| typ | B->Y (negative_unate) | 0.008 | 95.2 | 100.2 | 74.7 | 87.2 | 76.0 |
+| typ | B->Y (negative_unate) | 0.04 | 208.6 | 245.4 | 210.5 | 265.6 | 249.9 |
+| typ | B->Y (negative_unate) | 0.11 | 445.2 | 557.6 | 546.7 | 691.6 | 632.0 |
+| slow | A_N->Y (positive_unate) | 0.008 | 204.9 | 241.9 | 107.4 | 115.3 | 119.4 |
+| slow | A_N->Y (positive_unate) | 0.04 | 375.6 | 467.4 | 349.4 | 415.1 | 265.6 |
+| slow | A_N->Y (positive_unate) | 0.11 | 742.9 | 948.6 | 878.8 | 1077.6 | 581.6 |
+| slow | B->Y (negative_unate) | 0.008 | 125.0 | 140.9 | 98.3 | 118.0 | 59.0 |
+| slow | B->Y (negative_unate) | 0.04 | 295.6 | 363.2 | 330.3 | 414.5 | 205.1 |
+| slow | B->Y (negative_unate) | 0.11 | 663.5 | 844.3 | 859.8 | 1078.0 | 521.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A_N->Y | 0.445 | 0.402 |
-| typ | B->Y | 0.475 | 0.388 |
-| slow | A_N->Y | 0.264 | 0.232 |
-| slow | B->Y | 0.290 | 0.234 |
+| typ | A_N->Y | 0.511 | 0.410 |
+| typ | B->Y | 0.540 | 0.387 |
+| slow | A_N->Y | 0.301 | 0.236 |
+| slow | B->Y | 0.328 | 0.234 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A_N&!B | 0.8658 |
-| typ | !A_N&B | 3.512 |
-| typ | A_N&!B | 1.617 |
-| typ | A_N&B | 1.868 |
-| typ | cell (mean) | 1.966 |
+| typ | !A_N&B | 3.856 |
+| typ | A_N&!B | 1.789 |
+| typ | A_N&B | 2.04 |
+| typ | cell (mean) | 2.138 |
 | slow | !A_N&!B | 57.07 |
-| slow | !A_N&B | 251.4 |
-| slow | A_N&!B | 119.9 |
-| slow | A_N&B | 135.6 |
-| slow | cell (mean) | 141 |
+| slow | !A_N&B | 275.1 |
+| slow | A_N&!B | 131.8 |
+| slow | A_N&B | 147.4 |
+| slow | cell (mean) | 152.8 |

@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.68 / 7.66 | 7.34 / 7.31 |
-| B | input | 7.55 / 7.54 | 7.24 / 7.24 |
-| C | input | 7.51 / 7.57 | 7.21 / 7.28 |
+| A | input | 7.25 / 7.22 | 6.92 / 6.89 |
+| B | input | 7.11 / 7.11 | 6.81 / 6.81 |
+| C | input | 7.08 / 7.13 | 6.80 / 6.85 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 131.7 | 129.1 | 106.7 | 117.2 | 101.7 |
-| typ | A->Y (negative_unate) | 0.04 | 257.6 | 324.7 | 274.7 | 379.7 | 276.9 |
-| typ | A->Y (negative_unate) | 0.11 | 529.8 | 746.0 | 660.9 | 965.4 | 659.3 |
-| typ | B->Y (negative_unate) | 0.008 | 124.5 | 131.2 | 95.6 | 120.7 | 91.7 |
-| typ | B->Y (negative_unate) | 0.04 | 249.7 | 326.2 | 261.0 | 380.1 | 267.5 |
-| typ | B->Y (negative_unate) | 0.11 | 521.6 | 747.0 | 647.0 | 965.6 | 649.8 |
-| typ | C->Y (negative_unate) | 0.008 | 112.8 | 129.1 | 84.5 | 120.4 | 81.6 |
-| typ | C->Y (negative_unate) | 0.04 | 240.2 | 322.0 | 247.9 | 379.8 | 257.3 |
-| typ | C->Y (negative_unate) | 0.11 | 512.7 | 742.3 | 633.8 | 965.2 | 640.2 |
-| slow | A->Y (negative_unate) | 0.008 | 173.3 | 204.3 | 151.7 | 181.7 | 81.6 |
-| slow | A->Y (negative_unate) | 0.04 | 371.3 | 519.2 | 427.7 | 610.3 | 227.7 |
-| slow | A->Y (negative_unate) | 0.11 | 795.5 | 1193.1 | 1033.2 | 1550.1 | 543.8 |
-| slow | B->Y (negative_unate) | 0.008 | 163.3 | 200.3 | 134.7 | 182.7 | 73.6 |
-| slow | B->Y (negative_unate) | 0.04 | 359.4 | 514.5 | 408.1 | 610.7 | 220.0 |
-| slow | B->Y (negative_unate) | 0.11 | 782.8 | 1188.3 | 1014.5 | 1550.3 | 536.4 |
-| slow | C->Y (negative_unate) | 0.008 | 147.9 | 188.1 | 117.6 | 181.0 | 65.3 |
-| slow | C->Y (negative_unate) | 0.04 | 344.9 | 500.7 | 388.7 | 611.1 | 212.1 |
-| slow | C->Y (negative_unate) | 0.11 | 768.9 | 1174.2 | 995.0 | 1550.3 | 528.7 |
+| typ | A->Y (negative_unate) | 0.008 | 119.1 | 128.6 | 97.8 | 118.1 | 102.4 |
+| typ | A->Y (negative_unate) | 0.04 | 228.9 | 323.5 | 239.5 | 380.6 | 277.1 |
+| typ | A->Y (negative_unate) | 0.11 | 465.3 | 744.6 | 577.3 | 966.3 | 658.9 |
+| typ | B->Y (negative_unate) | 0.008 | 112.2 | 130.9 | 88.1 | 121.3 | 92.6 |
+| typ | B->Y (negative_unate) | 0.04 | 222.1 | 325.0 | 228.0 | 380.5 | 267.5 |
+| typ | B->Y (negative_unate) | 0.11 | 458.1 | 745.7 | 565.4 | 966.1 | 649.6 |
+| typ | C->Y (negative_unate) | 0.008 | 101.5 | 129.1 | 78.7 | 121.1 | 82.7 |
+| typ | C->Y (negative_unate) | 0.04 | 213.9 | 321.0 | 216.6 | 380.4 | 257.5 |
+| typ | C->Y (negative_unate) | 0.11 | 450.6 | 740.9 | 553.8 | 966.1 | 640.0 |
+| slow | A->Y (negative_unate) | 0.008 | 154.7 | 203.0 | 136.0 | 183.3 | 81.8 |
+| slow | A->Y (negative_unate) | 0.04 | 326.5 | 517.1 | 374.5 | 611.8 | 227.4 |
+| slow | A->Y (negative_unate) | 0.11 | 694.8 | 1191.0 | 903.9 | 1551.4 | 543.5 |
+| slow | B->Y (negative_unate) | 0.008 | 146.6 | 199.0 | 121.6 | 184.4 | 73.8 |
+| slow | B->Y (negative_unate) | 0.04 | 316.5 | 512.5 | 357.6 | 611.8 | 219.9 |
+| slow | B->Y (negative_unate) | 0.11 | 683.9 | 1186.2 | 887.2 | 1551.4 | 536.1 |
+| slow | C->Y (negative_unate) | 0.008 | 133.6 | 187.1 | 106.7 | 182.9 | 65.7 |
+| slow | C->Y (negative_unate) | 0.04 | 304.2 | 498.9 | 341.2 | 612.3 | 212.0 |
+| slow | C->Y (negative_unate) | 0.11 | 671.8 | 1172.1 | 870.2 | 1551.7 | 528.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.475 | 0.320 |
-| typ | B->Y | 0.475 | 0.303 |
-| typ | C->Y | 0.475 | 0.285 |
-| slow | A->Y | 0.289 | 0.193 |
-| slow | B->Y | 0.289 | 0.178 |
-| slow | C->Y | 0.289 | 0.165 |
+| typ | A->Y | 0.536 | 0.321 |
+| typ | B->Y | 0.537 | 0.303 |
+| typ | C->Y | 0.536 | 0.285 |
+| slow | A->Y | 0.326 | 0.194 |
+| slow | B->Y | 0.326 | 0.178 |
+| slow | C->Y | 0.325 | 0.164 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B&!C | 0.04765 |
-| typ | !A&!B&C | 0.07894 |
-| typ | !A&B&!C | 0.07705 |
-| typ | !A&B&C | 0.3285 |
-| typ | A&!B&!C | 0.07677 |
+| typ | !A&!B&!C | 0.04761 |
+| typ | !A&!B&C | 0.07891 |
+| typ | !A&B&!C | 0.07702 |
+| typ | !A&B&C | 0.3284 |
+| typ | A&!B&!C | 0.07673 |
 | typ | A&!B&C | 0.3275 |
 | typ | A&B&!C | 0.4329 |
-| typ | A&B&C | 4.619 |
-| typ | cell (mean) | 0.7485 |
+| typ | A&B&C | 5.136 |
+| typ | cell (mean) | 0.8131 |
 | slow | !A&!B&!C | 4.569 |
 | slow | !A&!B&C | 7.367 |
 | slow | !A&B&!C | 7.638 |
 | slow | !A&B&C | 23.18 |
-| slow | A&!B&!C | 7.599 |
+| slow | A&!B&!C | 7.598 |
 | slow | A&!B&C | 23.27 |
 | slow | A&B&!C | 28.53 |
-| slow | A&B&C | 335.3 |
-| slow | cell (mean) | 54.68 |
+| slow | A&B&C | 370.7 |
+| slow | cell (mean) | 59.11 |

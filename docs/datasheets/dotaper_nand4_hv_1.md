@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.54 / 7.51 | 7.20 / 7.18 |
-| B | input | 7.31 / 7.30 | 7.01 / 7.00 |
-| C | input | 7.09 / 7.11 | 6.81 / 6.83 |
-| D | input | 6.99 / 7.09 | 6.73 / 6.83 |
+| A | input | 7.10 / 7.08 | 6.78 / 6.76 |
+| B | input | 6.88 / 6.87 | 6.59 / 6.58 |
+| C | input | 6.65 / 6.67 | 6.39 / 6.41 |
+| D | input | 6.56 / 6.66 | 6.31 / 6.41 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,65 +31,65 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 140.5 | 169.4 | 119.6 | 159.2 | 116.0 |
-| typ | A->Y (negative_unate) | 0.04 | 269.6 | 416.9 | 291.0 | 498.9 | 291.9 |
-| typ | A->Y (negative_unate) | 0.11 | 543.2 | 947.5 | 677.2 | 1246.3 | 674.6 |
-| typ | B->Y (negative_unate) | 0.008 | 136.0 | 167.7 | 109.0 | 160.8 | 105.6 |
-| typ | B->Y (negative_unate) | 0.04 | 262.7 | 414.8 | 278.2 | 498.5 | 281.8 |
-| typ | B->Y (negative_unate) | 0.11 | 535.2 | 945.0 | 663.9 | 1246.5 | 664.7 |
-| typ | C->Y (negative_unate) | 0.008 | 128.0 | 161.4 | 97.8 | 162.5 | 95.5 |
-| typ | C->Y (negative_unate) | 0.04 | 253.5 | 407.0 | 264.5 | 498.8 | 271.7 |
-| typ | C->Y (negative_unate) | 0.11 | 525.5 | 936.7 | 650.7 | 1246.4 | 654.3 |
-| typ | D->Y (negative_unate) | 0.008 | 116.7 | 151.8 | 86.9 | 160.0 | 85.3 |
-| typ | D->Y (negative_unate) | 0.04 | 243.5 | 395.1 | 251.2 | 499.1 | 261.2 |
-| typ | D->Y (negative_unate) | 0.11 | 515.8 | 924.0 | 637.0 | 1246.3 | 644.1 |
-| slow | A->Y (negative_unate) | 0.008 | 186.8 | 277.5 | 173.1 | 255.0 | 93.8 |
-| slow | A->Y (negative_unate) | 0.04 | 389.4 | 683.9 | 451.8 | 813.2 | 239.9 |
-| slow | A->Y (negative_unate) | 0.11 | 815.6 | 1552.0 | 1057.8 | 2032.2 | 555.9 |
-| slow | B->Y (negative_unate) | 0.008 | 180.9 | 270.5 | 156.5 | 256.6 | 85.6 |
-| slow | B->Y (negative_unate) | 0.04 | 379.2 | 677.0 | 433.1 | 813.1 | 232.0 |
-| slow | B->Y (negative_unate) | 0.11 | 803.3 | 1545.3 | 1039.0 | 2032.4 | 548.2 |
-| slow | C->Y (negative_unate) | 0.008 | 169.1 | 253.0 | 139.3 | 256.6 | 77.1 |
-| slow | C->Y (negative_unate) | 0.04 | 365.1 | 658.4 | 414.0 | 812.8 | 223.6 |
-| slow | C->Y (negative_unate) | 0.11 | 788.4 | 1526.2 | 1019.9 | 2032.4 | 539.9 |
-| slow | D->Y (negative_unate) | 0.008 | 153.2 | 229.5 | 122.0 | 253.4 | 68.6 |
-| slow | D->Y (negative_unate) | 0.04 | 349.8 | 632.5 | 394.8 | 813.3 | 215.4 |
-| slow | D->Y (negative_unate) | 0.11 | 773.4 | 1500.0 | 1000.0 | 2032.4 | 531.8 |
+| typ | A->Y (negative_unate) | 0.008 | 126.8 | 168.9 | 109.3 | 160.8 | 116.5 |
+| typ | A->Y (negative_unate) | 0.04 | 238.8 | 415.6 | 254.2 | 500.1 | 291.8 |
+| typ | A->Y (negative_unate) | 0.11 | 476.8 | 945.8 | 592.2 | 1247.8 | 674.3 |
+| typ | B->Y (negative_unate) | 0.008 | 123.2 | 167.2 | 100.0 | 162.3 | 106.3 |
+| typ | B->Y (negative_unate) | 0.04 | 233.3 | 413.3 | 242.6 | 499.8 | 281.9 |
+| typ | B->Y (negative_unate) | 0.11 | 470.0 | 943.4 | 580.5 | 1247.7 | 664.4 |
+| typ | C->Y (negative_unate) | 0.008 | 115.7 | 161.2 | 90.2 | 164.2 | 96.3 |
+| typ | C->Y (negative_unate) | 0.04 | 225.5 | 405.7 | 231.0 | 500.4 | 271.9 |
+| typ | C->Y (negative_unate) | 0.11 | 461.7 | 935.2 | 568.9 | 1247.8 | 654.1 |
+| typ | D->Y (negative_unate) | 0.008 | 105.1 | 152.0 | 80.6 | 161.0 | 86.4 |
+| typ | D->Y (negative_unate) | 0.04 | 216.8 | 394.0 | 219.7 | 500.2 | 261.6 |
+| typ | D->Y (negative_unate) | 0.11 | 453.3 | 922.6 | 557.0 | 1247.5 | 644.0 |
+| slow | A->Y (negative_unate) | 0.008 | 165.5 | 276.2 | 153.5 | 258.8 | 94.0 |
+| slow | A->Y (negative_unate) | 0.04 | 341.8 | 681.7 | 395.8 | 815.4 | 239.8 |
+| slow | A->Y (negative_unate) | 0.11 | 712.1 | 1549.7 | 925.3 | 2034.7 | 555.8 |
+| slow | B->Y (negative_unate) | 0.008 | 161.3 | 269.2 | 139.9 | 258.2 | 85.8 |
+| slow | B->Y (negative_unate) | 0.04 | 333.5 | 674.6 | 379.2 | 815.6 | 231.9 |
+| slow | B->Y (negative_unate) | 0.11 | 701.6 | 1543.0 | 909.1 | 2034.7 | 548.0 |
+| slow | C->Y (negative_unate) | 0.008 | 151.8 | 251.8 | 125.5 | 259.2 | 77.4 |
+| slow | C->Y (negative_unate) | 0.04 | 321.7 | 656.1 | 361.7 | 815.3 | 223.6 |
+| slow | C->Y (negative_unate) | 0.11 | 688.9 | 1523.9 | 892.5 | 2034.7 | 539.8 |
+| slow | D->Y (negative_unate) | 0.008 | 138.3 | 228.4 | 110.5 | 256.6 | 69.1 |
+| slow | D->Y (negative_unate) | 0.04 | 308.4 | 630.6 | 345.8 | 815.1 | 215.3 |
+| slow | D->Y (negative_unate) | 0.11 | 675.9 | 1497.7 | 875.4 | 2034.7 | 531.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.476 | 0.265 |
-| typ | B->Y | 0.475 | 0.252 |
-| typ | C->Y | 0.475 | 0.238 |
-| typ | D->Y | 0.475 | 0.224 |
-| slow | A->Y | 0.289 | 0.165 |
-| slow | B->Y | 0.289 | 0.149 |
-| slow | C->Y | 0.289 | 0.136 |
-| slow | D->Y | 0.290 | 0.126 |
+| typ | A->Y | 0.537 | 0.264 |
+| typ | B->Y | 0.536 | 0.252 |
+| typ | C->Y | 0.536 | 0.238 |
+| typ | D->Y | 0.536 | 0.224 |
+| slow | A->Y | 0.326 | 0.165 |
+| slow | B->Y | 0.326 | 0.149 |
+| slow | C->Y | 0.325 | 0.136 |
+| slow | D->Y | 0.326 | 0.126 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B&!C&!D | 0.03678 |
-| typ | !A&!B&!C&D | 0.05221 |
-| typ | !A&!B&C&!D | 0.04799 |
-| typ | !A&!B&C&D | 0.08436 |
-| typ | !A&B&!C&!D | 0.04767 |
-| typ | !A&B&!C&D | 0.07922 |
-| typ | !A&B&C&!D | 0.07733 |
-| typ | !A&B&C&D | 0.3317 |
-| typ | A&!B&!C&!D | 0.04764 |
-| typ | A&!B&!C&D | 0.07895 |
-| typ | A&!B&C&!D | 0.07706 |
-| typ | A&!B&C&D | 0.3285 |
-| typ | A&B&!C&!D | 0.07678 |
-| typ | A&B&!C&D | 0.3276 |
+| typ | !A&!B&!C&!D | 0.03679 |
+| typ | !A&!B&!C&D | 0.05225 |
+| typ | !A&!B&C&!D | 0.04803 |
+| typ | !A&!B&C&D | 0.08431 |
+| typ | !A&B&!C&!D | 0.04768 |
+| typ | !A&B&!C&D | 0.07914 |
+| typ | !A&B&C&!D | 0.0773 |
+| typ | !A&B&C&D | 0.3316 |
+| typ | A&!B&!C&!D | 0.04762 |
+| typ | A&!B&!C&D | 0.0789 |
+| typ | A&!B&C&!D | 0.077 |
+| typ | A&!B&C&D | 0.3284 |
+| typ | A&B&!C&!D | 0.07672 |
+| typ | A&B&!C&D | 0.3275 |
 | typ | A&B&C&!D | 0.4329 |
-| typ | A&B&C&D | 6.157 |
-| typ | cell (mean) | 0.5177 |
+| typ | A&B&C&D | 6.846 |
+| typ | cell (mean) | 0.5608 |
 | slow | !A&!B&!C&!D | 3.355 |
 | slow | !A&!B&!C&D | 4.605 |
 | slow | !A&!B&C&!D | 4.62 |
@@ -102,8 +102,8 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | slow | A&!B&!C&D | 7.367 |
 | slow | A&!B&C&!D | 7.638 |
 | slow | A&!B&C&D | 23.18 |
-| slow | A&B&!C&!D | 7.599 |
+| slow | A&B&!C&!D | 7.598 |
 | slow | A&B&!C&D | 23.27 |
 | slow | A&B&C&!D | 28.53 |
-| slow | A&B&C&D | 445.8 |
-| slow | cell (mean) | 38.19 |
+| slow | A&B&C&D | 493.1 |
+| slow | cell (mean) | 41.14 |

@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.83 / 7.84 | 7.50 / 7.51 |
-| B | input | 7.85 / 7.85 | 7.53 / 7.53 |
+| A | input | 7.41 / 7.42 | 7.09 / 7.10 |
+| B | input | 7.44 / 7.45 | 7.14 / 7.15 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 155.4 | 92.3 | 136.5 | 77.6 | 91.5 |
-| typ | A->Y (negative_unate) | 0.04 | 399.6 | 190.3 | 467.8 | 182.0 | 266.0 |
-| typ | A->Y (negative_unate) | 0.11 | 929.5 | 393.3 | 1203.9 | 448.1 | 648.1 |
-| typ | B->Y (negative_unate) | 0.008 | 151.6 | 77.5 | 136.1 | 64.0 | 75.6 |
-| typ | B->Y (negative_unate) | 0.04 | 393.2 | 179.4 | 467.2 | 167.5 | 250.7 |
-| typ | B->Y (negative_unate) | 0.11 | 922.2 | 382.2 | 1203.5 | 433.0 | 633.4 |
-| slow | A->Y (negative_unate) | 0.008 | 224.8 | 125.3 | 205.8 | 92.7 | 73.2 |
-| slow | A->Y (negative_unate) | 0.04 | 611.7 | 260.5 | 736.2 | 261.1 | 218.8 |
-| slow | A->Y (negative_unate) | 0.11 | 1444.4 | 550.0 | 1896.0 | 651.5 | 534.6 |
-| slow | B->Y (negative_unate) | 0.008 | 207.7 | 109.8 | 205.3 | 75.2 | 59.7 |
-| slow | B->Y (negative_unate) | 0.04 | 593.4 | 245.6 | 736.3 | 240.6 | 206.5 |
-| slow | B->Y (negative_unate) | 0.11 | 1426.5 | 534.5 | 1896.2 | 631.0 | 523.0 |
+| typ | A->Y (negative_unate) | 0.008 | 135.4 | 91.2 | 120.7 | 77.3 | 90.8 |
+| typ | A->Y (negative_unate) | 0.04 | 345.6 | 188.8 | 405.9 | 181.3 | 264.5 |
+| typ | A->Y (negative_unate) | 0.11 | 803.3 | 391.4 | 1046.7 | 447.1 | 646.2 |
+| typ | B->Y (negative_unate) | 0.008 | 136.7 | 76.7 | 120.9 | 64.5 | 76.2 |
+| typ | B->Y (negative_unate) | 0.04 | 344.4 | 178.5 | 405.6 | 167.8 | 250.4 |
+| typ | B->Y (negative_unate) | 0.11 | 801.3 | 381.1 | 1046.6 | 433.1 | 632.7 |
+| slow | A->Y (negative_unate) | 0.008 | 193.3 | 123.6 | 180.8 | 92.2 | 71.9 |
+| slow | A->Y (negative_unate) | 0.04 | 527.5 | 258.2 | 641.3 | 259.8 | 217.3 |
+| slow | A->Y (negative_unate) | 0.11 | 1248.0 | 547.3 | 1653.5 | 650.3 | 533.1 |
+| slow | B->Y (negative_unate) | 0.008 | 184.3 | 108.4 | 179.6 | 76.1 | 59.6 |
+| slow | B->Y (negative_unate) | 0.04 | 517.3 | 244.1 | 641.2 | 240.8 | 205.9 |
+| slow | B->Y (negative_unate) | 0.11 | 1237.7 | 533.0 | 1653.6 | 631.3 | 522.3 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.274 | 0.602 |
-| typ | B->Y | 0.241 | 0.603 |
-| slow | A->Y | 0.171 | 0.395 |
-| slow | B->Y | 0.144 | 0.395 |
+| typ | A->Y | 0.304 | 0.602 |
+| typ | B->Y | 0.275 | 0.603 |
+| slow | A->Y | 0.188 | 0.394 |
+| slow | B->Y | 0.164 | 0.394 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B | 0.8504 |
-| typ | !A&B | 1.54 |
-| typ | A&!B | 0.4018 |
-| typ | A&B | 1.308 |
-| typ | cell (mean) | 1.025 |
+| typ | !A&!B | 0.8503 |
+| typ | !A&B | 1.712 |
+| typ | A&!B | 0.5428 |
+| typ | A&B | 1.356 |
+| typ | cell (mean) | 1.115 |
 | slow | !A&!B | 56.65 |
-| slow | !A&B | 112.3 |
-| slow | A&!B | 161.1 |
-| slow | A&B | 71.02 |
-| slow | cell (mean) | 100.3 |
+| slow | !A&B | 124.2 |
+| slow | A&!B | 170.3 |
+| slow | A&B | 74.14 |
+| slow | cell (mean) | 106.3 |

@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 15.85 / 15.86 | 15.18 / 15.19 |
-| B | input | 15.44 / 15.45 | 14.81 / 14.82 |
+| A | input | 14.99 / 15.00 | 14.34 / 14.35 |
+| B | input | 14.64 / 14.64 | 14.03 / 14.04 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.016 | 156.4 | 92.0 | 131.8 | 77.4 | 182.7 |
-| typ | A->Y (negative_unate) | 0.08 | 401.0 | 190.6 | 463.7 | 181.8 | 532.0 |
-| typ | A->Y (negative_unate) | 0.22 | 931.0 | 394.0 | 1199.8 | 448.1 | 1296.2 |
-| typ | B->Y (negative_unate) | 0.016 | 147.8 | 75.5 | 131.8 | 62.8 | 147.3 |
-| typ | B->Y (negative_unate) | 0.08 | 388.8 | 178.0 | 463.3 | 166.3 | 497.3 |
-| typ | B->Y (negative_unate) | 0.22 | 917.9 | 380.8 | 1199.8 | 431.8 | 1262.5 |
-| slow | A->Y (negative_unate) | 0.016 | 226.3 | 124.7 | 199.0 | 92.1 | 146.4 |
-| slow | A->Y (negative_unate) | 0.08 | 613.3 | 261.0 | 728.8 | 260.8 | 437.6 |
-| slow | A->Y (negative_unate) | 0.22 | 1446.0 | 551.0 | 1889.4 | 651.4 | 1069.4 |
-| slow | B->Y (negative_unate) | 0.016 | 200.8 | 107.2 | 198.0 | 73.5 | 115.8 |
-| slow | B->Y (negative_unate) | 0.08 | 586.1 | 243.4 | 729.3 | 238.5 | 409.1 |
-| slow | B->Y (negative_unate) | 0.22 | 1419.1 | 532.3 | 1889.2 | 629.0 | 1042.0 |
+| typ | A->Y (negative_unate) | 0.016 | 136.1 | 91.0 | 116.2 | 77.1 | 181.2 |
+| typ | A->Y (negative_unate) | 0.08 | 346.7 | 189.2 | 402.8 | 181.0 | 528.8 |
+| typ | A->Y (negative_unate) | 0.22 | 804.5 | 392.1 | 1042.9 | 447.1 | 1292.5 |
+| typ | B->Y (negative_unate) | 0.016 | 133.4 | 74.8 | 117.1 | 63.4 | 148.4 |
+| typ | B->Y (negative_unate) | 0.08 | 340.8 | 177.1 | 402.5 | 166.6 | 496.5 |
+| typ | B->Y (negative_unate) | 0.22 | 797.5 | 379.7 | 1043.0 | 431.9 | 1261.0 |
+| slow | A->Y (negative_unate) | 0.016 | 194.6 | 123.2 | 174.0 | 91.6 | 143.7 |
+| slow | A->Y (negative_unate) | 0.08 | 529.1 | 258.8 | 634.9 | 259.6 | 434.5 |
+| slow | A->Y (negative_unate) | 0.22 | 1249.6 | 548.3 | 1647.6 | 650.0 | 1066.2 |
+| slow | B->Y (negative_unate) | 0.016 | 178.4 | 105.8 | 173.8 | 74.5 | 115.5 |
+| slow | B->Y (negative_unate) | 0.08 | 510.9 | 242.0 | 635.3 | 238.8 | 407.9 |
+| slow | B->Y (negative_unate) | 0.22 | 1231.3 | 530.8 | 1647.6 | 629.1 | 1040.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.548 | 1.204 |
-| typ | B->Y | 0.484 | 1.206 |
-| slow | A->Y | 0.346 | 0.788 |
-| slow | B->Y | 0.291 | 0.788 |
+| typ | A->Y | 0.610 | 1.204 |
+| typ | B->Y | 0.553 | 1.205 |
+| slow | A->Y | 0.377 | 0.788 |
+| slow | B->Y | 0.329 | 0.788 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A&!B | 1.701 |
-| typ | !A&B | 3.079 |
-| typ | A&!B | 0.803 |
-| typ | A&B | 2.614 |
-| typ | cell (mean) | 2.049 |
+| typ | !A&B | 3.423 |
+| typ | A&!B | 1.085 |
+| typ | A&B | 2.71 |
+| typ | cell (mean) | 2.23 |
 | slow | !A&!B | 113.3 |
-| slow | !A&B | 222.9 |
-| slow | A&!B | 321.7 |
-| slow | A&B | 140.4 |
-| slow | cell (mean) | 199.6 |
+| slow | !A&B | 246.5 |
+| slow | A&!B | 340.2 |
+| slow | A&B | 146.7 |
+| slow | cell (mean) | 211.7 |

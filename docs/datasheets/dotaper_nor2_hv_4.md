@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 31.43 / 31.45 | 30.09 / 30.11 |
-| B | input | 30.66 / 30.68 | 29.41 / 29.42 |
+| A | input | 29.72 / 29.73 | 28.42 / 28.45 |
+| B | input | 29.05 / 29.07 | 27.85 / 27.86 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.032 | 155.1 | 91.3 | 131.0 | 76.9 | 361.6 |
-| typ | A->Y (negative_unate) | 0.16 | 399.5 | 189.9 | 462.6 | 181.2 | 1059.6 |
-| typ | A->Y (negative_unate) | 0.44 | 929.4 | 393.2 | 1198.9 | 447.4 | 2588.0 |
-| typ | B->Y (negative_unate) | 0.032 | 147.7 | 75.4 | 131.3 | 62.6 | 294.0 |
-| typ | B->Y (negative_unate) | 0.16 | 388.7 | 177.9 | 462.3 | 166.2 | 993.9 |
-| typ | B->Y (negative_unate) | 0.44 | 917.7 | 380.7 | 1199.0 | 431.8 | 2524.3 |
-| slow | A->Y (negative_unate) | 0.032 | 224.0 | 123.8 | 197.5 | 91.4 | 289.1 |
-| slow | A->Y (negative_unate) | 0.16 | 610.7 | 259.9 | 728.1 | 259.8 | 871.4 |
-| slow | A->Y (negative_unate) | 0.44 | 1443.3 | 549.8 | 1888.4 | 650.4 | 2134.8 |
-| slow | B->Y (negative_unate) | 0.032 | 200.6 | 107.0 | 197.1 | 73.3 | 231.1 |
-| slow | B->Y (negative_unate) | 0.16 | 585.8 | 243.2 | 728.4 | 238.4 | 817.7 |
-| slow | B->Y (negative_unate) | 0.44 | 1418.7 | 532.1 | 1888.3 | 629.0 | 2083.5 |
+| typ | A->Y (negative_unate) | 0.032 | 135.0 | 90.3 | 115.8 | 76.4 | 358.6 |
+| typ | A->Y (negative_unate) | 0.16 | 345.5 | 188.4 | 401.2 | 180.5 | 1053.3 |
+| typ | A->Y (negative_unate) | 0.44 | 803.2 | 391.3 | 1042.7 | 446.4 | 2580.5 |
+| typ | B->Y (negative_unate) | 0.032 | 133.3 | 74.7 | 116.5 | 63.4 | 296.3 |
+| typ | B->Y (negative_unate) | 0.16 | 340.6 | 176.9 | 401.7 | 166.5 | 992.5 |
+| typ | B->Y (negative_unate) | 0.44 | 797.4 | 379.6 | 1042.5 | 431.8 | 2521.4 |
+| slow | A->Y (negative_unate) | 0.032 | 192.6 | 122.3 | 173.2 | 91.0 | 283.7 |
+| slow | A->Y (negative_unate) | 0.16 | 526.7 | 257.6 | 634.3 | 258.4 | 865.1 |
+| slow | A->Y (negative_unate) | 0.44 | 1247.3 | 547.1 | 1646.6 | 649.1 | 2128.4 |
+| slow | B->Y (negative_unate) | 0.032 | 178.3 | 105.6 | 173.3 | 74.4 | 230.6 |
+| slow | B->Y (negative_unate) | 0.16 | 510.7 | 241.8 | 634.6 | 238.6 | 815.4 |
+| slow | B->Y (negative_unate) | 0.44 | 1231.1 | 530.7 | 1646.8 | 629.2 | 2080.7 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.44 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 1.097 | 2.409 |
-| typ | B->Y | 0.967 | 2.411 |
-| slow | A->Y | 0.692 | 1.578 |
-| slow | B->Y | 0.581 | 1.578 |
+| typ | A->Y | 1.223 | 2.409 |
+| typ | B->Y | 1.102 | 2.410 |
+| slow | A->Y | 0.754 | 1.577 |
+| slow | B->Y | 0.658 | 1.578 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A&!B | 3.401 |
-| typ | !A&B | 6.157 |
-| typ | A&!B | 1.605 |
-| typ | A&B | 5.228 |
-| typ | cell (mean) | 4.098 |
+| typ | !A&B | 6.846 |
+| typ | A&!B | 2.169 |
+| typ | A&B | 5.42 |
+| typ | cell (mean) | 4.459 |
 | slow | !A&!B | 226.6 |
-| slow | !A&B | 445.8 |
-| slow | A&!B | 642.1 |
-| slow | A&B | 280.7 |
-| slow | cell (mean) | 398.8 |
+| slow | !A&B | 493.1 |
+| slow | A&!B | 678.9 |
+| slow | A&B | 293.2 |
+| slow | cell (mean) | 422.9 |

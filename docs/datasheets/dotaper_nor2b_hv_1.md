@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.84 / 7.85 | 7.53 / 7.54 |
-| B_N | input | 8.36 / 8.37 | 8.02 / 8.03 |
+| A | input | 7.44 / 7.45 | 7.14 / 7.15 |
+| B_N | input | 7.92 / 7.93 | 7.59 / 7.60 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 151.7 | 77.6 | 136.7 | 64.1 | 75.8 |
-| typ | A->Y (negative_unate) | 0.04 | 393.4 | 179.5 | 468.1 | 167.6 | 250.9 |
-| typ | A->Y (negative_unate) | 0.11 | 922.5 | 382.3 | 1204.3 | 433.1 | 633.6 |
-| typ | B_N->Y (positive_unate) | 0.008 | 209.3 | 179.0 | 131.4 | 64.2 | 164.4 |
-| typ | B_N->Y (positive_unate) | 0.04 | 456.2 | 276.0 | 468.5 | 182.7 | 340.8 |
-| typ | B_N->Y (positive_unate) | 0.11 | 985.8 | 479.7 | 1204.5 | 450.1 | 723.2 |
-| slow | A->Y (negative_unate) | 0.008 | 207.9 | 109.9 | 206.2 | 75.0 | 59.9 |
-| slow | A->Y (negative_unate) | 0.04 | 593.7 | 245.7 | 737.2 | 240.8 | 206.6 |
-| slow | A->Y (negative_unate) | 0.11 | 1426.8 | 534.7 | 1897.2 | 631.4 | 523.1 |
-| slow | B_N->Y (positive_unate) | 0.008 | 310.9 | 243.1 | 207.0 | 93.8 | 129.0 |
-| slow | B_N->Y (positive_unate) | 0.04 | 698.2 | 382.4 | 737.2 | 266.6 | 274.9 |
-| slow | B_N->Y (positive_unate) | 0.11 | 1529.6 | 672.4 | 1897.2 | 655.3 | 590.5 |
+| typ | A->Y (negative_unate) | 0.008 | 136.8 | 76.8 | 121.3 | 64.7 | 76.4 |
+| typ | A->Y (negative_unate) | 0.04 | 344.6 | 178.5 | 405.9 | 167.9 | 250.6 |
+| typ | A->Y (negative_unate) | 0.11 | 801.6 | 381.2 | 1047.3 | 433.3 | 632.8 |
+| typ | B_N->Y (positive_unate) | 0.008 | 187.8 | 163.5 | 113.7 | 62.2 | 161.6 |
+| typ | B_N->Y (positive_unate) | 0.04 | 401.2 | 259.6 | 406.2 | 181.2 | 338.0 |
+| typ | B_N->Y (positive_unate) | 0.11 | 859.0 | 463.0 | 1047.3 | 448.9 | 720.4 |
+| slow | A->Y (negative_unate) | 0.008 | 184.5 | 108.5 | 180.4 | 76.4 | 59.8 |
+| slow | A->Y (negative_unate) | 0.04 | 517.6 | 244.2 | 641.9 | 241.0 | 206.1 |
+| slow | A->Y (negative_unate) | 0.11 | 1238.1 | 533.1 | 1654.4 | 631.6 | 522.4 |
+| slow | B_N->Y (positive_unate) | 0.008 | 277.2 | 221.5 | 179.1 | 90.2 | 126.0 |
+| slow | B_N->Y (positive_unate) | 0.04 | 612.4 | 359.2 | 641.7 | 264.2 | 271.7 |
+| slow | B_N->Y (positive_unate) | 0.11 | 1331.9 | 648.9 | 1654.3 | 653.6 | 587.4 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.241 | 0.601 |
-| typ | B_N->Y | 0.281 | 0.574 |
-| slow | A->Y | 0.145 | 0.392 |
-| slow | B_N->Y | 0.188 | 0.367 |
+| typ | A->Y | 0.275 | 0.601 |
+| typ | B_N->Y | 0.317 | 0.576 |
+| slow | A->Y | 0.164 | 0.392 |
+| slow | B_N->Y | 0.206 | 0.368 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B_N | 0.8347 |
-| typ | !A&B_N | 2.391 |
-| typ | A&!B_N | 1.741 |
-| typ | A&B_N | 3.081 |
-| typ | cell (mean) | 2.012 |
-| slow | !A&!B_N | 189.6 |
-| slow | !A&B_N | 169 |
-| slow | A&!B_N | 99.55 |
-| slow | A&B_N | 224.7 |
-| slow | cell (mean) | 170.7 |
+| typ | !A&!B_N | 0.9758 |
+| typ | !A&B_N | 2.563 |
+| typ | A&!B_N | 1.789 |
+| typ | A&B_N | 3.425 |
+| typ | cell (mean) | 2.188 |
+| slow | !A&!B_N | 198.8 |
+| slow | !A&B_N | 180.8 |
+| slow | A&!B_N | 102.7 |
+| slow | A&B_N | 248.3 |
+| slow | cell (mean) | 182.7 |

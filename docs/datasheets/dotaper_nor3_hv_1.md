@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.69 / 7.70 | 7.36 / 7.38 |
-| B | input | 7.61 / 7.42 | 7.30 / 7.14 |
-| C | input | 7.27 / 7.27 | 6.99 / 6.99 |
+| A | input | 7.27 / 7.28 | 6.95 / 6.96 |
+| B | input | 7.21 / 7.05 | 6.92 / 6.77 |
+| C | input | 6.91 / 6.92 | 6.64 / 6.66 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 243.9 | 102.4 | 223.4 | 90.3 | 115.8 |
-| typ | A->Y (negative_unate) | 0.04 | 608.7 | 202.6 | 719.6 | 199.2 | 291.3 |
-| typ | A->Y (negative_unate) | 0.11 | 1394.4 | 409.2 | 1805.5 | 466.7 | 673.4 |
-| typ | B->Y (negative_unate) | 0.008 | 230.1 | 99.4 | 224.2 | 78.3 | 98.9 |
-| typ | B->Y (negative_unate) | 0.04 | 594.1 | 196.7 | 719.5 | 185.3 | 274.7 |
-| typ | B->Y (negative_unate) | 0.11 | 1380.3 | 399.9 | 1805.5 | 452.1 | 657.2 |
-| typ | C->Y (negative_unate) | 0.008 | 199.7 | 83.7 | 221.0 | 66.4 | 82.1 |
-| typ | C->Y (negative_unate) | 0.04 | 559.0 | 183.7 | 719.7 | 171.0 | 257.6 |
-| typ | C->Y (negative_unate) | 0.11 | 1343.8 | 386.4 | 1805.5 | 437.2 | 640.2 |
-| slow | A->Y (negative_unate) | 0.008 | 370.3 | 135.6 | 350.8 | 112.6 | 94.4 |
-| slow | A->Y (negative_unate) | 0.04 | 944.5 | 278.1 | 1134.2 | 287.4 | 239.8 |
-| slow | A->Y (negative_unate) | 0.11 | 2181.0 | 572.7 | 2845.8 | 678.4 | 555.6 |
-| slow | B->Y (negative_unate) | 0.008 | 346.6 | 134.4 | 351.5 | 95.8 | 80.6 |
-| slow | B->Y (negative_unate) | 0.04 | 922.1 | 269.9 | 1134.2 | 267.0 | 226.5 |
-| slow | B->Y (negative_unate) | 0.11 | 2159.1 | 559.5 | 2845.8 | 657.6 | 542.5 |
-| slow | C->Y (negative_unate) | 0.008 | 285.5 | 117.1 | 348.6 | 78.7 | 65.8 |
-| slow | C->Y (negative_unate) | 0.04 | 859.2 | 251.5 | 1134.2 | 246.8 | 212.3 |
-| slow | C->Y (negative_unate) | 0.11 | 2096.6 | 540.3 | 2845.8 | 637.4 | 528.8 |
+| typ | A->Y (negative_unate) | 0.008 | 206.9 | 101.9 | 192.6 | 89.7 | 112.9 |
+| typ | A->Y (negative_unate) | 0.04 | 521.4 | 201.1 | 623.6 | 197.5 | 287.9 |
+| typ | A->Y (negative_unate) | 0.11 | 1199.9 | 406.7 | 1567.9 | 464.7 | 669.9 |
+| typ | B->Y (negative_unate) | 0.008 | 198.6 | 97.6 | 194.8 | 78.2 | 97.4 |
+| typ | B->Y (negative_unate) | 0.04 | 512.1 | 194.7 | 623.8 | 184.5 | 272.7 |
+| typ | B->Y (negative_unate) | 0.11 | 1190.4 | 397.7 | 1567.8 | 451.2 | 654.9 |
+| typ | C->Y (negative_unate) | 0.008 | 178.4 | 82.6 | 191.9 | 67.1 | 82.2 |
+| typ | C->Y (negative_unate) | 0.04 | 487.4 | 182.6 | 623.8 | 171.3 | 257.1 |
+| typ | C->Y (negative_unate) | 0.11 | 1164.5 | 385.3 | 1568.1 | 437.2 | 639.4 |
+| slow | A->Y (negative_unate) | 0.008 | 313.6 | 135.1 | 302.8 | 111.7 | 91.6 |
+| slow | A->Y (negative_unate) | 0.04 | 810.6 | 276.1 | 986.7 | 285.0 | 237.0 |
+| slow | A->Y (negative_unate) | 0.11 | 1880.6 | 569.3 | 2479.9 | 675.6 | 552.8 |
+| slow | B->Y (negative_unate) | 0.008 | 296.7 | 132.3 | 303.2 | 95.3 | 78.9 |
+| slow | B->Y (negative_unate) | 0.04 | 794.3 | 267.2 | 986.7 | 265.7 | 224.7 |
+| slow | B->Y (negative_unate) | 0.11 | 1864.7 | 556.4 | 2480.0 | 656.2 | 540.7 |
+| slow | C->Y (negative_unate) | 0.008 | 251.9 | 115.7 | 300.6 | 79.9 | 65.4 |
+| slow | C->Y (negative_unate) | 0.04 | 746.9 | 250.0 | 986.8 | 246.8 | 211.7 |
+| slow | C->Y (negative_unate) | 0.11 | 1817.2 | 538.8 | 2480.0 | 637.4 | 528.0 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.209 | 0.600 |
-| typ | B->Y | 0.180 | 0.600 |
-| typ | C->Y | 0.161 | 0.600 |
-| slow | A->Y | 0.139 | 0.393 |
-| slow | B->Y | 0.112 | 0.393 |
-| slow | C->Y | 0.097 | 0.394 |
+| typ | A->Y | 0.227 | 0.601 |
+| typ | B->Y | 0.202 | 0.600 |
+| typ | C->Y | 0.184 | 0.600 |
+| slow | A->Y | 0.147 | 0.393 |
+| slow | B->Y | 0.123 | 0.393 |
+| slow | C->Y | 0.110 | 0.393 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A&!B&!C | 1.283 |
-| typ | !A&!B&C | 1.54 |
-| typ | !A&B&!C | 0.4018 |
-| typ | !A&B&C | 1.308 |
-| typ | A&!B&!C | 0.4007 |
-| typ | A&!B&C | 1.308 |
-| typ | A&B&!C | 0.2092 |
-| typ | A&B&C | 1.251 |
-| typ | cell (mean) | 0.9628 |
+| typ | !A&!B&C | 1.712 |
+| typ | !A&B&!C | 0.5428 |
+| typ | !A&B&C | 1.356 |
+| typ | A&!B&!C | 0.5397 |
+| typ | A&!B&C | 1.356 |
+| typ | A&B&!C | 0.2601 |
+| typ | A&B&C | 1.278 |
+| typ | cell (mean) | 1.041 |
 | slow | !A&!B&!C | 85.18 |
-| slow | !A&!B&C | 112.3 |
-| slow | !A&B&!C | 161.1 |
-| slow | !A&B&C | 71.02 |
-| slow | A&!B&!C | 215.3 |
-| slow | A&!B&C | 71.98 |
-| slow | A&B&!C | 124.6 |
-| slow | A&B&C | 60.52 |
-| slow | cell (mean) | 112.8 |
+| slow | !A&!B&C | 124.2 |
+| slow | !A&B&!C | 170.3 |
+| slow | !A&B&C | 74.14 |
+| slow | A&!B&!C | 224.9 |
+| slow | A&!B&C | 75.21 |
+| slow | A&B&!C | 127.8 |
+| slow | A&B&C | 62.29 |
+| slow | cell (mean) | 118 |

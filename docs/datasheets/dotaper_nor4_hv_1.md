@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.55 / 7.56 | 7.22 / 7.23 |
-| B | input | 7.50 / 7.16 | 7.19 / 6.88 |
-| C | input | 7.16 / 6.81 | 6.88 / 6.57 |
-| D | input | 6.59 / 6.59 | 6.36 / 6.36 |
+| A | input | 7.12 / 7.13 | 6.81 / 6.82 |
+| B | input | 7.09 / 6.81 | 6.80 / 6.54 |
+| C | input | 6.79 / 6.49 | 6.52 / 6.25 |
+| D | input | 6.28 / 6.28 | 6.05 / 6.05 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,79 +31,79 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (negative_unate) | 0.008 | 353.5 | 105.7 | 326.1 | 97.8 | 139.7 |
-| typ | A->Y (negative_unate) | 0.04 | 836.4 | 209.1 | 983.1 | 212.7 | 315.3 |
-| typ | A->Y (negative_unate) | 0.11 | 1877.4 | 420.8 | 2419.4 | 483.7 | 697.6 |
-| typ | B->Y (negative_unate) | 0.008 | 337.7 | 107.9 | 327.3 | 90.9 | 122.2 |
-| typ | B->Y (negative_unate) | 0.04 | 821.2 | 207.8 | 983.5 | 201.3 | 298.0 |
-| typ | B->Y (negative_unate) | 0.11 | 1862.8 | 414.5 | 2419.6 | 469.2 | 680.3 |
-| typ | C->Y (negative_unate) | 0.008 | 295.1 | 103.4 | 327.6 | 79.4 | 103.7 |
-| typ | C->Y (negative_unate) | 0.04 | 778.2 | 200.0 | 983.5 | 187.5 | 279.7 |
-| typ | C->Y (negative_unate) | 0.11 | 1819.7 | 403.2 | 2419.6 | 454.6 | 662.2 |
-| typ | D->Y (negative_unate) | 0.008 | 239.1 | 87.1 | 315.8 | 68.2 | 86.1 |
-| typ | D->Y (negative_unate) | 0.04 | 715.8 | 186.0 | 983.2 | 173.3 | 261.7 |
-| typ | D->Y (negative_unate) | 0.11 | 1755.6 | 388.7 | 2419.5 | 439.6 | 644.2 |
-| slow | A->Y (negative_unate) | 0.008 | 537.5 | 138.4 | 513.7 | 123.4 | 113.8 |
-| slow | A->Y (negative_unate) | 0.04 | 1299.3 | 286.7 | 1549.6 | 308.0 | 259.1 |
-| slow | A->Y (negative_unate) | 0.11 | 2938.3 | 588.9 | 3812.8 | 702.9 | 574.8 |
-| slow | B->Y (negative_unate) | 0.008 | 515.4 | 142.7 | 513.7 | 115.6 | 99.8 |
-| slow | B->Y (negative_unate) | 0.04 | 1278.2 | 285.6 | 1549.5 | 291.5 | 245.3 |
-| slow | B->Y (negative_unate) | 0.11 | 2917.9 | 580.2 | 3812.8 | 681.7 | 561.1 |
-| slow | C->Y (negative_unate) | 0.008 | 449.7 | 138.9 | 512.9 | 98.6 | 84.7 |
-| slow | C->Y (negative_unate) | 0.04 | 1212.5 | 274.3 | 1549.3 | 270.7 | 230.5 |
-| slow | C->Y (negative_unate) | 0.11 | 2852.5 | 563.9 | 3812.8 | 661.2 | 546.4 |
-| slow | D->Y (negative_unate) | 0.008 | 346.2 | 120.8 | 502.2 | 81.6 | 69.1 |
-| slow | D->Y (negative_unate) | 0.04 | 1107.3 | 254.5 | 1549.5 | 250.2 | 215.5 |
-| slow | D->Y (negative_unate) | 0.11 | 2747.7 | 543.3 | 3812.8 | 640.8 | 531.9 |
+| typ | A->Y (negative_unate) | 0.008 | 296.6 | 106.2 | 280.5 | 97.9 | 134.5 |
+| typ | A->Y (negative_unate) | 0.04 | 713.5 | 208.4 | 851.5 | 211.0 | 310.0 |
+| typ | A->Y (negative_unate) | 0.11 | 1612.4 | 418.4 | 2100.2 | 480.8 | 692.0 |
+| typ | B->Y (negative_unate) | 0.008 | 285.0 | 107.1 | 281.2 | 90.2 | 118.4 |
+| typ | B->Y (negative_unate) | 0.04 | 702.5 | 206.0 | 851.5 | 199.6 | 294.0 |
+| typ | B->Y (negative_unate) | 0.11 | 1602.0 | 411.7 | 2100.2 | 467.2 | 676.2 |
+| typ | C->Y (negative_unate) | 0.008 | 253.9 | 101.5 | 282.0 | 79.3 | 101.8 |
+| typ | C->Y (negative_unate) | 0.04 | 669.9 | 197.9 | 851.5 | 186.7 | 277.4 |
+| typ | C->Y (negative_unate) | 0.11 | 1568.9 | 400.9 | 2100.2 | 453.6 | 659.6 |
+| typ | D->Y (negative_unate) | 0.008 | 213.5 | 86.0 | 273.2 | 68.7 | 86.1 |
+| typ | D->Y (negative_unate) | 0.04 | 623.7 | 185.0 | 851.4 | 173.5 | 261.1 |
+| typ | D->Y (negative_unate) | 0.11 | 1520.7 | 387.5 | 2100.2 | 439.6 | 643.4 |
+| slow | A->Y (negative_unate) | 0.008 | 453.7 | 139.1 | 443.1 | 123.4 | 109.7 |
+| slow | A->Y (negative_unate) | 0.04 | 1112.7 | 286.0 | 1346.7 | 305.5 | 255.0 |
+| slow | A->Y (negative_unate) | 0.11 | 2531.1 | 585.9 | 3321.5 | 698.8 | 570.8 |
+| slow | B->Y (negative_unate) | 0.008 | 437.0 | 141.9 | 443.4 | 114.1 | 96.8 |
+| slow | B->Y (negative_unate) | 0.04 | 1097.0 | 283.2 | 1346.6 | 288.7 | 242.3 |
+| slow | B->Y (negative_unate) | 0.11 | 2516.0 | 576.4 | 3321.6 | 679.1 | 558.1 |
+| slow | C->Y (negative_unate) | 0.008 | 384.6 | 136.7 | 443.3 | 97.9 | 82.9 |
+| slow | C->Y (negative_unate) | 0.04 | 1044.7 | 271.5 | 1346.6 | 269.2 | 228.6 |
+| slow | C->Y (negative_unate) | 0.11 | 2463.9 | 560.7 | 3321.6 | 659.9 | 544.6 |
+| slow | D->Y (negative_unate) | 0.008 | 306.6 | 119.4 | 433.0 | 82.6 | 68.8 |
+| slow | D->Y (negative_unate) | 0.04 | 963.3 | 253.1 | 1346.8 | 250.4 | 214.9 |
+| slow | D->Y (negative_unate) | 0.11 | 2382.2 | 541.8 | 3321.6 | 640.8 | 531.2 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.182 | 0.601 |
-| typ | B->Y | 0.155 | 0.600 |
-| typ | C->Y | 0.132 | 0.600 |
-| typ | D->Y | 0.121 | 0.601 |
-| slow | A->Y | 0.129 | 0.393 |
-| slow | B->Y | 0.096 | 0.393 |
-| slow | C->Y | 0.080 | 0.393 |
-| slow | D->Y | 0.074 | 0.394 |
+| typ | A->Y | 0.193 | 0.601 |
+| typ | B->Y | 0.169 | 0.600 |
+| typ | C->Y | 0.148 | 0.600 |
+| typ | D->Y | 0.139 | 0.601 |
+| slow | A->Y | 0.127 | 0.393 |
+| slow | B->Y | 0.106 | 0.393 |
+| slow | C->Y | 0.090 | 0.393 |
+| slow | D->Y | 0.084 | 0.393 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A&!B&!C&!D | 1.701 |
-| typ | !A&!B&!C&D | 1.54 |
-| typ | !A&!B&C&!D | 0.4018 |
-| typ | !A&!B&C&D | 1.308 |
-| typ | !A&B&!C&!D | 0.4007 |
-| typ | !A&B&!C&D | 1.308 |
-| typ | !A&B&C&!D | 0.2093 |
-| typ | !A&B&C&D | 1.251 |
-| typ | A&!B&!C&!D | 0.4028 |
-| typ | A&!B&!C&D | 1.308 |
-| typ | A&!B&C&!D | 0.2093 |
-| typ | A&!B&C&D | 1.251 |
-| typ | A&B&!C&!D | 0.2087 |
-| typ | A&B&!C&D | 1.251 |
-| typ | A&B&C&!D | 0.1583 |
-| typ | A&B&C&D | 1.225 |
-| typ | cell (mean) | 0.8833 |
+| typ | !A&!B&!C&D | 1.712 |
+| typ | !A&!B&C&!D | 0.5428 |
+| typ | !A&!B&C&D | 1.356 |
+| typ | !A&B&!C&!D | 0.5397 |
+| typ | !A&B&!C&D | 1.356 |
+| typ | !A&B&C&!D | 0.2602 |
+| typ | !A&B&C&D | 1.278 |
+| typ | A&!B&!C&!D | 0.541 |
+| typ | A&!B&!C&D | 1.356 |
+| typ | A&!B&C&!D | 0.2602 |
+| typ | A&!B&C&D | 1.278 |
+| typ | A&B&!C&!D | 0.2585 |
+| typ | A&B&!C&D | 1.278 |
+| typ | A&B&C&!D | 0.1915 |
+| typ | A&B&C&D | 1.244 |
+| typ | cell (mean) | 0.9471 |
 | slow | !A&!B&!C&!D | 113.3 |
-| slow | !A&!B&!C&D | 112.3 |
-| slow | !A&!B&C&!D | 161.1 |
-| slow | !A&!B&C&D | 71.02 |
-| slow | !A&B&!C&!D | 215.3 |
-| slow | !A&B&!C&D | 71.98 |
-| slow | !A&B&C&!D | 124.6 |
-| slow | !A&B&C&D | 60.52 |
-| slow | A&!B&!C&!D | 269.1 |
-| slow | A&!B&!C&D | 72.88 |
-| slow | A&!B&C&!D | 125.5 |
-| slow | A&!B&C&D | 60.83 |
-| slow | A&B&!C&!D | 179.1 |
-| slow | A&B&!C&D | 62.14 |
-| slow | A&B&C&!D | 114.8 |
-| slow | A&B&C&D | 56.13 |
-| slow | cell (mean) | 116.9 |
+| slow | !A&!B&!C&D | 124.2 |
+| slow | !A&!B&C&!D | 170.3 |
+| slow | !A&!B&C&D | 74.14 |
+| slow | !A&B&!C&!D | 224.9 |
+| slow | !A&B&!C&D | 75.21 |
+| slow | !A&B&C&!D | 127.8 |
+| slow | !A&B&C&D | 62.29 |
+| slow | A&!B&!C&!D | 279.1 |
+| slow | A&!B&!C&D | 76.22 |
+| slow | A&!B&C&!D | 128.7 |
+| slow | A&!B&C&D | 62.62 |
+| slow | A&B&!C&!D | 182.8 |
+| slow | A&B&!C&D | 64.06 |
+| slow | A&B&C&!D | 116.9 |
+| slow | A&B&C&D | 57.42 |
+| slow | cell (mean) | 121.2 |

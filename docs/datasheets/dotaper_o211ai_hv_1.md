@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.72 / 7.70 | 7.38 / 7.36 |
-| A2 | input | 7.60 / 7.58 | 7.28 / 7.26 |
-| B1 | input | 7.85 / 7.83 | 7.52 / 7.50 |
-| C1 | input | 7.79 / 7.83 | 7.48 / 7.52 |
+| A1 | input | 7.29 / 7.27 | 6.96 / 6.95 |
+| A2 | input | 7.19 / 7.17 | 6.88 / 6.86 |
+| B1 | input | 7.41 / 7.40 | 7.09 / 7.08 |
+| C1 | input | 7.35 / 7.39 | 7.06 / 7.10 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,43 +31,43 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.008 | 220.3 | 171.8 | 207.9 | 148.9 | 127.2 |
-| typ | A1->Y (negative_unate) | 0.04 | 466.5 | 367.9 | 545.1 | 414.4 | 302.6 |
-| typ | A1->Y (negative_unate) | 0.11 | 995.4 | 788.6 | 1281.8 | 999.9 | 684.5 |
-| typ | A2->Y (negative_unate) | 0.008 | 213.0 | 143.6 | 207.6 | 118.5 | 109.1 |
-| typ | A2->Y (negative_unate) | 0.04 | 458.2 | 341.6 | 544.7 | 382.9 | 286.4 |
-| typ | A2->Y (negative_unate) | 0.11 | 986.8 | 763.5 | 1281.7 | 968.4 | 669.2 |
-| typ | B1->Y (negative_unate) | 0.008 | 127.7 | 167.9 | 121.7 | 150.3 | 100.8 |
-| typ | B1->Y (negative_unate) | 0.04 | 253.2 | 364.8 | 287.5 | 414.6 | 276.3 |
-| typ | B1->Y (negative_unate) | 0.11 | 525.9 | 786.5 | 674.5 | 1000.0 | 658.5 |
-| typ | C1->Y (negative_unate) | 0.008 | 116.5 | 164.8 | 110.2 | 149.3 | 90.6 |
-| typ | C1->Y (negative_unate) | 0.04 | 243.7 | 360.5 | 274.1 | 414.7 | 266.5 |
-| typ | C1->Y (negative_unate) | 0.11 | 516.8 | 781.6 | 660.7 | 999.7 | 648.9 |
-| slow | A1->Y (negative_unate) | 0.008 | 326.8 | 272.2 | 320.0 | 233.8 | 103.7 |
-| slow | A1->Y (negative_unate) | 0.04 | 714.6 | 585.8 | 851.1 | 663.4 | 248.8 |
-| slow | A1->Y (negative_unate) | 0.11 | 1546.7 | 1258.8 | 2011.9 | 1602.6 | 564.1 |
-| slow | A2->Y (negative_unate) | 0.008 | 306.8 | 227.6 | 319.9 | 186.1 | 88.9 |
-| slow | A2->Y (negative_unate) | 0.04 | 694.7 | 545.0 | 851.1 | 615.1 | 235.9 |
-| slow | A2->Y (negative_unate) | 0.11 | 1526.9 | 1219.3 | 2012.0 | 1554.9 | 552.1 |
-| slow | B1->Y (negative_unate) | 0.008 | 167.8 | 258.9 | 174.3 | 233.7 | 80.9 |
-| slow | B1->Y (negative_unate) | 0.04 | 364.1 | 575.4 | 448.3 | 662.7 | 227.1 |
-| slow | B1->Y (negative_unate) | 0.11 | 788.6 | 1250.4 | 1055.0 | 1602.4 | 543.3 |
-| slow | C1->Y (negative_unate) | 0.008 | 152.1 | 246.2 | 156.1 | 233.5 | 72.6 |
-| slow | C1->Y (negative_unate) | 0.04 | 349.5 | 561.5 | 429.0 | 663.3 | 219.3 |
-| slow | C1->Y (negative_unate) | 0.11 | 774.7 | 1236.2 | 1035.5 | 1602.6 | 535.7 |
+| typ | A1->Y (negative_unate) | 0.008 | 190.2 | 168.8 | 182.5 | 147.8 | 125.9 |
+| typ | A1->Y (negative_unate) | 0.04 | 403.0 | 364.2 | 473.8 | 413.2 | 301.0 |
+| typ | A1->Y (negative_unate) | 0.11 | 860.1 | 784.7 | 1114.8 | 998.6 | 682.8 |
+| typ | A2->Y (negative_unate) | 0.008 | 188.3 | 142.2 | 181.8 | 119.3 | 109.2 |
+| typ | A2->Y (negative_unate) | 0.04 | 400.0 | 339.6 | 473.1 | 383.6 | 285.9 |
+| typ | A2->Y (negative_unate) | 0.11 | 856.9 | 761.4 | 1114.8 | 969.3 | 668.6 |
+| typ | B1->Y (negative_unate) | 0.008 | 115.5 | 165.0 | 109.3 | 149.1 | 101.1 |
+| typ | B1->Y (negative_unate) | 0.04 | 225.3 | 360.7 | 249.9 | 412.9 | 275.9 |
+| typ | B1->Y (negative_unate) | 0.11 | 462.3 | 782.0 | 587.6 | 998.6 | 657.7 |
+| typ | C1->Y (negative_unate) | 0.008 | 104.9 | 162.1 | 99.6 | 148.4 | 91.1 |
+| typ | C1->Y (negative_unate) | 0.04 | 216.9 | 356.5 | 237.9 | 413.1 | 266.1 |
+| typ | C1->Y (negative_unate) | 0.11 | 454.3 | 777.2 | 575.6 | 998.4 | 648.1 |
+| slow | A1->Y (negative_unate) | 0.008 | 280.2 | 267.2 | 278.6 | 231.7 | 102.4 |
+| slow | A1->Y (negative_unate) | 0.04 | 616.5 | 580.0 | 742.0 | 661.4 | 247.5 |
+| slow | A1->Y (negative_unate) | 0.11 | 1336.7 | 1252.7 | 1755.2 | 1600.6 | 562.9 |
+| slow | A2->Y (negative_unate) | 0.008 | 268.5 | 225.1 | 278.7 | 187.1 | 88.6 |
+| slow | A2->Y (negative_unate) | 0.04 | 604.5 | 541.9 | 742.0 | 617.1 | 235.5 |
+| slow | A2->Y (negative_unate) | 0.11 | 1324.8 | 1216.2 | 1755.2 | 1556.4 | 551.6 |
+| slow | B1->Y (negative_unate) | 0.008 | 150.4 | 253.6 | 153.9 | 231.8 | 80.7 |
+| slow | B1->Y (negative_unate) | 0.04 | 320.7 | 568.9 | 390.2 | 660.9 | 226.6 |
+| slow | B1->Y (negative_unate) | 0.11 | 689.2 | 1243.5 | 920.6 | 1600.5 | 542.6 |
+| slow | C1->Y (negative_unate) | 0.008 | 137.2 | 241.1 | 138.6 | 230.7 | 72.5 |
+| slow | C1->Y (negative_unate) | 0.04 | 308.3 | 555.2 | 373.2 | 661.1 | 218.8 |
+| slow | C1->Y (negative_unate) | 0.11 | 677.1 | 1229.3 | 903.5 | 1600.4 | 535.1 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->Y | 0.270 | 0.321 |
-| typ | A2->Y | 0.239 | 0.320 |
-| typ | B1->Y | 0.474 | 0.354 |
-| typ | C1->Y | 0.474 | 0.330 |
-| slow | A1->Y | 0.173 | 0.195 |
-| slow | A2->Y | 0.144 | 0.196 |
-| slow | B1->Y | 0.289 | 0.211 |
-| slow | C1->Y | 0.289 | 0.193 |
+| typ | A1->Y | 0.303 | 0.320 |
+| typ | A2->Y | 0.273 | 0.321 |
+| typ | B1->Y | 0.537 | 0.353 |
+| typ | C1->Y | 0.537 | 0.330 |
+| slow | A1->Y | 0.188 | 0.195 |
+| slow | A2->Y | 0.162 | 0.196 |
+| slow | B1->Y | 0.326 | 0.212 |
+| slow | C1->Y | 0.325 | 0.193 |
 
 ## Leakage (DC, per input state; pW)
 
@@ -76,34 +76,34 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 | typ | !A1&!A2&!B1&!C1 | 0.058 |
 | typ | !A1&!A2&!B1&C1 | 0.1205 |
 | typ | !A1&!A2&B1&!C1 | 0.125 |
-| typ | !A1&!A2&B1&C1 | 0.6338 |
+| typ | !A1&!A2&B1&C1 | 0.6337 |
 | typ | !A1&A2&!B1&!C1 | 0.07677 |
 | typ | !A1&A2&!B1&C1 | 0.3275 |
 | typ | !A1&A2&B1&!C1 | 0.4329 |
-| typ | !A1&A2&B1&C1 | 4.619 |
+| typ | !A1&A2&B1&C1 | 5.136 |
 | typ | A1&!A2&!B1&!C1 | 0.07674 |
 | typ | A1&!A2&!B1&C1 | 0.3275 |
 | typ | A1&!A2&B1&!C1 | 0.4329 |
-| typ | A1&!A2&B1&C1 | 3.48 |
-| typ | A1&A2&!B1&!C1 | 0.07677 |
+| typ | A1&!A2&B1&C1 | 3.966 |
+| typ | A1&A2&!B1&!C1 | 0.07675 |
 | typ | A1&A2&!B1&C1 | 0.3275 |
 | typ | A1&A2&B1&!C1 | 0.4329 |
-| typ | A1&A2&B1&C1 | 4.387 |
-| typ | cell (mean) | 0.9959 |
+| typ | A1&A2&B1&C1 | 4.779 |
+| typ | cell (mean) | 1.083 |
 | slow | !A1&!A2&!B1&!C1 | 5.685 |
 | slow | !A1&!A2&!B1&C1 | 11.1 |
 | slow | !A1&!A2&B1&!C1 | 11.97 |
 | slow | !A1&!A2&B1&C1 | 45.5 |
-| slow | !A1&A2&!B1&!C1 | 7.599 |
+| slow | !A1&A2&!B1&!C1 | 7.598 |
 | slow | !A1&A2&!B1&C1 | 23.27 |
 | slow | !A1&A2&B1&!C1 | 28.53 |
-| slow | !A1&A2&B1&C1 | 335.3 |
-| slow | A1&!A2&!B1&!C1 | 7.599 |
+| slow | !A1&A2&B1&C1 | 370.7 |
+| slow | A1&!A2&!B1&!C1 | 7.598 |
 | slow | A1&!A2&!B1&C1 | 23.27 |
 | slow | A1&!A2&B1&!C1 | 28.53 |
-| slow | A1&!A2&B1&C1 | 384 |
-| slow | A1&A2&!B1&!C1 | 7.599 |
+| slow | A1&!A2&B1&C1 | 416.8 |
+| slow | A1&A2&!B1&!C1 | 7.598 |
 | slow | A1&A2&!B1&C1 | 23.27 |
 | slow | A1&A2&B1&!C1 | 28.53 |
-| slow | A1&A2&B1&C1 | 293.9 |
-| slow | cell (mean) | 79.1 |
+| slow | A1&A2&B1&C1 | 320.7 |
+| slow | cell (mean) | 85.04 |

@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.69 / 7.67 | 7.35 / 7.33 |
-| A2 | input | 7.58 / 7.55 | 7.26 / 7.23 |
-| B1 | input | 8.20 / 8.22 | 7.86 / 7.88 |
+| A1 | input | 7.27 / 7.24 | 6.94 / 6.92 |
+| A2 | input | 7.17 / 7.15 | 6.86 / 6.84 |
+| B1 | input | 7.76 / 7.78 | 7.44 / 7.46 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->X (positive_unate) | 0.008 | 204.3 | 260.6 | 73.3 | 70.9 | 179.3 |
-| typ | A1->X (positive_unate) | 0.04 | 335.9 | 374.0 | 243.3 | 182.5 | 353.2 |
-| typ | A1->X (positive_unate) | 0.11 | 609.7 | 581.3 | 627.4 | 439.2 | 735.6 |
-| typ | A2->X (positive_unate) | 0.008 | 179.3 | 254.7 | 71.1 | 71.0 | 161.4 |
-| typ | A2->X (positive_unate) | 0.04 | 310.4 | 368.0 | 241.7 | 182.4 | 335.9 |
-| typ | A2->X (positive_unate) | 0.11 | 583.7 | 575.3 | 626.8 | 439.3 | 718.4 |
-| typ | B1->X (positive_unate) | 0.008 | 206.9 | 174.7 | 72.9 | 58.0 | 151.2 |
-| typ | B1->X (positive_unate) | 0.04 | 338.4 | 280.4 | 243.0 | 172.0 | 327.6 |
-| typ | B1->X (positive_unate) | 0.11 | 612.0 | 484.9 | 627.2 | 434.0 | 710.7 |
-| slow | A1->X (positive_unate) | 0.008 | 304.2 | 388.0 | 113.6 | 105.7 | 143.5 |
-| slow | A1->X (positive_unate) | 0.04 | 509.5 | 554.1 | 380.9 | 270.9 | 288.2 |
-| slow | A1->X (positive_unate) | 0.11 | 935.2 | 852.1 | 983.5 | 644.3 | 604.3 |
-| slow | A2->X (positive_unate) | 0.008 | 267.9 | 368.5 | 110.8 | 105.5 | 128.4 |
-| slow | A2->X (positive_unate) | 0.04 | 472.4 | 534.6 | 378.9 | 270.9 | 273.6 |
-| slow | A2->X (positive_unate) | 0.11 | 897.4 | 832.6 | 983.0 | 644.3 | 589.7 |
-| slow | B1->X (positive_unate) | 0.008 | 298.3 | 241.0 | 114.0 | 86.4 | 118.9 |
-| slow | B1->X (positive_unate) | 0.04 | 503.5 | 394.7 | 380.3 | 253.4 | 265.5 |
-| slow | B1->X (positive_unate) | 0.11 | 929.3 | 686.8 | 983.7 | 634.2 | 581.9 |
+| typ | A1->X (positive_unate) | 0.008 | 191.2 | 229.8 | 65.5 | 65.5 | 175.7 |
+| typ | A1->X (positive_unate) | 0.04 | 306.3 | 338.4 | 212.7 | 177.8 | 349.5 |
+| typ | A1->X (positive_unate) | 0.11 | 544.2 | 543.9 | 548.2 | 437.1 | 731.5 |
+| typ | A2->X (positive_unate) | 0.008 | 167.6 | 229.1 | 63.9 | 65.7 | 158.9 |
+| typ | A2->X (positive_unate) | 0.04 | 282.2 | 337.6 | 211.4 | 177.7 | 333.4 |
+| typ | A2->X (positive_unate) | 0.11 | 519.7 | 543.2 | 547.6 | 437.3 | 715.6 |
+| typ | B1->X (positive_unate) | 0.008 | 194.0 | 159.8 | 65.3 | 55.8 | 149.6 |
+| typ | B1->X (positive_unate) | 0.04 | 309.0 | 262.1 | 213.0 | 169.5 | 325.7 |
+| typ | B1->X (positive_unate) | 0.11 | 546.9 | 465.9 | 547.6 | 433.4 | 708.3 |
+| slow | A1->X (positive_unate) | 0.008 | 283.3 | 339.1 | 101.9 | 97.9 | 139.8 |
+| slow | A1->X (positive_unate) | 0.04 | 462.6 | 498.3 | 333.6 | 263.8 | 284.3 |
+| slow | A1->X (positive_unate) | 0.11 | 832.0 | 793.4 | 860.3 | 640.7 | 600.4 |
+| slow | A2->X (positive_unate) | 0.008 | 249.3 | 328.2 | 98.2 | 98.3 | 125.9 |
+| slow | A2->X (positive_unate) | 0.04 | 427.8 | 487.2 | 332.7 | 263.8 | 270.9 |
+| slow | A2->X (positive_unate) | 0.11 | 796.4 | 782.3 | 859.3 | 640.7 | 586.9 |
+| slow | B1->X (positive_unate) | 0.008 | 277.5 | 219.3 | 101.5 | 82.0 | 116.7 |
+| slow | B1->X (positive_unate) | 0.04 | 456.8 | 368.0 | 334.2 | 249.6 | 263.0 |
+| slow | B1->X (positive_unate) | 0.11 | 826.1 | 658.8 | 859.9 | 632.7 | 579.4 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->X | 0.433 | 0.551 |
-| typ | A2->X | 0.435 | 0.552 |
-| typ | B1->X | 0.439 | 0.573 |
-| slow | A1->X | 0.254 | 0.348 |
-| slow | A2->X | 0.255 | 0.348 |
-| slow | B1->X | 0.258 | 0.366 |
+| typ | A1->X | 0.497 | 0.557 |
+| typ | A2->X | 0.499 | 0.557 |
+| typ | B1->X | 0.504 | 0.575 |
+| slow | A1->X | 0.292 | 0.352 |
+| slow | A2->X | 0.293 | 0.352 |
+| slow | B1->X | 0.297 | 0.368 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A1&!A2&!B1 | 1.665 |
-| typ | !A1&!A2&B1 | 2.178 |
-| typ | !A1&A2&!B1 | 1.973 |
-| typ | !A1&A2&B1 | 3.512 |
-| typ | A1&!A2&!B1 | 1.973 |
-| typ | A1&!A2&B1 | 2.373 |
-| typ | A1&A2&!B1 | 1.973 |
-| typ | A1&A2&B1 | 3.279 |
-| typ | cell (mean) | 2.366 |
-| slow | !A1&!A2&!B1 | 124.3 |
-| slow | !A1&!A2&B1 | 158.2 |
-| slow | !A1&A2&!B1 | 140.9 |
-| slow | !A1&A2&B1 | 251.4 |
-| slow | A1&!A2&!B1 | 140.9 |
-| slow | A1&!A2&B1 | 300.2 |
-| slow | A1&A2&!B1 | 140.9 |
-| slow | A1&A2&B1 | 210.1 |
-| slow | cell (mean) | 183.4 |
+| typ | !A1&!A2&!B1 | 1.837 |
+| typ | !A1&!A2&B1 | 2.35 |
+| typ | !A1&A2&!B1 | 2.145 |
+| typ | !A1&A2&B1 | 3.856 |
+| typ | A1&!A2&!B1 | 2.145 |
+| typ | A1&!A2&B1 | 2.686 |
+| typ | A1&A2&!B1 | 2.145 |
+| typ | A1&A2&B1 | 3.499 |
+| typ | cell (mean) | 2.583 |
+| slow | !A1&!A2&!B1 | 136.1 |
+| slow | !A1&!A2&B1 | 170 |
+| slow | !A1&A2&!B1 | 152.7 |
+| slow | !A1&A2&B1 | 275.1 |
+| slow | A1&!A2&!B1 | 152.7 |
+| slow | A1&!A2&B1 | 321.2 |
+| slow | A1&A2&!B1 | 152.7 |
+| slow | A1&A2&B1 | 225.1 |
+| slow | cell (mean) | 198.2 |

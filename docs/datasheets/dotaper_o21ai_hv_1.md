@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.58 / 7.55 | 7.26 / 7.24 |
-| A2 | input | 7.69 / 7.67 | 7.35 / 7.33 |
-| B1 | input | 8.18 / 8.20 | 7.84 / 7.86 |
+| A1 | input | 7.17 / 7.15 | 6.86 / 6.84 |
+| A2 | input | 7.26 / 7.24 | 6.94 / 6.92 |
+| B1 | input | 7.74 / 7.76 | 7.42 / 7.44 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.008 | 181.3 | 103.2 | 167.9 | 80.9 | 89.6 |
-| typ | A1->Y (negative_unate) | 0.04 | 423.7 | 251.4 | 503.2 | 265.6 | 266.0 |
-| typ | A1->Y (negative_unate) | 0.11 | 951.6 | 564.8 | 1239.6 | 691.5 | 648.6 |
-| typ | A2->Y (negative_unate) | 0.008 | 187.5 | 123.9 | 168.4 | 101.2 | 106.9 |
-| typ | A2->Y (negative_unate) | 0.04 | 431.7 | 270.2 | 502.3 | 288.8 | 282.0 |
-| typ | A2->Y (negative_unate) | 0.11 | 960.0 | 583.2 | 1239.4 | 714.6 | 663.8 |
-| typ | B1->Y (negative_unate) | 0.008 | 108.2 | 126.9 | 103.6 | 101.8 | 82.0 |
-| typ | B1->Y (negative_unate) | 0.04 | 236.2 | 272.4 | 265.3 | 288.7 | 256.9 |
-| typ | B1->Y (negative_unate) | 0.11 | 509.6 | 585.9 | 651.9 | 714.6 | 639.1 |
-| slow | A1->Y (negative_unate) | 0.008 | 255.9 | 155.0 | 256.8 | 113.9 | 71.9 |
-| slow | A1->Y (negative_unate) | 0.04 | 640.9 | 380.8 | 787.8 | 413.8 | 219.0 |
-| slow | A1->Y (negative_unate) | 0.11 | 1471.8 | 862.4 | 1948.3 | 1077.5 | 535.2 |
-| slow | A2->Y (negative_unate) | 0.008 | 275.4 | 184.0 | 256.0 | 146.5 | 86.4 |
-| slow | A2->Y (negative_unate) | 0.04 | 660.7 | 409.1 | 787.6 | 448.2 | 231.8 |
-| slow | A2->Y (negative_unate) | 0.11 | 1491.4 | 890.4 | 1948.2 | 1111.4 | 547.2 |
-| slow | B1->Y (negative_unate) | 0.008 | 140.1 | 178.1 | 144.3 | 145.7 | 64.3 |
-| slow | B1->Y (negative_unate) | 0.04 | 337.8 | 404.5 | 414.6 | 448.2 | 210.9 |
-| slow | B1->Y (negative_unate) | 0.11 | 763.2 | 887.1 | 1020.9 | 1111.3 | 527.4 |
+| typ | A1->Y (negative_unate) | 0.008 | 161.7 | 102.1 | 147.7 | 81.7 | 89.9 |
+| typ | A1->Y (negative_unate) | 0.04 | 370.5 | 249.9 | 436.3 | 265.9 | 265.5 |
+| typ | A1->Y (negative_unate) | 0.11 | 826.6 | 563.1 | 1077.9 | 691.7 | 647.9 |
+| typ | A2->Y (negative_unate) | 0.008 | 162.7 | 122.0 | 148.1 | 100.4 | 105.8 |
+| typ | A2->Y (negative_unate) | 0.04 | 373.1 | 267.6 | 436.7 | 287.5 | 280.4 |
+| typ | A2->Y (negative_unate) | 0.11 | 829.7 | 580.2 | 1077.9 | 713.3 | 662.0 |
+| typ | B1->Y (negative_unate) | 0.008 | 97.3 | 125.1 | 94.2 | 101.4 | 82.6 |
+| typ | B1->Y (negative_unate) | 0.04 | 210.5 | 269.6 | 230.4 | 287.5 | 256.5 |
+| typ | B1->Y (negative_unate) | 0.11 | 448.0 | 582.5 | 567.7 | 713.3 | 638.3 |
+| slow | A1->Y (negative_unate) | 0.008 | 225.4 | 153.1 | 223.2 | 115.2 | 71.7 |
+| slow | A1->Y (negative_unate) | 0.04 | 558.2 | 378.5 | 686.1 | 414.7 | 218.4 |
+| slow | A1->Y (negative_unate) | 0.11 | 1277.1 | 860.1 | 1699.2 | 1078.0 | 534.6 |
+| slow | A2->Y (negative_unate) | 0.008 | 236.5 | 180.8 | 223.5 | 145.0 | 85.1 |
+| slow | A2->Y (negative_unate) | 0.04 | 570.0 | 405.0 | 686.2 | 446.4 | 230.3 |
+| slow | A2->Y (negative_unate) | 0.11 | 1289.0 | 886.0 | 1699.2 | 1109.7 | 545.8 |
+| slow | B1->Y (negative_unate) | 0.008 | 126.8 | 174.8 | 128.3 | 144.3 | 64.2 |
+| slow | B1->Y (negative_unate) | 0.04 | 297.9 | 400.0 | 360.5 | 446.1 | 210.2 |
+| slow | B1->Y (negative_unate) | 0.11 | 666.8 | 882.1 | 890.4 | 1109.7 | 526.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->Y | 0.240 | 0.413 |
-| typ | A2->Y | 0.272 | 0.414 |
-| typ | B1->Y | 0.478 | 0.484 |
-| slow | A1->Y | 0.144 | 0.255 |
-| slow | A2->Y | 0.172 | 0.256 |
-| slow | B1->Y | 0.290 | 0.299 |
+| typ | A1->Y | 0.274 | 0.413 |
+| typ | A2->Y | 0.306 | 0.414 |
+| typ | B1->Y | 0.539 | 0.485 |
+| slow | A1->Y | 0.163 | 0.255 |
+| slow | A2->Y | 0.188 | 0.256 |
+| slow | B1->Y | 0.327 | 0.299 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
 | typ | !A1&!A2&!B1 | 0.1248 |
-| typ | !A1&!A2&B1 | 0.6376 |
+| typ | !A1&!A2&B1 | 0.6375 |
 | typ | !A1&A2&!B1 | 0.4329 |
-| typ | !A1&A2&B1 | 1.94 |
+| typ | !A1&A2&B1 | 2.253 |
 | typ | A1&!A2&!B1 | 0.4329 |
-| typ | A1&!A2&B1 | 3.079 |
+| typ | A1&!A2&B1 | 3.423 |
 | typ | A1&A2&!B1 | 0.4329 |
-| typ | A1&A2&B1 | 2.846 |
-| typ | cell (mean) | 1.241 |
+| typ | A1&A2&B1 | 3.067 |
+| typ | cell (mean) | 1.351 |
 | slow | !A1&!A2&!B1 | 11.95 |
 | slow | !A1&!A2&B1 | 45.86 |
 | slow | !A1&A2&!B1 | 28.53 |
-| slow | !A1&A2&B1 | 271.6 |
+| slow | !A1&A2&B1 | 292.7 |
 | slow | A1&!A2&!B1 | 28.53 |
-| slow | A1&!A2&B1 | 222.9 |
+| slow | A1&!A2&B1 | 246.5 |
 | slow | A1&A2&!B1 | 28.53 |
-| slow | A1&A2&B1 | 181.6 |
-| slow | cell (mean) | 102.4 |
+| slow | A1&A2&B1 | 196.5 |
+| slow | cell (mean) | 109.9 |

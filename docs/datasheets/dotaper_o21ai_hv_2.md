@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 15.25 / 15.20 | 14.60 / 14.56 |
-| A2 | input | 16.07 / 16.01 | 15.39 / 15.34 |
-| B1 | input | 16.03 / 16.07 | 15.36 / 15.39 |
+| A1 | input | 14.43 / 14.38 | 13.80 / 13.77 |
+| A2 | input | 15.22 / 15.15 | 14.55 / 14.51 |
+| B1 | input | 15.16 / 15.20 | 14.52 / 14.56 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,35 +30,35 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.016 | 180.3 | 102.9 | 166.0 | 79.5 | 177.8 |
-| typ | A1->Y (negative_unate) | 0.08 | 422.9 | 251.4 | 501.4 | 264.2 | 530.8 |
-| typ | A1->Y (negative_unate) | 0.22 | 950.9 | 564.9 | 1238.2 | 689.9 | 1296.3 |
-| typ | A2->Y (negative_unate) | 0.016 | 188.9 | 124.9 | 166.5 | 100.6 | 214.2 |
-| typ | A2->Y (negative_unate) | 0.08 | 433.6 | 271.6 | 501.2 | 288.2 | 564.7 |
-| typ | A2->Y (negative_unate) | 0.22 | 962.1 | 584.8 | 1238.1 | 714.4 | 1328.7 |
-| typ | B1->Y (negative_unate) | 0.016 | 106.8 | 126.0 | 102.9 | 101.0 | 162.1 |
-| typ | B1->Y (negative_unate) | 0.08 | 234.8 | 271.8 | 264.6 | 288.2 | 511.5 |
-| typ | B1->Y (negative_unate) | 0.22 | 508.1 | 585.3 | 651.4 | 714.1 | 1275.8 |
-| slow | A1->Y (negative_unate) | 0.016 | 254.0 | 154.4 | 253.2 | 111.6 | 142.7 |
-| slow | A1->Y (negative_unate) | 0.08 | 639.5 | 380.7 | 785.0 | 411.8 | 436.9 |
-| slow | A1->Y (negative_unate) | 0.22 | 1470.5 | 862.4 | 1945.7 | 1075.3 | 1069.4 |
-| slow | A2->Y (negative_unate) | 0.016 | 277.4 | 185.3 | 253.5 | 145.1 | 173.4 |
-| slow | A2->Y (negative_unate) | 0.08 | 663.4 | 411.2 | 785.1 | 446.9 | 464.2 |
-| slow | A2->Y (negative_unate) | 0.22 | 1494.3 | 892.8 | 1945.7 | 1110.3 | 1095.3 |
-| slow | B1->Y (negative_unate) | 0.016 | 138.2 | 176.4 | 143.0 | 144.5 | 126.7 |
-| slow | B1->Y (negative_unate) | 0.08 | 335.6 | 403.4 | 414.1 | 446.9 | 419.6 |
-| slow | B1->Y (negative_unate) | 0.22 | 760.9 | 886.1 | 1020.0 | 1110.4 | 1052.5 |
+| typ | A1->Y (negative_unate) | 0.016 | 160.9 | 101.8 | 146.3 | 80.4 | 178.4 |
+| typ | A1->Y (negative_unate) | 0.08 | 369.9 | 249.9 | 435.4 | 264.5 | 529.9 |
+| typ | A1->Y (negative_unate) | 0.22 | 826.0 | 563.2 | 1076.7 | 690.1 | 1294.9 |
+| typ | A2->Y (negative_unate) | 0.016 | 163.8 | 122.9 | 146.4 | 99.8 | 211.8 |
+| typ | A2->Y (negative_unate) | 0.08 | 374.7 | 269.0 | 435.6 | 287.0 | 561.4 |
+| typ | A2->Y (negative_unate) | 0.22 | 831.4 | 581.8 | 1076.6 | 712.9 | 1324.9 |
+| typ | B1->Y (negative_unate) | 0.016 | 96.1 | 124.3 | 93.5 | 100.7 | 163.4 |
+| typ | B1->Y (negative_unate) | 0.08 | 209.4 | 269.0 | 230.2 | 286.9 | 510.9 |
+| typ | B1->Y (negative_unate) | 0.22 | 446.8 | 582.0 | 567.2 | 712.8 | 1274.2 |
+| slow | A1->Y (negative_unate) | 0.016 | 223.8 | 152.6 | 220.1 | 112.8 | 142.3 |
+| slow | A1->Y (negative_unate) | 0.08 | 556.9 | 378.4 | 684.4 | 412.6 | 435.8 |
+| slow | A1->Y (negative_unate) | 0.22 | 1276.0 | 860.1 | 1697.1 | 1076.0 | 1068.3 |
+| slow | A2->Y (negative_unate) | 0.016 | 238.4 | 182.1 | 220.6 | 143.8 | 170.6 |
+| slow | A2->Y (negative_unate) | 0.08 | 572.3 | 407.0 | 684.4 | 445.5 | 461.2 |
+| slow | A2->Y (negative_unate) | 0.22 | 1291.5 | 888.3 | 1697.2 | 1108.8 | 1092.3 |
+| slow | B1->Y (negative_unate) | 0.016 | 125.1 | 173.3 | 127.3 | 143.3 | 126.6 |
+| slow | B1->Y (negative_unate) | 0.08 | 296.0 | 398.9 | 359.8 | 445.2 | 418.5 |
+| slow | B1->Y (negative_unate) | 0.22 | 664.9 | 881.1 | 889.7 | 1108.5 | 1050.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->Y | 0.481 | 0.829 |
-| typ | A2->Y | 0.545 | 0.831 |
-| typ | B1->Y | 0.955 | 0.971 |
-| slow | A1->Y | 0.289 | 0.509 |
-| slow | A2->Y | 0.344 | 0.514 |
-| slow | B1->Y | 0.581 | 0.598 |
+| typ | A1->Y | 0.549 | 0.829 |
+| typ | A2->Y | 0.609 | 0.830 |
+| typ | B1->Y | 1.080 | 0.970 |
+| slow | A1->Y | 0.327 | 0.509 |
+| slow | A2->Y | 0.376 | 0.515 |
+| slow | B1->Y | 0.655 | 0.598 |
 
 ## Leakage (DC, per input state; pW)
 
@@ -66,19 +66,19 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 |---|---|---|
 | typ | !A1&!A2&!B1 | 0.2341 |
 | typ | !A1&!A2&B1 | 1.26 |
-| typ | !A1&A2&!B1 | 0.8504 |
-| typ | !A1&A2&B1 | 3.88 |
-| typ | A1&!A2&!B1 | 0.8503 |
-| typ | A1&!A2&B1 | 6.157 |
+| typ | !A1&A2&!B1 | 0.8503 |
+| typ | !A1&A2&B1 | 4.507 |
+| typ | A1&!A2&!B1 | 0.8504 |
+| typ | A1&!A2&B1 | 6.846 |
 | typ | A1&A2&!B1 | 0.8503 |
-| typ | A1&A2&B1 | 5.693 |
-| typ | cell (mean) | 2.472 |
+| typ | A1&A2&B1 | 6.133 |
+| typ | cell (mean) | 2.691 |
 | slow | !A1&!A2&!B1 | 23.48 |
 | slow | !A1&!A2&B1 | 91.3 |
 | slow | !A1&A2&!B1 | 56.65 |
-| slow | !A1&A2&B1 | 543.2 |
+| slow | !A1&A2&B1 | 585.3 |
 | slow | A1&!A2&!B1 | 56.65 |
-| slow | A1&!A2&B1 | 445.8 |
+| slow | A1&!A2&B1 | 493.1 |
 | slow | A1&A2&!B1 | 56.65 |
-| slow | A1&A2&B1 | 363.2 |
-| slow | cell (mean) | 204.6 |
+| slow | A1&A2&B1 | 393.1 |
+| slow | cell (mean) | 219.5 |

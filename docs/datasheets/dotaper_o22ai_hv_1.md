@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.76 / 7.73 | 7.42 / 7.39 |
-| A2 | input | 7.63 / 7.60 | 7.30 / 7.28 |
-| B1 | input | 7.70 / 7.72 | 7.39 / 7.42 |
-| B2 | input | 7.66 / 7.69 | 7.34 / 7.37 |
+| A1 | input | 7.33 / 7.31 | 7.01 / 6.99 |
+| A2 | input | 7.23 / 7.20 | 6.92 / 6.89 |
+| B1 | input | 7.29 / 7.31 | 7.00 / 7.02 |
+| B2 | input | 7.24 / 7.26 | 6.95 / 6.95 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,79 +31,79 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.008 | 215.8 | 156.4 | 228.2 | 122.1 | 123.0 |
-| typ | A1->Y (negative_unate) | 0.04 | 460.4 | 303.7 | 562.8 | 314.7 | 298.2 |
-| typ | A1->Y (negative_unate) | 0.11 | 989.4 | 617.6 | 1299.9 | 740.8 | 680.1 |
-| typ | A2->Y (negative_unate) | 0.008 | 209.4 | 136.6 | 227.6 | 100.8 | 105.8 |
-| typ | A2->Y (negative_unate) | 0.04 | 452.4 | 284.8 | 562.7 | 291.7 | 282.2 |
-| typ | A2->Y (negative_unate) | 0.11 | 980.9 | 599.2 | 1299.9 | 717.6 | 664.9 |
-| typ | B1->Y (negative_unate) | 0.008 | 160.0 | 131.6 | 187.2 | 102.8 | 84.7 |
-| typ | B1->Y (negative_unate) | 0.04 | 406.4 | 278.4 | 519.0 | 291.4 | 261.2 |
-| typ | B1->Y (negative_unate) | 0.11 | 939.0 | 592.1 | 1256.1 | 717.6 | 644.3 |
-| typ | B2->Y (negative_unate) | 0.008 | 164.4 | 150.1 | 187.8 | 123.5 | 100.8 |
-| typ | B2->Y (negative_unate) | 0.04 | 413.1 | 296.3 | 519.4 | 314.6 | 276.5 |
-| typ | B2->Y (negative_unate) | 0.11 | 946.1 | 609.6 | 1256.0 | 740.8 | 659.0 |
-| slow | A1->Y (negative_unate) | 0.008 | 319.5 | 232.9 | 347.4 | 181.8 | 99.7 |
-| slow | A1->Y (negative_unate) | 0.04 | 705.3 | 459.6 | 878.5 | 486.1 | 244.9 |
-| slow | A1->Y (negative_unate) | 0.11 | 1536.8 | 942.2 | 2039.2 | 1149.7 | 560.4 |
-| slow | A2->Y (negative_unate) | 0.008 | 299.8 | 202.9 | 347.8 | 149.1 | 85.2 |
-| slow | A2->Y (negative_unate) | 0.04 | 685.4 | 431.2 | 878.2 | 452.5 | 232.0 |
-| slow | A2->Y (negative_unate) | 0.11 | 1517.0 | 914.2 | 2039.3 | 1115.8 | 548.2 |
-| slow | B1->Y (negative_unate) | 0.008 | 221.8 | 187.0 | 284.3 | 149.1 | 67.8 |
-| slow | B1->Y (negative_unate) | 0.04 | 612.3 | 413.9 | 814.5 | 452.3 | 215.1 |
-| slow | B1->Y (negative_unate) | 0.11 | 1449.0 | 896.5 | 1974.5 | 1115.8 | 531.7 |
-| slow | B2->Y (negative_unate) | 0.008 | 238.4 | 214.8 | 284.6 | 181.2 | 81.1 |
-| slow | B2->Y (negative_unate) | 0.04 | 630.3 | 440.8 | 814.1 | 486.1 | 227.3 |
-| slow | B2->Y (negative_unate) | 0.11 | 1466.6 | 923.0 | 1974.6 | 1149.5 | 543.3 |
+| typ | A1->Y (negative_unate) | 0.008 | 187.1 | 152.5 | 197.1 | 120.0 | 121.3 |
+| typ | A1->Y (negative_unate) | 0.04 | 398.0 | 298.9 | 485.9 | 311.9 | 296.1 |
+| typ | A1->Y (negative_unate) | 0.11 | 855.0 | 612.3 | 1127.3 | 737.7 | 677.8 |
+| typ | A2->Y (negative_unate) | 0.008 | 186.0 | 133.7 | 196.2 | 100.3 | 105.4 |
+| typ | A2->Y (negative_unate) | 0.04 | 395.5 | 281.1 | 486.0 | 290.2 | 281.2 |
+| typ | A2->Y (negative_unate) | 0.11 | 852.0 | 595.2 | 1127.4 | 716.4 | 663.6 |
+| typ | B1->Y (negative_unate) | 0.008 | 143.8 | 129.1 | 162.5 | 102.6 | 84.7 |
+| typ | B1->Y (negative_unate) | 0.04 | 355.8 | 274.9 | 448.4 | 290.1 | 260.4 |
+| typ | B1->Y (negative_unate) | 0.11 | 816.1 | 588.2 | 1089.2 | 716.4 | 643.1 |
+| typ | B2->Y (negative_unate) | 0.008 | 143.4 | 146.5 | 162.3 | 121.7 | 99.5 |
+| typ | B2->Y (negative_unate) | 0.04 | 357.3 | 291.7 | 448.4 | 311.7 | 274.6 |
+| typ | B2->Y (negative_unate) | 0.11 | 818.0 | 604.4 | 1089.3 | 737.7 | 656.7 |
+| slow | A1->Y (negative_unate) | 0.008 | 274.6 | 226.8 | 298.6 | 177.8 | 97.9 |
+| slow | A1->Y (negative_unate) | 0.04 | 608.5 | 452.4 | 761.2 | 482.3 | 243.0 |
+| slow | A1->Y (negative_unate) | 0.11 | 1328.2 | 934.4 | 1774.4 | 1145.3 | 558.5 |
+| slow | A2->Y (negative_unate) | 0.008 | 263.2 | 198.5 | 298.4 | 147.9 | 84.6 |
+| slow | A2->Y (negative_unate) | 0.04 | 596.6 | 425.8 | 761.4 | 450.9 | 231.1 |
+| slow | A2->Y (negative_unate) | 0.11 | 1316.2 | 908.6 | 1774.5 | 1113.9 | 547.3 |
+| slow | B1->Y (negative_unate) | 0.008 | 196.7 | 182.8 | 244.2 | 147.6 | 67.3 |
+| slow | B1->Y (negative_unate) | 0.04 | 534.2 | 408.7 | 705.9 | 450.9 | 214.2 |
+| slow | B1->Y (negative_unate) | 0.11 | 1258.0 | 890.9 | 1718.3 | 1114.0 | 530.7 |
+| slow | B2->Y (negative_unate) | 0.008 | 205.5 | 209.0 | 244.4 | 177.7 | 79.6 |
+| slow | B2->Y (negative_unate) | 0.04 | 544.2 | 433.7 | 705.8 | 482.0 | 225.5 |
+| slow | B2->Y (negative_unate) | 0.11 | 1268.1 | 915.3 | 1718.3 | 1145.5 | 541.5 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->Y | 0.276 | 0.509 |
-| typ | A2->Y | 0.240 | 0.509 |
-| typ | B1->Y | 0.241 | 0.484 |
-| typ | B2->Y | 0.272 | 0.484 |
-| slow | A1->Y | 0.173 | 0.312 |
-| slow | A2->Y | 0.145 | 0.312 |
-| slow | B1->Y | 0.144 | 0.298 |
-| slow | B2->Y | 0.173 | 0.299 |
+| typ | A1->Y | 0.303 | 0.509 |
+| typ | A2->Y | 0.275 | 0.510 |
+| typ | B1->Y | 0.274 | 0.484 |
+| typ | B2->Y | 0.304 | 0.484 |
+| slow | A1->Y | 0.188 | 0.312 |
+| slow | A2->Y | 0.164 | 0.312 |
+| slow | B1->Y | 0.163 | 0.298 |
+| slow | B2->Y | 0.188 | 0.298 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A1&!A2&!B1&!B2 | 0.1381 |
-| typ | !A1&!A2&!B1&B2 | 0.6402 |
-| typ | !A1&!A2&B1&!B2 | 0.6402 |
+| typ | !A1&!A2&!B1&!B2 | 0.138 |
+| typ | !A1&!A2&!B1&B2 | 0.6401 |
+| typ | !A1&!A2&B1&!B2 | 0.6401 |
 | typ | !A1&!A2&B1&B2 | 0.6465 |
-| typ | !A1&A2&!B1&!B2 | 0.8504 |
-| typ | !A1&A2&!B1&B2 | 1.94 |
-| typ | !A1&A2&B1&!B2 | 3.079 |
-| typ | !A1&A2&B1&B2 | 2.846 |
-| typ | A1&!A2&!B1&!B2 | 0.8504 |
-| typ | A1&!A2&!B1&B2 | 0.8018 |
-| typ | A1&!A2&B1&!B2 | 1.94 |
-| typ | A1&!A2&B1&B2 | 1.708 |
-| typ | A1&A2&!B1&!B2 | 0.8504 |
-| typ | A1&A2&!B1&B2 | 1.708 |
-| typ | A1&A2&B1&!B2 | 2.846 |
-| typ | A1&A2&B1&B2 | 2.614 |
-| typ | cell (mean) | 1.506 |
+| typ | !A1&A2&!B1&!B2 | 0.8503 |
+| typ | !A1&A2&!B1&B2 | 2.253 |
+| typ | !A1&A2&B1&!B2 | 3.423 |
+| typ | !A1&A2&B1&B2 | 3.067 |
+| typ | A1&!A2&!B1&!B2 | 0.8503 |
+| typ | A1&!A2&!B1&B2 | 1.084 |
+| typ | A1&!A2&B1&!B2 | 2.253 |
+| typ | A1&!A2&B1&B2 | 1.897 |
+| typ | A1&A2&!B1&!B2 | 0.8503 |
+| typ | A1&A2&!B1&B2 | 1.897 |
+| typ | A1&A2&B1&!B2 | 3.067 |
+| typ | A1&A2&B1&B2 | 2.71 |
+| typ | cell (mean) | 1.642 |
 | slow | !A1&!A2&!B1&!B2 | 14.81 |
 | slow | !A1&!A2&!B1&B2 | 46 |
 | slow | !A1&!A2&B1&!B2 | 46 |
 | slow | !A1&!A2&B1&B2 | 46.4 |
 | slow | !A1&A2&!B1&!B2 | 56.65 |
-| slow | !A1&A2&!B1&B2 | 271.6 |
-| slow | !A1&A2&B1&!B2 | 222.9 |
-| slow | !A1&A2&B1&B2 | 181.6 |
+| slow | !A1&A2&!B1&B2 | 292.7 |
+| slow | !A1&A2&B1&!B2 | 246.5 |
+| slow | !A1&A2&B1&B2 | 196.5 |
 | slow | A1&!A2&!B1&!B2 | 56.65 |
-| slow | A1&!A2&!B1&B2 | 320.3 |
-| slow | A1&!A2&B1&!B2 | 271.6 |
-| slow | A1&!A2&B1&B2 | 230.3 |
+| slow | A1&!A2&!B1&B2 | 338.8 |
+| slow | A1&!A2&B1&!B2 | 292.7 |
+| slow | A1&!A2&B1&B2 | 242.6 |
 | slow | A1&A2&!B1&!B2 | 56.65 |
-| slow | A1&A2&!B1&B2 | 230.3 |
-| slow | A1&A2&B1&!B2 | 181.6 |
-| slow | A1&A2&B1&B2 | 140.3 |
-| slow | cell (mean) | 148.4 |
+| slow | A1&A2&!B1&B2 | 242.6 |
+| slow | A1&A2&B1&!B2 | 196.5 |
+| slow | A1&A2&B1&B2 | 146.5 |
+| slow | cell (mean) | 157.4 |

@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A1 | input | 7.14 / 7.12 | 6.84 / 6.83 |
-| A2 | input | 7.36 / 7.06 | 7.05 / 6.78 |
-| A3 | input | 7.43 / 7.42 | 7.09 / 7.09 |
-| B1 | input | 8.25 / 8.26 | 7.91 / 7.92 |
+| A1 | input | 6.76 / 6.74 | 6.48 / 6.47 |
+| A2 | input | 6.96 / 6.69 | 6.66 / 6.42 |
+| A3 | input | 7.00 / 7.00 | 6.69 / 6.68 |
+| B1 | input | 7.81 / 7.82 | 7.48 / 7.49 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,79 +31,79 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A1->Y (negative_unate) | 0.008 | 237.5 | 107.7 | 261.4 | 80.0 | 92.2 |
-| typ | A1->Y (negative_unate) | 0.04 | 597.6 | 255.5 | 761.0 | 265.8 | 269.0 |
-| typ | A1->Y (negative_unate) | 0.11 | 1380.2 | 568.7 | 1847.4 | 691.7 | 651.5 |
-| typ | A2->Y (negative_unate) | 0.008 | 270.6 | 129.9 | 263.6 | 100.0 | 110.5 |
-| typ | A2->Y (negative_unate) | 0.04 | 633.5 | 276.8 | 761.0 | 289.1 | 286.6 |
-| typ | A2->Y (negative_unate) | 0.11 | 1416.7 | 590.1 | 1847.3 | 715.1 | 668.6 |
-| typ | A3->Y (negative_unate) | 0.008 | 285.1 | 136.8 | 263.2 | 120.6 | 128.2 |
-| typ | A3->Y (negative_unate) | 0.04 | 648.2 | 289.7 | 761.1 | 312.1 | 303.5 |
-| typ | A3->Y (negative_unate) | 0.11 | 1431.4 | 606.7 | 1847.4 | 738.2 | 685.2 |
-| typ | B1->Y (negative_unate) | 0.008 | 108.2 | 139.8 | 110.7 | 117.5 | 87.3 |
-| typ | B1->Y (negative_unate) | 0.04 | 236.1 | 292.2 | 286.2 | 311.4 | 261.7 |
-| typ | B1->Y (negative_unate) | 0.11 | 509.5 | 609.7 | 676.3 | 738.2 | 644.1 |
-| slow | A1->Y (negative_unate) | 0.008 | 346.1 | 160.6 | 406.8 | 113.7 | 74.4 |
-| slow | A1->Y (negative_unate) | 0.04 | 917.9 | 386.2 | 1191.7 | 414.6 | 221.4 |
-| slow | A1->Y (negative_unate) | 0.11 | 2151.9 | 867.7 | 2904.6 | 1077.6 | 537.6 |
-| slow | A2->Y (negative_unate) | 0.008 | 408.5 | 193.2 | 407.4 | 145.8 | 90.3 |
-| slow | A2->Y (negative_unate) | 0.04 | 980.4 | 418.9 | 1191.9 | 448.6 | 235.8 |
-| slow | A2->Y (negative_unate) | 0.11 | 2214.0 | 900.5 | 2904.6 | 1111.8 | 551.4 |
-| slow | A3->Y (negative_unate) | 0.008 | 432.1 | 203.2 | 407.8 | 178.9 | 104.6 |
-| slow | A3->Y (negative_unate) | 0.04 | 1003.3 | 439.3 | 1191.7 | 483.9 | 249.4 |
-| slow | A3->Y (negative_unate) | 0.11 | 2236.7 | 926.5 | 2904.6 | 1146.4 | 564.7 |
-| slow | B1->Y (negative_unate) | 0.008 | 140.2 | 196.9 | 155.1 | 174.5 | 68.4 |
-| slow | B1->Y (negative_unate) | 0.04 | 337.7 | 434.6 | 446.0 | 483.3 | 214.7 |
-| slow | B1->Y (negative_unate) | 0.11 | 763.1 | 923.2 | 1057.8 | 1146.1 | 531.2 |
+| typ | A1->Y (negative_unate) | 0.008 | 210.4 | 106.3 | 226.3 | 80.9 | 92.2 |
+| typ | A1->Y (negative_unate) | 0.04 | 520.3 | 253.9 | 659.9 | 266.2 | 268.4 |
+| typ | A1->Y (negative_unate) | 0.11 | 1195.9 | 567.0 | 1604.5 | 692.1 | 650.7 |
+| typ | A2->Y (negative_unate) | 0.008 | 233.0 | 127.3 | 228.7 | 99.4 | 108.8 |
+| typ | A2->Y (negative_unate) | 0.04 | 545.8 | 273.6 | 660.1 | 287.7 | 284.5 |
+| typ | A2->Y (negative_unate) | 0.11 | 1222.1 | 586.6 | 1604.6 | 713.6 | 666.4 |
+| typ | A3->Y (negative_unate) | 0.008 | 242.1 | 135.5 | 227.4 | 119.0 | 125.1 |
+| typ | A3->Y (negative_unate) | 0.04 | 555.6 | 286.6 | 659.7 | 309.3 | 300.1 |
+| typ | A3->Y (negative_unate) | 0.11 | 1232.0 | 602.5 | 1604.8 | 735.4 | 681.8 |
+| typ | B1->Y (negative_unate) | 0.008 | 97.3 | 138.4 | 100.9 | 116.3 | 87.5 |
+| typ | B1->Y (negative_unate) | 0.04 | 210.5 | 288.8 | 248.3 | 308.7 | 261.0 |
+| typ | B1->Y (negative_unate) | 0.11 | 447.9 | 605.0 | 587.4 | 735.3 | 642.9 |
+| slow | A1->Y (negative_unate) | 0.008 | 303.4 | 158.6 | 351.7 | 114.6 | 74.1 |
+| slow | A1->Y (negative_unate) | 0.04 | 797.6 | 383.9 | 1037.6 | 414.8 | 220.8 |
+| slow | A1->Y (negative_unate) | 0.11 | 1865.3 | 865.2 | 2531.7 | 1078.5 | 536.9 |
+| slow | A2->Y (negative_unate) | 0.008 | 350.0 | 189.2 | 353.8 | 144.6 | 88.5 |
+| slow | A2->Y (negative_unate) | 0.04 | 845.1 | 414.2 | 1037.7 | 446.7 | 234.1 |
+| slow | A2->Y (negative_unate) | 0.11 | 1912.7 | 895.4 | 2531.9 | 1110.0 | 549.7 |
+| slow | A3->Y (negative_unate) | 0.008 | 367.0 | 201.3 | 353.0 | 175.7 | 101.8 |
+| slow | A3->Y (negative_unate) | 0.04 | 861.8 | 434.6 | 1037.6 | 479.4 | 246.7 |
+| slow | A3->Y (negative_unate) | 0.11 | 1929.2 | 920.1 | 2531.7 | 1142.1 | 562.0 |
+| slow | B1->Y (negative_unate) | 0.008 | 126.8 | 194.7 | 138.6 | 172.3 | 68.0 |
+| slow | B1->Y (negative_unate) | 0.04 | 297.8 | 429.4 | 387.2 | 479.2 | 213.8 |
+| slow | B1->Y (negative_unate) | 0.11 | 666.7 | 916.3 | 920.8 | 1142.2 | 530.1 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A1->Y | 0.161 | 0.411 |
-| typ | A2->Y | 0.179 | 0.415 |
-| typ | A3->Y | 0.211 | 0.414 |
-| typ | B1->Y | 0.478 | 0.520 |
-| slow | A1->Y | 0.097 | 0.256 |
-| slow | A2->Y | 0.112 | 0.256 |
-| slow | A3->Y | 0.138 | 0.255 |
-| slow | B1->Y | 0.291 | 0.325 |
+| typ | A1->Y | 0.184 | 0.413 |
+| typ | A2->Y | 0.201 | 0.414 |
+| typ | A3->Y | 0.227 | 0.413 |
+| typ | B1->Y | 0.541 | 0.519 |
+| slow | A1->Y | 0.110 | 0.256 |
+| slow | A2->Y | 0.123 | 0.256 |
+| slow | A3->Y | 0.146 | 0.255 |
+| slow | B1->Y | 0.328 | 0.325 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A1&!A2&!A3&!B1 | 0.1618 |
+| typ | !A1&!A2&!A3&!B1 | 0.1617 |
 | typ | !A1&!A2&!A3&B1 | 0.9386 |
 | typ | !A1&!A2&A3&!B1 | 0.4329 |
-| typ | !A1&!A2&A3&B1 | 1.939 |
+| typ | !A1&!A2&A3&B1 | 2.25 |
 | typ | !A1&A2&!A3&!B1 | 0.4329 |
-| typ | !A1&A2&!A3&B1 | 1.94 |
+| typ | !A1&A2&!A3&B1 | 2.253 |
 | typ | !A1&A2&A3&!B1 | 0.4329 |
-| typ | !A1&A2&A3&B1 | 1.748 |
+| typ | !A1&A2&A3&B1 | 1.971 |
 | typ | A1&!A2&!A3&!B1 | 0.4329 |
-| typ | A1&!A2&!A3&B1 | 3.079 |
+| typ | A1&!A2&!A3&B1 | 3.423 |
 | typ | A1&!A2&A3&!B1 | 0.4329 |
-| typ | A1&!A2&A3&B1 | 2.846 |
+| typ | A1&!A2&A3&B1 | 3.067 |
 | typ | A1&A2&!A3&!B1 | 0.4329 |
-| typ | A1&A2&!A3&B1 | 2.846 |
+| typ | A1&A2&!A3&B1 | 3.067 |
 | typ | A1&A2&A3&!B1 | 0.4329 |
-| typ | A1&A2&A3&B1 | 2.789 |
-| typ | cell (mean) | 1.332 |
+| typ | A1&A2&A3&B1 | 2.989 |
+| typ | cell (mean) | 1.447 |
 | slow | !A1&!A2&!A3&!B1 | 14.8 |
 | slow | !A1&!A2&!A3&B1 | 68.03 |
 | slow | !A1&!A2&A3&!B1 | 28.53 |
-| slow | !A1&!A2&A3&B1 | 325.9 |
+| slow | !A1&!A2&A3&B1 | 347.3 |
 | slow | !A1&A2&!A3&!B1 | 28.53 |
-| slow | !A1&A2&!A3&B1 | 271.6 |
+| slow | !A1&A2&!A3&B1 | 292.7 |
 | slow | !A1&A2&A3&!B1 | 28.53 |
-| slow | !A1&A2&A3&B1 | 235.2 |
+| slow | !A1&A2&A3&B1 | 250.2 |
 | slow | A1&!A2&!A3&!B1 | 28.53 |
-| slow | A1&!A2&!A3&B1 | 222.9 |
+| slow | A1&!A2&!A3&B1 | 246.5 |
 | slow | A1&!A2&A3&!B1 | 28.53 |
-| slow | A1&!A2&A3&B1 | 182.5 |
+| slow | A1&!A2&A3&B1 | 197.6 |
 | slow | A1&A2&!A3&!B1 | 28.53 |
-| slow | A1&A2&!A3&B1 | 181.6 |
+| slow | A1&A2&!A3&B1 | 196.5 |
 | slow | A1&A2&A3&!B1 | 28.53 |
-| slow | A1&A2&A3&B1 | 171.1 |
-| slow | cell (mean) | 117.1 |
+| slow | A1&A2&A3&B1 | 184.7 |
+| slow | cell (mean) | 124.9 |

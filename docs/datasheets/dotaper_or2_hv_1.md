@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.84 / 7.85 | 7.53 / 7.54 |
-| B | input | 8.08 / 8.09 | 7.75 / 7.76 |
+| A | input | 7.45 / 7.45 | 7.14 / 7.15 |
+| B | input | 7.65 / 7.66 | 7.33 / 7.34 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->X (positive_unate) | 0.008 | 146.1 | 221.6 | 64.7 | 64.6 | 146.1 |
-| typ | A->X (positive_unate) | 0.04 | 273.6 | 332.2 | 238.8 | 179.2 | 321.9 |
-| typ | A->X (positive_unate) | 0.11 | 546.5 | 538.9 | 625.0 | 438.0 | 704.8 |
-| typ | B->X (positive_unate) | 0.008 | 163.8 | 226.0 | 65.1 | 64.7 | 162.3 |
-| typ | B->X (positive_unate) | 0.04 | 291.3 | 336.7 | 239.6 | 179.2 | 337.8 |
-| typ | B->X (positive_unate) | 0.11 | 564.6 | 543.4 | 625.5 | 438.1 | 720.6 |
-| slow | A->X (positive_unate) | 0.008 | 210.0 | 314.2 | 99.6 | 97.9 | 115.6 |
-| slow | A->X (positive_unate) | 0.04 | 408.8 | 476.7 | 375.0 | 266.2 | 261.6 |
-| slow | A->X (positive_unate) | 0.11 | 833.1 | 773.4 | 980.5 | 642.0 | 577.9 |
-| slow | B->X (positive_unate) | 0.008 | 230.1 | 332.7 | 100.7 | 97.8 | 129.2 |
-| slow | B->X (positive_unate) | 0.04 | 429.3 | 495.4 | 375.0 | 266.2 | 275.1 |
-| slow | B->X (positive_unate) | 0.11 | 854.2 | 792.0 | 980.9 | 642.1 | 591.4 |
+| typ | A->X (positive_unate) | 0.008 | 135.9 | 200.2 | 57.3 | 60.5 | 144.1 |
+| typ | A->X (positive_unate) | 0.04 | 246.6 | 306.6 | 208.1 | 175.2 | 319.8 |
+| typ | A->X (positive_unate) | 0.11 | 483.8 | 511.8 | 546.0 | 436.3 | 702.3 |
+| typ | B->X (positive_unate) | 0.008 | 153.1 | 199.6 | 57.7 | 60.7 | 159.2 |
+| typ | B->X (positive_unate) | 0.04 | 263.8 | 306.1 | 209.1 | 175.2 | 334.4 |
+| typ | B->X (positive_unate) | 0.11 | 501.2 | 511.3 | 546.1 | 436.3 | 716.9 |
+| slow | A->X (positive_unate) | 0.008 | 194.3 | 280.9 | 87.9 | 91.6 | 113.0 |
+| slow | A->X (positive_unate) | 0.04 | 366.7 | 437.2 | 328.1 | 259.7 | 259.0 |
+| slow | A->X (positive_unate) | 0.11 | 734.6 | 731.1 | 857.0 | 638.7 | 575.2 |
+| slow | B->X (positive_unate) | 0.008 | 213.7 | 290.9 | 89.3 | 91.5 | 125.6 |
+| slow | B->X (positive_unate) | 0.04 | 386.4 | 447.2 | 328.7 | 259.9 | 271.3 |
+| slow | B->X (positive_unate) | 0.11 | 754.8 | 741.2 | 857.5 | 638.9 | 587.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->X | 0.444 | 0.554 |
-| typ | B->X | 0.444 | 0.554 |
-| slow | A->X | 0.262 | 0.350 |
-| slow | B->X | 0.262 | 0.350 |
+| typ | A->X | 0.510 | 0.559 |
+| typ | B->X | 0.509 | 0.559 |
+| slow | A->X | 0.300 | 0.354 |
+| slow | B->X | 0.300 | 0.354 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B | 2.391 |
-| typ | !A&B | 0.8347 |
-| typ | A&!B | 1.973 |
-| typ | A&B | 1.741 |
-| typ | cell (mean) | 1.735 |
-| slow | !A&!B | 169 |
-| slow | !A&B | 189.6 |
-| slow | A&!B | 140.9 |
-| slow | A&B | 99.55 |
-| slow | cell (mean) | 149.8 |
+| typ | !A&!B | 2.563 |
+| typ | !A&B | 0.9757 |
+| typ | A&!B | 2.145 |
+| typ | A&B | 1.789 |
+| typ | cell (mean) | 1.868 |
+| slow | !A&!B | 180.8 |
+| slow | !A&B | 198.8 |
+| slow | A&!B | 152.7 |
+| slow | A&B | 102.7 |
+| slow | cell (mean) | 158.7 |

@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.84 / 7.85 | 7.53 / 7.54 |
-| B | input | 8.08 / 8.09 | 7.75 / 7.76 |
+| A | input | 7.44 / 7.45 | 7.14 / 7.15 |
+| B | input | 7.65 / 7.66 | 7.33 / 7.34 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->X (positive_unate) | 0.016 | 176.8 | 283.1 | 65.9 | 79.1 | 261.2 |
-| typ | A->X (positive_unate) | 0.08 | 305.3 | 405.5 | 237.6 | 194.1 | 605.9 |
-| typ | A->X (positive_unate) | 0.22 | 578.3 | 617.7 | 622.8 | 445.9 | 1369.4 |
-| typ | B->X (positive_unate) | 0.016 | 192.3 | 288.9 | 66.9 | 79.1 | 277.9 |
-| typ | B->X (positive_unate) | 0.08 | 321.0 | 411.4 | 238.1 | 194.1 | 621.7 |
-| typ | B->X (positive_unate) | 0.22 | 594.2 | 623.6 | 623.5 | 445.9 | 1385.2 |
-| slow | A->X (positive_unate) | 0.016 | 246.5 | 412.1 | 100.9 | 119.2 | 206.7 |
-| slow | A->X (positive_unate) | 0.08 | 447.7 | 593.5 | 371.9 | 289.6 | 494.2 |
-| slow | A->X (positive_unate) | 0.22 | 872.4 | 900.3 | 976.5 | 656.3 | 1125.5 |
-| slow | B->X (positive_unate) | 0.016 | 266.2 | 431.8 | 103.0 | 119.1 | 220.6 |
-| slow | B->X (positive_unate) | 0.08 | 467.6 | 613.4 | 372.7 | 289.4 | 507.4 |
-| slow | B->X (positive_unate) | 0.22 | 892.8 | 920.2 | 977.1 | 656.1 | 1138.7 |
+| typ | A->X (positive_unate) | 0.016 | 165.4 | 251.0 | 59.0 | 72.2 | 254.7 |
+| typ | A->X (positive_unate) | 0.08 | 277.2 | 367.0 | 207.3 | 186.2 | 599.8 |
+| typ | A->X (positive_unate) | 0.22 | 514.4 | 575.9 | 543.9 | 441.4 | 1362.9 |
+| typ | B->X (positive_unate) | 0.016 | 180.2 | 251.5 | 59.9 | 72.1 | 270.4 |
+| typ | B->X (positive_unate) | 0.08 | 292.2 | 367.6 | 207.9 | 186.2 | 614.6 |
+| typ | B->X (positive_unate) | 0.22 | 529.5 | 576.4 | 544.1 | 441.3 | 1377.5 |
+| slow | A->X (positive_unate) | 0.016 | 229.0 | 361.4 | 89.4 | 108.7 | 200.9 |
+| slow | A->X (positive_unate) | 0.08 | 403.9 | 533.1 | 325.4 | 277.8 | 488.4 |
+| slow | A->X (positive_unate) | 0.22 | 772.3 | 834.4 | 854.1 | 648.6 | 1119.8 |
+| slow | B->X (positive_unate) | 0.016 | 247.6 | 372.5 | 91.7 | 108.7 | 213.6 |
+| slow | B->X (positive_unate) | 0.08 | 422.7 | 544.4 | 325.2 | 277.7 | 500.6 |
+| slow | B->X (positive_unate) | 0.22 | 791.4 | 845.6 | 854.6 | 648.6 | 1132.1 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.22 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->X | 0.878 | 1.075 |
-| typ | B->X | 0.875 | 1.075 |
-| slow | A->X | 0.514 | 0.674 |
-| slow | B->X | 0.513 | 0.674 |
+| typ | A->X | 1.008 | 1.090 |
+| typ | B->X | 1.005 | 1.090 |
+| slow | A->X | 0.593 | 0.686 |
+| slow | B->X | 0.591 | 0.686 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B | 3.929 |
-| typ | !A&B | 1.252 |
-| typ | A&!B | 2.391 |
-| typ | A&B | 2.158 |
-| typ | cell (mean) | 2.433 |
-| slow | !A&!B | 279.6 |
-| slow | !A&B | 217.7 |
-| slow | A&!B | 169 |
-| slow | A&B | 127.7 |
-| slow | cell (mean) | 198.5 |
+| typ | !A&!B | 4.274 |
+| typ | !A&B | 1.393 |
+| typ | A&!B | 2.563 |
+| typ | A&B | 2.206 |
+| typ | cell (mean) | 2.609 |
+| slow | !A&!B | 303.2 |
+| slow | !A&B | 226.9 |
+| slow | A&!B | 180.8 |
+| slow | A&B | 130.8 |
+| slow | cell (mean) | 210.4 |

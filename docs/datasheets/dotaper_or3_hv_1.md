@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 7.27 / 7.27 | 6.99 / 7.00 |
-| B | input | 7.61 / 7.42 | 7.30 / 7.13 |
-| C | input | 7.91 / 7.92 | 7.58 / 7.59 |
+| A | input | 6.91 / 6.91 | 6.64 / 6.65 |
+| B | input | 7.21 / 7.05 | 6.92 / 6.77 |
+| C | input | 7.49 / 7.50 | 7.17 / 7.17 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -30,55 +30,55 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->X (positive_unate) | 0.008 | 153.5 | 278.2 | 65.2 | 82.0 | 156.7 |
-| typ | A->X (positive_unate) | 0.04 | 281.2 | 405.6 | 239.1 | 202.2 | 330.2 |
-| typ | A->X (positive_unate) | 0.11 | 554.2 | 624.1 | 624.8 | 454.0 | 712.2 |
-| typ | B->X (positive_unate) | 0.008 | 171.3 | 308.0 | 65.7 | 82.0 | 173.9 |
-| typ | B->X (positive_unate) | 0.04 | 299.0 | 435.4 | 239.6 | 202.4 | 347.0 |
-| typ | B->X (positive_unate) | 0.11 | 572.3 | 653.9 | 625.5 | 454.0 | 728.9 |
-| typ | C->X (positive_unate) | 0.008 | 178.1 | 323.3 | 67.5 | 82.3 | 191.4 |
-| typ | C->X (positive_unate) | 0.04 | 307.6 | 450.9 | 241.0 | 202.4 | 364.2 |
-| typ | C->X (positive_unate) | 0.11 | 582.0 | 669.4 | 626.9 | 454.0 | 746.1 |
-| slow | A->X (positive_unate) | 0.008 | 219.4 | 407.3 | 100.0 | 125.4 | 124.7 |
-| slow | A->X (positive_unate) | 0.04 | 418.5 | 597.4 | 374.1 | 304.0 | 269.0 |
-| slow | A->X (positive_unate) | 0.11 | 842.9 | 915.1 | 980.6 | 670.9 | 584.6 |
-| slow | B->X (positive_unate) | 0.008 | 240.9 | 467.3 | 102.1 | 124.9 | 139.5 |
-| slow | B->X (positive_unate) | 0.04 | 440.6 | 657.5 | 375.8 | 303.9 | 283.6 |
-| slow | B->X (positive_unate) | 0.11 | 865.4 | 975.3 | 980.6 | 670.7 | 599.3 |
-| slow | C->X (positive_unate) | 0.008 | 248.6 | 493.4 | 105.7 | 125.5 | 153.7 |
-| slow | C->X (positive_unate) | 0.04 | 451.5 | 683.5 | 379.0 | 304.0 | 297.6 |
-| slow | C->X (positive_unate) | 0.11 | 878.2 | 1001.3 | 982.6 | 670.9 | 613.3 |
+| typ | A->X (positive_unate) | 0.008 | 143.1 | 250.0 | 57.9 | 75.6 | 153.6 |
+| typ | A->X (positive_unate) | 0.04 | 254.0 | 370.8 | 208.6 | 193.9 | 327.3 |
+| typ | A->X (positive_unate) | 0.11 | 491.2 | 584.4 | 545.9 | 447.7 | 709.1 |
+| typ | B->X (positive_unate) | 0.008 | 160.0 | 269.6 | 58.1 | 75.8 | 169.2 |
+| typ | B->X (positive_unate) | 0.04 | 270.9 | 390.3 | 208.6 | 193.9 | 342.4 |
+| typ | B->X (positive_unate) | 0.11 | 508.3 | 604.0 | 546.3 | 447.6 | 724.1 |
+| typ | C->X (positive_unate) | 0.008 | 167.6 | 278.8 | 59.9 | 75.5 | 185.1 |
+| typ | C->X (positive_unate) | 0.04 | 279.9 | 399.7 | 210.3 | 193.9 | 358.0 |
+| typ | C->X (positive_unate) | 0.11 | 518.2 | 613.4 | 547.4 | 447.6 | 739.6 |
+| slow | A->X (positive_unate) | 0.008 | 203.6 | 361.9 | 88.5 | 115.9 | 121.7 |
+| slow | A->X (positive_unate) | 0.04 | 376.3 | 541.8 | 327.5 | 291.2 | 265.9 |
+| slow | A->X (positive_unate) | 0.11 | 744.5 | 851.7 | 857.3 | 660.2 | 581.6 |
+| slow | B->X (positive_unate) | 0.008 | 223.9 | 405.7 | 90.4 | 115.4 | 135.1 |
+| slow | B->X (positive_unate) | 0.04 | 397.0 | 585.8 | 328.8 | 291.2 | 279.2 |
+| slow | B->X (positive_unate) | 0.11 | 765.4 | 895.7 | 857.5 | 659.9 | 594.9 |
+| slow | C->X (positive_unate) | 0.008 | 232.4 | 424.6 | 93.6 | 115.5 | 148.2 |
+| slow | C->X (positive_unate) | 0.04 | 408.2 | 604.7 | 331.3 | 291.3 | 292.1 |
+| slow | C->X (positive_unate) | 0.11 | 778.1 | 914.5 | 859.2 | 660.2 | 607.8 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->X | 0.441 | 0.527 |
-| typ | B->X | 0.442 | 0.527 |
-| typ | C->X | 0.441 | 0.527 |
-| slow | A->X | 0.259 | 0.329 |
-| slow | B->X | 0.260 | 0.329 |
-| slow | C->X | 0.259 | 0.329 |
+| typ | A->X | 0.508 | 0.536 |
+| typ | B->X | 0.507 | 0.537 |
+| typ | C->X | 0.506 | 0.536 |
+| slow | A->X | 0.299 | 0.336 |
+| slow | B->X | 0.299 | 0.336 |
+| slow | C->X | 0.297 | 0.336 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B&!C | 2.823 |
-| typ | !A&!B&C | 0.8336 |
-| typ | !A&B&!C | 0.8347 |
-| typ | !A&B&C | 0.6422 |
-| typ | A&!B&!C | 1.973 |
-| typ | A&!B&C | 1.741 |
-| typ | A&B&!C | 1.741 |
-| typ | A&B&C | 1.684 |
-| typ | cell (mean) | 1.534 |
-| slow | !A&!B&!C | 197.5 |
-| slow | !A&!B&C | 243.9 |
-| slow | !A&B&!C | 189.6 |
-| slow | !A&B&C | 153.1 |
-| slow | A&!B&!C | 140.9 |
-| slow | A&!B&C | 100.5 |
-| slow | A&B&!C | 99.55 |
-| slow | A&B&C | 89.05 |
-| slow | cell (mean) | 151.8 |
+| typ | !A&!B&!C | 2.996 |
+| typ | !A&!B&C | 0.9725 |
+| typ | !A&B&!C | 0.9757 |
+| typ | !A&B&C | 0.6931 |
+| typ | A&!B&!C | 2.145 |
+| typ | A&!B&C | 1.789 |
+| typ | A&B&!C | 1.789 |
+| typ | A&B&C | 1.711 |
+| typ | cell (mean) | 1.634 |
+| slow | !A&!B&!C | 209.3 |
+| slow | !A&!B&C | 253.4 |
+| slow | !A&B&!C | 198.8 |
+| slow | !A&B&C | 156.3 |
+| slow | A&!B&!C | 152.7 |
+| slow | A&!B&C | 103.7 |
+| slow | A&B&!C | 102.7 |
+| slow | A&B&C | 90.82 |
+| slow | cell (mean) | 158.5 |

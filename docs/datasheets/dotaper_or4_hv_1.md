@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 6.58 / 6.58 | 6.36 / 6.35 |
-| B | input | 7.16 / 6.82 | 6.88 / 6.57 |
-| C | input | 7.50 / 7.16 | 7.19 / 6.89 |
-| D | input | 7.73 / 7.74 | 7.41 / 7.41 |
+| A | input | 6.28 / 6.28 | 6.06 / 6.06 |
+| B | input | 6.79 / 6.49 | 6.52 / 6.25 |
+| C | input | 7.09 / 6.81 | 6.79 / 6.54 |
+| D | input | 7.31 / 7.32 | 6.99 / 7.00 |
 | X | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -31,79 +31,79 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->X (positive_unate) | 0.008 | 157.7 | 323.9 | 65.3 | 98.9 | 166.2 |
-| typ | A->X (positive_unate) | 0.04 | 285.4 | 466.6 | 239.2 | 227.2 | 337.3 |
-| typ | A->X (positive_unate) | 0.11 | 558.5 | 701.7 | 625.2 | 479.7 | 718.0 |
-| typ | B->X (positive_unate) | 0.008 | 175.9 | 378.7 | 66.0 | 99.4 | 184.6 |
-| typ | B->X (positive_unate) | 0.04 | 303.7 | 521.3 | 239.3 | 227.7 | 355.0 |
-| typ | B->X (positive_unate) | 0.11 | 576.9 | 756.4 | 625.3 | 480.0 | 735.6 |
-| typ | C->X (positive_unate) | 0.008 | 183.6 | 421.0 | 68.1 | 99.1 | 203.3 |
-| typ | C->X (positive_unate) | 0.04 | 313.2 | 563.5 | 241.5 | 227.7 | 373.4 |
-| typ | C->X (positive_unate) | 0.11 | 587.5 | 798.7 | 626.7 | 479.9 | 754.0 |
-| typ | D->X (positive_unate) | 0.008 | 184.4 | 438.5 | 69.8 | 99.1 | 221.2 |
-| typ | D->X (positive_unate) | 0.04 | 316.4 | 581.1 | 244.3 | 227.6 | 391.0 |
-| typ | D->X (positive_unate) | 0.11 | 593.0 | 816.2 | 629.7 | 480.0 | 771.6 |
-| slow | A->X (positive_unate) | 0.008 | 224.3 | 479.9 | 100.6 | 151.1 | 131.9 |
-| slow | A->X (positive_unate) | 0.04 | 423.5 | 695.1 | 374.0 | 343.9 | 274.5 |
-| slow | A->X (positive_unate) | 0.11 | 847.9 | 1040.7 | 980.6 | 714.2 | 589.2 |
-| slow | B->X (positive_unate) | 0.008 | 247.0 | 581.6 | 102.4 | 151.2 | 147.8 |
-| slow | B->X (positive_unate) | 0.04 | 446.8 | 796.6 | 375.6 | 344.5 | 289.9 |
-| slow | B->X (positive_unate) | 0.11 | 871.6 | 1142.3 | 980.8 | 714.5 | 604.7 |
-| slow | C->X (positive_unate) | 0.008 | 256.4 | 647.2 | 106.1 | 151.8 | 163.0 |
-| slow | C->X (positive_unate) | 0.04 | 459.3 | 862.3 | 378.4 | 344.3 | 305.0 |
-| slow | C->X (positive_unate) | 0.11 | 886.1 | 1208.0 | 982.9 | 714.5 | 619.7 |
-| slow | D->X (positive_unate) | 0.008 | 256.0 | 672.4 | 109.3 | 151.5 | 177.1 |
-| slow | D->X (positive_unate) | 0.04 | 463.5 | 887.5 | 384.0 | 344.4 | 319.0 |
-| slow | D->X (positive_unate) | 0.11 | 893.5 | 1233.2 | 986.5 | 714.4 | 633.8 |
+| typ | A->X (positive_unate) | 0.008 | 147.2 | 291.0 | 58.2 | 90.5 | 162.5 |
+| typ | A->X (positive_unate) | 0.04 | 258.2 | 425.4 | 208.6 | 215.3 | 333.8 |
+| typ | A->X (positive_unate) | 0.11 | 495.3 | 652.3 | 545.6 | 467.4 | 714.5 |
+| typ | B->X (positive_unate) | 0.008 | 164.5 | 330.3 | 58.5 | 91.0 | 179.0 |
+| typ | B->X (positive_unate) | 0.04 | 275.5 | 464.5 | 208.8 | 215.8 | 349.6 |
+| typ | B->X (positive_unate) | 0.11 | 512.9 | 691.4 | 546.3 | 467.6 | 730.1 |
+| typ | C->X (positive_unate) | 0.008 | 172.6 | 361.1 | 60.5 | 91.1 | 195.9 |
+| typ | C->X (positive_unate) | 0.04 | 285.2 | 495.4 | 211.1 | 215.7 | 366.2 |
+| typ | C->X (positive_unate) | 0.11 | 523.5 | 722.3 | 547.0 | 467.6 | 746.6 |
+| typ | D->X (positive_unate) | 0.008 | 174.6 | 374.2 | 62.1 | 90.9 | 212.6 |
+| typ | D->X (positive_unate) | 0.04 | 289.0 | 508.6 | 213.1 | 215.7 | 382.7 |
+| typ | D->X (positive_unate) | 0.11 | 529.1 | 735.5 | 549.7 | 467.6 | 763.1 |
+| slow | A->X (positive_unate) | 0.008 | 208.6 | 427.0 | 89.4 | 138.7 | 128.7 |
+| slow | A->X (positive_unate) | 0.04 | 381.5 | 629.3 | 328.0 | 326.0 | 271.2 |
+| slow | A->X (positive_unate) | 0.11 | 749.5 | 962.2 | 857.3 | 694.8 | 586.0 |
+| slow | B->X (positive_unate) | 0.008 | 229.7 | 504.0 | 90.7 | 139.6 | 143.0 |
+| slow | B->X (positive_unate) | 0.04 | 403.2 | 706.3 | 328.8 | 326.4 | 285.2 |
+| slow | B->X (positive_unate) | 0.11 | 771.6 | 1039.2 | 857.3 | 695.0 | 600.0 |
+| slow | C->X (positive_unate) | 0.008 | 239.7 | 556.0 | 94.1 | 139.5 | 157.0 |
+| slow | C->X (positive_unate) | 0.04 | 415.7 | 758.1 | 330.4 | 326.3 | 299.0 |
+| slow | C->X (positive_unate) | 0.11 | 785.7 | 1091.1 | 859.3 | 695.0 | 613.8 |
+| slow | D->X (positive_unate) | 0.008 | 240.8 | 575.3 | 97.1 | 139.2 | 170.1 |
+| slow | D->X (positive_unate) | 0.04 | 420.6 | 777.5 | 335.2 | 326.3 | 312.0 |
+| slow | D->X (positive_unate) | 0.11 | 793.3 | 1110.4 | 862.6 | 695.0 | 626.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->X | 0.440 | 0.498 |
-| typ | B->X | 0.441 | 0.498 |
-| typ | C->X | 0.440 | 0.498 |
-| typ | D->X | 0.439 | 0.498 |
-| slow | A->X | 0.257 | 0.307 |
-| slow | B->X | 0.258 | 0.307 |
-| slow | C->X | 0.258 | 0.307 |
-| slow | D->X | 0.258 | 0.307 |
+| typ | A->X | 0.506 | 0.511 |
+| typ | B->X | 0.507 | 0.511 |
+| typ | C->X | 0.505 | 0.511 |
+| typ | D->X | 0.503 | 0.511 |
+| slow | A->X | 0.297 | 0.316 |
+| slow | B->X | 0.299 | 0.316 |
+| slow | C->X | 0.297 | 0.316 |
+| slow | D->X | 0.296 | 0.316 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B&!C&!D | 3.241 |
-| typ | !A&!B&!C&D | 0.8357 |
-| typ | !A&!B&C&!D | 0.8336 |
-| typ | !A&!B&C&D | 0.6417 |
-| typ | !A&B&!C&!D | 0.8347 |
-| typ | !A&B&!C&D | 0.6422 |
-| typ | !A&B&C&!D | 0.6422 |
-| typ | !A&B&C&D | 0.5913 |
-| typ | A&!B&!C&!D | 1.973 |
-| typ | A&!B&!C&D | 1.741 |
-| typ | A&!B&C&!D | 1.741 |
-| typ | A&!B&C&D | 1.684 |
-| typ | A&B&!C&!D | 1.741 |
-| typ | A&B&!C&D | 1.684 |
-| typ | A&B&C&!D | 1.684 |
-| typ | A&B&C&D | 1.658 |
-| typ | cell (mean) | 1.385 |
-| slow | !A&!B&!C&!D | 225.6 |
-| slow | !A&!B&!C&D | 297.7 |
-| slow | !A&!B&C&!D | 243.9 |
-| slow | !A&!B&C&D | 207.7 |
-| slow | !A&B&!C&!D | 189.6 |
-| slow | !A&B&!C&D | 154 |
-| slow | !A&B&C&!D | 153.1 |
-| slow | !A&B&C&D | 143.3 |
-| slow | A&!B&!C&!D | 140.9 |
-| slow | A&!B&!C&D | 101.4 |
-| slow | A&!B&C&!D | 100.5 |
-| slow | A&!B&C&D | 90.67 |
-| slow | A&B&!C&!D | 99.55 |
-| slow | A&B&!C&D | 89.36 |
-| slow | A&B&C&!D | 89.05 |
-| slow | A&B&C&D | 84.67 |
-| slow | cell (mean) | 150.7 |
+| typ | !A&!B&!C&!D | 3.413 |
+| typ | !A&!B&!C&D | 0.974 |
+| typ | !A&!B&C&!D | 0.9726 |
+| typ | !A&!B&C&D | 0.6914 |
+| typ | !A&B&!C&!D | 0.9757 |
+| typ | !A&B&!C&D | 0.6931 |
+| typ | !A&B&C&!D | 0.6931 |
+| typ | !A&B&C&D | 0.6244 |
+| typ | A&!B&!C&!D | 2.145 |
+| typ | A&!B&!C&D | 1.789 |
+| typ | A&!B&C&!D | 1.789 |
+| typ | A&!B&C&D | 1.711 |
+| typ | A&B&!C&!D | 1.789 |
+| typ | A&B&!C&D | 1.711 |
+| typ | A&B&C&!D | 1.711 |
+| typ | A&B&C&D | 1.677 |
+| typ | cell (mean) | 1.46 |
+| slow | !A&!B&!C&!D | 237.5 |
+| slow | !A&!B&!C&D | 307.7 |
+| slow | !A&!B&C&!D | 253.4 |
+| slow | !A&!B&C&D | 211.3 |
+| slow | !A&B&!C&!D | 198.8 |
+| slow | !A&B&!C&D | 157.2 |
+| slow | !A&B&C&!D | 156.3 |
+| slow | !A&B&C&D | 145.4 |
+| slow | A&!B&!C&!D | 152.7 |
+| slow | A&!B&!C&D | 104.8 |
+| slow | A&!B&C&!D | 103.7 |
+| slow | A&!B&C&D | 92.59 |
+| slow | A&B&!C&!D | 102.7 |
+| slow | A&B&!C&D | 91.15 |
+| slow | A&B&C&!D | 90.82 |
+| slow | A&B&C&D | 85.95 |
+| slow | cell (mean) | 155.8 |

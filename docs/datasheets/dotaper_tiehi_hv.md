@@ -21,5 +21,5 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | cell (mean) | -4.293e-06 |
-| slow | cell (mean) | -8.132e-06 |
+| typ | cell (mean) | -6.44e-06 |
+| slow | cell (mean) | -3.903e-06 |

@@ -21,5 +21,5 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | cell (mean) | 2.384e-05 |
-| slow | cell (mean) | -4.406e-05 |
+| typ | cell (mean) | 4.117e-06 |
+| slow | cell (mean) | 4.803e-05 |

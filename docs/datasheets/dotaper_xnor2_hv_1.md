@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 13.34 / 13.43 | 12.86 / 12.94 |
-| B | input | 15.76 / 15.72 | 15.09 / 15.06 |
+| A | input | 12.60 / 12.69 | 12.14 / 12.22 |
+| B | input | 14.90 / 14.86 | 14.26 / 14.22 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (non_unate) | 0.008 | 192.7 | 214.1 | 182.2 | 107.7 | 138.3 |
-| typ | A->Y (non_unate) | 0.04 | 433.7 | 353.7 | 518.1 | 299.9 | 312.2 |
-| typ | A->Y (non_unate) | 0.11 | 962.0 | 660.9 | 1254.7 | 725.3 | 692.4 |
-| typ | B->Y (non_unate) | 0.008 | 197.3 | 215.2 | 183.0 | 109.3 | 143.6 |
-| typ | B->Y (non_unate) | 0.04 | 442.3 | 362.8 | 517.9 | 299.5 | 320.1 |
-| typ | B->Y (non_unate) | 0.11 | 971.2 | 676.4 | 1255.0 | 725.3 | 702.5 |
-| slow | A->Y (non_unate) | 0.008 | 280.5 | 306.3 | 281.7 | 167.1 | 110.7 |
-| slow | A->Y (non_unate) | 0.04 | 657.3 | 520.4 | 813.4 | 466.8 | 254.8 |
-| slow | A->Y (non_unate) | 0.11 | 1488.9 | 993.6 | 1973.7 | 1129.6 | 569.2 |
-| slow | B->Y (non_unate) | 0.008 | 291.7 | 305.5 | 282.5 | 162.2 | 115.3 |
-| slow | B->Y (non_unate) | 0.04 | 678.3 | 533.6 | 813.5 | 465.7 | 261.6 |
-| slow | B->Y (non_unate) | 0.11 | 1509.8 | 1015.8 | 1973.7 | 1129.2 | 577.5 |
+| typ | A->Y (non_unate) | 0.008 | 180.9 | 197.2 | 160.2 | 105.3 | 137.4 |
+| typ | A->Y (non_unate) | 0.04 | 379.2 | 336.8 | 449.8 | 297.8 | 311.0 |
+| typ | A->Y (non_unate) | 0.11 | 835.6 | 644.2 | 1091.4 | 724.0 | 691.2 |
+| typ | B->Y (non_unate) | 0.008 | 176.1 | 198.5 | 160.9 | 108.5 | 142.4 |
+| typ | B->Y (non_unate) | 0.04 | 382.4 | 345.2 | 449.9 | 297.7 | 318.5 |
+| typ | B->Y (non_unate) | 0.11 | 839.3 | 658.7 | 1091.3 | 723.9 | 700.6 |
+| slow | A->Y (non_unate) | 0.008 | 260.8 | 282.6 | 244.7 | 163.6 | 109.4 |
+| slow | A->Y (non_unate) | 0.04 | 572.4 | 496.5 | 708.9 | 464.4 | 253.4 |
+| slow | A->Y (non_unate) | 0.11 | 1292.0 | 969.9 | 1721.4 | 1127.2 | 567.8 |
+| slow | B->Y (non_unate) | 0.008 | 261.1 | 281.1 | 245.5 | 160.3 | 113.8 |
+| slow | B->Y (non_unate) | 0.04 | 585.2 | 508.0 | 708.5 | 463.8 | 259.8 |
+| slow | B->Y (non_unate) | 0.11 | 1304.9 | 990.0 | 1721.4 | 1127.2 | 575.6 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.431 | 0.423 |
-| typ | B->Y | 0.432 | 0.457 |
-| slow | A->Y | 0.253 | 0.265 |
-| slow | B->Y | 0.253 | 0.295 |
+| typ | A->Y | 0.493 | 0.423 |
+| typ | B->Y | 0.494 | 0.457 |
+| slow | A->Y | 0.289 | 0.265 |
+| slow | B->Y | 0.290 | 0.295 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B | 0.7143 |
-| typ | !A&B | 2.375 |
-| typ | A&!B | 3.408 |
-| typ | A&B | 3.512 |
-| typ | cell (mean) | 2.502 |
-| slow | !A&!B | 53.46 |
-| slow | !A&B | 301.9 |
-| slow | A&!B | 248 |
-| slow | A&B | 251.4 |
-| slow | cell (mean) | 213.7 |
+| typ | !A&!B | 0.7144 |
+| typ | !A&B | 2.688 |
+| typ | A&!B | 3.752 |
+| typ | A&B | 3.856 |
+| typ | cell (mean) | 2.753 |
+| slow | !A&!B | 53.45 |
+| slow | !A&B | 323 |
+| slow | A&!B | 271.6 |
+| slow | A&B | 275.1 |
+| slow | cell (mean) | 230.8 |

@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| A | input | 13.20 / 13.29 | 12.72 / 12.80 |
-| B | input | 15.77 / 15.74 | 15.10 / 15.10 |
+| A | input | 12.47 / 12.55 | 12.00 / 12.09 |
+| B | input | 14.91 / 14.89 | 14.28 / 14.26 |
 | Y | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -29,39 +29,39 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps | energy/edge fJ |
 |---|---|---|---|---|---|---|---|
-| typ | A->Y (non_unate) | 0.008 | 216.4 | 233.3 | 165.9 | 113.9 | 135.6 |
-| typ | A->Y (non_unate) | 0.04 | 457.2 | 343.1 | 503.9 | 300.1 | 310.1 |
-| typ | A->Y (non_unate) | 0.11 | 980.5 | 591.8 | 1240.7 | 726.2 | 690.8 |
-| typ | B->Y (non_unate) | 0.008 | 219.4 | 238.4 | 167.8 | 112.4 | 144.5 |
-| typ | B->Y (non_unate) | 0.04 | 466.2 | 348.7 | 503.6 | 300.1 | 319.9 |
-| typ | B->Y (non_unate) | 0.11 | 996.3 | 589.2 | 1240.9 | 725.8 | 701.6 |
-| slow | A->Y (non_unate) | 0.008 | 328.5 | 332.8 | 258.9 | 163.7 | 109.3 |
-| slow | A->Y (non_unate) | 0.04 | 704.2 | 494.0 | 790.8 | 466.6 | 253.6 |
-| slow | A->Y (non_unate) | 0.11 | 1525.9 | 897.4 | 1951.7 | 1129.4 | 568.1 |
-| slow | B->Y (non_unate) | 0.008 | 322.0 | 352.6 | 258.4 | 164.7 | 116.8 |
-| slow | B->Y (non_unate) | 0.04 | 710.8 | 514.2 | 790.5 | 466.4 | 262.1 |
-| slow | B->Y (non_unate) | 0.11 | 1543.2 | 901.0 | 1951.8 | 1129.4 | 577.5 |
+| typ | A->Y (non_unate) | 0.008 | 195.8 | 211.2 | 143.9 | 113.1 | 133.9 |
+| typ | A->Y (non_unate) | 0.04 | 403.6 | 316.9 | 437.4 | 298.6 | 308.1 |
+| typ | A->Y (non_unate) | 0.11 | 856.1 | 589.0 | 1078.9 | 724.9 | 688.7 |
+| typ | B->Y (non_unate) | 0.008 | 200.9 | 211.3 | 147.6 | 111.7 | 142.1 |
+| typ | B->Y (non_unate) | 0.04 | 413.7 | 317.5 | 437.3 | 298.9 | 317.3 |
+| typ | B->Y (non_unate) | 0.11 | 871.8 | 586.4 | 1078.8 | 724.9 | 698.9 |
+| slow | A->Y (non_unate) | 0.008 | 295.3 | 298.6 | 224.5 | 162.5 | 107.3 |
+| slow | A->Y (non_unate) | 0.04 | 620.2 | 453.4 | 689.5 | 464.9 | 251.5 |
+| slow | A->Y (non_unate) | 0.11 | 1331.7 | 893.1 | 1702.2 | 1127.7 | 566.1 |
+| slow | B->Y (non_unate) | 0.008 | 292.7 | 309.6 | 224.8 | 162.9 | 114.1 |
+| slow | B->Y (non_unate) | 0.04 | 628.6 | 465.1 | 688.8 | 464.7 | 259.4 |
+| slow | B->Y (non_unate) | 0.11 | 1349.0 | 896.7 | 1702.3 | 1127.7 | 574.9 |
 
 ## Peak supply current (bench, input slew 0.15 ns, load 0.11 pF)
 
 | corner | arc | from VDD, output rising mA | into VSS, output falling mA |
 |---|---|---|---|
-| typ | A->Y | 0.292 | 0.549 |
-| typ | B->Y | 0.340 | 0.549 |
-| slow | A->Y | 0.190 | 0.347 |
-| slow | B->Y | 0.231 | 0.347 |
+| typ | A->Y | 0.322 | 0.554 |
+| typ | B->Y | 0.364 | 0.555 |
+| slow | A->Y | 0.203 | 0.351 |
+| slow | B->Y | 0.240 | 0.351 |
 
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
 |---|---|---|
-| typ | !A&!B | 2.391 |
-| typ | !A&B | 1.268 |
-| typ | A&!B | 2.301 |
-| typ | A&B | 2.096 |
-| typ | cell (mean) | 2.014 |
-| slow | !A&!B | 169 |
-| slow | !A&B | 218.1 |
-| slow | A&!B | 164.1 |
-| slow | A&B | 328.5 |
-| slow | cell (mean) | 219.9 |
+| typ | !A&!B | 2.563 |
+| typ | !A&B | 1.409 |
+| typ | A&!B | 2.473 |
+| typ | A&B | 2.424 |
+| typ | cell (mean) | 2.217 |
+| slow | !A&!B | 180.8 |
+| slow | !A&B | 227.3 |
+| slow | A&!B | 176 |
+| slow | A&B | 349.6 |
+| slow | cell (mean) | 233.4 |
