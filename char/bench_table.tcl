@@ -105,6 +105,48 @@ proc fold {pts res} {
 set MF [fold $mpts $MR]
 set KF [fold $kpts $KR]
 
+# fixed loads (issue 13, item 7): every arc of every logic cell of ours and of the kit cells at
+# 20 fF and 100 fF, input slew as above
+set fixed {0.020 0.100}
+set fpts {}; set kfpts {}
+foreach L $fixed {
+    foreach p $mpts { lappend fpts [dict replace $p load $L] }
+    foreach p $kpts { lappend kfpts [dict replace $p load $L] }
+}
+set FR [sta::points $work/fixed_my $mylib [sta::libname $mylib] $fpts]
+set KFR [sta::points $work/fixed_kit $klib [sta::libname $klib] $kfpts]
+# per cell and load: worst arc, and every arc by name (the competitor's figure is for one arc)
+proc foldl {pts res} {
+    set F {}
+    foreach p $pts r $res {
+        set c [dict get $p cell]; set L [dict get $p load]; set arc "[dict get $p in]->[dict get $p out]"
+        set m [expr {([dict get $r cell_rise]+[dict get $r cell_fall])/2.0}]
+        set e [expr {([dict get $r internal]+[dict get $r switching])*$::period}]
+        dict set F $c $L arcs $arc [list $m $e]
+        if {![dict exists $F $c $L worst] || $m > [lindex [dict get $F $c $L worst] 1]} { dict set F $c $L worst [list $arc $m $e] }
+    }
+    return $F
+}
+set FF [foldl $fpts $FR]
+set KFF [foldl $kfpts $KFR]
+# the nearest open thick-oxide library (ChipDesign-BV sg13g2_stdcell_hv): its delay at 20 fF from
+# ../shared/notes/anchors.md (read at build time; its table: function | area | Cin | delay @20 fF D / C / K | ...)
+set anchors [file normalize $root/../shared/notes/anchors.md]
+if {![file readable $anchors]} { char::die "cannot read $anchors (the competitor's figures)" }
+set comp {}
+foreach line [split [char::readfile $anchors] \n] {
+    set f [lmap x [split $line |] { string trim $x }]
+    if {[llength $f] < 6} continue
+    set fn [lindex $f 1]; set d20 [lindex $f 4]
+    if {![regexp {^[0-9.]+ / ([0-9.]+) / [0-9.]+$} $d20 -> cval]} continue
+    switch -regexp -matchvar mv -- $fn {
+        {^(inv|buf) ([0-9]+)$} { dict set comp dotaper_[lindex $mv 1]_hv_[lindex $mv 2] [list A->Y $cval] }
+        {^mux2 \(S->Y\)$} { dict set comp dotaper_mux2_hv [list S->Y $cval] }
+        {^dly_hv_1 } { dict set comp dotaper_dly_hv_1 [list A->Y $cval] }
+    }
+}
+if {[dict size $comp] == 0} { char::die "no competitor delay rows found in $anchors" }
+
 proc ps {x} { format %.1f [expr {$x*1000}] }
 proc ff {x} { format %.2f [expr {$x*1000}] }
 proc fj {x} { format %.2f [expr {$x*1e15}] }
@@ -177,6 +219,29 @@ foreach k $kitcells {
     if {[func $k] ne "dlygate"} continue
     set r [dict get $KF $k]
     append o "| $k | kit, 1.2 V | [um2 [dict get $KI $k area]] | [cinlist $KI $k] | [ps [dict get $r rise]] / [ps [dict get $r fall]] / [ps [dict get $r mean]] | [fj [dict get $r energy]] |\n"
+}
+
+append o "\n## Fixed loads: 20 fF and 100 fF, and the nearest thick-oxide library\n\n"
+append o "FO4 of a cell's own input capacitance says little about buffers and delay cells (buf_hv_16's FO4 load is\n"
+append o "[ff [dict get $MF dotaper_buf_hv_16 load]] fF). Here every logic cell drives 20 fF and 100 fF (input slew $slew ns; delay the mean of\n"
+append o "rise and fall, energy/edge as above with these loads; the slowest arc at each load, named). Kit: the cell of the same\n"
+append o "function and drive, at 1.2 V. C: ChipDesign-BV sg13g2_stdcell_hv (3.3 V thick oxide, 17 tracks), delay at 20 fF\n"
+append o "for the function it has, from ../shared/notes/anchors.md (OpenSTA on its own Liberty, which was characterised on\n"
+append o "the schematic netlist: add about 10 % for layout; no internal power, so no energy); ours for the same arc.\n\n"
+append o "| cell | arc @20 fF | delay ps @20 fF | energy fJ @20 fF | arc @100 fF | delay ps @100 fF | energy fJ @100 fF | kit cell: delay ps @20 / @100 fF | C @20 fF: ours / C ps (arc) |\n|---|---|---|---|---|---|---|---|---|\n"
+foreach c $cells {
+    if {![dict exists $FF $c]} continue
+    lassign [dict get $FF $c 0.020 worst] a2 d2 e2
+    lassign [dict get $FF $c 0.100 worst] a1 d1 e1
+    set k [expr {[func $c] in {inv buf mux2} ? "sg13g2_[func $c]_[char::drive $c]" : ""}]
+    set kc [expr {$k in $kitcells ? "$k: [ps [lindex [dict get $KFF $k 0.020 worst] 1]] / [ps [lindex [dict get $KFF $k 0.100 worst] 1]]" : "-"}]
+    set cc "-"
+    if {[dict exists $comp $c]} {
+        lassign [dict get $comp $c] carc cval
+        set ours [lindex [dict get $FF $c 0.020 arcs $carc] 0]
+        set cc "[ps $ours] / [format %.0f $cval] ($carc)"
+    }
+    append o "| $c | $a2 | [ps $d2] | [fj $e2] | $a1 | [ps $d1] | [fj $e1] | $kc | $cc |\n"
 }
 
 append o "\n## Every Dotaper cell (typ)\n\n| cell | kind | area um2 | Cin fF (per input) | FO4 load fF | arc shown | FO4-eq delay ps (rise / fall / mean) | energy/edge fJ |\n|---|---|---|---|---|---|---|---|\n"

@@ -60,6 +60,81 @@ Cells meeting the area aim (<= 1.5x): dotaper_inv_hv_1, dotaper_mux2_hv (2 of 12
 | sg13g2_dlygate4sd2_1 | kit, 1.2 V | 14.52 | A 1.59 | 236.5 / 267.3 / 251.9 | 18.93 |
 | sg13g2_dlygate4sd3_1 | kit, 1.2 V | 16.33 | A 1.58 | 424.8 / 445.5 / 435.2 | 25.14 |
 
+## Fixed loads: 20 fF and 100 fF, and the nearest thick-oxide library
+
+FO4 of a cell's own input capacitance says little about buffers and delay cells (buf_hv_16's FO4 load is
+157.54 fF). Here every logic cell drives 20 fF and 100 fF (input slew 0.15 ns; delay the mean of
+rise and fall, energy/edge as above with these loads; the slowest arc at each load, named). Kit: the cell of the same
+function and drive, at 1.2 V. C: ChipDesign-BV sg13g2_stdcell_hv (3.3 V thick oxide, 17 tracks), delay at 20 fF
+for the function it has, from ../shared/notes/anchors.md (OpenSTA on its own Liberty, which was characterised on
+the schematic netlist: add about 10 % for layout; no internal power, so no energy); ours for the same arc.
+
+| cell | arc @20 fF | delay ps @20 fF | energy fJ @20 fF | arc @100 fF | delay ps @100 fF | energy fJ @100 fF | kit cell: delay ps @20 / @100 fF | C @20 fF: ours / C ps (arc) |
+|---|---|---|---|---|---|---|---|---|
+| dotaper_a21o_hv_1 | A1->X | 255.3 | 241.34 | A1->X | 512.5 | 677.89 | - | - |
+| dotaper_a21oi_hv_1 | A2->Y | 209.0 | 171.76 | A2->Y | 649.8 | 607.87 | - | - |
+| dotaper_a21oi_hv_2 | A2->Y | 152.7 | 232.57 | A2->Y | 375.3 | 669.07 | - | - |
+| dotaper_a22o_hv_1 | A1->X | 289.1 | 258.40 | A1->X | 547.3 | 694.40 | - | - |
+| dotaper_a22oi_hv_1 | A1->Y | 237.7 | 187.94 | A1->Y | 679.2 | 624.15 | - | - |
+| dotaper_a31oi_hv_1 | A3->Y | 247.7 | 184.58 | A3->Y | 751.0 | 621.08 | - | - |
+| dotaper_a211oi_hv_1 | A1->Y | 282.6 | 196.99 | A1->Y | 852.4 | 633.38 | - | - |
+| dotaper_and2_hv_1 | B->X | 203.9 | 219.15 | B->X | 457.1 | 657.08 | - | - |
+| dotaper_and2_hv_2 | B->X | 203.8 | 280.89 | B->X | 338.5 | 715.77 | - | - |
+| dotaper_and3_hv_1 | C->X | 236.7 | 236.61 | C->X | 492.9 | 673.83 | - | - |
+| dotaper_and4_hv_1 | D->X | 269.1 | 252.18 | D->X | 530.3 | 688.27 | - | - |
+| dotaper_buf_hv_1 | A->Y | 179.4 | 206.53 | A->Y | 431.8 | 644.80 | sg13g2_buf_1: 151.0 / 352.6 | 179.4 / 205 (A->Y) |
+| dotaper_buf_hv_2 | A->Y | 176.9 | 263.98 | A->Y | 307.4 | 701.71 | sg13g2_buf_2: 140.3 / 247.3 | - |
+| dotaper_buf_hv_4 | A->Y | 152.9 | 413.77 | A->Y | 223.3 | 847.77 | sg13g2_buf_4: 139.8 / 201.5 | 152.9 / 206 (A->Y) |
+| dotaper_buf_hv_8 | A->Y | 161.6 | 722.83 | A->Y | 203.2 | 1134.86 | sg13g2_buf_8: 121.3 / 152.1 | - |
+| dotaper_buf_hv_16 | A->Y | 169.4 | 1359.12 | A->Y | 193.6 | 1740.62 | sg13g2_buf_16: 117.5 / 133.1 | 169.4 / 159 (A->Y) |
+| dotaper_clkbuf_hv_2 | A->Y | 189.9 | 247.72 | A->Y | 342.2 | 685.86 | - | - |
+| dotaper_clkbuf_hv_4 | A->Y | 224.3 | 389.23 | A->Y | 314.8 | 806.17 | - | - |
+| dotaper_clkbuf_hv_8 | A->Y | 205.5 | 676.31 | A->Y | 257.8 | 1067.35 | - | - |
+| dotaper_clkinv_hv_2 | A->Y | 100.8 | 151.31 | A->Y | 269.4 | 584.57 | - | - |
+| dotaper_clkinv_hv_4 | A->Y | 72.1 | 199.77 | A->Y | 166.7 | 625.96 | - | - |
+| dotaper_dly_hv_1 | A->Y | 662.8 | 295.63 | A->Y | 917.1 | 730.87 | - | 662.8 / 373 (A->Y) |
+| dotaper_dly_hv_2 | A->Y | 1193.4 | 358.41 | A->Y | 1484.6 | 777.90 | - | - |
+| dotaper_dly_hv_3 | A->Y | 1689.7 | 436.70 | A->Y | 1944.0 | 871.57 | - | - |
+| dotaper_dly_hv_4 | A->Y | 2237.5 | 495.38 | A->Y | 2528.7 | 914.53 | - | - |
+| dotaper_dly_prog_hv | A->Y | 2124.0 | 1501.15 | A->Y | 2382.0 | 1937.87 | - | - |
+| dotaper_dlygate_hv | A->Y | 1424.8 | 629.85 | A->Y | 1713.5 | 1056.09 | - | - |
+| dotaper_dlygate_hv_03 | A->Y | 349.2 | 197.62 | A->Y | 614.3 | 630.28 | - | - |
+| dotaper_dlygate_hv_06 | A->Y | 589.6 | 284.97 | A->Y | 843.9 | 720.71 | - | - |
+| dotaper_inv_hv_1 | A->Y | 126.6 | 137.62 | A->Y | 377.0 | 572.25 | sg13g2_inv_1: 130.9 / 347.7 | 126.6 / 127 (A->Y) |
+| dotaper_inv_hv_2 | A->Y | 86.8 | 162.27 | A->Y | 218.3 | 592.78 | sg13g2_inv_2: 83.4 / 219.7 | - |
+| dotaper_inv_hv_3 | A->Y | 73.6 | 196.34 | A->Y | 167.3 | 623.01 | - | - |
+| dotaper_inv_hv_4 | A->Y | 63.0 | 223.48 | A->Y | 140.1 | 644.53 | sg13g2_inv_4: 59.0 / 150.2 | 63.0 / 56 (A->Y) |
+| dotaper_inv_hv_6 | A->Y | 54.4 | 287.60 | A->Y | 112.4 | 701.04 | - | - |
+| dotaper_inv_hv_8 | A->Y | 49.7 | 349.91 | A->Y | 96.6 | 757.44 | sg13g2_inv_8: 46.7 / 94.1 | - |
+| dotaper_inv_hv_12 | A->Y | 45.3 | 476.16 | A->Y | 81.1 | 872.45 | - | - |
+| dotaper_inv_hv_16 | A->Y | 43.2 | 603.43 | A->Y | 70.5 | 998.51 | sg13g2_inv_16: 44.8 / 68.4 | 43.2 / 36 (A->Y) |
+| dotaper_mux2_hv | S->Y | 306.7 | 285.00 | S->Y | 564.3 | 722.15 | sg13g2_mux2_1: 232.3 / 435.6 | 306.7 / 331 (S->Y) |
+| dotaper_mux2_hv_2 | S->Y | 312.8 | 358.29 | S->Y | 457.3 | 786.19 | sg13g2_mux2_2: 224.2 / 339.0 | - |
+| dotaper_nand2_hv_1 | A->Y | 149.4 | 150.36 | A->Y | 462.8 | 585.81 | - | - |
+| dotaper_nand2_hv_2 | A->Y | 109.2 | 193.25 | A->Y | 268.4 | 628.17 | - | - |
+| dotaper_nand2_hv_4 | A->Y | 84.8 | 279.00 | A->Y | 169.8 | 709.54 | - | - |
+| dotaper_nand2b_hv_1 | A_N->Y | 206.9 | 220.70 | A_N->Y | 521.9 | 658.45 | - | - |
+| dotaper_nand3_hv_1 | A->Y | 181.5 | 167.85 | A->Y | 558.0 | 604.32 | - | - |
+| dotaper_nand4_hv_1 | A->Y | 215.8 | 182.43 | A->Y | 656.6 | 619.70 | - | - |
+| dotaper_nor2_hv_1 | A->Y | 172.5 | 155.49 | A->Y | 550.2 | 591.71 | - | - |
+| dotaper_nor2_hv_2 | A->Y | 123.5 | 202.78 | A->Y | 315.2 | 637.99 | - | - |
+| dotaper_nor2_hv_4 | A->Y | 94.4 | 295.40 | A->Y | 195.8 | 726.74 | - | - |
+| dotaper_nor2b_hv_1 | B_N->Y | 234.6 | 228.04 | B_N->Y | 613.9 | 665.84 | - | - |
+| dotaper_nor3_hv_1 | A->Y | 233.1 | 178.38 | A->Y | 740.3 | 615.40 | - | - |
+| dotaper_nor4_hv_1 | A->Y | 300.0 | 200.40 | A->Y | 936.5 | 637.50 | - | - |
+| dotaper_o21a_hv_1 | A1->X | 255.6 | 240.38 | A1->X | 512.6 | 676.91 | - | - |
+| dotaper_o21ai_hv_1 | A2->Y | 209.7 | 171.29 | A2->Y | 650.0 | 607.52 | - | - |
+| dotaper_o21ai_hv_2 | A2->Y | 154.6 | 233.71 | A2->Y | 376.9 | 670.55 | - | - |
+| dotaper_o22ai_hv_1 | A1->Y | 237.4 | 186.90 | A1->Y | 678.7 | 623.31 | - | - |
+| dotaper_o31ai_hv_1 | A3->Y | 277.2 | 190.76 | A3->Y | 846.5 | 627.29 | - | - |
+| dotaper_o211ai_hv_1 | A1->Y | 256.8 | 191.58 | A1->Y | 759.8 | 628.30 | - | - |
+| dotaper_or2_hv_1 | B->X | 219.2 | 224.78 | B->X | 474.8 | 662.27 | - | - |
+| dotaper_or2_hv_2 | B->X | 223.5 | 291.56 | B->X | 362.1 | 723.45 | - | - |
+| dotaper_or3_hv_1 | C->X | 270.0 | 249.28 | C->X | 533.9 | 685.09 | - | - |
+| dotaper_or4_hv_1 | D->X | 324.7 | 275.17 | D->X | 599.6 | 708.63 | - | - |
+| dotaper_xnor2_hv_1 | B->Y | 252.7 | 208.67 | B->Y | 694.0 | 646.11 | - | - |
+| dotaper_xor2_hv_1 | B->Y | 268.0 | 207.88 | B->Y | 674.1 | 644.44 | - | - |
+
 ## Every Dotaper cell (typ)
 
 | cell | kind | area um2 | Cin fF (per input) | FO4 load fF | arc shown | FO4-eq delay ps (rise / fall / mean) | energy/edge fJ |
