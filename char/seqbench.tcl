@@ -22,10 +22,12 @@ namespace eval seqb {
     # bisection and constraint recheck decks: 100 ps maximum step (the PWL corners are
     # breakpoints; the 10 % delay criterion is some 80 ps at typ)
     variable btstep 1e-10
-    # ngspice's default reltol (1e-3): 4x faster than the tables' 1e-4 of char/bench.tcl on these
-    # 44-device cells; delays within 0.5 % of 1e-4 (measured on the dfrbp CLK->Q deck), and
-    # char/resim.tcl re-checks the tables at a 1 ps step
-    variable opts ".option reltol=1e-3"
+    # reltol 1e-4, as the tables of char/bench.tcl. With ngspice's default 1e-3 the delays depended
+    # on the deck's grouping (its time steps): the reference CLK->Q delay of dfrbp_hv_2's falling-D
+    # setup case was 420.5 ps in the bench's 4-copy deck and 402.3 ps in seqresim's 24-copy deck
+    # (1e-4: 403.0 and 403.1 ps; a 10 ps step: 403.0 and 403.0 ps), which moved the 10 % criterion
+    # by 18 ps and the setup across seqresim's 25 ps margin. 1e-4 costs about 1.5 x the time.
+    variable opts ".option reltol=1e-4"
     # constraint grid (ns, 20-80 %): constrained-pin slew x related-pin slew
     variable cslews {0.06 0.7}
     # bisection: offset interval (ns) and steps (resolution (hi-lo)/2^n)

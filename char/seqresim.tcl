@@ -11,8 +11,8 @@
 source [file dirname [info script]]/sta.tcl
 source [file dirname [info script]]/bench.tcl
 # every recheck point of a cell in one deck, as when this check was set up: split into decks of
-# bench::maxdev devices, the slow setup of dlclkp_hv_1 GATE moved by more than 30 ps (time-grid
-# noise of seqbench's reltol 1e-3 near the criterion's threshold; open, see README)
+# bench::maxdev devices, the slow setup of dlclkp_hv_1 GATE once moved by more than 30 ps (time-grid
+# noise of seqbench's former reltol 1e-3; it is 1e-4 now, see char/seqbench.tcl)
 set bench::maxdev 1000000
 lassign $argv corner lib dir
 if {$dir eq ""} { char::die "usage: seqresim.tcl CORNER LIB.lib OUTDIR \[CELL...\]" }

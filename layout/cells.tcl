@@ -101,9 +101,7 @@ proc seq_dlclkp {} {
         [g_nand2 sn qn q] [g_nand2 rn q qn] [g_and2 q ck gx GCLK]
 }
 dict set cells dotaper_dfrbp_hv_1  [list draw_seq [seq_dfrbp 1] {CLK D RESET_B} {Q Q_N}]
-# dotaper_dfrbp_hv_2 (seq_dfrbp 2) drew DRC/LVS clean but is left out: its slow setup recheck
-# (char/seqresim.tcl) failed (Liberty setup of falling D 31 ps pessimistic, beyond the 25 ps margin; not
-# investigated) and its characterisation costs CI time
+dict set cells dotaper_dfrbp_hv_2  [list draw_seq [seq_dfrbp 2] {CLK D RESET_B} {Q Q_N}]
 dict set cells dotaper_dfsrbp_hv_1 [list draw_seq [seq_dfsrbp 1] {CLK D RESET_B SET_B} {Q Q_N}]
 dict set cells dotaper_dlhq_hv_1   [list draw_seq [seq_dlhq] {D GATE} {Q}]
 dict set cells dotaper_dlclkp_hv_1 [list draw_seq [seq_dlclkp] {CLK GATE} {GCLK}]

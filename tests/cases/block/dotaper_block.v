@@ -24,7 +24,7 @@
 module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2, clk_out3, data_out, status, seq_out);
   input  clk_in, sel0, sel1, data_in;
   output clk_out0, clk_out1, clk_out2, clk_out3, data_out, status, seq_out;
-  wire gck, q1n, q2, q3;
+  wire gck, q1n, q2, q3, q4;
   wire t0, t1, t2, t3, t4, m_a, m_b, m_sel, ck_n, m_pol, ck, hi, lo;
   wire b2, b4, b8, i3, i6, i12, j2, j4, j8, d1, d2, d3;
   wire n1, n2, n3, n4, a1, o1, n5, n6, x1, x2, x3, x4, x5, x6, x7, x8;
@@ -125,5 +125,6 @@ module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2,
   dotaper_dfrbp_hv_1  u_r1  (.CLK(gck), .D(status_o), .RESET_B(sel1_h), .Q(), .Q_N(q1n));
   dotaper_dfrbp_hv_1  u_r2  (.CLK(t0), .D(q1n), .RESET_B(sel1_h), .Q(q2), .Q_N());
   dotaper_dfsrbp_hv_1 u_r3  (.CLK(t0), .D(q2), .RESET_B(sel1_h), .SET_B(sel0_h), .Q(q3), .Q_N());
-  dotaper_dlhq_hv_1   u_l1  (.D(q3), .GATE(t0), .Q(seq_out));
+  dotaper_dfrbp_hv_2  u_r4  (.CLK(t0), .D(q3), .RESET_B(sel1_h), .Q(q4), .Q_N());
+  dotaper_dlhq_hv_1   u_l1  (.D(q4), .GATE(t0), .Q(seq_out));
 endmodule

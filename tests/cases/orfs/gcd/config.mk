@@ -1,6 +1,6 @@
 # ORFS design config: ORFS's own gcd on the Dotaper platform (`make gcd`, flow/orfs/gcd.mk;
 # flow/orfs/orfs.mk sets PLATFORM_DIR). The RTL is read from $FLOW_HOME at build time; the
-# constraints are ours (constraint.sdc: ORFS's gcd SDC with a 6.0 ns clock for the 3.3 V cells).
+# constraints are ours (constraint.sdc: ORFS's gcd SDC with a 5.0 ns clock for the 3.3 V cells).
 export DESIGN_NAME = gcd
 export PLATFORM    = dotaper_hv
 export VERILOG_FILES = $(FLOW_HOME)/designs/src/gcd/gcd.v
