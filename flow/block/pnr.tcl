@@ -26,8 +26,8 @@ foreach tt [lsort [concat [glob cells/*/*.tt] [glob -nocomplain cells/*/*.seq]]]
 }
 
 # floorplan on our site; flipped rows alternate (rails shared at y = k*H)
-# core origin on the site grid (x multiple of 0.48, y multiple of H): 105 sites x 14 rows
-set cw [expr {105 * $tpl::site_w}]; set ch [expr {14 * $tpl::H}]
+# core origin on the site grid (x multiple of 0.48, y multiple of H): 120 sites x 14 rows
+set cw [expr {120 * $tpl::site_w}]; set ch [expr {14 * $tpl::H}]
 set cx 4.8; set cy $tpl::H
 initialize_floorplan -site $tpl::site_name -die_area [list 0 0 [expr {$cw + 2*$cx}] [expr {$ch + 2*$cy}]] -core_area [list $cx $cy [expr {$cx + $cw}] [expr {$cy + $ch}]]
 # our tracks: Metal1 horizontal (y pitch 0.42, offset 0), Metal2 vertical (x pitch 0.48, offset 0.24)

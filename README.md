@@ -212,13 +212,13 @@ the deck; the copies are independent circuits, the results agree to time-grid no
 
 See `docs/cells.md` (generated) for sizes and the post-extraction FO4 delay of
 `dotaper_inv_hv_1`, `docs/benchmarks.md` for area, Cin, delay and energy against the kit.
-Currently 80 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16 (tapered),
+Currently 81 cells: inv_hv x1/x2/x3/x4/x6/x8/x12/x16, buf_hv x1/x2/x4/x8/x16 (tapered),
 clkbuf_hv x2/x4/x8 and clkinv_hv x2/x4 (balanced rise/fall, for CTS), dly_hv 1-4 stages,
 dlygate_hv, dlygate_hv_03/_06 (hold-fix, 0.3/0.6 ns), dly_prog_hv (2-bit programmable delay),
 mux2_hv x1/x2, tiehi_hv, tielo_hv, tap_hv, fill_hv 1/2/4 sites, decap_hv 9 and 16 sites, antenna_hv
 (N+ diode, CORE ANTENNACELL); logic (issue 14): nand2_hv x1/x2/x4, nor2_hv x1/x2/x4, and2 x1/x2,
 or2 x1/x2, nand3, nor3, nand4, nor4, and4, or4, a21oi x1/x2, o21ai x1/x2, nand2b, nor2b, and3, or3,
-a22oi, a22o, o22ai, a21o, o21a, a31oi, o31ai, a211oi, o211ai, xor2, xnor2; sequential: dfrbp_hv_1, dfsrbp_hv_1, dlhq_hv_1, dlclkp_hv_1; level shifters (issue 15):
+a22oi, a22o, o22ai, a21o, o21a, a31oi, o31ai, a211oi, o211ai, xor2, xnor2; sequential: dfrbp_hv_1, dfrbp_hv_2, dfsrbp_hv_1, dlhq_hv_1, dlclkp_hv_1; level shifters (issue 15):
 lsup_hv x1/x4, lsdn_hv x1/x4 (VDDL pin). The logic cells
 come from one generator procedure, `draw_logic` in layout/gen.tcl: per diffusion island the
 gate columns and the net of every n and p diffusion column (an Euler ordering of the
@@ -258,14 +258,13 @@ has a `cells/<cell>/<cell>.seq` (pin roles, char/seq.tcl) instead of a truth tab
 - Damage (tests/damage_seq.sh): the flip-flop with its clock phases swapped and with its output
   latch's feedback cut must fail the sequence check naming the cell; a Liberty whose setup of
   dfrbp_hv_1 is zeroed must fail char/seqresim.tcl; a setup violation in Icarus must give X.
-dfrbp_hv_2 drew clean but is left out: its slow setup recheck failed (Liberty 31 ps pessimistic, beyond the
-25 ps margin). Retried in session 5 with the generator's layout (identical to the historical one;
-DRC, both LVS, sequence check at typ/slow, kit-copy check clean): char/seqresim.tcl failed at typ
-(setup of rising D, Liberty 0.081 ns, still passes 25 ps below) and slow (setup of falling D),
-passed at fast; still out. The constraint bisection (char/seqbench.tcl, reltol 1e-3, 100 ps step
-on the merged-finger netlist) moves by one or two 19 ps steps between deck groupings: splitting the
-recheck deck of dlclkp_hv_1 alone moved its slow GATE setup recheck across the 25 ps margin (so
-seqresim keeps one deck per cell). A tighter bench for the sequential cells is the open fix.
+dfrbp_hv_2 (the same flip-flop with two-finger Q and Q_N inverters) was left out in sessions 4 and 5:
+char/seqresim.tcl failed its setup rechecks by a few ps beyond the 25 ps margin. The cause was the
+bench's ngspice accuracy, not the cell: at reltol 1e-3 the reference CLK->Q delay of one case was
+420.5 ps in the bench's small deck and 402.3 ps in seqresim's large deck (ngspice's time steps depend
+on what else is in the deck), which moved the 10 % criterion by 18 ps. char/seqbench.tcl now runs at
+reltol 1e-4 (both decks 403.0 / 403.1 ps; about 1.5 x the time), and all five sequential cells pass
+seqresim at typ, slow and fast; dfrbp_hv_2 is in the library.
 
 ## Buffer taper and delay family (issue 13, items 2 and 3)
 

@@ -27,21 +27,21 @@ as fillers here (see the note on M1.b). GDS: DEF + cell GDS merged with KLayout 
 
 | item | value |
 |---|---|
-| die | 60.00 x 73.92 um |
-| core | 50.40 x 64.68 um |
-| utilisation (logic cells / core) | 81.3 % (2650.03 um2) |
-| signal wirelength (detailed route) | 1904.0 um |
+| die | 67.20 x 73.92 um |
+| core | 57.60 x 64.68 um |
+| utilisation (logic cells / core) | 74.3 % (2767.56 um2) |
+| signal wirelength (detailed route) | 1786.7 um |
 | detailed-route violations | 0 |
 | longest tapless run | 34.56 um |
 | kit DRC (run_drc.py --no_density, flow/drc.py) | DRC dotaper_block: clean |
-| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (706 devices, 369 nets; layout = routed netlist) |
+| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (746 devices, 389 nets; layout = routed netlist) |
 | VDDL (second supply) check (flow/block/vddl.tcl) | VDDL dotaper_block: 6 level shifters, each with VDDL on net VDDL and VDD/VSS on VDD/VSS; no other pin on VDDL; VDDL, VDD, VSS separate ports |
 | Liberty cells missing | none |
-| typ: longest path / setup slack (period 20.0 ns) | 10.593 ns / 9.407 ns |
+| typ: longest path / setup slack (period 20.0 ns) | 10.666 ns / 9.334 ns |
 | typ: shortest path / hold slack | 1.794 ns / 1.794 ns |
-| slow: longest path / setup slack (period 20.0 ns) | 16.613 ns / 3.387 ns |
-| slow: shortest path / hold slack | 2.879 ns / 2.879 ns |
-| run time (latest run of each step: pnr 310 s, gds 0 s, sta 0 s, png 3 s, drc 19 s, ext 19 s, lvs 1 s) | 353 s |
+| slow: longest path / setup slack (period 20.0 ns) | 16.711 ns / 3.289 ns |
+| slow: shortest path / hold slack | 2.878 ns / 2.878 ns |
+| run time (latest run of each step: pnr 383 s, gds 0 s, sta 0 s, png 3 s, drc 15 s, ext 15 s, lvs 1 s) | 417 s |
 
 STA: OpenROAD's OpenSTA, lib/dotaper_hv_typ_3p30V_25C.lib with lib/dotaper_ls_hv_typ_3p30V_1p20V_25C.lib and
 lib/dotaper_hv_slow_3p00V_125C.lib with lib/dotaper_ls_hv_slow_3p00V_1p08V_125C.lib (level shifters), RC from
@@ -74,6 +74,7 @@ OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns
 | dotaper_clkinv_hv_2 | 1 |
 | dotaper_clkinv_hv_4 | 1 |
 | dotaper_dfrbp_hv_1 | 2 |
+| dotaper_dfrbp_hv_2 | 1 |
 | dotaper_dfsrbp_hv_1 | 1 |
 | dotaper_dlclkp_hv_1 | 1 |
 | dotaper_dlhq_hv_1 | 1 |
@@ -85,9 +86,9 @@ OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns
 | dotaper_dlygate_hv | 1 |
 | dotaper_dlygate_hv_03 | 1 |
 | dotaper_dlygate_hv_06 | 1 |
-| dotaper_fill_hv_1 | 23 |
-| dotaper_fill_hv_2 | 24 |
-| dotaper_fill_hv_4 | 29 |
+| dotaper_fill_hv_1 | 36 |
+| dotaper_fill_hv_2 | 28 |
+| dotaper_fill_hv_4 | 59 |
 | dotaper_inv_hv_1 | 1 |
 | dotaper_inv_hv_12 | 1 |
 | dotaper_inv_hv_16 | 2 |
@@ -124,7 +125,7 @@ OpenRCX on the routed layout; all inputs 0 ns from a virtual clock, outputs 0 ns
 | dotaper_or2_hv_2 | 1 |
 | dotaper_or3_hv_1 | 1 |
 | dotaper_or4_hv_1 | 1 |
-| dotaper_tap_hv | 44 |
+| dotaper_tap_hv | 52 |
 | dotaper_tiehi_hv | 1 |
 | dotaper_tielo_hv | 1 |
 | dotaper_xnor2_hv_1 | 1 |

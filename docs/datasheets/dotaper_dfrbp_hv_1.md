@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 16.25 / 18.01 | 14.81 / 17.40 |
-| D | input | 7.78 / 7.73 | 7.40 / 7.42 |
-| RESET_B | input | 7.96 / 7.25 | 7.66 / 6.93 |
+| CLK | input | 16.31 / 17.96 | 14.83 / 17.39 |
+| D | input | 7.68 / 7.68 | 7.34 / 7.34 |
+| RESET_B | input | 7.94 / 7.26 | 7.60 / 6.96 |
 | Q | output | | |
 | Q_N | output | | |
 | VDD, VSS | power, ground | | |
@@ -27,27 +27,27 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | CLK->Q (rising_edge) | 0.008 | 682.7 | 426.6 | 48.4 | 39.3 |
-| typ | CLK->Q (rising_edge) | 0.04 | 812.1 | 537.3 | 108.1 | 94.5 |
-| typ | CLK->Q (rising_edge) | 0.11 | 1054.9 | 743.7 | 242.5 | 234.9 |
-| typ | CLK->Q_N (rising_edge) | 0.008 | 593.7 | 468.8 | 43.3 | 36.9 |
-| typ | CLK->Q_N (rising_edge) | 0.04 | 712.0 | 579.4 | 98.9 | 94.3 |
-| typ | CLK->Q_N (rising_edge) | 0.11 | 949.3 | 786.2 | 236.7 | 235.0 |
-| typ | RESET_B->Q (clear) | 0.008 | - | 386.5 | - | 38.3 |
-| typ | RESET_B->Q (clear) | 0.04 | - | 495.5 | - | 95.9 |
-| typ | RESET_B->Q (clear) | 0.11 | - | 705.3 | - | 235.6 |
+| typ | CLK->Q (rising_edge) | 0.008 | 678.4 | 426.6 | 43.4 | 31.5 |
+| typ | CLK->Q (rising_edge) | 0.04 | 808.3 | 535.1 | 107.0 | 92.4 |
+| typ | CLK->Q (rising_edge) | 0.11 | 1051.7 | 741.5 | 242.6 | 234.8 |
+| typ | CLK->Q_N (rising_edge) | 0.008 | 589.6 | 467.8 | 37.4 | 31.9 |
+| typ | CLK->Q_N (rising_edge) | 0.04 | 708.9 | 577.6 | 98.0 | 92.1 |
+| typ | CLK->Q_N (rising_edge) | 0.11 | 946.7 | 784.2 | 236.7 | 234.6 |
+| typ | RESET_B->Q (clear) | 0.008 | - | 386.9 | - | 29.2 |
+| typ | RESET_B->Q (clear) | 0.04 | - | 494.1 | - | 93.9 |
+| typ | RESET_B->Q (clear) | 0.11 | - | 704.4 | - | 235.3 |
 | typ | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |
-| slow | CLK->Q (rising_edge) | 0.008 | 1041.6 | 651.7 | 70.7 | 49.3 |
-| slow | CLK->Q (rising_edge) | 0.04 | 1245.6 | 810.7 | 167.4 | 138.3 |
-| slow | CLK->Q (rising_edge) | 0.11 | 1624.0 | 1106.9 | 377.6 | 347.3 |
-| slow | CLK->Q_N (rising_edge) | 0.008 | 899.4 | 713.1 | 61.2 | 53.7 |
-| slow | CLK->Q_N (rising_edge) | 0.04 | 1085.2 | 873.8 | 153.0 | 139.2 |
-| slow | CLK->Q_N (rising_edge) | 0.11 | 1454.5 | 1170.6 | 368.3 | 348.0 |
-| slow | RESET_B->Q (clear) | 0.008 | - | 554.3 | - | 46.6 |
-| slow | RESET_B->Q (clear) | 0.04 | - | 710.6 | - | 140.9 |
-| slow | RESET_B->Q (clear) | 0.11 | - | 1012.9 | - | 348.7 |
+| slow | CLK->Q (rising_edge) | 0.008 | 1040.6 | 651.0 | 67.9 | 47.5 |
+| slow | CLK->Q (rising_edge) | 0.04 | 1244.4 | 809.8 | 166.7 | 138.7 |
+| slow | CLK->Q (rising_edge) | 0.11 | 1623.0 | 1106.3 | 377.7 | 347.7 |
+| slow | CLK->Q_N (rising_edge) | 0.008 | 897.9 | 712.6 | 58.7 | 47.7 |
+| slow | CLK->Q_N (rising_edge) | 0.04 | 1084.0 | 872.7 | 152.2 | 138.3 |
+| slow | CLK->Q_N (rising_edge) | 0.11 | 1453.8 | 1169.7 | 368.5 | 348.0 |
+| slow | RESET_B->Q (clear) | 0.008 | - | 553.5 | - | 44.9 |
+| slow | RESET_B->Q (clear) | 0.04 | - | 710.0 | - | 141.0 |
+| slow | RESET_B->Q (clear) | 0.11 | - | 1012.7 | - | 348.9 |
 | slow | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | slow | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | slow | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |
@@ -58,35 +58,35 @@ Pass criterion: the output reaches the value to capture with its delay at most 1
 
 | corner | check | pin | edge | slews ns | value ns |
 |---|---|---|---|---|---|
-| typ | setup_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.269 |
-| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.231 |
+| typ | setup_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.250 |
+| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.138 |
 | typ | hold_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.081 |
 | typ | hold_rising (to CLK) | D | fall | 0.06 / 0.06 | -0.031 |
 | typ | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.419 |
 | typ | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | -0.087 |
 | typ | setup_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.212 |
-| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.194 |
+| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.119 |
 | typ | hold_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.138 |
 | typ | hold_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.025 |
-| typ | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.381 |
+| typ | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.400 |
 | typ | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | -0.031 |
 | typ | setup_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.344 |
-| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.400 |
-| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.138 |
+| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.306 |
+| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.100 |
 | typ | hold_rising (to CLK) | D | fall | 0.7 / 0.06 | -0.181 |
-| typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.475 |
+| typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.494 |
 | typ | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | -0.144 |
 | typ | setup_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.306 |
-| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.325 |
-| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.119 |
+| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.269 |
+| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.100 |
 | typ | hold_rising (to CLK) | D | fall | 0.7 / 0.7 | -0.125 |
-| typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.438 |
+| typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.456 |
 | typ | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | -0.087 |
 | typ | mpw_high | CLK | rise | 0.06 / 0.06 | 0.378 |
-| typ | mpw_low | CLK | rise | 0.06 / 0.06 | 0.390 |
+| typ | mpw_low | CLK | rise | 0.06 / 0.06 | 0.403 |
 | typ | mpw_low | RESET_B | fall | 0.06 / 0.06 | 0.292 |
 | slow | setup_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.381 |
-| slow | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.231 |
+| slow | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.212 |
 | slow | hold_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.119 |
 | slow | hold_rising (to CLK) | D | fall | 0.06 / 0.06 | -0.069 |
 | slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.644 |
@@ -95,16 +95,16 @@ Pass criterion: the output reaches the value to capture with its delay at most 1
 | slow | setup_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.138 |
 | slow | hold_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.194 |
 | slow | hold_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.025 |
-| slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.588 |
+| slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.569 |
 | slow | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | -0.069 |
 | slow | setup_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.494 |
-| slow | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.400 |
+| slow | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.381 |
 | slow | hold_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.100 |
 | slow | hold_rising (to CLK) | D | fall | 0.7 / 0.06 | -0.219 |
-| slow | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.756 |
+| slow | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.737 |
 | slow | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | -0.238 |
 | slow | setup_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.438 |
-| slow | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.325 |
+| slow | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.306 |
 | slow | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.138 |
 | slow | hold_rising (to CLK) | D | fall | 0.7 / 0.7 | -0.144 |
 | slow | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.681 |

@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 18.08 / 20.40 | 16.33 / 19.89 |
-| D | input | 7.78 / 7.75 | 7.41 / 7.42 |
-| RESET_B | input | 7.97 / 7.26 | 7.66 / 6.92 |
-| SET_B | input | 7.94 / 7.26 | 7.60 / 6.96 |
+| CLK | input | 18.02 / 20.49 | 16.39 / 19.88 |
+| D | input | 7.69 / 7.68 | 7.35 / 7.35 |
+| RESET_B | input | 7.99 / 7.24 | 7.63 / 6.96 |
+| SET_B | input | 7.92 / 7.26 | 7.64 / 6.98 |
 | Q | output | | |
 | Q_N | output | | |
 | VDD, VSS | power, ground | | |
@@ -28,39 +28,39 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | CLK->Q (rising_edge) | 0.008 | 714.2 | 431.0 | 49.2 | 40.4 |
-| typ | CLK->Q (rising_edge) | 0.04 | 845.1 | 542.1 | 108.6 | 93.8 |
-| typ | CLK->Q (rising_edge) | 0.11 | 1087.9 | 749.0 | 243.1 | 235.9 |
-| typ | CLK->Q_N (rising_edge) | 0.008 | 664.6 | 501.2 | 50.1 | 39.3 |
-| typ | CLK->Q_N (rising_edge) | 0.04 | 798.5 | 615.2 | 111.1 | 95.4 |
-| typ | CLK->Q_N (rising_edge) | 0.11 | 1042.8 | 822.2 | 244.2 | 234.9 |
-| typ | RESET_B->Q (clear) | 0.008 | - | 392.0 | - | 39.7 |
-| typ | RESET_B->Q (clear) | 0.04 | - | 500.8 | - | 94.2 |
-| typ | RESET_B->Q (clear) | 0.11 | - | 710.0 | - | 235.8 |
+| typ | CLK->Q (rising_edge) | 0.008 | 711.8 | 431.4 | 43.7 | 31.6 |
+| typ | CLK->Q (rising_edge) | 0.04 | 841.9 | 540.0 | 107.5 | 92.3 |
+| typ | CLK->Q (rising_edge) | 0.11 | 1085.9 | 747.7 | 243.0 | 235.4 |
+| typ | CLK->Q_N (rising_edge) | 0.008 | 662.2 | 499.7 | 46.1 | 33.8 |
+| typ | CLK->Q_N (rising_edge) | 0.04 | 795.0 | 613.4 | 109.9 | 92.5 |
+| typ | CLK->Q_N (rising_edge) | 0.11 | 1040.8 | 820.7 | 244.3 | 234.8 |
+| typ | RESET_B->Q (clear) | 0.008 | - | 391.7 | - | 29.7 |
+| typ | RESET_B->Q (clear) | 0.04 | - | 499.3 | - | 93.6 |
+| typ | RESET_B->Q (clear) | 0.11 | - | 709.1 | - | 235.9 |
 | typ | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |
-| typ | SET_B->Q (preset) | 0.008 | 1014.7 | - | 48.7 | - |
-| typ | SET_B->Q (preset) | 0.04 | 1149.2 | - | 111.6 | - |
-| typ | SET_B->Q (preset) | 0.11 | 1394.2 | - | 244.9 | - |
+| typ | SET_B->Q (preset) | 0.008 | 1007.8 | - | 46.1 | - |
+| typ | SET_B->Q (preset) | 0.04 | 1142.3 | - | 110.1 | - |
+| typ | SET_B->Q (preset) | 0.11 | 1388.5 | - | 245.0 | - |
 | typ | SET_B->Q_N (preset) | 0.008 | - | - | - | - |
 | typ | SET_B->Q_N (preset) | 0.04 | - | - | - | - |
 | typ | SET_B->Q_N (preset) | 0.11 | - | - | - | - |
-| slow | CLK->Q (rising_edge) | 0.008 | 1095.1 | 659.4 | 71.7 | 52.1 |
-| slow | CLK->Q (rising_edge) | 0.04 | 1299.4 | 818.2 | 168.1 | 138.8 |
-| slow | CLK->Q (rising_edge) | 0.11 | 1678.2 | 1115.4 | 378.2 | 349.1 |
-| slow | CLK->Q_N (rising_edge) | 0.008 | 1017.9 | 764.5 | 72.7 | 56.6 |
-| slow | CLK->Q_N (rising_edge) | 0.04 | 1226.4 | 931.5 | 171.4 | 140.5 |
-| slow | CLK->Q_N (rising_edge) | 0.11 | 1607.4 | 1229.1 | 380.2 | 348.2 |
-| slow | RESET_B->Q (clear) | 0.008 | - | 561.2 | - | 49.6 |
-| slow | RESET_B->Q (clear) | 0.04 | - | 718.3 | - | 140.6 |
-| slow | RESET_B->Q (clear) | 0.11 | - | 1019.3 | - | 350.2 |
+| slow | CLK->Q (rising_edge) | 0.008 | 1094.2 | 658.7 | 67.9 | 47.6 |
+| slow | CLK->Q (rising_edge) | 0.04 | 1298.6 | 817.4 | 167.5 | 138.3 |
+| slow | CLK->Q (rising_edge) | 0.11 | 1678.0 | 1115.2 | 378.3 | 349.1 |
+| slow | CLK->Q_N (rising_edge) | 0.008 | 1017.0 | 763.9 | 72.0 | 50.8 |
+| slow | CLK->Q_N (rising_edge) | 0.04 | 1225.6 | 930.6 | 171.3 | 139.1 |
+| slow | CLK->Q_N (rising_edge) | 0.11 | 1607.4 | 1228.8 | 380.1 | 348.1 |
+| slow | RESET_B->Q (clear) | 0.008 | - | 560.5 | - | 45.3 |
+| slow | RESET_B->Q (clear) | 0.04 | - | 717.7 | - | 140.0 |
+| slow | RESET_B->Q (clear) | 0.11 | - | 1019.2 | - | 349.6 |
 | slow | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | slow | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | slow | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |
-| slow | SET_B->Q (preset) | 0.008 | 1523.3 | - | 71.2 | - |
-| slow | SET_B->Q (preset) | 0.04 | 1734.3 | - | 171.5 | - |
-| slow | SET_B->Q (preset) | 0.11 | 2116.5 | - | 381.1 | - |
+| slow | SET_B->Q (preset) | 0.008 | 1521.0 | - | 72.3 | - |
+| slow | SET_B->Q (preset) | 0.04 | 1732.2 | - | 171.2 | - |
+| slow | SET_B->Q (preset) | 0.11 | 2114.8 | - | 381.0 | - |
 | slow | SET_B->Q_N (preset) | 0.008 | - | - | - | - |
 | slow | SET_B->Q_N (preset) | 0.04 | - | - | - | - |
 | slow | SET_B->Q_N (preset) | 0.11 | - | - | - | - |
@@ -71,73 +71,73 @@ Pass criterion: the output reaches the value to capture with its delay at most 1
 
 | corner | check | pin | edge | slews ns | value ns |
 |---|---|---|---|---|---|
-| typ | setup_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.250 |
-| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.175 |
-| typ | hold_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.100 |
+| typ | setup_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.269 |
+| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.156 |
+| typ | hold_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.081 |
 | typ | hold_rising (to CLK) | D | fall | 0.06 / 0.06 | -0.069 |
 | typ | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.438 |
 | typ | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | -0.087 |
-| typ | recovery_rising (to CLK) | SET_B | rise | 0.06 / 0.06 | 0.138 |
+| typ | recovery_rising (to CLK) | SET_B | rise | 0.06 / 0.06 | 0.119 |
 | typ | removal_rising (to CLK) | SET_B | rise | 0.06 / 0.06 | -0.069 |
-| typ | setup_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.212 |
-| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.119 |
+| typ | setup_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.231 |
+| typ | setup_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.138 |
 | typ | hold_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.138 |
 | typ | hold_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.006 |
-| typ | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.400 |
+| typ | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.419 |
 | typ | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | -0.031 |
 | typ | recovery_rising (to CLK) | SET_B | rise | 0.06 / 0.7 | 0.044 |
 | typ | removal_rising (to CLK) | SET_B | rise | 0.06 / 0.7 | 0.006 |
 | typ | setup_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.363 |
-| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.344 |
-| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.138 |
+| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.325 |
+| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.100 |
 | typ | hold_rising (to CLK) | D | fall | 0.7 / 0.06 | -0.219 |
 | typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.513 |
 | typ | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | -0.163 |
-| typ | recovery_rising (to CLK) | SET_B | rise | 0.7 / 0.06 | 0.194 |
+| typ | recovery_rising (to CLK) | SET_B | rise | 0.7 / 0.06 | 0.175 |
 | typ | removal_rising (to CLK) | SET_B | rise | 0.7 / 0.06 | -0.125 |
-| typ | setup_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.306 |
-| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.269 |
-| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.081 |
+| typ | setup_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.344 |
+| typ | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.287 |
+| typ | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.100 |
 | typ | hold_rising (to CLK) | D | fall | 0.7 / 0.7 | -0.144 |
-| typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.456 |
-| typ | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | -0.106 |
+| typ | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.475 |
+| typ | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | -0.087 |
 | typ | recovery_rising (to CLK) | SET_B | rise | 0.7 / 0.7 | 0.100 |
 | typ | removal_rising (to CLK) | SET_B | rise | 0.7 / 0.7 | -0.050 |
 | typ | mpw_high | CLK | rise | 0.06 / 0.06 | 0.403 |
-| typ | mpw_low | CLK | rise | 0.06 / 0.06 | 0.427 |
-| typ | mpw_low | RESET_B | fall | 0.06 / 0.06 | 0.292 |
+| typ | mpw_low | CLK | rise | 0.06 / 0.06 | 0.415 |
+| typ | mpw_low | RESET_B | fall | 0.06 / 0.06 | 0.304 |
 | typ | mpw_low | SET_B | fall | 0.06 / 0.06 | 0.218 |
 | slow | setup_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.400 |
-| slow | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.287 |
-| slow | hold_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.138 |
+| slow | setup_rising (to CLK) | D | fall | 0.06 / 0.06 | 0.250 |
+| slow | hold_rising (to CLK) | D | rise | 0.06 / 0.06 | 0.119 |
 | slow | hold_rising (to CLK) | D | fall | 0.06 / 0.06 | -0.106 |
-| slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.662 |
+| slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | 0.681 |
 | slow | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.06 | -0.144 |
-| slow | recovery_rising (to CLK) | SET_B | rise | 0.06 / 0.06 | 0.194 |
+| slow | recovery_rising (to CLK) | SET_B | rise | 0.06 / 0.06 | 0.175 |
 | slow | removal_rising (to CLK) | SET_B | rise | 0.06 / 0.06 | -0.106 |
 | slow | setup_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.344 |
 | slow | setup_rising (to CLK) | D | fall | 0.06 / 0.7 | 0.175 |
 | slow | hold_rising (to CLK) | D | rise | 0.06 / 0.7 | 0.194 |
 | slow | hold_rising (to CLK) | D | fall | 0.06 / 0.7 | -0.013 |
-| slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.606 |
+| slow | recovery_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | 0.625 |
 | slow | removal_rising (to CLK) | RESET_B | rise | 0.06 / 0.7 | -0.069 |
 | slow | recovery_rising (to CLK) | SET_B | rise | 0.06 / 0.7 | 0.081 |
 | slow | removal_rising (to CLK) | SET_B | rise | 0.06 / 0.7 | -0.013 |
 | slow | setup_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.531 |
-| slow | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.438 |
+| slow | setup_rising (to CLK) | D | fall | 0.7 / 0.06 | 0.419 |
 | slow | hold_rising (to CLK) | D | rise | 0.7 / 0.06 | 0.100 |
-| slow | hold_rising (to CLK) | D | fall | 0.7 / 0.06 | -0.275 |
+| slow | hold_rising (to CLK) | D | fall | 0.7 / 0.06 | -0.256 |
 | slow | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | 0.775 |
 | slow | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.06 | -0.256 |
 | slow | recovery_rising (to CLK) | SET_B | rise | 0.7 / 0.06 | 0.269 |
 | slow | removal_rising (to CLK) | SET_B | rise | 0.7 / 0.06 | -0.200 |
-| slow | setup_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.456 |
+| slow | setup_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.475 |
 | slow | setup_rising (to CLK) | D | fall | 0.7 / 0.7 | 0.344 |
-| slow | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.156 |
+| slow | hold_rising (to CLK) | D | rise | 0.7 / 0.7 | 0.138 |
 | slow | hold_rising (to CLK) | D | fall | 0.7 / 0.7 | -0.181 |
 | slow | recovery_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | 0.719 |
-| slow | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | -0.181 |
-| slow | recovery_rising (to CLK) | SET_B | rise | 0.7 / 0.7 | 0.194 |
+| slow | removal_rising (to CLK) | RESET_B | rise | 0.7 / 0.7 | -0.163 |
+| slow | recovery_rising (to CLK) | SET_B | rise | 0.7 / 0.7 | 0.175 |
 | slow | removal_rising (to CLK) | SET_B | rise | 0.7 / 0.7 | -0.125 |
 | slow | mpw_high | CLK | rise | 0.06 / 0.06 | 0.625 |
 | slow | mpw_low | CLK | rise | 0.06 / 0.06 | 0.637 |

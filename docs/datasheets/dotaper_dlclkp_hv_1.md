@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 7.34 / 7.96 | 7.04 / 7.67 |
-| GATE | input | 7.99 / 8.00 | 7.65 / 7.66 |
+| CLK | input | 7.33 / 7.95 | 7.04 / 7.63 |
+| GATE | input | 7.93 / 7.95 | 7.62 / 7.62 |
 | GCLK | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -25,12 +25,12 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | CLK->GCLK (combinational) | 0.008 | 329.5 | 324.6 | 36.3 | 30.5 |
-| typ | CLK->GCLK (combinational) | 0.04 | 442.6 | 421.7 | 93.2 | 91.5 |
-| typ | CLK->GCLK (combinational) | 0.11 | 678.5 | 624.6 | 235.3 | 235.3 |
-| slow | CLK->GCLK (combinational) | 0.008 | 484.6 | 457.3 | 51.7 | 40.5 |
-| slow | CLK->GCLK (combinational) | 0.04 | 661.8 | 596.7 | 143.3 | 134.7 |
-| slow | CLK->GCLK (combinational) | 0.11 | 1029.7 | 885.9 | 366.4 | 347.7 |
+| typ | CLK->GCLK (combinational) | 0.008 | 324.1 | 320.6 | 30.4 | 25.3 |
+| typ | CLK->GCLK (combinational) | 0.04 | 439.3 | 418.3 | 92.0 | 89.6 |
+| typ | CLK->GCLK (combinational) | 0.11 | 676.5 | 621.6 | 235.4 | 234.8 |
+| slow | CLK->GCLK (combinational) | 0.008 | 482.2 | 454.3 | 47.6 | 38.4 |
+| slow | CLK->GCLK (combinational) | 0.04 | 660.8 | 595.0 | 143.2 | 133.5 |
+| slow | CLK->GCLK (combinational) | 0.11 | 1029.1 | 884.6 | 366.4 | 347.7 |
 
 ## Constraints (ns; ngspice bisection on the extracted netlist, char/seqbench.tcl)
 
@@ -51,22 +51,22 @@ Pass criterion: the output reaches the value to capture with its delay at most 1
 | typ | hold_rising (to CLK) | GATE | rise | 0.7 / 0.06 | -0.181 |
 | typ | hold_rising (to CLK) | GATE | fall | 0.7 / 0.06 | -0.181 |
 | typ | setup_rising (to CLK) | GATE | rise | 0.7 / 0.7 | 0.212 |
-| typ | setup_rising (to CLK) | GATE | fall | 0.7 / 0.7 | 0.250 |
-| typ | hold_rising (to CLK) | GATE | rise | 0.7 / 0.7 | -0.125 |
+| typ | setup_rising (to CLK) | GATE | fall | 0.7 / 0.7 | 0.269 |
+| typ | hold_rising (to CLK) | GATE | rise | 0.7 / 0.7 | -0.106 |
 | typ | hold_rising (to CLK) | GATE | fall | 0.7 / 0.7 | -0.125 |
-| slow | setup_rising (to CLK) | GATE | rise | 0.06 / 0.06 | 0.269 |
+| slow | setup_rising (to CLK) | GATE | rise | 0.06 / 0.06 | 0.287 |
 | slow | setup_rising (to CLK) | GATE | fall | 0.06 / 0.06 | 0.231 |
 | slow | hold_rising (to CLK) | GATE | rise | 0.06 / 0.06 | -0.125 |
 | slow | hold_rising (to CLK) | GATE | fall | 0.06 / 0.06 | -0.050 |
-| slow | setup_rising (to CLK) | GATE | rise | 0.06 / 0.7 | 0.138 |
-| slow | setup_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.119 |
+| slow | setup_rising (to CLK) | GATE | rise | 0.06 / 0.7 | 0.175 |
+| slow | setup_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.138 |
 | slow | hold_rising (to CLK) | GATE | rise | 0.06 / 0.7 | -0.031 |
 | slow | hold_rising (to CLK) | GATE | fall | 0.06 / 0.7 | 0.062 |
 | slow | setup_rising (to CLK) | GATE | rise | 0.7 / 0.06 | 0.419 |
 | slow | setup_rising (to CLK) | GATE | fall | 0.7 / 0.06 | 0.400 |
 | slow | hold_rising (to CLK) | GATE | rise | 0.7 / 0.06 | -0.275 |
-| slow | hold_rising (to CLK) | GATE | fall | 0.7 / 0.06 | -0.200 |
-| slow | setup_rising (to CLK) | GATE | rise | 0.7 / 0.7 | 0.287 |
+| slow | hold_rising (to CLK) | GATE | fall | 0.7 / 0.06 | -0.219 |
+| slow | setup_rising (to CLK) | GATE | rise | 0.7 / 0.7 | 0.306 |
 | slow | setup_rising (to CLK) | GATE | fall | 0.7 / 0.7 | 0.306 |
 | slow | hold_rising (to CLK) | GATE | rise | 0.7 / 0.7 | -0.163 |
 | slow | hold_rising (to CLK) | GATE | fall | 0.7 / 0.7 | -0.106 |

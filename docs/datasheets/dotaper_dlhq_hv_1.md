@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| GATE | input | 7.34 / 8.00 | 7.03 / 7.66 |
-| D | input | 7.37 / 7.94 | 7.04 / 7.61 |
+| GATE | input | 7.34 / 7.93 | 7.02 / 7.61 |
+| D | input | 7.33 / 7.95 | 7.03 / 7.62 |
 | Q | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -25,18 +25,18 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | GATE->Q (rising_edge) | 0.008 | 537.2 | 424.0 | 37.1 | 35.5 |
-| typ | GATE->Q (rising_edge) | 0.04 | 659.1 | 531.3 | 97.2 | 92.8 |
-| typ | GATE->Q (rising_edge) | 0.11 | 896.4 | 735.1 | 236.1 | 234.7 |
-| typ | D->Q (combinational) | 0.008 | 564.0 | 401.9 | 42.6 | 33.0 |
-| typ | D->Q (combinational) | 0.04 | 683.2 | 507.2 | 96.9 | 91.3 |
-| typ | D->Q (combinational) | 0.11 | 921.0 | 711.1 | 236.3 | 233.9 |
-| slow | GATE->Q (rising_edge) | 0.008 | 800.4 | 632.2 | 56.2 | 50.8 |
-| slow | GATE->Q (rising_edge) | 0.04 | 987.9 | 787.7 | 150.0 | 136.3 |
-| slow | GATE->Q (rising_edge) | 0.11 | 1357.8 | 1079.0 | 367.6 | 346.8 |
-| slow | D->Q (combinational) | 0.008 | 820.6 | 582.3 | 57.8 | 50.9 |
-| slow | D->Q (combinational) | 0.04 | 1008.1 | 738.3 | 149.7 | 136.5 |
-| slow | D->Q (combinational) | 0.11 | 1378.0 | 1029.7 | 367.7 | 346.8 |
+| typ | GATE->Q (rising_edge) | 0.008 | 531.7 | 422.1 | 35.2 | 29.0 |
+| typ | GATE->Q (rising_edge) | 0.04 | 652.5 | 528.4 | 96.3 | 90.3 |
+| typ | GATE->Q (rising_edge) | 0.11 | 890.9 | 732.2 | 236.4 | 234.3 |
+| typ | D->Q (combinational) | 0.008 | 551.3 | 396.7 | 35.2 | 29.5 |
+| typ | D->Q (combinational) | 0.04 | 672.1 | 503.5 | 96.1 | 90.4 |
+| typ | D->Q (combinational) | 0.11 | 910.6 | 707.5 | 236.3 | 234.3 |
+| slow | GATE->Q (rising_edge) | 0.008 | 797.0 | 630.8 | 54.2 | 44.5 |
+| slow | GATE->Q (rising_edge) | 0.04 | 985.2 | 785.8 | 149.6 | 134.4 |
+| slow | GATE->Q (rising_edge) | 0.11 | 1355.3 | 1077.2 | 367.7 | 346.2 |
+| slow | D->Q (combinational) | 0.008 | 814.7 | 579.4 | 53.7 | 45.0 |
+| slow | D->Q (combinational) | 0.04 | 1002.8 | 735.1 | 149.4 | 134.3 |
+| slow | D->Q (combinational) | 0.11 | 1373.2 | 1026.8 | 367.7 | 346.4 |
 
 ## Constraints (ns; ngspice bisection on the extracted netlist, char/seqbench.tcl)
 
@@ -53,7 +53,7 @@ Pass criterion: the output reaches the value to capture with its delay at most 1
 | typ | hold_falling (to GATE) | D | rise | 0.06 / 0.7 | -0.031 |
 | typ | hold_falling (to GATE) | D | fall | 0.06 / 0.7 | 0.044 |
 | typ | setup_falling (to GATE) | D | rise | 0.7 / 0.06 | 0.287 |
-| typ | setup_falling (to GATE) | D | fall | 0.7 / 0.06 | 0.325 |
+| typ | setup_falling (to GATE) | D | fall | 0.7 / 0.06 | 0.306 |
 | typ | hold_falling (to GATE) | D | rise | 0.7 / 0.06 | -0.256 |
 | typ | hold_falling (to GATE) | D | fall | 0.7 / 0.06 | -0.256 |
 | typ | setup_falling (to GATE) | D | rise | 0.7 / 0.7 | 0.156 |
@@ -68,7 +68,7 @@ Pass criterion: the output reaches the value to capture with its delay at most 1
 | slow | setup_falling (to GATE) | D | rise | 0.06 / 0.7 | 0.156 |
 | slow | setup_falling (to GATE) | D | fall | 0.06 / 0.7 | 0.081 |
 | slow | hold_falling (to GATE) | D | rise | 0.06 / 0.7 | -0.125 |
-| slow | hold_falling (to GATE) | D | fall | 0.06 / 0.7 | -0.031 |
+| slow | hold_falling (to GATE) | D | fall | 0.06 / 0.7 | -0.013 |
 | slow | setup_falling (to GATE) | D | rise | 0.7 / 0.06 | 0.419 |
 | slow | setup_falling (to GATE) | D | fall | 0.7 / 0.06 | 0.400 |
 | slow | hold_falling (to GATE) | D | rise | 0.7 / 0.06 | -0.406 |
@@ -76,8 +76,8 @@ Pass criterion: the output reaches the value to capture with its delay at most 1
 | slow | setup_falling (to GATE) | D | rise | 0.7 / 0.7 | 0.287 |
 | slow | setup_falling (to GATE) | D | fall | 0.7 / 0.7 | 0.250 |
 | slow | hold_falling (to GATE) | D | rise | 0.7 / 0.7 | -0.275 |
-| slow | hold_falling (to GATE) | D | fall | 0.7 / 0.7 | -0.200 |
-| slow | mpw_high | GATE | rise | 0.06 / 0.06 | 0.267 |
+| slow | hold_falling (to GATE) | D | fall | 0.7 / 0.7 | -0.181 |
+| slow | mpw_high | GATE | rise | 0.06 / 0.06 | 0.279 |
 
 ## Leakage (DC, per input state; pW)
 
