@@ -228,11 +228,20 @@ proc pick::predriver {s cl cu} {
 }
 # predicted delay of a realised chain s (fingers per stage): sum of stage delays from the
 # fitted table (own fan-out, driver fan-out); the input is driven by the pre-driver
+# A first stage with narrow fingers (s0 not whole) carries more than its drive share of fixed
+# capacitance: its input capacitance is k*s0*Cu with k = (n + j*(rho + (1-rho)*wn/1.10))/s0
+# (picker/fitcin.tcl); its output (drain) parasitic is taken to have the same fixed share, so the
+# stage's intrinsic delay tau*g grows by (k-1)*tau*g, and the pre-driver sees k times the load.
 proc pick::chain_delay {F s cl {pre ""}} {
     set cu [dict get $F cu]; set N [llength $s]
     if {$pre eq ""} { set pre [pick::predriver $s $cl $cu] }
-    set fprev [expr {[lindex $s 0]/double($pre)}]
-    set T 0.0
+    set s0 [lindex $s 0]; set k 1.0
+    # the first stage's composition {n j wn wp} (pick::realise puts it in F)
+    if {[dict exists $F first] && [lindex [dict get $F first] 1] > 0 && abs([pick::s0_of [dict get $F first]]-$s0) < 1e-6} {
+        set k [expr {[pick::cin_of $F [dict get $F first]]/($s0*[dict get $F cuin])}]
+    }
+    set fprev [expr {$k*$s0/double($pre)}]
+    set T [expr {($k-1.0)*[dict get $F tau]*[dict get $F g]}]
     for {set i 0} {$i < $N} {incr i} {
         set ci [expr {[lindex $s $i]*$cu}]
         set cn [expr {$i+1 < $N ? [lindex $s [expr {$i+1}]]*$cu : $cl}]
@@ -248,12 +257,15 @@ proc pick::rounded {s0 N f} {
     for {set i 1} {$i < $N} {incr i} { lappend s [expr {max(1, round($s0*pow($f,$i)))}] }
     return $s
 }
-# step sizes tried on a stage of size v: coarse to fine
+# step sizes tried on a stage of size v: coarse to fine, down to 3, 2, 1 (a stage shrunk by 2 and
+# another grown by 1 is a move the coarse steps miss: Cin 24 fF, CL 2.4 pF, T_max 533.6 ps gave
+# 3,10,44 where 3,11,42 meets the limit with one finger less)
 proc pick::steps {v} {
     set r {}
     foreach q {0.5 0.25 0.1 0.04 0.015} { set d [expr {int($v*$q)}]; if {$d >= 1 && $d ni $r} { lappend r $d } }
+    foreach d {3 2 1} { if {$d < $v && $d ni $r} { lappend r $d } }
     if {1 ni $r} { lappend r 1 }
-    return $r
+    return [lsort -integer -decreasing $r]
 }
 # geometric starting chains of N stages: taper of the inner stages scanned
 proc pick::starts {s0 cl cu N} {
@@ -374,6 +386,7 @@ proc pick::descend_delay {F c cl budget} {
 proc pick::realise {F cin cl mode limit No Tfast paper} {
     set cu [dict get $F cu]
     set fs [pick::first $F $cin]
+    dict set F first $fs
     set s0 [pick::s0_of $fs]
     if {[lindex $fs 1] == 0} { set s0 [lindex $fs 0] }
     set nmax [expr {max($No+1, [dict get $paper n]+1)}]

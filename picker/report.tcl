@@ -65,6 +65,11 @@ It then realises the chain it returns:
   capacitance is C(Wn) = Cuin (rho + (1 - rho) Wn / 1.10 um), fitted by picker/fitcin.tcl on two laid-out
   chains (committed as picker/cin_<corner>.tcl; rho is the part, mostly poly over the
   field, that does not shrink with the width). No drawable stage within 10 %: exit 2.
+  Such a first stage drives as s0 = n + j Wn / 1.10 fingers but carries k = C_in / (s0 Cuin) > 1
+  times that share of fixed capacitance: the predicted delay gives its pre-driver k times the
+  load and adds (k - 1) tau g to its own intrinsic delay (its drain parasitic taken to have the
+  gate's fixed share). Without this the slow-corner cases with two narrow fingers were
+  predicted 5.0 % and 5.2 % fast (r10_min, r1000_min), just outside the band.
 - **Later stages in whole fingers**, searched with the stage-delay model (below) and
   eq. (1) per finger (area = lambda W1 (beta_m + 1)(1 + 2a) x total fingers):
   under T_max the least-area chain whose predicted delay is <= T_max; under A_max the

@@ -24,13 +24,14 @@ mkcopy() {  # name gate-list what
     CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$PWD/$D/$n/ext $MAGIC flow/extract.tcl > $D/$n/extract.log 2>&1
     expect_fail "$3" $n tclsh flow/seqcheck.tcl $n $D/$n/ext/${n}_pex.spice typ $D/$n/seq cells/dotaper_dfrbp_hv_1/dotaper_dfrbp_hv_1.seq
 }
-# gate list of dotaper_dfrbp_hv_1 with one gate replaced (index, new gate)
-gates() { tclsh <(echo 'set cells {}; set root [pwd]; source tech/template.tcl; source layout/cells.tcl; set g [seq_dfrbp 1]; foreach {i x} $argv { set g [lreplace $g $i $i [subst $x]] }; puts $g') "$@"; }
-# 1. master and slave clock phases swapped: N2 and N3 clocked by the inverted clock CB
-mkcopy dotaper_dfrbp_hv_1_ckswap "$(gates 0 '[g_buf CLK cb ck 1]' 2 '[g_nand3 n1 cb r n2]' 5 '[g_nand3 n2 cb n4 n3]')" \
-    "dfrbp clock phases swapped (N2, N3 on CB)"
+# gate list of dotaper_dfrbp_hv_1 with gates replaced (index, new gate) or added (+index, new gate);
+# the gate replaced is checked to be the one the damage means (its output net)
+gates() { tclsh <(echo 'set cells {}; set root [pwd]; source tech/template.tcl; source layout/cells.tcl; set g [seq_dfrbp 1]; foreach {i x} $argv { if {[string index $i 0] eq "+"} { set g [linsert $g [string range $i 1 end] [subst $x]] } else { set new [subst $x]; if {[lindex $g $i 2] ne [lindex $new 2]} { puts stderr "damage_seq: gate $i of seq_dfrbp drives [lindex $g $i 2], not [lindex $new 2]"; exit 2 }; set g [lreplace $g $i $i $new] } }; puts $g') "$@"; }
+# 1. clock phase inverted: N2 and N3 clocked by CB, an inverter of CLK (a negative-edge flip-flop)
+mkcopy dotaper_dfrbp_hv_1_ckswap "$(gates 0 '[g_nand3 n1 cb r n2]' 4 '[g_nand3 n2 cb n4 n3]' +end '[g_inv CLK cb]')" \
+    "dfrbp clock phase inverted (N2, N3 on CB = !CLK)"
 # 2. feedback node cut: the output latch's QI gate takes a floating net instead of QNI
-mkcopy dotaper_dfrbp_hv_1_fbcut "$(gates 7 '[g_nand2 n2 qx q]')" "dfrbp output-latch feedback QNI->QI cut"
+mkcopy dotaper_dfrbp_hv_1_fbcut "$(gates 6 '[g_nand2 n2 qx q]')" "dfrbp output-latch feedback QNI->QI cut"
 # 3. Liberty with the setup of dotaper_dfrbp_hv_1 zeroed (typ, every setup_rising table of pin D):
 #    the constraint recheck (char/seqresim.tcl) must fail naming the cell
 lib=lib/$(tclsh char/common.tcl libbase typ).lib

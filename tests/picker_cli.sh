@@ -30,7 +30,7 @@ t 2 "T_max with a capacitance unit" pick --cin 16f --cl 5p --tmax 1.5nF
 t 2 "A_max without a unit"    pick --cin 16f --cl 5p --amax 300
 t 2 "A_max trailing junk"     pick --cin 16f --cl 5p --amax 300ux
 t 2 "Cin below the smallest drawable stage" pick --cin 1f --cl 1p
-t 2 "T_max no realisable chain meets" pick --cin 16f --cl 5p --tmax 700p
+t 2 "T_max no realisable chain meets" pick --cin 16f --cl 5p --tmax 550p
 t 2 "A_max no realisable chain meets" pick --cin 24f --cl 2.4p --amax 5u
 t 2 "both limits"             pick --cin 16f --cl 5p --tmax 1n --amax 300u
 t 2 "option without value"    pick --cin 16f --cl

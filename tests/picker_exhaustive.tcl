@@ -24,6 +24,7 @@ set fails 0; set n 0
 foreach {cin cl} {16e-15 160e-15  16e-15 480e-15  24e-15 2.4e-12  12e-15 600e-15} {
     set fast [dict get [pick::run $cin $cl min "" typ] delay]
     set fs [pick::first $F $cin]
+    dict set F first $fs
     set s0 [expr {[lindex $fs 1] ? [pick::s0_of $fs] : [lindex $fs 0]}]
     set S [expr {int(ceil($cl/[dict get $F cu]))}]
     set S [expr {min($S, 160)}]

@@ -328,7 +328,7 @@ about 90 s of it, mostly pin access and detailed routing).
 
 ORFS's gcd, signed off: `make gcd` (flow/orfs/gcd.mk; report docs/gcd.md, generated). ORFS runs
 $FLOW_HOME/designs/src/gcd/gcd.v (read at build time) with tests/cases/orfs/gcd/config.mk and
-constraint.sdc (ORFS's gcd SDC with a 6.0 ns clock) to the merged GDS; then the checks of `make orfs`
+constraint.sdc (ORFS's gcd SDC with a 5.0 ns clock) to the merged GDS; then the checks of `make orfs`
 (platform check, kit DRC, netgen LVS, routed netlist = RTL), the kit's KLayout LVS of the merged GDS
 (flow/klvs.py block: strict port mode, on a copy whose only texts are the top cell's), OpenSTA at typ
 and slow with our Liberty and the routed SPEF (flow/orfs/sta.tcl: setup met at typ, hold at typ and
@@ -374,6 +374,8 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   each, every sign-off step, damage): 697 s wall, 1255 s CPU (21 min; our ORFS run about 10 min CPU of it,
   the kit's 7 min, Magic extraction + netgen LVS 2 min, kit DRC 45 s). Each step's time is in docs/gcd.md.
   Session 5, 79 cells, `make -j3 gcd` pinned to 6 cores: 463 s wall, 19 min CPU.
+  Session 6, 81 cells, 5.0 ns clock, `make -j3 gcd` beside other jobs on 8 cores: 609 s wall, 16 min CPU;
+  signed off, Fmax typ 207.5 MHz (0.48 x the kit's 434.7), cell area 10372 um2 (1.86 x).
 - `rm -rf build/block; taskset -c 0,1 tests/block.sh` (`make block`: P&R, GDS, kit DRC, LVS, STA, PNG, report; 2 cores): 51 s.
 - `rm -rf build/char build/verilog; taskset -c 0,1 make -j2 char` (Liberty for 3 corners, Verilog, CDL; 27 cells, 2 cores): 2 min 50 s (334 s CPU).
 - Full CI (`bash .ci/run` = `make test` on a clean clone). Session 3 (66 cells): 3340 s on the CI

@@ -76,6 +76,11 @@ It then realises the chain it returns:
   capacitance is C(Wn) = Cuin (rho + (1 - rho) Wn / 1.10 um), fitted by picker/fitcin.tcl on two laid-out
   chains (committed as picker/cin_<corner>.tcl; rho is the part, mostly poly over the
   field, that does not shrink with the width). No drawable stage within 10 %: exit 2.
+  Such a first stage drives as s0 = n + j Wn / 1.10 fingers but carries k = C_in / (s0 Cuin) > 1
+  times that share of fixed capacitance: the predicted delay gives its pre-driver k times the
+  load and adds (k - 1) tau g to its own intrinsic delay (its drain parasitic taken to have the
+  gate's fixed share). Without this the slow-corner cases with two narrow fingers were
+  predicted 5.0 % and 5.2 % fast (r10_min, r1000_min), just outside the band.
 - **Later stages in whole fingers**, searched with the stage-delay model (below) and
   eq. (1) per finger (area = lambda W1 (beta_m + 1)(1 + 2a) x total fingers):
   under T_max the least-area chain whose predicted delay is <= T_max; under A_max the
@@ -106,13 +111,13 @@ minimum-delay realised chain.
 
 | limit | picks | paper's rounded chain breaks the limit | realised better than the paper's rounded chain: mean | median | largest |
 |---|---|---|---|---|---|
-| T_max (area saved) | 60 | 4 | 12.9% | 15.6% | 66.7% |
-| A_max (delay saved) | 60 | 2 | 2.3% | 0.6% | 31.3% |
+| T_max (area saved) | 60 | 4 | 12.5% | 14.4% | 66.7% |
+| A_max (delay saved) | 60 | 2 | 2.3% | 0.6% | 30.9% |
 
 Where the difference comes from, on the same grid (T_max picks where step 5b/5c gave an
 answer): eq. (4) with the fitted tau, g puts the paper's own chain at T_max, while the
-stage model predicts that chain (rounded) -2.8 % to +21.4 % away
-(median +5.5 %, eq. (4) minus stage model). Eq. (4) gives each stage the
+stage model predicts that chain (rounded) -2.6 % to +21.4 % away
+(median +5.3 %, eq. (4) minus stage model). Eq. (4) gives each stage the
 delay tau (g + f) of a stage inside a uniform chain; in the realised chains the stage
 model, which also knows each stage's input slew and that the last stage drives a plain
 capacitor, lets the middle stages shrink and the last stage take a larger fan-out (see the
@@ -135,24 +140,24 @@ band, extracted delay <= T_max x (1 + band), eq. (1) area <= A_max, extracted Ci
 
 | case | corner | limit | paper's chain (rounded): fingers / predicted / area | realised fingers | area | Cin requested / extracted | predicted | extracted | error |
 |---|---|---|---|---|---|---|---|---|---|
-| r1000_min | slow | minimum delay | 0.8,3,8,25,80,253 / 1.14 ns / 1.337 kum2 | 0.8,3,9,28,87,257 | 1.391 kum2 | 8.1 fF / 8.243 fF (+1.8%) | 1.138 ns | 1.198 ns | +5.23% |
+| r1000_min | slow | minimum delay | 0.8,3,8,25,80,253 / 1.155 ns / 1.337 kum2 | 0.8,3,9,28,87,257 | 1.391 kum2 | 8.1 fF / 8.243 fF (+1.8%) | 1.154 ns | 1.198 ns | +3.84% |
 | r1000_min | typ | minimum delay | 1,3,10,32,100,316 / 744.3 ps / 1.671 kum2 | 1,3,9,28,86,254 | 1.378 kum2 | 8.1 fF / 8.013 fF (-1.1%) | 742.5 ps | 766.2 ps | +3.18% |
-| r100_amax | slow | A_max=60 um2 | 2.93,12 / 1.272 ns / 53.98 um2 | 2.93,13 | 57.59 um2 | 24 fF / 24.73 fF (+3.0%) | 1.218 ns | 1.233 ns | +1.27% |
+| r100_amax | slow | A_max=60 um2 | 2.93,12 / 1.279 ns / 53.98 um2 | 2.93,13 | 57.59 um2 | 24 fF / 24.73 fF (+3.0%) | 1.225 ns | 1.233 ns | +0.72% |
 | r100_amax | typ | A_max=60 um2 | 3,13 / 809.4 ps / 57.86 um2 | 3,13 | 57.86 um2 | 24 fF / 24.34 fF (+1.4%) | 809.4 ps | 812.7 ps | +0.40% |
-| r10_min | slow | minimum delay | 1.85,6 / 390.6 ps / 28.4 um2 | 1.85,6 | 28.4 um2 | 16 fF / 16.64 fF (+4.0%) | 390.6 ps | 410.2 ps | +5.01% |
+| r10_min | slow | minimum delay | 1.85,6 / 399.1 ps / 28.4 um2 | 1.85,6 | 28.4 um2 | 16 fF / 16.64 fF (+4.0%) | 399.1 ps | 410.2 ps | +2.78% |
 | r10_min | typ | minimum delay | 2,6 / 253.6 ps / 28.93 um2 | 2,6 | 28.93 um2 | 16 fF / 15.98 fF (-0.1%) | 253.6 ps | 253.8 ps | +0.08% |
-| r180_tmax_frac | slow | T_max=1.1 ns | 1.46,5,21 / 1.006 ns / 99.31 um2 | 1.46,4,17 | 81.23 um2 | 12 fF / 12.34 fF (+2.8%) | 1.091 ns | 1.106 ns | +1.42% |
-| r180_tmax_frac | typ | T_max=1.1 ns | 1.39,10 / 999.6 ps / 41.19 um2 | 1.39,9 | 37.57 um2 | 12 fF / 12.34 fF (+2.9%) | 1.052 ns | 1.059 ns | +0.73% |
-| r2000_tmax | slow | T_max=2.5 ns | 1.13,9,67 / 2.296 ns / 278.9 um2 | 1.13,7,57 | 235.5 um2 | 10 fF / 10.23 fF (+2.3%) | 2.495 ns | 2.526 ns | +1.25% |
-| r2000_tmax | typ | T_max=2.5 ns | 1.07,6,34 / 2.303 ns / 148.5 um2 | 1.07,4,31 | 130.4 um2 | 10 fF / 10.27 fF (+2.7%) | 2.495 ns | 2.503 ns | +0.31% |
-| r3000_amax | slow | A_max=300 um2 | 0.8,7,53 / 3.058 ns / 219.9 um2 | 0.8,3,10,69 | 299.4 um2 | 8.1 fF / 8.208 fF (+1.3%) | 2.483 ns | 2.524 ns | +1.64% |
+| r180_tmax_frac | slow | T_max=1.1 ns | 1.46,5,21 / 1.01 ns / 99.31 um2 | 1.46,4,17 | 81.23 um2 | 12 fF / 12.34 fF (+2.8%) | 1.095 ns | 1.106 ns | +0.99% |
+| r180_tmax_frac | typ | T_max=1.1 ns | 1.39,10 / 1.003 ns / 41.19 um2 | 1.39,9 | 37.57 um2 | 12 fF / 12.34 fF (+2.9%) | 1.055 ns | 1.059 ns | +0.40% |
+| r2000_tmax | slow | T_max=2.5 ns | 1.13,9,67 / 2.305 ns / 278.9 um2 | 1.13,8,57 | 239.1 um2 | 10 fF / 10.23 fF (+2.3%) | 2.491 ns | 2.506 ns | +0.61% |
+| r2000_tmax | typ | T_max=2.5 ns | 1.07,6,34 / 2.309 ns / 148.5 um2 | 1.07,4,32 | 134.1 um2 | 10 fF / 10.27 fF (+2.7%) | 2.446 ns | 2.446 ns | -0.03% |
+| r3000_amax | slow | A_max=300 um2 | 0.8,7,53 / 3.074 ns / 219.9 um2 | 0.8,3,10,69 | 299.4 um2 | 8.1 fF / 8.208 fF (+1.3%) | 2.498 ns | 2.524 ns | +1.02% |
 | r3000_amax | typ | A_max=300 um2 | 1,8,69 / 1.734 ns / 282 um2 | 1,3,10,68 | 296.5 um2 | 8.1 fF / 7.983 fF (-1.4%) | 1.652 ns | 1.662 ns | +0.64% |
-| r300_tmax | slow | T_max=1.2 ns | 1.85,9,46 / 1.146 ns / 205.6 um2 | 1.85,7,41 | 180.3 um2 | 16 fF / 16.64 fF (+4.0%) | 1.197 ns | 1.227 ns | +2.49% |
+| r300_tmax | slow | T_max=1.2 ns | 1.85,9,46 / 1.155 ns / 205.6 um2 | 1.85,9,40 | 183.9 um2 | 16 fF / 16.64 fF (+4.0%) | 1.196 ns | 1.22 ns | +1.94% |
 | r300_tmax | typ | T_max=1.2 ns | 2,7,23 / 1.001 ns / 115.7 um2 | 2,20 | 79.55 um2 | 16 fF / 15.98 fF (-0.1%) | 1.198 ns | 1.196 ns | -0.16% |
-| r5000_tmax | slow | T_max=2 ns | 0.8,3,12,46,179 / 1.997 ns / 870.7 um2 | 0.8,3,9,29,188 | 831 um2 | 8.1 fF / 8.242 fF (+1.8%) | 1.999 ns | 2.049 ns | +2.49% |
+| r5000_tmax | slow | T_max=2 ns | 0.8,3,12,46,179 / 2.012 ns / 870.7 um2 | 0.8,2,7,32,193 | 849 um2 | 8.1 fF / 8.243 fF (+1.8%) | 2 ns | 2.027 ns | +1.37% |
 | r5000_tmax | typ | T_max=2 ns | 1,5,24,114 / 1.686 ns / 520.7 um2 | 1,3,11,90 | 379.7 um2 | 8.1 fF / 8.014 fF (-1.1%) | 1.998 ns | 2.008 ns | +0.47% |
-| r50_amax_frac | slow | A_max=40 um2 | 2.53,8 / 865.3 ps / 38.07 um2 | 2.53,8 | 38.07 um2 | 20 fF / 20.41 fF (+2.0%) | 865.3 ps | 869 ps | +0.42% |
-| r50_amax_frac | typ | A_max=40 um2 | 2.4,8 / 581.2 ps / 37.61 um2 | 2.4,8 | 37.61 um2 | 20 fF / 20.39 fF (+2.0%) | 581.2 ps | 583.4 ps | +0.38% |
+| r50_amax_frac | slow | A_max=40 um2 | 2.53,8 / 868.3 ps / 38.07 um2 | 2.53,8 | 38.07 um2 | 20 fF / 20.41 fF (+2.0%) | 868.3 ps | 869 ps | +0.08% |
+| r50_amax_frac | typ | A_max=40 um2 | 2.4,8 / 583.6 ps / 37.61 um2 | 2.4,8 | 37.61 um2 | 20 fF / 20.39 fF (+2.0%) | 583.6 ps | 583.4 ps | -0.03% |
 
 First-stage sizes below one or with decimals are drive in fingers (n whole + narrow fingers; see above).
 The longest chains (r1000_min, 1.3 kum2 of fingers) come closest to the band; folding them into
