@@ -392,6 +392,10 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   figures), so about 42 min is expected there: near the 45 min target, not yet comfortably under it.
   A clean clone of 191db93 on all 8 cores here (`bash .ci/run`): 1729 passed, 0 failed, 22 min 2 s
   wall, 119.3 min user CPU.
+  CI ran that state (stop 19) in 1332 s. Session 6 (81 cells, pMOS L 0.40, sequential bench at
+  reltol 1e-4): a clean clone of 4fb343b pinned to 2 cores here (`taskset -c 0,1 bash .ci/run`,
+  other cores partly busy): 1769 passed, 0 failed, 64 min 38 s wall, 123.7 min user CPU, about
+  3 % more than stop 19's 62.5 min here, so about 23 min is expected on CI.
 - Sequential cells (issue 14): characterisation of the four cells at three corners
   (`make build/char/{typ,slow,fast}/<cell>.dat`, char/seqbench.tcl) took 39 min 49 s CPU on a
   machine loaded to 20-25 by other jobs (about 3.3 min per cell and corner; the bisection is
