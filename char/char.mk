@@ -3,7 +3,7 @@
 # variables (CELLS, LOGIC, B, TPL). Everything is built under build/; the committed
 # copies in lib/ and docs/datasheets/ are refreshed with `make char-update`.
 #   make char            Liberty per corner, merged Verilog and CDL (build/lib/)
-#   make char-update     copy them to lib/
+#   make char-update     copy them to lib/ (the Liberty gzipped: lib/<base>.lib.gz)
 #   make datasheets      docs/datasheets/<cell>.md
 #   bash tests/char.sh   the checks (PASS/FAIL lines)
 CHAR_CORNERS := typ slow fast
@@ -13,6 +13,9 @@ CHAR_COMMON  := char/common.tcl flow/spice.tcl $(TPL)
 CHAR_LIBBASE  = $(shell tclsh char/common.tcl libbase $(1))
 CHAR_LIBS    := $(foreach k,$(CHAR_CORNERS),build/lib/$(call CHAR_LIBBASE,$(k)).lib)
 CHAR_VIEWS   := $(CHAR_LIBS) build/lib/dotaper_hv.v build/lib/dotaper_hv.cdl
+# the committed Liberty of each corner is lib/<base>.lib.gz (gzip -9n: about 200 KiB instead of
+# 950 KiB); make unpacks it to lib/<base>.lib (git-ignored), the path every reader uses
+LIB_COMMITTED := $(foreach k,$(CHAR_CORNERS),lib/$(call CHAR_LIBBASE,$(k)).lib)
 NOTES        ?= ../shared/notes
 
 .PHONY: char char-update datasheets char-test
@@ -20,7 +23,9 @@ NOTES        ?= ../shared/notes
 # biggest cells (by .mag size) first, so that make -j does not end on one long run
 CHAR_ORDER   := $(foreach f,$(shell ls -S $(foreach c,$(CHAR_CELLS),cells/$(c)/$(c).mag)),$(notdir $(patsubst %/,%,$(dir $(f)))))
 CHAR_DATS    := $(foreach c,$(CHAR_ORDER),$(foreach k,$(CHAR_CORNERS),build/char/$(k)/$(c).dat))
-char: $(CHAR_DATS) $(CHAR_VIEWS)
+char: $(CHAR_DATS) $(CHAR_VIEWS) $(LIB_COMMITTED)
+$(LIB_COMMITTED): lib/%.lib: lib/%.lib.gz
+	@gunzip -c $< > $@.tmp && mv $@.tmp $@
 
 # a cell is characterized once it passes LVS (lvs.ok of the Makefile).
 # bench (an ngspice deck per input pin and slew, every table point a separate cell copy),
@@ -52,7 +57,8 @@ build/lib/dotaper_hv.cdl: $(foreach c,$(CELLS),cells/$(c)/$(c).cdl)
 
 CHAR_CACHE_DATS := $(foreach k,$(CHAR_CACHED),$(foreach c,$(CHAR_CELLS),build/char/$(k)/$(c).dat))
 char-update: $(CHAR_VIEWS) $(CHAR_CACHE_DATS)
-	mkdir -p lib; cp $(CHAR_VIEWS) lib/
+	mkdir -p lib; cp $(filter-out $(CHAR_LIBS),$(CHAR_VIEWS)) lib/
+	$(foreach f,$(CHAR_LIBS),gzip -9n -c $(f) > lib/$(notdir $(f)).gz && cp $(f) lib/ &&) true
 	$(foreach k,$(CHAR_CACHED),tclsh char/cache.tcl put $(k) char/cache/$(k).dat.gz $(CHAR_CELLS) &&) true
 
 # datasheets: numbers from the Liberty (read by OpenSTA) and the bench data

@@ -14,7 +14,7 @@ ORFS_CORES  ?= 2
 ORFS_SRC    := flow/orfs/config.mk flow/orfs/make_tracks.tcl flow/orfs/tapcell.tcl flow/orfs/pdn.tcl \
                flow/orfs/fastroute.tcl flow/orfs/cells_latch.v flow/orfs/cells_clkgate.v
 ORFS_KITF   := lef/sg13g2_tech.lef sg13g2.lyt sg13g2.map sg13g2.lyp rcx_patterns.rules setRC.tcl
-ORFS_LIBS   := $(wildcard lib/dotaper_hv_*.lib)
+ORFS_LIBS   := $(LIB_COMMITTED)
 ORFS_GDS    := $(foreach c,$(CELLS),$(B)/$(c)/cell.gds)
 # one ORFS run: design config, platform dir and work dir (ORFS's own make, isolated from ours)
 ORFS_RUN     = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \

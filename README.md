@@ -178,8 +178,9 @@ sg13_lv_pmos in its CDL; netgen LVS still matches, the check must fail naming th
 ## Views for users (`char/`, `verilog/`, `lib/`)
 
 Liberty at typ (mos_tt, 3.3 V, 25 C), slow (mos_ss, 3.0 V, 125 C) and fast (mos_ff,
-3.6 V, -40 C): `lib/dotaper_hv_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`,
-7x7 NLDM with internal power, leakage per state, pg_pins, from our own ngspice runs
+3.6 V, -40 C): `lib/dotaper_hv_{typ_3p30V_25C,slow_3p00V_125C,fast_3p60V_m40C}.lib`
+(committed gzipped as `.lib.gz`, about 200 KiB each instead of 950 KiB; `make` or `make char`
+unpacks them in place, git ignores the unpacked files), 7x7 NLDM with internal power, leakage per state, pg_pins, from our own ngspice runs
 on the extracted netlists (`char/bench.tcl`, `char/liberty.tcl`). Verilog with specify
 blocks `lib/dotaper_hv.v`, merged CDL `lib/dotaper_hv.cdl`, merged LEF
 `lib/dotaper_hv.lef`, one datasheet per cell in `docs/datasheets/` (layout picture of each
