@@ -1031,8 +1031,8 @@ foreach name $want {
     set spec [dict get $cells $name]
     load $name -silent
     select top cell; catch {delete}
-    # level shifters keep L = 0.45 on both devices (their ratioed pull-down vs weak pMOS pair)
-    set ::lp_narrow [expr {![string match dotaper_ls* $name]}]
+    # (a drawing procedure may turn the pMOS narrowing off for its cell: the level shifters)
+    set ::lp_narrow 1
     if {[catch {{*}[lreplace $spec 1 0 $name]} err]} { puts "ERROR $name: $::errorInfo"; quit -noprompt }
     file mkdir $outroot/$name
     save $outroot/$name/$name.mag

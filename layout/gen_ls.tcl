@@ -123,6 +123,8 @@ proc ls_rect_c {r} { lassign $r x0 y0 x1 y1; return [list [expr {($x0+$x1)/2.0}]
 # n row: [MN2 XB|VDDL|A|VDDL|XB] [MN1 VSS|A|X|A|VSS|A|X|A|VSS MN5 X|XB]; p row above them: the
 # narrow island [MP1 X|XB|VDD|X|XB MP2]; then the output inverter (draw_inv, nf fingers).
 proc draw_lsup {name nf} {
+    # both devices keep L = 0.45 (the pull-downs are ratioed against the weak pMOS pair)
+    set ::lp_narrow 0
     lv
     set sx [ls_strap_x]
     set pn {}; set pts {}
@@ -200,6 +202,8 @@ proc ls_vddl_pin {sx idx} {
 # so no second NWell; with VDDL off Y sits at 0 V. n island (nf fingers each):
 # [Y|AB|VSS|AB|Y .. |AA|VDDL|AA|Y ..], Y columns joined on the output bus track.
 proc draw_lsdn {name nf} {
+    # both devices keep L = 0.45 (the pull-downs are ratioed against the weak pMOS pair)
+    set ::lp_narrow 0
     lv
     set sx [ls_strap_x]
     # the first inverter starts one site in: drawn at x = 0 its input pad (A) lay under the VDDL

@@ -18,6 +18,7 @@ expect_fail() {  # what name cmd...
 # checked with the flip-flop's sequence
 mkcopy() {  # name gate-list what
     local n=$1
+    if [ -z "$2" ]; then echo "FAIL damage $3 NOT built: no gate list (tests/damage_seq.sh gates)"; return; fi
     SPEC="$n {draw_seq {$2} {CLK D RESET_B} {Q Q_N}}" CELLS=$n MAGOUT=$PWD/$D \
         $MAGIC layout/gen.tcl > $D/gen_$n.log 2>&1
     mkdir -p $D/$n/ext
