@@ -24,10 +24,10 @@ proc Rp {type x0 y0 x1 y1} {
     box [f [expr {$x0+$::ox}]]um [f $y0]um [f [expr {$x1+$::ox}]]um [f $y1]um
     paint $type
 }
-proc pin {name x0 y0 x1 y1 idx cls use} {
+proc pin {name x0 y0 x1 y1 idx cls use {layer metal1}} {
     if {$::embed} { dict set ::epins $name [list [expr {$x0+$::ox}] $y0 [expr {$x1+$::ox}] $y1]; return }
     box [f $x0]um [f $y0]um [f $x1]um [f $y1]um
-    label $name c metal1
+    label $name c $layer
     port make $idx
     port class $cls
     port use $use
@@ -903,8 +903,8 @@ proc draw_seq {name gates ins outs} {
     set ::embed 0; set ::ox 0.0
     set W $x
     frame $name $W CORE
-    # an output pin is one shape; an input pin may feed several gates: its first shape is the
-    # pin, the others are joined to it by the Metal3 routing below (LEF: the rest is OBS)
+    # an output pin is one shape; an input pin may feed several gates (its shapes are joined by
+    # the Metal3 routing below, whose track is then the pin)
     foreach p $outs {
         if {![dict exists $nets $p] || [llength [dict get $nets $p]] != 1} { error "$name: output pin $p needs exactly one shape" }
     }
@@ -1005,14 +1005,8 @@ proc draw_seq {name gates ins outs} {
     foreach p $ins {
         # a routed input (several gates): its pads carry the routing's Via1, so its Metal3
         # track is the pin (a router reaches it from Metal4 through a Via3, or along Metal3)
-        if {![dict exists $m3 $p]} { pin $p {*}[lindex [dict get $nets $p] 0] $idx input signal } else {
-            lassign [dict get $m3 $p] x0 y0 x1 y1
-            box [f $x0]um [f $y0]um [f $x1]um [f $y1]um
-            label $p c metal3
-            port make $idx
-            port class input
-            port use signal
-        }
+        if {[dict exists $m3 $p]} { pin $p {*}[dict get $m3 $p] $idx input signal metal3 } \
+        else { pin $p {*}[lindex [dict get $nets $p] 0] $idx input signal }
         incr idx
     }
     foreach p $outs { pin $p {*}[lindex [dict get $nets $p] 0] $idx output signal; incr idx }
