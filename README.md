@@ -397,6 +397,8 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   reltol 1e-4): a clean clone of 4fb343b pinned to 2 cores here (`taskset -c 0,1 bash .ci/run`,
   other cores partly busy): 1769 passed, 0 failed, 64 min 38 s wall, 123.7 min user CPU, about
   3 % more than stop 19's 62.5 min here, so about 23 min is expected on CI.
+  After the Liberty went gzipped (lib/*.lib.gz), a clean clone of c83660e on all 8 cores here:
+  1769 passed, 0 failed, 22 min 46 s wall, 112.9 min user CPU.
 - Sequential cells (issue 14): characterisation of the four cells at three corners
   (`make build/char/{typ,slow,fast}/<cell>.dat`, char/seqbench.tcl) took 39 min 49 s CPU on a
   machine loaded to 20-25 by other jobs (about 3.3 min per cell and corner; the bisection is
