@@ -17,6 +17,9 @@ namespace eval bicmos {
         npn13G2v {bvceo 2.2 bvcbo - bvebo -}
     }
 }
+# a worst voltage val against a limit lim (spec minimum or model limit; "-" = none stated): 1 when
+# val exceeds it (tests/gates.tcl calls this with numbers)
+proc bicmos::exceeds {val lim} { expr {$lim ne "-" && $val > $lim} }
 # model file limits (vbe_max vbc_max vce_max) of the HBT subckt, read from the kit's model file
 proc bicmos::model_limits {dev} {
     set f [open $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_hbt_mod.lib]

@@ -128,8 +128,8 @@ foreach {v var} $bicmos::variants {
             set s [expr {$sk eq "-" || [dict get $sp $sk] eq "-" ? "-" : [expr {[dict get $sp $sk]*$sc}]}]
             set l [expr {$mk eq "-" ? "-" : [expr {[dict get $ml $mk]*$sc}]}]
             set ex {}
-            if {$s ne "-" && $val > $s} { lappend ex "spec" }
-            if {$l ne "-" && $val > $l} { lappend ex "model" }
+            if {[bicmos::exceeds $val $s]} { lappend ex "spec" }
+            if {[bicmos::exceeds $val $l]} { lappend ex "model" }
             if {[llength $ex]} { set ok 0 }
             append md "| $v | Q$q | $lbl | [fmt $val] | $where | [expr {$s eq "-" ? "-" : [fmt $s]}] | [expr {$l eq "-" ? "-" : [fmt $l]}] | [expr {[llength $ex] ? [join $ex {, }] : {no}}] |\n"
         }

@@ -16,7 +16,15 @@ source [file dirname [info script]]/common.tcl
 namespace eval cm {
     variable tol 0.05
     variable step 0.12
+    variable glitch 0.1   ;# of VDD
 }
+# ---- the comparisons (tests/gates.tcl calls them with numbers) ----
+# Verilog delay v against the ngspice delay s of one code and edge: {relative error, within tol}
+proc cm::codeerr {v s} { set e [expr {abs($v-$s)/$s}]; list $e [expr {$e <= $cm::tol}] }
+# neighbouring codes, ngspice delays a (code c-1) and b (code c): {separation, >= step}
+proc cm::codesep {a b} { set e [expr {($b-$a)/$b}]; list $e [expr {$e >= $cm::step}] }
+# largest excursion off the rail (V) on a code change with A static: within glitch x VDD
+proc cm::glitch_ok {worst vdd} { expr {$worst <= $cm::glitch*$vdd} }
 # select pins (MSB first) and the number of codes
 proc cm::sel {cell} {
     set tt [char::tt $cell]
@@ -93,9 +101,9 @@ proc cm::check {cell corner datf vfile dir} {
     for {set c 0} {$c < $N} {incr c} {
         foreach e {r f} {
             set s [dict get $sim $c $e]; set v [dict get $ver $c $e]
-            set err [expr {abs($v-$s)/$s}]
+            lassign [cm::codeerr $v $s] err within
             if {$err > $worst} { set worst $err }
-            if {$err > $cm::tol} { lappend msg "code [join [bits $c [llength $sp]] {}] [expr {$e eq "r" ? "rise" : "fall"}]: Verilog [format %.4f $v] ns vs ngspice [format %.4f $s] ns ([format %+.1f [expr {($v-$s)/$s*100}]] %)" }
+            if {!$within} { lappend msg "code [join [bits $c [llength $sp]] {}] [expr {$e eq "r" ? "rise" : "fall"}]: Verilog [format %.4f $v] ns vs ngspice [format %.4f $s] ns ([format %+.1f [expr {($v-$s)/$s*100}]] %)" }
         }
     }
     if {[llength $msg]} { puts "FAIL codemap $cell $corner: [join $msg {; }] (limit [expr {$cm::tol*100}] %)"; set bad 1 } \
@@ -105,9 +113,9 @@ proc cm::check {cell corner datf vfile dir} {
     foreach e {r f} {
         for {set c 1} {$c < $N} {incr c} {
             set a [dict get $sim [expr {$c-1}] $e]; set b [dict get $sim $c $e]
-            set sep [expr {($b-$a)/$b}]
+            lassign [cm::codesep $a $b] sep apart
             if {$sep < $least} { set least $sep }
-            if {$sep < $cm::step} { lappend msg "codes [expr {$c-1}]->$c [expr {$e eq "r" ? "rise" : "fall"}]: [format %.4f $a] -> [format %.4f $b] ns ([format %.1f [expr {$sep*100}]] % of the longer)" }
+            if {!$apart} { lappend msg "codes [expr {$c-1}]->$c [expr {$e eq "r" ? "rise" : "fall"}]: [format %.4f $a] -> [format %.4f $b] ns ([format %.1f [expr {$sep*100}]] % of the longer)" }
         }
     }
     if {[llength $msg]} { puts "FAIL codestep $cell $corner: [join $msg {; }] (need >= [expr {$cm::step*100}] %)"; set bad 1 } \
@@ -179,7 +187,7 @@ proc cm::glitch {cell corner pex dir} {
     if {[llength $xs] >= 3} { append info "Y pulses high from [lindex $xs 0] to [lindex $xs 1] ns, then rises for good at [lindex $xs 2] ns" } \
     else { append info "Y crossings at [join $xs {, }] ns" }
     char::writefile $dir/glitch_${cell}_$corner.txt "worst [format %.4f $worst] vdd $vdd pairs [llength $pairs] fly [list $info]\n"
-    if {$worst > 0.1*$vdd} { puts "FAIL glitch $cell $corner: Y moved [format %.3f $worst] V off its rail on a code change with A static (limit [format %.2f [expr {0.1*$vdd}]] V)"; return 1 }
+    if {![cm::glitch_ok $worst $vdd]} { puts "FAIL glitch $cell $corner: Y moved [format %.3f $worst] V off its rail on a code change with A static (limit [format %.2f [expr {$cm::glitch*$vdd}]] V)"; return 1 }
     puts "PASS glitch $cell $corner: [llength $pairs] code changes with A low and high, Y within [format %.1f [expr {$worst*1000}]] mV of its rail; $info"
     return 0
 }

@@ -15,6 +15,31 @@ source [file dirname [info script]]/common.tcl
 namespace eval fam {
     variable load_dly 0.008   ;# pF, datasheet load of a drive-1 cell
     variable W 20e-9          ;# s, time between the input edges (every output settles)
+    # limits of fam::check (tests/gates.tcl calls the procedures below with numbers)
+    variable pairgain 0.15    ;# buf_2N at least this much faster than buf_N at 8 N Cu (mean of both edges)
+    variable dlycin 10.0      ;# fF, largest input capacitance of a delay cell
+    variable stagetol 0.10    ;# delay per stage within this of the first release's (typ)
+    variable energyratio 0.5  ;# energy per edge per stage at most this times the first release's (typ)
+    variable holdclass {dotaper_dlygate_hv_03 {250 350} dotaper_dlygate_hv_06 {500 700}}   ;# ps, typ
+}
+# buffer pair: mean delays t1 of buf_N and t2 of buf_2N at the same load
+proc fam::pair_ok {t1 t2} { expr {1.0 - $t2/$t1 >= $fam::pairgain} }
+# a larger buffer's delay t against a smaller one's ts at the same load and edge
+proc fam::notslower {t ts} { expr {$t <= $ts} }
+proc fam::cin_ok {cin} { expr {$cin <= $fam::dlycin} }
+# delays of dly_hv_1..4: the indexes i whose delay is not above that of i-1
+proc fam::notincreasing {ts} {
+    set bad {}
+    for {set i 1} {$i < [llength $ts]} {incr i} { if {[lindex $ts $i] <= [lindex $ts $i-1]} { lappend bad $i } }
+    return $bad
+}
+proc fam::stage_ok {ts1 rts1} { expr {abs($ts1/$rts1-1) <= $fam::stagetol} }
+proc fam::energy_ok {es1 res1} { expr {$es1 <= $fam::energyratio*$res1} }
+# hold-fix gate delay t (ps) in its class; "" when the cell has no class
+proc fam::hold_ok {cell t} {
+    if {![dict exists $fam::holdclass $cell]} { return "" }
+    lassign [dict get $fam::holdclass $cell] lo hi
+    expr {$t >= $lo && $t <= $hi}
 }
 proc fam::pexof {spec} {
     if {[regexp {^([^=]+)=(.+)$} $spec -> c p]} { return [list $c [file normalize $p]] }
@@ -185,7 +210,7 @@ proc fam::check {corner datf reff {partial 0}} {
         }
         set t1 [mean2 [dict get $tab $b $l]]; set t2 [mean2 [dict get $tab $b2 $l]]
         set g [expr {1.0 - $t2/$t1}]
-        apply $say [expr {$g >= 0.15}] [format "buffer pair (%s): %s >= 15 %% faster than %s at 8*%d*Cu = %.1f fF: mean %.1f -> %.1f ps (%.1f %%; %s)" $corner $b2 $b $n [expr {$l*1e3}] $t1 $t2 [expr {100*$g}] [join $txt {, }]]
+        apply $say [fam::pair_ok $t1 $t2] [format "buffer pair (%s): %s >= [format %g [expr {100*$fam::pairgain}]] %% faster than %s at 8*%d*Cu = %.1f fF: mean %.1f -> %.1f ps (%.1f %%; %s)" $corner $b2 $b $n [expr {$l*1e3}] $t1 $t2 [expr {100*$g}] [join $txt {, }]]
     }
     # no buffer slower than a smaller one at any grid load from its FO4 load (4x its own Cin)
     # up to the smaller one's table limit (each output edge)
@@ -198,7 +223,7 @@ proc fam::check {corner datf reff {partial 0}} {
                 if {$l < $fo4*(1-1e-9) || ![dict exists $tab $s $l]} continue
                 incr np
                 foreach k {dr df} {
-                    if {[dict get $p $k] > [dict get $tab $s $l $k]} { lappend bad [format "%s %s at %.1f fF: %.1f > %.1f ps" $s $k [expr {$l*1e3}] [dict get $p $k] [dict get $tab $s $l $k]] }
+                    if {![fam::notslower [dict get $p $k] [dict get $tab $s $l $k]]} { lappend bad [format "%s %s at %.1f fF: %.1f > %.1f ps" $s $k [expr {$l*1e3}] [dict get $p $k] [dict get $tab $s $l $k]] }
                 }
             }
         }
@@ -210,26 +235,26 @@ proc fam::check {corner datf reff {partial 0}} {
     foreach c [lsort [dict keys [dict get $data cells]]] {
         if {[dict get $data cells $c kind] ne "dly"} continue
         set cin [dict get $data cells $c cin]
-        apply $say [expr {$cin <= 10.0}] [format "delay cell %s (%s): input capacitance %.2f fF <= 10 fF" $c $corner $cin]
+        apply $say [fam::cin_ok $cin] [format "delay cell %s (%s): input capacitance %.2f fF <= %g fF" $c $corner $cin $fam::dlycin]
     }
     if {[llength [lsearch -all -inline $have dotaper_dly_hv_?]] == 4} {
     lassign [dlyfit $data] ns ts es ft fe
-    set bad {}
-    for {set i 1} {$i < 4} {incr i} { if {[lindex $ts $i] <= [lindex $ts $i-1]} { lappend bad "dotaper_dly_hv_[expr {$i+1}] not slower than dotaper_dly_hv_$i" } }
+    set bad [lmap i [fam::notincreasing $ts] { string cat "dotaper_dly_hv_[expr {$i+1}] not slower than dotaper_dly_hv_$i" }]
     apply $say [expr {![llength $bad]}] "delay family ($corner): delay strictly increasing with stages: [join [lmap t $ts { format %.0f $t }] { < }] ps[expr {[llength $bad] ? ": [join $bad {; }]" : ""}]"
     lassign [dlyfit $ref] - rts res rft rfe
     set ts1 [lindex $ft 0]; set rts1 [lindex $rft 0]; set es1 [lindex $fe 0]; set res1 [lindex $rfe 0]
     if {$corner eq "typ"} {
-        apply $say [expr {abs($ts1/$rts1-1) <= 0.10}] [format "delay family (%s): delay per stage %.0f ps within 10 %% of the first release's %.0f ps (dotaper_dly_hv_1..4)" $corner $ts1 $rts1]
-        apply $say [expr {$es1 <= 0.5*$res1}] [format "delay family (%s): energy per edge per stage %.1f fJ <= half of the first release's %.1f fJ (dotaper_dly_hv_1..4)" $corner $es1 $res1]
+        apply $say [fam::stage_ok $ts1 $rts1] [format "delay family (%s): delay per stage %.0f ps within [format %g [expr {100*$fam::stagetol}]] %% of the first release's %.0f ps (dotaper_dly_hv_1..4)" $corner $ts1 $rts1]
+        apply $say [fam::energy_ok $es1 $res1] [format "delay family (%s): energy per edge per stage %.1f fJ <= half of the first release's %.1f fJ (dotaper_dly_hv_1..4)" $corner $es1 $res1]
     }
     }
     if {$corner eq "typ"} {
         # hold-fix classes
-        foreach {c lo hi} {dotaper_dlygate_hv_03 250 350 dotaper_dlygate_hv_06 500 700} {
+        dict for {c lohi} $fam::holdclass {
             if {![dict exists $data cells $c]} continue
+            lassign $lohi lo hi
             set t [mean2 [lindex [dict get $data cells $c points] 0 1]]
-            apply $say [expr {$t >= $lo && $t <= $hi}] [format "hold-fix gate %s (%s): delay %.0f ps in its class %d-%d ps" $c $corner $t $lo $hi]
+            apply $say [fam::hold_ok $c $t] [format "hold-fix gate %s (%s): delay %.0f ps in its class %d-%d ps" $c $corner $t $lo $hi]
         }
     }
     return $fails
@@ -271,6 +296,7 @@ proc fam::report {outf typ slow rtyp rslow} {
     }
     char::writefile $outf $o
 }
+if {[info exists ::gates_only]} return
 set argv [lassign $argv mode]
 if {[catch {
     switch $mode {

@@ -131,6 +131,46 @@ def labelled(cell, idx, shapes, pin):
     return out
 
 
+# ---- the comparisons (tests/gates.py calls them with regions) ----
+def pin_error(pin, layer, rects, g, dbu):
+    """LEF PORT rectangles (um) of pin on layer against the layout's labelled pin shapes g
+    (Region, dbu): "" when equal (XOR empty, no tolerance), else the difference"""
+    lr = db.Region()
+    for x0, y0, x1, y1 in rects:
+        lr.insert(db.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu)))
+    lr.merge()
+    if g is None or g.is_empty():
+        return "pin %s: no %s pin shape labelled %s in the layout" % (pin, layer, pin)
+    if not (lr ^ g).is_empty():
+        return "pin %s %s: LEF %s vs layout %s" % (pin, layer, lr.bbox().to_dtype(dbu), g.bbox().to_dtype(dbu))
+    return ""
+
+
+def obs_diff(m1, pins, obs):
+    """layout Metal1 against LEF Metal1 pins + OBS (merged Regions): (layout Metal1 that is
+    neither, LEF Metal1 not in the layout, LEF Metal1); equal when both are empty"""
+    lef = (pins + obs).merged()
+    return (m1 - lef).merged(), (lef - m1).merged(), lef
+
+
+def rail_errors(w, h, rw, rails, m1, lef, dbu, rail_um):
+    """rails {VDD: LEF pin Metal1 labelled VDD, VSS: ...} and the layout's Metal1 must each hold a
+    rail rw high centred on y = h (VDD) and y = 0 (VSS) across x = 0..w, and no LEF Metal1 may
+    lie past the cell edge (all in dbu); returns the differences"""
+    why = []
+    for pin, yc in (("VDD", h), ("VSS", 0)):
+        rail = db.Region(db.Box(0, yc - rw // 2, w, yc + rw // 2))
+        for what, got in (("LEF pin %s" % pin, rails[pin]), ("layout Metal1", m1)):
+            short = (rail - got).merged()
+            if not short.is_empty():
+                why.append("%s lacks the %s rail over %s (rail %.3f um high across 0..%.3f um)"
+                           % (what, pin, short.bbox().to_dtype(dbu), rail_um, w * dbu))
+    past = (lef - db.Region(db.Box(0, -rw, w, h + rw))).merged()
+    if not past.is_empty():
+        why.append("LEF Metal1 past the cell edge at %s" % past.bbox().to_dtype(dbu))
+    return why
+
+
 def obs_rails(cell, mcell, idx, gds, tpl):
     """lef-obs and lef-rails lines for one cell"""
     lay = db.Layout()
@@ -143,15 +183,12 @@ def obs_rails(cell, mcell, idx, gds, tpl):
     pins = region(mcell, idx, "Metal1.PIN")
     obs = region(mcell, idx, "Metal1.OBS")
     lines = []
-    lef = (pins + obs).merged()
-    x = m1 ^ lef
-    if x.is_empty():
+    miss, extra, lef = obs_diff(m1, pins, obs)
+    if miss.is_empty() and extra.is_empty():
         nonpin = (m1 - pins).merged()
         lines.append("PASS lef-obs %s: layout Metal1 = LEF pins + OBS (%.2f um2 of non-pin Metal1, all OBS)"
                      % (cell, nonpin.area() * dbu * dbu))
     else:
-        miss = (m1 - lef).merged()
-        extra = (lef - m1).merged()
         why = []
         if not miss.is_empty():
             why.append("layout Metal1 neither pin nor OBS in the LEF: %.3f um2 at %s"
@@ -168,18 +205,8 @@ def obs_rails(cell, mcell, idx, gds, tpl):
         return lines + ["FAIL lef-rails %s: cell outline %s does not start at the origin" % (cell, outline.bbox().to_dtype(dbu))]
     h = round(tpl["H"] / dbu)
     rw = round(tpl["rail_w"] / dbu)
-    why = []
-    for pin, yc in (("VDD", h), ("VSS", 0)):
-        rail = db.Region(db.Box(0, yc - rw // 2, w, yc + rw // 2))
-        lp = labelled(mcell, idx, pins, pin)
-        for what, got in (("LEF pin %s" % pin, lp), ("layout Metal1", m1)):
-            short = (rail - got).merged()
-            if not short.is_empty():
-                why.append("%s lacks the %s rail over %s (rail %.3f um high across 0..%.3f um)"
-                           % (what, pin, short.bbox().to_dtype(dbu), tpl["rail_w"], w * dbu))
-    past = (lef - db.Region(db.Box(0, -rw, w, h + rw))).merged()
-    if not past.is_empty():
-        why.append("LEF Metal1 past the cell edge at %s" % past.bbox().to_dtype(dbu))
+    rails = {pin: labelled(mcell, idx, pins, pin) for pin in ("VDD", "VSS")}
+    why = rail_errors(w, h, rw, rails, m1, lef, dbu, tpl["rail_w"])
     if why:
         lines.append("FAIL lef-rails %s: %s" % (cell, "; ".join(why)))
     else:
@@ -213,17 +240,9 @@ def main(argv):
                 if layer not in LAYERS:
                     errs.append("pin %s on unknown layer %s" % (pin, layer))
                     continue
-                lr = db.Region()
-                for x0, y0, x1, y1 in rects:
-                    lr.insert(db.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu)))
-                lr.merge()
-                g = gp.get(pin, {}).get(layer)
-                if g is None or g.is_empty():
-                    errs.append("pin %s: no %s pin shape labelled %s in the layout" % (pin, layer, pin))
-                    continue
-                x = lr ^ g
-                if not x.is_empty():
-                    errs.append("pin %s %s: LEF %s vs layout %s" % (pin, layer, lr.bbox().to_dtype(dbu), g.bbox().to_dtype(dbu)))
+                e = pin_error(pin, layer, rects, gp.get(pin, {}).get(layer), dbu)
+                if e:
+                    errs.append(e)
         for pin in sorted(gp):
             if pin not in macros[cell]:
                 errs.append("layout pin %s missing from LEF" % pin)

@@ -14,6 +14,27 @@
 set root [file normalize [file dirname [info script]]/..]
 source $root/tech/template.tcl
 source $root/flow/spice.tcl
+# ---- the comparisons with the template (tests/gates.tcl calls them with numbers) ----
+namespace eval lefsrc { variable eps 1e-6 }   ;# um: LEF and template numbers equal within this
+proc same {a b} { expr {abs($a-$b) < $lefsrc::eps} }
+# SITE: width w, height h (um), symmetry list sym, class; returns the differences
+proc lefsrc::site_errs {w h sym class} {
+    set err {}
+    if {![same $w $::tpl::site_w] || ![same $h $::tpl::H]} { lappend err "SIZE $w BY $h, template $::tpl::site_w BY $::tpl::H" }
+    if {$sym ne $::tpl::site_sym} { lappend err "SYMMETRY [expr {$sym eq {} ? "none" : $sym}], template $::tpl::site_sym" }
+    if {$class ne "CORE"} { lappend err "CLASS $class, expected CORE" }
+    return $err
+}
+# MACRO: width w, height h (um), symmetry list sym; returns the differences
+proc lefsrc::macro_errs {w h sym} {
+    set err {}
+    if {![same $h $::tpl::H]} { lappend err "height $h, expected $::tpl::H" }
+    set n [expr {round($w/$::tpl::site_w)}]
+    if {![same $w [expr {$n*$::tpl::site_w}]]} { lappend err "width $w is not a whole number of $::tpl::site_w sites" }
+    if {$sym ne $::tpl::macro_sym} { lappend err "SYMMETRY [expr {$sym eq {} ? "none" : $sym}], expected $::tpl::macro_sym" }
+    return $err
+}
+if {[info exists ::gates_only]} return
 proc die {msg} { puts stderr "lefsrc: $msg"; exit 2 }
 foreach v {LEF LIB FLOW_HOME} { if {![info exists env($v)]} { die "environment variable $v not set" } }
 foreach f [list $env(LEF) $env(LIB)] { if {![file readable $f]} { die "cannot read $f" } }
@@ -25,7 +46,6 @@ read_liberty $env(LIB)
 set db [ord::get_db]
 set dbu [[$db getTech] getDbUnitsPerMicron]
 proc um {x} { global dbu; expr {double($x)/$dbu} }
-proc same {a b} { expr {abs($a-$b) < 1e-6} }
 set libname ""
 regexp {library\s*\(\s*"?([A-Za-z0-9_]+)} [read [set fd [open $env(LIB)]] 4000] -> libname; close $fd
 set bad 0
@@ -39,16 +59,11 @@ foreach lib [$db getLibs] {
 set sn $::tpl::site_name
 if {![dict exists $sites $sn]} { puts "FAIL lef-site $sn: no SITE $sn in $env(LEF)"; set bad 1 } else {
     set s [dict get $sites $sn]
-    set err {}
-    if {![same [um [$s getWidth]] $::tpl::site_w] || ![same [um [$s getHeight]] $::tpl::H]} {
-        lappend err "SIZE [um [$s getWidth]] BY [um [$s getHeight]], template $::tpl::site_w BY $::tpl::H"
-    }
     set sym {}
     if {[$s getSymmetryX]} { lappend sym X }
     if {[$s getSymmetryY]} { lappend sym Y }
     if {[$s getSymmetryR90]} { lappend sym R90 }
-    if {$sym ne $::tpl::site_sym} { lappend err "SYMMETRY [expr {$sym eq {} ? "none" : $sym}], template $::tpl::site_sym" }
-    if {[$s getClass] ne "CORE"} { lappend err "CLASS [$s getClass], expected CORE" }
+    set err [lefsrc::site_errs [um [$s getWidth]] [um [$s getHeight]] $sym [$s getClass]]
     if {[llength $err]} { puts "FAIL lef-site $sn: [join $err {; }]"; set bad 1 } \
     else { puts "PASS lef-site $sn: SIZE $::tpl::site_w BY $::tpl::H, SYMMETRY $::tpl::site_sym, CLASS CORE as the template" }
 }
@@ -84,14 +99,11 @@ foreach cell $cells {
     set site [$m getSite]
     if {$site eq "NULL" || $site eq ""} { lappend err "no SITE" } elseif {[$site getName] ne $sn} { lappend err "SITE [$site getName], expected $sn" }
     set w [um [$m getWidth]]; set h [um [$m getHeight]]
-    if {![same $h $::tpl::H]} { lappend err "height $h, expected $::tpl::H" }
-    set n [expr {round($w/$::tpl::site_w)}]
-    if {![same $w [expr {$n*$::tpl::site_w}]]} { lappend err "width $w is not a whole number of $::tpl::site_w sites" }
     set sym {}
     if {[$m getSymmetryX]} { lappend sym X }
     if {[$m getSymmetryY]} { lappend sym Y }
     if {[$m getSymmetryR90]} { lappend sym R90 }
-    if {$sym ne $::tpl::macro_sym} { lappend err "SYMMETRY [expr {$sym eq {} ? "none" : $sym}], expected $::tpl::macro_sym" }
+    set err [concat $err [lefsrc::macro_errs $w $h $sym]]
     # pins
     set cdlpins [spice::pins $root/cells/$cell/$cell.cdl $cell]
     set kinds [cdl_kinds $cell]

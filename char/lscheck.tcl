@@ -32,7 +32,15 @@ namespace eval ls {
     variable ibackpwr 5e-6
     variable seqv {1.20 3.3}
     variable ramp 2e-6
+    # output levels: high at least hi x its rail, low at most lo x its rail
+    variable lo 0.1
+    variable hi 0.9
 }
+# ---- the bounds (tests/gates.tcl calls them with numbers) ----
+# output sample v (V) of a domain with rail vout, expected exp (1 high, 0 low)
+proc ls::level_ok {v vout exp} { expr {$exp ? $v >= $ls::hi*$vout : $v <= $ls::lo*$vout} }
+# static current i (A, either sign) within the bound bnd (ibound, or ibackpwr for VDD unpowered)
+proc ls::current_ok {i bnd} { expr {abs($i) <= $bnd} }
 proc ls::die {msg} { puts stderr "lscheck: $msg"; exit 2 }
 proc ls::dir {cell} { expr {[string match *lsup* $cell] ? "up" : "dn"} }
 proc ls::parse {corner} {
@@ -138,15 +146,15 @@ proc ls::eval {dat} {
             set exp [expr {$i % 2}]   ;# sample before edge i: after edge i-1 (even edges rise)
             set v [ls::get $res s${k}_$i]
             if {$v eq ""} { lappend err "$tag sample $i missing"; continue }
-            if {$exp ? $v < 0.9*$vout : $v > 0.1*$vout} { lappend err "$tag cycle sample $i: Y=[format %.2f $v] V, expected [expr {$exp ? "high" : "low"}]" }
+            if {![ls::level_ok $v $vout $exp]} { lappend err "$tag cycle sample $i: Y=[format %.2f $v] V, expected [expr {$exp ? "high" : "low"}]" }
         }
         foreach st {lo hi} exp {0 1} {
             set v [ls::get $res s${k}_$st]
-            if {$v eq "" || ($exp ? $v < 0.9*$vout : $v > 0.1*$vout)} { lappend err "$tag static A=$exp: Y=$v" }
+            if {$v eq "" || ![ls::level_ok $v $vout $exp]} { lappend err "$tag static A=$exp: Y=$v" }
             foreach src {ih il} {
                 set i [ls::get $res ${src}${k}_$st]
                 if {$i eq ""} { lappend err "$tag static current $src missing"; continue }
-                if {abs($i) > $ibound} { lappend err "$tag A=$exp: [expr {$src eq "ih" ? "IDD" : "IDDL"}] [format %.3g [expr {abs($i)}]] A > $ibound A" }
+                if {![ls::current_ok $i $ibound]} { lappend err "$tag A=$exp: [expr {$src eq "ih" ? "IDD" : "IDDL"}] [format %.3g [expr {abs($i)}]] A > $ibound A" }
                 dict set sum i${src}_${st}_$k [expr {abs($i)}]
             }
             dict set sum ia_${st}_$k [expr {abs([ls::get $res ia${k}_$st])}]
@@ -172,13 +180,13 @@ proc ls::eval {dat} {
                 # expected: both supplies up (phase 2 of hfirst/lfirst): Y = A; VDDL off (off,
                 # phase 1 of hfirst): Y = 0 (lsup powers up low; lsdn's output rail is off)
                 if {$ph == 2 && $seq ne "off"} { set exp $a } elseif {$seq eq "off" || $seq eq "hfirst"} { set exp 0 } else { set exp "" }
-                if {$exp ne "" && ($exp ? $q < 0.9*$vout : $q > 0.1*$vout)} { lappend err "sequencing $seq A=$a phase $ph: Y=[format %.3f $q] V, expected [expr {$exp ? "high" : "low"}]" }
+                if {$exp ne "" && ![ls::level_ok $q $vout $exp]} { lappend err "sequencing $seq A=$a phase $ph: Y=[format %.3f $q] V, expected [expr {$exp ? "high" : "low"}]" }
                 foreach s {qh ql} {
                     set i [ls::get $res ${s}${n}_$ph]
                     if {$i eq ""} { lappend err "sequencing $n current missing"; continue }
                     dict set sum ${s}_${n}_$ph [expr {abs($i)}]
                     set bnd [expr {$seq eq "lfirst" && $ph == 1 && $s eq "qh" ? $ibackpwr : $ibound}]
-                    if {abs($i) > $bnd} { lappend err "sequencing $seq A=$a phase $ph: [expr {$s eq "qh" ? "IDD" : "IDDL"}] [format %.3g [expr {abs($i)}]] A > $bnd A" }
+                    if {![ls::current_ok $i $bnd]} { lappend err "sequencing $seq A=$a phase $ph: [expr {$s eq "qh" ? "IDD" : "IDDL"}] [format %.3g [expr {abs($i)}]] A > $bnd A" }
                 }
             }
             dict set sum pk_$n [expr {-[ls::get $res pkh$n]-[ls::get $res pkl$n]}]

@@ -23,7 +23,33 @@ namespace eval resim {
     variable tol {delay 0.05 transition 0.10 cin 0.10 energy 0.10 leak 0.10}
     variable leakfloor 0.01
     variable period 100
+    # compared quantities of the arc: name, class (its tolerance in tol), unit
+    variable kinds {cell_rise delay ns cell_fall delay ns rise_transition transition ns fall_transition transition ns cin cin pF energy energy pJ}
 }
+# ---- the comparisons (tests/gates.tcl calls them with numbers) ----
+# Liberty value lval against the simulated sval: {relative error, message}; message empty
+# when within tol
+proc resim::cmp {what lval sval tol unit} {
+    set err [expr {$sval == 0 ? ($lval == 0 ? 0 : 1e9) : abs($lval-$sval)/abs($sval)}]
+    set m ""
+    if {$err > $tol} { set m "$what Liberty [format %.5g $lval] $unit vs simulated [format %.5g $sval] $unit ([format %+.1f [expr {$err*100*($lval >= $sval ? 1 : -1)}]] %, limit [expr {$tol*100}] %)" }
+    return [list $err $m]
+}
+# one quantity k of the kinds above
+proc resim::cmpkind {k lval sval} {
+    variable kinds; variable tol
+    set i [lsearch -exact $kinds $k]
+    if {$i < 0 || $i % 3} { error "resim: no quantity $k" }
+    lassign [lrange $kinds $i+1 $i+2] cls unit
+    return [cmp $k $lval $sval [dict get $tol $cls] $unit]
+}
+# leakage: {err msg}, err "" when both are below leakfloor pW (not compared)
+proc resim::leakcmp {ldesc lval sval} {
+    variable leakfloor; variable tol
+    if {abs($sval) < $leakfloor && abs($lval) < $leakfloor} { return {"" ""} }
+    return [cmp $ldesc $lval $sval [dict get $tol leak] pW]
+}
+if {[info exists ::gates_only]} return
 set args $argv
 set jobs 1
 if {[set i [lsearch -exact $args -j]] >= 0} {
@@ -206,13 +232,7 @@ foreach part [lrange [split [string map [list "@@ " \x01] $lout] \x01] 1 end] {
 }
 if {[llength $stleak] != $k} { char::die "sta: [llength $stleak] leakage reports for $k instances (see $dir/sta_leak/run.log)" }
 
-# ---- compare ----
-proc resim::cmp {what lval sval tol unit} {
-    set err [expr {$sval == 0 ? ($lval == 0 ? 0 : 1e9) : abs($lval-$sval)/abs($sval)}]
-    set m ""
-    if {$err > $tol} { set m "$what Liberty [format %.5g $lval] $unit vs simulated [format %.5g $sval] $unit ([format %+.1f [expr {$err*100*($lval >= $sval ? 1 : -1)}]] %, limit [expr {$tol*100}] %)" }
-    return [list $err $m]
-}
+# ---- compare (resim::cmp, resim::cmpkind, resim::leakcmp above) ----
 set bad 0
 set li 0
 foreach c $cells {
@@ -222,8 +242,8 @@ foreach c $cells {
     set vec [resim::state [dict get $r leak]]
     set sl [dict get $r leak $vec]; set ll [lindex $stleak $li]; incr li
     set ldesc "leakage [expr {$vec eq "" ? "of the cell" : "in state [join $vec {}]"}]"
-    if {abs($sl) < $resim::leakfloor && abs($ll) < $resim::leakfloor} { dict set worst "leak below $resim::leakfloor pW" "" } else {
-        lassign [resim::cmp $ldesc $ll $sl [dict get $resim::tol leak] pW] err m
+    lassign [resim::leakcmp $ldesc $ll $sl] err m
+    if {$err eq ""} { dict set worst "leak below $resim::leakfloor pW" "" } else {
         dict set worst leak $err; if {$m ne ""} { lappend msg $m }
     }
     set ai [lsearch -exact $arccells $c]
@@ -237,12 +257,12 @@ foreach c $cells {
         set where " [dict get $a in]->[dict get $a out] at [format %.4f $slew] ns, [format %.4g [resim::load $c]] pF"
         # OpenSTA: internal power (W) at one arc-input edge per period -> mean energy per edge (pJ)
         dict set t energy [expr {[dict get $t internal]*$resim::period*1e-9*1e12}]
-        foreach {k cls unit} {cell_rise delay ns cell_fall delay ns rise_transition transition ns fall_transition transition ns cin cin pF energy energy pJ} {
+        foreach {k cls unit} $resim::kinds {
             # sequential cells: no energy compared (OpenSTA's report_power toggles the clock with
             # the data static, a state the bench's clock-to-output energy does not describe)
             if {$k eq "energy" && [char::kind $c] eq "seq"} continue
             if {![dict exists $t $k]} { lappend msg "$k missing from OpenSTA's report"; dict set worst $cls 1e9; continue }
-            lassign [resim::cmp $k [dict get $t $k] [dict get $r $k] [dict get $resim::tol $cls] $unit] err m
+            lassign [resim::cmpkind $k [dict get $t $k] [dict get $r $k]] err m
             if {![dict exists $worst $cls] || $err > [dict get $worst $cls]} { dict set worst $cls $err }
             if {$m ne ""} { lappend msg $m }
         }

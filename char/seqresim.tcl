@@ -10,6 +10,22 @@
 # Prints "PASS seqresim CELL CORNER ..." or "FAIL seqresim CELL CORNER ..."; exit 1 on a failure.
 source [file dirname [info script]]/sta.tcl
 source [file dirname [info script]]/bench.tcl
+# ---- the margin and the verdict (tests/gates.tcl calls them with numbers) ----
+namespace eval seqresim {
+    variable mabs 0.025   ;# ns
+    variable mrel 0.10
+}
+proc seqresim::margin {v} { expr {max($seqresim::mabs, $seqresim::mrel*abs($v))} }
+# one constraint of Liberty value v (ns): pp = the re-simulation at v + margin passed the
+# criterion, pf = the one at v - margin passed; returns "" (within the margin) or the reason
+proc seqresim::judge {what v pp pf} {
+    set m [margin $v]
+    set msg {}
+    if {!$pp} { lappend msg "$what: Liberty [format %.4f $v] ns, fails at +[format %.3f $m] ns (too small)" }
+    if {$pf} { lappend msg "$what: Liberty [format %.4f $v] ns, still passes at -[format %.3f $m] ns (too large)" }
+    return [join $msg {; }]
+}
+if {[info exists ::gates_only]} return
 # every recheck point of a cell in one deck, as when this check was set up: split into decks of
 # bench::maxdev devices, the slow setup of dlclkp_hv_1 GATE once moved by more than 30 ps (time-grid
 # noise of seqbench's former reltol 1e-3; it is 1e-4 now, see char/seqbench.tcl)
@@ -98,7 +114,7 @@ foreach cell $cells {
     set cases $keep; set vals $kv
     set copies {}; set i 0
     foreach c $cases v $vals {
-        set m [expr {max(0.025, 0.1*abs($v))}]
+        set m [seqresim::margin $v]
         foreach {tag x} [list p [expr {$v + $m}] f [expr {$v - $m}] r [expr {$seqb::hi + 2.0}]] {
             lappend copies [dict create name c${i}$tag pins [seqb::casepins $c $x] loads {} meas [seqb::lvl [seqb::casemeas $c $x] $vdd]]
         }
@@ -109,12 +125,10 @@ foreach cell $cells {
     set i 0
     foreach c $cases v $vals {
         set ref [expr {[lindex [dict get $c crit] 0] eq "cap" ? [seqb::get $res d_c${i}r] : ""}]
-        set m [expr {max(0.025, 0.1*abs($v))}]
         set what "[dict get $c type] [dict get $c pin] [dict get $c edge]"
         set pp [seqb::casepass $c $res c${i}p $ref $vdd]; set pf [seqb::casepass $c $res c${i}f $ref $vdd]
-        if {!$pp} { lappend msg "$what: Liberty [format %.4f $v] ns, fails at +[format %.3f $m] ns (too small)" }
-        if {$pf} { lappend msg "$what: Liberty [format %.4f $v] ns, still passes at -[format %.3f $m] ns (too large)" }
-        if {$pp && !$pf} { lappend ok "$what [format %.3f $v]" }
+        set e [seqresim::judge $what $v $pp $pf]
+        if {$e ne ""} { lappend msg $e } else { lappend ok "$what [format %.3f $v]" }
         incr i
     }
     if {[llength $msg]} { puts "FAIL seqresim $cell $corner: [join $msg {; }]"; set bad 1 } \

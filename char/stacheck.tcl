@@ -7,7 +7,12 @@
 # ideal ramp with the same 20-80 % slew, the same load, no wires (STA has none either).
 # Prints "PASS sta CASE CORNER ..." or "FAIL sta CASE CORNER ..."; exit 1 on FAIL.
 source [file dirname [info script]]/sta.tcl
-set tol 0.10
+# ---- the comparison (tests/gates.tcl calls it with numbers) ----
+namespace eval stacheck { variable tol 0.10 }
+# STA delay t against the simulated x: {relative error, within tol}
+proc stacheck::cmp {t x} { set e [expr {($t-$x)/$x}]; list $e [expr {abs($e) <= $stacheck::tol}] }
+if {[info exists ::gates_only]} return
+set tol $stacheck::tol
 lassign $argv case corner lib dir
 if {$dir eq ""} { char::die "usage: stacheck.tcl CASEDIR CORNER LIB.lib OUTDIR" }
 if {[catch {spice::corner $corner} e]} { char::die $e }
@@ -69,8 +74,8 @@ foreach pth $paths {
     lassign $pth ie oe t
     if {![dict exists $res d_$ie]} { puts "FAIL sta $name $corner: no simulated delay for input $ie (see $dir/chain.log)"; exit 1 }
     set x [expr {[dict get $res d_$ie]*1e9}]
-    set err [expr {($t-$x)/$x}]
-    if {abs($err) > $tol} { set bad 1 }
+    lassign [stacheck::cmp $t $x] err within
+    if {!$within} { set bad 1 }
     lappend msg "$in $ie -> $out $oe: STA [format %.4f $t] ns, ngspice [format %.4f $x] ns ([format %+.1f [expr {$err*100}]] %)"
 }
 puts "[expr {$bad ? "FAIL" : "PASS"}] sta $name $corner: [join $msg {; }] (limit [expr {$tol*100}] %)"

@@ -7,6 +7,13 @@
 # LIMIT_PCT (the cell's stated limit, cells/<cell>/<cell>.clk). Writes OUTDIR/clkbal_CORNER.txt.
 source [file dirname [info script]]/spice.tcl
 source [file dirname [info script]]/../char/common.tcl
+# ---- the balance and its verdict (tests/gates.tcl calls them with numbers) ----
+namespace eval clkbal {}
+# balance in % of the mean delay
+proc clkbal::balance {tplh tphl} { expr {100.0*abs($tplh-$tphl)/(($tplh+$tphl)/2.0)} }
+# 1 when the balance (%) is within the cell's limit (%)
+proc clkbal::ok {bal limit} { expr {$bal <= $limit} }
+if {[info exists ::gates_only]} return
 if {[llength $argv] != 5} { puts stderr "usage: tclsh clkbal.tcl CELL PEX.spice CORNER LIMIT_PCT OUTDIR"; exit 2 }
 lassign $argv cell pex corner limit out
 if {![file readable $pex]} { puts stderr "clkbal: cannot read $pex"; exit 2 }
@@ -57,10 +64,9 @@ proc before {t} {
 }
 set tplh [expr {[dict get $r ty_r] - [before [dict get $r ty_r]]}]
 set tphl [expr {[dict get $r ty_f] - [before [dict get $r ty_f]]}]
-set mean [expr {($tplh+$tphl)/2.0}]
-set bal [expr {100.0*abs($tplh-$tphl)/$mean}]
+set bal [clkbal::balance $tplh $tphl]
 set rep [format "tpLH %.1f ps, tpHL %.1f ps, balance %.1f %% (limit %g %%); tr %.1f ps, tf %.1f ps (FO4 of itself)" \
     [expr {$tplh*1e12}] [expr {$tphl*1e12}] $bal $limit [expr {[dict get $r tr]*1e12}] [expr {[dict get $r tf]*1e12}]]
 set fd [open $out/clkbal_$corner.txt w]; puts $fd $rep; close $fd
-if {$bal > $limit} { fail $rep }
+if {![clkbal::ok $bal $limit]} { fail $rep }
 puts "CLKBAL $cell $corner: $rep"

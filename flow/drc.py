@@ -54,6 +54,14 @@ def run_problems(rundir, stem, top, rc, log):
         bad.append("rules not evaluated: " + " ".join(miss))
     return bad
 
+# markers a clean layout may hold (the verdict; tests/gates.py calls clean() with numbers)
+MAX_MARKERS = 0
+
+def clean(counts, problems):
+    """counts {rule: markers} of the report, problems of run_problems: True when the run
+    completed and the report holds at most MAX_MARKERS markers"""
+    return sum(counts.values()) <= MAX_MARKERS and not problems
+
 def item_bbox(it):
     """Bounding box (um) of every value of a report-database item (empty if it has no shape)."""
     bb = db.DBox()
@@ -117,6 +125,9 @@ def main():
     # run_drc.py exits 1 on violations: its exit status counts only when the report is empty
     bad = run_problems(rundir, os.path.splitext(os.path.basename(gds))[0], top, 0 if counts else rc, log)
     incomplete = f"deck did not run completely: {'; '.join(bad)} (see {log})" if bad else ""
+    if clean(counts, bad):
+        print(f"DRC {top}: clean")
+        return 0
     if counts:
         where = ""
         if '--cells' in a and a.index('--cells') + 1 < len(a):
@@ -124,11 +135,8 @@ def main():
         print(f"DRC {top}: FAIL " + ", ".join(f"{k} x{v}" for k, v in sorted(counts.items()))
               + where + (f"; {incomplete}" if incomplete else ""))
         return 1
-    if bad:
-        print(f"DRC {top}: FAIL {incomplete}")
-        return 1
-    print(f"DRC {top}: clean")
-    return 0
+    print(f"DRC {top}: FAIL {incomplete}")
+    return 1
 
 if __name__ == '__main__':
     sys.exit(main())

@@ -12,9 +12,16 @@ import os, subprocess, sys
 import klayout.db as db
 import klayout.rdb as rdb
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drc import run_problems, item_bbox
+from drc import run_problems, item_bbox, clean
 
 GAP = 10.0   # um between frames
+
+def owners(frames, ib):
+    """names of the frames [(name, Box dbu)] a marker of box ib (dbu; None: no shape) belongs to:
+    those it overlaps or touches (tests/gates.py calls this with boxes)"""
+    if ib is None:
+        return []
+    return [n for n, b in frames if b.enlarged(1, 1).overlaps(ib)]
 
 def main():
     a = sys.argv[1:]
@@ -63,7 +70,7 @@ def main():
             cat = r.category_by_id(it.category_id()).name()
             whole = item_bbox(it)
             ib = whole.to_itype(ly.dbu) if not whole.empty() else None
-            hit = [n for n, b in frames if ib is not None and b.enlarged(1, 1).overlaps(ib)] if ib else []
+            hit = owners(frames, ib)
             if not hit:
                 stray += 1; continue
             for n in hit:
@@ -76,12 +83,12 @@ def main():
     incomplete = f"batch run incomplete: {'; '.join(bad)} (see {log})" if bad else ""
     for n, _ in frames:
         c = counts[n]
-        if c:
-            line = f"DRC {n}_ctx: FAIL " + ", ".join(f"{k} x{v}" for k, v in sorted(c.items())) + (f"; {incomplete}" if incomplete else "")
-        elif bad:
-            line = f"DRC {n}_ctx: FAIL {incomplete}"
-        else:
+        if clean(c, bad):
             line = f"DRC {n}_ctx: clean"
+        elif c:
+            line = f"DRC {n}_ctx: FAIL " + ", ".join(f"{k} x{v}" for k, v in sorted(c.items())) + (f"; {incomplete}" if incomplete else "")
+        else:
+            line = f"DRC {n}_ctx: FAIL {incomplete}"
         with open(os.path.join(outdir, n + '.drc'), 'w') as f:
             f.write(line + "\n")
     print(f"drcbatch: {len(frames)} cells, {sum(1 for n in counts if counts[n])} with violations" + (f"; {incomplete}" if bad else ""))

@@ -328,6 +328,17 @@ def refine(K, O, boxes, t, grid):
             ent[k] = [order[first[eb] + off], np.repeat(ai, rep), np.repeat(oi, rep)]
 
 
+# C at or above this fails (the default of --threshold)
+THRESHOLD = 0.85
+
+
+def copied(cov, thr=THRESHOLD):
+    """per-layer covered shares (None: the kit cell has no such layer) -> (C, the check fails):
+    C = their minimum, failing at C >= thr (tests/gates.py calls this with numbers)"""
+    C = min(c for c in cov if c is not None)
+    return C, C >= thr
+
+
 def klayout_measure(K, O, dx, dy):
     """per-layer covered share with KLayout: 1 - area(K_l NOT O_l) / area(K_l)"""
     t = db.Trans(dx, dy)
@@ -342,7 +353,7 @@ def klayout_measure(K, O, dx, dy):
 
 def main():
     args = sys.argv[1:]
-    thr, floor = 0.85, None
+    thr, floor = THRESHOLD, None
     while args[:1] and args[0].startswith('--'):
         opt = args.pop(0)
         if opt not in ('--threshold', '--floor') or not args:
@@ -432,11 +443,11 @@ def main():
             if dx is not None:
                 nexact += 1
                 cov = klayout_measure(K, O, dx, dy)
-                C = min(c for c in cov if c is not None)
+                C, hit = copied(cov, thr)
                 ub = max(ub, C)
                 if ex_w is None or C > ex_w[0]:
                     ex_w = (C, kn, on, dx, dy, cov)
-                if C >= thr:
+                if hit:
                     fails.append((O.name, kn, on, dx, dy, C))
             if ub is not None and ub > ub_w[0]:
                 ub_w = (ub, kn, on)

@@ -6,6 +6,15 @@
 # step from 4 ns on (of 8), over the whole step when the output must not change (a glitch or a late output fails).
 # usage: tclsh flow/seqcheck.tcl CELL PEX.spice CORNER OUTDIR [SPEC.seq]
 source [file dirname [info script]]/../char/common.tcl
+# ---- the output levels of a step (tests/gates.tcl calls them with numbers) ----
+namespace eval seqcheck { variable lo 0.1; variable hi 0.9 }
+# sampled output v (V): 1 above hi x VDD, 0 below lo x VDD, else X
+proc seqcheck::level {v vdd} { expr {$v > $seqcheck::hi*$vdd ? 1 : ($v < $seqcheck::lo*$vdd ? 0 : "X")} }
+# a step expecting x: the end sample v at x, and the whole window (min mn, max mx) on its side
+proc seqcheck::step_ok {x v mn mx vdd} {
+    expr {[level $v $vdd] eq $x && ($x ? $mn > $seqcheck::hi*$vdd : $mx < $seqcheck::lo*$vdd)}
+}
+if {[info exists ::gates_only]} return
 lassign $argv cell pex corner out sf
 if {$sf ne ""} { dict set seq::specfile $cell $sf }
 if {$out eq ""} { char::die "usage: seqcheck.tcl CELL PEX.spice CORNER OUTDIR" }
@@ -67,8 +76,7 @@ foreach st $steps {
         foreach k [list e_${ol}_$r mx_${ol}_$r mn_${ol}_$r] { if {![dict exists $res $k]} { lappend bad "step $r $o: no result"; continue } }
         if {![dict exists $res e_${ol}_$r] || ![dict exists $res mx_${ol}_$r] || ![dict exists $res mn_${ol}_$r]} continue
         set v [dict get $res e_${ol}_$r]; set mx [dict get $res mx_${ol}_$r]; set mn [dict get $res mn_${ol}_$r]
-        set got [expr {$v > 0.9*$vdd ? 1 : ($v < 0.1*$vdd ? 0 : "X")}]
-        set ok [expr {$got eq $x && ($x ? $mn > 0.9*$vdd : $mx < 0.1*$vdd)}]
+        set ok [seqcheck::step_ok $x $v $mn $mx $vdd]
         puts $rep "step $r ($in) $comment: $o=[format %.3f $v] V (min [format %.3f $mn], max [format %.3f $mx]; expect $x)[expr {$ok ? "" : " BAD"}]"
         if {!$ok} { lappend bad "step $r ($comment; inputs $in): $o=[format %.2f $v] V (range [format %.2f $mn]..[format %.2f $mx]) expected $x" }
     }

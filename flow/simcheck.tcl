@@ -2,6 +2,11 @@
 # file the Verilog test uses) into the C-extracted netlist and compare the outputs.
 # usage: tclsh simcheck.tcl CELL PEX.spice TRUTH.tt CORNER OUTDIR
 source [file dirname [info script]]/spice.tcl
+# ---- the logic level of an output (tests/gates.tcl calls it with numbers) ----
+namespace eval simcheck { variable lo 0.1; variable hi 0.9 }
+# sampled output v (V): 1 above hi x VDD, 0 below lo x VDD, else X
+proc simcheck::level {v vdd} { expr {$v > $simcheck::hi*$vdd ? 1 : ($v < $simcheck::lo*$vdd ? 0 : "X")} }
+if {[info exists ::gates_only]} return
 lassign $argv cell pex tt corner out
 file mkdir $out
 lassign [spice::corner $corner] lib vdd temp
@@ -65,7 +70,7 @@ foreach row $rows {
         set k o_[string tolower $o]_$r
         if {![dict exists $res $k]} { lappend bad "row $r $o: no result"; incr j; continue }
         set v [dict get $res $k]
-        set got [expr {$v > 0.9*$vdd ? 1 : ($v < 0.1*$vdd ? 0 : "X")}]
+        set got [simcheck::level $v $vdd]
         puts $rep "[lindex $row 0] -> $o=[format %.3f $v] V ($got, expect $exp)"
         if {$got ne $exp} { lappend bad "inputs [lindex $row 0]: $o=[format %.2f $v] V expected $exp" }
         incr j

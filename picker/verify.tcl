@@ -7,6 +7,18 @@
 # Band: BAND (relative), stated in docs/picker.md before the acceptance cases were run.
 # FOLD: picked chains are folded into rows of at most FOLD um (layout/chain_fold.tcl)
 namespace eval verify { variable BAND 0.05; variable FOLD 80 }
+# the proof's verdict (tests/gates.tcl calls it with numbers): predicted delay T and extracted
+# delay sim (s), mode delay|area and its limit lim (T_max s | A_max m2), eq. (1) area aeq (m2),
+# requested and extracted Cin (F); returns the list of failed conditions (empty: proved)
+proc verify::judge {T sim mode lim aeq creq cin} {
+    set fails {}
+    if {abs(($sim-$T)/$T) > $verify::BAND} { lappend fails "prediction outside the band" }
+    if {$mode eq "delay" && $sim > $lim*(1+$verify::BAND)} { lappend fails "extracted delay above T_max x (1 + band)" }
+    if {$mode eq "area" && $aeq > $lim*(1+1e-9)} { lappend fails "eq. (1) area above A_max" }
+    set cerr [expr {($cin-$creq)/$creq}]
+    if {abs($cerr) > $pick::CINTOL} { lappend fails "extracted Cin [format %+.1f [expr {100*$cerr}]]% from the requested" }
+    return $fails
+}
 proc verify::sh {log args} {
     if {[catch {exec {*}$args >& $log}]} { return 0 }
     return 1
@@ -121,22 +133,14 @@ proc verify::run {root case o d} {
     set sim [expr {([dict get $r d1]+[dict get $r d2])/2.0}]
     set cin [expr {(abs([dict get $r qa])+abs([dict get $r qb]))/2.0/$vdd}]
     set err [expr {($sim-$T)/$T}]
-    set fails {}
-    if {abs($err) > $verify::BAND} { lappend fails "prediction outside the band" }
     set mode [dict get $d mode]; set lim [dict get $d limit]
     set limtxt ""
-    if {$mode eq "delay"} {
-        set limtxt " T_max=[pick::eng $lim s]"
-        if {$sim > $lim*(1+$verify::BAND)} { lappend fails "extracted delay above T_max x (1 + band)" }
-    }
+    if {$mode eq "delay"} { set limtxt " T_max=[pick::eng $lim s]" }
     set F [pick::load_fit $corner]
     set aeq [pick::rarea $F $fing]
-    if {$mode eq "area"} {
-        set limtxt " A_max=[pick::eng [expr {$lim*1e12}] um2]"
-        if {$aeq > $lim*(1+1e-9)} { lappend fails "eq. (1) area above A_max" }
-    }
+    if {$mode eq "area"} { set limtxt " A_max=[pick::eng [expr {$lim*1e12}] um2]" }
     set cerr [expr {($cin-[dict get $d cin])/[dict get $d cin]}]
-    if {abs($cerr) > $pick::CINTOL} { lappend fails "extracted Cin [format %+.1f [expr {100*$cerr}]]% from the requested" }
+    set fails [verify::judge $T $sim $mode $lim $aeq [dict get $d cin] $cin]
     set ok [expr {![llength $fails]}]
     set line "$tag $corner N=$N f=[format %.3f [dict get $d taper]] fingers=[join $fing ,] Cin=[pick::eng [dict get $d cin] F]/extracted [pick::eng $cin F] ([format %+.1f [expr {100*$cerr}]]%) predicted=[pick::eng $T s] extracted=[pick::eng $sim s] error=[format %+.2f [expr {100*$err}]]% band=±[expr {100*$verify::BAND}]%$limtxt area=[pick::eng [expr {$aeq*1e12}] um2] paper=[join [dict get $d paper_fingers] ,]/[pick::eng [dict get $d paper_delay] s]/[pick::eng [expr {[dict get $d paper_area]*1e12}] um2] (layout DRC clean, LVS match)"
     set fd [open $dir/result.txt w]; puts $fd $line; close $fd

@@ -15,6 +15,7 @@ namespace eval study {
     variable TMAX 1.15e-9         ;# the reference: least-area whole-finger chain meeting this (typ, package); 1.3 ns
                                   ;# before the pMOS went to L 0.40 (tau 37.9 -> 33.1 ps): about the same 35 tau
     variable TOL 0.02             ;# equal-delay tolerance
+    variable PLANT 1.05           ;# planted wide last stage: peak IDD above the reference's x this
     variable BAND 0.05            ;# picker model band: chains predicted slower than TMAX*(1+BAND) are not tried
     variable STAGGER dotaper_buf_hv_4
     variable NDECAP 4
@@ -26,6 +27,12 @@ namespace eval study {
     variable dir
     variable cache {}
 }
+# ---- the study's checks (tests/gates.tcl calls them with numbers) ----
+# delay t of a variant against the reference's ref: {relative error, within TOL}
+proc study::equal {t ref} { set e [expr {($t-$ref)/$ref}]; list $e [expr {abs($e) <= $study::TOL}] }
+# planted check: peak IDD b of the planted chain against a of the reference
+proc study::raised {a b} { expr {$b > $a*$study::PLANT} }
+if {[info exists ::gates_only]} return
 set study::dir $root/build/study
 file mkdir $study::dir
 
@@ -319,7 +326,7 @@ proc study::plant {} {
     # the larger of the two edges (the one that charges CL)
     set a [expr {max([study::get $r ipk1_[study::tag $reference]_grid], [study::get $r ipk2_[study::tag $reference]_grid])}]
     set b [expr {max([study::get $r ipk1_planted_wide_grid], [study::get $r ipk2_planted_wide_grid])}]
-    if {$b > $a*1.05} { puts "PASS study: planted wide last stage ([join $pf ,]) raises peak IDD [format %.2f [expr {$a*1e3}]] -> [format %.2f [expr {$b*1e3}]] mA"; return 0 }
+    if {[study::raised $a $b]} { puts "PASS study: planted wide last stage ([join $pf ,]) raises peak IDD [format %.2f [expr {$a*1e3}]] -> [format %.2f [expr {$b*1e3}]] mA"; return 0 }
     puts "FAIL study: planted wide last stage did not raise the peak IDD ([format %.2f [expr {$a*1e3}]] -> [format %.2f [expr {$b*1e3}]] mA)"; return 1
 }
 # equal-delay check on a table: every variant within TOL of the reference under the same supply
@@ -341,8 +348,8 @@ proc study::eqcheck {corner} {
         lassign $r name m - - - - t
         set ref [lindex [lsearch -inline -index 1 [lsearch -all -inline -index 0 $rows $rname] $m] 6]
         if {$ref eq ""} continue
-        set e [expr {($t-$ref)/$ref}]
-        if {abs($e) > $study::TOL} { lappend bad "$name/$m [format %+.1f [expr {100*$e}]] %" }
+        lassign [study::equal $t $ref] e within
+        if {!$within} { lappend bad "$name/$m [format %+.1f [expr {100*$e}]] %" }
     }
     if {[llength $bad]} { puts "FAIL study $corner: delays not equal within [expr {100*$study::TOL}] %: [join $bad {, }]"; return 1 }
     puts "PASS study $corner: all [llength $variants] variants within [expr {100*$study::TOL}] % of $rname under each supply model"

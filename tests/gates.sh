@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# Every gate's boundary cases (issue 22): each check with a limit is called, through the
+# procedure or function the check itself runs, with values just past its limit on each side
+# (must fail) and just inside (must pass); no simulation, no deck run (a few seconds).
+#   tests/gates.tcl  the Tcl checks (resim, seqresim, picker verify, clkbal, family, codemap,
+#                    study, lscheck, simcheck, seqcheck, stacheck, lefsrc, npn)
+#   tests/gates.py   the Python checks (drc, drcbatch, kitxor, thickox, lefcheck), $PYTHON_EXE
+#   here             tests/stamps.sh's rule (a stamp passes only if it exists and make did not
+#                    report it "not remade because of errors")
+# One line per case: "PASS [limit <fault>] <gate>: <case> -> <verdict> as expected" (the tag
+# when spec/brief.tsv has a fault for that check), FAIL when a case gets the wrong verdict;
+# last line "PASS [fault gate_just_past_limit] every gate's boundary cases: N gates, M cases".
+set -u
+cd "$(dirname "$0")/.."
+PY=${PYTHON_EXE:-python3}
+gates=0; cases=0; wrong=0
+# run one part; its last line is "<name>: N gates, M cases, K wrong"
+part() {
+    local out rc sum
+    out=$("$@" 2>&1); rc=$?
+    printf '%s\n' "$out" | grep -E '^(PASS|FAIL) '
+    sum=$(printf '%s\n' "$out" | tail -n 1)
+    if [[ $sum =~ ^[a-z.]+:\ ([0-9]+)\ gates,\ ([0-9]+)\ cases,\ ([0-9]+)\ wrong$ ]]; then
+        gates=$((gates + BASH_REMATCH[1])); cases=$((cases + BASH_REMATCH[2])); wrong=$((wrong + BASH_REMATCH[3]))
+        [ "$rc" = 0 ] || [ "${BASH_REMATCH[3]}" != 0 ] || { echo "FAIL gates: $* exit $rc"; wrong=$((wrong + 1)); }
+    else
+        echo "FAIL gates: $* did not finish (exit $rc): $(printf '%s\n' "$out" | tail -n 3 | tr '\n' ' ')"; wrong=$((wrong + 1))
+    fi
+}
+part tclsh tests/gates.tcl
+part "$PY" tests/gates.py
+
+# tests/stamps.sh: the stamp exists and make did not name it "not remade"
+T=$(mktemp -d); trap 'rm -rf "$T"' EXIT
+st() {  # what, stamp present (1/0), log line, expected verdict (PASS/FAIL)
+    local s=$T/cell/sim_typ.ok
+    mkdir -p "$T/cell"; rm -f "$s"; [ "$2" = 1 ] && touch "$s"
+    printf '%s\n' "make: *** [Makefile:82: $T/other.ok] Error 1" "$3" > "$T/make.log"
+    local got; got=$(bash tests/stamps.sh "$T/make.log" "$s" | cut -d' ' -f1)
+    cases=$((cases + 1))
+    if [ "$got" = "$4" ]; then echo "PASS [limit stale_stamp] stamps rule: $1 -> ${got,,} as expected"
+    else echo "FAIL [limit stale_stamp] stamps rule: $1 -> ${got:-nothing}, expected $4"; wrong=$((wrong + 1)); fi
+}
+st "stamp present, make names no failure of it" 1 "" PASS
+st "stamp present, make says it was not remade because of errors" 1 "make: Target '$T/cell/sim_typ.ok' not remade because of errors." FAIL
+st "stamp missing (its check failed)" 0 "" FAIL
+st "stamp present, make names another stamp (sim_typ.ok.x) not remade" 1 "make: Target '$T/cell/sim_typ.ok.x' not remade because of errors." PASS
+gates=$((gates + 1))
+
+if [ "$wrong" = 0 ] && [ "$cases" -gt 0 ]; then echo "PASS [fault gate_just_past_limit] every gate's boundary cases: $gates gates, $cases cases"
+else echo "FAIL [fault gate_just_past_limit] every gate's boundary cases: $wrong of $cases cases wrong ($gates gates)"; fi
