@@ -20,13 +20,14 @@ proc R {type x0 y0 x1 y1} {
     }
     Rp $type $x0 $y0 $x1 $y1
 }
+# (`box values` sets the box as `box` does, without printing it: 1.2 s for all cells instead of 2 s)
 proc Rp {type x0 y0 x1 y1} {
-    box [f [expr {$x0+$::ox}]]um [f $y0]um [f [expr {$x1+$::ox}]]um [f $y1]um
+    box values [f [expr {$x0+$::ox}]]um [f $y0]um [f [expr {$x1+$::ox}]]um [f $y1]um
     paint $type
 }
 proc pin {name x0 y0 x1 y1 idx cls use {layer metal1}} {
     if {$::embed} { dict set ::epins $name [list [expr {$x0+$::ox}] $y0 [expr {$x1+$::ox}] $y1]; return }
-    box [f $x0]um [f $y0]um [f $x1]um [f $y1]um
+    box values [f $x0]um [f $y0]um [f $x1]um [f $y1]um
     label $name c $layer
     port make $idx
     port class $cls
@@ -200,7 +201,7 @@ proc draw_inv {name n kind} {
 # The pMOS keeps the template's full width, so that the pull-up to pull-down ratio balances
 # rise and fall at the FO4 load (measured: flow/clkbal.tcl); contacts stay inside (lv).
 proc draw_narrow {name wn call} {
-    if {$wn > $::tpl::Wn + 1e-9 || $wn < $::tpl::cnt + 2*$::tpl::cnt_act - 1e-9} { error "$name: nMOS width $wn outside [expr {$::tpl::cnt + 2*$::tpl::cnt_act}] .. $::tpl::Wn" }
+    if {$wn > $::tpl::Wn + 1e-9 || $wn < $::tpl::cnt + 2*$::tpl::cnt_act - 1e-9} { error "$name: nMOS width $wn outside [f [expr {$::tpl::cnt + 2*$::tpl::cnt_act}]] .. $::tpl::Wn" }
     set keep $::tpl::ndiff_y1; set keepw $::tpl::Wn
     set ::tpl::ndiff_y1 [expr {$::tpl::ndiff_y0 + $wn}]; set ::tpl::Wn $wn
     set rc [catch {{*}[lreplace $call 1 0 $name]} err opts]
@@ -1016,20 +1017,50 @@ proc draw_seq {name gates ins outs} {
 # --- cell list ----------------------------------------------------------------
 # GEN_PROCS_ONLY (layout/chain.tcl): only the drawing procedures are wanted
 if {[info exists ::GEN_PROCS_ONLY]} return
-source $root/layout/cells.tcl
 # env SPEC "name {generator call}" adds a cell (damage tests), MAGOUT another output root
-if {[info exists env(SPEC)]} { dict set cells [lindex $env(SPEC) 0] [lindex $env(SPEC) 1] }
+# (build/gen/gen.ok regenerates every cell into build/gen/mag and compares, flow/gencmp.tcl).
+# Exit status: 2 on bad input (layout/cells.tcl or SPEC malformed, a name in CELLS no spec defines),
+# before anything is drawn; 1 if a cell's drawing raised an error: one line "ERROR <cell>: ..."
+# on stderr per such cell, which is not saved, while every other cell is drawn and saved as
+# always (env GENDEBUG=1 adds the Tcl trace). Magic exits 0 on `quit` and on a script error, so
+# the status comes from Tcl's exit, and the last line "gen: N layouts written" says that the
+# run reached its end.
+proc gen_badinput {msg} { puts stderr "gen: $msg"; exit 2 }
+if {[catch {source $root/layout/cells.tcl} err]} { gen_badinput "layout/cells.tcl: [lindex [split $err \n] 0]" }
+if {[info exists env(SPEC)]} {
+    if {[catch {llength $env(SPEC)} n] || $n != 2 || [catch {llength [lindex $env(SPEC) 1]} m] || $m < 1} {
+        gen_badinput "bad SPEC \"$env(SPEC)\": want \"name {generator call}\""
+    }
+    dict set cells [lindex $env(SPEC) 0] [lindex $env(SPEC) 1]
+}
 set outroot [expr {[info exists env(MAGOUT)] ? $env(MAGOUT) : "$root/cells"}]
 set want [expr {[info exists env(CELLS)] ? $env(CELLS) : [dict keys $cells]}]
+if {[catch {llength $want}]} { gen_badinput "bad CELLS \"$want\": not a list of cell names" }
+set unknown [lmap name $want { if {[dict exists $cells $name]} continue; set name }]
+if {[llength $unknown]} { gen_badinput "unknown cell(s) in CELLS: [join $unknown {, }] (not in layout/cells.tcl nor SPEC)" }
+set failed {}
 foreach name $want {
     set spec [dict get $cells $name]
     load $name -silent
-    select top cell; catch {delete}
-    # (a drawing procedure may turn the pMOS narrowing off for its cell: the level shifters)
-    set ::lp_narrow 1
-    if {[catch {{*}[lreplace $spec 1 0 $name]} err]} { puts "ERROR $name: $::errorInfo"; quit -noprompt }
+    # (empty it, should Magic have found a copy on its search path; `select area` under the cell's
+    # box takes its paint and labels without Magic's warning about deleting the top cell)
+    select top cell; select area; catch {delete}
+    # (a drawing procedure may turn the pMOS narrowing off for its cell: the level shifters);
+    # a cell whose drawing failed may have left the embedding offsets set
+    set ::lp_narrow 1; set ::embed 0; set ::ox 0.0
+    if {[catch {{*}[lreplace $spec 1 0 $name]} err]} {
+        puts stderr "ERROR $name: [lindex [split $err \n] 0] (spec: $spec)"
+        if {[info exists env(GENDEBUG)]} { puts $::errorInfo }
+        lappend failed $name
+        continue
+    }
     file mkdir $outroot/$name
     save $outroot/$name/$name.mag
     puts "generated $name"
 }
-quit -noprompt
+if {[llength $failed]} {
+    puts stderr "gen: [llength $failed] of [llength $want] cells not drawn: [join $failed {, }]"
+    exit 1
+}
+puts "gen: [llength $want] layouts written to $outroot"
+exit 0
