@@ -1,11 +1,20 @@
 # Extract one cell with Magic: plain LVS netlist and a C-parasitic (coupling) netlist.
 # env: CELL, MAGDIR, OUTDIR
+# Magic exits 0 whatever a script does: this one exits 1 with a line "EXTRACT <cell>: ..." when the
+# kit's technology is not loaded, the .mag is unreadable or a netlist is not complete; the old
+# netlists are deleted first, and its last line "extract.tcl: done <cell>" is what the Makefile requires.
 set cell $env(CELL); set out $env(OUTDIR)
+proc fail {msg} { puts "EXTRACT $::cell: $msg"; exit 1 }
+if {[tech name] ne "ihp-sg13g2"} { fail "technology is '[tech name]', not ihp-sg13g2 (the kit's magicrc was not read)" }
+if {![file readable $env(MAGDIR)/$cell.mag]} { fail "cannot read $env(MAGDIR)/$cell.mag" }
 addpath $env(MAGDIR)
 # substrate node name: VSS for cells (tied by tap cells in the row); the tap
 # check extracts with a distinct name to prove its own ties (flow/tapcheck.tcl)
 set SUB [expr {[info exists env(SUBNAME)] ? $env(SUBNAME) : "VSS"}]
 cd $out
+set outs [list ${cell}_lvs.spice ${cell}_pex.spice]
+if {[info exists env(MERGE)] && $env(MERGE)} { lappend outs ${cell}_pexm.spice }
+file delete -force {*}$outs
 load $cell -silent
 # FLAT=1 (chains, blocks of our cells): flatten first and extract one flat cell. Magic's
 # hierarchical extraction flattened by ext2spice gave run-dependent coupling capacitances
@@ -42,6 +51,7 @@ if {[info exists env(MERGE)] && $env(MERGE)} {
 # sort them, with each capacitor's two nodes in order, so that every later step
 # (ngspice, Liberty, fits) is reproducible byte for byte from a clean build.
 proc canonical {file} {
+    if {![file readable $file]} { fail "$::out/$file not written" }
     set f [open $file]; set t [read $f]; close $f
     # a flattened cell keeps the name of the cell it came from
     set t [string map [list "${::cell}_flat" $::cell] $t]
@@ -61,4 +71,10 @@ proc canonical {file} {
 canonical ${cell}_lvs.spice
 canonical ${cell}_pex.spice
 if {[info exists env(MERGE)] && $env(MERGE)} { canonical ${cell}_pexm.spice }
+# complete: each netlist holds the cell's subcircuit and its end
+foreach o $outs {
+    set f [open $o]; set t [read $f]; close $f
+    if {![regexp -line "^\\.subckt ${cell}( |\$)" $t] || ![regexp -line {^\.ends\s*$} $t]} { fail "$out/$o incomplete (no .subckt $cell ... .ends)" }
+}
+puts "extract.tcl: done $cell"
 quit -noprompt
