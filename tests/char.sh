@@ -21,15 +21,17 @@ run() { local what=$1; shift; out=$("$@" 2>&1); rc=$?
         [ $rc -ne 0 ] && ! grep -q '^FAIL' <<<"$out" && echo "FAIL $what: exit $rc without a FAIL line"
     else echo "FAIL $what: $(grep -m1 -i 'error\|char:' <<<"$out" || tail -n1 <<<"$out")"; fi; }
 # the check must fail and name the cell
-expect_fail() { local what=$1 name=$2; shift 2; out=$("$@" 2>&1); rc=$?
-    if [ $rc -ne 0 ] && grep -q "^FAIL.*$name" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 "^FAIL.*$name" <<<"$out")"
-    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi; }
+# (-t TAG: the brief tag, e.g. "fault lef_pin_moved", right after PASS/FAIL)
+expect_fail() { local tag=""; if [ "$1" = -t ]; then tag="[$2] "; shift 2; fi
+    local what=$1 name=$2; shift 2; out=$("$@" 2>&1); rc=$?
+    if [ $rc -ne 0 ] && grep -q "^FAIL.*$name" <<<"$out"; then echo "PASS ${tag}damage $what caught: $(grep -m1 "^FAIL.*$name" <<<"$out")"
+    else echo "FAIL ${tag}damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi; }
 
 # 1. committed library files equal the regenerated ones (byte for byte), naming the cell
 for f in "${libs[@]}" dotaper_hv.v dotaper_hv.cdl dotaper_hv.lef; do
     if grep -Fq "Target 'build/lib/$f' not remade because of errors." $C/make.log; then
-        echo "FAIL lib/$f: build/lib/$f not remade, a prerequisite failed (see $C/make.log)"; continue; fi
-    run "lib/$f" tclsh char/libdiff.tcl lib/$f build/lib/$f
+        echo "FAIL [feature library.views] [feature library.committed_views_regenerate] lib/$f: build/lib/$f not remade, a prerequisite failed (see $C/make.log)"; continue; fi
+    run "lib/$f" tclsh char/libdiff.tcl lib/$f build/lib/$f | sed -E 's/^(PASS|FAIL) /\1 [feature library.views] [feature library.committed_views_regenerate] /'
 done
 # 1b. the slow and fast data came from char/cache only under the key of the current netlists and
 #     bench (char/cache.tcl): a stale or missing entry fails naming the cell
@@ -73,19 +75,19 @@ run lef-vs-layout $PYTHON_EXE char/lefcheck.py lib/dotaper_hv.lef build/cells
 CELLS="$cells" LEF=lib/dotaper_hv.lef LIB=lib/${libs[0]} run lef-src openroad -no_init -no_splash -exit char/lefsrc.tcl
 
 # 8. committed datasheets equal the regenerated ones
-if tclsh char/datasheet.tcl $C/datasheets "${NOTES:-../shared/notes}" $cells > $C/datasheets.log 2>&1; then
+if tclsh char/datasheet.tcl $C/datasheets "${NOTES:-spec/notes}" $cells > $C/datasheets.log 2>&1; then
     for c in $cells; do
-        if cmp -s docs/datasheets/$c.md $C/datasheets/$c.md; then echo "PASS docs/datasheets/$c.md equals regenerated"
-        else echo "FAIL docs/datasheets/$c.md differs from regenerated $C/datasheets/$c.md (make datasheets if intended)"; fi
+        if cmp -s docs/datasheets/$c.md $C/datasheets/$c.md; then echo "PASS [feature library.views] docs/datasheets/$c.md equals regenerated"
+        else echo "FAIL [feature library.views] docs/datasheets/$c.md differs from regenerated $C/datasheets/$c.md (make datasheets if intended)"; fi
     done
 else echo "FAIL datasheets: $(tail -n1 $C/datasheets.log)"; fi
 
 # damage: one delay halved in a copy of the typ Liberty; a pin moved in a copy of the LEF
 cell=dotaper_inv_hv_1
 tclsh char/damage.tcl lib lib/${libs[0]} $C/damage/halved.lib $cell cell_rise 2 4 > $C/damage/lib.log 2>&1
-expect_fail "cell_rise[2,4] of $cell halved (resim)" $cell tclsh char/resim.tcl typ $C/damage/halved.lib $C/damage/resim $cell
+expect_fail -t "fault liberty_delay_halved" "cell_rise[2,4] of $cell halved (resim)" $cell tclsh char/resim.tcl typ $C/damage/halved.lib $C/damage/resim $cell
 tclsh char/damage.tcl lef lib/dotaper_hv.lef $C/damage/moved.lef $cell A 0.48 > $C/damage/lef.log 2>&1
-expect_fail "pin A of $cell moved 0.48 um (lef-vs-layout)" $cell $PYTHON_EXE char/lefcheck.py $C/damage/moved.lef build/cells $cell
+expect_fail -t "fault lef_pin_moved" "pin A of $cell moved 0.48 um (lef-vs-layout)" $cell $PYTHON_EXE char/lefcheck.py $C/damage/moved.lef build/cells $cell
 # damage: the cache check must fail naming the cell when a cell's key in a copy of the slow cache
 # is not the key of its current netlist and bench, and when a cell is missing from it
 dc=dotaper_nand2_hv_1; mkdir -p $C/damage/cache_key $C/damage/cache_miss

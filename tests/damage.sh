@@ -35,7 +35,7 @@ n=${cell}_m1space
 damage $n "$apad; box grow e 0.08um; paint metal1"
 CELL=$n MAGDIR=$D/$n OUT=$D/$n/raw.gds $MAGIC flow/gds.tcl > $D/$n/gds.log 2>&1
 $PYTHON_EXE flow/gds_post.py $D/$n/raw.gds $D/$n/cell.gds
-expect_fail "M1 spacing ($n)" $n $PYTHON_EXE flow/drc.py $n $D/$n/cell.gds $D/$n/drc --ctx $tap
+expect_fail -t "fault spacing_cut" "M1 spacing ($n)" $n $PYTHON_EXE flow/drc.py $n $D/$n/cell.gds $D/$n/drc --ctx $tap
 # 1b. the same copy in the one-run DRC of all cells (flow/drcbatch.py, the cells' drc.ok stamps)
 #     between two clean cells: its verdict must FAIL naming it, its neighbours' must stay clean
 $PYTHON_EXE flow/drcbatch.py $tap $D/batch/run $D/batch/out build/cells/dotaper_nand2_hv_1/cell.gds $D/$n/cell.gds build/cells/dotaper_buf_hv_4/cell.gds > $D/batch.log 2>&1
@@ -50,7 +50,7 @@ n=${cell}_nopc
 damage $n "$apad; erase pc"
 CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
 sed "s/\b$cell\b/$n/" cells/$cell/$cell.cdl > $D/$n/$n.cdl
-expect_fail "removed poly contact, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
+expect_fail -t "fault contact_removed" "removed poly contact, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
 expect_fail "removed poly contact, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$cell/$cell.tt typ $D/$n/sim
 
 # 3. a device width changed in the schematic: LVS must report a property error
@@ -84,12 +84,12 @@ sed -e "s/\b$m\b/$n/g" -e 's/^\(rlabel metal1 .* \)A0$/\1__TMP__/' -e 's/^\(rlab
 if cmp -s <(grep rlabel cells/$m/$m.mag) <(grep rlabel $D/$n/$n.mag); then echo "FAIL damage: the mux label swap changed nothing"; fi
 CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
 sed "s/\b$m\b/$n/" cells/$m/$m.cdl > $D/$n/$n.cdl
-expect_fail "mux A0/A1 swapped, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
-expect_fail "mux A0/A1 swapped, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$m/$m.tt typ $D/$n/sim
+expect_fail -t "fault inputs_swapped" "mux A0/A1 swapped, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
+expect_fail -t "fault inputs_swapped" "mux A0/A1 swapped, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$m/$m.tt typ $D/$n/sim
 
 # 6. an inner node cut: a 0.06 um slice taken out of the buffer's internal Metal1 bus
 #    (the OBS rectangle on the output track that is not the Y pin)
 b=dotaper_buf_hv_2; n=${b}_cut
 cut_node $b $n
-expect_fail "buffer inner node cut, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
+expect_fail -t "fault inner_node_cut" "buffer inner node cut, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
 expect_fail "buffer inner node cut, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$b/$b.tt typ $D/$n/sim

@@ -24,14 +24,14 @@ sed -e 's/^\(rlabel metal[12] .* \)S0$/\1__TMP__/' -e 's/^\(rlabel metal[12] .* 
 if cmp -s <(grep rlabel cells/$c/$c.mag) <(grep rlabel $D/$n/$c.mag); then echo "FAIL damage: the S0/S1 label swap changed nothing"; fi
 CELL=$c MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
 tclsh char/codemap.tcl measure $c typ $D/$n/${c}_pex.spice $D/$n > $D/$n/measure.log 2>&1
-expect_fail "S0/S1 swapped in the layout labels, code map typ ($c)" $c \
+expect_fail -t "fault dlyprog_select_swap" "S0/S1 swapped in the layout labels, code map typ ($c)" $c \
     tclsh char/codemap.tcl check $c typ $D/$n/${c}_typ.dat build/lib/dotaper_hv.v $D/$n/v
 
 # 2. Verilog: S0 and S1 exchanged in the conditions of the specify block
 n=sswap_verilog; mkdir -p $D/$n
 sed -e '/^ *if (.*) (A /{s/S0/__T__/g;s/S1/S0/g;s/__T__/S1/g}' build/lib/dotaper_hv.v > $D/$n/dotaper_hv.v
 if cmp -s build/lib/dotaper_hv.v $D/$n/dotaper_hv.v; then echo "FAIL damage: the Verilog S0/S1 swap changed nothing"; fi
-expect_fail "S0/S1 swapped in the Verilog model, code map typ ($c)" $c \
+expect_fail -t "fault dlyprog_select_swap" "S0/S1 swapped in the Verilog model, code map typ ($c)" $c \
     tclsh char/codemap.tcl check $c typ build/codemap/${c}_typ.dat $D/$n/dotaper_hv.v $D/$n/v
 
 # 3. inner stage node cut: a 0.06 um slice out of the first stage's internal Metal1 bus
@@ -39,4 +39,4 @@ expect_fail "S0/S1 swapped in the Verilog model, code map typ ($c)" $c \
 #    second inverter's gate pad)
 n=${c}_cut
 cut_node $c $n
-expect_fail "delay stage inner node cut, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
+expect_fail -t "fault dlyprog_inner_cut" "delay stage inner node cut, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt

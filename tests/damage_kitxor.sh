@@ -21,13 +21,13 @@ dotaper_inv_hv_4_kdff_c dotaper_inv_hv_4 sg13g2_dfrbp_1 R180 13923 3787 1.000
 dotaper_inv_hv_4_kinv_d dotaper_inv_hv_4 sg13g2_inv_1 MX 4323 3767 0.959 8/0:400,1700"
 while read -r n host kc o dx dy C drop; do
     $PYTHON_EXE tests/kitpaste.py $B/$host/cell.gds $n sg13g2_stdcell $kc $o $dx $dy $D/$n.gds $drop > $D/$n.log 2>&1 \
-        || echo "FAIL damage kit copy $n: could not build it from $B/$host/cell.gds (see $D/$n.log)"
+        || echo "FAIL [fault kit_copy_moved] damage kit copy $n: could not build it from $B/$host/cell.gds (see $D/$n.log)"
 done <<<"$CASES"
 $PYTHON_EXE flow/kitxor.py $D/*.gds > $D/kitxor.log 2>&1; rc=$?
 last=$(tail -n 1 $D/kitxor.log)
 while read -r n host kc o dx dy C drop; do
     hit=$(tr ';' '\n' <<<"$last" | grep -o "$n contains $kc ([^)]*) C=$C" | head -n 1)
     if [ $rc = 1 ] && [ -n "$hit" ]; then
-        echo "PASS damage kit copy ($kc $o at $dx,$dy nm${drop:+ without its shape at $drop} in a copy of $host) caught: KITXOR FAIL $hit"
-    else echo "FAIL damage kit copy $n ($kc $o at $dx,$dy nm) NOT caught (rc=$rc, see $D/kitxor.log): ${last:0:200}"; fi
+        echo "PASS [fault kit_copy_moved] damage kit copy ($kc $o at $dx,$dy nm${drop:+ without its shape at $drop} in a copy of $host) caught: KITXOR FAIL $hit"
+    else echo "FAIL [fault kit_copy_moved] damage kit copy $n ($kc $o at $dx,$dy nm) NOT caught (rc=$rc, see $D/kitxor.log): ${last:0:200}"; fi
 done <<<"$CASES"

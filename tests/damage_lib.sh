@@ -1,10 +1,12 @@
 # Shared helpers of the damage scripts (sourced). Needs MAGIC and D set by the caller.
-# expect_fail WHAT NAME CMD...: PASS when CMD fails and its output names NAME with FAIL
+# expect_fail [-t TAG] WHAT NAME CMD...: PASS when CMD fails and its output names NAME with FAIL;
+# -t "fault <id>" puts the brief tag [fault <id>] right after PASS/FAIL (flow/unmet.tcl)
 expect_fail() {
+    local tag=""; if [ "$1" = -t ]; then tag="[$2] "; shift 2; fi
     local what=$1 name=$2; shift 2
     out=$("$@" 2>&1); rc=$?
-    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 FAIL <<<"$out")"
-    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi
+    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS ${tag}damage $what caught: $(grep -m1 FAIL <<<"$out")"
+    else echo "FAIL ${tag}damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi
 }
 # cut_node CELL NAME: copy CELL as NAME in $D/NAME with a 0.06 um slice cut out of the first
 # OBS rectangle on the output track (y0 = 1.990, an inner Metal1 node), extract it, and write

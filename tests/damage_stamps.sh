@@ -14,7 +14,7 @@ cell=dotaper_inv_hv_1; tap=dotaper_tap_hv
 S=$PWD/build/damage_stamps; T=$S/tree
 rm -rf $S; mkdir -p $T/cells $T/build/cells $T/tests
 stamps=$(make -s print-stamps | tr ' ' '\n' | grep "^build/cells/$cell/")
-for s in $stamps; do [ -e "$s" ] || { echo "FAIL damage stamps: $s not built green first (run make checks)"; exit 0; }; done
+for s in $stamps; do [ -e "$s" ] || { echo "FAIL [fault stale_stamp] damage stamps: $s not built green first (run make checks)"; exit 0; }; done
 cp -a Makefile flow tech char $T/
 # every folder holding an included .mk (the Makefile must parse in the copy)
 for d in $(sed -n 's|^include \(.*\)/[^/]*$|\1|p' Makefile | sort -u); do mkdir -p $T/$(dirname $d); [ -e $T/$d ] || cp -a $d $T/$d; done
@@ -24,37 +24,37 @@ cd $T
 # mk LOG: incremental make of the cell's checks, every stamp a goal (as tests/run.sh does)
 mk() { make -k -j2 $stamps > $S/$1.make.log 2>&1; echo $? > $S/$1.rc; bash tests/stamps.sh $S/$1.make.log $stamps > $S/$1.judge; }
 mk base
-if grep -q '^FAIL' $S/base.judge; then echo "FAIL damage stamps: scratch copy of $cell not green before damage: $(grep -m1 '^FAIL' $S/base.judge)"; exit 0; fi
+if grep -q '^FAIL' $S/base.judge; then echo "FAIL [fault stale_stamp] damage stamps: scratch copy of $cell not green before damage: $(grep -m1 '^FAIL' $S/base.judge)"; exit 0; fi
 # expect CASE STAMP... : make failed, and each named stamp judged FAIL naming the cell
 expect() { local c=$1 what=$2; shift 2; local s l
     for s in "$@"; do
         l=$(grep -E "^(PASS|FAIL) ${s#build/}(:|$)" $S/$c.judge)
-        if [ "$(cat $S/$c.rc)" != 0 ] && grep -q "^FAIL .*$cell" <<<"$l"; then echo "PASS damage $what caught: $l"
-        else echo "FAIL damage $what NOT caught (make rc=$(cat $S/$c.rc)): ${l:-no line for $s}"; fi
+        if [ "$(cat $S/$c.rc)" != 0 ] && grep -q "^FAIL .*$cell" <<<"$l"; then echo "PASS [fault stale_stamp] damage $what caught: $l"
+        else echo "FAIL [fault stale_stamp] damage $what NOT caught (make rc=$(cat $S/$c.rc)): ${l:-no line for $s}"; fi
     done; }
 
 # A. broken sources of the cell
 cdl=cells/$cell/$cell.cdl; tt=cells/$cell/$cell.tt
 cp -p $cdl $S/cdl.orig; cp -p $tt $S/tt.orig
 sed -i -E '0,/[wW]=1\.1u/s//W=1.0u/' $cdl; sed -i 's/^0 : 1$/0 : 0/' $tt
-if cmp -s $cdl $S/cdl.orig || cmp -s $tt $S/tt.orig; then echo "FAIL damage stamps A: damage not applied to $cdl/$tt"
+if cmp -s $cdl $S/cdl.orig || cmp -s $tt $S/tt.orig; then echo "FAIL [fault stale_stamp] damage stamps A: damage not applied to $cdl/$tt"
 else
     mk a
     expect a "stamps A, schematic W 1.1->1.0 um ($cell): stale lvs.ok" build/cells/$cell/lvs.ok
     expect a "stamps A, truth table 0->0 ($cell): stale sim stamp" build/cells/$cell/sim_typ.ok build/cells/$cell/sim_slow.ok
     for s in lvs.ok sim_typ.ok sim_slow.ok; do
-        [ -e build/cells/$cell/$s ] && echo "FAIL damage stamps A: green-run stamp $cell/$s left after its check failed" \
-                                   || echo "PASS damage stamps A: green-run stamp $cell/$s removed by its failed check"
+        [ -e build/cells/$cell/$s ] && echo "FAIL [fault stale_stamp] damage stamps A: green-run stamp $cell/$s left after its check failed" \
+                                   || echo "PASS [fault stale_stamp] damage stamps A: green-run stamp $cell/$s removed by its failed check"
     done
 fi
 cp -p $S/cdl.orig $cdl; cp -p $S/tt.orig $tt
 
 # B. the extraction of the cell cannot run; LVS and sim are not re-run, their old stamps stay
 mk b0  # green again after A
-if grep -q '^FAIL' $S/b0.judge; then echo "FAIL damage stamps B: $cell not green again after A: $(grep -m1 '^FAIL' $S/b0.judge)"; exit 0; fi
+if grep -q '^FAIL' $S/b0.judge; then echo "FAIL [fault stale_stamp] damage stamps B: $cell not green again after A: $(grep -m1 '^FAIL' $S/b0.judge)"; exit 0; fi
 rm -rf build/cells/$cell/ext; echo damaged > build/cells/$cell/ext; touch flow/extract.tcl
 mk b
 present=1; for s in lvs.ok sim_typ.ok sim_slow.ok; do [ -e build/cells/$cell/$s ] || present=0; done
 if [ $present = 1 ]; then
     expect b "stamps B, extraction of $cell failed: old stamp" build/cells/$cell/lvs.ok build/cells/$cell/sim_typ.ok build/cells/$cell/sim_slow.ok
-else echo "FAIL damage stamps B: the old stamps of $cell are not on disk, the case tests nothing ($(cat $S/b.judge | tr '\n' ' '))"; fi
+else echo "FAIL [fault stale_stamp] damage stamps B: the old stamps of $cell are not on disk, the case tests nothing ($(cat $S/b.judge | tr '\n' ' '))"; fi

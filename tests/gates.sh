@@ -9,7 +9,7 @@
 #                    report it "not remade because of errors")
 # One line per case: "PASS [limit <fault>] <gate>: <case> -> <verdict> as expected" (the tag
 # when spec/brief.tsv has a fault for that check), FAIL when a case gets the wrong verdict;
-# last line "PASS [fault gate_just_past_limit] every gate's boundary cases: N gates, M cases".
+# last line "PASS [fault gate_just_past_limit] [limit gate_just_past_limit] every gate's boundary cases: N gates, M cases".
 set -u
 cd "$(dirname "$0")/.."
 PY=${PYTHON_EXE:-python3}
@@ -47,5 +47,5 @@ st "stamp missing (its check failed)" 0 "" FAIL
 st "stamp present, make names another stamp (sim_typ.ok.x) not remade" 1 "make: Target '$T/cell/sim_typ.ok.x' not remade because of errors." PASS
 gates=$((gates + 1))
 
-if [ "$wrong" = 0 ] && [ "$cases" -gt 0 ]; then echo "PASS [fault gate_just_past_limit] every gate's boundary cases: $gates gates, $cases cases"
-else echo "FAIL [fault gate_just_past_limit] every gate's boundary cases: $wrong of $cases cases wrong ($gates gates)"; fi
+if [ "$wrong" = 0 ] && [ "$cases" -gt 0 ]; then echo "PASS [fault gate_just_past_limit] [limit gate_just_past_limit] every gate's boundary cases: $gates gates, $cases cases"
+else echo "FAIL [fault gate_just_past_limit] [limit gate_just_past_limit] every gate's boundary cases: $wrong of $cases cases wrong ($gates gates)"; fi

@@ -4,15 +4,15 @@
 # the verdict to IN (the verdict is computed from the table, not typed).
 set -u
 cd "$(dirname "$0")/.."
-if make -s build/npn/npn13g2.md > build/npn.make.log 2>&1; then echo "PASS npn13g2 report regenerated ($(cat build/npn/verdict))"
-else echo "FAIL npn13g2 report not regenerated: $(tail -n 1 build/npn.make.log)"; exit 0; fi
+if make -s build/npn/npn13g2.md > build/npn.make.log 2>&1; then echo "PASS [feature npn.verdict] npn13g2 report regenerated ($(cat build/npn/verdict))"
+else echo "FAIL [feature npn.verdict] npn13g2 report not regenerated: $(tail -n 1 build/npn.make.log)"; exit 0; fi
 if cmp -s docs/npn13g2.md build/npn/npn13g2.md; then echo "PASS docs/npn13g2.md equals regenerated"
 else echo "FAIL docs/npn13g2.md differs from build/npn/npn13g2.md (make docs/npn13g2.md if intended)"; fi
 # the verdict line must match the table: EXCLUDED iff some row says spec/model exceeded
 ex=$(grep -c '| spec\|| model' build/npn/npn13g2.md)
 v=$(cat build/npn/verdict)
-if { [ "$ex" -gt 0 ] && [ "$v" = EXCLUDED ]; } || { [ "$ex" = 0 ] && [ "$v" = IN ]; }; then echo "PASS npn13g2 verdict $v follows the table ($ex rows exceed)"
-else echo "FAIL npn13g2 verdict $v does not follow the table ($ex rows exceed)"; fi
+if { [ "$ex" -gt 0 ] && [ "$v" = EXCLUDED ]; } || { [ "$ex" = 0 ] && [ "$v" = IN ]; }; then echo "PASS [feature npn.verdict] npn13g2 verdict $v follows the table ($ex rows exceed)"
+else echo "FAIL [feature npn.verdict] npn13g2 verdict $v does not follow the table ($ex rows exceed)"; fi
 D=build/damage/npn; rm -rf $D; mkdir -p $D; cp build/npn/*.log build/npn/*.sp $D/
 NPN_NORUN=1 NPN_LIMIT_SCALE=3 tclsh bicmos/npn.tcl $D $D/npn13g2.md > $D/run.log 2>&1
 if [ "$(cat $D/npn13g2.md.verdict 2>/dev/null)" = IN ]; then echo "PASS damage npn13g2 limits x3 flip the verdict to IN"

@@ -12,8 +12,8 @@ mkdir -p build
 make -k -j"$J" $O/orfs.ok $O/plat.ok $O/drc.ok $O/lvs.ok $O/equiv.ok > build/orfs.make.log 2>&1
 chk() { # name stamp log
     if [ -f "$O/$2" ] && ! grep -Fq "Target '$O/$2' not remade because of errors." build/orfs.make.log; then
-        echo "PASS orfs cmp8 $1: $(grep -v '^\s*$' "$3" 2>/dev/null | tail -n 1)"
-    else echo "FAIL orfs cmp8 $1 (see $3, build/orfs.make.log)"; fi
+        echo "PASS [feature orfs.platform] orfs cmp8 $1: $(grep -v '^\s*$' "$3" 2>/dev/null | tail -n 1)"
+    else echo "FAIL [feature orfs.platform] orfs cmp8 $1 (see $3, build/orfs.make.log)"; fi
 }
 chk "synth..finish, GDS merged" orfs.ok $O/orfs.run.log
 chk platform plat.ok $O/plat.ok.log

@@ -5,8 +5,9 @@ t() {  # expect-rc description args...
     local want=$1 what=$2; shift 2
     err=$(./dotaper "$@" 2>&1 >/dev/null); rc=$?
     lines=$(printf '%s' "$err" | grep -c .)
-    if [ "$rc" = "$want" ] && { [ "$want" = 0 ] || [ "$lines" = 1 ]; }; then echo "PASS picker cli: $what"
-    else echo "FAIL picker cli: $what (rc=$rc, stderr: $err)"; fi
+    local tag=""; [ "$want" = 2 ] && tag="[feature picker.bad_input] "   # malformed input: the brief row
+    if [ "$rc" = "$want" ] && { [ "$want" = 0 ] || [ "$lines" = 1 ]; }; then echo "PASS ${tag}picker cli: $what"
+    else echo "FAIL ${tag}picker cli: $what (rc=$rc, stderr: $err)"; fi
 }
 t 2 "negative Cin"            pick --cin -1f --cl 5p
 t 2 "zero CL"                 pick --cin 10f --cl 0

@@ -8,6 +8,8 @@ set -u
 log=$1; shift
 for s in "$@"; do
     name=${s#build/}
+    # the abutment array's DRC proves a brief feature (spec/brief.tsv, flow/unmet.tcl)
+    [ "$s" = build/array/drc.ok ] && name="[feature library.abutment_array] $name"
     if [ ! -e "$s" ]; then
         echo "FAIL $name: $(tail -n 1 "$s.log" 2>/dev/null || echo "not built, see $log")"
     elif grep -Fq "Target '$s' not remade because of errors." "$log"; then

@@ -1,0 +1,18 @@
+library (dotaper_hv_typ_fixture) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  capacitive_load_unit (1,pf);
+  cell (dotaper_noblock_hv_1) {
+    area : 1;
+    pin (A) { direction : input; capacitance : 0.001; }
+  }
+  cell (dotaper_good_hv_1) {
+    area : 1;
+    pin (A) { direction : input; capacitance : 0.001; }
+  }
+  cell (dotaper_bad_hv_1) {
+    area : 1;
+    pin (A) { direction : input; capacitance : 0.001; }
+  }
+}
