@@ -9,6 +9,7 @@
 source [file dirname [info script]]/sta.tcl
 source [file dirname [info script]]/seqbench.tcl
 source [file dirname [info script]]/../flow/fo4.tcl
+source [file dirname [info script]]/../flow/decap.tcl
 lassign $argv outdir notes
 set cells [lrange $argv 2 end]
 if {$notes eq "" || ![llength $cells]} { char::die "usage: datasheet.tcl OUTDIR NOTESDIR CELL..." }
@@ -342,6 +343,22 @@ foreach c $cells {
             append o "| $k | [string trim [char::readfile $f]] |\n"
         }
         append o "\nThe LEF pin A carries ANTENNADIFFAREA (the N+ area, written by Magic) and the MACRO is CLASS CORE ANTENNACELL, the class antenna repair looks for; not yet placed in the routed block (netgen block LVS from GDS: open).\n"
+    }
+    if {$kind eq "decap"} {
+        # the stated capacitance (cells/<cell>/<cell>.decap, also the Liberty's decap_capacitance)
+        # and the DC check's measurement of the extracted cell (flow/dccheck.tcl, dc_<corner>.ok)
+        if {[catch {decap::stated $char::root/cells/$c/$c.decap} st]} { char::die $st }
+        set tol [format %g [dict get $st tol_pct]]
+        append o "\n## Decoupling capacitance (stated in cells/$c/$c.decap and the Liberty's decap_capacitance)\n\n"
+        append o "Small-signal capacitance VDD-VSS at 1 MHz, VDD at the corner's supply, of the C-extracted cell: every device\n"
+        append o "biased on (nMOS gates at VDD over VSS, pMOS gates at VSS over VDD). The DC check (flow/dccheck.tcl) fails when\n"
+        append o "the measured value is more than $tol % from the stated one, or when a device is not biased on.\n\n"
+        append o "| corner | stated fF | tolerance | measured fF (ngspice, extracted cell) |\n|---|---|---|---|\n"
+        foreach k $decap::corners {
+            set f $char::root/build/cells/$c/dc/decap_$k.txt
+            if {![regexp {^C=([0-9.]+) fF} [char::readfile $f] -> m]} { char::die "$f: no measured capacitance" }
+            append o "| $k | [format %g [dict get $st $k]] | +-$tol % | $m |\n"
+        }
     }
     if {$kind eq "logic" && [char::footprint $c] in {dly dlygate}} { append o [dlyfamily $c] }
     append o "\n## Leakage (DC, per input state; pW)\n\n| corner | state | leakage pW |\n|---|---|---|\n"

@@ -5,6 +5,7 @@
 # energy in pJ (capacitive_load_unit x voltage_unit^2). Thresholds 50 % delay,
 # 20-80 % slew. Every number comes from a CELL.dat written by char/bench.tcl.
 source [file dirname [info script]]/common.tcl
+source [file dirname [info script]]/../flow/decap.tcl
 
 namespace eval lib {}
 source [file dirname [info script]]/seqlib.tcl
@@ -74,7 +75,14 @@ proc lib::cell {datf} {
     }
     set flag [dict get {tap is_physical_only fill is_filler_cell decap is_decap_cell logic ""} $kind]
     if {$flag ne ""} {
-        append o "    dont_touch : true;\n    dont_use : true;\n    $flag : true;\n" [pg] "  \}\n"
+        append o "    dont_touch : true;\n    dont_use : true;\n    $flag : true;\n"
+        if {$kind eq "decap"} {
+            # the capacitance the cell states for this corner (cells/<cell>/<cell>.decap, fF -> pF),
+            # the value flow/dccheck.tcl holds the extracted cell to
+            set st [decap::stated $char::root/cells/$cell/$cell.decap]
+            append o "    decap_capacitance : [num [expr {[dict get $st [dict get $d corner]]*1e-3}]];\n"
+        }
+        append o [pg] "  \}\n"
         return $o
     }
     # clock cells (cells/<cell>/<cell>.clk: rise/fall balanced, flow/clkbal.tcl): for CTS
@@ -182,6 +190,11 @@ proc lib::merge {corner frags} {
         set c [lib::csv $seqb::cslews]
         append o "  lu_table_template (constraint_template_2x2) {\n    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
         append o "    index_1 (\"$c\");\n    index_2 (\"$c\");\n  }\n"
+    }
+    if {[string first "decap_capacitance :" $body] >= 0} {
+        append o "  /* decap_capacitance: the capacitance VDD-VSS a decap cell states, pF (cells/<cell>/<cell>.decap;\n"
+        append o "     the DC check, flow/dccheck.tcl, holds the extracted cell to it within the stated tolerance) */\n"
+        append o "  define (decap_capacitance, cell, float);\n"
     }
     append o "  power_lut_template (passive_power_template_7) {\n    variable_1 : input_transition_time;\n    index_1 (\"[lib::csv $s]\");\n  }\n"
     append o $body

@@ -10,6 +10,18 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 | size | 7.68 x 4.62 um (16 sites of 0.48 um), 35.4816 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
+## Decoupling capacitance (stated in cells/dotaper_decap_hv_16/dotaper_decap_hv_16.decap and the Liberty's decap_capacitance)
+
+Small-signal capacitance VDD-VSS at 1 MHz, VDD at the corner's supply, of the C-extracted cell: every device
+biased on (nMOS gates at VDD over VSS, pMOS gates at VSS over VDD). The DC check (flow/dccheck.tcl) fails when
+the measured value is more than 5 % from the stated one, or when a device is not biased on.
+
+| corner | stated fF | tolerance | measured fF (ngspice, extracted cell) |
+|---|---|---|---|
+| typ | 54.1 | +-5 % | 54.13 |
+| slow | 52.1 | +-5 % | 52.10 |
+| fast | 56.1 | +-5 % | 56.15 |
+
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |

@@ -10,6 +10,18 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 | size | 4.32 x 4.62 um (9 sites of 0.48 um), 19.9584 um2 |
 | supplies | VDD (3.3 V nominal), VSS; thick-oxide sg13_hv devices |
 
+## Decoupling capacitance (stated in cells/dotaper_decap_hv_9/dotaper_decap_hv_9.decap and the Liberty's decap_capacitance)
+
+Small-signal capacitance VDD-VSS at 1 MHz, VDD at the corner's supply, of the C-extracted cell: every device
+biased on (nMOS gates at VDD over VSS, pMOS gates at VSS over VDD). The DC check (flow/dccheck.tcl) fails when
+the measured value is more than 5 % from the stated one, or when a device is not biased on.
+
+| corner | stated fF | tolerance | measured fF (ngspice, extracted cell) |
+|---|---|---|---|
+| typ | 23.5 | +-5 % | 23.53 |
+| slow | 22.7 | +-5 % | 22.66 |
+| fast | 24.4 | +-5 % | 24.39 |
+
 ## Leakage (DC, per input state; pW)
 
 | corner | state | leakage pW |
