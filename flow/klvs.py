@@ -13,10 +13,19 @@
       verdict ("Netlists match" in its log) must also be given.
 
 run_lvs.py exits 0 on a mismatch, so the verdict is read from the .lvsdb with KLayout's API:
-every circuit pair, net, device and pin pair must match and both netlists must hold the same
-number (> 0) of devices. A cell without devices (fill, tap) reduces to nothing in KLayout LVS;
-it is checked on the extracted netlist instead: no device, and each schematic pin is a net
-carrying its label. Prints "KLVS <name>: match ..." or "KLVS <name>: FAIL ..." (exit 1).
+every circuit pair, net, device and pin pair must match, each top-level pin must pair with the
+schematic pin of the same name, and both netlists must hold the same number (> 0) of devices.
+The deck's own verdict ("Netlists match" in its log) is required too, in both modes (judge()):
+the lvsdb alone matched a nand2 whose A and B labels were swapped, which the deck's strict port
+check flags. A cell without devices (fill, tap) reduces to nothing in KLayout LVS and the deck
+reports a mismatch by design; it is checked on the extracted netlist instead: no device, each
+schematic pin is a net carrying its label, no net carries two pin labels, neither in the cell
+nor between the taps (swapped rail labels join the taps' VDD and VSS); of the deck only a
+finished run with a verdict is demanded there. Prints "KLVS <name>: match ..." or
+"KLVS <name>: FAIL ..." (exit 1).
+
+judge(log, bad, nodevice) is the final verdict (importable: `import klvs` with flow/ on
+sys.path runs nothing), so that its boundaries are tested without running the deck.
 """
 import os
 import re
@@ -33,20 +42,37 @@ def die(msg, code=2):
     sys.exit(code)
 
 
-args = sys.argv[1:]
-if not args or args[0] not in ("cell", "block") or \
-        (args[0] == "cell" and len(args) != 7) or (args[0] == "block" and len(args) != 5):
-    die(USAGE)
-mode = args[0]
-for f in (args[2:6] if mode == "cell" else args[2:4]):
-    if not os.path.isfile(f):
-        die(f"klvs.py: cannot read {f}")
-
-import klayout.db as db  # noqa: E402  (after the CLI check: a bad call gives one line)
-
+db = None    # klayout.db, imported by main() after the CLI check (a bad call gives one line)
 DECK = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
-if not os.path.isfile(DECK):
-    die(f"klvs.py: kit LVS runner not found: {DECK}")
+# the deck's verdict lines (sg13g2.lvs writes one of them at the end of the comparison)
+DECK_MATCH = "Congratulations! Netlists match."
+DECK_MISMATCH = "Netlists don't match"
+
+
+def deck_verdict(log):
+    """The kit deck's own verdict from its log text: "match", "mismatch", "none" (no verdict
+    line: the comparison did not finish) or "both" (the two lines: not one run's log)."""
+    m, x = DECK_MATCH in log, DECK_MISMATCH in log
+    return "both" if m and x else ("match" if m else ("mismatch" if x else "none"))
+
+
+def judge(log, bad, nodevice=False):
+    """Final verdict of one kit-LVS run: the list of problems (empty = match).
+    log: the deck's log text; bad: the problems read from the lvsdb (verdict()) or, for a
+    device-less schematic, from nodevice_check(); nodevice: the schematic holds no device.
+    Both must agree on a match: the lvsdb's problems are kept, and the deck must say
+    "Netlists match". A device-less cell is the one exception: the deck reports a mismatch
+    there by design (nothing to compare), so it must only have given a verdict, and
+    nodevice_check() (which fails on any device in the layout) decides."""
+    out = list(bad)
+    v = deck_verdict(log)
+    said = {"none": "no verdict line", "both": "both verdict lines"}.get(v, v)
+    if nodevice:
+        if v not in ("match", "mismatch"):
+            out.append(f"the deck gave no verdict ({said}; see run_lvs.log)")
+    elif v != "match":
+        out.append(f"the deck's verdict is not 'Netlists match' ({said}; strict port mode, see run_lvs.log)")
+    return out
 
 
 def fail(name, msg):
@@ -88,8 +114,10 @@ def ndev(nl):
     return sum(1 for c in nl.each_circuit() for _ in c.each_device()) if nl else 0
 
 
-def verdict(name, db_path):
-    """List of mismatches read from the lvsdb (empty = match) and device counts."""
+def verdict(top, db_path):
+    """List of mismatches read from the lvsdb (empty = match) and device counts. The top
+    circuit's pin pairs must also pair equal names: KLayout pairs pins by topology, so with two
+    symmetric inputs swapped (a NAND's A and B labels) every pair says Match."""
     lvs = db.LayoutVsSchematic()
     lvs.read(db_path)
     lay, ref, xref = lvs.netlist(), lvs.reference, lvs.xref()
@@ -108,6 +136,11 @@ def verdict(name, db_path):
             continue
         if cp.status() != X.Match:
             bad.append(f"circuit {cn}: {cp.status()}")
+        if a.name.upper() == top.upper():
+            for p in xref.each_pin_pair(cp):
+                pa, pb = p.first(), p.second()
+                if pa and pb and pa.expanded_name().upper() != pb.expanded_name().upper():
+                    bad.append(f"top pin {pa.expanded_name()} (layout) paired with {pb.expanded_name()} (schematic)")
         for kind, it, nm in (("net", xref.each_net_pair(cp), lambda o: o.expanded_name()),
                              ("device", xref.each_device_pair(cp), lambda o: o.expanded_name()),
                              ("pin", xref.each_pin_pair(cp), lambda o: o.expanded_name())):
@@ -122,20 +155,9 @@ def verdict(name, db_path):
     return bad, nl, nr
 
 
-def nodevice_check(name, db_path, gds, pins):
-    """Device-less cell. The kit deck extracts no circuit at all from it (nothing to compare),
-    so: no device in the deck's extracted netlist, and on the cell's own GDS (KLayout
-    connectivity over the conducting layers) every schematic pin is a labelled net and no net
-    carries two pin labels."""
-    lvs = db.LayoutVsSchematic()
-    lvs.read(db_path)
-    lay = lvs.netlist()
-    bad = []
-    if lay is None:
-        return ["no extracted netlist"]
-    if ndev(lay) != 0:
-        # (the pin check below joins source and drain through Activ: only meaningful without devices)
-        return [f"layout has {ndev(lay)} devices, schematic has none"]
+def label_nets(gds):
+    """Nets of a GDS by KLayout connectivity over the conducting layers: the set of label
+    names each net carries (one set per net that carries a label)."""
     ly = db.Layout()
     ly.read(gds)
     top = ly.top_cell()
@@ -157,20 +179,47 @@ def nodevice_check(name, db_path, gds, pins):
     for c in l2n.netlist().each_circuit():
         for n in c.each_net():
             if n.name:
-                labels.setdefault(n.cluster_id, set()).update(n.name.split(","))
-    named = set().union(*labels.values()) if labels else set()
+                labels.setdefault((c.name, n.cluster_id), set()).update(n.name.split(","))
+    return list(labels.values())
+
+
+def nodevice_check(db_path, gds, flat, pins, tpins):
+    """Device-less cell. The kit deck extracts no circuit at all from it (nothing to compare),
+    so: no device in the deck's extracted netlist; on the cell's own GDS every schematic pin
+    is a labelled net and no net carries two pin labels; on the flat tap|cell|tap GDS no net
+    carries two pin labels of the cell or the tap (rail labels swapped in the cell join the
+    taps' VDD and VSS rails)."""
+    lvs = db.LayoutVsSchematic()
+    lvs.read(db_path)
+    lay = lvs.netlist()
+    bad = []
+    if lay is None:
+        return ["no extracted netlist"]
+    if ndev(lay) != 0:
+        # (the pin checks below join source and drain through Activ: only meaningful without devices)
+        return [f"layout has {ndev(lay)} devices, schematic has none"]
+    labels = label_nets(gds)
+    named = set().union(*labels) if labels else set()
     miss = [p for p in pins if p not in named]
     if miss:
         bad.append("pins without a labelled net: " + " ".join(miss))
-    for names in labels.values():
+    for names in labels:
         both = sorted(set(pins) & names)
         if len(both) > 1:
             bad.append("pins shorted: " + " ".join(both))
-    return bad
+    for names in label_nets(flat):
+        both = sorted((set(pins) | set(tpins)) & names)
+        if len(both) > 1:
+            bad.append("pins shorted between the taps: " + " ".join(both))
+    return list(dict.fromkeys(bad))    # (each rail pair is reported once, not once per net)
 
 
-if mode == "cell":
-    _, cell, gds, tapgds, cdl, tapcdl, rundir = args
+def report(name, bad, db_path):
+    if bad:
+        fail(name, "; ".join(bad[:6]) + (f"; ... {len(bad)} in all" if len(bad) > 6 else "") + f" (see {db_path})")
+
+
+def cell_mode(cell, gds, tapgds, cdl, tapcdl, rundir):
     os.makedirs(rundir, exist_ok=True)
     txt, taptxt = read(cdl), read(tapcdl)
     pins = subckt_pins(txt, cell)
@@ -215,20 +264,20 @@ if mode == "cell":
         if re.search(r"^X\S*(\s+\S+){4}\s+sg13_\w+mos", txt, re.I | re.M):
             fail(cell, f"X-card MOS in {cdl}: the kit deck cannot read it (tclsh flow/cdl_mcards.tcl {cdl})")
         db_path, dt = run_deck(cell, flat, ref, top, rundir, [])
-        bad = nodevice_check(cell, db_path, gds, pins)
-        if bad:
-            fail(cell, "; ".join(bad) + f" (see {rundir})")
+        bad = judge(read(os.path.join(rundir, "run_lvs.log")),
+                    nodevice_check(db_path, gds, flat, pins, tpins), nodevice=True)
+        report(cell, bad, rundir)
         print(f"KLVS {cell}: match (no devices; pins {' '.join(pins)} labelled) [{dt:.1f} s]")
-        sys.exit(0)
+        return
     db_path, dt = run_deck(cell, flat, ref, top, rundir, [])
-    bad, nl, nr = verdict(cell, db_path)
+    bad, nl, nr = verdict(top, db_path)
     if nr == 0:
         bad.append("empty reference netlist")
-    if bad:
-        fail(cell, "; ".join(bad[:6]) + (f"; ... {len(bad)} in all" if len(bad) > 6 else "") + f" (see {db_path})")
+    report(cell, judge(read(os.path.join(rundir, "run_lvs.log")), bad), db_path)
     print(f"KLVS {cell}: match ({nl} devices, between two taps) [{dt:.1f} s]")
-else:
-    _, top, gds, ref, rundir = args
+
+
+def block_mode(top, gds, ref, rundir):
     os.makedirs(rundir, exist_ok=True)
     ly = db.Layout()
     ly.read(gds)
@@ -251,9 +300,25 @@ else:
     bad, nl, nr = verdict(top, db_path)
     if nr == 0:
         bad.append("empty reference netlist")
-    log = read(os.path.join(rundir, "run_lvs.log"))
-    if "Congratulations! Netlists match." not in log or "Netlists don't match" in log:
-        bad.append("the deck's verdict is not 'Netlists match' (strict port mode; see run_lvs.log)")
-    if bad:
-        fail(top, "; ".join(bad[:6]) + (f"; ... {len(bad)} in all" if len(bad) > 6 else "") + f" (see {db_path})")
+    report(top, judge(read(os.path.join(rundir, "run_lvs.log")), bad), db_path)
     print(f"KLVS {top}: match ({nl} devices, flat) [{dt:.1f} s]")
+
+
+def main():
+    global db
+    args = sys.argv[1:]
+    if not args or args[0] not in ("cell", "block") or \
+            (args[0] == "cell" and len(args) != 7) or (args[0] == "block" and len(args) != 5):
+        die(USAGE)
+    for f in (args[2:6] if args[0] == "cell" else args[2:4]):
+        if not os.path.isfile(f):
+            die(f"klvs.py: cannot read {f}")
+    if not os.path.isfile(DECK):
+        die(f"klvs.py: kit LVS runner not found: {DECK}")
+    import klayout.db
+    db = klayout.db
+    (cell_mode if args[0] == "cell" else block_mode)(*args[1:])
+
+
+if __name__ == "__main__":
+    main()

@@ -1,30 +1,86 @@
 # LVS of one cell with netgen and the kit's setup; netgen exits 0 on a mismatch,
 # so the result is read from its report. usage: tclsh lvs.tcl CELL LAYOUT.spice SCHEM.cdl REPORT
+# The report is judged by two procedures that a test can call with a text (source this file:
+# its main part runs only when the file is the script tclsh was started with):
+#   lvs_verdict TXT                  device cells: the problems found in netgen's report
+#   lvs_nodev_verdict TXT LAY SCH    device-less cells (fill, tap): report, layout and schematic texts
+# Both return the list of problems ({} = match).
+
+# a pin that netgen could not pair by name, in a "Subcircuit pins:" table: "**Mismatch**" (pins
+# it paired by topology with another name, e.g. two inputs of a NAND swapped) or "(no matching
+# pin)"; the pairs as "layout/schematic" (count mismatches of the summary tables are not pins)
+proc lvs_pin_mismatches {txt} {
+    set out {}; set inpins 0
+    foreach line [split $txt \n] {
+        if {[regexp {^Subcircuit pins:} $line]} { set inpins 1; continue }
+        if {[regexp {^(Subcircuit summary:|Cell pin lists|Device classes|Final result:)} $line]} { set inpins 0 }
+        if {!$inpins || ![regexp {\*\*Mismatch\*\*|\(no matching pin\)} $line]} continue
+        if {[regexp {^(.*?)\|(.*)$} $line -> l s]} {
+            regsub -all {\*\*Mismatch\*\*|\s+$|^\s+} $l {} l
+            regsub -all {\*\*Mismatch\*\*} $s {} s
+            lappend out "[string trim $l]/[string trim $s]"
+        } else { lappend out [string trim $line] }
+    }
+    return $out
+}
+
+proc lvs_verdict {txt} {
+    set bad {}
+    if {![regexp -line {^Final result: Circuits match uniquely\.\s*$} $txt]} { lappend bad "netlists do not match" }
+    if {[regexp {property errors|Property errors} $txt]} { lappend bad "property (W/L/m) errors" }
+    if {[regexp {Netlists do not match} $txt]} { lappend bad "topology mismatch" }
+    set mm [lvs_pin_mismatches $txt]
+    if {[llength $mm]} {
+        lappend bad "pin mismatch (layout/schematic: [join $mm {, }])"
+    } elseif {[regexp {pins? (?:do not|don't) match|Cells have no pins in common|failed pin matching} $txt]} {
+        lappend bad "pin mismatch"
+    }
+    return [lsort -unique $bad]
+}
+
+# pins of the first .subckt line of a SPICE text (continuation lines joined), sorted
+proc lvs_subckt_pins {txt} {
+    regsub -all {\n\+} $txt { } txt
+    if {![regexp -line -nocase {^\.subckt\s+\S+(.*)$} $txt -> p]} { return {} }
+    return [lsort [regexp -all -inline {\S+} $p]]
+}
+
+proc lvs_nodev_verdict {txt ltxt stxt} {
+    # device-less cell (fill, tap): netgen only compares pins; also demand no device in the layout
+    set bad {}
+    if {[regexp -line {^[XMxm]\S*\s} $ltxt]} { lappend bad "layout has devices, schematic has none" }
+    # (and the other way round: a schematic with devices against a layout without any)
+    if {[regexp -line {^[XMDxmd]\S*\s} $stxt]} { lappend bad "schematic has devices, layout has none" }
+    if {![regexp {Cell pin lists are equivalent} $txt]} { lappend bad "pin mismatch" }
+    # netgen calls the lists equivalent even with a "(no matching pin)" row: compare the pins too
+    set mm [lvs_pin_mismatches $txt]
+    if {[llength $mm]} { lappend bad "pin mismatch (layout/schematic: [join $mm {, }])" }
+    set lp [lvs_subckt_pins $ltxt]; set sp [lvs_subckt_pins $stxt]
+    if {$lp ne $sp} { lappend bad "pins differ: layout {$lp}, schematic {$sp}" }
+    return $bad
+}
+
+if {[info script] ne $::argv0} return
+if {[llength $argv] != 4} { puts stderr "usage: tclsh lvs.tcl CELL LAYOUT.spice SCHEM.cdl REPORT"; exit 2 }
 lassign $argv cell lay sch rpt
+foreach f [list $lay $sch] { if {![file readable $f]} { puts stderr "lvs.tcl: cannot read $f"; exit 2 } }
 set setup $env(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 # the CDL writes MOS as M-cards (kit form); netgen gets the X-card copy Magic's extraction matches
 if {[catch {exec tclsh [file dirname [info script]]/cdl_mcards.tcl -netgen $sch $rpt.cdl} e]} { puts "LVS $cell: FAIL $e"; exit 1 }
 catch {exec netgen -batch lvs "$lay $cell" "$rpt.cdl $cell" $setup $rpt >& $rpt.log}
+if {![file readable $rpt]} { puts "LVS $cell: FAIL netgen wrote no report (see $rpt.log)"; exit 1 }
 set f [open $rpt]; set txt [read $f]; close $f
-set bad {}
 if {[regexp {has no elements and/or nodes} $txt]} {
-    # device-less cell (fill, tap): netgen only compares pins; also demand no device in the layout
     set lf [open $lay]; set ltxt [read $lf]; close $lf
-    if {[regexp -line {^[XMxm]\S*\s} $ltxt]} { lappend bad "layout has devices, schematic has none" }
-    # (and the other way round: a schematic with devices against a layout without any)
     set sf [open $rpt.cdl]; set stxt [read $sf]; close $sf
-    if {[regexp -line {^[XMDxmd]\S*\s} $stxt]} { lappend bad "schematic has devices, layout has none" }
-    if {![regexp {Cell pin lists are equivalent} $txt]} { lappend bad "pin mismatch" }
+    set bad [lvs_nodev_verdict $txt $ltxt $stxt]
     if {[llength $bad]} { puts "LVS $cell: FAIL [join $bad {; }] (see $rpt)"; exit 1 }
     puts "LVS $cell: match (no devices; pins equivalent)"
     exit 0
 }
-if {![regexp {Circuits match uniquely\.} $txt]} { lappend bad "netlists do not match" }
-if {[regexp {property errors} $txt]} { lappend bad "property (W/L/m) errors" }
-if {[regexp {Netlists do not match} $txt]} { lappend bad "topology mismatch" }
-if {[regexp {pins? (?:do not|don't) match|Cells have no pins in common} $txt]} { lappend bad "pin mismatch" }
+set bad [lvs_verdict $txt]
 if {[llength $bad]} {
-    puts "LVS $cell: FAIL [join [lsort -unique $bad] {; }] (see $rpt)"
+    puts "LVS $cell: FAIL [join $bad {; }] (see $rpt)"
     exit 1
 }
 puts "LVS $cell: match"

@@ -54,8 +54,14 @@ while read -r f; do
 done < <(bash flow/kitcheck.sh --list)
 (cd $T && PDK_ROOT=$S/partkit make -n > $S/e.out 2>&1); rc=$?
 if [ $rc = 2 ] && [ "$(wc -l < $S/e.out)" = 1 ] && grep -q "PDK_ROOT=$S/partkit has no $miss\.  Stop\.$" $S/e.out; then
-    echo "PASS kit lacking the netgen setup: make exits 2 naming it: $(cat $S/e.out)"
-else echo "FAIL kit lacking the netgen setup not named (exit $rc): $(head -n 3 $S/e.out | tr '\n' '|')"; fi
+    echo "PASS [limit kit_missing] kit lacking one file (the netgen setup): make exits 2 naming it: $(cat $S/e.out)"
+else echo "FAIL [limit kit_missing] kit lacking the netgen setup not named (exit $rc): $(head -n 3 $S/e.out | tr '\n' '|')"; fi
+# just inside: the same linked kit with that one file added passes the check
+mkdir -p $S/partkit/$(dirname $miss); ln -s "$PDK_ROOT/$miss" $S/partkit/$miss
+(cd $T && PDK_ROOT=$S/partkit make -n $cell-nothing-to-do > $S/e2.out 2>&1)
+if ! grep -q "kit not found" $S/e2.out && PDK_ROOT=$S/partkit bash flow/kitcheck.sh 2> $S/e3.out; then
+    echo "PASS [limit kit_missing] the linked kit with every listed file passes the check"
+else echo "FAIL [limit kit_missing] the linked kit with every listed file is refused: $(cat $S/e2.out $S/e3.out | head -n 2 | tr '\n' '|')"; fi
 
 # f: outputs of a Magic that exits 0 without doing its job are never kept
 B=build/cells/$cell

@@ -11,11 +11,12 @@ PY=$PYTHON_EXE
 D=build/damage_klvs; rm -rf $D; mkdir -p $D
 B=build/cells; TAP=dotaper_tap_hv
 TAPG=$B/$TAP/cell.gds; TAPC=cells/$TAP/$TAP.cdl
-expect_fail() {  # what name cmd...
+expect_fail() {  # [-t TAG] what name cmd... (TAG: the brief tag right after PASS/FAIL)
+    local tag=""; if [ "$1" = -t ]; then tag="[$2] "; shift 2; fi
     local what=$1 name=$2; shift 2
     out=$("$@" 2>&1); rc=$?
-    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 "FAIL" <<<"$out" | cut -c1-200)"
-    else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out" | cut -c1-200)"; fi
+    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS ${tag}damage $what caught: $(grep -m1 "FAIL" <<<"$out" | cut -c1-200)"
+    else echo "FAIL ${tag}damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out" | cut -c1-200)"; fi
 }
 klvs_cell() {  # cell cdl dir
     $PY flow/klvs.py cell $1 $B/$1/cell.gds $TAPG $2 $TAPC $3
@@ -46,7 +47,7 @@ expect_fail "fill pin without a label, kit LVS ($c)" $c klvs_cell $c $D/$c/$c.cd
 # block LVS must both fail.
 BLK=build/block; top=dotaper_block
 if [ ! -f $BLK/block.gds ] || [ ! -f $BLK/masters.cdl ]; then
-    echo "FAIL damage block well ties: $BLK/block.gds not built (make block)"
+    echo "FAIL [fault floating_well] damage block well ties: $BLK/block.gds not built (make block)"
 else
     cat $BLK/masters.cdl $BLK/block.cdl | grep -v '^\*\.BUS' > $D/ref.cdl
     for m in strap ntie; do
@@ -54,7 +55,7 @@ else
         $PY tests/damage_gds.py $BLK/block.gds $d/block.gds $TAP $m > $d/damage.log 2>&1 || { echo "FAIL damage block $m: $(tail -n1 $d/damage.log)"; continue; }
         what=$([ $m = strap ] && echo "N+-to-VDD strap of every tap cut" || echo "N+ tie of every tap removed")
         GDS=$PWD/$d/block.gds TOP=$top OUTDIR=$PWD/$d/mext $MAGIC flow/block/extract.tcl > $d/mext/log 2>&1
-        expect_fail "$what, netgen block LVS ($top)" $top tclsh flow/block/lvs.tcl $top $d/mext/${top}_lvs.spice $D/ref.cdl $d/lvs.rpt
-        expect_fail "$what, kit block LVS ($top)" $top $PY flow/klvs.py block $top $d/block.gds $D/ref.cdl $d/klvs
+        expect_fail -t "fault floating_well" "$what, netgen block LVS ($top)" $top tclsh flow/block/lvs.tcl $top $d/mext/${top}_lvs.spice $D/ref.cdl $d/lvs.rpt
+        expect_fail -t "fault floating_well" "$what, kit block LVS ($top)" $top $PY flow/klvs.py block $top $d/block.gds $D/ref.cdl $d/klvs
     done
 fi
