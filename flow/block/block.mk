@@ -1,6 +1,8 @@
 # Dotaper block (issue 5): routed by OpenROAD on our SITE, signed off with the kit's decks.
-# `make block` builds everything under build/block/ and writes docs/block.md; any failing
-# step fails the target. Included from the top Makefile (uses B and CELLS from it).
+# `make block` builds everything under build/block/ and writes build/docs/block.md (compared with
+# the committed docs/block.md by tests/reports.sh; `make docs/block.md` copies it) and the run
+# times of its steps, not compared, into build/block/times.md; any failing step fails the target.
+# Included from the top Makefile (uses B and CELLS from it).
 BLK     := build/block
 BLK_V   := tests/cases/block/dotaper_block.v
 BLK_TOP := dotaper_block
@@ -9,7 +11,7 @@ BLK_TIME = @s=$$(date +%s.%N); trap 'echo "$(1) $$(echo "$$(date +%s.%N) - $$s" 
 BLK_LIBS := lib/dotaper_hv_typ_3p30V_25C.lib lib/dotaper_hv_slow_3p00V_125C.lib lib/dotaper_ls_hv_typ_3p30V_1p20V_25C.lib lib/dotaper_ls_hv_slow_3p00V_1p08V_125C.lib
 
 .PHONY: block
-block: docs/block.md $(BLK)/block.png
+block: build/docs/block.md $(BLK)/block.png
 
 $(BLK)/pnr.ok: $(BLK_V) flow/block/pnr.tcl flow/block/check_pl.tcl lib/dotaper_hv.lef $(TPL) $(wildcard cells/*/*.cdl)
 	@mkdir -p $(BLK); rm -f $@
@@ -38,5 +40,5 @@ $(BLK)/sta.ok: $(BLK)/pnr.ok flow/block/sta.tcl $(BLK_LIBS)
 	$(call BLK_TIME,sta) OUT=$(BLK) openroad -exit flow/block/sta.tcl > $(BLK)/sta.log 2>&1; rc=$$?; grep -h "FACT\|STA" $(BLK)/sta.log; [ $$rc = 0 ] && touch $@
 $(BLK)/block.png: $(BLK)/block.gds flow/layout_png.py
 	$(call BLK_TIME,png) klayout -zz -r flow/layout_png.py -rd gds=$< -rd lyp=$(BLK_PLAT)/sg13g2.lyp -rd out=$@ > $(BLK)/png.log 2>&1 || (cat $(BLK)/png.log; exit 1)
-docs/block.md: $(BLK)/drc.ok $(BLK)/lvs.ok $(BLK)/vddl.ok $(BLK)/sta.ok $(BLK)/block.png flow/block/report.tcl
-	@tclsh flow/block/report.tcl $(BLK) > $@.tmp && mv $@.tmp $@ && echo "docs/block.md written"
+build/docs/block.md: $(BLK)/drc.ok $(BLK)/lvs.ok $(BLK)/vddl.ok $(BLK)/sta.ok $(BLK)/block.png flow/block/report.tcl $(TPL)
+	@mkdir -p $(@D); tclsh flow/block/report.tcl $(BLK) $@.tmp $(BLK)/times.md && mv $@.tmp $@ && echo "$@ written ($(BLK)/times.md: run times)"

@@ -1,6 +1,9 @@
 # flow/orfs/gcd.mk (issue 14): ORFS's gcd on the Dotaper platform, signed off, and the same gcd
 # on the kit's 1.2 V library for reference. Not part of `make test` (about 20 CPU-minutes).
-#   make gcd    (= make docs/gcd.md)
+#   make gcd         everything below, then the report build/docs/gcd.md compared with the committed
+#                    docs/gcd.md (stamp build/orfs/gcd/report.ok, flow/mdcmp.tcl): fails, naming the first
+#                    differing line, while they differ
+#   make gcd-update  copies build/docs/gcd.md to docs/gcd.md (after a `make gcd` whose only failure is that)
 # Steps, each a stamp under build/orfs/gcd/ (orfs.mk has the generic ones):
 #   orfs.ok   ORFS synth (yosys: dfflibmap + abc on the typ Liberty) -> floorplan -> timing-driven
 #             placement -> CTS -> global route with repair_timing -> detailed route -> GDS merged
@@ -14,8 +17,8 @@
 #   damage.ok tests/damage_gcd.sh: broken copies must fail STA, GLS and KLayout LVS
 # Kit reference under build/orfs/kit_gcd/: ORFS's own ihp-sg13g2 platform and gcd config,
 # unchanged, and the same STA with the kit's typ/slow Liberty (report only).
-# Every step records its wall/user/system seconds in <stamp>.time (ORFS_TIME); docs/gcd.md
-# sums them.
+# Every step records its wall/user/system seconds in <stamp>.time (ORFS_TIME); build/orfs/gcd_times.md
+# (written with the report, not compared) sums them.
 GCD      := $(ORFS)/gcd
 GCD_RES  := $(call ORFS_RES,gcd)
 GCD_TB   := tests/cases/orfs/gcd/gcd_tb.sv
@@ -26,8 +29,10 @@ KGCD_RES := $(KGCD)/results/ihp-sg13g2/gcd/base
 KGCD_CFG := $(FLOW_HOME)/designs/ihp-sg13g2/gcd/config.mk
 KGCD_LIBS := typ $(ORFS_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib slow $(ORFS_KIT)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 
-.PHONY: gcd
-gcd: docs/gcd.md
+.PHONY: gcd gcd-update
+gcd: $(GCD)/report.ok
+gcd-update: build/docs/gcd.md
+	cp $< docs/gcd.md
 
 # OpenSTA sign-off with our Liberty (typ, slow) on the routed netlist and SPEF
 $(GCD)/sta.ok: $(GCD)/orfs.ok flow/orfs/sta.tcl lib/dotaper_hv_typ_3p30V_25C.lib lib/dotaper_hv_slow_3p00V_125C.lib
@@ -77,5 +82,8 @@ $(KGCD)/sta.ok: $(KGCD)/orfs.ok flow/orfs/sta.tcl
 
 GCD_STAMPS := $(addprefix $(GCD)/,orfs.ok plat.ok drc.ok lvs.ok klvs.ok equiv.ok sta.ok gls.ok gls_slow.ok damage.ok) \
               $(KGCD)/orfs.ok $(KGCD)/sta.ok
-docs/gcd.md: $(GCD_STAMPS) flow/orfs/gcdreport.tcl
-	@ORFS_CORES_R=$(ORFS_CORES) tclsh flow/orfs/gcdreport.tcl $@ $(GCD) $(GCD_RES) $(KGCD) $(KGCD_RES)
+build/docs/gcd.md: $(GCD_STAMPS) flow/orfs/gcdreport.tcl tests/cases/orfs/gcd/constraint.sdc tests/cases/orfs/gcd/config.mk
+	@mkdir -p $(@D); ORFS_CORES_R=$(ORFS_CORES) KGCD_CFG=$(KGCD_CFG) tclsh flow/orfs/gcdreport.tcl $@.tmp $(ORFS)/gcd_times.md $(GCD) $(GCD_RES) $(KGCD) $(KGCD_RES) && mv $@.tmp $@
+# the committed report equals its regeneration (re-checked whenever either changes)
+$(GCD)/report.ok: build/docs/gcd.md docs/gcd.md flow/mdcmp.tcl
+	@rm -f $@; tclsh flow/mdcmp.tcl docs/gcd.md build/docs/gcd.md > $@.log; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@

@@ -2,7 +2,7 @@
 #   make orfs                     platform, then ORFS synth..finish of tests/cases/orfs/$(ORFS_DESIGN),
 #                                 platform check, kit DRC and netgen LVS of the routed GDS,
 #                                 routed netlist proven equal to the RTL (yosys)
-#   make gcd                      ORFS's gcd with the sign-off of flow/orfs/gcd.mk, docs/gcd.md
+#   make gcd                      ORFS's gcd with the sign-off of flow/orfs/gcd.mk; its report must equal docs/gcd.md
 # The platform is built under build/orfs/platform/ from committed sources (flow/orfs/), the
 # row template, our LEF/Liberty/GDS and the kit files ORFS's ihp-sg13g2 platform holds.
 # Included from the top Makefile (uses B, CELLS, PY, MAGIC, TPL from it).
