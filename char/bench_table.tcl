@@ -130,8 +130,8 @@ proc foldl {pts res} {
 set FF [foldl $fpts $FR]
 set KFF [foldl $kfpts $KFR]
 # the nearest open thick-oxide library (ChipDesign-BV sg13g2_stdcell_hv): its delay at 20 fF from
-# ../shared/notes/anchors.md (read at build time; its table: function | area | Cin | delay @20 fF D / C / K | ...)
-set anchors [file normalize $root/../shared/notes/anchors.md]
+# spec/notes/anchors.md (the committed copy of ../shared/notes/anchors.md, make shared-sync; read at build time; its table: function | area | Cin | delay @20 fF D / C / K | ...)
+set anchors [file normalize $root/spec/notes/anchors.md]
 if {![file readable $anchors]} { char::die "cannot read $anchors (the competitor's figures)" }
 set comp {}
 foreach line [split [char::readfile $anchors] \n] {
@@ -226,7 +226,7 @@ append o "FO4 of a cell's own input capacitance says little about buffers and de
 append o "[ff [dict get $MF dotaper_buf_hv_16 load]] fF). Here every logic cell drives 20 fF and 100 fF (input slew $slew ns; delay the mean of\n"
 append o "rise and fall, energy/edge as above with these loads; the slowest arc at each load, named). Kit: the cell of the same\n"
 append o "function and drive, at 1.2 V. C: ChipDesign-BV sg13g2_stdcell_hv (3.3 V thick oxide, 17 tracks), delay at 20 fF\n"
-append o "for the function it has, from ../shared/notes/anchors.md (OpenSTA on its own Liberty, which was characterised on\n"
+append o "for the function it has, from spec/notes/anchors.md (a copy of ../shared/notes/anchors.md; OpenSTA on its own Liberty, which was characterised on\n"
 append o "the schematic netlist: add about 10 % for layout; no internal power, so no energy); ours for the same arc.\n\n"
 append o "| cell | arc @20 fF | delay ps @20 fF | energy fJ @20 fF | arc @100 fF | delay ps @100 fF | energy fJ @100 fF | kit cell: delay ps @20 / @100 fF | C @20 fF: ours / C ps (arc) |\n|---|---|---|---|---|---|---|---|---|\n"
 foreach c $cells {

@@ -16,7 +16,7 @@ CHAR_VIEWS   := $(CHAR_LIBS) build/lib/dotaper_hv.v build/lib/dotaper_hv.cdl
 # the committed Liberty of each corner is lib/<base>.lib.gz (gzip -9n: about 200 KiB instead of
 # 950 KiB); make unpacks it to lib/<base>.lib (git-ignored), the path every reader uses
 LIB_COMMITTED := $(foreach k,$(CHAR_CORNERS),lib/$(call CHAR_LIBBASE,$(k)).lib)
-NOTES        ?= ../shared/notes
+NOTES        ?= spec/notes
 
 .PHONY: char char-update datasheets char-test
 
@@ -37,7 +37,7 @@ CHAR_BENCH   := char/bench.tcl char/seqbench.tcl char/seq.tcl
 define CHAR_CORNER_RULES
 build/char/$(1)/%.dat: $(B)/%/pex.spice $(B)/%/lvs.ok $$$$(wildcard cells/$$$$*/$$$$*.tt cells/$$$$*/$$$$*.seq cells/$$$$*/$$$$*.when) $(CHAR_BENCH) $(CHAR_COMMON)
 	@rm -f $$@; mkdir -p $$(@D); $(if $(filter $(1),$(CHAR_CACHED)),tclsh char/cache.tcl get $(1) $$* $$@ > build/char/$(1)/$$*.log 2>&1 ||) tclsh char/bench.tcl $$* $(1) build/char/$(1) > build/char/$(1)/$$*.log 2>&1 || (cat build/char/$(1)/$$*.log; exit 1)
-build/char/$(1)/%.lib: build/char/$(1)/%.dat $(B)/%/cell.lef char/liberty.tcl $(CHAR_COMMON)
+build/char/$(1)/%.lib: build/char/$(1)/%.dat $(B)/%/cell.lef char/liberty.tcl $(CHAR_COMMON) flow/decap.tcl $$$$(wildcard cells/$$$$*/$$$$*.decap)
 	@tclsh char/liberty.tcl cell $$< $$@
 build/lib/$(call CHAR_LIBBASE,$(1)).lib: $(foreach c,$(CHAR_CELLS),build/char/$(1)/$(c).lib) char/liberty.tcl
 	@mkdir -p $$(@D); tclsh char/liberty.tcl merge $(1) $$@ $$(filter build/char/%,$$^)

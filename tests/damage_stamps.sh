@@ -15,7 +15,7 @@ S=$PWD/build/damage_stamps; T=$S/tree
 rm -rf $S; mkdir -p $T/cells $T/build/cells $T/tests
 stamps=$(make -s print-stamps | tr ' ' '\n' | grep "^build/cells/$cell/")
 for s in $stamps; do [ -e "$s" ] || { echo "FAIL [fault stale_stamp] damage stamps: $s not built green first (run make checks)"; exit 0; }; done
-cp -a Makefile flow tech char $T/
+cp -a Makefile flow tech char lib spec $T/
 # every folder holding an included .mk (the Makefile must parse in the copy)
 for d in $(sed -n 's|^include \(.*\)/[^/]*$|\1|p' Makefile | sort -u); do mkdir -p $T/$(dirname $d); [ -e $T/$d ] || cp -a $d $T/$d; done
  cp -a tests/stamps.sh $T/tests/

@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# A picker proof is never stale: after a green run, editing a case file (tests/cases/picker/<case>)
+# must make an incremental make re-run that case's proof at both corners, and only that case's.
+# make -q (question mode) tells without running anything; -W CASE treats the case as edited.
+set -u
+cd "$(dirname "$0")/.."
+case=r300_tmax; other=r10_min
+logs="build/verify/${case}_typ.log build/verify/${case}_slow.log"
+if ! make -q $logs build/verify/${other}_typ.log 2>/dev/null; then
+    echo "FAIL picker case: the proofs of $case/$other are not up to date after the build (see build/make.log)"; exit 0
+fi
+for k in typ slow; do
+    l=build/verify/${case}_$k.log
+    if make -q -W tests/cases/picker/$case $l 2>/dev/null; then
+        echo "FAIL picker case $case edited: $l would NOT be re-run on an incremental make"
+    else echo "PASS [fault picker_case_edited] picker case $case edited: $l is re-run on an incremental make"; fi
+done
+# editing one case does not redo another case's proof
+if make -q -W tests/cases/picker/$case build/verify/${other}_typ.log 2>/dev/null; then
+    echo "PASS picker case $case edited: the proof of $other stays (only the edited case re-runs)"
+else echo "FAIL picker case $case edited: the proof of $other would be re-run too"; fi

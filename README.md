@@ -12,8 +12,70 @@ signed off with the kit's own decks.
     make          # main job: build every cell and its views (GDS, LEF, netlists, reports)
     make test     # run every check; ends with "N passed, N failed"
 
+Generated reports (docs/cells.md, docs/picker.md, docs/study.md, docs/block.md, and the others named
+below) are written under build/ (build/docs/<name>.md for these four) and never straight into docs/:
+`make test` compares each committed report with its regeneration and fails naming the file and its first
+differing line (tests/reports.sh, flow/mdcmp.tcl; docs/gcd.md is compared by `make gcd`, not in CI).
+`make docs-update` copies the four regenerated reports into docs/ (`make docs/<name>.md` one of them).
+Run times are kept out of compared reports (build/block/times.md, build/orfs/gcd_times.md).
+
 Both need only the EDA tools of the machine (magic, netgen, klayout via
-`$PYTHON_EXE`, ngspice, tclsh) and `PDK_ROOT` pointing at the kit. Nothing is installed.
+`$PYTHON_EXE`, ngspice, tclsh) and `PDK_ROOT` pointing at the kit; `make` installs nothing (CI first installs missing Debian packages, below).
+
+The kit is checked up front (`flow/kitcheck.sh`, `--list` prints what it needs): `PDK_ROOT` holding
+ihp-sg13g2 (magicrc and tech, ngspice models and .spiceinit, netgen setup, the KLayout DRC and LVS
+decks, the kit's stdcell and io GDS), `FLOW_HOME` with ORFS's ihp-sg13g2 platform (LEF, layer map, RCX
+rules), `PYTHON_EXE`, and the tools on PATH (also openroad, yosys, sta, iverilog, bc, convert).
+`make` (every goal but clean and print-*), `make test`, tests/run.sh and `./dotaper verify` stop before
+anything runs, with one line naming what is missing, exit 2; `./dotaper pick` needs none of it.
+Magic exits 0 whatever its script does: the GDS, LEF and extraction steps are kept only if the script
+printed its last line and the output is complete (GDS ENDLIB, LEF END LIBRARY, netlist .ends), else
+they fail naming the cell and leave no output (tests/damage_kit.sh).
+
+What the project takes from ../shared is committed in `spec/`: the brief (`spec/brief.tsv`), the
+sign-off spec (`spec/signoff.tsv`) and the kit and competitor notes (`spec/notes/`), refreshed by
+`make shared-sync`; the build reads only these copies, so a clone without ../shared builds.
+`tests/shared.sh` fails while a copy differs from ../shared (when ../shared is there; a damaged
+copy of ../shared with one more brief row must fail) and when a script reads ../shared itself
+(the papers in ../shared/refs are only cited, by file and equation).
+
+CI (`.ci/run`) installs what a fresh machine may lack (`.ci/install.sh`: bc, ImageMagick, time,
+tcllib, ...; `apt-get update` once, then `apt-get install -y`, nothing when all are present), then
+runs `make test` with an empty HOME. `tests/ci_env.sh` checks that the installer names the packages
+of missing commands (on a PATH without bc and convert) and that every tool of the flow does real
+work with an empty HOME.
+
+## What is not met
+
+`spec/brief.tsv` (a copy of ../shared/spec/brief.tsv) holds one row for every cell, figure, fault and
+feature the project owes. At the end of `make test`, just before the closing `N passed, N failed`,
+the runner prints `unmet: K of N rows (build/unmet.tsv)` and one line per row that is not met:
+kind and id, target, what was measured (or "not built", or what is missing), and who asked.
+An unmet row does not fail the run; it says what is still owed.
+
+- Every PASS/FAIL line the runner counts also goes to `build/results.txt` (rewritten each run).
+  A line that proves a brief row carries its tag right after PASS/FAIL: `[fault <id>]` (the damage
+  was caught), `[limit <id>]` (the case just past that check's limit), `[feature <id>]`.
+- Figures: `flow/figures.tcl` measures at the end of the run, from what the run built (Liberty via
+  OpenSTA and `flow/libread.tcl`, the picker proofs, the study tables, the kit-copy log, the resim
+  and family lines, Verilog tool warnings); other steps write theirs with
+  `tclsh flow/figure.tcl <id> <value> <where>` (one file per figure under build/figures/, emptied
+  at the start of a run, all collected into build/figures.tsv); a figure missing is "not built".
+  CI's own time counts for `ci.wall_2cores_min` only when the run had 2 cores
+  (`taskset -c 0,1 bash .ci/run`) and started from a clean build/; otherwise it is shown beside
+  "not built".
+- `flow/unmet.tcl` evaluates each row: a cell must be in lib/dotaper_hv.lef and in every Liberty
+  corner (a level shifter in lib/dotaper_ls_hv_*), every stamp of the cell PASS in this run (and its
+  kind's checks present: DRC, both LVS, thick oxide, LEF, simulation or DC at typ and slow), in the
+  abutment array, and in a routed block whose sign-off lines all PASS (build/block, ORFS cmp8; gcd
+  only when a run judged it); a figure is compared with its target; a fault needs a PASS `[fault]`
+  line and a PASS `[limit]` line and no FAIL line with its id; a feature a PASS `[feature]` line and
+  no FAIL line. A row it cannot evaluate is unmet, and a tag or figure naming no row is listed too.
+
+`make release` packs lib/ and docs/ into build/release/dotaper-<git describe>.tar.gz, but refuses
+(naming each row) while build/unmet.tsv of the last `make test` holds a row, while that run counted a
+FAIL, or when there is no list (then every row counts as unmet). tests/unmet.sh checks the checker
+on a small fixture (tests/cases/unmet) and that `make release` refuses.
 
 ## Chain picker
 
@@ -37,11 +99,15 @@ LVS on it, the kit's KLayout LVS on its GDS, extracts it with Magic and simulate
 it fails outside the 5 % band, when the extracted delay exceeds T_max x (1 + band), when the area
 exceeds A_max, or when the extracted Cin is more than 10 % from the request, and says which.
 Method, the paper's answer against the realised optimum, and the proof table: `docs/picker.md`.
+In the test run each case of tests/cases/picker is proved at typ and slow (`build/verify/<case>_<corner>.log`,
+`make verify`); a proof depends on its case file, so an edited case is proved again on an incremental
+make (tests/damage_picker_case.sh).
 Bad input exits 2 with one line on stderr.
 
 ## Supply-noise study
 
-`make docs/study.md` regenerates the study (study/study.tcl): for Cin 16 fF / CL 5 pF, a reference
+`make build/docs/study.md` regenerates the study report (study/study.tcl, study/report.tcl; compared
+with the committed docs/study.md by `make test`, copied there by `make docs/study.md`): for Cin 16 fF / CL 5 pF, a reference
 (the least-area whole-finger chain meeting 1.15 ns, found by search and extraction) and four different
 chain variants at its extracted delay (within 2 %): one-taper, area-capped (steps 4e-4i, fewer
 stages), slew-limited with a staggered last stage, and decap-padded. Each is laid out, DRC/LVS clean
@@ -64,18 +130,32 @@ delay; `make study-update` commits the result as study/variants.tcl).
    tests/damage_drcdeck.sh 3.
 3. Magic extraction: LVS netlist and C-parasitic netlist (`flow/extract.tcl`).
 4. netgen LVS against the hand-written `cells/<cell>/<cell>.cdl` with the kit setup;
-   the report is parsed, property errors fail (`flow/lvs.tcl`).
+   the report is parsed, property errors fail (`flow/lvs.tcl`), and so does a pin netgen pairs
+   under another name or not at all (`**Mismatch**`, `(no matching pin)`: netgen still calls a
+   device-less cell's pin lists "equivalent" then, so those pins are also compared directly).
 4b. The kit's KLayout LVS (`run_lvs.py`, flat) on the delivered GDS: the cell between two
    tap cells, flattened, so its bodies are tied by the taps' diffusion ties (KLayout ignores
    the NWell label), against the cell's CDL plus the tap; the verdict is read from the
-   `.lvsdb` (`flow/klvs.py`, `flow/klvs.mk`, stamp `klvs.ok`). Cells without devices (fill,
-   tap) are checked by the absence of extracted devices and by their labelled pins.
+   `.lvsdb` (`flow/klvs.py`, `flow/klvs.mk`, stamp `klvs.ok`). The deck's own verdict
+   ("Netlists match", strict port mode) is required too, and each top pin must pair with the
+   schematic pin of its name: the lvsdb alone matched a nand2 with A and B swapped (damage:
+   tests/damage_pinswap.sh). Cells without devices (fill, tap) are checked by the absence of
+   extracted devices and by their labelled pins (no net with two pin labels, in the cell and
+   between the taps: swapped rail labels join the taps' VDD and VSS).
 5. Post-extraction ngspice at typ (mos_tt, 3.3 V, 25 C) and slow (mos_ss, 3.0 V,
    125 C): logic cells against their truth table `cells/<cell>/<cell>.tt`
    (`flow/simcheck.tcl`: every row entered from every row, 5 ns each; ngspice's step is capped
    at 100 ps instead of its default 20 ps, the rows being idle after their edge: a22o_hv_1's 512
    rows in 6 s instead of 22 s, sampled outputs within 0.2 mV); fill, decap and tap get DC
-   checks (`flow/dccheck.tcl`). Clock cells: rise/fall balance at FO4 of themselves
+   checks (`flow/dccheck.tcl`, stamps `dc_<corner>.ok`, `tapcheck.ok`). A fill must hold no
+   device and no node but VDD and VSS and draw less than 1 pA at VDD. A decap must have every
+   device biased on (nMOS gate at VDD over VSS, pMOS gate at VSS over VDD), leak less than 1 nA,
+   and its capacitance VDD-VSS (extracted cell, 1 MHz) must be within 5 % of the value it
+   states for the corner: `cells/<cell>/<cell>.decap` (typ, slow, fast and the tolerance, read by
+   `flow/decap.tcl`) is the one place, and its Liberty (`decap_capacitance`, pF) and datasheet
+   quote it. Damage: tests/damage_decap.sh (decap_hv_9 with its pMOS biased off, kit DRC and
+   netgen LVS clean, 34 % low: caught; the 5 % boundary on each side; a fill with a device, a
+   resistive rail-to-rail path or an extra node). Clock cells: rise/fall balance at FO4 of themselves
    (`flow/clkbal.tcl`; the DUT is the extracted netlist, the shaping stage and the 20 loads the
    same netlist with parallel fingers merged: clkbuf_hv_8 10 s instead of 87 s, delays equal to 0.1 ps).
 6. LEF from Magic (`lef write -pinonly`), merged with our SITE into
@@ -327,7 +407,9 @@ the interval and narrow followpins to the floorplan, and the platform check must
 a latch map with a wrong port must fail the map check. CI: about 2 min 10 s on 2 cores (ORFS run
 about 90 s of it, mostly pin access and detailed routing).
 
-ORFS's gcd, signed off: `make gcd` (flow/orfs/gcd.mk; report docs/gcd.md, generated). ORFS runs
+ORFS's gcd, signed off: `make gcd` (flow/orfs/gcd.mk; report build/docs/gcd.md, which `make gcd` compares
+with the committed docs/gcd.md and fails, naming the first differing line, while they differ: docs/gcd.md
+is compared there, not in CI; `make gcd-update` copies it). ORFS runs
 $FLOW_HOME/designs/src/gcd/gcd.v (read at build time) with tests/cases/orfs/gcd/config.mk and
 constraint.sdc (ORFS's gcd SDC with a 5.0 ns clock) to the merged GDS; then the checks of `make orfs`
 (platform check, kit DRC, netgen LVS, routed netlist = RTL), the kit's KLayout LVS of the merged GDS
@@ -341,8 +423,8 @@ made a NOR2 and a clock 20 % above Fmax must fail the simulation; an SDC without
 without one net, a slow Liberty without a used cell, a too-short clock and a 1 ns hold uncertainty must
 fail STA; a NAND2 with input and output swapped in the CDL must fail KLayout LVS. For reference the same
 target runs ORFS's own ihp-sg13g2 gcd (the kit's 1.2 V cells, ORFS's config unchanged) and the same STA
-with the kit's Liberty. Not in `make test`: the whole target costs about 20 CPU-minutes (docs/gcd.md
-gives each step's time).
+with the kit's Liberty. Not in `make test`: the whole target costs about 20 CPU-minutes (build/orfs/gcd_times.md,
+written by `make gcd` and not compared, gives each step's time).
 
 ## Programmable delay (dly_prog_hv, issue 16)
 
@@ -373,7 +455,7 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
 
 - `rm -rf build/orfs/gcd build/orfs/kit_gcd; make -j2 gcd` (ORFS gcd on our cells and on the kit's, NUM_CORES=2
   each, every sign-off step, damage): 697 s wall, 1255 s CPU (21 min; our ORFS run about 10 min CPU of it,
-  the kit's 7 min, Magic extraction + netgen LVS 2 min, kit DRC 45 s). Each step's time is in docs/gcd.md.
+  the kit's 7 min, Magic extraction + netgen LVS 2 min, kit DRC 45 s). Each step's time is in build/orfs/gcd_times.md (written by `make gcd`).
   Session 5, 79 cells, `make -j3 gcd` pinned to 6 cores: 463 s wall, 19 min CPU.
   Session 6, 81 cells, 5.0 ns clock, `make -j3 gcd` beside other jobs on 8 cores: 609 s wall, 16 min CPU;
   signed off, Fmax typ 207.5 MHz (0.48 x the kit's 434.7), cell area 10372 um2 (1.86 x).
@@ -423,7 +505,8 @@ the GDS with KLayout, and signs it off: kit DRC, Magic extraction + netgen LVS a
 netlist, OpenSTA at typ and slow. The netgen LVS extracts a copy of the GDS without the
 labels off the metal layers (`flow/block/metal_labels.py`), so a tapless cell's NWell `VDD`
 label ties nothing: only the taps' diffusion ties do. The kit's KLayout LVS checks the block
-too, flat (`build/block/klvs.ok`, flow/klvs.mk). Results and the picture: docs/block.md, build/block/block.png.
+too, flat (`build/block/klvs.ok`, flow/klvs.mk). Results and the picture: docs/block.md (generated as build/docs/block.md, compared by `make test`),
+build/block/block.png; the steps' run times: build/block/times.md (not compared).
 The block has a second supply (issue 15): its inputs enter from a 1.2 V domain through
 lsup_hv_1/4 and data_out and status leave through lsdn_hv_1/4; VDDL is its own block pin
 (Metal5), reached by OpenROAD's pdn through one Metal2 stripe over the shifters' VDDL straps
@@ -437,6 +520,54 @@ the shifter or the short.
 
 `cells/<cell>/<cell>.mag` are produced by the generator `layout/gen.tcl`
 (`make layouts`) from the template and committed; the flow starts from the `.mag`.
+The generator exits 2 on bad input (an unknown name in env `CELLS`, a malformed `SPEC` or
+`layout/cells.tcl`) and 1 when a cell's drawing raised an error (one line `ERROR <cell>: ...`
+per such cell, which is not saved; the other cells are drawn as always); its last line
+`gen: N layouts written` says it ran to the end. Env `MAGOUT` writes into another folder.
+
+Check `build/gen/gen.ok` (in `make checks` and the test run; about 1.5 s): every cell drawn again
+into `build/gen/mag` and compared with the committed `cells/<cell>/<cell>.mag`
+(`flow/gencmp.tcl`): every line in order and exactly, but Magic's `timestamp` line (the time
+the file was written). It fails, naming each cell, on any other difference, on a committed cell
+the generator does not draw and on a drawn cell that is not committed, and when the generator
+fails. Damage (`tests/damage_gen.sh`): a copy of the committed tree with one Metal1 rectangle
+of one cell 10 nm taller fails naming that cell only; fixtures in `tests/cases/gen` give the
+boundary (0 differing cells passes, 1 coordinate off by one 5 nm unit fails); an unknown cell,
+a malformed SPEC and a drawing error make the generator exit non-zero with one line naming it.
+
+## Gates and their boundary cases
+
+Each check with a limit compares through a named procedure of its own script, where the
+limit is set once; the check calls it, and `tests/gates.sh` (in the test run, under a second)
+calls the same procedure with numbers just past the limit on each side (must fail) and just
+inside (must pass; 1e-3 of the tolerance away), with no simulation or deck run: a script
+sourced with `::gates_only` set stops after its procedures (`tests/gates.tcl`), a Python
+check is imported (`tests/gates.py`). The cases sit at the limits stated here, so a limit
+moved in a script fails them. Gates (script: procedure, limit):
+`char/resim.tcl`: `resim::cmpkind`, `resim::leakcmp` (`resim::tol`: delay 5 %, transition,
+input cap, energy, leakage 10 %, leakage below 0.01 pW on both sides not compared);
+`char/seqresim.tcl`: `seqresim::margin`, `seqresim::judge` (max(25 ps, 10 %));
+`picker/verify.tcl`: `verify::judge` (band `verify::BAND` 5 %, T_max x (1 + band), A_max,
+Cin `pick::CINTOL` 10 %); `flow/clkbal.tcl`: `clkbal::balance`, `clkbal::ok` (the cell's
+`.clk`, 5 %); `char/family.tcl`: `fam::pair_ok` (15 %), `fam::notslower`, `fam::cin_ok`
+(10 fF), `fam::notincreasing`, `fam::stage_ok` (10 %), `fam::energy_ok` (half),
+`fam::hold_ok` (250-350 ps, 500-700 ps); `char/codemap.tcl`: `cm::codeerr` (5 %),
+`cm::codesep` (12 %), `cm::glitch_ok` (10 % VDD); `study/study.tcl`: `study::equal` (2 %),
+`study::raised` (planted stage, peak IDD x 1.05); `char/lscheck.tcl`: `ls::level_ok`
+(10 %/90 % of the rail), `ls::current_ok` (1 uA, 5 uA with VDD unpowered);
+`flow/simcheck.tcl`: `simcheck::level` and `flow/seqcheck.tcl`: `seqcheck::step_ok`
+(10 %/90 % VDD); `char/stacheck.tcl`: `stacheck::cmp` (10 %); `char/lefsrc.tcl`:
+`lefsrc::site_errs`, `lefsrc::macro_errs` (template numbers within 1e-6 um, symmetry,
+class); `bicmos/circuit.tcl`: `bicmos::exceeds` (used by `bicmos/npn.tcl`);
+`flow/drc.py`: `clean` (`MAX_MARKERS` 0), `run_problems` (every deck completed, `REQUIRED`
+thick-oxide rules evaluated); `flow/drcbatch.py`: `owners` (a marker belongs to the frame it
+overlaps or touches; 1 dbu off every frame fails every cell); `flow/kitxor.py`: `copied`
+(`THRESHOLD` 0.85); `flow/thickox.py`: `oxide`, `stale`, `passes` (`MAX_THIN` 0 thin
+devices beyond the exceptions); `char/lefcheck.py`: `pin_error`, `obs_diff`, `rail_errors`
+(exact to 1 dbu); `tests/stamps.sh` (stamp present and not "not remade"). Each case line
+carries `[limit <fault>]` when spec/brief.tsv has a fault for that check; the last line is
+the `gate_just_past_limit` fault. Not here: the decap/fill DC gate, the LVS verdicts, the
+generator compare and the kit check (their own boundary fixtures).
 
 ## Traps we met
 
