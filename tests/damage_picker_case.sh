@@ -6,6 +6,11 @@ set -u
 cd "$(dirname "$0")/.."
 case=r300_tmax; other=r10_min
 logs="build/verify/${case}_typ.log build/verify/${case}_slow.log"
+# netlists and LEF are replaced only when their content changes (the Makefile's cmp -s): after a
+# change to a script that made the same content they stay older than it, and make -q would call
+# everything out of date; -o treats them as they are (what an incremental make does with them)
+old=$(for f in build/cells/*/lvs.spice build/cells/*/pex.spice build/cells/*/cell.lef; do printf -- '-o %s ' $f; done)
+make() { command make $old "$@"; }
 if ! make -q $logs build/verify/${other}_typ.log 2>/dev/null; then
     echo "FAIL picker case: the proofs of $case/$other are not up to date after the build (see build/make.log)"; exit 0
 fi

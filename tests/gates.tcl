@@ -13,7 +13,7 @@ set eps 1e-3
 set ncase 0; set nfail 0; set gates {}
 # fault ids of spec/brief.tsv a gate's cases carry; an id not in the brief is an error here
 set briefs {}
-foreach f [list $root/spec/brief.tsv $root/../shared/spec/brief.tsv] {
+foreach f [list $root/spec/brief.tsv] {
     if {[file readable $f]} {
         set fd [open $f]
         foreach l [split [read $fd] \n] { set t [split $l \t]; if {[lindex $t 0] eq "fault"} { lappend briefs [lindex $t 1] } }

@@ -55,3 +55,5 @@ if grep -q "Overall: EXCLUDED" docs/npn13g2.md && [ $rc = 0 ] && grep -q "^bicmo
     echo "PASS picker cli: --bicmos says the npn13G2 stage is excluded, citing docs/npn13g2.md"
 elif grep -q "Overall: IN" docs/npn13g2.md && [ $rc = 2 ]; then echo "PASS picker cli: --bicmos refuses (report IN, no cell yet)"
 else echo "FAIL picker cli: --bicmos (rc=$rc): $(head -n 1 <<<"$out")"; fi
+# the paper's procedure as reported, re-derived from the reported tau and g (tests/picker_paper.tcl)
+tclsh tests/picker_paper.tcl 2>&1 || echo "FAIL [feature picker.paper_procedure] picker paper: tests/picker_paper.tcl failed"

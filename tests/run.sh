@@ -3,11 +3,17 @@
 # that deliberately damaged copies are caught. Ends with "N passed, N failed".
 set -u
 cd "$(dirname "$0")/.."
+# the kit, ORFS and the tools, checked before anything runs (flow/kitcheck.sh): its one line, exit 2
+bash flow/kitcheck.sh || exit 2
 mkdir -p build
 J=${JOBS:-$(nproc)}
 pass=0; fail=0
-ok()  { pass=$((pass+1)); echo "PASS $*"; }
-bad() { fail=$((fail+1)); echo "FAIL $*"; }
+# every counted line also goes to build/results.txt (this run's verdicts: flow/figures.tcl and the
+# unmet list, flow/unmet.tcl, read it); CI's time from here (a clean run: no build/cells yet)
+: > build/results.txt; rm -rf build/figures   # figures: written again by this run (flow/figure.tcl)
+t0=$(date +%s); [ -d build/cells ] && clean=0 || clean=1
+ok()  { pass=$((pass+1)); echo "PASS $*"; echo "PASS $*" >> build/results.txt; }
+bad() { fail=$((fail+1)); echo "FAIL $*"; echo "FAIL $*" >> build/results.txt; }
 # count FILE: the PASS/FAIL lines of a test script's output file
 count() { while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < "$1"; }
 
@@ -31,9 +37,9 @@ else bad "lib/dotaper_hv.lef differs from build/lib/dotaper_hv.lef (run make lib
 # chain picker: fits regenerate to the committed values, every case within its band
 make -k -j"$J" build/picker/fit_typ.tcl build/picker/fit_slow.tcl build/picker/cin_typ.tcl build/picker/cin_slow.tcl > build/make.fit.log 2>&1; cat build/make.fit.log >> build/make.log
 for k in typ slow; do
-    if notremade build/picker/fit_$k.tcl build/make.fit.log; then bad "build/picker/fit_$k.tcl not remade (see build/make.log)"
-    elif cmp -s picker/fit_$k.tcl build/picker/fit_$k.tcl; then ok "picker/fit_$k.tcl equals regenerated"
-    else bad "picker/fit_$k.tcl differs from build/picker/fit_$k.tcl (make picker-update if intended)"; fi
+    if notremade build/picker/fit_$k.tcl build/make.fit.log; then bad "[feature picker.fit_from_extraction] build/picker/fit_$k.tcl not remade (see build/make.log)"
+    elif cmp -s picker/fit_$k.tcl build/picker/fit_$k.tcl; then ok "[feature picker.fit_from_extraction] picker/fit_$k.tcl equals regenerated"
+    else bad "[feature picker.fit_from_extraction] picker/fit_$k.tcl differs from build/picker/fit_$k.tcl (make picker-update if intended)"; fi
     if notremade build/picker/cin_$k.tcl build/make.fit.log; then bad "build/picker/cin_$k.tcl not remade (see build/make.log)"
     elif cmp -s picker/cin_$k.tcl build/picker/cin_$k.tcl; then ok "picker/cin_$k.tcl equals regenerated"
     else bad "picker/cin_$k.tcl differs from build/picker/cin_$k.tcl (make picker-update if intended)"; fi
@@ -55,10 +61,10 @@ for k in typ slow; do
     if notremade build/study/table_$k.txt build/make.study.log; then r="FAIL study $k: table not remade, a prerequisite failed (see build/make.log)"
     elif [ -e build/study/table_$k.txt ]; then r=$(tclsh study/study.tcl eqcheck $k 2>&1 | tail -n 1)
     else r="FAIL study $k: table not built (see build/study/table_$k.txt.log, build/study/layouts.ok.log)"; fi
-    case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
+    case "$r" in PASS*) ok "[feature study.one_session_per_corner] ${r#PASS }";; *) bad "[feature study.one_session_per_corner] ${r#FAIL }";; esac
 done
 r=$(tclsh study/study.tcl plant 2>&1 | tail -n 1)
-case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
+case "$r" in PASS*) ok "[fault study_planted_stage] ${r#PASS }";; *) bad "[fault study_planted_stage] ${r#FAIL }";; esac
 r=$(tclsh study/study.tcl distinct 2>&1 | tail -n 1); case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
 while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash tests/damage_study.sh 2>&1)
 
@@ -79,7 +85,7 @@ tail=(tests/damage.sh tests/damage_logic.sh tests/damage_stamps.sh tests/damage_
       tests/damage_libcheck.sh tests/damage_picker.sh tests/codemap.sh tests/damage_dlyprog.sh tests/damage_thickox.sh
       tests/damage_via.sh tests/damage_leakdc.sh tests/damage_family.sh tests/levelshift.sh tests/damage_ls.sh
       tests/damage_vddl.sh tests/damage_checkpl.sh tests/damage_kitxor.sh tests/damage_seq.sh tests/orfs.sh tests/damage_misc.sh
-      tests/damage_array.sh)
+      tests/damage_array.sh tests/unmet.sh tests/damage_gen.sh tests/damage_picker_case.sh tests/shared.sh tests/ci_env.sh tests/gates.sh tests/damage_kit.sh tests/damage_decap.sh tests/damage_pinswap.sh tests/reports.sh tests/template_doc.sh)
 # start order (measured longest first), then the rest in list order
 first=(tests/orfs.sh tests/damage_seq.sh tests/damage_libcheck.sh tests/damage_kitxor.sh tests/damage.sh)
 order=("${first[@]}"); for t in "${tail[@]}"; do [[ " ${first[*]} " == *" $t "* ]] || order+=("$t"); done
@@ -89,5 +95,19 @@ for t in "${order[@]}"; do
 done
 wait
 for t in "${tail[@]}"; do count build/tlog/$(basename $t).out; done
+
+# the brief (spec/brief.tsv): the figures this run can measure (flow/figures.tcl, build/figures.log),
+# CI's time (a figure only on 2 cores from a clean build/), then the list of rows not met
+# (flow/unmet.tcl -> build/unmet.tsv): printed, not failing the run; make release refuses on it
+tclsh flow/figures.tcl > build/figures.log 2>&1; frc=$?; count build/figures.log
+[ $frc = 0 ] || grep -q '^FAIL' build/figures.log || bad "figures: flow/figures.tcl exit $frc without a FAIL line: $(tail -n 1 build/figures.log)"
+wall=$(awk -v s=$(( $(date +%s) - t0 )) 'BEGIN {printf "%.1f", s/60}'); cores=$(nproc)
+if [ "$cores" = 2 ] && [ $clean = 1 ]; then
+    tclsh flow/figure.tcl ci.wall_2cores_min "$wall" "tests/run.sh from a clean build/, 2 cores (nproc), JOBS=$J" 2>&1 || bad "figure ci.wall_2cores_min not written"
+else
+    tclsh flow/figure.tcl -note ci.wall_2cores_min "$wall min on $cores cores$([ $clean = 1 ] || echo ", build/ not clean"), JOBS=$J: counts only on 2 cores from a clean build/" 2>&1 || bad "figure ci.wall_2cores_min: note not written"
+fi
+if tclsh flow/unmet.tcl > build/unmet.out 2>&1; then cat build/unmet.out
+else bad "unmet list: flow/unmet.tcl failed: $(tail -n 1 build/unmet.out)"; fi
 echo "$pass passed, $fail failed"
 [ "$fail" = 0 ]

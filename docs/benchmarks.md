@@ -66,7 +66,7 @@ FO4 of a cell's own input capacitance says little about buffers and delay cells 
 157.54 fF). Here every logic cell drives 20 fF and 100 fF (input slew 0.15 ns; delay the mean of
 rise and fall, energy/edge as above with these loads; the slowest arc at each load, named). Kit: the cell of the same
 function and drive, at 1.2 V. C: ChipDesign-BV sg13g2_stdcell_hv (3.3 V thick oxide, 17 tracks), delay at 20 fF
-for the function it has, from ../shared/notes/anchors.md (OpenSTA on its own Liberty, which was characterised on
+for the function it has, from spec/notes/anchors.md (a copy of ../shared/notes/anchors.md; OpenSTA on its own Liberty, which was characterised on
 the schematic netlist: add about 10 % for layout; no internal power, so no energy); ours for the same arc.
 
 | cell | arc @20 fF | delay ps @20 fF | energy fJ @20 fF | arc @100 fF | delay ps @100 fF | energy fJ @100 fF | kit cell: delay ps @20 / @100 fF | C @20 fF: ours / C ps (arc) |

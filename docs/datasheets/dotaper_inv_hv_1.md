@@ -89,4 +89,4 @@ Energy per output edge = internal energy of the Liberty + 1/2 C V^2 of the load,
 Note: the kit-baseline.md inverters are schematics (no layout parasitics) with Wn 1.0 / Wp 2.0 um (this cell: row devices);
 hv_tt uses the DRC-minimum pMOS length 0.40 um, hv_Lp045_tt the 0.45 um this cell draws. Benches differ
 (chain vs. single FO4 stage, 27 C vs. 25 C), so compare trends, not digits. The reference columns are parsed
-from ../shared/notes/kit-baseline.md and anchors.md at generation time (n/a when absent).
+from spec/notes/kit-baseline.md and anchors.md at generation time (n/a when absent).
