@@ -12,6 +12,8 @@
 #        attribute (capacitance, rise/fall, ranges) of input PIN of CELL by F
 #   tclsh char/damage.tcl power IN.lib OUT.lib CELL PIN F    scale the rise_power and
 #        fall_power tables of CELL's internal_power group related to PIN by F
+#   tclsh char/damage.tcl table IN.lib OUT.lib CELL TABLE F  scale every value of every TABLE
+#        group (rise_transition, cell_fall, ...) of CELL by F
 #   tclsh char/damage.tcl swap IN.lib OUT.lib CELL           swap cell_rise with cell_fall
 #        and rise_transition with fall_transition in every timing group of CELL
 source [file dirname [info script]]/common.tcl
@@ -104,7 +106,7 @@ switch -- $mode {
         set t "[string range $t 0 [expr {$m-1}]]$seg[string range $t [expr {$e+1}] end]"
         puts "damaged SITE $cell: $what $val"
     }
-    cap - power - swap {
+    cap - power - swap - table {
         # the cell group: from its header to the next cell or the end of the library
         set c [string first "  cell ($cell) \{" $t]
         if {$c < 0} { char::die "no cell $cell in $in" }
@@ -149,6 +151,21 @@ switch -- $mode {
                 set seg "[string range $seg 0 [expr {$p-1}]]$ps[string range $seg [expr {$q+1}] end]"
                 puts "damaged $cell internal_power related to $pin: $n table rows scaled by $f"
             }
+            table {
+                lassign [lrange $argv 4 end] table f
+                set n 0; set inval 0
+                set seg [join [lmap line [split $seg \n] {
+                    if {[regexp "^\\s*$table \\(" $line]} { set inval 1 } elseif {$inval == 1 && [regexp {values \(} $line]} { set inval 2 }
+                    if {$inval == 2 && [regexp {^(\s*)"([^"]*)"(.*)$} $line -> ind nums tail]} {
+                        set line "$ind\"[join [lmap v [split $nums ,] { format %.6g [expr {[string trim $v]*$f}] }] ", "]\"$tail"
+                        incr n
+                    }
+                    if {$inval == 2 && [regexp {\);} $line]} { set inval 0 }
+                    set line
+                }] \n]
+                if {$n == 0} { char::die "no $table table rows in $cell" }
+                puts "damaged $cell: $n $table table rows scaled by $f"
+            }
             swap {
                 set n [regsub -all {(cell_rise|cell_fall|rise_transition|fall_transition) \(} $seg {@\1@ (} seg]
                 if {$n == 0} { char::die "no timing tables in $cell" }
@@ -158,6 +175,6 @@ switch -- $mode {
         }
         set t "[string range $t 0 [expr {$c-1}]]$seg[string range $t [expr {$e+1}] end]"
     }
-    default { char::die "usage: damage.tcl lib IN OUT CELL TABLE ROW COL | lef IN OUT CELL PIN DX | cap IN OUT CELL PIN F | power IN OUT CELL PIN F | swap IN OUT CELL | lefdir IN OUT CELL PIN DIR | lefobs IN OUT CELL | lefsite IN OUT SITE SYMMETRY|SIZE VALUE | lefrail IN OUT CELL PIN DX" }
+    default { char::die "usage: damage.tcl lib IN OUT CELL TABLE ROW COL | lef IN OUT CELL PIN DX | cap IN OUT CELL PIN F | power IN OUT CELL PIN F | swap IN OUT CELL | table IN OUT CELL TABLE F | lefdir IN OUT CELL PIN DIR | lefobs IN OUT CELL | lefsite IN OUT SITE SYMMETRY|SIZE VALUE | lefrail IN OUT CELL PIN DX" }
 }
 char::writefile $out $t

@@ -13,6 +13,9 @@
 #     magicrc that loads no technology: each fails naming the cell and leaves no output
 set -u
 cd "$(dirname "$0")/.."
+# the makes below are a user's top-level make, not sub-makes of `make test` (whose MAKELEVEL and
+# MAKEFLAGS would make them print "Entering directory" lines around the one line)
+unset MAKELEVEL MAKEFLAGS MFLAGS MAKEOVERRIDES
 # d runs the scratch copy's tests/run.sh, which must stop before it runs anything, this script too
 [ -n "${DAMAGE_KIT_INNER:-}" ] && { echo "FAIL [fault kit_missing] tests/run.sh with the kit missing did not stop at its kit check (it ran tests/damage_kit.sh)"; exit 0; }
 S=$PWD/build/damage_kit; T=$S/tree

@@ -32,6 +32,9 @@ expect_fail -t "fault liberty_cap_changed" "input capacitance of $c/A +50 % (typ
 c=dotaper_mux2_hv
 dmg power $(lib slow) $D/power.lib $c A0 2
 expect_fail -t "fault liberty_power_doubled" "internal power of $c A0->Y doubled (slow, resim)" "resim $c slow.*energy" tclsh char/resim.tcl slow $D/power.lib $D/resim_power $c
+c=dotaper_nand2_hv_1
+dmg table $(lib typ) $D/trans.lib $c rise_transition 2
+expect_fail -t "fault liberty_transition_doubled" "rise_transition tables of $c x2 (typ, resim)" "resim $c typ.*rise_transition" tclsh char/resim.tcl typ $D/trans.lib $D/resim_trans $c
 c=dotaper_inv_hv_2
 dmg swap $(lib fast) $D/swap.lib $c
 expect_fail -t "fault liberty_fast_swap" "rise/fall tables of $c swapped (fast, resim)" "resim $c fast.*cell_rise" tclsh char/resim.tcl fast $D/swap.lib $D/resim_swap $c

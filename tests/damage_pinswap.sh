@@ -86,7 +86,9 @@ for what, text, bad, nodev, want in cases:
     got = klvs.judge(text, bad, nodevice=nodev)
     ok = (not got) == want
     verdict = "match" if not got else "FAIL " + "; ".join(got)
-    print(f"{'PASS' if ok else 'FAIL'} [limit pin_labels_swapped] klvs judge: {what} -> {verdict}"
+    # the device modes' verdict is also the kit block LVS's (the floating-well damage, tests/damage_klvs.sh)
+    tags = "[limit pin_labels_swapped]" + ("" if nodev else " [limit floating_well]")
+    print(f"{'PASS' if ok else 'FAIL'} {tags} klvs judge: {what} -> {verdict}"
           + ("" if ok else f" (expected {'match' if want else 'FAIL'})"))
 EOF
 
@@ -94,18 +96,23 @@ EOF
 # the clean nand2 report with one pin row marked **Mismatch** / one "(no matching pin)" row
 sed '0,/^VDD .*|VDD/s//VDD                                        |VDD **Mismatch**/' $C/netgen_clean.rpt > $D/netgen_onemark.rpt
 sed '0,/^VDD .*|VDD.*$/s//(no matching pin)                          |VDD/' $C/netgen_clean.rpt > $D/netgen_nomatch.rpt
+sed 's/^Final result: Circuits match uniquely\.$/Netlists do not match.\nFinal result: Netlists do not match./' $C/netgen_clean.rpt > $D/netgen_netmis.rpt
+cmp -s $C/netgen_clean.rpt $D/netgen_netmis.rpt && echo "FAIL damage: the net-mismatch verdict changed nothing"
 cmp -s $C/netgen_clean.rpt $D/netgen_onemark.rpt && echo "FAIL damage: the **Mismatch** mark changed nothing"
 cmp -s $C/netgen_clean.rpt $D/netgen_nomatch.rpt && echo "FAIL damage: the (no matching pin) row changed nothing"
 tclsh <<EOF
 set argv {}
 source flow/lvs.tcl
 proc rd {f} { set h [open \$f]; set t [read \$h]; close \$h; return \$t }
-proc case {what bad want} {
+proc case {what bad want {tags ""}} {
     set ok [expr {([llength \$bad] == 0) == \$want}]
     set v [expr {[llength \$bad] ? "FAIL [join \$bad {; }]" : "match"}]
-    puts "[expr {\$ok ? "PASS" : "FAIL"}] \[limit pin_labels_swapped\] netgen verdict: \$what -> \$v[expr {\$ok ? "" : " (expected [expr {\$want ? "match" : "FAIL"}])"}]"
+    puts "[expr {\$ok ? "PASS" : "FAIL"}] \[limit pin_labels_swapped\]\$tags netgen verdict: \$what -> \$v[expr {\$ok ? "" : " (expected [expr {\$want ? "match" : "FAIL"}])"}]"
 }
-case "clean nand2 report" [lvs_verdict [rd $C/netgen_clean.rpt]] 1
+# a net mismatch (a contact removed, an inner node cut: tests/damage.sh, tests/damage_dlyprog.sh)
+set cut " \\[limit contact_removed\\] \\[limit inner_node_cut\\] \\[limit dlyprog_inner_cut\\]"
+case "clean nand2 report" [lvs_verdict [rd $C/netgen_clean.rpt]] 1 \$cut
+case "clean nand2 report with its final result 'Netlists do not match.' (one net mismatch)" [lvs_verdict [rd $D/netgen_netmis.rpt]] 0 \$cut
 case "nand2 A/B swapped report" [lvs_verdict [rd $C/netgen_swap.rpt]] 0
 case "inv report with one property error" [lvs_verdict [rd $C/netgen_prop.rpt]] 0
 case "clean nand2 report with one pin row marked **Mismatch**" [lvs_verdict [rd $D/netgen_onemark.rpt]] 0
