@@ -70,7 +70,7 @@ import os, sys
 sys.path.insert(0, "flow")
 import klvs
 C = sys.argv[1]
-log = {k: open(os.path.join(C, f"deck_{k}.log")).read() for k in ("match", "mismatch", "unfinished", "nodev")}
+log = {k: open(os.path.join(C, f"deck_{k}.txt")).read() for k in ("match", "mismatch", "unfinished", "nodev")}
 both = log["match"] + log["mismatch"]
 cases = [  # (what, log, lvsdb problems, nodevice, expect a match)
     ("deck 'Netlists don't match', lvsdb all matched", log["mismatch"], [], False, False),
@@ -91,6 +91,7 @@ for what, text, bad, nodev, want in cases:
     print(f"{'PASS' if ok else 'FAIL'} {tags} klvs judge: {what} -> {verdict}"
           + ("" if ok else f" (expected {'match' if want else 'FAIL'})"))
 EOF
+[ $? -eq 0 ] || echo "FAIL [limit pin_labels_swapped] [limit floating_well] klvs judge boundary cases did not run (their inputs: $C/deck_*.txt)"
 
 # boundary cases of netgen's report verdicts (flow/lvs.tcl), and the one-line markers alone:
 # the clean nand2 report with one pin row marked **Mismatch** / one "(no matching pin)" row
@@ -100,7 +101,7 @@ sed 's/^Final result: Circuits match uniquely\.$/Netlists do not match.\nFinal r
 cmp -s $C/netgen_clean.rpt $D/netgen_netmis.rpt && echo "FAIL damage: the net-mismatch verdict changed nothing"
 cmp -s $C/netgen_clean.rpt $D/netgen_onemark.rpt && echo "FAIL damage: the **Mismatch** mark changed nothing"
 cmp -s $C/netgen_clean.rpt $D/netgen_nomatch.rpt && echo "FAIL damage: the (no matching pin) row changed nothing"
-tclsh <<EOF
+tclsh /dev/stdin <<EOF
 set argv {}
 source flow/lvs.tcl
 proc rd {f} { set h [open \$f]; set t [read \$h]; close \$h; return \$t }
@@ -121,3 +122,4 @@ case "clean fill report and netlists (no devices)" [lvs_nodev_verdict [rd $C/net
 case "fill VDD/VSS swapped report, 'pin lists equivalent' (no devices)" [lvs_nodev_verdict [rd $C/netgen_fill_swap.rpt] [rd $C/fill_lay_swap.spice] [rd $C/fill_sch.cdl]] 0
 case "clean fill report, layout netlist lacking pin VDD (no devices)" [lvs_nodev_verdict [rd $C/netgen_fill.rpt] [rd $C/fill_lay_swap.spice] [rd $C/fill_sch.cdl]] 0
 EOF
+[ $? -eq 0 ] || echo "FAIL [limit pin_labels_swapped] [limit contact_removed] [limit inner_node_cut] [limit dlyprog_inner_cut] netgen verdict boundary cases did not run (their inputs: $C)"

@@ -481,6 +481,13 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   3 % more than stop 19's 62.5 min here, so about 23 min is expected on CI.
   After the Liberty went gzipped (lib/*.lib.gz), a clean clone of c83660e on all 8 cores here:
   1769 passed, 0 failed, 22 min 46 s wall, 112.9 min user CPU.
+  Session 7 (issue 22: unmet list, gates, decap/fill DC, LVS verdicts, generator, kit and report
+  checks): a clean clone of a7429c9 pinned to 6 cores (`taskset -c 2-7 bash .ci/run`) while a clean
+  clone of the previous commit ran pinned to the other 2 cores: 2178 passed, 0 failed, 58.6 min wall,
+  the unmet list at its end (74 of 197 rows). The 2-core run (`taskset -c 0,1`, beside it) took
+  about 2 hours here (its first make alone about 1 h 40 min): CI's time on 2 cores is not known from
+  this machine, whose cores were shared by the two runs; `ci.wall_2cores_min` stays in the unmet list
+  until a 2-core run from a clean build/ measures it.
 - Sequential cells (issue 14): characterisation of the four cells at three corners
   (`make build/char/{typ,slow,fast}/<cell>.dat`, char/seqbench.tcl) took 39 min 49 s CPU on a
   machine loaded to 20-25 by other jobs (about 3.3 min per cell and corner; the bisection is
