@@ -12,7 +12,11 @@
 #   tclsh char/cache.tcl deps CELL                   the files of the key (for make)
 set root [file normalize [file dirname [info script]]/..]
 namespace eval cache {
-    variable scripts {char/bench.tcl char/seqbench.tcl char/common.tcl char/seq.tcl flow/spice.tcl tech/template.tcl}
+    # the bench scripts of every cell; a sequential cell's (a .seq file) also seqscripts: a
+    # combinational cell's data does not depend on them (char/bench.tcl sources char/seqbench.tcl
+    # but calls it only for a cell of kind seq), so a change there re-runs only the sequential cells
+    variable scripts {char/bench.tcl char/common.tcl flow/spice.tcl tech/template.tcl}
+    variable seqscripts {char/seqbench.tcl char/seq.tcl}
     variable corners {slow fast}
 }
 proc cache::die {msg} { puts stderr "cache: $msg"; exit 2 }
@@ -20,7 +24,9 @@ proc cache::deps {cell} {
     global root
     set f [list build/cells/$cell/pex.spice]
     foreach e {tt seq when} { if {[file exists $root/cells/$cell/$cell.$e]} { lappend f cells/$cell/$cell.$e } }
-    return [concat $f $cache::scripts]
+    set s $cache::scripts
+    if {[file exists $root/cells/$cell/$cell.seq]} { set s [concat $s $cache::seqscripts] }
+    return [concat $f $s]
 }
 proc cache::key {corner cell} {
     global root

@@ -33,7 +33,10 @@ $(LIB_COMMITTED): lib/%.lib: lib/%.lib.gz
 # The slow and fast corners take a cell's data from char/cache (char/cache.tcl, committed by
 # char-update) when its key, the sha256 of the files below, matches; otherwise they run the bench.
 CHAR_CACHED  := slow fast
-CHAR_BENCH   := char/bench.tcl char/seqbench.tcl char/seq.tcl
+# (a sequential cell's data also depends on the sequential bench, char/seqbench.tcl and char/seq.tcl,
+# which flow/seq.mk adds to its rules; a combinational cell's does not: char/bench.tcl sources
+# char/seqbench.tcl but calls it only for a cell with a .seq file. char/cache.tcl keys the same way.)
+CHAR_BENCH   := char/bench.tcl
 define CHAR_CORNER_RULES
 build/char/$(1)/%.dat: $(B)/%/pex.spice $(B)/%/lvs.ok $$$$(wildcard cells/$$$$*/$$$$*.tt cells/$$$$*/$$$$*.seq cells/$$$$*/$$$$*.when) $(CHAR_BENCH) $(CHAR_COMMON)
 	@rm -f $$@; mkdir -p $$(@D); $(if $(filter $(1),$(CHAR_CACHED)),tclsh char/cache.tcl get $(1) $$* $$@ > build/char/$(1)/$$*.log 2>&1 ||) tclsh char/bench.tcl $$* $(1) build/char/$(1) > build/char/$(1)/$$*.log 2>&1 || (cat build/char/$(1)/$$*.log; exit 1)

@@ -110,7 +110,9 @@ proc seqb::m_at {nm o t} { return ".meas tran ${nm}_%k find v(o${o}_%k) at=${t}n
 proc seqb::m_ext {nm f o t0 t1} { return ".meas tran ${nm}_%k $f v(o${o}_%k) from=${t0}n to=${t1}n" }
 proc seqb::m_en {nm t0 t1} { return ".meas tran ${nm}_%k integ i(VD%k) from=${t0}n to=${t1}n" }
 proc seqb::m_q {nm p t0 t1} { return ".meas tran ${nm}_%k integ i(VI${p}_%k) from=${t0}n to=${t1}n" }
-proc seqb::lvl {lines vdd} { lmap l $lines { string map [list %h [expr {$vdd/2}] %lo [expr {0.2*$vdd}] %hi [expr {0.8*$vdd}]] $l } }
+# (string map takes the first key that matches at each position: %hi and %lo before %h, or "%hi"
+# becomes "<VDD/2>i" and the transition is measured from 20 % to 50 %; issue 23)
+proc seqb::lvl {lines vdd} { lmap l $lines { string map [list %hi [expr {0.8*$vdd}] %lo [expr {0.2*$vdd}] %h [expr {$vdd/2}]] $l } }
 
 # ---- arcs ---------------------------------------------------------------------------
 # One stimulus per cell (every table arc on one copy, all outputs loaded by the table load):
@@ -121,7 +123,10 @@ proc seqb::lvl {lines vdd} { lmap l $lines { string map [list %h [expr {$vdd/2}]
 # OpenSTA, which adds every output's internal power, counts the edge once).
 proc seqb::arcdefs {cell {W 10.0}} {
     set s [seq::spec $cell]
-    set t [lmap i {0 1 2 3 4 5 6 7 8 9} { expr {4.0 + $i*$W} }]
+    # first edge at ramp + 4 ns: every window, which starts a ramp before its edge, starts 3 ns
+    # after the set-up edges at 1.0-1.3 ns (at 2.4 ns slew, a start at 0 took in the reset
+    # release: CLK->Q rise_power 41-63 % high; issue 23)
+    set t [lmap i {0 1 2 3 4 5 6 7 8 9} { expr {$W - $seqb::W + 4.0 + $i*$W} }]
     set h [expr {$W/2}]
     switch [dict get $s type] {
         ff {
@@ -178,11 +183,51 @@ proc seqb::arcdefs {cell {W 10.0}} {
     }
     return [dict create in $in arcs $arcs edges $edges qpins $qpins tend $tend]
 }
+# Input-pin internal energy (issue 23): one more copy per table slew in which the clock (enable)
+# pin and the data pin toggle at the table slew while no output moves. Returns inputs as
+# arcdefs, edges {pin edge t tnext} (the edge at t, its window ending before the ramp of the
+# edge at tnext), outputs {out value} that must stay put, the end time, and the `when` of each
+# pin's internal_power: the state it was measured in, written only where it is not the state in
+# which the pin switches the output (see seqb::arcs for the clock pin's energy and its arcs).
+#   ff:    D = Q = 0; CLK rises and falls twice (measured: the second pair), then D rises and
+#          falls with CLK low (master transparent)   -> CLK no when, D when "!CLK"
+#   latch: D = Q = 0; GATE opens and closes, then D rises and falls with GATE closed
+#                                                     -> GATE no when, D when "!GATE"
+#   icg:   GATE = 0; CLK rises and falls (GCLK stays low), then GATE rises and falls with CLK low
+#                                                     -> CLK no when, GATE when "!CLK"
+proc seqb::pindefs {cell W} {
+    set s [seq::spec $cell]
+    set t [lmap i {0 1 2 3 4 5 6 7} { expr {$W - $seqb::W + 4.0 + $i*$W} }]
+    lassign $t t0 t1 t2 t3 t4 t5 t6
+    switch [dict get $s type] {
+        ff {
+            lassign [list [dict get $s clock] [dict get $s data] [dict get $s clear]] C D R
+            lassign [dict get $s outs] Q QN
+            set in [list $C [list 0 [list [list $t0 1 table] [list $t1 0 table] [list $t2 1 table] [list $t3 0 table]]] \
+                $D [list 0 [list [list $t4 1 table] [list $t5 0 table]]] $R [list 0 {{1.0 1 ds}}]]
+            if {[dict exists $s preset]} { lappend in [dict get $s preset] [list 1 {}] }
+            return [dict create in $in edges [list [list $C rise $t2 $t3] [list $C fall $t3 $t4] [list $D rise $t4 $t5] [list $D fall $t5 $t6]] \
+                stay [list $Q 0 $QN 1] tend $t6 when [list $C "" $D "!$C"]]
+        }
+        latch {
+            lassign [list [dict get $s enable] [dict get $s data] [dict get $s outs]] G D Q
+            set in [list $G [list 1 [list {1.0 0 ds} [list $t0 1 table] [list $t1 0 table]]] $D [list 0 [list [list $t2 1 table] [list $t3 0 table]]]]
+            return [dict create in $in edges [list [list $G rise $t0 $t1] [list $G fall $t1 $t2] [list $D rise $t2 $t3] [list $D fall $t3 $t4]] \
+                stay [list $Q 0] tend $t4 when [list $G "" $D "!$G"]]
+        }
+        icg {
+            lassign [list [dict get $s clock] [dict get $s enable] [dict get $s outs]] C E Q
+            set in [list $C [list 0 [list [list $t0 1 table] [list $t1 0 table]]] $E [list 0 [list [list $t2 1 table] [list $t3 0 table]]]]
+            return [dict create in $in edges [list [list $C rise $t0 $t1] [list $C fall $t1 $t2] [list $E rise $t2 $t3] [list $E fall $t3 $t4]] \
+                stay [list $Q 0] tend $t4 when [list $C "" $E "!$C"]]
+        }
+    }
+}
 proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
     lassign [spice::corner $corner] lib vdd temp
     if {$slews eq ""} { set slews $char::slews }
     set arcs [dict get [arcdefs $cell] arcs]
-    array set T {}; set qs {}
+    array set T {}; set qs {}; set PE {}
     set si 0
     foreach s $slews {
         # window of one edge: the ramp plus 8 ns
@@ -203,6 +248,24 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
             dict set pins $p [list $init [lmap e $ev { lassign $e a b k; list $a $b [expr {$k eq "table" ? $s : $char::ds_slew}] }] 0]
         }
         set copies {}
+        set r [ramp $s]; set rq [expr {max($r, [ramp $char::ds_slew])}]
+        if {!$only0} {
+            # the input pins' own energy (seqb::pindefs), on a copy of its own
+            set pd [pindefs $cell [expr {$r + $seqb::W}]]
+            set pp {}
+            dict for {p v} [dict get $pd in] {
+                lassign $v init ev
+                dict set pp $p [list $init [lmap e $ev { lassign $e a b k; list $a $b [expr {$k eq "table" ? $s : $char::ds_slew}] }] 0]
+            }
+            set m {}; set j 0
+            foreach pe [dict get $pd edges] {
+                lassign $pe p ed ta tb
+                lappend m [m_en p$j [expr {$ta - $r/2 - 0.05}] [expr {$tb - $r/2 - 0.1}]]
+                incr j
+            }
+            foreach {o v} [dict get $pd stay] { lappend m [m_ext px$o max $o 3.0 [dict get $pd tend]] [m_ext pn$o min $o 3.0 [dict get $pd tend]] }
+            lappend copies [dict create name pp pins $pp loads {} meas [lvl $m $vdd]]
+        }
         set li 0
         foreach cl $loads {
             set m {}
@@ -210,13 +273,15 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
                 lassign $ed ai e pe oe t0 t1
                 lassign [lindex $arcs $ai] ip op
                 set td [expr {$t0 - [ramp $s]}]
+                # energy from the start of the edge's ramp to before the next edge's ramp (at 2.4 ns
+                # slew the window ended 1.5 ns into the falling clock's ramp; issue 23)
                 lappend m [m_delay d${ai}_$e $ip $pe $op $oe $td] [m_tran t${ai}_$e $op $oe $td] \
-                    [m_en e${ai}_$e $td [expr {$t1 - 0.5}]] [m_at s${ai}_$e $op [expr {$t1 - 0.6}]]
+                    [m_en e${ai}_$e [expr {$t0 - $r/2 - 0.05}] [expr {$t1 - $r/2 - 0.1}]] [m_at s${ai}_$e $op [expr {$t1 - $r/2 - 0.15}]]
             }
             if {$li == 0} {
                 foreach {p l} [dict get $def qpins] {
                     set j 0
-                    foreach q $l { lassign $q qd a b; lappend m [m_q q${p}_$j $p [expr {$a - 2.5}] [expr {$b - 0.5}]]; incr j }
+                    foreach q $l { lassign $q qd a b; lappend m [m_q q${p}_$j $p [expr {$a - 2.5}] [expr {$b - $rq/2 - 0.1}]]; incr j }
                 }
             }
             set ld {}; foreach o [seq::outs $cell] { lappend ld $o $cl }
@@ -226,11 +291,29 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
         # (an end time on a PWL corner of the grid gave "timestep too small" at the last point:
         # the deck ends 0.37 ns later)
         set res [run $cell $corner $pex $dir arcs_s$si $copies [expr {[dict get $def tend] + 0.37}]]
+        # pin energies at this slew: EP(pin,edge) pJ; the outputs must not have moved
+        array unset EP
+        if {!$only0} {
+            set j 0
+            foreach pe [dict get $pd edges] {
+                lassign $pe p ed
+                set x [get $res p${j}_pp]
+                if {$x eq ""} { error "$cell $corner: no pin energy of $p $ed (see $dir/arcs_s$si.log)" }
+                set EP($p,$ed) [expr {-$x*$vdd*1e12}]
+                dict lappend PE $p,$ed $EP($p,$ed)
+                incr j
+            }
+            foreach {o v} [dict get $pd stay] {
+                set hi [get $res px${o}_pp]; set lo [get $res pn${o}_pp]
+                if {$hi eq "" || $lo eq ""} { error "$cell $corner: no output excursion of $o in the pin-energy copy (see $dir/arcs_s$si.log)" }
+                if {($v && $lo < 0.9*$vdd) || (!$v && $hi > 0.1*$vdd)} { error "$cell $corner: $o moved in the pin-energy copy (min $lo, max $hi V; see $dir/arcs_s$si.log)" }
+            }
+        }
         set li 0
         foreach cl $loads {
             set k l$li
             foreach ed [dict get $def edges] {
-                lassign $ed ai e pe oe
+                lassign $ed ai e pe oe; lassign [lindex $arcs $ai] ip
                 foreach q {d t e s} { set M($q) [get $res ${q}${ai}_${e}_$k]; if {$M($q) eq ""} { error "$cell $corner: no result ${q}${ai}_${e}_$k (see $dir/arcs_s$si.log)" } }
                 set want [expr {$oe eq "rise" ? $vdd : 0}]
                 if {abs($M(s) - $want) > 0.02*$vdd} { error "$cell $corner: [lindex $arcs $ai 0]->[lindex $arcs $ai 1] $oe not settled at the end of its window (load $cl pF, $dir/arcs_s$si.log)" }
@@ -238,6 +321,9 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
                 # outputs switching on one edge: on the rising one's arc only (see above)
                 if {[llength [seq::outs $cell]] == 1} { set en [expr {-$M(e)*$vdd - ($oe eq "rise" ? $cl*1e-12*$vdd*$vdd : 0.0)}] } \
                 else { set en [expr {$oe eq "rise" ? -$M(e)*$vdd - $cl*1e-12*$vdd*$vdd : 0.0}] }
+                # the related pin's own energy of this edge, where its internal_power has no `when`
+                # (the clock pin): OpenSTA adds it on every edge, so the arc holds the rest
+                if {$en != 0.0 && [info exists EP($ip,$pe)] && [dict get [dict get $pd when] $ip] eq ""} { set en [expr {$en - $EP($ip,$pe)*1e-12}] }
                 lappend T($ai,cell_$oe) [expr {$M(d)*1e9}]
                 lappend T($ai,${oe}_transition) [expr {$M(t)*1e9}]
                 lappend T($ai,${oe}_power) [expr {$en*1e12}]
@@ -266,6 +352,11 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
         dict set out $ai $d
         incr ai
     }
+    # pin energies: {rise list, fall list (per slew, pJ), when}
+    set pinpower {}
+    if {!$only0} {
+        dict for {p w} [dict get $pd when] { dict set pinpower $p [list [dict get $PE $p,rise] [dict get $PE $p,fall] $w] }
+    }
     # pin capacitance: {mean rise, mean fall, min/max rise, min/max fall} (pF)
     set pincap {}
     dict for {p l} $qs {
@@ -273,7 +364,7 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
         foreach {qd x} $l { if {$qd eq "rise"} { lappend r $x } else { lappend f $x } }
         dict set pincap $p [list [bench::mean $r] [bench::mean $f] [tcl::mathfunc::min {*}$r] [tcl::mathfunc::max {*}$r] [tcl::mathfunc::min {*}$f] [tcl::mathfunc::max {*}$f]]
     }
-    return [list $out $pincap]
+    return [list $out $pincap $pinpower]
 }
 
 # ---- constraints by bisection -----------------------------------------------------------
@@ -494,9 +585,10 @@ proc seqb::cell {cell corner dir pex0} {
     lassign [spice::corner $corner] lib vdd temp
     set data [dict create cell $cell corner $corner kind seq vdd $vdd temp $temp devices [list $nin $nout] \
         slews $char::slews loads [char::loads $cell] cslews $seqb::cslews leak [leak $cell $corner $pex0 $dir/$cell]]
-    lassign [arcs $cell $corner $pex $dir/$cell [char::loads $cell]] arcs pincap
+    lassign [arcs $cell $corner $pex $dir/$cell [char::loads $cell]] arcs pincap pinpower
     dict set data arcs $arcs
     dict set data pincap $pincap
+    dict set data pinpower $pinpower
     dict set data constraints [constraints $cell $corner $pex $dir/$cell]
     return $data
 }

@@ -77,6 +77,17 @@ proc lib::seqcell {d} {
         append o "      capacitance : [num [expr {($cr+$cf)/2}]];\n      rise_capacitance : [num $cr];\n      fall_capacitance : [num $cf];\n"
         append o "      rise_capacitance_range ([num $rmin], [num $rmax]);\n      fall_capacitance_range ([num $fmin], [num $fmax]);\n"
         append o "      max_transition : [num [lindex $slews end]];\n"
+        if {[dict exists $d pinpower $p]} {
+            # the pin's own energy per edge with no output moving (char/seqbench.tcl, seqb::pindefs):
+            # the clock pin's on every edge (no when; its arcs hold the rest of an edge that moves
+            # an output), a data pin's in the state it was measured in
+            lassign [dict get $d pinpower $p] pr pf w
+            append o "      internal_power () {\n        related_pg_pin : \"VDD\";\n"
+            if {$w ne ""} { append o "        when : \"$w\";\n" }
+            append o [table "        " rise_power passive_power_template_7 $slews "" $pr]
+            append o [table "        " fall_power passive_power_template_7 $slews "" $pf]
+            append o "      }\n"
+        }
         foreach c $cons {
             if {[dict get $c pin] ne $p || ![string match mpw_* [dict get $c type]]} continue
             append o "      min_pulse_width_[string range [dict get $c type] 4 end] : [num [dict get $c value]];\n"

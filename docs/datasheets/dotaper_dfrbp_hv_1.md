@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 16.31 / 17.96 | 14.83 / 17.39 |
-| D | input | 7.68 / 7.68 | 7.34 / 7.34 |
-| RESET_B | input | 7.94 / 7.26 | 7.60 / 6.96 |
+| CLK | input | 18.15 / 17.99 | 17.20 / 17.42 |
+| D | input | 7.68 / 7.67 | 7.34 / 7.34 |
+| RESET_B | input | 7.93 / 7.95 | 7.64 / 7.61 |
 | Q | output | | |
 | Q_N | output | | |
 | VDD, VSS | power, ground | | |
@@ -27,27 +27,27 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | CLK->Q (rising_edge) | 0.008 | 678.4 | 426.6 | 43.4 | 31.5 |
-| typ | CLK->Q (rising_edge) | 0.04 | 808.3 | 535.1 | 107.0 | 92.4 |
-| typ | CLK->Q (rising_edge) | 0.11 | 1051.7 | 741.5 | 242.6 | 234.8 |
-| typ | CLK->Q_N (rising_edge) | 0.008 | 589.6 | 467.8 | 37.4 | 31.9 |
-| typ | CLK->Q_N (rising_edge) | 0.04 | 708.9 | 577.6 | 98.0 | 92.1 |
-| typ | CLK->Q_N (rising_edge) | 0.11 | 946.7 | 784.2 | 236.7 | 234.6 |
-| typ | RESET_B->Q (clear) | 0.008 | - | 386.9 | - | 29.2 |
-| typ | RESET_B->Q (clear) | 0.04 | - | 494.1 | - | 93.9 |
-| typ | RESET_B->Q (clear) | 0.11 | - | 704.4 | - | 235.3 |
+| typ | CLK->Q (rising_edge) | 0.008 | 678.5 | 426.7 | 86.7 | 69.2 |
+| typ | CLK->Q (rising_edge) | 0.04 | 808.7 | 535.5 | 234.1 | 179.7 |
+| typ | CLK->Q (rising_edge) | 0.11 | 1051.9 | 741.9 | 556.1 | 437.6 |
+| typ | CLK->Q_N (rising_edge) | 0.008 | 589.8 | 467.8 | 76.3 | 70.1 |
+| typ | CLK->Q_N (rising_edge) | 0.04 | 709.8 | 577.8 | 219.2 | 180.0 |
+| typ | CLK->Q_N (rising_edge) | 0.11 | 947.3 | 784.4 | 548.8 | 437.6 |
+| typ | RESET_B->Q (clear) | 0.008 | - | 386.6 | - | 62.1 |
+| typ | RESET_B->Q (clear) | 0.04 | - | 494.1 | - | 178.9 |
+| typ | RESET_B->Q (clear) | 0.11 | - | 704.3 | - | 440.8 |
 | typ | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |
-| slow | CLK->Q (rising_edge) | 0.008 | 1040.6 | 651.0 | 67.9 | 47.5 |
-| slow | CLK->Q (rising_edge) | 0.04 | 1244.4 | 809.8 | 166.7 | 138.7 |
-| slow | CLK->Q (rising_edge) | 0.11 | 1623.0 | 1106.3 | 377.7 | 347.7 |
-| slow | CLK->Q_N (rising_edge) | 0.008 | 897.9 | 712.6 | 58.7 | 47.7 |
-| slow | CLK->Q_N (rising_edge) | 0.04 | 1084.0 | 872.7 | 152.2 | 138.3 |
-| slow | CLK->Q_N (rising_edge) | 0.11 | 1453.8 | 1169.7 | 368.5 | 348.0 |
-| slow | RESET_B->Q (clear) | 0.008 | - | 553.5 | - | 44.9 |
-| slow | RESET_B->Q (clear) | 0.04 | - | 710.0 | - | 141.0 |
-| slow | RESET_B->Q (clear) | 0.11 | - | 1012.7 | - | 348.9 |
+| slow | CLK->Q (rising_edge) | 0.008 | 1040.6 | 650.9 | 133.7 | 102.4 |
+| slow | CLK->Q (rising_edge) | 0.04 | 1245.1 | 810.1 | 365.5 | 265.5 |
+| slow | CLK->Q (rising_edge) | 0.11 | 1623.3 | 1106.6 | 872.8 | 639.9 |
+| slow | CLK->Q_N (rising_edge) | 0.008 | 897.8 | 712.6 | 119.5 | 105.6 |
+| slow | CLK->Q_N (rising_edge) | 0.04 | 1084.6 | 873.3 | 343.8 | 267.0 |
+| slow | CLK->Q_N (rising_edge) | 0.11 | 1454.2 | 1170.1 | 861.5 | 640.6 |
+| slow | RESET_B->Q (clear) | 0.008 | - | 553.1 | - | 93.7 |
+| slow | RESET_B->Q (clear) | 0.04 | - | 710.4 | - | 265.3 |
+| slow | RESET_B->Q (clear) | 0.11 | - | 1012.8 | - | 646.3 |
 | slow | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | slow | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | slow | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |

@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 7.33 / 7.95 | 7.04 / 7.63 |
-| GATE | input | 7.93 / 7.95 | 7.62 / 7.62 |
+| CLK | input | 7.95 / 7.93 | 7.63 / 7.64 |
+| GATE | input | 7.94 / 7.93 | 7.61 / 7.61 |
 | GCLK | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -25,12 +25,12 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | CLK->GCLK (combinational) | 0.008 | 324.1 | 320.6 | 30.4 | 25.3 |
-| typ | CLK->GCLK (combinational) | 0.04 | 439.3 | 418.3 | 92.0 | 89.6 |
-| typ | CLK->GCLK (combinational) | 0.11 | 676.5 | 621.6 | 235.4 | 234.8 |
-| slow | CLK->GCLK (combinational) | 0.008 | 482.2 | 454.3 | 47.6 | 38.4 |
-| slow | CLK->GCLK (combinational) | 0.04 | 660.8 | 595.0 | 143.2 | 133.5 |
-| slow | CLK->GCLK (combinational) | 0.11 | 1029.1 | 884.6 | 366.4 | 347.7 |
+| typ | CLK->GCLK (combinational) | 0.008 | 324.1 | 320.4 | 65.5 | 50.9 |
+| typ | CLK->GCLK (combinational) | 0.04 | 439.3 | 418.1 | 213.8 | 166.7 |
+| typ | CLK->GCLK (combinational) | 0.11 | 676.5 | 621.3 | 547.0 | 433.5 |
+| slow | CLK->GCLK (combinational) | 0.008 | 482.2 | 454.6 | 103.1 | 77.7 |
+| slow | CLK->GCLK (combinational) | 0.04 | 660.8 | 595.3 | 332.8 | 244.5 |
+| slow | CLK->GCLK (combinational) | 0.11 | 1029.1 | 884.8 | 859.6 | 632.3 |
 
 ## Constraints (ns; ngspice bisection on the extracted netlist, char/seqbench.tcl)
 

@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| GATE | input | 7.34 / 7.93 | 7.02 / 7.61 |
-| D | input | 7.33 / 7.95 | 7.03 / 7.62 |
+| GATE | input | 7.94 / 7.94 | 7.64 / 7.60 |
+| D | input | 7.94 / 7.94 | 7.60 / 7.62 |
 | Q | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -25,18 +25,18 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | GATE->Q (rising_edge) | 0.008 | 531.7 | 422.1 | 35.2 | 29.0 |
-| typ | GATE->Q (rising_edge) | 0.04 | 652.5 | 528.4 | 96.3 | 90.3 |
-| typ | GATE->Q (rising_edge) | 0.11 | 890.9 | 732.2 | 236.4 | 234.3 |
-| typ | D->Q (combinational) | 0.008 | 551.3 | 396.7 | 35.2 | 29.5 |
-| typ | D->Q (combinational) | 0.04 | 672.1 | 503.5 | 96.1 | 90.4 |
-| typ | D->Q (combinational) | 0.11 | 910.6 | 707.5 | 236.3 | 234.3 |
-| slow | GATE->Q (rising_edge) | 0.008 | 797.0 | 630.8 | 54.2 | 44.5 |
-| slow | GATE->Q (rising_edge) | 0.04 | 985.2 | 785.8 | 149.6 | 134.4 |
-| slow | GATE->Q (rising_edge) | 0.11 | 1355.3 | 1077.2 | 367.7 | 346.2 |
-| slow | D->Q (combinational) | 0.008 | 814.7 | 579.4 | 53.7 | 45.0 |
-| slow | D->Q (combinational) | 0.04 | 1002.8 | 735.1 | 149.4 | 134.3 |
-| slow | D->Q (combinational) | 0.11 | 1373.2 | 1026.8 | 367.7 | 346.4 |
+| typ | GATE->Q (rising_edge) | 0.008 | 531.7 | 421.7 | 72.2 | 61.5 |
+| typ | GATE->Q (rising_edge) | 0.04 | 652.5 | 528.2 | 218.7 | 173.4 |
+| typ | GATE->Q (rising_edge) | 0.11 | 890.8 | 732.0 | 547.9 | 433.6 |
+| typ | D->Q (combinational) | 0.008 | 551.4 | 396.8 | 72.3 | 62.6 |
+| typ | D->Q (combinational) | 0.04 | 672.2 | 503.7 | 218.3 | 173.8 |
+| typ | D->Q (combinational) | 0.11 | 910.6 | 707.7 | 548.2 | 433.6 |
+| slow | GATE->Q (rising_edge) | 0.008 | 796.7 | 630.5 | 112.5 | 93.3 |
+| slow | GATE->Q (rising_edge) | 0.04 | 984.8 | 785.5 | 340.6 | 255.6 |
+| slow | GATE->Q (rising_edge) | 0.11 | 1355.1 | 1077.0 | 860.7 | 632.6 |
+| slow | D->Q (combinational) | 0.008 | 814.7 | 580.0 | 114.0 | 95.2 |
+| slow | D->Q (combinational) | 0.04 | 1002.8 | 735.6 | 340.7 | 256.6 |
+| slow | D->Q (combinational) | 0.11 | 1373.1 | 1027.3 | 860.6 | 633.2 |
 
 ## Constraints (ns; ngspice bisection on the extracted netlist, char/seqbench.tcl)
 
