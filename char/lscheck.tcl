@@ -9,6 +9,12 @@
 #     A = 0 and with A = 1 (A tied to the supply of its domain):
 #     off:  VDDL = 0 throughout, VDD ramps up;
 #     hfirst: VDD ramps up, then VDDL;   lfirst: VDDL ramps up, then VDD.
+# and a second ngspice run (leakage, issue 23) with, per supply pair and input state, one copy
+#   with A held at DC (.op: the DC supply currents, the leakage the Liberty states) and one copy
+#   whose A switches into that state at 1 ns and is held 2 us (Gear integration; the currents
+#   averaged over the last 0.5 us are the settled value the .op must agree with). The static
+#   windows of the clock run above (trapezoidal integration, 4 ns averages 6-10 ns after a
+#   switch) hold the integration's ringing, not the leakage: they bound a crowbar only.
 # usage: tclsh char/lscheck.tcl run CELL PEX CORNER OUTDIR  -> OUTDIR/CORNER.dat (Tcl dict)
 #        tclsh char/lscheck.tcl check CELL DAT...           -> PASS/FAIL line, exit 0/1
 #        tclsh char/lscheck.tcl corners                      -> corner names
@@ -31,6 +37,13 @@ namespace eval ls {
     # conducts into the unpowered NWell (1.3 uA at mos_ff 125 C). Stated bound:
     variable ibackpwr 5e-6
     variable seqv {1.20 3.3}
+    # leakage run: settling time of the settled copies and the window averaged at its end
+    variable tset 2e-6
+    variable tavg 0.5e-6
+    # DC (.op) leakage power of a state against the settled transient value: within this
+    # fraction of the DC value (measured agreement 0.02 %; a windowed average of a trapezoidal
+    # transient 6-10 ns after a switch is 100x off)
+    variable dctol 0.05
     variable ramp 2e-6
     # output levels: high at least hi x its rail, low at most lo x its rail
     variable lo 0.1
@@ -41,6 +54,11 @@ namespace eval ls {
 proc ls::level_ok {v vout exp} { expr {$exp ? $v >= $ls::hi*$vout : $v <= $ls::lo*$vout} }
 # static current i (A, either sign) within the bound bnd (ibound, or ibackpwr for VDD unpowered)
 proc ls::current_ok {i bnd} { expr {abs($i) <= $bnd} }
+# DC leakage power pdc (W) against the settled transient value pst (W) of the same state
+proc ls::settled_ok {pdc pst} { expr {abs($pst-$pdc) <= $ls::dctol*abs($pdc)} }
+# leakage power (W) of one state from its supply currents (A, either sign): each supply's
+# |I| x V, summed over VDD and VDDL (the one value of the Liberty's leakage_power group)
+proc ls::leakpower {ih il vh vl} { expr {abs($ih)*$vh + abs($il)*$vl} }
 proc ls::die {msg} { puts stderr "lscheck: $msg"; exit 2 }
 proc ls::dir {cell} { expr {[string match *lsup* $cell] ? "up" : "dn"} }
 proc ls::parse {corner} {
@@ -123,13 +141,48 @@ proc ls::deck {cell pex corner} {
     append d ".control\ntran 50p $tC\n$m1\ntran 10n $Tend\n$m2\n.endc\n.end\n"
     return $d
 }
+# leakage deck: per supply pair k and state st (lo: A = 0, hi: A = its rail) a DC copy
+# d<k><st> (.op) and a settled copy s<k><st> (A switches into the state at 1 ns)
+proc ls::dcdeck {cell pex corner} {
+    variable vls; variable vhs; variable tset; variable tavg
+    lassign [ls::parse $corner] lib temp
+    set up [expr {[ls::dir $cell] eq "up"}]
+    set cl [ls::load $cell]
+    set d "* lscheck leakage $cell $corner\n.lib cornerMOShv.lib $lib\n.temp $temp\n.option noinit method=gear\n.include [file normalize $pex]\n"
+    set c ""; set k 0
+    foreach vl $vls { foreach vh $vhs {
+        set vin [expr {$up ? $vl : $vh}]
+        foreach st {lo hi} {
+            set v [expr {$st eq "hi" ? $vin : 0}]; set nv [expr {$st eq "hi" ? 0 : $vin}]
+            set n d$k$st
+            append d "VL$n l$n 0 $vl\nVH$n h$n 0 $vh\nVA$n a$n 0 $v\nX$n a$n y$n l$n h$n 0 $cell\nC$n y$n 0 $cl\n"
+            append c "let od${k}_${st}_h = i(VH$n)\nlet od${k}_${st}_l = i(VL$n)\nlet od${k}_${st}_a = i(VA$n)\nlet od${k}_${st}_y = v(y$n)\n"
+            append c "print od${k}_${st}_h od${k}_${st}_l od${k}_${st}_a od${k}_${st}_y\n"
+            set n s$k$st
+            append d "VL$n l$n 0 $vl\nVH$n h$n 0 $vh\nVA$n a$n 0 PWL(0 $nv 1n $nv [expr {1e-9+$ls::tr}] $v)\nX$n a$n y$n l$n h$n 0 $cell\nC$n y$n 0 $cl\n"
+        }
+        incr k
+    } }
+    set m ""
+    for {set i 0} {$i < $k} {incr i} {
+        foreach st {lo hi} {
+            set w "from=[expr {$tset-$tavg}] to=$tset"
+            append m "meas tran os${i}_${st}_h avg i(VHs$i$st) $w\nmeas tran os${i}_${st}_l avg i(VLs$i$st) $w\n"
+        }
+    }
+    # the .op first (its prints), then the settled transient and its measurements
+    append d ".control\nop\n${c}tran 10n $tset\n$m.endc\n.end\n"
+    return $d
+}
 proc ls::run {cell pex corner out} {
     set ::ls::copies {}
     file mkdir $out
     set f [open $out/$corner.sp w]; puts $f [ls::deck $cell $pex $corner]; close $f
     set res [spice::run $out $corner.sp]
+    set f [open $out/$corner.dc.sp w]; puts $f [ls::dcdeck $cell $pex $corner]; close $f
+    set dc [spice::run $out $corner.dc.sp]
     set f [open $out/$corner.dat w]
-    puts $f [list cell $cell corner $corner copies $::ls::copies res $res]
+    puts $f [list cell $cell corner $corner copies $::ls::copies res $res dc $dc]
     close $f
 }
 proc ls::get {res k} { if {[dict exists $res $k]} { dict get $res $k } else { return "" } }
@@ -158,6 +211,24 @@ proc ls::eval {dat} {
                 dict set sum i${src}_${st}_$k [expr {abs($i)}]
             }
             dict set sum ia_${st}_$k [expr {abs([ls::get $res ia${k}_$st])}]
+        }
+        # leakage (issue 23): DC (.op) per supply and state, against the settled transient
+        set dc [expr {[dict exists $dat dc] ? [dict get $dat dc] : {}}]
+        foreach st {lo hi} exp {0 1} {
+            set q {}
+            foreach x {od_h od_l os_h os_l} {
+                lassign [split $x _] kind sup
+                lappend q [ls::get $dc ${kind}${k}_${st}_$sup]
+            }
+            if {"" in $q} { lappend err "$tag A=$exp: DC or settled leakage not measured"; continue }
+            lassign $q dh dl sh sl
+            set pdc [ls::leakpower $dh $dl [dict get $c vh] [dict get $c vl]]
+            set pst [ls::leakpower $sh $sl [dict get $c vh] [dict get $c vl]]
+            dict set sum dch_${st}_$k [expr {abs($dh)}]; dict set sum dcl_${st}_$k [expr {abs($dl)}]
+            dict set sum pdc_${st}_$k $pdc; dict set sum pst_${st}_$k $pst
+            if {![ls::settled_ok $pdc $pst]} { lappend err "$tag A=$exp: DC leakage [format %.4g [expr {$pdc*1e12}]] pW, settled [format %.4g [expr {$pst*1e12}]] pW: more than [expr {$ls::dctol*100}] % apart" }
+            set yd [ls::get $dc od${k}_${st}_y]
+            if {![ls::level_ok $yd $vout $exp]} { lappend err "$tag DC A=$exp: Y=$yd" }
         }
         set dr {}; set df {}; set th {}
         foreach cy {2 3} {
@@ -219,7 +290,7 @@ switch -- $cmd {
         }
         if {$n != [llength $ls::corners]} { lappend bad "$n corner results, expected [llength $ls::corners]" }
         if {[llength $bad]} { puts "LSCHECK $cell: FAIL [llength $bad] error(s): [join [lrange $bad 0 5] {; }]"; exit 1 }
-        puts "LSCHECK $cell: PASS function, delay, sequencing and static current at $n corners x 9 supply pairs"
+        puts "LSCHECK $cell: PASS function, delay, sequencing, static current and DC leakage (settled value within [expr {$ls::dctol*100}] %) at $n corners x 9 supply pairs"
     }
     default { ls::die "usage: lscheck.tcl run|check|corners ..." }
 }

@@ -2,6 +2,7 @@
 # and the Liberty (build/lib/dotaper_ls_hv_*.lib). usage: tclsh char/lsreport.tcl OUT.md CELL...
 set argv0 lsreport; set cmdargs $argv; set argv {}
 source [file dirname [info script]]/lscheck.tcl
+source [file dirname [info script]]/lslib.tcl
 lassign $cmdargs out; set cells [lrange $cmdargs 1 end]
 if {$out eq "" || ![llength $cells]} { puts stderr "lsreport: usage: lsreport.tcl OUT.md CELL..."; exit 2 }
 proc ns {x} { format %.3f [expr {$x*1e9}] }
@@ -51,8 +52,8 @@ static states, within 10 % of its rail (every sample passed, or the check fails)
 drive. Delays 50 %-50 % (mean of cycles 2 and 3), minimum .. maximum over the 9 supply pairs;
 high time of Y for the 5.000 ns high time of the input (duty-cycle distortion = high time - 5 ns).
 
-| cell | corner | tpLH (ns) | tpHL (ns) | Y high time (ns) | static IDD+IDDL, A=0 (nA) | A=1 (nA) |
-|---|---|---|---|---|---|---|
+| cell | corner | tpLH (ns) | tpHL (ns) | Y high time (ns) | window IDD+IDDL, A=0 (nA) | A=1 (nA) | DC leakage A=0 (pW) | A=1 (pW) |
+|---|---|---|---|---|---|---|---|---|
 "
 set fd [open build/ls/vth.txt]; set vth [read $fd]; close $fd
 set vt ""
@@ -75,14 +76,21 @@ foreach c $cells {
         set row "| $c | $k |"
         foreach l [list $dr $df $th] { append row " [ns [tcl::mathfunc::min {*}$l]] .. [ns [tcl::mathfunc::max {*}$l]] |" }
         foreach l [list $ilo $ihi] { append row " [na [tcl::mathfunc::max {*}$l]] |" }
+        foreach st {lo hi} { append row " [format %.3g [expr {[tcl::mathfunc::max {*}[lmap q $ks { dict get $sum pdc_${st}_$q }]]*1e12}]] |" }
         append o "$row\n"
         if {$k in $ls::seqcorners} { lappend seqrows [list $c $k $sum] }
     }
 }
 lassign $ls::seqv vl vh
 append o "
-Static current: the worst of the 9 supply pairs; bound $ls::ibound A per state (a crowbar through the
-latch or the output stage would draw tens of uA).
+Static current: the worst of the 9 supply pairs. Window: the supply currents averaged over 4 ns ending
+0.1 ns before the next edge of the clock run (trapezoidal integration, 6-10 ns after a switch); bound
+$ls::ibound A per state (a crowbar through the latch or the output stage would draw tens of uA). This
+average holds the integration's ringing after a switch and is no leakage. DC leakage: the power
+|IDD| x VDD + |IDDL| x VDDL of a copy with A held at DC (.op, a second ngspice run per cell and
+corner), checked against a copy whose A switched into the state and settled for [expr {$ls::tset*1e6}] us (Gear
+integration, currents averaged over the last [expr {$ls::tavg*1e6}] us): within [expr {$ls::dctol*100}] % in every state, pair and corner, or
+the check fails. The Liberty's leakage_power is this DC value at the corner's supply pair.
 
 ## Power sequencing
 
@@ -113,15 +121,67 @@ foreach r $seqrows {
     } }
 }
 append o "
+## Liberty: leakage, input capacitance, energy, drive limit
+
+From char/lslib.tcl at the three Liberty corners (typ: mos_tt 3.3 / 1.2 V 25 C, slow: mos_ss 3.0 / 1.08 V
+125 C, fast: mos_ff 3.6 / 1.32 V -40 C).
+- Leakage (pW): leakage_power of A = 0 / A = 1, the DC values of char/lscheck.tcl at tt_25, ss_125,
+  ff_m40 and the corner's supply pair.
+- Cin (fF): A driven from an ideal step through [expr {$lsl::rdrv/1e3}] kohm; the plain capacitor that gives the same 50 %
+  delay at A (scaled from a [expr {$lsl::cref*1e15}] fF reference capacitor in the same run), rising and falling A
+  (rise_capacitance, fall_capacitance; capacitance: their mean). Charge: the input charge over the
+  rising edge's window / VIN (the former Liberty value; for lsup_hv it holds the latch fight, MN2
+  passing XB's pull-up current into A's driver). Y delay through [expr {$lsl::rdrv/1e3}] kohm: from the source's 50 % to Y's
+  50 % (the tables assume an ideal source: a resistive driver adds the fight's delay on Y's fall).
+- Energy (pJ) at input slew 0.2 ns and the middle load: drawn from VDD + VDDL over a rising /
+  falling output; internal_power = that less C x Vout^2 of the load on a rising output.
+- Drive limit: the largest source resistance through which Y still switches (within [expr {$lsl::swin*1e9}] ns of each
+  edge of the source), bisection in log R with [expr {$lsl::nbis}] steps between [expr {$lsl::rlo}] ohm and [expr {$lsl::rhi/1e6}] Mohm; the bracket
+  (switches / stalls). Above it A's driver cannot sink the current MN2 passes from the latch: A
+  stalls and Y never switches. In the Liberty: A's max_transition = ln4 x R x C (C: the smaller of
+  rise/fall_capacitance), the least 20-80 % transition a driver of source resistance R gives into A
+  alone, so a driver that weak exceeds it; `char/lslib.tcl drivecheck` (tests/levelshift.sh) checks
+  it by simulation: Y switches through [expr {(1-$lsl::dtol)*100}] % and stalls through [expr {(1+$lsl::dtol)*100}] % of the R the Liberty's
+  max_transition stands for. lsdn_hv's A is a gate input: no limit up to [expr {$lsl::rhi/1e6}] Mohm.
+
+| cell | corner | leakage A=0 / A=1 (pW) | Cin rise / fall (fF) | charge (fF) | Y delay rise / fall through [expr {$lsl::rdrv/1e3}] kohm (ns) | energy rise / fall (pJ) | internal rise / fall (pJ) | drive limit (kohm) | A max_transition (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+"
+foreach c $cells {
+    set up [string match *lsup* $c]
+    foreach k {typ slow fast} {
+        lassign [lsl::supplies $k] - vdd vl
+        set fd [open build/lslib/$k/$c.dat]; set d [read $fd]; close $fd
+        set fd [open build/ls/$c/[dict get $lsl::lscorner $k].dat]; set ld [read $fd]; close $fd
+        lassign [lsl::dcleak $ld $vdd $vl] p0 p1
+        set v [lindex [dict get $d vals] 4]
+        set cl [expr {[lindex $lsl::loads1 1]*[lsl::drive $c]}]
+        set vo [expr {$up ? $vdd : $vl}]
+        set er [expr {[lindex $v 5]+[lindex $v 6]}]; set ef [expr {[lindex $v 7]+[lindex $v 8]}]
+        set cr [dict get $d cr]; set cf [dict get $d cf]
+        set rok [dict get $d rok]
+        if {$rok eq ""} { set lim "none up to [expr {$lsl::rhi/1e6}] Mohm"; set mt $lsl::maxtran } else {
+            set lim "[format %.3f [expr {$rok/1e3}]] / [format %.3f [expr {[dict get $d rfail]/1e3}]]"
+            set mt [expr {min([lsl::drive_mt $rok [expr {min($cr,$cf)}]], $lsl::maxtran)}]
+        }
+        append o "| $c | $k | [format %.3g $p0] / [format %.3g $p1] | [format %.2f [expr {$cr*1e3}]] / [format %.2f [expr {$cf*1e3}]] | [format %.1f [expr {[lindex $v 4]*1e3}]] |"
+        append o " [format %.3f [dict get $d dyr]] / [format %.3f [dict get $d dyf]] | [format %.3f $er] / [format %.3f $ef] | [format %.3f [expr {$er-$cl*$vo*$vo}]] / [format %.3f $ef] | $lim | [lsl::num $mt] |\n"
+    }
+}
+append o "
 ## Views
 
 - LEF: lib/dotaper_hv.lef (VDDL: PIN USE POWER on Metal2).
 - Liberty: lib/dotaper_ls_hv_<corner>_<VDD>V_<VDDL>V_<T>C.lib at typ (mos_tt, 3.3 / 1.2 V, 25 C),
   slow (mos_ss, 3.0 / 1.08 V, 125 C), fast (mos_ff, 3.6 / 1.32 V, -40 C): voltage_map VDD/VDDL/VSS,
   pg_pins, related_power_pin/related_ground_pin on every signal pin, is_level_shifter,
-  level_shifter_type (LH up, HL down), input/output_voltage_range; 3 x 3 NLDM tables from
-  char/lslib.tcl (input capacitance: input charge over a rising edge / VIN, which for lsup_hv
-  includes the charge MN2 passes from XB); leakage per state from the check run at the same corner.
+  level_shifter_type (LH up, HL down), input/output_voltage_range; [llength $lsl::slews] x [llength $lsl::loads1] NLDM tables (slews
+  [join $lsl::slews {, }] ns) and internal_power (rise_power/fall_power, one group per arc) from
+  char/lslib.tcl; input capacitance by driver equivalence; leakage per state: the DC values above at
+  the same corner; max_transition $lsl::maxtran ns on every pin and as default_max_transition (the main
+  library's), except A of lsup_hv (drive limit, below); std_cell_main_rail on the pg_pin the cell's
+  LEF puts on its Metal1 rail (VDD in all four: VDDL is a Metal2 strap), checked by
+  `char/lslib.tcl check` against lib/dotaper_hv.lef.
 - Verilog: lib/dotaper_ls_hv.v (buf with specify, typ delays).
 - Schematics: cells/<cell>/<cell>.cdl, merged into lib/dotaper_hv.cdl.
 "
@@ -144,24 +204,41 @@ foreach c $cells {
     append ds "| VDDL | power: full-height Metal2 strap at x = 0.72 um (see docs/levelshift.md) |\n"
     append ds "| layout | build/cells/$c/cell.png (`make pngs`) |\n\n"
     append ds "## Timing (Liberty corners, input slew 0.2 ns 20-80 %, delay 50 %-50 %)\n\n"
-    append ds "| corner | load pF | tpLH ns | tpHL ns | tr ns | tf ns | Cin fF |\n|---|---|---|---|---|---|---|\n"
+    append ds "| corner | load pF | tpLH ns | tpHL ns | tr ns | tf ns |\n|---|---|---|---|---|---|\n"
     foreach k {typ slow fast} {
         set fd [open build/lslib/$k/$c.dat]; set d [read $fd]; close $fd
         set n [expr {[regexp {_([0-9]+)$} $c -> x] ? $x : 1}]
         foreach j {0 1 2} ld {0.005 0.02 0.08} {
             lassign [lindex [dict get $d vals] [expr {3+$j}]] dr df tr tf cin
-            append ds "| $k | [format %g [expr {$ld*$n}]] | [format %.3f $dr] | [format %.3f $df] | [format %.3f $tr] | [format %.3f $tf] | [format %.1f [expr {$cin*1e3}]] |\n"
+            append ds "| $k | [format %g [expr {$ld*$n}]] | [format %.3f $dr] | [format %.3f $df] | [format %.3f $tr] | [format %.3f $tf] |\n"
         }
     }
+    append ds "\n## Leakage, input capacitance, energy, drive (Liberty corners; method: docs/levelshift.md)\n\n"
+    append ds "| corner | leakage A=0 / A=1 pW (DC) | Cin rise / fall fF (through [expr {$lsl::rdrv/1e3}] kohm) | energy rise / fall pJ (0.2 ns, load [format %g [expr {[lindex $lsl::loads1 1]*[lsl::drive $c]}]] pF) | largest driver source resistance kohm | A max_transition ns |\n|---|---|---|---|---|---|\n"
+    foreach k {typ slow fast} {
+        lassign [lsl::supplies $k] - vdd vl
+        set fd [open build/lslib/$k/$c.dat]; set d [read $fd]; close $fd
+        set fd [open build/ls/$c/[dict get $lsl::lscorner $k].dat]; set ld [read $fd]; close $fd
+        lassign [lsl::dcleak $ld $vdd $vl] p0 p1
+        set v [lindex [dict get $d vals] 4]
+        set cr [dict get $d cr]; set cf [dict get $d cf]; set rok [dict get $d rok]
+        if {$rok eq ""} { set lim "no limit up to [expr {$lsl::rhi/1e6}] Mohm"; set mt $lsl::maxtran } else {
+            set lim "[format %.3f [expr {$rok/1e3}]] (stalls at [format %.3f [expr {[dict get $d rfail]/1e3}]])"
+            set mt [expr {min([lsl::drive_mt $rok [expr {min($cr,$cf)}]], $lsl::maxtran)}]
+        }
+        append ds "| $k | [format %.3g $p0] / [format %.3g $p1] | [format %.2f [expr {$cr*1e3}]] / [format %.2f [expr {$cf*1e3}]] | [format %.3f [expr {[lindex $v 5]+[lindex $v 6]}]] / [format %.3f [expr {[lindex $v 7]+[lindex $v 8]}]] | $lim | [lsl::num $mt] |\n"
+    }
+    if {$up} { append ds "\nDrive requirement: A's driver must have a source resistance below the value above (else A stalls against the latch and Y never switches); the Liberty states it as A's max_transition.\n" }
     append ds "\n## 100 MHz clock, static current, sequencing (check runs, load [format %g [expr {[ls::load $c]*1e15}]] fF)\n\n"
-    append ds "| corner | Y high time ns (input 5.000), over 9 supply pairs | worst static IDD+IDDL nA |\n|---|---|---|\n"
+    append ds "| corner | Y high time ns (input 5.000), over 9 supply pairs | worst window IDD+IDDL nA (crowbar bound) | worst DC leakage pW |\n|---|---|---|---|\n"
     foreach k $ls::corners {
         set fd [open build/ls/$c/$k.dat]; set dat [read $fd]; close $fd
         lassign [ls::eval $dat] err sum
         set ks [dict keys [dict get $dat copies]]
         set th [lmap q $ks { dict get $sum th_$q }]
         set ii [concat {*}[lmap q $ks { list [expr {[dict get $sum iih_lo_$q]+[dict get $sum iil_lo_$q]}] [expr {[dict get $sum iih_hi_$q]+[dict get $sum iil_hi_$q]}] }]]
-        append ds "| $k | [ns [tcl::mathfunc::min {*}$th]] .. [ns [tcl::mathfunc::max {*}$th]] | [na [tcl::mathfunc::max {*}$ii]] |\n"
+        set pd [concat {*}[lmap q $ks { list [dict get $sum pdc_lo_$q] [dict get $sum pdc_hi_$q] }]]
+        append ds "| $k | [ns [tcl::mathfunc::min {*}$th]] .. [ns [tcl::mathfunc::max {*}$th]] | [na [tcl::mathfunc::max {*}$ii]] | [format %.3g [expr {[tcl::mathfunc::max {*}$pd]*1e12}]] |\n"
     }
     append ds "\nPower-up: [expr {$up ? "Y = 0 while VDDL is off (VDD on), also when VDD comes up first; Y follows A once both supplies are up." : "Y = 0 V while VDDL is off; with VDD off and VDDL on Y is not driven (see docs/levelshift.md); Y follows A once both supplies are up."}]\n"
     append ds "Checked at [join $ls::seqcorners {, }]: no crowbar (every phase <= $ls::ibound A[expr {$up ? ", IDD into the unpowered VDD rail <= $ls::ibackpwr A with A = 1" : ""}]).\n"

@@ -25,3 +25,53 @@ for d in "" -DUSE_POWER_PINS; do
 done
 if git diff --quiet -- docs/levelshift.md docs/datasheets/dotaper_lsup_hv_1.md docs/datasheets/dotaper_lsup_hv_4.md docs/datasheets/dotaper_lsdn_hv_1.md docs/datasheets/dotaper_lsdn_hv_4.md 2>/dev/null && ! grep -Fq "Target 'docs/levelshift.md' not remade" build/check_ls/make.log; then echo "PASS docs/levelshift.md and the level-shifter datasheets equal regenerated"
 else echo "FAIL docs/levelshift.md or a docs/datasheets/dotaper_ls*.md differs from regenerated or was not remade (see build/check_ls/make.log)"; fi
+# ---- issue 23: DC leakage, internal_power, max_transition, A's capacitance and drive limit, main rail ----
+declare -A LSC=([typ]=tt_25 [slow]=ss_125 [fast]=ff_m40)
+cells=(); for f in build/cells/dotaper_ls*_hv_*/pex.spice; do c=${f#build/cells/}; cells+=("${c%%/*}"); done
+for k in typ slow fast; do
+    f=lib/$(tclsh char/lslib.tcl libname $k).lib
+    dats=(); for c in "${cells[@]}"; do dats+=(build/ls/$c/${LSC[$k]}.dat); done
+    tclsh char/lslib.tcl leakcheck $f "${dats[@]}"
+done
+# default_max_transition equal to the main library's, every corner
+for k in typ_3p30V_25C slow_3p00V_125C fast_3p60V_m40C; do
+    m=$(zcat lib/dotaper_hv_$k.lib.gz 2>/dev/null | sed -n 's/^ *default_max_transition : \([0-9.]*\);.*/\1/p' | head -n1)
+    c=${k%%_*}; f=lib/$(tclsh char/lslib.tcl libname $c).lib
+    l=$(sed -n 's/^ *default_max_transition : \([0-9.]*\);.*/\1/p' $f | head -n1)
+    if [ -n "$m" ] && [ "$m" = "$l" ]; then echo "PASS [ls.max_transition] $f: default_max_transition $l ns = lib/dotaper_hv_$k.lib.gz's"
+    else echo "FAIL [ls.max_transition] $f: default_max_transition '$l', lib/dotaper_hv_$k.lib.gz has '$m'"; fi
+done
+# figure: level-shifter arcs without internal_power, from the committed Liberty
+tclsh flow/figure.tcl -drop ls.internal_power_missing_count
+if read -r miss narcs where < <(tclsh char/lslib.tcl ipmissing lib/dotaper_ls_hv_*.lib) && [ "${narcs:-0}" -gt 0 ]; then
+    tclsh flow/figure.tcl ls.internal_power_missing_count "$miss" "tests/levelshift.sh: char/lslib.tcl ipmissing on lib/dotaper_ls_hv_*.lib, $narcs arcs (every corner) without internal_power rise_power and fall_power of their related pin${where:+: $where}"
+    if [ "$miss" = 0 ]; then echo "PASS [ls.internal_power_missing_count] internal_power on all $narcs level-shifter arcs of lib/dotaper_ls_hv_*.lib"
+    else echo "FAIL [ls.internal_power_missing_count] $miss of $narcs level-shifter arcs without internal_power: $where"; fi
+else echo "FAIL [ls.internal_power_missing_count] no level-shifter arc counted in lib/dotaper_ls_hv_*.lib"; fi
+# A's drive limit by simulation at every corner (lsup_hv: switches just inside, stalls just past)
+for k in typ slow fast; do
+    f=lib/$(tclsh char/lslib.tcl libname $k).lib
+    for c in "${cells[@]}"; do tclsh char/lslib.tcl drivecheck $c build/cells/$c/pex.spice $f build/check_ls/drive/${c}_$k; done
+done
+# the gates of these checks with numbers: just inside passes, just past fails, both sides
+tclsh /dev/stdin <<'TCL' || echo "FAIL [ls.gates] the gate boundary script did not run"
+set argv0 levelshift; set argv {}
+source char/lscheck.tcl
+source char/lslib.tcl
+set n 0; set bad {}
+proc case {what got want} { global n bad; incr n; if {$got != $want} { lappend bad "$what: [expr {$got ? "passes" : "fails"}]" } }
+set d 1e-12; set t $ls::dctol
+case "settled just inside above" [ls::settled_ok $d [expr {$d*(1+$t*0.99)}]] 1
+case "settled just past above"   [ls::settled_ok $d [expr {$d*(1+$t*1.01)}]] 0
+case "settled just inside below" [ls::settled_ok $d [expr {$d*(1-$t*0.99)}]] 1
+case "settled just past below"   [ls::settled_ok $d [expr {$d*(1-$t*1.01)}]] 0
+set t $lsl::ltol
+case "leakage just inside above" [lsl::leak_ok [expr {100*(1+$t*0.99)}] 100] 1
+case "leakage just past above"   [lsl::leak_ok [expr {100*(1+$t*1.01)}] 100] 0
+case "leakage just inside below" [lsl::leak_ok [expr {100*(1-$t*0.99)}] 100] 1
+case "leakage just past below"   [lsl::leak_ok [expr {100*(1-$t*1.01)}] 100] 0
+set r [lsl::mt_drive [lsl::drive_mt 5935 0.0105] 0.0105]
+case "drive limit round trip ($r ohm)" [expr {abs($r-5935) < 1e-6}] 1
+case "leakage sums both supplies" [expr {abs([ls::leakpower -1e-12 2e-12 3.3 1.2]-5.7e-12) < 1e-20}] 1
+if {[llength $bad]} { puts "FAIL \[ls.gates\] [llength $bad] of $n boundary cases wrong: [join $bad {; }]" } else { puts "PASS \[ls.gates\] $n boundary cases of the settled-leakage, Liberty-leakage and drive-limit gates" }
+TCL

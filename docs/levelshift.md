@@ -59,55 +59,61 @@ static states, within 10 % of its rail (every sample passed, or the check fails)
 drive. Delays 50 %-50 % (mean of cycles 2 and 3), minimum .. maximum over the 9 supply pairs;
 high time of Y for the 5.000 ns high time of the input (duty-cycle distortion = high time - 5 ns).
 
-| cell | corner | tpLH (ns) | tpHL (ns) | Y high time (ns) | static IDD+IDDL, A=0 (nA) | A=1 (nA) |
-|---|---|---|---|---|---|---|
-| dotaper_lsdn_hv_1 | tt_25 | 0.137 .. 0.167 | 0.116 .. 0.133 | 4.967 .. 4.979 | 0.294 | 0.202 |
-| dotaper_lsdn_hv_1 | ss_m40 | 0.139 .. 0.169 | 0.122 .. 0.137 | 4.968 .. 4.983 | 0.202 | 0.277 |
-| dotaper_lsdn_hv_1 | ss_25 | 0.155 .. 0.189 | 0.130 .. 0.151 | 4.962 .. 4.976 | 0.225 | 0.152 |
-| dotaper_lsdn_hv_1 | ss_125 | 0.187 .. 0.229 | 0.154 .. 0.182 | 4.953 .. 4.967 | 0.101 | 0.213 |
-| dotaper_lsdn_hv_1 | ff_m40 | 0.110 .. 0.131 | 0.094 .. 0.107 | 4.976 .. 4.984 | 0.29 | 0.418 |
-| dotaper_lsdn_hv_1 | ff_25 | 0.123 .. 0.150 | 0.104 .. 0.121 | 4.971 .. 4.981 | 0.207 | 0.321 |
-| dotaper_lsdn_hv_1 | ff_125 | 0.149 .. 0.182 | 0.122 .. 0.142 | 4.960 .. 4.973 | 0.511 | 0.533 |
-| dotaper_lsdn_hv_1 | sf_m40 | 0.124 .. 0.151 | 0.101 .. 0.117 | 4.967 .. 4.977 | 0.278 | 0.397 |
-| dotaper_lsdn_hv_1 | sf_125 | 0.169 .. 0.207 | 0.130 .. 0.154 | 4.947 .. 4.961 | 0.271 | 0.381 |
-| dotaper_lsdn_hv_1 | fs_m40 | 0.119 .. 0.145 | 0.109 .. 0.124 | 4.980 .. 4.990 | 0.211 | 0.476 |
-| dotaper_lsdn_hv_1 | fs_125 | 0.163 .. 0.200 | 0.138 .. 0.165 | 4.964 .. 4.974 | 0.271 | 0.219 |
-| dotaper_lsdn_hv_4 | tt_25 | 0.203 .. 0.248 | 0.157 .. 0.180 | 4.930 .. 4.954 | 0.162 | 0.226 |
-| dotaper_lsdn_hv_4 | ss_m40 | 0.207 .. 0.250 | 0.164 .. 0.184 | 4.933 .. 4.958 | 0.165 | 0.154 |
-| dotaper_lsdn_hv_4 | ss_25 | 0.231 .. 0.281 | 0.180 .. 0.207 | 4.924 .. 4.951 | 0.179 | 0.214 |
-| dotaper_lsdn_hv_4 | ss_125 | 0.271 .. 0.336 | 0.213 .. 0.244 | 4.905 .. 4.944 | 0.0711 | 0.209 |
-| dotaper_lsdn_hv_4 | ff_m40 | 0.161 .. 0.193 | 0.127 .. 0.144 | 4.949 .. 4.966 | 0.207 | 0.451 |
-| dotaper_lsdn_hv_4 | ff_25 | 0.181 .. 0.220 | 0.140 .. 0.161 | 4.939 .. 4.960 | 0.151 | 0.316 |
-| dotaper_lsdn_hv_4 | ff_125 | 0.221 .. 0.271 | 0.166 .. 0.193 | 4.920 .. 4.946 | 1.01 | 0.715 |
-| dotaper_lsdn_hv_4 | sf_m40 | 0.183 .. 0.221 | 0.136 .. 0.155 | 4.933 .. 4.954 | 0.185 | 0.305 |
-| dotaper_lsdn_hv_4 | sf_125 | 0.246 .. 0.302 | 0.177 .. 0.208 | 4.903 .. 4.932 | 0.361 | 0.0746 |
-| dotaper_lsdn_hv_4 | fs_m40 | 0.179 .. 0.217 | 0.147 .. 0.168 | 4.949 .. 4.970 | 0.221 | 0.323 |
-| dotaper_lsdn_hv_4 | fs_125 | 0.244 .. 0.298 | 0.193 .. 0.224 | 4.923 .. 4.952 | 0.422 | 0.219 |
-| dotaper_lsup_hv_1 | tt_25 | 0.247 .. 0.488 | 1.050 .. 1.413 | 5.788 .. 5.994 | 0.043 | 0.093 |
-| dotaper_lsup_hv_1 | ss_m40 | 0.257 .. 0.586 | 1.008 .. 1.426 | 5.732 .. 5.939 | 0.0402 | 0.136 |
-| dotaper_lsup_hv_1 | ss_25 | 0.297 .. 0.688 | 1.206 .. 1.717 | 5.887 .. 6.149 | 0.025 | 0.0469 |
-| dotaper_lsup_hv_1 | ss_125 | 0.356 .. 0.774 | 1.528 .. 2.121 | 6.144 .. 6.474 | 0.0998 | 0.957 |
-| dotaper_lsup_hv_1 | ff_m40 | 0.184 .. 0.309 | 0.779 .. 0.996 | 5.587 .. 5.722 | 0.127 | 0.272 |
-| dotaper_lsup_hv_1 | ff_25 | 0.209 .. 0.368 | 0.935 .. 1.213 | 5.714 .. 5.887 | 0.0419 | 0.23 |
-| dotaper_lsup_hv_1 | ff_125 | 0.256 .. 0.445 | 1.203 .. 1.551 | 5.933 .. 6.158 | 1.23 | 0.485 |
-| dotaper_lsup_hv_1 | sf_m40 | 0.226 .. 0.495 | 0.891 .. 1.231 | 5.646 .. 5.821 | 0.0751 | 0.104 |
-| dotaper_lsup_hv_1 | sf_125 | 0.316 .. 0.669 | 1.370 .. 1.875 | 6.027 .. 6.316 | 0.289 | 0.305 |
-| dotaper_lsup_hv_1 | fs_m40 | 0.203 .. 0.354 | 0.868 .. 1.125 | 5.655 .. 5.809 | 0.0993 | 0.422 |
-| dotaper_lsup_hv_1 | fs_125 | 0.286 .. 0.504 | 1.328 .. 1.730 | 6.026 .. 6.284 | 0.505 | 0.418 |
-| dotaper_lsup_hv_4 | tt_25 | 0.373 .. 0.852 | 1.704 .. 2.181 | 6.095 .. 6.636 | 0.0488 | 0.165 |
-| dotaper_lsup_hv_4 | ss_m40 | 0.389 .. 1.034 | 1.592 .. 2.096 | 5.936 .. 6.454 | 0.0522 | 0.105 |
-| dotaper_lsup_hv_4 | ss_25 | 0.447 .. 1.209 | 1.913 .. 2.537 | 6.158 .. 6.789 | 0.22 | 0.184 |
-| dotaper_lsup_hv_4 | ss_125 | 0.500 .. 1.281 | 2.466 .. 3.213 | 6.647 .. 7.401 | 5.96 | 5.31 |
-| dotaper_lsup_hv_4 | ff_m40 | 0.269 .. 0.530 | 1.282 .. 1.582 | 5.864 .. 6.228 | 0.13 | 0.335 |
-| dotaper_lsup_hv_4 | ff_25 | 0.315 .. 0.637 | 1.556 .. 1.941 | 6.062 .. 6.520 | 0.0744 | 0.136 |
-| dotaper_lsup_hv_4 | ff_125 | 0.377 .. 0.761 | 2.040 .. 2.544 | 6.451 .. 7.042 | 2.34 | 1.24 |
-| dotaper_lsup_hv_4 | sf_m40 | 0.348 .. 0.878 | 1.413 .. 1.838 | 5.831 .. 6.291 | 0.0507 | 0.23 |
-| dotaper_lsup_hv_4 | sf_125 | 0.472 .. 1.161 | 2.227 .. 2.881 | 6.450 .. 7.148 | 1.66 | 1.31 |
-| dotaper_lsup_hv_4 | fs_m40 | 0.299 .. 0.604 | 1.417 .. 1.765 | 5.949 .. 6.364 | 0.109 | 0.231 |
-| dotaper_lsup_hv_4 | fs_125 | 0.402 .. 0.841 | 2.230 .. 2.799 | 6.590 .. 7.252 | 3.48 | 1.17 |
+| cell | corner | tpLH (ns) | tpHL (ns) | Y high time (ns) | window IDD+IDDL, A=0 (nA) | A=1 (nA) | DC leakage A=0 (pW) | A=1 (pW) |
+|---|---|---|---|---|---|---|---|---|
+| dotaper_lsdn_hv_1 | tt_25 | 0.137 .. 0.167 | 0.116 .. 0.133 | 4.967 .. 4.979 | 0.294 | 0.202 | 3.72 | 3.72 |
+| dotaper_lsdn_hv_1 | ss_m40 | 0.139 .. 0.169 | 0.122 .. 0.137 | 4.968 .. 4.983 | 0.202 | 0.277 | 0.0354 | 0.0355 |
+| dotaper_lsdn_hv_1 | ss_25 | 0.155 .. 0.189 | 0.130 .. 0.151 | 4.962 .. 4.976 | 0.225 | 0.152 | 0.293 | 0.294 |
+| dotaper_lsdn_hv_1 | ss_125 | 0.187 .. 0.229 | 0.154 .. 0.182 | 4.953 .. 4.967 | 0.101 | 0.213 | 201 | 201 |
+| dotaper_lsdn_hv_1 | ff_m40 | 0.110 .. 0.131 | 0.094 .. 0.107 | 4.976 .. 4.984 | 0.29 | 0.418 | 13.4 | 13.4 |
+| dotaper_lsdn_hv_1 | ff_25 | 0.123 .. 0.150 | 0.104 .. 0.121 | 4.971 .. 4.981 | 0.207 | 0.321 | 40.1 | 40.1 |
+| dotaper_lsdn_hv_1 | ff_125 | 0.149 .. 0.182 | 0.122 .. 0.142 | 4.960 .. 4.973 | 0.511 | 0.533 | 1.99e+03 | 1.99e+03 |
+| dotaper_lsdn_hv_1 | sf_m40 | 0.124 .. 0.151 | 0.101 .. 0.117 | 4.967 .. 4.977 | 0.278 | 0.397 | 2.63 | 2.63 |
+| dotaper_lsdn_hv_1 | sf_125 | 0.169 .. 0.207 | 0.130 .. 0.154 | 4.947 .. 4.961 | 0.271 | 0.381 | 720 | 720 |
+| dotaper_lsdn_hv_1 | fs_m40 | 0.119 .. 0.145 | 0.109 .. 0.124 | 4.980 .. 4.990 | 0.211 | 0.476 | 0.0724 | 0.0724 |
+| dotaper_lsdn_hv_1 | fs_125 | 0.163 .. 0.200 | 0.138 .. 0.165 | 4.964 .. 4.974 | 0.271 | 0.219 | 676 | 676 |
+| dotaper_lsdn_hv_4 | tt_25 | 0.203 .. 0.248 | 0.157 .. 0.180 | 4.930 .. 4.954 | 0.162 | 0.226 | 3.9 | 3.9 |
+| dotaper_lsdn_hv_4 | ss_m40 | 0.207 .. 0.250 | 0.164 .. 0.184 | 4.933 .. 4.958 | 0.165 | 0.154 | 0.0409 | 0.0411 |
+| dotaper_lsdn_hv_4 | ss_25 | 0.231 .. 0.281 | 0.180 .. 0.207 | 4.924 .. 4.951 | 0.179 | 0.214 | 0.324 | 0.328 |
+| dotaper_lsdn_hv_4 | ss_125 | 0.271 .. 0.336 | 0.213 .. 0.244 | 4.905 .. 4.944 | 0.0711 | 0.209 | 221 | 221 |
+| dotaper_lsdn_hv_4 | ff_m40 | 0.161 .. 0.193 | 0.127 .. 0.144 | 4.949 .. 4.966 | 0.207 | 0.451 | 13.4 | 13.4 |
+| dotaper_lsdn_hv_4 | ff_25 | 0.181 .. 0.220 | 0.140 .. 0.161 | 4.939 .. 4.960 | 0.151 | 0.316 | 41.3 | 41.3 |
+| dotaper_lsdn_hv_4 | ff_125 | 0.221 .. 0.271 | 0.166 .. 0.193 | 4.920 .. 4.946 | 1.01 | 0.715 | 2.35e+03 | 2.35e+03 |
+| dotaper_lsdn_hv_4 | sf_m40 | 0.183 .. 0.221 | 0.136 .. 0.155 | 4.933 .. 4.954 | 0.185 | 0.305 | 2.64 | 2.64 |
+| dotaper_lsdn_hv_4 | sf_125 | 0.246 .. 0.302 | 0.177 .. 0.208 | 4.903 .. 4.932 | 0.361 | 0.0746 | 762 | 762 |
+| dotaper_lsdn_hv_4 | fs_m40 | 0.179 .. 0.217 | 0.147 .. 0.168 | 4.949 .. 4.970 | 0.221 | 0.323 | 0.0793 | 0.0796 |
+| dotaper_lsdn_hv_4 | fs_125 | 0.244 .. 0.298 | 0.193 .. 0.224 | 4.923 .. 4.952 | 0.422 | 0.219 | 853 | 854 |
+| dotaper_lsup_hv_1 | tt_25 | 0.247 .. 0.488 | 1.050 .. 1.413 | 5.788 .. 5.994 | 0.043 | 0.093 | 6.1 | 2 |
+| dotaper_lsup_hv_1 | ss_m40 | 0.257 .. 0.586 | 1.008 .. 1.426 | 5.732 .. 5.939 | 0.0402 | 0.136 | 0.0878 | 0.0782 |
+| dotaper_lsup_hv_1 | ss_25 | 0.297 .. 0.688 | 1.206 .. 1.717 | 5.887 .. 6.149 | 0.025 | 0.0469 | 0.586 | 0.36 |
+| dotaper_lsup_hv_1 | ss_125 | 0.356 .. 0.774 | 1.528 .. 2.121 | 6.144 .. 6.474 | 0.0998 | 0.957 | 346 | 117 |
+| dotaper_lsup_hv_1 | ff_m40 | 0.184 .. 0.309 | 0.779 .. 0.996 | 5.587 .. 5.722 | 0.127 | 0.272 | 17.3 | 3.91 |
+| dotaper_lsup_hv_1 | ff_25 | 0.209 .. 0.368 | 0.935 .. 1.213 | 5.714 .. 5.887 | 0.0419 | 0.23 | 61 | 17.6 |
+| dotaper_lsup_hv_1 | ff_125 | 0.256 .. 0.445 | 1.203 .. 1.551 | 5.933 .. 6.158 | 1.23 | 0.485 | 4.38e+03 | 1.75e+03 |
+| dotaper_lsup_hv_1 | sf_m40 | 0.226 .. 0.495 | 0.891 .. 1.231 | 5.646 .. 5.821 | 0.0751 | 0.104 | 3.43 | 0.815 |
+| dotaper_lsup_hv_1 | sf_125 | 0.316 .. 0.669 | 1.370 .. 1.875 | 6.027 .. 6.316 | 0.289 | 0.305 | 1.03e+03 | 262 |
+| dotaper_lsup_hv_1 | fs_m40 | 0.203 .. 0.354 | 0.868 .. 1.125 | 5.655 .. 5.809 | 0.0993 | 0.422 | 0.153 | 0.0867 |
+| dotaper_lsup_hv_1 | fs_125 | 0.286 .. 0.504 | 1.328 .. 1.730 | 6.026 .. 6.284 | 0.505 | 0.418 | 1.81e+03 | 816 |
+| dotaper_lsup_hv_4 | tt_25 | 0.373 .. 0.852 | 1.704 .. 2.181 | 6.095 .. 6.636 | 0.0488 | 0.165 | 15.4 | 3.65 |
+| dotaper_lsup_hv_4 | ss_m40 | 0.389 .. 1.034 | 1.592 .. 2.096 | 5.936 .. 6.454 | 0.0522 | 0.105 | 0.134 | 0.118 |
+| dotaper_lsup_hv_4 | ss_25 | 0.447 .. 1.209 | 1.913 .. 2.537 | 6.158 .. 6.789 | 0.22 | 0.184 | 1.07 | 0.631 |
+| dotaper_lsup_hv_4 | ss_125 | 0.500 .. 1.281 | 2.466 .. 3.213 | 6.647 .. 7.401 | 5.96 | 5.31 | 791 | 248 |
+| dotaper_lsup_hv_4 | ff_m40 | 0.269 .. 0.530 | 1.282 .. 1.582 | 5.864 .. 6.228 | 0.13 | 0.335 | 57.2 | 4.02 |
+| dotaper_lsup_hv_4 | ff_25 | 0.315 .. 0.637 | 1.556 .. 1.941 | 6.062 .. 6.520 | 0.0744 | 0.136 | 168 | 29.3 |
+| dotaper_lsup_hv_4 | ff_125 | 0.377 .. 0.761 | 2.040 .. 2.544 | 6.451 .. 7.042 | 2.34 | 1.24 | 7.53e+03 | 4.19e+03 |
+| dotaper_lsup_hv_4 | sf_m40 | 0.348 .. 0.878 | 1.413 .. 1.838 | 5.831 .. 6.291 | 0.0507 | 0.23 | 11.3 | 0.856 |
+| dotaper_lsup_hv_4 | sf_125 | 0.472 .. 1.161 | 2.227 .. 2.881 | 6.450 .. 7.148 | 1.66 | 1.31 | 2.87e+03 | 531 |
+| dotaper_lsup_hv_4 | fs_m40 | 0.299 .. 0.604 | 1.417 .. 1.765 | 5.949 .. 6.364 | 0.109 | 0.231 | 0.3 | 0.146 |
+| dotaper_lsup_hv_4 | fs_125 | 0.402 .. 0.841 | 2.230 .. 2.799 | 6.590 .. 7.252 | 3.48 | 1.17 | 2.49e+03 | 1.98e+03 |
 
-Static current: the worst of the 9 supply pairs; bound 1e-6 A per state (a crowbar through the
-latch or the output stage would draw tens of uA).
+Static current: the worst of the 9 supply pairs. Window: the supply currents averaged over 4 ns ending
+0.1 ns before the next edge of the clock run (trapezoidal integration, 6-10 ns after a switch); bound
+1e-6 A per state (a crowbar through the latch or the output stage would draw tens of uA). This
+average holds the integration's ringing after a switch and is no leakage. DC leakage: the power
+|IDD| x VDD + |IDDL| x VDDL of a copy with A held at DC (.op, a second ngspice run per cell and
+corner), checked against a copy whose A switched into the state and settled for 2.0 us (Gear
+integration, currents averaged over the last 0.5 us): within 5.0 % in every state, pair and corner, or
+the check fails. The Liberty's leakage_power is this DC value at the corner's supply pair.
 
 ## Power sequencing
 
@@ -248,14 +254,56 @@ of each phase (IDD, IDDL in nA); peak: largest IDD+IDDL during the whole sequenc
 | dotaper_lsup_hv_4 | fs_125 | lfirst | 0 | 0.000 | 0.000 | 0.00482 / 7.34e-05 | 0.622 / 2.58e-07 | 0.11 |
 | dotaper_lsup_hv_4 | fs_125 | lfirst | 1 | 0.000 | 3.300 | 896 / 5.17e-08 | 0.483 / 1.09e-07 | 0.273 |
 
+## Liberty: leakage, input capacitance, energy, drive limit
+
+From char/lslib.tcl at the three Liberty corners (typ: mos_tt 3.3 / 1.2 V 25 C, slow: mos_ss 3.0 / 1.08 V
+125 C, fast: mos_ff 3.6 / 1.32 V -40 C).
+- Leakage (pW): leakage_power of A = 0 / A = 1, the DC values of char/lscheck.tcl at tt_25, ss_125,
+  ff_m40 and the corner's supply pair.
+- Cin (fF): A driven from an ideal step through 1.73 kohm; the plain capacitor that gives the same 50 %
+  delay at A (scaled from a 10.0 fF reference capacitor in the same run), rising and falling A
+  (rise_capacitance, fall_capacitance; capacitance: their mean). Charge: the input charge over the
+  rising edge's window / VIN (the former Liberty value; for lsup_hv it holds the latch fight, MN2
+  passing XB's pull-up current into A's driver). Y delay through 1.73 kohm: from the source's 50 % to Y's
+  50 % (the tables assume an ideal source: a resistive driver adds the fight's delay on Y's fall).
+- Energy (pJ) at input slew 0.2 ns and the middle load: drawn from VDD + VDDL over a rising /
+  falling output; internal_power = that less C x Vout^2 of the load on a rising output.
+- Drive limit: the largest source resistance through which Y still switches (within 40.0 ns of each
+  edge of the source), bisection in log R with 12 steps between 100 ohm and 1.0 Mohm; the bracket
+  (switches / stalls). Above it A's driver cannot sink the current MN2 passes from the latch: A
+  stalls and Y never switches. In the Liberty: A's max_transition = ln4 x R x C (C: the smaller of
+  rise/fall_capacitance), the least 20-80 % transition a driver of source resistance R gives into A
+  alone, so a driver that weak exceeds it; `char/lslib.tcl drivecheck` (tests/levelshift.sh) checks
+  it by simulation: Y switches through 97.0 % and stalls through 103.0 % of the R the Liberty's
+  max_transition stands for. lsdn_hv's A is a gate input: no limit up to 1.0 Mohm.
+
+| cell | corner | leakage A=0 / A=1 (pW) | Cin rise / fall (fF) | charge (fF) | Y delay rise / fall through 1.73 kohm (ns) | energy rise / fall (pJ) | internal rise / fall (pJ) | drive limit (kohm) | A max_transition (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| dotaper_lsdn_hv_1 | typ | 2.02 / 2.02 | 6.72 / 6.29 | 8.2 | 0.150 / 0.126 | 0.121 / 0.201 | 0.092 / 0.201 | none up to 1.0 Mohm | 2.4 |
+| dotaper_lsdn_hv_1 | slow | 146 / 146 | 6.34 / 6.01 | 7.8 | 0.217 / 0.183 | 0.091 / 0.152 | 0.067 / 0.152 | none up to 1.0 Mohm | 2.4 |
+| dotaper_lsdn_hv_1 | fast | 13.4 / 13.4 | 7.15 / 6.64 | 8.5 | 0.116 / 0.096 | 0.172 / 0.277 | 0.137 / 0.277 | none up to 1.0 Mohm | 2.4 |
+| dotaper_lsdn_hv_4 | typ | 2.18 / 2.18 | 6.92 / 6.37 | 8.2 | 0.223 / 0.170 | 0.264 / 0.346 | 0.149 / 0.346 | none up to 1.0 Mohm | 2.4 |
+| dotaper_lsdn_hv_4 | slow | 161 / 161 | 6.57 / 6.12 | 7.8 | 0.324 / 0.248 | 0.209 / 0.260 | 0.116 / 0.260 | none up to 1.0 Mohm | 2.4 |
+| dotaper_lsdn_hv_4 | fast | 13.4 / 13.4 | 7.31 / 6.70 | 8.6 | 0.170 / 0.128 | 0.339 / 0.468 | 0.200 / 0.468 | none up to 1.0 Mohm | 2.4 |
+| dotaper_lsup_hv_1 | typ | 3.59 / 1.28 | 10.50 / 11.71 | 47.7 | 0.502 / 1.440 | 0.493 / 0.403 | 0.275 / 0.403 | 5.935 / 5.949 | 0.086353 |
+| dotaper_lsup_hv_1 | slow | 241 / 78.6 | 9.32 / 10.79 | 39.7 | 0.848 / 2.527 | 0.436 / 0.328 | 0.256 / 0.328 | 9.844 / 9.866 | 0.12716 |
+| dotaper_lsup_hv_1 | fast | 17.3 / 3.91 | 13.54 / 12.84 | 60.0 | 0.368 / 0.930 | 0.575 / 0.507 | 0.316 / 0.507 | 4.050 / 4.059 | 0.072063 |
+| dotaper_lsup_hv_4 | typ | 8.21 / 2.54 | 10.66 / 12.22 | 58.1 | 0.807 / 2.150 | 1.529 / 1.544 | 0.658 / 1.544 | 5.922 / 5.935 | 0.087554 |
+| dotaper_lsup_hv_4 | slow | 574 / 163 | 9.44 / 11.16 | 51.1 | 1.417 / 3.596 | 1.383 / 1.160 | 0.663 / 1.160 | 9.778 / 9.800 | 0.128 |
+| dotaper_lsup_hv_4 | fast | 57.2 / 4.01 | 13.78 / 13.33 | 70.7 | 0.577 / 1.462 | 1.774 / 2.135 | 0.737 / 2.135 | 4.050 / 4.059 | 0.074821 |
+
 ## Views
 
 - LEF: lib/dotaper_hv.lef (VDDL: PIN USE POWER on Metal2).
 - Liberty: lib/dotaper_ls_hv_<corner>_<VDD>V_<VDDL>V_<T>C.lib at typ (mos_tt, 3.3 / 1.2 V, 25 C),
   slow (mos_ss, 3.0 / 1.08 V, 125 C), fast (mos_ff, 3.6 / 1.32 V, -40 C): voltage_map VDD/VDDL/VSS,
   pg_pins, related_power_pin/related_ground_pin on every signal pin, is_level_shifter,
-  level_shifter_type (LH up, HL down), input/output_voltage_range; 3 x 3 NLDM tables from
-  char/lslib.tcl (input capacitance: input charge over a rising edge / VIN, which for lsup_hv
-  includes the charge MN2 passes from XB); leakage per state from the check run at the same corner.
+  level_shifter_type (LH up, HL down), input/output_voltage_range; 4 x 3 NLDM tables (slews
+  0.05, 0.2, 0.8, 2.4 ns) and internal_power (rise_power/fall_power, one group per arc) from
+  char/lslib.tcl; input capacitance by driver equivalence; leakage per state: the DC values above at
+  the same corner; max_transition 2.4 ns on every pin and as default_max_transition (the main
+  library's), except A of lsup_hv (drive limit, below); std_cell_main_rail on the pg_pin the cell's
+  LEF puts on its Metal1 rail (VDD in all four: VDDL is a Metal2 strap), checked by
+  `char/lslib.tcl check` against lib/dotaper_hv.lef.
 - Verilog: lib/dotaper_ls_hv.v (buf with specify, typ delays).
 - Schematics: cells/<cell>/<cell>.cdl, merged into lib/dotaper_hv.cdl.

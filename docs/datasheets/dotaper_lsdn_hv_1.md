@@ -15,33 +15,41 @@ and check runs (char/lscheck.tcl) on the C-extracted netlist; do not edit. Circu
 
 ## Timing (Liberty corners, input slew 0.2 ns 20-80 %, delay 50 %-50 %)
 
-| corner | load pF | tpLH ns | tpHL ns | tr ns | tf ns | Cin fF |
-|---|---|---|---|---|---|---|
-| typ | 0.005 | 0.167 | 0.165 | 0.034 | 0.048 | 8.2 |
-| typ | 0.02 | 0.197 | 0.186 | 0.073 | 0.070 | 8.2 |
-| typ | 0.08 | 0.295 | 0.277 | 0.247 | 0.198 | 8.2 |
-| slow | 0.005 | 0.238 | 0.216 | 0.052 | 0.063 | 7.8 |
-| slow | 0.02 | 0.285 | 0.249 | 0.118 | 0.103 | 7.8 |
-| slow | 0.08 | 0.436 | 0.388 | 0.405 | 0.304 | 7.8 |
-| fast | 0.005 | 0.127 | 0.135 | 0.028 | 0.041 | 8.5 |
-| fast | 0.02 | 0.149 | 0.152 | 0.052 | 0.052 | 8.5 |
-| fast | 0.08 | 0.221 | 0.218 | 0.173 | 0.146 | 8.5 |
+| corner | load pF | tpLH ns | tpHL ns | tr ns | tf ns |
+|---|---|---|---|---|---|
+| typ | 0.005 | 0.167 | 0.165 | 0.034 | 0.048 |
+| typ | 0.02 | 0.197 | 0.186 | 0.073 | 0.070 |
+| typ | 0.08 | 0.295 | 0.277 | 0.247 | 0.198 |
+| slow | 0.005 | 0.238 | 0.216 | 0.052 | 0.063 |
+| slow | 0.02 | 0.285 | 0.249 | 0.118 | 0.103 |
+| slow | 0.08 | 0.436 | 0.388 | 0.405 | 0.304 |
+| fast | 0.005 | 0.127 | 0.135 | 0.028 | 0.041 |
+| fast | 0.02 | 0.149 | 0.152 | 0.052 | 0.052 |
+| fast | 0.08 | 0.221 | 0.218 | 0.173 | 0.146 |
+
+## Leakage, input capacitance, energy, drive (Liberty corners; method: docs/levelshift.md)
+
+| corner | leakage A=0 / A=1 pW (DC) | Cin rise / fall fF (through 1.73 kohm) | energy rise / fall pJ (0.2 ns, load 0.02 pF) | largest driver source resistance kohm | A max_transition ns |
+|---|---|---|---|---|---|
+| typ | 2.02 / 2.02 | 6.72 / 6.29 | 0.121 / 0.201 | no limit up to 1.0 Mohm | 2.4 |
+| slow | 146 / 146 | 6.34 / 6.01 | 0.091 / 0.152 | no limit up to 1.0 Mohm | 2.4 |
+| fast | 13.4 / 13.4 | 7.15 / 6.64 | 0.172 / 0.277 | no limit up to 1.0 Mohm | 2.4 |
 
 ## 100 MHz clock, static current, sequencing (check runs, load 10 fF)
 
-| corner | Y high time ns (input 5.000), over 9 supply pairs | worst static IDD+IDDL nA |
-|---|---|---|
-| tt_25 | 4.967 .. 4.979 | 0.294 |
-| ss_m40 | 4.968 .. 4.983 | 0.277 |
-| ss_25 | 4.962 .. 4.976 | 0.225 |
-| ss_125 | 4.953 .. 4.967 | 0.213 |
-| ff_m40 | 4.976 .. 4.984 | 0.418 |
-| ff_25 | 4.971 .. 4.981 | 0.321 |
-| ff_125 | 4.960 .. 4.973 | 0.533 |
-| sf_m40 | 4.967 .. 4.977 | 0.397 |
-| sf_125 | 4.947 .. 4.961 | 0.381 |
-| fs_m40 | 4.980 .. 4.990 | 0.476 |
-| fs_125 | 4.964 .. 4.974 | 0.271 |
+| corner | Y high time ns (input 5.000), over 9 supply pairs | worst window IDD+IDDL nA (crowbar bound) | worst DC leakage pW |
+|---|---|---|---|
+| tt_25 | 4.967 .. 4.979 | 0.294 | 3.72 |
+| ss_m40 | 4.968 .. 4.983 | 0.277 | 0.0355 |
+| ss_25 | 4.962 .. 4.976 | 0.225 | 0.294 |
+| ss_125 | 4.953 .. 4.967 | 0.213 | 201 |
+| ff_m40 | 4.976 .. 4.984 | 0.418 | 13.4 |
+| ff_25 | 4.971 .. 4.981 | 0.321 | 40.1 |
+| ff_125 | 4.960 .. 4.973 | 0.533 | 1.99e+03 |
+| sf_m40 | 4.967 .. 4.977 | 0.397 | 2.63 |
+| sf_125 | 4.947 .. 4.961 | 0.381 | 720 |
+| fs_m40 | 4.980 .. 4.990 | 0.476 | 0.0724 |
+| fs_125 | 4.964 .. 4.974 | 0.271 | 676 |
 
 Power-up: Y = 0 V while VDDL is off; with VDD off and VDDL on Y is not driven (see docs/levelshift.md); Y follows A once both supplies are up.
 Checked at tt_25, ss_m40, ff_125, sf_m40, fs_125: no crowbar (every phase <= 1e-6 A).

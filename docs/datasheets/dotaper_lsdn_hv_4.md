@@ -15,33 +15,41 @@ and check runs (char/lscheck.tcl) on the C-extracted netlist; do not edit. Circu
 
 ## Timing (Liberty corners, input slew 0.2 ns 20-80 %, delay 50 %-50 %)
 
-| corner | load pF | tpLH ns | tpHL ns | tr ns | tf ns | Cin fF |
-|---|---|---|---|---|---|---|
-| typ | 0.02 | 0.241 | 0.208 | 0.045 | 0.075 | 8.2 |
-| typ | 0.08 | 0.279 | 0.233 | 0.084 | 0.085 | 8.2 |
-| typ | 0.32 | 0.384 | 0.319 | 0.250 | 0.205 | 8.2 |
-| slow | 0.02 | 0.340 | 0.277 | 0.069 | 0.107 | 7.8 |
-| slow | 0.08 | 0.399 | 0.316 | 0.135 | 0.124 | 7.8 |
-| slow | 0.32 | 0.560 | 0.451 | 0.409 | 0.318 | 7.8 |
-| fast | 0.02 | 0.184 | 0.171 | 0.032 | 0.061 | 8.6 |
-| fast | 0.08 | 0.212 | 0.189 | 0.060 | 0.068 | 8.6 |
-| fast | 0.32 | 0.290 | 0.250 | 0.175 | 0.150 | 8.6 |
+| corner | load pF | tpLH ns | tpHL ns | tr ns | tf ns |
+|---|---|---|---|---|---|
+| typ | 0.02 | 0.241 | 0.208 | 0.045 | 0.075 |
+| typ | 0.08 | 0.279 | 0.233 | 0.084 | 0.085 |
+| typ | 0.32 | 0.384 | 0.319 | 0.250 | 0.205 |
+| slow | 0.02 | 0.340 | 0.277 | 0.069 | 0.107 |
+| slow | 0.08 | 0.399 | 0.316 | 0.135 | 0.124 |
+| slow | 0.32 | 0.560 | 0.451 | 0.409 | 0.318 |
+| fast | 0.02 | 0.184 | 0.171 | 0.032 | 0.061 |
+| fast | 0.08 | 0.212 | 0.189 | 0.060 | 0.068 |
+| fast | 0.32 | 0.290 | 0.250 | 0.175 | 0.150 |
+
+## Leakage, input capacitance, energy, drive (Liberty corners; method: docs/levelshift.md)
+
+| corner | leakage A=0 / A=1 pW (DC) | Cin rise / fall fF (through 1.73 kohm) | energy rise / fall pJ (0.2 ns, load 0.08 pF) | largest driver source resistance kohm | A max_transition ns |
+|---|---|---|---|---|---|
+| typ | 2.18 / 2.18 | 6.92 / 6.37 | 0.264 / 0.346 | no limit up to 1.0 Mohm | 2.4 |
+| slow | 161 / 161 | 6.57 / 6.12 | 0.209 / 0.260 | no limit up to 1.0 Mohm | 2.4 |
+| fast | 13.4 / 13.4 | 7.31 / 6.70 | 0.339 / 0.468 | no limit up to 1.0 Mohm | 2.4 |
 
 ## 100 MHz clock, static current, sequencing (check runs, load 40 fF)
 
-| corner | Y high time ns (input 5.000), over 9 supply pairs | worst static IDD+IDDL nA |
-|---|---|---|
-| tt_25 | 4.930 .. 4.954 | 0.226 |
-| ss_m40 | 4.933 .. 4.958 | 0.165 |
-| ss_25 | 4.924 .. 4.951 | 0.214 |
-| ss_125 | 4.905 .. 4.944 | 0.209 |
-| ff_m40 | 4.949 .. 4.966 | 0.451 |
-| ff_25 | 4.939 .. 4.960 | 0.316 |
-| ff_125 | 4.920 .. 4.946 | 1.01 |
-| sf_m40 | 4.933 .. 4.954 | 0.305 |
-| sf_125 | 4.903 .. 4.932 | 0.361 |
-| fs_m40 | 4.949 .. 4.970 | 0.323 |
-| fs_125 | 4.923 .. 4.952 | 0.422 |
+| corner | Y high time ns (input 5.000), over 9 supply pairs | worst window IDD+IDDL nA (crowbar bound) | worst DC leakage pW |
+|---|---|---|---|
+| tt_25 | 4.930 .. 4.954 | 0.226 | 3.9 |
+| ss_m40 | 4.933 .. 4.958 | 0.165 | 0.0411 |
+| ss_25 | 4.924 .. 4.951 | 0.214 | 0.328 |
+| ss_125 | 4.905 .. 4.944 | 0.209 | 221 |
+| ff_m40 | 4.949 .. 4.966 | 0.451 | 13.4 |
+| ff_25 | 4.939 .. 4.960 | 0.316 | 41.3 |
+| ff_125 | 4.920 .. 4.946 | 1.01 | 2.35e+03 |
+| sf_m40 | 4.933 .. 4.954 | 0.305 | 2.64 |
+| sf_125 | 4.903 .. 4.932 | 0.361 | 762 |
+| fs_m40 | 4.949 .. 4.970 | 0.323 | 0.0796 |
+| fs_125 | 4.923 .. 4.952 | 0.422 | 854 |
 
 Power-up: Y = 0 V while VDDL is off; with VDD off and VDDL on Y is not driven (see docs/levelshift.md); Y follows A once both supplies are up.
 Checked at tt_25, ss_m40, ff_125, sf_m40, fs_125: no crowbar (every phase <= 1e-6 A).

@@ -15,33 +15,43 @@ and check runs (char/lscheck.tcl) on the C-extracted netlist; do not edit. Circu
 
 ## Timing (Liberty corners, input slew 0.2 ns 20-80 %, delay 50 %-50 %)
 
-| corner | load pF | tpLH ns | tpHL ns | tr ns | tf ns | Cin fF |
-|---|---|---|---|---|---|---|
-| typ | 0.005 | 0.367 | 1.229 | 0.082 | 0.161 | 47.7 |
-| typ | 0.02 | 0.442 | 1.339 | 0.153 | 0.245 | 47.7 |
-| typ | 0.08 | 0.681 | 1.617 | 0.467 | 0.473 | 47.7 |
-| slow | 0.005 | 0.674 | 2.134 | 0.160 | 0.243 | 39.8 |
-| slow | 0.02 | 0.814 | 2.302 | 0.284 | 0.370 | 39.7 |
-| slow | 0.08 | 1.205 | 2.721 | 0.751 | 0.712 | 39.6 |
-| fast | 0.005 | 0.241 | 0.822 | 0.051 | 0.121 | 60.0 |
-| fast | 0.02 | 0.287 | 0.900 | 0.097 | 0.182 | 60.0 |
-| fast | 0.08 | 0.448 | 1.103 | 0.317 | 0.353 | 59.9 |
+| corner | load pF | tpLH ns | tpHL ns | tr ns | tf ns |
+|---|---|---|---|---|---|
+| typ | 0.005 | 0.367 | 1.229 | 0.082 | 0.161 |
+| typ | 0.02 | 0.442 | 1.339 | 0.153 | 0.245 |
+| typ | 0.08 | 0.681 | 1.617 | 0.467 | 0.473 |
+| slow | 0.005 | 0.674 | 2.134 | 0.160 | 0.243 |
+| slow | 0.02 | 0.814 | 2.302 | 0.284 | 0.370 |
+| slow | 0.08 | 1.205 | 2.721 | 0.751 | 0.712 |
+| fast | 0.005 | 0.241 | 0.822 | 0.051 | 0.121 |
+| fast | 0.02 | 0.287 | 0.900 | 0.097 | 0.182 |
+| fast | 0.08 | 0.448 | 1.103 | 0.317 | 0.353 |
+
+## Leakage, input capacitance, energy, drive (Liberty corners; method: docs/levelshift.md)
+
+| corner | leakage A=0 / A=1 pW (DC) | Cin rise / fall fF (through 1.73 kohm) | energy rise / fall pJ (0.2 ns, load 0.02 pF) | largest driver source resistance kohm | A max_transition ns |
+|---|---|---|---|---|---|
+| typ | 3.59 / 1.28 | 10.50 / 11.71 | 0.493 / 0.403 | 5.935 (stalls at 5.949) | 0.086353 |
+| slow | 241 / 78.6 | 9.32 / 10.79 | 0.436 / 0.328 | 9.844 (stalls at 9.866) | 0.12716 |
+| fast | 17.3 / 3.91 | 13.54 / 12.84 | 0.575 / 0.507 | 4.050 (stalls at 4.059) | 0.072063 |
+
+Drive requirement: A's driver must have a source resistance below the value above (else A stalls against the latch and Y never switches); the Liberty states it as A's max_transition.
 
 ## 100 MHz clock, static current, sequencing (check runs, load 10 fF)
 
-| corner | Y high time ns (input 5.000), over 9 supply pairs | worst static IDD+IDDL nA |
-|---|---|---|
-| tt_25 | 5.788 .. 5.994 | 0.093 |
-| ss_m40 | 5.732 .. 5.939 | 0.136 |
-| ss_25 | 5.887 .. 6.149 | 0.0469 |
-| ss_125 | 6.144 .. 6.474 | 0.957 |
-| ff_m40 | 5.587 .. 5.722 | 0.272 |
-| ff_25 | 5.714 .. 5.887 | 0.23 |
-| ff_125 | 5.933 .. 6.158 | 1.23 |
-| sf_m40 | 5.646 .. 5.821 | 0.104 |
-| sf_125 | 6.027 .. 6.316 | 0.305 |
-| fs_m40 | 5.655 .. 5.809 | 0.422 |
-| fs_125 | 6.026 .. 6.284 | 0.505 |
+| corner | Y high time ns (input 5.000), over 9 supply pairs | worst window IDD+IDDL nA (crowbar bound) | worst DC leakage pW |
+|---|---|---|---|
+| tt_25 | 5.788 .. 5.994 | 0.093 | 6.1 |
+| ss_m40 | 5.732 .. 5.939 | 0.136 | 0.0878 |
+| ss_25 | 5.887 .. 6.149 | 0.0469 | 0.586 |
+| ss_125 | 6.144 .. 6.474 | 0.957 | 346 |
+| ff_m40 | 5.587 .. 5.722 | 0.272 | 17.3 |
+| ff_25 | 5.714 .. 5.887 | 0.23 | 61 |
+| ff_125 | 5.933 .. 6.158 | 1.23 | 4.38e+03 |
+| sf_m40 | 5.646 .. 5.821 | 0.104 | 3.43 |
+| sf_125 | 6.027 .. 6.316 | 0.305 | 1.03e+03 |
+| fs_m40 | 5.655 .. 5.809 | 0.422 | 0.153 |
+| fs_125 | 6.026 .. 6.284 | 0.505 | 1.81e+03 |
 
 Power-up: Y = 0 while VDDL is off (VDD on), also when VDD comes up first; Y follows A once both supplies are up.
 Checked at tt_25, ss_m40, ff_125, sf_m40, fs_125: no crowbar (every phase <= 1e-6 A, IDD into the unpowered VDD rail <= 5e-6 A with A = 1).

@@ -15,33 +15,43 @@ and check runs (char/lscheck.tcl) on the C-extracted netlist; do not edit. Circu
 
 ## Timing (Liberty corners, input slew 0.2 ns 20-80 %, delay 50 %-50 %)
 
-| corner | load pF | tpLH ns | tpHL ns | tr ns | tf ns | Cin fF |
-|---|---|---|---|---|---|---|
-| typ | 0.02 | 0.563 | 1.918 | 0.119 | 0.306 | 59.2 |
-| typ | 0.08 | 0.656 | 2.057 | 0.199 | 0.415 | 58.1 |
-| typ | 0.32 | 0.908 | 2.404 | 0.485 | 0.682 | 57.8 |
-| slow | 0.02 | 1.113 | 3.213 | 0.250 | 0.456 | 52.8 |
-| slow | 0.08 | 1.290 | 3.429 | 0.393 | 0.622 | 51.1 |
-| slow | 0.32 | 1.742 | 3.959 | 0.837 | 1.027 | 50.6 |
-| fast | 0.02 | 0.346 | 1.311 | 0.072 | 0.230 | 71.5 |
-| fast | 0.08 | 0.402 | 1.409 | 0.120 | 0.310 | 70.7 |
-| fast | 0.32 | 0.566 | 1.659 | 0.321 | 0.507 | 70.4 |
+| corner | load pF | tpLH ns | tpHL ns | tr ns | tf ns |
+|---|---|---|---|---|---|
+| typ | 0.02 | 0.563 | 1.918 | 0.119 | 0.306 |
+| typ | 0.08 | 0.656 | 2.057 | 0.199 | 0.415 |
+| typ | 0.32 | 0.908 | 2.404 | 0.485 | 0.682 |
+| slow | 0.02 | 1.113 | 3.213 | 0.250 | 0.456 |
+| slow | 0.08 | 1.290 | 3.429 | 0.393 | 0.622 |
+| slow | 0.32 | 1.742 | 3.959 | 0.837 | 1.027 |
+| fast | 0.02 | 0.346 | 1.311 | 0.072 | 0.230 |
+| fast | 0.08 | 0.402 | 1.409 | 0.120 | 0.310 |
+| fast | 0.32 | 0.566 | 1.659 | 0.321 | 0.507 |
+
+## Leakage, input capacitance, energy, drive (Liberty corners; method: docs/levelshift.md)
+
+| corner | leakage A=0 / A=1 pW (DC) | Cin rise / fall fF (through 1.73 kohm) | energy rise / fall pJ (0.2 ns, load 0.08 pF) | largest driver source resistance kohm | A max_transition ns |
+|---|---|---|---|---|---|
+| typ | 8.21 / 2.54 | 10.66 / 12.22 | 1.529 / 1.544 | 5.922 (stalls at 5.935) | 0.087554 |
+| slow | 574 / 163 | 9.44 / 11.16 | 1.383 / 1.160 | 9.778 (stalls at 9.800) | 0.128 |
+| fast | 57.2 / 4.01 | 13.78 / 13.33 | 1.774 / 2.135 | 4.050 (stalls at 4.059) | 0.074821 |
+
+Drive requirement: A's driver must have a source resistance below the value above (else A stalls against the latch and Y never switches); the Liberty states it as A's max_transition.
 
 ## 100 MHz clock, static current, sequencing (check runs, load 40 fF)
 
-| corner | Y high time ns (input 5.000), over 9 supply pairs | worst static IDD+IDDL nA |
-|---|---|---|
-| tt_25 | 6.095 .. 6.636 | 0.165 |
-| ss_m40 | 5.936 .. 6.454 | 0.105 |
-| ss_25 | 6.158 .. 6.789 | 0.22 |
-| ss_125 | 6.647 .. 7.401 | 5.96 |
-| ff_m40 | 5.864 .. 6.228 | 0.335 |
-| ff_25 | 6.062 .. 6.520 | 0.136 |
-| ff_125 | 6.451 .. 7.042 | 2.34 |
-| sf_m40 | 5.831 .. 6.291 | 0.23 |
-| sf_125 | 6.450 .. 7.148 | 1.66 |
-| fs_m40 | 5.949 .. 6.364 | 0.231 |
-| fs_125 | 6.590 .. 7.252 | 3.48 |
+| corner | Y high time ns (input 5.000), over 9 supply pairs | worst window IDD+IDDL nA (crowbar bound) | worst DC leakage pW |
+|---|---|---|---|
+| tt_25 | 6.095 .. 6.636 | 0.165 | 15.4 |
+| ss_m40 | 5.936 .. 6.454 | 0.105 | 0.134 |
+| ss_25 | 6.158 .. 6.789 | 0.22 | 1.07 |
+| ss_125 | 6.647 .. 7.401 | 5.96 | 791 |
+| ff_m40 | 5.864 .. 6.228 | 0.335 | 57.2 |
+| ff_25 | 6.062 .. 6.520 | 0.136 | 168 |
+| ff_125 | 6.451 .. 7.042 | 2.34 | 7.53e+03 |
+| sf_m40 | 5.831 .. 6.291 | 0.23 | 11.3 |
+| sf_125 | 6.450 .. 7.148 | 1.66 | 2.87e+03 |
+| fs_m40 | 5.949 .. 6.364 | 0.231 | 0.3 |
+| fs_125 | 6.590 .. 7.252 | 3.48 | 2.49e+03 |
 
 Power-up: Y = 0 while VDDL is off (VDD on), also when VDD comes up first; Y follows A once both supplies are up.
 Checked at tt_25, ss_m40, ff_125, sf_m40, fs_125: no crowbar (every phase <= 1e-6 A, IDD into the unpowered VDD rail <= 5e-6 A with A = 1).
