@@ -163,7 +163,7 @@ CI_GOALS = $(BLK)/pnr.ok $(BLK)/drc.ok $(BLK)/lvs.ok $(BLK)/sta.ok block \
            build/orfs/cmp8/orfs.ok build/orfs/cmp8/plat.ok build/orfs/cmp8/drc.ok build/orfs/cmp8/lvs.ok build/orfs/cmp8/equiv.ok \
            build/npn/npn13g2.md build/study/table_typ.txt build/study/table_slow.txt $(VERIFY) \
            $(foreach k,typ slow,build/picker/fit_$(k).tcl build/picker/cin_$(k).tcl) \
-           char datasheet-inputs $(CHAR_VIEWS) build/lib/dotaper_hv.lef $(LS_VIEWS) docs/levelshift.md \
+           char datasheet-inputs $(CHAR_VIEWS) build/lib/dotaper_hv.lef $(LS_VIEWS) docs/levelshift.md indep \
            codemap family build/synth/gcd_abc.equiv.ok build/synth/gcd_mux.equiv.ok \
            $(foreach r,$(REPORTS),build/docs/$(r).md)
 print-ci-goals:
@@ -256,3 +256,4 @@ include char/ls.mk
 include flow/misc.mk
 include flow/seq.mk
 include char/family.mk
+include indep/indep.mk

@@ -29,6 +29,7 @@ part() {
 }
 part tclsh tests/gates.tcl
 part "$PY" tests/gates.py
+part tclsh tests/indep_gates.tcl
 
 # tests/stamps.sh: the stamp exists and make did not name it "not remade"
 T=$(mktemp -d); trap 'rm -rf "$T"' EXIT

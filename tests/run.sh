@@ -72,7 +72,7 @@ while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "$
 # and the other report checks: independent of one another once built, so they run side by side
 # (each into its own file under build/tlog), and their lines are counted in this fixed order
 mkdir -p build/tlog
-side=(tests/char.sh tests/block.sh tests/benchtable.sh tests/npn.sh tests/synth.sh tests/family.sh)
+side=(tests/char.sh tests/block.sh tests/benchtable.sh tests/npn.sh tests/synth.sh tests/family.sh tests/indep.sh)
 for t in "${side[@]}"; do bash $t > build/tlog/$(basename $t).out 2>&1 & done
 wait
 for t in "${side[@]}"; do count build/tlog/$(basename $t).out; done
@@ -85,7 +85,7 @@ tail=(tests/damage.sh tests/damage_logic.sh tests/damage_stamps.sh tests/damage_
       tests/damage_libcheck.sh tests/damage_picker.sh tests/codemap.sh tests/damage_dlyprog.sh tests/damage_thickox.sh
       tests/damage_via.sh tests/damage_leakdc.sh tests/damage_family.sh tests/levelshift.sh tests/damage_ls.sh
       tests/damage_vddl.sh tests/damage_checkpl.sh tests/damage_kitxor.sh tests/damage_seq.sh tests/orfs.sh tests/damage_misc.sh
-      tests/damage_array.sh tests/unmet.sh tests/damage_gen.sh tests/damage_picker_case.sh tests/shared.sh tests/ci_env.sh tests/gates.sh tests/damage_kit.sh tests/damage_decap.sh tests/damage_pinswap.sh tests/reports.sh tests/template_doc.sh)
+      tests/damage_array.sh tests/unmet.sh tests/damage_gen.sh tests/damage_picker_case.sh tests/shared.sh tests/ci_env.sh tests/gates.sh tests/damage_kit.sh tests/damage_decap.sh tests/damage_pinswap.sh tests/reports.sh tests/template_doc.sh tests/damage_indep.sh)
 # start order (measured longest first), then the rest in list order
 first=(tests/orfs.sh tests/damage_seq.sh tests/damage_libcheck.sh tests/damage_kitxor.sh tests/damage.sh)
 order=("${first[@]}"); for t in "${tail[@]}"; do [[ " ${first[*]} " == *" $t "* ]] || order+=("$t"); done

@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# Damage tests of the independent Liberty bench (issue 23): six damages planted in copies of the
+# Liberty (build/damage_indep/) must be caught by `indep/indep.tcl check` from the measurements
+# already made (build/indep/<corner>/<cell>.meas; made here when missing), naming the cell;
+# an undamaged copy must judge as the original. Details: tests/damage_indep.tcl.
+set -u
+cd "$(dirname "$0")/.."
+for ck in "dotaper_nand2_hv_1 typ" "dotaper_nand2_hv_1 slow" "dotaper_nand2_hv_1 fast" "dotaper_inv_hv_1 typ" "dotaper_lsup_hv_1 typ" \
+          "dotaper_nor2_hv_1 typ" "dotaper_mux2_hv typ"; do
+    set -- $ck
+    if [ ! -f build/indep/$2/$1.meas ]; then
+        mkdir -p build/indep/$2
+        tclsh indep/indep.tcl sim $1 $2 build/indep/$2 > build/indep/$2/$1.log 2>&1 && mv build/indep/$2/$1.$2.meas build/indep/$2/$1.meas \
+            || echo "FAIL damage_indep: simulation of $1 $2 failed (build/indep/$2/$1.log)"
+    fi
+done
+FIGURE_DIR=build/damage_indep/figures tclsh tests/damage_indep.tcl

@@ -1,0 +1,105 @@
+# Boundary cases of every comparison of the independent Liberty bench (issue 23): each
+# procedure that indep.tcl check calls (ind::cmp_*, ind::level, ind::sense_of) is called with
+# numbers just past its limit on each side (must fail) and just inside (must pass).
+#   tclsh tests/indep_gates.tcl   one line per case "PASS [limit <fault>] indep <gate>: ..." ,
+#   last line "indep.gates: N gates, M cases, K wrong" (tests/gates.sh's part format); exit 1 if any wrong.
+# The limits are the issue's: delay 5 %, transition 10 %, capacitance 5 %, energy 10 %, leakage 20 %,
+# constraints max(25 ps, 10 %); a tolerance changed in indep/check.tcl moves its boundary and fails here.
+set root [file normalize [file dirname [info script]]/..]
+set ::indep_lib_only 1
+source $root/indep/indep.tcl
+set eps 1e-3
+set ncase 0; set nwrong 0; set gates {}
+proc case {tag gate what got want} {
+    global ncase nwrong gates
+    incr ncase
+    if {$gate ni $gates} { lappend gates $gate }
+    set t [expr {$tag eq "" ? "" : "\[limit $tag\] "}]
+    set v [expr {$got ? "pass" : "fail"}]
+    if {!!$got == !!$want} { puts "PASS ${t}indep $gate: $what -> $v as expected" } \
+    else { incr nwrong; puts "FAIL ${t}indep $gate: $what -> $v, expected [expr {$want ? "pass" : "fail"}]" }
+}
+# relative comparison proc with tolerance tol around a bench value ref: four cases
+proc rel {tag gate proc tol ref} {
+    global eps
+    foreach s {1 -1} { foreach d {1 -1} {
+        set lib [expr {$ref*(1 + $s*$tol*(1 + $d*$eps))}]
+        set r [$proc $lib $ref]
+        case $tag $gate "lib [format %.8g $lib] bench $ref ([format %+.4f [expr {100*$s*$tol*(1 + $d*$eps)}]] %, limit [expr {100*$tol}] %)" [lindex $r 0] [expr {$d < 0}]
+    } }
+}
+set tol $ind::tol
+rel "" delay ind::cmp_delay 0.05 0.4
+rel liberty_transition_doubled transition ind::cmp_transition 0.10 0.3
+rel liberty_cap_changed capacitance ind::cmp_capacitance 0.05 0.007
+rel "" energy ind::cmp_energy 0.10 0.5
+rel "" energy ind::cmp_energy 0.10 -0.04
+rel "" leakage ind::cmp_leakage 0.20 3.4
+# energy with its floor, 1 % of C*V^2 of the load (scale 0.2 pJ: floor 2 fJ): a near-zero bench
+# value compares within the floor, a large one within 10 %; a doubled material energy fails
+set sc 0.2; set fl [expr {$ind::energy_floor*$sc}]
+foreach ref {0.0003 -0.0005} {
+    foreach s {1 -1} { foreach d {1 -1} {
+        set lib [expr {$ref + $s*$fl*(1 + $d*$eps)}]
+        case liberty_power_doubled energy "lib [format %.8g $lib] bench $ref, C*V^2 $sc pJ (floor [format %g $fl] pJ)" [lindex [ind::cmp_energy $lib $ref $sc] 0] [expr {$d < 0}]
+    } }
+}
+foreach s {1 -1} { foreach d {1 -1} {
+    set lib [expr {0.5*(1 + $s*0.10*(1 + $d*$eps))}]
+    case liberty_power_doubled energy "lib [format %.8g $lib] bench 0.5, C*V^2 $sc pJ (10 % above the floor)" [lindex [ind::cmp_energy $lib 0.5 $sc] 0] [expr {$d < 0}]
+} }
+case liberty_power_doubled energy "lib 2 x bench 0.05 pJ, C*V^2 $sc pJ" [lindex [ind::cmp_energy 0.1 0.05 $sc] 0] 0
+# the open classes of issue 23 (rep::openclass): a class matches only its entry types and cells
+source $root/indep/report.tcl
+set r [dict create type rise_power cell dotaper_dfrbp_hv_1 where {CLK->Q (grid slew 0.06 load 0.02)}]
+case "" open_class "rise_power of dotaper_dfrbp_hv_1 CLK->Q is in class 1" [expr {[rep::openclass $r $ind::open] == 0}] 1
+dict set r cell dotaper_inv_hv_1; dict set r where {A->Y (grid slew 0.06 load 0.02)}
+case "" open_class "rise_power of dotaper_inv_hv_1 A->Y is in no class" [expr {[rep::openclass $r $ind::open] < 0}] 1
+dict set r type rise_transition; dict set r cell dotaper_dfrbp_hv_1; dict set r where {CLK->Q (grid slew 0.06 load 0.02)}
+case "" open_class "rise_transition of dotaper_dfrbp_hv_1 CLK->Q is in no class" [expr {[rep::openclass $r $ind::open] < 0}] 1
+dict set r type cell_fall; dict set r cell dotaper_nor4_hv_1; dict set r where {D->Y (grid slew 2.4 load 0.0152)}
+case "" open_class "cell_fall of nor4 at a grid point is in no class" [expr {[rep::openclass $r $ind::open] < 0}] 1
+# the doubled transition and the +50 % capacitance of the brief's faults
+case liberty_transition_doubled transition "lib 2 x bench" [lindex [ind::cmp_transition 0.6 0.3] 0] 0
+case liberty_cap_changed capacitance "lib 1.5 x bench" [lindex [ind::cmp_capacitance 0.0105 0.007] 0] 0
+# leakage below the DC resolution floor (0.01 pW): both below agree, one above compares as numbers
+set fl $ind::leak_floor
+case "" leakage "lib [expr {$fl*(1-$eps)}] bench 0 (both below the floor $fl pW)" [lindex [ind::cmp_leakage [expr {$fl*(1-$eps)}] 0] 0] 1
+case "" leakage "lib [expr {$fl*(1+$eps)}] bench 0 (lib above the floor)" [lindex [ind::cmp_leakage [expr {$fl*(1+$eps)}] 0] 0] 0
+# constraints: max(25 ps, 10 %): the absolute floor (small values) and the relative part (large)
+foreach ref {0.1 0.6 -0.1} {
+    set t [expr {max(0.025, 0.1*abs($ref))}]
+    foreach s {1 -1} { foreach d {1 -1} {
+        set lib [expr {$ref + $s*$t*(1 + $d*$eps)}]
+        case "" constraint "lib [format %.8g $lib] bench $ref (limit [format %g $t] ns)" [lindex [ind::cmp_constraint $lib $ref] 0] [expr {$d < 0}]
+    } }
+}
+# max_capacitance within the load index [lo, hi]; transition at max_capacitance <= max_transition
+foreach {x want} [list [expr {0.16*(1+$eps)}] 0 [expr {0.16*(1-$eps)}] 1 [expr {0.001*(1-$eps)}] 0 [expr {0.001*(1+$eps)}] 1] {
+    case liberty_min_for_max max_capacitance "max_capacitance $x in index 0.001..0.16" [lindex [ind::cmp_within $x 0.001 0.16] 0] $want
+}
+case liberty_min_for_max max_capacitance "max_capacitance x10 (1.6 in index 0.001..0.16)" [lindex [ind::cmp_within 1.6 0.001 0.16] 0] 0
+foreach {x want} [list [expr {2.4*(1+$eps)}] 0 [expr {2.4*(1-$eps)}] 1] {
+    case "" max_transition "transition $x at max_capacitance, max_transition 2.4" [lindex [ind::cmp_atmost $x 2.4] 0] $want
+}
+# logic level of an output (function): 1 above 90 %, 0 below 10 % of the supply, else X
+foreach {v want} [list [expr {3.3*0.9*(1+$eps)}] 1 [expr {3.3*0.9*(1-$eps)}] X [expr {3.3*0.1*(1-$eps)}] 0 [expr {3.3*0.1*(1+$eps)}] X] {
+    set got [ind::level $v 3.3]
+    case liberty_function_changed level "[format %.6g $v] V of 3.3 V -> $got" [expr {$got eq $want}] 1
+}
+# a function compared on every vector: one differing vector fails
+case liberty_function_changed function "Liberty (!B|!A) against the levels of a nand2" [expr {[ind::feval (!B|!A) {A 1 B 1}] == 0 && [ind::feval (!B|!A) {A 0 B 1}] == 1}] 1
+case liberty_function_changed function "Liberty (!B&!A) against a nand2's A=0 B=1 level (1)" [expr {[ind::feval (!B&!A) {A 0 B 1}] == 1}] 0
+# timing sense from observed edges; the comparison is exact
+case liberty_sense_flipped timing_sense "rise->fall, fall->rise = negative_unate" [expr {[ind::sense_of {{rise fall} {fall rise}}] eq "negative_unate"}] 1
+case liberty_sense_flipped timing_sense "rise->rise, fall->fall = positive_unate" [expr {[ind::sense_of {{rise rise} {fall fall}}] eq "positive_unate"}] 1
+case liberty_sense_flipped timing_sense "both = non_unate" [expr {[ind::sense_of {{rise rise} {rise fall}}] eq "non_unate"}] 1
+case liberty_sense_flipped timing_sense "lib positive_unate vs bench negative_unate" [lindex [ind::cmp_eq positive_unate negative_unate] 0] 0
+case liberty_sense_flipped timing_sense "lib negative_unate vs bench negative_unate" [lindex [ind::cmp_eq negative_unate negative_unate] 0] 1
+# constraint boundary from the offset sweep: the margin crosses zero between two offsets
+set b [ind::boundary {{0.1 0.02} {0.2 -0.02} {0.3 -0.05}}]
+case "" constraint_sweep "margins +0.02/-0.02 at 0.1/0.2 -> 0.15" [expr {abs([dict get $b value] - 0.15) < 1e-9}] 1
+set b [ind::boundary {{0.1 -0.02} {0.2 -0.03} {0.3 -0.05}}]
+case "" constraint_sweep "all pass -> bound below the sweep" [expr {[dict get $b value] eq "" && [dict get $b bound] eq "<0.1"}] 1
+puts "indep.gates: [llength $gates] gates, $ncase cases, $nwrong wrong"
+exit [expr {$nwrong ? 1 : 0}]

@@ -271,8 +271,12 @@ with the kit's 1.2 V cells in `docs/benchmarks.md`. After a layout change:
 Characterisation cache (CI time). `make char-update` also writes `char/cache/{slow,fast}.dat.gz`:
 the bench data of every cell at the slow and fast corners, each entry keyed by the sha256 of
 what the data depends on (the cell's extracted netlist build/cells/<cell>/pex.spice, its
-.tt/.seq/.when, char/bench.tcl, char/seqbench.tcl, char/seq.tcl, char/common.tcl,
-flow/spice.tcl, tech/template.tcl; `char/cache.tcl`). A slow or fast bench run (make) takes a
+.tt/.seq/.when, char/bench.tcl, char/common.tcl, flow/spice.tcl, tech/template.tcl, and for a
+sequential cell also char/seqbench.tcl and char/seq.tcl; `char/cache.tcl`). A combinational cell's
+data does not depend on the sequential bench (char/bench.tcl sources it but calls it only for a
+cell with a .seq file), so a change there re-runs only the five sequential cells (issue 23; when the
+key was split, the combinational entries, all hits under the old key, were re-keyed by
+`make char-update` without a new run). A slow or fast bench run (make) takes a
 cell's data from the cache only when the key of the current files matches; any change to the
 layout, the extraction, the bench or the template misses and runs ngspice. The typ corner is
 never cached: CI characterises it in full and compares the Liberty byte for byte, so every run
@@ -300,7 +304,13 @@ mux2_hv x1/x2, tiehi_hv, tielo_hv, tap_hv, fill_hv 1/2/4 sites, decap_hv 9 and 1
 (N+ diode, CORE ANTENNACELL); logic (issue 14): nand2_hv x1/x2/x4, nor2_hv x1/x2/x4, and2 x1/x2,
 or2 x1/x2, nand3, nor3, nand4, nor4, and4, or4, a21oi x1/x2, o21ai x1/x2, nand2b, nor2b, and3, or3,
 a22oi, a22o, o22ai, a21o, o21a, a31oi, o31ai, a211oi, o211ai, xor2, xnor2; sequential: dfrbp_hv_1, dfrbp_hv_2, dfsrbp_hv_1, dlhq_hv_1, dlclkp_hv_1; level shifters (issue 15):
-lsup_hv x1/x4, lsdn_hv x1/x4 (VDDL pin). The logic cells
+lsup_hv x1/x4, lsdn_hv x1/x4 (VDDL pin; report and Liberty notes in docs/levelshift.md: since issue 23
+leakage per state from a DC operating point (it had been the mean current of a transient window,
+up to 220 x the DC value), internal_power on every arc from both supplies, max_transition on every
+pin, A's capacitance by driver equivalence (lsup's A fights a latch through a pass device: 11 fF, not
+the 58 fF of its charge), lsup's drive limit (the largest source resistance on A that still switches,
+5.9 kOhm typ, 9.8 slow, 4.0 fast) stated as A's max_transition, std_cell_main_rail read from the
+LEF's Metal1 rail). The logic cells
 come from one generator procedure, `draw_logic` in layout/gen.tcl: per diffusion island the
 gate columns and the net of every n and p diffusion column (an Euler ordering of the
 series/parallel stacks); nets on both rows meet on the bus track, one-row nets on Metal1
@@ -324,14 +334,25 @@ has a `cells/<cell>/<cell>.seq` (pin roles, char/seq.tcl) instead of a truth tab
   the end of every step and held within 10 % of VDD over the step.
 - `char/seqbench.tcl`: 7x7 arc tables (CLK->Q/Q_N rising_edge, RESET_B->Q/Q_N clear; latch
   GATE->Q rising_edge and D->Q; CLK->GCLK) and, by bisection on a 2x2 grid (slews 0.06 and
-  0.7 ns), setup/hold, recovery/removal and min_pulse_width. Pass criterion of an offset: the
+  0.7 ns), setup/hold, recovery/removal and min_pulse_width. Transition 20-80 %: until issue 23
+  the measurement lines mapped `%h` (50 %) before `%hi` (80 %), so every sequential output
+  transition was the 20-50 % time, about half the real value (CLK->Q rise at 0.06 ns / 0.02 pF:
+  0.068 ns in the Liberty, 0.144 ns now; char/resim.tcl shares the code and could not see it, the
+  independent bench in indep/ did). Energy: each edge's window runs from the start of its input
+  ramp to before the next edge's ramp, the first edge at ramp + 4 ns (at 2.4 ns slew the window had
+  taken in the reset release and 1.5 ns of the next clock ramp: that row of CLK->Q rise_power was
+  41-63 % high). The clock (GATE) pin and the data pin have their own internal_power (seqb::pindefs:
+  energy per edge with no output moving; the clock pin's without `when`, counted by OpenSTA on every
+  edge, so the clock arcs hold the rest of an edge's energy; the data pin's with the `when` of the
+  state it was measured in: "!CLK", "!GATE"); before, a flip-flop with its clock running and D
+  static drew 0 W in OpenSTA. Pass criterion of an offset: the
   output reaches the captured value with its delay at most 10 % above the delay with the data
   settled long before; removal, latch hold and a blocked clock-gate pulse: the output moves by
   less than 10 % of VDD. Liberty groups from char/seqlib.tcl (ff / latch, constraint_template_2x2).
 - `char/seqresim.tcl` (tests/char.sh): every constraint at the first grid point, as OpenSTA
   reads it from the Liberty, re-simulated at value + m (must pass) and value - m (must fail),
   m = max(25 ps, 10 %); char/resim.tcl re-simulates the CLK->Q arc (delay, transition, Cin; no
-  energy for these cells) and the leakage.
+  energy for these cells) and the leakage; indep/ (issue 23) checks every entry type on its own.
 - Verilog (verilog/seqmodels.tcl): behavioural model, specify with the paths and `$setuphold`,
   `$recrem`, `$width` (worst table value, typ; slow with +define+DOTAPER_SLOW); Icarus ignores
   specify timing checks, so the same limits are also checked behaviourally (outside SYNTHESIS):
@@ -541,6 +562,34 @@ fails. Damage (`tests/damage_gen.sh`): a copy of the committed tree with one Met
 of one cell 10 nm taller fails naming that cell only; fixtures in `tests/cases/gen` give the
 boundary (0 differing cells passes, 1 coordinate off by one 5 nm unit fails); an unknown cell,
 a malformed SPEC and a drawing error make the generator exit non-zero with one line naming it.
+
+## Independent Liberty bench (issue 23, `indep/`)
+
+Every Liberty entry type of every cell at every corner (typ, slow, fast; the level shifters against
+their own Liberty) is re-derived by an ngspice bench that shares nothing with char/ (its own decks,
+stimulus, thresholds, measurements and interpolation; method, criteria and tolerances in
+indep/README.md): each arc's delay, transition and energy at a grid and an off-grid point, each input
+pin's capacitance by driver equivalence (both edges) and energy, every leakage state, every
+constraint at two slew pairs, min_pulse_width, max_capacitance/max_transition against the tables,
+timing_sense and function by simulation, the level shifters' supply pins. Tolerances: delay 5 %,
+transition 10 %, capacitance 5 %, energy 10 % (or 1 % of C·V² of the load, whichever is larger),
+leakage 20 %, constraints max(25 ps, 10 %). `make indep` simulates (build/indep/<corner>/<cell>.meas,
+one ngspice run per cell and corner; a CI goal), `bash tests/indep.sh` judges the built Liberty from
+the measurements, writes build/docs/indep.md (compared with docs/indep.md: per entry type and corner
+the number compared, out of tolerance, the worst error and where) and fails on any entry out of
+tolerance except the types issue 24 fixes (input capacitance, max_capacitance/max_transition
+consistency, min_pulse_width at slow clock edges, leakage states) and the classes still open in issue
+23 (listed with reasons and counts in docs/indep.md): those are counted in the unmet figure
+`liberty.indep_out_of_tolerance_count`. `bash tests/damage_indep.sh`: a transition table x2 on a
+second arc, a timing_sense flipped, a function changed in the slow corner only, max_capacitance x10,
+an input capacitance x2 on a second pin and a level shifter's related_power_pin swapped, each planted
+in a Liberty copy, caught by the check naming the cell. Boundary cases: tests/indep_gates.tcl (part
+of tests/gates.sh). CPU time of all 243 runs (build/indep/times.md): 24.2 CPU-minutes here, against
+a target of 10; the sequential cells take about 60 % of it.
+
+What it found and this issue fixed: every sequential output transition was half the real value
+(char/seqbench.tcl, above); the flip-flops, latch and clock gate had no clock-pin energy; the level
+shifters' leakage, energy, limits, A capacitance and main rail (docs/levelshift.md).
 
 ## Gates and their boundary cases
 
