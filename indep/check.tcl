@@ -24,17 +24,21 @@ namespace eval ind {
     # entry types whose errors the next issue fixes (tests/indep.sh: NOTE instead of FAIL)
     variable noted {rise_capacitance fall_capacitance capacitance max_capacitance max_transition min_pulse_width_slow leakage_power cell_leakage_power}
     # entries this bench found out of tolerance that issue 23 has not fixed yet, one class each:
-    # {entry types} {glob on "<cell> <where>"} reason. tests/indep.sh notes them (NOTE, counted in
+    # {entry types} {glob on "<cell> <where>"} lo hi reason: an entry belongs to a class only with
+    # its error within [lo, hi] (the range the found fault spans; "" = a bound, no number), so a
+    # table doubled there still fails. tests/indep.sh notes them (NOTE, counted in
     # liberty.indep_out_of_tolerance_count, so the unmet list holds them) instead of failing;
     # every other entry of these types still fails. A class goes when its fix lands.
     variable open {
-        {{rise_power fall_power} {dotaper_df* *->Q*} "two outputs move on a flip-flop edge: the Liberty puts the edge's energy on the rising output's arc and 0 on the other (its header), this bench compares each arc; and both outputs loaded in char/ against one here"}
-        {{cell_rise} {dotaper_df* RESET_B->Q_N *} "asynchronous arc whose output rises after the other output falls: char/seqbench.tcl loads both outputs with the table load, this bench only the measured one"}
-        {{cell_rise} {dotaper_dfsrbp_hv_1 SET_B->Q *} "as above (SET_B->Q rises after Q_N falls)"}
-        {{pin_rise_power pin_fall_power} {dotaper_df* CLK *} "clock-pin energy without a when: char/ measures it with D = Q = 0, this bench over both stored values"}
-        {{removal min_pulse_width} {dotaper_df* RESET_B*} "RESET_B removal and min_pulse_width at the fast slew: the Liberty is pessimistic by more than max(25 ps, 10 %)"}
-        {{cell_rise cell_fall} {* (off slew 1.74 *} "off-grid between the 1.3 and 2.4 ns slew rows: near-zero delays of slow inputs, where the 7x7 table's bilinear interpolation misses"}
-        {{fall_power} {* (off slew 0.23 *} "off-grid between the 0.15 and 0.35 ns slew rows: this bench's falling-output internal energy is 12-65 % below the table's interpolation (mostly at fast; the grid points agree), not understood yet"}
+        {{fall_power} {dotaper_df* *->Q*} -1.0 -0.5 "two outputs move on a flip-flop edge: the Liberty puts the edge's energy on the rising output's arc and 0 on the falling one (its header); this bench compares each arc"}
+        {{cell_rise} {dotaper_df* RESET_B->Q_N *} 0.0 0.5 "asynchronous arc whose output rises after the other output falls: char/seqbench.tcl loads both outputs with the table load, this bench only the measured one"}
+        {{rise_power} {dotaper_df* RESET_B->Q_N *} 0.0 0.9 "as above, its energy"}
+        {{cell_rise} {dotaper_dfsrbp_hv_1 SET_B->Q *} 0.0 0.5 "as above (SET_B->Q rises after Q_N falls)"}
+        {{rise_power} {dotaper_dfsrbp_hv_1 SET_B->Q *} 0.0 0.9 "as above, its energy"}
+        {{pin_rise_power pin_fall_power} {dotaper_df* CLK *} -0.35 0.0 "clock-pin energy without a when: char/ measures it with D = Q = 0, this bench averages D = Q = 0 and 1"}
+        {{removal min_pulse_width} {dotaper_df* RESET_B*} {} {} "RESET_B removal and min_pulse_width at the fast slew: the Liberty is pessimistic by more than max(25 ps, 10 %) (reported as bounds)"}
+        {{cell_rise cell_fall} {* (off slew 1.74 *} -0.5 0.0 "off-grid between the 1.3 and 2.4 ns slew rows: near-zero delays of slow inputs, where the 7x7 table's bilinear interpolation misses"}
+        {{fall_power} {* (off slew 0.23 *} 0.0 7.0 "off-grid between the 0.15 and 0.35 ns slew rows: this bench's falling-output internal energy is 12-65 % below the table's interpolation (mostly at fast; the grid points agree), not understood yet"}
     }
 }
 # ---- the comparisons (numbers in, {pass err tol} out)

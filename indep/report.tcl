@@ -52,8 +52,11 @@ proc rep::worst {rs} {
 proc rep::openclass {r open} {
     set i 0
     foreach o $open {
-        lassign $o types pat
-        if {[dict get $r type] in $types && [string match $pat "[dict get $r cell] [dict get $r where]"]} { return $i }
+        lassign $o types pat lo hi
+        if {[dict get $r type] in $types && [string match $pat "[dict get $r cell] [dict get $r where]"]} {
+            set e [dict get $r err]
+            if {$lo eq "" || ([string is double -strict $e] && $e >= $lo && $e <= $hi)} { return $i }
+        }
         incr i
     }
     return -1
@@ -134,12 +137,13 @@ proc rep::docs {f noted {open {}}} {
         puts ""
         puts "Open in issue 23 (found by this bench, not fixed yet; noted and counted in the figure, not failed):"
         puts ""
-        puts "| class | entry types | where | entries out of tolerance | reason |"
-        puts "|---|---|---|---:|---|"
+        puts "| class | entry types | where | error range | entries out of tolerance | reason |"
+        puts "|---|---|---|---|---:|---|"
         set i 0
         foreach o $open {
-            lassign $o types pat why
-            puts "| [expr {$i+1}] | [join $types {, }] | `$pat` | [expr {[dict exists $cnt $i] ? [dict get $cnt $i] : 0}] | [string map {| /} $why] |"
+            lassign $o types pat lo hi why
+            set rg [expr {$lo eq "" ? "bounds" : "$lo .. $hi"}]
+            puts "| [expr {$i+1}] | [join $types {, }] | `$pat` | $rg | [expr {[dict exists $cnt $i] ? [dict get $cnt $i] : 0}] | [string map {| /} $why] |"
             incr i
         }
     }

@@ -91,12 +91,14 @@ liberty.indep_out_of_tolerance_count instead of failing. CPU time: build/indep/t
 
 Open in issue 23 (found by this bench, not fixed yet; noted and counted in the figure, not failed):
 
-| class | entry types | where | entries out of tolerance | reason |
-|---|---|---|---:|---|
-| 1 | rise_power, fall_power | `dotaper_df* *->Q*` | 84 | two outputs move on a flip-flop edge: the Liberty puts the edge's energy on the rising output's arc and 0 on the other (its header), this bench compares each arc; and both outputs loaded in char/ against one here |
-| 2 | cell_rise | `dotaper_df* RESET_B->Q_N *` | 12 | asynchronous arc whose output rises after the other output falls: char/seqbench.tcl loads both outputs with the table load, this bench only the measured one |
-| 3 | cell_rise | `dotaper_dfsrbp_hv_1 SET_B->Q *` | 6 | as above (SET_B->Q rises after Q_N falls) |
-| 4 | pin_rise_power, pin_fall_power | `dotaper_df* CLK *` | 18 | clock-pin energy without a when: char/ measures it with D = Q = 0, this bench over both stored values |
-| 5 | removal, min_pulse_width | `dotaper_df* RESET_B*` | 22 | RESET_B removal and min_pulse_width at the fast slew: the Liberty is pessimistic by more than max(25 ps, 10 %) |
-| 6 | cell_rise, cell_fall | `* (off slew 1.74 *` | 8 | off-grid between the 1.3 and 2.4 ns slew rows: near-zero delays of slow inputs, where the 7x7 table's bilinear interpolation misses |
-| 7 | fall_power | `* (off slew 0.23 *` | 28 | off-grid between the 0.15 and 0.35 ns slew rows: this bench's falling-output internal energy is 12-65 % below the table's interpolation (mostly at fast; the grid points agree), not understood yet |
+| class | entry types | where | error range | entries out of tolerance | reason |
+|---|---|---|---|---:|---|
+| 1 | fall_power | `dotaper_df* *->Q*` | -1.0 .. -0.5 | 60 | two outputs move on a flip-flop edge: the Liberty puts the edge's energy on the rising output's arc and 0 on the falling one (its header); this bench compares each arc |
+| 2 | cell_rise | `dotaper_df* RESET_B->Q_N *` | 0.0 .. 0.5 | 12 | asynchronous arc whose output rises after the other output falls: char/seqbench.tcl loads both outputs with the table load, this bench only the measured one |
+| 3 | rise_power | `dotaper_df* RESET_B->Q_N *` | 0.0 .. 0.9 | 18 | as above, its energy |
+| 4 | cell_rise | `dotaper_dfsrbp_hv_1 SET_B->Q *` | 0.0 .. 0.5 | 6 | as above (SET_B->Q rises after Q_N falls) |
+| 5 | rise_power | `dotaper_dfsrbp_hv_1 SET_B->Q *` | 0.0 .. 0.9 | 6 | as above, its energy |
+| 6 | pin_rise_power, pin_fall_power | `dotaper_df* CLK *` | -0.35 .. 0.0 | 18 | clock-pin energy without a when: char/ measures it with D = Q = 0, this bench averages D = Q = 0 and 1 |
+| 7 | removal, min_pulse_width | `dotaper_df* RESET_B*` | bounds | 22 | RESET_B removal and min_pulse_width at the fast slew: the Liberty is pessimistic by more than max(25 ps, 10 %) (reported as bounds) |
+| 8 | cell_rise, cell_fall | `* (off slew 1.74 *` | -0.5 .. 0.0 | 8 | off-grid between the 1.3 and 2.4 ns slew rows: near-zero delays of slow inputs, where the 7x7 table's bilinear interpolation misses |
+| 9 | fall_power | `* (off slew 0.23 *` | 0.0 .. 7.0 | 28 | off-grid between the 0.15 and 0.35 ns slew rows: this bench's falling-output internal energy is 12-65 % below the table's interpolation (mostly at fast; the grid points agree), not understood yet |
