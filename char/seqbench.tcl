@@ -183,43 +183,55 @@ proc seqb::arcdefs {cell {W 10.0}} {
     }
     return [dict create in $in arcs $arcs edges $edges qpins $qpins tend $tend]
 }
-# Input-pin internal energy (issue 23): one more copy per table slew in which the clock (enable)
-# pin and the data pin toggle at the table slew while no output moves. Returns inputs as
-# arcdefs, edges {pin edge t tnext} (the edge at t, its window ending before the ramp of the
-# edge at tnext), outputs {out value} that must stay put, the end time, and the `when` of each
+# Input-pin internal energy (issue 23): per table slew, copies in which the clock (enable) pin
+# and the data pin toggle at the table slew while no output moves, one copy per stored value d0
+# (0 and 1): the energy of an edge is the mean over the copies that have it (a clock pin's
+# internal_power has no `when`, so it stands for every state). pindefs CELL W D0 returns inputs as
+# arcdefs, edges {pin edge t tnext} (the edge at t, its window ending before the ramp of the edge at
+# tnext), outputs {out value} that must stay put from `from` to `tend`, and the `when` of each
 # pin's internal_power: the state it was measured in, written only where it is not the state in
 # which the pin switches the output (see seqb::arcs for the clock pin's energy and its arcs).
-#   ff:    D = Q = 0; CLK rises and falls twice (measured: the second pair), then D rises and
-#          falls with CLK low (master transparent)   -> CLK no when, D when "!CLK"
-#   latch: D = Q = 0; GATE opens and closes, then D rises and falls with GATE closed
+#   ff:    D = d0; CLK rises and falls twice (the first rise captures d0; measured: the second
+#          pair), then D toggles and returns with CLK low (master transparent)
+#                                                     -> CLK no when, D when "!CLK"
+#   latch: D = Q = d0; GATE opens and closes, then D toggles and returns with GATE closed
 #                                                     -> GATE no when, D when "!GATE"
-#   icg:   GATE = 0; CLK rises and falls (GCLK stays low), then GATE rises and falls with CLK low
-#                                                     -> CLK no when, GATE when "!CLK"
-proc seqb::pindefs {cell W} {
+#   icg:   d0 = 0: GATE = 0; CLK rises and falls (GCLK stays low), then GATE rises and falls with
+#          CLK low; d0 = 1: GATE = 1 with CLK low (held low: a clock edge would pass), GATE falls
+#          and rises                                  -> CLK no when, GATE when "!CLK"
+proc seqb::pindefs {cell W {d0 0}} {
     set s [seq::spec $cell]
     set t [lmap i {0 1 2 3 4 5 6 7} { expr {$W - $seqb::W + 4.0 + $i*$W} }]
     lassign $t t0 t1 t2 t3 t4 t5 t6
+    set n0 [expr {!$d0}]
+    set e1 [expr {$d0 ? "fall" : "rise"}]; set e2 [expr {$d0 ? "rise" : "fall"}]
     switch [dict get $s type] {
         ff {
             lassign [list [dict get $s clock] [dict get $s data] [dict get $s clear]] C D R
             lassign [dict get $s outs] Q QN
             set in [list $C [list 0 [list [list $t0 1 table] [list $t1 0 table] [list $t2 1 table] [list $t3 0 table]]] \
-                $D [list 0 [list [list $t4 1 table] [list $t5 0 table]]] $R [list 0 {{1.0 1 ds}}]]
+                $D [list $d0 [list [list $t4 $n0 table] [list $t5 $d0 table]]] $R [list 0 {{1.0 1 ds}}]]
             if {[dict exists $s preset]} { lappend in [dict get $s preset] [list 1 {}] }
-            return [dict create in $in edges [list [list $C rise $t2 $t3] [list $C fall $t3 $t4] [list $D rise $t4 $t5] [list $D fall $t5 $t6]] \
-                stay [list $Q 0 $QN 1] tend $t6 when [list $C "" $D "!$C"]]
+            # with d0 = 1 the first clock edge moves Q (reset value 0): the outputs stay put from t1
+            return [dict create in $in edges [list [list $C rise $t2 $t3] [list $C fall $t3 $t4] [list $D $e1 $t4 $t5] [list $D $e2 $t5 $t6]] \
+                stay [list $Q $d0 $QN $n0] from [expr {$d0 ? $t1 : 3.0}] tend $t6 when [list $C "" $D "!$C"]]
         }
         latch {
             lassign [list [dict get $s enable] [dict get $s data] [dict get $s outs]] G D Q
-            set in [list $G [list 1 [list {1.0 0 ds} [list $t0 1 table] [list $t1 0 table]]] $D [list 0 [list [list $t2 1 table] [list $t3 0 table]]]]
-            return [dict create in $in edges [list [list $G rise $t0 $t1] [list $G fall $t1 $t2] [list $D rise $t2 $t3] [list $D fall $t3 $t4]] \
-                stay [list $Q 0] tend $t4 when [list $G "" $D "!$G"]]
+            set in [list $G [list 1 [list {1.0 0 ds} [list $t0 1 table] [list $t1 0 table]]] $D [list $d0 [list [list $t2 $n0 table] [list $t3 $d0 table]]]]
+            return [dict create in $in edges [list [list $G rise $t0 $t1] [list $G fall $t1 $t2] [list $D $e1 $t2 $t3] [list $D $e2 $t3 $t4]] \
+                stay [list $Q $d0] from 3.0 tend $t4 when [list $G "" $D "!$G"]]
         }
         icg {
             lassign [list [dict get $s clock] [dict get $s enable] [dict get $s outs]] C E Q
-            set in [list $C [list 0 [list [list $t0 1 table] [list $t1 0 table]]] $E [list 0 [list [list $t2 1 table] [list $t3 0 table]]]]
-            return [dict create in $in edges [list [list $C rise $t0 $t1] [list $C fall $t1 $t2] [list $E rise $t2 $t3] [list $E fall $t3 $t4]] \
-                stay [list $Q 0] tend $t4 when [list $C "" $E "!$C"]]
+            if {$d0} {
+                set in [list $C [list 0 {}] $E [list 1 [list [list $t2 0 table] [list $t3 1 table]]]]
+                set edges [list [list $E fall $t2 $t3] [list $E rise $t3 $t4]]
+            } else {
+                set in [list $C [list 0 [list [list $t0 1 table] [list $t1 0 table]]] $E [list 0 [list [list $t2 1 table] [list $t3 0 table]]]]
+                set edges [list [list $C rise $t0 $t1] [list $C fall $t1 $t2] [list $E rise $t2 $t3] [list $E fall $t3 $t4]]
+            }
+            return [dict create in $in edges $edges stay [list $Q 0] from 3.0 tend $t4 when [list $C "" $E "!$C"]]
         }
     }
 }
@@ -250,21 +262,26 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
         set copies {}
         set r [ramp $s]; set rq [expr {max($r, [ramp $char::ds_slew])}]
         if {!$only0} {
-            # the input pins' own energy (seqb::pindefs), on a copy of its own
-            set pd [pindefs $cell [expr {$r + $seqb::W}]]
-            set pp {}
-            dict for {p v} [dict get $pd in] {
-                lassign $v init ev
-                dict set pp $p [list $init [lmap e $ev { lassign $e a b k; list $a $b [expr {$k eq "table" ? $s : $char::ds_slew}] }] 0]
+            # the input pins' own energy (seqb::pindefs), on copies of their own (stored 0 and 1)
+            set pds [lmap d0 {0 1} { pindefs $cell [expr {$r + $seqb::W}] $d0 }]
+            set pdw [dict get [lindex $pds 0] when]
+            set vi 0
+            foreach pd $pds {
+                set pp {}
+                dict for {p v} [dict get $pd in] {
+                    lassign $v init ev
+                    dict set pp $p [list $init [lmap e $ev { lassign $e a b k; list $a $b [expr {$k eq "table" ? $s : $char::ds_slew}] }] 0]
+                }
+                set m {}; set j 0
+                foreach pe [dict get $pd edges] {
+                    lassign $pe p ed ta tb
+                    lappend m [m_en p$j [expr {$ta - $r/2 - 0.05}] [expr {$tb - $r/2 - 0.1}]]
+                    incr j
+                }
+                foreach {o v} [dict get $pd stay] { lappend m [m_ext px$o max $o [dict get $pd from] [dict get $pd tend]] [m_ext pn$o min $o [dict get $pd from] [dict get $pd tend]] }
+                lappend copies [dict create name pp$vi pins $pp loads {} meas [lvl $m $vdd]]
+                incr vi
             }
-            set m {}; set j 0
-            foreach pe [dict get $pd edges] {
-                lassign $pe p ed ta tb
-                lappend m [m_en p$j [expr {$ta - $r/2 - 0.05}] [expr {$tb - $r/2 - 0.1}]]
-                incr j
-            }
-            foreach {o v} [dict get $pd stay] { lappend m [m_ext px$o max $o 3.0 [dict get $pd tend]] [m_ext pn$o min $o 3.0 [dict get $pd tend]] }
-            lappend copies [dict create name pp pins $pp loads {} meas [lvl $m $vdd]]
         }
         set li 0
         foreach cl $loads {
@@ -292,22 +309,26 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
         # the deck ends 0.37 ns later)
         set res [run $cell $corner $pex $dir arcs_s$si $copies [expr {[dict get $def tend] + 0.37}]]
         # pin energies at this slew: EP(pin,edge) pJ; the outputs must not have moved
-        array unset EP
+        array unset EP; array unset EPS
         if {!$only0} {
-            set j 0
-            foreach pe [dict get $pd edges] {
-                lassign $pe p ed
-                set x [get $res p${j}_pp]
-                if {$x eq ""} { error "$cell $corner: no pin energy of $p $ed (see $dir/arcs_s$si.log)" }
-                set EP($p,$ed) [expr {-$x*$vdd*1e12}]
-                dict lappend PE $p,$ed $EP($p,$ed)
-                incr j
+            set vi 0
+            foreach pd $pds {
+                set j 0
+                foreach pe [dict get $pd edges] {
+                    lassign $pe p ed
+                    set x [get $res p${j}_pp$vi]
+                    if {$x eq ""} { error "$cell $corner: no pin energy of $p $ed (stored $vi; see $dir/arcs_s$si.log)" }
+                    lappend EPS($p,$ed) [expr {-$x*$vdd*1e12}]
+                    incr j
+                }
+                foreach {o v} [dict get $pd stay] {
+                    set hi [get $res px${o}_pp$vi]; set lo [get $res pn${o}_pp$vi]
+                    if {$hi eq "" || $lo eq ""} { error "$cell $corner: no output excursion of $o in the pin-energy copy (stored $vi; see $dir/arcs_s$si.log)" }
+                    if {($v && $lo < 0.9*$vdd) || (!$v && $hi > 0.1*$vdd)} { error "$cell $corner: $o moved in the pin-energy copy (stored $vi: min $lo, max $hi V; see $dir/arcs_s$si.log)" }
+                }
+                incr vi
             }
-            foreach {o v} [dict get $pd stay] {
-                set hi [get $res px${o}_pp]; set lo [get $res pn${o}_pp]
-                if {$hi eq "" || $lo eq ""} { error "$cell $corner: no output excursion of $o in the pin-energy copy (see $dir/arcs_s$si.log)" }
-                if {($v && $lo < 0.9*$vdd) || (!$v && $hi > 0.1*$vdd)} { error "$cell $corner: $o moved in the pin-energy copy (min $lo, max $hi V; see $dir/arcs_s$si.log)" }
-            }
+            foreach k [array names EPS] { set EP($k) [bench::mean $EPS($k)]; dict lappend PE $k $EP($k) }
         }
         set li 0
         foreach cl $loads {
@@ -323,7 +344,7 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
                 else { set en [expr {$oe eq "rise" ? -$M(e)*$vdd - $cl*1e-12*$vdd*$vdd : 0.0}] }
                 # the related pin's own energy of this edge, where its internal_power has no `when`
                 # (the clock pin): OpenSTA adds it on every edge, so the arc holds the rest
-                if {$en != 0.0 && [info exists EP($ip,$pe)] && [dict get [dict get $pd when] $ip] eq ""} { set en [expr {$en - $EP($ip,$pe)*1e-12}] }
+                if {$en != 0.0 && [info exists EP($ip,$pe)] && [dict get $pdw $ip] eq ""} { set en [expr {$en - $EP($ip,$pe)*1e-12}] }
                 lappend T($ai,cell_$oe) [expr {$M(d)*1e9}]
                 lappend T($ai,${oe}_transition) [expr {$M(t)*1e9}]
                 lappend T($ai,${oe}_power) [expr {$en*1e12}]
@@ -355,7 +376,7 @@ proc seqb::arcs {cell corner pex dir loads {slews ""} {only0 0}} {
     # pin energies: {rise list, fall list (per slew, pJ), when}
     set pinpower {}
     if {!$only0} {
-        dict for {p w} [dict get $pd when] { dict set pinpower $p [list [dict get $PE $p,rise] [dict get $PE $p,fall] $w] }
+        dict for {p w} $pdw { dict set pinpower $p [list [dict get $PE $p,rise] [dict get $PE $p,fall] $w] }
     }
     # pin capacitance: {mean rise, mean fall, min/max rise, min/max fall} (pF)
     set pincap {}

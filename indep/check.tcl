@@ -30,12 +30,12 @@ namespace eval ind {
     # liberty.indep_out_of_tolerance_count, so the unmet list holds them) instead of failing;
     # every other entry of these types still fails. A class goes when its fix lands.
     variable open {
-        {{fall_power} {dotaper_df* *->Q*} -1.0 -0.5 "two outputs move on a flip-flop edge: the Liberty puts the edge's energy on the rising output's arc and 0 on the falling one (its header); this bench compares each arc"}
         {{cell_rise} {dotaper_df* RESET_B->Q_N *} 0.0 0.5 "asynchronous arc whose output rises after the other output falls: char/seqbench.tcl loads both outputs with the table load, this bench only the measured one"}
-        {{rise_power} {dotaper_df* RESET_B->Q_N *} 0.0 0.9 "as above, its energy"}
+        {{rise_power} {dotaper_df* RESET_B->Q_N *} 0.0 0.9 "as above, the edge's energy"}
+        {{fall_power} {dotaper_df* RESET_B->Q *} 0.0 0.9 "as above, the same edge seen from Q (the Liberty's energy summed over both outputs)"}
         {{cell_rise} {dotaper_dfsrbp_hv_1 SET_B->Q *} 0.0 0.5 "as above (SET_B->Q rises after Q_N falls)"}
-        {{rise_power} {dotaper_dfsrbp_hv_1 SET_B->Q *} 0.0 0.9 "as above, its energy"}
-        {{pin_rise_power pin_fall_power} {dotaper_df* CLK *} -0.35 0.0 "clock-pin energy without a when: char/ measures it with D = Q = 0, this bench averages D = Q = 0 and 1"}
+        {{rise_power} {dotaper_dfsrbp_hv_1 SET_B->Q *} 0.0 0.9 "as above, the edge's energy"}
+        {{fall_power} {dotaper_dfsrbp_hv_1 SET_B->Q_N *} 0.0 0.9 "as above, the same edge seen from Q_N"}
         {{removal min_pulse_width} {dotaper_df* RESET_B*} {} {} "RESET_B removal and min_pulse_width at the fast slew: the Liberty is pessimistic by more than max(25 ps, 10 %) (reported as bounds)"}
         {{cell_rise cell_fall} {* (off slew 1.74 *} -0.5 0.0 "off-grid between the 1.3 and 2.4 ns slew rows: near-zero delays of slow inputs, where the 7x7 table's bilinear interpolation misses"}
         {{fall_power} {* (off slew 0.23 *} 0.0 7.0 "off-grid between the 0.15 and 0.35 ns slew rows: this bench's falling-output internal energy is 12-65 % below the table's interpolation (mostly at fast; the grid points agree), not understood yet"}
@@ -225,6 +225,26 @@ proc ind::check_arcs {lib cg cell corner meas V seq} {
                 set pe [bilin [table $lib $pgt] $s 0]
                 set l [expr {$l + $pe}]
                 set w2 "$where + $pin pin ${ie}_power [fmt $pe]"
+            }
+            # a sequential cell's other output moves the other way on the same edge (loaded by
+            # cother here): the Liberty's energy of the edge is the sum of both outputs' arcs (its
+            # header: the edge's energy on the rising output's arc), and the bench's energy of a
+            # falling output holds the other's rising C*V^2, which a rise_power table excludes
+            if {$seq && $od eq "fall"} {
+                set others [lmap q [pins $cg] { expr {[attr $q direction] eq "output" && [name $q] ne $out ? $q : [continue]} }]
+                if {[llength $others] == 1} {
+                    set po [lindex $others 0]
+                    foreach ip [libread::kids $po internal_power] {
+                        if {[attr $ip related_pin] ne $pin || [attr $ip when] ne $when} continue
+                        set pr [lindex [libread::kids $ip rise_power] 0]
+                        if {$pr eq ""} continue
+                        variable cother
+                        set lo [bilin [table $lib $pr] $s $cother]
+                        set l [expr {$l + $lo}]
+                        set b [expr {$b - $cother*$V*$V}]
+                        append w2 " + [name $po] rise_power [fmt $lo], bench less [name $po]'s C*V^2"
+                    }
+                }
             }
             report $tab $cell $corner $w2 $l $b [cmp_energy $l $b [expr {$c*$V*$V}]]
         }

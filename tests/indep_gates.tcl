@@ -51,10 +51,12 @@ foreach s {1 -1} { foreach d {1 -1} {
 case liberty_power_doubled energy "lib 2 x bench 0.05 pJ, C*V^2 $sc pJ" [lindex [ind::cmp_energy 0.1 0.05 $sc] 0] 0
 # the open classes of issue 23 (rep::openclass): a class matches only its entry types and cells
 source $root/indep/report.tcl
-set r [dict create type fall_power cell dotaper_dfrbp_hv_1 where {CLK->Q (grid slew 0.06 load 0.02)} err -0.8]
-case "" open_class "fall_power of dotaper_dfrbp_hv_1 CLK->Q (error -0.8) is in class 1" [expr {[rep::openclass $r $ind::open] == 0}] 1
+set r [dict create type fall_power cell dotaper_dfrbp_hv_1 where {RESET_B->Q (grid slew 0.35 load 0.04)} err 0.4]
+case "" open_class "fall_power of dotaper_dfrbp_hv_1 RESET_B->Q (error 0.4) is in class 3" [expr {[rep::openclass $r $ind::open] == 2}] 1
+dict set r where {CLK->Q (grid slew 0.06 load 0.02)}
+case "" open_class "fall_power of dotaper_dfrbp_hv_1 CLK->Q (error 0.4) is in no class" [expr {[rep::openclass $r $ind::open] < 0}] 1
 dict set r type rise_power
-case "" open_class "rise_power of dotaper_dfrbp_hv_1 CLK->Q (error -0.8) is in no class" [expr {[rep::openclass $r $ind::open] < 0}] 1
+case "" open_class "rise_power of dotaper_dfrbp_hv_1 CLK->Q (error 0.4) is in no class" [expr {[rep::openclass $r $ind::open] < 0}] 1
 dict set r cell dotaper_inv_hv_1; dict set r where {A->Y (grid slew 0.06 load 0.02)}
 case "" open_class "rise_power of dotaper_inv_hv_1 A->Y is in no class" [expr {[rep::openclass $r $ind::open] < 0}] 1
 dict set r type rise_transition; dict set r cell dotaper_dfrbp_hv_1; dict set r where {CLK->Q (grid slew 0.06 load 0.02)}
@@ -65,9 +67,9 @@ foreach {e want} {0.0 1 0.9 1 0.901 0 -0.001 0 2.0 0} {
     case "" open_class "rise_power of dotaper_dfrbp_hv_1 RESET_B->Q_N with error $e (class range 0 .. 0.9)" [expr {[rep::openclass $r $ind::open] >= 0}] $want
 }
 dict set r type pin_rise_power; dict set r where {CLK (grid slew 0.06)}
-foreach {e want} {-0.35 1 -0.351 0 0.001 0 -1.0 0} {
+foreach e {-0.2 1.0} {
     dict set r err $e
-    case "" open_class "pin_rise_power of dotaper_dfrbp_hv_1 CLK with error $e (class range -0.35 .. 0): a doubled table is no class" [expr {[rep::openclass $r $ind::open] >= 0}] $want
+    case "" open_class "pin_rise_power of dotaper_dfrbp_hv_1 CLK with error $e is in no class (the clock-pin energy is strict)" [expr {[rep::openclass $r $ind::open] < 0}] 1
 }
 dict set r err 0.0
 dict set r type cell_fall; dict set r cell dotaper_nor4_hv_1; dict set r where {D->Y (grid slew 2.4 load 0.0152)}

@@ -342,7 +342,7 @@ has a `cells/<cell>/<cell>.seq` (pin roles, char/seq.tcl) instead of a truth tab
   ramp to before the next edge's ramp, the first edge at ramp + 4 ns (at 2.4 ns slew the window had
   taken in the reset release and 1.5 ns of the next clock ramp: that row of CLK->Q rise_power was
   41-63 % high). The clock (GATE) pin and the data pin have their own internal_power (seqb::pindefs:
-  energy per edge with no output moving; the clock pin's without `when`, counted by OpenSTA on every
+  energy per edge with no output moving, the mean over stored 0 and 1; the clock pin's without `when`, counted by OpenSTA on every
   edge, so the clock arcs hold the rest of an edge's energy; the data pin's with the `when` of the
   state it was measured in: "!CLK", "!GATE"); before, a flip-flop with its clock running and D
   static drew 0 W in OpenSTA. Pass criterion of an offset: the
@@ -509,6 +509,10 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   about 2 hours here (its first make alone about 1 h 40 min): CI's time on 2 cores is not known from
   this machine, whose cores were shared by the two runs; `ci.wall_2cores_min` stays in the unmet list
   until a 2-core run from a clean build/ measures it.
+  Session 8 (issue 23: the independent bench adds about 23 CPU-minutes): a clean clone of b8c9f30
+  pinned to 6 cores (`taskset -c 2-7 bash .ci/run`): 2427 passed, 0 failed, 59 min wall. A 2-core
+  clean clone of db3ed89 (`taskset -c 0,1`, beside other work) took 94 min for its first make alone
+  and was stopped in its tests to free its cores; the 2-core time stays unmeasured (over 94 min).
 - Sequential cells (issue 14): characterisation of the four cells at three corners
   (`make build/char/{typ,slow,fast}/<cell>.dat`, char/seqbench.tcl) took 39 min 49 s CPU on a
   machine loaded to 20-25 by other jobs (about 3.3 min per cell and corner; the bisection is
@@ -584,7 +588,7 @@ consistency, min_pulse_width at slow clock edges, leakage states) and the classe
 second arc, a timing_sense flipped, a function changed in the slow corner only, max_capacitance x10,
 an input capacitance x2 on a second pin and a level shifter's related_power_pin swapped, each planted
 in a Liberty copy, caught by the check naming the cell. Boundary cases: tests/indep_gates.tcl (part
-of tests/gates.sh). CPU time of all 243 runs (build/indep/times.md): 24.2 CPU-minutes here, against
+of tests/gates.sh). CPU time of all 243 runs (build/indep/times.md): 20.9 CPU-minutes here (clean clone: 23.3), against
 a target of 10; the sequential cells take about 60 % of it.
 
 What it found and this issue fixed: every sequential output transition was half the real value

@@ -163,10 +163,10 @@ the schematic netlist: add about 10 % for layout; no internal power, so no energ
 | dotaper_clkinv_hv_4 | logic | 19.96 | A 26.08 | 104.33 | A->Y | 152.3 / 190.0 / 171.2 | 649.47 |
 | dotaper_decap_hv_9 | decap | 19.96 | - | - | physical cell, no timing | - | - |
 | dotaper_decap_hv_16 | decap | 35.48 | - | - | physical cell, no timing | - | - |
-| dotaper_dfrbp_hv_1 | seq | 108.66 | CLK 18.39, D 7.71, RESET_B 8.10 | - | sequential: timing in its datasheet | - | - |
-| dotaper_dfrbp_hv_2 | seq | 117.53 | CLK 18.38, D 7.71, RESET_B 8.14 | - | sequential: timing in its datasheet | - | - |
-| dotaper_dfsrbp_hv_1 | seq | 128.62 | CLK 20.90, D 7.73, RESET_B 8.07, SET_B 8.05 | - | sequential: timing in its datasheet | - | - |
-| dotaper_dlclkp_hv_1 | seq | 88.70 | CLK 7.96, GATE 7.97 | - | sequential: timing in its datasheet | - | - |
+| dotaper_dfrbp_hv_1 | seq | 108.66 | CLK 18.39, D 7.69, RESET_B 7.98 | - | sequential: timing in its datasheet | - | - |
+| dotaper_dfrbp_hv_2 | seq | 117.53 | CLK 18.38, D 7.69, RESET_B 8.14 | - | sequential: timing in its datasheet | - | - |
+| dotaper_dfsrbp_hv_1 | seq | 128.62 | CLK 20.89, D 7.70, RESET_B 7.96, SET_B 8.18 | - | sequential: timing in its datasheet | - | - |
+| dotaper_dlclkp_hv_1 | seq | 88.70 | CLK 7.96, GATE 7.96 | - | sequential: timing in its datasheet | - | - |
 | dotaper_dlhq_hv_1 | seq | 73.18 | D 7.97, GATE 7.96 | - | sequential: timing in its datasheet | - | - |
 | dotaper_dly_hv_1 | logic | 28.83 | A 3.96 | 15.82 | A->Y | 684.7 / 610.1 / 647.4 | 273.51 |
 | dotaper_dly_hv_2 | logic | 33.26 | A 3.96 | 15.83 | A->Y | 1204.6 / 1141.1 / 1172.8 | 339.85 |

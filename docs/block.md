@@ -40,7 +40,7 @@ as fillers here (see the note on M1.b). GDS: DEF + cell GDS merged with KLayout 
 | LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (746 devices, 389 nets; layout = routed netlist) |
 | VDDL (second supply) check (flow/block/vddl.tcl) | VDDL dotaper_block: 6 level shifters, each with VDDL on net VDDL and VDD/VSS on VDD/VSS; no other pin on VDDL; VDDL, VDD, VSS separate ports |
 | Liberty cells missing | none |
-| typ: longest path / setup slack (period 20.0 ns) | 10.666 ns / 9.334 ns |
+| typ: longest path / setup slack (period 20.0 ns) | 10.667 ns / 9.333 ns |
 | typ: shortest path / hold slack | 1.787 ns / 1.787 ns |
 | slow: longest path / setup slack (period 20.0 ns) | 16.711 ns / 3.289 ns |
 | slow: shortest path / hold slack | 2.869 ns / 2.869 ns |

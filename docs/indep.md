@@ -28,15 +28,15 @@ liberty.indep_out_of_tolerance_count instead of failing. CPU time: build/indep/t
 | rise_power | typ | 308 | 8 | 0.6762 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.94 load 0.14) | 0.1 |
 | rise_power | slow | 308 | 8 | 0.7315 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.94 load 0.14) | 0.1 |
 | rise_power | fast | 308 | 8 | 0.6025 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.94 load 0.14) | 0.1 |
-| fall_power | typ | 308 | 22 | 31.09 | dotaper_a21oi_hv_2 A1->Y (off slew 0.23 load 0.0304) | 39.4 |
-| fall_power | slow | 308 | 20 | 2.032 | dotaper_a21oi_hv_1 A1->Y (off slew 0.23 load 0.0152) | 4.441 |
-| fall_power | fast | 308 | 46 | 7.708 | dotaper_o31ai_hv_1 A1->Y (off slew 0.23 load 0.0152) | 8.995 |
-| pin_rise_power | typ | 116 | 3 | -0.2605 | dotaper_dfsrbp_hv_1 CLK (grid slew 0.06) | 0.1 |
-| pin_rise_power | slow | 116 | 3 | -0.2325 | dotaper_dfsrbp_hv_1 CLK (grid slew 0.06) | 0.1 |
-| pin_rise_power | fast | 116 | 3 | -0.2662 | dotaper_dfsrbp_hv_1 CLK (grid slew 0.06) | 0.1 |
-| pin_fall_power | typ | 116 | 3 | -0.1199 | dotaper_dfsrbp_hv_1 CLK (grid slew 0.06) | 0.1 |
-| pin_fall_power | slow | 116 | 3 | -0.1181 | dotaper_dfsrbp_hv_1 CLK (grid slew 0.06) | 0.1 |
-| pin_fall_power | fast | 116 | 3 | -0.1246 | dotaper_dfsrbp_hv_1 CLK (grid slew 0.06) | 0.1 |
+| fall_power | typ | 308 | 10 | 31.09 | dotaper_a21oi_hv_2 A1->Y (off slew 0.23 load 0.0304) | 39.4 |
+| fall_power | slow | 308 | 8 | 2.032 | dotaper_a21oi_hv_1 A1->Y (off slew 0.23 load 0.0152) | 4.441 |
+| fall_power | fast | 308 | 34 | 7.708 | dotaper_o31ai_hv_1 A1->Y (off slew 0.23 load 0.0152) | 8.995 |
+| pin_rise_power | typ | 116 | 0 | 0.01479 | dotaper_dly_prog_hv S1 (grid slew 0.06) | 0.1 |
+| pin_rise_power | slow | 116 | 0 | 0.05466 | dotaper_mux2_hv S when (!A0&!A1)/(A0&A1) (grid slew 0.35) | 0.1 |
+| pin_rise_power | fast | 116 | 0 | 0.08421 | dotaper_nand2_hv_4 B when !A (off slew 1) | 0.1 |
+| pin_fall_power | typ | 116 | 0 | 0.007999 | dotaper_a22o_hv_1 B2 when (!A1&!A2&!B1)/(!A1&A2&!B1)/(A1&!A2&!B1)/(A1&A2&!B1)/(A1&A2&B1) (off slew 0.04) | 0.1 |
+| pin_fall_power | slow | 116 | 0 | -0.02073 | dotaper_dfrbp_hv_1 CLK (grid slew 0.06) | 0.1 |
+| pin_fall_power | fast | 116 | 0 | -0.007702 | dotaper_or3_hv_1 A when (!B&C)/(B&!C)/(B&C) (grid slew 0.06) | 0.1 |
 | rise_capacitance (next issue) | typ | 154 | 114 | 0.2454 | dotaper_dlygate_hv_06 A (driver 10000 ohm) | 0.05 |
 | rise_capacitance (next issue) | slow | 154 | 134 | 0.271 | dotaper_dlygate_hv_06 A (driver 10000 ohm) | 0.05 |
 | rise_capacitance (next issue) | fast | 154 | 93 | 0.2175 | dotaper_dly_hv_3 A (driver 10000 ohm) | 0.05 |
@@ -93,12 +93,12 @@ Open in issue 23 (found by this bench, not fixed yet; noted and counted in the f
 
 | class | entry types | where | error range | entries out of tolerance | reason |
 |---|---|---|---|---:|---|
-| 1 | fall_power | `dotaper_df* *->Q*` | -1.0 .. -0.5 | 60 | two outputs move on a flip-flop edge: the Liberty puts the edge's energy on the rising output's arc and 0 on the falling one (its header); this bench compares each arc |
-| 2 | cell_rise | `dotaper_df* RESET_B->Q_N *` | 0.0 .. 0.5 | 12 | asynchronous arc whose output rises after the other output falls: char/seqbench.tcl loads both outputs with the table load, this bench only the measured one |
-| 3 | rise_power | `dotaper_df* RESET_B->Q_N *` | 0.0 .. 0.9 | 18 | as above, its energy |
+| 1 | cell_rise | `dotaper_df* RESET_B->Q_N *` | 0.0 .. 0.5 | 12 | asynchronous arc whose output rises after the other output falls: char/seqbench.tcl loads both outputs with the table load, this bench only the measured one |
+| 2 | rise_power | `dotaper_df* RESET_B->Q_N *` | 0.0 .. 0.9 | 18 | as above, the edge's energy |
+| 3 | fall_power | `dotaper_df* RESET_B->Q *` | 0.0 .. 0.9 | 18 | as above, the same edge seen from Q (the Liberty's energy summed over both outputs) |
 | 4 | cell_rise | `dotaper_dfsrbp_hv_1 SET_B->Q *` | 0.0 .. 0.5 | 6 | as above (SET_B->Q rises after Q_N falls) |
-| 5 | rise_power | `dotaper_dfsrbp_hv_1 SET_B->Q *` | 0.0 .. 0.9 | 6 | as above, its energy |
-| 6 | pin_rise_power, pin_fall_power | `dotaper_df* CLK *` | -0.35 .. 0.0 | 18 | clock-pin energy without a when: char/ measures it with D = Q = 0, this bench averages D = Q = 0 and 1 |
+| 5 | rise_power | `dotaper_dfsrbp_hv_1 SET_B->Q *` | 0.0 .. 0.9 | 6 | as above, the edge's energy |
+| 6 | fall_power | `dotaper_dfsrbp_hv_1 SET_B->Q_N *` | 0.0 .. 0.9 | 6 | as above, the same edge seen from Q_N |
 | 7 | removal, min_pulse_width | `dotaper_df* RESET_B*` | bounds | 22 | RESET_B removal and min_pulse_width at the fast slew: the Liberty is pessimistic by more than max(25 ps, 10 %) (reported as bounds) |
 | 8 | cell_rise, cell_fall | `* (off slew 1.74 *` | -0.5 .. 0.0 | 8 | off-grid between the 1.3 and 2.4 ns slew rows: near-zero delays of slow inputs, where the 7x7 table's bilinear interpolation misses |
 | 9 | fall_power | `* (off slew 0.23 *` | 0.0 .. 7.0 | 28 | off-grid between the 0.15 and 0.35 ns slew rows: this bench's falling-output internal energy is 12-65 % below the table's interpolation (mostly at fast; the grid points agree), not understood yet |

@@ -66,7 +66,7 @@ the arc number; the Liberty value is interpolated bilinearly by `ind::bilin`.
 |---|---|---|
 | cell_rise/fall | worst over every sensitising side-input vector (from the .tt; an arc's `when` restricts them) | 5 % |
 | rise/fall_transition | worst over the vectors | 10 % |
-| rise/fall_power (arc) | mean over the vectors of the VDD energy from the input edge to the next edge, less C·VDD² of the load on a rising output (the definition in char/'s header and the Liberty comment) | 10 %, or 1 % of C·V² of the point's load when that is larger (`ind::energy_floor`: falling-output internal energies are a few fJ and cross zero between grid points, where a relative tolerance alone compares numerical noise, 0.2 against 0.4 fJ; a doubled material energy still fails, tests/indep_gates.tcl) |
+| rise/fall_power (arc) | mean over the vectors of the VDD energy from the input edge to the next edge, less C·VDD² of the load on a rising output (the definition in char/'s header and the Liberty comment); a sequential cell's falling output, whose other output rises on the same edge: the Liberty side is the sum of both outputs' arcs (the other's rise_power at this bench's 1 fF load) and the bench side less that output's C·V² (the Liberty puts an edge's energy on the rising output's arc) | 10 %, or 1 % of C·V² of the point's load when that is larger (`ind::energy_floor`: falling-output internal energies are a few fJ and cross zero between grid points, where a relative tolerance alone compares numerical noise, 0.2 against 0.4 fJ; a doubled material energy still fails, tests/indep_gates.tcl) |
 | input pin internal_power | mean over the vectors under which the pin toggles no output (and its `when`), VDD energy per edge; one slew per pin (grid or off-grid) | 10 % |
 | input pin internal_power (sequential) | the state set with Q = d0 (d0 = 0 and 1, those satisfying the group's `when`), the pin rises and falls with no output moving (checked: an output moving by more than 10 % of VDD voids the point): ff clock or data (clock low) with D = Q, latch gate with D = Q or data with the gate closed, icg clock or enable with the enable/clock low; mean of the VDD energy per edge. Clear/preset pins are not measured (a group on them is reported as not measured) | 10 % |
 | rise/fall_capacitance, capacitance | driver equivalence: the pin driven through 10 kΩ (2 kΩ for a level shifter: lsup's A stalls above some 6 kΩ) from an ideal 10 ps edge; the plain capacitor, driven the same way, that gives the same 50 % crossing time at the pin (linear between references 0.5 fF ... 512 fF); other inputs at the first sensitising vector, the arc's output loaded with a table load. `capacitance` against the mean of both edges | 5 % |
@@ -110,9 +110,9 @@ entry types the next issue fixes (`ind::noted`: rise/fall_capacitance, capacitan
 max_capacitance, max_transition, min_pulse_width_slow, leakage_power, cell_leakage_power): those
 print as NOTE lines and their count is the figure `liberty.indep_out_of_tolerance_count`.
 The same holds for the open classes of issue 23 (`ind::open` in check.tcl: entry types, a glob on
-"cell where" and the reason of each): faults this bench found that are not fixed yet (the energy
-split of a flip-flop's two outputs, the asynchronous arcs' output loading, the clock pin's energy
-state, RESET_B removal and pulse width, two off-grid slew intervals). They stay in the unmet list
+"cell where" and the reason of each): faults this bench found that are not fixed yet (the asynchronous
+arcs' output loading, RESET_B removal and pulse width, two off-grid slew intervals; each class holds
+only errors within the range its fault spans, so a table doubled there still fails). They stay in the unmet list
 through the figure; every other entry of those types still fails, and a class goes when its fix
 lands (docs/indep.md lists each with its count).
 The docs page `build/docs/indep.md` lists per entry type and corner the number compared, the

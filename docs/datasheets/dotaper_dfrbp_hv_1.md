@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 18.15 / 17.99 | 17.20 / 17.42 |
-| D | input | 7.68 / 7.67 | 7.34 / 7.34 |
-| RESET_B | input | 7.93 / 7.95 | 7.64 / 7.61 |
+| CLK | input | 18.15 / 17.99 | 17.20 / 17.43 |
+| D | input | 7.67 / 7.67 | 7.35 / 7.34 |
+| RESET_B | input | 7.91 / 7.94 | 7.63 / 7.62 |
 | Q | output | | |
 | Q_N | output | | |
 | VDD, VSS | power, ground | | |
@@ -39,13 +39,13 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 | typ | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |
-| slow | CLK->Q (rising_edge) | 0.008 | 1040.6 | 650.9 | 133.7 | 102.4 |
+| slow | CLK->Q (rising_edge) | 0.008 | 1040.6 | 650.9 | 133.7 | 102.1 |
 | slow | CLK->Q (rising_edge) | 0.04 | 1245.1 | 810.1 | 365.5 | 265.5 |
 | slow | CLK->Q (rising_edge) | 0.11 | 1623.3 | 1106.6 | 872.8 | 639.9 |
 | slow | CLK->Q_N (rising_edge) | 0.008 | 897.8 | 712.6 | 119.5 | 105.6 |
 | slow | CLK->Q_N (rising_edge) | 0.04 | 1084.6 | 873.3 | 343.8 | 267.0 |
 | slow | CLK->Q_N (rising_edge) | 0.11 | 1454.2 | 1170.1 | 861.5 | 640.6 |
-| slow | RESET_B->Q (clear) | 0.008 | - | 553.1 | - | 93.7 |
+| slow | RESET_B->Q (clear) | 0.008 | - | 553.6 | - | 92.5 |
 | slow | RESET_B->Q (clear) | 0.04 | - | 710.4 | - | 265.3 |
 | slow | RESET_B->Q (clear) | 0.11 | - | 1012.8 | - | 646.3 |
 | slow | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |

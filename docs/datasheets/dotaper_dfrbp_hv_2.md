@@ -14,9 +14,9 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 18.14 / 17.97 | 17.17 / 17.40 |
-| D | input | 7.68 / 7.67 | 7.36 / 7.34 |
-| RESET_B | input | 7.96 / 7.94 | 7.62 / 7.63 |
+| CLK | input | 18.13 / 17.98 | 17.17 / 17.39 |
+| D | input | 7.68 / 7.67 | 7.35 / 7.35 |
+| RESET_B | input | 7.96 / 7.95 | 7.62 / 7.62 |
 | Q | output | | |
 | Q_N | output | | |
 | VDD, VSS | power, ground | | |
@@ -27,25 +27,25 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | CLK->Q (rising_edge) | 0.016 | 764.2 | 456.6 | 93.8 | 71.8 |
+| typ | CLK->Q (rising_edge) | 0.016 | 764.2 | 456.6 | 93.5 | 72.0 |
 | typ | CLK->Q (rising_edge) | 0.08 | 900.0 | 570.6 | 242.5 | 182.6 |
 | typ | CLK->Q (rising_edge) | 0.22 | 1147.5 | 778.1 | 562.0 | 437.5 |
-| typ | CLK->Q_N (rising_edge) | 0.016 | 669.3 | 501.0 | 81.3 | 75.1 |
+| typ | CLK->Q_N (rising_edge) | 0.016 | 669.2 | 501.0 | 81.5 | 75.0 |
 | typ | CLK->Q_N (rising_edge) | 0.08 | 791.5 | 616.1 | 226.4 | 184.2 |
 | typ | CLK->Q_N (rising_edge) | 0.22 | 1030.1 | 823.3 | 550.5 | 438.1 |
-| typ | RESET_B->Q (clear) | 0.016 | - | 416.8 | - | 67.6 |
+| typ | RESET_B->Q (clear) | 0.016 | - | 417.0 | - | 67.1 |
 | typ | RESET_B->Q (clear) | 0.08 | - | 530.3 | - | 181.0 |
 | typ | RESET_B->Q (clear) | 0.22 | - | 739.4 | - | 438.1 |
 | typ | RESET_B->Q_N (clear) | 0.016 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.08 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.22 | - | - | - | - |
-| slow | CLK->Q (rising_edge) | 0.016 | 1170.1 | 697.3 | 143.0 | 106.3 |
+| slow | CLK->Q (rising_edge) | 0.016 | 1170.1 | 697.3 | 144.3 | 108.4 |
 | slow | CLK->Q (rising_edge) | 0.08 | 1383.5 | 864.9 | 377.8 | 270.9 |
 | slow | CLK->Q (rising_edge) | 0.22 | 1769.1 | 1163.6 | 881.1 | 640.6 |
-| slow | CLK->Q_N (rising_edge) | 0.016 | 1017.1 | 764.1 | 126.0 | 113.2 |
+| slow | CLK->Q_N (rising_edge) | 0.016 | 1017.1 | 764.0 | 126.4 | 113.2 |
 | slow | CLK->Q_N (rising_edge) | 0.08 | 1208.0 | 932.7 | 351.6 | 272.9 |
 | slow | CLK->Q_N (rising_edge) | 0.22 | 1579.2 | 1230.9 | 863.5 | 641.5 |
-| slow | RESET_B->Q (clear) | 0.016 | - | 599.9 | - | 100.7 |
+| slow | RESET_B->Q (clear) | 0.016 | - | 599.8 | - | 100.5 |
 | slow | RESET_B->Q (clear) | 0.08 | - | 766.5 | - | 268.8 |
 | slow | RESET_B->Q (clear) | 0.22 | - | 1067.4 | - | 642.1 |
 | slow | RESET_B->Q_N (clear) | 0.016 | - | - | - | - |

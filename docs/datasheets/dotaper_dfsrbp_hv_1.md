@@ -14,10 +14,10 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 20.53 / 20.49 | 19.32 / 19.81 |
-| D | input | 7.70 / 7.67 | 7.34 / 7.36 |
-| RESET_B | input | 7.95 / 7.93 | 7.58 / 7.61 |
-| SET_B | input | 7.98 / 7.95 | 7.61 / 7.63 |
+| CLK | input | 20.53 / 20.49 | 19.32 / 19.85 |
+| D | input | 7.69 / 7.67 | 7.34 / 7.36 |
+| RESET_B | input | 7.92 / 7.93 | 7.59 / 7.62 |
+| SET_B | input | 7.95 / 7.95 | 7.66 / 7.63 |
 | Q | output | | |
 | Q_N | output | | |
 | VDD, VSS | power, ground | | |
@@ -28,37 +28,37 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | CLK->Q (rising_edge) | 0.008 | 712.0 | 431.4 | 87.2 | 69.9 |
+| typ | CLK->Q (rising_edge) | 0.008 | 712.0 | 431.4 | 87.2 | 70.0 |
 | typ | CLK->Q (rising_edge) | 0.04 | 842.5 | 540.5 | 234.5 | 179.4 |
 | typ | CLK->Q (rising_edge) | 0.11 | 1085.7 | 747.5 | 556.8 | 438.9 |
-| typ | CLK->Q_N (rising_edge) | 0.008 | 662.2 | 500.1 | 90.8 | 75.9 |
+| typ | CLK->Q_N (rising_edge) | 0.008 | 662.2 | 500.1 | 91.0 | 75.9 |
 | typ | CLK->Q_N (rising_edge) | 0.04 | 795.8 | 613.8 | 236.7 | 184.3 |
 | typ | CLK->Q_N (rising_edge) | 0.11 | 1040.6 | 820.5 | 557.9 | 438.3 |
-| typ | RESET_B->Q (clear) | 0.008 | - | 391.4 | - | 62.9 |
+| typ | RESET_B->Q (clear) | 0.008 | - | 391.3 | - | 62.9 |
 | typ | RESET_B->Q (clear) | 0.04 | - | 499.2 | - | 178.3 |
 | typ | RESET_B->Q (clear) | 0.11 | - | 708.9 | - | 441.0 |
 | typ | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | typ | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |
-| typ | SET_B->Q (preset) | 0.008 | 1007.9 | - | 90.4 | - |
+| typ | SET_B->Q (preset) | 0.008 | 1008.1 | - | 90.2 | - |
 | typ | SET_B->Q (preset) | 0.04 | 1143.0 | - | 237.7 | - |
 | typ | SET_B->Q (preset) | 0.11 | 1388.3 | - | 559.2 | - |
 | typ | SET_B->Q_N (preset) | 0.008 | - | - | - | - |
 | typ | SET_B->Q_N (preset) | 0.04 | - | - | - | - |
 | typ | SET_B->Q_N (preset) | 0.11 | - | - | - | - |
-| slow | CLK->Q (rising_edge) | 0.008 | 1094.2 | 658.9 | 136.1 | 102.0 |
+| slow | CLK->Q (rising_edge) | 0.008 | 1094.2 | 658.8 | 136.1 | 104.0 |
 | slow | CLK->Q (rising_edge) | 0.04 | 1299.2 | 817.9 | 365.5 | 265.8 |
 | slow | CLK->Q (rising_edge) | 0.11 | 1678.1 | 1115.1 | 873.6 | 642.0 |
-| slow | CLK->Q_N (rising_edge) | 0.008 | 1016.8 | 764.0 | 142.4 | 112.5 |
+| slow | CLK->Q_N (rising_edge) | 0.008 | 1016.9 | 764.0 | 141.5 | 112.5 |
 | slow | CLK->Q_N (rising_edge) | 0.04 | 1226.2 | 931.2 | 371.1 | 272.4 |
 | slow | CLK->Q_N (rising_edge) | 0.11 | 1607.2 | 1228.8 | 875.0 | 642.0 |
-| slow | RESET_B->Q (clear) | 0.008 | - | 560.6 | - | 93.9 |
+| slow | RESET_B->Q (clear) | 0.008 | - | 560.8 | - | 94.0 |
 | slow | RESET_B->Q (clear) | 0.04 | - | 718.0 | - | 264.9 |
 | slow | RESET_B->Q (clear) | 0.11 | - | 1019.2 | - | 646.6 |
 | slow | RESET_B->Q_N (clear) | 0.008 | - | - | - | - |
 | slow | RESET_B->Q_N (clear) | 0.04 | - | - | - | - |
 | slow | RESET_B->Q_N (clear) | 0.11 | - | - | - | - |
-| slow | SET_B->Q (preset) | 0.008 | 1521.2 | - | 139.4 | - |
+| slow | SET_B->Q (preset) | 0.008 | 1521.3 | - | 142.8 | - |
 | slow | SET_B->Q (preset) | 0.04 | 1732.3 | - | 371.2 | - |
 | slow | SET_B->Q (preset) | 0.11 | 2114.4 | - | 876.4 | - |
 | slow | SET_B->Q_N (preset) | 0.008 | - | - | - | - |

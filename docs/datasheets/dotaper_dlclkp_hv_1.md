@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| CLK | input | 7.95 / 7.93 | 7.63 / 7.64 |
-| GATE | input | 7.94 / 7.93 | 7.61 / 7.61 |
+| CLK | input | 7.95 / 7.94 | 7.63 / 7.62 |
+| GATE | input | 7.94 / 7.93 | 7.59 / 7.62 |
 | GCLK | output | | |
 | VDD, VSS | power, ground | | |
 

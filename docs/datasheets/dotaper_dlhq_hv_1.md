@@ -14,8 +14,8 @@ and the ngspice bench data of char/bench.tcl; do not edit.
 
 | pin | direction | Cin typ rise/fall fF | Cin slow rise/fall fF |
 |---|---|---|---|
-| GATE | input | 7.94 / 7.94 | 7.64 / 7.60 |
-| D | input | 7.94 / 7.94 | 7.60 / 7.62 |
+| GATE | input | 7.94 / 7.95 | 7.63 / 7.63 |
+| D | input | 7.94 / 7.94 | 7.61 / 7.63 |
 | Q | output | | |
 | VDD, VSS | power, ground | | |
 
@@ -25,18 +25,18 @@ Post-extraction ngspice (char/seqbench.tcl) tables read by OpenSTA; energy per o
 
 | corner | arc | load pF | tpLH ps | tpHL ps | tr ps | tf ps |
 |---|---|---|---|---|---|---|
-| typ | GATE->Q (rising_edge) | 0.008 | 531.7 | 421.7 | 72.2 | 61.5 |
-| typ | GATE->Q (rising_edge) | 0.04 | 652.5 | 528.2 | 218.7 | 173.4 |
-| typ | GATE->Q (rising_edge) | 0.11 | 890.8 | 732.0 | 547.9 | 433.6 |
-| typ | D->Q (combinational) | 0.008 | 551.4 | 396.8 | 72.3 | 62.6 |
-| typ | D->Q (combinational) | 0.04 | 672.2 | 503.7 | 218.3 | 173.8 |
-| typ | D->Q (combinational) | 0.11 | 910.6 | 707.7 | 548.2 | 433.6 |
-| slow | GATE->Q (rising_edge) | 0.008 | 796.7 | 630.5 | 112.5 | 93.3 |
-| slow | GATE->Q (rising_edge) | 0.04 | 984.8 | 785.5 | 340.6 | 255.6 |
-| slow | GATE->Q (rising_edge) | 0.11 | 1355.1 | 1077.0 | 860.7 | 632.6 |
-| slow | D->Q (combinational) | 0.008 | 814.7 | 580.0 | 114.0 | 95.2 |
-| slow | D->Q (combinational) | 0.04 | 1002.8 | 735.6 | 340.7 | 256.6 |
-| slow | D->Q (combinational) | 0.11 | 1373.1 | 1027.3 | 860.6 | 633.2 |
+| typ | GATE->Q (rising_edge) | 0.008 | 531.6 | 421.6 | 72.0 | 62.5 |
+| typ | GATE->Q (rising_edge) | 0.04 | 652.4 | 527.9 | 217.6 | 173.4 |
+| typ | GATE->Q (rising_edge) | 0.11 | 890.8 | 731.8 | 548.4 | 433.6 |
+| typ | D->Q (combinational) | 0.008 | 551.3 | 396.7 | 72.5 | 62.9 |
+| typ | D->Q (combinational) | 0.04 | 672.1 | 503.5 | 216.9 | 173.8 |
+| typ | D->Q (combinational) | 0.11 | 910.6 | 707.5 | 548.5 | 433.7 |
+| slow | GATE->Q (rising_edge) | 0.008 | 796.7 | 630.2 | 112.5 | 94.7 |
+| slow | GATE->Q (rising_edge) | 0.04 | 984.8 | 785.4 | 340.6 | 256.0 |
+| slow | GATE->Q (rising_edge) | 0.11 | 1355.1 | 1076.8 | 860.7 | 633.1 |
+| slow | D->Q (combinational) | 0.008 | 815.1 | 579.9 | 112.1 | 94.8 |
+| slow | D->Q (combinational) | 0.04 | 1003.2 | 735.5 | 339.9 | 256.8 |
+| slow | D->Q (combinational) | 0.11 | 1373.5 | 1027.2 | 860.8 | 633.2 |
 
 ## Constraints (ns; ngspice bisection on the extracted netlist, char/seqbench.tcl)
 
