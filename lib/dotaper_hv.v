@@ -606,7 +606,10 @@ module dotaper_dfrbp_hv_1 (
     always @(D) begin t_d = $realtime; if (RESET_B && $realtime - t_c < HOLD_RISING_D) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge CLK) begin t_cf = $realtime; if ($realtime - t_c < MPW_HIGH_CLK) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge RESET_B) t_rf = $realtime;
-    always @(posedge RESET_B) begin t_r = $realtime; if ($realtime - t_c < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end end
+    always @(posedge RESET_B) begin
+        t_r = $realtime;
+        if ($realtime - t_c < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end
+    end
 `endif
     assign Q = pwr_ok ? iq : 1'bx;
     assign Q_N = pwr_ok ? ~iq : 1'bx;
@@ -689,7 +692,10 @@ module dotaper_dfrbp_hv_2 (
     always @(D) begin t_d = $realtime; if (RESET_B && $realtime - t_c < HOLD_RISING_D) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge CLK) begin t_cf = $realtime; if ($realtime - t_c < MPW_HIGH_CLK) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge RESET_B) t_rf = $realtime;
-    always @(posedge RESET_B) begin t_r = $realtime; if ($realtime - t_c < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end end
+    always @(posedge RESET_B) begin
+        t_r = $realtime;
+        if ($realtime - t_c < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end
+    end
 `endif
     assign Q = pwr_ok ? iq : 1'bx;
     assign Q_N = pwr_ok ? ~iq : 1'bx;
@@ -781,9 +787,17 @@ module dotaper_dfsrbp_hv_1 (
     always @(D) begin t_d = $realtime; if (RESET_B && SET_B && $realtime - t_c < HOLD_RISING_D) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge CLK) begin t_cf = $realtime; if ($realtime - t_c < MPW_HIGH_CLK) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge RESET_B) t_rf = $realtime;
-    always @(posedge RESET_B) begin t_r = $realtime; if ($realtime - t_c < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end end
+    always @(posedge RESET_B) begin
+        t_r = $realtime;
+        if (!SET_B) iq <= 1'b1;
+        else if ($realtime - t_c < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end
+    end
     always @(negedge SET_B) t_sf = $realtime;
-    always @(posedge SET_B) begin t_s = $realtime; if ($realtime - t_c < REMOVAL_RISING_SET_B || $realtime - t_sf < MPW_LOW_SET_B) begin iq <= 1'bx; notifier = ~notifier; end end
+    always @(posedge SET_B) begin
+        t_s = $realtime;
+        if (!RESET_B) iq <= 1'b0;
+        else if ($realtime - t_c < REMOVAL_RISING_SET_B || $realtime - t_sf < MPW_LOW_SET_B) begin iq <= 1'bx; notifier = ~notifier; end
+    end
 `endif
     assign Q = pwr_ok ? ((!RESET_B && !SET_B) ? 1'b0 : iq) : 1'bx;
     assign Q_N = pwr_ok ? ((!RESET_B && !SET_B) ? 1'b0 : ~iq) : 1'bx;

@@ -5,6 +5,9 @@
 # constraint recheck (char/seqresim.tcl). PASS/FAIL lines as tests/damage.sh.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+# 2 layout copies, 1 Liberty copy, 2 Verilog timing checks, 3 Verilog-model walks
+plan 8
 RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC="magic -dnull -noconsole -rcfile $RC"
 D=build/damage_seq; rm -rf $D; mkdir -p $D
@@ -67,4 +70,24 @@ endmodule
 EOV
 if iverilog -g2005 -gspecify -o $D/tb_setup.vvp $D/tb_setup.v lib/dotaper_hv.v > $D/iverilog.log 2>&1; then
     vvp -n $D/tb_setup.vvp | grep '^PASS\|^FAIL'
-else echo "FAIL verilog setup: iverilog: $(grep -m1 -i error $D/iverilog.log)"; fi
+else for w in "data 5 ns before the edge" "setup violation"; do echo "FAIL verilog setup ($w): iverilog: $(grep -m1 -i error $D/iverilog.log)"; done; fi
+# 5. Verilog model against the extracted netlist (issue 37, flow/seqwalk.tcl): copies of
+#    lib/dotaper_hv.v with (a) dfrbp_hv_1's asynchronous clear made synchronous (negedge RESET_B out
+#    of the sensitivity list) and (b) dfsrbp_hv_1's preset no longer applied when RESET_B is released
+#    while SET_B is held (the fault of issue 37); each must fail the seeded walk at typ naming the cell,
+#    (b) also the case c-dfsrbp-release
+vdamage() {  # cell what sed-script [case]
+    local cell=$1 what=$2 sc=$3 case=${4:-}
+    local v=$D/$cell.v
+    sed "/^module $cell (/,/^endmodule/{$sc}" lib/dotaper_hv.v > $v
+    if cmp -s lib/dotaper_hv.v $v; then
+        for w in walk ${case:+$case}; do echo "FAIL damage $what ($w) NOT built: the copy of lib/dotaper_hv.v is unchanged"; done; return
+    fi
+    expect_fail "$what (seeded walk)" $cell tclsh flow/seqwalk.tcl $cell build/cells/$cell/pex.spice typ $v $D/walk_$cell
+    [ -n "$case" ] && expect_fail "$what ($case)" $cell tclsh flow/seqwalk.tcl $cell build/cells/$cell/pex.spice slow $v $D/case_$cell tests/fixtures/$case/vectors.tsv
+}
+vdamage dotaper_dfrbp_hv_1 "Verilog model of dfrbp_hv_1 with a synchronous clear" \
+    's/^\(    always @(posedge CLK\) or negedge RESET_B) begin$/\1) begin/'
+vdamage dotaper_dfsrbp_hv_1 "Verilog model of dfsrbp_hv_1 keeping Q=0 when RESET_B is released under SET_B" \
+    '/^        if (!SET_B) iq <= 1.b1;$/d; s/^        else if (\$realtime - t_c < REMOVAL_RISING_RESET_B/        if ($realtime - t_c < REMOVAL_RISING_RESET_B/' c-dfsrbp-release
+closing

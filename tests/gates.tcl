@@ -222,6 +222,14 @@ foreach vdd {3.3 3.0} {
 }
 interp delete $Q
 
+# ---- flow/seqwalk.tcl: a sampled output of the Verilog-model walk is 1 above 80 %, 0 below 20 % of VDD ----
+set W [gate_interp flow/seqwalk.tcl]
+foreach vdd {3.3 3.0} {
+    onesided "" "seqwalk level" [expr {0.8*$vdd}] 1 V [list apply {{W vdd x} { expr {[$W eval [list seqwalk::level $x $vdd]] eq 1} }} $W $vdd] 1 0 "VDD $vdd V, read as 1: "
+    onesided "" "seqwalk level" [expr {0.2*$vdd}] 1 V [list apply {{W vdd x} { expr {[$W eval [list seqwalk::level $x $vdd]] eq 0} }} $W $vdd] 0 1 "VDD $vdd V, read as 0: "
+}
+interp delete $W
+
 # ---- char/stacheck.tcl: OpenSTA path delay vs ngspice within 10 % ----
 set Z [gate_interp char/stacheck.tcl]
 twosided "" "stacheck" 0.10 0.789 ns [list apply {{Z x} { lindex [$Z eval [list stacheck::cmp $x 0.789]] 1 }} $Z]

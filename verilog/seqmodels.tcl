@@ -1,6 +1,7 @@
 # Verilog model of a sequential cell (issue 14), sourced by verilog/models.tcl.
 # Behaviour from cells/<cell>/<cell>.seq (char/seq.tcl): flip-flop with asynchronous clear (and
-# preset: both asserted gives Q = Q_N = 0, as the circuit), transparent-high latch, clock gate
+# preset: both asserted gives Q = Q_N = 0, as the circuit; releasing one while the other is
+# asserted applies the other), transparent-high latch, clock gate
 # (latch open while CLK low, GCLK = CLK & latch). A specify block holds the Liberty arcs (paths with
 # zero delay, as the combinational models) and the timing checks $setuphold, $recrem, $width with
 # the Liberty's worst constraint of the 2x2 table (typ; slow with +define+DOTAPER_SLOW), read from
@@ -57,10 +58,14 @@ proc seqmodel {cell} {
             append o "    always @($D) begin t_d = \$realtime; if ($act && \$realtime - t_c < HOLD_RISING_$D) begin iq <= 1'bx; notifier = ~notifier; end end\n"
             append o "    always @(negedge $C) begin t_cf = \$realtime; if (\$realtime - t_c < MPW_HIGH_$C) begin iq <= 1'bx; notifier = ~notifier; end end\n"
             append o "    always @(negedge $R) t_rf = \$realtime;\n"
-            append o "    always @(posedge $R) begin t_r = \$realtime; if (\$realtime - t_c < REMOVAL_RISING_$R || \$realtime - t_rf < MPW_LOW_$R) begin iq <= 1'bx; notifier = ~notifier; end end\n"
+            # the release of one asynchronous control while the other is still asserted applies
+            # the other at once (the clear/preset pair is level-sensitive, as the circuit and the
+            # Liberty's clear/preset statement): the edge-triggered block above does not wake on it
+            set keep [expr {$S ne "" ? "if (!$S) iq <= 1'b1;\n        else " : ""}]
+            append o "    always @(posedge $R) begin\n        t_r = \$realtime;\n        ${keep}if (\$realtime - t_c < REMOVAL_RISING_$R || \$realtime - t_rf < MPW_LOW_$R) begin iq <= 1'bx; notifier = ~notifier; end\n    end\n"
             if {$S ne ""} {
                 append o "    always @(negedge $S) t_sf = \$realtime;\n"
-                append o "    always @(posedge $S) begin t_s = \$realtime; if (\$realtime - t_c < REMOVAL_RISING_$S || \$realtime - t_sf < MPW_LOW_$S) begin iq <= 1'bx; notifier = ~notifier; end end\n"
+                append o "    always @(posedge $S) begin\n        t_s = \$realtime;\n        if (!$R) iq <= 1'b0;\n        else if (\$realtime - t_c < REMOVAL_RISING_$S || \$realtime - t_sf < MPW_LOW_$S) begin iq <= 1'bx; notifier = ~notifier; end\n    end\n"
             }
             append o "`endif\n"
             append o "    assign $Q = pwr_ok ? [expr {$S ne "" ? "((!$R && !$S) ? 1'b0 : iq)" : "iq"}] : 1'bx;\n"

@@ -356,10 +356,23 @@ has a `cells/<cell>/<cell>.seq` (pin roles, char/seq.tcl) instead of a truth tab
 - Verilog (verilog/seqmodels.tcl): behavioural model, specify with the paths and `$setuphold`,
   `$recrem`, `$width` (worst table value, typ; slow with +define+DOTAPER_SLOW); Icarus ignores
   specify timing checks, so the same limits are also checked behaviourally (outside SYNTHESIS):
-  a violation toggles the notifier and makes the state X.
+  a violation toggles the notifier and makes the state X. Clear and preset are level-sensitive:
+  releasing one while the other is held applies the other at once (issue 37: the model of
+  dfsrbp_hv_1 kept Q = 0 when RESET_B rose under a low SET_B; the extracted cell and the
+  Liberty's clear/preset statement give Q = 1).
+- `flow/seqwalk.tcl` (issue 37; flow/seq.mk, stamps walk_typ.ok / walk_slow.ok): the Verilog
+  model of lib/dotaper_hv.v (Icarus; +define+DOTAPER_SLOW at slow) against the C-extracted netlist
+  (ngspice, typ and slow) on a seeded random walk of 200 single-input steps of 10 ns (seed from
+  the cell name; first step clear asserted / latch open), 5 fF per output, sampled 0.5 ns before
+  each step ends (above 80 % of VDD 1, below 20 % 0); any differing sample fails naming the cell,
+  corner and row. The case tests/fixtures/c-dfsrbp-release (from ../shared/cases: RESET_B released
+  under SET_B) runs the same way against its expected columns (stamps case_c-dfsrbp-release_*.ok).
+  About 1 CPU-minute for all.
 - Damage (tests/damage_seq.sh): the flip-flop with its clock phases swapped and with its output
   latch's feedback cut must fail the sequence check naming the cell; a Liberty whose setup of
-  dfrbp_hv_1 is zeroed must fail char/seqresim.tcl; a setup violation in Icarus must give X.
+  dfrbp_hv_1 is zeroed must fail char/seqresim.tcl; a setup violation in Icarus must give X;
+  library Verilog copies with dfrbp_hv_1's clear made synchronous and with dfsrbp_hv_1's fault of
+  issue 37 must fail the walk (and the case) naming the cell.
 dfrbp_hv_2 (the same flip-flop with two-finger Q and Q_N inverters) was left out in sessions 4 and 5:
 char/seqresim.tcl failed its setup rechecks by a few ps beyond the 25 ps margin. The cause was the
 bench's ngspice accuracy, not the cell: at reltol 1e-3 the reference CLK->Q delay of one case was
@@ -616,7 +629,8 @@ Cin `pick::CINTOL` 10 %); `flow/clkbal.tcl`: `clkbal::balance`, `clkbal::ok` (th
 `study::raised` (planted stage, peak IDD x 1.05); `char/lscheck.tcl`: `ls::level_ok`
 (10 %/90 % of the rail), `ls::current_ok` (1 uA, 5 uA with VDD unpowered);
 `flow/simcheck.tcl`: `simcheck::level` and `flow/seqcheck.tcl`: `seqcheck::step_ok`
-(10 %/90 % VDD); `char/stacheck.tcl`: `stacheck::cmp` (10 %); `char/lefsrc.tcl`:
+(10 %/90 % VDD); `flow/seqwalk.tcl`: `seqwalk::level`
+(20 %/80 % VDD); `char/stacheck.tcl`: `stacheck::cmp` (10 %); `char/lefsrc.tcl`:
 `lefsrc::site_errs`, `lefsrc::macro_errs` (template numbers within 1e-6 um, symmetry,
 class); `bicmos/circuit.tcl`: `bicmos::exceeds` (used by `bicmos/npn.tcl`);
 `flow/drc.py`: `clean` (`MAX_MARKERS` 0), `run_problems` (every deck completed, `REQUIRED`
