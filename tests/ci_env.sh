@@ -5,6 +5,9 @@
 # 2. every tool of the flow starts and does real work with an empty HOME (as .ci/run runs make test).
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+# install.sh without bc/convert and on this machine, .ci/run; 8 tools with an empty HOME (run below)
+plan 11
 T=build/ci_env; rm -rf $T; mkdir -p $T/bin $T/home
 for d in /usr/local/bin /usr/bin /bin; do for f in $d/*; do
     b=$(basename "$f"); case $b in bc|convert) continue;; esac
@@ -22,11 +25,17 @@ grep -q '^HOME=\$(mktemp -d)' .ci/run && grep -q '^bash .ci/install.sh' .ci/run 
 # the tools with an empty HOME, each on a small real task
 H=$PWD/$T/home
 cell=dotaper_inv_hv_1
-run() { local what=$1; shift; if out=$(env HOME=$H "$@" 2>&1); then echo "PASS empty HOME: $what"; else echo "FAIL empty HOME: $what: $(tail -n1 <<<"$out")"; fi; }
+# run WHAT CMD...: CMD must exit 0 (and write the file $need, when set) with an empty HOME
+need=""
+run() { local what=$1; shift
+    if ! out=$(env HOME=$H "$@" 2>&1); then echo "FAIL empty HOME: $what: $(tail -n1 <<<"$out")"
+    elif [ -n "$need" ] && [ ! -s "$need" ]; then echo "FAIL empty HOME: $what: wrote no $need"
+    else echo "PASS empty HOME: $what"; fi
+    need=""; }
 mkdir -p $T/ext
+need=$T/ext/${cell}_lvs.spice
 run "magic extracts $cell" env CELL=$cell MAGDIR=$PWD/cells/$cell OUTDIR=$T/ext \
     magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc flow/extract.tcl
-[ -s $T/ext/${cell}_lvs.spice ] || echo "FAIL empty HOME: magic wrote no netlist"
 run "netgen LVS of $cell" tclsh flow/lvs.tcl $cell $T/ext/${cell}_lvs.spice cells/$cell/$cell.cdl $T/lvs.rpt
 run "ngspice (truth table of $cell, typ)" tclsh flow/simcheck.tcl $cell $T/ext/${cell}_pex.spice cells/$cell/$cell.tt typ $T/sim
 echo 'import pya; ly = pya.Layout(); ly.read("lib/dotaper_hv.lef"); assert ly.cells() > 0' > $T/readlef.py
@@ -35,3 +44,4 @@ run "PYTHON_EXE imports klayout" $PYTHON_EXE -c 'import klayout.db'
 run "openroad reads the LEF" openroad -no_init -no_splash -exit <(echo "read_lef $FLOW_HOME/platforms/ihp-sg13g2/lef/sg13g2_tech.lef; read_lef lib/dotaper_hv.lef")
 run "yosys reads the Verilog" yosys -q -p "read_verilog -specify lib/dotaper_hv.v"
 run "sta reads the typ Liberty" sta -no_init -no_splash -exit <(echo "read_liberty $(ls lib/dotaper_hv_typ_*.lib.gz)")
+closing

@@ -8,6 +8,9 @@ RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC="magic -dnull -noconsole -rcfile $RC"
 D=build/damage; rm -rf $D; mkdir -p $D
 source tests/damage_lib.sh   # expect_fail, cut_node
+source tests/verdicts.sh
+# one line per expect_fail (and the batch DRC's): 1 spacing, 1 batch, 2 contact, 1 W, 1 tap, 2 mux, 2 cut
+plan 10
 cell=dotaper_inv_hv_1
 tap=build/cells/dotaper_tap_hv/cell.gds
 
@@ -81,11 +84,15 @@ m=dotaper_mux2_hv; n=${m}_swap
 mkdir -p $D/$n
 sed -e "s/\b$m\b/$n/g" -e 's/^\(rlabel metal1 .* \)A0$/\1__TMP__/' -e 's/^\(rlabel metal1 .* \)A1$/\1A0/' -e 's/__TMP__$/A1/' \
     cells/$m/$m.mag > $D/$n/$n.mag
-if cmp -s <(grep rlabel cells/$m/$m.mag) <(grep rlabel $D/$n/$n.mag); then echo "FAIL damage: the mux label swap changed nothing"; fi
-CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
-sed "s/\b$m\b/$n/" cells/$m/$m.cdl > $D/$n/$n.cdl
-expect_fail -t "fault inputs_swapped" "mux A0/A1 swapped, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
-expect_fail -t "fault inputs_swapped" "mux A0/A1 swapped, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$m/$m.tt typ $D/$n/sim
+# (a swap that changed nothing tests nothing: both checks of the copy fail, not built)
+if cmp -s <(grep rlabel cells/$m/$m.mag) <(grep rlabel $D/$n/$n.mag); then
+    for w in LVS "sim typ"; do echo "FAIL [fault inputs_swapped] damage mux A0/A1 swapped, $w ($n) NOT built: the label swap changed nothing"; done
+else
+    CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$D/$n $MAGIC flow/extract.tcl > $D/$n/ext.log 2>&1
+    sed "s/\b$m\b/$n/" cells/$m/$m.cdl > $D/$n/$n.cdl
+    expect_fail -t "fault inputs_swapped" "mux A0/A1 swapped, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
+    expect_fail -t "fault inputs_swapped" "mux A0/A1 swapped, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$m/$m.tt typ $D/$n/sim
+fi
 
 # 6. an inner node cut: a 0.06 um slice taken out of the buffer's internal Metal1 bus
 #    (the OBS rectangle on the output track that is not the Y pin)
@@ -93,3 +100,4 @@ b=dotaper_buf_hv_2; n=${b}_cut
 cut_node $b $n
 expect_fail -t "fault inner_node_cut" "buffer inner node cut, LVS ($n)" $n tclsh flow/lvs.tcl $n $D/$n/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
 expect_fail "buffer inner node cut, sim typ ($n)" $n tclsh flow/simcheck.tcl $n $D/$n/${n}_pex.spice cells/$b/$b.tt typ $D/$n/sim
+closing

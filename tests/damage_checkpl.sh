@@ -4,10 +4,14 @@
 # mirrored (its VDDL strap off the stripe); check_pl must fail naming that shifter. Needs `make block`.
 set -u
 cd "$(dirname "$0")/.."
-if [ ! -f build/block/block.odb ]; then echo "FAIL damage check_pl: build/block/block.odb not built (make block)"; exit 0; fi
-for c in vss flip; do
+source tests/verdicts.sh
+cs=(vss flip)
+plan ${#cs[@]}   # one line per damage
+for c in "${cs[@]}"; do
+    if [ ! -f build/block/block.odb ]; then echo "FAIL damage level shifter placement ($c): build/block/block.odb not built (make block)"; continue; fi
     out=$(CASE=$c openroad -exit tests/damage_checkpl.tcl 2>&1); rc=$?
     name=$(grep -m1 "^damage: " <<<"$out" | awk '{print $NF}')
     if [ $rc -ne 0 ] && [ -n "$name" ] && grep -q "PNR FAIL: .*$name" <<<"$out"; then echo "PASS damage level shifter placement ($c) caught: $(grep -m1 'PNR FAIL' <<<"$out" | cut -c1-200)"
     else echo "FAIL damage level shifter placement ($c) NOT caught (rc=$rc): $(tail -n1 <<<"$out" | cut -c1-200)"; fi
 done
+closing

@@ -13,6 +13,9 @@
 #  7. dotaper_dlygate_hv_03 replaced by dotaper_dlygate_hv_06 (renamed): outside its class
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+# one line per damage 1..7 (each expect below); all seven FAIL when the prerequisites are not built
+plan 7
 RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC="magic -dnull -noconsole -rcfile $RC"
 D=build/damage_family; rm -rf $D; mkdir -p $D
@@ -20,10 +23,13 @@ cells=$(make -s -p -n family 2>/dev/null | sed -n 's/^FAM_CELLS := //p' | head -
 refs="dotaper_dly_hv_1 dotaper_dly_hv_2 dotaper_dly_hv_3 dotaper_dly_hv_4"
 pex=$(for c in $cells; do echo build/cells/$c/pex.spice; done)
 rpex=$(for c in $refs; do echo build/family/ref/$c/${c}_pex.spice; done)
+pre=""
 make -s $pex $rpex build/family/ref_typ.dat > $D/make.log 2>&1 \
-    || { echo "FAIL damage_family: prerequisites not built (see $D/make.log)"; exit 0; }
+    || pre="prerequisites not built (see $D/make.log)"
 # gen NAME CELL SPEC: generate CELL from SPEC into $D/NAME and extract it; prints the netlist
+# (nothing without the prerequisites: the check is not run then)
 gen() {
+    [ -z "$pre" ] || return 0
     local n=$1 c=$2 s=$3
     mkdir -p $D/$n
     SPEC="$c {$s}" CELLS=$c MAGOUT=$PWD/$D/$n/mag $MAGIC layout/gen.tcl > $D/$n/gen.log 2>&1
@@ -31,7 +37,7 @@ gen() {
     echo $D/$n/${c}_pex.spice
 }
 # ren FROM TO: FROM's extracted netlist with its subckt renamed TO; prints the netlist
-ren() { mkdir -p $D/ren; sed "s/\b$1\b/$2/g" build/cells/$1/pex.spice > $D/ren/$2.spice; echo $D/ren/$2.spice; }
+ren() { [ -z "$pre" ] || return 0; mkdir -p $D/ren; sed "s/\b$1\b/$2/g" build/cells/$1/pex.spice > $D/ren/$2.spice; echo $D/ren/$2.spice; }
 # run NAME CELLS OVERRIDES...: typ measurement of CELLS with the overrides (a later CELL=PEX
 # of the same cell wins), then the check of the measured parts
 run() {
@@ -39,9 +45,11 @@ run() {
     tclsh char/family.tcl measure typ $D/$n.dat $cs "$@" > $D/$n.measure.log 2>&1 || { cat $D/$n.measure.log; return 1; }
     tclsh char/family.tcl check typ $D/$n.dat build/family/ref_typ.dat -partial
 }
-# expect WHAT PATTERN CMD...: PASS when CMD fails with a FAIL line matching PATTERN (shown)
+# expect WHAT PATTERN CMD...: PASS when CMD fails with a FAIL line matching PATTERN (shown);
+# one FAIL line, CMD not run, without the prerequisites
 expect() {
     local what=$1 pat=$2; shift 2
+    if [ -n "$pre" ]; then echo "FAIL damage $what NOT run: $pre"; return; fi
     out=$("$@" 2>&1); rc=$?
     l=$(grep -m1 "^FAIL.*$pat" <<<"$out")
     if [ $rc -ne 0 ] && [ -n "$l" ]; then echo "PASS damage $what caught: $l"
@@ -65,3 +73,4 @@ done
 expect "dly_hv_1..4 with minimum-length inner stages (delay per stage)" "delay per stage.*dotaper_dly_hv_1..4" run short "$dlys" $ov
 expect "dly_hv_3 replaced by dly_hv_2 (increasing)" "dotaper_dly_hv_3 not slower" run order "$dlys" dotaper_dly_hv_3=$(ren dotaper_dly_hv_2 dotaper_dly_hv_3)
 expect "dlygate_hv_03 replaced by dlygate_hv_06 (class)" "dotaper_dlygate_hv_03 (typ): delay" run class dotaper_dlygate_hv_03 dotaper_dlygate_hv_03=$(ren dotaper_dlygate_hv_06 dotaper_dlygate_hv_03)
+closing

@@ -9,6 +9,10 @@
 #     0 differing cells passes, 1 (one coordinate one unit off, or a cell not produced) fails.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+# (a) 1; (b) unknown cell, malformed SPEC; (c) drawing error, unknown procedure; (d) 3 fixture
+# cases, a missing folder
+plan 9
 RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC="magic -dnull -noconsole -rcfile $RC"
 D=build/damage_gen; rm -rf $D; mkdir -p $D
@@ -72,3 +76,4 @@ cmpcase missing 1 "^GEN: 1 of 2 layouts differ .*: fix_b\$" "1 committed cell th
 out=$(tclsh flow/gencmp.tcl $F/committed $D/nokit_folder 2>&1); rc=$?
 if [ $rc -eq 2 ] && [ "$(wc -l <<<"$out")" = 1 ]; then echo "PASS gencmp: a missing folder exits 2 with one line: $out"
 else echo "FAIL gencmp: missing folder gave exit $rc: $(head -c 300 <<<"$out")"; fi
+closing

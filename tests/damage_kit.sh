@@ -13,15 +13,29 @@
 #     magicrc that loads no technology: each fails naming the cell and leaves no output
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
 # the makes below are a user's top-level make, not sub-makes of `make test` (whose MAKELEVEL and
 # MAKEFLAGS would make them print "Entering directory" lines around the one line)
 unset MAKELEVEL MAKEFLAGS MFLAGS MAKEOVERRIDES
 # d runs the scratch copy's tests/run.sh, which must stop before it runs anything, this script too
-[ -n "${DAMAGE_KIT_INNER:-}" ] && { echo "FAIL [fault kit_missing] tests/run.sh with the kit missing did not stop at its kit check (it ran tests/damage_kit.sh)"; exit 0; }
+# (its one check then, and its end)
+if [ -n "${DAMAGE_KIT_INNER:-}" ]; then
+    plan 1
+    echo "FAIL [fault kit_missing] tests/run.sh with the kit missing did not stop at its kit check (it ran tests/damage_kit.sh)"
+    closing; exit 0
+fi
+# a, b, b2, c, pick, d; e and just inside; f: the plan, 3 empty outputs, the real Magic after
+# them, the cut stream, the magicrc without technology (GDS, named, LEF, extraction)
+N=18
+plan $N
 S=$PWD/build/damage_kit; T=$S/tree
 rm -rf $S; mkdir -p $T $S/nokit $S/bin
 git ls-files -z --cached --others --exclude-standard | tar --null --ignore-failed-read -T - -cf - 2>/dev/null | tar -x -C $T
-[ -f $T/Makefile ] && [ -f $T/flow/kitcheck.sh ] || { echo "FAIL damage kit: no scratch copy of the sources in $T"; exit 0; }
+if ! { [ -f $T/Makefile ] && [ -f $T/flow/kitcheck.sh ]; }; then
+    # no check can run: each fails
+    for i in $(seq $N); do echo "FAIL damage kit: no scratch copy of the sources in $T (check $i of $N not run)"; done
+    closing; exit 0
+fi
 rm -rf $T/build
 cell=dotaper_inv_hv_1
 case1=$(ls tests/cases/picker | head -n 1)
@@ -84,11 +98,15 @@ EOF
 chmod +x $S/bin/magic
 printf 'puts "empty magicrc: no technology"\n' > $S/empty.magicrc
 # gone CASE GOAL PATTERN OUTPUT... : make GOAL fails, says PATTERN naming the cell, and no OUTPUT is left
+# (and, when $also is set, a line of the output matches it)
+also=""
 gone() { local c=$1 goal=$2 pat=$3; shift 3; local left=""
     for o in "$@"; do [ -e $T/$o ] && left="$left $o"; done
-    if [ "$(cat $S/rc)" != 0 ] && grep -q "^$pat $cell: FAIL" $S/out && [ -z "$left" ]; then
+    if [ -n "$also" ] && ! grep -q "$also" $S/out; then echo "FAIL $c: $goal: no line '$also': $(grep -m1 "^$pat $cell" $S/out)"
+    elif [ "$(cat $S/rc)" != 0 ] && grep -q "^$pat $cell: FAIL" $S/out && [ -z "$left" ]; then
         echo "PASS $c: $goal fails, nothing kept: $(grep -m1 "^$pat $cell: FAIL" $S/out)"
-    else echo "FAIL $c: $goal exit $(cat $S/rc), kept:${left:- nothing}: $(grep -v '^make' $S/out | head -n 2 | tr '\n' '|')"; fi; }
+    else echo "FAIL $c: $goal exit $(cat $S/rc), kept:${left:- nothing}: $(grep -v '^make' $S/out | head -n 2 | tr '\n' '|')"; fi
+    also=""; }
 mk() { (cd $T && "$@" > $S/out 2>&1; echo $? > $S/rc); }
 mk env FAKE=empty PATH=$S/bin:$PATH make -k $B/raw.gds $B/cell.lef $B/lvs.spice
 gone "GDS from a Magic writing an empty file" $B/raw.gds GDS $B/raw.gds
@@ -100,8 +118,8 @@ mk make $B/cell.gds
     || echo "FAIL after the failed GDS run, make $B/cell.gds with the real Magic: exit $(cat $S/rc): $(grep -v '^make' $S/out | head -n 2 | tr '\n' '|')"
 rm -rf $T/build
 mk env FAKE=cut PATH=$S/bin:$PATH make $B/raw.gds
-gone "GDS from a Magic writing a cut stream and claiming success" $B/raw.gds GDS $B/raw.gds
-grep -q "^GDS $cell: FAIL .*not a complete stream" $S/out || echo "FAIL cut GDS stream not named as such: $(grep -m1 "^GDS $cell" $S/out)"
+also="^GDS $cell: FAIL .*not a complete stream"
+gone "GDS from a Magic writing a cut stream and claiming success, named as such" $B/raw.gds GDS $B/raw.gds
 rm -rf $T/build
 mk make -k RC=$S/empty.magicrc $B/raw.gds $B/cell.lef $B/lvs.spice
 gone "GDS by Magic with a magicrc loading no technology" $B/raw.gds "GDS" $B/raw.gds
@@ -110,3 +128,4 @@ grep -q "^GDS $cell: FAIL technology is 'minimum'" $S/out \
     || echo "FAIL GDS without the kit's technology not named: $(grep -m1 "^GDS $cell" $S/out)"
 gone "LEF by Magic with a magicrc loading no technology" $B/cell.lef LEF $B/cell.lef $B/cell.lef.new
 gone "extraction by Magic with a magicrc loading no technology" $B/lvs.spice EXTRACT $B/lvs.spice $B/pex.spice
+closing

@@ -9,6 +9,7 @@
 # the expected C.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
 D=build/damage_kitxor; rm -rf $D; mkdir -p $D
 B=build/cells
 # name host kitcell orientation dx dy (nm) expected-C [shape left out]
@@ -19,15 +20,22 @@ dotaper_nand2_hv_1_kdff_a dotaper_nand2_hv_1 sg13g2_dfrbp_1 R0 0 0 1.000
 dotaper_inv_hv_4_kdff_b dotaper_inv_hv_4 sg13g2_dfrbp_1 MX 15 3770 1.000
 dotaper_inv_hv_4_kdff_c dotaper_inv_hv_4 sg13g2_dfrbp_1 R180 13923 3787 1.000
 dotaper_inv_hv_4_kinv_d dotaper_inv_hv_4 sg13g2_inv_1 MX 4323 3767 0.959 8/0:400,1700"
-while read -r n host kc o dx dy C drop; do
+mapfile -t cases <<<"$CASES"
+plan ${#cases[@]}   # one line per case: caught, not caught, or its copy not built
+declare -A nobuild=()
+for x in "${cases[@]}"; do
+    read -r n host kc o dx dy C drop <<<"$x"
     $PYTHON_EXE tests/kitpaste.py $B/$host/cell.gds $n sg13g2_stdcell $kc $o $dx $dy $D/$n.gds $drop > $D/$n.log 2>&1 \
-        || echo "FAIL [fault kit_copy_moved] damage kit copy $n: could not build it from $B/$host/cell.gds (see $D/$n.log)"
-done <<<"$CASES"
+        || nobuild[$n]=1
+done
 $PYTHON_EXE flow/kitxor.py $D/*.gds > $D/kitxor.log 2>&1; rc=$?
 last=$(tail -n 1 $D/kitxor.log)
-while read -r n host kc o dx dy C drop; do
+for x in "${cases[@]}"; do
+    read -r n host kc o dx dy C drop <<<"$x"
     hit=$(tr ';' '\n' <<<"$last" | grep -o "$n contains $kc ([^)]*) C=$C" | head -n 1)
-    if [ $rc = 1 ] && [ -n "$hit" ]; then
+    if [ -n "${nobuild[$n]:-}" ]; then echo "FAIL [fault kit_copy_moved] damage kit copy $n: could not build it from $B/$host/cell.gds (see $D/$n.log)"
+    elif [ $rc = 1 ] && [ -n "$hit" ]; then
         echo "PASS [fault kit_copy_moved] damage kit copy ($kc $o at $dx,$dy nm${drop:+ without its shape at $drop} in a copy of $host) caught: KITXOR FAIL $hit"
     else echo "FAIL [fault kit_copy_moved] damage kit copy $n ($kc $o at $dx,$dy nm) NOT caught (rc=$rc, see $D/kitxor.log): ${last:0:200}"; fi
-done <<<"$CASES"
+done
+closing

@@ -11,6 +11,11 @@ PY=$PYTHON_EXE
 D=build/damage_klvs; rm -rf $D; mkdir -p $D
 B=build/cells; TAP=dotaper_tap_hv
 TAPG=$B/$TAP/cell.gds; TAPC=cells/$TAP/$TAP.cdl
+source tests/verdicts.sh
+# (a): six expect_fail lines; (b), (c): per block damage, the netgen and the kit block LVS
+# (each fails, not run, when the block is not built or its damaged copy cannot be made)
+blockdamages=(strap ntie); lvsof=("netgen block LVS" "kit block LVS")
+plan $((6 + ${#blockdamages[@]} * ${#lvsof[@]}))
 expect_fail() {  # [-t TAG] what name cmd... (TAG: the brief tag right after PASS/FAIL)
     local tag=""; if [ "$1" = -t ]; then tag="[$2] "; shift 2; fi
     local what=$1 name=$2; shift 2
@@ -46,16 +51,17 @@ expect_fail "fill pin without a label, kit LVS ($c)" $c klvs_cell $c $D/$c/$c.cd
 # copy of the block GDS). netgen block LVS (Magic extraction without NWell labels) and the kit
 # block LVS must both fail.
 BLK=build/block; top=dotaper_block
-if [ ! -f $BLK/block.gds ] || [ ! -f $BLK/masters.cdl ]; then
-    echo "FAIL [fault floating_well] damage block well ties: $BLK/block.gds not built (make block)"
-else
-    cat $BLK/masters.cdl $BLK/block.cdl | grep -v '^\*\.BUS' > $D/ref.cdl
-    for m in strap ntie; do
-        d=$D/block_$m; mkdir -p $d/mext
-        $PY tests/damage_gds.py $BLK/block.gds $d/block.gds $TAP $m > $d/damage.log 2>&1 || { echo "FAIL damage block $m: $(tail -n1 $d/damage.log)"; continue; }
-        what=$([ $m = strap ] && echo "N+-to-VDD strap of every tap cut" || echo "N+ tie of every tap removed")
-        GDS=$PWD/$d/block.gds TOP=$top OUTDIR=$PWD/$d/mext $MAGIC flow/block/extract.tcl > $d/mext/log 2>&1
-        expect_fail -t "fault floating_well" "$what, netgen block LVS ($top)" $top tclsh flow/block/lvs.tcl $top $d/mext/${top}_lvs.spice $D/ref.cdl $d/lvs.rpt
-        expect_fail -t "fault floating_well" "$what, kit block LVS ($top)" $top $PY flow/klvs.py block $top $d/block.gds $D/ref.cdl $d/klvs
-    done
-fi
+# notrun WHAT MSG: both LVS checks of a block damage fail, not run
+notrun() { local l; for l in "${lvsof[@]}"; do echo "FAIL [fault floating_well] damage $1, $l ($top) NOT run: $2"; done; }
+built=1; [ ! -f $BLK/block.gds ] || [ ! -f $BLK/masters.cdl ] && built=0
+[ $built = 1 ] && cat $BLK/masters.cdl $BLK/block.cdl | grep -v '^\*\.BUS' > $D/ref.cdl
+for m in "${blockdamages[@]}"; do
+    what=$([ $m = strap ] && echo "N+-to-VDD strap of every tap cut" || echo "N+ tie of every tap removed")
+    if [ $built = 0 ]; then notrun "$what" "$BLK/block.gds not built (make block)"; continue; fi
+    d=$D/block_$m; mkdir -p $d/mext
+    $PY tests/damage_gds.py $BLK/block.gds $d/block.gds $TAP $m > $d/damage.log 2>&1 || { notrun "$what" "damaged copy not made: $(tail -n1 $d/damage.log)"; continue; }
+    GDS=$PWD/$d/block.gds TOP=$top OUTDIR=$PWD/$d/mext $MAGIC flow/block/extract.tcl > $d/mext/log 2>&1
+    expect_fail -t "fault floating_well" "$what, ${lvsof[0]} ($top)" $top tclsh flow/block/lvs.tcl $top $d/mext/${top}_lvs.spice $D/ref.cdl $d/lvs.rpt
+    expect_fail -t "fault floating_well" "$what, ${lvsof[1]} ($top)" $top $PY flow/klvs.py block $top $d/block.gds $D/ref.cdl $d/klvs
+done
+closing

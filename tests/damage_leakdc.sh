@@ -3,12 +3,18 @@
 # current tolerance put back to 1e-16 A, ngspice's gmin and source stepping fail on
 # dotaper_nand3_hv_1 at the slow corner (and used to report nA flowing into VDD, a
 # negative leakage); bench::leak must refuse that run and name the cell.
-# One "PASS ..."/"FAIL ..." line, like tests/damage.sh. Needs the cell's pex.spice.
+# Two "PASS ..."/"FAIL ..." lines (the damage, the undamaged run), like tests/damage.sh. Needs the cell's pex.spice.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+# two lines: the damaged run refused, the undamaged run converging (both FAIL when the
+# cell's pex.spice could not be made)
+plan 2
 D=build/check_leakdc; rm -rf $D; mkdir -p $D
 c=dotaper_nand3_hv_1
-make -k build/cells/$c/pex.spice > $D/make.log 2>&1 || { echo "FAIL damage leakdc: make: $(tail -n1 $D/make.log)"; exit 0; }
+if ! make -k build/cells/$c/pex.spice > $D/make.log 2>&1; then
+    for w in "damage leakage DC at abstol 1e-16" "leakage DC of $c slow at abstol 1e-15"; do echo "FAIL $w NOT run: make: $(tail -n1 $D/make.log)"; done
+else
 out=$(tclsh <<TCL 2>&1
 source char/bench.tcl
 set bench::leakabstol 1e-16
@@ -25,3 +31,5 @@ TCL
 )
 if grep -q "^OK" <<<"$out"; then echo "PASS leakage DC of $c slow converges at abstol 1e-15"
 else echo "FAIL leakage DC of $c slow: $(tail -n1 <<<"$out")"; fi
+fi
+closing

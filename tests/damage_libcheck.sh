@@ -7,22 +7,32 @@
 # LEF (char/lefsrc.tcl with OpenROAD's LEF reader, char/lefcheck.py with KLayout's):
 # a pin DIRECTION changed, an OBS removed, the SITE SYMMETRY and SIZE changed, a VDD rail
 # narrowed in the LEF and the layout alike (as a regenerated LEF of a narrowed rail).
-# One "PASS ..."/"FAIL ..." line per damage, like tests/damage.sh.
+# One "PASS ..."/"FAIL ..." line per damage, like tests/damage.sh (a damage that could not be made
+# fails in its own line), and one for the make of the prerequisites.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+# one line for the prerequisites' make, then one per expect_fail below: 4 Liberty damages, 5 LEF damages
+plan $((1 + 4 + 5))
 J=${JOBS:-$(nproc)}
 D=build/check_lib; rm -rf $D; mkdir -p $D/gds
 cells=$(ls cells)
-make -k -j"$J" $(for c in $cells; do echo build/cells/$c/pex.spice build/cells/$c/cell.gds; done) > $D/make.log 2>&1 \
-    || echo "FAIL damage_libcheck: make: $(tail -n1 $D/make.log)"
+if make -k -j"$J" $(for c in $cells; do echo build/cells/$c/pex.spice build/cells/$c/cell.gds; done) > $D/make.log 2>&1; then
+    echo "PASS damage_libcheck: make of the pex.spice and cell.gds of every cell"
+else echo "FAIL damage_libcheck: make: $(tail -n1 $D/make.log)"; fi
 lib() { echo "lib/$(tclsh char/common.tcl libbase $1).lib"; }
+# a damaged copy that could not be made (dmg, char/damage_gds.py): the next expect_fail prints
+# its one FAIL line with the reason instead of running the check
+derr=""
 # the check must fail and name the cell (or site) in a FAIL line matching PATTERN
 # (-t TAG: the brief tag, e.g. "fault liberty_cap_changed", right after PASS/FAIL)
 expect_fail() { local tag=""; if [ "$1" = -t ]; then tag="[$2] "; shift 2; fi
-    local what=$1 pat=$2; shift 2; out=$("$@" 2>&1); rc=$?
+    local what=$1 pat=$2; shift 2
+    if [ -n "$derr" ]; then echo "FAIL ${tag}damage $what NOT made: $derr"; derr=""; return; fi
+    out=$("$@" 2>&1); rc=$?
     if [ $rc -ne 0 ] && grep -q "^FAIL.*$pat" <<<"$out"; then echo "PASS ${tag}damage $what caught: $(grep -m1 "^FAIL.*$pat" <<<"$out")"
     else echo "FAIL ${tag}damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out")"; fi; }
-dmg() { tclsh char/damage.tcl "$@" >> $D/damage.log 2>&1 || echo "FAIL damage_libcheck: char/damage.tcl $*: $(tail -n1 $D/damage.log)"; }
+dmg() { tclsh char/damage.tcl "$@" >> $D/damage.log 2>&1 || derr="${derr:+$derr; }char/damage.tcl $*: $(tail -n1 $D/damage.log)"; }
 lefsrc() { LEF=$1 LIB=$(lib typ) CELLS=${2:-} openroad -no_init -no_splash -exit char/lefsrc.tcl; }
 
 # Liberty: each on its own cell and corner
@@ -54,5 +64,6 @@ expect_fail -t "fault lef_attributes" "SIZE of SITE $s set to 0.48 x 5.04 (lef-s
 c=dotaper_mux2_hv
 dmg lefrail lib/dotaper_hv.lef $D/rail.lef $c VDD 0.48
 $PYTHON_EXE char/damage_gds.py build/cells/$c/cell.gds $D/gds/$c/cell.gds rail VDD 0.48 >> $D/damage.log 2>&1 \
-    || echo "FAIL damage_libcheck: char/damage_gds.py: $(tail -n1 $D/damage.log)"
+    || derr="${derr:+$derr; }char/damage_gds.py: $(tail -n1 $D/damage.log)"
 expect_fail "VDD rail of $c narrowed by 0.48 um in LEF and layout (lef-rails)" "lef-rails $c" $PYTHON_EXE char/lefcheck.py $D/rail.lef $D/gds $c
+closing

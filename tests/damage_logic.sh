@@ -4,6 +4,8 @@
 # naming the cell. PASS/FAIL lines as tests/damage.sh.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+plan 2   # the two damages below, one expect_fail line each
 RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC="magic -dnull -noconsole -rcfile $RC"
 D=build/damage_logic; rm -rf $D; mkdir -p $D
@@ -29,3 +31,4 @@ mkdir -p $D/$n/ext
 CELL=$n MAGDIR=$PWD/$D/$n OUTDIR=$PWD/$D/$n/ext $MAGIC flow/extract.tcl > $D/$n/extract.log 2>&1
 sed "s/dotaper_nand2_hv_1/$n/" cells/dotaper_nand2_hv_1/dotaper_nand2_hv_1.cdl > $D/$n/$n.cdl
 expect_fail "nand2 with a series pull-up vs its schematic" $n tclsh flow/lvs.tcl $n $D/$n/ext/${n}_lvs.spice $D/$n/$n.cdl $D/$n/lvs.rpt
+closing

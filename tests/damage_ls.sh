@@ -6,6 +6,11 @@
 #  2. the typ Liberty with pin A's related_power_pin removed from lsup_hv_1: char/lslib.tcl check.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+lx=(220 1.0105 0.9895 1.0095 0.9905)   # 5. leakage scale factors
+mx=(1.06 0.94)                          # 6. max_transition scale factors
+# one line each: 1., 2., 3. (check and ipmissing: two), 4., 5. per factor, 6. per factor, 7.
+plan $(( 1 + 1 + 2 + 1 + ${#lx[@]} + ${#mx[@]} + 1 ))
 D=build/damage_ls; rm -rf $D; mkdir -p $D
 make -s build/cells/dotaper_lsup_hv_1/pex.spice > $D/make.log 2>&1
 # MP2: the pMOS of W 0.6 um, L 2 um; its drain (XB) and gate (X) name MN5 (nMOS, drain XB, gate X)
@@ -45,7 +50,7 @@ else echo "FAIL damage ls std_cell_main_rail on VDDL (dotaper_lsdn_hv_1) NOT cau
 # 5. leakage of lsdn_hv_1 scaled: x220 (the former windowed value), just past (+/-) and just inside
 #    the leakcheck tolerance (1 %): past fails naming the cell, inside passes
 dats=(); for c in dotaper_lsdn_hv_1 dotaper_lsdn_hv_4 dotaper_lsup_hv_1 dotaper_lsup_hv_4; do dats+=(build/ls/$c/tt_25.dat); done
-for x in 220 1.0105 0.9895 1.0095 0.9905; do
+for x in "${lx[@]}"; do
     awk -v x=$x 'BEGIN{c=0} /^  cell \(dotaper_lsdn_hv_1\)/ {c=1} /^  cell \(/ && !/dotaper_lsdn_hv_1/ {c=0}
          c && /^      value : / { v=$3; sub(/;/,"",v); printf "      value : %.6g;\n", v*x; next } { print }' $lib > $D/leak.lib
     mkdir -p $D/leak_$x; cp $D/leak.lib $D/leak_$x/$(basename $lib)
@@ -61,7 +66,7 @@ for x in 220 1.0105 0.9895 1.0095 0.9905; do
 done
 # 6. A's max_transition of lsup_hv_1 (its drive limit) 6 % too high and 6 % too low: the
 #    simulation (switch through 0.97 R, stall through 1.03 R) must fail on each side
-for x in 1.06 0.94; do
+for x in "${mx[@]}"; do
     awk -v x=$x 'BEGIN{c=0;p=0} /^  cell \(dotaper_lsup_hv_1\)/ {c=1} /^  cell \(/ && !/dotaper_lsup_hv_1/ {c=0}
          c && /^    pin \(A\)/ {p=1} c && /^    pin \(Y\)/ {p=0}
          c && p && /^      max_transition : / { v=$3; sub(/;/,"",v); printf "      max_transition : %.6g;\n", v*x; next } { print }' $lib > $D/mt_$x.lib
@@ -83,3 +88,4 @@ TCL
     if [ $rc -ne 0 ] && grep -q "^LSCHECK $c: FAIL.*tt_25: .*DC leakage .* apart" <<<"$out"; then echo "PASS damage ls settled leakage 10 % off DC caught ($c): ${out:0:220}"
     else echo "FAIL damage ls settled leakage 10 % off DC ($c) NOT caught (rc=$rc): ${out:0:220}"; fi
 else echo "FAIL damage ls settled leakage: no build/ls/$c/tt_25.dat"; fi
+closing

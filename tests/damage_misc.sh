@@ -4,15 +4,23 @@
 # must fail the check meant for it, naming the cell. PASS/FAIL lines as tests/damage.sh.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+# xor2: netgen LVS, kit LVS, truth table; xnor2: netgen LVS; antenna: netgen LVS, kit LVS, DC;
+# clkbuf_hv_4: balance
+plan 8
 RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC="magic -dnull -noconsole -rcfile $RC"
 PY=$PYTHON_EXE
 D=build/damage_misc; rm -rf $D; mkdir -p $D
 B=build/cells; TAP=dotaper_tap_hv
+# unapplied[NAME]: why the damaged copy NAME is not the damage meant (its edit() failed); every
+# check of that copy fails with it
+declare -A unapplied=()
 expect_fail() {  # what name cmd...
     local what=$1 name=$2; shift 2
     out=$("$@" 2>&1); rc=$?
-    if [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 "FAIL" <<<"$out" | cut -c1-220)"
+    if [ -n "${unapplied[$name]:-}" ]; then echo "FAIL damage $what NOT tested: ${unapplied[$name]}"
+    elif [ $rc -ne 0 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 "FAIL" <<<"$out" | cut -c1-220)"
     else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out" | cut -c1-220)"; fi
 }
 # gen NAME "generator call": the damaged cell from layout/gen.tcl (SPEC/MAGOUT), then extracted
@@ -31,7 +39,7 @@ edit() {  # src new edit-tcl
     printf 'addpath %s\nload %s -silent\n%s\nsave %s/%s.mag\nset f [open %s/edit.done w]; puts $f saved; close $f\nquit -noprompt\n' "$PWD/$D/$2" "$2" "$3" "$PWD/$D/$2" "$2" "$PWD/$D/$2" > $D/$2/edit.tcl
     $MAGIC $D/$2/edit.tcl > $D/$2/edit.log 2>&1
     # the damage must have been applied (a Magic error leaves the renamed copy unchanged)
-    if grep -q "Error" $D/$2/edit.log || ! grep -q "^saved" $D/$2/edit.done 2>/dev/null; then echo "FAIL damage $2: edit not applied (see $D/$2/edit.log)"; fi
+    if grep -q "Error" $D/$2/edit.log || ! grep -q "^saved" $D/$2/edit.done 2>/dev/null; then unapplied[$2]="edit of $2 not applied (see $D/$2/edit.log)"; fi
     ext $2
 }
 gds() {  # cell: delivered GDS of a damaged copy (flow/gds.tcl, flow/gds_post.py)
@@ -81,3 +89,4 @@ expect_fail "antenna diode removed, DC check" $n tclsh flow/dccheck.tcl antenna 
 c=dotaper_clkbuf_hv_4; n=${c}_unbal
 gen $n "draw_stages {{1 0.45} {4 0.45}}"
 expect_fail "clkbuf_hv_4 with full-width nMOS, balance check" $n tclsh flow/clkbal.tcl $n $D/$n/ext/${n}_pex.spice typ "$(cat cells/$c/$c.clk)" $D/$n/clkbal
+closing

@@ -7,9 +7,8 @@
 #   railw     pdn.tcl draws the Metal1 followpins narrower than the template's rails
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
 D=build/orfs/damage; P=build/orfs/platform
-make -s orfs-platform > build/orfs.damage.make.log 2>&1 || { echo "FAIL damage orfs: platform not built (see build/orfs.damage.make.log)"; exit 0; }
-rm -rf $D; mkdir -p $D
 # name  file  sed expression
 cases=(
   "intact   -                -"
@@ -17,8 +16,11 @@ cases=(
   "tapint   tapcell.tcl      s/-distance \[expr {\$tpl::tap_max \/ 2.0}\]/-distance \$tpl::tap_max/"
   "railw    pdn.tcl          s/-width \$tpl::rail_w -followpins/-width 0.30 -followpins/"
 )
+plan ${#cases[@]}   # one line per case (all FAIL when the platform is not built)
 # what the check must name for each case
 declare -A want=([m2offset]="Metal2 tracks" [tapint]="tapless run" [railw]="followpin of width")
+pre=""
+make -s orfs-platform > build/orfs.damage.make.log 2>&1 || pre="platform not built (see build/orfs.damage.make.log)"
 run() {
     local name=$1 file=$2 expr=$3 w=$D/$1
     cp -r $P $w.plat
@@ -33,13 +35,17 @@ run() {
         openroad -exit -no_init flow/orfs/platcheck.tcl > $w.check.log 2>&1
     echo "rc=$?"
 }
+if [ -z "$pre" ]; then
+    rm -rf $D; mkdir -p $D
+    for c in "${cases[@]}"; do
+        read -r name file expr <<< "$c"
+        ( r=$(run "$name" "$file" "$expr"); echo "$r" > $D/$name.result ) &
+    done
+    wait
+fi
 for c in "${cases[@]}"; do
     read -r name file expr <<< "$c"
-    ( r=$(run "$name" "$file" "$expr"); echo "$r" > $D/$name.result ) &
-done
-wait
-for c in "${cases[@]}"; do
-    read -r name file expr <<< "$c"
+    if [ -n "$pre" ]; then echo "FAIL damage orfs $name: $pre"; continue; fi
     r=$(cat $D/$name.result 2>/dev/null)
     if [ "$name" = intact ]; then
         if [ "$r" = rc=0 ]; then echo "PASS damage orfs control: intact platform passes the platform check at floorplan"
@@ -50,3 +56,4 @@ for c in "${cases[@]}"; do
     if [ "$r" = rc=1 ] && [ -n "$msg" ]; then echo "PASS damage orfs $name: ${msg#PLATCHECK FAIL }"
     else echo "FAIL damage orfs $name: not caught as '${want[$name]}' ($r, see $D/$name.check.log)"; fi
 done
+closing

@@ -5,9 +5,13 @@
 #  - the realised-chain search with its descent removed, against the exhaustive search
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+ks=(tmax amax cin)
+# one line per verify damage, one for the search without descent
+plan $((${#ks[@]} + 1))
 c=tests/cases/picker/r300_tmax
 mkdir -p build/damage_picker
-for k in tmax amax cin; do
+for k in "${ks[@]}"; do
     case $k in tmax) want="extracted delay above T_max";; amax) want="area above A_max";; cin) want="extracted Cin";; esac
     out=$(tclsh tests/damage_picker.tcl $c $k 2>&1); rc=$?
     if [ $rc = 1 ] && printf '%s' "$out" | grep -q "^FAIL damaged_r300_tmax_$k .*$want"; then echo "PASS damage picker $k: verify fails damaged_r300_tmax_$k ($want)"
@@ -20,3 +24,4 @@ TCL
 out=$(PICK_DAMAGE=build/damage_picker/nodescent.tcl tclsh tests/picker_exhaustive.tcl 2>&1); rc=$?
 if [ $rc != 0 ] && printf '%s' "$out" | grep -q "^FAIL picker exhaustive: Cin="; then echo "PASS damage picker search: exhaustive check catches a search without descent"
 else echo "FAIL damage picker search: not caught (rc=$rc)"; fi
+closing

@@ -12,6 +12,10 @@
 # (netgen report). Needs the tap's GDS (make build/cells/dotaper_tap_hv/cell.gds).
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+# the copies: 2 controls that match, 2 LVS of each of the 2 swaps; the boundary cases of the two
+# verdicts are planned by their programs (fed below)
+plan 6
 RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC="magic -dnull -noconsole -rcfile $RC"
 PY=$PYTHON_EXE
@@ -19,10 +23,12 @@ D=build/damage_pinswap; rm -rf $D; mkdir -p $D
 C=tests/cases/pinswap
 TAP=dotaper_tap_hv; TAPG=build/cells/$TAP/cell.gds; TAPC=cells/$TAP/$TAP.cdl
 # caught TAG WHAT NAME CMD...: PASS [TAG] when CMD fails and its output names NAME with FAIL
+# (and the last copy() changed its labels)
 caught() {
     local tag=$1 what=$2 name=$3; shift 3
     out=$("$@" 2>&1); rc=$?
-    if [ $rc -eq 1 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS $tag $what caught: $(grep -m1 FAIL <<<"$out" | cut -c1-240)"
+    if [ -n "$unchanged" ]; then echo "FAIL $tag $what NOT tested: $unchanged"
+    elif [ $rc -eq 1 ] && grep -q "FAIL.*$name\|$name.*FAIL" <<<"$out"; then echo "PASS $tag $what caught: $(grep -m1 FAIL <<<"$out" | cut -c1-240)"
     else echo "FAIL $tag $what NOT caught (rc=$rc): $(tail -n1 <<<"$out" | cut -c1-240)"; fi
 }
 # matches WHAT CMD...: PASS when CMD exits 0 and says match (the control copies)
@@ -33,14 +39,17 @@ matches() {
     else echo "FAIL $what does not match (rc=$rc): $(tail -n1 <<<"$out" | cut -c1-240)"; fi
 }
 # copy CELL DIR OLD NEW: the cell's .mag in DIR with the metal1 labels OLD and NEW exchanged
-# (OLD = NEW: an unchanged copy), then its GDS and its extraction as the flow makes them
+# (OLD = NEW: an unchanged copy), then its GDS and its extraction as the flow makes them;
+# $unchanged says so when a swap changed nothing
+unchanged=""
 copy() {
     local c=$1 d=$2 a=$3 b=$4
     mkdir -p $d/mext
     sed -e "s/^\(rlabel metal1 .* \)$a\$/\1__TMP__/" -e "s/^\(rlabel metal1 .* \)$b\$/\1$a/" -e "s/__TMP__\$/$b/" \
         cells/$c/$c.mag > $d/$c.mag
+    unchanged=""
     if [ "$a" != "$b" ] && cmp -s <(grep rlabel cells/$c/$c.mag) <(grep rlabel $d/$c.mag); then
-        echo "FAIL damage: the $a/$b label swap of $c changed nothing"; fi
+        unchanged="the $a/$b label swap of $c changed nothing"; fi
     CELL=$c MAGDIR=$PWD/$d OUT=$d/raw.gds $MAGIC flow/gds.tcl > $d/gds.log 2>&1
     $PY flow/gds_post.py $d/raw.gds $d/cell.gds > $d/gds_post.log 2>&1
     CELL=$c MAGDIR=$PWD/$d OUTDIR=$d/mext $MAGIC flow/extract.tcl > $d/ext.log 2>&1
@@ -48,8 +57,18 @@ copy() {
 klvs() { $PY flow/klvs.py cell $1 $2/cell.gds $TAPG cells/$1/$1.cdl $TAPC $2/klvs; }
 nlvs() { tclsh flow/lvs.tcl $1 $2/mext/${1}_lvs.spice cells/$1/$1.cdl $2/lvs.rpt; }
 
+# fed WHAT: the output $out (exit status $rc) of a program that states its plan (PLAN n) before
+# its cases: its PLAN and PASS/FAIL lines (one that stops later prints fewer than it planned); one
+# FAIL line, planned here, when it stopped before stating its plan
+fed() {
+    if grep -q '^PLAN [0-9][0-9]*$' <<<"$out"; then grep '^PLAN [0-9][0-9]*$\|^PASS\|^FAIL' <<<"$out"
+        [ $rc = 0 ] || echo "$1 stopped (exit $rc): $(tail -n1 <<<"$out" | cut -c1-240)"
+    else plan 1; echo "FAIL $1 did not run (exit $rc): $(tail -n1 <<<"$out" | cut -c1-240)"; fi; }
+
 if [ ! -f $TAPG ]; then
-    echo "FAIL damage pin labels swapped: $TAPG not built (make $TAPG)"
+    for w in "unchanged copy, kit LVS" "unchanged copy, netgen LVS" "nand2 A/B swapped, kit LVS" "nand2 A/B swapped, netgen LVS" \
+             "fill VDD/VSS swapped, kit LVS" "fill VDD/VSS swapped, netgen LVS"; do
+        echo "FAIL damage pin labels swapped ($w): $TAPG not built (make $TAPG)"; done
 else
     c=dotaper_nand2_hv_1
     copy $c $D/ctl A A
@@ -65,7 +84,7 @@ else
 fi
 
 # boundary cases of judge() (flow/klvs.py): deck log text + the lvsdb's problems
-$PY - "$C" <<'EOF'
+out=$($PY - "$C" 2>&1 <<'EOF'
 import os, sys
 sys.path.insert(0, "flow")
 import klvs
@@ -82,6 +101,7 @@ cases = [  # (what, log, lvsdb problems, nodevice, expect a match)
     ("device-less cell, deck mismatch by design, one pin check failed", log["nodev"], ["pins shorted between the taps: VDD VSS"], True, False),
     ("device-less cell, deck log cut before its verdict", log["unfinished"], [], True, False),
 ]
+print(f"PLAN {len(cases)}")
 for what, text, bad, nodev, want in cases:
     got = klvs.judge(text, bad, nodevice=nodev)
     ok = (not got) == want
@@ -91,17 +111,15 @@ for what, text, bad, nodev, want in cases:
     print(f"{'PASS' if ok else 'FAIL'} {tags} klvs judge: {what} -> {verdict}"
           + ("" if ok else f" (expected {'match' if want else 'FAIL'})"))
 EOF
-[ $? -eq 0 ] || echo "FAIL [limit pin_labels_swapped] [limit floating_well] klvs judge boundary cases did not run (their inputs: $C/deck_*.txt)"
+); rc=$?
+fed "[limit pin_labels_swapped] [limit floating_well] klvs judge boundary cases (their inputs: $C/deck_*.txt)"
 
 # boundary cases of netgen's report verdicts (flow/lvs.tcl), and the one-line markers alone:
 # the clean nand2 report with one pin row marked **Mismatch** / one "(no matching pin)" row
 sed '0,/^VDD .*|VDD/s//VDD                                        |VDD **Mismatch**/' $C/netgen_clean.rpt > $D/netgen_onemark.rpt
 sed '0,/^VDD .*|VDD.*$/s//(no matching pin)                          |VDD/' $C/netgen_clean.rpt > $D/netgen_nomatch.rpt
 sed 's/^Final result: Circuits match uniquely\.$/Netlists do not match.\nFinal result: Netlists do not match./' $C/netgen_clean.rpt > $D/netgen_netmis.rpt
-cmp -s $C/netgen_clean.rpt $D/netgen_netmis.rpt && echo "FAIL damage: the net-mismatch verdict changed nothing"
-cmp -s $C/netgen_clean.rpt $D/netgen_onemark.rpt && echo "FAIL damage: the **Mismatch** mark changed nothing"
-cmp -s $C/netgen_clean.rpt $D/netgen_nomatch.rpt && echo "FAIL damage: the (no matching pin) row changed nothing"
-tclsh /dev/stdin <<EOF
+out=$(tclsh /dev/stdin 2>&1 <<EOF
 set argv {}
 source flow/lvs.tcl
 proc rd {f} { set h [open \$f]; set t [read \$h]; close \$h; return \$t }
@@ -110,16 +128,31 @@ proc case {what bad want {tags ""}} {
     set v [expr {[llength \$bad] ? "FAIL [join \$bad {; }]" : "match"}]
     puts "[expr {\$ok ? "PASS" : "FAIL"}] \[limit pin_labels_swapped\]\$tags netgen verdict: \$what -> \$v[expr {\$ok ? "" : " (expected [expr {\$want ? "match" : "FAIL"}])"}]"
 }
+proc dev {r} { lvs_verdict [rd \$r] }
+proc nodev {r l s} { lvs_nodev_verdict [rd \$r] [rd \$l] [rd \$s] }
 # a net mismatch (a contact removed, an inner node cut: tests/damage.sh, tests/damage_dlyprog.sh)
 set cut " \\[limit contact_removed\\] \\[limit inner_node_cut\\] \\[limit dlyprog_inner_cut\\]"
-case "clean nand2 report" [lvs_verdict [rd $C/netgen_clean.rpt]] 1 \$cut
-case "clean nand2 report with its final result 'Netlists do not match.' (one net mismatch)" [lvs_verdict [rd $D/netgen_netmis.rpt]] 0 \$cut
-case "nand2 A/B swapped report" [lvs_verdict [rd $C/netgen_swap.rpt]] 0
-case "inv report with one property error" [lvs_verdict [rd $C/netgen_prop.rpt]] 0
-case "clean nand2 report with one pin row marked **Mismatch**" [lvs_verdict [rd $D/netgen_onemark.rpt]] 0
-case "clean nand2 report with one (no matching pin) row" [lvs_verdict [rd $D/netgen_nomatch.rpt]] 0
-case "clean fill report and netlists (no devices)" [lvs_nodev_verdict [rd $C/netgen_fill.rpt] [rd $C/fill_lay.spice] [rd $C/fill_sch.cdl]] 1
-case "fill VDD/VSS swapped report, 'pin lists equivalent' (no devices)" [lvs_nodev_verdict [rd $C/netgen_fill_swap.rpt] [rd $C/fill_lay_swap.spice] [rd $C/fill_sch.cdl]] 0
-case "clean fill report, layout netlist lacking pin VDD (no devices)" [lvs_nodev_verdict [rd $C/netgen_fill.rpt] [rd $C/fill_lay_swap.spice] [rd $C/fill_sch.cdl]] 0
+# what, the verdict (a command), match expected, more tags, the damaged copy of the clean
+# report it reads ("": none; a copy equal to the clean report fails the case: the damage changed nothing)
+set cases [list \
+    [list "clean nand2 report" {dev $C/netgen_clean.rpt} 1 \$cut ""] \
+    [list "clean nand2 report with its final result 'Netlists do not match.' (one net mismatch)" {dev $D/netgen_netmis.rpt} 0 \$cut $D/netgen_netmis.rpt] \
+    [list "nand2 A/B swapped report" {dev $C/netgen_swap.rpt} 0 "" ""] \
+    [list "inv report with one property error" {dev $C/netgen_prop.rpt} 0 "" ""] \
+    [list "clean nand2 report with one pin row marked **Mismatch**" {dev $D/netgen_onemark.rpt} 0 "" $D/netgen_onemark.rpt] \
+    [list "clean nand2 report with one (no matching pin) row" {dev $D/netgen_nomatch.rpt} 0 "" $D/netgen_nomatch.rpt] \
+    [list "clean fill report and netlists (no devices)" {nodev $C/netgen_fill.rpt $C/fill_lay.spice $C/fill_sch.cdl} 1 "" ""] \
+    [list "fill VDD/VSS swapped report, 'pin lists equivalent' (no devices)" {nodev $C/netgen_fill_swap.rpt $C/fill_lay_swap.spice $C/fill_sch.cdl} 0 "" ""] \
+    [list "clean fill report, layout netlist lacking pin VDD (no devices)" {nodev $C/netgen_fill.rpt $C/fill_lay_swap.spice $C/fill_sch.cdl} 0 "" ""] \
+]
+puts "PLAN [llength \$cases]"
+foreach c \$cases {
+    lassign \$c what cmd want tags dmg
+    if {\$dmg ne "" && [rd \$dmg] eq [rd $C/netgen_clean.rpt]} {
+        puts "FAIL \\[limit pin_labels_swapped\\]\$tags netgen verdict: \$what: the damage changed nothing (\$dmg equals $C/netgen_clean.rpt)"
+    } else { case \$what [eval \$cmd] \$want \$tags }
+}
 EOF
-[ $? -eq 0 ] || echo "FAIL [limit pin_labels_swapped] [limit contact_removed] [limit inner_node_cut] [limit dlyprog_inner_cut] netgen verdict boundary cases did not run (their inputs: $C)"
+); rc=$?
+fed "[limit pin_labels_swapped] [limit contact_removed] [limit inner_node_cut] [limit dlyprog_inner_cut] netgen verdict boundary cases (their inputs: $C)"
+closing

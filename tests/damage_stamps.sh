@@ -8,23 +8,36 @@
 #     green run must be gone and the runner must FAIL them naming the cell.
 #  B. the cell's extraction cannot run (a prerequisite fails, the checks are not re-run): the
 #     old stamps are still on disk; the runner must FAIL them naming the cell, not PASS them.
+# A case whose set-up fails (not built green first, damage not applied, not green again) prints
+# a FAIL line for each of its checks.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
 cell=dotaper_inv_hv_1; tap=dotaper_tap_hv
+lvsA=(lvs.ok); simA=(sim_typ.ok sim_slow.ok); gone=(lvs.ok sim_typ.ok sim_slow.ok); oldB=(lvs.ok sim_typ.ok sim_slow.ok)
+nA=$((${#lvsA[@]} + ${#simA[@]} + ${#gone[@]})); nB=${#oldB[@]}
+plan $((nA + nB))
+# notrun CASE N MSG: the N checks of case A or B fail, not run
+notrun() { local i; for ((i = 1; i <= $2; i++)); do echo "FAIL [fault stale_stamp] damage stamps $1 ($cell), check $i of $2 NOT run: $3"; done; }
 S=$PWD/build/damage_stamps; T=$S/tree
 rm -rf $S; mkdir -p $T/cells $T/build/cells $T/tests
 stamps=$(make -s print-stamps | tr ' ' '\n' | grep "^build/cells/$cell/")
-for s in $stamps; do [ -e "$s" ] || { echo "FAIL [fault stale_stamp] damage stamps: $s not built green first (run make checks)"; exit 0; }; done
+setup=""
+for s in $stamps; do [ -e "$s" ] || { setup="$s not built green first (run make checks)"; break; }; done
+[ -n "$stamps" ] || setup="make print-stamps names no stamp of $cell"
+if [ -n "$setup" ]; then notrun A $nA "$setup"; notrun B $nB "$setup"; fi
+if [ -z "$setup" ]; then  # (set-up: the scratch copy, green before damage)
 cp -a Makefile flow tech char lib spec $T/
 # every folder holding an included .mk (the Makefile must parse in the copy)
 for d in $(sed -n 's|^include \(.*\)/[^/]*$|\1|p' Makefile | sort -u); do mkdir -p $T/$(dirname $d); [ -e $T/$d ] || cp -a $d $T/$d; done
- cp -a tests/stamps.sh $T/tests/
+cp -a tests/stamps.sh tests/verdicts.sh $T/tests/
 cp -a cells/$cell cells/$tap $T/cells/; cp -a build/cells/$cell build/cells/$tap $T/build/cells/
 cd $T
 # mk LOG: incremental make of the cell's checks, every stamp a goal (as tests/run.sh does)
 mk() { make -k -j2 $stamps > $S/$1.make.log 2>&1; echo $? > $S/$1.rc; bash tests/stamps.sh $S/$1.make.log $stamps > $S/$1.judge; }
 mk base
-if grep -q '^FAIL' $S/base.judge; then echo "FAIL [fault stale_stamp] damage stamps: scratch copy of $cell not green before damage: $(grep -m1 '^FAIL' $S/base.judge)"; exit 0; fi
+if grep -q '^FAIL' $S/base.judge; then setup="scratch copy of $cell not green before damage: $(grep -m1 '^FAIL' $S/base.judge)"; notrun A $nA "$setup"; notrun B $nB "$setup"; fi
+fi  # (set-up)
 # expect CASE STAMP... : make failed, and each named stamp judged FAIL naming the cell
 expect() { local c=$1 what=$2; shift 2; local s l
     for s in "$@"; do
@@ -33,16 +46,17 @@ expect() { local c=$1 what=$2; shift 2; local s l
         else echo "FAIL [fault stale_stamp] damage $what NOT caught (make rc=$(cat $S/$c.rc)): ${l:-no line for $s}"; fi
     done; }
 
+if [ -z "$setup" ]; then  # (cases A and B, on a green scratch copy)
 # A. broken sources of the cell
 cdl=cells/$cell/$cell.cdl; tt=cells/$cell/$cell.tt
 cp -p $cdl $S/cdl.orig; cp -p $tt $S/tt.orig
 sed -i -E '0,/[wW]=1\.1u/s//W=1.0u/' $cdl; sed -i 's/^0 : 1$/0 : 0/' $tt
-if cmp -s $cdl $S/cdl.orig || cmp -s $tt $S/tt.orig; then echo "FAIL [fault stale_stamp] damage stamps A: damage not applied to $cdl/$tt"
+if cmp -s $cdl $S/cdl.orig || cmp -s $tt $S/tt.orig; then notrun A $nA "damage not applied to $cdl/$tt"
 else
     mk a
-    expect a "stamps A, schematic W 1.1->1.0 um ($cell): stale lvs.ok" build/cells/$cell/lvs.ok
-    expect a "stamps A, truth table 0->0 ($cell): stale sim stamp" build/cells/$cell/sim_typ.ok build/cells/$cell/sim_slow.ok
-    for s in lvs.ok sim_typ.ok sim_slow.ok; do
+    expect a "stamps A, schematic W 1.1->1.0 um ($cell): stale lvs.ok" "${lvsA[@]/#/build/cells/$cell/}"
+    expect a "stamps A, truth table 0->0 ($cell): stale sim stamp" "${simA[@]/#/build/cells/$cell/}"
+    for s in "${gone[@]}"; do
         [ -e build/cells/$cell/$s ] && echo "FAIL [fault stale_stamp] damage stamps A: green-run stamp $cell/$s left after its check failed" \
                                    || echo "PASS [fault stale_stamp] damage stamps A: green-run stamp $cell/$s removed by its failed check"
     done
@@ -51,10 +65,14 @@ cp -p $S/cdl.orig $cdl; cp -p $S/tt.orig $tt
 
 # B. the extraction of the cell cannot run; LVS and sim are not re-run, their old stamps stay
 mk b0  # green again after A
-if grep -q '^FAIL' $S/b0.judge; then echo "FAIL [fault stale_stamp] damage stamps B: $cell not green again after A: $(grep -m1 '^FAIL' $S/b0.judge)"; exit 0; fi
-rm -rf build/cells/$cell/ext; echo damaged > build/cells/$cell/ext; touch flow/extract.tcl
-mk b
-present=1; for s in lvs.ok sim_typ.ok sim_slow.ok; do [ -e build/cells/$cell/$s ] || present=0; done
-if [ $present = 1 ]; then
-    expect b "stamps B, extraction of $cell failed: old stamp" build/cells/$cell/lvs.ok build/cells/$cell/sim_typ.ok build/cells/$cell/sim_slow.ok
-else echo "FAIL [fault stale_stamp] damage stamps B: the old stamps of $cell are not on disk, the case tests nothing ($(cat $S/b.judge | tr '\n' ' '))"; fi
+if grep -q '^FAIL' $S/b0.judge; then notrun B $nB "$cell not green again after A: $(grep -m1 '^FAIL' $S/b0.judge)"
+else
+    rm -rf build/cells/$cell/ext; echo damaged > build/cells/$cell/ext; touch flow/extract.tcl
+    mk b
+    present=1; for s in "${oldB[@]}"; do [ -e build/cells/$cell/$s ] || present=0; done
+    if [ $present = 1 ]; then
+        expect b "stamps B, extraction of $cell failed: old stamp" "${oldB[@]/#/build/cells/$cell/}"
+    else notrun B $nB "the old stamps of $cell are not on disk, the case tests nothing ($(grep -v '^PLAN\|^END' $S/b.judge | tr '\n' ' '))"; fi
+fi
+fi  # (cases A and B)
+closing

@@ -7,6 +7,11 @@
 # VDDL check naming the fault. PASS/FAIL lines as tests/damage.sh. Needs `make block`.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+modes=(short open)
+# per damage: netgen block LVS and the VDDL check, one line each (both FAIL when the damaged
+# copy could not be made or the block is not built)
+plan $((2 * ${#modes[@]}))
 RC=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC="magic -dnull -noconsole -rcfile $RC"
 PY=$PYTHON_EXE
@@ -18,16 +23,22 @@ expect_fail() {  # what pattern cmd...
     if [ $rc -ne 0 ] && grep -q "FAIL.*$pat\|$pat.*FAIL" <<<"$out"; then echo "PASS damage $what caught: $(grep -m1 "FAIL" <<<"$out" | cut -c1-220)"
     else echo "FAIL damage $what NOT caught (rc=$rc): $(tail -n1 <<<"$out" | cut -c1-220)"; fi
 }
+pre=""
 if [ ! -f $BLK/block.gds ] || [ ! -f $BLK/masters.cdl ] || [ ! -f $BLK/block.cdl ]; then
-    echo "FAIL damage block VDDL: $BLK/block.gds not built (make block)"; exit 0
-fi
-cat $BLK/masters.cdl $BLK/block.cdl | grep -v '^\*\.BUS' > $D/ref.cdl
-for m in short open; do
+    pre="$BLK/block.gds not built (make block)"
+else cat $BLK/masters.cdl $BLK/block.cdl | grep -v '^\*\.BUS' > $D/ref.cdl; fi
+for m in "${modes[@]}"; do
     d=$D/$m; mkdir -p $d/mext
-    $PY tests/damage_vddl.py $BLK/block.gds $d/block.gds $m > $d/damage.log 2>&1 || { echo "FAIL damage block VDDL $m: $(tail -n1 $d/damage.log)"; continue; }
     if [ $m = short ]; then what="VDDL shorted to VDD"; pat="pin VDDL on net VDD,"
     else what="VDDL of the lowest level shifter cut off"; pat="dotaper_ls[a-z]*_hv_[0-9]*_0 (dotaper_ls"; fi
+    err=$pre
+    if [ -z "$err" ]; then $PY tests/damage_vddl.py $BLK/block.gds $d/block.gds $m > $d/damage.log 2>&1 || err="tests/damage_vddl.py: $(tail -n1 $d/damage.log)"; fi
+    if [ -n "$err" ]; then
+        for w in "netgen block LVS" "VDDL check"; do echo "FAIL damage block VDDL $m ($what, $w): $err"; done
+        continue
+    fi
     GDS=$PWD/$d/block.gds TOP=$top OUTDIR=$PWD/$d/mext $MAGIC flow/block/extract.tcl > $d/mext/log 2>&1
     expect_fail "$what, netgen block LVS ($top)" $top tclsh flow/block/lvs.tcl $top $d/mext/${top}_lvs.spice $D/ref.cdl $d/lvs.rpt
     expect_fail "$what, VDDL check ($top)" "$pat" tclsh flow/block/vddl.tcl $top $d/mext/${top}_lvs.spice $d/mext/$top.ext $D/ref.cdl
 done
+closing

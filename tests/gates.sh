@@ -12,19 +12,29 @@
 # last line "PASS [fault gate_just_past_limit] [limit gate_just_past_limit] every gate's boundary cases: N gates, M cases".
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
 PY=${PYTHON_EXE:-python3}
+# the 4 cases of the stamps rule (st below) and the last line; each part's cases are planned
+# when it has reported their number
+plan 5
 gates=0; cases=0; wrong=0
-# run one part; its last line is "<name>: N gates, M cases, K wrong"
+# broken: the parts that did not report or exited non-zero with no wrong case (named in the last line)
+broken=""
+# run one part; its last line is "<name>: N gates, M cases, K wrong": M cases planned, then its
+# PASS/FAIL lines. A part that did not report its count has no plan and its lines are shown
+# as context only; it and a part exiting non-zero with no wrong case fail the last line.
 part() {
     local out rc sum
     out=$("$@" 2>&1); rc=$?
-    printf '%s\n' "$out" | grep -E '^(PASS|FAIL) '
     sum=$(printf '%s\n' "$out" | tail -n 1)
     if [[ $sum =~ ^[a-z.]+:\ ([0-9]+)\ gates,\ ([0-9]+)\ cases,\ ([0-9]+)\ wrong$ ]]; then
+        plan "${BASH_REMATCH[2]}"
+        printf '%s\n' "$out" | grep -E '^(PASS|FAIL) '
         gates=$((gates + BASH_REMATCH[1])); cases=$((cases + BASH_REMATCH[2])); wrong=$((wrong + BASH_REMATCH[3]))
-        [ "$rc" = 0 ] || [ "${BASH_REMATCH[3]}" != 0 ] || { echo "FAIL gates: $* exit $rc"; wrong=$((wrong + 1)); }
+        [ "$rc" = 0 ] || [ "${BASH_REMATCH[3]}" != 0 ] || { broken="$broken; $* exit $rc"; wrong=$((wrong + 1)); }
     else
-        echo "FAIL gates: $* did not finish (exit $rc): $(printf '%s\n' "$out" | tail -n 3 | tr '\n' ' ')"; wrong=$((wrong + 1))
+        printf '%s\n' "$out" | grep -E '^(PASS|FAIL) ' | sed "s|^|  (unfinished $*) |"
+        broken="$broken; $* did not finish (exit $rc): $(printf '%s\n' "$out" | tail -n 3 | tr '\n' ' ')"; wrong=$((wrong + 1))
     fi
 }
 part tclsh tests/gates.tcl
@@ -37,7 +47,7 @@ st() {  # what, stamp present (1/0), log line, expected verdict (PASS/FAIL)
     local s=$T/cell/sim_typ.ok
     mkdir -p "$T/cell"; rm -f "$s"; [ "$2" = 1 ] && touch "$s"
     printf '%s\n' "make: *** [Makefile:82: $T/other.ok] Error 1" "$3" > "$T/make.log"
-    local got; got=$(bash tests/stamps.sh "$T/make.log" "$s" | cut -d' ' -f1)
+    local got; got=$(bash tests/stamps.sh "$T/make.log" "$s" | grep -E '^(PASS|FAIL) ' | cut -d' ' -f1)
     cases=$((cases + 1))
     if [ "$got" = "$4" ]; then echo "PASS [limit stale_stamp] stamps rule: $1 -> ${got,,} as expected"
     else echo "FAIL [limit stale_stamp] stamps rule: $1 -> ${got:-nothing}, expected $4"; wrong=$((wrong + 1)); fi
@@ -49,4 +59,5 @@ st "stamp present, make names another stamp (sim_typ.ok.x) not remade" 1 "make: 
 gates=$((gates + 1))
 
 if [ "$wrong" = 0 ] && [ "$cases" -gt 0 ]; then echo "PASS [fault gate_just_past_limit] [limit gate_just_past_limit] every gate's boundary cases: $gates gates, $cases cases"
-else echo "FAIL [fault gate_just_past_limit] [limit gate_just_past_limit] every gate's boundary cases: $wrong of $cases cases wrong ($gates gates)"; fi
+else echo "FAIL [fault gate_just_past_limit] [limit gate_just_past_limit] every gate's boundary cases: $wrong of $cases cases wrong ($gates gates)$broken"; fi
+closing

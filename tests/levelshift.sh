@@ -4,8 +4,16 @@
 # (The per-cell check build/cells/<cell>/ls.ok is a stamp of tests/run.sh.) PASS/FAIL lines.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
 J=${JOBS:-$(nproc)}
 libs=(); for k in typ slow fast; do libs+=("$(tclsh char/lslib.tcl libname $k).lib"); done
+vdefs=("" -DUSE_POWER_PINS)
+mainks=(typ_3p30V_25C slow_3p00V_125C fast_3p60V_m40C)
+# the lines of fixed count: a view per Liberty and the Verilog (regenerated), per Liberty
+# char/lslib.tcl check (one line) and sta, iverilog per define, the docs, default_max_transition
+# per main-library corner, internal_power on the arcs, the gate boundary cases (one line).
+# The leakage and drive-limit blocks state theirs below, once their cell lists are known.
+plan $(( (${#libs[@]} + 1) + 2 * ${#libs[@]} + ${#vdefs[@]} + 1 + ${#mainks[@]} + 1 + 1 ))
 views=(); for f in "${libs[@]}" dotaper_ls_hv.v; do views+=(build/lib/$f); done
 mkdir -p build/check_ls
 make -k -j"$J" "${views[@]}" docs/levelshift.md > build/check_ls/make.log 2>&1
@@ -19,7 +27,7 @@ for f in "${libs[@]}"; do
     out=$(printf 'read_liberty lib/%s\n' "$f" | sta -no_init -no_splash -exit /dev/stdin 2>&1)
     if [ -z "$out" ] && [ -s lib/$f ]; then echo "PASS sta reads lib/$f silently"; else echo "FAIL sta reads lib/$f: $(head -n1 <<<"$out")"; fi
 done
-for d in "" -DUSE_POWER_PINS; do
+for d in "${vdefs[@]}"; do
     if out=$(iverilog -g2005 -gspecify $d -o build/check_ls/v.vvp lib/dotaper_ls_hv.v 2>&1); then echo "PASS iverilog lib/dotaper_ls_hv.v ${d:-plain}"
     else echo "FAIL iverilog lib/dotaper_ls_hv.v ${d:-plain}: $(head -n1 <<<"$out")"; fi
 done
@@ -28,13 +36,19 @@ else echo "FAIL docs/levelshift.md or a docs/datasheets/dotaper_ls*.md differs f
 # ---- issue 23: DC leakage, internal_power, max_transition, A's capacitance and drive limit, main rail ----
 declare -A LSC=([typ]=tt_25 [slow]=ss_125 [fast]=ff_m40)
 cells=(); for f in build/cells/dotaper_ls*_hv_*/pex.spice; do c=${f#build/cells/}; cells+=("${c%%/*}"); done
+# char/lslib.tcl leakcheck: one line per cell of the Liberty file (lsl::cells, the list it
+# loops over); a file whose cells cannot be read fails in one line instead
 for k in typ slow fast; do
     f=lib/$(tclsh char/lslib.tcl libname $k).lib
-    dats=(); for c in "${cells[@]}"; do dats+=(build/ls/$c/${LSC[$k]}.dat); done
-    tclsh char/lslib.tcl leakcheck $f "${dats[@]}"
+    n=$(tclsh /dev/stdin "$f" <<<'source char/lslib.tcl; lassign [lsl::cells [lindex $argv 0]] g c; puts [expr {[llength $c]/2}]' 2>/dev/null)
+    if [[ $n =~ ^[0-9]+$ ]] && [ "$n" -gt 0 ]; then
+        plan $n
+        dats=(); for c in "${cells[@]}"; do dats+=(build/ls/$c/${LSC[$k]}.dat); done
+        tclsh char/lslib.tcl leakcheck $f "${dats[@]}"
+    else plan 1; echo "FAIL [ls.leakage_dc] $f: no level-shifter cell read ('$n')"; fi
 done
 # default_max_transition equal to the main library's, every corner
-for k in typ_3p30V_25C slow_3p00V_125C fast_3p60V_m40C; do
+for k in "${mainks[@]}"; do
     m=$(zcat lib/dotaper_hv_$k.lib.gz 2>/dev/null | sed -n 's/^ *default_max_transition : \([0-9.]*\);.*/\1/p' | head -n1)
     c=${k%%_*}; f=lib/$(tclsh char/lslib.tcl libname $c).lib
     l=$(sed -n 's/^ *default_max_transition : \([0-9.]*\);.*/\1/p' $f | head -n1)
@@ -48,8 +62,11 @@ if read -r miss narcs where < <(tclsh char/lslib.tcl ipmissing lib/dotaper_ls_hv
     if [ "$miss" = 0 ]; then echo "PASS [ls.internal_power_missing_count] internal_power on all $narcs level-shifter arcs of lib/dotaper_ls_hv_*.lib"
     else echo "FAIL [ls.internal_power_missing_count] $miss of $narcs level-shifter arcs without internal_power: $where"; fi
 else echo "FAIL [ls.internal_power_missing_count] no level-shifter arc counted in lib/dotaper_ls_hv_*.lib"; fi
-# A's drive limit by simulation at every corner (lsup_hv: switches just inside, stalls just past)
-for k in typ slow fast; do
+# A's drive limit by simulation at every corner (lsup_hv: switches just inside, stalls just past);
+# char/lslib.tcl drivecheck prints one line per cell and corner
+dks=(typ slow fast)
+plan $(( ${#dks[@]} * ${#cells[@]} ))
+for k in "${dks[@]}"; do
     f=lib/$(tclsh char/lslib.tcl libname $k).lib
     for c in "${cells[@]}"; do tclsh char/lslib.tcl drivecheck $c build/cells/$c/pex.spice $f build/check_ls/drive/${c}_$k; done
 done
@@ -75,3 +92,4 @@ case "drive limit round trip ($r ohm)" [expr {abs($r-5935) < 1e-6}] 1
 case "leakage sums both supplies" [expr {abs([ls::leakpower -1e-12 2e-12 3.3 1.2]-5.7e-12) < 1e-20}] 1
 if {[llength $bad]} { puts "FAIL \[ls.gates\] [llength $bad] of $n boundary cases wrong: [join $bad {; }]" } else { puts "PASS \[ls.gates\] $n boundary cases of the settled-leakage, Liberty-leakage and drive-limit gates" }
 TCL
+closing

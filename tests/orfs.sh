@@ -6,20 +6,24 @@
 # Then tests/damage_orfs.sh breaks platform copies. One PASS/FAIL line per check.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+# one line per stamp (chk), the cells of the routed netlist, the map check, the damaged map, the
+# latch map's use; tests/damage_orfs.sh states its own lines (its PLAN lines add up with these)
+stamps=(orfs.ok plat.ok drc.ok lvs.ok equiv.ok)
+plan $(( ${#stamps[@]} + 1 + 1 + 1 + 1 ))
 J=${JOBS:-$(nproc)}
 O=build/orfs/cmp8
 mkdir -p build
-make -k -j"$J" $O/orfs.ok $O/plat.ok $O/drc.ok $O/lvs.ok $O/equiv.ok > build/orfs.make.log 2>&1
+make -k -j"$J" "${stamps[@]/#/$O/}" > build/orfs.make.log 2>&1
 chk() { # name stamp log
     if [ -f "$O/$2" ] && ! grep -Fq "Target '$O/$2' not remade because of errors." build/orfs.make.log; then
         echo "PASS [feature orfs.platform] orfs cmp8 $1: $(grep -v '^\s*$' "$3" 2>/dev/null | tail -n 1)"
     else echo "FAIL [feature orfs.platform] orfs cmp8 $1 (see $3, build/orfs.make.log)"; fi
 }
-chk "synth..finish, GDS merged" orfs.ok $O/orfs.run.log
-chk platform plat.ok $O/plat.ok.log
-chk "kit DRC" drc.ok $O/drc.ok.log
-chk "LVS (netgen, routed netlist)" lvs.ok $O/lvs.ok.log
-chk "routed netlist = RTL" equiv.ok $O/equiv.ok.log
+declare -A what=([orfs.ok]="synth..finish, GDS merged" [plat.ok]=platform [drc.ok]="kit DRC"
+                 [lvs.ok]="LVS (netgen, routed netlist)" [equiv.ok]="routed netlist = RTL")
+declare -A slog=([orfs.ok]=$O/orfs.run.log)
+for s in "${stamps[@]}"; do chk "${what[$s]}" $s "${slog[$s]:-$O/$s.log}"; done
 # synthesis used the platform's tie cells (constant id output) and the logic cells
 v=$O/results/dotaper_hv/cmp8/base/6_final.v
 if [ -f $O/orfs.ok ] && grep -q dotaper_tiehi_hv $v && grep -q dotaper_tielo_hv $v && grep -Eq "dotaper_(nand|nor|a21oi|o21ai)" $v; then
@@ -45,4 +49,9 @@ if grep -q 'cell *( *dotaper_dlhq_hv_1 *)' build/orfs/platform/lib/dotaper_hv_ty
 else
     [ -z "$lmf" ] && echo "PASS orfs maps: no dotaper_dlhq_hv_1 in the Liberty yet, LATCH_MAP_FILE unset" || echo "FAIL orfs maps: LATCH_MAP_FILE=$lmf names a cell the Liberty lacks"
 fi
-bash tests/damage_orfs.sh 2>&1
+# the damaged platforms: tests/damage_orfs.sh's lines (its PLAN, verdicts and END) go through
+# unchanged; it must exit 0 and end with its closing line (this script's exit status, below)
+bash tests/damage_orfs.sh > build/orfs.damage.out 2>&1; drs=$?
+cat build/orfs.damage.out
+closing
+[ $drs = 0 ] && [ "$(awk 'NF { l = $0 } END { print l }' build/orfs.damage.out)" = "END damage_orfs.sh" ]

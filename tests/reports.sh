@@ -7,6 +7,7 @@
 # comparison's verdict on 0 differing lines passes, on 1 fails.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
 J=${JOBS:-$(nproc)}
 ok()  { echo "PASS $*"; }
 bad() { echo "FAIL $*"; }
@@ -15,6 +16,10 @@ R=build/reports; D=$R/damage
 mkdir -p $R; rm -rf $D; mkdir -p $D/docs
 # the reports CI builds (make print-ci-goals); a no-op once built
 ci=(cells picker study block)
+# the reports damaged by hand (gcd: against its committed copy)
+damaged=(cells picker study block gcd)
+# each CI report against its regeneration, each damaged report, the gate's 3 boundary checks
+plan $((${#ci[@]} + ${#damaged[@]} + 3))
 make -k -j"$J" $(for n in "${ci[@]}"; do echo build/docs/$n.md; done) > $R/make.log 2>&1
 # never compare a stale regeneration: a goal make could not remake fails here
 notremade() { grep -Fq "Target '$1' not remade because of errors." $R/make.log; }
@@ -35,7 +40,7 @@ declare -A what=(
     [block]='^\| signal wirelength '
     [gcd]='^\| \*\*Fmax, typ'
 )
-for n in cells picker study block gcd; do
+for n in "${damaged[@]}"; do
     c=docs/$n.md
     if ! e=$(tclsh $CMP -damage $c $D/$c "${what[$n]}" 2>&1); then bad "[fault report_edited] $c: could not edit a figure: $e"; continue; fi
     if [ "$n" = gcd ]; then g=$c
@@ -58,3 +63,4 @@ if [ -f $D/docs/cells.md ]; then
         ok "[limit report_edited] docs/cells.md against itself: $n0 differing lines, passes; with one figure edited: $n1, fails"
     else bad "[limit report_edited] docs/cells.md: $n0 differing lines against itself, $n1 with one figure edited (want 0 passing, 1 failing)"; fi
 else bad "[limit report_edited] no damaged copy of docs/cells.md"; fi
+closing

@@ -14,8 +14,14 @@ pass=0; fail=0
 t0=$(date +%s); [ -d build/cells ] && clean=0 || clean=1
 ok()  { pass=$((pass+1)); echo "PASS $*"; echo "PASS $*" >> build/results.txt; }
 bad() { fail=$((fail+1)); echo "FAIL $*"; echo "FAIL $*" >> build/results.txt; }
-# count FILE: the PASS/FAIL lines of a test script's output file
+# count FILE: the PASS/FAIL lines of a file (flow/figures.tcl's log)
 count() { while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < "$1"; }
+# every test script runs through tests/judge.sh (issue 38): run_script keeps its output and exit
+# status in build/tlog, collect counts its verdicts and fails it, naming it, on a non-zero exit
+# status, a verdict count other than the PLAN it states or an output without its closing line
+source tests/judge.sh
+TLOG=build/tlog; rm -rf $TLOG; mkdir -p $TLOG
+collect() { while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(judge_script "$1"); }
 
 # every stamp is a goal, so that make names each one it could not remake (tests/stamps.sh)
 stamps=$(make -s print-stamps)
@@ -23,9 +29,7 @@ stamps=$(make -s print-stamps)
 # that the block, ORFS, the study, the proofs and the characterisation overlap. The scripts make
 # their goals again (a no-op once built) and judge them from their own logs, as before.
 make -k -j"$J" $stamps build/lib/dotaper_hv.lef $(make -s print-ci-goals) > build/make.log 2>&1
-while read -r line; do
-    case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
-done < <(bash tests/stamps.sh build/make.log $stamps)
+run_script tests/stamps.sh build/make.log $stamps; collect tests/stamps.sh
 # never compare a stale file: a goal make could not remake fails here (same for later makes)
 notremade() { grep -Fq "Target '$1' not remade because of errors." "$2"; }
 
@@ -51,9 +55,7 @@ for c in tests/cases/picker/*; do for k in typ slow; do
     notremade "build/verify/$(basename $c)_$k.log" build/make.verify.log && line="FAIL not remade, a prerequisite failed (see build/make.log)"
     case "$line" in PASS*) ok "picker verify: ${line#PASS }";; *) bad "picker verify $(basename $c) $k: ${line#FAIL }";; esac
 done; done
-while read -r line; do
-    case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac
-done < <(bash tests/picker_cli.sh 2>&1)
+run_script tests/picker_cli.sh; collect tests/picker_cli.sh
 
 # supply-noise study: equal delay checked on the tables, planted wide stage must raise peak IDD
 make -k -j"$J" build/study/table_typ.txt build/study/table_slow.txt > build/make.study.log 2>&1; cat build/make.study.log >> build/make.log
@@ -66,16 +68,15 @@ done
 r=$(tclsh study/study.tcl plant 2>&1 | tail -n 1)
 case "$r" in PASS*) ok "[fault study_planted_stage] ${r#PASS }";; *) bad "[fault study_planted_stage] ${r#FAIL }";; esac
 r=$(tclsh study/study.tcl distinct 2>&1 | tail -n 1); case "$r" in PASS*) ok "${r#PASS }";; *) bad "${r#FAIL }";; esac
-while read -r line; do case "$line" in PASS*) ok "${line#PASS }";; FAIL*) bad "${line#FAIL }";; esac; done < <(bash tests/damage_study.sh 2>&1)
+run_script tests/damage_study.sh; collect tests/damage_study.sh
 
 # Liberty, Verilog, CDL, datasheets and their checks (tests/char.sh); the routed block (tests/block.sh)
 # and the other report checks: independent of one another once built, so they run side by side
 # (each into its own file under build/tlog), and their lines are counted in this fixed order
-mkdir -p build/tlog
 side=(tests/char.sh tests/block.sh tests/benchtable.sh tests/npn.sh tests/synth.sh tests/family.sh tests/indep.sh)
-for t in "${side[@]}"; do bash $t > build/tlog/$(basename $t).out 2>&1 & done
+for t in "${side[@]}"; do run_script $t & done
 wait
-for t in "${side[@]}"; do count build/tlog/$(basename $t).out; done
+for t in "${side[@]}"; do collect $t; done
 
 # damaged copies must be caught by the check meant for them; then the ORFS platform (cmp8 through
 # synth..finish, platform check, DRC, LVS, equivalence; damaged platforms, tests/orfs.sh). Each
@@ -85,16 +86,16 @@ tail=(tests/damage.sh tests/damage_logic.sh tests/damage_stamps.sh tests/damage_
       tests/damage_libcheck.sh tests/damage_picker.sh tests/codemap.sh tests/damage_dlyprog.sh tests/damage_thickox.sh
       tests/damage_via.sh tests/damage_leakdc.sh tests/damage_family.sh tests/levelshift.sh tests/damage_ls.sh
       tests/damage_vddl.sh tests/damage_checkpl.sh tests/damage_kitxor.sh tests/damage_seq.sh tests/orfs.sh tests/damage_misc.sh
-      tests/damage_array.sh tests/unmet.sh tests/damage_gen.sh tests/damage_picker_case.sh tests/shared.sh tests/ci_env.sh tests/gates.sh tests/damage_kit.sh tests/damage_decap.sh tests/damage_pinswap.sh tests/reports.sh tests/template_doc.sh tests/damage_indep.sh)
+      tests/damage_array.sh tests/unmet.sh tests/damage_gen.sh tests/damage_picker_case.sh tests/shared.sh tests/ci_env.sh tests/gates.sh tests/damage_kit.sh tests/damage_decap.sh tests/damage_pinswap.sh tests/reports.sh tests/template_doc.sh tests/damage_indep.sh tests/runner.sh)
 # start order (measured longest first), then the rest in list order
 first=(tests/orfs.sh tests/damage_seq.sh tests/damage_libcheck.sh tests/damage_kitxor.sh tests/damage.sh)
 order=("${first[@]}"); for t in "${tail[@]}"; do [[ " ${first[*]} " == *" $t "* ]] || order+=("$t"); done
 for t in "${order[@]}"; do
     while [ "$(jobs -rp | wc -l)" -ge "$J" ]; do wait -n; done
-    bash $t > build/tlog/$(basename $t).out 2>&1 &
+    run_script $t &
 done
 wait
-for t in "${tail[@]}"; do count build/tlog/$(basename $t).out; done
+for t in "${tail[@]}"; do collect $t; done
 
 # the brief (spec/brief.tsv): the figures this run can measure (flow/figures.tcl, build/figures.log),
 # CI's time (a figure only on 2 cores from a clean build/), then the list of rows not met

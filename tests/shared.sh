@@ -4,10 +4,15 @@
 # Without ../shared the copies are what the build reads: each must exist and be non-empty.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
+# the copies (make print-shared: SOURCE:COPY pairs)
+pairs=($(make -s print-shared))
+# one check per copy, the damage, no script reading ../shared
+plan $((${#pairs[@]} + 2))
 # compare SHAREDDIR: one PASS/FAIL line per copy
 compare() {
     local S=$1 p src dst
-    for p in $(make -s print-shared); do src=$S/${p%%:*} dst=${p##*:}
+    for p in "${pairs[@]}"; do src=$S/${p%%:*} dst=${p##*:}
         if [ ! -s "$dst" ]; then echo "FAIL shared copy $dst missing or empty (make shared-sync)"
         elif [ ! -d "$S" ]; then echo "PASS shared copy $dst present ($S absent: the copy stands alone)"
         elif [ ! -f "$src" ]; then echo "FAIL shared copy $dst: its source $src is gone"
@@ -29,3 +34,4 @@ hits=$(grep -rnI --exclude-dir=.git --exclude-dir=build --exclude-dir=docs --exc
        -e '\.\./shared' . | grep -v 'shared/refs/' | grep -v 'copy of \.\./shared' | grep -v '^./Makefile:[0-9]*:\(SHARED *?=\|#\)')
 [ -z "$hits" ] && echo "PASS no script reads ../shared (the build uses the copies in spec/)" \
                || echo "FAIL a script reads ../shared directly: $(head -n1 <<<"$hits")"
+closing

@@ -5,7 +5,9 @@
 # every check recipe removes its stamp before it runs, so a failed check leaves none, and a
 # stamp whose prerequisite failed (recipe not run, old stamp still there) is named by make.
 set -u
+source "$(dirname "$0")/verdicts.sh"
 log=$1; shift
+plan $#
 for s in "$@"; do
     name=${s#build/}
     # the abutment array's DRC proves a brief feature (spec/brief.tsv, flow/unmet.tcl)
@@ -18,3 +20,4 @@ for s in "$@"; do
         echo "PASS $name"
     fi
 done
+closing

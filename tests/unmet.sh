@@ -7,8 +7,18 @@
 # and pack lib/ and docs/ when the list is empty. One PASS/FAIL line per case.
 set -u
 cd "$(dirname "$0")/.."
+source tests/verdicts.sh
 F=tests/cases/unmet
 W=build/unmet_test
+# the rows of expect.tsv, one check each (comment and blank rows skipped)
+rows=()
+while IFS=$'\t' read -r row want text what; do
+    case "$row" in \#*|"") continue;; esac
+    rows+=("$row"$'\t'"$want"$'\t'"$text"$'\t'"$what")
+done < $F/expect.tsv
+# each row, the row count; 6 bad inputs; the figure writer; 4 fixture releases; the repository's
+# release; 2 figures from results lines
+plan $((${#rows[@]} + 1 + 6 + 1 + 4 + 1 + 2))
 rm -rf $W; mkdir -p $W
 # the fixture's repository: its views, and the build outputs the checker reads
 cp -r $F/root $W/root
@@ -17,8 +27,8 @@ cp $F/array.cells $W/root/build/array/array.cells
 cp $F/block.def.txt $W/root/build/block/block.def
 if tclsh flow/unmet.tcl -root $W/root -brief $F/brief.tsv -results $F/results.txt -figures $F/figures \
         -stamps $F/stamps.txt -out $W/unmet.tsv > $W/unmet.out 2> $W/unmet.err; then
-    while IFS=$'\t' read -r row want text what; do
-        case "$row" in \#*|"") continue;; esac
+    for r in "${rows[@]}"; do
+        IFS=$'\t' read -r row want text what <<<"$r"
         kind=${row%% *}; id=${row#* }
         got=$(awk -F'\t' -v k="$kind" -v i="$id" '$1 == k && $2 == i' $W/unmet.tsv)
         if [ "$want" = met ]; then
@@ -27,12 +37,17 @@ if tclsh flow/unmet.tcl -root $W/root -brief $F/brief.tsv -results $F/results.tx
         elif [ -z "$got" ]; then echo "FAIL unmet checker: $what: $id not listed"
         elif [[ "$(cut -f4 <<<"$got")" == *"$text"* ]]; then echo "PASS unmet checker: $what ($id: $(cut -f4 <<<"$got"))"
         else echo "FAIL unmet checker: $what: $id listed without '$text': $(cut -f4 <<<"$got")"; fi
-    done < $F/expect.tsv
+    done
     n=$(grep -c . $W/unmet.tsv); e=$(grep -v '^#' $F/expect.tsv | awk -F'\t' '$2 == "unmet"' | grep -c .)
     if [ "$n" = "$e" ] && grep -qx "unmet: $n of $(grep -v '^#' $F/brief.tsv | grep -c .) rows ($W/unmet.tsv)" $W/unmet.out; then
         echo "PASS unmet checker: $n unmet rows listed, no other, and counted in its header line"
     else echo "FAIL unmet checker: $n rows listed ($e expected) or header wrong: $(head -n1 $W/unmet.out)"; fi
-else echo "FAIL unmet checker on the fixture: exit $? ($(head -n1 $W/unmet.err))"; fi
+else
+    # the checker failed: every check of the block fails with it
+    rc=$?
+    for r in "${rows[@]}"; do echo "FAIL unmet checker: ${r%%$'\t'*}: no list, the checker on the fixture exit $rc ($(head -n1 $W/unmet.err))"; done
+    echo "FAIL unmet checker on the fixture: exit $rc ($(head -n1 $W/unmet.err))"
+fi
 # bad input: one line on stderr, exit 2
 chk2() { local what=$1; shift; "$@" > $W/bad.out 2> $W/bad.err; rc=$?
     if [ $rc = 2 ] && [ "$(wc -l < $W/bad.err)" = 1 ] && [ ! -s $W/bad.out ]; then echo "PASS $what: exit 2, $(cat $W/bad.err)"
@@ -96,3 +111,4 @@ else echo "FAIL figures: buf.pair_speedup_min_pct '$v', expected 10.00 ($out)"; 
 if [ ! -e $W/figs2/resim.delay_error_max_pct.tsv ] && grep -q "^figure resim.delay_error_max_pct: not measured" <<<"$out"; then
     echo "PASS figures: resim.delay_error_max_pct not written from the lines of one cell ($(grep '^figure resim' <<<"$out"))"
 else echo "FAIL figures: resim.delay_error_max_pct written from an incomplete set of lines ($out)"; fi
+closing
