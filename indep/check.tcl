@@ -37,9 +37,30 @@ namespace eval ind {
         {{rise_power} {dotaper_dfsrbp_hv_1 SET_B->Q *} 0.0 0.9 "as above, the edge's energy"}
         {{fall_power} {dotaper_dfsrbp_hv_1 SET_B->Q_N *} 0.0 0.9 "as above, the same edge seen from Q_N"}
         {{removal min_pulse_width} {dotaper_df* RESET_B*} {} {} "RESET_B removal and min_pulse_width at the fast slew: the Liberty is pessimistic by more than max(25 ps, 10 %) (reported as bounds)"}
-        {{cell_rise cell_fall} {* (off slew 1.74 *} -0.5 0.0 "off-grid between the 1.3 and 2.4 ns slew rows: near-zero delays of slow inputs, where the 7x7 table's bilinear interpolation misses"}
-        {{fall_power} {* (off slew 0.23 *} 0.0 7.0 "off-grid between the 0.15 and 0.35 ns slew rows: this bench's falling-output internal energy is 12-65 % below the table's interpolation (mostly at fast; the grid points agree), not understood yet"}
     }
+}
+# entries out of tolerance that the full sampling of issue 39 (every row, column and interval of
+# every table, ind::points) found and that are not fixed yet, one per line of indep/known.tsv: entry
+# type, corner, cell, where (exactly as the check prints it), the error measured then, the reason.
+# An entry is known only with its error within known_band of that number (a table made 0.7x or 2x
+# there still fails); a listed entry that is no longer out of tolerance, or no longer compared,
+# fails (rep::summary): the list is kept exact and shrinks as fixes land. No glob, no range of cells.
+namespace eval ind {
+    variable known_band 0.02
+    variable knownfile [file join [file dirname [file normalize [info script]]] known.tsv]
+}
+proc ind::known {} {
+    variable knownfile; set f $knownfile
+    set fd [open $f]; set t [read $fd]; close $fd
+    set out {}; set n 0
+    foreach l [split $t \n] {
+        incr n
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        set f_ [split $l \t]
+        if {[llength $f_] != 6 || ![string is double -strict [lindex $f_ 4]]} { error "$f line $n: not 'type corner cell where err reason' (tab-separated)" }
+        lappend out $f_
+    }
+    return $out
 }
 # ---- the comparisons (numbers in, {pass err tol} out)
 # relative: err = (lib - bench)/|bench|, pass when |err| <= tol

@@ -80,23 +80,46 @@ proc ind::bilin {tab a b} {
     set z10 [lindex $rows $k+1 $l]; set z11 [lindex $rows $k+1 $l+1]
     return [expr {(1-$u)*(1-$v)*$z00 + (1-$u)*$v*$z01 + $u*(1-$v)*$z10 + $u*$v*$z11}]
 }
-# the two sample points of arc number AI on a table with indexes i1 (slew) and i2 (load):
-# one grid point and one off-grid point (40 % into a slew interval, 60 % into a load interval),
-# spread over the table by the arc number. Returns {grid {s c} off {s c}}
-proc ind::points {i1 i2 ai} {
+# the sample points of arc number AI of a cell with NA arcs on a table with indexes i1 (slew) and
+# i2 (load) (issue 39): together the cell's arcs sample every row and every column of the table at a
+# grid point and every slew and every load interval at an off-grid point (40 % into the slew
+# interval, 60 % into the load interval). Grid point number j (j = AI, AI + NA, ... below
+# max(n1, n2); at least j = AI) lies on slew row j mod n1 and load column (m j + 2) mod n2, off-grid
+# point number j (below max(n1, n2) - 1) in slew interval j mod (n1 - 1) and load interval
+# (m' j + 1) mod (n2 - 1), m and m' the smallest multipliers from 2 coprime with n2 and n2 - 1 (so
+# that rows and columns pair differently). Returns {grid {s c} grid1 {s c} ... off {s c} off1 {s c} ...}
+proc ind::coprime {n} { for {set m 2} {$m < $n} {incr m} { set a $m; set b $n; while {$b} { lassign [list $b [expr {$a % $b}]] a b }; if {$a == 1} { return $m } }; return 1 }
+proc ind::points {i1 i2 ai {na 1}} {
     set n1 [llength $i1]; set n2 [llength $i2]
-    set gi [expr {(1 + 2*$ai) % $n1}]; set gj [expr {(2 + $ai) % $n2}]
-    set k1 [expr {(2 + $ai) % ($n1-1)}]; set k2 [expr {(1 + 2*$ai) % ($n2-1)}]
-    set s [expr {0.6*[lindex $i1 $k1] + 0.4*[lindex $i1 $k1+1]}]
-    set c [expr {0.4*[lindex $i2 $k2] + 0.6*[lindex $i2 $k2+1]}]
-    return [list grid [list [lindex $i1 $gi] [lindex $i2 $gj]] off [list [format %.6g $s] [format %.6g $c]]]
+    set m [coprime $n2]; set m1 [coprime [expr {$n2-1}]]
+    set out {}; set k 0
+    for {set j $ai} {$j < max($n1, $n2) || $j == $ai} {incr j $na} {
+        lappend out grid[expr {$k ? $k : ""}] [list [lindex $i1 [expr {$j % $n1}]] [lindex $i2 [expr {($m*$j + 2) % $n2}]]]
+        incr k
+    }
+    set k 0
+    for {set j $ai} {$j < max($n1, $n2) - 1 || $j == $ai} {incr j $na} {
+        set k1 [expr {$j % ($n1-1)}]; set k2 [expr {($m1*$j + 1) % ($n2-1)}]
+        set s [expr {0.6*[lindex $i1 $k1] + 0.4*[lindex $i1 $k1+1]}]
+        set c [expr {0.4*[lindex $i2 $k2] + 0.6*[lindex $i2 $k2+1]}]
+        lappend out off[expr {$k ? $k : ""}] [list [format %.6g $s] [format %.6g $c]]
+        incr k
+    }
+    return $out
 }
-# two slews of a 1-D slew table (input-pin power): a grid point and an off-grid one
-proc ind::points1 {i1 k} {
-    set n [llength $i1]
-    set g [lindex $i1 [expr {(1 + $k) % $n}]]
-    set j [expr {(3 + $k) % ($n-1)}]
-    return [list grid $g off [format %.6g [expr {0.5*[lindex $i1 $j] + 0.5*[lindex $i1 $j+1]}]]]
+# the slews of pin group K of a cell with NK such groups on a 1-D slew table (input-pin power):
+# together the groups sample every row at a grid slew (j = K, K + NK, ... below n) and every
+# interval at its middle (j below n - 1). Returns {grid s grid1 s ... off s off1 s ...}
+proc ind::points1 {i1 k {nk 1}} {
+    set n [llength $i1]; set out {}
+    set q 0
+    for {set j $k} {$j < $n || $j == $k} {incr j $nk} { lappend out grid[expr {$q ? $q : ""}] [lindex $i1 [expr {$j % $n}]]; incr q }
+    set q 0
+    for {set j $k} {$j < $n - 1 || $j == $k} {incr j $nk} {
+        set i [expr {$j % ($n-1)}]
+        lappend out off[expr {$q ? $q : ""}] [format %.6g [expr {0.5*[lindex $i1 $i] + 0.5*[lindex $i1 $i+1]}]]; incr q
+    }
+    return $out
 }
 
 # ---- boolean functions of the Liberty: ! ' & * | + ^ ( ) 0 1 and pin names; space = and

@@ -61,16 +61,43 @@ proc rep::openclass {r open} {
     }
     return -1
 }
+# the line of indep/known.tsv (ind::known of indep/check.tcl) an entry out of tolerance is, or -1:
+# the same entry type, corner, cell and place, its error within ind::known_band of the listed one
+proc rep::knownidx {r known} {
+    set i 0
+    foreach k $known {
+        lassign $k ty corner cell where e0
+        if {[dict get $r type] eq $ty && [dict get $r corner] eq $corner && [dict get $r cell] eq $cell && [dict get $r where] eq $where} {
+            set e [dict get $r err]
+            if {[string is double -strict $e] && abs($e - $e0) <= $::ind::known_band} { return $i }
+        }
+        incr i
+    }
+    return -1
+}
 proc rep::summary {f noted {open {}}} {
     lassign [groups [parse $f]] keys g
+    set known [ind::known]; set used {}
     foreach k $keys {
         foreach r [dict get $g $k] {
             if {[dict get $r v] ne "FAIL"} continue
             set l [dict get $r line]
             if {[dict get $r type] in $noted} { puts "NOTE [string range $l 5 end]" } \
             elseif {[set oc [openclass $r $open]] >= 0} { puts "NOTE [string range $l 5 end] \[open in issue 23: class [expr {$oc+1}]\]" } \
+            elseif {[set ki [knownidx $r $known]] >= 0} { lappend used $ki; puts "NOTE [string range $l 5 end] \[known: indep/known.tsv entry [expr {$ki+1}]\]" } \
             else { puts $l }
         }
+    }
+    # every listed entry must still be out of tolerance within its band: one line for the list
+    set stale {}; set i 0
+    foreach k $known {
+        if {$i ni $used} { lappend stale "[lindex $k 0] [lindex $k 2] [lindex $k 1] [lindex $k 3] (listed err [lindex $k 4])" }
+        incr i
+    }
+    if {[llength $stale]} {
+        puts "FAIL indep known entries: [llength $stale] of [llength $known] in indep/known.tsv no longer out of tolerance within [set ::ind::known_band] of the listed error, or not compared (fix the list): [join [lrange $stale 0 2] {; }][expr {[llength $stale] > 3 ? " ..." : ""}]"
+    } else {
+        puts "PASS indep known entries: all [llength $known] of indep/known.tsv found out of tolerance as listed"
     }
     foreach k $keys {
         lassign $k ty corner
@@ -128,6 +155,29 @@ proc rep::docs {f noted {open {}}} {
         set wh [string map {| /} $wh]
         puts "| $ty[expr {$ty in $noted ? " (next issue)" : ""}] | $corner | $n | $nf | $we | $wh | $tl |"
     }
+    set known [ind::known]
+    if {[llength $known]} {
+        set kc {}
+        foreach k $keys { foreach r [dict get $g $k] {
+            if {[dict get $r v] eq "FAIL" && [dict get $r type] ni $noted && [openclass $r $open] < 0 && [knownidx $r $known] >= 0} { dict incr kc [list [dict get $r type] [dict get $r corner]] }
+        } }
+        puts ""
+        puts "Known entries out of tolerance (issue 39: found by sampling every row, column and interval of every table;"
+        puts "listed one by one in indep/known.tsv, each within [set ::ind::known_band] of its listed error; noted and counted in the"
+        puts "figure, not failed; the Liberty fix they need is in README.md):"
+        puts ""
+        puts "| entry type | corner | entries | worst listed error |"
+        puts "|---|---|---:|---:|"
+        set seen {}
+        foreach k $known {
+            set key [list [lindex $k 0] [lindex $k 1]]
+            if {$key in $seen} continue
+            lappend seen $key
+            set w 0.0; set n 0
+            foreach j $known { if {[list [lindex $j 0] [lindex $j 1]] eq $key} { incr n; if {abs([lindex $j 4]) > abs($w)} { set w [lindex $j 4] } } }
+            puts "| [lindex $key 0] | [lindex $key 1] | $n | $w |"
+        }
+    }
     if {[llength $open]} {
         # the open classes: entries out of tolerance not fixed yet (counted, not failed)
         set cnt {}
@@ -149,6 +199,7 @@ proc rep::docs {f noted {open {}}} {
     }
 }
 if {[info exists argv0] && [file tail $argv0] eq "report.tcl"} {
+    source [file join [file dirname [file normalize [info script]]] check.tcl]
     lassign $argv mode f noted open
     switch $mode {
         summary { rep::summary $f $noted $open }

@@ -77,10 +77,11 @@ proc ind::seqdeck {cell corner lib cg V seqtext} {
     set copies {}
     set tmax 1.0
     # ---- arcs of the Liberty (timing groups of the outputs)
-    foreach a [arcs $lib $cg] {
+    set arcs [arcs $lib $cg]
+    foreach a $arcs {
         set ai [dict get $a ai]; set o [dict get $a out]; set p [dict get $a pin]; set tt [dict get $a type]
         lassign [lindex [dict values [dict get $a tabs]] 0] i1 i2
-        foreach {pt sc} [points $i1 $i2 $ai] {
+        foreach {pt sc} [points $i1 $i2 $ai [llength $arcs]] {
             lassign $sc s c
             set tmax [expr {max($tmax, [settle $a $s $c])}]
             # the cases: {d0 events-setter idir dn}
@@ -276,6 +277,14 @@ proc ind::seqpinpow {cell corner lib cg spec V sect temp outs} {
     variable TC; variable cother; variable tstep
     set type [dict get $spec type]
     set subs {}; set trans {}; set posts {}
+    # the pin groups measured (as the loop below): their points together cover the slew axis
+    set npk 0
+    foreach pg [pins $cg] {
+        if {[attr $pg direction] ne "input"} continue
+        set P [name $pg]
+        if {[dict exists $spec clear] && [dict get $spec clear] eq $P || [dict exists $spec preset] && [dict get $spec preset] eq $P} continue
+        foreach ip [libread::kids $pg internal_power] { if {[llength [libread::kids $ip rise_power]] || [llength [libread::kids $ip fall_power]]} { incr npk } }
+    }
     set pk 0
     foreach pg [pins $cg] {
         if {[attr $pg direction] ne "input"} continue
@@ -288,8 +297,7 @@ proc ind::seqpinpow {cell corner lib cg spec V sect temp outs} {
             if {$rt eq ""} { set rt [lindex [libread::kids $ip fall_power] 0] }
             if {$rt eq ""} continue
             set i1 [lindex [table $lib $rt] 0]
-            foreach {pt s} [points1 $i1 $pk] {
-                if {($pt eq "grid") != ($pk % 2 == 0)} continue
+            foreach {pt s} [points1 $i1 $pk $npk] {
                 set r [ramp $s]
                 set F [expr {max(1.5, $r + 1.0)}]
                 set T3 [expr {$TC + 2*$F}]

@@ -106,7 +106,8 @@ proc ind::combdeck {cell corner lib cg V supplies} {
         lappend dcs [dict create name d$k vec $v]
         incr k
     }
-    # -- arc copies: 2 points x every sensitising vector
+    # -- arc copies: the arc's points (ind::points: the cell's arcs together cover every row,
+    #    column and interval of the table) x every sensitising vector
     set tmax 0.0; set rmax [ramp 0.02]
     set acopies {}
     foreach a $arcs {
@@ -115,7 +116,7 @@ proc ind::combdeck {cell corner lib cg V supplies} {
         lassign $t1 i1 i2
         set vecs [sensitising $tt [dict get $a pin] [dict get $a out] [dict get $a when]]
         if {![llength $vecs]} { lappend posts [list arcnovec [dict create out [dict get $a out] pin [dict get $a pin] when [dict get $a when]] {}]; continue }
-        foreach {pt sc} [points $i1 $i2 $ai] {
+        foreach {pt sc} [points $i1 $i2 $ai [llength $arcs]] {
             lassign $sc s c
             set tmax [expr {max($tmax, [settle $a $s $c])}]
             set rmax [expr {max($rmax, [ramp $s])}]
@@ -128,6 +129,8 @@ proc ind::combdeck {cell corner lib cg V supplies} {
     }
     # -- input pin energy copies (pins whose Liberty has an internal_power group)
     set pcopies {}
+    set npk 0
+    foreach pg [pins $cg] { if {[attr $pg direction] eq "input"} { incr npk [llength [libread::kids $pg internal_power]] } }
     set pk 0
     foreach pg [pins $cg] {
         if {[attr $pg direction] ne "input"} continue
@@ -137,9 +140,7 @@ proc ind::combdeck {cell corner lib cg V supplies} {
             if {$rt eq ""} { set rt [lindex [libread::kids $ip fall_power] 0] }
             set i1 [lindex [table $lib $rt] 0]
             set vecs [quiet $tt [name $pg] $w]
-            foreach {pt s} [points1 $i1 $pk] {
-                # one point per pin group: the grid slew for even groups, the off-grid one for odd
-                if {($pt eq "grid") != ($pk % 2 == 0)} continue
+            foreach {pt s} [points1 $i1 $pk $npk] {
                 set rmax [expr {max($rmax, [ramp $s])}]
                 set vi 0
                 foreach sv $vecs { lappend pcopies [dict create name p${pk}${pt}v$vi pin [name $pg] when $w pt $pt s $s vec $sv bucket p${pk}$pt settle 0.5]; incr vi }

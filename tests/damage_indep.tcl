@@ -2,14 +2,19 @@
 # the Liberty (build/damage_indep/, never lib/ or build/lib/) and judged by `indep.tcl check`
 # with the measurements already made (build/indep/<corner>/<cell>.meas, no simulation); the
 # damage must turn the touched comparison from PASS (undamaged control) to FAIL, naming the cell.
-#   tclsh tests/damage_indep.tcl      PASS/FAIL lines; exit 1 when a damage is missed
+#   tclsh tests/damage_indep.tcl      its PLAN line, then PASS/FAIL lines; exit 1 when a damage is missed
 set root [file normalize [file dirname [info script]]/..]
 set ::indep_lib_only 1
 source $root/indep/indep.tcl
+source $root/indep/report.tcl
 cd $root
 set scratch build/damage_indep
 file mkdir $scratch
 set nbad 0
+# the undamaged corners function_changed_slow must keep passing (damage 3)
+set slow_also {typ fast}
+# one line per damage (7: below), one per undamaged corner of the slow-only damage, the control
+puts "PLAN [expr {7 + [llength $slow_also] + 1}]"
 proc out {l} { puts $l; if {[string match FAIL* $l]} { incr ::nbad } }
 proc libfor {corner ls} {
     set pat [expr {$ls ? "dotaper_ls_hv_${corner}_*.lib" : "dotaper_hv_${corner}_*.lib"}]
@@ -64,27 +69,28 @@ proc lines {ls type cell pat} {
     lmap l $ls { expr {[regexp "^(PASS|FAIL) $type $cell \\S+ $pat" $l] ? $l : [continue]} }
 }
 # one damage: name, tag (fault id or ""), cell, corner, ls, editor command on the cell span,
-# entry type and where-pattern of the comparisons it must turn to FAIL
+# entry type and where-pattern of the comparisons it must turn to FAIL, the undamaged corners
+# that must keep passing; one line for the damage, one per undamaged corner
 proc damage {name tag cell corner ls cmd type pat {also {}}} {
     set src [libfor $corner $ls]
     set t [libread::text $src]
     set control [check $src $cell $corner]
     set cl [lines $control $type $cell $pat]
+    set tg [expr {$tag eq "" ? "" : "\[fault $tag\] "}]
     if {![llength $cl] || [llength [lsearch -all -inline -glob $cl FAIL*]]} {
         out "FAIL damage_indep $name: the undamaged control of $cell $corner does not pass $type $pat ([llength $cl] lines: [lindex $cl 0])"
-        return
-    }
-    set s [cellspan $t $cell]
-    edit t $s $cmd
-    set f $::scratch/[file rootname [file tail [string map {.gz ""} $src]]].$name.lib
-    set fd [open $f w]; puts -nonewline $fd $t; close $fd
-    set dl [lines [check $f $cell $corner] $type $cell $pat]
-    set caught [lsearch -all -inline -glob $dl FAIL*]
-    set tg [expr {$tag eq "" ? "" : "\[fault $tag\] "}]
-    if {[llength $caught]} {
-        out "PASS ${tg}damage_indep $name: caught on $cell $corner ([llength $caught] of [llength $dl] $type lines FAIL, control [llength $cl] PASS): [lindex $caught 0]"
     } else {
-        out "FAIL ${tg}damage_indep $name: $cell $corner not caught ([llength $dl] $type lines, none FAIL)"
+        set s [cellspan $t $cell]
+        edit t $s $cmd
+        set f $::scratch/[file rootname [file tail [string map {.gz ""} $src]]].$name.lib
+        set fd [open $f w]; puts -nonewline $fd $t; close $fd
+        set dl [lines [check $f $cell $corner] $type $cell $pat]
+        set caught [lsearch -all -inline -glob $dl FAIL*]
+        if {[llength $caught]} {
+            out "PASS ${tg}damage_indep $name: caught on $cell $corner ([llength $caught] of [llength $dl] $type lines FAIL, control [llength $cl] PASS): [lindex $caught 0]"
+        } else {
+            out "FAIL ${tg}damage_indep $name: $cell $corner not caught ([llength $dl] $type lines, none FAIL)"
+        }
     }
     # the other corners of a one-corner damage keep passing (their Liberty is untouched)
     foreach k $also {
@@ -113,7 +119,7 @@ damage sense_flipped liberty_sense_flipped dotaper_nand2_hv_1 typ 0 [list apply 
 damage function_changed_slow liberty_function_changed dotaper_nand2_hv_1 slow 0 [list apply {{g} {
     regsub {function : "\(!B\|!A\)";} $g {function : "(!B\&!A)";} g
     return $g
-}}] function {Y} {typ fast}
+}}] function {Y} $slow_also
 # 4. max_capacitance x10 (inv_hv_1 Y)
 damage max_capacitance_x10 liberty_min_for_max dotaper_inv_hv_1 typ 0 [list apply {{g} {
     regexp {max_capacitance : ([0-9.eE+-]+);} $g -> v
@@ -155,18 +161,66 @@ damage ls_related_power_swapped "" dotaper_lsup_hv_1 typ 1 [list apply {{g} {
     }
     return $g
 }}] related_power_pin {Y }
-# 7. the undamaged control: a verbatim copy judges exactly as the original
+# 7. issue 39: every cell_rise table's last row (the largest input slew) x0.7 in a whole-library copy
+#    of the typ Liberty; every cell with a cell_rise table must show an entry of it out of tolerance
+#    that is neither noted nor open nor known (ind::noted, ind::open, indep/known.tsv): the bench
+#    samples every row of every table, and no class excuses a whole slew row
+proc lastrow {k g} {
+    set out ""; set from 0
+    while {[regexp -indices -start $from {cell_rise \(} $g m]} {
+        set sp [group $g {cell_rise \(} [lindex $m 0]]
+        lassign $sp a b
+        set tg [string range $g $a $b]
+        regexp -indices {values \((.*?)\);} $tg -> vi
+        lassign $vi va vb
+        set rows [regexp -all -inline {"[^"]*"} [string range $tg $va $vb]]
+        set last [lindex $rows end]
+        set new "\"[join [lmap x [split [string trim $last \"] ,] { format %.6g [expr {[string trim $x]*$k}] }] {, }]\""
+        set p [string last $last [string range $tg $va $vb]]
+        set tg [string replace $tg [expr {$va+$p}] [expr {$va+$p+[string length $last]-1}] $new]
+        set g [string replace $g $a $b $tg]
+        set from [expr {$a + [string length $tg]}]
+    }
+    return $g
+}
+set src [libfor typ 0]
+set t [libread::text $src]
+set cells [lmap c [regexp -all -inline {\n  cell \(([^)]+)\)} $t] { expr {[string match "dotaper_*" $c] ? $c : [continue]} }]
+set withrise {}; set caught {}; set missed {}
+foreach c $cells {
+    set s [cellspan $t $c]
+    if {![string match "*cell_rise (*" [string range $t {*}$s]]} continue
+    lappend withrise $c
+    edit t $s [list lastrow 0.7]
+}
+set f $scratch/[file rootname [file tail [string map {.gz ""} $src]]].lastrow07.lib
+set fd [open $f w]; puts -nonewline $fd $t; close $fd
+set known [ind::known]
+foreach c $withrise {
+    set fdc [open $scratch/lastrow_$c.txt w]; puts $fdc [join [check $f $c typ] \n]; close $fdc
+    set bad 0
+    foreach r [rep::parse $scratch/lastrow_$c.txt] {
+        if {[dict get $r v] eq "FAIL" && [dict get $r type] eq "cell_rise" && [rep::openclass $r $ind::open] < 0 && [rep::knownidx $r $known] < 0} { set bad 1; break }
+    }
+    if {$bad} { lappend caught $c } else { lappend missed $c }
+}
+if {[llength $withrise] && ![llength $missed]} {
+    out "PASS damage_indep cell_rise 2.4 ns row x0.7 (typ, whole library): caught on every one of [llength $withrise] cells with a cell_rise table (an entry out of tolerance, not noted, open or known)"
+} else {
+    out "FAIL damage_indep cell_rise 2.4 ns row x0.7 (typ, whole library): not caught on [llength $missed] of [llength $withrise] cells: [join [lrange $missed 0 5] {, }]"
+}
+# 8. the undamaged control: a verbatim copy judges exactly as the original
 set src [libfor typ 0]
 set f $scratch/control.lib
 set fd [open $f w]; puts -nonewline $fd [libread::text $src]; close $fd
-set same 1; set n 0
+set same 1; set n 0; set why {}
 foreach c {dotaper_nand2_hv_1 dotaper_inv_hv_1} {
     set a [check $src $c typ]; set b [check $f $c typ]
     incr n [llength $a]
-    if {$a ne $b} { set same 0 }
+    if {$a ne $b} { set same 0; lappend why "$c typ judged otherwise than the original" }
     set fails [lsearch -all -inline -regexp $b {^FAIL (rise_transition|timing_sense|function|max_capacitance) }]
-    if {[llength $fails]} { set same 0; out "FAIL damage_indep control: $c typ: [lindex $fails 0]" }
+    if {[llength $fails]} { set same 0; lappend why "$c typ: [lindex $fails 0]" }
 }
 if {$same} { out "PASS damage_indep control: an undamaged copy of [file tail $src] judges all $n comparisons of dotaper_nand2_hv_1 and dotaper_inv_hv_1 at typ as the original, and passes every transition, timing_sense, function and max_capacitance entry" } \
-else { out "FAIL damage_indep control: the undamaged copy does not judge as the original or does not pass" }
+else { out "FAIL damage_indep control: the undamaged copy does not judge as the original or does not pass: [join $why {; }]" }
 exit [expr {$nbad ? 1 : 0}]

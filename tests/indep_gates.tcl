@@ -74,6 +74,55 @@ foreach e {-0.2 1.0} {
 dict set r err 0.0
 dict set r type cell_fall; dict set r cell dotaper_nor4_hv_1; dict set r where {D->Y (grid slew 2.4 load 0.0152)}
 case "" open_class "cell_fall of nor4 at a grid point is in no class" [expr {[rep::openclass $r $ind::open] < 0}] 1
+# issue 39: no class excuses a slew interval of every cell (the former class "off slew 1.74")
+dict set r where {D->Y (off slew 1.74 load 0.0152)}; dict set r err -0.3
+case "" open_class "cell_fall of nor4 off-grid at slew 1.74 with error -0.3 is in no class" [expr {[rep::openclass $r $ind::open] < 0}] 1
+# the known entries (indep/known.tsv, rep::knownidx): the exact entry within ind::known_band of its error
+set kl [ind::known]
+lassign [lindex $kl 0] kty kco kce kwh ke0
+set kb $ind::known_band
+set r [dict create type $kty corner $kco cell $kce where $kwh]
+foreach {d want} {1 0 -1 1} {
+    foreach sg {1 -1} {
+        set e [expr {$ke0 + $sg*$kb*(1 + $d*$eps)}]
+        dict set r err $e
+        case "" known_entry "$kty $kce $kco $kwh, error [format %.8g $e] (listed $ke0, band $kb)" [expr {[rep::knownidx $r $kl] >= 0}] $want
+    }
+}
+dict set r err $ke0
+# (the first listed entry with a corner where it is not listed, and that corner)
+set kkeys [lmap x $kl { list [lindex $x 0] [lindex $x 1] [lindex $x 2] [lindex $x 3] }]
+set kother ""
+foreach x $kl {
+    foreach k {typ slow fast} { if {[lsearch -exact $kkeys [list [lindex $x 0] $k [lindex $x 2] [lindex $x 3]]] < 0} { set kother $k; break } }
+    if {$kother ne ""} { lassign $x kty kco kce kwh ke0; break }
+}
+set r [dict create type $kty corner $kco cell $kce where $kwh err $ke0]
+foreach {k v} [list corner $kother cell dotaper_inv_hv_1 where "$kwh " type [expr {$kty eq "cell_rise" ? "cell_fall" : "cell_rise"}]] {
+    set r2 $r; dict set r2 $k $v
+    case "" known_entry "the listed error on another $k ($v) is not known" [expr {[rep::knownidx $r2 $kl] < 0}] 1
+}
+# ind::points: the arcs of a cell together sample every row and column at a grid point and every
+# slew and load interval off the grid, for any number of arcs and table size
+foreach {n1 n2} {7 7 10 7 7 9} {
+    set i1 {}; for {set i 0} {$i < $n1} {incr i} { lappend i1 [expr {0.1*($i+1)}] }
+    set i2 {}; for {set i 0} {$i < $n2} {incr i} { lappend i2 [expr {0.01*($i+1)}] }
+    foreach na {1 2 3 5 7 12} {
+        set rows {}; set cols {}; set sint {}; set lint {}
+        for {set a 0} {$a < $na} {incr a} {
+            foreach {pt sc} [ind::points $i1 $i2 $a $na] {
+                lassign $sc sv cv
+                if {[string match grid* $pt]} { lappend rows [lsearch -real $i1 $sv]; lappend cols [lsearch -real $i2 $cv] } \
+                else {
+                    for {set k 0} {$k < $n1-1} {incr k} { if {$sv > [lindex $i1 $k] && $sv < [lindex $i1 $k+1]} { lappend sint $k } }
+                    for {set k 0} {$k < $n2-1} {incr k} { if {$cv > [lindex $i2 $k] && $cv < [lindex $i2 $k+1]} { lappend lint $k } }
+                }
+            }
+        }
+        set ok [expr {[llength [lsort -unique $rows]] == $n1 && [llength [lsort -unique $cols]] == $n2 && [llength [lsort -unique $sint]] == $n1-1 && [llength [lsort -unique $lint]] == $n2-1}]
+        case "" points "${n1}x$n2 table, $na arc(s): every row, column and interval sampled" $ok 1
+    }
+}
 # the doubled transition and the +50 % capacitance of the brief's faults
 case liberty_transition_doubled transition "lib 2 x bench" [lindex [ind::cmp_transition 0.6 0.3] 0] 0
 case liberty_cap_changed capacitance "lib 1.5 x bench" [lindex [ind::cmp_capacitance 0.0105 0.007] 0] 0

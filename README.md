@@ -206,6 +206,18 @@ of one cell: broken schematic and truth table must remove the stamps and fail; a
 extraction must fail the old stamps), `tests/damage_drcdeck.sh` (a copy of the kit deck whose
 maximal deck raises at its first line, and one that never outputs NW.c1, must fail DRC).
 
+A test script that dies is a failure (issue 38): every script tests/run.sh runs follows one
+protocol (tests/verdicts.sh): it states how many verdict lines it prints (`PLAN N`, before the
+checks; a block whose count only a sub-program knows, such as the boundary cases of
+tests/gates.sh, states it when the sub-program reports it) and ends with its closing line
+`END <script>`. The runner keeps each script's output and exit status (tests/judge.sh:
+`run_script`, `judge_script`) and adds a FAIL naming the script for a non-zero exit status, a
+verdict count other than the plan, or an output without its closing line. Before, the runner
+counted only PASS/FAIL lines and ignored exit status: a script that exited 3 at its first line
+vanished with its checks. `tests/runner.sh` runs the judge on tests/cases/runner/ (exit 3 before
+any verdict, stopped half-way, a crashed feed, a non-zero exit after all PASS, more verdicts than
+planned, no plan: each must fail, named; a complete script must pass).
+
 Kit-copy check (`flow/kitxor.py`, stamp build/xor/xor.ok): every cell against every cell of
 sg13g2_stdcell and sg13g2_io, on Activ, GatPoly and Metal1, the kit cell in all 8 orientations
 at every 1 nm offset. Metric: C = min over the kit cell's non-empty layers of
@@ -585,7 +597,10 @@ a malformed SPEC and a drawing error make the generator exit non-zero with one l
 Every Liberty entry type of every cell at every corner (typ, slow, fast; the level shifters against
 their own Liberty) is re-derived by an ngspice bench that shares nothing with char/ (its own decks,
 stimulus, thresholds, measurements and interpolation; method, criteria and tolerances in
-indep/README.md): each arc's delay, transition and energy at a grid and an off-grid point, each input
+indep/README.md): each arc's delay, transition and energy at grid and off-grid points that, over the
+cell's arcs, sample every row and every column of every table at a grid point and every slew and
+load interval off the grid (issue 39: before, one grid and one off-grid point per arc never reached
+the 2.4 ns row, so a Liberty with that row of every cell_rise table made 0.7x passed), each input
 pin's capacitance by driver equivalence (both edges) and energy, every leakage state, every
 constraint at two slew pairs, min_pulse_width, max_capacitance/max_transition against the tables,
 timing_sense and function by simulation, the level shifters' supply pins. Tolerances: delay 5 %,
@@ -595,13 +610,30 @@ one ngspice run per cell and corner; a CI goal), `bash tests/indep.sh` judges th
 the measurements, writes build/docs/indep.md (compared with docs/indep.md: per entry type and corner
 the number compared, out of tolerance, the worst error and where) and fails on any entry out of
 tolerance except the types issue 24 fixes (input capacitance, max_capacitance/max_transition
-consistency, min_pulse_width at slow clock edges, leakage states) and the classes still open in issue
-23 (listed with reasons and counts in docs/indep.md): those are counted in the unmet figure
-`liberty.indep_out_of_tolerance_count`. `bash tests/damage_indep.sh`: a transition table x2 on a
+consistency, min_pulse_width at slow clock edges, leakage states), the classes still open in issue
+23 (the asynchronous arcs' loading and RESET_B removal/pulse width: pessimistic errors only) and the
+entries listed one by one in indep/known.tsv (each noted only within 0.02 of its listed error; a listed
+entry no longer out of tolerance fails, so the list is kept exact): those are counted in the unmet
+figure `liberty.indep_out_of_tolerance_count`. No class excuses a slew interval of every cell any
+more (issue 39 removed the two that did).
+
+**Not met (issue 39): the committed Liberty is not within the stated tolerances everywhere.** The
+full sampling found 74 entries out of tolerance (indep/known.tsv, docs/indep.md), most of them
+optimistic: delays 5-13 % low off the grid between the 0.06 and 0.15 ns slew rows (every inverter
+size, nor2, clkinv) and between 1.3 and 2.4 ns (nor2/3/4, a21oi, or4), where the 7-point slew axis
+misses the curve; falling-output internal energies 10-32 % high between 0.06 and 0.15 ns; grid
+points at 2.4 ns slew and 1 fF where 6-32 ps delays differ by 0.4-1.9 ps from the bench; the clock
+gate's falling CLK->GCLK edge at slow (transition 0.63 ns in the Liberty, 2.4 ns in the bench);
+lsdn's rise transition at 0.8 ns (+14-17 %); the select-pin energy of mux2 and dly_prog. The
+delays need a denser slew axis (rows near 0.1 ns and between 1.3 and 2.4 ns) and so a
+re-characterisation of every cell at three corners; the others are not understood yet. Until then
+the Liberty's accuracy claim holds only outside these 74 points. `bash tests/damage_indep.sh`: a transition table x2 on a
 second arc, a timing_sense flipped, a function changed in the slow corner only, max_capacitance x10,
 an input capacitance x2 on a second pin and a level shifter's related_power_pin swapped, each planted
-in a Liberty copy, caught by the check naming the cell. Boundary cases: tests/indep_gates.tcl (part
-of tests/gates.sh). CPU time of all 243 runs (build/indep/times.md): 20.9 CPU-minutes here (clean clone: 23.3), against
+in a Liberty copy, caught by the check naming the cell; and (issue 39) the 2.4 ns row of every
+cell_rise table x0.7 in a whole typ Liberty copy, caught on every one of the 68 cells with such a table. Boundary cases: tests/indep_gates.tcl (part
+of tests/gates.sh). CPU time of all 243 runs (build/indep/times.md): 29.5 CPU-minutes here with the sampling of issue 39
+(20.9 before it), against
 a target of 10; the sequential cells take about 60 % of it.
 
 What it found and this issue fixed: every sequential output transition was half the real value

@@ -13,30 +13,30 @@ liberty.indep_out_of_tolerance_count instead of failing. CPU time: build/indep/t
 
 | entry type | corner | compared | out of tolerance | worst error | where (cell, point) | tolerance |
 |---|---|---:|---:|---:|---|---:|
-| cell_rise | typ | 308 | 6 | 0.3873 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 1.3 load 0.07) | 0.05 |
-| cell_rise | slow | 308 | 6 | 0.4262 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 1.3 load 0.07) | 0.05 |
-| cell_rise | fast | 308 | 7 | 0.3584 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 1.3 load 0.07) | 0.05 |
-| cell_fall | typ | 308 | 2 | -0.3532 | dotaper_nor4_hv_1 D->Y (off slew 1.74 load 0.0152) | 0.05 |
-| cell_fall | slow | 308 | 1 | -0.05391 | dotaper_nor4_hv_1 D->Y (off slew 1.74 load 0.0152) | 0.05 |
-| cell_fall | fast | 308 | 4 | -0.1458 | dotaper_a211oi_hv_1 C1->Y (off slew 1.74 load 0.0152) | 0.05 |
-| rise_transition | typ | 308 | 0 | 0.02624 | dotaper_lsup_hv_4 A->Y (off slew 1.44 load 0.224) | 0.1 |
-| rise_transition | slow | 308 | 0 | -0.02422 | dotaper_dfrbp_hv_1 CLK->Q (off slew 0.23 load 0.0152) | 0.1 |
-| rise_transition | fast | 308 | 0 | 0.05452 | dotaper_xor2_hv_1 A->Y (off slew 0.23 load 0.0152) | 0.1 |
-| fall_transition | typ | 308 | 0 | 0.04033 | dotaper_xnor2_hv_1 A->Y (off slew 0.23 load 0.0152) | 0.1 |
-| fall_transition | slow | 308 | 0 | 0.02635 | dotaper_nor4_hv_1 A->Y (off slew 0.23 load 0.0152) | 0.1 |
-| fall_transition | fast | 308 | 0 | 0.04996 | dotaper_xnor2_hv_1 A->Y (off slew 0.23 load 0.0152) | 0.1 |
-| rise_power | typ | 308 | 8 | 0.6762 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.94 load 0.14) | 0.1 |
-| rise_power | slow | 308 | 8 | 0.7315 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.94 load 0.14) | 0.1 |
-| rise_power | fast | 308 | 8 | 0.6025 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.94 load 0.14) | 0.1 |
-| fall_power | typ | 308 | 10 | 31.09 | dotaper_a21oi_hv_2 A1->Y (off slew 0.23 load 0.0304) | 39.4 |
-| fall_power | slow | 308 | 8 | 2.032 | dotaper_a21oi_hv_1 A1->Y (off slew 0.23 load 0.0152) | 4.441 |
-| fall_power | fast | 308 | 34 | 7.708 | dotaper_o31ai_hv_1 A1->Y (off slew 0.23 load 0.0152) | 8.995 |
-| pin_rise_power | typ | 116 | 0 | 0.01479 | dotaper_dly_prog_hv S1 (grid slew 0.06) | 0.1 |
-| pin_rise_power | slow | 116 | 0 | 0.05466 | dotaper_mux2_hv S when (!A0&!A1)/(A0&A1) (grid slew 0.35) | 0.1 |
-| pin_rise_power | fast | 116 | 0 | 0.08421 | dotaper_nand2_hv_4 B when !A (off slew 1) | 0.1 |
-| pin_fall_power | typ | 116 | 0 | 0.007999 | dotaper_a22o_hv_1 B2 when (!A1&!A2&!B1)/(!A1&A2&!B1)/(A1&!A2&!B1)/(A1&A2&!B1)/(A1&A2&B1) (off slew 0.04) | 0.1 |
-| pin_fall_power | slow | 116 | 0 | -0.02073 | dotaper_dfrbp_hv_1 CLK (grid slew 0.06) | 0.1 |
-| pin_fall_power | fast | 116 | 0 | -0.007702 | dotaper_or3_hv_1 A when (!B&C)/(B&!C)/(B&C) (grid slew 0.06) | 0.1 |
+| cell_rise | typ | 900 | 9 | 0.365 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.23 load 0.14) | 0.05 |
+| cell_rise | slow | 900 | 9 | 0.3759 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.23 load 0.14) | 0.05 |
+| cell_rise | fast | 900 | 10 | 0.3637 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.23 load 0.14) | 0.05 |
+| cell_fall | typ | 904 | 14 | 0.0617 | dotaper_nand2_hv_1 A->Y (grid3 slew 2.4 load 0.001) | 0.05 |
+| cell_fall | slow | 904 | 3 | 0.06102 | dotaper_dlclkp_hv_1 CLK->GCLK (grid2 slew 0.15 load 0.16) | 0.05 |
+| cell_fall | fast | 904 | 16 | -0.1258 | dotaper_nor3_hv_1 C->Y (off1 slew 1.74 load 0.032) | 0.05 |
+| rise_transition | typ | 900 | 1 | 0.1357 | dotaper_lsdn_hv_1 A->Y (grid2 slew 0.8 load 0.005) | 0.1 |
+| rise_transition | slow | 900 | 0 | -0.0797 | dotaper_dlclkp_hv_1 CLK->GCLK (grid6 slew 2.4 load 0.001) | 0.1 |
+| rise_transition | fast | 900 | 2 | 0.1709 | dotaper_lsdn_hv_1 A->Y (grid2 slew 0.8 load 0.005) | 0.1 |
+| fall_transition | typ | 904 | 0 | 0.09726 | dotaper_dfsrbp_hv_1 CLK->Q (grid1 slew 2.4 load 0.001) | 0.1 |
+| fall_transition | slow | 904 | 1 | -0.7403 | dotaper_dlclkp_hv_1 CLK->GCLK (grid5 slew 1.3 load 0.11) | 0.1 |
+| fall_transition | fast | 904 | 0 | 0.09573 | dotaper_lsdn_hv_1 A->Y (off1 slew 0.44 load 0.014) | 0.1 |
+| rise_power | typ | 900 | 8 | 0.7986 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 0.15 load 0.16) | 0.1 |
+| rise_power | slow | 900 | 8 | 0.8011 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 0.15 load 0.16) | 0.1 |
+| rise_power | fast | 900 | 8 | 0.784 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 0.15 load 0.16) | 0.1 |
+| fall_power | typ | 904 | 20 | 1.854 | dotaper_o211ai_hv_1 B1->Y (off slew 0.23 load 0.14) | 35.23 |
+| fall_power | slow | 904 | 16 | 4.649 | dotaper_a21oi_hv_2 A1->Y (off1 slew 0.49 load 0.188) | 68.33 |
+| fall_power | fast | 904 | 26 | 1.527 | dotaper_o211ai_hv_1 B1->Y (off slew 0.23 load 0.14) | 13.97 |
+| pin_rise_power | typ | 533 | 3 | 0.4413 | dotaper_mux2_hv_2 S when (!A0&!A1)/(A0&A1) (off slew 0.25) | 0.1 |
+| pin_rise_power | slow | 533 | 0 | 0.09223 | dotaper_dly_prog_hv S1 (off1 slew 0.25) | 0.1 |
+| pin_rise_power | fast | 533 | 1 | 0.1614 | dotaper_dly_prog_hv S1 (grid1 slew 0.15) | 0.1 |
+| pin_fall_power | typ | 533 | 0 | -0.01956 | dotaper_dfrbp_hv_2 CLK (grid slew 0.02) | 0.1 |
+| pin_fall_power | slow | 533 | 0 | 0.01883 | dotaper_dfsrbp_hv_1 D when !CLK (off slew 0.105) | 0.1 |
+| pin_fall_power | fast | 533 | 0 | 0.01715 | dotaper_dfsrbp_hv_1 D when !CLK (off slew 0.105) | 0.1 |
 | rise_capacitance (next issue) | typ | 154 | 114 | 0.2454 | dotaper_dlygate_hv_06 A (driver 10000 ohm) | 0.05 |
 | rise_capacitance (next issue) | slow | 154 | 134 | 0.271 | dotaper_dlygate_hv_06 A (driver 10000 ohm) | 0.05 |
 | rise_capacitance (next issue) | fast | 154 | 93 | 0.2175 | dotaper_dly_hv_3 A (driver 10000 ohm) | 0.05 |
@@ -89,16 +89,35 @@ liberty.indep_out_of_tolerance_count instead of failing. CPU time: build/indep/t
 | related_ground_pin | slow | 8 | 0 | - | - | exact |
 | related_ground_pin | fast | 8 | 0 | - | - | exact |
 
+Known entries out of tolerance (issue 39: found by sampling every row, column and interval of every table;
+listed one by one in indep/known.tsv, each within 0.02 of its listed error; noted and counted in the
+figure, not failed; the Liberty fix they need is in README.md):
+
+| entry type | corner | entries | worst listed error |
+|---|---|---:|---:|
+| cell_rise | typ | 2 | -0.05962 |
+| cell_rise | slow | 2 | -0.05527 |
+| cell_rise | fast | 3 | -0.09357 |
+| cell_fall | typ | 14 | 0.0617 |
+| cell_fall | slow | 3 | 0.06102 |
+| cell_fall | fast | 16 | -0.1258 |
+| rise_transition | typ | 1 | 0.1357 |
+| rise_transition | fast | 2 | 0.1709 |
+| fall_transition | slow | 1 | -0.7403 |
+| fall_power | typ | 8 | 0.2473 |
+| fall_power | slow | 4 | -0.331 |
+| fall_power | fast | 14 | 0.3192 |
+| pin_rise_power | typ | 3 | 0.4413 |
+| pin_rise_power | fast | 1 | 0.1614 |
+
 Open in issue 23 (found by this bench, not fixed yet; noted and counted in the figure, not failed):
 
 | class | entry types | where | error range | entries out of tolerance | reason |
 |---|---|---|---|---:|---|
-| 1 | cell_rise | `dotaper_df* RESET_B->Q_N *` | 0.0 .. 0.5 | 12 | asynchronous arc whose output rises after the other output falls: char/seqbench.tcl loads both outputs with the table load, this bench only the measured one |
+| 1 | cell_rise | `dotaper_df* RESET_B->Q_N *` | 0.0 .. 0.5 | 15 | asynchronous arc whose output rises after the other output falls: char/seqbench.tcl loads both outputs with the table load, this bench only the measured one |
 | 2 | rise_power | `dotaper_df* RESET_B->Q_N *` | 0.0 .. 0.9 | 18 | as above, the edge's energy |
-| 3 | fall_power | `dotaper_df* RESET_B->Q *` | 0.0 .. 0.9 | 18 | as above, the same edge seen from Q (the Liberty's energy summed over both outputs) |
+| 3 | fall_power | `dotaper_df* RESET_B->Q *` | 0.0 .. 0.9 | 30 | as above, the same edge seen from Q (the Liberty's energy summed over both outputs) |
 | 4 | cell_rise | `dotaper_dfsrbp_hv_1 SET_B->Q *` | 0.0 .. 0.5 | 6 | as above (SET_B->Q rises after Q_N falls) |
 | 5 | rise_power | `dotaper_dfsrbp_hv_1 SET_B->Q *` | 0.0 .. 0.9 | 6 | as above, the edge's energy |
 | 6 | fall_power | `dotaper_dfsrbp_hv_1 SET_B->Q_N *` | 0.0 .. 0.9 | 6 | as above, the same edge seen from Q_N |
 | 7 | removal, min_pulse_width | `dotaper_df* RESET_B*` | bounds | 22 | RESET_B removal and min_pulse_width at the fast slew: the Liberty is pessimistic by more than max(25 ps, 10 %) (reported as bounds) |
-| 8 | cell_rise, cell_fall | `* (off slew 1.74 *` | -0.5 .. 0.0 | 8 | off-grid between the 1.3 and 2.4 ns slew rows: near-zero delays of slow inputs, where the 7x7 table's bilinear interpolation misses |
-| 9 | fall_power | `* (off slew 0.23 *` | 0.0 .. 7.0 | 28 | off-grid between the 0.15 and 0.35 ns slew rows: this bench's falling-output internal energy is 12-65 % below the table's interpolation (mostly at fast; the grid points agree), not understood yet |

@@ -50,17 +50,24 @@ control); each circuit ends when its copies have settled (Liberty delay + 3 x tr
 matrix, no convergence; not a gmin stepping that source stepping then completes) is a FAIL.
 
 CPU (user+sys of all ngspice runs, every cell at every corner, measured 2026-12-17 on this
-machine under load): about 24 CPU-minutes, over the 10-minute target: the five sequential cells take
-about 60 % (some 80 circuits per cell and corner: every constraint offset and pulse width is a
+machine under load): about 24 CPU-minutes before issue 39, 29.5 with its sampling of every row,
+column and interval (one circuit per point), over the 10-minute target: the five sequential cells took
+about 60 % before it (some 80 circuits per cell and corner: every constraint offset and pulse width is a
 circuit of its own, about 0.7 s each), the combinational cells the rest (about 0.1-0.25 s of
 set-up per circuit). `build/indep/times.md` holds the figure of the last run.
 
 ## What is measured and how it is compared
 
 Thresholds: delays 50 %-50 % of the input and output swings, transitions 20-80 %, input slews the
-20-80 % time of an ideal ramp. Sample points per arc (`ind::points`): one grid point and one
-off-grid point (40 % into a slew interval, 60 % into a load interval), spread over the table by
-the arc number; the Liberty value is interpolated bilinearly by `ind::bilin`.
+20-80 % time of an ideal ramp. Sample points (`ind::points`, issue 39): the arcs of a cell share
+out grid points so that together they sample every slew row and every load column of the table
+(point j on row j and column (m j + 2) mod n, j = arc number, arc number + number of arcs, ...,
+at least one per arc), and off-grid points (40 % into a slew interval, 60 % into a load interval)
+so that together they sample every slew and every load interval; an inverter's one arc gets 7 grid
+and 6 off-grid points, a cell with 7 arcs one of each per arc. Input-pin energy tables likewise
+over the cell's pin groups (`ind::points1`: every slew row, every interval at its middle). The
+Liberty value is interpolated bilinearly by `ind::bilin`. tests/indep_gates.tcl checks the
+coverage for 1 to 12 arcs and 7x7, 10x7 and 7x9 tables.
 
 | entry | bench | tolerance |
 |---|---|---|
@@ -105,16 +112,21 @@ it sets.
 
 ## Verdicts (tests/indep.sh)
 
-Every out-of-tolerance entry is a FAIL naming the entry type, cell, corner and point, except the
+Every out-of-tolerance entry is a FAIL naming (tests/indep.sh: in its entry type and corner's line) the entry type, cell, corner and point, except the
 entry types the next issue fixes (`ind::noted`: rise/fall_capacitance, capacitance,
 max_capacitance, max_transition, min_pulse_width_slow, leakage_power, cell_leakage_power): those
 print as NOTE lines and their count is the figure `liberty.indep_out_of_tolerance_count`.
 The same holds for the open classes of issue 23 (`ind::open` in check.tcl: entry types, a glob on
 "cell where" and the reason of each): faults this bench found that are not fixed yet (the asynchronous
-arcs' output loading, RESET_B removal and pulse width, two off-grid slew intervals; each class holds
-only errors within the range its fault spans, so a table doubled there still fails). They stay in the unmet list
-through the figure; every other entry of those types still fails, and a class goes when its fix
-lands (docs/indep.md lists each with its count).
+arcs' output loading, RESET_B removal and pulse width; each class holds only pessimistic errors
+within the range its fault spans, so a table doubled there still fails), and for the entries
+listed one by one in `indep/known.tsv` (issue 39: entry type, corner, cell, place, the error
+measured when listed; an entry is noted only within `ind::known_band` = 0.02 of that error, and a
+listed entry that is no longer out of tolerance fails the line "indep known entries", so the list
+stays exact). The two classes that excused an off-grid slew interval of every cell (1.3-2.4 ns
+delays, 0.15-0.35 ns falling energies) are gone. Everything noted stays in the unmet list through
+the figure; every other entry of those types still fails, and a class or listed entry goes when its
+fix lands (docs/indep.md lists each with its count).
 The docs page `build/docs/indep.md` lists per entry type and corner the number compared, the
 number out of tolerance, the worst error and where; it is compared with the committed
 `docs/indep.md`. The CPU time of all ngspice runs goes to `build/indep/times.md` (not the page).
