@@ -1,10 +1,13 @@
-# Characterisation data of the slow and fast corners, kept in char/cache/<corner>.dat.gz
+# Characterisation data of every corner (typ, slow, fast), kept in char/cache/<corner>.dat.gz
 # (committed by `make char-update`) and keyed by the sha256 of everything a cell's bench data
 # depends on: the cell's extracted netlist (build/cells/<cell>/pex.spice), its truth table /
 # sequence / state files, the bench scripts and the template (corners, slews, loads).
 # A cell whose key matches takes its data from the cache; any other is characterised with
-# ngspice (char/char.mk). The typ corner is never cached: CI characterises it in full and
-# compares it byte for byte, which shows on every run that the bench reproduces its data.
+# ngspice (char/char.mk). Until issue 40 the typ corner was not cached and CI characterised it in
+# full (about half of a 2-core CI's time); now CI re-runs the bench at typ for a sample of cells
+# (CHAR_REPRO of char/char.mk: a small and a two-input combinational cell and a latch) and
+# compares the data byte for byte with the cache entry, which shows on every run that the bench
+# reproduces its committed data.
 #   tclsh char/cache.tcl key CORNER CELL             print the key
 #   tclsh char/cache.tcl get CORNER CELL OUT.dat     exit 0 and write OUT.dat on a hit, exit 1 on a miss
 #   tclsh char/cache.tcl put CORNER OUT.gz CELL...   write the cache of CORNER from build/char/CORNER/*.dat
@@ -17,7 +20,7 @@ namespace eval cache {
     # but calls it only for a cell of kind seq), so a change there re-runs only the sequential cells
     variable scripts {char/bench.tcl char/common.tcl flow/spice.tcl tech/template.tcl}
     variable seqscripts {char/seqbench.tcl char/seq.tcl}
-    variable corners {slow fast}
+    variable corners {typ slow fast}
 }
 proc cache::die {msg} { puts stderr "cache: $msg"; exit 2 }
 proc cache::deps {cell} {

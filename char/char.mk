@@ -30,9 +30,17 @@ $(LIB_COMMITTED): lib/%.lib: lib/%.lib.gz
 # a cell is characterized once it passes LVS (lvs.ok of the Makefile).
 # bench (an ngspice deck per input pin and slew, every table point a separate cell copy),
 # then the cell's Liberty group; then the library file of the corner
-# The slow and fast corners take a cell's data from char/cache (char/cache.tcl, committed by
-# char-update) when its key, the sha256 of the files below, matches; otherwise they run the bench.
-CHAR_CACHED  := slow fast
+# Every corner takes a cell's data from char/cache (char/cache.tcl, committed by char-update) when
+# its key, the sha256 of the files below, matches; otherwise it runs the bench (issue 40: typ too).
+CHAR_CACHED  := typ slow fast
+# CI's proof that the bench reproduces the cache: the bench re-run at typ for these cells (a small
+# and a two-input combinational cell, a latch: about 1.5 CPU-minutes) must give the cached data
+# byte for byte (build/char/repro/<cell>.ok, a stamp of make test)
+CHAR_REPRO   := dotaper_inv_hv_1 dotaper_nand2_hv_1 dotaper_dlhq_hv_1
+REPRO_OK     := $(foreach c,$(CHAR_REPRO),build/char/repro/$(c).ok)
+STAMPS       += $(REPRO_OK)
+build/char/repro/%.ok: $(B)/%/pex.spice $(B)/%/lvs.ok $$(wildcard cells/$$*/$$*.tt cells/$$*/$$*.seq cells/$$*/$$*.when) $(CHAR_BENCH) $(CHAR_COMMON) char/cache/typ.dat.gz char/cache.tcl char/seqbench.tcl char/seq.tcl char/repro.sh
+	@rm -f $@; bash char/repro.sh $* $(@D)/$* > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 # (a sequential cell's data also depends on the sequential bench, char/seqbench.tcl and char/seq.tcl,
 # which flow/seq.mk adds to its rules; a combinational cell's does not: char/bench.tcl sources
 # char/seqbench.tcl but calls it only for a cell with a .seq file. char/cache.tcl keys the same way.)

@@ -24,12 +24,12 @@ logic=($(awk '$2 == "logic" {print $1}' <<<"$kinds")); seqc=($(awk '$2 == "seq" 
 tabc=($(awk '$3 == 1 {print $1}' <<<"$kinds"))
 stacases=(tests/cases/sta_*/)
 vvars=(plain USE_POWER_PINS); ks=(typ slow fast)
-plan $(( 1 + ${#views[@]} + 2 + ${#libs[@]} + ${#tabc[@]} + ncells  + ${#vvars[@]} * ${#logic[@]} \
+plan $(( 1 + ${#views[@]} + 3 + ${#libs[@]} + ${#tabc[@]} + ncells  + ${#vvars[@]} * ${#logic[@]} \
        + ${#ks[@]} * ncells + ${#ks[@]} * ${#seqc[@]} + 2 * ${#stacases[@]} \
-       + 3 * $(ls cells | wc -l) + 1 + ncells + ncells + 4 ))
-#       make, views, cache slow+fast, sta reads, grid, arcs, Verilog bench per variant and logic cell,
+       + 3 * $(ls cells | wc -l) + 1 + ncells + ncells + 5 ))
+#       make, views, cache typ+slow+fast, sta reads, grid, arcs, Verilog bench per variant and logic cell,
 #       resim, seqresim, sta cases typ+slow, LEF (lef-vs-layout, lef-obs, lef-rails per MACRO: every
-#       cell of cells/), lef-site + lef-src per cell, datasheets, the four damages
+#       cell of cells/), lef-site + lef-src per cell, datasheets, the five damages
 if "${MK[@]}" -k -j"$J" char datasheet-inputs "${views[@]}" > $C/make.log 2>&1; then echo "PASS make char: char, datasheet-inputs and the library views remade"
 else echo "FAIL make char: $(grep -m1 -i 'error\|char:' $C/make.log || tail -n1 $C/make.log)"; fi
 # run CMD, pass its PASS/FAIL lines through (one per planned check); a crash without them is one
@@ -60,9 +60,9 @@ for f in "${views[@]#build/lib/}"; do
         echo "FAIL [feature library.views] [feature library.committed_views_regenerate] lib/$f: build/lib/$f not remade, a prerequisite failed (see $C/make.log)"; continue; fi
     run "lib/$f" tclsh char/libdiff.tcl lib/$f build/lib/$f | sed -E 's/^(PASS|FAIL) /\1 [feature library.views] [feature library.committed_views_regenerate] /'
 done
-# 1b. the slow and fast data came from char/cache only under the key of the current netlists and
+# 1b. the typ, slow and fast data came from char/cache only under the key of the current netlists and
 #     bench (char/cache.tcl): a stale or missing entry fails naming the cell
-for k in slow fast; do run1 "char cache $k" tclsh char/cache.tcl check $k $cells; done
+for k in typ slow fast; do run1 "char cache $k" tclsh char/cache.tcl check $k $cells; done
 # 2. OpenSTA reads every Liberty without a message
 for f in "${libs[@]}"; do
     out=$(printf 'read_liberty lib/%s\n' "$f" | sta -no_init -no_splash -exit /dev/stdin 2>&1)
@@ -137,4 +137,19 @@ TCL
 tclsh $C/damage/cache.tcl char/cache/slow.dat.gz $C/damage/cache_key/slow.dat.gz $C/damage/cache_miss/slow.dat.gz $dc > $C/damage/cache.log 2>&1
 expect_fail "slow cache key of $dc changed (char cache)" $dc env DOTAPER_CHAR_CACHE=$C/damage/cache_key tclsh char/cache.tcl check slow $cells
 expect_fail "$dc missing from the slow cache (char cache)" $dc env DOTAPER_CHAR_CACHE=$C/damage/cache_miss tclsh char/cache.tcl check slow $cells
+# damage (issue 40): the typ cache is what CI's Liberty comes from; in a copy of it one table number
+# of inv_hv_1 changed under its current key must fail the reproduction check (char/repro.sh)
+rc_=dotaper_inv_hv_1; mkdir -p $C/damage/cache_repro
+cat > $C/damage/cache_repro.tcl <<'TCL'
+lassign $argv in out cell
+set fd [open $in rb]; set c [encoding convertfrom utf-8 [zlib gunzip [read $fd]]]; close $fd
+set dat [dict get $c $cell dat]
+if {![regexp -indices {cell_rise \{([0-9.]+)} $dat -> i]} { puts stderr "no cell_rise number in $cell"; exit 1 }
+set v [string range $dat {*}$i]
+dict set c $cell dat [string replace $dat {*}$i [format %.7g [expr {$v*1.02}]]]
+set fd [open $out wb]; puts -nonewline $fd [zlib gzip [encoding convertto utf-8 $c]]; close $fd
+TCL
+if tclsh $C/damage/cache_repro.tcl char/cache/typ.dat.gz $C/damage/cache_repro/typ.dat.gz $rc_ > $C/damage/cache_repro.log 2>&1; then
+    expect_fail "a cell_rise number of $rc_ 2 % off in the typ cache (char/repro.sh)" $rc_ env DOTAPER_CHAR_CACHE=$C/damage/cache_repro bash char/repro.sh $rc_ $C/damage/repro
+else echo "FAIL damage typ cache number of $rc_ changed: copy not made ($(tail -n 1 $C/damage/cache_repro.log))"; fi
 closing

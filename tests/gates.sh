@@ -14,9 +14,9 @@ set -u
 cd "$(dirname "$0")/.."
 source tests/verdicts.sh
 PY=${PYTHON_EXE:-python3}
-# the 4 cases of the stamps rule (st below) and the last line; each part's cases are planned
-# when it has reported their number
-plan 5
+# the 4 cases of the stamps rule (st below), the 4 of CI's 2-core time (cw below) and the last
+# line; each part's cases are planned when it has reported their number
+plan 9
 gates=0; cases=0; wrong=0
 # broken: the parts that did not report or exited non-zero with no wrong case (named in the last line)
 broken=""
@@ -56,6 +56,20 @@ st "stamp present, make names no failure of it" 1 "" PASS
 st "stamp present, make says it was not remade because of errors" 1 "make: Target '$T/cell/sim_typ.ok' not remade because of errors." FAIL
 st "stamp missing (its check failed)" 0 "" FAIL
 st "stamp present, make names another stamp (sim_typ.ok.x) not remade" 1 "make: Target '$T/cell/sim_typ.ok.x' not remade because of errors." PASS
+gates=$((gates + 1))
+
+# tests/judge.sh ci_wall_ok: CI's wall time on 2 cores at most 60 min (issue 40), 1e-3 of the limit away
+source tests/judge.sh
+cw() {  # minutes, expected verdict (PASS/FAIL)
+    local got; if ci_wall_ok "$1"; then got=PASS; else got=FAIL; fi
+    cases=$((cases + 1))
+    if [ "$got" = "$2" ]; then echo "PASS ci wall time on 2 cores: $1 min (limit $CI_WALL_MAX) -> ${got,,} as expected"
+    else echo "FAIL ci wall time on 2 cores: $1 min (limit $CI_WALL_MAX) -> ${got,,}, expected ${2,,}"; wrong=$((wrong + 1)); fi
+}
+cw "$(awk -v l=$CI_WALL_MAX 'BEGIN{printf "%.4f", l*1.001}')" FAIL
+cw "$(awk -v l=$CI_WALL_MAX 'BEGIN{printf "%.4f", l*0.999}')" PASS
+cw 78.0 FAIL
+cw 0.5 PASS
 gates=$((gates + 1))
 
 if [ "$wrong" = 0 ] && [ "$cases" -gt 0 ]; then echo "PASS [fault gate_just_past_limit] [limit gate_just_past_limit] every gate's boundary cases: $gates gates, $cases cases"

@@ -29,3 +29,7 @@ run_script() {
     bash "$@" > "$b.out" 2>&1; echo $? > "$b.rc"
 }
 judge_script() { local b; b=${TLOG:?}/$(basename "$1"); judge "$1" "$b.out" "$(cat "$b.rc" 2>/dev/null)"; }
+# CI's time on 2 cores (issue 40): tests/run.sh writes the figure ci.wall_2cores_min from a clean
+# build/ on a 2-core machine and fails the run when it is over the limit (minutes)
+CI_WALL_MAX=60
+ci_wall_ok() { awk -v m="$1" -v l="$CI_WALL_MAX" 'BEGIN { exit !(m + 0 <= l + 0) }'; }

@@ -105,6 +105,9 @@ tclsh flow/figures.tcl > build/figures.log 2>&1; frc=$?; count build/figures.log
 wall=$(awk -v s=$(( $(date +%s) - t0 )) 'BEGIN {printf "%.1f", s/60}'); cores=$(nproc)
 if [ "$cores" = 2 ] && [ $clean = 1 ]; then
     tclsh flow/figure.tcl ci.wall_2cores_min "$wall" "tests/run.sh from a clean build/, 2 cores (nproc), JOBS=$J" 2>&1 || bad "figure ci.wall_2cores_min not written"
+    # (issue 40) over the limit fails the run (tests/judge.sh ci_wall_ok; boundary cases in tests/gates.sh)
+    if ci_wall_ok "$wall"; then ok "ci wall time on 2 cores: $wall min, at most $CI_WALL_MAX"
+    else bad "ci wall time on 2 cores: $wall min, over $CI_WALL_MAX (tests/run.sh from a clean build/)"; fi
 else
     tclsh flow/figure.tcl -note ci.wall_2cores_min "$wall min on $cores cores$([ $clean = 1 ] || echo ", build/ not clean"), JOBS=$J: counts only on 2 cores from a clean build/" 2>&1 || bad "figure ci.wall_2cores_min: note not written"
 fi

@@ -290,14 +290,20 @@ cell with a .seq file), so a change there re-runs only the five sequential cells
 key was split, the combinational entries, all hits under the old key, were re-keyed by
 `make char-update` without a new run). A slow or fast bench run (make) takes a
 cell's data from the cache only when the key of the current files matches; any change to the
-layout, the extraction, the bench or the template misses and runs ngspice. The typ corner is
-never cached: CI characterises it in full and compares the Liberty byte for byte, so every run
-shows that the bench reproduces its committed data on the current netlists (the bench is
-deterministic: two clean builds gave byte-identical data). `tests/char.sh` fails naming the cell
-if a slow/fast entry is missing or stale (`char cache`; damage: a key changed and a cell removed
-in copies of the cache), and char/resim.tcl still re-simulates every cell at all three corners
-against the committed Liberty. Characterisation is about 60 % of the build's CPU time; the cache
-takes the slow and fast two thirds of it out of CI.
+layout, the extraction, the bench or the template misses and runs ngspice. Since issue 40 the typ
+corner is cached too (char/cache/typ.dat.gz): characterising it in full took about 32 CPU-minutes
+of every CI run, some 20 minutes of a 2-core machine's wall time (measured with a timing shell on
+a clean build, 2026-12-17). CI shows that the bench reproduces its committed data by re-running it
+at typ for a sample of cells (CHAR_REPRO in char/char.mk: dotaper_inv_hv_1, dotaper_nand2_hv_1,
+dotaper_dlhq_hv_1, about 1.5 CPU-minutes) and comparing byte for byte with the cache entry
+(`char/repro.sh`, stamps build/char/repro/<cell>.ok; the bench is deterministic: two clean builds
+gave byte-identical data; damage in tests/char.sh: one number of inv_hv_1 changed 2 % in a copy of
+the typ cache must fail naming the cell). So CI no longer proves that every cell's typ data
+regenerates, only the sample's; any change to a cell's netlist, truth table or the bench changes
+its key and runs ngspice for it. `tests/char.sh` fails naming the cell if a typ/slow/fast entry is
+missing or stale (`char cache`; damage: a key changed and a cell removed in copies of the cache),
+char/resim.tcl still re-simulates every cell at all three corners against the committed Liberty,
+and the independent bench (indep/) re-derives every entry type at every corner.
 
 Big decks are split: a slew's group of cell copies holding more than 300 devices (`bench::maxdev`)
 is run as several equal decks (dly_prog_hv: 28 copies of 48 devices took 74 s as one deck and
@@ -499,6 +505,14 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
 
 ## Timing (measured)
 
+- CI on 2 cores (issue 40): the measuring run is `taskset -c 0,1 bash .ci/run` on a clean clone
+  (../shared beside it); tests/run.sh writes the figure `ci.wall_2cores_min` itself when nproc is 2
+  and build/ was clean, and fails the run when it is over 60 min (tests/judge.sh `ci_wall_ok`,
+  boundary cases in tests/gates.sh). On other machines the figure stays "not built" (a note with
+  the time on their cores). Where the time went (a timing make SHELL on a clean build, 4 jobs, the
+  first make of tests/run.sh, CPU-minutes): typ characterisation about 32 (now cached, above),
+  kit KLayout LVS of every cell 8.2, picker proofs 7.4, block 5.1, npn 3.5, post-extraction
+  simulations 2.7, study 2.0; the independent bench (indep/) about 30 after issue 39's sampling.
 - `rm -rf build/orfs/gcd build/orfs/kit_gcd; make -j2 gcd` (ORFS gcd on our cells and on the kit's, NUM_CORES=2
   each, every sign-off step, damage): 697 s wall, 1255 s CPU (21 min; our ORFS run about 10 min CPU of it,
   the kit's 7 min, Magic extraction + netgen LVS 2 min, kit DRC 45 s). Each step's time is in build/orfs/gcd_times.md (written by `make gcd`).
