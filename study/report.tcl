@@ -72,11 +72,19 @@ dict for {m rl} $cfg(MODELS) {
     append o "| $m | [lindex $rl 0] | [nh [lindex $rl 1]] | [expr {[dict exists $meaning $m] ? [dict get $meaning $m] : ""}] |\n"
 }
 append o "
-Per edge: edge 1 = chain input falling, edge 2 = input rising. Peak IDD: current out of the ideal
-VDD source; Q: charge drawn from it over the edge window ([format %g [expr {$cfg(PER)*1e9}]] ns); droop / overshoot: local VDD below /
+Per edge: edge 1 = chain input falling, edge 2 = input rising. The chain's input is driven by a
+pre-driver (dotaper_inv_hv_1, max(1, round(first stage / 3)) fingers, on the ideal supply) whose input
+is a 0.1 ns ramp through 10 ohm starting at 0.5 ns (edge 1) and at 0.5 ns + [format %g [expr {$cfg(PER)*1e9}]] ns (edge 2); each edge's
+window is the [format %g [expr {$cfg(PER)*1e9}]] ns from the start of its ramp (ngspice, gear integration, 5 ps largest step).
+Delay: mean of the two edges' 50 %-50 % delays from the chain's input to its output. Peak IDD: current out of the ideal
+VDD source; Q: charge drawn from it over the edge window; droop / overshoot: local VDD below /
 above its nominal; ground bounce: largest |local VSS|; rail collapse: nominal minus the smallest
 local VDD - local VSS, the supply the cells themselves see. Each corner is one ngspice session
-(the reference, the four variants under both models, and the decap sweep below).
+(the reference, the four variants under both models, and the decap sweep below). Independent check
+(issue 41, study/indep.tcl, code of its own): every R and L of the session's deck against this table,
+and the reference and v1-tapered re-simulated under both models at both corners, every figure type
+within its tolerance of this page (delay 1 % or 0.2 ps, peak IDD and Q 3 % or 0.02, rail voltages 10 % or
+2 mV: the package model's ringing peaks move by up to 10 % with ngspice's time steps).
 "
 proc rd {f} { set fd [open $f]; set r [split [string trim [read $fd]] \n]; close $fd; return $r }
 set summary {}

@@ -84,14 +84,20 @@ proc study::bench {variants corner models tag {wave {}}} {
             # ideal supply -> R-L -> local rails; pre-driver on the ideal supply
             append body "VS_$t vs_$t 0 $vdd\nRS_$t vs_$t ls_$t $R\nLS_$t ls_$t vddl_$t $L\n"
             append body "RG_$t vssl_$t lg_$t $R\nLG_$t lg_$t gnd_$t $L\nVG_$t gnd_$t 0 0\n"
-            set q {}; foreach k $p { lappend q [dict get [dict create A src Y in_$t VDD vdi VSS 0] $k] }
+            # every circuit its own 10 ohm from the ideal stimulus (issue 41: one 10 ohm shared by every
+            # pre-driver of the session slowed the edge with their load, so a chain's figures depended
+            # on the others in the session)
+            append body "RIN_$t src0 src_$t 10\n"
+            set q {}; foreach k $p { lappend q [dict get [dict create A src_$t Y in_$t VDD vdi VSS 0] $k] }
             append body "XP_$t $q dotaper_inv_hv_1 m=$pre\n"
             append body "XC_$t [string map [list IN in_$t OUT out_$t VDD vddl_$t VSS vssl_$t] [spice::pins $d/${cname}_pex.spice $cname]] $cname\n"
             if {$kdec} { append body "XD_$t [string map [list VDD vddl_$t VSS vssl_$t] [spice::pins $dcap $study::DECAPCELL]] $study::DECAPCELL m=$kdec\n" }
             append body "CL_$t out_$t vssl_$t $study::CL\nER_$t rail_$t 0 vddl_$t vssl_$t 1\n"
             set e1 [expr {$N % 2 ? "fall" : "rise"}]; set e2 [expr {$N % 2 ? "rise" : "fall"}]
-            # edge 1: input falls at 1 ns; edge 2: input rises at 1 ns + per
-            set w1 "from=0.9n to=[expr {0.9e-9+$per}]"; set w2 "from=[expr {0.9e-9+$per}] to=[expr {0.9e-9+2*$per}]"
+            # each edge's window: the 10 ns (per) from the start of its input ramp (0.5 ns, 0.5 ns + per);
+            # issue 41: from 0.9 ns the first window took in the start of edge 2 (its ramp at 10.5 ns),
+            # and its overshoot was the rail at 10.6 ns, which the time steps of the session decided
+            set w1 "from=0.5n to=[expr {0.5e-9+$per}]"; set w2 "from=[expr {0.5e-9+$per}] to=[expr {0.5e-9+2*$per}]"
             append meas ".meas tran d1_$t trig v(in_$t) val=$h fall=1 targ v(out_$t) val=$h $e2=1\n"
             append meas ".meas tran d2_$t trig v(in_$t) val=$h rise=1 targ v(out_$t) val=$h $e1=1\n"
             foreach e {1 2} w [list $w1 $w2] {
@@ -107,8 +113,9 @@ proc study::bench {variants corner models tag {wave {}}} {
             }
         }
     }
-    # 10 ohm source resistance: with an ideal VIN ngspice stopped at t < 1 ps ("timestep too small", vin#branch)
-    append deck "VDI vdi 0 $vdd\nRIN src0 src 10\nVIN src0 0 PWL(0 0 0.5n 0 0.6n $vdd [expr {0.5e-9+$per}] $vdd [expr {0.6e-9+$per}] 0)\n"
+    # (10 ohm source resistance per circuit, RIN_*: with an ideal VIN on the pre-driver ngspice stopped at
+    #  t < 1 ps, "timestep too small", vin#branch)
+    append deck "VDI vdi 0 $vdd\nVIN src0 0 PWL(0 0 0.5n 0 0.6n $vdd [expr {0.5e-9+$per}] $vdd [expr {0.6e-9+$per}] 0)\n"
     append deck $body ".tran 5p [expr {1e-9+2*$per}]\n" $meas
     if {[llength $wave]} {
         set sig {}

@@ -230,6 +230,23 @@ foreach vdd {3.3 3.0} {
 }
 interp delete $W
 
+# ---- study/indep.tcl: a figure of the study report against the independent bench (issue 41):
+#      relative tolerance with an absolute floor (delay 1 % / 0.2 ps, peak IDD and Q 3 % / 0.02,
+#      rail voltages 10 % / 2 mV) ----
+set SI [gate_interp study/indep.tcl]
+foreach {kind rel floor big small unit} {delay 0.01 0.2 1142.6 12.0 ps ipk 0.03 0.02 11.31 0.5 mA q 0.03 0.02 16.87 0.3 pC droop 0.10 2 61 12 mV over 0.10 2 30 8 mV gnd 0.10 2 48 10 mV rail 0.10 2 121 15 mV} {
+    # a large value (relative part) and a small one (floor), both sides
+    foreach ref [list $big $small] {
+        set lim [expr {max($rel*$ref, double($floor))}]
+        foreach s {1 -1} {
+            onesided "" "study indep $kind" [expr {double($ref) + $s*$lim}] [expr {double($lim)/($ref + $s*$lim)}] $unit \
+                [list apply {{SI kind ref x} { lindex [$SI eval [list sind::cmp $kind $x $ref]] 0 }} $SI $kind $ref] \
+                [expr {$s < 0}] [expr {$s > 0}] "report $ref $unit, bench "
+        }
+    }
+}
+interp delete $SI
+
 # ---- char/stacheck.tcl: OpenSTA path delay vs ngspice within 10 % ----
 set Z [gate_interp char/stacheck.tcl]
 twosided "" "stacheck" 0.10 0.789 ns [list apply {{Z x} { lindex [$Z eval [list stacheck::cmp $x 0.789]] 1 }} $Z]

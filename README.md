@@ -115,6 +115,19 @@ and extracted, and simulated in one ngspice session per corner (typ, slow) behin
 supply and return (package: 0.5 ohm / 2 nH; on-chip grid: 2 ohm / 20 pH), with a decap-size sweep
 on the reference. Peak IDD, charge per edge, VDD droop and overshoot, ground bounce, rail collapse
 and area per variant and edge; the plot of IDD(t) and local VDD(t) is build/study/idd_vdd_typ.png.
+Independent check (issue 41, `study/indep.tcl`, stamps build/study/indep_typ.ok / indep_slow.ok):
+every R and L of the session's deck against the supply model the report states (the return
+inductor written as L/10 fails naming the element), and the reference and v1-tapered re-simulated
+apart, with code of its own (the indep/ runner), under both models at both corners: delay, peak
+IDD, charge, droop, overshoot, ground bounce and rail collapse per edge, each against the report's
+number (delay 1 % or 0.2 ps, peak IDD and Q 3 % or 0.02, rail voltages 10 % or 2 mV; damage in
+tests/damage_study.sh: each figure type of the reference's typ package row x2 (delay x0.5) fails).
+What it found and issue 41 fixed in study/study.tcl: one 10 ohm source fed every pre-driver of the
+session, so each chain's input edge was slowed by the others' load (edge-1 droop of the reference
+48 mV in the session, 30 mV alone); and the edge windows started 0.4 ns after the input ramp, so
+edge 1's window took in the start of edge 2. Each circuit now has its own 10 ohm from the ideal
+stimulus and each window is the 10 ns from the start of its ramp (docs/study.md regenerated: the
+edge-2 figures and the ranking did not change; edge 1's moved).
 The variants are designed by `make study-design` (about 5 min: search and bisection on extracted
 delay; `make study-update` commits the result as study/variants.tcl).
 
