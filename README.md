@@ -123,11 +123,13 @@ IDD, charge, droop, overshoot, ground bounce and rail collapse per edge, each ag
 number (delay 1 % or 0.2 ps, peak IDD and Q 3 % or 0.02, rail voltages 10 % or 2 mV; damage in
 tests/damage_study.sh: each figure type of the reference's typ package row x2 (delay x0.5) fails).
 What it found and issue 41 fixed in study/study.tcl: one 10 ohm source fed every pre-driver of the
-session, so each chain's input edge was slowed by the others' load (edge-1 droop of the reference
-48 mV in the session, 30 mV alone); and the edge windows started 0.4 ns after the input ramp, so
-edge 1's window took in the start of edge 2. Each circuit now has its own 10 ohm from the ideal
-stimulus and each window is the 10 ns from the start of its ramp (docs/study.md regenerated: the
-edge-2 figures and the ranking did not change; edge 1's moved).
+session, so each chain's input edge was slowed by the others' load (the ringing peaks of the package
+model came out some 7 mV, up to 25 %, lower in the session than for the same chain alone); and the
+edge windows started 0.4 ns after the input ramp, so edge 1's window took in the start of edge 2.
+Each circuit now has its own 10 ohm from the ideal stimulus and each window is the 10 ns from the
+start of its ramp (docs/study.md regenerated: the edge-2 droop, peak IDD and the rankings did not
+change; the reference's edge-1 figures moved, e.g. droop 48 -> 30 mV, rail collapse 96 -> 27 mV,
+typ, package).
 The variants are designed by `make study-design` (about 5 min: search and bisection on extracted
 delay; `make study-update` commits the result as study/variants.tcl).
 
