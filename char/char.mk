@@ -58,6 +58,10 @@ $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULES,$(k))))
 # Verilog: one model per cell (truth table + Liberty arcs), merged library file
 build/verilog/%.v: $$(wildcard cells/$$*/$$*.tt) $$(if $$(wildcard cells/$$*/$$*.when),build/char/typ/$$*.dat build/char/slow/$$*.dat) verilog/models.tcl char/common.tcl
 	@mkdir -p $(@D); tclsh verilog/models.tcl $* $@
+# the committed models' path delays against the committed Liberty (issue 42, verilog/delaycheck.tcl)
+STAMPS += build/lib/vdelay.ok
+build/lib/vdelay.ok: lib/dotaper_hv.v lib/$(call CHAR_LIBBASE,typ).lib lib/$(call CHAR_LIBBASE,slow).lib verilog/delaycheck.tcl flow/libread.tcl
+	@rm -f $@; mkdir -p $(@D); tclsh verilog/delaycheck.tcl lib/dotaper_hv.v $(filter %.lib,$^) > $@.log 2>&1; rc=$$?; grep -v '^PASS' $@.log; [ $$rc = 0 ] && touch $@
 build/lib/dotaper_hv.v: $(foreach c,$(CHAR_CELLS),build/verilog/$(c).v) verilog/models.tcl
 	@mkdir -p $(@D); tclsh verilog/models.tcl -merge $@ $(filter build/verilog/%,$^)
 

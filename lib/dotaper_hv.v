@@ -21,11 +21,19 @@ module dotaper_a211oi_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ((~A2&~B1&~C1)|(~A1&~B1&~C1)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 -=> Y) = (0, 0);
-        (A2 -=> Y) = (0, 0);
-        (B1 -=> Y) = (0, 0);
-        (C1 -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 -=> Y) = (0.380158, 0.205549);
+        (A2 -=> Y) = (0.339078, 0.204758);
+        (B1 -=> Y) = (0.353298, 0.137433);
+        (C1 -=> Y) = (0.307897, 0.120867);
+`else
+        (A1 -=> Y) = (0.251293, 0.137768);
+        (A2 -=> Y) = (0.223188, 0.142811);
+        (B1 -=> Y) = (0.234975, 0.103715);
+        (C1 -=> Y) = (0.213684, 0.0885616);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -48,10 +56,17 @@ module dotaper_a21o_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? (B1|(A1&A2)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 +=> X) = (0, 0);
-        (A2 +=> X) = (0, 0);
-        (B1 +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 +=> X) = (0.284097, 0.337718);
+        (A2 +=> X) = (0.283842, 0.304152);
+        (B1 +=> X) = (0.205999, 0.317056);
+`else
+        (A1 +=> X) = (0.191607, 0.228904);
+        (A2 +=> X) = (0.197055, 0.206892);
+        (B1 +=> X) = (0.146664, 0.223346);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -74,10 +89,17 @@ module dotaper_a21oi_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ((~A2&~B1)|(~A1&~B1)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 -=> Y) = (0, 0);
-        (A2 -=> Y) = (0, 0);
-        (B1 -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 -=> Y) = (0.207922, 0.178822);
+        (A2 -=> Y) = (0.23568, 0.179225);
+        (B1 -=> Y) = (0.214585, 0.111268);
+`else
+        (A1 -=> Y) = (0.143599, 0.126577);
+        (A2 -=> Y) = (0.162075, 0.120825);
+        (B1 -=> Y) = (0.156022, 0.0808715);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -100,10 +122,17 @@ module dotaper_a21oi_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ((~A2&~B1)|(~A1&~B1)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 -=> Y) = (0, 0);
-        (A2 -=> Y) = (0, 0);
-        (B1 -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 -=> Y) = (0.20448, 0.175312);
+        (A2 -=> Y) = (0.235573, 0.178701);
+        (B1 -=> Y) = (0.212445, 0.109046);
+`else
+        (A1 -=> Y) = (0.141704, 0.124576);
+        (A2 -=> Y) = (0.162239, 0.120598);
+        (B1 -=> Y) = (0.154964, 0.0792149);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -127,11 +156,19 @@ module dotaper_a22o_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? ((B1&B2)|(A1&A2)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 +=> X) = (0, 0);
-        (A2 +=> X) = (0, 0);
-        (B1 +=> X) = (0, 0);
-        (B2 +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 +=> X) = (0.331852, 0.390256);
+        (A2 +=> X) = (0.331374, 0.357734);
+        (B1 +=> X) = (0.264269, 0.324066);
+        (B2 +=> X) = (0.263985, 0.355716);
+`else
+        (A1 +=> X) = (0.223676, 0.262567);
+        (A2 +=> X) = (0.228838, 0.241248);
+        (B1 +=> X) = (0.184634, 0.226447);
+        (B2 +=> X) = (0.179282, 0.247093);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -155,11 +192,19 @@ module dotaper_a22oi_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ((~A2&~B2)|(~A2&~B1)|(~A1&~B2)|(~A1&~B1)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 -=> Y) = (0, 0);
-        (A2 -=> Y) = (0, 0);
-        (B1 -=> Y) = (0, 0);
-        (B2 -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 -=> Y) = (0.281118, 0.220934);
+        (A2 -=> Y) = (0.254076, 0.220362);
+        (B1 -=> Y) = (0.220829, 0.153532);
+        (B2 -=> Y) = (0.245468, 0.152551);
+`else
+        (A1 -=> Y) = (0.191515, 0.148304);
+        (A2 -=> Y) = (0.173398, 0.153325);
+        (B1 -=> Y) = (0.158764, 0.110539);
+        (B2 -=> Y) = (0.175365, 0.104185);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -183,11 +228,19 @@ module dotaper_a31oi_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ((~A3&~B1)|(~A2&~B1)|(~A1&~B1)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 -=> Y) = (0, 0);
-        (A2 -=> Y) = (0, 0);
-        (A3 -=> Y) = (0, 0);
-        (B1 -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 -=> Y) = (0.213824, 0.23309);
+        (A2 -=> Y) = (0.242586, 0.246249);
+        (A3 -=> Y) = (0.264835, 0.251722);
+        (B1 -=> Y) = (0.241485, 0.11123);
+`else
+        (A1 -=> Y) = (0.147302, 0.15634);
+        (A2 -=> Y) = (0.166136, 0.159708);
+        (A3 -=> Y) = (0.181184, 0.15849);
+        (B1 -=> Y) = (0.173543, 0.0808928);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -209,9 +262,15 @@ module dotaper_and2_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? (A&B) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> X) = (0, 0);
-        (B +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> X) = (0.237977, 0.205782);
+        (B +=> X) = (0.23756, 0.222698);
+`else
+        (A +=> X) = (0.166439, 0.151142);
+        (B +=> X) = (0.161053, 0.164061);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -233,9 +292,15 @@ module dotaper_and2_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? (A&B) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> X) = (0, 0);
-        (B +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> X) = (0.292184, 0.250632);
+        (B +=> X) = (0.292366, 0.26652);
+`else
+        (A +=> X) = (0.205086, 0.182161);
+        (B +=> X) = (0.199665, 0.193123);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -258,10 +323,17 @@ module dotaper_and3_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? (A&B&C) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> X) = (0, 0);
-        (B +=> X) = (0, 0);
-        (C +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> X) = (0.299039, 0.21807);
+        (B +=> X) = (0.31028, 0.234643);
+        (C +=> X) = (0.315736, 0.2472);
+`else
+        (A +=> X) = (0.204704, 0.158521);
+        (B +=> X) = (0.206552, 0.17075);
+        (C +=> X) = (0.20513, 0.179758);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -285,11 +357,19 @@ module dotaper_and4_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? (A&B&C&D) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> X) = (0, 0);
-        (B +=> X) = (0, 0);
-        (C +=> X) = (0, 0);
-        (D +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> X) = (0.352446, 0.224166);
+        (B +=> X) = (0.375113, 0.241146);
+        (C +=> X) = (0.39214, 0.253903);
+        (D +=> X) = (0.401107, 0.262412);
+`else
+        (A +=> X) = (0.237416, 0.162587);
+        (B +=> X) = (0.246295, 0.174702);
+        (C +=> X) = (0.251938, 0.18361);
+        (D +=> X) = (0.254665, 0.189613);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -323,8 +403,13 @@ module dotaper_buf_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.186361, 0.198969);
+`else
+        (A +=> Y) = (0.131334, 0.147767);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -345,8 +430,13 @@ module dotaper_buf_hv_16 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.128 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.262068, 0.295145);
+`else
+        (A +=> Y) = (0.191968, 0.212281);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -367,8 +457,13 @@ module dotaper_buf_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.221781, 0.244029);
+`else
+        (A +=> Y) = (0.161129, 0.178872);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -389,8 +484,13 @@ module dotaper_buf_hv_4 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.032 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.215903, 0.237451);
+`else
+        (A +=> Y) = (0.15707, 0.174975);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -411,8 +511,13 @@ module dotaper_buf_hv_8 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.064 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.24285, 0.270929);
+`else
+        (A +=> Y) = (0.17761, 0.196659);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -433,8 +538,13 @@ module dotaper_clkbuf_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.243794, 0.254684);
+`else
+        (A +=> Y) = (0.178273, 0.185519);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -455,8 +565,13 @@ module dotaper_clkbuf_hv_4 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.032 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.328507, 0.344409);
+`else
+        (A +=> Y) = (0.240271, 0.244154);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -477,8 +592,13 @@ module dotaper_clkbuf_hv_8 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.064 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.321335, 0.337944);
+`else
+        (A +=> Y) = (0.23555, 0.240406);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -499,8 +619,13 @@ module dotaper_clkinv_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ~A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.109812, 0.131887);
+`else
+        (A -=> Y) = (0.0835845, 0.0998638);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -521,8 +646,13 @@ module dotaper_clkinv_hv_4 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ~A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.032 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.110017, 0.132102);
+`else
+        (A -=> Y) = (0.0837417, 0.100048);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -613,11 +743,19 @@ module dotaper_dfrbp_hv_1 (
 `endif
     assign Q = pwr_ok ? iq : 1'bx;
     assign Q_N = pwr_ok ? ~iq : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (posedge CLK => (Q +: D)) = (0, 0);
-        (posedge CLK => (Q_N -: D)) = (0, 0);
-        (RESET_B +=> Q) = (0, 0);
-        (RESET_B -=> Q_N) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (posedge CLK => (Q +: D)) = (1.04056, 0.650914);
+        (posedge CLK => (Q_N -: D)) = (0.897835, 0.712565);
+        (RESET_B +=> Q) = (0.553601, 0.553601);
+        (RESET_B -=> Q_N) = (0.896404, 0.896404);
+`else
+        (posedge CLK => (Q +: D)) = (0.678468, 0.426734);
+        (posedge CLK => (Q_N -: D)) = (0.589788, 0.467799);
+        (RESET_B +=> Q) = (0.386634, 0.386634);
+        (RESET_B -=> Q_N) = (0.609885, 0.609885);
+`endif
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
         $setuphold(posedge CLK, D, 0.4938, 0.1937, notifier);
@@ -699,11 +837,19 @@ module dotaper_dfrbp_hv_2 (
 `endif
     assign Q = pwr_ok ? iq : 1'bx;
     assign Q_N = pwr_ok ? ~iq : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (posedge CLK => (Q +: D)) = (0, 0);
-        (posedge CLK => (Q_N -: D)) = (0, 0);
-        (RESET_B +=> Q) = (0, 0);
-        (RESET_B -=> Q_N) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (posedge CLK => (Q +: D)) = (1.17011, 0.697268);
+        (posedge CLK => (Q_N -: D)) = (1.01715, 0.764047);
+        (RESET_B +=> Q) = (0.599835, 0.599835);
+        (RESET_B -=> Q_N) = (0.977756, 0.977756);
+`else
+        (posedge CLK => (Q +: D)) = (0.764173, 0.456607);
+        (posedge CLK => (Q_N -: D)) = (0.669244, 0.501004);
+        (RESET_B +=> Q) = (0.417007, 0.417007);
+        (RESET_B -=> Q_N) = (0.665629, 0.665629);
+`endif
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
         $setuphold(posedge CLK, D, 0.4750, 0.1937, notifier);
@@ -801,13 +947,23 @@ module dotaper_dfsrbp_hv_1 (
 `endif
     assign Q = pwr_ok ? ((!RESET_B && !SET_B) ? 1'b0 : iq) : 1'bx;
     assign Q_N = pwr_ok ? ((!RESET_B && !SET_B) ? 1'b0 : ~iq) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (posedge CLK => (Q +: D)) = (0, 0);
-        (posedge CLK => (Q_N -: D)) = (0, 0);
-        (RESET_B +=> Q) = (0, 0);
-        (RESET_B -=> Q_N) = (0, 0);
-        (SET_B -=> Q) = (0, 0);
-        (SET_B +=> Q_N) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (posedge CLK => (Q +: D)) = (1.0942, 0.658769);
+        (posedge CLK => (Q_N -: D)) = (1.01689, 0.764048);
+        (RESET_B +=> Q) = (0.560797, 0.560797);
+        (RESET_B -=> Q_N) = (1.02853, 1.02853);
+        (SET_B -=> Q) = (1.52135, 1.52135);
+        (SET_B +=> Q_N) = (0.547158, 0.547158);
+`else
+        (posedge CLK => (Q +: D)) = (0.712011, 0.431429);
+        (posedge CLK => (Q_N -: D)) = (0.662201, 0.500079);
+        (RESET_B +=> Q) = (0.391264, 0.391264);
+        (RESET_B -=> Q_N) = (0.690593, 0.690593);
+        (SET_B -=> Q) = (1.00806, 1.00806);
+        (SET_B +=> Q_N) = (0.378915, 0.378915);
+`endif
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
         $setuphold(posedge CLK, D, 0.5312, 0.1937, notifier);
@@ -869,8 +1025,13 @@ module dotaper_dlclkp_hv_1 (
     always @(GATE) begin t_d = $realtime; if (CLK && $realtime - t_c < HOLD_RISING_GATE) begin iq <= 1'bx; notifier = ~notifier; end end
 `endif
     assign GCLK = pwr_ok ? (CLK & iq) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (CLK +=> GCLK) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (CLK +=> GCLK) = (0.482193, 0.454572);
+`else
+        (CLK +=> GCLK) = (0.324113, 0.320438);
+`endif
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
         $setuphold(posedge CLK, GATE, 0.4188, 0.0625, notifier);
@@ -923,9 +1084,15 @@ module dotaper_dlhq_hv_1 (
     always @(D) begin t_d = $realtime; if (!GATE && $realtime - t_cf < HOLD_FALLING_D) begin iq <= 1'bx; notifier = ~notifier; end end
 `endif
     assign Q = pwr_ok ? iq : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (posedge GATE => (Q +: D)) = (0, 0);
-        (D +=> Q) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (posedge GATE => (Q +: D)) = (0.796742, 0.630242);
+        (D +=> Q) = (0.815075, 0.579906);
+`else
+        (posedge GATE => (Q +: D)) = (0.531577, 0.421613);
+        (D +=> Q) = (0.55133, 0.396658);
+`endif
 `ifndef SYNTHESIS
 `ifdef DOTAPER_SLOW
         $setuphold(negedge GATE, D, 0.4188, 0.0000, notifier);
@@ -955,8 +1122,13 @@ module dotaper_dly_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.982793, 0.899445);
+`else
+        (A +=> Y) = (0.654985, 0.582209);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -977,8 +1149,13 @@ module dotaper_dly_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (1.80739, 1.73418);
+`else
+        (A +=> Y) = (1.16715, 1.10105);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -999,8 +1176,13 @@ module dotaper_dly_hv_3 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (2.64433, 2.52904);
+`else
+        (A +=> Y) = (1.69285, 1.59788);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1021,8 +1203,13 @@ module dotaper_dly_hv_4 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (3.48158, 3.40852);
+`else
+        (A +=> Y) = (2.21113, 2.14513);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1045,18 +1232,18 @@ module dotaper_dly_prog_hv (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
-    // delays (ns) at input slew 0.15 ns, load 0.008 pF
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
 `ifdef DOTAPER_SLOW
-        if (!S1 && !S0) (A +=> Y) = (0.5821, 0.6756);
-        if (!S1 && S0) (A +=> Y) = (1.3309, 1.6211);
-        if (S1 && !S0) (A +=> Y) = (2.1850, 2.6444);
-        if (S1 && S0) (A +=> Y) = (2.8734, 3.5121);
+        if (!S1 && !S0) (A +=> Y) = (0.582076, 0.675578);
+        if (!S1 && S0) (A +=> Y) = (1.33089, 1.62109);
+        if (S1 && !S0) (A +=> Y) = (2.18497, 2.64436);
+        if (S1 && S0) (A +=> Y) = (2.87344, 3.51205);
 `else
-        if (!S1 && !S0) (A +=> Y) = (0.3859, 0.4488);
-        if (!S1 && S0) (A +=> Y) = (0.8725, 1.0945);
-        if (S1 && !S0) (A +=> Y) = (1.4027, 1.7659);
-        if (S1 && S0) (A +=> Y) = (1.8303, 2.3265);
+        if (!S1 && !S0) (A +=> Y) = (0.385922, 0.448806);
+        if (!S1 && S0) (A +=> Y) = (0.872517, 1.09446);
+        if (S1 && !S0) (A +=> Y) = (1.40272, 1.76585);
+        if (S1 && S0) (A +=> Y) = (1.83034, 2.3265);
 `endif
     endspecify
 endmodule
@@ -1078,8 +1265,13 @@ module dotaper_dlygate_hv (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (2.29869, 1.9737);
+`else
+        (A +=> Y) = (1.49882, 1.23712);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1100,8 +1292,13 @@ module dotaper_dlygate_hv_03 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.398481, 0.484011);
+`else
+        (A +=> Y) = (0.271704, 0.326095);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1122,8 +1319,13 @@ module dotaper_dlygate_hv_06 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> Y) = (0.852126, 0.79649);
+`else
+        (A +=> Y) = (0.570534, 0.520664);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1180,8 +1382,13 @@ module dotaper_inv_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ~A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.118804, 0.101118);
+`else
+        (A -=> Y) = (0.092103, 0.0724591);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1202,8 +1409,13 @@ module dotaper_inv_hv_12 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ~A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.096 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.115311, 0.0979068);
+`else
+        (A -=> Y) = (0.0897099, 0.0700465);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1224,8 +1436,13 @@ module dotaper_inv_hv_16 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ~A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.128 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.115557, 0.0981101);
+`else
+        (A -=> Y) = (0.0898685, 0.0702026);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1246,8 +1463,13 @@ module dotaper_inv_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ~A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.114465, 0.0971755);
+`else
+        (A -=> Y) = (0.0891568, 0.0694935);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1268,8 +1490,13 @@ module dotaper_inv_hv_3 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ~A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.024 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.116702, 0.0991533);
+`else
+        (A -=> Y) = (0.0906413, 0.0709831);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1290,8 +1517,13 @@ module dotaper_inv_hv_4 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ~A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.032 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.114659, 0.0973335);
+`else
+        (A -=> Y) = (0.0892909, 0.0696256);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1312,8 +1544,13 @@ module dotaper_inv_hv_6 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ~A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.048 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.115379, 0.097949);
+`else
+        (A -=> Y) = (0.0897451, 0.0700726);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1334,8 +1571,13 @@ module dotaper_inv_hv_8 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ~A : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.064 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.115152, 0.0977638);
+`else
+        (A -=> Y) = (0.0896041, 0.0699329);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1358,10 +1600,17 @@ module dotaper_mux2_hv (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ((A1&S)|(A0&~S)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A0 +=> Y) = (0, 0);
-        (A1 +=> Y) = (0, 0);
-        (S => Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A0 +=> Y) = (0.290271, 0.340311);
+        (A1 +=> Y) = (0.284296, 0.340976);
+        (S => Y) = (0.37246, 0.393858);
+`else
+        (A0 +=> Y) = (0.194736, 0.2301);
+        (A1 +=> Y) = (0.192104, 0.230568);
+        (S => Y) = (0.260041, 0.262267);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1384,10 +1633,17 @@ module dotaper_mux2_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ((A1&S)|(A0&~S)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A0 +=> Y) = (0, 0);
-        (A1 +=> Y) = (0, 0);
-        (S => Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A0 +=> Y) = (0.345, 0.420284);
+        (A1 +=> Y) = (0.33859, 0.421249);
+        (S => Y) = (0.424315, 0.471188);
+`else
+        (A0 +=> Y) = (0.233064, 0.280982);
+        (A1 +=> Y) = (0.230038, 0.281625);
+        (S => Y) = (0.296625, 0.312467);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1409,9 +1665,15 @@ module dotaper_nand2_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~B|~A) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.13675, 0.139416);
+        (B -=> Y) = (0.124916, 0.140795);
+`else
+        (A -=> Y) = (0.105944, 0.0938626);
+        (B -=> Y) = (0.0951594, 0.100115);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1433,9 +1695,15 @@ module dotaper_nand2_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~B|~A) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.137792, 0.141548);
+        (B -=> Y) = (0.12255, 0.137775);
+`else
+        (A -=> Y) = (0.106782, 0.0950341);
+        (B -=> Y) = (0.0935654, 0.0980551);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1457,9 +1725,15 @@ module dotaper_nand2_hv_4 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~B|~A) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.032 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.137237, 0.140723);
+        (B -=> Y) = (0.122406, 0.137722);
+`else
+        (A -=> Y) = (0.106375, 0.0945252);
+        (B -=> Y) = (0.0934809, 0.0980101);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1481,9 +1755,15 @@ module dotaper_nand2b_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~B|A_N) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A_N +=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A_N +=> Y) = (0.204891, 0.241935);
+        (B -=> Y) = (0.125011, 0.140876);
+`else
+        (A_N +=> Y) = (0.143532, 0.172682);
+        (B -=> Y) = (0.0952335, 0.100209);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1506,10 +1786,17 @@ module dotaper_nand3_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~C|~B|~A) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
-        (C -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.154662, 0.202976);
+        (B -=> Y) = (0.146625, 0.198993);
+        (C -=> Y) = (0.133646, 0.187115);
+`else
+        (A -=> Y) = (0.119079, 0.128622);
+        (B -=> Y) = (0.112224, 0.130942);
+        (C -=> Y) = (0.101519, 0.129102);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1533,11 +1820,19 @@ module dotaper_nand4_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~D|~C|~B|~A) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
-        (C -=> Y) = (0, 0);
-        (D -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.165531, 0.276216);
+        (B -=> Y) = (0.161299, 0.2692);
+        (C -=> Y) = (0.151772, 0.251844);
+        (D -=> Y) = (0.138304, 0.22838);
+`else
+        (A -=> Y) = (0.126751, 0.168923);
+        (B -=> Y) = (0.12316, 0.16717);
+        (C -=> Y) = (0.115724, 0.161207);
+        (D -=> Y) = (0.105101, 0.152013);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1559,9 +1854,15 @@ module dotaper_nor2_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~A&~B) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.193297, 0.123609);
+        (B -=> Y) = (0.184329, 0.108388);
+`else
+        (A -=> Y) = (0.135448, 0.0911997);
+        (B -=> Y) = (0.13667, 0.0767452);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1583,9 +1884,15 @@ module dotaper_nor2_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~A&~B) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.194585, 0.123208);
+        (B -=> Y) = (0.178431, 0.105841);
+`else
+        (A -=> Y) = (0.136138, 0.0910063);
+        (B -=> Y) = (0.133376, 0.0748285);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1607,9 +1914,15 @@ module dotaper_nor2_hv_4 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~A&~B) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.032 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.192554, 0.122295);
+        (B -=> Y) = (0.178305, 0.105609);
+`else
+        (A -=> Y) = (0.134982, 0.0902923);
+        (B -=> Y) = (0.133263, 0.0746653);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1631,9 +1944,15 @@ module dotaper_nor2b_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~A&B_N) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B_N +=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.184475, 0.108491);
+        (B_N +=> Y) = (0.27719, 0.221483);
+`else
+        (A -=> Y) = (0.136799, 0.0768321);
+        (B_N +=> Y) = (0.187767, 0.163471);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1656,10 +1975,17 @@ module dotaper_nor3_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~A&~B&~C) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
-        (C -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.313552, 0.135104);
+        (B -=> Y) = (0.296695, 0.132253);
+        (C -=> Y) = (0.25186, 0.115698);
+`else
+        (A -=> Y) = (0.206918, 0.101906);
+        (B -=> Y) = (0.198605, 0.0976453);
+        (C -=> Y) = (0.178411, 0.0825804);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1683,11 +2009,19 @@ module dotaper_nor4_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~A&~B&~C&~D) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A -=> Y) = (0, 0);
-        (B -=> Y) = (0, 0);
-        (C -=> Y) = (0, 0);
-        (D -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A -=> Y) = (0.453663, 0.139071);
+        (B -=> Y) = (0.437049, 0.141883);
+        (C -=> Y) = (0.384639, 0.136744);
+        (D -=> Y) = (0.306569, 0.119431);
+`else
+        (A -=> Y) = (0.29659, 0.106166);
+        (B -=> Y) = (0.285039, 0.107064);
+        (C -=> Y) = (0.253912, 0.101477);
+        (D -=> Y) = (0.213548, 0.0859991);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1711,11 +2045,19 @@ module dotaper_o211ai_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~C1|~B1|(~A1&~A2)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 -=> Y) = (0, 0);
-        (A2 -=> Y) = (0, 0);
-        (B1 -=> Y) = (0, 0);
-        (C1 -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 -=> Y) = (0.280215, 0.267228);
+        (A2 -=> Y) = (0.268475, 0.225107);
+        (B1 -=> Y) = (0.150414, 0.253596);
+        (C1 -=> Y) = (0.137194, 0.241126);
+`else
+        (A1 -=> Y) = (0.190165, 0.168785);
+        (A2 -=> Y) = (0.188265, 0.142213);
+        (B1 -=> Y) = (0.115493, 0.164956);
+        (C1 -=> Y) = (0.104869, 0.162132);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1738,10 +2080,17 @@ module dotaper_o21a_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? ((A2&B1)|(A1&B1)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 +=> X) = (0, 0);
-        (A2 +=> X) = (0, 0);
-        (B1 +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 +=> X) = (0.283314, 0.339117);
+        (A2 +=> X) = (0.249329, 0.328157);
+        (B1 +=> X) = (0.277517, 0.219319);
+`else
+        (A1 +=> X) = (0.19124, 0.229815);
+        (A2 +=> X) = (0.167595, 0.229096);
+        (B1 +=> X) = (0.194013, 0.159808);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1764,10 +2113,17 @@ module dotaper_o21ai_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~B1|(~A1&~A2)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 -=> Y) = (0, 0);
-        (A2 -=> Y) = (0, 0);
-        (B1 -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 -=> Y) = (0.225362, 0.153085);
+        (A2 -=> Y) = (0.236543, 0.180782);
+        (B1 -=> Y) = (0.126769, 0.174783);
+`else
+        (A1 -=> Y) = (0.161671, 0.102096);
+        (A2 -=> Y) = (0.162668, 0.121966);
+        (B1 -=> Y) = (0.0972728, 0.125126);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1790,10 +2146,17 @@ module dotaper_o21ai_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~B1|(~A1&~A2)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 -=> Y) = (0, 0);
-        (A2 -=> Y) = (0, 0);
-        (B1 -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 -=> Y) = (0.223833, 0.15258);
+        (A2 -=> Y) = (0.238354, 0.182088);
+        (B1 -=> Y) = (0.125052, 0.173298);
+`else
+        (A1 -=> Y) = (0.160861, 0.101813);
+        (A2 -=> Y) = (0.163822, 0.122891);
+        (B1 -=> Y) = (0.0960523, 0.124291);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1817,11 +2180,19 @@ module dotaper_o22ai_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ((~B1&~B2)|(~A1&~A2)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 -=> Y) = (0, 0);
-        (A2 -=> Y) = (0, 0);
-        (B1 -=> Y) = (0, 0);
-        (B2 -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 -=> Y) = (0.274583, 0.226845);
+        (A2 -=> Y) = (0.263239, 0.19847);
+        (B1 -=> Y) = (0.196688, 0.182801);
+        (B2 -=> Y) = (0.205475, 0.209001);
+`else
+        (A1 -=> Y) = (0.187067, 0.152511);
+        (A2 -=> Y) = (0.185964, 0.13366);
+        (B1 -=> Y) = (0.143757, 0.129093);
+        (B2 -=> Y) = (0.143442, 0.146491);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1845,11 +2216,19 @@ module dotaper_o31ai_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? (~B1|(~A1&~A2&~A3)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A1 -=> Y) = (0, 0);
-        (A2 -=> Y) = (0, 0);
-        (A3 -=> Y) = (0, 0);
-        (B1 -=> Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A1 -=> Y) = (0.303357, 0.158599);
+        (A2 -=> Y) = (0.349991, 0.189155);
+        (A3 -=> Y) = (0.366984, 0.20129);
+        (B1 -=> Y) = (0.126779, 0.194728);
+`else
+        (A1 -=> Y) = (0.21041, 0.106305);
+        (A2 -=> Y) = (0.233005, 0.127294);
+        (A3 -=> Y) = (0.242082, 0.135515);
+        (B1 -=> Y) = (0.0972914, 0.13843);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1871,9 +2250,15 @@ module dotaper_or2_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? (B|A) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> X) = (0, 0);
-        (B +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> X) = (0.194288, 0.280943);
+        (B +=> X) = (0.213701, 0.290916);
+`else
+        (A +=> X) = (0.135927, 0.200208);
+        (B +=> X) = (0.153132, 0.199609);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1895,9 +2280,15 @@ module dotaper_or2_hv_2 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? (B|A) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.016 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> X) = (0, 0);
-        (B +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> X) = (0.228995, 0.361396);
+        (B +=> X) = (0.247583, 0.372532);
+`else
+        (A +=> X) = (0.165371, 0.250995);
+        (B +=> X) = (0.180225, 0.251548);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1920,10 +2311,17 @@ module dotaper_or3_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? (C|B|A) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> X) = (0, 0);
-        (B +=> X) = (0, 0);
-        (C +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> X) = (0.203595, 0.36185);
+        (B +=> X) = (0.223889, 0.405746);
+        (C +=> X) = (0.232413, 0.424572);
+`else
+        (A +=> X) = (0.143074, 0.249974);
+        (B +=> X) = (0.160025, 0.26957);
+        (C +=> X) = (0.167641, 0.278811);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -1947,11 +2345,19 @@ module dotaper_or4_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign X = pwr_ok ? (D|C|B|A) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A +=> X) = (0, 0);
-        (B +=> X) = (0, 0);
-        (C +=> X) = (0, 0);
-        (D +=> X) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A +=> X) = (0.208631, 0.427016);
+        (B +=> X) = (0.229741, 0.504026);
+        (C +=> X) = (0.239675, 0.555956);
+        (D +=> X) = (0.240848, 0.575262);
+`else
+        (A +=> X) = (0.147233, 0.291034);
+        (B +=> X) = (0.164499, 0.33029);
+        (C +=> X) = (0.172631, 0.361101);
+        (D +=> X) = (0.174578, 0.374227);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -2021,9 +2427,15 @@ module dotaper_xnor2_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ((~A&~B)|(A&B)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A => Y) = (0, 0);
-        (B => Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A => Y) = (0.260806, 0.282628);
+        (B => Y) = (0.261087, 0.281057);
+`else
+        (A => Y) = (0.180882, 0.19716);
+        (B => Y) = (0.17608, 0.198462);
+`endif
     endspecify
 endmodule
 `endcelldefine
@@ -2045,9 +2457,15 @@ module dotaper_xor2_hv_1 (
     wire pwr_ok = 1'b1;
 `endif
     assign Y = pwr_ok ? ((~A&B)|(A&~B)) : 1'bx;
+    // path delays (ns): the Liberty's cell_rise, cell_fall at input slew 0.15 ns, load 0.008 pF (typ; slow with +define+DOTAPER_SLOW)
     specify
-        (A => Y) = (0, 0);
-        (B => Y) = (0, 0);
+`ifdef DOTAPER_SLOW
+        (A => Y) = (0.295344, 0.298592);
+        (B => Y) = (0.292701, 0.309636);
+`else
+        (A => Y) = (0.195799, 0.211208);
+        (B => Y) = (0.200905, 0.211331);
+`endif
     endspecify
 endmodule
 `endcelldefine

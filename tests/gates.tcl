@@ -247,6 +247,16 @@ foreach {kind rel floor big small unit} {delay 0.01 0.2 1142.6 12.0 ps ipk 0.03 
 }
 interp delete $SI
 
+# ---- verilog/delaycheck.tcl: a specify number against the Liberty value, within the Liberty's
+#      6-digit rounding (vd::tol 1e-5 relative), never zero (issue 42) ----
+set VD [gate_interp verilog/delaycheck.tcl]
+foreach l {2.21113 0.0431} {
+    onesided "" "vdelay" [expr {$l*(1+1e-5)}] 1e-5 ns [list apply {{VD l x} { $VD eval [list vd::same $x $l] }} $VD $l] 0 1 "Liberty $l ns, specify "
+    onesided "" "vdelay" [expr {$l*(1-1e-5)}] 1e-5 ns [list apply {{VD l x} { $VD eval [list vd::same $x $l] }} $VD $l] 1 0 "Liberty $l ns, specify "
+}
+case "" "vdelay" "Liberty 0.0 ns, specify 0.0 ns (a zero is never a delay)" [$VD eval {vd::same 0.0 0.0}] 0
+interp delete $VD
+
 # ---- char/stacheck.tcl: OpenSTA path delay vs ngspice within 10 % ----
 set Z [gate_interp char/stacheck.tcl]
 twosided "" "stacheck" 0.10 0.789 ns [list apply {{Z x} { lindex [$Z eval [list stacheck::cmp $x 0.789]] 1 }} $Z]

@@ -3,7 +3,8 @@
 #   tclsh verilog/models.tcl CELL OUT.v            one model
 #   tclsh verilog/models.tcl -merge OUT.v IN.v ... library file
 # Each model: behavioural function, a specify block with one path per Liberty arc
-# (+=> positive_unate, -=> negative_unate, => non_unate), and the power pins VDD/VSS
+# (+=> positive_unate, -=> negative_unate, => non_unate) carrying the Liberty's cell_rise and
+# cell_fall at the point vpoint states (typ; slow under DOTAPER_SLOW), and the power pins VDD/VSS
 # under `ifdef USE_POWER_PINS (the output is X unless VDD=1 and VSS=0).
 source [file dirname [info script]]/../char/common.tcl
 source [file dirname [info script]]/seqmodels.tcl
@@ -31,46 +32,58 @@ proc model {cell} {
         append o "    assign $out = pwr_ok ? [char::func $tt $out verilog] : 1'bx;\n"
     }
     set arcs [char::arcs $tt]
-    if {[llength $arcs] && [dict exists $tt when]} {
-        # state-dependent arcs carry delays: the Liberty value of each arc at the code-map
-        # point (input slew char::ds_slew, load char::cm_load), typ by default, slow with
-        # +define+DOTAPER_SLOW; read from the bench data of char/bench.tcl
-        set si [lsearch -exact $char::slews $char::ds_slew]; set li [lsearch -exact [char::loads $cell] $char::cm_load]
-        if {$si < 0 || $li < 0} { error "code-map point not on the table grid" }
-        append o "    // delays (ns) at input slew $char::ds_slew ns, load $char::cm_load pF\n    specify\n"
+    if {[llength $arcs]} {
+        # every path carries the Liberty's delays (issue 42; before, only the state-dependent arcs
+        # did): cell_rise and cell_fall of its arc at the stated point, typ by default, slow with
+        # +define+DOTAPER_SLOW, written as the Liberty prints them (char::g); verilog/delaycheck.tcl
+        # compares every number with the Liberty
+        append o "    // [vpoint $cell]\n    specify\n"
         # path delays written as numbers in each branch (yosys' reader takes no specparam
         # inside specify, and flow/synth reads these models)
         foreach k {slow typ} pre {"`ifdef DOTAPER_SLOW" "`else"} {
-            set d [string trim [char::readfile $char::root/build/char/$k/$cell.dat]]
             append o "$pre\n"
             set ai 0
             foreach a $arcs {
-                if {![dict exists $a when]} { incr ai; continue }
-                set t [dict get $d arcs $ai]
-                if {[dict get $t when] ne [dict get $a when]} { error "$cell: arc $ai of the $k bench data is not [dict get $a when]" }
-                set r [lindex [dict get $t cell_rise] [expr {$si*7+$li}]]; set f [lindex [dict get $t cell_fall] [expr {$si*7+$li}]]
+                lassign [vdelay $cell $k [list ai $ai in [dict get $a in] out [dict get $a out] when [expr {[dict exists $a when] ? [dict get $a when] : ""}]]] r f
                 set op [dict get {positive_unate +=> negative_unate -=> non_unate =>} [dict get $a sense]]
-                append o "        if ([char::cond [dict get $a when] verilog]) ([dict get $a in] $op [dict get $a out]) = ([format %.4f $r], [format %.4f $f]);\n"
+                set cond [expr {[dict exists $a when] ? "if ([char::cond [dict get $a when] verilog]) " : ""}]
+                append o "        ${cond}([dict get $a in] $op [dict get $a out]) = ($r, $f);\n"
                 incr ai
             }
         }
-        append o "`endif\n"
-        foreach a $arcs {
-            if {[dict exists $a when]} continue
-            set op [dict get {positive_unate +=> negative_unate -=> non_unate =>} [dict get $a sense]]
-            append o "        ([dict get $a in] $op [dict get $a out]) = (0, 0);\n"
-        }
-        append o "    endspecify\n"
-    } elseif {[llength $arcs]} {
-        append o "    specify\n"
-        foreach a $arcs {
-            set op [dict get {positive_unate +=> negative_unate -=> non_unate =>} [dict get $a sense]]
-            append o "        ([dict get $a in] $op [dict get $a out]) = (0, 0);\n"
-        }
-        append o "    endspecify\n"
+        append o "`endif\n    endspecify\n"
     }
     append o "endmodule\n`endcelldefine\n"
     return $o
+}
+
+# the point of every path delay: input slew char::ds_slew, the cell's second load index (8 fF x drive)
+proc vpoint {cell} { return "path delays (ns): the Liberty's cell_rise, cell_fall at input slew $char::ds_slew ns, load [lindex [char::loads $cell] 1] pF (typ; slow with +define+DOTAPER_SLOW)" }
+# {rise fall} of a path from CELL's bench data at CORNER (the numbers the Liberty prints): the arc
+# at index ai (combinational: with in/out/when checked), or the arc of in, out and type (sequential);
+# an arc with one table only (clear, preset) gives that number for both
+proc vdelay {cell corner sel} {
+    set d [string trim [char::readfile $char::root/build/char/$corner/$cell.dat]]
+    set si [lsearch -real [dict get $d slews] $char::ds_slew]
+    set n2 [llength [dict get $d loads]]
+    if {$si < 0} { error "$cell: slew $char::ds_slew ns not on the table grid" }
+    set arcs [dict get $d arcs]
+    if {[dict exists $sel ai]} {
+        set a [dict get $arcs [dict get $sel ai]]
+        foreach k {in out} { if {[dict get $a $k] ne [dict get $sel $k]} { error "$cell: arc [dict get $sel ai] of the $corner bench data is [dict get $a in]->[dict get $a out], not [dict get $sel in]->[dict get $sel out]" } }
+        set w [expr {[dict exists $a when] ? [dict get $a when] : ""}]
+        if {$w ne [dict get $sel when]} { error "$cell: arc [dict get $sel ai] of the $corner bench data has when '$w', not '[dict get $sel when]'" }
+    } else {
+        set a ""
+        dict for {k x} $arcs { if {[dict get $x in] eq [dict get $sel in] && [dict get $x out] eq [dict get $sel out] && [dict get $x type] eq [dict get $sel type]} { set a $x; break } }
+        if {$a eq ""} { error "$cell: no [dict get $sel type] arc [dict get $sel in]->[dict get $sel out] in the $corner bench data" }
+    }
+    set v {}
+    foreach t {cell_rise cell_fall} { if {[dict exists $a $t]} { dict set v $t [char::g [lindex [dict get $a $t] [expr {$si*$n2 + 1}]]] } }
+    if {![dict size $v]} { error "$cell: arc [dict get $a in]->[dict get $a out] has no delay table" }
+    set r [expr {[dict exists $v cell_rise] ? [dict get $v cell_rise] : [dict get $v cell_fall]}]
+    set f [expr {[dict exists $v cell_fall] ? [dict get $v cell_fall] : [dict get $v cell_rise]}]
+    return [list $r $f]
 }
 
 if {[lindex $argv 0] eq "-merge"} {

@@ -3,7 +3,7 @@
 # preset: both asserted gives Q = Q_N = 0, as the circuit; releasing one while the other is
 # asserted applies the other), transparent-high latch, clock gate
 # (latch open while CLK low, GCLK = CLK & latch). A specify block holds the Liberty arcs (paths with
-# zero delay, as the combinational models) and the timing checks $setuphold, $recrem, $width with
+# the Liberty's delays, typ / slow under DOTAPER_SLOW, issue 42) and the timing checks $setuphold, $recrem, $width with
 # the Liberty's worst constraint of the 2x2 table (typ; slow with +define+DOTAPER_SLOW), read from
 # the bench data (char/seqbench.tcl). Icarus ignores specify timing checks, so the same limits are
 # also checked behaviourally (outside SYNTHESIS): a violation toggles the notifier and makes the
@@ -70,10 +70,9 @@ proc seqmodel {cell} {
             append o "`endif\n"
             append o "    assign $Q = pwr_ok ? [expr {$S ne "" ? "((!$R && !$S) ? 1'b0 : iq)" : "iq"}] : 1'bx;\n"
             append o "    assign $QN = pwr_ok ? [expr {$S ne "" ? "((!$R && !$S) ? 1'b0 : ~iq)" : "~iq"}] : 1'bx;\n"
-            append o "    specify\n"
-            append o "        (posedge $C => ($Q +: $D)) = (0, 0);\n        (posedge $C => ($QN -: $D)) = (0, 0);\n"
-            append o "        ($R +=> $Q) = (0, 0);\n        ($R -=> $QN) = (0, 0);\n"
-            if {$S ne ""} { append o "        ($S -=> $Q) = (0, 0);\n        ($S +=> $QN) = (0, 0);\n" }
+            set paths [list [list "(posedge $C => ($Q +: $D))" $C $Q rising_edge] [list "(posedge $C => ($QN -: $D))" $C $QN rising_edge] \
+                [list "($R +=> $Q)" $R $Q clear] [list "($R -=> $QN)" $R $QN clear]]
+            if {$S ne ""} { lappend paths [list "($S -=> $Q)" $S $Q preset] [list "($S +=> $QN)" $S $QN preset] }
             set chk [list "\$setuphold(posedge $C, $D, %SETUP_RISING_$D, %HOLD_RISING_$D, notifier);" \
                 "\$recrem(posedge $R, posedge $C, %RECOVERY_RISING_$R, %REMOVAL_RISING_$R, notifier);" \
                 "\$width(posedge $C, %MPW_HIGH_$C, 0, notifier);" "\$width(negedge $C, %MPW_LOW_$C, 0, notifier);" \
@@ -88,7 +87,7 @@ proc seqmodel {cell} {
             append o "    always @(negedge $G) begin t_cf = \$realtime; if (\$realtime - t_d < SETUP_FALLING_$D || \$realtime - t_c < MPW_HIGH_$G) begin iq <= 1'bx; notifier = ~notifier; end end\n"
             append o "    always @($D) begin t_d = \$realtime; if (!$G && \$realtime - t_cf < HOLD_FALLING_$D) begin iq <= 1'bx; notifier = ~notifier; end end\n"
             append o "`endif\n    assign $Q = pwr_ok ? iq : 1'bx;\n"
-            append o "    specify\n        (posedge $G => ($Q +: $D)) = (0, 0);\n        ($D +=> $Q) = (0, 0);\n"
+            set paths [list [list "(posedge $G => ($Q +: $D))" $G $Q rising_edge] [list "($D +=> $Q)" $D $Q combinational]]
             set chk [list "\$setuphold(negedge $G, $D, %SETUP_FALLING_$D, %HOLD_FALLING_$D, notifier);" "\$width(posedge $G, %MPW_HIGH_$G, 0, notifier);"]
         }
         icg {
@@ -98,10 +97,21 @@ proc seqmodel {cell} {
             append o "    always @(posedge $C) begin t_c = \$realtime; if (\$realtime - t_d < SETUP_RISING_$E) begin iq <= 1'bx; notifier = ~notifier; end end\n"
             append o "    always @($E) begin t_d = \$realtime; if ($C && \$realtime - t_c < HOLD_RISING_$E) begin iq <= 1'bx; notifier = ~notifier; end end\n"
             append o "`endif\n    assign $Q = pwr_ok ? ($C & iq) : 1'bx;\n"
-            append o "    specify\n        ($C +=> $Q) = (0, 0);\n"
+            set paths [list [list "($C +=> $Q)" $C $Q combinational]]
             set chk [list "\$setuphold(posedge $C, $E, %SETUP_RISING_$E, %HOLD_RISING_$E, notifier);"]
         }
     }
+    # the paths with the Liberty's delays (issue 42: they were (0, 0)), verilog/models.tcl vdelay/vpoint
+    append o "    // [vpoint $cell]\n    specify\n"
+    foreach k {slow typ} pre {"`ifdef DOTAPER_SLOW" "`else"} {
+        append o "$pre\n"
+        foreach pth $paths {
+            lassign $pth txt in out ty
+            lassign [vdelay $cell $k [list in $in out $out type $ty]] r f
+            append o "        $txt = ($r, $f);\n"
+        }
+    }
+    append o "`endif\n"
     # timing checks with numbers; yosys' specify reader takes neither a notifier nor $width:
     # they are outside SYNTHESIS (yosys defines it), as the behavioural checks
     append o "`ifndef SYNTHESIS\n"

@@ -289,14 +289,21 @@ Liberty at typ (mos_tt, 3.3 V, 25 C), slow (mos_ss, 3.0 V, 125 C) and fast (mos_
 (committed gzipped as `.lib.gz`, about 200 KiB each instead of 950 KiB; `make` or `make char`
 unpacks them in place, git ignores the unpacked files), 7x7 NLDM with internal power, leakage per state, pg_pins, from our own ngspice runs
 on the extracted netlists (`char/bench.tcl`, `char/liberty.tcl`). Verilog with specify
-blocks `lib/dotaper_hv.v`, merged CDL `lib/dotaper_hv.cdl`, merged LEF
+blocks `lib/dotaper_hv.v`: every path carries its Liberty arc's cell_rise and cell_fall at input
+slew 0.15 ns and the cell's second load index (8 fF x drive), as the Liberty prints them, typ by
+default and slow under +define+DOTAPER_SLOW (issue 42: until then every path but dly_prog_hv's was
+(0, 0), so the delay cells simulated in zero time without an SDF); a clear/preset arc, which has one
+table, gives that number for both edges. `build/lib/vdelay.ok` (verilog/delaycheck.tcl) compares
+every specify number with the Liberty value it comes from and fails, naming the cell, on a zero, a
+swapped rise/fall, a number beyond the Liberty's 6-digit rounding, a path without a Liberty arc or
+an arc without a path (damage: tests/damage_vdelay.sh; boundary cases in tests/gates.tcl). Merged CDL `lib/dotaper_hv.cdl`, merged LEF
 `lib/dotaper_hv.lef`, one datasheet per cell in `docs/datasheets/` (layout picture of each
 cell: build/cells/<cell>/cell.png, `make pngs`), and the comparison
 with the kit's 1.2 V cells in `docs/benchmarks.md`. After a layout change:
 `make lib-update char-update datasheets docs/benchmarks.md`.
 
-Characterisation cache (CI time). `make char-update` also writes `char/cache/{slow,fast}.dat.gz`:
-the bench data of every cell at the slow and fast corners, each entry keyed by the sha256 of
+Characterisation cache (CI time). `make char-update` also writes `char/cache/{typ,slow,fast}.dat.gz`:
+the bench data of every cell at every corner, each entry keyed by the sha256 of
 what the data depends on (the cell's extracted netlist build/cells/<cell>/pex.spice, its
 .tt/.seq/.when, char/bench.tcl, char/common.tcl, flow/spice.tcl, tech/template.tcl, and for a
 sequential cell also char/seqbench.tcl and char/seq.tcl; `char/cache.tcl`). A combinational cell's
@@ -386,7 +393,8 @@ has a `cells/<cell>/<cell>.seq` (pin roles, char/seq.tcl) instead of a truth tab
   reads it from the Liberty, re-simulated at value + m (must pass) and value - m (must fail),
   m = max(25 ps, 10 %); char/resim.tcl re-simulates the CLK->Q arc (delay, transition, Cin; no
   energy for these cells) and the leakage; indep/ (issue 23) checks every entry type on its own.
-- Verilog (verilog/seqmodels.tcl): behavioural model, specify with the paths and `$setuphold`,
+- Verilog (verilog/seqmodels.tcl): behavioural model, specify with the paths (the Liberty's delays,
+  issue 42) and `$setuphold`,
   `$recrem`, `$width` (worst table value, typ; slow with +define+DOTAPER_SLOW); Icarus ignores
   specify timing checks, so the same limits are also checked behaviourally (outside SYNTHESIS):
   a violation toggles the notifier and makes the state X. Clear and preset are level-sensitive:
