@@ -106,8 +106,9 @@ $(B)/%/lvs.spice: cells/%/$$*.mag flow/extract.tcl
 $(B)/%/pex.spice: $(B)/%/lvs.spice ;
 
 # 4. LVS (netgen, kit setup) against the hand-written schematic
-$(B)/%/lvs.ok: $(B)/%/lvs.spice cells/%/$$*.cdl flow/lvs.tcl
-	@rm -f $@; tclsh flow/lvs.tcl $* $< cells/$*/$*.cdl $(@D)/lvs.rpt > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+#    and (issue 43) the schematic's .subckt port order against the cell's Verilog module
+$(B)/%/lvs.ok: $(B)/%/lvs.spice cells/%/$$*.cdl flow/lvs.tcl lib/dotaper_hv.v lib/dotaper_ls_hv.v
+	@rm -f $@; tclsh flow/lvs.tcl $* $< cells/$*/$*.cdl $(@D)/lvs.rpt lib/dotaper_hv.v lib/dotaper_ls_hv.v > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 
 # 5. post-extraction simulation: logic against the truth table; DC checks otherwise
 $(B)/%/sim_typ.ok $(B)/%/sim_slow.ok: CORNER = $(patsubst sim_%.ok,%,$(@F))

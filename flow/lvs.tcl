@@ -1,5 +1,6 @@
 # LVS of one cell with netgen and the kit's setup; netgen exits 0 on a mismatch,
-# so the result is read from its report. usage: tclsh lvs.tcl CELL LAYOUT.spice SCHEM.cdl REPORT
+# so the result is read from its report. usage: tclsh lvs.tcl CELL LAYOUT.spice SCHEM.cdl REPORT [VERILOG...]
+# (with VERILOG files: the schematic's port order must also be the order of the cell's module there)
 # The report is judged by two procedures that a test can call with a text (source this file:
 # its main part runs only when the file is the script tclsh was started with):
 #   lvs_verdict TXT                  device cells: the problems found in netgen's report
@@ -60,10 +61,47 @@ proc lvs_nodev_verdict {txt ltxt stxt} {
     return $bad
 }
 
+# the schematic's port order against the order the cell's other views state (issue 43: netgen and
+# the kit's deck pair pins by name, so a .subckt line with two ports swapped matched both, while a
+# netlister instantiates lib/dotaper_hv.cdl by position): the ports of module CELL in a Verilog text,
+# in declaration order, the USE_POWER_PINS variant ({} when there is no such module)
+proc lvs_verilog_ports {vtxt cell} {
+    set i [string first "module $cell (" $vtxt]
+    if {$i < 0} { set i [string first "module $cell(" $vtxt] }
+    if {$i < 0} { return {} }
+    set j [string first ");" $vtxt $i]
+    set h [string range $vtxt [expr {[string first ( $vtxt $i] + 1}] [expr {$j - 1}]]
+    regsub -all -line {^\s*`\S+.*$} $h { } h
+    regsub -all {\m(input|output|inout|wire|reg)\M} $h { } h
+    return [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $h]
+}
+# the ports of the first .subckt line of a SPICE text, in order (continuation lines joined)
+proc lvs_subckt_order {txt} {
+    regsub -all {\n\+} $txt { } txt
+    if {![regexp -line -nocase {^\.subckt\s+\S+(.*)$} $txt -> p]} { return {} }
+    return [regexp -all -inline {[^\s=]+(?=\s|$)} [regsub -all {\S+=\S+} $p {}]]
+}
+# {} when the schematic's port order is the stated one, else the problem
+proc lvs_port_order {sports vports} {
+    if {![llength $vports]} { return "no Verilog module states the port order" }
+    if {$sports ne $vports} { return "port order of the schematic's .subckt ($sports) is not the order the Verilog model states ($vports)" }
+    return ""
+}
+
 if {[info script] ne $::argv0} return
-if {[llength $argv] != 4} { puts stderr "usage: tclsh lvs.tcl CELL LAYOUT.spice SCHEM.cdl REPORT"; exit 2 }
+if {[llength $argv] < 4} { puts stderr "usage: tclsh lvs.tcl CELL LAYOUT.spice SCHEM.cdl REPORT \[VERILOG...\]"; exit 2 }
 lassign $argv cell lay sch rpt
-foreach f [list $lay $sch] { if {![file readable $f]} { puts stderr "lvs.tcl: cannot read $f"; exit 2 } }
+set vfiles [lrange $argv 4 end]
+foreach f [concat [list $lay $sch] $vfiles] { if {![file readable $f]} { puts stderr "lvs.tcl: cannot read $f"; exit 2 } }
+# the port order (with VERILOG files given: the stamps of the build, the damage cases of issue 43)
+set portbad {}
+if {[llength $vfiles]} {
+    set vp {}
+    foreach f $vfiles { set fd [open $f]; set vp [lvs_verilog_ports [read $fd] $cell]; close $fd; if {[llength $vp]} break }
+    set fd [open $sch]; set sp [lvs_subckt_order [read $fd]]; close $fd
+    set e [lvs_port_order $sp $vp]
+    if {$e ne ""} { set portbad [list $e] }
+}
 set setup $env(PDK_ROOT)/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl
 # the CDL writes MOS as M-cards (kit form); netgen gets the X-card copy Magic's extraction matches
 if {[catch {exec tclsh [file dirname [info script]]/cdl_mcards.tcl -netgen $sch $rpt.cdl} e]} { puts "LVS $cell: FAIL $e"; exit 1 }
@@ -73,12 +111,12 @@ set f [open $rpt]; set txt [read $f]; close $f
 if {[regexp {has no elements and/or nodes} $txt]} {
     set lf [open $lay]; set ltxt [read $lf]; close $lf
     set sf [open $rpt.cdl]; set stxt [read $sf]; close $sf
-    set bad [lvs_nodev_verdict $txt $ltxt $stxt]
+    set bad [concat [lvs_nodev_verdict $txt $ltxt $stxt] $portbad]
     if {[llength $bad]} { puts "LVS $cell: FAIL [join $bad {; }] (see $rpt)"; exit 1 }
     puts "LVS $cell: match (no devices; pins equivalent)"
     exit 0
 }
-set bad [lvs_verdict $txt]
+set bad [concat [lvs_verdict $txt] $portbad]
 if {[llength $bad]} {
     puts "LVS $cell: FAIL [join $bad {; }] (see $rpt)"
     exit 1

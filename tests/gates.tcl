@@ -257,6 +257,15 @@ foreach l {2.21113 0.0431} {
 case "" "vdelay" "Liberty 0.0 ns, specify 0.0 ns (a zero is never a delay)" [$VD eval {vd::same 0.0 0.0}] 0
 interp delete $VD
 
+# ---- flow/lvs.tcl: the schematic's .subckt port order must be the Verilog model's (issue 43) ----
+set LP [gate_interp flow/lvs.tcl]
+case "" "lvs port order" "schematic A B Y VDD VSS, Verilog A B Y VDD VSS" [expr {[$LP eval {lvs_port_order {A B Y VDD VSS} {A B Y VDD VSS}}] eq ""}] 1
+case "" "lvs port order" "schematic B A Y VDD VSS (two ports swapped), Verilog A B Y VDD VSS" [expr {[$LP eval {lvs_port_order {B A Y VDD VSS} {A B Y VDD VSS}}] eq ""}] 0
+case "" "lvs port order" "schematic A B Y VSS VDD (supplies swapped), Verilog A B Y VDD VSS" [expr {[$LP eval {lvs_port_order {A B Y VSS VDD} {A B Y VDD VSS}}] eq ""}] 0
+case "" "lvs port order" "no Verilog module for the cell" [expr {[$LP eval {lvs_port_order {A Y VDD VSS} {}}] eq ""}] 0
+case "" "lvs port order" "Verilog header with USE_POWER_PINS read in order" [expr {[$LP eval {lvs_verilog_ports "module c (\n    input A,\n    output Y\n`ifdef USE_POWER_PINS\n    ,inout VDD,\n    inout VSS\n`endif\n);" c}] eq {A Y VDD VSS}}] 1
+interp delete $LP
+
 # ---- char/stacheck.tcl: OpenSTA path delay vs ngspice within 10 % ----
 set Z [gate_interp char/stacheck.tcl]
 twosided "" "stacheck" 0.10 0.789 ns [list apply {{Z x} { lindex [$Z eval [list stacheck::cmp $x 0.789]] 1 }} $Z]

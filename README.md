@@ -148,6 +148,15 @@ delay; `make study-update` commits the result as study/variants.tcl).
    the report is parsed, property errors fail (`flow/lvs.tcl`), and so does a pin netgen pairs
    under another name or not at all (`**Mismatch**`, `(no matching pin)`: netgen still calls a
    device-less cell's pin lists "equivalent" then, so those pins are also compared directly).
+   The schematic's `.subckt` port order must be the order of the cell's Verilog module (issue 43:
+   both LVS steps pair pins by name, so two ports swapped in the .subckt line matched, while a
+   netlister instantiates lib/dotaper_hv.cdl by position); it found dlhq_hv_1's model declaring
+   GATE before D, against its schematic, layout and LEF (D GATE Q): the model now takes the order
+   the cell states (`ports` in its .seq). `tests/lvs_cases.sh` runs issue 43's cases
+   (tests/fixtures/c-lvs-inv-damages: inv_hv_1 with nMOS w and pMOS l 1.1 % and 0.9 % off and two
+   ports swapped) and the same edits on nand2_hv_1 through both LVS steps: 1.1 % fails both,
+   0.9 % matches netgen (its setup tolerance, w and l 1 %) and fails the exact kit deck, the port
+   swap fails netgen and matches the kit deck.
 4b. The kit's KLayout LVS (`run_lvs.py`, flat) on the delivered GDS: the cell between two
    tap cells, flattened, so its bodies are tied by the taps' diffusion ties (KLayout ignores
    the NWell label), against the cell's CDL plus the tap; the verdict is read from the
