@@ -66,8 +66,8 @@ proc lvs_nodev_verdict {txt ltxt stxt} {
 # netlister instantiates lib/dotaper_hv.cdl by position): the ports of module CELL in a Verilog text,
 # in declaration order, the USE_POWER_PINS variant ({} when there is no such module)
 proc lvs_verilog_ports {vtxt cell} {
-    set i [string first "module $cell (" $vtxt]
-    if {$i < 0} { set i [string first "module $cell(" $vtxt] }
+    set i [string first "module ${cell} (" $vtxt]
+    if {$i < 0} { set i [string first "module ${cell}(" $vtxt] }
     if {$i < 0} { return {} }
     set j [string first ");" $vtxt $i]
     set h [string range $vtxt [expr {[string first ( $vtxt $i] + 1}] [expr {$j - 1}]]
