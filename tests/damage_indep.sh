@@ -6,9 +6,9 @@
 set -u
 cd "$(dirname "$0")/.."
 source tests/verdicts.sh
-# the measurements the damages use (one check: all there or made here); the damages and their
-# control are planned by tests/damage_indep.tcl
-plan 1
+# the measurements the damages use (one check: all there or made here), the cache damage (issue 40,
+# below); the damages and their control are planned by tests/damage_indep.tcl
+plan 2
 pairs=("dotaper_nand2_hv_1 typ" "dotaper_nand2_hv_1 slow" "dotaper_nand2_hv_1 fast" "dotaper_inv_hv_1 typ" "dotaper_lsup_hv_1 typ"
        "dotaper_nor2_hv_1 typ" "dotaper_mux2_hv typ")
 made=0; failed=""
@@ -23,6 +23,24 @@ for ck in "${pairs[@]}"; do
 done
 if [ -z "$failed" ]; then echo "PASS damage_indep: measurements of the ${#pairs[@]} cells and corners the damages use present ($made simulated here)"
 else echo "FAIL damage_indep: simulation failed: ${failed#; }"; fi
+# issue 40: a copy of the typ measurement cache with one number of inv_hv_1 changed 2 % under its
+# current key must fail the reproduction check (indep/repro.sh) naming the cell
+# (the Tcl goes to a file first: `tclsh - ... <<EOF` reads stdin as an interactive shell, which goes on
+#  after an error; one such run opened its output before failing and emptied the real cache)
+mkdir -p build/damage_indep/cache
+cat > build/damage_indep/cache_damage.tcl <<'TCL'
+lassign $argv in out cell
+set fd [open $in rb]; set c [encoding convertfrom utf-8 [zlib gunzip [read $fd]]]; close $fd
+set m [dict get $c $cell meas]
+if {![regexp -indices -line {^arc .* d1 ([0-9.e+-]+)} $m -> i]} { puts stderr "no arc delay of $cell"; exit 1 }
+dict set c $cell meas [string replace $m {*}$i [format %.7g [expr {[string range $m {*}$i]*1.02}]]]
+set fd [open $out wb]; puts -nonewline $fd [zlib gzip [encoding convertto utf-8 $c]]; close $fd
+TCL
+if tclsh build/damage_indep/cache_damage.tcl indep/cache/typ.meas.gz build/damage_indep/cache/typ.meas.gz dotaper_inv_hv_1 > build/damage_indep/cache.log 2>&1; then
+    out=$(DOTAPER_INDEP_CACHE=build/damage_indep/cache bash indep/repro.sh dotaper_inv_hv_1 typ $(ls build/lib/dotaper_hv_typ_*.lib) build/damage_indep/repro 2>&1); rc=$?
+    if [ $rc = 1 ] && grep -q "^FAIL indep repro dotaper_inv_hv_1 typ: 1 of" <<<"$out"; then echo "PASS damage_indep: an inv_hv_1 delay 2 % off in a copy of the typ measurement cache caught: ${out:0:180}"
+    else echo "FAIL damage_indep: an inv_hv_1 delay 2 % off in a copy of the typ measurement cache NOT caught (rc=$rc): ${out:0:180}"; fi
+else echo "FAIL damage_indep: the damaged cache copy was not made: $(tail -n 1 build/damage_indep/cache.log)"; fi
 FIGURE_DIR=build/damage_indep/figures tclsh tests/damage_indep.tcl; rc=$?
 closing
 # exit status of tests/damage_indep.tcl: 1 when a damage is missed or it stopped

@@ -544,7 +544,16 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   the time on their cores). Where the time went (a timing make SHELL on a clean build, 4 jobs, the
   first make of tests/run.sh, CPU-minutes): typ characterisation about 32 (now cached, above),
   kit KLayout LVS of every cell 8.2, picker proofs 7.4, block 5.1, npn 3.5, post-extraction
-  simulations 2.7, study 2.0; the independent bench (indep/) about 30 after issue 39's sampling.
+  simulations 2.7, the study's two sessions about 10; the independent bench (indep/) about 30
+  after issue 39's sampling, now cached too: its measurements are kept in indep/cache/<corner>.meas.gz
+  (`make indep-update`; indep/cache.tcl), keyed by the sha256 of the cell's netlist, the Liberty
+  its points come from, the bench's scripts and the cell's files; a cell whose key matches takes
+  them from there, any other is simulated. The comparison with the Liberty (tests/indep.sh) runs on
+  every CI run; CI re-simulates a sample (INDEP_REPRO in indep/indep.mk: inv_hv_1 typ, nand2_hv_1
+  slow, dlhq_hv_1 fast) and compares every measurement line with the cache (indep/repro.sh, stamps
+  build/indep/repro/*.ok; damage in tests/damage_indep.sh: one delay 2 % off in a copy of the
+  cache fails naming the cell), and build/indep/cache_<corner>.ok fails on a stale entry. The CPU
+  time tests/indep.sh reports (build/indep/times.md) is that of the runs the measurements came from.
 - `rm -rf build/orfs/gcd build/orfs/kit_gcd; make -j2 gcd` (ORFS gcd on our cells and on the kit's, NUM_CORES=2
   each, every sign-off step, damage): 697 s wall, 1255 s CPU (21 min; our ORFS run about 10 min CPU of it,
   the kit's 7 min, Magic extraction + netgen LVS 2 min, kit DRC 45 s). Each step's time is in build/orfs/gcd_times.md (written by `make gcd`).

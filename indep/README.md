@@ -13,6 +13,13 @@ measurements and interpolation. It reads only `tech/template.tcl` (corners), the
     bash tests/damage_indep.sh      six damages planted in Liberty copies must be caught
     tclsh tests/indep_gates.tcl     boundary cases of every comparison
 
+Cache (issue 40, `indep/cache.tcl`, `make indep-update`): the measurements of every cell at every
+corner are committed in `indep/cache/<corner>.meas.gz`, keyed by the sha256 of the cell's netlist,
+the Liberty the sample points come from, the simulation scripts and the cell's .tt/.seq/.when; make
+takes a measurement from there when its key matches and simulates otherwise. CI re-simulates the
+cells of INDEP_REPRO (indep/indep.mk) and compares every measurement line with the cache
+(`indep/repro.sh`); `build/indep/cache_<corner>.ok` fails while an entry is stale.
+
 `sim` and `check` are separate steps: `check` judges any Liberty (a damaged copy, a rebuilt one)
 against the stored measurements without simulating. The constraint and pulse-width offsets are
 centred on the Liberty value at `sim` time (the .meas target depends on the Liberty, so a changed
