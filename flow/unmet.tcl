@@ -180,7 +180,7 @@ proc unmet::defmasters {f} {
 proc unmet::blocks {root} {
     set o build/orfs
     return [list \
-        [list block $root/build/block/block.def {"block route" "block drc" "block lvs" "block vddl" "block sta" "block/klvs.ok"}] \
+        [list block $root/build/block/block.def {"block route" "block drc" "block lvs" "block vddl" "block sta" "block every cell" "block/klvs.ok"}] \
         [list cmp8 $root/$o/cmp8/results/dotaper_hv/cmp8/base/6_final.def \
              {"orfs cmp8 synth..finish" "orfs cmp8 platform" "orfs cmp8 kit DRC" "orfs cmp8 LVS" "orfs cmp8 routed netlist = RTL"}] \
         [list gcd $root/$o/gcd/results/dotaper_hv/gcd/base/6_final.def \

@@ -35,6 +35,9 @@ $(BLK)/lvs.ok: $(BLK)/mext/$(BLK_TOP)_lvs.spice $(BLK)/lvs_ref.cdl flow/block/lv
 # second supply (issue 15): every level shifter's VDDL pin on VDDL, nothing else on it, no short
 $(BLK)/vddl.ok: $(BLK)/mext/$(BLK_TOP)_lvs.spice $(BLK)/lvs_ref.cdl flow/block/vddl.tcl
 	@rm -f $@; tclsh flow/block/vddl.tcl $(BLK_TOP) $< $(BLK)/mext/$(BLK_TOP).ext $(BLK)/lvs_ref.cdl > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+# every cell of the library LEF in the routed block (issue 44, flow/block/cells.tcl)
+$(BLK)/cells.ok: $(BLK)/pnr.ok flow/block/cells.tcl lib/dotaper_hv.lef
+	@rm -f $@; tclsh flow/block/cells.tcl $(BLK)/block.def lib/dotaper_hv.lef > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 $(BLK)/sta.ok: $(BLK)/pnr.ok flow/block/sta.tcl $(BLK_LIBS)
 	@rm -f $@
 	$(call BLK_TIME,sta) OUT=$(BLK) openroad -exit flow/block/sta.tcl > $(BLK)/sta.log 2>&1; rc=$$?; grep -h "FACT\|STA" $(BLK)/sta.log; [ $$rc = 0 ] && touch $@

@@ -140,10 +140,14 @@ optimize_mirroring
 detailed_placement
 check_pl
 
-# fillers: fill cells only (decap cells as fillers: see docs/block.md)
+# fillers: the decap cells first, then the fill cells for the gaps narrower than a decap (issue 44:
+# the decaps had been left out "for M1.b", which no run showed; the block's kit DRC is the judge)
 # the strip under the VDDL stripe is filled too (without ThickGateOx there TGO.e fails)
 if {[info exists ls_blk]} { odb::dbBlockage_destroy $ls_blk }
-filler_placement {dotaper_fill_hv_4 dotaper_fill_hv_2 dotaper_fill_hv_1}
+filler_placement {dotaper_decap_hv_16 dotaper_decap_hv_9 dotaper_fill_hv_4 dotaper_fill_hv_2 dotaper_fill_hv_1}
+# the fillers' VDD/VSS pins on the rails (the decaps hold devices: without this write_cdl gave their
+# pins unconnected nets and the kit's LVS of the block failed on them)
+global_connect
 check_pl
 # our own tap check: in every row, tapless runs <= tap_max and row ends within tap_max/2 of a tap
 set block [ord::get_db_block]

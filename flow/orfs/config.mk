@@ -18,7 +18,10 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/dotaper_hv_fast_3p60V_m40C.lib
 export LIB_FILES ?= $(TYP_LIB_FILES)
 export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
 
-# cells the tools must not pick: delay lines, the programmable delay, taps, fill, decaps
+# cells the tools must not pick as logic (synthesis, the resizer): delay lines, the programmable delay,
+# taps, fill, decaps. The platform's fillers stay the fill cells: decaps as ORFS fillers were not
+# tried here; the routed block of `make block` holds the decaps as fillers and the antenna cell
+# (issue 44: kit DRC clean, both LVS match, checked against every MACRO of the LEF)
 export DONT_USE_CELLS += dotaper_dly_hv_* dotaper_dlygate_hv dotaper_dly_prog_hv \
                          dotaper_tap_hv dotaper_fill_hv_* dotaper_decap_hv_*
 

@@ -37,6 +37,9 @@ module dotaper_block (clk_in, sel0, sel1, data_in, clk_out0, clk_out1, clk_out2,
   dotaper_lsup_hv_4  u_lsu_sel0 (.A(sel0),    .Y(sel0_h));
   dotaper_lsup_hv_1  u_lsu_sel1 (.A(sel1),    .Y(sel1_h));
   dotaper_lsup_hv_1  u_lsu_data (.A(data_in), .Y(data_h));
+  // antenna diode (issue 44) on data_h, the shifted data input that runs to the hold-fix path and
+  // the decoder; the decap cells enter as fillers (flow/block/pnr.tcl)
+  dotaper_antenna_hv u_ant  (.A(data_h));
   dotaper_lsdn_hv_1  u_lsd_data (.A(data_o),  .Y(data_out));
   dotaper_lsdn_hv_4  u_lsd_stat (.A(status_o), .Y(status));
 

@@ -612,7 +612,12 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
 ## Block
 
 `make block` (flow/block/block.mk) places and routes tests/cases/block/dotaper_block.v, a clock delay
-and distribution block using every logic cell, with OpenROAD on our SITE (flow/block/pnr.tcl), merges
+and distribution block using every cell of the LEF (issue 44: the antenna diode on a net, the decap
+cells as fillers before the fill cells; `build/block/cells.ok`, flow/block/cells.tcl, fails naming
+any LEF MACRO the routed block does not hold; until then the decaps and the antenna cell were left
+out, the decaps "for M1.b", which no run had shown: with them the kit DRC is clean and both LVS
+match; the block's Magic extraction drops DigiBnd from its GDS copy, under which Magic read the
+antenna diode as 1.86 x 1.86 um instead of 0.48 x 0.31 um), with OpenROAD on our SITE (flow/block/pnr.tcl), merges
 the GDS with KLayout, and signs it off: kit DRC, Magic extraction + netgen LVS against the routed
 netlist, OpenSTA at typ and slow. The netgen LVS extracts a copy of the GDS without the
 labels off the metal layers (`flow/block/metal_labels.py`), so a tapless cell's NWell `VDD`

@@ -23,8 +23,13 @@ Magic extraction: every shifter's VDDL pin on VDDL, no other pin on it, VDDL, VD
 Flow (flow/block/pnr.tcl, one `openroad -exit` script): tech LEF + lib/dotaper_hv.lef, floorplan on
 SITE CoreSiteHV3v3 (flipped rows), our tracks, tapcell with dotaper_tap_hv (also as end cap; tapless runs
 checked against tap_max), power grid (Metal1 0.44 um followpins, Metal4 stripes, Metal5 straps and pins),
-place, detailed place, fill with dotaper_fill_hv_1/2/4, global + detailed route. Decap cells are not used
-as fillers here (see the note on M1.b). GDS: DEF + cell GDS merged with KLayout (flow/block/gds.py).
+place, detailed place, fill with the decap cells dotaper_decap_hv_16/9 first and dotaper_fill_hv_4/2/1 in the
+gaps left, global + detailed route. GDS: DEF + cell GDS merged with KLayout (flow/block/gds.py). Every cell of
+lib/dotaper_hv.lef is in the routed block, checked against the LEF's MACROs (flow/block/cells.tcl): the antenna
+diode sits on data_h, the decaps are fillers (issue 44: until then the decaps and the antenna cell were left
+out, the decaps "for M1.b", which no run had shown; with them the block's kit DRC is clean and both LVS match).
+The block's Magic extraction drops DigiBnd (16/0) from its GDS copy: Magic reads the antenna diode under it as
+w = l = 1.86 um instead of the drawn 0.48 x 0.31 um, which the kit's KLayout LVS extracts (flow/block/metal_labels.py).
 
 ![routed block](../build/block/block.png) (build/block/block.png, made by `make block`)
 
@@ -32,18 +37,18 @@ as fillers here (see the note on M1.b). GDS: DEF + cell GDS merged with KLayout 
 |---|---|
 | die | 67.20 x 73.92 um |
 | core | 57.60 x 64.68 um |
-| utilisation (logic cells / core) | 74.3 % (2767.56 um2) |
-| signal wirelength (detailed route) | 1786.7 um |
+| utilisation (logic cells / core) | 74.5 % (2776.44 um2) |
+| signal wirelength (detailed route) | 1771.6 um |
 | detailed-route violations | 0 |
 | longest tapless run | 34.56 um |
 | kit DRC (run_drc.py --no_density, flow/drc.py) | DRC dotaper_block: clean |
-| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (746 devices, 389 nets; layout = routed netlist) |
+| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (749 devices, 389 nets; layout = routed netlist) |
 | VDDL (second supply) check (flow/block/vddl.tcl) | VDDL dotaper_block: 6 level shifters, each with VDDL on net VDDL and VDD/VSS on VDD/VSS; no other pin on VDDL; VDDL, VDD, VSS separate ports |
 | Liberty cells missing | none |
 | typ: longest path / setup slack (period 20.0 ns) | 10.667 ns / 9.333 ns |
-| typ: shortest path / hold slack | 1.787 ns / 1.787 ns |
+| typ: shortest path / hold slack | 1.790 ns / 1.790 ns |
 | slow: longest path / setup slack (period 20.0 ns) | 16.711 ns / 3.289 ns |
-| slow: shortest path / hold slack | 2.869 ns / 2.869 ns |
+| slow: shortest path / hold slack | 2.873 ns / 2.873 ns |
 
 Run times of the steps: build/block/times.md (written with this report, not compared: they change at every build).
 
@@ -67,6 +72,7 @@ OpenRCX on the routed layout; constraints of flow/block/sta.tcl: all inputs 0 ns
 | dotaper_and2_hv_2 | 1 |
 | dotaper_and3_hv_1 | 1 |
 | dotaper_and4_hv_1 | 1 |
+| dotaper_antenna_hv | 1 |
 | dotaper_buf_hv_1 | 1 |
 | dotaper_buf_hv_16 | 1 |
 | dotaper_buf_hv_2 | 1 |
@@ -77,6 +83,8 @@ OpenRCX on the routed layout; constraints of flow/block/sta.tcl: all inputs 0 ns
 | dotaper_clkbuf_hv_8 | 1 |
 | dotaper_clkinv_hv_2 | 1 |
 | dotaper_clkinv_hv_4 | 1 |
+| dotaper_decap_hv_16 | 3 |
+| dotaper_decap_hv_9 | 7 |
 | dotaper_dfrbp_hv_1 | 2 |
 | dotaper_dfrbp_hv_2 | 1 |
 | dotaper_dfsrbp_hv_1 | 1 |
@@ -90,9 +98,9 @@ OpenRCX on the routed layout; constraints of flow/block/sta.tcl: all inputs 0 ns
 | dotaper_dlygate_hv | 1 |
 | dotaper_dlygate_hv_03 | 1 |
 | dotaper_dlygate_hv_06 | 1 |
-| dotaper_fill_hv_1 | 36 |
-| dotaper_fill_hv_2 | 28 |
-| dotaper_fill_hv_4 | 59 |
+| dotaper_fill_hv_1 | 29 |
+| dotaper_fill_hv_2 | 30 |
+| dotaper_fill_hv_4 | 31 |
 | dotaper_inv_hv_1 | 1 |
 | dotaper_inv_hv_12 | 1 |
 | dotaper_inv_hv_16 | 2 |
