@@ -40,7 +40,7 @@ CHAR_REPRO   := dotaper_inv_hv_1 dotaper_nand2_hv_1 dotaper_dlhq_hv_1
 REPRO_OK     := $(foreach c,$(CHAR_REPRO),build/char/repro/$(c).ok)
 STAMPS       += $(REPRO_OK)
 build/char/repro/%.ok: $(B)/%/pex.spice $(B)/%/lvs.ok $$(wildcard cells/$$*/$$*.tt cells/$$*/$$*.seq cells/$$*/$$*.when) $(CHAR_BENCH) $(CHAR_COMMON) char/cache/typ.dat.gz char/cache.tcl char/seqbench.tcl char/seq.tcl char/repro.sh
-	@rm -f $@; bash char/repro.sh $* $(@D)/$* > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; mkdir -p $(@D); bash char/repro.sh $* $(@D)/$* > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 # (a sequential cell's data also depends on the sequential bench, char/seqbench.tcl and char/seq.tcl,
 # which flow/seq.mk adds to its rules; a combinational cell's does not: char/bench.tcl sources
 # char/seqbench.tcl but calls it only for a cell with a .seq file. char/cache.tcl keys the same way.)
