@@ -554,6 +554,11 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   build/indep/repro/*.ok; damage in tests/damage_indep.sh: one delay 2 % off in a copy of the
   cache fails naming the cell), and build/indep/cache_<corner>.ok fails on a stale entry. The CPU
   time tests/indep.sh reports (build/indep/times.md) is that of the runs the measurements came from.
+  Measured here (`taskset -c 0,1 bash .ci/run`, clean clone, ../shared beside it, the other 6 cores
+  busy with other work): 10bf587 (before issue 40) 78.1 min (issue 40's report); 8f1feae (typ
+  characterisation cached, the independent bench not yet) 59.7 min, its own figure
+  `ci.wall_2cores_min` 59.7 (4 FAIL lines of a missing folder, fixed in f7bb4e1); the first make
+  took 44 min of it, 19 min of that in the independent bench.
 - `rm -rf build/orfs/gcd build/orfs/kit_gcd; make -j2 gcd` (ORFS gcd on our cells and on the kit's, NUM_CORES=2
   each, every sign-off step, damage): 697 s wall, 1255 s CPU (21 min; our ORFS run about 10 min CPU of it,
   the kit's 7 min, Magic extraction + netgen LVS 2 min, kit DRC 45 s). Each step's time is in build/orfs/gcd_times.md (written by `make gcd`).
