@@ -14,6 +14,7 @@
 #   tclsh char/cache.tcl check CORNER CELL...        PASS/FAIL per cell: cached under the current key
 #   tclsh char/cache.tcl deps CELL                   the files of the key (for make)
 set root [file normalize [file dirname [info script]]/..]
+source $root/flow/gzcache.tcl
 namespace eval cache {
     # the bench scripts of every cell; a sequential cell's (a .seq file) also seqscripts: a
     # combinational cell's data does not depend on them (char/bench.tcl sources char/seqbench.tcl
@@ -33,16 +34,7 @@ proc cache::deps {cell} {
 }
 proc cache::key {corner cell} {
     global root
-    set parts [list "corner $corner" "cell $cell"]
-    foreach f [deps $cell] {
-        if {![file readable $root/$f]} { error "no $f" }
-        lappend parts "$f [lindex [exec sha256sum $root/$f] 0]"
-    }
-    set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] cachekey.[pid]]
-    set fd [open $tmp w]; puts -nonewline $fd [join $parts \n]; close $fd
-    set k [lindex [exec sha256sum $tmp] 0]
-    file delete $tmp
-    return $k
+    gzc::key [list "corner $corner" "cell $cell"] [lmap f [deps $cell] { list $f $root/$f }]
 }
 # the cache folder: char/cache, or $DOTAPER_CHAR_CACHE (damage tests)
 proc cache::dir {} {
@@ -50,12 +42,7 @@ proc cache::dir {} {
     if {[info exists ::env(DOTAPER_CHAR_CACHE)]} { return $::env(DOTAPER_CHAR_CACHE) }
     return $root/char/cache
 }
-proc cache::load {corner} {
-    set f [dir]/$corner.dat.gz
-    if {![file exists $f]} { return {} }
-    set fd [open $f rb]; set z [read $fd]; close $fd
-    return [encoding convertfrom utf-8 [zlib gunzip $z]]
-}
+proc cache::load {corner} { gzc::load [dir]/$corner.dat.gz }
 set cmd [lindex $argv 0]
 switch -- $cmd {
     key {
@@ -98,9 +85,7 @@ switch -- $cmd {
             set fd [open $f]; set dat [read $fd]; close $fd
             dict set c $cell [dict create key [cache::key $corner $cell] dat $dat]
         }
-        file mkdir [file dirname $out]
-        set fd [open $out.tmp wb]; puts -nonewline $fd [zlib gzip [encoding convertto utf-8 $c] -level 9]; close $fd
-        file rename -force $out.tmp $out
+        gzc::store $out $c
     }
     check {
         set corner [lindex $argv 1]

@@ -13,6 +13,7 @@
 #   tclsh indep/cache.tcl put CORNER OUT.gz CELL=LIB...   write the cache of CORNER from build/indep/CORNER/*.meas
 #   tclsh indep/cache.tcl check CORNER CELL=LIB...        PASS/FAIL line: every cell cached under its current key
 set root [file normalize [file dirname [info script]]/..]
+source $root/flow/gzcache.tcl
 namespace eval icache {
     variable scripts {indep/indep.tcl indep/lib.tcl indep/deck.tcl indep/sim.tcl indep/seqsim.tcl flow/libread.tcl tech/template.tcl}
 }
@@ -25,30 +26,16 @@ proc icache::deps {cell lib} {
 }
 proc icache::key {corner cell lib} {
     global root
-    set parts [list "corner $corner" "cell $cell"]
-    foreach f [deps $cell $lib] {
-        set p [expr {[file pathtype $f] eq "absolute" ? $f : "$root/$f"}]
-        if {![file readable $p]} { error "no $f" }
-        # the Liberty by its content, wherever it lies (build/lib or lib)
-        lappend parts "[expr {$f eq $lib ? "liberty" : $f}] [lindex [exec sha256sum $p] 0]"
-    }
-    set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] icachekey.[pid]]
-    set fd [open $tmp w]; puts -nonewline $fd [join $parts \n]; close $fd
-    set k [lindex [exec sha256sum $tmp] 0]
-    file delete $tmp
-    return $k
+    # the Liberty by its content, wherever it lies (build/lib or lib)
+    gzc::key [list "corner $corner" "cell $cell"] [lmap f [deps $cell $lib] {
+        list [expr {$f eq $lib ? "liberty" : $f}] [expr {[file pathtype $f] eq "absolute" ? $f : "$root/$f"}] }]
 }
 proc icache::dir {} {
     global root
     if {[info exists ::env(DOTAPER_INDEP_CACHE)]} { return $::env(DOTAPER_INDEP_CACHE) }
     return $root/indep/cache
 }
-proc icache::load {corner} {
-    set f [dir]/$corner.meas.gz
-    if {![file exists $f]} { return {} }
-    set fd [open $f rb]; set z [read $fd]; close $fd
-    return [encoding convertfrom utf-8 [zlib gunzip $z]]
-}
+proc icache::load {corner} { gzc::load [dir]/$corner.meas.gz }
 proc icache::pairs {l} {
     set out {}
     foreach p $l { if {![regexp {^([^=]+)=(.+)$} $p -> c f]} { icache::die "'$p' is not CELL=LIB" }; lappend out $c $f }
@@ -88,9 +75,7 @@ switch -- $cmd {
             set fd [open $f]; set m [read $fd]; close $fd
             dict set c $cell [dict create key [icache::key $corner $cell $lib] meas $m]
         }
-        file mkdir [file dirname $out]
-        set fd [open $out.tmp wb]; puts -nonewline $fd [zlib gzip [encoding convertto utf-8 $c] -level 9]; close $fd
-        file rename -force $out.tmp $out
+        gzc::store $out $c
     }
     check {
         set corner [lindex $argv 1]
