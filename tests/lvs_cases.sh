@@ -2,7 +2,7 @@
 # LVS damages of issue 43, each checked with the project's two LVS steps (flow/lvs.tcl: netgen with
 # the kit setup, whose MOS tolerance is w 0.01 and l 0.01, and the schematic's port order against
 # the Verilog model; flow/klvs.py: the kit's KLayout deck, exact):
-#  - tests/fixtures/c-lvs-inv-damages (from ../shared/cases): inv_hv_1's schematic with the nMOS w
+#  - tests/fixtures/c-lvs-inv-damages (a copy of ../shared/cases/c-lvs-inv-damages): inv_hv_1's schematic with the nMOS w
 #    +1.1 % / +0.9 %, the pMOS l +1.1 % / +0.9 %, and two ports swapped in its .subckt line;
 #  - the same edits made here on a second cell (nand2_hv_1's first device, its A and B ports).
 # Expected: just past the tolerance both steps fail; just inside it netgen (the step whose tolerance
