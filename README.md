@@ -558,7 +558,10 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   busy with other work): 10bf587 (before issue 40) 78.1 min (issue 40's report); 8f1feae (typ
   characterisation cached, the independent bench not yet) 59.7 min, its own figure
   `ci.wall_2cores_min` 59.7 (4 FAIL lines of a missing folder, fixed in f7bb4e1); the first make
-  took 44 min of it, 19 min of that in the independent bench.
+  took 44 min of it, 19 min of that in the independent bench. f7bb4e1 (issues 37-44, both caches):
+  48.4 min, its own figure 48.4 (PASS, at most 60), 2656 passed, 1 failed (a comment naming the
+  shared folder, fixed in 5f82621); the first make 33 min of it. The same commit on 6 cores
+  (`taskset -c 2-7`, beside the 2-core run): 22.5 min.
 - `rm -rf build/orfs/gcd build/orfs/kit_gcd; make -j2 gcd` (ORFS gcd on our cells and on the kit's, NUM_CORES=2
   each, every sign-off step, damage): 697 s wall, 1255 s CPU (21 min; our ORFS run about 10 min CPU of it,
   the kit's 7 min, Magic extraction + netgen LVS 2 min, kit DRC 45 s). Each step's time is in build/orfs/gcd_times.md (written by `make gcd`).
