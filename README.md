@@ -561,7 +561,8 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   took 44 min of it, 19 min of that in the independent bench. f7bb4e1 (issues 37-44, both caches):
   48.4 min, its own figure 48.4 (PASS, at most 60), 2656 passed, 1 failed (a comment naming the
   shared folder, fixed in 5f82621); the first make 33 min of it. The same commit on 6 cores
-  (`taskset -c 2-7`, beside the 2-core run): 22.5 min.
+  (`taskset -c 2-7`, beside the 2-core run): 22.5 min. 61426d0: 2 cores 47.9 min (its own figure
+  47.9, 2657 passed, 0 failed), 6 cores beside it 23.4 min (2656 passed, 0 failed).
 - `rm -rf build/orfs/gcd build/orfs/kit_gcd; make -j2 gcd` (ORFS gcd on our cells and on the kit's, NUM_CORES=2
   each, every sign-off step, damage): 697 s wall, 1255 s CPU (21 min; our ORFS run about 10 min CPU of it,
   the kit's 7 min, Magic extraction + netgen LVS 2 min, kit DRC 45 s). Each step's time is in build/orfs/gcd_times.md (written by `make gcd`).
