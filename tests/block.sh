@@ -6,7 +6,7 @@ if grep -q '^include flow/block/block.mk' Makefile; then MK=(make); else MK=(mak
 # the steps: "label|stamp|log" (one verdict each), then one verdict for the report and the png
 steps=("route (0 DRVs, taps)|pnr.ok|pnr.facts" "drc|drc.ok|drc.ok.log" "lvs|lvs.ok|lvs.ok.log"
        "vddl (second supply)|vddl.ok|vddl.ok.log" "sta typ+slow|sta.ok|sta.log" "every cell (LEF)|cells.ok|cells.ok.log")
-plan $((${#steps[@]} + 2))
+plan $((${#steps[@]} + 3))
 # every stamp is a goal (-k): make names each one it could not remake, and a stale stamp
 # of an earlier run is not taken for a pass (every block recipe removes its stamp first)
 B=build/block
@@ -23,5 +23,10 @@ if [ -f $B/block.def ]; then
     out=$(tclsh flow/block/cells.tcl build/damage_block/nodecap.def lib/dotaper_hv.lef 2>&1); rc=$?
     if [ $rc = 1 ] && grep -q "^FAIL block every cell: 2 of .*dotaper_decap_hv_16, dotaper_decap_hv_9" <<<"$out"; then echo "PASS damage block without its decap fillers caught: $out"
     else echo "FAIL damage block without its decap fillers NOT caught (rc=$rc): $out"; fi
-else echo "FAIL damage block without its decap fillers: no $B/block.def"; fi
+    # just past the limit: one cell (the antenna diode's one instance) missing
+    grep -v ' dotaper_antenna_hv ' $B/block.def > build/damage_block/noant.def
+    out=$(tclsh flow/block/cells.tcl build/damage_block/noant.def lib/dotaper_hv.lef 2>&1); rc=$?
+    if [ $rc = 1 ] && grep -q "^FAIL block every cell: 1 of .*: dotaper_antenna_hv$" <<<"$out"; then echo "PASS damage block without its one antenna cell caught: $out"
+    else echo "FAIL damage block without its one antenna cell NOT caught (rc=$rc): $out"; fi
+else for w in "decap fillers" "one antenna cell"; do echo "FAIL damage block without its $w: no $B/block.def"; done; fi
 closing

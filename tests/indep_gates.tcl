@@ -102,6 +102,23 @@ foreach {k v} [list corner $kother cell dotaper_inv_hv_1 where "$kwh " type [exp
     set r2 $r; dict set r2 $k $v
     case "" known_entry "the listed error on another $k ($v) is not known" [expr {[rep::knownidx $r2 $kl] < 0}] 1
 }
+# the list is kept exact (rep::summary): a listed entry found out of tolerance as listed passes the
+# line "indep known entries"; one more listed entry that the check no longer finds fails it
+set kd [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] indep_gates_known.[pid]]
+file mkdir $kd
+set fd [open $kd/check.txt w]
+puts $fd "FAIL cell_fall dotaper_nor4_hv_1 typ D->Y (off1 slew 1.74 load 0.032): lib 0.14 bench 0.15 err -0.0667 (tol 0.05)"
+puts $fd "PASS cell_fall dotaper_nor4_hv_1 typ A->Y (grid slew 2.4 load 0.001): lib 0.1 bench 0.1 err 0.0 (tol 0.05)"
+close $fd
+set one "cell_fall\ttyp\tdotaper_nor4_hv_1\tD->Y (off1 slew 1.74 load 0.032)\t-0.0667\tfixture"
+set two "cell_fall\ttyp\tdotaper_nor4_hv_1\tA->Y (grid slew 2.4 load 0.001)\t-0.3\tfixture: no longer out of tolerance"
+foreach {name lines want} [list "the one listed entry still out as listed" [list $one] PASS "a second listed entry the check no longer finds" [list $one $two] FAIL] {
+    set fd [open $kd/known.tsv w]; puts $fd [join [lmap l $lines { subst -nocommands -novariables $l }] \n]; close $fd
+    set out [exec env DOTAPER_INDEP_KNOWN=$kd/known.tsv tclsh $root/indep/report.tcl summary $kd/check.txt {} {} 2>@1]
+    set got [expr {[regexp -line {^(PASS|FAIL) indep known entries: } $out -> v] ? $v : "none"}]
+    case "" known_list "$name: the line says $got (want $want)" [expr {$got eq $want}] 1
+}
+file delete -force $kd
 # ind::points: the arcs of a cell together sample every row and column at a grid point and every
 # slew and load interval off the grid, for any number of arcs and table size
 foreach {n1 n2} {7 7 10 7 7 9} {

@@ -674,8 +674,8 @@ pin's capacitance by driver equivalence (both edges) and energy, every leakage s
 constraint at two slew pairs, min_pulse_width, max_capacitance/max_transition against the tables,
 timing_sense and function by simulation, the level shifters' supply pins. Tolerances: delay 5 %,
 transition 10 %, capacitance 5 %, energy 10 % (or 1 % of C·V² of the load, whichever is larger),
-leakage 20 %, constraints max(25 ps, 10 %). `make indep` simulates (build/indep/<corner>/<cell>.meas,
-one ngspice run per cell and corner; a CI goal), `bash tests/indep.sh` judges the built Liberty from
+leakage 20 %, constraints max(25 ps, 10 %). `make indep` makes build/indep/<corner>/<cell>.meas (one ngspice run per cell and
+corner, or the committed measurement from indep/cache when its key matches; a CI goal), `bash tests/indep.sh` judges the built Liberty from
 the measurements, writes build/docs/indep.md (compared with docs/indep.md: per entry type and corner
 the number compared, out of tolerance, the worst error and where) and fails on any entry out of
 tolerance except the types issue 24 fixes (input capacitance, max_capacitance/max_transition

@@ -23,7 +23,8 @@ cells of INDEP_REPRO (indep/indep.mk) and compares every measurement line with t
 `sim` and `check` are separate steps: `check` judges any Liberty (a damaged copy, a rebuilt one)
 against the stored measurements without simulating. The constraint and pulse-width offsets are
 centred on the Liberty value at `sim` time (the .meas target depends on the Liberty, so a changed
-Liberty is simulated again by `make indep`). After a Liberty change, `bash tests/indep.sh` then
+Liberty is simulated again by `make indep`). After a Liberty change, `make indep indep-update`
+(simulates and recommits the measurements), `bash tests/indep.sh`, then
 `cp build/docs/indep.md docs/indep.md` refreshes the committed page.
 
 ## Files
