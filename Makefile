@@ -220,16 +220,16 @@ build/study/layouts.ok: study/variants.tcl $(STUDYDEP)
 	@rm -f $@; mkdir -p $(@D); tclsh study/study.tcl layouts > $@.log 2>&1; rc=$$?; tail -n 1 $@.log; [ $$rc = 0 ] && touch $@
 build/study/table_%.txt: build/study/layouts.ok $(B)/dotaper_decap_hv_16/pex.spice
 	@rm -f $@; tclsh study/study.tcl run $* > $@.log 2>&1 || (tail -n 3 $@.log; exit 1)
-# the independent check of the study (issue 41, study/indep.tcl): every R and L of the session's deck
-# against the report's supply model, and two chains re-simulated apart under every model, each
+# the independent check of the study (issues 41, 47, study/indep.tcl): every R and L of the session's deck
+# against the report's supply model, every chain row and decap-sweep row re-simulated apart, each
 # figure type against the report's number
 STUDY_INDEP := build/study/indep_typ.ok build/study/indep_slow.ok
 STAMPS += $(STUDY_INDEP)
-build/study/indep_%.ok: build/docs/study.md build/study/table_%.txt study/indep.tcl indep/lib.tcl indep/deck.tcl $(TPL)
+build/study/indep_%.ok: build/docs/study.md build/study/table_%.txt study/indep.tcl indep/lib.tcl indep/deck.tcl $(TPL) $(B)/dotaper_decap_hv_16/cell.lef
 	@rm -f $@; tclsh study/indep.tcl $* build/docs/study.md build/study/table_$*.sp build/study/indep > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 build/study/idd_vdd_typ.png: build/study/table_typ.txt study/plot.tcl
 	@tclsh study/plot.tcl build/study/wave_typ.txt build/study/idd_vdd_typ.mvg
-build/docs/study.md: build/study/table_typ.txt build/study/table_slow.txt study/report.tcl study/study.tcl study/variants.tcl $(B)/dotaper_decap_hv_16/dc_typ.ok picker/verify.tcl
+build/docs/study.md: build/study/table_typ.txt build/study/table_slow.txt study/report.tcl study/study.tcl study/variants.tcl $(B)/dotaper_decap_hv_16/dc_typ.ok $(B)/dotaper_decap_hv_16/dc_slow.ok picker/verify.tcl
 	@mkdir -p $(@D); tclsh study/report.tcl $@.tmp && mv $@.tmp $@
 study-design: $(STUDYDEP)
 	tclsh study/study.tcl design

@@ -52,7 +52,7 @@ append o "3. **v3-staggered** ([fing $v3] + $cfg(STAGGER)): slew-limited by stag
    the second switched through a $cfg(STAGGER), so the output current rises in two steps; the one-taper
    chain before it (as v1) re-tuned on the extracted delay, which the stagger slows.
 4. **v4-decap** ([fing $v4] + $cfg(NDECAP) x $cfg(DECAPCELL)): the reference chain with $cfg(NDECAP) decap cells
-   ([format %.0f [expr {$cfg(NDECAP)*$cdec}]] fF together) on its local rails, laid out in the same row.
+   ([format %.0f [expr {$cfg(NDECAP)*$cdec}]] fF together at typ) on its local rails, laid out in the same row.
 
 `make test` checks that the four are different chains (stages and stagger; decap cells on the rails
 do not make a different chain) and that v2 has fewer stages than v1 (`study.tcl distinct`; the damage
@@ -80,11 +80,13 @@ Delay: mean of the two edges' 50 %-50 % delays from the chain's input to its out
 VDD source; Q: charge drawn from it over the edge window; droop / overshoot: local VDD below /
 above its nominal; ground bounce: largest |local VSS|; rail collapse: nominal minus the smallest
 local VDD - local VSS, the supply the cells themselves see. Each corner is one ngspice session
-(the reference, the four variants under both models, and the decap sweep below). Independent check
-(issue 41, study/indep.tcl, code of its own): every R and L of the session's deck against this table,
-and the reference and v1-tapered re-simulated under both models at both corners, every figure type
-within its tolerance of this page (delay 1 % or 0.2 ps, peak IDD and Q 3 % or 0.02, rail voltages 10 % or
-2 mV: the package model's ringing peaks move by up to 10 % with ngspice's time steps).
+(the reference, the four variants under both models, and the decap sweep below; gear integration
+with trtol=1, so that the package model's ringing peaks are resolved). Independent check (issues 41
+and 47, study/indep.tcl, code of its own): every R and L of the session's deck against this table;
+every chain row under both models and every decap-sweep row re-simulated apart at both corners
+(reltol 1e-4), every figure type within its tolerance of this page (delay 1 % or 0.2 ps, peak
+IDD, Q and C 3 % or 0.02, rail voltages 10 % or 2 mV: the package model's ringing peaks move by a few %
+with ngspice's time steps); areas against the GDS and LEF, the vs-ref columns against the figures.
 "
 proc rd {f} { set fd [open $f]; set r [split [string trim [read $fd]] \n]; close $fd; return $r }
 set summary {}
@@ -110,11 +112,13 @@ foreach k {typ slow} {
     if {![file exists $f]} continue
     set sw [rd $f]
     set sweep($k) $sw
+    # the decap cell's capacitance at this corner (flow/dccheck.tcl; issue 47: the slow sweep printed the typ value)
+    set fd [open $root/build/cells/$cfg(DECAPCELL)/dc/decap_$k.txt]; regexp {C=([0-9.]+) fF} [read $fd] -> cdk; close $fd
     append o "\n### Decap sweep, $k, package supply\n\nThe reference chain ([fing $reference]) with k extracted $cfg(DECAPCELL) cells (m = k) lumped on its local rails:\n\n"
     append o "| decap cells | C pF | decap area um2 | delay ps | droop mV | rail collapse mV | gnd bounce mV | peak IDD mA |\n|---|---|---|---|---|---|---|---|\n"
     foreach r $sw {
         lassign $r n a t dr rc gb ip
-        append o "| $n | [format %.3g [expr {$n*$cdec*1e-3}]] | [format %.0f $a] | [format %.1f [expr {$t*1e12}]] | [format %.0f [expr {$dr*1e3}]] | [format %.0f [expr {$rc*1e3}]] | [format %.0f [expr {$gb*1e3}]] | [format %.2f [expr {$ip*1e3}]] |\n"
+        append o "| $n | [format %.3g [expr {$n*$cdk*1e-3}]] | [format %.0f $a] | [format %.1f [expr {$t*1e12}]] | [format %.0f [expr {$dr*1e3}]] | [format %.0f [expr {$rc*1e3}]] | [format %.0f [expr {$gb*1e3}]] | [format %.2f [expr {$ip*1e3}]] |\n"
     }
     # where decap starts to help: the smallest k from which the metric stays below its k = 0 value
     foreach {col what} {3 droop 4 "rail collapse"} {
@@ -127,9 +131,9 @@ foreach k {typ slow} {
         }
         if {$from eq "0"} { set from "" }
         set s "- $what: [format %.0f [expr {$base*1e3}]] mV without decap"
-        if {$wk ne "0"} { append s "; worst [format %.0f [expr {$worst*1e3}]] mV with $wk cells ([format %.3g [expr {$wk*$cdec*1e-3}]] pF), i.e. a small decap makes it worse" }
+        if {$wk ne "0"} { append s "; worst [format %.0f [expr {$worst*1e3}]] mV with $wk cells ([format %.3g [expr {$wk*$cdk*1e-3}]] pF), i.e. a small decap makes it worse" }
         if {$from eq ""} { append s "; no swept size (up to [lindex $sw end 0] cells) brings it below the no-decap value" } else {
-            append s "; it stays below the no-decap value from $from cells on ([format %.3g [expr {$from*$cdec*1e-3}]] pF, [format %.0f [expr {$from*[lindex $sw 1 1]/max(1,[lindex $sw 1 0])}]] um2 of decap cells, [format %.0f [expr {$from*[lindex $sw 1 1]/max(1,[lindex $sw 1 0])/[lindex [dict get $summary $k package [lindex $reference 0]] 3]}]] x the chain's area; the next smaller swept size, $before cells, is not below it)"
+            append s "; it stays below the no-decap value from $from cells on ([format %.3g [expr {$from*$cdk*1e-3}]] pF, [format %.0f [expr {$from*[lindex $sw 1 1]/max(1,[lindex $sw 1 0])}]] um2 of decap cells, [format %.0f [expr {$from*[lindex $sw 1 1]/max(1,[lindex $sw 1 0])/[lindex [dict get $summary $k package [lindex $reference 0]] 3]}]] x the chain's area; the next smaller swept size, $before cells, is not below it)"
         }
         append o "$s.\n"
     }

@@ -64,8 +64,13 @@ proc study::bench {variants corner models tag {wave {}}} {
     set unit $root/build/cells/dotaper_inv_hv_1/pex.spice
     set dcap $root/build/cells/$study::DECAPCELL/pex.spice
     set p [spice::pins $unit dotaper_inv_hv_1]
-    # gear integration: trapezoidal stopped at t = 0.1 ps ("timestep too small") on one chain
-    set deck "* study $tag $corner\n[spice::header $corner].option method=gear\n.include $unit\n"
+    # gear integration: trapezoidal stopped at t = 0.1 ps ("timestep too small") on one chain.
+    # trtol=1 (ngspice's default 7): issue 47, the package model's ringing peaks were not resolved at
+    # the default truncation-error control: a session of 19 circuits gave v2-areacap's edge-2
+    # overshoot 38.4 mV and the same circuit alone 42.4 (41.4 with a 1 ps largest step), the
+    # reference's edge-1 droop 29.7 mV (33.7 with 1 ps); with trtol=1 the session gives 42.5 and
+    # 34.6 at the same run time (measured on the typ session, 501 s against 498 s)
+    set deck "* study $tag $corner\n[spice::header $corner].option method=gear trtol=1\n.include $unit\n"
     set per 10e-9
     set body ""; set meas ""; set inc {}
     set h [expr {$vdd/2.0}]
@@ -120,7 +125,9 @@ proc study::bench {variants corner models tag {wave {}}} {
     if {[llength $wave]} {
         set sig {}
         foreach v $wave { set t [study::tag $v]_package; lappend sig "i(vs_$t)" "v(vddl_$t)" }
-        append deck ".control\nrun\nwrdata $study::dir/wave_$corner.txt [join $sig { }]\n.endc\n"
+        # quit: in batch mode (ngspice -b) the netlist's .tran runs once more after the .control
+        # block unless it ends the session (the typ session ran twice: two sets of .meas results)
+        append deck ".control\nrun\nwrdata $study::dir/wave_$corner.txt [join $sig { }]\nquit\n.endc\n"
     }
     append deck ".end\n"
     set fd [open $study::dir/$tag.sp w]; puts $fd $deck; close $fd

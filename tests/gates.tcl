@@ -245,6 +245,23 @@ foreach {kind rel floor big small unit} {delay 0.01 0.2 1142.6 12.0 ps ipk 0.03 
         }
     }
 }
+# issue 47: the sweep's C column (k x the decap cell's capacitance measured by the bench), 3 % or 0.0002 pF
+foreach ref {3.46 0.0541 0.004} {
+    set lim [expr {max(0.03*$ref, 0.0002)}]
+    foreach s {1 -1} {
+        onesided "" "study indep cdec" [expr {$ref + $s*$lim}] [expr {$lim/($ref + $s*$lim)}] pF \
+            [list apply {{SI ref x} { lindex [$SI eval [list sind::cmp cdec $x $ref]] 0 }} $SI $ref] \
+            [expr {$s < 0}] [expr {$s > 0}] "report $ref pF, bench "
+    }
+}
+# issue 47: a printed "vs ref" percentage against the interval its printed figures allow, widened by
+# the printed percentage's own rounding (0.05): 1154.0 ps against the reference's 1142.6 ps gives
+# +0.9889 .. +1.0065 %, so +1.0 passes and +0.9, +1.1 (one step of the print past it) and x2 fail;
+# droop 196 against 61 mV gives +217.89 .. +224.79 %: +217.9 and +224.8 pass, +217.8 and +224.9 fail
+foreach {p a b want} {"+1.0 %" 1154.0 1142.6 1 "+0.9 %" 1154.0 1142.6 0 "+1.1 %" 1154.0 1142.6 0 "+2.0 %" 1154.0 1142.6 0
+                      "+223.1 %" 196 61 1 "+217.9 %" 196 61 1 "+217.8 %" 196 61 0 "+224.8 %" 196 61 1 "+224.9 %" 196 61 0 "+111.6 %" 196 61 0} {
+    case "" "study indep vs-ref" "printed $p for $a against $b" [$SI eval [list sind::pctok $p [$SI eval [list sind::pct $a $b]]]] $want
+}
 interp delete $SI
 
 # ---- verilog/delaycheck.tcl: a specify number against the Liberty value, within the Liberty's

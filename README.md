@@ -115,13 +115,28 @@ and extracted, and simulated in one ngspice session per corner (typ, slow) behin
 supply and return (package: 0.5 ohm / 2 nH; on-chip grid: 2 ohm / 20 pH), with a decap-size sweep
 on the reference. Peak IDD, charge per edge, VDD droop and overshoot, ground bounce, rail collapse
 and area per variant and edge; the plot of IDD(t) and local VDD(t) is build/study/idd_vdd_typ.png.
-Independent check (issue 41, `study/indep.tcl`, stamps build/study/indep_typ.ok / indep_slow.ok):
+Independent check (issues 41 and 47, `study/indep.tcl`, stamps build/study/indep_typ.ok / indep_slow.ok):
 every R and L of the session's deck against the supply model the report states (the return
-inductor written as L/10 fails naming the element), and the reference and v1-tapered re-simulated
-apart, with code of its own (the indep/ runner), under both models at both corners: delay, peak
-IDD, charge, droop, overshoot, ground bounce and rail collapse per edge, each against the report's
-number (delay 1 % or 0.2 ps, peak IDD and Q 3 % or 0.02, rail voltages 10 % or 2 mV; damage in
-tests/damage_study.sh: each figure type of the reference's typ package row x2 (delay x0.5) fails).
+inductor written as L/10 fails naming the element); the report and the deck hold the same circuits
+(a chain row or sweep size on one side only fails, naming it); every chain row (five chains, both
+models) and every decap-sweep row re-simulated apart, with code of its own (the indep/ runner,
+reltol 1e-4), at both corners: delay, peak IDD, charge, droop, overshoot, ground bounce and
+rail collapse per edge (the sweep: its worse edge, and its C against the decap cell's capacitance
+measured there at the corner), each against the report's number (delay 1 % or 0.2 ps, peak IDD,
+Q and C 3 % or 0.02, rail voltages 10 % or 2 mV); each chain's area against its GDS prBoundary
+(KLayout), the sweep's decap area against the decap cell's LEF, and the "vs ref" percentages
+against the printed figures. Damage in tests/damage_study.sh: each figure type of the reference's
+typ package row x2 (delay x0.5); the case c-study-rows (tests/fixtures/: v2-areacap grid delay x0.5,
+v3-staggered package peak IDD e2 x2, every typ sweep droop x0.5), on the committed report and as the
+same edits on the build's report, fails exactly those rows; a report short by a chain row or a sweep
+row, a chain's area x2 and a "vs ref" percentage x2 fail.
+What it found and issue 47 fixed: the slow sweep's C column printed the decap cell's typ capacitance
+(54.1 fF a cell; 52.1 fF at slow, now printed); and the package model's ringing peaks were not
+resolved at ngspice's default truncation-error control, in the session or in the bench (v2-areacap's
+typ edge-2 overshoot 38 mV in the session, 42 alone; the reference's edge-1 droop 30 mV, 34 with a
+1 ps step): the session now runs with trtol=1 (same run time), the bench with reltol 1e-4, and
+docs/study.md was regenerated. The typ session also ran its transient twice (ngspice -b runs the
+netlist's .tran again after a .control block that does not quit); it now runs once.
 What it found and issue 41 fixed in study/study.tcl: one 10 ohm source fed every pre-driver of the
 session, so each chain's input edge was slowed by the others' load (the ringing peaks of the package
 model came out some 7 mV, up to 25 %, lower in the session than for the same chain alone); and the
