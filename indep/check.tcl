@@ -19,6 +19,8 @@ namespace eval ind {
     # two values both below it agree, one above it and one below compare as numbers
     variable leak_floor 0.01
     # logic level of an output: above 90 % of its supply is 1, below 10 % is 0, else X
+    # issue 48: an arc's output must start its edge within 1 % of VDD (its output supply) of a rail
+    variable settled_tol 0.01
     variable lvl_hi 0.9
     variable lvl_lo 0.1
     # entry types whose errors the next issue fixes (tests/indep.sh: NOTE instead of FAIL)
@@ -175,6 +177,16 @@ proc ind::odir {res e vout} {
     if {$a - $b > 0.5*$vout} { return fall }
     return none
 }
+# the level the output starts an edge from, when more than ind::settled_tol of vout off both rails:
+# a text naming it, else ""
+proc ind::unsettled {res e vout} {
+    set a [dict get $res v[expr {$e - 1}]]
+    if {$e == 1} { set a [dict get $res v0] }
+    if {$a eq ""} { return "no start level" }
+    set off [expr {min(abs($a), abs($a - $vout))}]
+    if {$off <= $ind::settled_tol*$vout} { return "" }
+    return "at [format %.3f $a] V, [format %.1f [expr {100.0*$off/$vout}]] % of [format %g $vout] V off its rail"
+}
 proc ind::check_arcs {lib cg cell corner meas V seq} {
     set groups {}
     foreach m $meas {
@@ -194,6 +206,10 @@ proc ind::check_arcs {lib cg cell corner meas V seq} {
                 set ie [expr {[dict exists $r idir$e] ? [dict get $r idir$e] : $idir}]
                 dict lappend pairs [list $out $pin $when $type] [list $ie $od]
                 if {$od eq "none"} { dict lappend vals bad "input $ie: output did not switch" ; continue }
+                # issue 48: the output must sit on its rail when the measured edge starts, or the bench
+                # measures the end of an earlier edge (a bench error, never the Liberty's)
+                set st [unsettled $r $e $vout]
+                if {$st ne ""} { dict lappend vals bad "input $ie: bench error: output not settled before the edge ($st)"; continue }
                 set d [dict get $r d$e]; set t [dict get $r t$e]; set en [dict get $r e$e]
                 if {$d eq "" || $t eq ""} { dict lappend vals bad "input $ie: no crossing"; continue }
                 dict lappend vals ${od}_d [expr {$d*1e9}]

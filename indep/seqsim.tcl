@@ -104,13 +104,33 @@ proc ind::seqdeck {cell corner lib cg V seqtext} {
                 }
                 default { continue }
             }
+            # the measured edge comes once the state the earlier edges set has settled (issue 48: the
+            # clock gate's CLK fall at TC came 1.4 ns after the CLK rise that sets GCLK high had ended,
+            # and at slow GCLK was still rising: its fall started from 76 % of VDD and its 20-80 %
+            # measurement took in the rising edge): at TC, or later, after the last earlier edge plus
+            # 1.5 x the slowest settling of any arc of the cell at this load (Liberty delay + 3 x
+            # transition at the fastest slew), plus half the measured ramp. One time per point: its
+            # cases share their edge times (one circuit).
+            set sset 0.0
+            foreach a2 $arcs { set sset [expr {max($sset, [settle $a2 $sfast $c])}] }
+            set tm $TC
+            foreach cs $cases {
+                lassign $cs d0 pre ev idir vec
+                set pp [seqbase $spec $d0]
+                if {$pre ne ""} { addev pp {*}$pre }
+                set tpre 0.0
+                dict for {q iv} $pp { foreach e [lindex $iv 1] { set tpre [expr {max($tpre, [lindex $e 0] + [ramp [lindex $e 2]]/2)}] } }
+                set tm [expr {max($tm, $tpre + 1.5*$sset + [ramp $s]/2 + 0.03)}]
+            }
+            set tm [expr {ceil($tm*100)/100.0}]
             set vi 0
             foreach cs $cases {
                 lassign $cs d0 pre ev idir vec
                 set pp [seqbase $spec $d0]
                 if {$pre ne ""} { addev pp {*}$pre }
+                set ev [lreplace $ev 1 1 $tm]
                 addev pp {*}$ev
-                lappend copies [dict create name s${ai}${pt}v$vi kind arc settle [settle $a $s $c] pins $pp out $o c $c trig [lindex $ev 0] idir $idir s $s \
+                lappend copies [dict create name s${ai}${pt}v$vi kind arc settle [settle $a $s $c] pins $pp out $o c $c trig [lindex $ev 0] idir $idir s $s tm $tm \
                     where [dict create out $o pin $p when [dict get $a when] pt $pt slew $s load $c vec $vec type $tt]]
                 incr vi
             }
@@ -232,7 +252,7 @@ proc ind::seqdeck {cell corner lib cg V seqtext} {
         set te [expr {$TC + max(3.0, $xref + 0.5)}]
         foreach c $cs {
             if {[dict get $c kind] eq "arc"} {
-                set te [expr {max($te, $TC + [ramp [dict get $c s]]/2 + 1.5*[dict get $c settle])}]
+                set te [expr {max($te, [dict get $c tm] + [ramp [dict get $c s]]/2 + 1.5*[dict get $c settle])}]
             }
         }
         lassign [seqcopies $cell $cs $outs $V $te] sd sm sp
@@ -369,12 +389,13 @@ proc ind::seqcopies {cell copies outs V Tend} {
             arc {
                 set tp [dict get $c trig]
                 set r [ramp [dict get $c s]]
-                set td [format %.5fn [expr {$TC - $r/2 - 0.001}]]
+                set tm [dict get $c tm]
+                set td [format %.5fn [expr {$tm - $r/2 - 0.001}]]
                 set dir [dict get $c idir]
                 append m ".meas tran d1_$k trig v(${tp}_$k) val=$h $dir=1 td=$td targ $o val=$h cross=1 td=$td\n"
                 append m ".meas tran t1_$k trig $o val=[expr {0.2*$V}] cross=1 td=$td targ $o val=[expr {0.8*$V}] cross=1 td=$td\n"
                 append m ".meas tran e1_$k integ i(VDD$k) from=$td to=[format %.5fn [expr {$Tend - 0.01}]]\n"
-                append m ".meas tran v0_$k find $o at=[format %.5fn [expr {$TC - $r/2 - 0.003}]]\n"
+                append m ".meas tran v0_$k find $o at=[format %.5fn [expr {$tm - $r/2 - 0.003}]]\n"
                 append m ".meas tran v1_$k find $o at=[format %.5fn [expr {$Tend - 0.01}]]\n"
                 lappend posts [list seqarc [dict get $c where] [dict create k $k vout $V c [dict get $c c] ls 0 vsup $V vsupl 0 edges 1 idir1 $dir]]
             }

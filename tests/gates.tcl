@@ -264,6 +264,24 @@ foreach {p a b want} {"+1.0 %" 1154.0 1142.6 1 "+0.9 %" 1154.0 1142.6 0 "+1.1 %"
 }
 interp delete $SI
 
+# ---- tests/indep_case.tcl: the bench against a case made apart (issue 48): delay 5 %, transition 10 %
+#      of the case's number; indep/check.tcl: an arc's output starts its edge within 1 % of VDD of a rail ----
+set IC [gate_interp tests/indep_case.tcl]
+foreach {kind tol e} {delay 0.05 1.088 transition 0.10 0.632} {
+    twosided "" "indep case $kind" $tol $e ns [list apply {{IC kind e x} { $IC eval [list icase::within $kind $x $e] }} $IC $kind $e]
+}
+foreach V {3.0 3.3} {
+    foreach {base dir} {0 1 1 -1} {
+        set lim [expr {0.01*$V}]
+        foreach d {1 -1} {
+            set x [expr {$base*$V + $dir*$lim*(1 + $d*$eps)}]
+            case "" "indep settled" "VDD $V V, output starts at [format %.6f $x] V ([expr {$base ? "high" : "low"}] rail, limit 1 % of VDD)" \
+                [$IC eval [list expr "\[ind::unsettled {v0 $x} 1 $V\] eq {}"]] [expr {$d < 0}]
+        }
+    }
+}
+interp delete $IC
+
 # ---- verilog/delaycheck.tcl: a specify number against the Liberty value, within the Liberty's
 #      6-digit rounding (vd::tol 1e-5 relative), never zero (issue 42) ----
 set VD [gate_interp verilog/delaycheck.tcl]

@@ -702,21 +702,33 @@ figure `liberty.indep_out_of_tolerance_count`. No class excuses a slew interval 
 more (issue 39 removed the two that did).
 
 **Not met (issue 39): the committed Liberty is not within the stated tolerances everywhere.** The
-full sampling found 74 entries out of tolerance (indep/known.tsv, docs/indep.md), most of them
+full sampling found 74 entries out of tolerance, 69 of them still listed (indep/known.tsv, docs/indep.md), most of them
 optimistic: delays 5-13 % low off the grid between the 0.06 and 0.15 ns slew rows (every inverter
 size, nor2, clkinv) and between 1.3 and 2.4 ns (nor2/3/4, a21oi, or4), where the 7-point slew axis
 misses the curve; falling-output internal energies 10-32 % high between 0.06 and 0.15 ns; grid
-points at 2.4 ns slew and 1 fF where 6-32 ps delays differ by 0.4-1.9 ps from the bench; the clock
-gate's falling CLK->GCLK edge at slow (transition 0.63 ns in the Liberty, 2.4 ns in the bench);
+points at 2.4 ns slew and 1 fF where 6-32 ps delays differ by 0.4-1.9 ps from the bench;
 lsdn's rise transition at 0.8 ns (+14-17 %); the select-pin energy of mux2 and dly_prog. The
 delays need a denser slew axis (rows near 0.1 ns and between 1.3 and 2.4 ns) and so a
 re-characterisation of every cell at three corners; the others are not understood yet. Until then
-the Liberty's accuracy claim holds only outside these 74 points. `bash tests/damage_indep.sh`: a transition table x2 on a
+the Liberty's accuracy claim holds only outside these 69 points.
+The other five (the clock gate's falling CLK->GCLK edge at slow: cell_fall at (0.15 ns, 0.16 pF),
+fall_transition at (1.3 ns, 0.11 pF), three fall_power entries) were the bench's error, not the
+Liberty's (issue 48): its clock-gate copy let CLK fall 2.5 ns after the CLK rise that sets GCLK high,
+and at slow GCLK was still rising (76 % of VDD at (1.3 ns, 0.11 pF)), so the bench measured a fall
+from below VDD and took the tail of the rising edge into its 20-80 % transition (2.43 ns against
+the cell's 0.63) and its energy. The Liberty was right (0.6325 / 1.0893 ns and 0.9106 / 1.0907 ns; two
+simulations made apart agree within 0.2 %). The bench now starts every sequential arc's measured
+edge after the state-setting edges plus 1.5 x the slowest settling of the cell's arcs at that load
+(indep/seqsim.tcl), and its check calls an output more than 1 % of VDD off its rail at the start of a
+measured edge a bench error, never a Liberty error (indep/check.tcl ind::unsettled); no other entry
+changed class. The case c-icg-slow-fall (tests/fixtures/) runs in CI against its expected numbers
+(tests/indep_case.sh: the cell simulated by the bench, both points within 5 % delay and 10 %
+transition; the bench's measurement before the fix, tests/cases/indep/, fails both points). `bash tests/damage_indep.sh`: a transition table x2 on a
 second arc, a timing_sense flipped, a function changed in the slow corner only, max_capacitance x10,
 an input capacitance x2 on a second pin and a level shifter's related_power_pin swapped, each planted
 in a Liberty copy, caught by the check naming the cell; and (issue 39) the 2.4 ns row of every
 cell_rise table x0.7 in a whole typ Liberty copy, caught on every one of the 68 cells with such a table. Boundary cases: tests/indep_gates.tcl (part
-of tests/gates.sh). CPU time of all 243 runs (build/indep/times.md): 29.5 CPU-minutes here with the sampling of issue 39
+of tests/gates.sh). CPU time of all 243 runs (build/indep/times.md): 31.0 CPU-minutes here with the sampling of issue 39 and the later measured edges of issue 48 (29.5 before issue 48)
 (20.9 before it), against
 a target of 10; the sequential cells take about 60 % of it.
 

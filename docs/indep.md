@@ -14,22 +14,22 @@ liberty.indep_out_of_tolerance_count instead of failing. CPU time: build/indep/t
 | entry type | corner | compared | out of tolerance | worst error | where (cell, point) | tolerance |
 |---|---|---:|---:|---:|---|---:|
 | cell_rise | typ | 900 | 9 | 0.365 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.23 load 0.14) | 0.05 |
-| cell_rise | slow | 900 | 9 | 0.3759 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.23 load 0.14) | 0.05 |
-| cell_rise | fast | 900 | 10 | 0.3637 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.23 load 0.14) | 0.05 |
+| cell_rise | slow | 900 | 9 | 0.376 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.23 load 0.14) | 0.05 |
+| cell_rise | fast | 900 | 10 | 0.3639 | dotaper_dfsrbp_hv_1 SET_B->Q (off slew 0.23 load 0.14) | 0.05 |
 | cell_fall | typ | 904 | 14 | 0.0617 | dotaper_nand2_hv_1 A->Y (grid3 slew 2.4 load 0.001) | 0.05 |
-| cell_fall | slow | 904 | 3 | 0.06102 | dotaper_dlclkp_hv_1 CLK->GCLK (grid2 slew 0.15 load 0.16) | 0.05 |
+| cell_fall | slow | 904 | 2 | 0.05675 | dotaper_o21ai_hv_1 A1->Y (grid2 slew 2.4 load 0.001) | 0.05 |
 | cell_fall | fast | 904 | 16 | -0.1258 | dotaper_nor3_hv_1 C->Y (off1 slew 1.74 load 0.032) | 0.05 |
 | rise_transition | typ | 900 | 1 | 0.1357 | dotaper_lsdn_hv_1 A->Y (grid2 slew 0.8 load 0.005) | 0.1 |
-| rise_transition | slow | 900 | 0 | -0.0797 | dotaper_dlclkp_hv_1 CLK->GCLK (grid6 slew 2.4 load 0.001) | 0.1 |
+| rise_transition | slow | 900 | 0 | -0.08621 | dotaper_dlclkp_hv_1 CLK->GCLK (grid6 slew 2.4 load 0.001) | 0.1 |
 | rise_transition | fast | 900 | 2 | 0.1709 | dotaper_lsdn_hv_1 A->Y (grid2 slew 0.8 load 0.005) | 0.1 |
-| fall_transition | typ | 904 | 0 | 0.09726 | dotaper_dfsrbp_hv_1 CLK->Q (grid1 slew 2.4 load 0.001) | 0.1 |
-| fall_transition | slow | 904 | 1 | -0.7403 | dotaper_dlclkp_hv_1 CLK->GCLK (grid5 slew 1.3 load 0.11) | 0.1 |
+| fall_transition | typ | 904 | 0 | 0.0929 | dotaper_dfrbp_hv_1 CLK->Q_N (grid1 slew 2.4 load 0.001) | 0.1 |
+| fall_transition | slow | 904 | 0 | 0.08574 | dotaper_dfrbp_hv_1 CLK->Q_N (grid1 slew 2.4 load 0.001) | 0.1 |
 | fall_transition | fast | 904 | 0 | 0.09573 | dotaper_lsdn_hv_1 A->Y (off1 slew 0.44 load 0.014) | 0.1 |
-| rise_power | typ | 900 | 8 | 0.7986 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 0.15 load 0.16) | 0.1 |
-| rise_power | slow | 900 | 8 | 0.8011 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 0.15 load 0.16) | 0.1 |
-| rise_power | fast | 900 | 8 | 0.784 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 0.15 load 0.16) | 0.1 |
+| rise_power | typ | 900 | 8 | 0.8004 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 0.15 load 0.16) | 0.1 |
+| rise_power | slow | 900 | 8 | 0.8019 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 0.15 load 0.16) | 0.1 |
+| rise_power | fast | 900 | 8 | 0.7828 | dotaper_dfsrbp_hv_1 SET_B->Q (grid slew 0.15 load 0.16) | 0.1 |
 | fall_power | typ | 904 | 20 | 1.854 | dotaper_o211ai_hv_1 B1->Y (off slew 0.23 load 0.14) | 35.23 |
-| fall_power | slow | 904 | 16 | 4.649 | dotaper_a21oi_hv_2 A1->Y (off1 slew 0.49 load 0.188) | 68.33 |
+| fall_power | slow | 904 | 13 | 4.649 | dotaper_a21oi_hv_2 A1->Y (off1 slew 0.49 load 0.188) | 68.33 |
 | fall_power | fast | 904 | 26 | 1.527 | dotaper_o211ai_hv_1 B1->Y (off slew 0.23 load 0.14) | 13.97 |
 | pin_rise_power | typ | 533 | 3 | 0.4413 | dotaper_mux2_hv_2 S when (!A0&!A1)/(A0&A1) (off slew 0.25) | 0.1 |
 | pin_rise_power | slow | 533 | 0 | 0.09223 | dotaper_dly_prog_hv S1 (off1 slew 0.25) | 0.1 |
@@ -99,13 +99,12 @@ figure, not failed; the Liberty fix they need is in README.md):
 | cell_rise | slow | 2 | -0.05527 |
 | cell_rise | fast | 3 | -0.09357 |
 | cell_fall | typ | 14 | 0.0617 |
-| cell_fall | slow | 3 | 0.06102 |
+| cell_fall | slow | 2 | 0.05675 |
 | cell_fall | fast | 16 | -0.1258 |
 | rise_transition | typ | 1 | 0.1357 |
 | rise_transition | fast | 2 | 0.1709 |
-| fall_transition | slow | 1 | -0.7403 |
 | fall_power | typ | 8 | 0.2473 |
-| fall_power | slow | 4 | -0.331 |
+| fall_power | slow | 1 | 0.1133 |
 | fall_power | fast | 14 | 0.3192 |
 | pin_rise_power | typ | 3 | 0.4413 |
 | pin_rise_power | fast | 1 | 0.1614 |

@@ -54,11 +54,15 @@ widths) get a circuit each, because in one circuit every copy is stepped at ever
 Transients: `reltol 1e-4` (`trtol 1` for the combinational arcs: it resolves the supply charge of
 an edge well enough for energies near zero), largest step 100 ps (edges refined by ngspice's error
 control); each circuit ends when its copies have settled (Liberty delay + 3 x transition, x 1.3 to
-1.5); DC: `abstol 1e-15` A, `itl1 1000`. A hard failure of ngspice (time step too small, singular
+1.5); DC: `abstol 1e-15` A, `itl1 1000`. A sequential arc's measured edge comes after the edges that
+set its state (ff capture, latch closing, the clock gate's CLK rise) plus 1.5 x the slowest settling
+of the cell's arcs at that load and half the measured ramp (issue 48: the clock gate's CLK fall came
+while GCLK was still rising at slow), and the check calls an output more than 1 % of its supply off
+its rail at the start of a measured edge a bench error (`ind::unsettled`), never a Liberty error. A hard failure of ngspice (time step too small, singular
 matrix, no convergence; not a gmin stepping that source stepping then completes) is a FAIL.
 
 CPU (user+sys of all ngspice runs, every cell at every corner, measured 2026-12-17 on this
-machine under load): about 24 CPU-minutes before issue 39, 29.5 with its sampling of every row,
+machine under load): about 24 CPU-minutes before issue 39, 29.5 with its sampling of every row (31.0 with issue 48's later measured edges),
 column and interval (one circuit per point), over the 10-minute target: the five sequential cells took
 about 60 % before it (some 80 circuits per cell and corner: every constraint offset and pulse width is a
 circuit of its own, about 0.7 s each), the combinational cells the rest (about 0.1-0.25 s of
