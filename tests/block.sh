@@ -5,7 +5,7 @@ source tests/verdicts.sh
 if grep -q '^include flow/block/block.mk' Makefile; then MK=(make); else MK=(make -f Makefile -f flow/block/block.mk); fi
 # the steps: "label|stamp|log" (one verdict each), then one verdict for the report and the png
 steps=("route (0 DRVs, taps)|pnr.ok|pnr.facts" "drc|drc.ok|drc.ok.log" "lvs|lvs.ok|lvs.ok.log"
-       "vddl (second supply)|vddl.ok|vddl.ok.log" "sta typ+slow|sta.ok|sta.log" "every cell (LEF)|cells.ok|cells.ok.log")
+       "vddl (second supply)|vddl.ok|vddl.ok.log" "sta (sign-off spec corners)|sta.ok|sta.log" "every cell (LEF)|cells.ok|cells.ok.log")
 plan $((${#steps[@]} + 3))
 # every stamp is a goal (-k): make names each one it could not remake, and a stale stamp
 # of an earlier run is not taken for a pass (every block recipe removes its stamp first)

@@ -282,6 +282,17 @@ foreach V {3.0 3.3} {
 }
 interp delete $IC
 
+# ---- flow/signoff.tcl: a value a flow used against the sign-off spec's row (issue 49): equal within
+#      1e-6 relative (the SDC writers print 4 decimals) ----
+set SO [gate_interp flow/signoff.tcl]
+foreach ref {1.05 0.95 0.020 16} {
+    twosided "" "signoff same" 1e-6 $ref "" [list apply {{SO ref x} { $SO eval [list so::same $x $ref] }} $SO $ref]
+}
+foreach {x ref want} {1.049 1.05 0 1.051 1.05 0 1.0500 1.05 1 0.0210 0.020 0 0.0190 0.020 0 0.0200 0.020 1} {
+    case "" "signoff same" "SDC $x against the spec's $ref" [$SO eval [list so::same $x $ref]] $want
+}
+interp delete $SO
+
 # ---- verilog/delaycheck.tcl: a specify number against the Liberty value, within the Liberty's
 #      6-digit rounding (vd::tol 1e-5 relative), never zero (issue 42) ----
 set VD [gate_interp verilog/delaycheck.tcl]

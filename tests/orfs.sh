@@ -9,7 +9,7 @@ cd "$(dirname "$0")/.."
 source tests/verdicts.sh
 # one line per stamp (chk), the cells of the routed netlist, the map check, the damaged map, the
 # latch map's use; tests/damage_orfs.sh states its own lines (its PLAN lines add up with these)
-stamps=(orfs.ok plat.ok drc.ok lvs.ok equiv.ok)
+stamps=(orfs.ok plat.ok drc.ok lvs.ok equiv.ok sta.ok)
 plan $(( ${#stamps[@]} + 1 + 1 + 1 + 1 ))
 J=${JOBS:-$(nproc)}
 O=build/orfs/cmp8
@@ -21,7 +21,8 @@ chk() { # name stamp log
     else echo "FAIL [feature orfs.platform] orfs cmp8 $1 (see $3, build/orfs.make.log)"; fi
 }
 declare -A what=([orfs.ok]="synth..finish, GDS merged" [plat.ok]=platform [drc.ok]="kit DRC"
-                 [lvs.ok]="LVS (netgen, routed netlist)" [equiv.ok]="routed netlist = RTL")
+                 [lvs.ok]="LVS (netgen, routed netlist)" [equiv.ok]="routed netlist = RTL"
+                 [sta.ok]="OpenSTA at the sign-off spec's corners (issue 49; tests/signoff.sh compares it with the spec)")
 declare -A slog=([orfs.ok]=$O/orfs.run.log)
 for s in "${stamps[@]}"; do chk "${what[$s]}" $s "${slog[$s]:-$O/$s.log}"; done
 # synthesis used the platform's tie cells (constant id output) and the logic cells

@@ -96,6 +96,8 @@ for t in "${order[@]}"; do
 done
 wait
 for t in "${tail[@]}"; do collect $t; done
+# every timing flow against the sign-off spec (issue 49): after the block and cmp8's STA (tests/orfs.sh)
+run_script tests/signoff.sh; collect tests/signoff.sh
 
 # the brief (spec/brief.tsv): the figures this run can measure (flow/figures.tcl, build/figures.log),
 # CI's time (a figure only on 2 cores from a clean build/), then the list of rows not met

@@ -8,7 +8,7 @@ BLK_V   := tests/cases/block/dotaper_block.v
 BLK_TOP := dotaper_block
 BLK_PLAT = $(FLOW_HOME)/platforms/ihp-sg13g2
 BLK_TIME = @s=$$(date +%s.%N); trap 'echo "$(1) $$(echo "$$(date +%s.%N) - $$s" | bc)" >> $(BLK)/times' EXIT;
-BLK_LIBS := lib/dotaper_hv_typ_3p30V_25C.lib lib/dotaper_hv_slow_3p00V_125C.lib lib/dotaper_ls_hv_typ_3p30V_1p20V_25C.lib lib/dotaper_ls_hv_slow_3p00V_1p08V_125C.lib
+BLK_LIBS := $(wildcard lib/dotaper_hv_*.lib lib/dotaper_ls_hv_*.lib)
 
 .PHONY: block
 block: build/docs/block.md $(BLK)/block.png
@@ -38,7 +38,7 @@ $(BLK)/vddl.ok: $(BLK)/mext/$(BLK_TOP)_lvs.spice $(BLK)/lvs_ref.cdl flow/block/v
 # every cell of the library LEF in the routed block (issue 44, flow/block/cells.tcl)
 $(BLK)/cells.ok: $(BLK)/pnr.ok flow/block/cells.tcl lib/dotaper_hv.lef
 	@rm -f $@; tclsh flow/block/cells.tcl $(BLK)/block.def lib/dotaper_hv.lef > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
-$(BLK)/sta.ok: $(BLK)/pnr.ok flow/block/sta.tcl $(BLK_LIBS)
+$(BLK)/sta.ok: $(BLK)/pnr.ok flow/block/sta.tcl flow/signoff.tcl spec/signoff.tsv $(BLK_LIBS)
 	@rm -f $@
 	$(call BLK_TIME,sta) OUT=$(BLK) openroad -exit flow/block/sta.tcl > $(BLK)/sta.log 2>&1; rc=$$?; grep -h "FACT\|STA" $(BLK)/sta.log; [ $$rc = 0 ] && touch $@
 $(BLK)/block.png: $(BLK)/block.gds flow/layout_png.py

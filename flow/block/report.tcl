@@ -13,18 +13,20 @@ proc facts {file} {
 }
 proc slurp {file} { set f [open $file]; set t [string trim [read $f]]; close $f; return $t }
 set p [facts $d/pnr.facts]; set s [facts $d/sta.facts]
-# the STA constraints as flow/block/sta.tcl sets them (read, not retyped)
-set stasrc [slurp $root/flow/block/sta.tcl]
-proc stacmd {src re what} {
-    if {![regexp -line $re $src -> v]} { error "flow/block/sta.tcl: no $what" }
-    return $v
-}
-set ind [stacmd $stasrc {^set_input_delay (\S+) } "set_input_delay"]
-set outd [stacmd $stasrc {^set_output_delay (\S+) } "set_output_delay"]
-set slew [stacmd $stasrc {^set_input_transition (\S+) } "set_input_transition"]
+# the STA constraints as flow/block/sta.tcl used them (issue 49: from the sign-off spec; read back
+# from the SDC OpenSTA wrote, build/block/block.sdc, not retyped)
+set ::signoff_lib_only 1
+source $root/flow/signoff.tcl
+set sdc [so::sdcread $d/block.sdc]
+proc sdc1 {sdc key what} { set l [dict get $sdc $key]; if {![llength $l]} { error "$::d/block.sdc: no $what" }; lindex $l 0 0 }
+set ind [sdc1 $sdc idel set_input_delay]
+set outd [sdc1 $sdc odel set_output_delay]
+set slew [sdc1 $sdc itr set_input_transition]
 set loads [dict create]
-foreach {- c ports} [regexp -all -inline -line {^set_load (\S+) \[get_ports (\S+)\]} $stasrc] { dict lappend loads $c $ports }
-if {![dict size $loads]} { error "flow/block/sta.tcl: no set_load" }
+foreach l [dict get $sdc load] { dict lappend loads [format %g [lindex $l 0]] {*}[lindex $l 1] }
+if {![dict size $loads]} { error "$d/block.sdc: no set_load" }
+set drt [lsort -unique [lmap x [dict get $sdc derate] { string cat [lindex $x 0] " " [format %g [lindex $x 2]] }]]
+set unc [lsort -unique [lmap x [dict get $sdc unc] { string cat [lindex $x 0] " " [format %g [lindex $x 1]] }]]
 set t [dict create]; set total 0.0
 # the latest run of each step (times accumulates every run)
 foreach l [split [slurp $d/times] \n] { lassign $l k v; dict set t $k $v }
@@ -68,15 +70,19 @@ append o "| kit DRC (run_drc.py --no_density, flow/drc.py) | [slurp $d/drc.ok.lo
 append o "| LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | [slurp $d/lvs.ok.log] |\n"
 append o "| VDDL (second supply) check (flow/block/vddl.tcl) | [slurp $d/vddl.ok.log] |\n"
 append o "| Liberty cells missing | [dict get $s liberty_missing_cells] |\n"
-foreach c {typ slow} {
+foreach c {typ slow fast} {
+    if {![dict exists $s path_max_$c]} continue
     append o "| $c: longest path / setup slack (period [dict get $s period_ns] ns) | [dict get $s path_max_$c] ns / [dict get $s slack_max_$c] ns |\n"
     append o "| $c: shortest path / hold slack | [dict get $s path_min_$c] ns / [dict get $s slack_min_$c] ns |\n"
 }
 append o "\nRun times of the steps: $tout (written with this report, not compared: they change at every build).\n\n"
-append o "STA: OpenROAD's OpenSTA, lib/dotaper_hv_typ_3p30V_25C.lib with lib/dotaper_ls_hv_typ_3p30V_1p20V_25C.lib and\n"
-append o "lib/dotaper_hv_slow_3p00V_125C.lib with lib/dotaper_ls_hv_slow_3p00V_1p08V_125C.lib (level shifters), RC from\n"
-append o "OpenRCX on the routed layout; constraints of flow/block/sta.tcl: all inputs $ind ns from a virtual clock, outputs $outd ns, $slew ns input slew,\n"
-append o "[join [lmap c [dict keys $loads] {format "%s pF on %s" $c [join [dict get $loads $c] {, }]}] {; }]. Reports: build/block/sta_typ.rpt, sta_slow.rpt.\n\n"
+append o "STA: OpenROAD's OpenSTA at the sign-off spec's corners that have a Liberty (spec/signoff.tsv, flow/signoff.tcl;\n"
+append o "issue 49): lib/dotaper_hv_<corner>_*.lib with lib/dotaper_ls_hv_<corner>_*.lib (level shifters), RC from\n"
+append o "OpenRCX on the routed layout with the kit's rule set of each corner (typ nom, slow max, fast min); setup signed\n"
+append o "off at slow and typ, hold at fast, slow and typ. Constraints (the spec's, as OpenSTA wrote them: build/block/block.sdc):\n"
+append o "all inputs $ind ns from a virtual clock, outputs $outd ns, $slew ns input slew,\n"
+append o "[join [lmap c [dict keys $loads] {format "%s pF on %s" $c [join [dict get $loads $c] {, }]}] {; }]; derate [join $drt {, }];\n"
+append o "clock uncertainty [join $unc {, }]. Reports: build/block/sta_typ.rpt, sta_slow.rpt, sta_fast.rpt.\n\n"
 append o "## Cells\n\n| cell | count |\n|---|---|\n"
 dict for {k v} $p { if {[regexp {^count:(.*)} $k -> c]} { append o "| $c | $v |\n" } }
 set f [open $out w]; puts -nonewline $f $o; close $f

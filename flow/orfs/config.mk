@@ -88,7 +88,11 @@ export MIN_ROUTING_LAYER ?= Metal2
 export MAX_ROUTING_LAYER ?= Metal5
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 export SET_RC_TCL = $(PLATFORM_DIR)/setRC.tcl
-export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
+# OpenRCX rules of ORFS's own final extraction: the platform's timing corner is typ (LIB_FILES), which the
+# sign-off spec pairs with the kit's nom rule set (spec/signoff.tsv corner.typ.rc; issue 49: the
+# platform's rcx_patterns.rules was used for every corner). The sign-off STA extracts every corner with
+# its own rule set (flow/orfs/rcx.tcl); tests/signoff.sh compares both with the spec.
+export RCX_RULES = $(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/ihp-sg13g2.nom.magic.rules
 
 #-----------------------------------------------------
 # Finish

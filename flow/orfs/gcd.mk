@@ -9,8 +9,9 @@
 #             placement -> CTS -> global route with repair_timing -> detailed route -> GDS merged
 #   plat.ok drc.ok lvs.ok klvs.ok equiv.ok   platform check, kit DRC, netgen LVS on a Magic
 #             extraction, kit KLayout LVS, routed netlist = RTL (yosys)
-#   sta.ok    OpenSTA at typ and slow with our Liberty and the routed SPEF (flow/orfs/sta.tcl):
-#             setup met at typ, hold met at typ and slow; Fmax per corner; SDF per corner
+#   rcx.ok sta.ok  parasitics per sign-off corner (flow/orfs/rcx.tcl, the kit's rule set of each) and
+#             OpenSTA at the spec's corners (flow/orfs/sta.tcl, spec mode): setup met at the spec's
+#             check.setup and hold at its check.hold corners that have a Liberty; Fmax and SDF per corner
 #   gls.ok    Icarus: the routed netlist with our models and the typ SDF, at the SDC's clock, in
 #             lock-step with gcd's RTL (tests/cases/orfs/gcd/gcd_tb.sv)
 #   gls_slow.ok  the same with the slow SDF and timing checks at the slow Fmax of STA
@@ -34,13 +35,9 @@ gcd: $(GCD)/report.ok
 gcd-update: build/docs/gcd.md
 	cp $< docs/gcd.md
 
-# OpenSTA sign-off with our Liberty (typ, slow) on the routed netlist and SPEF
-$(GCD)/sta.ok: $(GCD)/orfs.ok flow/orfs/sta.tcl lib/dotaper_hv_typ_3p30V_25C.lib lib/dotaper_hv_slow_3p00V_125C.lib
-	@rm -f $@ $@.time; rm -rf $(@D)/sta
-	@NET=$(GCD_RES)/6_final.v SPEF=$(GCD_RES)/6_final.spef SDC=$(GCD_RES)/6_final.sdc TOP=gcd OUT=$(@D)/sta \
-	  LIBS="$(GCD_LIBS)" SETUP_CORNERS=typ HOLD_CORNERS="typ slow" \
-	  $(call ORFS_TIME,$@.time) sta -no_init -no_splash -exit flow/orfs/sta.tcl > $@.log 2>&1; rc=$$?; \
-	  grep -h "^STA" $@.log; [ $$rc = 0 ] && grep -q "^STA done" $@.log && touch $@
+# OpenSTA sign-off with our Liberty on the routed netlist at the sign-off spec's corners: the generic
+# $(ORFS)/%/sta.ok of flow/orfs/orfs.mk (issue 49: per-corner parasitics with the kit's rule sets,
+# setup and hold at the spec's corners, the SDC ORFS wrote)
 
 # gate-level simulation of the routed netlist (typ SDF) against gcd's RTL
 $(GCD)/gls.ok: $(GCD)/sta.ok $(GCD_TB) flow/orfs/glsnames.tcl lib/dotaper_hv.v
@@ -80,7 +77,7 @@ $(KGCD)/sta.ok: $(KGCD)/orfs.ok flow/orfs/sta.tcl
 	  LIBS="$(KGCD_LIBS)" $(call ORFS_TIME,$@.time) sta -no_init -no_splash -exit flow/orfs/sta.tcl > $@.log 2>&1; rc=$$?; \
 	  grep -h "^STA" $@.log; [ $$rc = 0 ] && grep -q "^STA done" $@.log && touch $@
 
-GCD_STAMPS := $(addprefix $(GCD)/,orfs.ok plat.ok drc.ok lvs.ok klvs.ok equiv.ok sta.ok gls.ok gls_slow.ok damage.ok) \
+GCD_STAMPS := $(addprefix $(GCD)/,orfs.ok plat.ok drc.ok lvs.ok klvs.ok equiv.ok sta.ok spec.ok gls.ok gls_slow.ok damage.ok) \
               $(KGCD)/orfs.ok $(KGCD)/sta.ok
 build/docs/gcd.md: $(GCD_STAMPS) flow/orfs/gcdreport.tcl tests/cases/orfs/gcd/constraint.sdc tests/cases/orfs/gcd/config.mk
 	@mkdir -p $(@D); ORFS_CORES_R=$(ORFS_CORES) KGCD_CFG=$(KGCD_CFG) tclsh flow/orfs/gcdreport.tcl $@.tmp $(ORFS)/gcd_times.md $(GCD) $(GCD_RES) $(KGCD) $(KGCD_RES) && mv $@.tmp $@

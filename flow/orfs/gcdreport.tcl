@@ -75,7 +75,8 @@ foreach {name log} [list \
     "LVS: Magic extraction + netgen vs the routed netlist" $gd/lvs.ok.log \
     "LVS: kit KLayout deck (run_lvs.py, flat, strict ports) vs the routed netlist" $gd/klvs.ok.log \
     "routed netlist = RTL (yosys miter, our Verilog models)" $gd/equiv.ok.log \
-    "OpenSTA typ + slow (flow/orfs/sta.tcl)" $gd/sta.ok.log \
+    "OpenSTA at the sign-off corners typ, slow, fast (flow/orfs/sta.tcl)" $gd/sta.ok.log \
+    "the SDC ORFS wrote and the STA against the sign-off spec (flow/signoff.tcl)" $gd/spec.ok.log \
     "gate-level simulation (Icarus, typ SDF) vs RTL" $gd/gls.ok.log \
     "gate-level simulation (Icarus, slow SDF, slow timing checks) at the slow Fmax, I/O delays of the SDC" $gd/gls_slow.ok.log] {
     set l [lastline $log]
@@ -118,15 +119,18 @@ append o "\nCorners: ours typ = lib/dotaper_hv_typ_3p30V_25C.lib (mos_tt, 3.3 V,
 append o "lib/dotaper_hv_slow_3p00V_125C.lib (mos_ss, 3.0 V, 125 C); kit typ = sg13g2_stdcell_typ_1p20V_25C.lib,\n"
 append o "slow = sg13g2_stdcell_slow_1p08V_125C.lib. Both designs were placed and routed with their typ Liberty;\n"
 append o "slow is a sign-off corner only.\n\n"
-append o "Fmax method: OpenSTA (flow/orfs/sta.tcl) on the routed netlist with the routed parasitics (6_final.spef,\n"
-append o "OpenRCX) and the routed SDC (propagated clock after CTS), at the period T set in the SDC. Fmax = 1 / (T - WNS),\n"
+append o "Fmax method: OpenSTA (flow/orfs/sta.tcl) on the routed netlist with the routed parasitics (OpenRCX on\n"
+append o "6_final.odb with the kit's rule set of each corner: typ nom, slow max, fast min, flow/orfs/rcx.tcl; the kit\n"
+append o "reference: ORFS's 6_final.spef) and the routed SDC (propagated clock after CTS; ours with the sign-off\n"
+append o "spec's derates, uncertainty, limits, I/O delays, transition and load), at the period T set in the SDC. Fmax = 1 / (T - WNS),\n"
 append o "WNS the worst setup slack over all paths at that corner. This is exact for a register-to-register worst\n"
 append o "path; for a path from or to a port it keeps that port's input or output delay at its value for T ($iopct % of\n"
 append o "T), i.e. the frequency at which the routed design, with its clock tree and these absolute I/O delays,\n"
 append o "just meets setup. The design is not re-optimised for another period. Hold does not depend on T.\n"
-append o "Sign-off requirement (the sta.ok stamp): setup slack >= 0 at typ, hold slack >= 0 at typ and slow, every\n"
-append o "driven net with parasitics, no unconstrained endpoint, every cell in both Liberty files. The kit run is\n"
-append o "report only.\n\n"
+append o "Sign-off requirement (the sta.ok stamp, spec/signoff.tsv): setup slack >= 0 at slow and typ, hold slack\n"
+append o ">= 0 at fast, slow and typ (the spec's slowcold and fasthot corners have no Liberty: not signed off, named by\n"
+append o "spec.ok), every driven net with parasitics, no unconstrained endpoint, every cell in each Liberty file. The kit\n"
+append o "run is report only.\n\n"
 
 append o "## Gate-level simulation\n\n"
 append o "flow/orfs/gls.sh: Icarus Verilog runs the routed netlist (6_final.v) with lib/dotaper_hv.v and the typ\n"

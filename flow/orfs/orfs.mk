@@ -50,6 +50,25 @@ $(ORFS)/%/orfs.ok: $(ORFS_PLAT)/platform.ok tests/cases/orfs/%/config.mk $$(wild
 	  echo "ORFS $*: rc=$$rc in $$(( $$(date +%s) - s )) s; $$a (log $(@D)/orfs.log)" | tee $(@D)/orfs.run.log; \
 	  if [ $$rc = 0 ] && [ -s $(call ORFS_RES,$*)/6_final.gds ]; then touch $@; else tail -n 20 $(@D)/orfs.log; exit 1; fi
 
+# parasitics per sign-off corner and OpenSTA at the sign-off spec's corners (issue 49; flow/signoff.tcl):
+# OpenRCX on the routed database with the kit's rule set paired with each corner (flow/orfs/rcx.tcl),
+# then flow/orfs/sta.tcl in spec mode on the routed netlist and the SDC ORFS wrote (6_final.sdc):
+# setup at check.setup and hold at check.hold corners; it records what it used (sta/signoff.rec)
+$(ORFS)/%/rcx.ok: $(ORFS)/%/orfs.ok flow/orfs/rcx.tcl flow/signoff.tcl spec/signoff.tsv
+	@rm -f $@ $@.time; rm -rf $(@D)/rcx; ODB=$(call ORFS_RES,$*)/6_final.odb OUT=$(@D)/rcx $(call ORFS_TIME,$@.time) openroad -exit -no_init flow/orfs/rcx.tcl > $@.log 2>&1; rc=$$?; \
+	  grep -h "^RCX" $@.log; [ $$rc = 0 ] && grep -q "^RCX done" $@.log && touch $@
+$(ORFS)/%/sta.ok: $(ORFS)/%/rcx.ok flow/orfs/sta.tcl flow/signoff.tcl spec/signoff.tsv $(ORFS_LIBS)
+	@rm -f $@ $@.time; rm -rf $(@D)/sta
+	@NET=$(call ORFS_RES,$*)/6_final.v SPEFS="$$(cat $(@D)/rcx/spefs.txt)" SDC=$(call ORFS_RES,$*)/6_final.sdc TOP=$* OUT=$(@D)/sta \
+	  $(call ORFS_TIME,$@.time) sta -no_init -no_splash -exit flow/orfs/sta.tcl > $@.log 2>&1; rc=$$?; \
+	  grep -h "^STA" $@.log; [ $$rc = 0 ] && grep -q "^STA done" $@.log && touch $@
+
+# the SDC ORFS wrote and the sign-off STA's record against the sign-off spec (flow/signoff.tcl check;
+# rows that cannot be met, a corner without a Liberty, are printed UNMET and do not fail here)
+$(ORFS)/%/spec.ok: $(ORFS)/%/sta.ok flow/signoff.tcl spec/signoff.tsv
+	@rm -f $@; tclsh flow/signoff.tcl check $* $(call ORFS_RES,$*)/6_final.sdc $(@D)/sta/signoff.rec > $@.log 2>&1; rc=$$?; \
+	  grep -v '^PASS' $@.log; [ $$rc = 0 ] && touch $@
+
 # platform check on the routed database: tracks, site, rows and taps against the template
 $(ORFS)/%/plat.ok: $(ORFS)/%/orfs.ok flow/orfs/platcheck.tcl $(TPL)
 	@rm -f $@ $@.time; ODB=$(call ORFS_RES,$*)/6_final.odb TOP=$* TPL=$(TPL) $(call ORFS_TIME,$@.time) openroad -exit -no_init flow/orfs/platcheck.tcl > $@.log 2>&1; rc=$$?; \

@@ -9,13 +9,34 @@
 # one clock, or a slack required above is negative. Reports, per corner, worst setup and hold slack and Fmax = 1 / (T - WNS_setup),
 # T the clock period of the SDC (facts in OUT/sta.facts, paths in OUT/sta_<corner>.rpt), and
 # writes the SDF of each corner (OUT/TOP_<corner>.sdf) for gate-level simulation.
+# Spec mode (issue 49; no LIBS given): the corners, their Liberty and the corners signed off come from
+# the sign-off spec (spec/signoff.tsv, flow/signoff.tcl): every corner with a Liberty in lib/, SPEFS
+# ("corner file ...", flow/orfs/rcx.tcl: OpenRCX with the kit's rule set paired with the corner)
+# giving each its parasitics, setup signed off at check.setup and hold at check.hold; what it used
+# is written to OUT/signoff.rec for tests/signoff.sh. With LIBS (and SPEF, one file for every
+# corner) it times what it is given (the kit's reference gcd, the damage tests).
 set out $env(OUT)
-set libs $env(LIBS)
 set phys [expr {[info exists env(PHYS)] ? $env(PHYS) : {^$}}]
 file mkdir $out
 set facts [open $out/sta.facts w]
 proc fact {k v} { global facts; puts $facts "$k=$v"; flush $facts; puts "FACT $k=$v" }
 proc die {msg} { global facts; puts $facts "fail=$msg"; close $facts; puts "STA FAIL: $msg"; exit 1 }
+set specmode [expr {![info exists env(LIBS)]}]
+if {$specmode} {
+    source [file dirname [file normalize [info script]]]/../signoff.tcl
+    if {[catch {so::load} e]} { die $e }
+    set libs {}; set rcs {}
+    if {![info exists env(SPEFS)]} { die "spec mode needs SPEFS (corner file ...)" }
+    foreach c [so::corners] {
+        set f [so::liberty $c lib]
+        if {$f eq ""} { fact corner_$c "not timed: no [so::get corner.$c.liberty].lib in lib/"; continue }
+        if {![dict exists $env(SPEFS) $c]} { die "no SPEF for corner $c in SPEFS" }
+        dict set libs $c $f
+        lappend rcs $c $f [so::rules $c]
+    }
+    set env(SETUP_CORNERS) [lmap c [so::get check.setup] { expr {[dict exists $libs $c] ? $c : [continue]} }]
+    set env(HOLD_CORNERS) [lmap c [so::get check.hold] { expr {[dict exists $libs $c] ? $c : [continue]} }]
+} else { set libs $env(LIBS) }
 define_corners {*}[dict keys $libs]
 dict for {c f} $libs {
     if {![file exists $f]} { die "$f missing" }
@@ -52,8 +73,9 @@ dict for {m k} $cnt {
     fact cell:$m "$k [format %.2f [expr {$k * $a}]]"
 }
 fact cell_area_um2 [format %.1f $atot]
-read_spef $env(SPEF)
+if {$specmode} { dict for {c f} $env(SPEFS) { if {[dict exists $libs $c]} { read_spef -corner $c $f } } } else { read_spef $env(SPEF) }
 read_sdc $env(SDC)
+if {$specmode} { so::record $out/signoff.rec $rcs $env(SETUP_CORNERS) $env(HOLD_CORNERS) }
 set clks [all_clocks]
 if {[llength $clks] != 1} { die "[llength $clks] clocks in $env(SDC), expected 1" }
 set T [get_property [lindex $clks 0] period]

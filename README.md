@@ -510,11 +510,11 @@ ORFS's gcd, signed off: `make gcd` (flow/orfs/gcd.mk; report build/docs/gcd.md, 
 with the committed docs/gcd.md and fails, naming the first differing line, while they differ: docs/gcd.md
 is compared there, not in CI; `make gcd-update` copies it). ORFS runs
 $FLOW_HOME/designs/src/gcd/gcd.v (read at build time) with tests/cases/orfs/gcd/config.mk and
-constraint.sdc (ORFS's gcd SDC with a 5.0 ns clock) to the merged GDS; then the checks of `make orfs`
+constraint.sdc (ORFS's gcd SDC with an 8.0 ns clock and the sign-off spec's values) to the merged GDS; then the checks of `make orfs`
 (platform check, kit DRC, netgen LVS, routed netlist = RTL), the kit's KLayout LVS of the merged GDS
-(flow/klvs.py block: strict port mode, on a copy whose only texts are the top cell's), OpenSTA at typ
-and slow with our Liberty and the routed SPEF (flow/orfs/sta.tcl: setup met at typ, hold at typ and
-slow, every driven net annotated, no unconstrained endpoint; Fmax = 1/(T - WNS) per corner; SDF per
+(flow/klvs.py block: strict port mode, on a copy whose only texts are the top cell's), OpenSTA at typ,
+slow and fast with our Liberty and per-corner parasitics (flow/orfs/rcx.tcl, flow/orfs/sta.tcl in the sign-off
+spec's mode, issue 49: setup met at slow and typ, hold at fast, slow and typ, every driven net annotated, no unconstrained endpoint; Fmax = 1/(T - WNS) per corner; SDF per
 corner), and an Icarus simulation of the routed netlist with lib/dotaper_hv.v and the typ SDF at the
 SDC's clock in lock-step with gcd's RTL (flow/orfs/gls.sh, self-checking testbench
 tests/cases/orfs/gcd/gcd_tb.sv). tests/damage_gcd.sh (part of the target) breaks copies: a NAND2
@@ -643,7 +643,7 @@ out, the decaps "for M1.b", which no run had shown: with them the kit DRC is cle
 match; the block's Magic extraction drops DigiBnd from its GDS copy, under which Magic read the
 antenna diode as 1.86 x 1.86 um instead of 0.48 x 0.31 um), with OpenROAD on our SITE (flow/block/pnr.tcl), merges
 the GDS with KLayout, and signs it off: kit DRC, Magic extraction + netgen LVS against the routed
-netlist, OpenSTA at typ and slow. The netgen LVS extracts a copy of the GDS without the
+netlist, OpenSTA at the sign-off spec's corners (below). The netgen LVS extracts a copy of the GDS without the
 labels off the metal layers (`flow/block/metal_labels.py`), so a tapless cell's NWell `VDD`
 label ties nothing: only the taps' diffusion ties do. The kit's KLayout LVS checks the block
 too, flat (`build/block/klvs.ok`, flow/klvs.mk). Results and the picture: docs/block.md (generated as build/docs/block.md, compared by `make test`),
@@ -656,6 +656,39 @@ the Magic extraction that every shifter's VDDL pin is on VDDL, no other pin is, 
 and VSS stay apart; `tests/damage_vddl.sh` shorts VDDL to VDD and cuts one shifter's VDDL in
 copies of the block GDS: netgen block LVS and the VDDL check must both fail, the latter naming
 the shifter or the short.
+
+## Sign-off spec in every timing flow (issue 49)
+
+`spec/signoff.tsv` (the shared sign-off spec) is what every timing flow uses, through
+`flow/signoff.tcl`: the routed block's STA (flow/block/sta.tcl) and the ORFS sign-off STA
+(flow/orfs/sta.tcl, spec mode: cmp8 in CI, gcd in `make gcd`) time every corner of the spec that has
+a Liberty in lib/ (typ, slow, fast), each with parasitics that OpenRCX extracts from the routed layout
+with the kit's rule set paired with that corner (libs.tech/librelane/openrcx: typ nom, slow max, fast
+min; flow/orfs/rcx.tcl for ORFS results), and sign off setup at the spec's check.setup corners and hold
+at its check.hold corners; the block applies the spec's derates (late 1.05 / early 0.95), clock
+uncertainty (setup 0.10, hold 0.05 ns), limits (clock max_transition 0.50, design 1.50 ns, max_fanout
+16), I/O delays (20 % of the period), input transition (0.20 ns) and output load (0.020 pF on every
+output) from the spec (so::apply; its virtual clock went from 20 to 30 ns, which the spec's I/O delays
+and derate need at slow); the designs' own SDC (tests/cases/orfs/*/constraint.sdc) state the same
+values, and ORFS carries them into the SDC it writes (6_final.sdc); ORFS's own final extraction uses
+the kit's nom rules, the pair of its typ Liberty (flow/orfs/config.mk `RCX_RULES`; before: the
+platform's rcx_patterns.rules for every corner). `tests/signoff.sh` (run by `make test` after the
+block and cmp8) reads what each flow really used: the SDC OpenSTA wrote for the block
+(build/block/block.sdc, write_sdc), the SDC ORFS wrote for cmp8, each flow's record of ports, corners
+with Liberty and rule set and the corners signed off (signoff.rec), ORFS's LIB_FILES and RCX_RULES as
+its make prints them, and every design's own SDC; it fails naming flow and row on each value that
+differs (numbers equal within 1e-6 relative: a derate of 1.049 or 1.051 fails), on an output without
+the load, an input without transition or delay, a corner timed with another Liberty or rule set, a
+spec corner not signed off; a missing or garbled SDC, record or spec exits 2. Damage in the same
+script: 17 copies (each value just past the spec on each side, rows missing, the block's constraints
+before this issue, tests/cases/signoff/). `make gcd` checks gcd's written SDC and record the same way
+(build/orfs/gcd/spec.ok); gcd's clock went from 5.0 to 8.0 ns so that setup closes at slow, which the
+spec signs off (5.0 ns closed typ only).
+**Not met:** the spec's corners slowcold (3.00 V, -40 C) and fasthot (3.60 V, 125 C) have no Liberty
+(the library is characterised at typ, slow and fast), so setup at slowcold and hold at fasthot are
+signed off by no flow: tests/signoff.sh prints them as UNMET, naming flow, row and corner, and the
+figure `signoff.spec_mismatch_count` counts them (2: check.setup, check.hold), so the unmet list holds
+that row.
 
 ## Layout sources
 

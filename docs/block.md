@@ -45,17 +45,22 @@ w = l = 1.86 um instead of the drawn 0.48 x 0.31 um, which the kit's KLayout LVS
 | LVS (Magic extraction of the merged GDS, netgen vs routed CDL) | LVS dotaper_block: match (749 devices, 389 nets; layout = routed netlist) |
 | VDDL (second supply) check (flow/block/vddl.tcl) | VDDL dotaper_block: 6 level shifters, each with VDDL on net VDDL and VDD/VSS on VDD/VSS; no other pin on VDDL; VDDL, VDD, VSS separate ports |
 | Liberty cells missing | none |
-| typ: longest path / setup slack (period 20.0 ns) | 10.667 ns / 9.333 ns |
-| typ: shortest path / hold slack | 1.790 ns / 1.790 ns |
-| slow: longest path / setup slack (period 20.0 ns) | 16.711 ns / 3.289 ns |
-| slow: shortest path / hold slack | 2.873 ns / 2.873 ns |
+| typ: longest path / setup slack (period 30.0 ns) | 16.347 ns / 7.553 ns |
+| typ: shortest path / hold slack | 7.929 ns / 13.879 ns |
+| slow: longest path / setup slack (period 30.0 ns) | 22.389 ns / 1.511 ns |
+| slow: shortest path / hold slack | 9.091 ns / 15.041 ns |
+| fast: longest path / setup slack (period 30.0 ns) | 13.212 ns / 10.688 ns |
+| fast: shortest path / hold slack | 7.357 ns / 13.307 ns |
 
 Run times of the steps: build/block/times.md (written with this report, not compared: they change at every build).
 
-STA: OpenROAD's OpenSTA, lib/dotaper_hv_typ_3p30V_25C.lib with lib/dotaper_ls_hv_typ_3p30V_1p20V_25C.lib and
-lib/dotaper_hv_slow_3p00V_125C.lib with lib/dotaper_ls_hv_slow_3p00V_1p08V_125C.lib (level shifters), RC from
-OpenRCX on the routed layout; constraints of flow/block/sta.tcl: all inputs 0 ns from a virtual clock, outputs 0 ns, 0.2 ns input slew,
-1.0 pF on clk_out*; 0.05 pF on data_out, status, seq_out. Reports: build/block/sta_typ.rpt, sta_slow.rpt.
+STA: OpenROAD's OpenSTA at the sign-off spec's corners that have a Liberty (spec/signoff.tsv, flow/signoff.tcl;
+issue 49): lib/dotaper_hv_<corner>_*.lib with lib/dotaper_ls_hv_<corner>_*.lib (level shifters), RC from
+OpenRCX on the routed layout with the kit's rule set of each corner (typ nom, slow max, fast min); setup signed
+off at slow and typ, hold at fast, slow and typ. Constraints (the spec's, as OpenSTA wrote them: build/block/block.sdc):
+all inputs 6.0000 ns from a virtual clock, outputs 6.0000 ns, 0.2000 ns input slew,
+0.02 pF on clk_out0, clk_out1, clk_out2, clk_out3, data_out, seq_out, status; derate early 0.95, late 1.05;
+clock uncertainty hold 0.05, setup 0.1. Reports: build/block/sta_typ.rpt, sta_slow.rpt, sta_fast.rpt.
 
 ## Cells
 
