@@ -56,12 +56,20 @@ endef
 $(foreach k,$(CHAR_CORNERS),$(eval $(call CHAR_CORNER_RULES,$(k))))
 
 # Verilog: one model per cell (truth table + Liberty arcs), merged library file
-build/verilog/%.v: $$(wildcard cells/$$*/$$*.tt) $$(if $$(wildcard cells/$$*/$$*.when),build/char/typ/$$*.dat build/char/slow/$$*.dat) verilog/models.tcl char/common.tcl
+build/verilog/%.v: $$(wildcard cells/$$*/$$*.tt) $$(if $$(wildcard cells/$$*/$$*.when),build/char/typ/$$*.dat build/char/slow/$$*.dat) verilog/models.tcl char/common.tcl verilog/seqmodels.tcl
 	@mkdir -p $(@D); tclsh verilog/models.tcl $* $@
 # the committed models' path delays against the committed Liberty (issue 42, verilog/delaycheck.tcl)
 STAMPS += build/lib/vdelay.ok
 build/lib/vdelay.ok: lib/dotaper_hv.v lib/$(call CHAR_LIBBASE,typ).lib lib/$(call CHAR_LIBBASE,slow).lib verilog/delaycheck.tcl flow/libread.tcl
 	@rm -f $@; mkdir -p $(@D); tclsh verilog/delaycheck.tcl lib/dotaper_hv.v $(filter %.lib,$^) > $@.log 2>&1; rc=$$?; grep -v '^PASS' $@.log; [ $$rc = 0 ] && touch $@
+# the sequential models' timing-check limits (issue 50): every localparam and specify number the
+# Liberty's worst (verilog/vcheck.tcl), and in Icarus every limit just inside (x) and just outside
+# (clean) at typ and slow, with the rows of the case c-vcheck-limits (verilog/vlimits.tcl)
+STAMPS += build/lib/vcheck.ok build/lib/vlimits.ok
+build/lib/vcheck.ok: lib/dotaper_hv.v lib/$(call CHAR_LIBBASE,typ).lib lib/$(call CHAR_LIBBASE,slow).lib verilog/vcheck.tcl flow/libread.tcl
+	@rm -f $@; mkdir -p $(@D); tclsh verilog/vcheck.tcl lib/dotaper_hv.v $(filter %.lib,$^) > $@.log 2>&1; rc=$$?; grep -v '^PASS' $@.log; [ $$rc = 0 ] && touch $@
+build/lib/vlimits.ok: lib/dotaper_hv.v lib/$(call CHAR_LIBBASE,typ).lib lib/$(call CHAR_LIBBASE,slow).lib verilog/vlimits.tcl verilog/vcheck.tcl tests/cases/vcheck/c-vcheck-limits.tsv
+	@rm -f $@; mkdir -p $(@D); tclsh verilog/vlimits.tcl lib/dotaper_hv.v $(filter %.lib,$^) build/lib/vlimits tests/cases/vcheck/c-vcheck-limits.tsv > $@.log 2>&1; rc=$$?; grep -v '^PASS' $@.log; [ $$rc = 0 ] && touch $@
 build/lib/dotaper_hv.v: $(foreach c,$(CHAR_CELLS),build/verilog/$(c).v) verilog/models.tcl
 	@mkdir -p $(@D); tclsh verilog/models.tcl -merge $@ $(filter build/verilog/%,$^)
 

@@ -719,8 +719,8 @@ module dotaper_dfrbp_hv_1 (
     localparam real REMOVAL_RISING_RESET_B = 0.0000;
     localparam real SETUP_RISING_D = 0.3438;
 `endif
-    real t_d, t_c, t_cf, t_r, t_rf, t_s, t_sf;
-    initial begin t_d = -1e9; t_c = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
+    real t_d, t_c, t_ca, t_cf, t_r, t_rf, t_s, t_sf;
+    initial begin t_d = -1e9; t_c = -1e9; t_ca = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
 `endif
 `ifdef SYNTHESIS
     always @(posedge CLK or negedge RESET_B)
@@ -736,9 +736,10 @@ module dotaper_dfrbp_hv_1 (
     always @(D) begin t_d = $realtime; if (RESET_B && $realtime - t_c < HOLD_RISING_D) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge CLK) begin t_cf = $realtime; if ($realtime - t_c < MPW_HIGH_CLK) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge RESET_B) t_rf = $realtime;
+    always @(posedge CLK) t_ca = $realtime;
     always @(posedge RESET_B) begin
         t_r = $realtime;
-        if ($realtime - t_c < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end
+        if ($realtime - t_ca < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end
     end
 `endif
     assign Q = pwr_ok ? iq : 1'bx;
@@ -813,8 +814,8 @@ module dotaper_dfrbp_hv_2 (
     localparam real REMOVAL_RISING_RESET_B = 0.0000;
     localparam real SETUP_RISING_D = 0.3438;
 `endif
-    real t_d, t_c, t_cf, t_r, t_rf, t_s, t_sf;
-    initial begin t_d = -1e9; t_c = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
+    real t_d, t_c, t_ca, t_cf, t_r, t_rf, t_s, t_sf;
+    initial begin t_d = -1e9; t_c = -1e9; t_ca = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
 `endif
 `ifdef SYNTHESIS
     always @(posedge CLK or negedge RESET_B)
@@ -830,9 +831,10 @@ module dotaper_dfrbp_hv_2 (
     always @(D) begin t_d = $realtime; if (RESET_B && $realtime - t_c < HOLD_RISING_D) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge CLK) begin t_cf = $realtime; if ($realtime - t_c < MPW_HIGH_CLK) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge RESET_B) t_rf = $realtime;
+    always @(posedge CLK) t_ca = $realtime;
     always @(posedge RESET_B) begin
         t_r = $realtime;
-        if ($realtime - t_c < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end
+        if ($realtime - t_ca < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end
     end
 `endif
     assign Q = pwr_ok ? iq : 1'bx;
@@ -914,8 +916,8 @@ module dotaper_dfsrbp_hv_1 (
     localparam real REMOVAL_RISING_SET_B = 0.0063;
     localparam real SETUP_RISING_D = 0.3625;
 `endif
-    real t_d, t_c, t_cf, t_r, t_rf, t_s, t_sf;
-    initial begin t_d = -1e9; t_c = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
+    real t_d, t_c, t_ca, t_cf, t_r, t_rf, t_s, t_sf;
+    initial begin t_d = -1e9; t_c = -1e9; t_ca = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
 `endif
 `ifdef SYNTHESIS
     always @(posedge CLK or negedge RESET_B or negedge SET_B)
@@ -933,16 +935,17 @@ module dotaper_dfsrbp_hv_1 (
     always @(D) begin t_d = $realtime; if (RESET_B && SET_B && $realtime - t_c < HOLD_RISING_D) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge CLK) begin t_cf = $realtime; if ($realtime - t_c < MPW_HIGH_CLK) begin iq <= 1'bx; notifier = ~notifier; end end
     always @(negedge RESET_B) t_rf = $realtime;
+    always @(posedge CLK) t_ca = $realtime;
     always @(posedge RESET_B) begin
         t_r = $realtime;
         if (!SET_B) iq <= 1'b1;
-        else if ($realtime - t_c < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end
+        else if ($realtime - t_ca < REMOVAL_RISING_RESET_B || $realtime - t_rf < MPW_LOW_RESET_B) begin iq <= 1'bx; notifier = ~notifier; end
     end
     always @(negedge SET_B) t_sf = $realtime;
     always @(posedge SET_B) begin
         t_s = $realtime;
         if (!RESET_B) iq <= 1'b0;
-        else if ($realtime - t_c < REMOVAL_RISING_SET_B || $realtime - t_sf < MPW_LOW_SET_B) begin iq <= 1'bx; notifier = ~notifier; end
+        else if ($realtime - t_ca < REMOVAL_RISING_SET_B || $realtime - t_sf < MPW_LOW_SET_B) begin iq <= 1'bx; notifier = ~notifier; end
     end
 `endif
     assign Q = pwr_ok ? ((!RESET_B && !SET_B) ? 1'b0 : iq) : 1'bx;
@@ -1013,8 +1016,8 @@ module dotaper_dlclkp_hv_1 (
     localparam real HOLD_RISING_GATE = 0.0437;
     localparam real SETUP_RISING_GATE = 0.3250;
 `endif
-    real t_d, t_c, t_cf, t_r, t_rf, t_s, t_sf;
-    initial begin t_d = -1e9; t_c = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
+    real t_d, t_c, t_ca, t_cf, t_r, t_rf, t_s, t_sf;
+    initial begin t_d = -1e9; t_c = -1e9; t_ca = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
 `endif
 `ifdef SYNTHESIS
     always @*
@@ -1071,8 +1074,8 @@ module dotaper_dlhq_hv_1 (
     localparam real MPW_HIGH_GATE = 0.1805;
     localparam real SETUP_FALLING_D = 0.3063;
 `endif
-    real t_d, t_c, t_cf, t_r, t_rf, t_s, t_sf;
-    initial begin t_d = -1e9; t_c = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
+    real t_d, t_c, t_ca, t_cf, t_r, t_rf, t_s, t_sf;
+    initial begin t_d = -1e9; t_c = -1e9; t_ca = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end
 `endif
 `ifdef SYNTHESIS
     always @*

@@ -293,6 +293,16 @@ foreach {x ref want} {1.049 1.05 0 1.051 1.05 0 1.0500 1.05 1 0.0210 0.020 0 0.0
 }
 interp delete $SO
 
+# ---- verilog/vcheck.tcl: a model's timing-check number against the Liberty's worst (issue 50): within
+#      the model's 4-decimal print (5e-5 ns) ----
+set VC [gate_interp verilog/vcheck.tcl]
+foreach l {0.34375 0.00625 0.402656} {
+    foreach s {1 -1} {
+        onesided "" "vcheck" [expr {$l + $s*5e-5}] [expr {5e-5/$l}] ns [list apply {{VC l x} { $VC eval [list vc::same $x $l] }} $VC $l] [expr {$s < 0}] [expr {$s > 0}] "Liberty worst $l ns, model "
+    }
+}
+interp delete $VC
+
 # ---- verilog/delaycheck.tcl: a specify number against the Liberty value, within the Liberty's
 #      6-digit rounding (vd::tol 1e-5 relative), never zero (issue 42) ----
 set VD [gate_interp verilog/delaycheck.tcl]

@@ -45,7 +45,7 @@ proc seqmodel {cell} {
         foreach kn $names { lassign $kn key n; append o "    localparam real $n = [format %.4f $lim($k,$key)];\n" }
     }
     append o "`endif\n"
-    append o "    real t_d, t_c, t_cf, t_r, t_rf, t_s, t_sf;\n    initial begin t_d = -1e9; t_c = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end\n"
+    append o "    real t_d, t_c, t_ca, t_cf, t_r, t_rf, t_s, t_sf;\n    initial begin t_d = -1e9; t_c = -1e9; t_ca = -1e9; t_cf = -1e9; t_r = -1e9; t_rf = -1e9; t_s = -1e9; t_sf = -1e9; notifier = 1'b0; end\n"
     append o "`endif\n"
     set viol {}
     switch $type {
@@ -65,14 +65,17 @@ proc seqmodel {cell} {
             append o "    always @($D) begin t_d = \$realtime; if ($act && \$realtime - t_c < HOLD_RISING_$D) begin iq <= 1'bx; notifier = ~notifier; end end\n"
             append o "    always @(negedge $C) begin t_cf = \$realtime; if (\$realtime - t_c < MPW_HIGH_$C) begin iq <= 1'bx; notifier = ~notifier; end end\n"
             append o "    always @(negedge $R) t_rf = \$realtime;\n"
+            # removal is timed from every rising clock edge, also one that came while the clear or
+            # preset was asserted (issue 50: from the active edges only, the check never fired)
+            append o "    always @(posedge $C) t_ca = \$realtime;\n"
             # the release of one asynchronous control while the other is still asserted applies
             # the other at once (the clear/preset pair is level-sensitive, as the circuit and the
             # Liberty's clear/preset statement): the edge-triggered block above does not wake on it
             set keep [expr {$S ne "" ? "if (!$S) iq <= 1'b1;\n        else " : ""}]
-            append o "    always @(posedge $R) begin\n        t_r = \$realtime;\n        ${keep}if (\$realtime - t_c < REMOVAL_RISING_$R || \$realtime - t_rf < MPW_LOW_$R) begin iq <= 1'bx; notifier = ~notifier; end\n    end\n"
+            append o "    always @(posedge $R) begin\n        t_r = \$realtime;\n        ${keep}if (\$realtime - t_ca < REMOVAL_RISING_$R || \$realtime - t_rf < MPW_LOW_$R) begin iq <= 1'bx; notifier = ~notifier; end\n    end\n"
             if {$S ne ""} {
                 append o "    always @(negedge $S) t_sf = \$realtime;\n"
-                append o "    always @(posedge $S) begin\n        t_s = \$realtime;\n        if (!$R) iq <= 1'b0;\n        else if (\$realtime - t_c < REMOVAL_RISING_$S || \$realtime - t_sf < MPW_LOW_$S) begin iq <= 1'bx; notifier = ~notifier; end\n    end\n"
+                append o "    always @(posedge $S) begin\n        t_s = \$realtime;\n        if (!$R) iq <= 1'b0;\n        else if (\$realtime - t_ca < REMOVAL_RISING_$S || \$realtime - t_sf < MPW_LOW_$S) begin iq <= 1'bx; notifier = ~notifier; end\n    end\n"
             }
             append o "`endif\n"
             append o "    assign $Q = pwr_ok ? [expr {$S ne "" ? "((!$R && !$S) ? 1'b0 : iq)" : "iq"}] : 1'bx;\n"

@@ -425,6 +425,22 @@ has a `cells/<cell>/<cell>.seq` (pin roles, char/seq.tcl) instead of a truth tab
   releasing one while the other is held applies the other at once (issue 37: the model of
   dfsrbp_hv_1 kept Q = 0 when RESET_B rose under a low SET_B; the extracted cell and the
   Liberty's clear/preset statement give Q = 1).
+  Checked (issue 50): `build/lib/vcheck.ok` (verilog/vcheck.tcl) compares every localparam and every
+  specify number of every sequential module, typ and slow, with the worst value of the Liberty
+  table it comes from (largest of the pin's rise/fall_constraint tables, 0 when all are negative;
+  min_pulse_width_high/low) within the 4 decimals printed, and fails, naming the cell, on a number
+  off (saying when it is the table's least), a Liberty limit with no model number, a model number
+  with no Liberty table, and a cell on one side only; `build/lib/vlimits.ok` (verilog/vlimits.tcl)
+  runs every limit in Icarus at typ and slow, the checked event 5 ps inside the Liberty's worst
+  value (the state must become x) and 5 ps outside (the clean result), and the rows of the case
+  c-vcheck-limits (tests/cases/vcheck/, from tests/fixtures/c-vcheck-limits). Damage
+  (tests/damage_vcheck.sh): models generated with the least constraint of each table fail both on
+  every sequential cell and the case's rows (D 0.33 ns before the edge gives 1, not x); a specify
+  number off, a localparam gone, a Liberty without the clock gate fail. It found that the removal
+  check never fired: it was timed from the last clock edge that came while clear and preset were
+  released, so a clock edge under reset followed by the release within the removal time passed;
+  it is now timed from every rising clock edge (dfsrbp_hv_1's SET_B removal, 6.25 ps at typ, is the
+  one removal limit above 0).
 - `flow/seqwalk.tcl` (issue 37; flow/seq.mk, stamps walk_typ.ok / walk_slow.ok): the Verilog
   model of lib/dotaper_hv.v (Icarus; +define+DOTAPER_SLOW at slow) against the C-extracted netlist
   (ngspice, typ and slow) on a seeded random walk of 200 single-input steps of 10 ns (seed from
