@@ -70,6 +70,15 @@ build/lib/vcheck.ok: lib/dotaper_hv.v lib/$(call CHAR_LIBBASE,typ).lib lib/$(cal
 	@rm -f $@; mkdir -p $(@D); tclsh verilog/vcheck.tcl lib/dotaper_hv.v $(filter %.lib,$^) > $@.log 2>&1; rc=$$?; grep -v '^PASS' $@.log; [ $$rc = 0 ] && touch $@
 build/lib/vlimits.ok: lib/dotaper_hv.v lib/$(call CHAR_LIBBASE,typ).lib lib/$(call CHAR_LIBBASE,slow).lib verilog/vlimits.tcl verilog/vcheck.tcl tests/cases/vcheck/c-vcheck-limits.tsv
 	@rm -f $@; mkdir -p $(@D); tclsh verilog/vlimits.tcl lib/dotaper_hv.v $(filter %.lib,$^) build/lib/vlimits tests/cases/vcheck/c-vcheck-limits.tsv > $@.log 2>&1; rc=$$?; grep -v '^PASS' $@.log; [ $$rc = 0 ] && touch $@
+# the Liberty's cell area against the LEF (issue 51, flow/area.tcl: OpenSTA reads the Liberty, OpenROAD
+# the LEF): every cell of each corner's Liberty files (core and level shifters) states its MACRO's
+# width x height, and every MACRO has a cell
+AREA_TECHLEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
+STAMPS += $(foreach k,typ slow fast,build/lib/area_$(k).ok)
+build/lib/area_%.ok: lib/dotaper_hv.lef flow/area.tcl $$(wildcard lib/dotaper_hv_$$*_*.lib lib/dotaper_ls_hv_$$*_*.lib)
+	@rm -f $@; mkdir -p $(@D); TECHLEF=$(AREA_TECHLEF) LEF=lib/dotaper_hv.lef CORNER=$* LIBS="$(filter %.lib,$^)" \
+	  openroad -exit -no_init flow/area.tcl > $@.log 2>&1; rc=$$?; grep '^\(FAIL\|PASS\|area:\)' $@.log | grep -v '^PASS area [a-z]*: all' ; \
+	  [ $$rc = 0 ] && grep -q '^PASS area $*: all' $@.log && touch $@
 build/lib/dotaper_hv.v: $(foreach c,$(CHAR_CELLS),build/verilog/$(c).v) verilog/models.tcl
 	@mkdir -p $(@D); tclsh verilog/models.tcl -merge $@ $(filter build/verilog/%,$^)
 

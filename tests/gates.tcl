@@ -303,6 +303,15 @@ foreach l {0.34375 0.00625 0.402656} {
 }
 interp delete $VC
 
+# ---- flow/area.tcl: a Liberty cell's area against its LEF width x height (issue 51): 1e-6 relative ----
+set AR [gate_interp flow/area.tcl]
+foreach a {6.6528 1.3305600 253.3008} {
+    twosided "" "area" 1e-6 $a um2 [list apply {{AR a x} { $AR eval [list area::same $x $a] }} $AR $a]
+}
+case "" "area" "Liberty 3.3264 um2 against the LEF's 6.6528 (halved)" [$AR eval {area::same 3.3264 6.6528}] 0
+case "" "area" "Liberty 13.3056 um2 against the LEF's 6.6528 (doubled)" [$AR eval {area::same 13.3056 6.6528}] 0
+interp delete $AR
+
 # ---- verilog/delaycheck.tcl: a specify number against the Liberty value, within the Liberty's
 #      6-digit rounding (vd::tol 1e-5 relative), never zero (issue 42) ----
 set VD [gate_interp verilog/delaycheck.tcl]

@@ -320,7 +320,14 @@ default and slow under +define+DOTAPER_SLOW (issue 42: until then every path but
 table, gives that number for both edges. `build/lib/vdelay.ok` (verilog/delaycheck.tcl) compares
 every specify number with the Liberty value it comes from and fails, naming the cell, on a zero, a
 swapped rise/fall, a number beyond the Liberty's 6-digit rounding, a path without a Liberty arc or
-an arc without a path (damage: tests/damage_vdelay.sh; boundary cases in tests/gates.tcl). Merged CDL `lib/dotaper_hv.cdl`, merged LEF
+an arc without a path (damage: tests/damage_vdelay.sh; boundary cases in tests/gates.tcl).
+Cell area (issue 51: compared with nothing before, so a Liberty with every area halved passed CI):
+`build/lib/area_{typ,slow,fast}.ok` (flow/area.tcl) read each corner's Liberty files (core and level
+shifters) with OpenSTA and lib/dotaper_hv.lef with OpenROAD and fail, naming the cell, where `area`
+is not the MACRO's width x height (within 1e-6), where a cell has no MACRO and where a MACRO has no
+cell; tests/area.sh: the case c-lib-area (tests/fixtures/: every typ area halved) fails naming all 77
+cells, one area 1e-5 above and one 1e-5 below fail naming those two, a LEF short by one MACRO and a
+Liberty short by one cell fail. Merged CDL `lib/dotaper_hv.cdl`, merged LEF
 `lib/dotaper_hv.lef`, one datasheet per cell in `docs/datasheets/` (layout picture of each
 cell: build/cells/<cell>/cell.png, `make pngs`), and the comparison
 with the kit's 1.2 V cells in `docs/benchmarks.md`. After a layout change:
