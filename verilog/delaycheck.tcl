@@ -4,7 +4,9 @@
 # module states in its "path delays" comment (on the table grid), as the Liberty prints them
 # (within vd::tol relative: 6 significant digits); an arc with one table (clear, preset) gives that
 # number for both. Fails, naming the cell, on a zero, a swapped rise/fall, a number off, a path
-# with no Liberty arc and a Liberty arc with no path.
+# with no Liberty arc and a Liberty arc with no path; the cells are those with arcs in either
+# Liberty and those with specify paths in VERILOG together, so a Liberty (or a Verilog file) short
+# by whole cells fails naming each (issue 52).
 #   tclsh verilog/delaycheck.tcl VERILOG TYP.lib SLOW.lib   one PASS/FAIL line per cell with arcs,
 #                                                           exit 1 on a FAIL, 2 on bad input
 source [file dirname [info script]]/../flow/libread.tcl
@@ -90,11 +92,19 @@ foreach f [list $vf $tl $sl] { if {![file readable $f]} { puts stderr "delaychec
 set mods [vd::modules $vf]
 set L [dict create typ [vd::libarcs $tl] slow [vd::libarcs $sl]]
 set bad 0; set ncell 0; set npath 0
-foreach cell [lsort [dict keys [dict get $L typ]]] {
-    set arcs [dict get $L typ $cell]
-    if {![llength $arcs]} continue
+# the cells: those with arcs in either Liberty and those with specify paths in the Verilog together
+# (issue 52: taken from the typ Liberty alone, a Liberty short by whole cells shrank the check)
+set withpaths [lmap c [dict keys $mods] { set m [dict get $mods $c]; expr {[llength [concat [dict get $m typ] [dict get $m slow] [dict get $m none]]] ? $c : [continue]} }]
+set witharcs {}
+foreach k {typ slow} { dict for {c a} [dict get $L $k] { if {[llength $a] && $c ni $witharcs} { lappend witharcs $c } } }
+foreach cell [lsort -unique [concat $witharcs $withpaths]] {
+    set arcs [expr {[dict exists $L typ $cell] ? [dict get $L typ $cell] : {}}]
     incr ncell
     set why {}
+    if {$cell ni $witharcs} {
+        set m [dict get $mods $cell]
+        puts "FAIL vdelay $cell: [llength [dict get $m typ]] typ and [llength [dict get $m slow]] slow specify paths in $vf, no Liberty arc (the Liberty files have no arc of this cell)"; incr bad; continue
+    }
     if {![dict exists $mods $cell]} { puts "FAIL vdelay $cell: no specify block in $vf, the Liberty has [llength $arcs] arcs"; incr bad; continue }
     set m [dict get $mods $cell]
     if {[llength [dict get $m none]]} { lappend why "[llength [dict get $m none]] path(s) outside the typ/slow branches" }
@@ -135,7 +145,7 @@ foreach cell [lsort [dict keys [dict get $L typ]]] {
     if {[llength $why]} { puts "FAIL vdelay $cell: [llength $why] fault(s): [join [lrange $why 0 3] {; }][expr {[llength $why] > 4 ? " ..." : ""}]"; incr bad } \
     else { puts "PASS vdelay $cell: [llength [dict get $m typ]] path(s) at typ and slow carry the Liberty's delays at $s ns, $c pF" }
 }
-if {!$ncell} { puts "FAIL vdelay: no cell with a timing arc in $tl"; exit 1 }
+if {!$ncell} { puts "FAIL vdelay: no cell with a timing arc in $tl or $sl, nor a specify path in $vf"; exit 1 }
 # the last line: the verdict of the whole file (tests/stamps.sh shows it)
 if {$bad} { puts "FAIL vdelay: $bad of $ncell cells with timing arcs have paths whose delays are not the Liberty's (above)"; exit 1 }
-puts "vdelay: all $ncell cells with timing arcs: $npath paths (typ and slow) carry the Liberty's delays"
+puts "vdelay: all $ncell cells with timing arcs or specify paths: $npath paths (typ and slow) carry the Liberty's delays"

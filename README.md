@@ -320,7 +320,10 @@ default and slow under +define+DOTAPER_SLOW (issue 42: until then every path but
 table, gives that number for both edges. `build/lib/vdelay.ok` (verilog/delaycheck.tcl) compares
 every specify number with the Liberty value it comes from and fails, naming the cell, on a zero, a
 swapped rise/fall, a number beyond the Liberty's 6-digit rounding, a path without a Liberty arc or
-an arc without a path (damage: tests/damage_vdelay.sh; boundary cases in tests/gates.tcl).
+an arc without a path (damage: tests/damage_vdelay.sh; boundary cases in tests/gates.tcl). Its cells
+are those with arcs in either Liberty and those with specify paths in the Verilog together (issue 52:
+it walked the typ Liberty's cells, so a Liberty cut to 3 cells passed, the case c-vdelay-partial-lib
+in tests/fixtures/, which now fails naming the 65 other cells).
 Cell area (issue 51: compared with nothing before, so a Liberty with every area halved passed CI):
 `build/lib/area_{typ,slow,fast}.ok` (flow/area.tcl) read each corner's Liberty files (core and level
 shifters) with OpenSTA and lib/dotaper_hv.lef with OpenROAD and fail, naming the cell, where `area`
