@@ -18,6 +18,11 @@ foreach f $argv {
     }
 }
 set bad 0
+# issue 52: every cell of cells/ (char::cells, level shifters aside: their own Liberty) must be in
+# the files; one the files all lack would otherwise drop out of the check
+foreach cell [char::cells] {
+    if {![dict exists $G $cell]} { puts "FAIL grid $cell: in none of the [llength $argv] Liberty files"; set bad 1 }
+}
 dict for {cell per} $G {
     # cells without tables (tie, tap, fill, decap) have no grid to compare
     if {![llength [join [dict values $per]]]} continue

@@ -342,6 +342,10 @@ proc lsl::check {f {lef lib/dotaper_hv.lef}} {
     foreach v {VDD VDDL VSS} { if {![regexp "voltage_map \\($v," $t]} { lappend bad "library: no voltage_map of $v" } }
     set cells [regexp -all -inline -indices {\n  cell \(([^)]+)\) \{} $t]
     if {![llength $cells]} { lappend bad "no cell" }
+    # issue 52: every level shifter of the library (cells/dotaper_ls*) must be in the file; the cells
+    # checked below are the file's own, so a file short by a cell would otherwise pass
+    set have [lmap {- n} [regexp -all -inline {\n  cell \(([^)]+)\) \{} $t] { set n }]
+    foreach c [lsl::libcells] { if {$c ni $have} { lappend bad "$c: a level shifter of cells/, not in the file" } }
     set starts [lmap {a b} $cells { lindex $a 0 }]
     lappend starts [string length $t]
     for {set i 0} {$i < [llength $cells]/2} {incr i} {
@@ -374,6 +378,11 @@ proc lsl::check {f {lef lib/dotaper_hv.lef}} {
 }
 # ---- issue 23 checks (libread: the Liberty grammar, not the writer's layout) ----
 # the cells of a library file as {name group} pairs
+# the level shifters of the library: the folders cells/dotaper_ls(up|dn)_* (the reference a file's
+# cells are held against, issue 52)
+proc lsl::libcells {} {
+    lsort [lmap d [glob -nocomplain -type d $char::root/cells/dotaper_lsup_* $char::root/cells/dotaper_lsdn_*] { file tail $d }]
+}
 proc lsl::cells {f} {
     set g [libread::file $f]
     set o {}
@@ -436,6 +445,8 @@ proc lsl::leakcheck {f lsdats} {
     foreach x $lsdats { set d [lsl::slurp $x]; if {[dict get $d corner] eq [dict get $lsl::lscorner $corner]} { dict set ld [dict get $d cell] $d } }
     lassign [lsl::cells $f] g cells
     set rc 0
+    # issue 52: a cell with a DC result (a level shifter of the library) but none in the file fails
+    dict for {cell -} $ld { if {![dict exists $cells $cell]} { puts "FAIL \[ls.leakage_dc\] $cell [file tail $f]: a char/lscheck.tcl result, no cell in the file"; set rc 1 } }
     foreach {cell c} $cells {
         if {![dict exists $ld $cell]} { puts "FAIL \[ls.leakage_dc\] $cell [file tail $f]: no char/lscheck.tcl result at [dict get $lsl::lscorner $corner]"; set rc 1; continue }
         lassign [lsl::dcleak [dict get $ld $cell] $vdd $vl] p0 p1

@@ -57,6 +57,17 @@ proc fig::libs {family} {
         if {![dict exists $out $b] || [string match *.gz $f]} { dict set out $b $f }
     }
     if {![dict size $out]} { fig::skip "no lib/${family}_*.lib" }
+    # issue 52: a figure counted over the Liberty must not shrink with it: every corner the library
+    # is characterised at, and in each file every cell of cells/ of this family, or no figure
+    set want [lmap c [fig::cells] { expr {[regexp {^dotaper_ls(up|dn)_} $c] == ($family eq "dotaper_ls_hv") ? $c : [continue]} }]
+    foreach c {typ slow fast} {
+        if {![llength [lsearch -all -glob [dict keys $out] ${family}_${c}_*]]} { fig::skip "no lib/${family}_${c}_*.lib: corner $c missing" }
+    }
+    foreach f [dict values $out] {
+        set have [lmap g [dict get [fig::lib $f] groups] { expr {[dict get $g type] eq "cell" ? [lindex [dict get $g args] 0] : [continue]} }]
+        set miss [lmap c $want { expr {$c in $have ? [continue] : $c} }]
+        if {[llength $miss]} { fig::skip "[file tail $f] lacks [llength $miss] cells of cells/: [join [lrange $miss 0 4] {, }]" }
+    }
     return [dict values $out]
 }
 variable fig::libcache [dict create]

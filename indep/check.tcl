@@ -353,6 +353,15 @@ proc ind::check_pins {lib cg cell corner meas V sup} {
     }
     # function: every DC vector's output level against the Liberty function
     set dcs [lmap m $meas { expr {[lindex $m 0] eq "dc" ? $m : [continue]} }]
+    # issue 52: every output of the cell's truth table (cells/<cell>/<cell>.tt, not the Liberty) must
+    # have a function in the Liberty: an output without one would drop out of the check
+    set tt [expr {[seqspec $cell] eq "" ? [tt $cell] : ""}]
+    if {$tt ne "" && [llength [dict get $tt ins]]} {
+        foreach o [dict get $tt outs] {
+            set pg ""; catch { set pg [pin $cg $o] }
+            if {$pg eq "" || [attr $pg function] eq ""} { report function $cell $corner $o "-" "no function in the Liberty for an output of $cell.tt" {0 - 0} }
+        }
+    }
     foreach pg [pins $cg] {
         if {[attr $pg direction] ne "output"} continue
         set f [attr $pg function]
@@ -397,7 +406,23 @@ proc ind::check_leak {lib cg cell corner meas sup} {
         set b [mean $ps]
         report leakage_power $cell $corner "when $w" $l $b [cmp_leakage $l $b]
     }
+    # issue 52: the states come from the Liberty (and the bench measures those), so they are held
+    # against the truth table: every input vector covered by exactly one leakage_power state, and a
+    # cell_leakage_power; a Liberty short by states fails here (leakage_states) instead of shrinking
+    set tt [expr {[seqspec $cell] eq "" && ![is_ls $cell] ? [tt $cell] : ""}]
+    if {$tt ne "" && [llength [dict get $tt ins]]} {
+        set ws [lmap g [libread::kids $cg leakage_power] { attr $g when }]
+        set unc 0; set dbl 0; set nv 0
+        foreach r [dict get $tt rows] {
+            incr nv
+            set vec {}; foreach p [dict get $tt ins] b [lindex $r 0] { dict set vec $p $b }
+            set k 0; foreach w $ws { if {$w eq "" || (![catch {feval $w $vec} ok] && $ok)} { incr k } }
+            if {$k == 0} { incr unc } elseif {$k > 1} { incr dbl }
+        }
+        report leakage_states $cell $corner "$nv input vectors of $cell.tt" "[llength $ws] states" "$unc uncovered, $dbl covered twice" [list [expr {!$unc && !$dbl}] [expr {$unc + $dbl}] 0]
+    }
     set l [attr $cg cell_leakage_power]
+    if {$l eq ""} { report leakage_states $cell $corner "cell_leakage_power" "-" "none in the Liberty" {0 - 0} }
     if {$l ne "" && [llength $all]} {
         set b [mean $all]
         report cell_leakage_power $cell $corner "mean of [llength $all] states" $l $b [cmp_leakage $l $b]

@@ -105,7 +105,7 @@ done; done
 # 7. LEF pins equal the labelled pin shapes of the layout; Metal1 that is not a pin is OBS;
 #    rails full width (KLayout). SITE, MACRO site/size/symmetry, pin DIRECTION/USE against
 #    the template, the schematic and the Liberty (OpenROAD's LEF reader, OpenSTA)
-run lef-vs-layout $PYTHON_EXE char/lefcheck.py lib/dotaper_hv.lef build/cells
+run lef-vs-layout $PYTHON_EXE char/lefcheck.py lib/dotaper_hv.lef build/cells $(ls cells)
 CELLS="$cells" LEF=lib/dotaper_hv.lef LIB=lib/${libs[0]} run lef-src openroad -no_init -no_splash -exit char/lefsrc.tcl
 
 # 8. committed datasheets equal the regenerated ones

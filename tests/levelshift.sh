@@ -42,7 +42,9 @@ for k in typ slow fast; do
     f=lib/$(tclsh char/lslib.tcl libname $k).lib
     n=$(tclsh /dev/stdin "$f" <<<'source char/lslib.tcl; lassign [lsl::cells [lindex $argv 0]] g c; puts [expr {[llength $c]/2}]' 2>/dev/null)
     if [[ $n =~ ^[0-9]+$ ]] && [ "$n" -gt 0 ]; then
-        plan $n
+        # issue 52: one line per level shifter of the file and per one the file lacks (built, with a DC result)
+        x=$(tclsh /dev/stdin "$f" "${cells[@]}" <<<'source char/lslib.tcl; lassign [lsl::cells [lindex $argv 0]] g c; set n 0; foreach x [lrange $argv 1 end] { if {![dict exists $c $x]} { incr n } }; puts $n' 2>/dev/null)
+        plan $((n + ${x:-0}))
         dats=(); for c in "${cells[@]}"; do dats+=(build/ls/$c/${LSC[$k]}.dat); done
         tclsh char/lslib.tcl leakcheck $f "${dats[@]}"
     else plan 1; echo "FAIL [ls.leakage_dc] $f: no level-shifter cell read ('$n')"; fi

@@ -86,7 +86,7 @@ tail=(tests/damage.sh tests/damage_logic.sh tests/damage_stamps.sh tests/damage_
       tests/damage_libcheck.sh tests/damage_picker.sh tests/codemap.sh tests/damage_dlyprog.sh tests/damage_thickox.sh
       tests/damage_via.sh tests/damage_leakdc.sh tests/damage_family.sh tests/levelshift.sh tests/damage_ls.sh
       tests/damage_vddl.sh tests/damage_checkpl.sh tests/damage_kitxor.sh tests/damage_seq.sh tests/orfs.sh tests/damage_misc.sh
-      tests/damage_array.sh tests/unmet.sh tests/damage_gen.sh tests/damage_picker_case.sh tests/shared.sh tests/ci_env.sh tests/gates.sh tests/damage_kit.sh tests/damage_decap.sh tests/damage_pinswap.sh tests/reports.sh tests/template_doc.sh tests/damage_indep.sh tests/runner.sh tests/damage_vdelay.sh tests/lvs_cases.sh tests/indep_case.sh tests/damage_vcheck.sh tests/area.sh)
+      tests/damage_array.sh tests/unmet.sh tests/damage_gen.sh tests/damage_picker_case.sh tests/shared.sh tests/ci_env.sh tests/gates.sh tests/damage_kit.sh tests/damage_decap.sh tests/damage_pinswap.sh tests/reports.sh tests/template_doc.sh tests/damage_indep.sh tests/runner.sh tests/damage_vdelay.sh tests/lvs_cases.sh tests/indep_case.sh tests/damage_vcheck.sh tests/area.sh tests/short_inputs.sh)
 # start order (measured longest first), then the rest in list order
 first=(tests/orfs.sh tests/damage_seq.sh tests/damage_libcheck.sh tests/damage_kitxor.sh tests/damage.sh)
 order=("${first[@]}"); for t in "${tail[@]}"; do [[ " ${first[*]} " == *" $t "* ]] || order+=("$t"); done

@@ -107,9 +107,13 @@ if {$dir eq ""} { puts stderr "usage: vlimits.tcl VERILOG TYP.lib SLOW.lib OUTDI
 foreach f [list $vf $tl $sl] { if {![file readable $f]} { puts stderr "vlimits: cannot read $f"; exit 2 } }
 if {$casef ne "" && ![file readable $casef]} { puts stderr "vlimits: cannot read $casef"; exit 2 }
 if {[catch {dict create typ [vc::liblimits $tl] slow [vc::liblimits $sl]} L]} { puts stderr "vlimits: $L"; exit 2 }
+if {[catch {vc::modules $vf} mods]} { puts stderr "vlimits: $vf: $mods"; exit 2 }
 set bad 0; set ncase 0
 foreach k {typ slow} {
-    foreach cell [lsort [dict keys [dict get $L $k]]] {
+    # the cells: those with limits in the corner's Liberty and the modules with timing checks together
+    # (issue 52: a Liberty short by whole cells must fail, not shrink the check)
+    foreach cell [lsort -unique [concat [dict keys [dict get $L $k]] [dict keys $mods]]] {
+        if {![dict exists $L $k $cell]} { puts "FAIL vlimits $cell $k: the model has timing checks, the $k Liberty no limit of this cell"; incr bad; continue }
         if {[catch {seq::spec $cell} spec]} { puts "FAIL vlimits $cell $k: $spec"; incr bad; continue }
         set cases {}; set why {}; set nin 0
         dict for {n wl} [dict get $L $k $cell] {

@@ -37,7 +37,7 @@ $(BLK)/vddl.ok: $(BLK)/mext/$(BLK_TOP)_lvs.spice $(BLK)/lvs_ref.cdl flow/block/v
 	@rm -f $@; tclsh flow/block/vddl.tcl $(BLK_TOP) $< $(BLK)/mext/$(BLK_TOP).ext $(BLK)/lvs_ref.cdl > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 # every cell of the library LEF in the routed block (issue 44, flow/block/cells.tcl)
 $(BLK)/cells.ok: $(BLK)/pnr.ok flow/block/cells.tcl lib/dotaper_hv.lef
-	@rm -f $@; tclsh flow/block/cells.tcl $(BLK)/block.def lib/dotaper_hv.lef > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
+	@rm -f $@; tclsh flow/block/cells.tcl $(BLK)/block.def lib/dotaper_hv.lef cells > $@.log 2>&1; rc=$$?; cat $@.log; [ $$rc = 0 ] && touch $@
 $(BLK)/sta.ok: $(BLK)/pnr.ok flow/block/sta.tcl flow/signoff.tcl spec/signoff.tsv $(BLK_LIBS)
 	@rm -f $@
 	$(call BLK_TIME,sta) OUT=$(BLK) openroad -exit flow/block/sta.tcl > $(BLK)/sta.log 2>&1; rc=$$?; grep -h "FACT\|STA" $(BLK)/sta.log; [ $$rc = 0 ] && touch $@

@@ -6,6 +6,9 @@ yosys -import
 set lib $::env(LIB); set f [open $lib]; set txt [read $f]; close $f
 foreach c {dotaper_dlhq_hv_1 dotaper_dlclkp_hv_1} {
     if {[regexp "cell *\\( *$c *\\)" $txt]} { set src($c) liberty } else { set src($c) stub }
+    # issue 52: the stub stands in only for a cell the library does not have; a Liberty that lacks
+    # a cell of cells/ is short, not a library without it
+    if {$src($c) eq "stub" && [file isdirectory cells/$c]} { error "MAPCHECK FAIL: $lib lacks $c, a cell of the library (cells/$c)" }
 }
 read_liberty -lib $lib
 if {$src(dotaper_dlhq_hv_1) eq "stub" || $src(dotaper_dlclkp_hv_1) eq "stub"} {

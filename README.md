@@ -323,7 +323,17 @@ swapped rise/fall, a number beyond the Liberty's 6-digit rounding, a path withou
 an arc without a path (damage: tests/damage_vdelay.sh; boundary cases in tests/gates.tcl). Its cells
 are those with arcs in either Liberty and those with specify paths in the Verilog together (issue 52:
 it walked the typ Liberty's cells, so a Liberty cut to 3 cells passed, the case c-vdelay-partial-lib
-in tests/fixtures/, which now fails naming the 65 other cells).
+in tests/fixtures/, which now fails naming the 65 other cells). The same question for the other
+gates that took their items from the input they check (tests/short_inputs.sh cuts whole items out of
+a copy and each must fail naming one): verilog/vlimits.tcl and vcheck.tcl take the Liberty's cells
+and the modules together; flow/figures.tcl measures no count figure over a Liberty that lacks a
+corner or a cell of cells/ (before, a typ Liberty cut to 3 cells turned leakage.negative_count from
+6 to 0, met); flow/unmet.tcl keeps a corner whose files are gone as "no Liberty"; the block's every-
+cell check, char/gridcheck.tcl, char/lefcheck.py (given the cells of cells/) and char/lslib.tcl's
+checks hold the LEF and the Liberty files against cells/; the ORFS latch map's stub stands in only
+for a cell the library lacks; the independent bench holds each logic cell's leakage states and
+output functions against its truth table (every input vector covered by exactly one state, a
+cell_leakage_power, a function per output: entry type leakage_states in docs/indep.md).
 Cell area (issue 51: compared with nothing before, so a Liberty with every area halved passed CI):
 `build/lib/area_{typ,slow,fast}.ok` (flow/area.tcl) read each corner's Liberty files (core and level
 shifters) with OpenSTA and lib/dotaper_hv.lef with OpenROAD and fail, naming the cell, where `area`

@@ -88,6 +88,9 @@ liberty.indep_out_of_tolerance_count instead of failing. CPU time: build/indep/t
 | related_ground_pin | typ | 8 | 0 | - | - | exact |
 | related_ground_pin | slow | 8 | 0 | - | - | exact |
 | related_ground_pin | fast | 8 | 0 | - | - | exact |
+| leakage_states | typ | 63 | 0 | 0 | dotaper_a211oi_hv_1 16 input vectors of dotaper_a211oi_hv_1.tt | 0 |
+| leakage_states | slow | 63 | 0 | 0 | dotaper_a211oi_hv_1 16 input vectors of dotaper_a211oi_hv_1.tt | 0 |
+| leakage_states | fast | 63 | 0 | 0 | dotaper_a211oi_hv_1 16 input vectors of dotaper_a211oi_hv_1.tt | 0 |
 
 Known entries out of tolerance (issue 39: found by sampling every row, column and interval of every table;
 listed one by one in indep/known.tsv, each within 0.02 of its listed error; noted and counted in the
