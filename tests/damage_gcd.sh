@@ -2,10 +2,11 @@
 # Damage for the gcd sign-off (flow/orfs/gcd.mk, damage.ok): copies of the routed gcd's files are
 # broken under build/orfs/gcd/damage/ and each check must fail, naming the cause.
 #   GLS (flow/orfs/gls.sh): one NAND2 replaced by a NOR2 in the netlist; the real SDF at a clock
-#       20 % shorter than OpenSTA's typ minimum period
+#       20 % shorter than OpenSTA's typ minimum period (I/O delays at their absolute value for T)
 #   STA (flow/orfs/sta.tcl): SDC without output delays (unconstrained endpoints); SPEF without
 #       one net's parasitics; slow Liberty without dotaper_nand2_hv_1; clock 20 % below the typ
-#       minimum period (setup at typ); 1 ns hold uncertainty (hold)
+#       minimum period (setup at typ); 1.5 ns hold uncertainty (hold; the routed gcd at the spec's
+#       constraints holds 0.66 ns at typ and 1.07 ns at slow)
 #   KLayout LVS (flow/klvs.py block): routed CDL with one NAND2's input and output swapped
 # Needs build/orfs/gcd/{gls,klvs}.ok. One PASS/FAIL line per case.
 set -u
@@ -30,7 +31,11 @@ if cmp -s $D/6_final.v $R/6_final.v; then echo "FAIL damage gcd GLS: no NAND2 to
   elif grep -q "^GLS FAIL" $D/gls_nor.log; then echo "PASS damage gcd GLS: NAND2 $inst replaced by NOR2 caught ($(grep -m1 '^GLS FAIL' $D/gls_nor.log))"
   else echo "FAIL damage gcd GLS: NOR2 netlist failed without the testbench's verdict (see $D/gls_nor.log)"; fi
 fi
-if GCD_RTL=$FLOW_HOME/designs/src/gcd/gcd.v NET=$R/6_final.v SDF=$G/sta/gcd_typ.sdf CLK_NS=$TF OUT=$D/gls_fast \
+# the I/O delays at their absolute value for T (20 % of T), as the minimum period T - WNS keeps them
+# (issue 49: with the spec's 20 % of a 12 ns clock, an I/O share scaled down with the short clock
+# left the register-to-output path enough time)
+IOT=$(awk -v t="$T" 'BEGIN { printf "%.4f", 0.2 * t }')
+if GCD_RTL=$FLOW_HOME/designs/src/gcd/gcd.v NET=$R/6_final.v SDF=$G/sta/gcd_typ.sdf CLK_NS=$TF OUT=$D/gls_fast VDEFS="-DIO_NS=$IOT" \
      TB=tests/cases/orfs/gcd/gcd_tb.sv bash flow/orfs/gls.sh > $D/gls_fast.log 2>&1; then
   echo "FAIL damage gcd GLS: clock $TF ns (0.8 x typ minimum period) passes: SDF delays not in effect"
 elif grep -q "^GLS FAIL" $D/gls_fast.log; then echo "PASS damage gcd GLS: clock $TF ns (0.8 x typ minimum period) caught ($(grep -m1 '^GLS FAIL' $D/gls_fast.log))"
@@ -58,7 +63,7 @@ sed 's/cell *( *dotaper_nand2_hv_1 *)/cell (dotaper_nand2_hv_1x)/' $LIBS_ > $D/d
 sta_case no_liberty_cell "dotaper_nand2_hv_1( \(slow\)| for corner slow)" $R/6_final.v $R/6_final.spef $R/6_final.sdc "typ $LIBT slow $D/dotaper_hv_slow_3p00V_125C.lib"
 sed -E "s/-period [0-9.]+/-period $TF/" $R/6_final.sdc > $D/fast.sdc
 sta_case setup_typ "negative slack: setup at typ" $R/6_final.v $R/6_final.spef $D/fast.sdc "$L2" SETUP_CORNERS=typ HOLD_CORNERS="typ slow"
-{ cat $R/6_final.sdc; echo "set_clock_uncertainty -hold 1.0 [get_clocks *]"; } > $D/hold.sdc
+{ cat $R/6_final.sdc; echo "set_clock_uncertainty -hold 1.5 [get_clocks *]"; } > $D/hold.sdc
 sta_case hold "negative slack: hold at typ, hold at slow" $R/6_final.v $R/6_final.spef $D/hold.sdc "$L2" SETUP_CORNERS=typ HOLD_CORNERS="typ slow"
 
 # --- KLayout LVS ---

@@ -2,13 +2,15 @@
 # the period) with a clock period for the 3.3 V thick-oxide cells and every other value of the
 # sign-off spec (spec/signoff.tsv; issue 49: tests/signoff.sh and `make gcd` compare the SDC ORFS
 # writes with it). The kit's 1.2 V gcd uses 2.8 ns ($FLOW_HOME/designs/ihp-sg13g2/gcd/constraint.sdc).
-# The spec signs setup off at slow (and typ): 5.0 ns closed typ only (slow WNS -2.15 ns, slow Fmax
-# 139.9 MHz = 7.15 ns before the spec's derate and uncertainty), so the period is 8.0 ns.
+# The spec signs setup off at slow (and typ): 5.0 ns closed typ only (slow WNS -2.15 ns before the
+# spec's derate, uncertainty and per-corner RC); at 8.0 ns with them the slow WNS was -2.44 ns (the
+# register-to-output path, 8.7 ns of clock latency and logic at slow, ORFS optimising at typ), which
+# needs at least 11.1 ns with the output delay at 20 %: the period is 12.0 ns.
 current_design gcd
 
 set clk_name core_clock
 set clk_port_name clk
-set clk_period 8.0
+set clk_period 12.0
 set clk_io_pct 0.20
 
 set clk_port [get_ports $clk_port_name]

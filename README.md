@@ -546,7 +546,7 @@ ORFS's gcd, signed off: `make gcd` (flow/orfs/gcd.mk; report build/docs/gcd.md, 
 with the committed docs/gcd.md and fails, naming the first differing line, while they differ: docs/gcd.md
 is compared there, not in CI; `make gcd-update` copies it). ORFS runs
 $FLOW_HOME/designs/src/gcd/gcd.v (read at build time) with tests/cases/orfs/gcd/config.mk and
-constraint.sdc (ORFS's gcd SDC with an 8.0 ns clock and the sign-off spec's values) to the merged GDS; then the checks of `make orfs`
+constraint.sdc (ORFS's gcd SDC with a 12.0 ns clock and the sign-off spec's values) to the merged GDS; then the checks of `make orfs`
 (platform check, kit DRC, netgen LVS, routed netlist = RTL), the kit's KLayout LVS of the merged GDS
 (flow/klvs.py block: strict port mode, on a copy whose only texts are the top cell's), OpenSTA at typ,
 slow and fast with our Liberty and per-corner parasitics (flow/orfs/rcx.tcl, flow/orfs/sta.tcl in the sign-off
@@ -554,8 +554,8 @@ spec's mode, issue 49: setup met at slow and typ, hold at fast, slow and typ, ev
 corner), and an Icarus simulation of the routed netlist with lib/dotaper_hv.v and the typ SDF at the
 SDC's clock in lock-step with gcd's RTL (flow/orfs/gls.sh, self-checking testbench
 tests/cases/orfs/gcd/gcd_tb.sv). tests/damage_gcd.sh (part of the target) breaks copies: a NAND2
-made a NOR2 and a clock 20 % above Fmax must fail the simulation; an SDC without output delays, a SPEF
-without one net, a slow Liberty without a used cell, a too-short clock and a 1 ns hold uncertainty must
+made a NOR2 and a clock 20 % above Fmax (the I/O delays at their value for the SDC's clock) must fail the simulation; an SDC without output delays, a SPEF
+without one net, a slow Liberty without a used cell, a too-short clock and a 1.5 ns hold uncertainty must
 fail STA; a NAND2 with input and output swapped in the CDL must fail KLayout LVS. For reference the same
 target runs ORFS's own ihp-sg13g2 gcd (the kit's 1.2 V cells, ORFS's config unchanged) and the same STA
 with the kit's Liberty. Not in `make test`: the whole target costs about 20 CPU-minutes (build/orfs/gcd_times.md,
@@ -620,6 +620,9 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   Session 5, 79 cells, `make -j3 gcd` pinned to 6 cores: 463 s wall, 19 min CPU.
   Session 6, 81 cells, 5.0 ns clock, `make -j3 gcd` beside other jobs on 8 cores: 609 s wall, 16 min CPU;
   signed off, Fmax typ 207.5 MHz (0.48 x the kit's 434.7), cell area 10372 um2 (1.86 x).
+  Session 10 (issue 49), the sign-off spec's constraints, 12.0 ns clock, `make -j3 gcd` on 4 cores beside CI:
+  ORFS 532 s; setup met at slow (WNS 1.20 ns) and typ, hold at fast, slow and typ; Fmax typ 127.6,
+  slow 92.6 MHz (docs/gcd.md); the spec's slowcold and fasthot corners have no Liberty (UNMET).
 - `rm -rf build/block; taskset -c 0,1 tests/block.sh` (`make block`: P&R, GDS, kit DRC, LVS, STA, PNG, report; 2 cores): 51 s.
 - `rm -rf build/char build/verilog; taskset -c 0,1 make -j2 char` (Liberty for 3 corners, Verilog, CDL; 27 cells, 2 cores): 2 min 50 s (334 s CPU).
 - Full CI (`bash .ci/run` = `make test` on a clean clone). Session 3 (66 cells): 3340 s on the CI
@@ -718,7 +721,7 @@ the load, an input without transition or delay, a corner timed with another Libe
 spec corner not signed off; a missing or garbled SDC, record or spec exits 2. Damage in the same
 script: 17 copies (each value just past the spec on each side, rows missing, the block's constraints
 before this issue, tests/cases/signoff/). `make gcd` checks gcd's written SDC and record the same way
-(build/orfs/gcd/spec.ok); gcd's clock went from 5.0 to 8.0 ns so that setup closes at slow, which the
+(build/orfs/gcd/spec.ok); gcd's clock went from 5.0 to 12.0 ns so that setup closes at slow, which the
 spec signs off (5.0 ns closed typ only).
 **Not met:** the spec's corners slowcold (3.00 V, -40 C) and fasthot (3.60 V, 125 C) have no Liberty
 (the library is characterised at typ, slow and fast), so setup at slowcold and hold at fasthot are
