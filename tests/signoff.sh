@@ -67,7 +67,7 @@ if [ -f $GR/6_final.sdc ] && [ -f $G/sta/signoff.rec ]; then check gcd $GR/6_fin
 else echo "NOTE signoff gcd: not built in this run (make gcd checks its written SDC and record: build/orfs/gcd/spec.ok)"; fi
 
 # ---- damage: each must fail naming its row, or exit 2 on bad input
-plan 17
+plan 18
 dmg() { # what expect(FAIL regexp | EXIT2) sdc rec [spec]
     local what=$1 re=$2 sdc=$3 rec=$4 spec=${5:-} out rc
     out=$(tclsh flow/signoff.tcl check block "$sdc" "$rec" $spec 2>&1); rc=$?
@@ -94,9 +94,10 @@ if [ -f $B/block.sdc ] && [ -f $B/signoff.rec ]; then
     sed "s|FLOW_HOME|$FLOW_HOME|" tests/cases/signoff/block_before49.rec > $D/before.rec
     dmg "the block's constraints before issue 49" "derate.late: spec 1.05; SDC no cell_delay" tests/cases/signoff/block_before49.sdc $D/before.rec
     { cat $S; echo 'set_load [get_ports {status}'; } > $D/garbled.sdc; dmg "a garbled SDC" EXIT2 $D/garbled.sdc $C
+    dmg "a missing SDC" EXIT2 $D/none.sdc $C
     grep -v '^derate.late' spec/signoff.tsv > $D/spec_norow.tsv; dmg "a spec without derate.late" EXIT2 $S $C $D/spec_norow.tsv
     sed 's/^\(derate.early\t\)0.95/\1zero.95/' spec/signoff.tsv > $D/spec_garbled.tsv; dmg "a spec with a non-numeric derate" EXIT2 $S $C $D/spec_garbled.tsv
-else for i in $(seq 17); do echo "FAIL damage signoff: not run (no $B/block.sdc or $B/signoff.rec)"; done; fi
+else for i in $(seq 18); do echo "FAIL damage signoff: not run (no $B/block.sdc or $B/signoff.rec)"; done; fi
 
 # the figure: the spec rows some flow does not use as stated (differing or unmet), counted once each
 n=$(grep -v '^$' <<<"$rows" | awk '{print $2}' | sort -u | grep -c .)

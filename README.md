@@ -719,7 +719,7 @@ its make prints them, and every design's own SDC; it fails naming flow and row o
 differs (numbers equal within 1e-6 relative: a derate of 1.049 or 1.051 fails), on an output without
 the load, an input without transition or delay, a corner timed with another Liberty or rule set, a
 spec corner not signed off; a missing or garbled SDC, record or spec exits 2. Damage in the same
-script: 17 copies (each value just past the spec on each side, rows missing, the block's constraints
+script: 18 copies (each value just past the spec on each side, rows missing, the block's constraints
 before this issue, tests/cases/signoff/). `make gcd` checks gcd's written SDC and record the same way
 (build/orfs/gcd/spec.ok); gcd's clock went from 5.0 to 12.0 ns so that setup closes at slow, which the
 spec signs off (5.0 ns closed typ only).
