@@ -75,7 +75,8 @@ build/lib/vlimits.ok: lib/dotaper_hv.v lib/$(call CHAR_LIBBASE,typ).lib lib/$(ca
 # width x height, and every MACRO has a cell
 AREA_TECHLEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 STAMPS += $(foreach k,typ slow fast,build/lib/area_$(k).ok)
-build/lib/area_%.ok: lib/dotaper_hv.lef flow/area.tcl $$(wildcard lib/dotaper_hv_$$*_*.lib lib/dotaper_ls_hv_$$*_*.lib)
+# (the corner's files by name: lib/<core>.lib is made from its .gz, so a wildcard at parse time misses it)
+build/lib/area_%.ok: lib/dotaper_hv.lef flow/area.tcl lib/$$(call CHAR_LIBBASE,$$*).lib lib/$$(shell tclsh char/lslib.tcl libname $$*).lib
 	@rm -f $@; mkdir -p $(@D); TECHLEF=$(AREA_TECHLEF) LEF=lib/dotaper_hv.lef CORNER=$* LIBS="$(filter %.lib,$^)" \
 	  openroad -exit -no_init flow/area.tcl > $@.log 2>&1; rc=$$?; grep '^\(FAIL\|PASS\|area:\)' $@.log | grep -v '^PASS area [a-z]*: all' ; \
 	  [ $$rc = 0 ] && grep -q '^PASS area $*: all' $@.log && touch $@

@@ -8,7 +8,9 @@ BLK_V   := tests/cases/block/dotaper_block.v
 BLK_TOP := dotaper_block
 BLK_PLAT = $(FLOW_HOME)/platforms/ihp-sg13g2
 BLK_TIME = @s=$$(date +%s.%N); trap 'echo "$(1) $$(echo "$$(date +%s.%N) - $$s" | bc)" >> $(BLK)/times' EXIT;
-BLK_LIBS := $(wildcard lib/dotaper_hv_*.lib lib/dotaper_ls_hv_*.lib)
+# every corner's core and level-shifter Liberty by name (the core .lib is made from its .gz: a
+# wildcard at parse time would miss it on a clean clone)
+BLK_LIBS := $(foreach k,typ slow fast,lib/$(call CHAR_LIBBASE,$(k)).lib lib/$(shell tclsh char/lslib.tcl libname $(k)).lib)
 
 .PHONY: block
 block: build/docs/block.md $(BLK)/block.png

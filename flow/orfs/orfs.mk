@@ -54,7 +54,7 @@ $(ORFS)/%/orfs.ok: $(ORFS_PLAT)/platform.ok tests/cases/orfs/%/config.mk $$(wild
 # OpenRCX on the routed database with the kit's rule set paired with each corner (flow/orfs/rcx.tcl),
 # then flow/orfs/sta.tcl in spec mode on the routed netlist and the SDC ORFS wrote (6_final.sdc):
 # setup at check.setup and hold at check.hold corners; it records what it used (sta/signoff.rec)
-$(ORFS)/%/rcx.ok: $(ORFS)/%/orfs.ok flow/orfs/rcx.tcl flow/signoff.tcl spec/signoff.tsv
+$(ORFS)/%/rcx.ok: $(ORFS)/%/orfs.ok flow/orfs/rcx.tcl flow/signoff.tcl spec/signoff.tsv $(ORFS_LIBS)
 	@rm -f $@ $@.time; rm -rf $(@D)/rcx; ODB=$(call ORFS_RES,$*)/6_final.odb OUT=$(@D)/rcx $(call ORFS_TIME,$@.time) openroad -exit -no_init flow/orfs/rcx.tcl > $@.log 2>&1; rc=$$?; \
 	  grep -h "^RCX" $@.log; [ $$rc = 0 ] && grep -q "^RCX done" $@.log && touch $@
 $(ORFS)/%/sta.ok: $(ORFS)/%/rcx.ok flow/orfs/sta.tcl flow/signoff.tcl spec/signoff.tsv $(ORFS_LIBS)
