@@ -129,13 +129,6 @@ proc unmet::corners {root family} {
         set k [string range $b [string length ${family}_] end]
         if {![dict exists $out $k] || [string match *.gz $f]} { dict set out $k $f }
     }
-    # every corner the library is characterised at must be there (issue 52: a corner whose files are
-    # gone dropped out of the list, and with it the cells' "no Liberty" rows): a missing one has no file
-    if {[dict size $out]} {
-        foreach c {typ slow fast} {
-            if {![llength [lsearch -all -glob [dict keys $out] ${c}_*]]} { dict set out $c "" }
-        }
-    }
     return $out
 }
 # one OpenROAD run: the MACROs of the LEF, the cells of every Liberty file

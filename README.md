@@ -328,8 +328,7 @@ gates that took their items from the input they check (tests/short_inputs.sh cut
 a copy and each must fail naming one): verilog/vlimits.tcl and vcheck.tcl take the Liberty's cells
 and the modules together; flow/figures.tcl measures no count figure over a Liberty that lacks a
 corner or a cell of cells/ (before, a typ Liberty cut to 3 cells turned leakage.negative_count from
-6 to 0, met); flow/unmet.tcl keeps a corner whose files are gone as "no Liberty"; the block's every-
-cell check, char/gridcheck.tcl, char/lefcheck.py (given the cells of cells/) and char/lslib.tcl's
+6 to 0, met); the block's every-cell check, char/gridcheck.tcl, char/lefcheck.py (given the cells of cells/) and char/lslib.tcl's
 checks hold the LEF and the Liberty files against cells/; the ORFS latch map's stub stands in only
 for a cell the library lacks; the independent bench holds each logic cell's leakage states and
 output functions against its truth table (every input vector covered by exactly one state, a
@@ -614,6 +613,14 @@ Schematic level only: no HBT layout was drawn, since the variant is excluded.
   shared folder, fixed in 5f82621); the first make 33 min of it. The same commit on 6 cores
   (`taskset -c 2-7`, beside the 2-core run): 22.5 min. 61426d0: 2 cores 47.9 min (its own figure
   47.9, 2657 passed, 0 failed), 6 cores beside it 23.4 min (2656 passed, 0 failed).
+  Session 10 (issues 47-52), clean clones: 4c99a0e on 4 cores beside `make gcd` and another CI: 55.0 min,
+  2860 passed, 1 failed (area_fast: a make wildcard missed the core .lib, fixed in 8982ef5); 8982ef5 on
+  2 cores (`taskset -c 0,1`), beside another clean-clone CI on 2 other cores for its first 34 min:
+  95.1 min, 2870 passed, 5 failed: the run's own 2-core figure (95.0, over 60: FAIL) and 4 unmet-checker
+  fixture cases (a required-corner rule in flow/unmet.tcl, reverted in the next commit). Its first make
+  took 63 min of it (the block's P&R 11 min, mostly detailed-route pin access since the decaps and the
+  antenna cell joined it in issue 44; char.sh 20 min). Not re-measured alone: the 2-core figure of this
+  state is not known to be within 60 min here.
 - `rm -rf build/orfs/gcd build/orfs/kit_gcd; make -j2 gcd` (ORFS gcd on our cells and on the kit's, NUM_CORES=2
   each, every sign-off step, damage): 697 s wall, 1255 s CPU (21 min; our ORFS run about 10 min CPU of it,
   the kit's 7 min, Magic extraction + netgen LVS 2 min, kit DRC 45 s). Each step's time is in build/orfs/gcd_times.md (written by `make gcd`).
