@@ -15,28 +15,26 @@ source [file dirname [info script]]/../flow/libread.tcl
 namespace eval vc { variable tol 5e-5 }
 # a model number x against the Liberty's worst l: equal within the model's 4-decimal print
 proc vc::same {x l} { variable tol; expr {abs($x - $l) <= $tol + 1e-12} }
-proc vc::attr {g k} { expr {[dict exists $g attrs $k] ? [dict get $g attrs $k] : ""} }
-proc vc::kids {g type} { lmap c [dict get $g groups] { expr {[dict get $c type] eq $type ? $c : [continue]} } }
 proc vc::nums {s} { regexp -all -inline {[-+0-9.eE]+} $s }
 # the worst limit per check of every cell of a Liberty with constraints: cell -> {NAME {worst least}}
 # NAME as the models name them: SETUP_RISING_D, RECOVERY_RISING_RESET_B, MPW_HIGH_CLK, ...
 proc vc::liblimits {f} {
     set lib [libread::file $f]
     set out {}
-    foreach c [vc::kids $lib cell] {
+    foreach c [libread::kids $lib cell] {
         set cell [lindex [dict get $c args] 0]
         set lim {}
-        foreach p [vc::kids $c pin] {
+        foreach p [libread::kids $c pin] {
             set pin [lindex [dict get $p args] 0]
             foreach {a n} {min_pulse_width_high MPW_HIGH min_pulse_width_low MPW_LOW} {
-                set v [vc::attr $p $a]
+                set v [libread::attr $p $a]
                 if {$v ne ""} { dict set lim ${n}_$pin [list $v $v] }
             }
-            foreach t [vc::kids $p timing] {
-                set ty [vc::attr $t timing_type]
+            foreach t [libread::kids $p timing] {
+                set ty [libread::attr $t timing_type]
                 if {![regexp {^(setup|hold|recovery|removal)_(rising|falling)$} $ty]} continue
                 set vals {}
-                foreach k {rise_constraint fall_constraint} { foreach g [vc::kids $t $k] { lappend vals {*}[vc::nums [vc::attr $g values]] } }
+                foreach k {rise_constraint fall_constraint} { foreach g [libread::kids $t $k] { lappend vals {*}[vc::nums [libread::attr $g values]] } }
                 if {![llength $vals]} continue
                 set vals [lsort -real $vals]
                 dict set lim [string toupper $ty]_$pin [list [expr {max(0.0, [lindex $vals end])}] [expr {max(0.0, [lindex $vals 0])}]]
